@@ -1,0 +1,54 @@
+# nestring-txclk
+
+CORNERS := $(shell awk '/^\[\[corner\]\]/ {inside = 1; next} inside && /^name/ {gsub(/"/, "", $$3); print $$3; inside = 0}' signoff/txclk.limits.toml)
+CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/txclk.toml
+
+ifneq ($(words $(CORNER)),1)
+$(error CORNER must name one corner, one of: $(CORNERS))
+endif
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS))
+endif
+
+.PHONY: all deps test loop loop-full tuning check pending clean
+
+all: check
+
+# Python environment
+$(VENV)/installed: requirements.txt
+	@echo "installing the Python packages of requirements.txt into $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+deps: $(VENV)/installed
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+
+# own tests
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# closed loop at one corner
+loop: deps
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# tuning curves of all bands
+tuning: deps
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+	$(PYTHON) bench/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
+		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic)"
+
+pending:
+	@echo "signoff/pending, the items not met or not built yet:"
+	@cat signoff/pending
+
+# everything CI runs
+check: test
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

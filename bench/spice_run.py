@@ -1,0 +1,98 @@
+"""ngspice runs"""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("not started by signoff, missing " + ", ".join(missing))
+        self.name = environ["SIGNOFF_CORNER"]
+        self.directory = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        self.osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+        if not self.osdi.is_file():
+            raise SimulationError(f"{self.osdi} does not exist")
+
+
+LEVELS = (ROOT / "spice" / "ring.sp", ROOT / "spice" / "txclk_pll.sp")
+BEHAVIOURAL = ROOT / "bench" / "behavioural.sp"
+
+
+def deck_text(corner, title, body, control, extra=()):
+    includes = [f".include {path}" for path in (corner.header, corner.netlist, *LEVELS, *extra)]
+    return "\n".join([
+        f"* {title}",
+        *includes,
+        ".param mismatch=0",
+        ".option method=trap",
+        "* Shunt every node with 10 GOhm, because the TSPC divider's dynamic nodes leave the DC operating point",
+        "* singular. It adds 33 pA on vctrl, about 0.02 ps of static phase error.",
+        ".option rshunt=1e10",
+        body,
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {corner.osdi}",
+        control,
+        "rusage all",
+        "echo run_complete",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+class RunStatistics:
+    def __init__(self, log):
+        def number(label):
+            match = re.findall(rf"^{label}\s*=\s*([0-9.eE+-]+)", log, re.M)
+            if not match:
+                raise SimulationError(f"ngspice log has no line '{label}'")
+            return float(match[-1])
+
+        self.steps = int(number("Transient timepoints"))
+        self.iterations = int(number("Transient iterations"))
+
+
+def run(corner, name, title, body, control, extra=()):
+    """Write a deck in the corner's folder, run ngspice on it and return (log text, statistics, cpu seconds)."""
+    deck = corner.directory / f"{name}.sp"
+    log_path = corner.directory / f"{name}.log"
+    deck.write_text(deck_text(corner, title, body, control, extra))
+    print(f"running {name} at {corner.name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.directory, stdout=log_file,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    if "run_complete" not in log:
+        raise SimulationError(f"{name}: ngspice stopped before the end of its control block, see {log_path}")
+    for pattern in (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: "):
+        hit = re.search(pattern, log, re.M | re.I)
+        if hit:
+            raise SimulationError(f"{name}: '{hit.group(0)}' in {log_path}")
+    print(f"finished {name}: {cpu:.1f} s of CPU", flush=True)
+    return log, RunStatistics(log), cpu
