@@ -18,6 +18,10 @@ LOOP_CYCLES = 250
 MAX_STEP = 5e-12
 DIVIDER_RELEASE = 2e-9
 
+# Step the whole transistor loop at 2 ps or less, because at 5 ps its time step collapses on the divider clock's
+# 3.5 ps edges and the run stops.
+WHOLE_LOOP_MAX_STEP = 2e-12
+
 BENCH_CELLS = """
 .subckt bench_inverter in out vdd vss
 Nn out in vss vss nmos_lvt l=21n nfin=2
@@ -143,8 +147,8 @@ def first_feedback_edge(corner, codes, stage):
     closed_loop(corner, codes, cycles=None, stage=stage)
     time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", ["ref", "fb", "vctrl", "supply"])
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
-    if feedback.size < 3:
-        raise SimulationError("the divider gave fewer than 3 edges after its reset")
+    if feedback.size < 1:
+        raise SimulationError("the divider gave no edge after its reset")
     return feedback[0]
 
 
@@ -291,14 +295,15 @@ def wire_loads(nets):
 
 
 def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
-    """The loop at a bring-up stage. With cycles None, the detector stays in reset for three feedback periods."""
+    """The loop at a bring-up stage. With cycles None, the detector stays in reset until the first feedback edge."""
     vdd = corner.vdd
     open_loop = cycles is None
     select = code_bits("n_sel", n_select(DIVIDE), 2)
     inputs = {"pll_en": 1, "cal_en": 0, "cal_sel0": 1, "cal_sel1": 0,
               **code_bits("band", codes["band"], 4), **code_bits("trim", codes["trim"], 4), **select}
+    release = DIVIDER_RELEASE
     if open_loop:
-        stop = DIVIDER_RELEASE + 3.5 * REFERENCE_PERIOD
+        stop = release + 1.25 * REFERENCE_PERIOD
         reference_delay = stop
         detector_release = 2 * stop
     else:
@@ -321,7 +326,7 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
             # resets from the sequencer
             f"Vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {detector_release} {vdd} {detector_release + edge} 0)",
             "Rpfd_rst pfd_rst_src pfd_rst 1k",
-            f"Vdiv_rst div_rst_src 0 pwl(0 {vdd} {DIVIDER_RELEASE} {vdd} {DIVIDER_RELEASE + edge} 0)",
+            f"Vdiv_rst div_rst_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)",
             "Rdiv_rst div_rst_src div_rst 1k",
             *wire_loads(("ref", "pfd_rst", "div_rst")),
 
@@ -331,7 +336,8 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
             f".ic v(vctrl)={codes['vctrl']:.5f} v({filter_node})={codes['vctrl']:.5f}{kick}",
             ".save v(ref) v(fb) v(vctrl) vdd#branch"]
     name = ("open_loop_" if open_loop else "closed_loop_") + stage
-    control = [f"tran 2p {stop:.4e} 0 {MAX_STEP:.1e}",
+    max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
+    control = [f"tran 2p {stop:.4e} 0 {max_step:.1e}",
                f"wrdata {name}.txt v(ref) v(fb) v(vctrl) vdd#branch"]
     extra = () if stage == "full" else (BEHAVIOURAL,)
     return run(corner, name, f"closed loop, {stage}", "\n".join(body), "\n".join(control), extra)

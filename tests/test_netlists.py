@@ -1,0 +1,81 @@
+import re
+from pathlib import Path
+
+import pytest
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+MISMATCH = "delvtrand={mismatch*agauss(0,vth_sigma,1)}"
+PORTS = {
+    "bias_gen": "en vbn vbn_pump vdd vss",
+    "pfd": "ref fb rst up upb dn dnb vdd vss",
+    "pump": "up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd vss",
+    "loop_filter": "vctrl vc1 vss",
+    "vctrl_force": "cal_en cal_sel0 cal_sel1 vctrl vc1 vdd vss",
+    "vtoi": "vctrl vbn isum vdd vss",
+    "band_dac": "band0 band1 band2 band3 vbn isum vdd vss",
+    "replica_bias": "isum en vtail vbp vdd vss",
+    "delay_cell": "inp inn outp outn vtail vbp vdd vss",
+    "buffer": "inp inn out vdd vss",
+    "div2_tspc": "clk rst out vdd vss",
+    "prog_div": "clk n_sel0 n_sel1 rst out vdd vss",
+}
+LEVELS = ["ring", "txclk_pll"]
+
+
+def subcircuits(path):
+    text = path.read_text().replace("\n+", " ")
+    return {match.group(1): (match.group(2).split(), match.group(3))
+            for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)}
+
+
+def elements(body):
+    for line in body.splitlines():
+        code = line.split("$")[0].strip()
+        if code and code[0] not in "*.":
+            yield line, code.split()
+
+
+@pytest.mark.parametrize("block", sorted(PORTS))
+def test_block_has_the_plan_ports(block):
+    circuits = subcircuits(SPICE / f"{block}.sp")
+    assert list(circuits) == [block]
+    assert circuits[block][0] == PORTS[block].split()
+
+
+@pytest.mark.parametrize("block", sorted(PORTS) + LEVELS)
+def test_every_device_follows_the_conventions(block):
+    for name, (ports, body) in subcircuits(SPICE / f"{block}.sp").items():
+        nets, loaded = set(), set()
+        for line, tokens in elements(body):
+            kind = tokens[0][0].upper()
+            assert kind in "NRCX", f"{name}: {tokens[0]} is not a transistor, R, C or instance"
+            if kind == "N":
+                assert tokens[5] in ("nmos_lvt", "pmos_lvt"), f"{name}: {tokens[0]} is not a low-threshold device"
+                assert MISMATCH in line, f"{name}: {tokens[0]} has no mismatch hook"
+                assert "$" in line, f"{name}: {tokens[0]} gives no reason for its size"
+                nets.update(tokens[1:5])
+            elif kind in "RC":
+                scale = "res_scale" if kind == "R" else "cap_scale"
+                assert scale in line, f"{name}: {tokens[0]} is not scaled by {scale}"
+                nets.update(tokens[1:3])
+                if kind == "C" and "wire_" in line:
+                    loaded.add(tokens[1])
+                else:
+                    assert "$" in line, f"{name}: {tokens[0]} gives no reason for its value"
+            else:
+                nets.update(tokens[1:-1])
+        unloaded = nets - set(ports) - loaded - {"0"}
+        assert not unloaded, f"{name}: nets without a wire load: {sorted(unloaded)}"
+
+
+def test_levels_load_nets_between_blocks_with_the_between_wire():
+    for level in LEVELS:
+        for name, (_, body) in subcircuits(SPICE / f"{level}.sp").items():
+            for line, tokens in elements(body):
+                if tokens[0][0].upper() == "C":
+                    assert "wire_between*wire_scale*cap_scale" in line, f"{name}: {tokens[0]}"
+
+
+def test_no_block_sets_corner_parameters():
+    for path in SPICE.glob("*.sp"):
+        assert not re.search(r"^\.(param|include|model|lib|option)", path.read_text(), re.M | re.I), path.name
