@@ -13,7 +13,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS))
 endif
 
-.PHONY: all deps test loop loop-full tuning check pending clean
+.PHONY: all deps test loop loop-full loop-bringup tuning check pending clean
 
 all: check
 
@@ -35,6 +35,14 @@ test: deps
 # closed loop at one corner
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# whole loop on transistors, 250 reference cycles
+loop-full: deps
+	TXCLK_LOOP_RUN=full signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# behavioural loop, then each swap to transistors
+loop-bringup: deps
+	TXCLK_LOOP_RUN=bringup signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # tuning curves of all bands
 tuning: deps

@@ -171,6 +171,9 @@ def settle(corner, codes, stage, cycles=LOOP_CYCLES):
 
 def main_loop(corner):
     """The closed loop as the specification's two runs, or whole on transistors with TXCLK_LOOP_RUN=full."""
+    if os.environ.get("TXCLK_LOOP_RUN") == "bringup":
+        main_bringup(corner)
+        return
     codes = preset(corner)
     print(f"kvco_ghz_per_v = {codes['kvco'] / 1e9:.4f}")
     print(f"band = {codes['band']}")
@@ -258,9 +261,12 @@ def in_lock_check(corner, codes, cycles=10, lead=20e-12):
 
 
 def main_bringup(corner):
-    """Close the loop on behavioural blocks, then swap them for transistors one group at a time."""
+    """Close the loop on behavioural blocks, then swap them for transistors one group at a time.
+
+    The last swap, the oscillator and dividers, is the whole loop of make loop-full.
+    """
     codes = preset(corner)
-    for stage in ("behavioural", "pfd", "pump", "settling", "full"):
+    for stage in ("behavioural", "pfd", "pump", "settling"):
         result = settle(corner, codes, stage)
         print(f"stage {stage}: locked {int(result['locked'])}, static phase error {result['final'] * 1e12:.2f} ps, "
               f"deviation {result['worst'] * 1e12:.2f} ps, {result['cpu']:.0f} s CPU, {result['steps']} steps, "
@@ -344,9 +350,9 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
 
 
 def main(arguments):
-    benches = {"loop": main_loop, "blocks": main_blocks, "bringup": main_bringup}
+    benches = {"loop": main_loop, "blocks": main_blocks}
     if len(arguments) != 1 or arguments[0] not in benches:
-        print("usage: txclk_bench.py loop|blocks|bringup", file=sys.stderr)
+        print("usage: txclk_bench.py loop|blocks", file=sys.stderr)
         return 2
     try:
         benches[arguments[0]](Corner())
