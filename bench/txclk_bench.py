@@ -81,7 +81,8 @@ class Oscillator:
                 *wire_loads(("vbn", "vctrl", "isum", "vtail", "vbp", "clkp", "clkn", "divp", "divn", "divclk", "half")),
                 "Cserializer clk_out 0 20f",
                 "Cprog_div_clock half 0 2.2f",
-                f".ic v(clkp)={vdd} v(clkn)={0.5 * vdd}"]
+                # start the ring off balance, with the divider clocks low so that the TSPC stage has an operating point
+                f".ic v(clkp)={vdd} v(clkn)={0.5 * vdd} v(divclk)=0 v(half)=0"]
         control = []
         for index, point in enumerate(points):
             band, vctrl, supply = (*point, 1.0)[:3]

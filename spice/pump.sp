@@ -2,188 +2,188 @@
 .subckt pump up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd vss
 
 * DN positions
-Ndn_base_1 dn_tail vbn_pump dn_base_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_1 dn_base_1 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_2 dn_tail vbn_pump dn_base_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_2 dn_base_2 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_3 dn_tail vbn_pump dn_base_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_3 dn_base_3 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_4 dn_tail vbn_pump dn_base_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_4 dn_base_4 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_5 dn_tail vbn_pump dn_base_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_5 dn_base_5 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_6 dn_tail vbn_pump dn_base_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_6 dn_base_6 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_7 dn_tail vbn_pump dn_base_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_7 dn_base_7 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_8 dn_tail vbn_pump dn_base_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_8 dn_base_8 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_base_9 dn_tail vbn_pump dn_base_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rdn_base_9 dn_base_9 vss {100k*res_scale} $ 400k/4 per contract
-Ndn_trim0_1 dn_tail vbn_pump dn_trim0_1 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_1 dn_trim0_1 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_2 dn_tail vbn_pump dn_trim0_2 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_2 dn_trim0_2 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_3 dn_tail vbn_pump dn_trim0_3 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_3 dn_trim0_3 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_4 dn_tail vbn_pump dn_trim0_4 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_4 dn_trim0_4 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_5 dn_tail vbn_pump dn_trim0_5 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_5 dn_trim0_5 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_6 dn_tail vbn_pump dn_trim0_6 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_6 dn_trim0_6 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_7 dn_tail vbn_pump dn_trim0_7 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_7 dn_trim0_7 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_8 dn_tail vbn_pump dn_trim0_8 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_8 dn_trim0_8 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim0_9 dn_tail vbn_pump dn_trim0_9 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rdn_trim0_9 dn_trim0_9 dn_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ndn_trim1_1 dn_tail vbn_pump dn_trim1_1 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_1 dn_trim1_1 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_2 dn_tail vbn_pump dn_trim1_2 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_2 dn_trim1_2 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_3 dn_tail vbn_pump dn_trim1_3 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_3 dn_trim1_3 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_4 dn_tail vbn_pump dn_trim1_4 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_4 dn_trim1_4 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_5 dn_tail vbn_pump dn_trim1_5 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_5 dn_trim1_5 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_6 dn_tail vbn_pump dn_trim1_6 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_6 dn_trim1_6 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_7 dn_tail vbn_pump dn_trim1_7 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_7 dn_trim1_7 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_8 dn_tail vbn_pump dn_trim1_8 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_8 dn_trim1_8 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim1_9 dn_tail vbn_pump dn_trim1_9 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rdn_trim1_9 dn_trim1_9 dn_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ndn_trim2_1 dn_tail vbn_pump dn_trim2_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_1 dn_trim2_1 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_2 dn_tail vbn_pump dn_trim2_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_2 dn_trim2_2 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_3 dn_tail vbn_pump dn_trim2_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_3 dn_trim2_3 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_4 dn_tail vbn_pump dn_trim2_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_4 dn_trim2_4 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_5 dn_tail vbn_pump dn_trim2_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_5 dn_trim2_5 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_6 dn_tail vbn_pump dn_trim2_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_6 dn_trim2_6 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_7 dn_tail vbn_pump dn_trim2_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_7 dn_trim2_7 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_8 dn_tail vbn_pump dn_trim2_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_8 dn_trim2_8 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim2_9 dn_tail vbn_pump dn_trim2_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rdn_trim2_9 dn_trim2_9 dn_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ndn_trim3_1 dn_tail vbn_pump dn_trim3_1 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_1 dn_trim3_1 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_2 dn_tail vbn_pump dn_trim3_2 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_2 dn_trim3_2 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_3 dn_tail vbn_pump dn_trim3_3 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_3 dn_trim3_3 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_4 dn_tail vbn_pump dn_trim3_4 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_4 dn_trim3_4 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_5 dn_tail vbn_pump dn_trim3_5 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_5 dn_trim3_5 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_6 dn_tail vbn_pump dn_trim3_6 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_6 dn_trim3_6 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_7 dn_tail vbn_pump dn_trim3_7 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_7 dn_trim3_7 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_8 dn_tail vbn_pump dn_trim3_8 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_8 dn_trim3_8 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ndn_trim3_9 dn_tail vbn_pump dn_trim3_9 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rdn_trim3_9 dn_trim3_9 dn_trim3_s {50k*res_scale} $ 400k/8 per contract
+Ndn_base_1 dn_tail vbn_pump dn_base_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_1 dn_base_1 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_2 dn_tail vbn_pump dn_base_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_2 dn_base_2 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_3 dn_tail vbn_pump dn_base_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_3 dn_base_3 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_4 dn_tail vbn_pump dn_base_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_4 dn_base_4 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_5 dn_tail vbn_pump dn_base_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_5 dn_base_5 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_6 dn_tail vbn_pump dn_base_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_6 dn_base_6 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_7 dn_tail vbn_pump dn_base_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_7 dn_base_7 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_8 dn_tail vbn_pump dn_base_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_8 dn_base_8 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_base_9 dn_tail vbn_pump dn_base_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_base_9 dn_base_9 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim0_1 dn_tail vbn_pump dn_trim0_1 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_1 dn_trim0_1 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_2 dn_tail vbn_pump dn_trim0_2 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_2 dn_trim0_2 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_3 dn_tail vbn_pump dn_trim0_3 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_3 dn_trim0_3 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_4 dn_tail vbn_pump dn_trim0_4 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_4 dn_trim0_4 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_5 dn_tail vbn_pump dn_trim0_5 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_5 dn_trim0_5 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_6 dn_tail vbn_pump dn_trim0_6 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_6 dn_trim0_6 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_7 dn_tail vbn_pump dn_trim0_7 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_7 dn_trim0_7 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_8 dn_tail vbn_pump dn_trim0_8 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_8 dn_trim0_8 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim0_9 dn_tail vbn_pump dn_trim0_9 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim0_9 dn_trim0_9 dn_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ndn_trim1_1 dn_tail vbn_pump dn_trim1_1 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_1 dn_trim1_1 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_2 dn_tail vbn_pump dn_trim1_2 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_2 dn_trim1_2 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_3 dn_tail vbn_pump dn_trim1_3 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_3 dn_trim1_3 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_4 dn_tail vbn_pump dn_trim1_4 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_4 dn_trim1_4 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_5 dn_tail vbn_pump dn_trim1_5 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_5 dn_trim1_5 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_6 dn_tail vbn_pump dn_trim1_6 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_6 dn_trim1_6 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_7 dn_tail vbn_pump dn_trim1_7 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_7 dn_trim1_7 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_8 dn_tail vbn_pump dn_trim1_8 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_8 dn_trim1_8 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim1_9 dn_tail vbn_pump dn_trim1_9 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim1_9 dn_trim1_9 dn_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ndn_trim2_1 dn_tail vbn_pump dn_trim2_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_1 dn_trim2_1 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_2 dn_tail vbn_pump dn_trim2_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_2 dn_trim2_2 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_3 dn_tail vbn_pump dn_trim2_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_3 dn_trim2_3 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_4 dn_tail vbn_pump dn_trim2_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_4 dn_trim2_4 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_5 dn_tail vbn_pump dn_trim2_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_5 dn_trim2_5 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_6 dn_tail vbn_pump dn_trim2_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_6 dn_trim2_6 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_7 dn_tail vbn_pump dn_trim2_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_7 dn_trim2_7 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_8 dn_tail vbn_pump dn_trim2_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_8 dn_trim2_8 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim2_9 dn_tail vbn_pump dn_trim2_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim2_9 dn_trim2_9 dn_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ndn_trim3_1 dn_tail vbn_pump dn_trim3_1 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_1 dn_trim3_1 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_2 dn_tail vbn_pump dn_trim3_2 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_2 dn_trim3_2 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_3 dn_tail vbn_pump dn_trim3_3 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_3 dn_trim3_3 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_4 dn_tail vbn_pump dn_trim3_4 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_4 dn_trim3_4 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_5 dn_tail vbn_pump dn_trim3_5 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_5 dn_trim3_5 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_6 dn_tail vbn_pump dn_trim3_6 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_6 dn_trim3_6 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_7 dn_tail vbn_pump dn_trim3_7 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_7 dn_trim3_7 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_8 dn_tail vbn_pump dn_trim3_8 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_8 dn_trim3_8 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ndn_trim3_9 dn_tail vbn_pump dn_trim3_9 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rdn_trim3_9 dn_trim3_9 dn_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
 
 * copy of DN positions
-Ncopy_base_1 copy_tail vbn_pump copy_base_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_1 copy_base_1 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_2 copy_tail vbn_pump copy_base_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_2 copy_base_2 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_3 copy_tail vbn_pump copy_base_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_3 copy_base_3 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_4 copy_tail vbn_pump copy_base_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_4 copy_base_4 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_5 copy_tail vbn_pump copy_base_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_5 copy_base_5 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_6 copy_tail vbn_pump copy_base_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_6 copy_base_6 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_7 copy_tail vbn_pump copy_base_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_7 copy_base_7 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_8 copy_tail vbn_pump copy_base_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_8 copy_base_8 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_base_9 copy_tail vbn_pump copy_base_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, fins and l set by the vbn_pump contract
-Rcopy_base_9 copy_base_9 vss {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim0_1 copy_tail vbn_pump copy_trim0_1 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_1 copy_trim0_1 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_2 copy_tail vbn_pump copy_trim0_2 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_2 copy_trim0_2 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_3 copy_tail vbn_pump copy_trim0_3 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_3 copy_trim0_3 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_4 copy_tail vbn_pump copy_trim0_4 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_4 copy_trim0_4 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_5 copy_tail vbn_pump copy_trim0_5 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_5 copy_trim0_5 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_6 copy_tail vbn_pump copy_trim0_6 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_6 copy_trim0_6 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_7 copy_tail vbn_pump copy_trim0_7 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_7 copy_trim0_7 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_8 copy_tail vbn_pump copy_trim0_8 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_8 copy_trim0_8 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim0_9 copy_tail vbn_pump copy_trim0_9 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, fins and l set by the vbn_pump contract
-Rcopy_trim0_9 copy_trim0_9 copy_trim0_s {400k*res_scale} $ 400k/1 per contract
-Ncopy_trim1_1 copy_tail vbn_pump copy_trim1_1 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_1 copy_trim1_1 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_2 copy_tail vbn_pump copy_trim1_2 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_2 copy_trim1_2 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_3 copy_tail vbn_pump copy_trim1_3 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_3 copy_trim1_3 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_4 copy_tail vbn_pump copy_trim1_4 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_4 copy_trim1_4 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_5 copy_tail vbn_pump copy_trim1_5 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_5 copy_trim1_5 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_6 copy_tail vbn_pump copy_trim1_6 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_6 copy_trim1_6 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_7 copy_tail vbn_pump copy_trim1_7 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_7 copy_trim1_7 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_8 copy_tail vbn_pump copy_trim1_8 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_8 copy_trim1_8 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim1_9 copy_tail vbn_pump copy_trim1_9 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, fins and l set by the vbn_pump contract
-Rcopy_trim1_9 copy_trim1_9 copy_trim1_s {200k*res_scale} $ 400k/2 per contract
-Ncopy_trim2_1 copy_tail vbn_pump copy_trim2_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_1 copy_trim2_1 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_2 copy_tail vbn_pump copy_trim2_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_2 copy_trim2_2 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_3 copy_tail vbn_pump copy_trim2_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_3 copy_trim2_3 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_4 copy_tail vbn_pump copy_trim2_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_4 copy_trim2_4 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_5 copy_tail vbn_pump copy_trim2_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_5 copy_trim2_5 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_6 copy_tail vbn_pump copy_trim2_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_6 copy_trim2_6 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_7 copy_tail vbn_pump copy_trim2_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_7 copy_trim2_7 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_8 copy_tail vbn_pump copy_trim2_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_8 copy_trim2_8 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim2_9 copy_tail vbn_pump copy_trim2_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, fins and l set by the vbn_pump contract
-Rcopy_trim2_9 copy_trim2_9 copy_trim2_s {100k*res_scale} $ 400k/4 per contract
-Ncopy_trim3_1 copy_tail vbn_pump copy_trim3_1 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_1 copy_trim3_1 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_2 copy_tail vbn_pump copy_trim3_2 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_2 copy_trim3_2 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_3 copy_tail vbn_pump copy_trim3_3 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_3 copy_trim3_3 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_4 copy_tail vbn_pump copy_trim3_4 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_4 copy_trim3_4 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_5 copy_tail vbn_pump copy_trim3_5 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_5 copy_trim3_5 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_6 copy_tail vbn_pump copy_trim3_6 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_6 copy_trim3_6 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_7 copy_tail vbn_pump copy_trim3_7 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_7 copy_trim3_7 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_8 copy_tail vbn_pump copy_trim3_8 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_8 copy_trim3_8 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
-Ncopy_trim3_9 copy_tail vbn_pump copy_trim3_9 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, fins and l set by the vbn_pump contract
-Rcopy_trim3_9 copy_trim3_9 copy_trim3_s {50k*res_scale} $ 400k/8 per contract
+Ncopy_base_1 copy_tail vbn_pump copy_base_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_1 copy_base_1 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_2 copy_tail vbn_pump copy_base_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_2 copy_base_2 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_3 copy_tail vbn_pump copy_base_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_3 copy_base_3 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_4 copy_tail vbn_pump copy_base_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_4 copy_base_4 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_5 copy_tail vbn_pump copy_base_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_5 copy_base_5 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_6 copy_tail vbn_pump copy_base_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_6 copy_base_6 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_7 copy_tail vbn_pump copy_base_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_7 copy_base_7 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_8 copy_tail vbn_pump copy_base_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_8 copy_base_8 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_base_9 copy_tail vbn_pump copy_base_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ base weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_base_9 copy_base_9 vss {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim0_1 copy_tail vbn_pump copy_trim0_1 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_1 copy_trim0_1 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_2 copy_tail vbn_pump copy_trim0_2 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_2 copy_trim0_2 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_3 copy_tail vbn_pump copy_trim0_3 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_3 copy_trim0_3 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_4 copy_tail vbn_pump copy_trim0_4 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_4 copy_trim0_4 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_5 copy_tail vbn_pump copy_trim0_5 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_5 copy_trim0_5 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_6 copy_tail vbn_pump copy_trim0_6 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_6 copy_trim0_6 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_7 copy_tail vbn_pump copy_trim0_7 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_7 copy_trim0_7 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_8 copy_tail vbn_pump copy_trim0_8 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_8 copy_trim0_8 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim0_9 copy_tail vbn_pump copy_trim0_9 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 1, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim0_9 copy_trim0_9 copy_trim0_s {400k*res_scale} $ 400k/1, so every weight drops 67 mV at its current
+Ncopy_trim1_1 copy_tail vbn_pump copy_trim1_1 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_1 copy_trim1_1 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_2 copy_tail vbn_pump copy_trim1_2 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_2 copy_trim1_2 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_3 copy_tail vbn_pump copy_trim1_3 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_3 copy_trim1_3 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_4 copy_tail vbn_pump copy_trim1_4 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_4 copy_trim1_4 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_5 copy_tail vbn_pump copy_trim1_5 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_5 copy_trim1_5 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_6 copy_tail vbn_pump copy_trim1_6 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_6 copy_trim1_6 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_7 copy_tail vbn_pump copy_trim1_7 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_7 copy_trim1_7 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_8 copy_tail vbn_pump copy_trim1_8 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_8 copy_trim1_8 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim1_9 copy_tail vbn_pump copy_trim1_9 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 2, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim1_9 copy_trim1_9 copy_trim1_s {200k*res_scale} $ 400k/2, so every weight drops 67 mV at its current
+Ncopy_trim2_1 copy_tail vbn_pump copy_trim2_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_1 copy_trim2_1 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_2 copy_tail vbn_pump copy_trim2_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_2 copy_trim2_2 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_3 copy_tail vbn_pump copy_trim2_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_3 copy_trim2_3 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_4 copy_tail vbn_pump copy_trim2_4 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_4 copy_trim2_4 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_5 copy_tail vbn_pump copy_trim2_5 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_5 copy_trim2_5 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_6 copy_tail vbn_pump copy_trim2_6 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_6 copy_trim2_6 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_7 copy_tail vbn_pump copy_trim2_7 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_7 copy_trim2_7 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_8 copy_tail vbn_pump copy_trim2_8 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_8 copy_trim2_8 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim2_9 copy_tail vbn_pump copy_trim2_9 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 4, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim2_9 copy_trim2_9 copy_trim2_s {100k*res_scale} $ 400k/4, so every weight drops 67 mV at its current
+Ncopy_trim3_1 copy_tail vbn_pump copy_trim3_1 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_1 copy_trim3_1 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_2 copy_tail vbn_pump copy_trim3_2 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_2 copy_trim3_2 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_3 copy_tail vbn_pump copy_trim3_3 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_3 copy_trim3_3 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_4 copy_tail vbn_pump copy_trim3_4 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_4 copy_trim3_4 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_5 copy_tail vbn_pump copy_trim3_5 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_5 copy_trim3_5 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_6 copy_tail vbn_pump copy_trim3_6 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_6 copy_trim3_6 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_7 copy_tail vbn_pump copy_trim3_7 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_7 copy_trim3_7 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_8 copy_tail vbn_pump copy_trim3_8 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_8 copy_trim3_8 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
+Ncopy_trim3_9 copy_tail vbn_pump copy_trim3_9 vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight 8, the same instance as the bias_gen reference scaled by its weight
+Rcopy_trim3_9 copy_trim3_9 copy_trim3_s {50k*res_scale} $ 400k/8, so every weight drops 67 mV at its current
 
 * trim switches
 * Give DN and copy separate switches. A shared switch leaves a path from copy_tail to dn_tail through both positions when the bit is off.

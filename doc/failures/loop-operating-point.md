@@ -1,0 +1,7 @@
+# No operating point for the oscillator and loop decks
+
+## Cause
+The TSPC flip-flops of prog_div hold their state on dynamic nodes, which at DC connect only through off devices. With div2_tspc driving its clock from a buffer whose input is AC coupled, the clock sits at a middle level in the DC solution, and every oscillator and loop deck failed its operating point after gmin and source stepping. The first oscillator run of the loop bench at tt showed it.
+
+## Fix
+Every bench deck shunts each node with 10 GOhm (`.option rshunt=1e10`), which adds 33 pA on vctrl, and holds the prog_div clock low in the initial conditions of the whole loop. The oscillator bench loads div2_tspc with the 2.2 fF that prog_div's clock pin presents, since the ring frequency does not depend on the divider beyond that load.
