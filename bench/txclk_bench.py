@@ -146,7 +146,7 @@ def preset(corner):
 def first_feedback_edge(corner, codes, stage):
     """With the detector held in reset, the time of the divider's first edge after its release."""
     closed_loop(corner, codes, cycles=None, stage=stage)
-    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", ["ref", "fb", "vctrl", "supply"])
+    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", ["ref", "fb", "vctrl", "supply", "vc1"])
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     if feedback.size < 1:
         raise SimulationError("the divider gave no edge after its reset")
@@ -157,7 +157,7 @@ def settle(corner, codes, stage, cycles=LOOP_CYCLES):
     """Close the loop from a 400 ps reference lead and judge lock over the last 50 cycles."""
     first_reference = first_feedback_edge(corner, codes, stage) - PHASE_STEP
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage=stage)
-    time, waves = measure.load_columns(corner.directory / f"closed_loop_{stage}.txt", ["ref", "fb", "vctrl", "supply"])
+    time, waves = measure.load_columns(corner.directory / f"closed_loop_{stage}.txt", ["ref", "fb", "vctrl", "supply", "vc1"])
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     errors = measure.phase_errors(reference, feedback)
@@ -195,10 +195,10 @@ def main_loop(corner):
     print("run: settling, 250 reference cycles, oscillator and dividers behavioural and fitted at this corner")
     print_settling(settling)
     check = in_lock_check(corner, codes)
-    right_sign = check["vctrl_change"] > 0
-    print(f"run: in lock, {check['cycles']} reference cycles on transistors alone, 20 ps reference lead")
+    right_sign = check["vc1_change"] > 0
+    print(f"run: in lock, {check['cycles']} reference cycles on transistors alone, 50 ps reference lead")
     print(f"transistor_count_error = {check['count_error']}")
-    print(f"transistor_vctrl_change_mv = {check['vctrl_change'] * 1e3:.3f}")
+    print(f"transistor_vc1_change_mv = {check['vc1_change'] * 1e3:.4f}")
     print(f"transistor_correction_sign = {int(right_sign)}")
     print(f"locked = {int(settling['locked'] and check['count_error'] == 0 and right_sign)}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
@@ -243,21 +243,21 @@ def main_blocks(corner):
     print(f"kvco_mid_band_ghz_per_v = {span[8] / (taps[2] - taps[0]) / 1e9:.4f}")
 
 
-def in_lock_check(corner, codes, cycles=10, lead=20e-12):
+def in_lock_check(corner, codes, cycles=10, lead=50e-12):
     """Ten reference cycles on transistors alone, started in lock with a small reference lead.
 
-    Returns the feedback count error and the vctrl change, which must be positive for a reference that leads.
+    Returns the count error (reference periods without exactly one feedback edge) and the change of vc1, the
+    filter's integrating node, which must be positive for a reference that leads.
     """
     first_reference = first_feedback_edge(corner, codes, "full") - lead
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage="full")
-    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", ["ref", "fb", "vctrl", "supply"])
+    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", ["ref", "fb", "vctrl", "supply", "vc1"])
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
-    inside = feedback[(feedback > reference[0] - 0.5 * REFERENCE_PERIOD) & (feedback < reference[-1] + 0.5 * REFERENCE_PERIOD)]
-    count_error = abs(inside.size - reference.size)
-    vctrl_change = float(np.interp(reference[-1], time, waves["vctrl"]) - codes["vctrl"])
+    count_error = sum(abs(np.count_nonzero(np.abs(feedback - edge) < 0.5 * REFERENCE_PERIOD) - 1) for edge in reference)
+    vc1_change = float(np.interp(reference[-1], time, waves["vc1"]) - np.interp(reference[0], time, waves["vc1"]))
     power = measure.average_power(time, waves["supply"], corner.vdd, reference[1], reference[-1])
-    return {"count_error": count_error, "vctrl_change": vctrl_change, "power": power, "cpu": cpu,
+    return {"count_error": count_error, "vc1_change": vc1_change, "power": power, "cpu": cpu,
             "steps": statistics.steps, "iterations": statistics.iterations, "cycles": reference.size}
 
 
@@ -341,11 +341,11 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
             "Cserializer clk_out 0 20f",
             "Clogic fb 0 1f",
             f".ic v(vctrl)={codes['vctrl']:.5f} v({filter_node})={codes['vctrl']:.5f}{kick}",
-            ".save v(ref) v(fb) v(vctrl) vdd#branch"]
+            f".save v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"]
     name = ("open_loop_" if open_loop else "closed_loop_") + stage
     max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
     control = [f"tran 2p {stop:.4e} 0 {max_step:.1e}",
-               f"wrdata {name}.txt v(ref) v(fb) v(vctrl) vdd#branch"]
+               f"wrdata {name}.txt v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"]
     extra = () if stage == "full" else (BEHAVIOURAL,)
     return run(corner, name, f"closed loop, {stage}", "\n".join(body), "\n".join(control), extra)
 

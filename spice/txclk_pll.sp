@@ -39,7 +39,8 @@ Xring vtail vbp clkp clkn divp divn vdd vss ring
 * buffers and dividers
 Xbuffer_clk clkp clkn clk_out vdd vss buffer
 Xbuffer_div divp divn divclk vdd vss buffer
-Xdiv2 divclk div_rst half vdd vss div2_tspc
+* Keep div2_tspc running in reset, because prog_div clears its count only on clock edges.
+Xdiv2 divclk vss half vdd vss div2_tspc
 Xprog half n_sel0 n_sel1 div_rst fb vdd vss prog_div
 
 * wires between blocks
