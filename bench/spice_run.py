@@ -38,7 +38,7 @@ LEVELS = (ROOT / "spice" / "ring.sp", ROOT / "spice" / "txclk_pll.sp")
 BEHAVIOURAL = ROOT / "bench" / "behavioural.sp"
 
 
-def deck_text(corner, title, body, control, extra=()):
+def deck_text(corner, title, body, control, extra=(), solver="klu"):
     includes = [f".include {path}" for path in (corner.header, corner.netlist, *LEVELS, *extra)]
     return "\n".join([
         f"* {title}",
@@ -46,9 +46,8 @@ def deck_text(corner, title, body, control, extra=()):
         ".param mismatch=0",
         ".option method=trap",
         "* Shunt every node with 10 GOhm, because the TSPC divider's dynamic nodes leave the DC operating point",
-        "* singular. It adds 33 pA on vctrl, about 0.02 ps of static phase error. KLU keeps the whole loop's",
-        "* transient from collapsing its time step at divider edges, where the default solver fails.",
-        ".option rshunt=1e10 klu",
+        "* singular. It adds 33 pA on vctrl, about 0.02 ps of static phase error.",
+        ".option rshunt=1e10" + (" klu" if solver == "klu" else ""),
         body,
         ".control",
         "set num_threads=1",
@@ -74,11 +73,16 @@ class RunStatistics:
         self.iterations = int(number("Transient iterations"))
 
 
-def run(corner, name, title, body, control, extra=()):
-    """Write a deck in the corner's folder, run ngspice on it and return (log text, statistics, cpu seconds)."""
+def run(corner, name, title, body, control, extra=(), solver="klu"):
+    """Write a deck in the corner's folder, run ngspice on it and return (log text, statistics, cpu seconds).
+
+    KLU keeps the whole loop's transient from collapsing its time step at divider edges, where the default
+    solver fails, but it misses the oscillator bench's operating point at some bands and supplies, where
+    the default solver finds it.
+    """
     deck = corner.directory / f"{name}.sp"
     log_path = corner.directory / f"{name}.log"
-    deck.write_text(deck_text(corner, title, body, control, extra))
+    deck.write_text(deck_text(corner, title, body, control, extra, solver))
     print(f"running {name} at {corner.name}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log_file:

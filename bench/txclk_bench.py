@@ -96,7 +96,8 @@ class Oscillator:
                         "meas tran t_stop when v(clkp)=v(clkn) rise=10",
                         f"echo oscillator_point {index} $&t_start $&t_stop"]
         self.runs += 1
-        log, _, _ = run(self.corner, f"oscillator_{self.runs}", "oscillator tuning", "\n".join(body), "\n".join(control))
+        log, _, _ = run(self.corner, f"oscillator_{self.runs}", "oscillator tuning", "\n".join(body), "\n".join(control),
+                        solver="sparse")
         results = {}
         for line in log.splitlines():
             if line.startswith("oscillator_point"):
