@@ -45,10 +45,11 @@ loop-bringup: deps
 	TXCLK_LOOP_RUN=bringup signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # tuning curves of all bands
+# The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.
 tuning: deps
-	signoff sim $(CONFIG) blocks --corner $(CORNER)
+	-signoff sim $(CONFIG) blocks --corner $(CORNER)
 	$(PYTHON) bench/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
-		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic)"
+		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
 
 pending:
 	@echo "signoff/pending, the items not met or not built yet:"

@@ -81,4 +81,4 @@ The plan was reviewed before any design work, from the requirements and the plan
      - A swing reference taken as a fraction of vdd gives about -1 %/% of pushing.
      - breaks supply_pushing
      - The replica forces its low level to vbp, the symmetric-load condition, with no vdd-ratio reference.
-     - By structure in ``spice/replica_bias.sp``, and supply_pushing at every corner (oscillator part of the blocks bench).
+     - By structure in ``spice/replica_bias.sp``. supply_pushing is printed by the oscillator part of the blocks bench at every corner and is not met yet (0.33 to 1.21 %/% over the four corners measured), so it stays pending.

@@ -30,7 +30,33 @@ Each leaf block is one hand-written subcircuit in `spice/`, with the reason for 
 
 Every figure below comes from a simulation of the schematic netlists in ngspice 45 with mismatch off. No layout exists yet, and nothing here is from the model, which is not built yet. Each figure names its run as bench, corner and commit. The rows that are not met or not built yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The figures at tt come from `make tuning` and `make loop`. The other corners come from the clean-clone CI run of commit 6414aa4 (`signoff run signoff/txclk.toml`), which gave the same figures at tt.
+
+| Figure | Value at tt | Limit | Source | Run (bench, corner, commit) |
+|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.29 vdd | 2.020 GHz | at most 3.0 GHz | schematic | blocks (oscillator part), tt, 6414aa4 |
+| Highest frequency, band 15 at 0.64 vdd | 5.673 GHz | at least 4.5 GHz | schematic | blocks (oscillator part), tt, 6414aa4 |
+| Smallest overlap of adjacent bands | 59.2 % | at least 10 % | schematic | blocks (oscillator part), tt, 6414aa4 |
+| Supply pushing, worst band (band 15) | 0.617 %/% (not met) | at most 0.25 %/% | schematic | blocks (oscillator part), tt, 6414aa4 |
+| Oscillator gain at lock, band 7 | 2.172 GHz/V | none | schematic | loop, tt, 5c6d32d |
+| Band and trim chosen for N = 16 | band 7, trim 6 | none | schematic | loop, tt, 5c6d32d |
+| Lock from a 400 ps reference lead | locked | locked | schematic, settling and in-lock runs | loop, tt, 5c6d32d |
+| Static phase error | 7.91 ps | at most 40 ps | schematic, settling run | loop, tt, 5c6d32d |
+| Feedback edges in 10 cycles on transistors | one in every reference period | one each | schematic, in-lock run | loop, tt, 5c6d32d |
+| vc1 change for a 50 ps reference lead | +0.350 mV | positive | schematic, in-lock run | loop, tt, 5c6d32d |
+| Analog power in lock, 4 GHz, buffer into 20 fF | 0.688 mW | at most 20 mW | schematic, in-lock run | loop, tt, 5c6d32d |
+
+| Corner | Band, trim | Gain at lock | Static phase error | Locked | Power | fmin, fmax | Overlap | Pushing |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7, 6 | 2.17 GHz/V | 7.91 ps | yes | 0.688 mW | 2.02, 5.67 GHz | 59 % | 0.62 %/% |
+| ss_hot | 9, 15 | 0.90 GHz/V | 6.56 ps | yes | 0.768 mW | 2.11, 4.58 GHz | 41 % | 1.21 %/% |
+| ss_cold | 12, 7 | 1.88 GHz/V | 8.93 ps | yes | 0.592 mW | not measured | not measured | not measured |
+| ff_cold | 5, 2 | 3.40 GHz/V | 7.27 ps | yes | 0.669 mW | 2.20, 6.65 GHz | 70 % | 0.33 %/% |
+| ff_hot | 2, 4 | 2.59 GHz/V | 7.48 ps | yes | 0.798 mW | 2.998, 7.24 GHz | 48 % | 0.60 %/% |
+
+Every figure in the corner table is schematic, from the loop bench and the oscillator part of the blocks bench in that CI run. Static phase error is from the settling run and power from the in-lock run. The oscillator bench stopped at ss_cold, because band 0 at the low tap was too slow to give ten ring periods in its 5.5 ns window. Supply pushing misses its limit at every corner measured. The loop at ss_hot locks with trim 15, the largest current that the trim table holds, because the measured gain there is less than half of tt's.
+
+The loop bench runs the specification's two runs, because the whole loop on transistors takes far more than 25 CPU minutes a corner. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator runs at the same corner. It runs 250 reference cycles. The in-lock run puts every block on transistors for ten reference cycles, starting from the locked control voltage. At tt the settling run took 847 s of CPU for 203 142 steps, and the in-lock run took 257 s for 20 290 steps and 65 423 Newton iterations. The bring-up from behavioural blocks is in `doc/bringup.md`, the tuning curves are in `doc/tuning_tt.png`, and the design review is in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -38,7 +64,7 @@ The project needs `signoff`, the sign-off command of this machine, on the PATH t
 
 ## Commands
 
-You run the closed loop at one corner with `make loop`, which prints lock, the static phase error and the analog power:
+You run the closed loop at one corner with `make loop`, which prints lock, the static phase error and the analog power. It exits non-zero while a row of its bench, such as model agreement, is not measured yet:
 
 ```
 make loop CORNER=tt
