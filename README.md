@@ -2,7 +2,7 @@
 
 nestring-txclk is the transmit clock PLL of a multi-lane serial PHY. It multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to a half-rate clock of 3.0, 3.5, 4.0 or 4.5 GHz, for line rates of 6 to 9 Gb/s. It is a pre-layout design on the ASAP7 predictive FinFET models, low-threshold devices only, for 0.7 V ±5 % and -40 to 125 °C.
 
-The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply, and serializer ripple on vdd cancels to first order without a regulator. Coarse frequency comes from 16 tail-current bands and fine frequency from the control voltage. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump trimmed in 16 steps and a series R-C filter with a shunt C.
+The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply, and serializer ripple on vdd cancels to first order without a regulator. The first cut does not reach that aim yet, and its measured supply pushing is in the results below. Coarse frequency comes from 16 tail-current bands and fine frequency from the control voltage. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump trimmed in 16 steps and a series R-C filter with a shunt C.
 
 ## Block diagram
 
