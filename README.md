@@ -56,7 +56,7 @@ The figures at tt come from `make tuning` and `make loop`. The other corners com
 
 Every figure in the corner table is schematic, from the loop bench and the oscillator part of the blocks bench in that CI run. Static phase error is from the settling run and power from the in-lock run. The oscillator bench stopped at ss_cold, because band 0 at the low tap was too slow to give ten ring periods in its 5.5 ns window. Supply pushing misses its limit at every corner measured. The loop at ss_hot locks with trim 15, the largest current that the trim table holds, because the measured gain there is less than half of tt's.
 
-The loop bench runs the specification's two runs, because the whole loop on transistors takes far more than 25 CPU minutes a corner. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator runs at the same corner. It runs 250 reference cycles. The in-lock run puts every block on transistors for ten reference cycles, starting from the locked control voltage. At tt the settling run took 847 s of CPU for 203 142 steps, and the in-lock run took 257 s for 20 290 steps and 65 423 Newton iterations. The bring-up from behavioural blocks is in `doc/bringup.md`, the tuning curves are in `doc/tuning_tt.png`, and the design review is in `doc/design_review.rst`.
+The loop bench runs the specification's two runs, because the whole loop on transistors takes far more than 25 CPU minutes a corner. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator runs at the same corner. It runs 250 reference cycles. The in-lock run puts every block on transistors for ten reference cycles, starting from the locked control voltage. At tt the settling run took 847 s of CPU for 203 142 steps, and the in-lock run took 257 s for 20 290 steps and 65 423 Newton iterations. The whole loop on transistors was run once at tt for 250 reference cycles at most 2 ps a step (netlists of commit 81d16be, before div2_tspc ran through reset). It locked with a static phase error of 11.1 ps and drew 0.687 mW, after 6707 s of CPU, 503 120 steps and 1 628 502 Newton iterations. The bring-up from behavioural blocks is in `doc/bringup.md`, the tuning curves are in `doc/tuning_tt.png`, and the design review is in `doc/design_review.rst`.
 
 ## Sign-off
 

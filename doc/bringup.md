@@ -14,8 +14,10 @@ The table gives the stages in swap order, as run at tt from commit 5f834c7 with 
 | pfd | + pfd | pump, oscillator and dividers | yes | -4.37 ps | 0.42 ps | 259 s | 203 142 |
 | pump | + pump | oscillator and dividers | yes | -7.93 ps | 0.31 ps | 787 s | 203 142 |
 | settling | + vctrl_force (off) | oscillator and dividers | yes | -7.91 ps | 0.30 ps | 854 s | 203 142 |
-| full | all blocks | none | see below | | | | |
+| full | all blocks | none | yes | -11.1 ps | 2.3 ps | 6707 s | 503 120 |
 
 Each swap is a group of blocks that the loop sees through one interface. The transistor detector moved the static phase error by 2.9 ps and the transistor pump by 3.6 ps more, while vctrl_force moved it by 0.02 ps. How each block's mechanisms share those shifts was not separated. Every stage started at 418 to 420 ps and swung to between -76 and -81 ps before it settled.
+
+The full row was run once at tt with the same codes, at most 2 ps a step, on the netlists of commit 81d16be. That netlist still held div2_tspc in reset with div_rst, so prog_div's first period after the release was 1 ns instead of 4 ns (`doc/failures/prog_div-reset-without-clock.md`). The loop took that as a phase error of -1.59 ns in its tenth cycle and still pulled in and locked, with 1 628 502 Newton iterations and 0.687 mW in lock.
 
 The last swap, the ring with its bias, buffers and dividers, raised the cost by far more than the other swaps together. At 5 ps steps the whole loop stopped on a time step collapse at the divider clock's edges, and at 2 ps each step costs about 13 ms of CPU (see `doc/failures/loop-timestep-collapse.md`). The loop bench therefore uses the specification's two runs, with the settling stage as its settling run, and keeps the whole run as `make loop-full`.
