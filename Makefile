@@ -51,13 +51,14 @@ tuning: deps
 	$(PYTHON) bench/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
 		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
 
+PRINT_PENDING := echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending
+
 pending:
-	@echo "signoff/pending, the items not met or not built yet:"
-	@cat signoff/pending
+	@$(PRINT_PENDING)
 
 # everything CI runs
 check: test
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	signoff run $(CONFIG); status=$$?; $(PRINT_PENDING); exit $$status
 
 clean:
 	rm -rf build
