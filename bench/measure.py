@@ -92,3 +92,12 @@ def average_power(time, current, volts, start, stop):
     inside = (time >= start) & (time <= stop)
     charge = np.trapezoid(current[inside], time[inside])
     return -volts * charge / (time[inside][-1] - time[inside][0])
+
+
+def count_errors(reference_edges, feedback_edges, period):
+    """Reference edges that do not have exactly one feedback edge within half a period, summed as |count - 1|."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size < 1:
+        raise WaveformError("no reference edge to count against")
+    return int(sum(abs(np.count_nonzero(np.abs(feedback_edges - edge) < 0.5 * period) - 1) for edge in reference_edges))

@@ -22,6 +22,8 @@ DIVIDER_RELEASE = 2e-9
 # 3.5 ps edges and the run stops.
 WHOLE_LOOP_MAX_STEP = 2e-12
 
+LOOP_WAVES = ["ref", "fb", "vctrl", "supply", "vc1"]
+
 BENCH_CELLS = """
 .subckt bench_inverter in out vdd vss
 Nn out in vss vss nmos_lvt l=21n nfin=2
@@ -147,7 +149,7 @@ def preset(corner):
 def first_feedback_edge(corner, codes, stage):
     """With the detector held in reset, the time of the divider's first edge after its release."""
     closed_loop(corner, codes, cycles=None, stage=stage)
-    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", ["ref", "fb", "vctrl", "supply", "vc1"])
+    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", LOOP_WAVES)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     if feedback.size < 1:
         raise SimulationError("the divider gave no edge after its reset")
@@ -158,7 +160,7 @@ def settle(corner, codes, stage, cycles=LOOP_CYCLES):
     """Close the loop from a 400 ps reference lead and judge lock over the last 50 cycles."""
     first_reference = first_feedback_edge(corner, codes, stage) - PHASE_STEP
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage=stage)
-    time, waves = measure.load_columns(corner.directory / f"closed_loop_{stage}.txt", ["ref", "fb", "vctrl", "supply", "vc1"])
+    time, waves = measure.load_columns(corner.directory / f"closed_loop_{stage}.txt", LOOP_WAVES)
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     errors = measure.phase_errors(reference, feedback)
@@ -252,10 +254,10 @@ def in_lock_check(corner, codes, cycles=10, lead=50e-12):
     """
     first_reference = first_feedback_edge(corner, codes, "full") - lead
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage="full")
-    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", ["ref", "fb", "vctrl", "supply", "vc1"])
+    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", LOOP_WAVES)
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
-    count_error = sum(abs(np.count_nonzero(np.abs(feedback - edge) < 0.5 * REFERENCE_PERIOD) - 1) for edge in reference)
+    count_error = measure.count_errors(reference, feedback, REFERENCE_PERIOD)
     vc1_change = float(np.interp(reference[-1], time, waves["vc1"]) - np.interp(reference[0], time, waves["vc1"]))
     power = measure.average_power(time, waves["supply"], corner.vdd, reference[1], reference[-1])
     return {"count_error": count_error, "vc1_change": vc1_change, "power": power, "cpu": cpu,
@@ -303,7 +305,8 @@ def wire_loads(nets):
 
 
 def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
-    """The loop at a bring-up stage. With cycles None, the detector stays in reset until the first feedback edge."""
+    """The loop at a bring-up stage. With cycles None, the detector stays in reset and the run ends 1.25 reference
+    periods after the divider's release."""
     vdd = corner.vdd
     open_loop = cycles is None
     select = code_bits("n_sel", n_select(DIVIDE), 2)

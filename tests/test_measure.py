@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import (WaveformError, average_power, falling_edges, frequency, load_columns,
+from measure import (WaveformError, average_power, count_errors, falling_edges, frequency, load_columns,
                      lock_state, phase_errors, rising_edges)
 
 
@@ -101,3 +101,25 @@ def test_too_few_edges_fail():
     time = np.linspace(0, 1e-9, 101)
     with pytest.raises(WaveformError):
         frequency(time, np.zeros_like(time), 0.35)
+
+
+def test_count_is_clean_for_one_edge_a_period():
+    reference = np.arange(10) * 4e-9
+    assert count_errors(reference, reference + 50e-12, 4e-9) == 0
+
+
+def test_count_sees_an_extra_and_a_missing_edge():
+    reference = np.arange(10) * 4e-9
+    feedback = np.sort(np.append(reference + 50e-12, 3 * 4e-9 + 1e-9))
+    assert count_errors(reference, feedback, 4e-9) == 1
+    assert count_errors(reference, np.delete(reference, 6), 4e-9) == 1
+
+
+def test_count_sees_a_feedback_at_half_the_rate():
+    reference = np.arange(10) * 4e-9
+    assert count_errors(reference, reference[::2], 4e-9) == 5
+
+
+def test_count_needs_reference_edges():
+    with pytest.raises(WaveformError):
+        count_errors([], [1e-9], 4e-9)
