@@ -8,3 +8,6 @@ The cascode gate now comes from two stacked 6-fin diodes, which depend on the bi
 
 ## Run
 The supply step was a pair of DC operating points at band 8 with vdd at 0.99 and 1.01 times nominal at tt, with the bench vbn reference and isum load unchanged.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

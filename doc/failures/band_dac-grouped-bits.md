@@ -8,3 +8,6 @@ Every unit of bits 1 to 3 is now its own 16-fin instance on the shared bit drain
 
 ## Run
 The mismatch loop ran at tt with mismatch=1 and seeds 1 to 10, sweeping all 16 codes by DC operating points with the bench of 4 uA into a 4-fin reference diode and the 64-fin replica diode with 50 uA on isum.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

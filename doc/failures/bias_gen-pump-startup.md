@@ -8,3 +8,6 @@ The start-up pull-down now has two NMOS devices in series, gated by vbn and vbn_
 
 ## Run that showed it
 The en-rising bench at tt (vdd at 0.70 V, en stepped from 0 to vdd at 20 ns through 1 kOhm) ended with Ip at 1.6 nA after 130 ns, while the vbn core settled in 2.5 ns. The vdd ramp bench and the DC operating point did not show it, because there pgate rises and falls together with tap. After the fix the same bench settles Ip to 1 % in 4.2 ns.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

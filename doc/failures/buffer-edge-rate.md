@@ -8,3 +8,6 @@ The output stage now has 36 NMOS and 48 PMOS fins behind a 10 and 14 fin predriv
 
 ## How it showed
 The ring-driven bench at 4 GHz (four-stage copy of the draft delay cell, 20 fF plus 1 fF wire on the output) measured the edges at tt and then at ss_hot.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

@@ -5,3 +5,6 @@ The first cut passed the AND output through two extra 1-fin inverters before the
 
 ## Fix
 The two delay inverters were removed and the NMOS stack of the AND was widened to 2 fins. The same bench then measured 54 ps at tt, 40 ps at ff_cold and 78 ps at ss_hot, with no dead zone down to a 1 ps error at any corner.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

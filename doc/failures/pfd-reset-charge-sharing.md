@@ -5,3 +5,6 @@ In the first cut the reset PMOS sat between the clock PMOS and up_x. While the c
 
 ## Fix
 The reset PMOS now connects to vdd and the clock PMOS connects to up_x, so the clock device isolates up_x from the middle node when reset ends. In the pfd transient bench (250 MHz aligned inputs, 1 ps step), which showed the fault at tt, ff_hot, ff_cold and ss_hot, up_x now stays within 45 mV of vss at all five corners.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

@@ -5,3 +5,6 @@ With clk low, every TSPC output stage has its pmos and its clocked nmos stack of
 
 ## Fix
 Starting the bench with clk high drives the output stages at DC, and this converged at tt, ss_hot and ff_hot. At ss_cold and ff_cold the leakage is so low that the operating point failed even with clk high, so those runs start the transient with uic, and rst high flushes the flops within five clk cycles. A closed-loop deck should start from uic, or at least hold the prog_div clk high at time zero.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

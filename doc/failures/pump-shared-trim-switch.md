@@ -5,3 +5,6 @@ The first netlist let each DN position and its NMOS copy share one trim switch, 
 
 ## Fix
 The DN positions and the copy positions now have separate trim switches (8 fins per unit weight each), which costs four devices. The same sweep then gave UP/DN mismatch under 0.1 % at trims 0, 7 and 15 across the control window.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

@@ -5,3 +5,6 @@ In a 20 ns run that ramped vdd from zero in 10 ns, the ring did not oscillate an
 
 ## Fix
 No circuit change: vbp reaches its level within about 35 ns, well inside the sequencer's 64-cycle bias wait of 256 ns. The loop benches start from the DC operating point, where vbp is already settled. A start-up run of the whole loop from a supply ramp is left for the blocks bench.
+
+## Runs
+Shown by a ring deck with an ideal isum at tt, run by hand on the working tree before commit b54c2fc. That deck is not in the repository.

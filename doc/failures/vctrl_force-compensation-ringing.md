@@ -5,3 +5,6 @@ The first cut compensated the force amplifier with a 0.25 pF Miller capacitor. A
 
 ## Fix
 The Miller capacitor was cut to 0.05 pF, which lowers the output inductance five times while the resistive part of the switched load still holds the phase margin. The same tt bench then settled vc1 to 1 mV in 30 to 36 ns for all four codes.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

@@ -5,3 +5,6 @@ With a 2-fin NMOS mirror under the PMOS input pair, the mirror drains sat about 
 
 ## Fix
 The mirror was widened to 6 fins per side, which drops its gate voltage by about 40 mV, and the output NMOS was scaled with it. The output NMOS was then set 4 % above the 40 times mirror ratio (250 fins), which centers the systematic offset over the window. The DC force bench then gave 0.58 mV at ss_hot and 0.10 mV at tt on the low level.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.

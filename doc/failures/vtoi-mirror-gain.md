@@ -5,3 +5,6 @@ The pass device drain sits at vctrl while the output device drain sits at the is
 
 ## Fix
 The pass and output devices were widened to 128 fins at l=84n, which lowers the current density and brings the bow to 1.3 % at tt. The sense resistor was raised to 6.54k so that gv at the window middle comes back to 160 uS. The intercept of about -2.3 uA remains and is a property of the topology.
+
+## Runs
+Shown and fixed in the block's own bench deck, run by hand on the working tree before commit b54c2fc, which holds the fixed block. That deck is not in the repository.
