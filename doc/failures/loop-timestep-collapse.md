@@ -7,4 +7,4 @@ With every block on transistors and 5 ps as the largest step, ngspice cut its st
 The bench decks use the KLU solver, and whole-loop runs step at 2 ps or less. The 16 ns open-loop run and the 56 ns start-up run at tt then complete. The cost is about 2.5 times the steps of a 5 ps run. This is why the whole loop needs far more than 25 CPU minutes, and the loop bench uses the specification's two runs.
 
 ## Runs
-Each case was a hand-edited copy of the loop bench's open-loop deck at tt from commit 81d16be. The 2 ps fix is in commit 5c6d32d, whose in-lock run at tt completed.
+Each case was a hand-edited copy of the loop bench's open-loop deck at tt, written by the working tree between commits b54c2fc and 81d16be. KLU and the 2 ps step are in commit 81d16be, whose in-lock run at tt (`make loop`) completed.
