@@ -6,14 +6,16 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/txclk.toml
 
+# ss and ff stand for both slow or both fast corners
+RUN_CORNERS := $(if $(filter ss ff,$(CORNER)),$(filter $(CORNER)_%,$(CORNERS)),$(CORNER))
 ifneq ($(words $(CORNER)),1)
-$(error CORNER must name one corner, one of: $(CORNERS))
+$(error CORNER must name one corner, one of: $(CORNERS), or ss or ff for both slow or both fast)
 endif
-ifeq ($(filter $(CORNER),$(CORNERS)),)
-$(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS))
+ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
+$(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup tuning check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks tuning check pending clean
 
 all: check
 
@@ -32,17 +34,27 @@ deps: $(VENV)/installed
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# closed loop at one corner
+# Run a bench at each corner of RUN_CORNERS and fail if any run failed.
+SIM_EACH = status=0; for corner in $(RUN_CORNERS); do $(1) signoff sim $(CONFIG) $(2) --corner $$corner || status=1; done; exit $$status
+
+# closed loop
 loop: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@$(call SIM_EACH,,loop)
 
 # whole loop on transistors, 250 reference cycles
 loop-full: deps
-	TXCLK_LOOP_RUN=full signoff sim $(CONFIG) loop --corner $(CORNER)
+	@$(call SIM_EACH,TXCLK_LOOP_RUN=full,loop)
 
 # behavioural loop, then each swap to transistors
 loop-bringup: deps
-	TXCLK_LOOP_RUN=bringup signoff sim $(CONFIG) loop --corner $(CORNER)
+	@$(call SIM_EACH,TXCLK_LOOP_RUN=bringup,loop)
+
+# oscillator, divider, pump and model parameters
+blocks: deps
+	@status=0; for corner in $(RUN_CORNERS); do \
+		signoff sim $(CONFIG) blocks --corner $$corner || status=1; \
+		signoff sim $(CONFIG) pump --corner $$corner || status=1; \
+	done; exit $$status
 
 # tuning curves of all bands
 # The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.

@@ -35,15 +35,18 @@ class Corner:
 
 
 LEVELS = (ROOT / "spice" / "ring.sp", ROOT / "spice" / "txclk_pll.sp")
-BEHAVIOURAL = ROOT / "bench" / "behavioural.sp"
+BENCH = ROOT / "bench"
+BEHAVIOURAL = BENCH / "behavioural.sp"
+STIMULUS = BENCH / "stimulus.sp"
 
 
-def deck_text(corner, title, body, control, extra=(), solver="klu"):
-    includes = [f".include {path}" for path in (corner.header, corner.netlist, *LEVELS, *extra)]
+def deck_text(corner, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS):
+    includes = [f".include {path}" for path in (corner.header, corner.netlist, STIMULUS, *levels, *extra)]
+    settings = {"mismatch": 0, **(params or {})}
     return "\n".join([
         f"* {title}",
         *includes,
-        ".param mismatch=0",
+        *(f".param {name}={value}" for name, value in settings.items()),
         ".option method=trap",
         "* Shunt every node with 10 GOhm, because the TSPC divider's dynamic nodes leave the DC operating point",
         "* singular. It adds 33 pA on vctrl, about 0.02 ps of static phase error.",
@@ -73,7 +76,19 @@ class RunStatistics:
         self.iterations = int(number("Transient iterations"))
 
 
-def run(corner, name, title, body, control, extra=(), solver="klu"):
+def run_deck(corner, name, deck, control, params=None, solver="klu"):
+    """Run a plain bench deck from bench/ with the corner's models and cells, its .param values set by params.
+
+    The deck's own .param lines give the defaults, and the lines written after its include override them.
+    """
+    path = BENCH / deck
+    if not path.is_file():
+        raise SimulationError(f"bench deck {path} does not exist")
+    title = path.read_text().splitlines()[0].lstrip("* ").strip()
+    return run(corner, name, title, "", control, extra=(path,), solver=solver, params=params, levels=())
+
+
+def run(corner, name, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS):
     """Write a deck in the corner's folder, run ngspice on it and return (log text, statistics, cpu seconds).
 
     KLU keeps the whole loop's transient from collapsing its time step at divider edges, where the default
@@ -82,7 +97,7 @@ def run(corner, name, title, body, control, extra=(), solver="klu"):
     """
     deck = corner.directory / f"{name}.sp"
     log_path = corner.directory / f"{name}.log"
-    deck.write_text(deck_text(corner, title, body, control, extra, solver))
+    deck.write_text(deck_text(corner, title, body, control, extra, solver, params, levels))
     print(f"running {name} at {corner.name}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log_file:

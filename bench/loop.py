@@ -1,0 +1,235 @@
+"""Loop bench"""
+
+import os
+from functools import lru_cache
+
+import numpy as np
+
+import measure
+import search
+from oscillator import Oscillator
+from spice_run import BEHAVIOURAL, SimulationError, run
+from stimulus import code_bits, n_select, static_inputs, wire_loads
+
+DIVIDE = 16
+REFERENCE_PERIOD = 1 / search.REFERENCE_HZ
+PHASE_STEP = 400e-12
+LOOP_CYCLES = 250
+MAX_STEP = 5e-12
+DIVIDER_RELEASE = 2e-9
+
+# Step the whole transistor loop at 2 ps or less, because at 5 ps its time step collapses on the divider clock's
+# 3.5 ps edges and the run stops.
+WHOLE_LOOP_MAX_STEP = 2e-12
+
+LOOP_WAVES = ["ref", "fb", "vctrl", "supply", "vc1"]
+
+
+def preset(corner):
+    """Band, trim and locked control voltage for N = 16 at this corner, with the fitted tuning curve."""
+    vdd = corner.vdd
+    oscillator = Oscillator(corner)
+
+    # count the taps of every band the search visits
+    @lru_cache(maxsize=None)
+    def frequency_at(band, tap):
+        return oscillator.measure([(band, search.TAPS[tap] * vdd)])[0]
+
+    calibration = search.calibrate(frequency_at, DIVIDE)
+    band, trim = calibration["band"], calibration["trim"]
+    print(f"band {band}, trim {trim}, delta {calibration['delta']}, fail {int(calibration['fail'])}", flush=True)
+    if calibration["fail"]:
+        raise SimulationError("calibration set the fail flag, no band reaches the rate")
+
+    # solve the tuning curve for the locked control voltage
+    taps = np.array([search.TAPS[tap] * vdd for tap in ("low", "mid", "high")])
+    curve = np.array([frequency_at(band, tap) for tap in ("low", "mid", "high")])
+    target = DIVIDE * search.REFERENCE_HZ
+    if not curve[0] < target < curve[2]:
+        raise SimulationError(f"band {band} spans {curve[0] / 1e9:.3f} to {curve[2] / 1e9:.3f} GHz, not {target / 1e9} GHz")
+    fit = np.polyfit(taps - taps[1], curve, 2)
+    vctrl = float(np.interp(target, curve, taps))
+    for _ in range(2):
+        measured = oscillator.measure([(band, vctrl)])[0]
+        vctrl += (target - measured) / np.polyval(np.polyder(fit), vctrl - taps[1])
+    kvco = float(np.polyval(np.polyder(fit), vctrl - taps[1]))
+    print(f"locked control voltage {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V", flush=True)
+    return {"band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco, "delta": calibration["delta"],
+            "model": {"f0": float(fit[2]), "v0": float(taps[1]), "kv": float(fit[1]), "kv2": float(fit[0])}}
+
+
+def first_feedback_edge(corner, codes, stage):
+    """With the detector held in reset, the time of the divider's first edge after its release."""
+    closed_loop(corner, codes, cycles=None, stage=stage)
+    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", LOOP_WAVES)
+    feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
+    if feedback.size < 1:
+        raise SimulationError("the divider gave no edge after its reset")
+    return feedback[0]
+
+
+def settle(corner, codes, stage, cycles=LOOP_CYCLES):
+    """Close the loop from a 400 ps reference lead and judge lock over the last 50 cycles."""
+    first_reference = first_feedback_edge(corner, codes, stage) - PHASE_STEP
+    _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage=stage)
+    time, waves = measure.load_columns(corner.directory / f"closed_loop_{stage}.txt", LOOP_WAVES)
+    reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
+    feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
+    errors = measure.phase_errors(reference, feedback)
+    np.savetxt(corner.directory / f"phase_error_{stage}.txt", np.column_stack([reference[:errors.size], errors]),
+               header="reference edge (s), feedback minus reference (s)")
+    result = {"errors": errors, "cpu": cpu, "steps": statistics.steps, "iterations": statistics.iterations}
+    if errors.size >= 50:
+        result["locked"], result["final"], result["worst"] = measure.lock_state(errors)
+        result["power"] = measure.average_power(time, waves["supply"], corner.vdd, reference[-51], reference[-1])
+    return result
+
+
+def main(corner):
+    """The closed loop as the specification's two runs, or whole on transistors with TXCLK_LOOP_RUN=full."""
+    if os.environ.get("TXCLK_LOOP_RUN") == "bringup":
+        main_bringup(corner)
+        return
+    codes = preset(corner)
+    print(f"kvco_ghz_per_v = {codes['kvco'] / 1e9:.4f}")
+    print(f"band = {codes['band']}")
+    print(f"trim = {codes['trim']}")
+    print(f"vctrl_lock_v = {codes['vctrl']:.4f}")
+    if os.environ.get("TXCLK_LOOP_RUN") == "full":
+        result = settle(corner, codes, "full")
+        print("run: whole loop on transistors, 250 reference cycles")
+        print_settling(result)
+        print(f"locked = {int(result['locked'])}")
+        print(f"power_mw = {result['power'] * 1e3:.3f}")
+        print(f"cpu_s = {result['cpu']:.0f}")
+        print(f"steps = {result['steps']}")
+        print(f"newton_iterations = {result['iterations']}")
+        return
+
+    settling = settle(corner, codes, "settling")
+    print("run: settling, 250 reference cycles, oscillator and dividers behavioural and fitted at this corner")
+    print_settling(settling)
+    check = in_lock_check(corner, codes)
+    right_sign = check["vc1_change"] > 0
+    print(f"run: in lock, {check['cycles']} reference cycles on transistors alone, 50 ps reference lead")
+    print(f"transistor_count_error = {check['count_error']}")
+    print(f"transistor_vc1_change_mv = {check['vc1_change'] * 1e3:.4f}")
+    print(f"transistor_correction_sign = {int(right_sign)}")
+    print(f"locked = {int(settling['locked'] and check['count_error'] == 0 and right_sign)}")
+    print(f"power_mw = {check['power'] * 1e3:.3f}")
+    print(f"settling_cpu_s = {settling['cpu']:.0f}")
+    print(f"settling_steps = {settling['steps']}")
+    print(f"cpu_s = {check['cpu']:.0f}")
+    print(f"steps = {check['steps']}")
+    print(f"newton_iterations = {check['iterations']}")
+
+
+def print_settling(result):
+    print(f"initial_phase_error_ps = {abs(result['errors'][0]) * 1e12:.1f}")
+    print(f"lock_deviation_ps = {result['worst'] * 1e12:.2f}")
+    print(f"settled = {int(result['locked'])}")
+    print(f"static_phase_error_ps = {abs(result['final']) * 1e12:.2f}")
+
+
+def in_lock_check(corner, codes, cycles=10, lead=50e-12):
+    """Ten reference cycles on transistors alone, started in lock with a small reference lead.
+
+    Returns the count error (reference periods without exactly one feedback edge) and the change of vc1, the
+    filter's integrating node, which must be positive for a reference that leads.
+    """
+    first_reference = first_feedback_edge(corner, codes, "full") - lead
+    _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage="full")
+    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", LOOP_WAVES)
+    reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
+    feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
+    count_error = measure.count_errors(reference, feedback, REFERENCE_PERIOD)
+    vc1_change = float(np.interp(reference[-1], time, waves["vc1"]) - np.interp(reference[0], time, waves["vc1"]))
+    power = measure.average_power(time, waves["supply"], corner.vdd, reference[1], reference[-1])
+    return {"count_error": count_error, "vc1_change": vc1_change, "power": power, "cpu": cpu,
+            "steps": statistics.steps, "iterations": statistics.iterations, "cycles": reference.size}
+
+
+def main_bringup(corner):
+    """Close the loop on behavioural blocks, then swap them for transistors one group at a time.
+
+    The last swap, the oscillator and dividers, is the whole loop of make loop-full.
+    """
+    codes = preset(corner)
+    for stage in ("behavioural", "pfd", "pump", "settling"):
+        result = settle(corner, codes, stage)
+        print(f"stage {stage}: locked {int(result['locked'])}, static phase error {result['final'] * 1e12:.2f} ps, "
+              f"deviation {result['worst'] * 1e12:.2f} ps, {result['cpu']:.0f} s CPU, {result['steps']} steps, "
+              f"{result['iterations']} iterations", flush=True)
+
+
+CORE_NETS = ("vbn_pump", "up", "upb", "dn", "dnb", "vc1")
+
+
+def loop_instances(stage, codes):
+    """The loop as a stage of the bring-up: behavioural blocks swapped for transistors one at a time."""
+    tune = codes["model"]
+    oscillator = (f"Xosc vctrl vbn pll_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd 0 oscillator_model "
+                  f"f0={tune['f0']:.6e} v0={tune['v0']:.5f} kv={tune['kv']:.6e} kv2={tune['kv2']:.6e} divide={DIVIDE}")
+    if stage == "full":
+        return ["Xpll ref pll_en pfd_rst div_rst cal_en cal_sel0 cal_sel1 band0 band1 band2 band3 "
+                "trim0 trim1 trim2 trim3 n_sel0 n_sel1 fb clk_out vctrl vdd 0 txclk_pll"], "xpll.xcore.vc1"
+    if stage == "settling":
+        return ["Xcore ref fb pll_en pfd_rst cal_en cal_sel0 cal_sel1 trim0 trim1 trim2 trim3 vctrl vbn vdd 0 txclk_core",
+                oscillator, *wire_loads(("vctrl", "vbn", "fb"))], "xcore.vc1"
+    pfd = "pfd" if stage in ("pfd", "pump") else "pfd_model"
+    pump = "pump" if stage == "pump" else "pump_model"
+    return [f"Xpfd ref fb pfd_rst up upb dn dnb vdd 0 {pfd}",
+            f"Xpump up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd 0 {pump}",
+            "Xbias pll_en vbn vbn_pump vdd 0 bias_gen",
+            "Xfilter vctrl vc1 0 loop_filter",
+            oscillator, *wire_loads(CORE_NETS + ("vctrl", "vbn", "fb"))], "vc1"
+
+
+def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
+    """The loop at a bring-up stage. With cycles None, the detector stays in reset and the run ends 1.25 reference
+    periods after the divider's release."""
+    vdd = corner.vdd
+    open_loop = cycles is None
+    select = code_bits("n_sel", n_select(DIVIDE), 2)
+    inputs = {"pll_en": 1, "cal_en": 0, "cal_sel0": 1, "cal_sel1": 0,
+              **code_bits("band", codes["band"], 4), **code_bits("trim", codes["trim"], 4), **select}
+    release = DIVIDER_RELEASE
+    if open_loop:
+        stop = release + 1.25 * REFERENCE_PERIOD
+        reference_delay = stop
+        detector_release = 2 * stop
+    else:
+        stop = first_reference + (cycles - 0.5) * REFERENCE_PERIOD
+        reference_delay = first_reference
+        detector_release = first_reference - 1e-9
+    edge = 20e-12
+    instances, filter_node = loop_instances(stage, codes)
+    kick = (f" v(xpll.xoscillator.clkp)={vdd} v(xpll.xoscillator.clkn)={0.5 * vdd} v(xpll.xoscillator.half)=0"
+            if stage == "full" else "")
+    body = [f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}", static_inputs(inputs, vdd),
+
+            # reference with real edges
+            f"Vref_src ref_src 0 pulse(0 {vdd} {reference_delay - 2 * edge} {edge} {edge} "
+            f"{REFERENCE_PERIOD / 2 - edge} {REFERENCE_PERIOD})",
+            "Xref_first ref_src ref_mid vbench 0 bench_inverter",
+            "Xref_second ref_mid ref_drive vbench 0 bench_inverter",
+            "Rref ref_drive ref 200",
+
+            # resets from the sequencer
+            f"Vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {detector_release} {vdd} {detector_release + edge} 0)",
+            "Rpfd_rst pfd_rst_src pfd_rst 1k",
+            f"Vdiv_rst div_rst_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)",
+            "Rdiv_rst div_rst_src div_rst 1k",
+            *wire_loads(("ref", "pfd_rst", "div_rst")),
+
+            *instances,
+            "Cserializer clk_out 0 20f",
+            "Clogic fb 0 1f",
+            f".ic v(vctrl)={codes['vctrl']:.5f} v({filter_node})={codes['vctrl']:.5f}{kick}",
+            f".save v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"]
+    name = ("open_loop_" if open_loop else "closed_loop_") + stage
+    max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
+    control = [f"tran 2p {stop:.4e} 0 {max_step:.1e}",
+               f"wrdata {name}.txt v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"]
+    extra = () if stage == "full" else (BEHAVIOURAL,)
+    return run(corner, name, f"closed loop, {stage}", "\n".join(body), "\n".join(control), extra)
