@@ -14,7 +14,11 @@ module txclk_lock_detect #(
 );
 
     localparam int WINDOW_TARGET = 64;
-    localparam int LOCK_WINDOWS  = 4;
+
+    // Four windows span 256 cycles, so a ring off by less than 1/256 (0.4 %) can count four
+    // 64s in a row between two slips. Lock then rises for at most two windows, until the
+    // window that holds the next slip clears it and latches loss_of_lock.
+    localparam int LOCK_WINDOWS = 4;
 
     logic [2:0] good_windows;
 

@@ -76,7 +76,6 @@ module txclk_sequencer #(
     typedef enum logic [1:0] {
         MEASURE_TRIAL,
         MEASURE_BASE,
-        MEASURE_ABOVE,
         MEASURE_DONE
     } measure_t;
 
@@ -89,7 +88,6 @@ module txclk_sequencer #(
     logic [COUNT_WIDTH-1:0] kept_count;
     logic                   kept_valid;
     logic [COUNT_WIDTH-1:0] above_count;
-    logic                   above_valid;
     logic [COUNT_WIDTH-1:0] low_count;
     logic [COUNT_WIDTH-1:0] high_count;
     logic                   recounted;
@@ -185,7 +183,6 @@ module txclk_sequencer #(
             kept_count  <= '0;
             kept_valid  <= 1'b0;
             above_count <= '0;
-            above_valid <= 1'b0;
             low_count   <= '0;
             high_count  <= '0;
             recounted   <= 1'b0;
@@ -211,7 +208,6 @@ module txclk_sequencer #(
                 trial_bit   <= 2'd3;
                 band_kept   <= '0;
                 kept_valid  <= 1'b0;
-                above_valid <= 1'b0;
                 recounted   <= 1'b0;
                 band        <= manual ? band_setting : 4'b1000;
                 if (manual) begin
@@ -255,10 +251,8 @@ module txclk_sequencer #(
                                         band_kept  <= band;
                                         kept_count <= window_count;
                                         kept_valid <= 1'b1;
-                                    end else if (trial_bit == 2'd0) begin
-                                        // the dropped last trial is the next band up
+                                    end else begin
                                         above_count <= window_count;
-                                        above_valid <= 1'b1;
                                     end
                                     if (trial_bit == 2'd0) begin
                                         measuring <= MEASURE_DONE;
@@ -266,15 +260,10 @@ module txclk_sequencer #(
                                         trial_bit <= trial_bit - 1'b1;
                                     end
                                 end
-                                MEASURE_BASE: begin
+                                default: begin
                                     kept_count <= window_count;
                                     kept_valid <= 1'b1;
                                     measuring  <= MEASURE_DONE;
-                                end
-                                default: begin
-                                    above_count <= window_count;
-                                    above_valid <= 1'b1;
-                                    measuring   <= MEASURE_DONE;
                                 end
                             endcase
                         end
@@ -292,14 +281,10 @@ module txclk_sequencer #(
                             band       <= band_kept;
                             state      <= SEARCH_SETTLE;
                             wait_count <= 7'(BAND_SETTLE_CYCLES - 1);
-                        end else if (band_kept != 4'd15 && !above_valid) begin
-                            // count the next band up
-                            measuring  <= MEASURE_ABOVE;
-                            band       <= band_kept + 1'b1;
-                            state      <= SEARCH_SETTLE;
-                            wait_count <= 7'(BAND_SETTLE_CYCLES - 1);
                         end else begin
-                            // keep the band whose count is nearer the target
+                            // Keep the band whose count is nearer the target. Every trial
+                            // after the last dropped one was kept, so that dropped trial is
+                            // the next band up and its count needs no window of its own.
                             band       <= (band_kept != 4'd15 && above_nearer) ? band_kept + 1'b1
                                                                                : band_kept;
                             state      <= LOW_SETTLE;
