@@ -15,7 +15,7 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks tuning check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks tuning rtl-lint rtl-synth rtl-table check pending clean
 
 all: check
 
@@ -62,6 +62,32 @@ tuning: deps
 	-signoff sim $(CONFIG) blocks --corner $(CORNER)
 	$(PYTHON) bench/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
 		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
+
+# control logic
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+SYNTH_DIR := build/rtl
+ASAP7_LIB_DIR ?= $(FLOW_HOME)/platforms/asap7/lib/NLDM
+SYNTH_CELL_GROUPS := SEQ SIMPLE INVBUF AO OA
+SYNTH_LIBS := $(foreach group,$(SYNTH_CELL_GROUPS),$(SYNTH_DIR)/lib/$(group)_LVT_SS.lib)
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module txclk_ctrl $(RTL_SOURCES)
+
+# The slow Liberty (SS) of the low-threshold cells, unpacked where the kit ships it compressed
+$(SYNTH_DIR)/lib/%_LVT_SS.lib:
+	@mkdir -p $(@D)
+	@source=$$(ls $(ASAP7_LIB_DIR)/asap7sc7p5t_$*_LVT_SS_nldm_*.lib* 2>/dev/null | head -n 1); \
+	if [ -z "$$source" ]; then echo "no $* LVT SS Liberty in $(ASAP7_LIB_DIR)"; exit 1; fi; \
+	echo "unpacking $$source"; \
+	case "$$source" in *.gz) gunzip -c "$$source" > $@.part ;; *) cp "$$source" $@.part ;; esac; \
+	mv $@.part $@
+
+rtl-synth: $(SYNTH_LIBS)
+	TMPDIR=/tmp SYNTH_DIR=$(SYNTH_DIR) SYNTH_LIBS="$(SYNTH_LIBS)" yosys -q -l $(SYNTH_DIR)/synth.log -c rtl/txclk_synth.tcl
+
+# trim table from its generator
+rtl-table:
+	python3 rtl/gen_trim_table.py rtl/txclk_trim_table.sv
 
 PRINT_PENDING := echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending
 
