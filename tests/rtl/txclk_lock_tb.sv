@@ -170,11 +170,12 @@ module txclk_lock_tb;
     int early_locks = 0;
     always @(posedge lock) if (watch_lock) early_locks++;
 
-    // Stop just before the watchdog beacon changes, so that the returning reference changes it
-    // on its first edge and the watchdog clears as early as it can.
-    task automatic stop_reference(input realtime length_ps);
+    // Stop at a chosen beacon phase. Just after a beacon change (phase 0) the watchdog takes
+    // longest to fire. Just before one (phase 3) the returning reference changes the beacon on
+    // its first edge and the watchdog clears as early as it can.
+    task automatic stop_reference(input realtime length_ps, input logic [1:0] beacon_phase);
         @(negedge ref_clk);
-        while (dut.watchdog.beacon_divider[1:0] != 2'b11) begin
+        while (dut.watchdog.beacon_divider[1:0] != beacon_phase) begin
             @(negedge ref_clk);
         end
         ref_running = 1'b0;
@@ -272,7 +273,7 @@ module txclk_lock_tb;
     // stopped reference, without and with auto_recal
     task automatic scenario_watchdog();
         start_and_lock(8'h00);
-        stop_reference(1.0e6);
+        stop_reference(1.0e6, 2'd0);
         check(lock_drop_time > 0 && lock_drop_time - stop_time <= 100.0e3,
               "lock drops within 100 ns of the reference stopping");
         $display("lock dropped %0.1f ns after the reference stopped", (lock_drop_time - stop_time) / 1.0e3);
@@ -287,9 +288,10 @@ module txclk_lock_tb;
         check(lock, "lock again without a calibration");
 
         write_register(ADDR_CTRL, MANUAL | AUTO_RECAL | 8'h04);
-        stop_reference(1.0e6);
+        stop_reference(1.0e6, 2'd3);
         check(lock_drop_time > 0 && lock_drop_time - stop_time <= 100.0e3,
               "lock drops within 100 ns of the second stop");
+        $display("lock dropped %0.1f ns after the second stop", (lock_drop_time - stop_time) / 1.0e3);
         check(dut.sequencer.busy, "with auto_recal a lost reference starts a calibration");
         @(posedge lock);
         relock_time = $realtime;
