@@ -1,0 +1,97 @@
+# Control logic
+
+The control logic calibrates and watches the loop. It is synthesisable SystemVerilog in this folder, one module a file, with `txclk_ctrl` as the top. Everything except the feedback counter and the watchdog's counter runs on the rising edge of the 250 MHz reference. The divided clock is counted in its own domain by a 9-bit Gray counter, and the reference samples that count on its falling edge, half a period away from the edge at which a locked fb_clk rises. A locked loop therefore counts exactly 64 in every 64-cycle window. The reference domain sums the difference of successive samples, so a 256-cycle window can count beyond the Gray counter's 512 states.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| ref_clk | in | Reference clock, 250 MHz |
+| rst_n | in | Asynchronous reset, released on the second edge of each clock |
+| fb_clk | in | Divided clock |
+| reg_addr[3:0], reg_wdata[7:0], reg_we, reg_re | in | Register bus, sampled on the rising reference edge |
+| reg_rdata[7:0] | out | Read data, registered |
+| band[3:0], trim[3:0], n_sel[1:0] | out | Band, pump current and divider codes |
+| cal_en, cal_sel[1:0] | out | vctrl force and tap (cal_sel 00 low, 01 middle, 10 high) |
+| pll_en | out | Bias enable, high when enabled |
+| pfd_rst | out | Detector reset, high while held |
+| div_rst | out | Divider reset, high while the divider output is held low |
+| lock, fail | out | Status, also in STATUS |
+
+A write takes effect on the rising edge at which reg_we is high. A read returns the register on reg_rdata from the rising edge at which reg_re is high, and reg_rdata holds it until the next read. Every analog control output comes from a flop, so none of them glitches.
+
+## Registers
+
+| Register | Address | Bits | Access |
+|---|---|---|---|
+| ID | 0x0 | 0x71 | read |
+| CTRL | 0x1 | 0 start (clears itself), 2:1 n_sel, 3 manual, 4 auto_recal | read and write |
+| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done | read, write 1 to clear bits 1 and 2 |
+| BAND | 0x3 | 3:0 band found, or the band for manual mode | read and write |
+| TRIM | 0x4 | 3:0 trim found, or the trim for manual mode | read and write |
+| COUNT | 0x5 | low byte of the last window count | read |
+| DELTA | 0x6 | last gain count difference, 0 to 255 | read |
+
+Other addresses read 0. A calibration result overwrites BAND and TRIM when it is found, and a failed calibration leaves them unchanged.
+
+## Calibration
+
+After reset the logic is idle with the bias off, the divider and detector in reset and the force off. Nothing starts until you write CTRL with start set. The start takes n_sel from the same write, and a later write to n_sel takes effect only at the next start. The sequencer then steps through the phases below.
+
+| Phase | Length in reference cycles | Outputs |
+|---|---|---|
+| Bias wait | 64 | pll_en high, divider and detector in reset, middle tap forced |
+| Band search | 4 to 5 windows of 8 + 64 | divider running, middle tap forced |
+| Gain count at the low tap | 16 + 256 | low tap forced |
+| Gain count at the high tap | 16 + 256 | high tap forced |
+| Middle tap and divider pulse | 16 + 1 | middle tap forced, div_rst high for the last cycle |
+| Tracking | until the next start | force off, detector released |
+
+The band search sets one bit at a time from the MSB and keeps it while its window counts at most 64. If every bit drops, band 0 is counted in a separate window. Because every trial after the last dropped one was kept, that dropped trial is the next band up, and its count is compared with the kept band's count. The band nearer 64 is kept. At band 15 there is no next band.
+
+The gain counts give Δ, the high tap count minus the low tap count, and trim comes from the table in `txclk_trim_table.sv`. If the target lies in the outer fifth of the window, that is when (256 - low count) / Δ is below 0.2 or above 0.8, the next band toward it is taken and both gain counts are repeated once. fail is set when band 15 counts under 256 at the high tap or band 0 counts over 256 at the low tap. The logic then keeps the detector in reset and tries no lock until the next start.
+
+At the end, div_rst is high for one cycle with the middle tap forced, and div_rst, cal_en and pfd_rst all fall on the next reference edge.
+
+## Lock and loss of lock
+
+In tracking the logic counts 64-cycle windows back to back. lock is set after four windows of exactly 64 in a row, and any window that is not 64 clears it and sets loss_of_lock. Note that a ring less than 0.4 % off frequency can count four 64s between two slips. Lock then rises for one or two windows before the next slip clears it.
+
+A watchdog in the fb_clk domain clears lock and sets ref_lost when 16 fb_clk cycles pass without a change of a beacon that the reference toggles every fourth cycle. lock is gated by a flop of the watchdog in the fb_clk domain, which lets it fall while the reference is stopped. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration with the n_sel in use. A lost reference during calibration always restarts the calibration, because its counts are spoilt.
+
+## Manual mode
+
+With manual set at start, the sequencer takes band and trim from BAND and TRIM, skips the search and the gain counts, and goes from the bias wait to the middle tap and the divider pulse.
+
+## Trim table
+
+`gen_trim_table.py` writes `txclk_trim_table.sv`. It holds the pump current law, Icp = 1.5 µA × (trim + 4) at 0.7 V and 10 kΩ, and the loop target, a 3.1 MHz crossover from 256-cycle counts over 0.29 to 0.64 of vdd. For each Δ it picks the code whose current is nearest the target, which gives trim + 4 = round(325.8 / Δ) clamped to 0 to 15. Δ = 0 gives 15, and the sequencer clamps Δ into 0 to 255 before the table. You change the law in `pump_current_a` and regenerate the table:
+
+```
+make rtl-table
+```
+
+## Checks
+
+| Command | What it checks |
+|---|---|
+| `make rtl-lint` | `verilator --lint-only -Wall` on every module |
+| `make rtl-synth` | Yosys with read_slang onto the ASAP7 low-threshold cells at the slow Liberty corner, with no latch allowed, and prints the cell count |
+| `make test` | the RTL unit tests in Icarus and the reset test, among the project's other tests |
+
+The reset test is `reset_unknowns()` in `bench/logic_reset.py`. It runs `tests/rtl/txclk_reset_tb.sv` with fb_clk running and with it stopped, and counts the unknown output bits after rst_n has been asserted and released. It fails on a compile error, a crash or a missing output.
+
+The band-search fault in `tests/faults/band_search_side.patch` keeps a bit when its window counts more than 64. Applied to a copy with `patch -p1`, it fails 11 of the calibration unit tests.
+
+## Results
+
+These figures come from the RTL at commit 60f6b06, in Icarus for the simulations and in Yosys 0.69 for synthesis. They are not from the model or from transistors.
+
+| Figure | Value | Run |
+|---|---|---|
+| Cells after synthesis | 1302, of which 229 flip-flops | `make rtl-synth` |
+| Cell area | 190.7 µm² | `make rtl-synth` |
+| Unknown output bits after reset | 0 | `reset_unknowns()` |
+| Start to end of calibration, band 7 at N = 16 | 926 reference cycles (3.7 µs) | calibration testbench, linear ring of 2.2 GHz/V |
+| Start to end of calibration with one gain re-count | 1473 reference cycles (5.9 µs) | calibration testbench, 0.9 GHz/V at N = 12 |
+| Lock drop after the reference stops | 60 to 74 ns | lock testbench, watchdog scenario at both beacon phases and both clock phases |
