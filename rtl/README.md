@@ -85,7 +85,7 @@ The band-search fault in `tests/faults/band_search_side.patch` keeps a bit when 
 
 ## Results
 
-These figures come from the RTL at commit 60f6b06, in Icarus for the simulations and in Yosys 0.69 for synthesis. They are not from the model or from transistors.
+These figures come from the RTL at commit 6f78376, in Icarus for the simulations and in Yosys 0.69 for synthesis. They are not from the model or from transistors.
 
 | Figure | Value | Run |
 |---|---|---|
