@@ -37,12 +37,13 @@ module txclk_sequencer #(
     // Give the bias generator and the replica loop 256 ns to start before the divider runs.
     localparam int BIAS_WAIT_CYCLES = 64;
 
-    // Wait 32 ns after a band change so that no window counts the old band or a replica
-    // bias still slewing. The 2.5-cycle latency of the count synchroniser lies inside it.
+    // Wait 8 cycles after a band change so that no window counts the old band or a replica
+    // bias still slewing. The count synchroniser lags 2.5 cycles, which leaves 22 ns.
     localparam int BAND_SETTLE_CYCLES = 8;
 
-    // Wait 64 ns after a tap change. The force charges C1 through at most 2 kOhm, and what
-    // is left after the wait decays early in the 256-cycle window, worth well under a count.
+    // Wait 16 cycles after a tap change. cal_sel follows the state a cycle late and the count
+    // synchroniser lags 2.5 cycles, which leaves 50 ns. The force charges C1 through at most
+    // 2 kOhm (38 ns), and what is left of a tap step decays early in the 256-cycle window.
     // A band change can come with a tap change, so this must not be shorter than
     // BAND_SETTLE_CYCLES.
     localparam int TAP_SETTLE_CYCLES = 16;
