@@ -8,8 +8,8 @@ def image(tmp_path_factory):
     return build("txclk_lock_tb", tmp_path_factory.mktemp("lock"))
 
 
-@pytest.mark.parametrize("scenario", ["lock", "clear", "auto_recal", "watchdog_quiet", "slow_ring", "n_sel",
-                                      "registers"])
+@pytest.mark.parametrize("scenario", ["lock", "clear", "auto_recal", "watchdog_quiet", "slow_ring",
+                                      "calibration_restart", "n_sel", "registers"])
 def test_lock_scenario(image, scenario):
     log = run_checked(image, [f"+scenario={scenario}"])
     assert any(line.startswith("pass: ") for line in log.splitlines())

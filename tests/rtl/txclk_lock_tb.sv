@@ -299,6 +299,21 @@ module txclk_lock_tb;
         check(relock_time - resume_time <= 10.0e6, "lock again within 10 us with auto_recal");
     endtask
 
+    // a lost reference during calibration restarts it
+    task automatic scenario_calibration_restart();
+        write_register(ADDR_CTRL, MANUAL | START);
+        @(negedge div_rst);
+        stop_reference(200.0e3, 2'd0);
+        repeat (8) @(posedge ref_clk);
+        check(div_rst && dut.sequencer.busy, "a lost reference during calibration restarts it from the bias wait");
+        read_register(ADDR_STATUS, value);
+        check(value[2] && !value[1], "STATUS shows ref_lost and no loss_of_lock");
+        wait_tracking();
+        wait_acquisition();
+        wait_windows(4);
+        check(lock, "lock after the restarted calibration");
+    endtask
+
     // no false watchdog at the fastest and a slow divided clock
     task automatic scenario_watchdog_quiet();
         fb_period_ps = 1.0e12 / 650.0e6;
@@ -417,6 +432,7 @@ module txclk_lock_tb;
         else if (scenario == "watchdog_quiet") scenario_watchdog_quiet();
         else if (scenario == "n_sel") scenario_n_sel();
         else if (scenario == "slow_ring") scenario_slow_ring();
+        else if (scenario == "calibration_restart") scenario_calibration_restart();
         else if (scenario == "registers") scenario_registers();
         else begin
             $display("FAIL: unknown scenario %s", scenario);
