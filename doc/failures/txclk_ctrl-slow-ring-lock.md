@@ -4,7 +4,7 @@
 Lock is set after four windows of exactly 64 and cleared by any other window. Four windows span 256 reference cycles, and a ring pinned 0.3 % slow drifts 0.77 divided cycles over them, so between two slips it often counts four or five 64s in a row. In the lock testbench with the divided clock 0.3 % slow, lock rose 38 times in 200 windows and stayed up for at most 128 cycles each time, until the window with the next slip cleared it and latched loss_of_lock. With auto_recal set, each of these clears starts a new calibration. A ring 1 % slow never set lock.
 
 ## Fix
-None in the RTL, because the plan sets lock after four windows. The design review expects a ring pinned 0.3 % slow never to lock, which needs at least six windows (384 cycles against the 333 cycles a 0.3 % drift takes to slip once) and adds 0.5 µs to the lock time. The window count is the localparam LOCK_WINDOWS in `rtl/txclk_lock_detect.sv`, and the lock testbench's slow_ring scenario checks the present behaviour.
+None in the RTL. Four windows is the lock rule that finding DR5 of the design review kept, while the same finding expects a ring pinned 0.3 % slow never to lock. That needs at least six windows (384 cycles against the 333 cycles a 0.3 % drift takes to slip once) and adds 0.5 µs to the lock time. The window count is the localparam LOCK_WINDOWS in `rtl/txclk_lock_detect.sv`, and the lock testbench's slow_ring scenario checks the present behaviour.
 
 ## Runs
 Shown by the slow_ring scenario of `tests/rtl/txclk_lock_tb.sv` in Icarus (RTL, no corner) at commit 6f78376, run by `make test`.
