@@ -8,8 +8,8 @@ import numpy as np
 import measure
 import search
 from oscillator import Oscillator
-from spice_run import BEHAVIOURAL, SimulationError, run
-from stimulus import code_bits, n_select, static_inputs, wire_loads
+from spice_run import SimulationError, run_deck
+from stimulus import code_bits, n_select
 
 DIVIDE = 16
 REFERENCE_PERIOD = 1 / search.REFERENCE_HZ
@@ -162,74 +162,35 @@ def main_bringup(corner):
               f"{result['iterations']} iterations", flush=True)
 
 
-CORE_NETS = ("vbn_pump", "up", "upb", "dn", "dnb", "vc1")
+STAGE_DECKS = {"behavioural": "loop_behavioural.sp", "pfd": "loop_pfd.sp", "pump": "loop_pump.sp",
+               "settling": "loop_settling.sp", "full": "loop_full.sp"}
+FILTER_NODES = {"settling": "xcore.vc1", "full": "xpll.xcore.vc1"}
 
 
-def loop_instances(stage, codes):
-    """The loop as a stage of the bring-up: behavioural blocks swapped for transistors one at a time."""
-    tune = codes["model"]
-    oscillator = (f"Xosc vctrl vbn pll_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd 0 oscillator_model "
-                  f"f0={tune['f0']:.6e} v0={tune['v0']:.5f} kv={tune['kv']:.6e} kv2={tune['kv2']:.6e} divide={DIVIDE}")
-    if stage == "full":
-        return ["Xpll ref pll_en pfd_rst div_rst cal_en cal_sel0 cal_sel1 band0 band1 band2 band3 "
-                "trim0 trim1 trim2 trim3 n_sel0 n_sel1 fb clk_out vctrl vdd 0 txclk_pll"], "xpll.xcore.vc1"
-    if stage == "settling":
-        return ["Xcore ref fb pll_en pfd_rst cal_en cal_sel0 cal_sel1 trim0 trim1 trim2 trim3 vctrl vbn vdd 0 txclk_core",
-                oscillator, *wire_loads(("vctrl", "vbn", "fb"))], "xcore.vc1"
-    pfd = "pfd" if stage in ("pfd", "pump") else "pfd_model"
-    pump = "pump" if stage == "pump" else "pump_model"
-    return [f"Xpfd ref fb pfd_rst up upb dn dnb vdd 0 {pfd}",
-            f"Xpump up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd 0 {pump}",
-            "Xbias pll_en vbn vbn_pump vdd 0 bias_gen",
-            "Xfilter vctrl vc1 0 loop_filter",
-            oscillator, *wire_loads(CORE_NETS + ("vctrl", "vbn", "fb"))], "vc1"
+def code_levels(codes):
+    levels = {"pll_en": 1, "cal_en": 0, "cal_sel0": 1, "cal_sel1": 0, **code_bits("band", codes["band"], 4),
+              **code_bits("trim", codes["trim"], 4), **code_bits("n_sel", n_select(DIVIDE), 2)}
+    return {f"{name}_level": level for name, level in levels.items()}
 
 
 def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
     """The loop at a bring-up stage. With cycles None, the detector stays in reset and the run ends 1.25 reference
     periods after the divider's release."""
-    vdd = corner.vdd
-    open_loop = cycles is None
-    select = code_bits("n_sel", n_select(DIVIDE), 2)
-    inputs = {"pll_en": 1, "cal_en": 0, "cal_sel0": 1, "cal_sel1": 0,
-              **code_bits("band", codes["band"], 4), **code_bits("trim", codes["trim"], 4), **select}
-    release = DIVIDER_RELEASE
-    if open_loop:
-        stop = release + 1.25 * REFERENCE_PERIOD
-        reference_delay = stop
-        detector_release = 2 * stop
+    if cycles is None:
+        stop = DIVIDER_RELEASE + 1.25 * REFERENCE_PERIOD
+        reference_delay, detector_release = stop, 2 * stop
     else:
         stop = first_reference + (cycles - 0.5) * REFERENCE_PERIOD
-        reference_delay = first_reference
-        detector_release = first_reference - 1e-9
-    edge = 20e-12
-    instances, filter_node = loop_instances(stage, codes)
-    kick = (f" v(xpll.xoscillator.clkp)={vdd} v(xpll.xoscillator.clkn)={0.5 * vdd} v(xpll.xoscillator.half)=0"
-            if stage == "full" else "")
-    body = [f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}", static_inputs(inputs, vdd),
-
-            # reference with real edges
-            f"Vref_src ref_src 0 pulse(0 {vdd} {reference_delay - 2 * edge} {edge} {edge} "
-            f"{REFERENCE_PERIOD / 2 - edge} {REFERENCE_PERIOD})",
-            "Xref_first ref_src ref_mid vbench 0 bench_inverter",
-            "Xref_second ref_mid ref_drive vbench 0 bench_inverter",
-            "Rref ref_drive ref 200",
-
-            # resets from the sequencer
-            f"Vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {detector_release} {vdd} {detector_release + edge} 0)",
-            "Rpfd_rst pfd_rst_src pfd_rst 1k",
-            f"Vdiv_rst div_rst_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)",
-            "Rdiv_rst div_rst_src div_rst 1k",
-            *wire_loads(("ref", "pfd_rst", "div_rst")),
-
-            *instances,
-            "Cserializer clk_out 0 20f",
-            "Clogic fb 0 1f",
-            f".ic v(vctrl)={codes['vctrl']:.5f} v({filter_node})={codes['vctrl']:.5f}{kick}",
-            f".save v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"]
-    name = ("open_loop_" if open_loop else "closed_loop_") + stage
+        reference_delay, detector_release = first_reference, first_reference - 1e-9
+    params = {"ref_delay": f"{reference_delay:.6e}", "pfd_release": f"{detector_release:.6e}",
+              "div_release": f"{DIVIDER_RELEASE:.6e}", "vctrl_init": f"{codes['vctrl']:.5f}", **code_levels(codes)}
+    if stage != "full":
+        tune = codes["model"]
+        params.update(f0=f"{tune['f0']:.6e}", v0=f"{tune['v0']:.5f}", kv=f"{tune['kv']:.6e}", kv2=f"{tune['kv2']:.6e}",
+                      divide=DIVIDE)
+    filter_node = FILTER_NODES.get(stage, "vc1")
+    waves = f"v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"
+    name = ("open_loop_" if cycles is None else "closed_loop_") + stage
     max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
-    control = [f"tran 2p {stop:.4e} 0 {max_step:.1e}",
-               f"wrdata {name}.txt v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"]
-    extra = () if stage == "full" else (BEHAVIOURAL,)
-    return run(corner, name, f"closed loop, {stage}", "\n".join(body), "\n".join(control), extra)
+    control = [f"save {waves}", f"tran 2p {stop:.4e} 0 {max_step:.1e}", f"wrdata {name}.txt {waves}"]
+    return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params)
