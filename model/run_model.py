@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Real-number model runner"""
+
+import argparse
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
+
+MODEL = ROOT / "model"
+BINARY = "txclk_model"
+BLOCKS = ("reference_source", "pfd_model", "pump_model", "vctrl_force_model", "loop_filter_model",
+          "oscillator_model", "txclk_model_top")
+
+# Waive warnings of -Wall that the block models raise by design: their delays are computed
+# at run time, and the harness reads logic inputs in both edge and level processes.
+VERILATOR_FLAGS = ["--binary", "--timing", "--assert", "-Wall", "--timescale", "1ps/1fs", "-j", "1",
+                   "-Wno-ZERODLY", "-Wno-SYNCASYNCNET", "--top-module", "txclk_model_top", "-o", BINARY]
+
+ADDRESS = {"ID": 0x0, "CTRL": 0x1, "STATUS": 0x2, "BAND": 0x3, "TRIM": 0x4, "COUNT": 0x5, "DELTA": 0x6}
+STATUS_BITS = {"lock": 0, "loss_of_lock": 1, "ref_lost": 2, "fail": 3, "busy": 4, "cal_done": 5}
+DIVIDES = (12, 14, 16, 18)
+
+SCALARS = ("vdd", "temp", "reference_hz", "pump_leakage_a", "pfd_overlap_s", "divider_delay_s",
+           "force_resistance_ohm", "bias_startup_s", "band_settle_s")
+TABLES = {"taps_v": (3,), "oscillator_hz": (16, 3), "pushing_per_pct": (16, 3), "pump_up_a": (16,),
+          "pump_dn_a": (16,)}
+FILTER = {"r_ohm": "filter_r_ohm", "c1_f": "filter_c1_f", "c2_f": "filter_c2_f"}
+NOTES = ("corner", "source", "generated")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def sources(rtl=ROOT / "rtl"):
+    """The package, the logic's RTL and the block models, in compile order."""
+    rtl_files = sorted(Path(rtl).glob("*.sv"))
+    if not rtl_files:
+        raise ModelError(f"no RTL in {rtl}")
+    return [MODEL / "txclk_model_pkg.sv", *rtl_files, *(MODEL / f"{block}.sv" for block in BLOCKS)]
+
+
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build(directory, rtl=ROOT / "rtl"):
+    """Build the model with Verilator in directory, unless it is newer than every source. Returns the binary."""
+    directory = Path(directory)
+    files = sources(rtl)
+    binary = directory / BINARY
+    command = ["verilator", *VERILATOR_FLAGS, "--Mdir", str(directory), *map(str, files)]
+    stamp = directory / "command.txt"
+    if (binary.is_file() and stamp.is_file() and stamp.read_text() == " ".join(command)
+            and binary.stat().st_mtime > max(path.stat().st_mtime for path in files)):
+        return binary
+    directory.mkdir(parents=True, exist_ok=True)
+    print(f"building the model in {directory}", flush=True)
+    before = cpu_of_children()
+    with open(directory / "build.log", "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=ROOT)
+    if result.returncode != 0 or not binary.is_file():
+        raise ModelError(f"Verilator build failed, see {directory / 'build.log'}")
+    stamp.write_text(" ".join(command))
+    print(f"built the model: {cpu_of_children() - before:.1f} s of CPU", flush=True)
+    return binary
+
+
+def number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"parameter {name} = {value!r} is not a finite number")
+    return float(value)
+
+
+def parameter_lines(parameters):
+    """The model's parameter file: one 'name value' line for each number, tables flattened by index."""
+    if not isinstance(parameters, dict):
+        raise ModelError("parameters must be a dict")
+    lines = []
+    for key, value in parameters.items():
+        if key in NOTES:
+            continue
+        if key in SCALARS:
+            lines.append(f"{key} {number(key, value)!r}")
+        elif key in TABLES:
+            array = np.asarray(value, dtype=object)
+            if array.shape != TABLES[key]:
+                raise ModelError(f"parameter {key} has shape {array.shape}, not {TABLES[key]}")
+            for index in np.ndindex(array.shape):
+                name = "_".join([key, *map(str, index)])
+                lines.append(f"{name} {number(name, array[index])!r}")
+        elif key == "filter":
+            if not isinstance(value, dict) or set(value) - set(FILTER):
+                raise ModelError(f"parameter filter must hold only {', '.join(FILTER)}")
+            lines += [f"{FILTER[part]} {number(part, value[part])!r}" for part in FILTER if part in value]
+        else:
+            raise ModelError(f"unknown parameter {key}")
+    return lines
+
+
+class ModelLog:
+    """What one run of the model wrote, with times in seconds."""
+
+    def __init__(self, text, cpu):
+        self.cpu = cpu
+        self.complete = False
+        self.reset_release = None
+        self.states = []
+        self.windows = []
+        self.reads = {}
+        self.probes = []
+        self.edges = {"ref": [], "fb": []}
+        self.pulses = {"up": [], "dn": []}
+        for line in text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            kind, time = words[0], float(words[1]) * 1e-12 if len(words) > 1 and words[0] != "command" else None
+            fields = dict(zip(words[2::2], words[3::2]))
+            if kind in self.edges:
+                self.edges[kind].append(time)
+            elif kind in self.pulses:
+                self.pulses[kind].append((time, int(words[2])))
+            elif kind == "state":
+                self.states.append((time, {name: int(value) for name, value in fields.items()}))
+            elif kind == "window":
+                self.windows.append({"time": time, **{name: int(value) for name, value in fields.items()}})
+            elif kind == "read":
+                self.reads.setdefault(int(fields["address"]), []).append((time, int(fields["data"])))
+            elif kind == "probe":
+                self.probes.append({"time": time, **{name: float(value) for name, value in fields.items()}})
+            elif kind == "reset_release":
+                self.reset_release = time
+            elif kind == "complete":
+                self.complete = True
+            elif kind not in ("command", "write"):
+                raise ModelError(f"unparsed model log line: {line}")
+        self.edges = {kind: np.array(times) for kind, times in self.edges.items()}
+
+    def rises(self, signal):
+        """Times at which a logged control rose from 0."""
+        times, last = [], None
+        for time, state in self.states:
+            if last is not None and state[signal] and not last:
+                times.append(time)
+            last = state[signal]
+        return times
+
+    def falls(self, signal):
+        times, last = [], None
+        for time, state in self.states:
+            if last is not None and not state[signal] and last:
+                times.append(time)
+            last = state[signal]
+        return times
+
+    def final(self, signal):
+        if not self.states:
+            raise ModelError("the model logged no state")
+        return self.states[-1][1][signal]
+
+    def last_read(self, register):
+        values = self.reads.get(ADDRESS[register])
+        if not values:
+            raise ModelError(f"the run read no {register}")
+        return values[-1][1]
+
+    def phase_errors(self, since):
+        """Feedback minus reference edge for each reference edge after since that has a feedback edge near it."""
+        reference = self.edges["ref"][self.edges["ref"] > since]
+        feedback = self.edges["fb"][self.edges["fb"] > since - 2e-9]
+        if reference.size < 2 or feedback.size < 1:
+            raise ModelError(f"too few recorded edges after {since:g} s to pair")
+        errors = measure.phase_errors(reference, feedback)
+        paired = np.isfinite(errors)
+        return reference[paired], errors[paired]
+
+
+def run(parameters, commands, directory, binary, name="model", time_limit=None):
+    """Run the model binary on a parameter dict and a list of scenario commands, in directory."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    parameter_file = directory / f"{name}_parameters.txt"
+    scenario_file = directory / f"{name}_scenario.txt"
+    log_file = directory / f"{name}_log.txt"
+    output_file = directory / f"{name}_output.txt"
+    parameter_file.write_text("\n".join(parameter_lines(parameters)) + "\n")
+    scenario_file.write_text("\n".join(commands) + "\n")
+    if log_file.exists():
+        log_file.unlink()
+    arguments = [str(binary), f"+parameters={parameter_file}", f"+scenario={scenario_file}", f"+log={log_file}"]
+    if time_limit is not None:
+        arguments.append(f"+time_limit_s={time_limit!r}")
+    before = cpu_of_children()
+    with open(output_file, "w") as output:
+        result = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    cpu = cpu_of_children() - before
+    text = output_file.read_text(errors="replace")
+    if result.returncode != 0:
+        reason = next((line.strip() for line in text.splitlines() if "%Error" in line or "%Fatal" in line),
+                      f"exit code {result.returncode}")
+        raise ModelError(f"{name}: model run failed: {reason} (see {output_file})")
+    if not log_file.is_file():
+        raise ModelError(f"{name}: the model wrote no log")
+    log = ModelLog(log_file.read_text(errors="replace"), cpu)
+    if not log.complete:
+        raise ModelError(f"{name}: the model log ends before the scenario does, see {log_file}")
+    return log
+
+
+def n_select(divide):
+    if divide not in DIVIDES:
+        raise ModelError(f"divide {divide} is not one of {DIVIDES}")
+    return divide // 2 - 6
+
+
+def cold_start(parameters, divide, directory, binary, cycle_limit=5000, after_lock=400, auto_recal=False,
+               name=None):
+    """Reset, start calibration for divide, run to lock or the cycle limit, then after_lock more cycles.
+
+    Times are taken from the reset release. The phase errors start at the detector's last release.
+    """
+    name = name or f"cold_{divide}"
+    control = 1 | n_select(divide) << 1 | int(auto_recal) << 4
+    commands = ["reference 1e-9", "reset 8", "run 4", "record 1", f"write {ADDRESS['CTRL']} {control}",
+                f"run_until_lock {cycle_limit}", f"run {after_lock}",
+                *(f"read {ADDRESS[register]}" for register in ("STATUS", "BAND", "TRIM", "DELTA"))]
+    period = 1 / parameters["reference_hz"]
+    log = run(parameters, commands, directory, binary, name, time_limit=(cycle_limit + after_lock + 100) * period)
+    return cold_start_result(log)
+
+
+def cold_start_result(log):
+    origin = log.reset_release
+    if origin is None:
+        raise ModelError("the run has no reset release")
+    status = log.last_read("STATUS")
+    lock_rises = [time for time in log.rises("lock") if time > origin]
+    releases = [time for time in log.falls("pfd_rst") if time > origin]
+    result = {
+        "band": log.last_read("BAND"), "trim": log.last_read("TRIM"), "delta": log.last_read("DELTA"),
+        "counts": [dict(window, time=window["time"] - origin) for window in log.windows if window["time"] > origin],
+        "lock": bool(log.final("lock")), "fail": bool(log.final("fail")),
+        "status": {flag: bool(status >> bit & 1) for flag, bit in STATUS_BITS.items()},
+        "lock_rise_s": lock_rises[0] - origin if lock_rises else None,
+        "detector_release_s": releases[-1] - origin if releases else None,
+        "reference_times": [], "phase_errors": [], "cpu_s": log.cpu,
+    }
+    if releases:
+        times, errors = log.phase_errors(releases[-1])
+        result["reference_times"] = [float(time) for time in times - origin]
+        result["phase_errors"] = [float(error) for error in errors]
+    return result
+
+
+def manual_step(parameters, band, trim, divide, vctrl, directory, binary, vc1=None, phase_step=400e-12,
+                cycles=250, start_hz=None, name=None):
+    """Preset codes and voltages, release the divider, and let the reference lead its first edge by phase_step.
+
+    With start_hz the band's tuning is scaled so that the ring starts at that frequency. Returns the phase error
+    of every reference cycle and the cycle's reference edge time from the first one.
+    """
+    name = name or f"manual_{divide}"
+    if start_hz is not None:
+        parameters = scaled_band(parameters, band, vctrl, start_hz)
+    settle = number("bias_startup_s", parameters.get("bias_startup_s", float("nan")))
+    period = 1 / parameters["reference_hz"]
+    commands = [f"manual {band} {trim} {n_select(divide)}", f"preset {vctrl!r} {vctrl if vc1 is None else vc1!r}",
+                f"run {(settle + 2e-9) / period!r}", "release_divider", "record 1", f"phase_step {phase_step!r}",
+                f"run {cycles + 0.5}"]
+    log = run(parameters, commands, directory, binary, name, time_limit=(cycles + 10) * period + settle + 1e-6)
+    reference = log.edges["ref"]
+    if reference.size < cycles:
+        raise ModelError(f"{name}: {reference.size} reference edges, {cycles} expected")
+    times, errors = log.phase_errors(reference[0] - 1e-12)
+    if times.size != reference.size:
+        raise ModelError(f"{name}: {reference.size - times.size} reference cycles have no feedback edge near them")
+    return {"reference_times": [float(time) for time in times - reference[0]],
+            "phase_errors": [float(error) for error in errors], "cpu_s": log.cpu}
+
+
+def scaled_band(parameters, band, vctrl, start_hz):
+    """A copy of the parameters whose band is scaled to run at start_hz at vctrl, through the model's own tuning."""
+    taps = np.asarray(parameters["taps_v"], dtype=float)
+    row = np.asarray(parameters["oscillator_hz"][band], dtype=float)
+    if not taps[0] <= vctrl <= taps[2]:
+        raise ModelError(f"start vctrl {vctrl} V lies outside the taps, where the tuning is extrapolated")
+    frequency = float(np.polyval(np.polyfit(taps, row, 2), vctrl))
+    table = [list(map(float, values)) for values in parameters["oscillator_hz"]]
+    table[band] = list(row * start_hz / frequency)
+    return {**parameters, "oscillator_hz": table}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", metavar="DIRECTORY", help="build the model in DIRECTORY")
+    parser.add_argument("--parameters", metavar="JSON", help="run a cold start on these model parameters")
+    parser.add_argument("--divide", type=int, default=16)
+    options = parser.parse_args(arguments)
+    directory = Path(options.build or ROOT / "build" / "model")
+    binary = build(directory)
+    if options.parameters:
+        parameters = json.loads(Path(options.parameters).read_text())
+        result = cold_start(parameters, options.divide, directory / "runs", binary)
+        for key in ("band", "trim", "delta", "lock", "fail", "lock_rise_s", "cpu_s"):
+            print(f"{key} = {result[key]}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except ModelError as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

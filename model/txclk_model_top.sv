@@ -1,0 +1,359 @@
+// Closed-loop model harness
+
+module txclk_model_top;
+
+    import txclk_model_pkg::*;
+
+    timeunit 1ps;
+    timeprecision 1fs;
+
+    // Delay every logic output to the analog models by a clock-to-output time, so that a
+    // control that changes at a reference edge is never seen by the detector at that same edge.
+    localparam real LOGIC_DELAY_PS = 30.0;
+
+    // register bus and reset
+    logic       rst_n = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_we = 1'b0;
+    logic       reg_re = 1'b0;
+    logic [7:0] reg_rdata;
+
+    // logic outputs
+    logic [3:0] band_logic;
+    logic [3:0] trim_logic;
+    logic [1:0] n_sel_logic;
+    logic       cal_en_logic;
+    logic [1:0] cal_sel_logic;
+    logic       pll_en_logic;
+    logic       pfd_rst_logic;
+    logic       div_rst_logic;
+    logic       lock;
+    logic       fail;
+
+    // the same after the output delay
+    logic [3:0] band_late = 4'd0;
+    logic [3:0] trim_late = 4'd0;
+    logic [1:0] n_sel_late = 2'd0;
+    logic       cal_en_late = 1'b0;
+    logic [1:0] cal_sel_late = 2'd0;
+    logic       pll_en_late = 1'b0;
+    logic       pfd_rst_late = 1'b1;
+    logic       div_rst_late = 1'b1;
+
+    // controls set by a manual scenario in place of the logic
+    bit         manual = 1'b0;
+    logic [3:0] band_manual = 4'd0;
+    logic [3:0] trim_manual = 4'd0;
+    logic [1:0] n_sel_manual = 2'd0;
+    logic       pll_en_manual = 1'b0;
+    logic       pfd_rst_manual = 1'b1;
+    logic       div_rst_manual = 1'b1;
+
+    // analog controls
+    logic [3:0] band;
+    logic [3:0] trim;
+    logic [1:0] n_sel;
+    logic       cal_en;
+    logic [1:0] cal_sel;
+    logic       pll_en;
+    logic       pfd_rst;
+    logic       div_rst;
+
+    // analog nets
+    logic        ref_clk;
+    logic        fb_clk;
+    logic        up;
+    logic        dn;
+    real         pump_current;
+    logic        force_on;
+    real         force_v;
+    real         force_r;
+    trajectory_t vctrl_path;
+    trajectory_t vc1_path;
+    int          segment;
+    real         next_rise_s;
+
+    // stimulus
+    real first_edge_s = -1.0;
+    real pause_from_s = -1.0;
+    real pause_until_s = -1.0;
+    real supply_v;
+    real pin_hz = 0.0;
+    int  preset_count = 0;
+    real preset_vctrl = 0.0;
+    real preset_vc1 = 0.0;
+
+    txclk_ctrl dut (
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_n),
+        .fb_clk   (fb_clk),
+        .reg_addr (reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_we   (reg_we),
+        .reg_re   (reg_re),
+        .reg_rdata(reg_rdata),
+        .band     (band_logic),
+        .trim     (trim_logic),
+        .n_sel    (n_sel_logic),
+        .cal_en   (cal_en_logic),
+        .cal_sel  (cal_sel_logic),
+        .pll_en   (pll_en_logic),
+        .pfd_rst  (pfd_rst_logic),
+        .div_rst  (div_rst_logic),
+        .lock     (lock),
+        .fail     (fail)
+    );
+
+    always @(band_logic) band_late <= #(LOGIC_DELAY_PS) band_logic;
+    always @(trim_logic) trim_late <= #(LOGIC_DELAY_PS) trim_logic;
+    always @(n_sel_logic) n_sel_late <= #(LOGIC_DELAY_PS) n_sel_logic;
+    always @(cal_en_logic) cal_en_late <= #(LOGIC_DELAY_PS) cal_en_logic;
+    always @(cal_sel_logic) cal_sel_late <= #(LOGIC_DELAY_PS) cal_sel_logic;
+    always @(pll_en_logic) pll_en_late <= #(LOGIC_DELAY_PS) pll_en_logic;
+    always @(pfd_rst_logic) pfd_rst_late <= #(LOGIC_DELAY_PS) pfd_rst_logic;
+    always @(div_rst_logic) div_rst_late <= #(LOGIC_DELAY_PS) div_rst_logic;
+
+    assign band    = manual ? band_manual : band_late;
+    assign trim    = manual ? trim_manual : trim_late;
+    assign n_sel   = manual ? n_sel_manual : n_sel_late;
+    assign cal_en  = manual ? 1'b0 : cal_en_late;
+    assign cal_sel = manual ? 2'b01 : cal_sel_late;
+    assign pll_en  = manual ? pll_en_manual : pll_en_late;
+    assign pfd_rst = manual ? pfd_rst_manual : pfd_rst_late;
+    assign div_rst = manual ? div_rst_manual : div_rst_late;
+
+    reference_source reference (
+        .first_edge_s (first_edge_s),
+        .pause_from_s (pause_from_s),
+        .pause_until_s(pause_until_s),
+        .ref_clk      (ref_clk)
+    );
+
+    pfd_model detector (
+        .ref_clk(ref_clk),
+        .fb_clk (fb_clk),
+        .rst    (pfd_rst),
+        .up     (up),
+        .dn     (dn)
+    );
+
+    pump_model pump (
+        .up     (up),
+        .dn     (dn),
+        .trim   (trim),
+        .current(pump_current)
+    );
+
+    vctrl_force_model force_model (
+        .cal_en  (cal_en),
+        .cal_sel (cal_sel),
+        .force_on(force_on),
+        .force_v (force_v),
+        .force_r (force_r)
+    );
+
+    loop_filter_model loop_filter (
+        .current     (pump_current),
+        .force_on    (force_on),
+        .force_v     (force_v),
+        .force_r     (force_r),
+        .preset_count(preset_count),
+        .preset_vctrl(preset_vctrl),
+        .preset_vc1  (preset_vc1),
+        .vctrl_path  (vctrl_path),
+        .vc1_path    (vc1_path),
+        .segment     (segment)
+    );
+
+    oscillator_model oscillator (
+        .pll_en     (pll_en),
+        .band       (band),
+        .n_sel      (n_sel),
+        .div_rst    (div_rst),
+        .vctrl_path (vctrl_path),
+        .segment    (segment),
+        .supply_v   (supply_v),
+        .pin_hz     (pin_hz),
+        .fb_clk     (fb_clk),
+        .next_rise_s(next_rise_s)
+    );
+
+    // log
+    int  log_file;
+    bit  recording = 1'b0;
+    real period_s;
+
+    function automatic string stamp();
+        return $sformatf("%.3f", $realtime);
+    endfunction
+
+    always @(lock or fail or band or trim or n_sel or pll_en or div_rst or pfd_rst or cal_en or cal_sel) begin
+        if (log_file != 0) begin
+            $fdisplay(log_file, "state %s lock %0d fail %0d band %0d trim %0d n_sel %0d pll_en %0d div_rst %0d pfd_rst %0d cal_en %0d cal_sel %0d",
+                      stamp(), lock, fail, band, trim, n_sel, pll_en, div_rst, pfd_rst, cal_en, cal_sel);
+        end
+    end
+
+    // Window results are read inside the logic, because COUNT alone cannot tell two equal
+    // windows apart.
+    always @(negedge ref_clk) begin
+        if (dut.window_done) begin
+            $fdisplay(log_file, "window %s count %0d length %0d tracking %0d band %0d cal_sel %0d",
+                      stamp(), dut.window_count, dut.window_length, dut.tracking, band, cal_sel);
+        end
+    end
+
+    always @(posedge ref_clk) if (recording) $fdisplay(log_file, "ref %s", stamp());
+    always @(posedge fb_clk) if (recording) $fdisplay(log_file, "fb %s", stamp());
+    always @(up) if (recording) $fdisplay(log_file, "up %s %0d", stamp(), up);
+    always @(dn) if (recording) $fdisplay(log_file, "dn %s %0d", stamp(), dn);
+
+    // bus cycles, driven half a period away from the edge that samples them
+    task automatic bus_write(logic [3:0] address, logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+        $fdisplay(log_file, "write %s address %0d data %0d", stamp(), address, data);
+    endtask
+
+    task automatic bus_read(logic [3:0] address);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_re = 1'b1;
+        @(negedge ref_clk);
+        reg_re = 1'b0;
+        $fdisplay(log_file, "read %s address %0d data %0d", stamp(), address, reg_rdata);
+    endtask
+
+    task automatic wait_cycles(real cycles);
+        #(cycles * period_s * 1e12);
+    endtask
+
+    function automatic int word_count(string line);
+        int  count = 0;
+        bit  in_word = 1'b0;
+        byte character;
+        for (int i = 0; i < line.len(); i++) begin
+            character = line[i];
+            if (character == " " || character == "\t" || character == "\n" || character == "\r") begin
+                in_word = 1'b0;
+            end else if (!in_word) begin
+                in_word = 1'b1;
+                count++;
+            end
+        end
+        return count;
+    endfunction
+
+    function automatic int arguments(string command);
+        case (command)
+            "release_divider", "probe": return 0;
+            "write", "preset": return 2;
+            "manual": return 3;
+            default: return 1;
+        endcase
+    endfunction
+
+    // scenario commands, one a line
+    initial begin
+        string path;
+        string line;
+        string command;
+        real   first;
+        real   second;
+        real   third;
+        int    fields;
+        int    scenario_file;
+        int    line_number;
+        real   limit_s;
+
+        if (!$value$plusargs("scenario=%s", path)) $fatal(1, "no +scenario=FILE given");
+        scenario_file = $fopen(path, "r");
+        if (scenario_file == 0) $fatal(1, "cannot open the scenario %s", path);
+        if (!$value$plusargs("log=%s", path)) $fatal(1, "no +log=FILE given");
+        log_file = $fopen(path, "w");
+        if (log_file == 0) $fatal(1, "cannot write the log %s", path);
+        supply_v = positive("vdd");
+        line_number = 0;
+        period_s = 1.0 / positive("reference_hz");
+
+        // stop a run that outlives its scenario
+        if ($value$plusargs("time_limit_s=%g", limit_s)) begin
+            fork
+                begin
+                    #(limit_s * 1e12);
+                    $fatal(1, "time limit of %g s reached", limit_s);
+                end
+            join_none
+        end
+
+        while ($fgets(line, scenario_file) > 0) begin
+            line_number++;
+            // Pad the line, because Verilator's $sscanf gives -1 for a line that ends before its format.
+            fields = word_count(line);
+            if (fields == 0) continue;
+            void'($sscanf({line, " 0 0 0"}, "%s %g %g %g", command, first, second, third));
+            if (fields - 1 != arguments(command)) begin
+                $fatal(1, "scenario line %0d: %s takes %0d numbers: %s", line_number, command, arguments(command), line);
+            end
+            $fdisplay(log_file, "command %s %s", stamp(), command);
+            case (command)
+                "reference": first_edge_s = first;
+                "reset": begin
+                    rst_n = 1'b0;
+                    wait_cycles(first);
+                    @(negedge ref_clk);
+                    rst_n = 1'b1;
+                    $fdisplay(log_file, "reset_release %s", stamp());
+                end
+                "write": bus_write(4'(int'(first)), 8'(int'(second)));
+                "read": bus_read(4'(int'(first)));
+                "run": wait_cycles(first);
+                "run_until_lock": begin
+                    for (int cycle = 0; cycle < int'(first) && !lock; cycle++) wait_cycles(1.0);
+                end
+                "pause_reference": begin
+                    pause_from_s = now_s();
+                    pause_until_s = now_s() + first;
+                end
+                "pin": pin_hz = first;
+                "supply": supply_v = first;
+                "record": recording = first != 0.0;
+                "manual": begin
+                    manual = 1'b1;
+                    band_manual = 4'(int'(first));
+                    trim_manual = 4'(int'(second));
+                    n_sel_manual = 2'(int'(third));
+                    pll_en_manual = 1'b1;
+                end
+                "preset": begin
+                    preset_vctrl = first;
+                    preset_vc1 = second;
+                    preset_count++;
+                end
+                "release_divider": div_rst_manual = 1'b0;
+                "phase_step": begin
+                    // place the first reference edge ahead of the first divider edge
+                    assert (manual && next_rise_s > now_s() + first + 1e-9)
+                        else $fatal(1, "phase_step needs a manual run with the divider released");
+                    first_edge_s = next_rise_s - first;
+                    #(delay_to(first_edge_s - 1e-9));
+                    pfd_rst_manual = 1'b0;
+                end
+                "probe": begin
+                    $fdisplay(log_file, "probe %s vctrl %.9f vc1 %.9f", stamp(),
+                              value_at(vctrl_path, now_s()), value_at(vc1_path, now_s()));
+                end
+                default: $fatal(1, "scenario line %0d: unknown command %s", line_number, command);
+            endcase
+        end
+        $fdisplay(log_file, "complete %s", stamp());
+        $fclose(log_file);
+        $finish;
+    end
+
+endmodule
