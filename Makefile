@@ -15,7 +15,7 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks tuning rtl-lint rtl-synth rtl-table check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks tuning rtl-lint rtl-synth rtl-table model check pending clean
 
 all: check
 
@@ -88,6 +88,14 @@ rtl-synth: $(SYNTH_LIBS)
 # trim table from its generator
 rtl-table:
 	python3 rtl/gen_trim_table.py rtl/txclk_trim_table.sv
+
+# real-number model around the logic's RTL, built by Verilator
+MODEL_DIR := build/model
+
+model: $(MODEL_DIR)/txclk_model
+
+$(MODEL_DIR)/txclk_model: $(VENV)/installed $(wildcard model/*.sv rtl/*.sv) model/run_model.py
+	$(PYTHON) model/run_model.py --build $(MODEL_DIR)
 
 PRINT_PENDING := echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "tests" / "cases" / "corners"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 TAPS = (0.29, 0.465, 0.64)
 
@@ -81,7 +81,7 @@ def main(arguments):
             parameters = recorded(corner, Path(options.from_run) / corner / "model_parameters.json")
         else:
             parameters = provisional(corner)
-        path = CASES / f"corner_{corner}.json"
+        path = CASES / f"{corner}.json"
         path.write_text(json.dumps(parameters, indent=1) + "\n")
         print(f"wrote {path.relative_to(ROOT)}")
     return 0

@@ -53,8 +53,8 @@ module oscillator_model
     logic div_rst_seen = 1'b1;
     bit  biased = 1'b0;
     real bias_ready_s = -1.0;
-    int  band_now = 0;
-    int  band_next = 0;
+    logic [3:0] band_now = 4'd0;
+    logic [3:0] band_next = 4'd0;
     real band_switch_s = -1.0;
     bit  counting = 1'b0;
     bit  rising_next = 1'b1;
@@ -96,7 +96,7 @@ module oscillator_model
             tune_high_slope[b] = d01 + tune_curve[b] * (2.0 * tap_v[2] - tap_v[0] - tap_v[1]);
             assert (tune_low_slope[b] > 0.0 && tune_high_slope[b] > 0.0)
                 else $fatal(1, "band %0d does not tune upward across the taps", b);
-            assert (tuning(b, 0.0) > 0.0 && tuning(b, vdd) < HIGHEST_HZ)
+            assert (tuning(4'(b), 0.0) > 0.0 && tuning(4'(b), vdd) < HIGHEST_HZ)
                 else $fatal(1, "band %0d extrapolates outside 0 to %g Hz at the rails", b, HIGHEST_HZ);
             if (pushing_given) begin
                 d01 = (p[1] - p[0]) / (tap_v[1] - tap_v[0]);
@@ -115,14 +115,14 @@ module oscillator_model
 
     // Quadratic through the taps inside the window and its tangent outside it, out to the
     // rails, where the filter holds vctrl.
-    function automatic real tuning(int b, real v);
+    function automatic real tuning(logic [3:0] b, real v);
         if (v < tap_v[0]) return tune_base[b] + tune_low_slope[b] * (v - tap_v[0]);
         if (v > tap_v[2]) return tuning(b, tap_v[2]) + tune_high_slope[b] * (v - tap_v[2]);
         return tune_base[b] + (v - tap_v[0]) * (tune_first[b] + tune_curve[b] * (v - tap_v[1]));
     endfunction
 
     // pushing in % per %, held at the end taps outside the window
-    function automatic real pushing(int b, real v);
+    function automatic real pushing(logic [3:0] b, real v);
         real clipped = v < tap_v[0] ? tap_v[0] : v > tap_v[2] ? tap_v[2] : v;
         return push_base[b] + (clipped - tap_v[0]) * (push_first[b] + push_curve[b] * (clipped - tap_v[1]));
     endfunction
@@ -184,9 +184,11 @@ module oscillator_model
         return -1.0;
     endfunction
 
+    // next_rise_s looks past a falling edge, which assumes no change of the trajectory before it
     function automatic void predict();
         predicted = counting ? time_after(phase_time, boundary - phase) : -1.0;
-        next_rise_s = (predicted >= 0.0 && rising_next) ? predicted + divider_delay_s : -1.0;
+        next_rise_s = -1.0;
+        if (predicted >= 0.0) next_rise_s = (rising_next ? predicted : time_after(predicted, divide - boundary)) + divider_delay_s;
     endfunction
 
     function automatic void drive_output(real at, logic level);
@@ -275,7 +277,7 @@ module oscillator_model
         // A band change takes effect once its current has settled, or at once while the bias is off.
         if (band != band_seen) begin
             band_seen = band;
-            band_next = int'(band);
+            band_next = band;
             if (biased) begin
                 band_switch_s = now + positive("band_settle_s");
             end else begin

@@ -16,14 +16,18 @@ module pfd_model
     // Once both outputs are high they stay high for the reset overlap after the later
     // edge, and edges that arrive while the flip-flops are held in reset are lost.
     real overlap_s;
-    bit  clearing = 1'b0;
-    int  generation = 0;
+    bit  clearing;
+    int  generation;
 
     initial begin
         overlap_s = positive("pfd_overlap_s");
         assert (overlap_s < 1e-9) else $fatal(1, "reset overlap %g s above 1 ns", overlap_s);
         up = 1'b0;
         dn = 1'b0;
+        clearing = 1'b0;
+        generation = 0;
+        ref_last = 1'b0;
+        fb_last = 1'b0;
     end
 
     function automatic void clear_after_overlap();
@@ -42,8 +46,8 @@ module pfd_model
         join_none
     endfunction
 
-    logic ref_last = 1'b0;
-    logic fb_last = 1'b0;
+    logic ref_last;
+    logic fb_last;
 
     always @(ref_clk or fb_clk or rst) begin
         assert (!$isunknown({ref_clk, fb_clk, rst})) else $fatal(1, "detector inputs unknown");

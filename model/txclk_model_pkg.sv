@@ -163,9 +163,14 @@ package txclk_model_pkg;
         real start_offset;
         real end_offset;
 
-        bounds[count++] = from;
-        if (turn >= 0.0) bounds[count++] = turn;
-        bounds[count++] = to;
+        bounds[0] = from;
+        count = 1;
+        if (turn >= 0.0) begin
+            bounds[count] = turn;
+            count++;
+        end
+        bounds[count] = to;
+        count++;
 
         // bisect the first monotonic piece that reaches the level
         for (int piece = 0; piece < count - 1; piece++) begin

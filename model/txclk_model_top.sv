@@ -32,14 +32,14 @@ module txclk_model_top;
     logic       fail;
 
     // the same after the output delay
-    logic [3:0] band_late = 4'd0;
-    logic [3:0] trim_late = 4'd0;
-    logic [1:0] n_sel_late = 2'd0;
-    logic       cal_en_late = 1'b0;
-    logic [1:0] cal_sel_late = 2'd0;
-    logic       pll_en_late = 1'b0;
-    logic       pfd_rst_late = 1'b1;
-    logic       div_rst_late = 1'b1;
+    logic [3:0] band_late;
+    logic [3:0] trim_late;
+    logic [1:0] n_sel_late;
+    logic       cal_en_late;
+    logic [1:0] cal_sel_late;
+    logic       pll_en_late;
+    logic       pfd_rst_late;
+    logic       div_rst_late;
 
     // controls set by a manual scenario in place of the logic
     bit         manual = 1'b0;
@@ -49,6 +49,8 @@ module txclk_model_top;
     logic       pll_en_manual = 1'b0;
     logic       pfd_rst_manual = 1'b1;
     logic       div_rst_manual = 1'b1;
+    logic       cal_en_manual = 1'b0;
+    logic [1:0] cal_sel_manual = 2'b01;
 
     // analog controls
     logic [3:0] band;
@@ -105,6 +107,11 @@ module txclk_model_top;
         .fail     (fail)
     );
 
+    initial begin
+        {band_late, trim_late, n_sel_late, cal_sel_late} = '0;
+        {cal_en_late, pll_en_late, pfd_rst_late, div_rst_late} = 4'b0011;
+    end
+
     always @(band_logic) band_late <= #(LOGIC_DELAY_PS) band_logic;
     always @(trim_logic) trim_late <= #(LOGIC_DELAY_PS) trim_logic;
     always @(n_sel_logic) n_sel_late <= #(LOGIC_DELAY_PS) n_sel_logic;
@@ -117,8 +124,8 @@ module txclk_model_top;
     assign band    = manual ? band_manual : band_late;
     assign trim    = manual ? trim_manual : trim_late;
     assign n_sel   = manual ? n_sel_manual : n_sel_late;
-    assign cal_en  = manual ? 1'b0 : cal_en_late;
-    assign cal_sel = manual ? 2'b01 : cal_sel_late;
+    assign cal_en  = manual ? cal_en_manual : cal_en_late;
+    assign cal_sel = manual ? cal_sel_manual : cal_sel_late;
     assign pll_en  = manual ? pll_en_manual : pll_en_late;
     assign pfd_rst = manual ? pfd_rst_manual : pfd_rst_late;
     assign div_rst = manual ? div_rst_manual : div_rst_late;
@@ -336,10 +343,22 @@ module txclk_model_top;
                     preset_count++;
                 end
                 "release_divider": div_rst_manual = 1'b0;
+                "force": begin
+                    // tap 0, 1 or 2 as low, middle or high, and -1 for off
+                    cal_en_manual = first >= 0.0;
+                    cal_sel_manual = first == 2.0 ? 2'b10 : first == 1.0 ? 2'b01 : 2'b00;
+                end
+                "wait_release": begin
+                    for (int cycle = 0; cycle < int'(first) && pfd_rst; cycle++) wait_cycles(1.0);
+                end
                 "phase_step": begin
-                    // place the first reference edge ahead of the first divider edge
-                    assert (manual && next_rise_s > now_s() + first + 1e-9)
+                    // Place the first reference edge ahead of the next divider edge, or of the one
+                    // after it where the detector could not be released 1 ns before.
+                    #0;
+                    assert (manual && !div_rst_manual && next_rise_s > 0.0)
                         else $fatal(1, "phase_step needs a manual run with the divider released");
+                    if (next_rise_s - first < now_s() + 1e-9) @(posedge fb_clk);
+                    assert (next_rise_s - first > now_s() + 1e-9) else $fatal(1, "phase step %g s too long", first);
                     first_edge_s = next_rise_s - first;
                     #(delay_to(first_edge_s - 1e-9));
                     pfd_rst_manual = 1'b0;

@@ -1,0 +1,246 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+from scipy.linalg import expm
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import run_model  # noqa: E402
+from run_model import ModelError  # noqa: E402
+
+PERIOD = 4e-9
+VDD = 0.7
+TAPS = [0.203, 0.3255, 0.448]
+
+
+def known_parameters(**changes):
+    """A tuning table that bends between its taps, unequal pump currents for every code, and no leakage."""
+    parameters = {
+        "vdd": VDD, "reference_hz": 250e6, "taps_v": TAPS,
+        "oscillator_hz": [[2.4e9 + 0.22e9 * band + offset for offset in (-0.30e9, 0.0, 0.25e9)] for band in range(16)],
+        "pump_up_a": [1.5e-6 * (trim + 4) for trim in range(16)],
+        "pump_dn_a": [1.4e-6 * (trim + 4) for trim in range(16)],
+        "pump_leakage_a": 0.0,
+        "filter": {"r_ohm": 10e3, "c1_f": 19e-12, "c2_f": 1.3e-12},
+        "pfd_overlap_s": 50e-12, "divider_delay_s": 60e-12, "force_resistance_ohm": 2e3,
+        "bias_startup_s": 150e-9, "band_settle_s": 20e-9,
+    }
+    parameters.update(changes)
+    return parameters
+
+
+def tuning(parameters, band, vctrl):
+    """The model's law: a quadratic through the taps, and its tangent beyond them."""
+    taps = np.array(parameters["taps_v"])
+    fit = np.polyfit(taps, parameters["oscillator_hz"][band], 2)
+    edge = taps[0] if vctrl < taps[0] else taps[2] if vctrl > taps[2] else None
+    if edge is None:
+        return float(np.polyval(fit, vctrl))
+    return float(np.polyval(fit, edge) + np.polyval(np.polyder(fit), edge) * (vctrl - edge))
+
+
+def filter_step(parameters, state, seconds, current, tap=None):
+    """vctrl and vc1 after a constant current for some seconds, from the matrix exponential."""
+    r, c1, c2 = (parameters["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
+    g = 0.0 if tap is None else 1 / parameters["force_resistance_ohm"]
+    level = 0.0 if tap is None else tap
+    system = np.zeros((3, 3))
+    system[:2, :2] = [[-(1 / r + g) / c2, 1 / (r * c2)], [1 / (r * c1), -(1 / r + g) / c1]]
+    system[:2, 2] = [(current + g * level) / c2, g * level / c1]
+    step = expm(system * seconds)
+    return step[:2, :2] @ np.asarray(state) + step[:2, 2]
+
+
+@pytest.fixture(scope="session")
+def binary():
+    print("building the model once for these tests")
+    return run_model.build(ROOT / "build" / "model")
+
+
+def run(binary, tmp_path, parameters, commands, name="test"):
+    return run_model.run(parameters, commands, tmp_path, binary, name, time_limit=20e-6)
+
+
+def pulse_widths(pulses):
+    return [stop - start for (start, high), (stop, _) in zip(pulses, pulses[1:]) if high]
+
+
+@pytest.mark.parametrize("divide, vctrl", [(12, 0.26), (18, 0.26), (16, 0.15), (16, 0.50)])
+def test_divided_period_follows_the_tuning_table(binary, tmp_path, divide, vctrl):
+    parameters = known_parameters()
+    commands = [f"manual 5 0 {divide // 2 - 6}", f"preset {vctrl} {vctrl}", "run 50", "release_divider",
+                "record 1", "run 20"]
+    log = run(binary, tmp_path, parameters, commands)
+    period = divide / tuning(parameters, 5, vctrl)
+    release = log.falls("div_rst")[0]
+    edges = log.edges["fb"]
+    print(f"N = {divide} at {vctrl} V: expected period {period * 1e12:.3f} ps, first edge {edges[0] * 1e12:.3f} ps")
+    assert edges[0] == pytest.approx(release + period + 60e-12, abs=2e-15)
+    assert np.allclose(np.diff(edges), period, rtol=0, atol=2e-15)
+
+
+def test_edges_follow_a_relaxing_control_voltage(binary, tmp_path):
+    parameters = known_parameters()
+    commands = ["manual 9 0 2", "preset 0.30 0.34", "run 50", "release_divider", "record 1", "run 12"]
+    log = run(binary, tmp_path, parameters, commands)
+    release = log.falls("div_rst")[0]
+
+    # integrate the ring's frequency over the exact filter trajectory, independently of the model
+    def vctrl_at(time):
+        return filter_step(parameters, [0.30, 0.34], time, 0.0)[0]
+
+    def cycles(time):
+        return quad(lambda t: tuning(parameters, 9, vctrl_at(t)), release, time, epsabs=1e-9, epsrel=1e-13)[0]
+
+    expected, start = [], release
+    for edge in range(1, 12):
+        start = brentq(lambda t: cycles(t) - 16 * edge, start, start + 8e-9, xtol=1e-19)
+        expected.append(start + 60e-12)
+    measured = log.edges["fb"][:len(expected)]
+    print(f"largest edge difference {np.max(np.abs(measured - expected)) * 1e15:.2f} fs")
+    assert np.allclose(measured, expected, rtol=0, atol=3e-15)
+
+
+def detector_run(binary, tmp_path, parameters, lead, cycles=3):
+    """Pin the ring at exactly N times the reference, so the lead stays constant, and release the detector."""
+    commands = ["manual 5 5 2", "preset 0.3 0.3", "pin 4e9", "run 50", "release_divider", "record 1", "run 3",
+                f"phase_step {lead!r}", "probe", f"run {cycles}"]
+    return run(binary, tmp_path, parameters, commands)
+
+
+@pytest.mark.parametrize("lead", [300e-12, -300e-12])
+def test_detector_holds_both_outputs_for_the_overlap(binary, tmp_path, lead):
+    log = detector_run(binary, tmp_path, known_parameters(pfd_overlap_s=37e-12), lead)
+    up, dn = pulse_widths(log.pulses["up"]), pulse_widths(log.pulses["dn"])
+    leading, lagging = (up, dn) if lead > 0 else (dn, up)
+    print(f"lead {lead * 1e12:.0f} ps: up {np.round(np.array(up) * 1e12, 3)} ps, dn {np.round(np.array(dn) * 1e12, 3)} ps")
+    assert len(up) == len(dn) == 3
+    assert np.allclose(leading, abs(lead) + 37e-12, rtol=0, atol=2e-15)
+    assert np.allclose(lagging, 37e-12, rtol=0, atol=2e-15)
+
+
+def test_detector_reset_holds_both_outputs_low(binary, tmp_path):
+    log = detector_run(binary, tmp_path, known_parameters(), 300e-12)
+    release = log.probes[0]["time"]
+    held = log.edges["fb"][log.edges["fb"] < release]
+    print(f"{held.size} feedback edges with the detector in reset")
+    assert held.size >= 3
+    assert log.pulses["dn"] and all(time >= release for time, _ in log.pulses["up"] + log.pulses["dn"])
+
+
+def test_pump_charge_follows_the_analytic_filter(binary, tmp_path):
+    parameters = known_parameters()
+    commands = ["manual 5 5 2", "preset 0.3 0.3", "pin 4e9", "run 50", "release_divider", "record 1",
+                "phase_step 2e-10", "run 0.275", "probe", "run 0.2", "probe", "run 0.5", "probe"]
+    log = run(binary, tmp_path, parameters, commands)
+    (up_rise, _), (up_fall, _) = log.pulses["up"][:2]
+    (dn_rise, _), (dn_fall, _) = log.pulses["dn"][:2]
+    assert dn_fall == up_fall
+    up_a, dn_a = parameters["pump_up_a"][5], parameters["pump_dn_a"][5]
+
+    # UP alone, then both sources through the overlap, then nothing
+    pieces = [(up_rise, up_a), (dn_rise, up_a - dn_a), (up_fall, 0.0), (np.inf, 0.0)]
+    for probe in log.probes:
+        state, time = np.array([0.3, 0.3]), up_rise
+        for (start, current), (stop, _) in zip(pieces, pieces[1:]):
+            if probe["time"] <= start:
+                break
+            end = min(stop, probe["time"])
+            state = filter_step(parameters, state, end - time, current)
+            time = end
+        print(f"probe at {(probe['time'] - up_rise) * 1e12:.1f} ps: vctrl {probe['vctrl']:.9f} V, expected {state[0]:.9f} V")
+        assert probe["vctrl"] == pytest.approx(state[0], abs=1e-9)
+        assert probe["vc1"] == pytest.approx(state[1], abs=1e-9)
+
+    # the charge after the pulse, a factor of 2 or a swapped source would be far off
+    final = log.probes[-1]
+    charge = up_a * (up_fall - up_rise) - dn_a * (dn_fall - dn_rise)
+    total = parameters["filter"]["c1_f"] + parameters["filter"]["c2_f"]
+    assert (1.3e-12 * final["vctrl"] + 19e-12 * final["vc1"]) / total == pytest.approx(0.3 + charge / total, abs=1e-9)
+
+
+@pytest.mark.parametrize("tap", [0, 2])
+def test_force_drives_both_nodes_to_the_tap(binary, tmp_path, tap):
+    parameters = known_parameters()
+    commands = ["manual 5 5 2", "preset 0.1 0.1", f"force {tap}", "probe", "run 1.25", "probe", "run 5", "probe",
+                "run 50", "probe"]
+    log = run(binary, tmp_path, parameters, commands)
+    start = log.probes[0]["time"]
+    for probe in log.probes[1:]:
+        state = filter_step(parameters, [0.1, 0.1], probe["time"] - start, 0.0, tap=TAPS[tap])
+        print(f"force to tap {tap} after {(probe['time'] - start) * 1e9:.0f} ns: vctrl {probe['vctrl']:.6f} V, "
+              f"vc1 {probe['vc1']:.6f} V")
+        assert probe["vctrl"] == pytest.approx(state[0], abs=1e-9)
+        assert probe["vc1"] == pytest.approx(state[1], abs=1e-9)
+    assert log.probes[-1]["vc1"] == pytest.approx(TAPS[tap], abs=1e-3)
+
+
+def test_pump_saturates_at_the_ground_rail(binary, tmp_path):
+    commands = ["manual 5 15 2", "preset 0.05 0.05", "pin 4e9", "run 50", "release_divider", "record 1",
+                "phase_step -1e-9", "run 0.5", "pause_reference 1e-6", "run 100", "probe", "run 100", "probe"]
+    log = run(binary, tmp_path, known_parameters(), commands)
+    first, second = log.probes
+    print(f"with dn held: vctrl {first['vctrl']:.3g} V, vc1 {first['vc1']:.4f} then {second['vc1']:.4f} V")
+    assert first["vctrl"] == 0.0 and second["vctrl"] == 0.0
+    assert 0.05 > first["vc1"] > second["vc1"] > 0.0
+
+
+def test_cold_start_locks_near_the_expected_band(binary, tmp_path):
+    parameters = json.loads((ROOT / "tests" / "cases" / "corners" / "tt.json").read_text())
+    result = run_model.cold_start(parameters, 16, tmp_path, binary)
+    middle = [row[1] for row in parameters["oscillator_hz"]]
+    nearest = int(np.argmin(np.abs(np.array(middle) - 4e9)))
+    print(f"band {result['band']} (nearest {nearest}), trim {result['trim']}, delta {result['delta']}, "
+          f"lock at {result['lock_rise_s'] * 1e6:.3f} us, {result['cpu_s']:.2f} s of CPU")
+    assert result["lock"] and not result["fail"]
+    assert abs(result["band"] - nearest) <= 1
+    assert result["lock_rise_s"] < 10e-6
+    assert all(window["count"] > 0 for window in result["counts"])
+    assert abs(np.mean(result["phase_errors"][-10:])) < 5e-12
+
+
+def test_missing_parameter_fails(binary, tmp_path):
+    parameters = known_parameters()
+    del parameters["pfd_overlap_s"]
+    with pytest.raises(ModelError, match="pfd_overlap_s is absent"):
+        detector_run(binary, tmp_path, parameters, 300e-12)
+
+
+def test_model_fails_without_pushing_when_the_supply_moves(binary, tmp_path):
+    commands = ["manual 5 5 2", "preset 0.3 0.3", "supply 0.693", "run 50"]
+    with pytest.raises(ModelError, match="pushing_per_pct is absent"):
+        run(binary, tmp_path, known_parameters(), commands)
+
+
+@pytest.mark.parametrize("changes, commands, message", [
+    ({}, ["manual 5 5 2", "preset 0.9 0.3", "run 2"], "outside the rails"),
+    ({"force_resistance_ohm": -2e3}, ["manual 5 5 2", "force 1", "run 2"], "must be positive"),
+    ({"oscillator_hz": [[3e9, 2.9e9, 2.8e9]] * 16}, ["run 2"], "does not tune upward"),
+    ({"taps_v": [0.3, 0.2, 0.4]}, ["run 2"], "not rising"),
+])
+def test_out_of_range_input_fires_an_assertion(binary, tmp_path, changes, commands, message):
+    with pytest.raises(ModelError, match=message):
+        run(binary, tmp_path, known_parameters(**changes), commands)
+
+
+def test_parameter_file_rejects_unknown_and_misshapen_fields():
+    lines = dict(line.split() for line in run_model.parameter_lines(known_parameters()))
+    assert float(lines["pump_up_a_15"]) == pytest.approx(1.5e-6 * 19)
+    assert float(lines["oscillator_hz_15_2"]) == pytest.approx(2.4e9 + 15 * 0.22e9 + 0.25e9)
+    assert float(lines["filter_c2_f"]) == 1.3e-12
+    with pytest.raises(ModelError, match="unknown parameter"):
+        run_model.parameter_lines(known_parameters(pump_offset_a=1e-9))
+    with pytest.raises(ModelError, match="shape"):
+        run_model.parameter_lines(known_parameters(oscillator_hz=[[3e9, 3.1e9, 3.2e9]] * 15))
+    with pytest.raises(ModelError, match="finite number"):
+        run_model.parameter_lines(known_parameters(vdd="0.7"))
+
+
+def test_model_log_rejects_a_garbled_line():
+    with pytest.raises(ModelError, match="unparsed"):
+        run_model.ModelLog("state 0.000 lock 0\nlokc 12.0 1\ncomplete 20.000\n", 0.0)
