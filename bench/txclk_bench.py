@@ -2,12 +2,17 @@
 """txclk command benches"""
 
 import importlib
+import os
 import sys
+from pathlib import Path
 
 from measure import WaveformError
 from spice_run import Corner, SimulationError
 
-BENCHES = ("loop", "blocks")
+BENCHES = ("loop", "blocks", "logic")
+
+# benches that no corner bears on, given only their output folder
+NO_CORNER = ("logic",)
 
 
 def main(arguments):
@@ -16,8 +21,13 @@ def main(arguments):
         return 2
     try:
         bench = importlib.import_module(arguments[0])
-        bench.main(Corner())
-    except (SimulationError, WaveformError, ValueError) as error:
+        if arguments[0] in NO_CORNER:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise SimulationError("not started by signoff, missing SIGNOFF_DIR")
+            bench.main(Path(os.environ["SIGNOFF_DIR"]))
+        else:
+            bench.main(Corner())
+    except (SimulationError, WaveformError, ValueError, RuntimeError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -22,6 +22,7 @@ module loop_filter_model
     // force, so the state is only recomputed when one of them changes. Between changes a
     // timer wakes the filter where vctrl would cross a rail, where the pump then saturates.
     localparam real RAIL_MARGIN = 1e-3;
+    localparam real RAIL_SNAP = 1e-6;
     localparam real LOOKAHEAD_S = 50e-9;
 
     real r_ohm;
@@ -147,8 +148,7 @@ module loop_filter_model
         vc1_path.second_rate = l2;
     endfunction
 
-    // Arm the timer at the next rail crossing or clamp release, else at the horizon. The
-    // search starts 1 fs on, so that a segment that starts at a rail and leaves it is no crossing.
+    // Arm the timer at the next rail crossing or clamp release, else at the horizon.
     function automatic void arm(real from);
         real limit = from + LOOKAHEAD_S;
         real hit = -1.0;
@@ -156,11 +156,11 @@ module loop_filter_model
         real high_hit;
 
         if (clamped) begin
-            hit = first_crossing(vc1_path, release_vc1, from + 1e-15, limit);
+            hit = first_crossing(vc1_path, release_vc1, from, limit);
             pending = WAKE_RELEASE;
         end else begin
-            low_hit = first_crossing(vctrl_path, 0.0, from + 1e-15, limit);
-            high_hit = first_crossing(vctrl_path, vdd, from + 1e-15, limit);
+            low_hit = first_crossing(vctrl_path, 0.0, from, limit);
+            high_hit = first_crossing(vctrl_path, vdd, from, limit);
             hit = low_hit;
             if (high_hit >= 0.0 && (hit < 0.0 || high_hit < hit)) hit = high_hit;
             pending = WAKE_RAIL;
@@ -208,10 +208,12 @@ module loop_filter_model
             else $fatal(1, "vctrl %g V or vc1 %g V outside the rails 0 to %g V", v, u, vdd);
         assert (current > -1.0 && current < 1.0) else $fatal(1, "pump current %g A out of range", current);
 
-        // The pump saturates at the rails, so vctrl stays there while the net current pushes outward.
+        // The pump saturates at the rails, so vctrl stays there while the net current pushes
+        // outward. Take vctrl within 1 uV of a rail as on it, because a crossing a femtosecond
+        // away is lost to the time resolution.
         if (reason == WAKE_RAIL) v = v < 0.5 * vdd ? 0.0 : vdd;
-        if (v < 0.0) v = 0.0;
-        if (v > vdd) v = vdd;
+        if (v < RAIL_SNAP) v = 0.0;
+        if (v > vdd - RAIL_SNAP) v = vdd;
         if (reason != WAKE_RELEASE) begin
             clamped = (v == 0.0 && node_current(0.0, u) < 0.0) || (v == vdd && node_current(vdd, u) > 0.0);
         end else begin

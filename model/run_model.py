@@ -120,15 +120,21 @@ class ModelLog:
         self.windows = []
         self.reads = {}
         self.probes = []
+        self.commands = []
         self.edges = {"ref": [], "fb": []}
         self.pulses = {"up": [], "dn": []}
         for line in text.splitlines():
             words = line.split()
             if not words:
                 continue
-            kind, time = words[0], float(words[1]) * 1e-12 if len(words) > 1 and words[0] != "command" else None
+            try:
+                kind, time = words[0], float(words[1]) * 1e-12
+            except (IndexError, ValueError):
+                raise ModelError(f"unparsed model log line: {line}") from None
             fields = dict(zip(words[2::2], words[3::2]))
-            if kind in self.edges:
+            if kind == "command":
+                self.commands.append((words[2], time))
+            elif kind in self.edges:
                 self.edges[kind].append(time)
             elif kind in self.pulses:
                 self.pulses[kind].append((time, int(words[2])))
@@ -144,7 +150,7 @@ class ModelLog:
                 self.reset_release = time
             elif kind == "complete":
                 self.complete = True
-            elif kind not in ("command", "write"):
+            elif kind != "write":
                 raise ModelError(f"unparsed model log line: {line}")
         self.edges = {kind: np.array(times) for kind, times in self.edges.items()}
 
@@ -250,6 +256,7 @@ def cold_start_result(log):
     releases = [time for time in log.falls("pfd_rst") if time > origin]
     result = {
         "band": log.last_read("BAND"), "trim": log.last_read("TRIM"), "delta": log.last_read("DELTA"),
+        "band_output": log.final("band"),
         "counts": [dict(window, time=window["time"] - origin) for window in log.windows if window["time"] > origin],
         "lock": bool(log.final("lock")), "fail": bool(log.final("fail")),
         "status": {flag: bool(status >> bit & 1) for flag, bit in STATUS_BITS.items()},
@@ -278,7 +285,7 @@ def manual_step(parameters, band, trim, divide, vctrl, directory, binary, vc1=No
     period = 1 / parameters["reference_hz"]
     commands = [f"manual {band} {trim} {n_select(divide)}", f"preset {vctrl!r} {vctrl if vc1 is None else vc1!r}",
                 f"run {(settle + 2e-9) / period!r}", "release_divider", "record 1", f"phase_step {phase_step!r}",
-                f"run {cycles + 0.5}"]
+                f"run {cycles - 0.5}"]
     log = run(parameters, commands, directory, binary, name, time_limit=(cycles + 10) * period + settle + 1e-6)
     reference = log.edges["ref"]
     if reference.size < cycles:

@@ -180,6 +180,16 @@ def test_force_drives_both_nodes_to_the_tap(binary, tmp_path, tap):
     assert log.probes[-1]["vc1"] == pytest.approx(TAPS[tap], abs=1e-3)
 
 
+def test_pump_saturates_at_the_supply_rail(binary, tmp_path):
+    commands = ["manual 5 15 2", "preset 0.68 0.68", "pin 4e9", "run 50", "release_divider", "record 1",
+                "phase_step 2.5e-9", "run 20.5", "probe"]
+    log = run(binary, tmp_path, known_parameters(), commands)
+    probe = log.probes[0]
+    print(f"with long up pulses: vctrl {probe['vctrl']:.6f} V, vc1 {probe['vc1']:.6f} V")
+    assert len(log.pulses["up"]) >= 40
+    assert probe["vctrl"] == VDD and 0.68 < probe["vc1"] <= VDD
+
+
 def test_pump_saturates_at_the_ground_rail(binary, tmp_path):
     commands = ["manual 5 15 2", "preset 0.05 0.05", "pin 4e9", "run 50", "release_divider", "record 1",
                 "phase_step -1e-9", "run 0.5", "pause_reference 1e-6", "run 100", "probe", "run 100", "probe"]
@@ -244,3 +254,24 @@ def test_parameter_file_rejects_unknown_and_misshapen_fields():
 def test_model_log_rejects_a_garbled_line():
     with pytest.raises(ModelError, match="unparsed"):
         run_model.ModelLog("state 0.000 lock 0\nlokc 12.0 1\ncomplete 20.000\n", 0.0)
+
+
+def test_manual_step_starts_from_the_phase_step_and_settles(binary, tmp_path):
+    parameters = known_parameters()
+    result = run_model.manual_step(parameters, 7, 6, 16, 0.3, tmp_path, binary, cycles=250, start_hz=4e9)
+    errors = np.array(result["phase_errors"])
+    print(f"phase errors {np.round(errors[:6] * 1e12, 2)} ... {np.round(errors[-3:] * 1e12, 3)} ps, "
+          f"{result['cpu_s']:.2f} s of CPU")
+    assert errors.size == 250 and len(result["reference_times"]) == 250
+    assert errors[0] == pytest.approx(400e-12, abs=1e-12)
+    assert errors.min() < 0 < errors.max()
+    assert np.all(np.abs(errors[-50:]) < 10e-12)
+
+
+def test_start_frequency_scales_only_its_band():
+    parameters = known_parameters()
+    scaled = run_model.scaled_band(parameters, 7, 0.3, 4.0e9)
+    assert tuning(scaled, 7, 0.3) == pytest.approx(4.0e9)
+    assert scaled["oscillator_hz"][6] == parameters["oscillator_hz"][6]
+    with pytest.raises(ModelError, match="outside the taps"):
+        run_model.scaled_band(parameters, 7, 0.5, 4.0e9)

@@ -1,0 +1,206 @@
+"""Logic bench"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import run_model  # noqa: E402
+from logic_reset import reset_unknowns  # noqa: E402
+from run_model import ADDRESS, STATUS_BITS  # noqa: E402
+
+CORNER_CASES = ROOT / "tests" / "cases" / "corners"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+LOCK_LIMIT = 10e-6
+
+
+class Checks:
+    def __init__(self):
+        self.results = []
+
+    def __call__(self, name, passed, detail):
+        self.results.append((name, bool(passed)))
+        print(f"check {name}: {'pass' if passed else 'fail'} ({detail})", flush=True)
+
+    @property
+    def failures(self):
+        return sum(not passed for _, passed in self.results)
+
+
+def corner_parameters(corner):
+    path = CORNER_CASES / f"{corner}.json"
+    if not path.is_file():
+        raise run_model.ModelError(f"corner case {path} does not exist")
+    return json.loads(path.read_text())
+
+
+def scaled(parameters, factor):
+    """The same ring with every band's frequency scaled."""
+    table = [[float(value) * factor for value in row] for row in parameters["oscillator_hz"]]
+    return {**parameters, "oscillator_hz": table}
+
+
+def expected_band(parameters, divide):
+    """The band whose middle tap lies nearest the target."""
+    middle = np.array([row[1] for row in parameters["oscillator_hz"]])
+    return int(np.argmin(np.abs(middle - divide * REFERENCE_HZ)))
+
+
+def search_windows(result):
+    """The 64-cycle windows of the band search, before the detector is released."""
+    release = result["detector_release_s"]
+    return [window for window in result["counts"]
+            if window["length"] == 64 and not window["tracking"] and (release is None or window["time"] < release)]
+
+
+def control(divide, start=True, auto_recal=False):
+    return int(start) | run_model.n_select(divide) << 1 | int(auto_recal) << 4
+
+
+def start_commands(divide, auto_recal=False):
+    return ["reference 1e-9", "reset 8", "run 4", f"write {ADDRESS['CTRL']} {control(divide, auto_recal=auto_recal)}"]
+
+
+def status_flags(log):
+    value = log.last_read("STATUS")
+    return {flag: bool(value >> bit & 1) for flag, bit in STATUS_BITS.items()}
+
+
+def corner_cases(check, binary, directory):
+    for corner in CORNERS:
+        parameters = corner_parameters(corner)
+        for divide in run_model.DIVIDES:
+            result = run_model.cold_start(parameters, divide, directory, binary, name=f"{corner}_{divide}")
+            case = f"{corner} N={divide}"
+            windows = search_windows(result)
+            expected = expected_band(parameters, divide)
+            lock_rise = result["lock_rise_s"]
+            print(f"{case}: band {result['band']}, trim {result['trim']}, delta {result['delta']}, search counts "
+                  f"{[window['count'] for window in windows]}, {result['cpu_s']:.2f} s of CPU", flush=True)
+            check(f"{case} search windows count", windows and all(window["count"] > 0 for window in windows),
+                  f"{len(windows)} windows, least {min((window['count'] for window in windows), default=0)}")
+            check(f"{case} band", abs(result["band"] - expected) <= 1,
+                  f"band {result['band']} found, {expected} expected, within one code")
+            check(f"{case} fail clear", not result["fail"], f"fail {int(result['fail'])}")
+            check(f"{case} lock time", lock_rise is not None and lock_rise <= LOCK_LIMIT,
+                  "no lock" if lock_rise is None else f"lock {lock_rise * 1e6:.3f} us after reset release")
+            check(f"{case} lock held", result["lock"] and not result["status"]["loss_of_lock"],
+                  f"lock {int(result['lock'])}, loss_of_lock {int(result['status']['loss_of_lock'])} at the end")
+
+
+def failing_case(check, binary, directory, name, parameters, divide):
+    """A ring that calibration cannot use: fail set and lock never attempted."""
+    result = run_model.cold_start(parameters, divide, directory, binary, cycle_limit=3000, after_lock=0, name=name)
+    check(f"{name} fail set", result["fail"] and result["status"]["fail"],
+          f"fail {int(result['fail'])}, band output {result['band_output']}, delta {result['delta']}")
+    check(f"{name} no lock", result["lock_rise_s"] is None and result["detector_release_s"] is None,
+          "lock never rose and the detector stayed in reset" if result["lock_rise_s"] is None else "lock rose")
+
+
+def locking_case(check, binary, directory, name, parameters, divide, band):
+    result = run_model.cold_start(parameters, divide, directory, binary, name=name)
+    lock_rise = result["lock_rise_s"]
+    check(f"{name} band", result["band"] == band, f"band {result['band']}, {band} expected")
+    check(f"{name} fail clear and locked", not result["fail"] and lock_rise is not None and lock_rise <= LOCK_LIMIT,
+          f"fail {int(result['fail'])}, " + ("no lock" if lock_rise is None else f"lock at {lock_rise * 1e6:.3f} us"))
+
+
+def calibration_ends(check, binary, directory):
+    tt = corner_parameters("tt")
+    top = [row[2] for row in tt["oscillator_hz"]][15]
+    middle_top = tt["oscillator_hz"][15][1]
+    bottom = tt["oscillator_hz"][0][0]
+
+    # rings that cannot reach the rate at either end
+    failing_case(check, binary, directory, "ring too slow", scaled(tt, 3.9e9 / top), 16)
+    failing_case(check, binary, directory, "ring too fast", scaled(tt, 3.1e9 / bottom), 12)
+
+    # DR4: band 0 taken with its target just above its low tap, band 15 at the edges of its high tap
+    locking_case(check, binary, directory, "DR4 band 0", scaled(tt, 0.99 * 3.0e9 / bottom), 12, 0)
+    factor = 4.5e9 / (0.5 * (middle_top + top))
+    locking_case(check, binary, directory, "DR4 band 15 short at mid", scaled(tt, factor), 18, 15)
+    failing_case(check, binary, directory, "DR4 band 15 short at high", scaled(tt, 0.995 * 4.5e9 / top), 18)
+
+
+def pinned_slow(check, binary, directory):
+    """DR5: a ring pinned 0.3 % slow from the moment the detector is released, auto_recal off."""
+    commands = [*start_commands(16), "wait_release 3000", "pin 3.988e9", "run 12500", f"read {ADDRESS['STATUS']}"]
+    log = run_model.run(corner_parameters("tt"), commands, directory, binary, "pinned_slow",
+                        time_limit=20000 * PERIOD)
+    release = log.falls("pfd_rst")
+    rises = [time for time in log.rises("lock") if release and time > release[-1]]
+    check("DR5 ring pinned 0.3 % slow never locks", release and not rises,
+          f"lock rose {len(rises)} times in 50 us" + (f", first {(rises[0] - release[-1]) * 1e6:.2f} us after release"
+                                                      if rises else ""))
+    print(f"pinned slow: {log.cpu:.2f} s of CPU", flush=True)
+
+
+def stopped_reference(check, binary, directory):
+    """DR5: the reference stops for 1 us while locked, with auto_recal set."""
+    commands = [*start_commands(16, auto_recal=True), "run_until_lock 3000", "run 100", "pause_reference 1e-6",
+                "run 250", "run_until_lock 3000", "run 10", f"read {ADDRESS['STATUS']}"]
+    log = run_model.run(corner_parameters("tt"), commands, directory, binary, "stopped_reference",
+                        time_limit=8000 * PERIOD)
+    pause = next(time for kind, time in log.commands if kind == "pause_reference")
+    falls = [time for time in log.falls("lock") if time > pause]
+    rises = [time for time in log.rises("lock") if time > pause + 1e-6]
+    status = status_flags(log)
+    check("DR5 stopped reference drops lock", falls and falls[0] - pause <= 100e-9,
+          f"lock fell {(falls[0] - pause) * 1e9:.1f} ns after the reference stopped" if falls else "lock did not fall")
+    check("DR5 stopped reference sets ref_lost", status["ref_lost"], f"ref_lost {int(status['ref_lost'])}")
+    check("DR5 stopped reference relocks", rises and rises[0] - (pause + 1e-6) <= LOCK_LIMIT,
+          f"relocked {(rises[0] - pause - 1e-6) * 1e6:.3f} us after the reference returned" if rises else "no relock")
+    print(f"stopped reference: {log.cpu:.2f} s of CPU", flush=True)
+
+
+def clean_lock(check, binary, directory):
+    """DR5: 1 ms of clean lock gives no false clear."""
+    commands = [*start_commands(16), "run_until_lock 3000", "run 250000", f"read {ADDRESS['STATUS']}"]
+    log = run_model.run(corner_parameters("tt"), commands, directory, binary, "clean_lock", time_limit=2e-3)
+    rises, falls = log.rises("lock"), log.falls("lock")
+    status = status_flags(log)
+    check("DR5 1 ms of clean lock", len(rises) == 1 and not falls and status["lock"] and not status["loss_of_lock"],
+          f"{len(rises)} lock rises, {len(falls)} falls, loss_of_lock {int(status['loss_of_lock'])}")
+    print(f"1 ms of lock: {log.cpu:.2f} s of CPU", flush=True)
+
+
+def n_sel_write(check, binary, directory):
+    """DR13: an n_sel write while locked changes nothing until start."""
+    commands = [*start_commands(16), "run_until_lock 3000", "run 20", f"write {ADDRESS['CTRL']} {control(12, False)}",
+                "run 5000", f"read {ADDRESS['STATUS']}", f"write {ADDRESS['CTRL']} {control(12)}", "run 20",
+                "run_until_lock 3000", "run 10", f"read {ADDRESS['BAND']}"]
+    log = run_model.run(corner_parameters("tt"), commands, directory, binary, "n_sel_write", time_limit=12000 * PERIOD)
+    writes = [time for kind, time in log.commands if kind == "write"]
+    held = [state for time, state in log.states if writes[1] < time < writes[2]]
+    before = [state for time, state in log.states if time < writes[1]][-1]
+    unchanged = all(state[key] == before[key] for state in held for key in ("n_sel", "band", "trim", "lock"))
+    status = log.reads[ADDRESS["STATUS"]][-1][1]
+    check("DR13 n_sel write while locked", unchanged and before["lock"] and status & 1,
+          f"n_sel {before['n_sel']}, band {before['band']}, trim {before['trim']} and lock held for 20 us")
+    rises = [time for time in log.rises("lock") if time > writes[2]]
+    final = log.states[-1][1]
+    check("DR13 start takes the new n_sel", final["n_sel"] == 0 and rises and rises[0] - writes[2] <= LOCK_LIMIT,
+          f"n_sel {final['n_sel']}, " + (f"relock {(rises[0] - writes[2]) * 1e6:.3f} us after start" if rises
+                                         else "no relock"))
+
+
+def main(directory):
+    directory = Path(directory)
+    check = Checks()
+    binary = run_model.build(directory / "model")
+    runs = directory / "runs"
+    corner_cases(check, binary, runs)
+    calibration_ends(check, binary, runs)
+    pinned_slow(check, binary, runs)
+    stopped_reference(check, binary, runs)
+    clean_lock(check, binary, runs)
+    n_sel_write(check, binary, runs)
+    failed = [name for name, passed in check.results if not passed]
+    print(f"{len(check.results)} checks, failed: {', '.join(failed) if failed else 'none'}")
+    print(f"failures = {check.failures}")
+    print(f"reset_unknowns = {reset_unknowns(workdir=directory / 'logic_reset')}")
