@@ -156,11 +156,11 @@ module loop_filter_model
         real high_hit;
 
         if (clamped) begin
-            hit = first_crossing(vc1_path, release_vc1, from, limit);
+            hit = first_crossing(vc1_path, release_vc1, clamp_level == 0.0 ? -1.0 : 1.0, from, limit);
             pending = WAKE_RELEASE;
         end else begin
-            low_hit = first_crossing(vctrl_path, 0.0, from, limit);
-            high_hit = first_crossing(vctrl_path, vdd, from, limit);
+            low_hit = first_crossing(vctrl_path, 0.0, 1.0, from, limit);
+            high_hit = first_crossing(vctrl_path, vdd, -1.0, from, limit);
             hit = low_hit;
             if (high_hit >= 0.0 && (hit < 0.0 || high_hit < hit)) hit = high_hit;
             pending = WAKE_RAIL;

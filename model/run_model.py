@@ -57,8 +57,8 @@ def cpu_of_children():
 
 def build(directory, rtl=ROOT / "rtl"):
     """Build the model with Verilator in directory, unless it is newer than every source. Returns the binary."""
-    directory = Path(directory)
-    files = sources(rtl)
+    directory = Path(directory).resolve()
+    files = [path.resolve() for path in sources(rtl)]
     binary = directory / BINARY
     command = ["verilator", *VERILATOR_FLAGS, "--Mdir", str(directory), *map(str, files)]
     stamp = directory / "command.txt"

@@ -19,6 +19,8 @@ package txclk_model_pkg;
         real second_rate;
     } trajectory_t;
 
+    localparam real CROSSING_TOLERANCE = 1e-9;
+
     real values[string];
     bit  loaded = 1'b0;
 
@@ -150,18 +152,17 @@ package txclk_model_pkg;
         return (s > from && s < to) ? s : -1.0;
     endfunction
 
-    // First time in [from, to] at which the trajectory reaches level from the side it starts
-    // on, or -1. A trajectory that starts on the level takes the side it leaves toward.
-    function automatic real first_crossing(trajectory_t path, real level, real from, real to);
+    // First time in [from, to] at which a trajectory on the side of level given by side
+    // (+1 above, -1 below) passes it by more than a tolerance, or -1. The tolerance keeps a
+    // trajectory that starts on the level, within rounding, from crossing at once.
+    function automatic real first_crossing(trajectory_t path, real level, real side, real from, real to);
         real bounds[3];
-        int  count = 0;
+        int  count;
         real turn = turning_point(path, from, to);
+        real target = level - side * CROSSING_TOLERANCE;
         real low;
         real high;
         real middle;
-        real side = 0.0;
-        real start_offset;
-        real end_offset;
 
         bounds[0] = from;
         count = 1;
@@ -172,17 +173,15 @@ package txclk_model_pkg;
         bounds[count] = to;
         count++;
 
-        // bisect the first monotonic piece that reaches the level
+        // bisect the first monotonic piece that passes the target
         for (int piece = 0; piece < count - 1; piece++) begin
             low = bounds[piece];
             high = bounds[piece + 1];
-            start_offset = value_at(path, low) - level;
-            end_offset = value_at(path, high) - level;
-            if (side == 0.0) side = start_offset != 0.0 ? start_offset : end_offset;
-            if (side == 0.0 || start_offset * side <= 0.0 || end_offset * side > 0.0) continue;
+            if ((value_at(path, low) - target) * side <= 0.0) return low;
+            if ((value_at(path, high) - target) * side > 0.0) continue;
             for (int i = 0; i < 80 && high - low > 1e-19; i++) begin
                 middle = 0.5 * (low + high);
-                if ((value_at(path, middle) - level) * side > 0.0) low = middle;
+                if ((value_at(path, middle) - target) * side > 0.0) low = middle;
                 else high = middle;
             end
             return high;
