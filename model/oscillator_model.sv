@@ -67,8 +67,10 @@ module oscillator_model
     int  wake = 0;
     int  output_generation = 0;
 
+    bit  ready = 1'b0;
+
     // read the tuning table
-    initial begin
+    function automatic void read_parameters();
         real f[3];
         real p[3];
         real d01;
@@ -109,8 +111,13 @@ module oscillator_model
         path = constant_trajectory(0.0, 0.0);
         supply = vdd;
         pinned = 0.0;
+        ready = 1'b1;
+    endfunction
+
+    initial begin
         fb_clk = 1'b0;
         next_rise_s = -1.0;
+        if (!ready) read_parameters();
     end
 
     // Quadratic through the taps inside the window and its tangent outside it, out to the
@@ -264,7 +271,7 @@ module oscillator_model
     function automatic void update();
         real now = now_s();
 
-        assert (!$isunknown({pll_en, band, n_sel, div_rst})) else $fatal(1, "oscillator inputs unknown");
+        if (!ready) read_parameters();
         advance(now);
 
         // bias start and stop

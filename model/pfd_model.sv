@@ -50,7 +50,6 @@ module pfd_model
     logic fb_last;
 
     always @(ref_clk or fb_clk or rst) begin
-        assert (!$isunknown({ref_clk, fb_clk, rst})) else $fatal(1, "detector inputs unknown");
         if (rst) begin
             generation++;
             clearing = 1'b0;

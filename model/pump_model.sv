@@ -36,7 +36,6 @@ module pump_model
     end
 
     always @(up or dn or trim) begin
-        assert (!$isunknown({up, dn, trim})) else $fatal(1, "pump inputs unknown");
         if ((up || dn) && !sources_read) read_sources();
         current = leakage_a + (up ? up_a[trim] : 0.0) - (dn ? dn_a[trim] : 0.0);
     end

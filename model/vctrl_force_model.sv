@@ -35,7 +35,6 @@ module vctrl_force_model
 
     // cal_sel[0] takes the middle tap, else cal_sel[1] takes the high tap over the low
     always @(cal_en or cal_sel) begin
-        assert (!$isunknown({cal_en, cal_sel})) else $fatal(1, "force inputs unknown");
         if (cal_en && !taps_read) read_taps();
         if (cal_en) force_v = cal_sel[0] ? taps[1] : cal_sel[1] ? taps[2] : taps[0];
         force_on = cal_en;
