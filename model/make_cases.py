@@ -23,8 +23,9 @@ README_FIGURES = {
 }
 TEMPERATURES = {"tt": 25, "ss_hot": 125, "ss_cold": -40, "ff_cold": -40, "ff_hot": 125}
 
-# Plan values for what no bench has measured yet.
-PLAN = {"pump_leakage_a": 5e-9, "pfd_overlap_s": 50e-12, "divider_delay_s": 60e-12,
+# What no bench has measured yet: the specification's leakage limit, the design's overlap and force
+# resistance, and an assumed divider delay, bias start-up and band settling time.
+DESIGN = {"pump_leakage_a": 5e-9, "pfd_overlap_s": 50e-12, "divider_delay_s": 60e-12,
         "force_resistance_ohm": 2e3, "bias_startup_s": 150e-9, "band_settle_s": 20e-9}
 
 
@@ -48,13 +49,13 @@ def provisional(corner):
     unit = 1.5e-6 * (vdd / 0.70) / res_scale
     return {
         "generated": (f"by model/make_cases.py at commit {commit()}, provisional: built from the README's figures "
-                      "and the plan's values, not from a recorded blocks run"),
+                      "and assumed values, not from a recorded blocks run"),
         "corner": corner, "vdd": vdd, "temp": TEMPERATURES[corner], "reference_hz": 250e6,
         "taps_v": taps, "oscillator_hz": table,
         "pump_up_a": [unit * (trim + 4) for trim in range(16)],
         "pump_dn_a": [unit * (trim + 4) for trim in range(16)],
         "filter": {"r_ohm": 10e3 * res_scale, "c1_f": 19e-12 * cap_scale, "c2_f": 1.3e-12 * cap_scale},
-        **PLAN,
+        **DESIGN,
         "source": {"bench": "none", "corner": corner, "commit": commit()},
     }
 

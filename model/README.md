@@ -1,0 +1,112 @@
+# Real-number model
+
+The model closes the loop around the logic's RTL. `txclk_model_top` instantiates `txclk_ctrl` from `rtl/` with real-number SystemVerilog models of the detector, pump, filter, vctrl force and ring with its dividers, a reference source and a register-bus driver, and Verilator builds it into one binary. It is event-driven. Nothing is stepped at a fixed time step, and every edge time is exact to the simulator's 1 fs resolution. A cold start to lock costs about 0.1 s of CPU and 1 ms of lock about 13 s.
+
+## Block models
+
+| File | Block | Model |
+|---|---|---|
+| `pfd_model.sv` | pfd | up rises on ref, dn on fb. Once both are high they stay high for `pfd_overlap_s` and then clear, and edges during the clear are lost. pfd_rst holds both low. |
+| `pump_model.sv` | pump | A constant current for each state of up and dn, from `pump_up_a` and `pump_dn_a` at the trim code, plus `pump_leakage_a` at all times. |
+| `loop_filter_model.sv` | loop_filter | vctrl and vc1 as two states. For a constant current and a fixed force the filter has an exact solution, so it is recomputed only when one of them changes. vctrl is held at a rail while the net current pushes it outward. |
+| `vctrl_force_model.sv` | vctrl_force | While cal_en is high, vctrl and vc1 are each tied to the selected tap through `force_resistance_ohm`. |
+| `oscillator_model.sv` | ring, buffer, div2_tspc, prog_div | The ring's phase is the integral of f(band, vctrl(t)) over the filter's trajectory, by 5-point Gauss-Legendre panels. The next divider edge is found by Newton steps on that integral and found again whenever the trajectory changes before it. The output divides by N = 2 × (6 + n_sel) and is delayed by `divider_delay_s`. |
+| `reference_source.sv` | bench | The reference at `reference_hz`, with every edge placed from the first one. A pause holds it low, and its edges resume on the same grid. |
+
+The tuning f(band, vctrl) is the quadratic through the three taps of each band. Outside the taps it continues along its tangent as far as the rails, and vctrl cannot pass the rails. The pushing slope scales the frequency when the supply differs from `vdd`, and the model stops if it is needed but absent. After pll_en rises the ring has no frequency until `bias_startup_s` has passed. After a band change it runs at the old band until `band_settle_s` has passed. While div_rst is high the divider output is low, and the first rising edge after its release comes N ring cycles later.
+
+The harness delays every logic output by 30 ps before it reaches the analog models. A control that changes at a reference edge is therefore never seen by the detector at that same edge, as in the circuit.
+
+## Parameters
+
+The model reads the blocks bench's `model_parameters.json`. `model/run_model.py` writes it out as one `name value` line for each number, and the model stops with the name of any parameter that it needs and does not find.
+
+| Field | Unit | Needed |
+|---|---|---|
+| vdd, reference_hz, taps_v, oscillator_hz, divider_delay_s | V, Hz, V, Hz, s | always |
+| filter (r_ohm, c1_f, c2_f), pump_leakage_a | Ω, F, A | always |
+| pfd_overlap_s | s | always |
+| pump_up_a, pump_dn_a | A | at the first pump pulse |
+| force_resistance_ohm | Ω | when cal_en first rises |
+| bias_startup_s | s | when pll_en rises |
+| band_settle_s | s | at a band change with the bias running |
+| pushing_per_pct | %/% | when the supply differs from vdd |
+
+An unknown field or a table of the wrong shape stops the runner before the model starts. `corner`, `temp`, `source` and `generated` are carried along and not used.
+
+Assertions stop the run on a parameter that is absent, not positive or out of range, on taps that do not rise inside the rails, on a band that does not tune upward or extrapolates to no frequency at a rail, and on vctrl or vc1 outside the rails by more than 1 mV. Verilator simulates two states, so an unknown code cannot reach the models. The Icarus reset test checks that every output of the logic is known after reset.
+
+## Running the model
+
+You build the binary into `build/model/` with:
+
+```
+make model
+```
+
+From Python you call the runner's scenarios. The first two return a dict, and every time in it is taken from the reset release (cold start) or from the first reference edge (manual step).
+
+| Call | Scenario | Returns |
+|---|---|---|
+| `cold_start(parameters, divide, directory, binary)` | reset, a CTRL write with start and n_sel for N, run until lock or a cycle limit, then `after_lock` more cycles | band, trim, delta, the window counts, lock, fail, STATUS, `lock_rise_s`, `detector_release_s`, and the reference times and phase errors (feedback minus reference) from the detector's release on |
+| `manual_step(parameters, band, trim, divide, vctrl, directory, binary)` | band and trim set, vctrl and vc1 preset, the divider released and the reference placed `phase_step` (400 ps) ahead of its next edge, then `cycles` reference cycles | the phase error of every reference cycle |
+| `run(parameters, commands, directory, binary)` | a list of the harness commands below | the parsed log |
+
+With `start_hz`, `manual_step` scales the band's tuning so that the ring starts at that frequency, for a comparison started from the transistor run's own vctrl and frequency.
+
+| Command | Action |
+|---|---|
+| `reference T` | start the reference with its first rising edge at T seconds |
+| `reset N` | hold rst_n low for N reference periods, then release it on a falling reference edge |
+| `write A D`, `read A` | one register bus cycle |
+| `run N`, `run_until_lock N`, `wait_release N` | wait N reference periods, or until lock rises or the detector is released |
+| `pause_reference T` | stop the reference for T seconds from now |
+| `pin F`, `supply V` | run the ring at F Hz whatever vctrl is (0 ends it), set the supply |
+| `manual B T S`, `preset V U`, `release_divider`, `force K` | drive band, trim and n_sel in place of the logic, preset vctrl and vc1, release the divider, force tap K (-1 for off) |
+| `phase_step T` | in a manual run, place the first reference edge T seconds ahead of the next divider edge and release the detector 1 ns before it |
+| `record 1`, `probe` | log every ref, fb, up and dn edge from now, log vctrl and vc1 now |
+
+The window counts are read from `window_done` and `window_count` inside `txclk_ctrl`, because COUNT alone cannot tell two equal windows apart.
+
+## Logic bench
+
+The logic bench (`bench/logic.py`, bench `logic`) builds the model in its own output folder and runs these cases, each check printed with pass or fail:
+
+- every N at each corner's parameter set in `tests/cases/corners/`: every search window counts more than 0, the band found is within one code of the band whose middle tap is nearest the target, fail is clear, lock comes within 10 µs of the reset release and holds;
+- rings too slow and too fast for the rate, and band 15 short at its high tap: fail set and no lock;
+- band 0 taken with every bit dropped, and band 15 short at mid but long enough at its high tap: fail clear and lock;
+- a ring pinned 0.3 % slow from the detector's release never locks;
+- a reference stopped for 1 µs with auto_recal set drops lock within 100 ns, sets ref_lost and relocks within 10 µs of its return;
+- 1 ms of clean lock gives no clear and no loss_of_lock;
+- an n_sel write while locked changes nothing, and the next start takes it.
+
+It prints `failures` and then `reset_unknowns` from the Icarus reset test.
+
+The corner parameter sets are provisional. `model/make_cases.py` built them from the figures in the project's README (band 0 at the low tap, band 15 at the high tap and the gain at lock), linear in band and in control voltage, with the design's filter, pump law, overlap and force resistance, the specification's leakage limit of 5 nA, and an assumed divider delay, bias start-up and band settling time. The ss_cold set takes tt's band step, because no tuning figure was measured there. Once the blocks bench writes its parameters, you regenerate the cases from a recorded run:
+
+```
+build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blocks/spec/blocks
+```
+
+## Results
+
+These figures come from the model with the RTL of commit 846999f and the provisional corner sets, not from transistors.
+
+| Figure | Value | Run |
+|---|---|---|
+| Logic bench | 116 of 117 checks pass, `failures` 1, `reset_unknowns` 0 | `signoff sim signoff/txclk.toml logic`, commit 6aaf9c7 |
+| Lock after reset release, 20 corner cases | 5.00 to 5.55 µs | logic bench, commit 6aaf9c7 |
+| Ring pinned 0.3 % slow | lock rose 37 times in 50 µs (check failed) | logic bench, commit 6aaf9c7 |
+| Lock drop after the reference stops | 75.4 ns | logic bench, commit 6aaf9c7 |
+| Relock after the reference returns | 4.99 µs | logic bench, commit 6aaf9c7 |
+| Largest divider edge error against an independent integration | 0.35 fs | `tests/test_model.py`, commit 6aaf9c7 |
+
+The failed check is the behaviour of the failure note "Lock rises briefly on a ring 0.3 % slow". With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same bench reported 76 failures.
+
+| Run | CPU time |
+|---|---|
+| Verilator build | 35 to 55 s |
+| Cold start to lock and 400 cycles after it | 0.06 to 0.17 s |
+| Manual step, 250 reference cycles | 0.02 s |
+| 1 ms of lock | 9 to 13 s |
+| Whole logic bench, build included | 68 s |
