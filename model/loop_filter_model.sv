@@ -206,7 +206,7 @@ module loop_filter_model
 
         assert (v > -RAIL_MARGIN && v < vdd + RAIL_MARGIN && u > -RAIL_MARGIN && u < vdd + RAIL_MARGIN)
             else $fatal(1, "vctrl %g V or vc1 %g V outside the rails 0 to %g V", v, u, vdd);
-        assert (current > -1.0 && current < 1.0) else $fatal(1, "pump current %g A out of range", current);
+        assert (current > -1e-3 && current < 1e-3) else $fatal(1, "pump current %g A above 1 mA", current);
 
         // The pump saturates at the rails, so vctrl stays there while the net current pushes
         // outward. Take vctrl within 1 uV of a rail as on it, because a crossing a femtosecond
