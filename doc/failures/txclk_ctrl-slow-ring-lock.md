@@ -8,3 +8,4 @@ None in the RTL. Four windows is the lock rule that finding DR5 of the design re
 
 ## Runs
 Shown by the slow_ring scenario of `tests/rtl/txclk_lock_tb.sv` in Icarus (RTL, no corner) at commit 6f78376, run by `make test`.
+The logic bench shows it in the closed loop too. Its check that a ring pinned 0.3 % slow from the detector's release never locks fails, with lock rising 37 times in 50 µs (model with the provisional tt parameter set, `signoff sim signoff/txclk.toml logic`, commit 6aaf9c7).
