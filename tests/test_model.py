@@ -52,8 +52,8 @@ def filter_step(parameters, state, seconds, current, tap=None):
     system = np.zeros((3, 3))
     system[:2, :2] = [[-(1 / r + g) / c2, 1 / (r * c2)], [1 / (r * c1), -(1 / r + g) / c1]]
     system[:2, 2] = [(current + g * level) / c2, g * level / c1]
-    step = expm(system * seconds)
-    return step[:2, :2] @ np.asarray(state) + step[:2, 2]
+    step = expm(system * np.asarray(seconds, dtype=float)[..., None, None])
+    return step[..., :2, :2] @ np.asarray(state) + step[..., :2, 2]
 
 
 @pytest.fixture(scope="session")
@@ -275,3 +275,77 @@ def test_start_frequency_scales_only_its_band():
     assert scaled["oscillator_hz"][6] == parameters["oscillator_hz"][6]
     with pytest.raises(ModelError, match="outside the taps"):
         run_model.scaled_band(parameters, 7, 0.5, 4.0e9)
+
+
+def reference_loop(parameters, band, trim, divide, vctrl, lead, cycles, release):
+    """An independent event-by-event simulation of the detector, pump, filter and ring for a manual step."""
+    period = 1 / parameters["reference_hz"]
+    overlap, delay = parameters["pfd_overlap_s"], parameters["divider_delay_s"]
+    up_a, dn_a, leak = parameters["pump_up_a"][trim], parameters["pump_dn_a"][trim], parameters["pump_leakage_a"]
+    loop = {"time": 0.0, "state": np.array([vctrl, vctrl]), "phase": 0.0, "up": False, "dn": False}
+
+    def current():
+        return leak + (up_a if loop["up"] else 0.0) - (dn_a if loop["dn"] else 0.0)
+
+    # 24-point Gauss-Legendre over each whole interval, which is far shorter than the filter's time constants
+    nodes, weights = np.polynomial.legendre.leggauss(24)
+
+    def cycles_until(end):
+        start, origin, drive = loop["time"], loop["state"], current()
+        if end <= start:
+            return 0.0
+        offsets = 0.5 * (end - start) * (nodes + 1)
+        vctrl = filter_step(parameters, origin, offsets, drive)[:, 0]
+        return 0.5 * (end - start) * sum(w * tuning(parameters, band, v) for w, v in zip(weights, vctrl))
+
+    def advance(end, ring_cycles):
+        loop["state"] = filter_step(parameters, loop["state"], end - loop["time"], current())
+        loop["phase"] += ring_cycles
+        loop["time"] = end
+
+    # leakage alone up to the divider's release, then its first edge sets the reference
+    advance(release, 0.0)
+    first = brentq(lambda t: cycles_until(t) - divide, release, release + 8e-9, xtol=1e-19)
+    references = [first + delay - lead + k * period for k in range(cycles + 3)]
+    outputs, feedbacks, clear_at = [], [], np.inf
+    while len(feedbacks) < cycles:
+        next_ref = next((edge for edge in references if edge > loop["time"]), np.inf)
+        event = min(next_ref, outputs[0] if outputs else np.inf, clear_at)
+        assert np.isfinite(event), "the reference ended before the divider edges"
+        ring = cycles_until(event)
+        if loop["phase"] + ring >= divide:
+            crossing = brentq(lambda t: loop["phase"] + cycles_until(t) - divide, loop["time"], event, xtol=1e-19)
+            advance(crossing, divide - loop["phase"])
+            loop["phase"] = 0.0
+            outputs.append(crossing + delay)
+            continue
+        advance(event, ring)
+        if event == clear_at:
+            loop["up"] = loop["dn"] = False
+            clear_at = np.inf
+            continue
+        if outputs and event == outputs[0]:
+            outputs.pop(0)
+            feedbacks.append(event)
+            if clear_at == np.inf:
+                loop["dn"] = True
+        if event == next_ref and clear_at == np.inf:
+            loop["up"] = True
+        if loop["up"] and loop["dn"] and clear_at == np.inf:
+            clear_at = event + overlap
+    return np.array(references[:cycles]), np.array(feedbacks)
+
+
+def test_closed_loop_edges_match_an_independent_event_simulation(binary, tmp_path):
+    parameters = known_parameters(pump_leakage_a=3e-9, pfd_overlap_s=45e-12)
+    commands = ["manual 7 6 2", "preset 0.31 0.31", "run 38", "release_divider", "record 1", "phase_step 4e-10",
+                "run 19.5"]
+    log = run(binary, tmp_path, parameters, commands)
+    release = log.falls("div_rst")[0]
+    references, feedbacks = reference_loop(parameters, 7, 6, 16, 0.31, 400e-12, 20, release)
+    model_ref, model_fb = log.edges["ref"][:20], log.edges["fb"][:20]
+    errors = (model_fb - model_ref) - (feedbacks - references)
+    print(f"phase errors {np.round((feedbacks - references)[[0, 5, 10, 19]] * 1e12, 3)} ps, "
+          f"largest difference from the model {np.max(np.abs(errors)) * 1e15:.2f} fs")
+    assert np.allclose(model_ref, references, rtol=0, atol=2e-15)
+    assert np.max(np.abs(errors)) < 10e-15
