@@ -99,7 +99,8 @@ These figures come from the model with the RTL of commit 846999f and the provisi
 | Ring pinned 0.3 % slow | lock rose 37 times in 50 µs (check failed) | logic bench, commit 6aaf9c7 |
 | Lock drop after the reference stops | 75.4 ns | logic bench, commit 6aaf9c7 |
 | Relock after the reference returns | 4.99 µs | logic bench, commit 6aaf9c7 |
-| Largest divider edge error against an independent integration | 0.35 fs | `tests/test_model.py`, commit 6aaf9c7 |
+| Largest divider edge error against an independent integration, vctrl relaxing | 0.35 fs | `tests/test_model.py`, commit 60414df |
+| Largest phase error difference from an independent event simulation, 20 cycles of a 400 ps step | 0.66 fs | `tests/test_model.py`, commit 60414df |
 
 The failed check is the behaviour of the failure note "Lock rises briefly on a ring 0.3 % slow". With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same bench reported 76 failures.
 
@@ -108,5 +109,7 @@ The failed check is the behaviour of the failure note "Lock rises briefly on a r
 | Verilator build | 35 to 55 s |
 | Cold start to lock and 400 cycles after it | 0.06 to 0.17 s |
 | Manual step, 250 reference cycles | 0.02 s |
+| Ring pinned slow, 50 µs after calibration | 0.5 s |
+| Stopped reference and relock | 0.1 s |
 | 1 ms of lock | 9 to 13 s |
 | Whole logic bench, build included | 68 s |
