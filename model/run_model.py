@@ -69,7 +69,10 @@ def build(directory, rtl=ROOT / "rtl"):
     print(f"building the model in {directory}", flush=True)
     before = cpu_of_children()
     with open(directory / "build.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=ROOT)
+        try:
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=ROOT)
+        except FileNotFoundError as error:
+            raise ModelError(f"verilator is not on PATH: {error}") from error
     if result.returncode != 0 or not binary.is_file():
         raise ModelError(f"Verilator build failed, see {directory / 'build.log'}")
     stamp.write_text(" ".join(command))
@@ -208,6 +211,8 @@ def run(parameters, commands, directory, binary, name="model", time_limit=None):
     arguments = [str(binary), f"+parameters={parameter_file}", f"+scenario={scenario_file}", f"+log={log_file}"]
     if time_limit is not None:
         arguments.append(f"+time_limit_s={time_limit!r}")
+    if not Path(binary).is_file():
+        raise ModelError(f"no model binary at {binary}, build it with make model")
     before = cpu_of_children()
     with open(output_file, "w") as output:
         result = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

@@ -349,3 +349,8 @@ def test_closed_loop_edges_match_an_independent_event_simulation(binary, tmp_pat
           f"largest difference from the model {np.max(np.abs(errors)) * 1e15:.2f} fs")
     assert np.allclose(model_ref, references, rtol=0, atol=2e-15)
     assert np.max(np.abs(errors)) < 10e-15
+
+
+def test_missing_binary_fails(tmp_path):
+    with pytest.raises(ModelError, match="no model binary"):
+        run_model.run(known_parameters(), ["run 1"], tmp_path, tmp_path / "txclk_model")
