@@ -112,9 +112,7 @@ def locking_case(check, binary, directory, name, parameters, divide, band):
 
 def calibration_ends(check, binary, directory):
     tt = corner_parameters("tt")
-    top = [row[2] for row in tt["oscillator_hz"]][15]
-    middle_top = tt["oscillator_hz"][15][1]
-    bottom = tt["oscillator_hz"][0][0]
+    bottom, (_, middle_top, top) = tt["oscillator_hz"][0][0], tt["oscillator_hz"][15]
 
     # rings that cannot reach the rate at either end
     failing_case(check, binary, directory, "ring too slow", scaled(tt, 3.9e9 / top), 16)
