@@ -8,14 +8,17 @@ import search
 from spice_run import SimulationError, run_deck
 
 DIVIDES = (12, 14, 16, 18)
-PERIODS = 4
+
+# Count three periods after the first edge. prog_div leaves reset on its own cycle, so the first period passes
+# every state of the count and the next two show the steady one.
+PERIODS = 3
 FIRST_EDGE_CLOCKS = 8
 WARM_UP_CLOCKS = 16
-STEPS_PER_CLOCK = 40
+STEPS_PER_CLOCK = 60
 WAVES = ["divp", "divn", "divclk", "half", "fb"]
 
-# Cap the step at 4 ps, because from 5 ps up the time step collapses on the buffer's 3.5 ps edges into the
-# divider, as it does in the whole loop.
+# Step at most a 60th of a clock period and 4 ps. With coarser steps the time step collapses on the buffer's
+# fast edges into div2_tspc (at 2.7 ps and up at ff_cold, at 5 ps at tt), as it does in the whole loop.
 LARGEST_STEP = 4e-12
 
 # Release div_rst at a different phase of the clock for each N, because the release is asynchronous to the
