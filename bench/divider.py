@@ -73,7 +73,8 @@ def divider_errors(corner, clock_hz):
 
     The buffer, div2_tspc and prog_div are driven by a ring stage at the ring's fastest bias, loaded by the next
     ring stage, and drive the detector's fb input and the logic's clock pin. Returns ({N: wrong periods},
-    delay in s from the input crossing to the rising output edge, or None when the output never rose).
+    delay in s from the input crossing to the rising output edge). The delay is taken only from the N that
+    count right, and is None when none does.
     """
     period = 1 / clock_hz
     tail, load = ring_bias(corner)
@@ -102,8 +103,8 @@ def divider_errors(corner, clock_hz):
         counts = measure_divider.period_counts(clock, output, window["reset"], window["release"], window["stop"])
         errors[divide] = measure_divider.wrong_periods(counts, divide, PERIODS, FIRST_EDGE_CLOCKS)
         inside = output[(output > window["release"]) & (output <= window["stop"])]
-        delay_text = "no output edge"
-        if inside.size:
+        delay_text = "no delay from a wrong count"
+        if errors[divide] == 0:
             delays = measure_divider.chain_delays([clock, divclk, half], inside)
             traced.append(delays)
             delay_text = f"delay {np.mean(delays) * 1e12:.1f} ps"

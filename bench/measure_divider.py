@@ -33,8 +33,7 @@ def period_counts(clock_edges, output_edges, reset, release, stop):
 
     in_reset is the number of rising output edges from reset to release, first_edge the number of clock edges
     from the release to the first rising output edge (None when the output never rose), periods the clock edges
-    in each output period up to stop, and span the clock edges from the first output edge (or from the release,
-    when there is none) to stop. A period runs from one rising output edge to the next, so the first period
+    in each output period up to stop, and span the clock edges from the release to stop. A period runs from one rising output edge to the next, so the first period
     after the release is the first one listed.
     """
     clock_edges = edge_array(clock_edges, "clock")
@@ -46,11 +45,11 @@ def period_counts(clock_edges, output_edges, reset, release, stop):
 
     in_reset = int(np.count_nonzero((output_edges >= reset) & (output_edges <= release)))
     after = output_edges[(output_edges > release) & (output_edges <= stop)]
+    span = clocks_between(clock_edges, release, stop)
     if after.size == 0:
-        return PeriodCounts(in_reset, None, [], clocks_between(clock_edges, release, stop))
+        return PeriodCounts(in_reset, None, [], span)
     counts = [clocks_between(clock_edges, start, end) for start, end in zip(after[:-1], after[1:])]
-    return PeriodCounts(in_reset, clocks_between(clock_edges, release, after[0]), counts,
-                        clocks_between(clock_edges, after[0], stop))
+    return PeriodCounts(in_reset, clocks_between(clock_edges, release, after[0]), counts, span)
 
 
 def wrong_periods(counts, divide, periods, first_edge_limit):
@@ -58,14 +57,16 @@ def wrong_periods(counts, divide, periods, first_edge_limit):
 
     The output must stay low in reset, rise within first_edge_limit clock edges of the release, and then give
     periods periods of exactly divide clock edges each. The periods are judged over the periods * divide clock
-    edges after the first output edge. A rising edge in reset counts once, a late or missing first edge once,
-    and each expected period that the output does not give exactly once, so an extra edge costs the period that
-    it splits and a missing edge the two periods that it joins.
+    edges after the first output edge, and the window must hold them after a first edge at the limit. A rising
+    edge in reset counts once, a late or missing first edge once, and each expected period that the output does
+    not give exactly once, so an extra edge costs the period that it splits and a missing edge the two periods
+    that it joins.
     """
     if divide < 1 or periods < 1:
         raise WaveformError(f"divide {divide} and periods {periods} must be positive")
-    if counts.span < periods * divide:
-        raise WaveformError(f"{counts.span} clock edges to count over, fewer than {periods} periods of {divide}")
+    if counts.span < first_edge_limit + periods * divide:
+        raise WaveformError(f"{counts.span} clock edges after the release, too few for the first edge and {periods} "
+                            f"periods of {divide}")
     late = counts.first_edge is None or counts.first_edge > first_edge_limit
     exact = 0
     elapsed = 0

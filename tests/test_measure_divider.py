@@ -91,6 +91,14 @@ def test_late_first_edge_counts():
     assert counts.first_edge == 10 and wrong == 1
 
 
+def test_first_edge_too_late_for_the_window_costs_the_periods_left_out():
+    print("first edge 30 clocks after the release in a window of 45")
+    output, release = divided(12, first_clocks=30)
+    counts, wrong = judge(output, release, 12, periods=3, stop=release + 45.5 * PERIOD)
+    assert counts.first_edge == 30 and counts.periods == [12]
+    assert wrong == 1 + 2
+
+
 def test_dead_output_misses_every_period():
     print("no output edge after the release")
     _, release = divided(12)
@@ -124,11 +132,16 @@ def test_wrong_periods_checks_its_arguments():
         wrong_periods(PeriodCounts(0, 2, [12], 100), 0, 4, 8)
 
 
+def test_wrong_periods_needs_a_span():
+    with pytest.raises(WaveformError):
+        wrong_periods(PeriodCounts(0, 2, [12, 12, 12], 40), 12, 3, 8)
+
+
 def test_window_too_short_for_the_periods_fails():
     print("window of three periods judged for four")
     output, release = divided(12)
     with pytest.raises(WaveformError):
-        judge(output, release, 12, stop=output[0] + 40 * PERIOD)
+        judge(output, release, 12, stop=release + 50 * PERIOD)
 
 
 def test_unordered_edges_fail():
