@@ -7,7 +7,7 @@ import sys
 from measure import WaveformError
 from spice_run import Corner, SimulationError
 
-BENCHES = ("loop", "blocks")
+BENCHES = ("loop", "blocks", "pump")
 
 
 def main(arguments):

@@ -258,12 +258,39 @@ Namplifier_load amplifier_mirror amplifier_mirror vdd vdd pmos_lvt l=42n nfin=2 
 Namplifier_out vbp amplifier_mirror vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Namplifier_load
 Cmiller vbp replica {150f*cap_scale} $ settles the replica in 15 ns without overshoot
 
-* idle buffer
-Nbuffer_tail buffer_tail vbn_pump vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 uA mid window, undegenerated to keep input headroom
-Nbuffer_in buffer_mirror vctrl buffer_tail vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 fins lower Vgs for a 0.2 V input
-Nbuffer_fb idle idle buffer_tail vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_in
-Nbuffer_load buffer_mirror buffer_mirror vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins keep the mirror pole high
-Nbuffer_out idle buffer_mirror vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_load
+* idle buffer, NMOS half
+* Two followers share the idle node, because at 0.7 V an NMOS pair starves its tail at the window bottom and a
+* PMOS pair starves at the top. In the middle both run and their offsets average.
+Nbuffer_tail buffer_tail vbn_pump vss vss nmos_lvt l=42n nfin=12 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 12 uA mid window, undegenerated to keep input headroom
+Nbuffer_in_1 buffer_mirror vctrl buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_in_2 buffer_mirror vctrl buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_in_3 buffer_mirror vctrl buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_in_4 buffer_mirror vctrl buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_fb_1 idle idle buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_in
+Nbuffer_fb_2 idle idle buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_in
+Nbuffer_fb_3 idle idle buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_in
+Nbuffer_fb_4 idle idle buffer_tail vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_in
+Nbuffer_load buffer_mirror buffer_mirror buffer_load_s vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 6 fins keep the mirror pole high at 6 uA
+Rbuffer_load vdd buffer_load_s {10k*res_scale} $ 60 mV of degeneration cuts the load's share of the offset
+Nbuffer_out idle buffer_mirror buffer_out_s vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_load
+Rbuffer_out vdd buffer_out_s {10k*res_scale} $ matches Rbuffer_load
+
+* idle buffer, PMOS half
+Nbuffer_pbias_n buffer_pbias vbn_pump vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 2 uA into the PMOS bias diode
+Nbuffer_pbias buffer_pbias buffer_pbias vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ bias diode for the PMOS tail
+Nbuffer_ptail buffer_ptail buffer_pbias vdd vdd pmos_lvt l=42n nfin=12 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ six times the diode, about 12 uA
+Nbuffer_pin_1 buffer_pmirror vctrl buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_pin_2 buffer_pmirror vctrl buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_pin_3 buffer_pmirror vctrl buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_pin_4 buffer_pmirror vctrl buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four instances average the pair offset, 24 fins keep it in weak inversion
+Nbuffer_pfb_1 idle idle buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_pin
+Nbuffer_pfb_2 idle idle buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_pin
+Nbuffer_pfb_3 idle idle buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_pin
+Nbuffer_pfb_4 idle idle buffer_ptail vdd pmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_pin
+Nbuffer_pload buffer_pmirror buffer_pmirror buffer_pload_s vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 6 fins keep the mirror pole high at 6 uA
+Rbuffer_pload buffer_pload_s vss {10k*res_scale} $ 60 mV of degeneration cuts the load's share of the offset
+Nbuffer_pout idle buffer_pmirror buffer_pout_s vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nbuffer_pload
+Rbuffer_pout buffer_pout_s vss {10k*res_scale} $ matches Rbuffer_pload
 Cidle idle vss {100f*cap_scale} $ keeps idle within 20 mV over a 50 ps single-sided pulse
 
 * wire loads
@@ -393,5 +420,12 @@ Cw_amplifier_mirror amplifier_mirror vss {wire_local*wire_scale*cap_scale} $ loc
 Cw_vbp vbp vss {wire_local*wire_scale*cap_scale} $ local wire
 Cw_buffer_tail buffer_tail vss {wire_local*wire_scale*cap_scale} $ local wire
 Cw_buffer_mirror buffer_mirror vss {wire_local*wire_scale*cap_scale} $ local wire
+Cw_buffer_pbias buffer_pbias vss {wire_local*wire_scale*cap_scale} $ local wire
+Cw_buffer_ptail buffer_ptail vss {wire_local*wire_scale*cap_scale} $ local wire
+Cw_buffer_pmirror buffer_pmirror vss {wire_local*wire_scale*cap_scale} $ local wire
+Cw_buffer_load_s buffer_load_s vss {wire_local*wire_scale*cap_scale} $ local wire
+Cw_buffer_out_s buffer_out_s vss {wire_local*wire_scale*cap_scale} $ local wire
+Cw_buffer_pload_s buffer_pload_s vss {wire_local*wire_scale*cap_scale} $ local wire
+Cw_buffer_pout_s buffer_pout_s vss {wire_local*wire_scale*cap_scale} $ local wire
 Cw_idle idle vss {wire_local*wire_scale*cap_scale} $ local wire
 .ends

@@ -1,0 +1,156 @@
+"""Detector and pump measurements"""
+
+import re
+
+import numpy as np
+
+from measure import WaveformError
+
+
+def cycle_charges(time, current, first_edge, period, count, lead, window=None, idle_current=0.0):
+    """Charge of current over each reference cycle, from lead before its edge to one period later.
+
+    With a window shorter than the period, only that much of each cycle is integrated and idle_current
+    stands in for the rest. Each window is integrated on the simulator's own time points.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    window = period if window is None else window
+    if time.shape != current.shape or time.size < 2:
+        raise WaveformError("time and current must be equal arrays of two or more points")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise WaveformError("current is not finite or time does not increase")
+    if count < 1 or not 0 < lead < window <= period or not np.isfinite(idle_current):
+        raise WaveformError(f"{count} cycles with a lead of {lead:g} s and a window of {window:g} s "
+                            f"in a period of {period:g} s make no window")
+    charges = []
+    for cycle in range(count):
+        start = first_edge + cycle * period - lead
+        stop = start + window
+        if start < time[0] or stop > time[-1]:
+            raise WaveformError(f"cycle {cycle} ({start:g} to {stop:g} s) lies outside the run, "
+                                f"{time[0]:g} to {time[-1]:g} s")
+        inside = (time > start) & (time < stop)
+        points = np.concatenate([[start], time[inside], [stop]])
+        charges.append(np.trapezoid(np.interp(points, time, current), points) + idle_current * (period - window))
+    return np.array(charges)
+
+
+def zero_crossing(phases, charges):
+    """Phase error at zero net charge, interpolated between the samples where the charge changes sign.
+
+    Where the charge crosses zero more than once, as in a flat dead zone, the middle of the outermost
+    crossings is taken.
+    """
+    phases, charges = _curve(phases, charges, 2)
+    crossings = []
+    for index in range(phases.size - 1):
+        q0, q1 = charges[index], charges[index + 1]
+        if q0 == 0:
+            crossings.append(phases[index])
+        elif q0 * q1 < 0:
+            crossings.append(phases[index] - q0 * (phases[index + 1] - phases[index]) / (q1 - q0))
+    if charges[-1] == 0:
+        crossings.append(phases[-1])
+    if not crossings:
+        raise WaveformError("the charge does not change sign over the phase errors given")
+    return 0.5 * (min(crossings) + max(crossings))
+
+
+def secant_zero(phase_a, charge_a, phase_b, charge_b):
+    """Phase error at zero net charge on the line through two samples of the charge curve."""
+    if phase_a == phase_b or charge_a == charge_b or not np.all(np.isfinite([phase_a, charge_a, phase_b, charge_b])):
+        raise WaveformError("two distinct finite samples are needed for the charge line")
+    if (charge_b - charge_a) / (phase_b - phase_a) <= 0:
+        raise WaveformError("the charge falls as the feedback lags, the pump gain has the wrong sign")
+    return phase_a - charge_a * (phase_b - phase_a) / (charge_b - charge_a)
+
+
+def dead_zone(phases, charges, icp):
+    """Span of phase error about balance over which the net charge is under half of icp times the error.
+
+    The error is counted from balance, the zero of the charge curve. On each side the edge lies where the
+    ratio of charge to icp times error rises through one half, interpolated between the outermost sample under
+    half (or balance itself, whose ratio counts as zero) and the next sample out. A linear pump therefore reads
+    half the sample spacing about balance. Where every sample of a side is under half, the dead zone reaches
+    past the samples and the outermost one gives its lower bound.
+
+    Returns (span, balance, edge below, edge above).
+    """
+    phases, charges = _curve(phases, charges, 3)
+    if not np.isfinite(icp) or icp <= 0:
+        raise WaveformError(f"pump current {icp!r} is not a positive current")
+    balance = zero_crossing(phases, charges)
+    edges = []
+    for side in (-1, 1):
+        distance = side * (phases - balance)
+        chosen = distance > 0
+        if not np.any(chosen):
+            raise WaveformError("no sample on one side of balance")
+        order = np.argsort(distance[chosen])
+        distance = distance[chosen][order]
+        ratio = (charges[chosen][order] * side) / (icp * distance)
+        under = np.nonzero(ratio < 0.5)[0]
+        if under.size and under[-1] == distance.size - 1:
+            edges.append(distance[-1])
+            continue
+        inner_distance, inner_ratio = (distance[under[-1]], ratio[under[-1]]) if under.size else (0.0, 0.0)
+        outer = under[-1] + 1 if under.size else 0
+        edges.append(inner_distance + (0.5 - inner_ratio) * (distance[outer] - inner_distance)
+                     / (ratio[outer] - inner_ratio))
+    return edges[0] + edges[1], balance, balance - edges[0], balance + edges[1]
+
+
+def overlap(time, up, dn, threshold, start, stop):
+    """Time within [start, stop] during which up and dn both lie above threshold."""
+    time = np.asarray(time, dtype=float)
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if not (time.shape == up.shape == dn.shape) or time.size < 2:
+        raise WaveformError("time, up and dn must be equal arrays of two or more points")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"overlap window {start:g} to {stop:g} s lies outside the run")
+    fine = np.linspace(start, stop, int(round((stop - start) / 0.05e-12)) + 1)
+    both = (np.interp(fine, time, up) > threshold) & (np.interp(fine, time, dn) > threshold)
+    if both[0] or both[-1]:
+        raise WaveformError("up and dn are both high at an end of the overlap window")
+    return np.count_nonzero(both) * (fine[1] - fine[0])
+
+
+def worst_magnitude(values):
+    """Index and value of the entry of largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise WaveformError("no values, or values that are not finite, to take the worst of")
+    index = int(np.argmax(np.abs(values)))
+    return index, float(values[index])
+
+
+def echoed_values(log, tag, count):
+    """The numbers echoed after tag in an ngspice log, one line each: 'tag label value'. Returns {label: value}."""
+    values = {}
+    for line in log.splitlines():
+        if line.split(maxsplit=1)[:1] != [tag]:
+            continue
+        match = re.fullmatch(rf"{re.escape(tag)}\s+(\S+)\s+([-+0-9.eE]+)\s*", line)
+        if not match:
+            raise WaveformError(f"garbled '{tag}' line in the ngspice log: {line!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise WaveformError(f"garbled '{tag}' line in the ngspice log: {line!r}") from error
+    if len(values) != count:
+        raise WaveformError(f"expected {count} '{tag}' lines in the ngspice log, found {len(values)}")
+    return values
+
+
+def _curve(phases, charges, least):
+    phases = np.asarray(phases, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if phases.shape != charges.shape or phases.ndim != 1 or phases.size < least:
+        raise WaveformError(f"a charge curve needs {least} or more phase errors with one charge each")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise WaveformError("the charge curve holds values that are not finite")
+    if np.any(np.diff(phases) <= 0):
+        raise WaveformError("phase errors must increase")
+    return phases, charges

@@ -1,0 +1,174 @@
+"""Pump bench"""
+
+import copy
+import os
+import re
+import resource
+
+import numpy as np
+
+import measure
+import measure_pump
+from pump_current import pump_currents
+from spice_run import BENCH, SimulationError, run, run_deck
+
+PERIOD = 4e-9
+FIRST_EDGE = 1.5e-9
+LEAD = 0.5e-9
+TAPS = {"low": (0, 0), "mid": (1, 0), "high": (0, 1)}
+SEED_NUMBERS = range(1, 21)
+FILTER_R = 10e3
+
+# Sweep the dead zone in half-picosecond steps placed symmetrically about balance, so the innermost
+# samples lie 0.25 ps either side of it.
+COARSE_PHASES = (-4e-12, 4e-12)
+FINE_STEP = 0.5e-12
+FINE_CYCLES = 8
+OFFSET_PHASES = (-2e-12, 2e-12)
+
+# End each offset cycle before the falling reference edge and count the rest of the period at the idle
+# current, which saves the falling edge of the second cycle.
+OFFSET_WINDOW = 2e-9
+
+
+def sweep_control(name, phases, window=PERIOD):
+    """Control lines for one transient whose phase error steps through phases, one cycle each."""
+    start, step = phases[0], (phases[1] - phases[0] if len(phases) > 1 else 0.0)
+    stop = FIRST_EDGE + (len(phases) - 1) * PERIOD - LEAD + window + 10e-12
+    return [f"alterparam phase_start={start:.4e}", f"alterparam phase_step={step:.4e}", "reset",
+            f"tran 1p {stop:.4e} 0 200p", f"wrdata {name}.txt i(Vhold) v(up) v(dn)"]
+
+
+def charges(corner, name, phases, window=PERIOD):
+    time, waves = measure.load_columns(corner.directory / f"{name}.txt", ["hold", "up", "dn"])
+    idle = waves["hold"][0] if window < PERIOD else 0.0
+    return time, waves, measure_pump.cycle_charges(time, waves["hold"], FIRST_EDGE, PERIOD, len(phases), LEAD,
+                                                   window, idle_current=idle)
+
+
+def taps_and_leakage(corner):
+    """Control voltages that vctrl_force sets at its taps, then the idle current into vctrl at each with the
+    force off, in one run."""
+    control = []
+    for tap, (select0, select1) in TAPS.items():
+        control += ["alterparam cal_en_level=1", f"alterparam cal_sel0_level={select0}",
+                    f"alterparam cal_sel1_level={select1}", "alterparam rhold=1e12", "reset", "op",
+                    f"set tap_{tap} = $&v(vctrl)", f"echo force_tap {tap} $tap_{tap}"]
+    for tap in TAPS:
+        control += ["alterparam cal_en_level=0", "alterparam rhold=100", f"alterparam vhold_v = $tap_{tap}",
+                    "reset", "op", f"echo idle_current {tap} $&i(Vhold)"]
+    log, _, _ = run_deck(corner, "pump_idle", "pump_idle.sp", "\n".join(control))
+    return measure_pump.echoed_values(log, "force_tap", 3), measure_pump.echoed_values(log, "idle_current", 3)
+
+
+def dead_zone_sweep(corner, vctrl):
+    """Coarse balance from two cycles, then the charge curve about it and the overlap at the sample nearest."""
+    run_deck(corner, "pump_coarse", "pump_charge.sp", "\n".join(sweep_control("pump_coarse", COARSE_PHASES)),
+             params={"vhold_v": f"{vctrl:.6f}"})
+    _, _, coarse = charges(corner, "pump_coarse", COARSE_PHASES)
+    balance = measure_pump.secant_zero(COARSE_PHASES[0], coarse[0], COARSE_PHASES[1], coarse[1])
+    print(f"coarse balance {balance * 1e12:+.3f} ps", flush=True)
+
+    phases = balance + FINE_STEP * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
+    run_deck(corner, "pump_fine", "pump_charge.sp", "\n".join(sweep_control("pump_fine", phases)),
+             params={"vhold_v": f"{vctrl:.6f}"})
+    time, waves, fine = charges(corner, "pump_fine", phases)
+    nearest = int(np.argmin(np.abs(phases - balance)))
+    start = FIRST_EDGE + nearest * PERIOD - LEAD
+    overlap = measure_pump.overlap(time, waves["up"], waves["dn"], corner.vdd / 2, start, start + PERIOD / 2)
+    return phases, fine, overlap
+
+
+def seed_header(corner, seed):
+    """The corner, with a copy of its header that sets its own seed.
+
+    The corner header fixes one seed for every run, and ngspice keeps the first seed option it reads, so each
+    seed run includes a copy whose seed line is replaced.
+    """
+    lines = corner.header.read_text().splitlines()
+    seeded = [line for line in lines if re.match(r"\.option\s+seed\s*=", line, re.I)]
+    if len(seeded) != 1:
+        raise SimulationError(f"{corner.header} has {len(seeded)} seed options, expected one")
+    path = corner.directory / f"header_seed{seed}.spice"
+    path.write_text("\n".join(f".option seed={seed}" if line in seeded else line for line in lines) + "\n")
+    seeded_corner = copy.copy(corner)
+    seeded_corner.header = path
+    return seeded_corner
+
+
+def seed_offsets(corner, taps):
+    """Phase error at zero net charge for each seed at each tap, from two cycles either side of balance.
+
+    Each seed is one ngspice run, which keeps its mismatch over the three taps.
+    """
+    deck = BENCH / "pump_charge.sp"
+    title = deck.read_text().splitlines()[0].lstrip("* ").strip()
+    offsets = {tap: [] for tap in taps}
+    for seed in SEED_NUMBERS:
+        name = f"pump_seed{seed}"
+        control = []
+        for tap, volts in taps.items():
+            control += [f"alterparam vhold_v={volts:.6f}"] + sweep_control(f"{name}_{tap}", OFFSET_PHASES, OFFSET_WINDOW)
+        run(seed_header(corner, seed), name, title, "", "\n".join(control), extra=(deck,), params={"mismatch": 1},
+            levels=())
+        for tap in taps:
+            _, _, pair = charges(corner, f"{name}_{tap}", OFFSET_PHASES, OFFSET_WINDOW)
+            offsets[tap].append(measure_pump.secant_zero(OFFSET_PHASES[0], pair[0], OFFSET_PHASES[1], pair[1]))
+            print(f"seed {seed:2d} at the {tap} tap: offset {offsets[tap][-1] * 1e12:+8.3f} ps", flush=True)
+    return offsets
+
+
+def main(corner):
+    """Dead zone at the middle tap, offset over 20 seeds and idle leakage at the three taps, and Icp R/vdd."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    res_scale = float(os.environ.get("SIGNOFF_RES_SCALE", "nan"))
+    if not np.isfinite(res_scale):
+        raise SimulationError("SIGNOFF_RES_SCALE is not set, so the filter resistance is unknown")
+
+    # measure the taps and the leakage
+    taps, leakage = taps_and_leakage(corner)
+    for tap in TAPS:
+        print(f"tap_{tap}_of_vdd = {taps[tap] / corner.vdd:.5f}")
+        print(f"idle current into vctrl at the {tap} tap: {leakage[tap] * 1e9:+.4f} nA")
+    worst_tap, worst_leakage = measure_pump.worst_magnitude([leakage[tap] for tap in TAPS])
+
+    # read the pump current for trim 0 and 15
+    currents = pump_currents(corner, taps["mid"], codes=(0, 15))
+    icp = {}
+    for index, code in enumerate((0, 15)):
+        icp[code] = 0.5 * (currents["up"][index] + currents["dn"][index])
+        print(f"trim {code}: up {currents['up'][index] * 1e6:.4f} uA, dn {currents['dn'][index] * 1e6:.4f} uA")
+        print(f"icp_r_over_vdd_trim{code} = {icp[code] * FILTER_R * res_scale / corner.vdd:.5f}")
+
+    # sweep the dead zone
+    phases, fine, overlap = dead_zone_sweep(corner, taps["mid"])
+    span, balance, below, above = measure_pump.dead_zone(phases, fine, icp[0])
+    for phase, charge in zip(phases, fine):
+        print(f"phase error {phase * 1e12:+8.3f} ps: charge {charge * 1e18:+9.3f} aC, "
+              f"{charge / (icp[0] * (phase - balance)):6.3f} of the linear value")
+    slope = np.polyfit(phases, fine, 1)[0]
+    print(f"dead zone from {below * 1e12:+.3f} to {above * 1e12:+.3f} ps about balance")
+    print(f"icp_trim0_ua = {icp[0] * 1e6:.4f}")
+    print(f"charge_gain_over_icp = {slope / icp[0]:.4f}")
+    print(f"balance_ps = {balance * 1e12:.3f}")
+    print(f"reset_overlap_ps = {overlap * 1e12:.2f}")
+    print(f"dead_zone_ps = {span * 1e12:.3f}")
+
+    # offset over seeds
+    offsets = seed_offsets(corner, taps)
+    spread = []
+    for tap in TAPS:
+        spread.append(np.std(offsets[tap], ddof=1))
+        print(f"offset sigma at the {tap} tap: {spread[-1] * 1e12:.3f} ps")
+    everything = [value for tap in TAPS for value in offsets[tap]]
+    worst_index, worst_offset = measure_pump.worst_magnitude(everything)
+    print(f"worst offset: seed {SEED_NUMBERS[worst_index % len(SEED_NUMBERS)]} "
+          f"at the {list(TAPS)[worst_index // len(SEED_NUMBERS)]} tap")
+    print(f"static_offset_sigma_ps = {max(spread) * 1e12:.3f}")
+    print(f"static_offset_ps = {abs(worst_offset) * 1e12:.3f}")
+
+    print(f"worst leakage at the {list(TAPS)[worst_tap]} tap")
+    print(f"leakage_na = {abs(worst_leakage) * 1e9:.4f}")
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")

@@ -1,0 +1,153 @@
+import numpy as np
+import pytest
+
+from measure import WaveformError
+from measure_pump import (cycle_charges, dead_zone, echoed_values, overlap, secant_zero, worst_magnitude,
+                          zero_crossing)
+
+ICP = 6e-6
+PERIOD = 4e-9
+
+
+def pump_charge(phase, up=ICP, dn=ICP, overlap_s=50e-12, dead=0.0):
+    """Net charge of a tri-state pump whose pulses overlap by overlap_s, with an optional flat dead zone of
+    half-width dead about the balance point. Positive phase means the feedback lags, so UP is the longer."""
+    phase = np.asarray(phase, dtype=float)
+    charge = up * (overlap_s + np.maximum(phase, 0)) - dn * (overlap_s + np.maximum(-phase, 0))
+    if not dead:
+        return charge
+    balance = balance_of(up, dn, overlap_s)
+    distance = phase - balance
+    edge = pump_charge(balance + np.sign(distance) * dead, up, dn, overlap_s)
+    return np.where(np.abs(distance) < dead, 0.0, charge - edge)
+
+
+def balance_of(up, dn, overlap_s):
+    offset = (up - dn) * overlap_s
+    return -offset / dn if offset > 0 else -offset / up
+
+
+def pulses(charges, first_edge=1.5e-9, width=40e-12, step=1e-12):
+    """Current pulses of the given charges, one a cycle, on a fine time grid."""
+    time = np.arange(0, first_edge + len(charges) * PERIOD, step)
+    current = np.zeros_like(time)
+    for cycle, charge in enumerate(charges):
+        start = first_edge + cycle * PERIOD
+        current[(time >= start) & (time < start + width)] += charge / width
+    return time, current
+
+
+def test_cycle_charges_recover_each_pulse():
+    print("integrating three known pulses")
+    time, current = pulses([10e-18, -4e-18, 25e-18])
+    assert cycle_charges(time, current, 1.5e-9, PERIOD, 3, 0.5e-9) == pytest.approx([10e-18, -4e-18, 25e-18], rel=0.03)
+
+
+def test_cycle_charges_count_the_idle_current_outside_the_window():
+    print("counting 1 nA over the part of the period left out of a 2 ns window")
+    time, current = pulses([10e-18, 10e-18])
+    charges = cycle_charges(time, current, 1.5e-9, PERIOD, 2, 0.5e-9, window=2e-9, idle_current=1e-9)
+    assert charges == pytest.approx([12e-18, 12e-18], rel=0.03)
+
+
+def test_cycle_charges_fail_on_a_short_or_garbled_run():
+    print("checking that a run too short for its cycles, or with a NaN, fails")
+    time, current = pulses([10e-18, 10e-18])
+    with pytest.raises(WaveformError):
+        cycle_charges(time, current, 1.5e-9, PERIOD, 3, 0.5e-9)
+    current[100] = np.nan
+    with pytest.raises(WaveformError):
+        cycle_charges(time, current, 1.5e-9, PERIOD, 2, 0.5e-9)
+
+
+def test_linear_pump_has_no_dead_zone_beyond_the_sample_spacing():
+    print("dead zone of a linear pump sampled every 0.5 ps")
+    phases = np.arange(-2.25e-12, 2.3e-12, 0.5e-12)
+    span, balance, _, _ = dead_zone(phases, pump_charge(phases), ICP)
+    assert balance == pytest.approx(0, abs=1e-15)
+    assert span == pytest.approx(0.25e-12, rel=0.05)
+
+
+def test_dead_zone_of_known_width_and_side():
+    print("a flat dead zone of 1 ps half-width reads 4.3 ps by the half-gain rule, about an offset balance")
+    phases = np.arange(-8e-12, 8.01e-12, 0.25e-12)
+    charge = pump_charge(phases, up=1.06 * ICP, dn=0.94 * ICP, dead=1e-12)
+    span, balance, below, above = dead_zone(phases, charge, ICP)
+    assert balance == pytest.approx(balance_of(1.06 * ICP, 0.94 * ICP, 50e-12), abs=0.05e-12)
+    assert balance == pytest.approx(-6.38e-12, abs=0.05e-12)
+    assert span == pytest.approx(2 * 1e-12 * 0.94 / 0.44, rel=0.1)
+    assert below < balance < above
+
+
+def test_dead_zone_past_the_samples_gives_its_lower_bound():
+    print("a dead zone wider than the sweep reads the sweep's extent")
+    phases = np.arange(-1e-12, 1.01e-12, 0.5e-12)
+    span, _, _, _ = dead_zone(phases, pump_charge(phases, dead=3e-12), ICP)
+    assert span >= 2e-12
+
+
+def test_dead_zone_needs_a_sign_change_and_a_current():
+    phases = np.arange(1e-12, 4e-12, 1e-12)
+    with pytest.raises(WaveformError):
+        dead_zone(phases, pump_charge(phases), ICP)
+    with pytest.raises(WaveformError):
+        dead_zone(phases - 2e-12, pump_charge(phases - 2e-12), 0.0)
+
+
+def test_offset_sign_follows_the_stronger_source():
+    print("5 % more UP current than DN puts balance at negative phase error, and swapping them flips it")
+    up_strong = secant_zero(-2e-12, pump_charge(-2e-12, up=1.05 * ICP), 2e-12, pump_charge(2e-12, up=1.05 * ICP))
+    dn_strong = secant_zero(-2e-12, pump_charge(-2e-12, dn=1.05 * ICP), 2e-12, pump_charge(2e-12, dn=1.05 * ICP))
+    assert up_strong == pytest.approx(-0.05 * 50e-12, rel=0.05)
+    assert dn_strong == pytest.approx(0.05 * 50e-12, rel=0.05)
+
+
+def test_offset_doubles_with_the_overlap():
+    print("doubling the overlap at 4 % current mismatch doubles the offset")
+    offsets = []
+    for overlap_s in (40e-12, 80e-12):
+        low, high = (pump_charge(phase, up=1.04 * ICP, overlap_s=overlap_s) for phase in (-2e-12, 2e-12))
+        offsets.append(secant_zero(-2e-12, low, 2e-12, high))
+    assert offsets[1] == pytest.approx(2 * offsets[0], rel=0.05)
+    assert offsets[0] == pytest.approx(-0.04 * 40e-12, rel=0.05)
+
+
+def test_secant_and_crossing_agree_and_reject_a_falling_charge():
+    phases = np.arange(-6e-12, 6.1e-12, 1e-12)
+    charge = pump_charge(phases, up=0.95 * ICP)
+    assert zero_crossing(phases, charge) == pytest.approx(secant_zero(-2e-12, charge[4], 2e-12, charge[8]), rel=0.05)
+    with pytest.raises(WaveformError):
+        secant_zero(-2e-12, 1e-18, 2e-12, -1e-18)
+
+
+def test_overlap_of_two_known_pulses():
+    print("up from 100 to 160 ps and dn from 110 to 160 ps overlap by 50 ps")
+    time = np.arange(0, 400e-12, 0.1e-12)
+    up = np.where((time > 100e-12) & (time < 160e-12), 0.7, 0.0)
+    dn = np.where((time > 110e-12) & (time < 160e-12), 0.7, 0.0)
+    assert overlap(time, up, dn, 0.35, 0, 300e-12) == pytest.approx(50e-12, abs=0.3e-12)
+    assert overlap(time, dn, up, 0.35, 0, 300e-12) == pytest.approx(50e-12, abs=0.3e-12)
+    with pytest.raises(WaveformError):
+        overlap(time, up, dn, 0.35, 120e-12, 300e-12)
+
+
+def test_worst_magnitude_in_both_orders():
+    assert worst_magnitude([3e-12, -12e-12, 7e-12]) == (1, -12e-12)
+    assert worst_magnitude([7e-12, -12e-12, 3e-12]) == (1, -12e-12)
+    assert worst_magnitude([-2e-9, 5e-9]) == (1, 5e-9)
+    assert worst_magnitude([5e-9, -2e-9]) == (0, 5e-9)
+    with pytest.raises(WaveformError):
+        worst_magnitude([])
+    with pytest.raises(WaveformError):
+        worst_magnitude([1.0, np.nan])
+
+
+def test_echoed_values_fail_when_missing_or_garbled():
+    log = "Note: something\nidle_current low -2.58E-10\nidle_current mid -4.31E-10\nidle_current high -6.27E-10\n"
+    assert echoed_values(log, "idle_current", 3) == {"low": -2.58e-10, "mid": -4.31e-10, "high": -6.27e-10}
+    with pytest.raises(WaveformError):
+        echoed_values(log, "idle_current", 4)
+    with pytest.raises(WaveformError):
+        echoed_values(log + "idle_current low nan-ish\n", "idle_current", 3)
+    with pytest.raises(WaveformError):
+        echoed_values(log.replace("-4.31E-10", ""), "idle_current", 3)
