@@ -66,6 +66,25 @@ def secant_zero(phase_a, charge_a, phase_b, charge_b):
     return phase_a - charge_a * (phase_b - phase_a) / (charge_b - charge_a)
 
 
+def kinked_zero(phase_low, charge_low, phase_high, charge_high, up, dn):
+    """Phase error at zero net charge from one sample either side of aligned edges.
+
+    Past the aligned edges the longer pulse is UP's when the feedback lags and DN's when it leads, so the charge
+    rises at a gain times the UP current above zero phase error and at the same gain times the DN current below
+    it. The gain and the charge at zero follow from the two samples, and the zero is found on whichever side
+    the charge at zero points to. A straight line through the samples would take the mean current instead and
+    miss a 30 ps offset by 2 ps when the currents differ by 12 %.
+    """
+    values = [phase_low, charge_low, phase_high, charge_high, up, dn]
+    if not np.all(np.isfinite(values)) or not phase_low < 0 < phase_high or up <= 0 or dn <= 0:
+        raise WaveformError("kinked_zero needs finite samples either side of zero and positive UP and DN currents")
+    gain = (charge_high - charge_low) / (up * phase_high - dn * phase_low)
+    if gain <= 0:
+        raise WaveformError("the charge falls as the feedback lags, the pump gain has the wrong sign")
+    aligned = charge_low - gain * dn * phase_low
+    return -aligned / (gain * (dn if aligned > 0 else up))
+
+
 def dead_zone(phases, charges, icp):
     """Span of phase error about balance over which the net charge is under half of icp times the error.
 

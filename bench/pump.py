@@ -31,19 +31,27 @@ OFFSET_PHASES = (-2e-12, 2e-12)
 OFFSET_WINDOW = 2e-9
 
 
-def sweep_control(name, phases, window=PERIOD):
+SWEEP_WAVES = {"hold": "i(Vhold)", "up": "v(up)", "dn": "v(dn)"}
+
+# Save the current of each idle switch at rest. It is the whole UP or DN source current, and gives the offset
+# runs the ratio of the two without a run of their own.
+SEED_WAVES = {"hold": "i(Vhold)", "up_idle": "@n.xpump.nswitch_up_idle[ids]", "dn_idle": "@n.xpump.nswitch_dn_idle[ids]"}
+
+
+def sweep_control(name, phases, waves=SWEEP_WAVES, window=PERIOD):
     """Control lines for one transient whose phase error steps through phases, one cycle each."""
     start, step = phases[0], (phases[1] - phases[0] if len(phases) > 1 else 0.0)
     stop = FIRST_EDGE + (len(phases) - 1) * PERIOD - LEAD + window + 10e-12
-    return [f"alterparam phase_start={start:.4e}", f"alterparam phase_step={step:.4e}", "reset",
-            f"tran 1p {stop:.4e} 0 200p", f"wrdata {name}.txt i(Vhold) v(up) v(dn)"]
+    return [f"save {' '.join(waves.values())}", f"alterparam phase_start={start:.4e}",
+            f"alterparam phase_step={step:.4e}", "reset", f"tran 1p {stop:.4e} 0 200p",
+            f"wrdata {name}.txt {' '.join(waves.values())}"]
 
 
-def charges(corner, name, phases, window=PERIOD):
-    time, waves = measure.load_columns(corner.directory / f"{name}.txt", ["hold", "up", "dn"])
-    idle = waves["hold"][0] if window < PERIOD else 0.0
-    return time, waves, measure_pump.cycle_charges(time, waves["hold"], FIRST_EDGE, PERIOD, len(phases), LEAD,
-                                                   window, idle_current=idle)
+def charges(corner, name, phases, waves=SWEEP_WAVES, window=PERIOD):
+    time, columns = measure.load_columns(corner.directory / f"{name}.txt", list(waves))
+    idle = columns["hold"][0] if window < PERIOD else 0.0
+    return time, columns, measure_pump.cycle_charges(time, columns["hold"], FIRST_EDGE, PERIOD, len(phases), LEAD,
+                                                     window, idle_current=idle)
 
 
 def taps_and_leakage(corner):
@@ -97,7 +105,7 @@ def seed_header(corner, seed):
 
 
 def seed_offsets(corner, taps):
-    """Phase error at zero net charge for each seed at each tap, from two cycles either side of balance.
+    """Phase error at zero net charge for each seed at each tap, from two cycles either side of aligned edges.
 
     Each seed is one ngspice run, which keeps its mismatch over the three taps.
     """
@@ -108,12 +116,14 @@ def seed_offsets(corner, taps):
         name = f"pump_seed{seed}"
         control = []
         for tap, volts in taps.items():
-            control += [f"alterparam vhold_v={volts:.6f}"] + sweep_control(f"{name}_{tap}", OFFSET_PHASES, OFFSET_WINDOW)
+            control += [f"alterparam vhold_v={volts:.6f}"]
+            control += sweep_control(f"{name}_{tap}", OFFSET_PHASES, SEED_WAVES, OFFSET_WINDOW)
         run(seed_header(corner, seed), name, title, "", "\n".join(control), extra=(deck,), params={"mismatch": 1},
             levels=())
         for tap in taps:
-            _, _, pair = charges(corner, f"{name}_{tap}", OFFSET_PHASES, OFFSET_WINDOW)
-            offsets[tap].append(measure_pump.secant_zero(OFFSET_PHASES[0], pair[0], OFFSET_PHASES[1], pair[1]))
+            _, columns, pair = charges(corner, f"{name}_{tap}", OFFSET_PHASES, SEED_WAVES, OFFSET_WINDOW)
+            up, dn = abs(columns["up_idle"][0]), abs(columns["dn_idle"][0])
+            offsets[tap].append(measure_pump.kinked_zero(OFFSET_PHASES[0], pair[0], OFFSET_PHASES[1], pair[1], up, dn))
             print(f"seed {seed:2d} at the {tap} tap: offset {offsets[tap][-1] * 1e12:+8.3f} ps", flush=True)
     return offsets
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import WaveformError
-from measure_pump import (cycle_charges, dead_zone, echoed_values, overlap, secant_zero, worst_magnitude,
+from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, secant_zero, worst_magnitude,
                           zero_crossing)
 
 ICP = 6e-6
@@ -151,3 +151,36 @@ def test_echoed_values_fail_when_missing_or_garbled():
         echoed_values(log + "idle_current low nan-ish\n", "idle_current", 3)
     with pytest.raises(WaveformError):
         echoed_values(log.replace("-4.31E-10", ""), "idle_current", 3)
+
+
+def test_kinked_zero_takes_the_current_of_the_longer_pulse():
+    print("UP 12 % above DN: the kinked zero lands on the exact balance where a straight secant falls short")
+    up, dn = 1.06 * ICP, 0.94 * ICP
+    low, high = (pump_charge(phase, up=up, dn=dn, overlap_s=250e-12) for phase in (-2e-12, 2e-12))
+    exact = balance_of(up, dn, 250e-12)
+    assert exact == pytest.approx(-31.9e-12, rel=0.01)
+    assert kinked_zero(-2e-12, low, 2e-12, high, up, dn) == pytest.approx(exact, rel=1e-6)
+    assert abs(secant_zero(-2e-12, low, 2e-12, high) - exact) > 1.5e-12
+
+
+def test_kinked_zero_sign_and_overlap():
+    print("swapping UP and DN flips the kinked zero, and doubling the overlap doubles it")
+    zeros = {}
+    for name, up, dn, overlap_s in (("up", 1.04 * ICP, ICP, 50e-12), ("dn", ICP, 1.04 * ICP, 50e-12),
+                                    ("long", 1.04 * ICP, ICP, 100e-12)):
+        low, high = (pump_charge(phase, up=up, dn=dn, overlap_s=overlap_s) for phase in (-2e-12, 2e-12))
+        zeros[name] = kinked_zero(-2e-12, low, 2e-12, high, up, dn)
+    assert zeros["up"] == pytest.approx(-0.04 * 50e-12, rel=1e-6)
+    assert zeros["dn"] == pytest.approx(0.04 * 50e-12 / 1.0, rel=1e-6)
+    assert zeros["long"] == pytest.approx(2 * zeros["up"], rel=1e-6)
+
+
+def test_kinked_zero_rejects_bad_inputs():
+    with pytest.raises(WaveformError):
+        kinked_zero(1e-12, 0.0, 2e-12, 1e-18, ICP, ICP)
+    with pytest.raises(WaveformError):
+        kinked_zero(-2e-12, 1e-18, 2e-12, -1e-18, ICP, ICP)
+    with pytest.raises(WaveformError):
+        kinked_zero(-2e-12, -1e-18, 2e-12, 1e-18, 0.0, ICP)
+    with pytest.raises(WaveformError):
+        kinked_zero(-2e-12, np.nan, 2e-12, 1e-18, ICP, ICP)
