@@ -30,7 +30,6 @@ OFFSET_PHASES = (-2e-12, 2e-12)
 # current, which saves the falling edge of the second cycle.
 OFFSET_WINDOW = 2e-9
 
-
 SWEEP_WAVES = {"hold": "i(Vhold)", "up": "v(up)", "dn": "v(dn)"}
 
 # Save the current of each idle switch at rest. It is the whole UP or DN source current, and gives the offset
