@@ -9,7 +9,7 @@ from pathlib import Path
 from measure import WaveformError
 from spice_run import Corner, SimulationError
 
-BENCHES = ("loop", "blocks", "logic")
+BENCHES = ("loop", "blocks", "pump", "logic")
 
 # benches that no corner bears on, given only their output folder
 NO_CORNER = ("logic",)
