@@ -1,0 +1,158 @@
+# Oscillator plan changes
+
+The oscillator stays a four-stage differential ring of source-coupled pairs with symmetric loads, biased by a replica stage that holds the loads at the symmetric-load point. What changes is how the tail current is referenced, how much current the ring takes, how the 16 bands and the control voltage share the tuning, and therefore the oscillator gain that the pump trim has to absorb. This document gives each change, the reason for it and the figures behind it, then the oscillator bench and the bias start-up run that will check the built design.
+
+Every figure here is schematic, from ngspice 45 scratch decks built on the blocks of commit 1d769ee and described in the supply pushing attempt records. Where a figure is a calculation from those runs rather than a run itself, the text says so. The ring figures were taken with an ideal isum mirrored through a PMOS pair, because band_dac and vtoi change with this plan and are not built yet.
+
+## Tail bias
+
+In the first loop each ring tail carries its share of isum at a Vds of 0.17 V (tt) or 0.12 V (ss_hot), at the edge of triode. That Vds is the common source node of the stage, which rides on vdd with the output common mode, while the isum diode sees a fixed Vds. The tail current therefore follows vdd, the replica holds the swing at whatever current it gets, and the frequency follows the current. At band 15 the first loop pushes 0.57 to 0.65 %/% at tt and 1.18 to 1.24 %/% at ss_hot. Longer tails, cascoded tails, a passive copy of the pair in the reference and an amplifier that senses the replica's common source were each tried and fail, as the first four attempt records show.
+
+The changed tail bias does three things.
+
+- The pair devices go to 21 nm and to twice the tail's fin count, so that they run near weak inversion. The common source node then sits 0.25 to 0.53 V above ground over the band plan's current range at every corner, and the 42 nm tails are close to saturation.
+- An amplifier in replica_bias holds the drain of the reference device (the former isum diode) one follower Vgs below vdd and drives the reference gate, from which vtail is taken through 2 kOhm and 0.5 pF as before. The reference then sees a Vds that follows vdd as the tails' does, and the mirror ratio holds. The follower node does not depend on vtail, so the regulation loop has a single path.
+- The amplifier and the vbp follower are biased from a resistor instead of from vtail, so they are on before vtail is.
+
+The reference sits at the isum node, so isum now arrives at about 0.32 to 0.43 V instead of a diode voltage, and the PMOS outputs of band_dac and vtoi keep their headroom.
+
+With only the ring and replica supply moved, the ring contributes this pushing over the isum range that the band plan below uses at each corner.
+
+| Corner | isum range (uA) | Pushing at band 0, low tap (%/%) | Pushing at band 15, high tap (%/%) | Worst over the range (%/%) |
+|---|---|---|---|---|
+| tt | 40 to 250 | -0.058 | -0.040 | -0.058 |
+| ss_hot | 39 to 227 | -0.068 | -0.028 | -0.076 |
+| ss_cold | 31 to 199 | -0.036 | +0.063 | +0.063 |
+| ff_cold | 45 to 292 | -0.053 | -0.037 | -0.081 |
+| ff_hot | 55 to 330 | -0.076 | -0.143 | -0.143 |
+
+The specification's limit is 0.25 %/% at every corner, so the bias chain may add at most about 0.10 %/% at ff_hot, and the plan gives it 0.05 %/% at every corner. The present band_dac does not meet that. Driving isum into a fixed 0.28 V or 0.37 V, its output moves 0.08 to 0.15 %/% at tt, ss_cold and the fast corners and 0.16 to 0.50 %/% at ss_hot, while vtoi moves 0.01 to 0.17 %/% and vbn moves less than 0.05 mV for 1 % of supply. The rebuilt band_dac must therefore bias its cascodes from nodes that do not follow vdd, and its supply sensitivity is to be shown in its own DC deck at every corner before the oscillator bench is run.
+
+## Ring current and power
+
+The ring is scaled up for jitter. Every device and load capacitor of the delay cell grows tenfold from the first loop's density, and the tail takes 2.5 times isum instead of a quarter. The replica stage is a full-size copy. The sizes below are the ones that the figures in this document come from.
+
+| Block | Device | Fins | Length | Reason |
+|---|---|---|---|---|
+| delay_cell | Npair_p, Npair_n | 320 | 21 nm | two pair fins per tail fin keep the pair near weak inversion, which lifts the common source node |
+| delay_cell | Ntail | 160 | 42 nm | 2.5 times the reference, so each tail carries 2.5 isum |
+| delay_cell | Ndiode_n, Nbias_n, Ndiode_p, Nbias_p | 80 | 42 nm | symmetric loads at the first loop's density |
+| delay_cell | Cload_n, Cload_p | 20 fF | | sets the stage delay at the scaled current |
+| replica_bias | reference (drain at isum) | 64 | 42 nm | shared device, large for flicker |
+| replica_bias | regulation amplifier pair, PMOS | 4 | 42 nm | dense enough to leave drain headroom at 0.665 V |
+| replica_bias | regulation amplifier mirror, NMOS | 4 | 84 nm | gain |
+| replica_bias | regulation amplifier tail, PMOS | 8 | 42 nm | copy of the bias diode |
+| replica_bias | drain reference follower, NMOS, with 70 kOhm to ground | 2 | 42 nm | sets how much of a supply step reaches the reference drain (0.83 to 0.88) |
+| replica_bias | bias diode, PMOS, fed by 10 kOhm | 8 | 42 nm | biases the amplifier and the vbp follower free of vtail |
+| replica_bias | compensation on the reference gate | 0.5 pF | | dominant pole of the regulation loop |
+| replica_bias | replica stage | as delay_cell | | written out device by device so that it stays equal to delay_cell, which a netlist test is to check |
+
+The pushing figures above were run with 40 kOhm and 2 pF in the last two rows. The start-up run below needed 10 kOhm and 0.5 pF, and the pushing is to be repeated with those values when the blocks are built.
+
+At tt the ring reaches 4 GHz at an isum of about 131 uA. Calculated from the tt run, the four tails then draw 1.31 mA and ring, replica, amplifier and followers together 1.65 mA, which is 1.15 mW at 0.70 V. The first loop drew 0.185 mW in ring and replica. If the ring keeps the figure of merit that the first loop estimated, its share of the jitter falls by the square root of that ratio, from 3.8 to 5.4 ps to 1.5 to 2.2 ps over 10 kHz to 100 MHz. That is a scaling of an estimate, not a noise run. The bias chain for this ring is estimated at about 0.4 mA (vtoi unit, band_dac sum and output, bias_gen), so ring, replica and bias stay near 1.45 mW against the 3.0 mW budget.
+
+Doubling every wire load (`wire_scale=2`) slowed the ring by 2.5 to 2.7 % at ss_cold and ff_hot and left its pushing within 0.003 %/%, because the wires are small beside the 20 fF loads and the large devices.
+
+## Band plan
+
+The tuning law changes so that the control voltage tunes a fixed fraction of the band current. vtoi makes one unit current from the control voltage, and band_dac mirrors that unit 6 + band times into isum:
+
+isum = (6 + band) x (I_f + G x vctrl)
+
+I_f is a copy of vbn, 2.32 uA at tt, and follows the constant-gm reference over corners (1.58 uA at ss_cold to 3.88 uA at ff_hot). G comes from a resistor, 21.4 uA/V at tt, and goes as 1/R. At the middle tap about three quarters of each unit comes from vctrl. The fixed part alone would make the bands move by 2.5 times over the corners, because the constant-gm current rises with temperature, while the resistor part moves only with R. The bands stay unit-weighted, so every step is monotonic. The 6 base units are always on, and band bits 0 to 3 switch 1, 2, 4 and 8 more.
+
+| Port change | First loop | Changed plan |
+|---|---|---|
+| vtoi | vctrl vbn isum vdd vss | vctrl vbn vunit vdd vss |
+| band_dac | band0 band1 band2 band3 vbn isum vdd vss | band0 band1 band2 band3 vbn vunit isum vdd vss |
+
+vunit is a new net between blocks, the gate of the unit current, and carries the between-block wire load. delay_cell and replica_bias keep their ports.
+
+The reach below is calculated from the ring runs at each corner by putting the law's isum at each band and tap into the measured frequency curve, which was run from 30 to 350 uA. The margins are against 2.7 GHz and 4.95 GHz, the ends with 10 % to spare beyond 3.0 and 4.5 GHz.
+
+| Corner | Band 0, low tap (GHz) | Band 15, high tap (GHz) | Margin below 2.7 GHz | Margin above 4.95 GHz | Smallest overlap | Largest residual |
+|---|---|---|---|---|---|---|
+| tt | 1.554 | 6.505 | 42 % | 31 % | 78 % | 0.36 |
+| ss_hot | 1.750 | 5.911 | 35 % | 19 % | 74 % | 0.41 |
+| ss_cold | 1.196 | 5.525 | 56 % | 12 % | 79 % | 0.34 |
+| ff_cold | 1.628 | 7.636 | 40 % | 54 % | 80 % | 0.33 |
+| ff_hot | 2.429 | 8.320 | 10 % | 68 % | 75 % | 0.40 |
+
+The worst ends are ff_hot at the bottom (2.429 GHz, 19 % below 3.0 GHz) and ss_cold at the top (5.525 GHz, 23 % above 4.5 GHz). With doubled wire loads both move down by about 2.6 %, which helps the bottom and leaves 5.38 GHz at the top. Each band spans 32 to 51 % of its middle frequency, so adjacent bands overlap by 74 % or more of the lower band's span at every corner.
+
+The residual is half a band step plus one 64-cycle count, as a fraction of the half-window, at the middle tap. Because the bands are linear in current, it is largest at band 0 and falls to 0.15 to 0.19 at band 14. It is 0.41 at band 0 at ss_hot and at most 0.40 everywhere else, so the plan's 40 % rule holds except at that one band, where the new value is 0.41. At ss_hot the lowest band that any N selects is band 4, where the residual is 0.29.
+
+## Tuning gain
+
+Because the control voltage tunes a fixed fraction of the band current, Kvco/f is nearly the same in every band, and Kvco grows with the band. The chord gain over the window, in GHz/V, is calculated from the same runs.
+
+| Corner | Band 0 | Band 3 | Band 7 | Band 11 | Band 15 |
+|---|---|---|---|---|---|
+| tt | 3.81 | 5.17 | 6.76 | 8.14 | 9.33 |
+| ss_hot | 3.38 | 4.42 | 5.54 | 6.43 | 7.16 |
+| ss_cold | 3.48 | 4.82 | 6.40 | 7.80 | 9.05 |
+| ff_cold | 4.42 | 6.11 | 8.14 | 9.98 | 11.63 |
+| ff_hot | 4.38 | 5.74 | 7.25 | 8.47 | 9.51 |
+
+The loop cares about Kvco/N, which is Kvco/f times the 250 MHz reference and therefore does not depend on N. Running the sequencer's rules (bench/search.py) on the calculated curves gives the band, the gain count difference and the local gain at lock for every corner and N.
+
+| Corner | N = 12 | N = 14 | N = 16 | N = 18 |
+|---|---|---|---|---|
+| tt | band 4, count 117, 472 MHz/V | band 6, count 114, 452 MHz/V | band 8, count 112, 444 MHz/V | band 11, count 114, 449 MHz/V |
+| ss_hot | band 4, count 93, 400 MHz/V | band 6, count 90, 371 MHz/V | band 9, count 89, 381 MHz/V | band 11, count 85, 363 MHz/V |
+| ss_cold | band 7, count 127, 542 MHz/V | band 9, count 122, 501 MHz/V | band 12, count 121, 509 MHz/V | band 15, count 120, 494 MHz/V |
+| ff_cold | band 3, count 134, 517 MHz/V | band 4, count 125, 466 MHz/V | band 6, count 126, 476 MHz/V | band 8, count 126, 473 MHz/V |
+| ff_hot | band 0, count 96, 363 MHz/V | band 1, count 91, 342 MHz/V | band 3, count 95, 356 MHz/V | band 5, count 95, 368 MHz/V |
+
+Kvco/N ranges from 342 to 542 MHz/V, a spread of 1.58 over every corner and N. For the first loop it is estimated at about 5.7, from its 0.90 to 3.40 GHz/V at N = 16 and a gain that does not follow N. Every lock lies between 0.40 and 0.61 of the window.
+
+The gain is about three times the first loop's, so the pump current for the same crossover is about a third. With the present law, Icp = 1.5 uA x (trim + 4), the trim table would need trim + 4 between 2.4 and 3.8, below code 0. At the counts above the loop needs Icp between 3.65 and 5.75 uA at nominal R and vdd. A law of Icp = 0.5 uA x (trim + 4), 2.0 to 9.5 uA, puts every corner and N on codes 3 to 7, with three codes to spare below and eight above. That law belongs to the pump and is to be agreed with it. Note that the same gain also multiplies the filter resistor's noise and the pump's leakage offset into phase, so the noise budget's pump and filter line and the leakage line must be recomputed with these gains.
+
+## Oscillator bench
+
+The oscillator part of the blocks bench measures every band at the three taps and, at each of those 48 points, the frequency at 0.99 and 1.01 of vdd, so 144 points a corner. It prints fmin_ghz, fmax_ghz, band_overlap_pct, supply_pushing as the worst magnitude over all 48 points, and the two margins beside them (tuning_low_margin_pct below 3.0 GHz and tuning_high_margin_pct above 4.5 GHz). It writes the tuning table and the pushing table for the model.
+
+The deck holds bias_gen, vtoi, band_dac, replica_bias, the ring and both buffers, since the buffers are the ring's next stage. The clock buffer drives 20 fF and the divider buffer drives the 0.25 fF that div2_tspc's clock pin takes per edge, with the between-block wire on every net between blocks. The divider itself is left out, because the ring frequency does not depend on it beyond that load and its dynamic nodes slow the operating point. All points of a corner run in one ngspice process with `alterparam` and `reset`.
+
+| Item | Setting |
+|---|---|
+| Start | the operating point with `.ic v(clkp)=vdd v(clkn)=vdd/2` |
+| Settle | 2 rising crossings of clkp - clkn |
+| Count | 3 periods after the settle, from 6 rising crossings in all |
+| Length | chunks of `stop when time` sized from the previous point's period, each followed by a count of the crossings in the waveform, so a slow point takes more chunks, up to 8 |
+| Steps | trap with `trtol=3`, largest step the smaller of a fiftieth of the period and 3 ps |
+| Retry | a point that has not counted its crossings reruns once at half the step, together with the other supply points of its pushing triple, so that each triple shares one step |
+| Failure | a point that fails its retry, a missing crossing count or an error line fails the bench |
+
+The 3 ps cap and the retry come from the divider buffer's sub-picosecond edges into its small load, which stop trapezoidal runs at larger steps (see the oscillator time step failure note). Measured per point in the scratch decks:
+
+| Deck | Corner | Step | CPU per point |
+|---|---|---|---|
+| first loop's blocks with their bias chain, settle 3 and count 4 | tt | 3 ps | 5.5 s |
+| first loop's blocks with their bias chain, settle 3 and count 4 | ss_cold | 3 ps | 6.1 s |
+| changed ring and replica, ideal isum, settle 2 and count 3 | ff_cold | 2 ps | 4.0 s |
+| changed ring and replica, ideal isum, settle 2 and count 3 | ff_cold | 3 ps, divider buffer into 5 fF | 3.05 s |
+| changed ring and replica, ideal isum, settle 3 and count 4 | tt, ss_hot, ss_cold, ff_hot | 3 ps | 2.7 to 3.5 s |
+
+Between 1.0 and 1.9 s of each point is the operating point (1000 to 2600 Newton iterations, with gmin stepping), and the rest is 520 to 820 time points. With the changed bias chain added, a point is expected to cost 4 to 5 s, so 144 points cost 10 to 12 CPU-minutes a corner. That is well above the aim of about 3 CPU-minutes a corner, and this plan does not reach it. The largest savings within reach are a divider buffer sized for its own load, which would allow a fiftieth of the period as the step (about 25 % of the transient), and one-sided pushing at 1.01 of vdd against the nominal point (a third fewer points), which together bring the estimate to about 6 CPU-minutes. The operating point is the next cost to attack, since neither `.nodeset` from a neighbouring point nor `alter` without `reset` shortened it in a scratch test.
+
+## Bias start-up run
+
+A separate run at every corner starts the oscillator deck with pll_en low, so that bias_gen, replica_bias and the ring are off, raises pll_en through the bench's 1 kOhm at 2 ns, and runs until the ring period has stayed within 1 % of its mean for 20 periods. It then steps the band from 7 to 8, which changes every band bit, at the middle tap, and runs until the same holds again. Each phase runs in 10 ns chunks and fails after 40 chunks (400 ns), beyond the sequencer's 64-cycle bias wait. It prints bias_startup_s (pll_en rising to the last period outside 1 %) and band_settle_s, which go into the model's parameters and are compared with the sequencer's waits.
+
+In scratch runs at tt, band 7 and the middle tap:
+
+| Blocks | Start-up | Band 7 to 8 | CPU |
+|---|---|---|---|
+| first loop | 32 ns | not run | 237 s for 150 ns |
+| changed ring and replica with 40 kOhm and 2 pF in the amplifier, first loop's bias chain | over 200 ns, the reference gate slews at 1.7 mV/ns | not separable | 244 s for 200 ns |
+| changed ring and replica with 10 kOhm and 0.5 pF, first loop's bias chain | 70 ns, with an overshoot to 7.0 GHz while vbp follows | 3.7 ns | 299 s for 200 ns |
+
+The first amplifier bias would not have met the 256 ns wait at every corner, which is exactly what this run is for. The faster one leaves 186 ns at tt. Stopping each phase by its count rather than at a fixed length keeps the run near 100 to 150 ns, about 150 to 230 s of CPU a corner.
+
+## Open points
+
+- The amplifier bias (10 kOhm) and compensation (0.5 pF) that start in 70 ns were not used for the pushing runs, and their stability was seen only in the band step at tt.
+- band_dac and vtoi are to be rebuilt for the unit law and the 0.05 %/% supply sensitivity, and the oscillator bench runs once they are.
+- The pump's current law, the loop filter's noise line and the leakage line follow from the threefold gain, and belong to the pump and the model.
+- The oscillator bench's cost is about twice the aim even with the savings above.
