@@ -26,11 +26,11 @@ With only the ring and replica supply moved, the ring contributes this pushing o
 | ff_cold | 45 to 292 | -0.053 | -0.037 | -0.081 |
 | ff_hot | 55 to 330 | -0.076 | -0.143 | -0.143 |
 
-The specification's limit is 0.25 %/% at every corner, so the bias chain may add at most about 0.10 %/% at ff_hot, and the plan gives it 0.05 %/% at every corner. The present band_dac does not meet that. Driving isum into a fixed 0.28 V or 0.37 V, its output moves 0.08 to 0.15 %/% at tt, ss_cold and the fast corners and 0.16 to 0.50 %/% at ss_hot, while vtoi moves 0.01 to 0.17 %/% and vbn moves less than 0.05 mV for 1 % of supply. The rebuilt band_dac must therefore bias its cascodes from nodes that do not follow vdd, and its supply sensitivity is to be shown in its own DC deck at every corner before the oscillator bench is run.
+The plan gives the bias chain 0.05 %/% in either direction at every corner, so the worst total is 0.19 %/% (ff_hot) against the specification's 0.25 %/%. The present band_dac does not meet that share. Driving isum into a fixed 0.28 V or 0.37 V, its output moves 0.08 to 0.15 %/% at tt, ss_cold and the fast corners and 0.16 to 0.50 %/% at ss_hot, while vtoi moves 0.01 to 0.17 %/% and vbn moves less than 0.05 mV for 1 % of supply. The rebuilt band_dac must therefore bias its cascodes from nodes that do not follow vdd, and its supply sensitivity is to be shown in its own DC deck at every corner before the oscillator bench is run.
 
 ## Ring current and power
 
-The ring is scaled up for jitter. Every device and load capacitor of the delay cell grows tenfold from the first loop's density, and the tail takes 2.5 times isum instead of a quarter. The replica stage is a full-size copy. The sizes below are the ones that the figures in this document come from.
+The ring is scaled up for jitter. The delay cell's tail, loads and load capacitors grow tenfold from the first loop, the pair grows further as described above, and the tail takes 2.5 times isum instead of a quarter. The replica stage is a full-size copy. The sizes below are the ones that the figures in this document come from.
 
 | Block | Device | Fins | Length | Reason |
 |---|---|---|---|---|
