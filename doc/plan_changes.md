@@ -156,3 +156,29 @@ The first amplifier bias would not have met the 256 ns wait at every corner, whi
 - band_dac and vtoi are to be rebuilt for the unit law and the 0.05 %/% supply sensitivity, and the oscillator bench runs once they are.
 - The pump's current law, the loop filter's noise line and the leakage line follow from the threefold gain, and belong to the pump and the model.
 - The oscillator bench's cost is about twice the aim even with the savings above.
+
+## Pump current law
+
+The threefold oscillator gain needs a third of the pump current for the same crossover. The pump's law becomes Icp = 0.5 uA x (trim + 4), 2.0 to 9.5 uA, still following vdd/R through vbn_pump, so that the trim still cancels R and vdd. bias_gen's vbn_pump reference sinks a third of its present current, and each source position of the pump keeps its nine instances with the same fin counts, three times the length (126 nm) and three times the degeneration resistance, so that every current density, Vgs and degeneration drop stays as it is now and the offset and headroom figures of the pump bench carry over. The trim table is generated from the law as before and becomes trim + 4 = round(977 / Δ), clamped to 0 to 15. Over every corner and N of the tuning-gain table above, this puts the trim on codes 3 to 8, with three codes to spare below and seven above, and a code step of at most 1/7 (14 %) of the current.
+
+The filter stays at R = 10 kOhm, C1 = 19 pF and C2 = 1.3 pF, so vctrl_force and its 16-cycle settling wait are unchanged. Note that the filter resistor's noise reaches the ring through Kvco, so its share of the jitter grows with the threefold gain (about 3 times in rms), and the leakage and pump lines of the noise budget grow too. The noise budget will show whether the filter must later be scaled to a lower R and larger C at the same zero and pole.
+
+## Lock detection
+
+The plan flags lock after four windows of exactly 64 and clears it on any window that is not 64. A ring held 0.3 % slow (vctrl at a rail) counts 63.81 a window on average, so it loses one count every 5.2 windows, and four windows of 64 in a row come up often: in the logic bench with the model, lock rose 37 times in 50 us and stayed up for at most 128 reference cycles each time before it cleared and latched loss_of_lock. The plan's covering case, a pinned-slow ring that never locks, then fails.
+
+Lock is flagged after six windows of exactly 64 instead. A frequency error e loses a count every 1/(64 e) windows, so six clean windows in a row are possible only for e below 1/(6 x 64) = 0.26 %, and a ring 0.3 % slow can never show them. The cost is two windows (0.51 us) more lock time, so the plan's lock-time budget reads 7.3 us, or 9.7 us with one band re-count, within the 10 us row. The logic measured 926 reference cycles (3.7 us) from start to the end of calibration at band 7 and N = 16, and 1473 cycles (5.9 us) with one gain re-count.
+
+## Divider buffer
+
+The plan drives the divider from a copy of the 20 fF output buffer. Into div2_tspc's clock pin and its wire (about 1.3 fF) that copy gives sub-picosecond edges, which stop the simulator's trapezoidal runs at steps above 2 to 3 ps (in the oscillator bench, the divider bench and the whole loop), and it draws as much current as the output buffer for a tenth of the load. The divider buffer becomes the same circuit with its two output stages scaled to its load: the predriver and output fins divided by four (the input inverters, latch and coupling capacitors stay, so the ring sees the same load from both buffers). Its edges into the divider then take about 10 ps.
+
+## Detector fault
+
+The plan's detector fault shorts out the delay in the detector's reset path and must fail dead_zone. The detector as built has no added delay. Its reset path is the flip-flops' reset, a three-input NAND of the two outputs and rst, and one inverting driver, which give an overlap of 53 ps at tt, 40 ps at ff_cold and 76 ps at ss_hot. The pump bench measured a dead zone of 0.17 to 0.22 ps at every corner, which is its sampling floor of 0.25 ps either side of balance, and a charge gain near balance of 1.10 to 1.12 times Icp. A faster reset path, a single NOR in place of the NAND and driver, shortened the overlap to 38 ps at tt and still showed no dead zone, but raised the gain near balance to 1.6 times Icp. So the shortest delay stage that holds dead_zone is no stage, and a fault that removes one has nothing to remove.
+
+The detector fault becomes another slip of the detector and pump that the pump bench catches at one corner or more with a clear miss, chosen from short trials of candidates such as the reset taken from the flip-flops' internal nodes ahead of their output drivers (a shorter overlap than the pump switches need), or the pump's idle-node buffer with its first-cut tail current (which gave a worst offset of 40.03 ps over 20 seeds at tt against the 40 ps limit). The fault still comes as a patch applied to a copy, and the design is not changed for it.
+
+## Loop bench runs
+
+The settling run keeps 250 reference cycles at a 5 ps largest step. A longer step between edges is not possible with this simulator and these device models, because a step rejected while the BSIM-CMG devices switch is not recovered at any smaller step, and an 8 ps step moved the phase error by up to 1.28 ps. The in-lock run of ten cycles on transistors steps at 4 ps instead of 2 ps, a 62nd of the ring period, which ran 8 cycles at tt with no rejected step in 158 s of CPU against 251 s at 2 ps. The loop bench measures the oscillator table, the pump currents and the filter itself, runs the model's calibration for N = 16 with the RTL, starts the settling run from that band and trim and the vctrl that gives 4 GHz, and compares the model with the settling run over the first 100 cycles.
