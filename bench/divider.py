@@ -68,18 +68,18 @@ def deck_params(period, tail, load, windows):
     return params
 
 
-def divider_errors(corner, clock_hz):
+def divider_errors(corner, clock_hz, count=len(DIVIDES)):
     """Wrong output periods for each N and the chain delay, with the chain clocked at clock_hz.
 
     The buffer, div2_tspc and prog_div are driven by a ring stage at the ring's fastest bias, loaded by the next
     ring stage, and drive the detector's fb input and the logic's clock pin. Returns ({N: wrong periods},
     delay in s from the input crossing to the rising output edge). The delay is taken only from the N that
-    count right, and is None when none does.
+    count right, and is None when none does. With count below four, only the first N of the schedule run.
     """
     period = 1 / clock_hz
     tail, load = ring_bias(corner)
     print(f"divider chain at {clock_hz / 1e9:.3f} GHz, ring bias vtail {tail:.4f} V, vbp {load:.4f} V", flush=True)
-    windows = schedule(period)
+    windows = schedule(period)[:count]
     stop = windows[-1]["stop"]
     step = min(LARGEST_STEP, period / STEPS_PER_CLOCK)
     control = "\n".join([f"tran {step:.4e} {stop:.6e}", "wrdata divider.txt " + " ".join(f"v({name})" for name in WAVES)])

@@ -1,50 +1,64 @@
 """Loop bench"""
 
 import os
-from functools import lru_cache
 
 import numpy as np
 
+import loop_parts
 import measure
-import search
+import measure_loop
+import run_model
+from divider import divider_errors
 from oscillator import Oscillator
 from spice_run import SimulationError, run_deck
 from stimulus import code_bits, n_select
 
 DIVIDE = 16
-REFERENCE_PERIOD = 1 / search.REFERENCE_HZ
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
 PHASE_STEP = 400e-12
 LOOP_CYCLES = 250
 MAX_STEP = 5e-12
 DIVIDER_RELEASE = 2e-9
 
-# Step the whole transistor loop at 2 ps or less, because at 5 ps its time step collapses on the divider clock's
-# 3.5 ps edges and the run stops.
-WHOLE_LOOP_MAX_STEP = 2e-12
+# Step the whole transistor loop at 4 ps or less, a 62nd of the ring period, because a step rejected on the
+# divider clock's edges is not recovered and the run stops.
+WHOLE_LOOP_MAX_STEP = 4e-12
 
 LOOP_WAVES = ["ref", "fb", "vctrl", "supply", "vc1"]
 
 
-def preset(corner):
-    """Band, trim and locked control voltage for N = 16 at this corner, with the fitted tuning curve."""
-    vdd = corner.vdd
+def model_parameters(corner):
+    """The model's parameters from this corner's transistors: force taps, pump, filter, oscillator and divider."""
+    parts = loop_parts.detector_parts(corner)
+    taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
     oscillator = Oscillator(corner)
+    table = np.array(oscillator.measure([(band, vctrl) for band in range(16) for vctrl in taps])).reshape(16, 3)
+    _, delay = divider_errors(corner, DIVIDE * REFERENCE_HZ, count=1)
+    if delay is None:
+        raise SimulationError("the divider counted wrong at the lock frequency, so its delay is unknown")
+    return oscillator, {
+        "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": taps,
+        "oscillator_hz": table.tolist(), "pump_up_a": list(parts["currents"]["up"]),
+        "pump_dn_a": list(parts["currents"]["dn"]), "pump_leakage_a": float(parts["idle"]["mid"]),
+        "filter": parts["filter"], "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),
+        "force_resistance_ohm": parts["force_resistance"], "bias_startup_s": 0.0, "band_settle_s": 0.0}
 
-    # count the taps of every band the search visits
-    @lru_cache(maxsize=None)
-    def frequency_at(band, tap):
-        return oscillator.measure([(band, search.TAPS[tap] * vdd)])[0]
 
-    calibration = search.calibrate(frequency_at, DIVIDE)
+def preset(corner):
+    """Band and trim from the model's calibration for N = 16 at this corner, and the control voltage for 4 GHz."""
+    oscillator, parameters = model_parameters(corner)
+    calibration = run_model.cold_start(parameters, DIVIDE, corner.directory / "model_runs", run_model.prebuilt())
     band, trim = calibration["band"], calibration["trim"]
-    print(f"band {band}, trim {trim}, delta {calibration['delta']}, fail {int(calibration['fail'])}", flush=True)
-    if calibration["fail"]:
-        raise SimulationError("calibration set the fail flag, no band reaches the rate")
+    print(f"model calibration: band {band}, trim {trim}, delta {calibration['delta']}, "
+          f"fail {int(calibration['fail'])}, lock {int(calibration['lock'])}", flush=True)
+    if calibration["fail"] or not calibration["lock"]:
+        raise SimulationError("the model's calibration did not lock at N = 16")
 
     # solve the tuning curve for the locked control voltage
-    taps = np.array([search.TAPS[tap] * vdd for tap in ("low", "mid", "high")])
-    curve = np.array([frequency_at(band, tap) for tap in ("low", "mid", "high")])
-    target = DIVIDE * search.REFERENCE_HZ
+    taps = np.array(parameters["taps_v"])
+    curve = np.array(parameters["oscillator_hz"][band])
+    target = DIVIDE * REFERENCE_HZ
     if not curve[0] < target < curve[2]:
         raise SimulationError(f"band {band} spans {curve[0] / 1e9:.3f} to {curve[2] / 1e9:.3f} GHz, not {target / 1e9} GHz")
     fit = np.polyfit(taps - taps[1], curve, 2)
@@ -55,7 +69,25 @@ def preset(corner):
     kvco = float(np.polyval(np.polyder(fit), vctrl - taps[1]))
     print(f"locked control voltage {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V", flush=True)
     return {"band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco, "delta": calibration["delta"],
+            "parameters": parameters,
             "model": {"f0": float(fit[2]), "v0": float(taps[1]), "kv": float(fit[1]), "kv2": float(fit[0])}}
+
+
+def model_agreement(corner, codes, settling):
+    """The model against the settling run on the same 400 ps step, each about its own final value."""
+    tune = codes["model"]
+    start = tune["f0"] + tune["kv"] * (codes["vctrl"] - tune["v0"]) + tune["kv2"] * (codes["vctrl"] - tune["v0"]) ** 2
+    step = run_model.manual_step(codes["parameters"], codes["band"], codes["trim"], DIVIDE, codes["vctrl"],
+                                 corner.directory / "model_runs", run_model.prebuilt(), phase_step=PHASE_STEP,
+                                 cycles=LOOP_CYCLES, start_hz=start)
+    model_errors = np.array(step["phase_errors"])
+    np.savetxt(corner.directory / "phase_error_model.txt",
+               np.column_stack([step["reference_times"], model_errors]),
+               header="reference edge from the first (s), feedback minus reference (s), model")
+    error = measure_loop.model_error_pct(model_errors, settling["errors"])
+    print(f"model: initial phase error {model_errors[0] * 1e12:.1f} ps, after 100 cycles "
+          f"{model_errors[99] * 1e12:.2f} ps, {step['cpu_s']:.2f} s of CPU")
+    return error
 
 
 def first_feedback_edge(corner, codes, stage):
@@ -109,6 +141,7 @@ def main(corner):
     settling = settle(corner, codes, "settling")
     print("run: settling, 250 reference cycles, oscillator and dividers behavioural and fitted at this corner")
     print_settling(settling)
+    print(f"model_error_pct = {model_agreement(corner, codes, settling):.2f}")
     check = in_lock_check(corner, codes)
     right_sign = check["vc1_change"] > 0
     print(f"run: in lock, {check['cycles']} reference cycles on transistors alone, 50 ps reference lead")

@@ -6,8 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from measure import WaveformError
-from spice_run import Corner, SimulationError
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from measure import WaveformError  # noqa: E402
+from spice_run import Corner, SimulationError  # noqa: E402
 
 BENCHES = ("loop", "blocks", "pump", "logic")
 

@@ -82,3 +82,73 @@ The plan was reviewed before any design work, from the requirements and the plan
      - breaks supply_pushing
      - The replica forces its low level to vbp, the symmetric-load condition, with no vdd-ratio reference.
      - By structure in ``spice/replica_bias.sp``. supply_pushing is printed by the oscillator part of the blocks bench at every corner and is not met yet (0.33 to 1.21 %/% over the four corners measured), so it stays pending.
+
+Review of the changed plan
+--------------------------
+
+The changes to the plan in ``doc/plan_changes.md`` (the tail bias, ring current, band plan and tuning gain, the pump's current law, lock detection after six windows, the divider buffer, the replaced detector fault and the loop bench's runs) were reviewed before they were built, from the specification, the plan and that document alone, by working concrete cases at the worst corner with hand calculations. No circuit was simulated for the review. The loop bandwidth after trim (4.3 to 4.8 MHz, margin 59 to 62 degrees), the band plan's reach, overlap and residual, the reference spur and the lock time with six windows were worked and gave no finding. The changed plan now carries every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - CR1
+     - With the first loop's filter (R 10 kOhm) and the threefold oscillator gain, the resistor alone gives 2.2 to 2.8 ps of jitter over the corners, and the jitter budget reaches 3.98 ps at ss_cold before vtoi's noise at the new gain is counted.
+     - breaks jitter
+     - The filter is scaled to R 3.33 kOhm, C1 57 pF, C2 3.9 pF with the same zero and pole, and the pump keeps 1.5 uA x (trim + 4). vctrl_force's switches drop to 0.67 kOhm or less. vtoi's input-referred noise must stay under 3.7 nV per root hertz.
+     - The noise budget and the jitter row at every corner (next work, pending). The blocks bench fits R, C1 and C2 from the filter's impedance and prints the force resistance.
+   * - CR2
+     - At ff_hot, band 15 and the high tap the ring pushes -0.143 %/%, and the present vtoi's 0.17 %/% passes in full through the unit law, for 0.255 %/% in all.
+     - breaks supply_pushing
+     - vtoi and the vtoi and band_dac chain are held to 0.06 %/% of current, with isum following vdd as it does in the circuit.
+     - A DC deck of the chain at every corner, then supply_pushing at every corner (blocks bench).
+   * - CR3
+     - An oscillator bench that steps vdd while its taps are fractions of vdd moves vctrl with the supply and reads 0.39 to 0.65 %/% from the tuning law alone.
+     - breaks supply_pushing (false fail)
+     - Each pushing triple holds vctrl at its absolute value at the nominal supply, as the filter's capacitors hold it in the loop.
+     - The oscillator part of the blocks bench, and a test that a triple uses one vctrl.
+   * - CR4
+     - With every bench at five corners and every fault rerunning its bench at five corners, the plan's own figures give 249 to 282 CPU-minutes for CI.
+     - breaks the CI budget
+     - The oscillator part of the blocks bench is brought to about 3 CPU-minutes a corner, the loop bench measures only the oscillator points its calibration visits, and each fault is aimed at the shortest bench that shows it.
+     - The CPU time of every bench at every corner and of the whole clean-clone CI run, in the README.
+   * - CR5
+     - The regulation amplifier with 10 kOhm and 0.5 pF takes 36 to 62 mV more of the tail's headroom at 0.665 V than in the pushing runs, its loop bandwidth rises 8 to 16 times, and its stability was seen only at tt at 121 uA, while isum spans 31 to 330 uA.
+     - start-up and supply_pushing unproven at the worst corner
+     - The pushing runs are repeated with the final values, the amplifier tail's headroom is reported at every corner, and the regulation loop's gain is run at the ends of the isum range.
+     - The bias start-up run with band steps at both ends of the range, and supply_pushing at every corner.
+   * - CR6
+     - A bias start-up between 256 and 400 ns passes a start-up run that fails only at 400 ns, while the first band search window then counts a ring that still overshoots (1.86 times the band 7 frequency at tt).
+     - leaves a calibration failure uncaught
+     - The start-up run fails beyond 200 ns, and the band step against the sequencer's settling wait.
+     - The bias start-up run at every corner (blocks bench).
+   * - CR7
+     - With the trim on codes 3 to 7, reversing the trim bits leaves code 6 unchanged and moves the bandwidth outside 3 to 8 MHz only at ff_cold with N = 12, so a 3 % change of gain would hide the fault.
+     - fault not shown to be caught
+     - The trim fault becomes the filter resistor left at its first-cut 10 kOhm, which moves loop_bandwidth at every corner and N through the model.
+     - The fault's rerun of the blocks bench at five corners.
+   * - CR8
+     - Neither candidate for the replaced detector fault is shown to be caught: the detector shows no dead zone at any overlap tried, and the starved idle buffer missed offset_mismatch by 0.03 ps at tt only.
+     - fault not shown to be caught
+     - The slip is chosen by trials on the built pump, with a miss of at least twice the limit at one corner or more.
+     - The pump bench, with the fault rerun at five corners.
+   * - CR9
+     - A divider buffer with its output stages divided by four still gives edges under 4 ps into 1.3 fF, so the larger steps that the bench costs count on are not supported at ff_cold.
+     - costs CPU, unsupported step
+     - The divider buffer's output stages are scaled by about the load ratio, a sixteenth, its edge is measured at ff_cold, and the in-lock run's 4 ps step is shown at ff_cold.
+     - The oscillator and divider benches at ff_cold, and the loop bench's in-lock run at ff_cold.
+   * - CR10
+     - At ff_hot, band 15 and the high tap, N = 12 puts fb at 693 MHz, above the 650 MHz at which the Gray counter's domain is timed, and the divider must work to 9.15 GHz.
+     - breaks the divided-clock timing with a manual band
+     - The divided clock is timed at 763 MHz, and divider_counts runs at 1.1 times the highest oscillator frequency.
+     - The flow bench's setup slack (pending) and divider_counts at every corner.
+   * - CR11
+     - At a third of the pump current the leakage line of the static phase error rises from 3 to 6.1 ps (5 nA at 3.3 uA, ss_cold), and charge-injection offsets triple with the same switch fins.
+     - costs static phase error margin
+     - Resolved by the filter scaling of CR1, which keeps the pump's current.
+     - offset_mismatch, vctrl_leakage and static_phase_error at every corner.

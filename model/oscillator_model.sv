@@ -278,7 +278,7 @@ module oscillator_model
         if (pll_en != pll_en_seen) begin
             pll_en_seen = pll_en;
             biased = 1'b0;
-            bias_ready_s = pll_en ? now + positive("bias_startup_s") : -1.0;
+            bias_ready_s = pll_en ? now + settling("bias_startup_s") : -1.0;
         end
 
         // A band change takes effect once its current has settled, or at once while the bias is off.
@@ -286,7 +286,7 @@ module oscillator_model
             band_seen = band;
             band_next = band;
             if (biased) begin
-                band_switch_s = now + positive("band_settle_s");
+                band_switch_s = now + settling("band_settle_s");
             end else begin
                 band_now = band_next;
                 band_switch_s = -1.0;

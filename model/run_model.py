@@ -55,15 +55,34 @@ def cpu_of_children():
     return usage.ru_utime + usage.ru_stime
 
 
+def build_command(directory, rtl=ROOT / "rtl"):
+    files = [path.resolve() for path in sources(rtl)]
+    return files, ["verilator", *VERILATOR_FLAGS, "--Mdir", str(directory), *map(str, files)]
+
+
+def up_to_date(directory, rtl=ROOT / "rtl"):
+    """Whether directory holds a binary built by the present command and newer than every source."""
+    directory = Path(directory).resolve()
+    files, command = build_command(directory, rtl)
+    binary, stamp = directory / BINARY, directory / "command.txt"
+    return (binary.is_file() and stamp.is_file() and stamp.read_text() == " ".join(command)
+            and binary.stat().st_mtime > max(path.stat().st_mtime for path in files))
+
+
+def prebuilt(directory=ROOT / "build" / "model"):
+    """The binary that make model built, which must be newer than every source."""
+    if not up_to_date(directory):
+        raise ModelError(f"the model in {directory} is missing or older than its sources, run make model")
+    return Path(directory).resolve() / BINARY
+
+
 def build(directory, rtl=ROOT / "rtl"):
     """Build the model with Verilator in directory, unless it is newer than every source. Returns the binary."""
     directory = Path(directory).resolve()
-    files = [path.resolve() for path in sources(rtl)]
+    files, command = build_command(directory, rtl)
     binary = directory / BINARY
-    command = ["verilator", *VERILATOR_FLAGS, "--Mdir", str(directory), *map(str, files)]
     stamp = directory / "command.txt"
-    if (binary.is_file() and stamp.is_file() and stamp.read_text() == " ".join(command)
-            and binary.stat().st_mtime > max(path.stat().st_mtime for path in files)):
+    if up_to_date(directory, rtl):
         return binary
     directory.mkdir(parents=True, exist_ok=True)
     print(f"building the model in {directory}", flush=True)

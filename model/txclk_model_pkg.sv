@@ -76,6 +76,12 @@ package txclk_model_pkg;
         return value;
     endfunction
 
+    function automatic real settling(string name);
+        real value = parameter_value(name);
+        if (!(value >= 0.0 && value < 1e300)) $fatal(1, "model parameter %s = %g must be zero or positive", name, value);
+        return value;
+    endfunction
+
     function automatic real finite(string name);
         real value = parameter_value(name);
         if (!(value > -1e300 && value < 1e300)) $fatal(1, "model parameter %s = %g must be finite", name, value);

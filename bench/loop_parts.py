@@ -1,0 +1,131 @@
+"""Loop parts for the model"""
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import loop_model
+import measure_loop
+import pump
+import run_model
+from divider import divider_errors
+from measure_pump import echoed_values
+from pump_current import pump_currents
+from spice_run import SimulationError, run_deck
+
+DIVIDES = (12, 14, 16, 18)
+REFERENCE_HZ = 250e6
+BANDWIDTH_LIMITS = (3e6, 8e6)
+MARGIN_LIMIT = 50.0
+FILTER_POINTS = 31
+FORCE_PROBE = 10e-3
+HOLD_RESISTANCE = 100.0
+
+
+def filter_impedance(corner):
+    """R, C1 and C2 of the filter, fitted to its impedance from vctrl, 10 kHz to 10 GHz."""
+    control = "\n".join([f"ac dec {(FILTER_POINTS - 1) // 6} 10k 10g", "wrdata filter_ac.txt v(vctrl)"])
+    run_deck(corner, "filter_ac", "filter.sp", control, solver="sparse")
+    data = np.loadtxt(corner.directory / "filter_ac.txt", ndmin=2)
+    if data.shape[1] < 3 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"filter impedance file has shape {data.shape} or values that are not finite")
+    frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+    def model(parts):
+        r, c1, c2 = np.exp(parts)
+        s = 2j * np.pi * frequency
+        return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+    def residual(parts):
+        ratio = model(parts) / impedance
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    fit = least_squares(residual, np.log([10e3, 20e-12, 1e-12]))
+    worst = np.max(np.abs(residual(fit.x)))
+    if not fit.success or worst > 1e-3:
+        raise SimulationError(f"the filter impedance does not fit a series R-C with a shunt C (worst {worst:.2e})")
+    r, c1, c2 = np.exp(fit.x)
+    print(f"filter: R {r / 1e3:.4f} kOhm, C1 {c1 * 1e12:.4f} pF, C2 {c2 * 1e12:.4f} pF", flush=True)
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def lock_point(taps, row, target):
+    """Control voltage and gain at which a band's quadratic tuning gives target."""
+    fit = np.polyfit(taps, row, 2)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    inside = [root.real for root in roots if abs(root.imag) < 1e-12 and taps[0] - 0.1 <= root.real <= taps[2] + 0.1]
+    if not inside:
+        raise SimulationError(f"the band does not reach {target / 1e9:.3f} GHz near its window")
+    vctrl = min(inside, key=lambda root: abs(root - taps[1]))
+    return vctrl, float(np.polyval(np.polyder(fit), vctrl))
+
+
+def model_rows(parameters, directory):
+    """Calibrate every N in the model with the RTL, then the linear loop after trim; print the rows."""
+    binary = run_model.prebuilt()
+    taps = np.asarray(parameters["taps_v"])
+    table = np.asarray(parameters["oscillator_hz"])
+    icp = 0.5 * (np.asarray(parameters["pump_up_a"]) + np.asarray(parameters["pump_dn_a"]))
+    loop = parameters["filter"]
+    bandwidth, margin, lock = {}, {}, {}
+    for divide in DIVIDES:
+        result = run_model.cold_start(parameters, divide, directory / "model_runs", binary)
+        if result["fail"] or not result["lock"] or result["lock_rise_s"] is None:
+            raise SimulationError(f"N = {divide}: the model's calibration did not lock (fail {int(result['fail'])})")
+        band, trim = result["band"], result["trim"]
+        vctrl, kvco = lock_point(taps, table[band], divide * REFERENCE_HZ)
+        figures = loop_model.loop_figures(icp[trim], loop["r_ohm"], loop["c1_f"], loop["c2_f"], kvco, divide)
+        lock[divide] = measure_loop.lock_time(result["reference_times"], result["phase_errors"], result["lock_rise_s"])
+        bandwidth[divide], margin[divide] = figures.bandwidth_hz, figures.phase_margin_deg
+        print(f"N {divide}: band {band}, trim {trim}, delta {result['delta']}, lock at vctrl {vctrl:.4f} V, "
+              f"gain {kvco / 1e9:.3f} GHz/V, Icp {icp[trim] * 1e6:.3f} uA, crossover {figures.crossover_hz / 1e6:.3f} MHz, "
+              f"-3 dB {figures.bandwidth_hz / 1e6:.3f} MHz, margin {figures.phase_margin_deg:.2f} deg, "
+              f"lock {lock[divide] * 1e6:.3f} us (model)", flush=True)
+    worst_bandwidth = measure_loop.least_margin(bandwidth, *BANDWIDTH_LIMITS)
+    worst_margin = measure_loop.least_margin(margin, MARGIN_LIMIT)
+    worst_lock = max(lock, key=lock.get)
+    print(f"least bandwidth margin at N = {worst_bandwidth[0]}, least phase margin at N = {worst_margin[0]}, "
+          f"longest lock at N = {worst_lock}")
+    print(f"loop_bw_mhz = {worst_bandwidth[1] / 1e6:.4f}")
+    print(f"phase_margin_deg = {worst_margin[1]:.3f}")
+    print(f"lock_time_us = {lock[worst_lock] * 1e6:.4f}")
+
+
+def force_resistance(corner, middle, filter_r):
+    """Resistance of each force switch at the middle tap, from vctrl pulled 10 mV either side of it.
+
+    From vctrl the force on vctrl lies in parallel with the filter resistor in series with the force on vc1,
+    so each switch's resistance solves R_f (R + R_f) / (R + 2 R_f) = R_seen.
+    """
+    control = ["alterparam cal_en_level=1", "alterparam cal_sel0_level=1", "alterparam cal_sel1_level=0",
+               f"alterparam rhold={HOLD_RESISTANCE}"]
+    for label, offset in (("above", FORCE_PROBE), ("below", -FORCE_PROBE)):
+        control += [f"alterparam vhold_v={middle + offset:.6f}", "reset", "op", f"echo force_current {label} $&i(Vhold)"]
+    log, _, _ = run_deck(corner, "force_resistance", "pump_idle.sp", "\n".join(control))
+    currents = echoed_values(log, "force_current", 2)
+    difference = currents["below"] - currents["above"]
+    if not difference > 0:
+        raise SimulationError(f"the force draws no current against a pulled vctrl ({difference:g} A)")
+    seen = 2 * FORCE_PROBE / difference - HOLD_RESISTANCE
+    switch = 0.5 * (2 * seen - filter_r + np.sqrt((filter_r - 2 * seen) ** 2 + 4 * seen * filter_r))
+    print(f"force: {seen:.1f} Ohm seen from vctrl, {switch:.1f} Ohm a switch", flush=True)
+    return float(switch)
+
+
+def detector_parts(corner):
+    """Force taps, idle current, pump currents, reset overlap, filter and force resistance from the transistors."""
+    force, idle = pump.taps_and_leakage(corner)
+    middle = force["mid"]
+    currents = pump_currents(corner, middle)
+    _, _, overlap = pump.dead_zone_sweep(corner, middle)
+    loop_filter = filter_impedance(corner)
+    switch = force_resistance(corner, middle, loop_filter["r_ohm"])
+    return {"taps": force, "idle": idle, "currents": currents, "overlap": overlap, "filter": loop_filter,
+            "force_resistance": switch}
+
+
+def divider_part(corner, fmax):
+    errors, delay = divider_errors(corner, 1.1 * fmax)
+    print(f"divider_errors = {sum(errors.values())}")
+    if delay is None:
+        raise SimulationError("no N counted right, so the divider delay is unknown")
+    return delay

@@ -106,11 +106,11 @@ The loop cares about Kvco/N, which is Kvco/f times the 250 MHz reference and the
 
 Kvco/N ranges from 342 to 542 MHz/V, a spread of 1.58 over every corner and N. For the first loop it is estimated at about 5.7, from its 0.90 to 3.40 GHz/V at N = 16 and a gain that does not follow N. Every lock lies between 0.40 and 0.61 of the window.
 
-The gain is about three times the first loop's, so the pump current for the same crossover is about a third. With the present law, Icp = 1.5 uA x (trim + 4), the trim table would need trim + 4 between 2.4 and 3.8, below code 0. At the counts above the loop needs Icp between 3.65 and 5.75 uA at nominal R and vdd. A law of Icp = 0.5 uA x (trim + 4), 2.0 to 9.5 uA, puts every corner and N on codes 3 to 7, with three codes to spare below and eight above. That law belongs to the pump and is to be agreed with it. Note that the same gain also multiplies the filter resistor's noise and the pump's leakage offset into phase, so the noise budget's pump and filter line and the leakage line must be recomputed with these gains.
+The gain is about three times the first loop's, so the pump current for the same crossover is about a third. With the present law, Icp = 1.5 uA x (trim + 4), the trim table would need trim + 4 between 2.4 and 3.8, below code 0. At the counts above the loop needs Icp between 3.65 and 5.75 uA at nominal R and vdd. The filter is therefore scaled to a third of its resistance and three times its capacitance, with the pump's law unchanged, as the loop filter section below gives.
 
 ## Oscillator bench
 
-The oscillator part of the blocks bench measures every band at the three taps and, at each of those 48 points, the frequency at 0.99 and 1.01 of vdd, so 144 points a corner. It prints fmin_ghz, fmax_ghz, band_overlap_pct, supply_pushing as the worst magnitude over all 48 points, and the two margins beside them (tuning_low_margin_pct below 3.0 GHz and tuning_high_margin_pct above 4.5 GHz). It writes the tuning table and the pushing table for the model.
+The oscillator part of the blocks bench measures every band at the three taps and, at each of those 48 points, the frequency at 0.99 and 1.01 of vdd with vctrl held at its absolute value at the nominal supply, as the filter's capacitors hold it in the loop, so 144 points a corner. It prints fmin_ghz, fmax_ghz, band_overlap_pct, supply_pushing as the worst magnitude over all 48 points, and the two margins beside them (tuning_low_margin_pct below 3.0 GHz and tuning_high_margin_pct above 4.5 GHz). It writes the tuning table and the pushing table for the model.
 
 The deck holds bias_gen, vtoi, band_dac, replica_bias, the ring and both buffers, since the buffers are the ring's next stage. The clock buffer drives 20 fF and the divider buffer drives the 0.25 fF that div2_tspc's clock pin takes per edge, with the between-block wire on every net between blocks. The divider itself is left out, because the ring frequency does not depend on it beyond that load and its dynamic nodes slow the operating point. All points of a corner run in one ngspice process with `alterparam` and `reset`.
 
@@ -138,7 +138,7 @@ Between 1.0 and 1.9 s of each point is the operating point (1000 to 2600 Newton 
 
 ## Bias start-up run
 
-A separate run at every corner starts the oscillator deck with pll_en low, so that bias_gen, replica_bias and the ring are off, raises pll_en through the bench's 1 kOhm at 2 ns, and runs until the ring period has stayed within 1 % of its mean for 20 periods. It then steps the band from 7 to 8, which changes every band bit, at the middle tap, and runs until the same holds again. Each phase runs in 10 ns chunks and fails after 40 chunks (400 ns), beyond the sequencer's 64-cycle bias wait. It prints bias_startup_s (pll_en rising to the last period outside 1 %) and band_settle_s, which go into the model's parameters and are compared with the sequencer's waits.
+A separate run at every corner starts the oscillator deck with pll_en low, so that bias_gen, replica_bias and the ring are off, raises pll_en through the bench's 1 kOhm at 2 ns, and runs until the ring period has stayed within 1 % of its mean for 20 periods. It then steps the band from 7 to 8, which changes every band bit, at the middle tap, and runs until the same holds again. Each phase runs in 10 ns chunks. The bench fails when the start-up takes longer than 200 ns, which leaves 56 ns of the sequencer's 64-cycle bias wait, or when a band step takes longer than the sequencer's settling wait after a band change. The band steps are run at the worst ends of the regulation loop too: band 0 to 1 at the low tap and band 14 to 15 at the high tap. It prints bias_startup_s (pll_en rising to the last period outside 1 %) and band_settle_s, which go into the model's parameters.
 
 In scratch runs at tt, band 7 and the middle tap:
 
@@ -157,11 +157,13 @@ The first amplifier bias would not have met the 256 ns wait at every corner, whi
 - The pump's current law, the loop filter's noise line and the leakage line follow from the threefold gain, and belong to the pump and the model.
 - The oscillator bench's cost is about twice the aim even with the savings above.
 
-## Pump current law
+## Loop filter and pump law
 
-The threefold oscillator gain needs a third of the pump current for the same crossover. The pump's law becomes Icp = 0.5 uA x (trim + 4), 2.0 to 9.5 uA, still following vdd/R through vbn_pump, so that the trim still cancels R and vdd. bias_gen's vbn_pump reference sinks a third of its present current, and each source position of the pump keeps its nine instances with the same fin counts, three times the length (126 nm) and three times the degeneration resistance, so that every current density, Vgs and degeneration drop stays as it is now and the offset and headroom figures of the pump bench carry over. The trim table is generated from the law as before and becomes trim + 4 = round(977 / Δ), clamped to 0 to 15. Over every corner and N of the tuning-gain table above, this puts the trim on codes 3 to 8, with three codes to spare below and seven above, and a code step of at most 1/7 (14 %) of the current.
+The threefold oscillator gain needs a third of the pump current at the first loop's filter, and it would triple the filter resistor's noise voltage at the ring, about 2.2 to 2.8 ps of jitter over the corners from the resistor alone. The filter is scaled instead: R = 3.33 kOhm, C1 = 57 pF and C2 = 3.9 pF, which keeps the zero (0.84 MHz), the pole (13 MHz) and the C1/C2 ratio of 15. The pump keeps its law of Icp = 1.5 uA x (trim + 4), 6 to 28.5 uA, following vdd/R through vbn_pump, and its design, so its offset, leakage and headroom figures carry over, and its leakage and charge-injection offsets shrink by a third against the larger current. The resistor's share of the jitter falls to about 1.3 to 1.6 ps.
 
-The filter stays at R = 10 kOhm, C1 = 19 pF and C2 = 1.3 pF, so vctrl_force and its 16-cycle settling wait are unchanged. Note that the filter resistor's noise reaches the ring through Kvco, so its share of the jitter grows with the threefold gain (about 3 times in rms), and the leakage and pump lines of the noise budget grow too. The noise budget will show whether the filter must later be scaled to a lower R and larger C at the same zero and pole.
+Because Icp x R and the oscillator gain count keep their product, the trim table becomes trim + 4 = round(977 / delta), clamped to 0 to 15, and puts every corner and N of the tuning-gain table above on codes 3 to 7, with three codes to spare below and eight above, and a code step of at most 1/7 (14 %) of the current.
+
+The three times larger C1 slows vctrl_force: through its present 2 kOhm switches the time constant at cap_scale 1.15 would be 131 ns against the 16-cycle settling wait of 64 ns. The force switches must therefore drop to 0.67 kOhm or less, while the force still leaks under 5 nA in total at ff_hot with the switches off. vtoi's input-referred noise reaches the ring through the same tripled gain, so it must stay under that of a 1.06 kOhm resistor (3.7 nV per root hertz at ss_cold) for its 1 ps share of the jitter.
 
 ## Lock detection
 
@@ -171,13 +173,21 @@ Lock is flagged after six windows of exactly 64 instead. A frequency error e los
 
 ## Divider buffer
 
-The plan drives the divider from a copy of the 20 fF output buffer. Into div2_tspc's clock pin and its wire (about 1.3 fF) that copy gives sub-picosecond edges, which stop the simulator's trapezoidal runs at steps above 2 to 3 ps (in the oscillator bench, the divider bench and the whole loop), and it draws as much current as the output buffer for a tenth of the load. The divider buffer becomes the same circuit with its two output stages scaled to its load: the predriver and output fins divided by four (the input inverters, latch and coupling capacitors stay, so the ring sees the same load from both buffers). Its edges into the divider then take about 10 ps.
+The plan drives the divider from a copy of the 20 fF output buffer. Into div2_tspc's clock pin and its wire (about 1.3 fF) that copy gives sub-picosecond edges, which stop the simulator's trapezoidal runs at steps above 2 to 3 ps (in the oscillator bench, the divider bench and the whole loop), and it draws as much current as the output buffer for a tenth of the load. The divider buffer becomes the same circuit with its two output stages scaled to its load by about the load ratio, a sixteenth (the input inverters, latch and coupling capacitors stay, so the ring sees the same load from both buffers). Its edge into the divider is measured at ff_cold, the fastest corner, and the in-lock run's 4 ps step is shown at ff_cold before the CPU budget counts on it.
+
+## Feedback clock rate
+
+The band plan reaches 8.32 GHz at ff_hot, band 15 and the high tap, which is 693 MHz at the feedback clock for N = 12 with a manual BAND of 15. The divided clock domain is therefore timed at 763 MHz (1.1 times that) instead of 650 MHz, and divider_counts runs at 1.1 times the highest oscillator frequency, 9.15 GHz at ff_hot.
 
 ## Detector fault
 
 The plan's detector fault shorts out the delay in the detector's reset path and must fail dead_zone. The detector as built has no added delay. Its reset path is the flip-flops' reset, a three-input NAND of the two outputs and rst, and one inverting driver, which give an overlap of 53 ps at tt, 40 ps at ff_cold and 76 ps at ss_hot. The pump bench measured a dead zone of 0.17 to 0.22 ps at every corner, which is its sampling floor of 0.25 ps either side of balance, and a charge gain near balance of 1.10 to 1.12 times Icp. A faster reset path, a single NOR in place of the NAND and driver, shortened the overlap to 38 ps at tt and still showed no dead zone, but raised the gain near balance to 1.6 times Icp. So the shortest delay stage that holds dead_zone is no stage, and a fault that removes one has nothing to remove.
 
-The detector fault becomes another slip of the detector and pump that the pump bench catches at one corner or more with a clear miss, chosen from short trials of candidates such as the reset taken from the flip-flops' internal nodes ahead of their output drivers (a shorter overlap than the pump switches need), or the pump's idle-node buffer with its first-cut tail current (which gave a worst offset of 40.03 ps over 20 seeds at tt against the 40 ps limit). The fault still comes as a patch applied to a copy, and the design is not changed for it.
+The detector fault becomes another slip of the detector or pump that the pump bench catches with a miss of at least twice the limit at one corner or more, chosen by short trials on the built pump. The fault still comes as a patch applied to a copy, and the design is not changed for it.
+
+## Trim fault
+
+With the trim on codes 3 to 7, the planned fault of the trim bits in reverse order leaves code 6 (0110) unchanged and moves the bandwidth outside 3 to 8 MHz only where code 3 is chosen (ff_cold at N = 12), so a 3 % change of gain there would hide it everywhere. The trim fault becomes the filter resistor left at its first-cut 10 kOhm, the slip that this very change invites. It triples the crossover and puts the bandwidth near 13 to 15 MHz at every corner and N, through the model's filter fitted on the transistor netlist.
 
 ## Loop bench runs
 

@@ -28,8 +28,8 @@ The model reads the blocks bench's `model_parameters.json`. `model/run_model.py`
 | pfd_overlap_s | s | always |
 | pump_up_a, pump_dn_a | A | at the first pump pulse |
 | force_resistance_ohm | Ω | when cal_en first rises |
-| bias_startup_s | s | when pll_en rises |
-| band_settle_s | s | at a band change with the bias running |
+| bias_startup_s | s | when pll_en rises, zero for a bias that is up at once |
+| band_settle_s | s | at a band change with the bias running, zero for a band current that settles at once |
 | pushing_per_pct | %/% | when the supply differs from vdd |
 
 An unknown field or a table of the wrong shape stops the runner before the model starts. `corner`, `temp`, `source` and `generated` are carried along and not used.
