@@ -17,7 +17,7 @@ FIRST_EDGE = 1.5e-9
 LEAD = 0.5e-9
 TAPS = {"low": (0, 0), "mid": (1, 0), "high": (0, 1)}
 SEED_NUMBERS = range(1, 21)
-FILTER_R = 10e3
+FILTER_R = 3.33e3
 
 # Sweep the dead zone in half-picosecond steps placed symmetrically about balance, so the innermost
 # samples lie 0.25 ps either side of it.

@@ -15,10 +15,9 @@ module txclk_lock_detect #(
 
     localparam int WINDOW_TARGET = 64;
 
-    // Four windows span 256 cycles, so a ring off by less than 1/256 (0.4 %) can count four
-    // 64s in a row between two slips. Lock then rises for at most two windows, until the
-    // window that holds the next slip clears it and latches loss_of_lock.
-    localparam int LOCK_WINDOWS = 4;
+    // A ring off by e loses a count every 1/(64 e) windows, so six clean windows in a row
+    // need e below 1/384 (0.26 %), and a ring held 0.3 % off never shows them.
+    localparam int LOCK_WINDOWS = 6;
 
     logic [2:0] good_windows;
 

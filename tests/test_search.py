@@ -53,9 +53,9 @@ def test_target_in_the_outer_fifth_moves_one_band_toward_it():
 
 
 def test_trim_falls_as_the_gain_count_rises():
-    assert trim_from_delta(20) > trim_from_delta(34) > trim_from_delta(60)
-    assert trim_from_delta(34) == 6
-    assert trim_from_delta(5) == 15 and trim_from_delta(500) == 0
+    assert trim_from_delta(60) > trim_from_delta(112) > trim_from_delta(134)
+    assert trim_from_delta(112) == 5
+    assert trim_from_delta(20) == 15 and trim_from_delta(500) == 0
 
 
 def test_trim_for_no_gain_is_the_largest_current():

@@ -139,17 +139,17 @@ module txclk_lock_tb;
     realtime    lock_drop_time;
     realtime    relock_time;
 
-    // manual start at band 7, trim 6 and N = 16, then four windows to lock
+    // manual start at band 7, trim 6 and N = 16, then six windows to lock
     task automatic start_and_lock(input logic [7:0] ctrl_extra);
         write_register(ADDR_BAND, 8'h07);
         write_register(ADDR_TRIM, 8'h06);
         write_register(ADDR_CTRL, MANUAL | ctrl_extra | 8'h04 | START);
         wait_tracking();
         wait_acquisition();
-        wait_windows(3);
-        check(!lock, "no lock after three windows of 64");
+        wait_windows(5);
+        check(!lock, "no lock after five windows of 64");
         wait_windows(1);
-        check(lock, "lock after four windows of 64");
+        check(lock, "lock after six windows of 64");
     endtask
 
     task automatic expect_loss(input string cause);
@@ -223,10 +223,10 @@ module txclk_lock_tb;
         check(band == 4'd7 && trim == 4'd6 && n_sel == 2'd2, "manual mode drives BAND, TRIM and n_sel");
         check(calibration_windows == 0, "manual mode counts no calibration window");
         wait_acquisition();
-        wait_windows(3);
-        check(!lock, "no lock after three windows of 64");
+        wait_windows(5);
+        check(!lock, "no lock after five windows of 64");
         wait_windows(1);
-        check(lock, "lock after four windows of 64");
+        check(lock, "lock after six windows of 64");
         read_register(ADDR_COUNT, value);
         check(value == 8'd64, "COUNT reads 64 in lock");
         read_register(ADDR_STATUS, value);

@@ -55,7 +55,7 @@ At the end, div_rst is high for one cycle with the middle tap forced, and div_rs
 
 ## Lock and loss of lock
 
-In tracking the logic counts 64-cycle windows back to back. lock is set after four windows of exactly 64 in a row, and any window that is not 64 clears it and sets loss_of_lock. Note that a ring less than 0.4 % off frequency can count four 64s between two slips. Lock then rises for one or two windows before the next slip clears it.
+In tracking the logic counts 64-cycle windows back to back. lock is set after six windows of exactly 64 in a row, and any window that is not 64 clears it and sets loss_of_lock. A ring off frequency by e loses a count every 1/(64 e) windows, so only a ring within 0.26 % can count six 64s in a row, and a ring held 0.3 % off never sets lock.
 
 A watchdog in the fb_clk domain clears lock and sets ref_lost when 16 fb_clk cycles pass without a change of a beacon that the reference toggles every fourth cycle. lock is gated by a flop of the watchdog in the fb_clk domain, which lets it fall while the reference is stopped. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration with the n_sel in use. A lost reference during calibration always restarts the calibration, because its counts are spoilt.
 
