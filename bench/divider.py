@@ -79,11 +79,12 @@ def divider_errors(corner, clock_hz, count=len(DIVIDES)):
     period = 1 / clock_hz
     tail, load = ring_bias(corner)
     print(f"divider chain at {clock_hz / 1e9:.3f} GHz, ring bias vtail {tail:.4f} V, vbp {load:.4f} V", flush=True)
-    windows = schedule(period)[:count]
+    schedule_all = schedule(period)
+    windows = schedule_all[:count]
     stop = windows[-1]["stop"]
     step = min(LARGEST_STEP, period / STEPS_PER_CLOCK)
     control = "\n".join([f"tran {step:.4e} {stop:.6e}", "wrdata divider.txt " + " ".join(f"v({name})" for name in WAVES)])
-    _, statistics, cpu = run_deck(corner, "divider", "divider.sp", control, deck_params(period, tail, load, windows))
+    _, statistics, cpu = run_deck(corner, "divider", "divider.sp", control, deck_params(period, tail, load, schedule_all))
 
     # find the edges
     time, waves = measure.load_columns(corner.directory / "divider.txt", WAVES)

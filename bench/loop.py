@@ -27,31 +27,92 @@ WHOLE_LOOP_MAX_STEP = 4e-12
 
 LOOP_WAVES = ["ref", "fb", "vctrl", "supply", "vc1"]
 
+# cal_sel to tap index, as vctrl_force decodes it
+TAP_OF_SELECT = {0: 0, 1: 1, 2: 2, 3: 1}
+CALIBRATION_ROUNDS = 4
+
 
 def model_parameters(corner):
-    """The model's parameters from this corner's transistors: force taps, pump, filter, oscillator and divider."""
+    """The model's parameters from this corner's transistors, all but the oscillator table."""
     parts = loop_parts.detector_parts(corner)
     taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
-    oscillator = Oscillator(corner)
-    table = np.array(oscillator.measure([(band, vctrl) for band in range(16) for vctrl in taps])).reshape(16, 3)
     _, delay = divider_errors(corner, DIVIDE * REFERENCE_HZ, count=1)
     if delay is None:
         raise SimulationError("the divider counted wrong at the lock frequency, so its delay is unknown")
-    return oscillator, {
+    return {
         "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": taps,
-        "oscillator_hz": table.tolist(), "pump_up_a": list(parts["currents"]["up"]),
-        "pump_dn_a": list(parts["currents"]["dn"]), "pump_leakage_a": float(parts["idle"]["mid"]),
-        "filter": parts["filter"], "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),
+        "pump_up_a": list(parts["currents"]["up"]), "pump_dn_a": list(parts["currents"]["dn"]),
+        "pump_leakage_a": float(parts["idle"]["mid"]), "filter": parts["filter"],
+        "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),
         "force_resistance_ohm": parts["force_resistance"], "bias_startup_s": 0.0, "band_settle_s": 0.0}
+
+
+def filled_table(measured):
+    """The 16 x 3 tuning table from the measured points, the others interpolated.
+
+    The unit law makes the band current proportional to 6 + band, so the middle tap is interpolated in log f
+    against log(6 + band), and the low and high taps as ratios to it, linear in band between the bands measured
+    at all three taps. Interpolated entries only fill the table. The calibration's visited points are all measured.
+    """
+    middle = sorted(band for band, tap in measured if tap == 1)
+    whole = sorted(band for band in middle if (band, 0) in measured and (band, 2) in measured)
+    if len(middle) < 2 or len(whole) < 2:
+        raise SimulationError(f"{len(middle)} bands measured at the middle tap and {len(whole)} at all three, "
+                              "two of each are needed to fill the table")
+    slope, offset = np.polyfit(np.log(6 + np.array(middle, dtype=float)),
+                               np.log([measured[(band, 1)] for band in middle]), 1)
+    bands = np.arange(16)
+    estimate = np.zeros((16, 3))
+    estimate[:, 1] = np.exp(offset + slope * np.log(6 + bands))
+    for tap in (0, 2):
+        ratios = [measured[(band, tap)] / measured[(band, 1)] for band in whole]
+        estimate[:, tap] = estimate[:, 1] * np.interp(bands, whole, ratios)
+
+    # anchor each band on its own measured points, so that it keeps its shape across the taps
+    table = estimate.copy()
+    for band in range(16):
+        ratios = [measured[(band, tap)] / estimate[band, tap] for tap in range(3) if (band, tap) in measured]
+        if ratios:
+            table[band] *= np.exp(np.mean(np.log(ratios)))
+        for tap in range(3):
+            if (band, tap) in measured:
+                table[band, tap] = measured[(band, tap)]
+    return table
+
+
+def calibrate(corner, oscillator, parameters):
+    """The model's calibration for N = 16 with the RTL, on oscillator points measured as it visits them."""
+    binary = run_model.prebuilt()
+    taps = parameters["taps_v"]
+    measured = {}
+    wanted = {(0, 0), (0, 1), (0, 2), (8, 1), (15, 0), (15, 1), (15, 2)}
+    for attempt in range(CALIBRATION_ROUNDS):
+        new = sorted(wanted - set(measured))
+        for point, frequency in zip(new, oscillator.measure([(band, taps[tap]) for band, tap in new])):
+            measured[point] = frequency
+        trial = {**parameters, "oscillator_hz": filled_table(measured).tolist()}
+        result = run_model.cold_start(trial, DIVIDE, corner.directory / "model_runs", binary,
+                                      name=f"calibration_{attempt}")
+        visited = {(window["band"], TAP_OF_SELECT[window["cal_sel"]]) for window in result["counts"]
+                   if not window["tracking"]}
+        visited |= {(result["band"], tap) for tap in range(3)}
+        print(f"calibration round {attempt}: {len(measured)} points measured, {len(visited - set(measured))} "
+              f"visited points still unmeasured, band {result['band']}, trim {result['trim']}", flush=True)
+        if visited <= set(measured):
+            return result, trial, len(measured)
+        wanted |= visited
+    raise SimulationError(f"the calibration still visits unmeasured points after {CALIBRATION_ROUNDS} rounds")
 
 
 def preset(corner):
     """Band and trim from the model's calibration for N = 16 at this corner, and the control voltage for 4 GHz."""
-    oscillator, parameters = model_parameters(corner)
-    calibration = run_model.cold_start(parameters, DIVIDE, corner.directory / "model_runs", run_model.prebuilt())
+    parameters = model_parameters(corner)
+    oscillator = Oscillator(corner)
+    calibration, parameters, points = calibrate(corner, oscillator, parameters)
     band, trim = calibration["band"], calibration["trim"]
     print(f"model calibration: band {band}, trim {trim}, delta {calibration['delta']}, "
-          f"fail {int(calibration['fail'])}, lock {int(calibration['lock'])}", flush=True)
+          f"fail {int(calibration['fail'])}, lock {int(calibration['lock'])}, on {points} measured oscillator points",
+          flush=True)
     if calibration["fail"] or not calibration["lock"]:
         raise SimulationError("the model's calibration did not lock at N = 16")
 
