@@ -38,19 +38,19 @@ test: deps
 SIM_EACH = status=0; for corner in $(RUN_CORNERS); do $(1) signoff sim $(CONFIG) $(2) --corner $$corner || status=1; done; exit $$status
 
 # closed loop
-loop: deps
+loop: deps model
 	@$(call SIM_EACH,,loop)
 
 # whole loop on transistors, 250 reference cycles
-loop-full: deps
+loop-full: deps model
 	@$(call SIM_EACH,TXCLK_LOOP_RUN=full,loop)
 
 # behavioural loop, then each swap to transistors
-loop-bringup: deps
+loop-bringup: deps model
 	@$(call SIM_EACH,TXCLK_LOOP_RUN=bringup,loop)
 
 # oscillator, divider, pump and model parameters
-blocks: deps
+blocks: deps model
 	@status=0; for corner in $(RUN_CORNERS); do \
 		signoff sim $(CONFIG) blocks --corner $$corner || status=1; \
 		signoff sim $(CONFIG) pump --corner $$corner || status=1; \
@@ -103,7 +103,7 @@ pending:
 	@$(PRINT_PENDING)
 
 # everything CI runs
-check: test
+check: test model
 	signoff run $(CONFIG); status=$$?; $(PRINT_PENDING); exit $$status
 
 clean:
