@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -215,6 +216,18 @@ class ModelLog:
         return reference[paired], errors[paired]
 
 
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def scenario_lines(commands):
+    """The scenario as the harness reads it: a command word and plain numbers, nothing else."""
+    for line in commands:
+        words = str(line).split()
+        if not words or not all(NUMBER.fullmatch(word) for word in words[1:]):
+            raise ModelError(f"scenario line {line!r} is not a command followed by plain numbers")
+    return list(commands)
+
+
 def run(parameters, commands, directory, binary, name="model", time_limit=None):
     """Run the model binary on a parameter dict and a list of scenario commands, in directory."""
     directory = Path(directory)
@@ -224,7 +237,7 @@ def run(parameters, commands, directory, binary, name="model", time_limit=None):
     log_file = directory / f"{name}_log.txt"
     output_file = directory / f"{name}_output.txt"
     parameter_file.write_text("\n".join(parameter_lines(parameters)) + "\n")
-    scenario_file.write_text("\n".join(commands) + "\n")
+    scenario_file.write_text("\n".join(scenario_lines(commands)) + "\n")
     if log_file.exists():
         log_file.unlink()
     arguments = [str(binary), f"+parameters={parameter_file}", f"+scenario={scenario_file}", f"+log={log_file}"]
@@ -307,7 +320,9 @@ def manual_step(parameters, band, trim, divide, vctrl, directory, binary, vc1=No
         parameters = scaled_band(parameters, band, vctrl, start_hz)
     settle = number("bias_startup_s", parameters.get("bias_startup_s", float("nan")))
     period = 1 / parameters["reference_hz"]
-    commands = [f"manual {band} {trim} {n_select(divide)}", f"preset {vctrl!r} {vctrl if vc1 is None else vc1!r}",
+    vctrl = float(vctrl)
+    vc1 = vctrl if vc1 is None else float(vc1)
+    commands = [f"manual {band} {trim} {n_select(divide)}", f"preset {vctrl!r} {vc1!r}",
                 f"run {(settle + 2e-9) / period!r}", "release_divider", "record 1", f"phase_step {phase_step!r}",
                 f"run {cycles - 0.5}"]
     log = run(parameters, commands, directory, binary, name, time_limit=(cycles + 10) * period + settle + 1e-6)

@@ -354,3 +354,11 @@ def test_closed_loop_edges_match_an_independent_event_simulation(binary, tmp_pat
 def test_missing_binary_fails(tmp_path):
     with pytest.raises(ModelError, match="no model binary"):
         run_model.run(known_parameters(), ["run 1"], tmp_path, tmp_path / "txclk_model")
+
+
+def test_scenario_with_a_garbled_number_fails():
+    assert run_model.scenario_lines(["preset 0.3 2.5e-1", "release_divider"]) == ["preset 0.3 2.5e-1", "release_divider"]
+    with pytest.raises(run_model.ModelError):
+        run_model.scenario_lines(["preset np.float64(0.38) 0.38"])
+    with pytest.raises(run_model.ModelError):
+        run_model.scenario_lines(["run nan"])
