@@ -3,8 +3,10 @@ import pytest
 from rtl_runner import build, result, run_checked, windows
 from search import TAPS, calibrate, trim_from_delta
 
-STEP_HZ = 0.227e9
 VDD = 0.70
+RING_A = 131e-6
+TYPICAL = {"ring_hz": 3.95e9, "exponent": 0.78, "fixed_a": 2.32e-6, "gain_a_per_v": 21.4e-6}
+WEAK_TUNING = {"fixed_a": 8e-6, "gain_a_per_v": 5e-6}
 
 
 @pytest.fixture(scope="module")
@@ -12,14 +14,20 @@ def image(tmp_path_factory):
     return build("txclk_calibration_tb", tmp_path_factory.mktemp("calibration"))
 
 
-def linear_oscillator(base, gain):
-    return lambda band, tap: base + band * STEP_HZ + gain * (TAPS[tap] - TAPS["mid"]) * VDD
+def unit_law_oscillator(ring_hz, exponent, fixed_a, gain_a_per_v):
+    """The testbench's ring: isum = (6 + band) x (fixed_a + gain_a_per_v x vctrl), f = ring_hz x (isum / RING_A)^exponent."""
+    def frequency(band, tap):
+        isum = (6 + band) * (fixed_a + gain_a_per_v * TAPS[tap] * VDD)
+        return ring_hz * (isum / RING_A) ** exponent
+    return frequency
 
 
-def run_case(image, base, divide, gain=2.2e9):
-    log = run_checked(image, [f"+base_hz={base}", f"+step_hz={STEP_HZ}", f"+gain_hz_per_v={gain}",
+def run_case(image, divide, **ring):
+    ring = {**TYPICAL, **ring}
+    log = run_checked(image, [f"+ring_hz={ring['ring_hz']}", f"+exponent={ring['exponent']}",
+                              f"+fixed_ua={ring['fixed_a'] * 1e6}", f"+gain_ua_per_v={ring['gain_a_per_v'] * 1e6}",
                               f"+divide={divide}"])
-    return result(log), windows(log), calibrate(linear_oscillator(base, gain), divide)
+    return result(log), windows(log), calibrate(unit_law_oscillator(**ring), divide)
 
 
 def gain_bands(log_windows):
@@ -35,52 +43,55 @@ def assert_matches_python(found, expected):
         assert found["trim"] == trim_from_delta(found["delta"])
 
 
-@pytest.mark.parametrize("divide", [12, 14, 16, 18])
-def test_search_finds_the_python_band_at_every_divide(image, divide):
-    found, log_windows, expected = run_case(image, 2.4e9, divide)
+@pytest.mark.parametrize("divide, band", [(12, 4), (14, 6), (16, 8), (18, 11)])
+def test_search_finds_the_python_band_at_every_divide(image, divide, band):
+    found, log_windows, expected = run_case(image, divide)
     assert_matches_python(found, expected)
+    assert found["band"] == band and 3 <= found["trim"] <= 7
     assert [cycles for _, tap, cycles, _ in log_windows if tap == "mid"] == [64] * 4
     assert all(count > 0 for *_, count in log_windows)
 
 
 def test_search_keeps_bits_on_the_slow_side_of_the_count(image):
-    found, log_windows, _ = run_case(image, 2.4e9, 16)
+    found, log_windows, _ = run_case(image, 14)
+    # The trials count about 71.8, 55.2, 63.7 and 67.8, so bands 8 and 7 are too fast and dropped.
     trials = [(band, count) for band, tap, _, count in log_windows if tap == "mid"]
-    assert trials == [(8, 67), (4, 53), (6, 60), (7, 64)]
-    assert found["band"] == 7 and found["trim"] == 6
+    assert [band for band, _ in trials] == [8, 4, 6, 7]
+    assert [count <= 64 for _, count in trials] == [False, True, True, False]
+    assert found["band"] == 6 and found["trim"] == 5
 
 
 def test_band_zero_is_counted_in_its_own_window(image):
-    found, log_windows, expected = run_case(image, 3.1e9, 12)
+    found, log_windows, expected = run_case(image, 12, ring_hz=5.75e9)
     assert_matches_python(found, expected)
     assert found["band"] == 0 and not found["fail"]
     assert (0, "mid", 64) in [(band, tap, cycles) for band, tap, cycles, _ in log_windows]
 
 
 def test_fail_when_band_zero_is_too_fast_at_the_low_tap(image):
-    found, log_windows, expected = run_case(image, 4.5e9, 12)
+    found, log_windows, expected = run_case(image, 12, ring_hz=8.1e9)
     assert_matches_python(found, expected)
     assert found["band"] == 0 and found["fail"]
     assert [count for band, tap, _, count in log_windows if tap == "low"][-1] > 256
 
 
 def test_fail_when_band_fifteen_is_too_slow_at_the_high_tap(image):
-    found, log_windows, expected = run_case(image, 0.5e9, 18)
+    found, log_windows, expected = run_case(image, 18, ring_hz=2.6e9)
     assert_matches_python(found, expected)
     assert found["band"] == 15 and found["fail"]
     assert [count for band, tap, _, count in log_windows if tap == "high"][-1] < 256
 
 
 def test_band_fifteen_short_at_mid_but_long_at_high_passes(image):
-    found, log_windows, expected = run_case(image, 4.5e9 - 15 * STEP_HZ - 0.05e9, 18)
+    found, log_windows, expected = run_case(image, 18, ring_hz=3.18e9)
     assert_matches_python(found, expected)
     assert found["band"] == 15 and not found["fail"]
     assert [count for band, tap, _, count in log_windows if band == 15 and tap == "mid"][-1] < 64
 
 
-@pytest.mark.parametrize("base, move", [(2.0e9, +1), (2.17e9, -1)])
-def test_target_in_the_outer_fifth_takes_the_next_band_once(image, base, move):
-    found, log_windows, expected = run_case(image, base, 12, gain=0.9e9)
+@pytest.mark.parametrize("ring_hz, move", [(4.36e9, +1), (4.70e9, -1)])
+def test_target_in_the_outer_fifth_takes_the_next_band_once(image, ring_hz, move):
+    found, log_windows, expected = run_case(image, 12, ring_hz=ring_hz, **WEAK_TUNING)
     assert_matches_python(found, expected)
     first, second = gain_bands(log_windows)
     assert second == first + move == found["band"]

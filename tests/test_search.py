@@ -3,8 +3,12 @@ import pytest
 from search import TAPS, calibrate, trim_from_delta, window_count
 
 
-def linear_oscillator(base=2.4e9, step=0.227e9, gain=2.2e9, vdd=0.7):
-    return lambda band, tap: base + band * step + gain * (TAPS[tap] - TAPS["mid"]) * vdd
+def unit_law_oscillator(ring_hz=3.95e9, exponent=0.78, fixed_a=2.32e-6, gain_a_per_v=21.4e-6, vdd=0.7):
+    """isum = (6 + band) x (fixed_a + gain_a_per_v x vctrl), and the ring at ring_hz x (isum / 131 uA)^exponent."""
+    def frequency(band, tap):
+        isum = (6 + band) * (fixed_a + gain_a_per_v * TAPS[tap] * vdd)
+        return ring_hz * (isum / 131e-6) ** exponent
+    return frequency
 
 
 def test_window_count_floors_the_divided_edges():
@@ -14,42 +18,55 @@ def test_window_count_floors_the_divided_edges():
 
 
 def test_search_finds_the_band_nearest_the_target():
-    result = calibrate(linear_oscillator(), 16)
-    assert result["band"] == 7 and not result["fail"]
+    result = calibrate(unit_law_oscillator(), 16)
+    assert result["band"] == 8 and not result["fail"]
     assert result["low_count"] < 256 < result["high_count"]
+    assert result["delta"] == 111 and result["trim"] == 5
 
 
 def test_search_follows_the_divide_ratio():
-    assert calibrate(linear_oscillator(), 12)["band"] < calibrate(linear_oscillator(), 18)["band"]
+    bands = [calibrate(unit_law_oscillator(), divide)["band"] for divide in (12, 14, 16, 18)]
+    assert bands == [4, 6, 8, 11]
 
 
 def test_band_zero_is_counted_when_every_bit_drops():
-    result = calibrate(linear_oscillator(base=3.1e9), 12)
+    oscillator = unit_law_oscillator(ring_hz=5.75e9)
+    result = calibrate(oscillator, 12)
     assert result["band"] == 0
-    assert (0, "mid", 64, window_count(3.1e9, 12, 64)) in result["counts"]
+    assert (0, "mid", 64, window_count(oscillator(0, "mid"), 12, 64)) in result["counts"]
     assert not result["fail"]
 
 
 def test_fail_when_band_zero_is_too_fast_at_the_low_tap():
-    assert calibrate(linear_oscillator(base=4.5e9), 12)["fail"]
+    result = calibrate(unit_law_oscillator(ring_hz=8.1e9), 12)
+    assert result["band"] == 0 and result["fail"]
 
 
 def test_fail_when_band_fifteen_is_too_slow_at_the_high_tap():
-    result = calibrate(linear_oscillator(base=0.5e9), 18)
+    result = calibrate(unit_law_oscillator(ring_hz=2.6e9), 18)
     assert result["band"] == 15 and result["fail"]
 
 
 def test_band_fifteen_short_at_mid_but_long_at_high_locks():
-    oscillator = linear_oscillator(base=4.5e9 - 15 * 0.227e9 - 0.05e9)
+    oscillator = unit_law_oscillator(ring_hz=3.18e9)
     result = calibrate(oscillator, 18)
+    assert window_count(oscillator(15, "mid"), 18, 64) < 64
     assert result["band"] == 15 and not result["fail"]
 
 
-def test_target_in_the_outer_fifth_moves_one_band_toward_it():
-    # this band meets the target just above its low tap, so the band below takes it nearer the middle
-    oscillator = linear_oscillator(base=2.4e9 + 0.1e9)
-    first = [band for band, tap, cycles, _ in calibrate(oscillator, 16)["counts"] if cycles == 256]
-    assert len(first) in (2, 4)
+@pytest.mark.parametrize("ring_hz, bands", [(4.36e9, [2, 3]), (4.70e9, [2, 1])])
+def test_target_in_the_outer_fifth_moves_one_band_toward_it(ring_hz, bands):
+    # With a quarter of the usual tuning the window is narrower than a band step, so the band
+    # nearest at the middle tap can leave the target in the outer fifth.
+    oscillator = unit_law_oscillator(ring_hz=ring_hz, fixed_a=8e-6, gain_a_per_v=5e-6)
+    result = calibrate(oscillator, 12)
+    counted = [band for band, tap, cycles, _ in result["counts"] if cycles == 256 and tap == "low"]
+    assert counted == bands and result["band"] == bands[-1]
+
+
+def test_gain_counts_of_the_typical_ring_take_the_middle_trim_codes():
+    trims = [calibrate(unit_law_oscillator(), divide)["trim"] for divide in (12, 14, 16, 18)]
+    assert all(3 <= trim <= 7 for trim in trims)
 
 
 def test_trim_falls_as_the_gain_count_rises():

@@ -8,6 +8,7 @@ module txclk_calibration_tb;
     localparam real TAP_LOW = 0.29;
     localparam real TAP_MID = 0.465;
     localparam real TAP_HIGH = 0.64;
+    localparam real RING_UA = 131.0;
     localparam int  CYCLE_LIMIT = 6000;
 
     logic       ref_clk = 1'b0;
@@ -29,9 +30,10 @@ module txclk_calibration_tb;
     logic       lock;
     logic       fail;
 
-    real base_hz = 2.4e9;
-    real step_hz = 0.227e9;
-    real gain_hz_per_v = 2.2e9;
+    real ring_hz = 4.0e9;
+    real exponent = 0.78;
+    real fixed_ua = 2.32;
+    real gain_ua_per_v = 21.4;
     int  divide = 16;
     int  errors = 0;
     int  windows = 0;
@@ -62,7 +64,7 @@ module txclk_calibration_tb;
     // reference at 250 MHz
     always #(REFERENCE_PERIOD_PS / 2.0) ref_clk = ~ref_clk;
 
-    // ring frequency, linear in band and control voltage, at the middle tap when not forced
+    // forced tap as a fraction of vdd, the middle tap when not forced
     function automatic real tap_fraction();
         if (!cal_en || cal_sel[0]) begin
             return TAP_MID;
@@ -70,8 +72,11 @@ module txclk_calibration_tb;
         return cal_sel[1] ? TAP_HIGH : TAP_LOW;
     endfunction
 
+    // ring on the unit law, isum = (6 + band) x (fixed_ua + gain_ua_per_v x vctrl)
     function automatic real oscillator_hz();
-        return base_hz + band * step_hz + gain_hz_per_v * (tap_fraction() - TAP_MID) * VDD_V;
+        real unit_ua;
+        unit_ua = fixed_ua + gain_ua_per_v * tap_fraction() * VDD_V;
+        return ring_hz * ((6 + band) * unit_ua / RING_UA) ** exponent;
     endfunction
 
     function automatic string tap_name();
@@ -110,13 +115,14 @@ module txclk_calibration_tb;
     int         n_sel_code;
 
     initial begin
-        void'($value$plusargs("base_hz=%f", base_hz));
-        void'($value$plusargs("step_hz=%f", step_hz));
-        void'($value$plusargs("gain_hz_per_v=%f", gain_hz_per_v));
+        void'($value$plusargs("ring_hz=%f", ring_hz));
+        void'($value$plusargs("exponent=%f", exponent));
+        void'($value$plusargs("fixed_ua=%f", fixed_ua));
+        void'($value$plusargs("gain_ua_per_v=%f", gain_ua_per_v));
         void'($value$plusargs("divide=%d", divide));
         n_sel_code = divide / 2 - 6;
-        $display("calibrating base %g Hz, step %g Hz, gain %g Hz/V, N = %0d", base_hz, step_hz,
-                 gain_hz_per_v, divide);
+        $display("calibrating a ring of %g Hz at %g uA to the power %g, unit %g uA + %g uA/V, N = %0d",
+                 ring_hz, RING_UA, exponent, fixed_ua, gain_ua_per_v, divide);
 
         // reset with a real falling edge, then start with n_sel for N
         #1 rst_n = 1'b0;
