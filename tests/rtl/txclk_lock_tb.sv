@@ -238,11 +238,11 @@ module txclk_lock_tb;
         start_and_lock(8'h00);
         skip_pulses = 1;
         expect_loss("a window of 63");
-        wait_windows(4);
-        check(lock, "lock again after four more windows of 64");
+        wait_windows(6);
+        check(lock, "lock again after six more windows of 64");
         extra_pulses = 1;
         expect_loss("a window of 65");
-        wait_windows(4);
+        wait_windows(6);
         check(lock, "lock again after the window of 65");
         fork
             begin
@@ -266,7 +266,7 @@ module txclk_lock_tb;
         check(dut.sequencer.busy && div_rst, "loss of lock with auto_recal starts a calibration");
         wait_tracking();
         wait_acquisition();
-        wait_windows(4);
+        wait_windows(6);
         check(lock, "lock again after the new calibration");
     endtask
 
@@ -284,7 +284,7 @@ module txclk_lock_tb;
         read_register(ADDR_STATUS, value);
         check(!value[2] && !value[1], "a write of 1 clears ref_lost and loss_of_lock");
         check(dut.tracking && !dut.sequencer.busy, "without auto_recal the loop keeps tracking");
-        wait_windows(5);
+        wait_windows(7);
         check(lock, "lock again without a calibration");
 
         write_register(ADDR_CTRL, MANUAL | AUTO_RECAL | 8'h04);
@@ -310,18 +310,19 @@ module txclk_lock_tb;
         check(value[2] && !value[1], "STATUS shows ref_lost and no loss_of_lock");
         wait_tracking();
         wait_acquisition();
-        wait_windows(4);
+        wait_windows(6);
         check(lock, "lock after the restarted calibration");
     endtask
 
-    // no false watchdog at the fastest and a slow divided clock
+    // No false watchdog at a slow divided clock or at the rate the fb_clk domain is timed at,
+    // 1.1 times the fastest (693 MHz with a manual band 15 at N = 12).
     task automatic scenario_watchdog_quiet();
-        fb_period_ps = 1.0e12 / 650.0e6;
+        fb_period_ps = 1.0e12 / 763.0e6;
         start_and_lock_attempt();
         fork
             begin
                 @(posedge dut.expired);
-                check(0, "no watchdog alarm at 650 MHz");
+                check(0, "no watchdog alarm at 763 MHz");
             end
             repeat (2000) @(posedge ref_clk);
         join_any
@@ -347,24 +348,27 @@ module txclk_lock_tb;
     endtask
 
     // rings pinned slow by 0.3 % and 1 %
-    int lock_cycles = 0;
-    int longest_lock = 0;
+    int longest_run = 0;
     int lock_rises = 0;
     always @(posedge ref_clk) begin
-        lock_cycles = lock ? lock_cycles + 1 : 0;
-        longest_lock = lock_cycles > longest_lock ? lock_cycles : longest_lock;
+        if (dut.tracking && int'(dut.lock_detect.good_windows) > longest_run) begin
+            longest_run = int'(dut.lock_detect.good_windows);
+        end
     end
     always @(posedge lock) lock_rises++;
 
+    // A ring 0.3 % slow slips a count every 5.2 windows, so it shows runs of five windows of 64,
+    // one short of lock, which makes this case sensitive to the lock rule.
     task automatic scenario_slow_ring();
         fb_period_ps = REFERENCE_PERIOD_PS / 0.997;
         start_and_lock_attempt();
         wait_windows(200);
-        $display("0.3 %% slow: lock rose %0d times in 200 windows, for at most %0d cycles", lock_rises,
-                 longest_lock);
-        check(longest_lock <= 128, "lock at 0.3 % slow never outlasts two windows");
+        $display("0.3 %% slow: lock rose %0d times in 200 windows, longest run of 64s %0d windows", lock_rises,
+                 longest_run);
+        check(lock_rises == 0, "a ring 0.3 % slow never sets lock");
+        check(longest_run == 5, "a ring 0.3 % slow counts five windows of 64 in a row");
         read_register(ADDR_STATUS, value);
-        check(lock_rises == 0 || value[1], "each short lock at 0.3 % slow latches loss_of_lock");
+        check(!value[0] && !value[1], "STATUS shows neither lock nor loss_of_lock at 0.3 % slow");
         fb_period_ps = REFERENCE_PERIOD_PS / 0.99;
         start_and_lock_attempt();
         lock_rises = 0;
