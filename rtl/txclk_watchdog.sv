@@ -24,8 +24,9 @@ module txclk_watchdog (
     logic       expired_last;
 
     // Toggle the beacon every fourth reference cycle. A level of 16 ns is seen by any
-    // divided clock above 62.5 MHz, the slowest in calibration included, and at the
-    // fastest (650 MHz) a change arrives within 11 of its cycles, well inside LIMIT.
+    // divided clock above 62.5 MHz, the slowest in calibration included. At 763 MHz, the
+    // rate the fb_clk domain is timed at, a change arrives within 13 of its cycles, and
+    // only a divided clock above 1 GHz can pass LIMIT cycles without one.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             beacon_divider <= '0;

@@ -158,10 +158,10 @@ module txclk_count_tb;
                                            offsets[i]));
         end
 
-        // beyond the Gray counter's 512 states in one window
-        measure(1.0e12 / 650.0e6, 0.0, 256, 5);
-        check(all_within(665, 666), "650 MHz counts 665 or 666 in 256 cycles");
-        print_counts("650 MHz");
+        // beyond the Gray counter's 512 states in one window, at the rate the fb_clk domain is timed at
+        measure(1.0e12 / 763.0e6, 0.0, 256, 5);
+        check(all_within(781, 782), "763 MHz counts 781 or 782 in 256 cycles");
+        print_counts("763 MHz");
 
         // a slow clock, and back-to-back windows
         measure(REFERENCE_PERIOD_PS * 64.0 / 63.5, 300.0, 64, 10);
