@@ -1,13 +1,16 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 import logic  # noqa: E402
+import make_cases  # noqa: E402
 import run_model  # noqa: E402
+import search  # noqa: E402
 
 
 def table(middles):
@@ -81,3 +84,60 @@ def test_log_without_its_end_or_with_a_bad_time_fails():
     assert not log.complete
     with pytest.raises(run_model.ModelError, match="no STATUS"):
         log.last_read("STATUS")
+
+
+# band and gain count difference for N = 12, 14, 16 and 18 in the tuning-gain table of the plan changes
+PLAN_LOCKS = {
+    "tt": [(4, 117), (6, 114), (8, 112), (11, 114)],
+    "ss_hot": [(4, 93), (6, 90), (9, 89), (11, 85)],
+    "ss_cold": [(7, 127), (9, 122), (12, 121), (15, 120)],
+    "ff_cold": [(3, 134), (4, 125), (6, 126), (8, 126)],
+    "ff_hot": [(0, 96), (1, 91), (3, 95), (5, 95)],
+}
+
+
+def table_oscillator(parameters):
+    taps = ("low", "mid", "high")
+    return lambda band, tap: parameters["oscillator_hz"][band][taps.index(tap)]
+
+
+@pytest.mark.parametrize("corner", make_cases.CORNERS)
+def test_provisional_case_takes_the_plan_band_and_gain_count(corner):
+    oscillator = table_oscillator(make_cases.provisional(corner))
+    for divide, (band, count) in zip(run_model.DIVIDES, PLAN_LOCKS[corner]):
+        result = search.calibrate(oscillator, divide)
+        print(f"{corner} N={divide}: band {result['band']} and delta {result['delta']}, plan {band} and {count}")
+        assert result["band"] == band and abs(result["delta"] - count) <= 2
+        assert 3 <= result["trim"] <= 8
+
+
+def test_provisional_case_meets_the_plan_reach_and_gain():
+    table = make_cases.provisional("ss_cold")["oscillator_hz"]
+    assert table[0][0] == pytest.approx(1.196e9, rel=0.01) and table[15][2] == pytest.approx(5.525e9, rel=0.01)
+    chord = (table[7][2] - table[7][0]) / (0.35 * 0.665)
+    assert chord == pytest.approx(6.40e9, rel=0.01)
+    assert all(low < middle < high for low, middle, high in table)
+
+
+def test_provisional_case_without_a_plan_figure_fails(monkeypatch):
+    lowest, highest, gains = make_cases.PLAN_FIGURES["tt"]
+    monkeypatch.setitem(make_cases.PLAN_FIGURES, "tt", (lowest, highest, gains[:4]))
+    with pytest.raises(ValueError, match="incomplete"):
+        make_cases.provisional("tt")
+
+
+@pytest.mark.parametrize("corner", make_cases.CORNERS)
+def test_committed_case_is_what_the_generator_writes(corner):
+    committed = logic.corner_parameters(corner)
+    expected = make_cases.provisional(corner)
+    assert committed["generated"].startswith("by model/make_cases.py") and "provisional" in committed["generated"]
+    for key, value in expected.items():
+        if key in ("generated", "source"):
+            continue
+        if isinstance(value, str):
+            assert committed[key] == value, key
+        elif isinstance(value, dict):
+            assert committed[key].keys() == value.keys(), key
+            np.testing.assert_allclose([committed[key][name] for name in value], list(value.values()), rtol=1e-9)
+        else:
+            np.testing.assert_allclose(committed[key], value, rtol=1e-9, err_msg=key)
