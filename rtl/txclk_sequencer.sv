@@ -42,8 +42,9 @@ module txclk_sequencer #(
     localparam int BAND_SETTLE_CYCLES = 8;
 
     // Wait 16 cycles after a tap change. cal_sel follows the state a cycle late and the count
-    // synchroniser lags 2.5 cycles, which leaves 50 ns. The force charges C1 through at most
-    // 2 kOhm (38 ns), and what is left of a tap step decays early in the 256-cycle window.
+    // synchroniser lags 2.5 cycles, which leaves 50 ns. The force charges C1 (57 pF) through at
+    // most 0.67 kOhm (44 ns at cap_scale 1.15), vctrl carries only a sixth of what is left on vc1,
+    // and that decays early in the 256-cycle window.
     // A band change can come with a tap change, so this must not be shorter than
     // BAND_SETTLE_CYCLES.
     localparam int TAP_SETTLE_CYCLES = 16;
