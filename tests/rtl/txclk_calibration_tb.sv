@@ -30,7 +30,7 @@ module txclk_calibration_tb;
     logic       lock;
     logic       fail;
 
-    real ring_hz = 4.0e9;
+    real ring_hz = 3.95e9;
     real exponent = 0.78;
     real fixed_ua = 2.32;
     real gain_ua_per_v = 21.4;
