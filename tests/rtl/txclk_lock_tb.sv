@@ -314,11 +314,20 @@ module txclk_lock_tb;
         check(lock, "lock after the restarted calibration");
     endtask
 
+    // largest count of fb_clk cycles without a beacon change
+    int most_quiet = 0;
+    always @(posedge fb_clk) begin
+        if (int'(dut.watchdog.quiet_cycles) > most_quiet) begin
+            most_quiet = int'(dut.watchdog.quiet_cycles);
+        end
+    end
+
     // No false watchdog at a slow divided clock or at the rate the fb_clk domain is timed at,
     // 1.1 times the fastest (693 MHz with a manual band 15 at N = 12).
     task automatic scenario_watchdog_quiet();
         fb_period_ps = 1.0e12 / 763.0e6;
         start_and_lock_attempt();
+        most_quiet = 0;
         fork
             begin
                 @(posedge dut.expired);
@@ -327,6 +336,8 @@ module txclk_lock_tb;
             repeat (2000) @(posedge ref_clk);
         join_any
         disable fork;
+        $display("763 MHz: at most %0d fb_clk cycles without a beacon change", most_quiet);
+        check(most_quiet <= 12, "a beacon change reaches the watchdog within 13 cycles at 763 MHz");
         fb_period_ps = 1.0e12 / 70.0e6;
         write_register(ADDR_CTRL, MANUAL | START);
         wait_tracking();
