@@ -59,13 +59,19 @@ In tracking the logic counts 64-cycle windows back to back. lock is set after si
 
 A watchdog in the fb_clk domain clears lock and sets ref_lost when 16 fb_clk cycles pass without a change of a beacon that the reference toggles every fourth cycle. lock is gated by a flop of the watchdog in the fb_clk domain, which lets it fall while the reference is stopped. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration with the n_sel in use. A lost reference during calibration always restarts the calibration, because its counts are spoilt.
 
+## Divided clock domain
+
+The fb_clk domain holds the Gray counter, the watchdog's quiet counter, the beacon and acknowledge synchronisers and the fb_clk reset synchroniser. It must work at 763 MHz, which is 1.1 times the fastest divided clock of the band plan (693 MHz, N = 12 with a manual BAND of 15 at the high tap at ff_hot). With the plan's figures calibration never tries band 15 at N = 12, so that rate arises in manual mode only. At 763 MHz a beacon change reaches the watchdog within 13 fb_clk cycles against its limit of 16. Only a divided clock above 1 GHz, 16 cycles within one 16 ns beacon level, could raise a false ref_lost. A 256-cycle window counts up to 782 there, well inside the 10-bit window count.
+
+Note that the reference samples the Gray bus at any moment, so its bits must reach the sampler's first flops with a skew of less than one fb_clk period (1.31 ns at 763 MHz). The flow must hold the bus to that as a datapath-only maximum delay.
+
 ## Manual mode
 
 With manual set at start, the sequencer takes band and trim from BAND and TRIM, skips the search and the gain counts, and goes from the bias wait to the middle tap and the divider pulse.
 
 ## Trim table
 
-`gen_trim_table.py` writes `txclk_trim_table.sv`. It holds the pump current law, Icp = 1.5 µA × (trim + 4) at 0.7 V and 10 kΩ, and the loop target, a 3.1 MHz crossover from 256-cycle counts over 0.29 to 0.64 of vdd. For each Δ it picks the code whose current is nearest the target, which gives trim + 4 = round(325.8 / Δ) clamped to 0 to 15. Δ = 0 gives 15, and the sequencer clamps Δ into 0 to 255 before the table. You change the law in `pump_current_a` and regenerate the table:
+`gen_trim_table.py` writes `txclk_trim_table.sv`. It holds the pump current law, Icp = 1.5 µA × (trim + 4) at 0.7 V, and the loop target, a 3.1 MHz crossover with the 3.33 kΩ filter resistor from 256-cycle counts over 0.29 to 0.64 of vdd. For each Δ it picks the code whose current is nearest the target, which gives trim + 4 = round(978.3 / Δ) clamped to 0 to 15. Δ = 0 gives 15, and the sequencer clamps Δ into 0 to 255 before the table. The gains of the changed oscillator plan give Δ of 85 to 134 over every corner and N, which the table puts on codes 3 to 8. You change the law in `pump_current_a` and regenerate the table:
 
 ```
 make rtl-table
@@ -81,17 +87,22 @@ make rtl-table
 
 The reset test is `reset_unknowns()` in `bench/logic_reset.py`. It runs `tests/rtl/txclk_reset_tb.sv` with fb_clk running and with it stopped, and counts the unknown output bits after rst_n has been asserted and released. It fails on a compile error, a crash or a missing output.
 
-The band-search fault in `tests/faults/band_search_side.patch` keeps a bit when its window counts more than 64. Applied to a copy with `patch -p1`, it fails 11 of the calibration unit tests.
+The calibration testbench drives fb_clk from a ring on the unit law of the changed plan, isum = (6 + band) × (I_f + G × vctrl), with the frequency at 3.95 GHz × (isum / 131 µA)^0.78. At I_f = 2.32 µA and G = 21.4 µA/V it picks bands 4, 6, 8 and 11 for N = 12 to 18 with Δ of 111 to 116 and trim 4 or 5, as the plan's tt figures do. A ring with a quarter of that tuning (8 µA and 5 µA/V) shows the gain re-count.
+
+The band-search fault in `tests/faults/band_search_side.patch` keeps a bit when its window counts more than 64. Applied to a copy with `patch -p1`, it fails all 11 of the calibration unit tests.
 
 ## Results
 
-These figures come from the RTL at commit 6f78376, in Icarus for the simulations and in Yosys 0.69 for synthesis. They are not from the model or from transistors.
+These figures come from the RTL and testbenches at commit e392e41, in Icarus for the simulations and in Yosys 0.69 for synthesis. They are not from the model or from transistors.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis | 1302, of which 229 flip-flops | `make rtl-synth` |
-| Cell area | 190.7 µm² | `make rtl-synth` |
+| Cells after synthesis | 1307, of which 229 flip-flops | `make rtl-synth` |
+| Cell area | 191.5 µm² | `make rtl-synth` |
 | Unknown output bits after reset | 0 | `reset_unknowns()` |
-| Start to end of calibration, band 7 at N = 16 | 926 reference cycles (3.7 µs) | calibration testbench, linear ring of 2.2 GHz/V |
-| Start to end of calibration with one gain re-count | 1473 reference cycles (5.9 µs) | calibration testbench, 0.9 GHz/V at N = 12 |
+| Start to end of calibration, band 8 at N = 16 | 926 reference cycles (3.7 µs) | calibration testbench, unit-law ring |
+| Start to end of calibration with band 0 counted on its own | 1000 reference cycles (4.0 µs) | calibration testbench, unit-law ring at 5.75 GHz, N = 12 |
+| Start to end of calibration with one gain re-count | 1473 reference cycles (5.9 µs) | calibration testbench, a quarter of the tuning at N = 12 |
 | Lock drop after the reference stops | 60 to 74 ns | lock testbench, watchdog scenario at both beacon phases and both clock phases |
+| Longest run of windows of 64 with fb_clk 0.3 % slow | 5, no lock in 200 windows | lock testbench, slow_ring scenario |
+| Largest quiet count of the watchdog at 763 MHz | 12 fb_clk cycles (alarm at 16) | lock testbench, watchdog_quiet scenario |
