@@ -1,6 +1,7 @@
 """Logic bench"""
 
 import json
+import resource
 import sys
 from pathlib import Path
 
@@ -72,6 +73,7 @@ def status_flags(log):
 
 
 def corner_cases(check, binary, directory):
+    lock_times = []
     for corner in CORNERS:
         parameters = corner_parameters(corner)
         for divide in run_model.DIVIDES:
@@ -91,6 +93,13 @@ def corner_cases(check, binary, directory):
                   "no lock" if lock_rise is None else f"lock {lock_rise * 1e6:.3f} us after reset release")
             check(f"{case} lock held", result["lock"] and not result["status"]["loss_of_lock"],
                   f"lock {int(result['lock'])}, loss_of_lock {int(result['status']['loss_of_lock'])} at the end")
+            if lock_rise is not None:
+                lock_times.append(lock_rise)
+
+    # summarise the lock times
+    if lock_times:
+        print(f"lock after reset release in {len(lock_times)} corner cases: {min(lock_times) * 1e6:.3f} to "
+              f"{max(lock_times) * 1e6:.3f} us", flush=True)
 
 
 def failing_case(check, binary, directory, name, parameters, divide):
@@ -202,3 +211,10 @@ def main(directory):
     print(f"{len(check.results)} checks, failed: {', '.join(failed) if failed else 'none'}")
     print(f"failures = {check.failures}")
     print(f"reset_unknowns = {reset_unknowns(workdir=directory / 'logic_reset')}")
+    print(f"finished logic: {cpu_seconds():.1f} s of CPU", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children, the model build and runs included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
