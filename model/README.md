@@ -1,6 +1,6 @@
 # Real-number model
 
-The model closes the loop around the logic's RTL. `txclk_model_top` instantiates `txclk_ctrl` from `rtl/` with real-number SystemVerilog models of the detector, pump, filter, vctrl force and ring with its dividers, a reference source and a register-bus driver, and Verilator builds it into one binary. It is event-driven. Nothing is stepped at a fixed time step, and every edge time is exact to the simulator's 1 fs resolution. A cold start to lock costs about 0.1 s of CPU and 1 ms of lock about 13 s.
+The model closes the loop around the logic's RTL. `txclk_model_top` instantiates `txclk_ctrl` from `rtl/` with real-number SystemVerilog models of the detector, pump, filter, vctrl force and ring with its dividers, a reference source and a register-bus driver, and Verilator builds it into one binary. It is event-driven. Nothing is stepped at a fixed time step, and every edge time is exact to the simulator's 1 fs resolution. A cold start to lock costs about 0.1 s of CPU and 1 ms of lock about 16 s.
 
 ## Block models
 
@@ -80,9 +80,9 @@ The logic bench (`bench/logic.py`, bench `logic`) builds the model in its own ou
 - 1 ms of clean lock gives no clear and no loss_of_lock;
 - an n_sel write while locked changes nothing, and the next start takes it.
 
-It prints `failures` and then `reset_unknowns` from the Icarus reset test.
+It prints the range of lock times over the corner cases, `failures`, `reset_unknowns` from the Icarus reset test, and last its own CPU time with the build included.
 
-The corner parameter sets are provisional. `model/make_cases.py` built them from the figures in the project's README (band 0 at the low tap, band 15 at the high tap and the gain at lock), linear in band and in control voltage, with the design's filter, pump law, overlap and force resistance, the specification's leakage limit of 5 nA, and an assumed divider delay, bias start-up and band settling time. The ss_cold set takes tt's band step, because no tuning figure was measured there. Once the blocks bench writes its parameters, you regenerate the cases from a recorded run:
+The corner parameter sets are provisional. `model/make_cases.py` fits the ring at each corner to the figures of the Oscillator plan changes, band 0 at the low tap and band 15 at the high tap (Band plan) and the chord gain at bands 0, 3, 7, 11 and 15 (Tuning gain). Those figures were calculated there from schematic ring runs and not from a bench of this project. The fitted ring follows the unit law, isum = (6 + band) × (I_f + G × vctrl), with log f quadratic in log isum, and meets every fitted figure within 0.9 %. With `bench/search.py` it takes the plan's band for every corner and N and a gain count within 2 of the plan's. The sets also hold the scaled filter (3.33 kΩ, 57 pF and 3.9 pF, times res_scale and cap_scale), the pump law, the specification's leakage limit of 5 nA, the largest force switch resistance (0.67 kΩ) and the longest bias start-up (200 ns) that the plan allows, an overlap of 50 ps, and an assumed divider delay of 60 ps and band settling time of 20 ns. Each file says in its first field that it is provisional. Once the blocks bench writes its parameters, you regenerate the cases from a recorded run:
 
 ```
 build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blocks/spec/blocks
@@ -90,26 +90,26 @@ build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blo
 
 ## Results
 
-These figures come from the model with the RTL of commit 846999f and the provisional corner sets, not from transistors.
+These figures come from the model with the RTL of commit 60c7b34 and the provisional corner sets, not from transistors.
 
 | Figure | Value | Run |
 |---|---|---|
-| Logic bench | 116 of 117 checks pass, `failures` 1, `reset_unknowns` 0 | `signoff sim signoff/txclk.toml logic`, commit 6aaf9c7 |
-| Lock after reset release, 20 corner cases | 5.00 to 5.55 µs | logic bench, commit 6aaf9c7 |
-| Ring pinned 0.3 % slow | lock rose 37 times in 50 µs (check failed) | logic bench, commit 6aaf9c7 |
-| Lock drop after the reference stops | 75.4 ns | logic bench, commit 6aaf9c7 |
-| Relock after the reference returns | 4.99 µs | logic bench, commit 6aaf9c7 |
+| Logic bench | 117 of 117 checks pass, `failures` 0, `reset_unknowns` 0 | `signoff sim signoff/txclk.toml logic`, commit 60c7b34 |
+| Lock after reset release, 20 corner cases | 5.514 µs, and 5.810 µs at ff_hot with N = 12, where band 0 is counted on its own | logic bench, commit 60c7b34 |
+| Lock with band 0 taken and the target just above its low tap | 7.09 µs | logic bench, commit 60c7b34 |
+| Ring pinned 0.3 % slow | lock never rose in 50 µs | logic bench, commit 60c7b34 |
+| Lock drop after the reference stops | 75.4 ns | logic bench, commit 60c7b34 |
+| Relock after the reference returns | 5.51 µs | logic bench, commit 60c7b34 |
 | Largest divider edge error against an independent integration, vctrl relaxing | 0.35 fs | `tests/test_model.py`, commit 60414df |
 | Largest phase error difference from an independent event simulation, 20 cycles of a 400 ps step | 0.66 fs | `tests/test_model.py`, commit 60414df |
 
-The failed check is the behaviour of the failure note "Lock rises briefly on a ring 0.3 % slow". With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same bench reported 76 failures.
+Every corner case locks exactly seven windows (448 reference cycles) after the detector's release, because the first window, which starts as the divider restarts, counts 62 or 63. The lock times therefore follow the calibration's length and not the corner. With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same bench reported 45 failures.
 
 | Run | CPU time |
 |---|---|
-| Verilator build | 35 to 55 s |
-| Cold start to lock and 400 cycles after it | 0.06 to 0.17 s |
-| Manual step, 250 reference cycles | 0.02 s |
-| Ring pinned slow, 50 µs after calibration | 0.5 s |
+| Verilator build | 54 to 58 s |
+| Cold start to lock and 400 cycles after it | 0.08 to 0.18 s |
+| Ring pinned slow, 50 µs after calibration | 0.55 s |
 | Stopped reference and relock | 0.1 s |
-| 1 ms of lock | 9 to 13 s |
-| Whole logic bench, build included | 68 s |
+| 1 ms of lock | 16.4 s |
+| Whole logic bench, build included | 80 s |
