@@ -86,7 +86,8 @@ def provisional(corner):
     return {
         "generated": (f"by model/make_cases.py at commit {commit()}, provisional: the ring is the unit law fitted "
                       "to the reach (Band plan) and chord gains (Tuning gain) of the Oscillator plan changes, "
-                      f"with errors up to {misfit * 100:.1f} %, and assumed values, not from a recorded blocks run"),
+                      f"with errors up to {misfit * 100:.1f} %, and assumed values, not from a recorded blocks run, "
+                      "until make_cases.py --from-run replaces it with one"),
         "corner": corner, "vdd": vdd, "temp": TEMPERATURES[corner], "reference_hz": 250e6,
         "taps_v": [tap * vdd for tap in TAPS], "oscillator_hz": table,
         "pump_up_a": [unit * (trim + 4) for trim in range(16)],
