@@ -15,7 +15,8 @@ def image(tmp_path_factory):
 
 
 def unit_law_oscillator(ring_hz, exponent, fixed_a, gain_a_per_v):
-    """The testbench's ring: isum = (6 + band) x (fixed_a + gain_a_per_v x vctrl), f = ring_hz x (isum / RING_A)^exponent."""
+    """The testbench's ring, isum = (6 + band) x (fixed_a + gain_a_per_v x vctrl) at
+    ring_hz x (isum / RING_A)^exponent."""
     def frequency(band, tap):
         isum = (6 + band) * (fixed_a + gain_a_per_v * TAPS[tap] * VDD)
         return ring_hz * (isum / RING_A) ** exponent
