@@ -18,6 +18,10 @@ REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 PHASE_STEP = 400e-12
 LOOP_CYCLES = 250
+MODEL_CYCLES = 100
+LOCK_WINDOW = 50
+LOCK_FINAL = 10
+LOCK_TOLERANCE = 10e-12
 MAX_STEP = 5e-12
 DIVIDER_RELEASE = 2e-9
 
@@ -134,21 +138,31 @@ def preset(corner):
             "model": {"f0": float(fit[2]), "v0": float(taps[1]), "kv": float(fit[1]), "kv2": float(fit[0])}}
 
 
-def model_agreement(corner, codes, settling):
-    """The model against the settling run on the same 400 ps step, each about its own final value."""
+def model_step(corner, codes):
+    """The model's response to the 400 ps step, started from the settling run's own vctrl and frequency."""
     tune = codes["model"]
     start = tune["f0"] + tune["kv"] * (codes["vctrl"] - tune["v0"]) + tune["kv2"] * (codes["vctrl"] - tune["v0"]) ** 2
     step = run_model.manual_step(codes["parameters"], codes["band"], codes["trim"], DIVIDE, codes["vctrl"],
                                  corner.directory / "model_runs", run_model.prebuilt(), phase_step=PHASE_STEP,
                                  cycles=LOOP_CYCLES, start_hz=start)
-    model_errors = np.array(step["phase_errors"])
-    np.savetxt(corner.directory / "phase_error_model.txt",
-               np.column_stack([step["reference_times"], model_errors]),
+    errors = np.array(step["phase_errors"])
+    np.savetxt(corner.directory / "phase_error_model.txt", np.column_stack([step["reference_times"], errors]),
                header="reference edge from the first (s), feedback minus reference (s), model")
-    error = measure_loop.model_error_pct(model_errors, settling["errors"])
-    print(f"model: initial phase error {model_errors[0] * 1e12:.1f} ps, after 100 cycles "
-          f"{model_errors[99] * 1e12:.2f} ps, {step['cpu_s']:.2f} s of CPU")
-    return error
+    print(f"model: initial phase error {errors[0] * 1e12:.1f} ps, after 100 cycles {errors[99] * 1e12:.2f} ps, "
+          f"{step['cpu_s']:.2f} s of CPU", flush=True)
+    return errors
+
+
+def settling_cycles(model_errors, most=LOOP_CYCLES):
+    """Cycles for the settling run: the model's last cycle outside the lock tolerance, a fifth more, and the lock
+    window after it, at least the model comparison's cycles and at most the plan's 250."""
+    errors = np.asarray(model_errors, dtype=float)
+    if errors.size < most or not np.all(np.isfinite(errors)):
+        raise SimulationError(f"the model gave {errors.size} finite phase errors, {most} are needed")
+    final = np.mean(errors[-LOCK_FINAL:])
+    outside = np.nonzero(np.abs(errors - final) > LOCK_TOLERANCE)[0]
+    last = int(outside[-1]) + 1 if outside.size else 0
+    return int(min(most, max(MODEL_CYCLES + LOCK_FINAL, round(1.2 * last) + LOCK_WINDOW))), last
 
 
 def first_feedback_edge(corner, codes, stage):
@@ -199,10 +213,13 @@ def main(corner):
         print(f"newton_iterations = {result['iterations']}")
         return
 
-    settling = settle(corner, codes, "settling")
-    print("run: settling, 250 reference cycles, oscillator and dividers behavioural and fitted at this corner")
+    model_errors = model_step(corner, codes)
+    cycles, settled = settling_cycles(model_errors)
+    settling = settle(corner, codes, "settling", cycles=cycles)
+    print(f"run: settling, {cycles} reference cycles (the model stays within 10 ps of its final value from cycle "
+          f"{settled}), oscillator and dividers behavioural and fitted at this corner")
     print_settling(settling)
-    print(f"model_error_pct = {model_agreement(corner, codes, settling):.2f}")
+    print(f"model_error_pct = {measure_loop.model_error_pct(model_errors, settling['errors'], MODEL_CYCLES):.2f}")
     check = in_lock_check(corner, codes)
     right_sign = check["vc1_change"] > 0
     print(f"run: in lock, {check['cycles']} reference cycles on transistors alone, 50 ps reference lead")

@@ -63,3 +63,31 @@ def test_filled_table_keeps_measured_points_and_interpolates_the_rest():
 def test_filled_table_needs_two_whole_bands():
     with pytest.raises(SimulationError):
         loop.filled_table({(0, 0): 1e9, (0, 1): 1.1e9, (0, 2): 1.2e9, (15, 0): 5e9, (8, 1): 3e9})
+
+
+def decaying(cycles=250, amplitude=400e-12, decay=25.0, final=-8e-12):
+    index = np.arange(cycles)
+    return final + amplitude * np.exp(-index / decay) * np.cos(index / 15.0)
+
+
+def test_settling_cycles_follow_the_model_with_the_lock_window_after():
+    errors = decaying()
+    cycles, settled = loop.settling_cycles(errors)
+    tail = np.abs(errors[settled:] - np.mean(errors[-10:]))
+    assert tail.max() <= 10e-12 < abs(errors[settled - 1] - np.mean(errors[-10:]))
+    assert cycles == round(1.2 * settled) + 50
+
+
+def test_settling_cycles_tell_a_slow_model_from_a_fast_one():
+    fast, _ = loop.settling_cycles(decaying(decay=10.0))
+    slow, _ = loop.settling_cycles(decaying(decay=40.0))
+    assert fast == 110 and 110 < slow <= 250
+
+
+def test_settling_cycles_need_the_whole_model_run():
+    with pytest.raises(SimulationError):
+        loop.settling_cycles(decaying(cycles=200))
+    broken = decaying()
+    broken[40] = np.nan
+    with pytest.raises(SimulationError):
+        loop.settling_cycles(broken)
