@@ -6,8 +6,8 @@ Nn_sel0_inv sel0_b cal_sel0 vss vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*ag
 Np_sel0_inv sel0_b cal_sel0 vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static logic, minimum size
 Nn_sel1_inv sel1_b cal_sel1 vss vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static logic, minimum size
 Np_sel1_inv sel1_b cal_sel1 vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static logic, minimum size
-Nn_en_inv en_b cal_en vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins for the switch gate load
-Np_en_inv en_b cal_en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins for the switch gate load
+Nn_en_inv en_b cal_en vss vss nmos_lvt l=21n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 fins for the 190 fins of switch gates on en_b
+Np_en_inv en_b cal_en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 fins for the 190 fins of switch gates on en_b
 Cw_sel0_b sel0_b vss {wire_local*wire_scale*cap_scale}
 Cw_sel1_b sel1_b vss {wire_local*wire_scale*cap_scale}
 Cw_en_b en_b vss {wire_local*wire_scale*cap_scale}
@@ -54,10 +54,10 @@ Np_force_minus diode_force sense_force tail_force vdd pmos_lvt l=42n nfin=4 delv
 Np_force_plus x_force target tail_force vdd pmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the minus device
 Nn_force_diode diode_force diode_force vss vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 0.8 uA per fin keeps the pair drains low at the low level
 Nn_force_load x_force diode_force vss vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
-Nn_force_out out_force x_force vss vss nmos_lvt l=42n nfin=250 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 4 % above the 40 times mirror ratio, centers the offset over the window
-Np_force_out out_force bias_force vdd vdd pmos_lvt l=42n nfin=100 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 100 units source 190 uA into the filter
-Cforce_comp x_force comp_force {0.05p*cap_scale} $ kept small, a larger value makes the output inductive against the 20 pF filter and it rings
-Rforce_zero comp_force out_force {500*res_scale} $ about 1/gm of the output device
+Nn_force_out out_force x_force vss vss nmos_lvt l=42n nfin=750 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 4 % above the 120 times current ratio to the load, centers the offset over the window
+Np_force_out out_force bias_force vdd vdd pmos_lvt l=42n nfin=300 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 300 units source 570 uA, so C1 crosses the window well inside the settling wait
+Cforce_comp x_force comp_force {0.05p*cap_scale} $ kept small, a larger value makes the output inductive against the filter and it rings
+Rforce_zero comp_force out_force {170*res_scale} $ about 1/gm of the output device
 Cw_tail_force tail_force vss {wire_local*wire_scale*cap_scale}
 Cw_diode_force diode_force vss {wire_local*wire_scale*cap_scale}
 Cw_x_force x_force vss {wire_local*wire_scale*cap_scale}
@@ -75,12 +75,12 @@ Cw_sense_force sense_force vss {wire_local*wire_scale*cap_scale}
 Cw_div_foot div_foot vss {wire_local*wire_scale*cap_scale}
 
 * switch onto the filter
-Nn_force_in out_force cal_en middle vss nmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ inside the loop, 16 fins limit the drop at 400 uA
-Np_force_in out_force en_b middle vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ inside the loop, pairs with the NMOS
-Nn_force_vc1 middle cal_en vc1 vss nmos_lvt l=21n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 20 fin pairs keep the vc1 path under 1 kohm at ss_cold
-Np_force_vc1 middle en_b vc1 vdd pmos_lvt l=21n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pairs with the NMOS
-Nn_force_vctrl middle cal_en vctrl vss nmos_lvt l=21n nfin=9 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 9 fin pairs keep the vctrl path under 2 kohm at ss_cold
-Np_force_vctrl middle en_b vctrl vdd pmos_lvt l=21n nfin=9 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pairs with the NMOS
+Nn_force_in out_force cal_en middle vss nmos_lvt l=21n nfin=96 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ inside the loop, 96 fins keep the drop under 60 mV at full output current, which leaves the output PMOS saturated at the high tap
+Np_force_in out_force en_b middle vdd pmos_lvt l=21n nfin=96 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ inside the loop, pairs with the NMOS
+Nn_force_vc1 middle cal_en vc1 vss nmos_lvt l=21n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 48 fin pairs keep each switch near 0.25 kOhm at the slow corners, 15 ns with C1
+Np_force_vc1 middle en_b vc1 vdd pmos_lvt l=21n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pairs with the NMOS
+Nn_force_vctrl middle cal_en vctrl vss nmos_lvt l=21n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ equal to the vc1 switch, so the force resistance measured from vctrl gives both
+Np_force_vctrl middle en_b vctrl vdd pmos_lvt l=21n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pairs with the NMOS
 Nn_hold middle en_b hold vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ carries only switch leakage
 Np_hold middle cal_en hold vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ carries only switch leakage
 Cw_middle middle vss {wire_local*wire_scale*cap_scale}
