@@ -136,6 +136,21 @@ def overlap(time, up, dn, threshold, start, stop):
     return np.count_nonzero(both) * (fine[1] - fine[0])
 
 
+def settled_errors(time, value, changes, targets, wait):
+    """Value less its target at wait after each change, for a waveform that steps to a new target at each change."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise WaveformError("time and value must be equal finite arrays of two or more points, time increasing")
+    if changes.shape != targets.shape or changes.ndim != 1 or changes.size < 1 or not np.all(np.isfinite(targets)):
+        raise WaveformError("one finite target is needed for each change")
+    if not wait > 0 or np.any(np.diff(changes) < wait) or changes[0] < time[0] or changes[-1] + wait > time[-1]:
+        raise WaveformError(f"a wait of {wait:g} s after each change does not fit the run, {time[0]:g} to {time[-1]:g} s")
+    return np.interp(changes + wait, time, value) - targets
+
+
 def worst_magnitude(values):
     """Index and value of the entry of largest magnitude."""
     values = np.asarray(values, dtype=float)

@@ -1,12 +1,12 @@
 """Pump bench"""
 
 import copy
-import os
 import re
 import resource
 
 import numpy as np
 
+import loop_parts
 import measure
 import measure_pump
 from pump_current import pump_currents
@@ -17,7 +17,16 @@ FIRST_EDGE = 1.5e-9
 LEAD = 0.5e-9
 TAPS = {"low": (0, 0), "mid": (1, 0), "high": (0, 1)}
 SEED_NUMBERS = range(1, 21)
-FILTER_R = 3.33e3
+
+# Step the force from the high tap to the low tap, back to the high tap and then to the middle, so that each tap
+# is reached from the far end of the window. Each tap is held for the sequencer's 16-cycle wait, and the error is
+# read 50 ns after the step, where the 256-cycle count starts once cal_sel and the count synchroniser have lagged.
+FORCE_START = "high"
+FORCE_STEPS = ("low", "high", "mid")
+FORCE_FIRST_STEP = 10e-9
+FORCE_DWELL = 64e-9
+FORCE_COUNT_START = 50e-9
+FORCE_EDGE = 20e-12
 
 # Sweep the dead zone in half-picosecond steps placed symmetrically about balance, so the innermost
 # samples lie 0.25 ps either side of it.
@@ -41,8 +50,11 @@ def sweep_control(name, phases, waves=SWEEP_WAVES, window=PERIOD):
     """Control lines for one transient whose phase error steps through phases, one cycle each."""
     start, step = phases[0], (phases[1] - phases[0] if len(phases) > 1 else 0.0)
     stop = FIRST_EDGE + (len(phases) - 1) * PERIOD - LEAD + window + 10e-12
+
+    # Cap the step at 400 ps, under twice the hold time constant at cap_scale 0.85 (0.66 ns), so the trapezoidal
+    # rule stays damped on the held vctrl between edges.
     return [f"save {' '.join(waves.values())}", f"alterparam phase_start={start:.4e}",
-            f"alterparam phase_step={step:.4e}", "reset", f"tran 1p {stop:.4e} 0 200p",
+            f"alterparam phase_step={step:.4e}", "reset", f"tran 20p {stop:.4e} 0 400p",
             f"wrdata {name}.txt {' '.join(waves.values())}"]
 
 
@@ -68,6 +80,31 @@ def taps_and_leakage(corner):
     return measure_pump.echoed_values(log, "force_tap", 3), measure_pump.echoed_values(log, "idle_current", 3)
 
 
+def force_settling(corner, taps):
+    """vctrl and vc1 less their tap voltage 50 ns after each step of the force, from one transient."""
+    changes = FORCE_FIRST_STEP + FORCE_DWELL * np.arange(len(FORCE_STEPS))
+    sequence = (FORCE_START, *FORCE_STEPS)
+
+    def schedule(bit):
+        levels = [TAPS[tap][bit] * corner.vdd for tap in sequence]
+        points = [0.0, levels[0]]
+        for change, before, after in zip(changes, levels, levels[1:]):
+            points += [change, before, change + FORCE_EDGE, after]
+        return " ".join(f"{value:.6g}" for value in points)
+
+    select0, select1 = TAPS[FORCE_START]
+    waves = "v(vctrl) v(vc1)"
+    control = ["alterparam cal_en_level=1", f"alterparam cal_sel0_level={select0}",
+               f"alterparam cal_sel1_level={select1}", "alterparam rhold=1e12", "reset",
+               f"alter @vcal_sel0[pwl] = [ {schedule(0)} ]", f"alter @vcal_sel1[pwl] = [ {schedule(1)} ]",
+               f"save {waves}", f"tran 50p {changes[-1] + FORCE_DWELL:.4e} 0 500p", f"wrdata force_settling.txt {waves}"]
+    run_deck(corner, "force_settling", "pump_idle.sp", "\n".join(control))
+    time, columns = measure.load_columns(corner.directory / "force_settling.txt", ["vctrl", "vc1"])
+    targets = [taps[tap] for tap in FORCE_STEPS]
+    return {node: measure_pump.settled_errors(time, columns[node], changes, targets, FORCE_COUNT_START)
+            for node in ("vctrl", "vc1")}
+
+
 def dead_zone_sweep(corner, vctrl):
     """Coarse balance from two cycles, then the charge curve about it and the overlap at the sample nearest."""
     run_deck(corner, "pump_coarse", "pump_charge.sp", "\n".join(sweep_control("pump_coarse", COARSE_PHASES)),
@@ -75,6 +112,9 @@ def dead_zone_sweep(corner, vctrl):
     _, _, coarse = charges(corner, "pump_coarse", COARSE_PHASES)
     balance = measure_pump.secant_zero(COARSE_PHASES[0], coarse[0], COARSE_PHASES[1], coarse[1])
     print(f"coarse balance {balance * 1e12:+.3f} ps", flush=True)
+    if abs(balance) > LEAD:
+        raise SimulationError(f"the coarse balance lies {balance * 1e12:+.1f} ps from aligned edges, outside the "
+                              f"{LEAD * 1e12:.0f} ps by which each cycle window leads the reference edge")
 
     phases = balance + FINE_STEP * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
     run_deck(corner, "pump_fine", "pump_charge.sp", "\n".join(sweep_control("pump_fine", phases)),
@@ -128,11 +168,8 @@ def seed_offsets(corner, taps):
 
 
 def main(corner):
-    """Dead zone at the middle tap, offset over 20 seeds and idle leakage at the three taps, and Icp R/vdd."""
+    """Leakage and force settling at the three taps, Icp R/vdd, dead zone at the middle tap and offset over 20 seeds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    res_scale = float(os.environ.get("SIGNOFF_RES_SCALE", "nan"))
-    if not np.isfinite(res_scale):
-        raise SimulationError("SIGNOFF_RES_SCALE is not set, so the filter resistance is unknown")
 
     # measure the taps and the leakage
     taps, leakage = taps_and_leakage(corner)
@@ -140,14 +177,26 @@ def main(corner):
         print(f"tap_{tap}_of_vdd = {taps[tap] / corner.vdd:.5f}")
         print(f"idle current into vctrl at the {tap} tap: {leakage[tap] * 1e9:+.4f} nA")
     worst_tap, worst_leakage = measure_pump.worst_magnitude([leakage[tap] for tap in TAPS])
+    print(f"worst leakage at the {list(TAPS)[worst_tap]} tap")
+    print(f"leakage_na = {abs(worst_leakage) * 1e9:.4f}", flush=True)
 
-    # read the pump current for trim 0 and 15
+    # step the force across the window
+    errors = force_settling(corner, taps)
+    for index, tap in enumerate(FORCE_STEPS):
+        origin = (FORCE_START, *FORCE_STEPS)[index]
+        print(f"force from the {origin} tap to the {tap} tap: vctrl {errors['vctrl'][index] * 1e3:+.3f} mV, "
+              f"vc1 {errors['vc1'][index] * 1e3:+.3f} mV after {FORCE_COUNT_START * 1e9:.0f} ns")
+    for node in ("vctrl", "vc1"):
+        print(f"force_{node}_error_mv = {abs(measure_pump.worst_magnitude(errors[node])[1]) * 1e3:.3f}")
+
+    # read the pump current for trim 0 and 15 and the filter resistance
     currents = pump_currents(corner, taps["mid"], codes=(0, 15))
+    resistance = loop_parts.filter_impedance(corner)["r_ohm"]
     icp = {}
     for index, code in enumerate((0, 15)):
         icp[code] = 0.5 * (currents["up"][index] + currents["dn"][index])
         print(f"trim {code}: up {currents['up'][index] * 1e6:.4f} uA, dn {currents['dn'][index] * 1e6:.4f} uA")
-        print(f"icp_r_over_vdd_trim{code} = {icp[code] * FILTER_R * res_scale / corner.vdd:.5f}")
+        print(f"icp_r_over_vdd_trim{code} = {icp[code] * resistance / corner.vdd:.5f}")
 
     # sweep the dead zone
     phases, fine, overlap = dead_zone_sweep(corner, taps["mid"])
@@ -175,9 +224,6 @@ def main(corner):
           f"at the {list(TAPS)[worst_index // len(SEED_NUMBERS)]} tap")
     print(f"static_offset_sigma_ps = {max(spread) * 1e12:.3f}")
     print(f"static_offset_ps = {abs(worst_offset) * 1e12:.3f}")
-
-    print(f"worst leakage at the {list(TAPS)[worst_tap]} tap")
-    print(f"leakage_na = {abs(worst_leakage) * 1e9:.4f}")
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")

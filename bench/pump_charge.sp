@@ -35,7 +35,7 @@ Rtrim2 low_src trim2 1k
 Rtrim3 low_src trim3 1k
 
 * held control voltage
-* Hold through 100 Ohm into C2, about 130 ps, so the trapezoidal rule does not ring on a stiff vctrl.
+* Hold through 100 Ohm into C2, about 0.4 ns, so the trapezoidal rule does not ring on a stiff vctrl.
 Vhold hold 0 {vhold_v}
 Rhold hold vctrl 100
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import WaveformError
-from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, secant_zero, worst_magnitude,
-                          zero_crossing)
+from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, secant_zero, settled_errors,
+                          worst_magnitude, zero_crossing)
 
 ICP = 6e-6
 PERIOD = 4e-9
@@ -184,3 +184,46 @@ def test_kinked_zero_rejects_bad_inputs():
         kinked_zero(-2e-12, -1e-18, 2e-12, 1e-18, 0.0, ICP)
     with pytest.raises(WaveformError):
         kinked_zero(-2e-12, np.nan, 2e-12, 1e-18, ICP, ICP)
+
+
+def force_steps(targets, changes, tau, start, step=0.5e-9, stop=None):
+    """A voltage that starts at start and relaxes with time constant tau toward each target from its change on."""
+    stop = stop if stop is not None else changes[-1] + 64e-9
+    time = np.arange(0, stop + step / 2, step)
+    value = np.full_like(time, start)
+    level = start
+    for index, (change, target) in enumerate(zip(changes, targets)):
+        end = changes[index + 1] if index + 1 < len(changes) else np.inf
+        inside = (time >= change) & (time < end)
+        level_at_change = level
+        value[inside] = target + (level_at_change - target) * np.exp(-(time[inside] - change) / tau)
+        level = target + (level_at_change - target) * np.exp(-(min(end, time[-1]) - change) / tau)
+    return time, value
+
+
+def test_settled_errors_of_known_steps():
+    print("three steps with a 15 ns time constant, read 50 ns after each")
+    changes, targets = [10e-9, 74e-9, 138e-9], [0.20, 0.45, 0.33]
+    time, value = force_steps(targets, changes, 15e-9, 0.45)
+    errors = settled_errors(time, value, changes, targets, 50e-9)
+    decay = np.exp(-50 / 15)
+    first = (0.45 - 0.20) * decay
+    second = (0.20 + first * np.exp(-14 / 15) - 0.45) * decay
+    assert errors[0] == pytest.approx(first, rel=0.01)
+    assert errors[1] == pytest.approx(second, rel=0.01)
+    assert errors[0] > 0 > errors[1]
+    slower = settled_errors(*force_steps(targets, changes, 30e-9, 0.45), changes, targets, 50e-9)
+    assert abs(slower[0]) > 5 * abs(errors[0])
+
+
+def test_settled_errors_fail_on_a_short_or_garbled_run():
+    print("checking that a wait past the run, a NaN or a missing target fails")
+    changes, targets = [10e-9, 74e-9], [0.20, 0.45]
+    time, value = force_steps(targets, changes, 15e-9, 0.45)
+    with pytest.raises(WaveformError):
+        settled_errors(time, value, changes, targets, 70e-9)
+    with pytest.raises(WaveformError):
+        settled_errors(time, value, changes, targets[:1], 50e-9)
+    value[10] = np.nan
+    with pytest.raises(WaveformError):
+        settled_errors(time, value, changes, targets, 50e-9)
