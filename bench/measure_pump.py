@@ -57,15 +57,6 @@ def zero_crossing(phases, charges):
     return 0.5 * (min(crossings) + max(crossings))
 
 
-def secant_zero(phase_a, charge_a, phase_b, charge_b):
-    """Phase error at zero net charge on the line through two samples of the charge curve."""
-    if phase_a == phase_b or charge_a == charge_b or not np.all(np.isfinite([phase_a, charge_a, phase_b, charge_b])):
-        raise WaveformError("two distinct finite samples are needed for the charge line")
-    if (charge_b - charge_a) / (phase_b - phase_a) <= 0:
-        raise WaveformError("the charge falls as the feedback lags, the pump gain has the wrong sign")
-    return phase_a - charge_a * (phase_b - phase_a) / (charge_b - charge_a)
-
-
 def kinked_zero(phase_low, charge_low, phase_high, charge_high, up, dn):
     """Phase error at zero net charge from one sample either side of aligned edges.
 

@@ -44,6 +44,7 @@ SWEEP_WAVES = {"hold": "i(Vhold)", "up": "v(up)", "dn": "v(dn)"}
 # Save the current of each idle switch at rest. It is the whole UP or DN source current, and gives the offset
 # runs the ratio of the two without a run of their own.
 SEED_WAVES = {"hold": "i(Vhold)", "up_idle": "@n.xpump.nswitch_up_idle[ids]", "dn_idle": "@n.xpump.nswitch_dn_idle[ids]"}
+COARSE_WAVES = {**SWEEP_WAVES, "up_idle": SEED_WAVES["up_idle"], "dn_idle": SEED_WAVES["dn_idle"]}
 
 
 def sweep_control(name, phases, waves=SWEEP_WAVES, window=PERIOD):
@@ -106,11 +107,16 @@ def force_settling(corner, taps):
 
 
 def dead_zone_sweep(corner, vctrl):
-    """Coarse balance from two cycles, then the charge curve about it and the overlap at the sample nearest."""
-    run_deck(corner, "pump_coarse", "pump_charge.sp", "\n".join(sweep_control("pump_coarse", COARSE_PHASES)),
-             params={"vhold_v": f"{vctrl:.6f}"})
-    _, _, coarse = charges(corner, "pump_coarse", COARSE_PHASES)
-    balance = measure_pump.secant_zero(COARSE_PHASES[0], coarse[0], COARSE_PHASES[1], coarse[1])
+    """Coarse balance from two cycles, then the charge curve about it and the overlap at the sample nearest.
+
+    The coarse balance takes the UP current above aligned edges and the DN current below, as the seed offsets do,
+    so a pump with unequal currents still finds its balance inside the fine sweep.
+    """
+    control = sweep_control("pump_coarse", COARSE_PHASES, COARSE_WAVES)
+    run_deck(corner, "pump_coarse", "pump_charge.sp", "\n".join(control), params={"vhold_v": f"{vctrl:.6f}"})
+    _, columns, coarse = charges(corner, "pump_coarse", COARSE_PHASES, COARSE_WAVES)
+    up, dn = abs(columns["up_idle"][0]), abs(columns["dn_idle"][0])
+    balance = measure_pump.kinked_zero(COARSE_PHASES[0], coarse[0], COARSE_PHASES[1], coarse[1], up, dn)
     print(f"coarse balance {balance * 1e12:+.3f} ps", flush=True)
     if abs(balance) > LEAD:
         raise SimulationError(f"the coarse balance lies {balance * 1e12:+.1f} ps from aligned edges, outside the "

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import WaveformError
-from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, secant_zero, settled_errors,
-                          worst_magnitude, zero_crossing)
+from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, settled_errors, worst_magnitude,
+                          zero_crossing)
 
 ICP = 6e-6
 PERIOD = 4e-9
@@ -94,30 +94,13 @@ def test_dead_zone_needs_a_sign_change_and_a_current():
         dead_zone(phases - 2e-12, pump_charge(phases - 2e-12), 0.0)
 
 
-def test_offset_sign_follows_the_stronger_source():
-    print("5 % more UP current than DN puts balance at negative phase error, and swapping them flips it")
-    up_strong = secant_zero(-2e-12, pump_charge(-2e-12, up=1.05 * ICP), 2e-12, pump_charge(2e-12, up=1.05 * ICP))
-    dn_strong = secant_zero(-2e-12, pump_charge(-2e-12, dn=1.05 * ICP), 2e-12, pump_charge(2e-12, dn=1.05 * ICP))
-    assert up_strong == pytest.approx(-0.05 * 50e-12, rel=0.05)
-    assert dn_strong == pytest.approx(0.05 * 50e-12, rel=0.05)
-
-
-def test_offset_doubles_with_the_overlap():
-    print("doubling the overlap at 4 % current mismatch doubles the offset")
-    offsets = []
-    for overlap_s in (40e-12, 80e-12):
-        low, high = (pump_charge(phase, up=1.04 * ICP, overlap_s=overlap_s) for phase in (-2e-12, 2e-12))
-        offsets.append(secant_zero(-2e-12, low, 2e-12, high))
-    assert offsets[1] == pytest.approx(2 * offsets[0], rel=0.05)
-    assert offsets[0] == pytest.approx(-0.04 * 40e-12, rel=0.05)
-
-
-def test_secant_and_crossing_agree_and_reject_a_falling_charge():
+def test_crossing_and_kinked_zero_agree():
+    print("the zero of a densely sampled curve matches the kinked zero of the samples at 2 ps either side")
     phases = np.arange(-6e-12, 6.1e-12, 1e-12)
     charge = pump_charge(phases, up=0.95 * ICP)
-    assert zero_crossing(phases, charge) == pytest.approx(secant_zero(-2e-12, charge[4], 2e-12, charge[8]), rel=0.05)
-    with pytest.raises(WaveformError):
-        secant_zero(-2e-12, 1e-18, 2e-12, -1e-18)
+    kinked = kinked_zero(-2e-12, charge[4], 2e-12, charge[8], 0.95 * ICP, ICP)
+    assert zero_crossing(phases, charge) == pytest.approx(kinked, rel=0.01)
+    assert kinked == pytest.approx(0.05 * 50e-12 / 0.95, rel=1e-6)
 
 
 def test_overlap_of_two_known_pulses():
@@ -160,7 +143,8 @@ def test_kinked_zero_takes_the_current_of_the_longer_pulse():
     exact = balance_of(up, dn, 250e-12)
     assert exact == pytest.approx(-31.9e-12, rel=0.01)
     assert kinked_zero(-2e-12, low, 2e-12, high, up, dn) == pytest.approx(exact, rel=1e-6)
-    assert abs(secant_zero(-2e-12, low, 2e-12, high) - exact) > 1.5e-12
+    straight = -2e-12 - low * 4e-12 / (high - low)
+    assert abs(straight - exact) > 1.5e-12
 
 
 def test_kinked_zero_sign_and_overlap():
