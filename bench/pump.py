@@ -51,11 +51,8 @@ def sweep_control(name, phases, waves=SWEEP_WAVES, window=PERIOD):
     """Control lines for one transient whose phase error steps through phases, one cycle each."""
     start, step = phases[0], (phases[1] - phases[0] if len(phases) > 1 else 0.0)
     stop = FIRST_EDGE + (len(phases) - 1) * PERIOD - LEAD + window + 10e-12
-
-    # Cap the step at 400 ps, under twice the hold time constant at cap_scale 0.85 (0.66 ns), so the trapezoidal
-    # rule stays damped on the held vctrl between edges.
     return [f"save {' '.join(waves.values())}", f"alterparam phase_start={start:.4e}",
-            f"alterparam phase_step={step:.4e}", "reset", f"tran 20p {stop:.4e} 0 400p",
+            f"alterparam phase_step={step:.4e}", "reset", f"tran 1p {stop:.4e} 0 200p",
             f"wrdata {name}.txt {' '.join(waves.values())}"]
 
 
