@@ -75,7 +75,7 @@ Cw_sense_force sense_force vss {wire_local*wire_scale*cap_scale}
 Cw_div_foot div_foot vss {wire_local*wire_scale*cap_scale}
 
 * switch onto the filter
-Nn_force_in out_force cal_en middle vss nmos_lvt l=21n nfin=96 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ inside the loop, 96 fins keep the drop under 60 mV at full output current, which leaves the output PMOS saturated at the high tap
+Nn_force_in out_force cal_en middle vss nmos_lvt l=21n nfin=96 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ inside the loop, 96 fins keep the drop under 60 mV at full output current, which leaves the output PMOS 0.16 V at the high tap at ss_hot
 Np_force_in out_force en_b middle vdd pmos_lvt l=21n nfin=96 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ inside the loop, pairs with the NMOS
 Nn_force_vc1 middle cal_en vc1 vss nmos_lvt l=21n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 48 fin pairs keep each switch near 0.25 kOhm at the slow corners, 15 ns with C1
 Np_force_vc1 middle en_b vc1 vdd pmos_lvt l=21n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pairs with the NMOS
