@@ -18,9 +18,9 @@ LEAD = 0.5e-9
 TAPS = {"low": (0, 0), "mid": (1, 0), "high": (0, 1)}
 SEED_NUMBERS = range(1, 21)
 
-# Step the force from the high tap to the low tap, back to the high tap and then to the middle, so that each tap
-# is reached from the far end of the window. Each tap is held for the sequencer's 16-cycle wait, and the error is
-# read 50 ns after the step, where the 256-cycle count starts once cal_sel and the count synchroniser have lagged.
+# Step the force from the high tap to the low tap, back to the high tap and then to the middle, so that each end
+# of the window is reached from the other end. Each tap is held for the 16-cycle wait, and the error is read 50 ns
+# after the step, where the 256-cycle count starts once cal_sel and the count synchroniser have lagged.
 FORCE_START = "high"
 FORCE_STEPS = ("low", "high", "mid")
 FORCE_FIRST_STEP = 10e-9
