@@ -57,15 +57,6 @@ def zero_crossing(phases, charges):
     return 0.5 * (min(crossings) + max(crossings))
 
 
-def secant_zero(phase_a, charge_a, phase_b, charge_b):
-    """Phase error at zero net charge on the line through two samples of the charge curve."""
-    if phase_a == phase_b or charge_a == charge_b or not np.all(np.isfinite([phase_a, charge_a, phase_b, charge_b])):
-        raise WaveformError("two distinct finite samples are needed for the charge line")
-    if (charge_b - charge_a) / (phase_b - phase_a) <= 0:
-        raise WaveformError("the charge falls as the feedback lags, the pump gain has the wrong sign")
-    return phase_a - charge_a * (phase_b - phase_a) / (charge_b - charge_a)
-
-
 def kinked_zero(phase_low, charge_low, phase_high, charge_high, up, dn):
     """Phase error at zero net charge from one sample either side of aligned edges.
 
@@ -134,6 +125,21 @@ def overlap(time, up, dn, threshold, start, stop):
     if both[0] or both[-1]:
         raise WaveformError("up and dn are both high at an end of the overlap window")
     return np.count_nonzero(both) * (fine[1] - fine[0])
+
+
+def settled_errors(time, value, changes, targets, wait):
+    """Value less its target at wait after each change, for a waveform that steps to a new target at each change."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    targets = np.asarray(targets, dtype=float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise WaveformError("time and value must be equal finite arrays of two or more points, time increasing")
+    if changes.shape != targets.shape or changes.ndim != 1 or changes.size < 1 or not np.all(np.isfinite(targets)):
+        raise WaveformError("one finite target is needed for each change")
+    if not wait > 0 or np.any(np.diff(changes) < wait) or changes[0] < time[0] or changes[-1] + wait > time[-1]:
+        raise WaveformError(f"a wait of {wait:g} s after each change does not fit the run, {time[0]:g} to {time[-1]:g} s")
+    return np.interp(changes + wait, time, value) - targets
 
 
 def worst_magnitude(values):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import WaveformError
-from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, secant_zero, worst_magnitude,
+from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, settled_errors, worst_magnitude,
                           zero_crossing)
 
 ICP = 6e-6
@@ -94,30 +94,13 @@ def test_dead_zone_needs_a_sign_change_and_a_current():
         dead_zone(phases - 2e-12, pump_charge(phases - 2e-12), 0.0)
 
 
-def test_offset_sign_follows_the_stronger_source():
-    print("5 % more UP current than DN puts balance at negative phase error, and swapping them flips it")
-    up_strong = secant_zero(-2e-12, pump_charge(-2e-12, up=1.05 * ICP), 2e-12, pump_charge(2e-12, up=1.05 * ICP))
-    dn_strong = secant_zero(-2e-12, pump_charge(-2e-12, dn=1.05 * ICP), 2e-12, pump_charge(2e-12, dn=1.05 * ICP))
-    assert up_strong == pytest.approx(-0.05 * 50e-12, rel=0.05)
-    assert dn_strong == pytest.approx(0.05 * 50e-12, rel=0.05)
-
-
-def test_offset_doubles_with_the_overlap():
-    print("doubling the overlap at 4 % current mismatch doubles the offset")
-    offsets = []
-    for overlap_s in (40e-12, 80e-12):
-        low, high = (pump_charge(phase, up=1.04 * ICP, overlap_s=overlap_s) for phase in (-2e-12, 2e-12))
-        offsets.append(secant_zero(-2e-12, low, 2e-12, high))
-    assert offsets[1] == pytest.approx(2 * offsets[0], rel=0.05)
-    assert offsets[0] == pytest.approx(-0.04 * 40e-12, rel=0.05)
-
-
-def test_secant_and_crossing_agree_and_reject_a_falling_charge():
+def test_crossing_and_kinked_zero_agree():
+    print("the zero of a densely sampled curve matches the kinked zero of the samples at 2 ps either side")
     phases = np.arange(-6e-12, 6.1e-12, 1e-12)
     charge = pump_charge(phases, up=0.95 * ICP)
-    assert zero_crossing(phases, charge) == pytest.approx(secant_zero(-2e-12, charge[4], 2e-12, charge[8]), rel=0.05)
-    with pytest.raises(WaveformError):
-        secant_zero(-2e-12, 1e-18, 2e-12, -1e-18)
+    kinked = kinked_zero(-2e-12, charge[4], 2e-12, charge[8], 0.95 * ICP, ICP)
+    assert zero_crossing(phases, charge) == pytest.approx(kinked, rel=0.01)
+    assert kinked == pytest.approx(0.05 * 50e-12 / 0.95, rel=1e-6)
 
 
 def test_overlap_of_two_known_pulses():
@@ -160,7 +143,8 @@ def test_kinked_zero_takes_the_current_of_the_longer_pulse():
     exact = balance_of(up, dn, 250e-12)
     assert exact == pytest.approx(-31.9e-12, rel=0.01)
     assert kinked_zero(-2e-12, low, 2e-12, high, up, dn) == pytest.approx(exact, rel=1e-6)
-    assert abs(secant_zero(-2e-12, low, 2e-12, high) - exact) > 1.5e-12
+    straight = -2e-12 - low * 4e-12 / (high - low)
+    assert abs(straight - exact) > 1.5e-12
 
 
 def test_kinked_zero_sign_and_overlap():
@@ -184,3 +168,46 @@ def test_kinked_zero_rejects_bad_inputs():
         kinked_zero(-2e-12, -1e-18, 2e-12, 1e-18, 0.0, ICP)
     with pytest.raises(WaveformError):
         kinked_zero(-2e-12, np.nan, 2e-12, 1e-18, ICP, ICP)
+
+
+def force_steps(targets, changes, tau, start, step=0.5e-9, stop=None):
+    """A voltage that starts at start and relaxes with time constant tau toward each target from its change on."""
+    stop = stop if stop is not None else changes[-1] + 64e-9
+    time = np.arange(0, stop + step / 2, step)
+    value = np.full_like(time, start)
+    level = start
+    for index, (change, target) in enumerate(zip(changes, targets)):
+        end = changes[index + 1] if index + 1 < len(changes) else np.inf
+        inside = (time >= change) & (time < end)
+        level_at_change = level
+        value[inside] = target + (level_at_change - target) * np.exp(-(time[inside] - change) / tau)
+        level = target + (level_at_change - target) * np.exp(-(min(end, time[-1]) - change) / tau)
+    return time, value
+
+
+def test_settled_errors_of_known_steps():
+    print("three steps with a 15 ns time constant, read 50 ns after each")
+    changes, targets = [10e-9, 74e-9, 138e-9], [0.20, 0.45, 0.33]
+    time, value = force_steps(targets, changes, 15e-9, 0.45)
+    errors = settled_errors(time, value, changes, targets, 50e-9)
+    decay = np.exp(-50 / 15)
+    first = (0.45 - 0.20) * decay
+    second = (0.20 + first * np.exp(-14 / 15) - 0.45) * decay
+    assert errors[0] == pytest.approx(first, rel=0.01)
+    assert errors[1] == pytest.approx(second, rel=0.01)
+    assert errors[0] > 0 > errors[1]
+    slower = settled_errors(*force_steps(targets, changes, 30e-9, 0.45), changes, targets, 50e-9)
+    assert abs(slower[0]) > 5 * abs(errors[0])
+
+
+def test_settled_errors_fail_on_a_short_or_garbled_run():
+    print("checking that a wait past the run, a NaN or a missing target fails")
+    changes, targets = [10e-9, 74e-9], [0.20, 0.45]
+    time, value = force_steps(targets, changes, 15e-9, 0.45)
+    with pytest.raises(WaveformError):
+        settled_errors(time, value, changes, targets, 70e-9)
+    with pytest.raises(WaveformError):
+        settled_errors(time, value, changes, targets[:1], 50e-9)
+    value[10] = np.nan
+    with pytest.raises(WaveformError):
+        settled_errors(time, value, changes, targets, 50e-9)
