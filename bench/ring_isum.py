@@ -18,6 +18,8 @@ CELLS = ("delay_cell", "replica_bias", "buffer")
 
 SWEEP_UA = (30, 40, 60, 90, 120, 180, 250, 300, 350)
 PUSHING_UA = (40, 250)
+# isum at band 0 and the low tap and at band 15 and the high tap, from the band plan
+BAND_PLAN_UA = {"tt": (40, 250), "ss_hot": (39, 227), "ss_cold": (31, 199), "ff_cold": (45, 292), "ff_hot": (55, 330)}
 PUSHED_SUPPLY = 1.01
 TARGET_HZ = 4e9
 SETTLE, COUNT = 2, 3
@@ -95,7 +97,7 @@ def count_crossings(limit):
             "  end"]
 
 
-def point_control(index, isum, supply, step, periods):
+def point_control(index, isum, supply, step, periods, mirror=0):
     """One oscillator point of a fixed length, followed by a count of its crossings.
 
     Every point runs its transient to the end, because a transient left paused at a stop breakpoint made
@@ -105,6 +107,7 @@ def point_control(index, isum, supply, step, periods):
     last = SETTLE + COUNT + 1
     lines = [f"alterparam isum={isum:.4e}",
              f"alterparam supply_scale={supply:.4f}",
+             f"alterparam mirror={mirror}",
              "alterparam en_level=1",
              "reset",
              f"tran 1p {length:.4e} 0 {step:.4e}",
@@ -119,12 +122,13 @@ def point_control(index, isum, supply, step, periods):
              "  meas tran v_vtail avg v(vtail) from=$&t_settle to=$&t_end",
              "  meas tran v_vbp avg v(vbp) from=$&t_settle to=$&t_end",
              "  meas tran v_low min v(clkp) from=$&t_settle to=$&t_end",
-             "  meas tran v_high max v(clkp) from=$&t_settle to=$&t_end"]
+             "  meas tran v_high max v(clkp) from=$&t_settle to=$&t_end",
+             "  meas tran v_amp_tail avg v(xreplica.amp_tail) from=$&t_settle to=$&t_end"]
     for stage in STAGES:
         lines += [f"  meas tran tail{stage}_min min v(xring.xstage{stage}.tail) from=$&t_settle to=$&t_end",
                   f"  meas tran tail{stage}_avg avg v(xring.xstage{stage}.tail) from=$&t_settle to=$&t_end"]
     tails = " ".join(f"$&tail{stage}_min $&tail{stage}_avg" for stage in STAGES)
-    lines += [f"  echo ring_point {index} $&t_settle $&t_end $&i_ring $&v_isum $&v_vtail $&v_vbp $&v_low $&v_high {tails}",
+    lines += [f"  echo ring_point {index} $&t_settle $&t_end $&i_ring $&v_isum $&v_vtail $&v_vbp $&v_low $&v_high $&v_amp_tail {tails}",
               "else",
               f"  echo ring_point {index} missed",
               "end"]
@@ -216,19 +220,19 @@ def parse_points(log, count):
             points[int(fields[1])] = None
             continue
         values = [float(value) for value in fields[2:]]
-        start, stop, current, v_isum, v_vtail, v_vbp, low, high = values[:8]
-        tails = values[8:]
+        start, stop, current, v_isum, v_vtail, v_vbp, low, high, amp_tail = values[:9]
+        tails = values[9:]
         if not 0 < start < stop:
             raise RunError(f"point {fields[1]}: crossings {start} and {stop} make no period")
         points[int(fields[1])] = {
             "frequency": COUNT / (stop - start), "current": -current, "v_isum": v_isum, "v_vtail": v_vtail,
-            "v_vbp": v_vbp, "swing": high - low, "tail_min": min(tails[0::2]), "tail_avg": sum(tails[1::2]) / 4}
+            "v_vbp": v_vbp, "swing": high - low, "amp_tail": amp_tail, "tail_min": min(tails[0::2]), "tail_avg": sum(tails[1::2]) / 4}
     if len(points) != count:
         raise RunError(f"the run reported {len(points)} of {count} points")
     return points
 
 
-def measure_points(directory, corner, requests, name):
+def measure_points(directory, corner, requests, name, mirror=0):
     """Frequency and bias at (isum, supply, step) requests, with one rerun at half the step for any miss."""
     results = [None] * len(requests)
     pending = list(range(len(requests)))
@@ -238,7 +242,7 @@ def measure_points(directory, corner, requests, name):
         control = []
         for index in pending:
             isum, supply, _ = requests[index]
-            control += point_control(index, isum, supply, steps[index], periods)
+            control += point_control(index, isum, supply, steps[index], periods, mirror)
         log, seconds = run_ngspice(directory, f"{name}_{attempt}", corner, control)
         cpu += seconds
         points = parse_points(log, len(pending))
@@ -283,26 +287,46 @@ def startup_time(log):
             "startup": last_outside - EN_TIME, "periods": len(periods)}
 
 
-def run_corner(name, corner, directory):
+def pushing_isums(name):
+    return sorted({*PUSHING_UA, *BAND_PLAN_UA[name]})
+
+
+def measure_pushing(name, corner, directory, mirror):
+    """Pushing with the ring and replica supply at PUSHED_SUPPLY, each pair of points at one step."""
+    isums = pushing_isums(name)
+    requests = [(isum * 1e-6, supply, point_step(isum * 1e-6)) for isum in isums for supply in (1.0, PUSHED_SUPPLY)]
+    results, cpu = measure_points(directory, corner, requests, "mirror" if mirror else "pushing", mirror)
+    pushing = {}
+    for offset, isum in enumerate(isums):
+        nominal, pushed = results[2 * offset], results[2 * offset + 1]
+        pushing[isum] = (pushed["frequency"] / nominal["frequency"] - 1) / (PUSHED_SUPPLY - 1)
+        print(f"{name} pushing at {isum} uA with the {'mirror' if mirror else 'ideal'} isum = {pushing[isum]:+.4f} %/% "
+              f"(f {nominal['frequency'] / 1e9:.3f} GHz, v(isum) {nominal['v_isum']:.3f} V moving "
+              f"{(pushed['v_isum'] - nominal['v_isum']) * 1e3:.2f} mV)", flush=True)
+    return pushing, cpu
+
+
+def run_corner(name, corner, directory, mirror):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "header.spice").write_text(header_text(corner))
 
-    # sweep and pushing
+    # pushing, alone when the mirror is the source
+    pushing, cpu = measure_pushing(name, corner, directory, mirror)
+    if mirror:
+        print(f"{name} CPU {cpu:.0f} s", flush=True)
+        return
+
+    # frequency sweep
     requests = [(isum * 1e-6, 1.0, point_step(isum * 1e-6)) for isum in SWEEP_UA]
-    requests += [(isum * 1e-6, PUSHED_SUPPLY, point_step(isum * 1e-6)) for isum in PUSHING_UA]
-    results, cpu = measure_points(directory, corner, requests, "sweep")
-    sweep = [(requests[index][0], results[index]) for index in range(len(SWEEP_UA))]
+    results, seconds = measure_points(directory, corner, requests, "sweep")
+    cpu += seconds
+    sweep = list(zip((request[0] for request in requests), results))
     for isum, point in sweep:
         print(f"{name} isum {isum * 1e6:5.0f} uA: f {point['frequency'] / 1e9:6.3f} GHz, ring current "
               f"{point['current'] * 1e3:6.3f} mA, v(isum) {point['v_isum']:.3f} V, vtail {point['v_vtail']:.3f} V, "
               f"vbp {point['v_vbp']:.3f} V, swing {point['swing']:.3f} V, tail Vds min {point['tail_min']:.3f} V "
-              f"mean {point['tail_avg']:.3f} V", flush=True)
-    pushing = {}
-    for offset, isum in enumerate(PUSHING_UA):
-        nominal = results[SWEEP_UA.index(isum)]["frequency"]
-        pushed = results[len(SWEEP_UA) + offset]["frequency"]
-        pushing[isum] = (pushed / nominal - 1) / (PUSHED_SUPPLY - 1)
-        print(f"{name} pushing at {isum} uA = {pushing[isum]:+.4f} %/%", flush=True)
+              f"mean {point['tail_avg']:.3f} V, amplifier tail headroom {(corner['vdd'] - point['amp_tail']) * 1e3:.0f} mV",
+              flush=True)
 
     # start-up at the isum of 4 GHz
     target_isum, target_current = interpolate(sweep, TARGET_HZ)
@@ -322,7 +346,6 @@ def run_corner(name, corner, directory):
           f"after en, settled {startup['settled']} after {startup['length'] * 1e9:.0f} ns and "
           f"{startup['periods']} periods", flush=True)
     print(f"{name} CPU {cpu:.0f} s", flush=True)
-    return {"sweep": sweep, "pushing": pushing, "target": (target_isum, target), "startup": startup, "cpu": cpu}
 
 
 def main():
@@ -330,6 +353,8 @@ def main():
     parser.add_argument("corners", nargs="+", help="corner names of signoff/txclk.limits.toml")
     parser.add_argument("--directory", type=Path, default=ROOT / "scratch" / "ring_isum",
                         help="run folder, one subfolder a corner")
+    parser.add_argument("--mirror", action="store_true",
+                        help="feed isum through the PMOS test mirror and run the pushing points only")
     arguments = parser.parse_args()
     known = corners()
     unknown = [name for name in arguments.corners if name not in known]
@@ -338,7 +363,8 @@ def main():
     failed = False
     for name in arguments.corners:
         try:
-            run_corner(name, known[name], arguments.directory / name)
+            folder = arguments.directory / (f"{name}_mirror" if arguments.mirror else name)
+            run_corner(name, known[name], folder, int(arguments.mirror))
         except RunError as error:
             print(f"{name} failed: {error}", flush=True)
             failed = True
