@@ -306,9 +306,24 @@ def measure_pushing(name, corner, directory, mirror):
     return pushing, cpu
 
 
-def run_corner(name, corner, directory, mirror):
+def run_startup(name, corner, directory, isum):
+    step = min(MAX_STEP, 1 / (50 * guess_frequency(isum)))
+    log, cpu = run_ngspice(directory, f"startup_{isum * 1e6:.0f}", corner, startup_control(isum, step))
+    startup = startup_time(log)
+    print(f"{name} start-up at isum {isum * 1e6:.1f} uA: within 1 % of {startup['final'] / 1e9:.3f} GHz at "
+          f"{startup['startup'] * 1e9:.1f} ns after en, settled {startup['settled']} after "
+          f"{startup['length'] * 1e9:.0f} ns and {startup['periods']} periods, {cpu:.0f} s of CPU", flush=True)
+
+
+def run_corner(name, corner, directory, mirror, startup_isums=()):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "header.spice").write_text(header_text(corner))
+
+    # start-up runs alone at given currents
+    if startup_isums:
+        for isum in startup_isums:
+            run_startup(name, corner, directory, isum)
+        return
 
     # pushing, alone when the mirror is the source
     pushing, cpu = measure_pushing(name, corner, directory, mirror)
@@ -355,6 +370,8 @@ def main():
                         help="run folder, one subfolder a corner")
     parser.add_argument("--mirror", action="store_true",
                         help="feed isum through the PMOS test mirror and run the pushing points only")
+    parser.add_argument("--startup-ua", type=float, nargs="+", default=(),
+                        help="run only start-up runs, at these isum values in uA")
     arguments = parser.parse_args()
     known = corners()
     unknown = [name for name in arguments.corners if name not in known]
@@ -364,7 +381,8 @@ def main():
     for name in arguments.corners:
         try:
             folder = arguments.directory / (f"{name}_mirror" if arguments.mirror else name)
-            run_corner(name, known[name], folder, int(arguments.mirror))
+            run_corner(name, known[name], folder, int(arguments.mirror),
+                       [value * 1e-6 for value in arguments.startup_ua])
         except RunError as error:
             print(f"{name} failed: {error}", flush=True)
             failed = True
