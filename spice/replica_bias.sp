@@ -24,7 +24,7 @@ Namp_tail amp_tail amp_bias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*ag
 * amplifier and follower bias
 * The bias comes from a resistor, not from vtail, so that the amplifier and the vbp follower are on before vtail is.
 Nbias_diode amp_bias amp_bias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode that both tails copy
-Rbias amp_bias bias_off {10k*res_scale} $ about 35 uA, fast enough for the 200 ns start-up
+Rbias amp_bias bias_off {10k*res_scale} $ 24 to 44 uA over the corners, enough to start within 200 ns
 Nbias_en bias_off en vss vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cuts the bias when disabled
 
 * replica stage
@@ -54,7 +54,7 @@ Nen_inv_n en_b en vss vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth
 Nen_inv_p en_b en vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ minimum inverter, en is static
 Noff_gate ref_gate en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the reference gate at vss
 Noff_tail vtail en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls vtail to vss, 2 fins against the 2 kOhm of Rtail
-Noff_isum vss en isum vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sinks up to 350 uA at about half vdd while disabled, and sees a reverse Vgs when enabled
+Noff_isum vss en isum vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds isum near 0.4 V while disabled, and sees a reverse Vgs when enabled
 
 * wire loads
 Cw_ref_gate ref_gate vss {wire_local*wire_scale*cap_scale}
