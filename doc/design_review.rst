@@ -86,7 +86,7 @@ The plan was reviewed before any design work, from the requirements and the plan
 Review of the changed plan
 --------------------------
 
-The changes to the plan in ``doc/plan_changes.md`` (the tail bias, ring current, band plan and tuning gain, the pump's current law, lock detection after six windows, the divider buffer, the replaced detector fault and the loop bench's runs) were reviewed before they were built, from the specification, the plan and that document alone, by working concrete cases at the worst corner with hand calculations. No circuit was simulated for the review. The loop bandwidth after trim (4.3 to 4.8 MHz, margin 59 to 62 degrees), the band plan's reach, overlap and residual, the reference spur and the lock time with six windows were worked and gave no finding. The changed plan now carries every fix.
+The changes described in Oscillator plan changes (the tail bias, ring current, band plan and tuning gain, the pump's current law, lock detection after six windows, the divider buffer, the replaced detector fault and the loop bench's runs) were reviewed before they were built, from the specification, the plan and that document alone, by working concrete cases at the worst corner with hand calculations. No circuit was simulated for the review. The loop bandwidth after trim (4.3 to 4.8 MHz, margin 59 to 62 degrees), the band plan's reach, overlap and residual, the reference spur and the lock time with six windows were worked and gave no finding. The changed plan now carries every fix.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,33 @@ The changes to the plan in ``doc/plan_changes.md`` (the tail bias, ring current,
      - costs static phase error margin
      - Resolved by the filter scaling of CR1, which keeps the pump's current.
      - offset_mismatch, vctrl_leakage and static_phase_error at every corner.
+
+Second review of the plan
+-------------------------
+
+A second review read the specification and the plan, simulated nothing, and gave three cases. Each case that held for the plan is entered here with the way it is now covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - SR1
+     - No run starts the transistor bias from off, and the model has no bias start-up time. At N = 12 and tt a bias that needs 1 us makes band 8 count below 3.0 GHz in the first 64-cycle window, the search keeps that bit and ends in band 7, whose low tap lies near 3.7 GHz, so the loop cannot lock and fail stays clear. A bias stuck at zero would pass every row too.
+     - breaks calibration, unseen
+     - The blocks bench starts the oscillator with pll_en low, raises it and measures the bias start-up and the settling after a band step. Both times go into the model, whose oscillator holds its frequency at zero until the bias is up and keeps the old band until the band has settled. The bench fails when the start-up exceeds 200 ns or a band step exceeds the sequencer's 8-cycle wait.
+     - The bias start-up run at every corner (blocks bench), and lock_time from a cold start in the model with those times.
+   * - SR2
+     - Codes found at one temperature are not shown to hold lock over the operating range. Calibrated at -40 C and warmed to 125 C, the band and trim stay, while the band plan moves the ring by far more than the window's margin: at N = 16 the changed plan's band plan selects band 12 at ss_cold and band 9 at ss_hot.
+     - breaks lock over temperature
+     - None yet. The window and the bias temperature slope must be sized for -40 to 125 C at fixed codes, or the part must re-band without dropping the link. A bench that calibrates at one temperature extreme and checks lock at the other is not built.
+     - Listed as open in ``signoff/pending`` (case-fixed-code-temperature).
+   * - SR3
+     - One bandwidth figure for four N shows both limits only if its worst case is defined. A bench that prints the least bandwidth hides an N above 8 MHz.
+     - hides a loop_bandwidth miss
+     - loop_bw_mhz and phase_margin_deg print the value with the least margin to either limit over the four N, and every N is logged. The same rule is written down for duty_pct, which is not built yet.
+     - Unit tests of the selection with one value too low and one too high in both orders (``tests/test_measure_loop.py``), and the blocks bench's log of all four N.

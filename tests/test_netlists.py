@@ -79,3 +79,22 @@ def test_levels_load_nets_between_blocks_with_the_between_wire():
 def test_no_block_sets_corner_parameters():
     for path in SPICE.glob("*.sp"):
         assert not re.search(r"^\.(param|include|model|lib|option)", path.read_text(), re.M | re.I), path.name
+
+
+def stage_devices(body, prefix):
+    """Sizes of the N and C devices whose names start with prefix, keyed by the rest of the name."""
+    sizes = {}
+    for _, tokens in elements(body):
+        name = tokens[0]
+        if name[0] in "NC" and name[1:].startswith(prefix) and not name.startswith("Cw_"):
+            values = tokens[5:] if name[0] == "N" else tokens[3:]
+            sizes[name[0] + name[1 + len(prefix):]] = [value for value in values if not value.startswith("delvtrand")]
+    return sizes
+
+
+def test_replica_stage_equals_the_delay_cell():
+    _, cell = subcircuits(SPICE / "delay_cell.sp")["delay_cell"]
+    _, replica = subcircuits(SPICE / "replica_bias.sp")["replica_bias"]
+    stage = stage_devices(cell, "")
+    assert len(stage) == 9
+    assert stage_devices(replica, "rep_") == stage
