@@ -1,57 +1,63 @@
 * band dac
-.subckt band_dac band0 band1 band2 band3 vbn isum vdd vss
+.subckt band_dac band0 band1 band2 band3 vbn vunit isum vdd vss
 
-* mirror the units from vbn
-Nbase nsum vbn vss vss nmos_lvt l=42n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 3 units in one device, the base current needs no averaging
-Nunit0 drain0 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 unit, 16 uA at the vbn density
-Nunit1_0 drain1 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one 16 uA unit per instance so the offsets of a bit average
-Nunit1_1 drain1 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 1
-Nunit2_0 drain2 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one 16 uA unit per instance so the offsets of a bit average
-Nunit2_1 drain2 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 2
-Nunit2_2 drain2 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 2
-Nunit2_3 drain2 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 2
-Nunit3_0 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one 16 uA unit per instance so the offsets of a bit average
-Nunit3_1 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 3
-Nunit3_2 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 3
-Nunit3_3 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 3
-Nunit3_4 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 3
-Nunit3_5 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 3
-Nunit3_6 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 3
-Nunit3_7 drain3 vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit of bit 3
-Cw_drain0 drain0 vss {wire_local*wire_scale*cap_scale} $ local wire load
-Cw_drain1 drain1 vss {wire_local*wire_scale*cap_scale} $ local wire load
-Cw_drain2 drain2 vss {wire_local*wire_scale*cap_scale} $ local wire load
-Cw_drain3 drain3 vss {wire_local*wire_scale*cap_scale} $ local wire load
+* bias the cascodes from vdd
+Rdrop vdd drop {10k*res_scale} $ 80 mV at tt, the same drop as in vtoi
+Ncascode_diode cascode cascode drop vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ near the cascodes' density at the middle tap
+Ncascode_sink cascode vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 uA at the vbn density, as in vtoi
+Ccascode cascode vdd {0.5p*cap_scale} $ as in vtoi
 
-* switch the band bits
-Nswitch0 nsum band0 drain0 vss nmos_lvt l=21n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 fins per unit keep the triode drop near 15 mV
-Nswitch1 nsum band1 drain1 vss nmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with the units for an equal drop
-Nswitch2 nsum band2 drain2 vss nmos_lvt l=21n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with the units for an equal drop
-Nswitch3 nsum band3 drain3 vss nmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with the units for an equal drop
-Cw_nsum nsum vss {wire_local*wire_scale*cap_scale} $ local wire load
+* copy the units
+Nunit_base_0 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 16 fins per unit as in the vtoi pass device, one instance per unit so that offsets average
+Nunit_base_1 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_base_2 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_base_3 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_base_4 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_base_5 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_0_0 drain_0 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
+Nunit_1_0 drain_1 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
+Nunit_1_1 drain_1 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_2_0 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
+Nunit_2_1 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_2_2 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_2_3 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_0 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
+Nunit_3_1 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_2 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_3 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_4 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_5 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_6 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_7 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
 
-* cascode the summing node
-Ncascode pgate vcasn nsum vss nmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weak inversion over all bands holds the nsum swing to 70 mV
-Cw_pgate pgate vss {wire_local*wire_scale*cap_scale} $ local wire load
+* cascode each group
+Ncascode_base isum cascode drain_base vdd pmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 32 fins per unit, twice the vtoi density
+Ncascode_0 isum gate_0 drain_0 vdd pmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
+Ncascode_1 isum gate_1 drain_1 vdd pmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
+Ncascode_2 isum gate_2 drain_2 vdd pmos_lvt l=42n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
+Ncascode_3 isum gate_3 drain_3 vdd pmos_lvt l=42n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
 
-* mirror the sum into isum
-Nmirror_in input_drain pgate vdd vdd pmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ large area for low flicker, l=42n keeps Vsg low for nmos cascode headroom
-Ncascode_in pgate vcasp input_drain vdd pmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 192 fins keep it in weak inversion for gain at a low Vsd
-Nmirror_out output_drain pgate vdd vdd pmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the input device for 1:1
-Ncascode_out isum vcasp output_drain vdd pmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the input cascode
-Cw_input_drain input_drain vss {wire_local*wire_scale*cap_scale} $ local wire load
-Cw_output_drain output_drain vss {wire_local*wire_scale*cap_scale} $ local wire load
+* switch the cascode gates
+* A band bit low lifts its cascode gate to vdd and turns the group off. The unit gates stay on vunit, so vtoi sees the same load at every band.
+Nswitch_0 gate_0 band0 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
+Noff_0 gate_0 band0 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
+Nswitch_1 gate_1 band1 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
+Noff_1 gate_1 band1 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
+Nswitch_2 gate_2 band2 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
+Noff_2 gate_2 band2 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
+Nswitch_3 gate_3 band3 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
+Noff_3 gate_3 band3 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
 
-* bias the cascodes
-Nbias_sink vcasp vbn vss vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copy of the vbn reference, 4 uA
-Rpcas pbias vcasp {45k*res_scale} $ 4 uA sets about 150 mV across the pmos mirror, and I*R tracks over corners
-Nbias_pdiode pbias pbias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weak inversion like the pmos cascodes, so vcasp follows their Vsg
-Nbias_source vcasn pbias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirrors the pmos diode, 4 uA
-Nbias_upper vcasn vcasn ndiode vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ two stacked diodes near the vbn density put nsum at 0.25 V
-Nbias_lower ndiode ndiode vss vss nmos_lvt l=42n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ same as the upper diode
-Cw_vcasp vcasp vss {wire_local*wire_scale*cap_scale} $ local wire load
-Cw_pbias pbias vss {wire_local*wire_scale*cap_scale} $ local wire load
-Cw_vcasn vcasn vss {wire_local*wire_scale*cap_scale} $ local wire load
-Cw_ndiode ndiode vss {wire_local*wire_scale*cap_scale} $ local wire load
-
+* wire loads
+Cw_drop drop vss {wire_local*wire_scale*cap_scale}
+Cw_cascode cascode vss {wire_local*wire_scale*cap_scale}
+Cw_drain_base drain_base vss {wire_local*wire_scale*cap_scale}
+Cw_drain_0 drain_0 vss {wire_local*wire_scale*cap_scale}
+Cw_drain_1 drain_1 vss {wire_local*wire_scale*cap_scale}
+Cw_drain_2 drain_2 vss {wire_local*wire_scale*cap_scale}
+Cw_drain_3 drain_3 vss {wire_local*wire_scale*cap_scale}
+Cw_gate_0 gate_0 vss {wire_local*wire_scale*cap_scale}
+Cw_gate_1 gate_1 vss {wire_local*wire_scale*cap_scale}
+Cw_gate_2 gate_2 vss {wire_local*wire_scale*cap_scale}
+Cw_gate_3 gate_3 vss {wire_local*wire_scale*cap_scale}
 .ends band_dac

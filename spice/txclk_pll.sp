@@ -31,8 +31,9 @@ Cw_vc1 vc1 vss {wire_between*wire_scale*cap_scale}
 .subckt txclk_oscillator vctrl vbn pll_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd vss
 
 * tuning and bias
-Xvtoi vctrl vbn isum vdd vss vtoi
-Xband band0 band1 band2 band3 vbn isum vdd vss band_dac
+Xvtoi vctrl vbn vunit vdd vss vtoi
+Xband band0 band1 band2 band3 vbn vunit isum vdd vss band_dac
+Cw_vunit vunit vss {wire_between*wire_scale*cap_scale}
 Xreplica isum pll_en vtail vbp vdd vss replica_bias
 Xring vtail vbp clkp clkn divp divn vdd vss ring
 

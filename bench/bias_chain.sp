@@ -1,0 +1,133 @@
+* bias chain into a held isum
+* Include this deck after the corner header and the cells. isum is held by Visum, and isum_follow moves it with
+* the supply (0.85 copies the replica's follower, 0 holds it). vctrl stays at its absolute value when vdd moves.
+
+.param vctl=0.33 visum=0.37 isum_follow=0 supply_scale=1
+.param band_level0=0 band_level1=0 band_level2=0 band_level3=0
+
+* supplies and logic levels
+Vdd vdd 0 {vdd*supply_scale}
+Vpll_en_src pll_en_src 0 {vdd*supply_scale}
+Rpll_en_src pll_en_src pll_en 1k
+Vband0_src band0_src 0 {band_level0*vdd*supply_scale}
+Rband0_src band0_src band0 1k
+Vband1_src band1_src 0 {band_level1*vdd*supply_scale}
+Rband1_src band1_src band1 1k
+Vband2_src band2_src 0 {band_level2*vdd*supply_scale}
+Rband2_src band2_src band2 1k
+Vband3_src band3_src 0 {band_level3*vdd*supply_scale}
+Rband3_src band3_src band3 1k
+
+* control voltage and held isum
+Vctl vctrl_src 0 {vctl} ac 1
+Rctl vctrl_src vctrl 100
+Visum isum 0 {visum+isum_follow*vdd*(supply_scale-1)}
+* Hsense gives the isum current as a voltage, 1 V per A, for the chain's noise.
+Hsense isum_sense 0 Visum 1
+
+* bias chain
+Xbias pll_en vbn vbn_pump vdd 0 bias_gen
+Xvtoi vctrl vbn vunit vdd 0 vtoi
+Xband band0 band1 band2 band3 vbn vunit isum vdd 0 band_dac
+
+* wires between blocks
+Cw_pll_en pll_en 0 {wire_between*wire_scale*cap_scale}
+Cw_band0 band0 0 {wire_between*wire_scale*cap_scale}
+Cw_band1 band1 0 {wire_between*wire_scale*cap_scale}
+Cw_band2 band2 0 {wire_between*wire_scale*cap_scale}
+Cw_band3 band3 0 {wire_between*wire_scale*cap_scale}
+Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
+Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
+Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
+Cw_vunit vunit 0 {wire_between*wire_scale*cap_scale}
+Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
+
+.control
+set num_threads=1
+pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+
+* input-referred noise at the middle tap and band 7, vtoi alone and the whole chain
+alterparam band_level0=1
+alterparam band_level1=1
+alterparam band_level2=1
+reset
+noise v(vunit) vctl dec 10 1k 100meg
+setplot noise1
+let vtoi_noise = vector(4)
+let vtoi_noise[0] = inoise_spectrum[10]
+let vtoi_noise[1] = inoise_spectrum[20]
+let vtoi_noise[2] = inoise_spectrum[30]
+let vtoi_noise[3] = inoise_spectrum[40]
+echo chain_noise vtoi at 10k 100k 1meg 10meg: $&vtoi_noise
+noise v(isum_sense) vctl dec 10 1k 100meg
+setplot noise3
+let chain_noise = vector(4)
+let chain_noise[0] = inoise_spectrum[10]
+let chain_noise[1] = inoise_spectrum[20]
+let chain_noise[2] = inoise_spectrum[30]
+let chain_noise[3] = inoise_spectrum[40]
+echo chain_noise chain at 10k 100k 1meg 10meg: $&chain_noise
+
+* print isum, its supply sensitivity and the chain's own current at each point
+foreach follow 0 0.85
+  foreach held 0.32 0.37 0.43
+    foreach band 0 7 15
+      foreach control 0.20 0.33 0.45
+        alterparam isum_follow=$follow
+        alterparam visum=$held
+        alterparam vctl=$control
+        alterparam band_level0=0
+        alterparam band_level1=0
+        alterparam band_level2=0
+        alterparam band_level3=0
+        if $band = 7
+          alterparam band_level0=1
+          alterparam band_level1=1
+          alterparam band_level2=1
+        end
+        if $band = 15
+          alterparam band_level0=1
+          alterparam band_level1=1
+          alterparam band_level2=1
+          alterparam band_level3=1
+        end
+        alterparam supply_scale=1
+        reset
+        op
+        let isum_now = i(visum)
+        let chain_now = -i(vdd) - i(visum)
+        let vunit_now = v(vunit)
+        set isum_nominal = $&isum_now
+        set chain_nominal = $&chain_now
+        set vunit_nominal = $&vunit_now
+        alterparam supply_scale=1.01
+        reset
+        op
+        let sensitivity = (i(visum) / $isum_nominal - 1) / 0.01
+        echo chain_point follow=$follow isum_v=$held band=$band vctrl=$control isum=$isum_nominal sensitivity=$&sensitivity chain=$chain_nominal vunit=$vunit_nominal
+      end
+    end
+  end
+end
+
+* sweep vctrl beyond the window at band 15
+alterparam isum_follow=0
+alterparam visum=0.37
+alterparam supply_scale=1
+alterparam band_level0=1
+alterparam band_level1=1
+alterparam band_level2=1
+alterparam band_level3=1
+reset
+dc vctl 0.10 0.55 0.01
+let isum_sweep = i(visum)
+let slope = deriv(isum_sweep)
+let slope_min = vecmin(slope)
+let slope_max = vecmax(slope)
+meas dc slope_window_min min slope from=0.2 to=0.45
+meas dc slope_window_max max slope from=0.2 to=0.45
+echo chain_sweep slope_min=$&slope_min slope_max=$&slope_max window_min=$&slope_window_min window_max=$&slope_window_max
+print isum_sweep
+
+echo run_complete
+.endc
