@@ -2,6 +2,10 @@
 * Include this deck after the corner header and the cells. isum is held by Visum, and isum_follow moves it with
 * the supply (0.85 copies the replica's follower, 0 holds it). vctrl stays at its absolute value when vdd moves.
 
+* Tighten the tolerances, because the default reltol of 1e-3 leaves 0.1 % of noise on a swept isum, twice the
+* sensitivity that is measured.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+
 .param vctl=0.33 visum=0.37 isum_follow=0 supply_scale=1
 .param band_level0=0 band_level1=0 band_level2=0 band_level3=0
 
@@ -69,43 +73,58 @@ let chain_noise[3] = inoise_spectrum[40]
 echo chain_noise chain at 10k 100k 1meg 10meg: $&chain_noise
 
 * print isum, its supply sensitivity and the chain's own current at each point
+* Each case is a DC sweep over vctrl rather than a fresh operating point at each tap, because at ss_cold the
+* operating point alone does not converge at 0.45 V while the sweep reaches it. Points 0, 13 and 25 are the taps.
 foreach follow 0 0.85
   foreach held 0.32 0.37 0.43
     foreach band 0 7 15
-      foreach control 0.20 0.33 0.45
-        alterparam isum_follow=$follow
-        alterparam visum=$held
-        alterparam vctl=$control
-        alterparam band_level0=0
-        alterparam band_level1=0
-        alterparam band_level2=0
-        alterparam band_level3=0
-        if $band = 7
-          alterparam band_level0=1
-          alterparam band_level1=1
-          alterparam band_level2=1
-        end
-        if $band = 15
-          alterparam band_level0=1
-          alterparam band_level1=1
-          alterparam band_level2=1
-          alterparam band_level3=1
-        end
-        alterparam supply_scale=1
-        reset
-        op
-        let isum_now = i(visum)
-        let chain_now = -i(vdd) - i(visum)
-        let vunit_now = v(vunit)
-        set isum_nominal = $&isum_now
-        set chain_nominal = $&chain_now
-        set vunit_nominal = $&vunit_now
-        alterparam supply_scale=1.01
-        reset
-        op
-        let sensitivity = (i(visum) / $isum_nominal - 1) / 0.01
-        echo chain_point follow=$follow isum_v=$held band=$band vctrl=$control isum=$isum_nominal sensitivity=$&sensitivity chain=$chain_nominal vunit=$vunit_nominal
+      alterparam isum_follow=$follow
+      alterparam visum=$held
+      alterparam band_level0=0
+      alterparam band_level1=0
+      alterparam band_level2=0
+      alterparam band_level3=0
+      if $band = 7
+        alterparam band_level0=1
+        alterparam band_level1=1
+        alterparam band_level2=1
       end
+      if $band = 15
+        alterparam band_level0=1
+        alterparam band_level1=1
+        alterparam band_level2=1
+        alterparam band_level3=1
+      end
+      alterparam supply_scale=1
+      reset
+      dc vctl 0.20 0.45 0.01
+      let value = i(visum)[0]
+      set isum_low = $&value
+      let value = -i(vdd)[0] - i(visum)[0]
+      set chain_low = $&value
+      let value = v(vunit)[0]
+      set vunit_low = $&value
+      let value = i(visum)[13]
+      set isum_mid = $&value
+      let value = -i(vdd)[13] - i(visum)[13]
+      set chain_mid = $&value
+      let value = v(vunit)[13]
+      set vunit_mid = $&value
+      let value = i(visum)[25]
+      set isum_high = $&value
+      let value = -i(vdd)[25] - i(visum)[25]
+      set chain_high = $&value
+      let value = v(vunit)[25]
+      set vunit_high = $&value
+      alterparam supply_scale=1.01
+      reset
+      dc vctl 0.20 0.45 0.01
+      let value = (i(visum)[0] / $isum_low - 1) / 0.01
+      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.20 isum=$isum_low sensitivity=$&value chain=$chain_low vunit=$vunit_low
+      let value = (i(visum)[13] / $isum_mid - 1) / 0.01
+      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.33 isum=$isum_mid sensitivity=$&value chain=$chain_mid vunit=$vunit_mid
+      let value = (i(visum)[25] / $isum_high - 1) / 0.01
+      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.45 isum=$isum_high sensitivity=$&value chain=$chain_high vunit=$vunit_high
     end
   end
 end

@@ -1,11 +1,18 @@
 * band dac
 .subckt band_dac band0 band1 band2 band3 vbn vunit isum vdd vss
 
-* bias the cascodes from vdd
+* regulate the mirror drain
+* An amplifier holds the mirror drain at the drop below vdd and drives the cascode gate through a follower, because a plain cascode at 125 C runs out of Vsd at 0.665 V. The circuit is the same in vtoi and band_dac, so the two drains sit at the same Vsd.
 Rdrop vdd drop {10k*res_scale} $ 80 mV at tt, the same drop as in vtoi
-Ncascode_diode cascode cascode drop vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ near the cascodes' density at the middle tap
-Ncascode_sink cascode vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 uA at the vbn density, as in vtoi
-Ccascode cascode vdd {0.5p*cap_scale} $ as in vtoi
+Ndrop_sink drop vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 uA at the vbn density
+Nboost_ref boost_mirror drop boost_tail vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse, so its Vgs leaves the tail in saturation
+Nboost_sense boost_out drain_base boost_tail vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the reference input
+Nboost_tail boost_tail vbn vss vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 4 uA at the vbn density
+Nboost_diode boost_mirror boost_mirror vdd vdd pmos_lvt l=84n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirror load
+Nboost_load boost_out boost_mirror vdd vdd pmos_lvt l=84n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
+Cboost boost_out vss {100f*cap_scale} $ dominant pole of the drain loop
+Nfollow vdd boost_out cascode vss nmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, so the amplifier output stays below vdd at ss_cold
+Nfollow_sink cascode vbn vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 uA at the vbn density
 
 * copy the units
 Nunit_base_0 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 16 fins per unit as in the vtoi pass device, one instance per unit so that offsets average
@@ -50,6 +57,9 @@ Noff_3 gate_3 band3 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,v
 
 * wire loads
 Cw_drop drop vss {wire_local*wire_scale*cap_scale}
+Cw_boost_mirror boost_mirror vss {wire_local*wire_scale*cap_scale}
+Cw_boost_out boost_out vss {wire_local*wire_scale*cap_scale}
+Cw_boost_tail boost_tail vss {wire_local*wire_scale*cap_scale}
 Cw_cascode cascode vss {wire_local*wire_scale*cap_scale}
 Cw_drain_base drain_base vss {wire_local*wire_scale*cap_scale}
 Cw_drain_0 drain_0 vss {wire_local*wire_scale*cap_scale}

@@ -24,11 +24,18 @@ Npass_cascode sense cascode drain_pass vdd pmos_lvt l=42n nfin=512 delvtrand={mi
 Rsense sense vss {5.875k*res_scale} $ 47k per unit, G of 21.4 uA/V at tt
 Nfixed sense vbn vss vss nmos_lvt l=42n nfin=19 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 2.3 fins per unit at the vbn density, I_f of 2.3 uA at tt
 
-* bias the cascode from vdd
+* regulate the mirror drain
+* An amplifier holds the mirror drain at the drop below vdd and drives the cascode gate through a follower, because a plain cascode at 125 C runs out of Vsd at 0.665 V. The circuit is the same in vtoi and band_dac, so the two drains sit at the same Vsd.
 Rdrop vdd drop {10k*res_scale} $ 80 mV at tt, the same drop as in band_dac
-Ncascode_diode cascode cascode drop vdd pmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ twice the band_dac diode, as the cascode is twice as wide
-Ncascode_sink cascode vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 uA, since the drop's noise reaches the input nearly 1:1
-Ccascode cascode vdd {0.5p*cap_scale} $ keeps the cascode gate on vdd at high frequency
+Ndrop_sink drop vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 uA at the vbn density
+Nboost_ref boost_mirror drop boost_tail vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse, so its Vgs leaves the tail in saturation
+Nboost_sense boost_out drain_pass boost_tail vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the reference input
+Nboost_tail boost_tail vbn vss vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 4 uA at the vbn density
+Nboost_diode boost_mirror boost_mirror vdd vdd pmos_lvt l=84n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirror load
+Nboost_load boost_out boost_mirror vdd vdd pmos_lvt l=84n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
+Cboost boost_out vss {100f*cap_scale} $ dominant pole of the drain loop
+Nfollow vdd boost_out cascode vss nmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, so the amplifier output stays below vdd at ss_cold
+Nfollow_sink cascode vbn vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 uA at the vbn density
 
 * wire loads
 Cw_pbias pbias vss {wire_local*wire_scale*cap_scale}
@@ -38,5 +45,8 @@ Cw_drive drive vss {wire_local*wire_scale*cap_scale}
 Cw_drain_pass drain_pass vss {wire_local*wire_scale*cap_scale}
 Cw_sense sense vss {wire_local*wire_scale*cap_scale}
 Cw_drop drop vss {wire_local*wire_scale*cap_scale}
+Cw_boost_mirror boost_mirror vss {wire_local*wire_scale*cap_scale}
+Cw_boost_out boost_out vss {wire_local*wire_scale*cap_scale}
+Cw_boost_tail boost_tail vss {wire_local*wire_scale*cap_scale}
 Cw_cascode cascode vss {wire_local*wire_scale*cap_scale}
 .ends vtoi
