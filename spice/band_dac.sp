@@ -3,14 +3,14 @@
 
 * regulate the mirror drain
 * An amplifier holds the mirror drain at the drop below vdd and drives the cascode gate through a follower, because a plain cascode at 125 C runs out of Vsd at 0.665 V. The circuit is the same in vtoi and band_dac, so the two drains sit at the same Vsd.
-Rdrop vdd drop {10k*res_scale} $ 80 mV at tt, the same drop as in vtoi
-Ndrop_sink drop vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 uA at the vbn density
-Nboost_ref boost_mirror drop boost_tail vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse, so its Vgs leaves the tail in saturation
-Nboost_sense boost_out drain_base boost_tail vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the reference input
-Nboost_tail boost_tail vbn vss vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 4 uA at the vbn density
-Nboost_diode boost_mirror boost_mirror vdd vdd pmos_lvt l=84n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirror load
-Nboost_load boost_out boost_mirror vdd vdd pmos_lvt l=84n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
-Cboost boost_out vss {100f*cap_scale} $ dominant pole of the drain loop
+Rdrop vdd drop {2.5k*res_scale} $ 80 mV at tt, the same drop as in vtoi
+Ndrop_sink drop vbn vss vss nmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 32 uA at the vbn density, because the drop noise reaches the input nearly 1:1
+Nboost_ref boost_mirror drop boost_tail vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse, so its Vgs leaves the tail in saturation
+Nboost_sense boost_out drain_base boost_tail vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the reference input
+Nboost_tail boost_tail vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 16 uA at the vbn density
+Nboost_diode boost_mirror boost_mirror vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirror load
+Nboost_load boost_out boost_mirror vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
+Cboost boost_out vss {400f*cap_scale} $ dominant pole of the drain loop
 Nfollow vdd boost_out cascode vss nmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, so the amplifier output stays below vdd at ss_cold
 Nfollow_sink cascode vbn vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 uA at the vbn density
 
