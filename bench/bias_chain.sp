@@ -4,7 +4,7 @@
 
 * Tighten the tolerances, because the default reltol of 1e-3 leaves 0.1 % of noise on a swept isum, twice the
 * sensitivity that is measured.
-.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+.option reltol=1e-6 vntol=1e-9 abstol=1e-12
 
 .param vctl=0.33 visum=0.37 isum_follow=0 supply_scale=1
 .param band_level0=0 band_level1=0 band_level2=0 band_level3=0
@@ -28,6 +28,10 @@ Rctl vctrl_src vctrl 100
 Visum isum 0 {visum+isum_follow*vdd*(supply_scale-1)}
 * Hsense gives the isum current as a voltage, 1 V per A, for the chain's noise.
 Hsense isum_sense 0 Visum 1
+
+* Nvbn_probe copies the 50-fin vbn reference at a fixed drain, to show how much of the sensitivity is vbn's own.
+Vvbn_probe vbn_probe 0 0.28
+Nvbn_probe vbn_probe vbn 0 0 nmos_lvt l=42n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)}
 
 * bias chain
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
@@ -128,6 +132,20 @@ foreach follow 0 0.85
     end
   end
 end
+
+* print the vbn reference current and its supply sensitivity
+alterparam isum_follow=0
+alterparam visum=0.37
+alterparam supply_scale=1
+reset
+op
+let value = -i(vvbn_probe)
+set reference_nominal = $&value
+alterparam supply_scale=1.01
+reset
+op
+let value = (-i(vvbn_probe) / $reference_nominal - 1) / 0.01
+echo chain_reference vbn_ua=$reference_nominal sensitivity=$&value
 
 * sweep vctrl beyond the window at band 15
 alterparam isum_follow=0
