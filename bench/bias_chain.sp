@@ -76,6 +76,40 @@ let chain_noise[2] = inoise_spectrum[30]
 let chain_noise[3] = inoise_spectrum[40]
 echo chain_noise chain at 10k 100k 1meg 10meg: $&chain_noise
 
+* split vtoi's 1 MHz input noise by device, from a run that keeps each device's share
+noise v(vunit) vctl dec 1 1meg 1meg 1
+setplot noise5
+let gain = onoise_spectrum / inoise_spectrum
+let value = onoise_n.xvtoi.npass / gain
+set term_pass = $&value
+let value = onoise_n.xvtoi.nfixed / gain
+set term_fixed = $&value
+let value = onoise_r.xvtoi.rsense / gain
+set term_rsense = $&value
+let value = onoise_n.xvtoi.nin / gain
+set term_input = $&value
+let value = onoise_n.xvtoi.nfb / gain
+set term_feedback = $&value
+let value = onoise_n.xvtoi.nload / gain
+set term_load = $&value
+let value = onoise_n.xvtoi.nload_out / gain
+set term_load_out = $&value
+let value = onoise_n.xvtoi.nboost_ref / gain
+set term_boost_ref = $&value
+let value = onoise_n.xvtoi.nboost_sense / gain
+set term_boost_sense = $&value
+let value = onoise_n.xvtoi.nboost_load / gain
+set term_boost_load = $&value
+let value = onoise_n.xvtoi.nboost_diode / gain
+set term_boost_diode = $&value
+let value = onoise_n.xvtoi.ndrop_sink / gain
+set term_drop_sink = $&value
+let value = onoise_r.xvtoi.rdrop / gain
+set term_rdrop = $&value
+let value = onoise_n.xbias.nncore1 / gain
+set term_vbn_diode = $&value
+echo chain_noise_terms 1meg pass=$term_pass fixed=$term_fixed rsense=$term_rsense input=$term_input feedback=$term_feedback load=$term_load load_out=$term_load_out boost_ref=$term_boost_ref boost_sense=$term_boost_sense boost_load=$term_boost_load boost_diode=$term_boost_diode drop_sink=$term_drop_sink rdrop=$term_rdrop vbn_diode=$term_vbn_diode
+
 * print isum, its supply sensitivity and the chain's own current at each point
 * Each case is a DC sweep over vctrl rather than a fresh operating point at each tap, because at ss_cold the
 * operating point alone does not converge at 0.45 V while the sweep reaches it. Points 0, 13 and 25 are the taps.
