@@ -1,6 +1,5 @@
 * bias chain into a held isum
-* Include this deck after the corner header and the cells. isum is held by Visum, and isum_follow moves it with
-* the supply (0.85 copies the replica's follower, 0 holds it). vctrl stays at its absolute value when vdd moves.
+* Include this deck after the corner header and the cells.
 
 * Tighten the tolerances, because the default reltol of 1e-3 leaves 0.1 % of noise on a swept isum, twice the
 * sensitivity that is measured.
@@ -8,23 +7,31 @@
 
 .param vctl=0.33 visum=0.37 isum_follow=0 supply_scale=1
 .param band_level0=0 band_level1=0 band_level2=0 band_level3=0
+.param vctl_step=0 band_step0=0 band_step1=0 band_step2=0 band_step3=0
 
 * supplies and logic levels
 Vdd vdd 0 {vdd*supply_scale}
 Vpll_en_src pll_en_src 0 {vdd*supply_scale}
 Rpll_en_src pll_en_src pll_en 1k
 Vband0_src band0_src 0 {band_level0*vdd*supply_scale}
-Rband0_src band0_src band0 1k
+Vband0_step band0_step band0_src pwl(0 0 50n 0 50.05n {band_step0*vdd})
+Rband0_src band0_step band0 1k
 Vband1_src band1_src 0 {band_level1*vdd*supply_scale}
-Rband1_src band1_src band1 1k
+Vband1_step band1_step band1_src pwl(0 0 50n 0 50.05n {band_step1*vdd})
+Rband1_src band1_step band1 1k
 Vband2_src band2_src 0 {band_level2*vdd*supply_scale}
-Rband2_src band2_src band2 1k
+Vband2_step band2_step band2_src pwl(0 0 50n 0 50.05n {band_step2*vdd})
+Rband2_src band2_step band2 1k
 Vband3_src band3_src 0 {band_level3*vdd*supply_scale}
-Rband3_src band3_src band3 1k
+Vband3_step band3_step band3_src pwl(0 0 50n 0 50.05n {band_step3*vdd})
+Rband3_src band3_step band3 1k
 
 * control voltage and held isum
 Vctl vctrl_src 0 {vctl} ac 1
-Rctl vctrl_src vctrl 100
+Vctl_step vctrl_step vctrl_src pwl(0 0 50n 0 50.1n {vctl_step})
+Rctl vctrl_step vctrl 100
+* isum_follow moves the held isum with the supply (0.85 copies the replica's follower), while vctrl keeps its
+* absolute value as the filter capacitors hold it in the loop.
 Visum isum 0 {visum+isum_follow*vdd*(supply_scale-1)}
 * Hsense gives the isum current as a voltage, 1 V per A, for the chain's noise.
 Hsense isum_sense 0 Visum 1
@@ -34,6 +41,8 @@ Vvbn_probe vbn_probe 0 0.28
 Nvbn_probe vbn_probe vbn 0 0 nmos_lvt l=42n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)}
 
 * bias chain
+* Start the operating point from the vbn level, because at ff_cold a cold start lost it in some sweeps.
+.nodeset v(vbn)=0.28
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
 Xvtoi vctrl vbn vunit vdd 0 vtoi
 Xband band0 band1 band2 band3 vbn vunit isum vdd 0 band_dac
@@ -200,5 +209,40 @@ meas dc slope_window_max max slope from=0.2 to=0.45
 echo chain_sweep slope_min=$&slope_min slope_max=$&slope_max window_min=$&slope_window_min window_max=$&slope_window_max
 print isum_sweep
 
+* step vctrl by 10 mV and the band from 7 to 8 at the middle tap
+alterparam vctl=0.33
+alterparam visum=0.37
+alterparam supply_scale=1
+alterparam band_level0=1
+alterparam band_level1=1
+alterparam band_level2=1
+alterparam band_level3=0
+alterparam vctl_step=0.01
+reset
+tran 20p 150n
+meas tran before find i(visum) at=49n
+meas tran after find i(visum) at=149n
+meas tran peak max i(visum) from=50n to=149n
+meas tran settle when i(visum)=after*0.99+before*0.01 cross=last
+let overshoot = (peak - after) / (after - before) * 100
+let settle_ns = (settle - 50n) * 1e9
+echo chain_step vctrl overshoot_pct=$&overshoot settle_ns=$&settle_ns
+alterparam vctl_step=0
+alterparam band_step0=-1
+alterparam band_step1=-1
+alterparam band_step2=-1
+alterparam band_step3=1
+reset
+tran 20p 150n
+meas tran before find i(visum) at=49n
+meas tran after find i(visum) at=149n
+meas tran peak max i(visum) from=50n to=149n
+meas tran dip min i(visum) from=50n to=149n
+meas tran settle when i(visum)=after*0.99+before*0.01 cross=last
+let ratio = after / before
+let peak_ua = peak * 1e6
+let dip_ua = dip * 1e6
+let settle_ns = (settle - 50n) * 1e9
+echo chain_step band ratio=$&ratio peak_ua=$&peak_ua dip_ua=$&dip_ua settle_ns=$&settle_ns
 echo run_complete
 .endc
