@@ -7,36 +7,89 @@ import subprocess
 import numpy as np
 
 import loop_parts
-from oscillator import Oscillator
+from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
 from spice_run import ROOT, SimulationError
 
 REFERENCE_HZ = 250e6
+SUPPLY_STEP = 1.01
+LOW_END_HZ = 3.0e9
+HIGH_END_HZ = 4.5e9
 
 
 def oscillator_part(corner, taps):
-    """Every band at the force's three taps, and the middle tap at 1 % either side of vdd."""
+    """Every band at the force's three taps, each again at 1.01 of vdd, then the bias start-up and band steps."""
     vdd = corner.vdd
     oscillator = Oscillator(corner)
-    points = [(band, vctrl) for band in range(16) for vctrl in taps]
-    points += [(band, taps[1], scale) for band in range(16) for scale in (0.99, 1.01)]
-    frequencies = np.array(oscillator.measure(points))
+    nominal = [(band, vctrl) for band in range(16) for vctrl in taps]
+    frequencies = np.array(oscillator.measure(nominal + [(band, vctrl, SUPPLY_STEP) for band, vctrl in nominal]))
+    points_cpu = oscillator.cpu_s
     curves = frequencies[:48].reshape(16, 3)
-    pushed = frequencies[48:].reshape(16, 2)
+    pushed = frequencies[48:].reshape(16, 3)
+
+    # tuning and pushing
     np.savetxt(corner.directory / "tuning.txt", np.column_stack([np.arange(16), curves / 1e9]), fmt="%.5f",
                header=f"band, GHz at vctrl = {taps[0]:.4f} {taps[1]:.4f} {taps[2]:.4f} V ({corner.name}, vdd {vdd} V)")
     span = curves[:, 2] - curves[:, 0]
-    if np.any(span <= 0) or np.any(np.diff(curves[:, 1]) <= 0):
+    if np.any(np.diff(curves, axis=1) <= 0) or np.any(np.diff(curves[:, 1]) <= 0):
         raise SimulationError("a band does not tune upwards, or the bands are not in order")
-    overlap = 100 * (curves[:-1, 2] - curves[1:, 0]) / span[:-1]
-    pushing = np.abs(pushed[:, 1] - pushed[:, 0]) / curves[:, 1] / 0.02
+    overlap = band_overlap(curves)
+    pushing = 100 * (pushed / curves - 1) / (100 * (SUPPLY_STEP - 1))
     for band in range(16):
         print(f"band {band:2d}: {curves[band, 0] / 1e9:.3f} {curves[band, 1] / 1e9:.3f} {curves[band, 2] / 1e9:.3f} GHz, "
-              f"gain {span[band] / (taps[2] - taps[0]) / 1e9:.3f} GHz/V, pushing {pushing[band]:.4f} %/%")
-    print(f"fmin_ghz = {curves[0, 0] / 1e9:.4f}")
-    print(f"fmax_ghz = {curves[15, 2] / 1e9:.4f}")
+              f"gain {span[band] / (taps[2] - taps[0]) / 1e9:.3f} GHz/V, pushing {pushing[band, 0]:+.4f} "
+              f"{pushing[band, 1]:+.4f} {pushing[band, 2]:+.4f} %/%", flush=True)
+    fmin, fmax = curves[0, 0], curves[15, 2]
+    worst, (worst_band, worst_tap) = worst_magnitude(pushing)
+    print(f"worst pushing at band {worst_band}, tap {worst_tap}", flush=True)
+    print(f"fmin_ghz = {fmin / 1e9:.4f}")
+    print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"band_overlap_pct = {overlap.min():.2f}")
-    print(f"supply_pushing = {pushing.max():.4f}")
-    return {"curves": curves, "fmax": float(curves[15, 2])}
+    print(f"supply_pushing = {worst:.4f}")
+    print(f"tuning_low_margin_pct = {100 * (LOW_END_HZ - fmin) / LOW_END_HZ:.2f}")
+    print(f"tuning_high_margin_pct = {100 * (fmax - HIGH_END_HZ) / HIGH_END_HZ:.2f}")
+    split = oscillator.cpu_report()
+    print(f"oscillator points: {split['points']} run, {split['operating_point_s']:.2f} s operating point and "
+          f"{split['transient_s']:.2f} s transient per point, {split['timepoints']:.0f} time points", flush=True)
+    print(f"oscillator_cpu_s = {points_cpu:.1f}")
+
+    # bias start-up and band steps
+    startup = oscillator.startup(taps, 1 / curves[STARTUP_BAND, 1])
+    phases = startup["phases"]
+    bias_startup = phases[0]["settle_s"]
+    steps = [phase for phase in phases if phase["kind"] == "band step"]
+    band_settle = max(phase["settle_s"] for phase in steps)
+    print(f"bias_startup_ns = {bias_startup * 1e9:.2f}")
+    print(f"band_settle_ns = {band_settle * 1e9:.2f}")
+    print(f"startup_cpu_s = {startup['cpu_s']:.1f}")
+    if bias_startup > STARTUP_LIMIT:
+        raise SimulationError(f"the bias takes {bias_startup * 1e9:.1f} ns to start, more than "
+                              f"{STARTUP_LIMIT * 1e9:.0f} ns")
+    if band_settle > BAND_SETTLE_LIMIT:
+        raise SimulationError(f"a band step takes {band_settle * 1e9:.1f} ns to settle, more than the sequencer's "
+                              f"{BAND_SETTLE_LIMIT * 1e9:.0f} ns")
+    return {"curves": curves, "fmax": float(fmax),
+            "model": {"pushing_per_pct": pushing.tolist(), "bias_startup_s": float(bias_startup),
+                      "band_settle_s": float(band_settle)}}
+
+
+def worst_magnitude(table):
+    """Largest magnitude in a table and where it is."""
+    table = np.asarray(table, dtype=float)
+    if table.size == 0 or not np.all(np.isfinite(table)):
+        raise SimulationError("the table is empty or holds values that are not finite")
+    where = np.unravel_index(np.argmax(np.abs(table)), table.shape)
+    return float(abs(table[where])), tuple(int(index) for index in where)
+
+
+def band_overlap(curves):
+    """Overlap of each band with the next, in percent of the lower band's span."""
+    curves = np.asarray(curves, dtype=float)
+    if curves.ndim != 2 or curves.shape[0] < 2 or curves.shape[1] < 2 or not np.all(np.isfinite(curves)):
+        raise SimulationError("the tuning table must be finite, with two bands or more and two taps or more")
+    span = curves[:, -1] - curves[:, 0]
+    if np.any(span <= 0):
+        raise SimulationError("a band does not tune upwards")
+    return 100 * (curves[:-1, -1] - curves[1:, 0]) / span[:-1]
 
 
 def commit():

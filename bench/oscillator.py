@@ -1,7 +1,296 @@
 """Ring oscillator runs"""
 
-from spice_run import SimulationError, run
-from stimulus import static_inputs, wire_loads
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+import measure
+from spice_run import BENCH, SimulationError, deck_text
+
+SETTLE_CROSSINGS = 2
+COUNT_PERIODS = 3
+CHUNKS = 8
+CHUNK_PERIODS = 1.5
+STEPS_PER_PERIOD = 50
+LARGEST_STEP = 3e-12
+FIRST_PERIOD = 1e-9
+CROSSING_SLOTS = 64
+
+# Start-up run
+PLL_EN_RISE = 2e-9
+STARTUP_CHUNK = 10e-9
+STARTUP_LIMIT = 200e-9
+BAND_SETTLE_LIMIT = 32e-9
+SETTLE_TOLERANCE = 0.01
+SETTLE_PERIODS = 20
+STARTUP_BAND = 7
+STARTUP_SLOTS = 4000
+
+# Source stepping finds the operating point in a third of the iterations that gmin stepping takes, and
+# reset drops options set in the control block, so they are set again after every reset.
+POINT_OPTIONS = "option gminsteps=0 noopiter trtol=3"
+
+# With the bias off, source stepping meets a singular matrix in the ring, so the start-up keeps gmin stepping.
+STARTUP_OPTIONS = "option trtol=3"
+
+# Start the points with the ring off balance. The start-up run has no such kick, because with the bias off
+# no operating point holds the ring nodes apart, and the ring starts from the solver's own asymmetry.
+POINT_KICK = ".ic v(clkp)={vdd*supply_scale} v(clkn)={0.5*vdd*supply_scale}"
+
+ERROR_PATTERNS = (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: ")
+
+
+def counted_period(time, value, settle=SETTLE_CROSSINGS, count=COUNT_PERIODS):
+    """Mean period over count periods after the first settle rising zero crossings of value.
+
+    Returns (period, first counted crossing, last counted crossing).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise measure.WaveformError("time and value must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise measure.WaveformError("waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise measure.WaveformError("time does not increase")
+    edges = measure.rising_edges(time, value, 0.0)
+    if edges.size < settle + count + 1:
+        raise measure.WaveformError(f"{edges.size} rising crossings, {settle + count + 1} needed")
+    first, last = edges[settle], edges[settle + count]
+    return (last - first) / count, first, last
+
+
+def settling_time(edges, event, tolerance=SETTLE_TOLERANCE, periods=SETTLE_PERIODS):
+    """Time from event to the end of the last period outside tolerance of the mean of the last periods.
+
+    edges are rising crossing times. The last periods must all lie after event and within tolerance of
+    their mean, or the ring has not settled and this raises.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.WaveformError("crossing times must be finite and increasing")
+    after = edges[edges > event]
+    if after.size < periods + 1:
+        raise measure.WaveformError(f"{after.size} crossings after {event:.4g} s, {periods + 1} needed")
+    window = np.diff(after[-periods - 1:])
+    mean = window.mean()
+    if np.any(np.abs(window - mean) > tolerance * mean):
+        raise measure.WaveformError(f"the last {periods} periods spread {np.ptp(window) / mean:.2%} about their mean")
+
+    # look back over every period that ends after the event
+    ends = edges[1:]
+    lengths = np.diff(edges)
+    outside = np.nonzero((ends > event) & (np.abs(lengths - mean) > tolerance * mean))[0]
+    if outside.size == 0:
+        return 0.0, mean
+    return float(ends[outside[-1]] - event), mean
+
+
+def error_line(log):
+    """The first line of an ngspice log that reports a failure, or None.
+
+    A stop at a breakpoint prints a doAnalyses line too, sometimes with the text of an earlier Newton failure,
+    so such a line is taken as a pause when it follows the stop condition and precedes the interrupt notice.
+    """
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        for pattern in ERROR_PATTERNS:
+            if not re.search(pattern, line, re.I):
+                continue
+            if pattern == r"doAnalyses: ":
+                before = lines[number - 1] if number else ""
+                after = next((text for text in lines[number + 1:] if text.strip()), "")
+                if "condition met: stop" in before and after.strip().endswith("simulation interrupted"):
+                    continue
+            return line.strip()
+    return None
+
+
+def run_deck(corner, name, deck, control, body="", params=None):
+    """Run a bench deck with stop breakpoints and return (log, cpu seconds)."""
+    path = BENCH / deck
+    title = path.read_text().splitlines()[0].lstrip("* ").strip()
+    deck_path = corner.directory / f"{name}.sp"
+    log_path = corner.directory / f"{name}.log"
+    deck_path.write_text(deck_text(corner, title, body, control, extra=(path,), solver="sparse", params=params,
+                                   levels=()))
+    print(f"running {name} at {corner.name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=corner.directory, stdout=log_file,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    if "run_complete" not in log:
+        raise SimulationError(f"{name}: ngspice stopped before the end of its control block, see {log_path}")
+    failure = error_line(log)
+    if failure:
+        raise SimulationError(f"{name}: '{failure}' in {log_path}")
+    print(f"finished {name}: {cpu:.1f} s of CPU", flush=True)
+    return log, cpu
+
+
+def band_lines(band, vdd=None):
+    """Band bits as deck parameters, or as source levels in volts for a step in a running transient."""
+    if vdd is None:
+        return [f"alterparam band_bit{bit}={(band >> bit) & 1}" for bit in range(4)]
+    return [f"alter vband{bit}_src dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+
+
+def scan_lines(limit):
+    """Control lines that append the new rising crossings of clkp - clkn to the vector crossings."""
+    return ["let diff = v(clkp) - v(clkn)",
+            "let samples = length(diff)",
+            "let sample = scanned",
+            "while sample < samples - 1",
+            "if diff[sample] <= 0",
+            "if diff[sample+1] > 0",
+            f"if found < {limit}",
+            "let crossings[found] = time[sample] - diff[sample] * (time[sample+1] - time[sample]) / "
+            "(diff[sample+1] - diff[sample])",
+            "end",
+            "let found = found + 1",
+            "end",
+            "end",
+            "let sample = sample + 1",
+            "end",
+            "let scanned = samples - 1"]
+
+
+def point_lines(index, point, step=None, chunk=None, keep_step=False, waveform="point.txt"):
+    """Control lines of one oscillator point.
+
+    Without step and chunk, the step and chunk length come from the period of the point before, which the
+    run keeps in the vector period.
+    """
+    band, vctrl, supply = point
+    needed = SETTLE_CROSSINGS + COUNT_PERIODS + 1
+    lines = [f"alterparam vctl={vctrl:.6f}", f"alterparam supply_scale={supply:.4f}", *band_lines(band),
+             "reset", POINT_OPTIONS, "delete all", "save clkp clkn"]
+
+    # size the step and the chunks
+    # Vectors live in the plot of the run that made them, so the period between points is kept in a variable.
+    lines.append("let period = $previous_period")
+    if step is not None:
+        lines.append(f"let step = {step:.4e}")
+    elif not keep_step:
+        lines += [f"let step = period / {STEPS_PER_PERIOD}", f"if step > {LARGEST_STEP:.4e}",
+                  f"let step = {LARGEST_STEP:.4e}", "end"]
+    lines.append(f"let chunk_length = {chunk:.6e}" if chunk is not None else
+                 f"let chunk_length = {CHUNK_PERIODS} * period")
+    for number in range(1, CHUNKS):
+        lines += [f"let stop_time = {number} * chunk_length", "stop when time = $&stop_time"]
+    lines.append(f"let stop_time = {CHUNKS} * chunk_length")
+
+    # run chunks until the crossings are counted
+    lines += ["tran $&step $&stop_time 0 $&step",
+              f"let crossings = vector({CROSSING_SLOTS})",
+              "let found = 0", "let scanned = 0", "let chunk = 1",
+              f"while chunk <= {CHUNKS}",
+              *scan_lines(CROSSING_SLOTS),
+              f"if found >= {needed}", "break", "end",
+              f"if chunk < {CHUNKS}", "resume", "end",
+              "let chunk = chunk + 1",
+              "end"]
+
+    # keep the period for the next point's sizes
+    lines += [f"if found >= {needed}",
+              f"let period = (crossings[{needed - 1}] - crossings[{SETTLE_CROSSINGS}]) / {COUNT_PERIODS}",
+              "set previous_period = $&period",
+              "end",
+              "let diff = v(clkp) - v(clkn)",
+              f"wrdata {waveform} diff",
+              "rusage all",
+              f"echo oscillator_point {index} $&found $&step $&chunk_length",
+              "destroy all"]
+    return lines
+
+
+def point_statistics(log):
+    """Crossings, step, chunk, CPU split and steps of each point, from the lines ahead of its end line."""
+    statistics = {}
+    segments = re.split(r"^oscillator_point (\d+) (\S+) (\S+) (\S+)\s*$", log, flags=re.M)
+    for position in range(1, len(segments), 5):
+        text = segments[position - 1]
+        index, found, step, chunk = segments[position:position + 4]
+
+        def number(label):
+            values = re.findall(rf"^{label}[^=\n]*=\s*([0-9.eE+-]+)", text, re.M)
+            return float(values[-1]) if values else float("nan")
+        total, transient = number("Total analysis time"), number("Transient analysis time")
+        statistics[int(index)] = {"found": int(float(found)), "step": float(step), "chunk": float(chunk),
+                                  "operating_point_s": total - transient, "transient_s": transient,
+                                  "timepoints": number("Transient timepoints")}
+    return statistics
+
+
+def settled_lines(event):
+    """Control lines that set settled when the last periods lie after event and within tolerance."""
+    window = SETTLE_PERIODS
+    return ["let settled = 0",
+            f"if found > {window}",
+            f"if crossings[found-{window + 1}] > {event}",
+            f"let window_mean = (crossings[found-1] - crossings[found-{window + 1}]) / {window}",
+            "let worst = 0",
+            f"let position = found - {window}",
+            "while position < found",
+            "let deviation = abs(crossings[position] - crossings[position-1] - window_mean)",
+            "if deviation > worst", "let worst = deviation", "end",
+            "let position = position + 1",
+            "end",
+            f"if worst <= {SETTLE_TOLERANCE} * window_mean", "let settled = 1", "end",
+            "end",
+            "end"]
+
+
+def startup_lines(phases, step, waveform):
+    """Control lines of the start-up run.
+
+    The first phase runs on the deck's parameters. Each later one switches the band and control voltage
+    sources in the running transient at the end of the phase before, which is then its event.
+    """
+    total = sum(phase["chunks"] for phase in phases)
+    lines = [f"alterparam vctl={phases[0]['vctrl']:.6f}", *band_lines(phases[0]["band"]), "reset", STARTUP_OPTIONS,
+             "delete all", "save clkp clkn"]
+    lines += [f"stop when time={STARTUP_CHUNK * number:.6e}" for number in range(1, total)]
+    lines += [f"tran {step:.4e} {STARTUP_CHUNK * total:.6e} 0 {step:.4e}",
+              f"let crossings = vector({STARTUP_SLOTS})",
+              "let found = 0", "let scanned = 0", "let chunk = 1", f"let phase_start = {PLL_EN_RISE:.6e}"]
+    for number, phase in enumerate(phases):
+        if number:
+            lines += ["let phase_start = time[length(time)-1]",
+                      *band_lines(phase["band"], "$vdd_level"), f"alter vctl dc={phase['vctrl']:.6f}",
+                      "resume", "let chunk = chunk + 1"]
+        lines += ["let phase_chunk = 1",
+                  f"while phase_chunk <= {phase['chunks']}",
+                  *scan_lines(STARTUP_SLOTS),
+                  *settled_lines("phase_start"),
+                  "if settled", "break", "end",
+                  f"if phase_chunk < {phase['chunks']}", "resume", "let chunk = chunk + 1", "end",
+                  "let phase_chunk = phase_chunk + 1",
+                  "end",
+                  "let phase_end = time[length(time)-1]",
+                  f"echo startup_phase {number} $&settled $&phase_start $&phase_end $&found",
+                  "if settled eq 0", "goto finish", "end"]
+    lines += ["label finish",
+              "let diff = v(clkp) - v(clkn)",
+              f"wrdata {waveform} diff"]
+    return lines
+
+
+def rough_period(waveform):
+    """Mean period of whatever rising crossings a failed point left, or None."""
+    try:
+        time, columns = measure.load_columns(waveform, ["diff"])
+    except measure.WaveformError:
+        return None
+    edges = measure.rising_edges(time, columns["diff"], 0.0)
+    return float(np.mean(np.diff(edges))) if edges.size >= 3 else None
 
 
 class Oscillator:
@@ -10,55 +299,122 @@ class Oscillator:
     def __init__(self, corner):
         self.corner = corner
         self.runs = 0
+        self.cpu_s = 0.0
+        self.statistics = []
+
+    def _run_points(self, points, sizes=None):
+        """One ngspice run over points, returning the counted period of each point or None.
+
+        sizes gives (step, chunk) for each point. Without it, each point is sized from the one before.
+        """
+        self.runs += 1
+        name = f"oscillator_{self.runs}"
+        control = [f"set previous_period = {FIRST_PERIOD:.4e}"]
+        waveforms = []
+        for index, point in enumerate(points):
+            waveform = f"{name}_point{index}.txt"
+            waveforms.append(self.corner.directory / waveform)
+            waveforms[-1].unlink(missing_ok=True)
+            same_bias = index > 0 and points[index - 1][:2] == point[:2]
+            step, chunk = sizes[index] if sizes else (None, None)
+            control += point_lines(index, point, step, chunk, same_bias, waveform)
+        log, cpu = run_deck(self.corner, name, "oscillator.sp", "\n".join(control), body=POINT_KICK)
+        self.cpu_s += cpu
+        statistics = point_statistics(log)
+        if sorted(statistics) != list(range(len(points))):
+            raise SimulationError(f"{name}: {len(statistics)} of {len(points)} points reported their end")
+        results = []
+        for index, waveform in enumerate(waveforms):
+            entry = {**statistics[index], "point": points[index], "run": name, "cpu_s": None}
+            try:
+                time, columns = measure.load_columns(waveform, ["diff"])
+                entry["period"] = counted_period(time, columns["diff"])[0]
+            except measure.WaveformError as error:
+                print(f"{name}: point {index} {points[index]} counts no period ({error})", flush=True)
+                entry["period"] = None
+                entry["estimate"] = rough_period(waveform)
+            results.append(entry)
+        self.statistics += results
+        return results
 
     def measure(self, points):
-        """Frequencies at (band, vctrl) or (band, vctrl, supply scale) points."""
-        vdd = self.corner.vdd
-        inputs = {"pll_en": 1, "div_rst": 0}
-        bands = [f"Vband{bit}_src band{bit}_src 0 {{band_level{bit}}}\nRband{bit}_src band{bit}_src band{bit} 1k\n"
-                 f"Cband{bit}_wire band{bit} 0 {{wire_between*wire_scale*cap_scale}}" for bit in range(4)]
-        body = ["Vdd vdd 0 {vdd*supply_scale}", static_inputs(inputs, vdd), *bands,
-                ".param vctl=0.3 supply_scale=1 band_level0=0 band_level1=0 band_level2=0 band_level3=0",
-                "Vctl vctrl_src 0 {vctl}",
-                "Rctl vctrl_src vctrl 100",
-                "Xbias pll_en vbn vbn_pump vdd 0 bias_gen",
+        """Frequencies at (band, vctrl) or (band, vctrl, supply scale) points, in the order given.
 
-                # oscillator, loaded as in the loop up to the first divider
-                "Xvtoi vctrl vbn isum vdd 0 vtoi",
-                "Xband band0 band1 band2 band3 vbn isum vdd 0 band_dac",
-                "Xreplica isum pll_en vtail vbp vdd 0 replica_bias",
-                "Xring vtail vbp clkp clkn divp divn vdd 0 ring",
-                "Xbuffer_clk clkp clkn clk_out vdd 0 buffer",
-                "Xbuffer_div divp divn divclk vdd 0 buffer",
-                "Xdiv2 divclk div_rst half vdd 0 div2_tspc",
-                *wire_loads(("vbn", "vctrl", "isum", "vtail", "vbp", "clkp", "clkn", "divp", "divn", "divclk", "half")),
-                "Cserializer clk_out 0 20f",
-                "Cprog_div_clock half 0 2.2f",
-                # start the ring off balance, with the divider clocks low so that the TSPC stage has an operating point
-                f".ic v(clkp)={vdd} v(clkn)={0.5 * vdd} v(divclk)=0 v(half)=0"]
-        control = []
-        for index, point in enumerate(points):
-            band, vctrl, supply = (*point, 1.0)[:3]
-            control.append(f"alterparam vctl={vctrl:.6f}")
-            control.append(f"alterparam supply_scale={supply:.4f}")
-            for bit in range(4):
-                control.append(f"alterparam band_level{bit}={vdd if (band >> bit) & 1 else 0}")
-            control += ["reset",
-                        "tran 2p 5.5n",
-                        "meas tran t_start when v(clkp)=v(clkn) rise=4",
-                        "meas tran t_stop when v(clkp)=v(clkn) rise=10",
-                        f"echo oscillator_point {index} $&t_start $&t_stop"]
+        The points run in order of band, control voltage and supply, so that each is sized from the point
+        before, and the supply points of one band and control voltage share a step.
+        """
+        points = [(int(point[0]), float(point[1]), float((*point, 1.0)[2])) for point in points]
+        ordered = sorted(set(points))
+        results = dict(zip(ordered, self._run_points(ordered)))
+
+        # rerun failed points once at half the step, with the other supply points of their bias
+        failed = sorted({point[:2] for point, entry in results.items() if entry["period"] is None})
+        if failed:
+            retry = [point for point in ordered if point[:2] in failed]
+            sizes = []
+            for point in retry:
+                entry = results[point]
+                estimate = entry.get("estimate") or 2 * entry["chunk"] / CHUNK_PERIODS
+                sizes.append((0.5 * entry["step"], CHUNK_PERIODS * estimate))
+            print(f"rerunning {len(retry)} oscillator points at half the step", flush=True)
+            for point, entry in zip(retry, self._run_points(retry, sizes)):
+                if entry["period"] is None:
+                    raise SimulationError(f"oscillator point {point} counted no period at half the step either")
+                results[point] = entry
+        return [1 / results[point]["period"] for point in points]
+
+    def cpu_report(self):
+        """Mean CPU split of the points run so far, in seconds per point."""
+        operating = np.nanmean([entry["operating_point_s"] for entry in self.statistics])
+        transient = np.nanmean([entry["transient_s"] for entry in self.statistics])
+        timepoints = np.nanmean([entry["timepoints"] for entry in self.statistics])
+        return {"points": len(self.statistics), "operating_point_s": operating, "transient_s": transient,
+                "timepoints": timepoints}
+
+
+    def startup(self, taps, period, steps=((STARTUP_BAND, STARTUP_BAND + 1, 1),)):
+        """Bias start-up from pll_en, then each band step of steps, (from, to, tap), in one transient.
+
+        period is the ring period at the start-up band and middle tap, which sizes the step and the chunks
+        that each phase may take. Returns every phase with its settling time.
+        """
+        step = min(period / STEPS_PER_PERIOD, LARGEST_STEP)
+        window = 1.1 * SETTLE_PERIODS * period
+        phases = [{"kind": "start-up", "band": STARTUP_BAND, "vctrl": taps[1],
+                   "chunks": int(np.ceil((PLL_EN_RISE + STARTUP_LIMIT + window) / STARTUP_CHUNK)) + 1}]
+        for start, stop, tap in steps:
+            if (phases[-1]["band"], phases[-1]["vctrl"]) != (start, taps[tap]):
+                # The band below and its tap are settled first, which is not a measurement. Its window is
+                # longer because a slow band takes more time for its periods.
+                phases.append({"kind": "approach", "band": start, "vctrl": taps[tap],
+                               "chunks": int(np.ceil((BAND_SETTLE_LIMIT + 4 * window) / STARTUP_CHUNK)) + 1})
+            phases.append({"kind": "band step", "band": stop, "vctrl": taps[tap],
+                           "chunks": int(np.ceil((BAND_SETTLE_LIMIT + window) / STARTUP_CHUNK)) + 1})
+
         self.runs += 1
-        log, _, _ = run(self.corner, f"oscillator_{self.runs}", "oscillator tuning", "\n".join(body), "\n".join(control),
-                        solver="sparse")
-        results = {}
-        for line in log.splitlines():
-            if line.startswith("oscillator_point"):
-                _, index, start, stop = line.split()
-                start, stop = float(start), float(stop)
-                if not 0 < start < stop:
-                    raise SimulationError(f"oscillator point {index}: edges {start} and {stop} make no period")
-                results[int(index)] = 6 / (stop - start)
-        if len(results) != len(points):
-            raise SimulationError(f"oscillator run gave {len(results)} of {len(points)} points")
-        return [results[index] for index in range(len(points))]
+        name = f"oscillator_startup_{self.runs}"
+        waveform = f"{name}.txt"
+        (self.corner.directory / waveform).unlink(missing_ok=True)
+        control = [f"set vdd_level = {self.corner.vdd}", *startup_lines(phases, step, waveform)]
+        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control))
+        self.cpu_s += cpu
+
+        # check every phase on the crossings of the whole run
+        reports = re.findall(r"^startup_phase (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+        time, columns = measure.load_columns(self.corner.directory / waveform, ["diff"])
+        edges = measure.rising_edges(time, columns["diff"], 0.0)
+        for number, phase in enumerate(phases):
+            if number >= len(reports):
+                raise SimulationError(f"{name}: phase {number} ({phase['kind']}) did not run, see {name}.log")
+            _, settled, start, end, found = reports[number]
+            if int(float(found)) > STARTUP_SLOTS:
+                raise SimulationError(f"{name}: {found} crossings overflow the run's {STARTUP_SLOTS} slots")
+            if float(settled) != 1:
+                raise SimulationError(f"{name}: the {phase['kind']} to band {phase['band']} did not settle "
+                                      f"within {SETTLE_TOLERANCE:.0%} by {float(end) * 1e9:.1f} ns")
+            phase["event_s"] = float(start)
+            phase["settle_s"], phase["period_s"] = settling_time(edges[edges <= float(end)], phase["event_s"])
+            print(f"{phase['kind']} to band {phase['band']} at {phase['vctrl']:.4f} V from "
+                  f"{phase['event_s'] * 1e9:.2f} ns: settled in {phase['settle_s'] * 1e9:.2f} ns at "
+                  f"{1 / phase['period_s'] / 1e9:.4f} GHz", flush=True)
+        return {"phases": phases, "step_s": step, "cpu_s": cpu}

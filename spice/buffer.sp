@@ -1,6 +1,6 @@
 * buffer
 
-.subckt buffer inp inn out vdd vss
+.subckt buffer inp inn out vdd vss drive=1
 
 * couple ring nodes
 * The ring nodes sit near vdd - 0.18 V, far above an inverter trip point, so they are coupled
@@ -25,10 +25,12 @@ Nnlb xb xa vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,
 Nplb xb xa vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npla
 
 * drive the output
-Nnp pd xb vss vss nmos_lvt l=21n nfin=10 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ fanout of about 3.5 into the output stage
-Npp pd xb vdd vdd pmos_lvt l=21n nfin=14 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 7 to 5 over the NMOS balances rise and fall
-Nno out pd vss vss nmos_lvt l=21n nfin=36 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 36 fins keep the 20-80 % fall into 20 fF under 15 ps at ss_hot
-Npo out pd vdd vdd pmos_lvt l=21n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 48 fins match the rise to the NMOS fall
+* drive scales both stages to the load against 20 fF, in whole fins of at least one. The input side stays
+* full size at any drive, so both buffers load the ring alike.
+Nnp pd xb vss vss nmos_lvt l=21n nfin={max(1,nint(10*drive))} delvtrand={mismatch*agauss(0,vth_sigma,1)} $ fanout of about 3.5 into the output stage
+Npp pd xb vdd vdd pmos_lvt l=21n nfin={max(1,nint(14*drive))} delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 7 to 5 over the NMOS balances rise and fall
+Nno out pd vss vss nmos_lvt l=21n nfin={max(1,nint(36*drive))} delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 36 fins keep the 20-80 % fall into 20 fF under 15 ps at ss_hot
+Npo out pd vdd vdd pmos_lvt l=21n nfin={max(1,nint(48*drive))} delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 48 fins match the rise to the NMOS fall
 
 * wire loads
 Cw_ga ga vss {wire_local*wire_scale*cap_scale} $ local wire

@@ -1,0 +1,174 @@
+import numpy as np
+import pytest
+
+from blocks import band_overlap, worst_magnitude
+from measure import WaveformError
+from oscillator import counted_period, error_line, settling_time
+
+
+def sine(frequency_hz, duration, phase=0.0, points_per_period=60):
+    time = np.linspace(0, duration, int(duration * frequency_hz * points_per_period) + 1)
+    return time, 0.3 * np.sin(2 * np.pi * frequency_hz * time + phase)
+
+
+def square(period, duration, duty, delay, points_per_period=400):
+    """clkp - clkn of a clock that rises at delay + k period and falls duty later."""
+    time = np.linspace(0, duration, int(duration / period * points_per_period) + 1)
+    phase = np.mod(time - delay, period) / period
+    return time, np.where(phase < duty, 0.3, -0.3)
+
+
+def edges_of(periods, start=1e-9):
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+# counted period
+
+def test_period_of_known_sine():
+    print("4 GHz sine")
+    time, value = sine(4e9, 3e-9)
+    period, first, last = counted_period(time, value)
+    assert period == pytest.approx(250e-12, rel=1e-4)
+    assert first == pytest.approx(3 * 250e-12, abs=0.1e-12)
+    assert last - first == pytest.approx(3 * 250e-12, rel=1e-4)
+
+
+def test_period_tells_half_from_whole():
+    print("2 GHz sine")
+    time, value = sine(2e9, 6e-9)
+    assert counted_period(time, value)[0] == pytest.approx(500e-12, rel=1e-4)
+
+
+def test_period_counts_rising_crossings_not_falling():
+    print("square of 30 % duty")
+    time, value = square(300e-12, 3e-9, duty=0.3, delay=40e-12)
+    period, first, _ = counted_period(time, value)
+    assert period == pytest.approx(300e-12, rel=1e-3)
+    assert first == pytest.approx(40e-12 + 2 * 300e-12, abs=1e-12)
+
+
+def test_period_skips_the_settling_crossings():
+    print("two slow periods, then 250 ps")
+    edges = edges_of([400e-12, 320e-12] + [250e-12] * 5, start=100e-12)
+    time = np.linspace(0, edges[-1] + 100e-12, 20001)
+    value = np.full(time.size, -0.3)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + 100e-12)] = 0.3
+    assert counted_period(time, value)[0] == pytest.approx(250e-12, rel=1e-3)
+
+
+def test_too_few_crossings_fail():
+    print("five crossings where six are needed")
+    time, value = sine(4e9, 1.2e-9, phase=-np.pi / 2)
+    with pytest.raises(WaveformError, match="6 needed"):
+        counted_period(time, value)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short", "flat"])
+def test_garbled_waveform_fails(garble):
+    print(f"garbled waveform: {garble}")
+    time, value = sine(4e9, 3e-9)
+    if garble == "nan":
+        value[100] = np.nan
+    elif garble == "backwards":
+        time[50], time[51] = time[51], time[50]
+    elif garble == "short":
+        value = value[:-1]
+    else:
+        value = np.zeros_like(value)
+    with pytest.raises(WaveformError):
+        counted_period(time, value)
+
+
+# settling time
+
+@pytest.mark.parametrize("approach", [[300e-12, 262e-12, 255e-12, 252e-12], [200e-12, 240e-12, 245e-12, 248e-12]])
+def test_settling_time_from_either_side(approach):
+    print(f"settling through {[round(value * 1e12) for value in approach]} ps to 250 ps")
+    event = 1e-9
+    edges = edges_of(approach + [250e-12] * 25, start=event + 5e-12)
+    settle, mean = settling_time(edges, event)
+    assert mean == pytest.approx(250e-12, rel=1e-3)
+    assert settle == pytest.approx(edges[3] - event, abs=1e-15)
+
+
+def test_settling_ignores_periods_before_the_event():
+    print("band step from 245 ps to 234 ps")
+    before = edges_of([245e-12] * 30, start=0.5e-9)
+    event = before[-1] + 100e-12
+    after = before[-1] + np.cumsum([240e-12, 236e-12] + [234e-12] * 24)
+    settle, mean = settling_time(np.concatenate([before, after]), event)
+    assert mean == pytest.approx(234e-12, rel=1e-3)
+    assert settle == pytest.approx(after[0] - event, abs=1e-15)
+
+
+def test_drifting_ring_has_not_settled():
+    print("periods still drifting by 3 % over the window")
+    edges = edges_of(np.linspace(258e-12, 250e-12, 30))
+    with pytest.raises(WaveformError, match="spread"):
+        settling_time(edges, 0.0)
+
+
+def test_window_must_follow_the_event():
+    print("only 19 periods after the event")
+    edges = edges_of([250e-12] * 40)
+    with pytest.raises(WaveformError, match="needed"):
+        settling_time(edges, edges[-20] - 1e-12)
+
+
+@pytest.mark.parametrize("garble", ["nan", "repeated", "empty"])
+def test_garbled_crossings_fail(garble):
+    print(f"garbled crossings: {garble}")
+    edges = edges_of([250e-12] * 30)
+    if garble == "nan":
+        edges[10] = np.nan
+    elif garble == "repeated":
+        edges[10] = edges[9]
+    else:
+        edges = np.array([])
+    with pytest.raises(WaveformError):
+        settling_time(edges, 0.0)
+
+
+# ngspice log
+
+def test_breakpoint_pauses_are_not_failures():
+    print("log with two pauses")
+    log = "\n".join(["Reference value :  1.3e-09 1 : condition met: stop  when time = 1.5e-09",
+                     "doAnalyses: Too many iterations without convergence", "", "tran simulation interrupted",
+                     "x 2 : condition met: stop  when time = 3e-09", "doAnalyses: pause requested", "",
+                     "simulation interrupted", "run_complete"])
+    assert error_line(log) is None
+
+
+@pytest.mark.parametrize("failure", ["doAnalyses: Timestep too small; time = 1.2e-09",
+                                     "Error: measure t when(WHEN) : out of interval"])
+def test_real_failures_are_caught(failure):
+    print(f"log with: {failure}")
+    log = "\n".join(["x 1 : condition met: stop  when time = 1.5e-09", "resume", failure, "",
+                     "tran simulation(s) aborted", "run_complete"])
+    assert error_line(log) == failure
+
+
+# band overlap and worst pushing
+
+def test_band_overlap_of_known_table():
+    print("three bands")
+    curves = [[2.0e9, 2.5e9, 3.0e9], [2.8e9, 3.3e9, 3.8e9], [3.7e9, 4.3e9, 4.9e9]]
+    assert band_overlap(curves) == pytest.approx([20.0, 10.0])
+
+
+def test_bands_that_do_not_tune_fail():
+    print("a band that tunes downwards")
+    with pytest.raises(Exception, match="tune"):
+        band_overlap([[2.0e9, 2.5e9, 3.0e9], [3.8e9, 3.3e9, 2.8e9]])
+
+
+@pytest.mark.parametrize("table, expected", [([[0.1, -0.3], [0.2, 0.0]], (0.3, (0, 1))),
+                                             ([[0.1, 0.3], [-0.2, 0.0]], (0.3, (0, 1))),
+                                             ([[0.1, 0.2], [-0.3, 0.0]], (0.3, (1, 0)))])
+def test_worst_pushing_is_the_largest_magnitude_in_either_order(table, expected):
+    print(f"pushing table {table}")
+    value, where = worst_magnitude(table)
+    assert value == pytest.approx(expected[0])
+    assert where == expected[1]
