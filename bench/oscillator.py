@@ -194,6 +194,8 @@ def point_lines(index, point, step=None, chunk=None, keep_step=False, waveform="
               f"while chunk <= {CHUNKS}",
               *scan_lines(CROSSING_SLOTS),
               f"if found >= {needed}", "break", "end",
+              # A run that ended before its stop has failed and fails the bench. Resume would start it again.
+              f"if time[length(time)-1] < chunk * chunk_length - step", "break", "end",
               f"if chunk < {CHUNKS}", "resume", "end",
               "let chunk = chunk + 1",
               "end"]
