@@ -124,13 +124,13 @@ def run_deck(corner, name, deck, control, body="", params=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = log_path.read_text(errors="replace")
+    failure = error_line(log)
+    if failure:
+        raise SimulationError(f"{name}: '{failure}' in {log_path}")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
     if "run_complete" not in log:
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block, see {log_path}")
-    failure = error_line(log)
-    if failure:
-        raise SimulationError(f"{name}: '{failure}' in {log_path}")
     print(f"finished {name}: {cpu:.1f} s of CPU", flush=True)
     return log, cpu
 
