@@ -1,6 +1,7 @@
 """Blocks bench"""
 
 import json
+import os
 import resource
 import subprocess
 
@@ -53,11 +54,18 @@ def oscillator_part(corner, taps):
     print(f"oscillator_cpu_s = {points_cpu:.1f}")
 
     # bias start-up and band steps
-    startup = oscillator.startup(taps, 1 / curves[STARTUP_BAND, 1])
+    # TXCLK_BAND_STEPS=ends adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap,
+    # which the bench leaves out of its own run for their CPU time.
+    steps = [(STARTUP_BAND, STARTUP_BAND + 1, 1)]
+    if os.environ.get("TXCLK_BAND_STEPS") == "ends":
+        steps += [(0, 1, 0), (14, 15, 2)]
+    startup = oscillator.startup(taps, curves, steps)
     phases = startup["phases"]
     bias_startup = phases[0]["settle_s"]
-    steps = [phase for phase in phases if phase["kind"] == "band step"]
-    band_settle = max(phase["settle_s"] for phase in steps)
+    band_steps = [phase for phase in phases if phase["kind"] == "band step"]
+    band_settle, worst_step = worst_magnitude([phase["settle_s"] for phase in band_steps])
+    worst = band_steps[worst_step[0]]
+    print(f"slowest band step to band {worst['band']} at {worst['vctrl']:.4f} V", flush=True)
     print(f"bias_startup_ns = {bias_startup * 1e9:.2f}")
     print(f"band_settle_ns = {band_settle * 1e9:.2f}")
     print(f"startup_cpu_s = {startup['cpu_s']:.1f}")

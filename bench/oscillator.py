@@ -166,7 +166,7 @@ def point_lines(index, point, step=None, chunk=None, keep_step=False, waveform="
     """Control lines of one oscillator point.
 
     Without step and chunk, the step and chunk length come from the period of the point before, which the
-    run keeps in the vector period.
+    run keeps in the variable previous_period.
     """
     band, vctrl, supply = point
     needed = SETTLE_CROSSINGS + COUNT_PERIODS + 1
@@ -327,7 +327,7 @@ class Oscillator:
             raise SimulationError(f"{name}: {len(statistics)} of {len(points)} points reported their end")
         results = []
         for index, waveform in enumerate(waveforms):
-            entry = {**statistics[index], "point": points[index], "run": name, "cpu_s": None}
+            entry = {**statistics[index], "point": points[index], "run": name}
             try:
                 time, columns = measure.load_columns(waveform, ["diff"])
                 entry["period"] = counted_period(time, columns["diff"])[0]
@@ -373,25 +373,28 @@ class Oscillator:
         return {"points": len(self.statistics), "operating_point_s": operating, "transient_s": transient,
                 "timepoints": timepoints}
 
-
-    def startup(self, taps, period, steps=((STARTUP_BAND, STARTUP_BAND + 1, 1),)):
+    def startup(self, taps, curves, steps=((STARTUP_BAND, STARTUP_BAND + 1, 1),)):
         """Bias start-up from pll_en, then each band step of steps, (from, to, tap), in one transient.
 
-        period is the ring period at the start-up band and middle tap, which sizes the step and the chunks
-        that each phase may take. Returns every phase with its settling time.
+        curves is the tuning table in Hz. The fastest band and tap that the run visits set its step, and the
+        start-up band's middle tap sets how many chunks each phase may take. Returns every phase with its
+        settling time.
         """
-        step = min(period / STEPS_PER_PERIOD, LARGEST_STEP)
-        window = 1.1 * SETTLE_PERIODS * period
+        curves = np.asarray(curves, dtype=float)
+        visited = [(STARTUP_BAND, 1)] + [(band, tap) for start, stop, tap in steps for band in (start, stop)]
+        step = min(1 / max(curves[band, tap] for band, tap in visited) / STEPS_PER_PERIOD, LARGEST_STEP)
+        window = 1.1 * SETTLE_PERIODS / curves[STARTUP_BAND, 1]
+
+        # A band phase may take four windows of the start-up band, because the slowest band's periods are
+        # about four times as long.
+        band_chunks = int(np.ceil((BAND_SETTLE_LIMIT + 4 * window) / STARTUP_CHUNK)) + 1
         phases = [{"kind": "start-up", "band": STARTUP_BAND, "vctrl": taps[1],
                    "chunks": int(np.ceil((PLL_EN_RISE + STARTUP_LIMIT + window) / STARTUP_CHUNK)) + 1}]
         for start, stop, tap in steps:
             if (phases[-1]["band"], phases[-1]["vctrl"]) != (start, taps[tap]):
-                # The band below and its tap are settled first, which is not a measurement. Its window is
-                # longer because a slow band takes more time for its periods.
-                phases.append({"kind": "approach", "band": start, "vctrl": taps[tap],
-                               "chunks": int(np.ceil((BAND_SETTLE_LIMIT + 4 * window) / STARTUP_CHUNK)) + 1})
-            phases.append({"kind": "band step", "band": stop, "vctrl": taps[tap],
-                           "chunks": int(np.ceil((BAND_SETTLE_LIMIT + window) / STARTUP_CHUNK)) + 1})
+                # settle at the band below first, which is not a measurement
+                phases.append({"kind": "approach", "band": start, "vctrl": taps[tap], "chunks": band_chunks})
+            phases.append({"kind": "band step", "band": stop, "vctrl": taps[tap], "chunks": band_chunks})
 
         self.runs += 1
         name = f"oscillator_startup_{self.runs}"

@@ -3,7 +3,7 @@ import pytest
 
 from blocks import band_overlap, worst_magnitude
 from measure import WaveformError
-from oscillator import counted_period, error_line, settling_time
+from oscillator import band_lines, counted_period, error_line, settling_time
 
 
 def sine(frequency_hz, duration, phase=0.0, points_per_period=60):
@@ -148,6 +148,14 @@ def test_real_failures_are_caught(failure):
     log = "\n".join(["x 1 : condition met: stop  when time = 1.5e-09", "resume", failure, "",
                      "tran simulation(s) aborted", "run_complete"])
     assert error_line(log) == failure
+
+
+# band bits
+
+def test_band_bits_go_least_significant_first():
+    print("band 7 as parameters, band 8 as source levels")
+    assert band_lines(7) == [f"alterparam band_bit{bit}={level}" for bit, level in enumerate([1, 1, 1, 0])]
+    assert band_lines(8, 0.7) == [f"alter vband{bit}_src dc={level}" for bit, level in enumerate([0, 0, 0, 0.7])]
 
 
 # band overlap and worst pushing
