@@ -162,11 +162,12 @@ def scan_lines(limit):
             "let scanned = samples - 1"]
 
 
-def point_lines(index, point, step=None, chunk=None, keep_step=False, waveform="point.txt"):
+def point_lines(index, point, step=None, chunk=None, same_bias=False, waveform="point.txt"):
     """Control lines of one oscillator point.
 
     Without step and chunk, the step and chunk length come from the period of the point before, which the
-    run keeps in the variable previous_period.
+    run keeps in the variable previous_period. With same_bias the point takes both from the point before, so
+    that the supply points of one bias share their time steps and breakpoints.
     """
     band, vctrl, supply = point
     needed = SETTLE_CROSSINGS + COUNT_PERIODS + 1
@@ -178,11 +179,13 @@ def point_lines(index, point, step=None, chunk=None, keep_step=False, waveform="
     lines.append("let period = $previous_period")
     if step is not None:
         lines.append(f"let step = {step:.4e}")
-    elif not keep_step:
+    elif not same_bias:
         lines += [f"let step = period / {STEPS_PER_PERIOD}", f"if step > {LARGEST_STEP:.4e}",
                   f"let step = {LARGEST_STEP:.4e}", "end"]
-    lines.append(f"let chunk_length = {chunk:.6e}" if chunk is not None else
-                 f"let chunk_length = {CHUNK_PERIODS} * period")
+    if chunk is not None:
+        lines.append(f"let chunk_length = {chunk:.6e}")
+    elif not same_bias:
+        lines.append(f"let chunk_length = {CHUNK_PERIODS} * period")
     for number in range(1, CHUNKS):
         lines += [f"let stop_time = {number} * chunk_length", "stop when time = $&stop_time"]
     lines.append(f"let stop_time = {CHUNKS} * chunk_length")
