@@ -24,7 +24,7 @@ LEVELS = ["ring", "txclk_pll"]
 
 def subcircuits(path):
     text = path.read_text().replace("\n+", " ")
-    return {match.group(1): (match.group(2).split(), match.group(3))
+    return {match.group(1): ([port for port in match.group(2).split() if "=" not in port], match.group(3))
             for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)}
 
 
@@ -63,7 +63,8 @@ def test_every_device_follows_the_conventions(block):
                 else:
                     assert "$" in line, f"{name}: {tokens[0]} gives no reason for its value"
             else:
-                nets.update(tokens[1:-1])
+                connections = [token for token in tokens[1:] if "=" not in token]
+                nets.update(connections[:-1])
         unloaded = nets - set(ports) - loaded - {"0"}
         assert not unloaded, f"{name}: nets without a wire load: {sorted(unloaded)}"
 
