@@ -23,7 +23,7 @@ Xstage2 clkp clkn divp divn vtail vbp vdd 0 delay_cell
 Xstage3 divp divn s3p s3n vtail vbp vdd 0 delay_cell
 
 * divider chain as in the loop
-Xbuffer divp divn divclk vdd 0 buffer
+Xbuffer divp divn divclk vdd 0 buffer drive=0.0625
 Xdiv2 divclk 0 half vdd 0 div2_tspc
 Xprog half n_sel0 n_sel1 div_rst fb vdd 0 prog_div
 
