@@ -62,11 +62,11 @@ def counted_period(time, value, settle=SETTLE_CROSSINGS, count=COUNT_PERIODS):
     return (last - first) / count, first, last
 
 
-def settling_time(edges, event, tolerance=SETTLE_TOLERANCE, periods=SETTLE_PERIODS):
+def settling_time(edges, event, expected, tolerance=SETTLE_TOLERANCE, periods=SETTLE_PERIODS):
     """Time from event to the end of the last period outside tolerance of the mean of the last periods.
 
-    edges are rising crossing times. The last periods must all lie after event and within tolerance of
-    their mean, or the ring has not settled and this raises.
+    edges are rising crossing times. The last periods must all lie after event, within tolerance of their
+    mean, and their mean within tolerance of the expected period, or the ring has not settled and this raises.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
@@ -78,6 +78,10 @@ def settling_time(edges, event, tolerance=SETTLE_TOLERANCE, periods=SETTLE_PERIO
     mean = window.mean()
     if np.any(np.abs(window - mean) > tolerance * mean):
         raise measure.WaveformError(f"the last {periods} periods spread {np.ptp(window) / mean:.2%} about their mean")
+    if not expected > 0:
+        raise measure.WaveformError(f"the expected period {expected:g} s is not positive")
+    if abs(mean - expected) > tolerance * expected:
+        raise measure.WaveformError(f"the ring settled at {1 / mean / 1e9:.4f} GHz, {1 / expected / 1e9:.4f} GHz expected")
 
     # look back over every period that ends after the event
     ends = edges[1:]
@@ -234,8 +238,9 @@ def point_statistics(log):
     return statistics
 
 
-def settled_lines(event):
-    """Control lines that set settled when the last periods lie after event and within tolerance."""
+def settled_lines(event, expected):
+    """Control lines that set settled when the last periods lie after event, within tolerance of their mean,
+    and their mean within tolerance of the expected period."""
     window = SETTLE_PERIODS
     return ["let settled = 0",
             f"if found > {window}",
@@ -248,7 +253,9 @@ def settled_lines(event):
             "if deviation > worst", "let worst = deviation", "end",
             "let position = position + 1",
             "end",
-            f"if worst <= {SETTLE_TOLERANCE} * window_mean", "let settled = 1", "end",
+            f"if worst <= {SETTLE_TOLERANCE} * window_mean",
+            f"if abs(window_mean - {expected:.6e}) <= {SETTLE_TOLERANCE * expected:.6e}", "let settled = 1", "end",
+            "end",
             "end",
             "end"]
 
@@ -274,7 +281,7 @@ def startup_lines(phases, step, waveform):
         lines += ["let phase_chunk = 1",
                   f"while phase_chunk <= {phase['chunks']}",
                   *scan_lines(STARTUP_SLOTS),
-                  *settled_lines("phase_start"),
+                  *settled_lines("phase_start", phase["expected_s"]),
                   "if settled", "break", "end",
                   f"if phase_chunk < {phase['chunks']}", "resume", "let chunk = chunk + 1", "end",
                   "let phase_chunk = phase_chunk + 1",
@@ -391,13 +398,15 @@ class Oscillator:
         # A band phase may take four windows of the start-up band, because the slowest band's periods are
         # about four times as long.
         band_chunks = int(np.ceil((BAND_SETTLE_LIMIT + 4 * window) / STARTUP_CHUNK)) + 1
-        phases = [{"kind": "start-up", "band": STARTUP_BAND, "vctrl": taps[1],
+        phases = [{"kind": "start-up", "band": STARTUP_BAND, "vctrl": taps[1], "expected_s": 1 / curves[STARTUP_BAND, 1],
                    "chunks": int(np.ceil((PLL_EN_RISE + STARTUP_LIMIT + window) / STARTUP_CHUNK)) + 1}]
         for start, stop, tap in steps:
             if (phases[-1]["band"], phases[-1]["vctrl"]) != (start, taps[tap]):
                 # settle at the band below first, which is not a measurement
-                phases.append({"kind": "approach", "band": start, "vctrl": taps[tap], "chunks": band_chunks})
-            phases.append({"kind": "band step", "band": stop, "vctrl": taps[tap], "chunks": band_chunks})
+                phases.append({"kind": "approach", "band": start, "vctrl": taps[tap], "chunks": band_chunks,
+                               "expected_s": 1 / curves[start, tap]})
+            phases.append({"kind": "band step", "band": stop, "vctrl": taps[tap], "chunks": band_chunks,
+                           "expected_s": 1 / curves[stop, tap]})
 
         self.runs += 1
         name = f"oscillator_startup_{self.runs}"
@@ -421,7 +430,8 @@ class Oscillator:
                 raise SimulationError(f"{name}: the {phase['kind']} to band {phase['band']} did not settle "
                                       f"within {SETTLE_TOLERANCE:.0%} by {float(end) * 1e9:.1f} ns")
             phase["event_s"] = float(start)
-            phase["settle_s"], phase["period_s"] = settling_time(edges[edges <= float(end)], phase["event_s"])
+            phase["settle_s"], phase["period_s"] = settling_time(edges[edges <= float(end)], phase["event_s"],
+                                                                  phase["expected_s"])
             print(f"{phase['kind']} to band {phase['band']} at {phase['vctrl']:.4f} V from "
                   f"{phase['event_s'] * 1e9:.2f} ns: settled in {phase['settle_s'] * 1e9:.2f} ns at "
                   f"{1 / phase['period_s'] / 1e9:.4f} GHz", flush=True)

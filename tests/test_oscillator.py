@@ -87,7 +87,7 @@ def test_settling_time_from_either_side(approach):
     print(f"settling through {[round(value * 1e12) for value in approach]} ps to 250 ps")
     event = 1e-9
     edges = edges_of(approach + [250e-12] * 25, start=event + 5e-12)
-    settle, mean = settling_time(edges, event)
+    settle, mean = settling_time(edges, event, 250e-12)
     assert mean == pytest.approx(250e-12, rel=1e-3)
     assert settle == pytest.approx(edges[3] - event, abs=1e-15)
 
@@ -97,23 +97,39 @@ def test_settling_ignores_periods_before_the_event():
     before = edges_of([245e-12] * 30, start=0.5e-9)
     event = before[-1] + 100e-12
     after = before[-1] + np.cumsum([240e-12, 236e-12] + [234e-12] * 24)
-    settle, mean = settling_time(np.concatenate([before, after]), event)
+    settle, mean = settling_time(np.concatenate([before, after]), event, 234e-12)
     assert mean == pytest.approx(234e-12, rel=1e-3)
     assert settle == pytest.approx(after[0] - event, abs=1e-15)
+
+
+def test_steady_ring_at_the_wrong_frequency_has_not_settled():
+    print("ring steady at 1.3 ns, half-started, where 250 ps is expected")
+    edges = edges_of([1.3e-9] * 30)
+    with pytest.raises(WaveformError, match="expected"):
+        settling_time(edges, 0.0, 250e-12)
+
+
+def test_slow_start_before_the_ring_counts_as_unsettled():
+    print("ring steady at 1.3 ns for 25 periods, then at 250 ps")
+    slow = [1.3e-9] * 25
+    edges = edges_of(slow + [250e-12] * 25, start=5e-12)
+    settle, mean = settling_time(edges, 0.0, 250e-12)
+    assert mean == pytest.approx(250e-12, rel=1e-3)
+    assert settle == pytest.approx(edges[25], abs=1e-15)
 
 
 def test_drifting_ring_has_not_settled():
     print("periods still drifting by 3 % over the window")
     edges = edges_of(np.linspace(258e-12, 250e-12, 30))
     with pytest.raises(WaveformError, match="spread"):
-        settling_time(edges, 0.0)
+        settling_time(edges, 0.0, 250e-12)
 
 
 def test_window_must_follow_the_event():
     print("only 19 periods after the event")
     edges = edges_of([250e-12] * 40)
     with pytest.raises(WaveformError, match="needed"):
-        settling_time(edges, edges[-20] - 1e-12)
+        settling_time(edges, edges[-20] - 1e-12, 250e-12)
 
 
 @pytest.mark.parametrize("garble", ["nan", "repeated", "empty"])
@@ -127,7 +143,7 @@ def test_garbled_crossings_fail(garble):
     else:
         edges = np.array([])
     with pytest.raises(WaveformError):
-        settling_time(edges, 0.0)
+        settling_time(edges, 0.0, 250e-12)
 
 
 # ngspice log
