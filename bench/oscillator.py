@@ -25,6 +25,11 @@ STARTUP_LIMIT = 200e-9
 BAND_SETTLE_LIMIT = 32e-9
 SETTLE_TOLERANCE = 0.01
 SETTLE_PERIODS = 20
+
+# A settled window must also lie within 3 % of the frequency that the points measured for its band and tap.
+# That rejects a half-started ring, which runs steadily several times too slow, while the bias's slow tail
+# of about half a percent after start-up still counts as started.
+EXPECTED_TOLERANCE = 0.03
 STARTUP_BAND = 7
 STARTUP_SLOTS = 4000
 
@@ -66,7 +71,7 @@ def settling_time(edges, event, expected, tolerance=SETTLE_TOLERANCE, periods=SE
     """Time from event to the end of the last period outside tolerance of the mean of the last periods.
 
     edges are rising crossing times. The last periods must all lie after event, within tolerance of their
-    mean, and their mean within tolerance of the expected period, or the ring has not settled and this raises.
+    mean, and their mean near the expected period, or the ring has not settled and this raises.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
@@ -80,7 +85,7 @@ def settling_time(edges, event, expected, tolerance=SETTLE_TOLERANCE, periods=SE
         raise measure.WaveformError(f"the last {periods} periods spread {np.ptp(window) / mean:.2%} about their mean")
     if not expected > 0:
         raise measure.WaveformError(f"the expected period {expected:g} s is not positive")
-    if abs(mean - expected) > tolerance * expected:
+    if abs(mean - expected) > EXPECTED_TOLERANCE * expected:
         raise measure.WaveformError(f"the ring settled at {1 / mean / 1e9:.4f} GHz, {1 / expected / 1e9:.4f} GHz expected")
 
     # look back over every period that ends after the event
@@ -240,7 +245,7 @@ def point_statistics(log):
 
 def settled_lines(event, expected):
     """Control lines that set settled when the last periods lie after event, within tolerance of their mean,
-    and their mean within tolerance of the expected period."""
+    and their mean near the expected period."""
     window = SETTLE_PERIODS
     return ["let settled = 0",
             f"if found > {window}",
@@ -254,7 +259,7 @@ def settled_lines(event, expected):
             "let position = position + 1",
             "end",
             f"if worst <= {SETTLE_TOLERANCE} * window_mean",
-            f"if abs(window_mean - {expected:.6e}) <= {SETTLE_TOLERANCE * expected:.6e}", "let settled = 1", "end",
+            f"if abs(window_mean - {expected:.6e}) <= {EXPECTED_TOLERANCE * expected:.6e}", "let settled = 1", "end",
             "end",
             "end",
             "end"]
