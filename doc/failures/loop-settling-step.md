@@ -7,6 +7,8 @@ Two ways of giving the detector its feedback edge on a breakpoint were tried too
 
 At 8 ps the 250-cycle run at tt completed with 13 rejected steps in 128 040, but its phase error moved by up to 1.28 ps from the 5 ps run (at cycle 6) and by 0.90 ps at the end.
 
+With the changed oscillator, a 6 ps largest step at tt (the loop bench's own settling deck of commit 148d4cd, 192 cycles) took 130 301 steps against 156 048 at 5 ps but only 4 % less CPU (702 s against 735 s), and moved the phase error by 1.65 ps at cycle 1 and by 0.15 ps at the end, so it misses the 1 ps that a longer step may move the trajectory.
+
 ## Fix
 None found. The settling run keeps the plan's 5 ps largest step, and runs only as many reference cycles as the model needs to settle within 10 ps, a fifth more, and the 50-cycle lock window after them, at most 250. The in-lock run on transistors steps at 4 ps, a 62nd of the ring period, which ran 8 cycles at tt with no rejected step in 158 s of CPU against 251 s at 2 ps.
 
