@@ -13,14 +13,17 @@ SETTLE_CROSSINGS = 2
 COUNT_PERIODS = 3
 CHUNKS = 8
 CHUNK_PERIODS = 1.5
+FIRST_STOP_PERIODS = 5.9
+STOP_MARGIN_PERIODS = 0.25
+UNUSED_STOP = 1.0
 STEPS_PER_PERIOD = 50
-LARGEST_STEP = 3e-12
+LARGEST_STEP = 3.5e-12
 FIRST_PERIOD = 1e-9
 CROSSING_SLOTS = 64
 
 # Start-up run
 PLL_EN_RISE = 2e-9
-STARTUP_CHUNK = 10e-9
+STARTUP_CHUNK = 2e-9
 STARTUP_LIMIT = 200e-9
 BAND_SETTLE_LIMIT = 32e-9
 SETTLE_TOLERANCE = 0.01
@@ -28,9 +31,18 @@ SETTLE_PERIODS = 20
 STARTUP_BAND = 7
 STARTUP_SLOTS = 4000
 
+# Count a start-up crossing only after clkp - clkn has swung below -0.1 V since the last one. Before the ring
+# starts, the disabled stages hold a steady wiggle of a few mV that otherwise passes the settling criterion.
+STARTUP_ARM = 0.1
+
 # Source stepping finds the operating point in a third of the iterations that gmin stepping takes, and
 # reset drops options set in the control block, so they are set again after every reset.
 POINT_OPTIONS = "option gminsteps=0 noopiter trtol=3"
+
+# Source stepping alone fails at a few points (band 11, high tap, 1.01 vdd at ss_cold), so the retry keeps the
+# full sequence with gmin stepping.
+RETRY_OPTIONS = "option trtol=3"
+OPERATING_POINT_FAILURE = "The operating point could not be simulated successfully"
 
 # With the bias off, source stepping meets a singular matrix in the ring, so the start-up keeps gmin stepping.
 STARTUP_OPTIONS = "option trtol=3"
@@ -108,8 +120,27 @@ def error_line(log):
     return None
 
 
-def run_deck(corner, name, deck, control, body="", params=None):
-    """Run a bench deck with stop breakpoints and return (log, cpu seconds)."""
+def point_segments(log):
+    """The log text of each oscillator point, by index, up to and including its end line."""
+    segments = {}
+    start = 0
+    for match in re.finditer(r"^oscillator_point (\d+) .*$", log, re.M):
+        segments[int(match.group(1))] = log[start:match.end()]
+        start = match.end()
+    return segments
+
+
+def failed_operating_points(log):
+    """Indices of the oscillator points whose operating point failed."""
+    return sorted(index for index, text in point_segments(log).items() if OPERATING_POINT_FAILURE in text)
+
+
+def run_deck(corner, name, deck, control, body="", params=None, skip_failed_points=False):
+    """Run a bench deck with stop breakpoints and return (log, cpu seconds).
+
+    With skip_failed_points, the error lines of an oscillator point whose operating point failed are left to
+    the caller, which reruns the point.
+    """
     path = BENCH / deck
     title = path.read_text().splitlines()[0].lstrip("* ").strip()
     deck_path = corner.directory / f"{name}.sp"
@@ -124,7 +155,12 @@ def run_deck(corner, name, deck, control, body="", params=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = log_path.read_text(errors="replace")
-    failure = error_line(log)
+    checked = log
+    if skip_failed_points:
+        segments = point_segments(log)
+        for index in failed_operating_points(log):
+            checked = checked.replace(segments[index], "")
+    failure = error_line(checked)
     if failure:
         raise SimulationError(f"{name}: '{failure}' in {log_path}")
     if result.returncode != 0:
@@ -142,78 +178,170 @@ def band_lines(band, vdd=None):
     return [f"alter vband{bit}_src dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
 
 
-def scan_lines(limit):
-    """Control lines that append the new rising crossings of clkp - clkn to the vector crossings."""
-    return ["let diff = v(clkp) - v(clkn)",
-            "let samples = length(diff)",
-            "let sample = scanned",
-            "while sample < samples - 1",
-            "if diff[sample] <= 0",
-            "if diff[sample+1] > 0",
-            f"if found < {limit}",
-            "let crossings[found] = time[sample] - diff[sample] * (time[sample+1] - time[sample]) / "
-            "(diff[sample+1] - diff[sample])",
-            "end",
-            "let found = found + 1",
-            "end",
-            "end",
-            "let sample = sample + 1",
-            "end",
-            "let scanned = samples - 1"]
+def scan_lines(limit, arm=None):
+    """Control lines that append the new rising crossings of clkp - clkn to the vector crossings.
+
+    With arm, a crossing counts only when the difference has been below -arm since the last counted one, and
+    the run keeps the state in the vector armed.
+    """
+    counted = [f"if found < {limit}",
+               "let crossings[found] = time[sample] - diff[sample] * (time[sample+1] - time[sample]) / "
+               "(diff[sample+1] - diff[sample])",
+               "end",
+               "let found = found + 1"]
+    if arm is not None:
+        counted = ["if armed", *counted, "let armed = 0", "end"]
+    lines = ["let diff = v(clkp) - v(clkn)",
+             "let samples = length(diff)",
+             "let sample = scanned",
+             "while sample < samples - 1"]
+    if arm is not None:
+        lines += [f"if diff[sample] < -{arm}", "let armed = 1", "end"]
+    lines += ["if diff[sample] <= 0",
+              "if diff[sample+1] > 0",
+              *counted,
+              "end",
+              "end",
+              "let sample = sample + 1",
+              "end",
+              "let scanned = samples - 1"]
+    return lines
 
 
-def point_lines(index, point, step=None, chunk=None, same_bias=False, waveform="point.txt"):
+def armed_edges(time, value, arm):
+    """Rising zero crossings of value, each after value has been below -arm since the one kept before."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    below = time[value < -arm]
+    kept = []
+    last = -np.inf
+    for edge in measure.rising_edges(time, value, 0.0):
+        if np.searchsorted(below, edge) > np.searchsorted(below, last, side="right"):
+            kept.append(edge)
+            last = edge
+    return np.array(kept)
+
+
+def point_lines(index, point, step=None, chunk=None, same_bias=False, waveform="point.txt", estimate=None,
+                options=POINT_OPTIONS):
     """Control lines of one oscillator point.
 
-    Without step and chunk, the step and chunk length come from the period of the point before, which the
-    run keeps in the variable previous_period. With same_bias the point takes both from the point before, so
-    that the supply points of one bias share their time steps and breakpoints.
+    Without step and chunk, the step comes from the period of the point before, which the run keeps in the
+    variable previous_period, or from estimate, an expression of earlier points' periods. The run then pauses
+    once near the last needed crossing and again just past it when the first pause was short. With step and
+    chunk, the point runs in a ladder of equal chunks. With same_bias the point takes its step and pauses from
+    the point before, so that the supply points of one bias share their time steps and breakpoints.
     """
     band, vctrl, supply = point
     needed = SETTLE_CROSSINGS + COUNT_PERIODS + 1
+    ladder = chunk is not None
+    copied = same_bias and not ladder
     lines = [f"alterparam vctl={vctrl:.6f}", f"alterparam supply_scale={supply:.4f}", *band_lines(band),
-             "reset", POINT_OPTIONS, "delete all", "save clkp clkn"]
+             "reset", options, "delete all", "save clkp clkn"]
 
-    # size the step and the chunks
+    # size the step and the length
     # Vectors live in the plot of the run that made them, so the period between points is kept in a variable.
-    lines.append("let period = $previous_period")
+    lines.append(f"let period = {estimate or '$previous_period'}")
+    lines.append(f"set period_{index} = $&period")
     if step is not None:
         lines.append(f"let step = {step:.4e}")
     elif not same_bias:
         lines += [f"let step = period / {STEPS_PER_PERIOD}", f"if step > {LARGEST_STEP:.4e}",
                   f"let step = {LARGEST_STEP:.4e}", "end"]
-    if chunk is not None:
+    if ladder:
         lines.append(f"let chunk_length = {chunk:.6e}")
     elif not same_bias:
         lines.append(f"let chunk_length = {CHUNK_PERIODS} * period")
-    for number in range(1, CHUNKS):
-        lines += [f"let stop_time = {number} * chunk_length", "stop when time = $&stop_time"]
-    lines.append(f"let stop_time = {CHUNKS} * chunk_length")
+    lines.append(f"let end_time = {CHUNKS} * chunk_length")
 
-    # run chunks until the crossings are counted
-    lines += ["tran $&step $&stop_time 0 $&step",
+    # place the pauses known ahead of the run
+    if ladder:
+        for number in range(1, CHUNKS):
+            lines += [f"let stop_time = {number} * chunk_length", "stop when time = $&stop_time"]
+    elif copied:
+        lines += [f"stop when time = $stop_at_{number}" for number in range(1, CHUNKS + 1)]
+    else:
+        lines += [f"let first_stop = {FIRST_STOP_PERIODS} * period", "stop when time = $&first_stop"]
+
+    # run until the crossings are counted
+    lines += ["tran $&step $&end_time 0 $&step",
               f"let crossings = vector({CROSSING_SLOTS})",
-              "let found = 0", "let scanned = 0", "let chunk = 1",
-              f"while chunk <= {CHUNKS}",
+              f"let stops = vector({CHUNKS})",
+              "let found = 0", "let scanned = 0", "let chunk = 1"]
+    if ladder:
+        lines += [f"let stops[{number - 1}] = {number} * chunk_length" for number in range(1, CHUNKS + 1)]
+    elif copied:
+        lines += [f"let stops[{number - 1}] = $stop_at_{number}" for number in range(1, CHUNKS + 1)]
+    else:
+        lines += [f"let stops[{number}] = {UNUSED_STOP}" for number in range(1, CHUNKS)]
+        lines.append("let stops[0] = first_stop")
+    lines += [f"while chunk <= {CHUNKS}",
               *scan_lines(CROSSING_SLOTS),
               f"if found >= {needed}", "break", "end",
-              # A run that ended before its stop has failed and fails the bench. Resume would start it again.
-              f"if time[length(time)-1] < chunk * chunk_length - step", "break", "end",
-              f"if chunk < {CHUNKS}", "resume", "end",
+              "let stop_time = stops[chunk-1]",
+              "if stop_time > end_time", "let stop_time = end_time", "end",
+              # A run that ended before its pause has failed and fails the bench. Resume would start it again.
+              "if time[length(time)-1] < stop_time - step", "break", "end",
+              "if time[length(time)-1] > end_time - step", "break", "end"]
+    if not (ladder or copied):
+        # pause again a quarter period past the last needed crossing, as the crossings so far predict it
+        lines += [f"if chunk < {CHUNKS}",
+                  "if found >= 2",
+                  "let measured = (crossings[found-1] - crossings[0]) / (found - 1)",
+                  f"let next_stop = crossings[found-1] + ({needed} - found + {STOP_MARGIN_PERIODS}) * measured",
+                  "else",
+                  f"let next_stop = time[length(time)-1] + {CHUNK_PERIODS} * period",
+                  "end",
+                  "if next_stop < time[length(time)-1] + 10 * step",
+                  "let next_stop = time[length(time)-1] + 10 * step",
+                  "end",
+                  "if next_stop < end_time",
+                  "let stops[chunk] = next_stop",
+                  "stop when time = $&next_stop",
+                  "end",
+                  "end"]
+    lines += [f"if chunk < {CHUNKS}", "resume", "end",
               "let chunk = chunk + 1",
               "end"]
 
-    # keep the period for the next point's sizes
+    # keep the period and the pauses for the next points
     lines += [f"if found >= {needed}",
               f"let period = (crossings[{needed - 1}] - crossings[{SETTLE_CROSSINGS}]) / {COUNT_PERIODS}",
               "set previous_period = $&period",
-              "end",
-              "let diff = v(clkp) - v(clkn)",
+              f"set period_{index} = $&period",
+              "end"]
+    for number in range(1, CHUNKS + 1):
+        lines += [f"let stop_value = stops[{number - 1}]", f"set stop_at_{number} = $&stop_value"]
+    lines += ["let diff = v(clkp) - v(clkn)",
               f"wrdata {waveform} diff",
               "rusage all",
               f"echo oscillator_point {index} $&found $&step $&chunk_length",
               "destroy all"]
     return lines
+
+
+def period_estimate(points, index):
+    """An expression for the period of points[index] from the periods of earlier points, or None.
+
+    A tap is estimated from the tap before in its own band, scaled as the same two taps of the nearest band
+    below, and the first tap of a band from the two bands below at that tap.
+    """
+    band, vctrl, supply = points[index]
+    earlier = {point: position for position, point in enumerate(points[:index])}
+    below = sorted({other for other, _, level in earlier if other < band and level == supply}, reverse=True)
+    own = [other_vctrl for other, other_vctrl, level in earlier if other == band and level == supply]
+    if own:
+        previous = own[-1]
+        for other in below:
+            if (other, vctrl, supply) in earlier and (other, previous, supply) in earlier:
+                return (f"$period_{earlier[band, previous, supply]} * $period_{earlier[other, vctrl, supply]} "
+                        f"/ $period_{earlier[other, previous, supply]}")
+        return None
+    nearest = [other for other in below if (other, vctrl, supply) in earlier]
+    if len(nearest) >= 2:
+        first, second = earlier[nearest[0], vctrl, supply], earlier[nearest[1], vctrl, supply]
+        return f"$period_{first} * $period_{first} / $period_{second}"
+    return None
 
 
 def point_statistics(log):
@@ -265,7 +393,8 @@ def startup_lines(phases, step, waveform):
     lines += [f"stop when time={STARTUP_CHUNK * number:.6e}" for number in range(1, total)]
     lines += [f"tran {step:.4e} {STARTUP_CHUNK * total:.6e} 0 {step:.4e}",
               f"let crossings = vector({STARTUP_SLOTS})",
-              "let found = 0", "let scanned = 0", "let chunk = 1", f"let phase_start = {PLL_EN_RISE:.6e}"]
+              "let found = 0", "let scanned = 0", "let armed = 0", "let chunk = 1",
+              f"let phase_start = {PLL_EN_RISE:.6e}"]
     for number, phase in enumerate(phases):
         if number:
             lines += ["let phase_start = time[length(time)-1]",
@@ -273,7 +402,7 @@ def startup_lines(phases, step, waveform):
                       "resume", "let chunk = chunk + 1"]
         lines += ["let phase_chunk = 1",
                   f"while phase_chunk <= {phase['chunks']}",
-                  *scan_lines(STARTUP_SLOTS),
+                  *scan_lines(STARTUP_SLOTS, STARTUP_ARM),
                   *settled_lines("phase_start"),
                   "if settled", "break", "end",
                   f"if phase_chunk < {phase['chunks']}", "resume", "let chunk = chunk + 1", "end",
@@ -310,7 +439,8 @@ class Oscillator:
     def _run_points(self, points, sizes=None):
         """One ngspice run over points, returning the counted period of each point or None.
 
-        sizes gives (step, chunk) for each point. Without it, each point is sized from the one before.
+        sizes gives (step, chunk) for each point, and marks the retry. Without it, each point is sized from the
+        one before, and a point whose operating point fails is returned without a period.
         """
         self.runs += 1
         name = f"oscillator_{self.runs}"
@@ -322,8 +452,12 @@ class Oscillator:
             waveforms[-1].unlink(missing_ok=True)
             same_bias = index > 0 and points[index - 1][:2] == point[:2]
             step, chunk = sizes[index] if sizes else (None, None)
-            control += point_lines(index, point, step, chunk, same_bias, waveform)
-        log, cpu = run_deck(self.corner, name, "oscillator.sp", "\n".join(control), body=POINT_KICK)
+            estimate = None if sizes or same_bias else period_estimate(points, index)
+            options = RETRY_OPTIONS if sizes else POINT_OPTIONS
+            control += point_lines(index, point, step, chunk, same_bias, waveform, estimate, options)
+        log, cpu = run_deck(self.corner, name, "oscillator.sp", "\n".join(control), body=POINT_KICK,
+                            skip_failed_points=not sizes)
+        operating_failures = failed_operating_points(log) if not sizes else []
         self.cpu_s += cpu
         statistics = point_statistics(log)
         if sorted(statistics) != list(range(len(points))):
@@ -331,6 +465,12 @@ class Oscillator:
         results = []
         for index, waveform in enumerate(waveforms):
             entry = {**statistics[index], "point": points[index], "run": name}
+            if index in operating_failures:
+                print(f"{name}: point {index} {points[index]} found no operating point", flush=True)
+                entry["period"] = None
+                entry["estimate"] = None
+                results.append(entry)
+                continue
             try:
                 time, columns = measure.load_columns(waveform, ["diff"])
                 entry["period"] = counted_period(time, columns["diff"])[0]
@@ -352,7 +492,8 @@ class Oscillator:
         ordered = sorted(set(points))
         results = dict(zip(ordered, self._run_points(ordered)))
 
-        # rerun failed points once at half the step, with the other supply points of their bias
+        # rerun failed points once at half the step and with gmin stepping, with the other supply points of their
+        # bias
         failed = sorted({point[:2] for point, entry in results.items() if entry["period"] is None})
         if failed:
             retry = [point for point in ordered if point[:2] in failed]
@@ -410,7 +551,7 @@ class Oscillator:
         # check every phase on the crossings of the whole run
         reports = re.findall(r"^startup_phase (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
         time, columns = measure.load_columns(self.corner.directory / waveform, ["diff"])
-        edges = measure.rising_edges(time, columns["diff"], 0.0)
+        edges = armed_edges(time, columns["diff"], STARTUP_ARM)
         for number, phase in enumerate(phases):
             if number >= len(reports):
                 raise SimulationError(f"{name}: phase {number} ({phase['kind']}) did not run, see {name}.log")

@@ -3,7 +3,8 @@ import pytest
 
 from blocks import band_overlap, worst_magnitude
 from measure import WaveformError
-from oscillator import band_lines, counted_period, error_line, settling_time
+from oscillator import (armed_edges, band_lines, counted_period, error_line, failed_operating_points, period_estimate,
+                        settling_time)
 
 
 def sine(frequency_hz, duration, phase=0.0, points_per_period=60):
@@ -130,6 +131,55 @@ def test_garbled_crossings_fail(garble):
         settling_time(edges, 0.0)
 
 
+# period estimate
+
+def test_tap_scales_as_the_band_below():
+    print("band 1 middle tap from band 1 low and band 0 low and middle")
+    points = [(0, 0.2, 1.0), (0, 0.3, 1.0), (1, 0.2, 1.0), (1, 0.3, 1.0)]
+    assert period_estimate(points, 3) == "$period_2 * $period_1 / $period_0"
+
+
+def test_first_tap_extends_the_two_bands_below():
+    print("band 2 low tap from bands 1 and 0 at the low tap")
+    points = [(band, vctrl, 1.0) for band in range(3) for vctrl in (0.2, 0.3)]
+    assert period_estimate(points, 4) == "$period_2 * $period_2 / $period_0"
+
+
+def test_estimate_skips_other_supplies():
+    print("pushed points are not used for a nominal point")
+    points = [(0, 0.2, 1.0), (0, 0.2, 1.01), (0, 0.3, 1.0), (0, 0.3, 1.01), (1, 0.2, 1.0), (1, 0.2, 1.01),
+              (1, 0.3, 1.0)]
+    assert period_estimate(points, 6) == "$period_4 * $period_2 / $period_0"
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_no_estimate_without_a_band_below(index):
+    print(f"point {index} of band 0 and one band 1 point")
+    points = [(0, 0.2, 1.0), (0, 0.3, 1.0), (1, 0.2, 1.0)]
+    assert period_estimate(points, index) is None
+
+
+# start-up crossings
+
+def test_wiggle_before_the_ring_starts_is_not_counted():
+    print("4 mV wiggle at 0.8 GHz for 10 ns, then a 0.3 V ring at 4 GHz")
+    time = np.linspace(0, 20e-9, 200001)
+    wiggle = 0.004 * np.sin(2 * np.pi * 0.8e9 * time)
+    ring = 0.3 * np.sin(2 * np.pi * 4e9 * (time - 10e-9))
+    value = np.where(time < 10e-9, wiggle, ring)
+    edges = armed_edges(time, value, 0.1)
+    assert edges[0] > 10e-9
+    assert np.diff(edges) == pytest.approx(250e-12, rel=1e-3)
+    assert edges.size == 39
+
+
+def test_armed_edges_of_a_full_swing_match_the_plain_ones():
+    print("0.3 V sine at 4 GHz")
+    time, value = sine(4e9, 3e-9, phase=np.pi)
+    from measure import rising_edges
+    assert armed_edges(time, value, 0.1) == pytest.approx(rising_edges(time, value, 0.0))
+
+
 # ngspice log
 
 def test_breakpoint_pauses_are_not_failures():
@@ -180,3 +230,14 @@ def test_worst_pushing_is_the_largest_magnitude_in_either_order(table, expected)
     value, where = worst_magnitude(table)
     assert value == pytest.approx(expected[0])
     assert where == expected[1]
+
+
+def test_failed_operating_point_is_found_by_point():
+    print("log of three points, the second without an operating point")
+    log = "\n".join(["Note: Starting source stepping", "oscillator_point 0 6 4E-12 1E-09",
+                     "Warning: source stepping failed", "Error: Transient op failed, timestep too small",
+                     "Error: The operating point could not be simulated successfully.",
+                     "Error: RHS \"length(diff)\" invalid", "oscillator_point 1 0 4E-12 1E-09",
+                     "oscillator_point 2 6 4E-12 1E-09", "run_complete"])
+    assert failed_operating_points(log) == [1]
+    assert failed_operating_points(log.replace("could not", "could")) == []
