@@ -14,11 +14,11 @@ DIVIDES = (12, 14, 16, 18)
 PERIODS = 3
 FIRST_EDGE_CLOCKS = 8
 WARM_UP_CLOCKS = 16
-STEPS_PER_CLOCK = 60
+STEPS_PER_CLOCK = 40
 WAVES = ["divp", "divn", "divclk", "half", "fb"]
 
-# Step at most a 60th of a clock period and 4 ps. With coarser steps the time step collapses on the buffer's
-# fast edges into div2_tspc (at 2.7 ps and up at ff_cold, at 5 ps at tt), as it does in the whole loop.
+# Step at most a 40th of a clock period and 4 ps. The full-size buffer's edges into div2_tspc collapsed the
+# time step at 2.7 ps and up at ff_cold. The sixteenth-size divider buffer runs through at 3.0 ps there.
 LARGEST_STEP = 4e-12
 
 # Release div_rst at a different phase of the clock for each N, because the release is asynchronous to the
