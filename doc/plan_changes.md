@@ -114,17 +114,19 @@ The oscillator part of the blocks bench measures every band at the three taps an
 
 The deck holds bias_gen, vtoi, band_dac, replica_bias, the ring and both buffers, since the buffers are the ring's next stage. The clock buffer drives 20 fF and the divider buffer drives the 0.25 fF that div2_tspc's clock pin takes per edge, with the between-block wire on every net between blocks. The divider itself is left out, because the ring frequency does not depend on it beyond that load and its dynamic nodes slow the operating point. All points of a corner run in one ngspice process with `alterparam` and `reset`.
 
+As built, the oscillator part measures the 48 points at the nominal supply and again at 1.01 of vdd only, 96 points a corner, and its bench differs from the plan in the settings below.
+
 | Item | Setting |
 |---|---|
-| Start | the operating point with `.ic v(clkp)=vdd v(clkn)=vdd/2` |
+| Start | the operating point with `.ic v(clkp)=vdd v(clkn)=vdd/2`, found by source stepping |
 | Settle | 2 rising crossings of clkp - clkn |
 | Count | 3 periods after the settle, from 6 rising crossings in all |
-| Length | chunks of `stop when time` sized from the previous point's period, each followed by a count of the crossings in the waveform, so a slow point takes more chunks, up to 8 |
-| Steps | trap with `trtol=3`, largest step the smaller of a fiftieth of the period and 3 ps |
-| Retry | a point that has not counted its crossings reruns once at half the step, together with the other supply points of its pushing triple, so that each triple shares one step |
-| Failure | a point that fails its retry, a missing crossing count or an error line fails the bench |
+| Length | one pause at 5.9 periods of the point's own estimated period (from the previous tap in its band, scaled as the same taps changed in the band below), and one more a quarter period past the last needed crossing if the count is not done; the 1.01 vdd point takes the nominal point's step and pauses |
+| Steps | trap with `trtol=3`, largest step the smaller of a fiftieth of the period and 3.5 ps |
+| Retry | a point that has not counted its crossings, or whose operating point failed, reruns once at half the step with gmin stepping allowed, together with the other supply point of its bias |
+| Failure | a point that fails its retry, a missing crossing count or any other error line fails the bench |
 
-The 3 ps cap and the retry come from the divider buffer's sub-picosecond edges into its small load, which stop trapezoidal runs at larger steps (see the oscillator time step failure note). Measured per point in the scratch decks:
+The step cap and the retry come from the divider buffer's sub-picosecond edges into its small load, which stop trapezoidal runs at larger steps (see the oscillator time step failure note). Measured per point in the scratch decks:
 
 | Deck | Corner | Step | CPU per point |
 |---|---|---|---|
@@ -138,7 +140,7 @@ Between 1.0 and 1.9 s of each point is the operating point (1000 to 2600 Newton 
 
 ## Bias start-up run
 
-A separate run at every corner starts the oscillator deck with pll_en low, so that bias_gen, replica_bias and the ring are off, raises pll_en through the bench's 1 kOhm at 2 ns, and runs until the ring period has stayed within 1 % of its mean for 20 periods. It then steps the band from 7 to 8, which changes every band bit, at the middle tap, and runs until the same holds again. Each phase runs in 10 ns chunks. The bench fails when the start-up takes longer than 200 ns, which leaves 56 ns of the sequencer's 64-cycle bias wait, or when a band step takes longer than the sequencer's settling wait after a band change. The band steps are run at the worst ends of the regulation loop too: band 0 to 1 at the low tap and band 14 to 15 at the high tap. It prints bias_startup_s (pll_en rising to the last period outside 1 %) and band_settle_s, which go into the model's parameters.
+A separate run at every corner starts the oscillator deck with pll_en low, so that bias_gen, replica_bias and the ring are off, raises pll_en through the bench's 1 kOhm at 2 ns, and runs until the ring period has stayed within 1 % of its mean for 20 periods. It then steps the band from 7 to 8, which changes every band bit, at the middle tap, and runs until the same holds again. Each phase runs in 10 ns chunks. As built, the run checks its criterion every 2 ns, counts a crossing only after clkp - clkn has swung below -0.1 V, and also requires each phase to settle within 3 % of the frequency that the oscillator points measured for its band and tap. The band steps at the window's ends run only with `TXCLK_BAND_STEPS=ends`, for their CPU time. The bench fails when the start-up takes longer than 200 ns, which leaves 56 ns of the sequencer's 64-cycle bias wait, or when a band step takes longer than the sequencer's settling wait after a band change. The band steps are run at the worst ends of the regulation loop too: band 0 to 1 at the low tap and band 14 to 15 at the high tap. It prints bias_startup_s (pll_en rising to the last period outside 1 %) and band_settle_s, which go into the model's parameters.
 
 In scratch runs at tt, band 7 and the middle tap:
 
@@ -152,10 +154,10 @@ The first amplifier bias would not have met the 256 ns wait at every corner, whi
 
 ## Open points
 
-- The amplifier bias (10 kOhm) and compensation (0.5 pF) that start in 70 ns were not used for the pushing runs, and their stability was seen only in the band step at tt.
-- band_dac and vtoi are to be rebuilt for the unit law and the 0.05 %/% supply sensitivity, and the oscillator bench runs once they are.
+- The blocks are now built, and the README gives what the benches measure on them. The ring's pushing with isum held is larger than these figures, up to +0.26 %/% at ss_cold and 250 uA, because the figures above included the test mirror's output conductance (sixth supply pushing attempt). With the built band_dac the oscillator bench measures the whole.
+- band_dac and vtoi reach 0.060 %/% at ss_hot against the 0.05 %/% share, and vtoi's input noise is about ten times the 3.7 nV per root hertz that its jitter share assumes (bias chain deck).
 - The pump's current law, the loop filter's noise line and the leakage line follow from the threefold gain, and belong to the pump and the model.
-- The oscillator bench's cost is about twice the aim even with the savings above.
+- The blocks bench costs about 7 CPU-minutes a corner at tt, above the architecture's 6.
 
 ## Loop filter and pump law
 
