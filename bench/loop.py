@@ -9,6 +9,8 @@ import measure
 import measure_loop
 import run_model
 from divider import divider_errors
+from merge_parallel import merge_cells
+from pump_current import pump_currents
 from oscillator import Oscillator
 from spice_run import SimulationError, run_deck
 from stimulus import code_bits, n_select
@@ -23,6 +25,11 @@ LOCK_WINDOW = 50
 LOCK_FINAL = 10
 LOCK_TOLERANCE = 10e-12
 MAX_STEP = 5e-12
+
+# The closed-loop runs take the cells with each group of identical degenerated branches merged into one
+# device, which is exact without mismatch and halves the settling run's CPU, since the pump's nine
+# instances a source position dominate it. The merged pump must give the cell's currents at every code.
+MERGED_CURRENT_TOLERANCE = 1e-3
 DIVIDER_RELEASE = 2e-9
 
 # Step the whole transistor loop at 4 ps or less, a 62nd of the ring period, because a step rejected on the
@@ -165,6 +172,21 @@ def settling_cycles(model_errors, most=LOOP_CYCLES):
     return int(min(most, max(MODEL_CYCLES + LOCK_FINAL, round(1.2 * last) + LOCK_WINDOW))), last
 
 
+def merged_netlist(corner, parameters):
+    """The cells with their parallel branches merged, after checking the merged pump against the cell's currents."""
+    netlist, removed = merge_cells(corner.netlist, corner.directory)
+    merged = pump_currents(corner, parameters["taps_v"][1], netlist=netlist, name="pump_current_merged")
+    worst = 0.0
+    for switch in ("up", "dn"):
+        cell = np.asarray(parameters[f"pump_{switch}_a"])
+        worst = max(worst, float(np.max(np.abs(np.asarray(merged[switch]) / cell - 1))))
+    print(f"merged netlist: {removed} elements removed, pump currents within {worst:.2e} of the cell's", flush=True)
+    if not worst <= MERGED_CURRENT_TOLERANCE:
+        raise SimulationError(f"the merged pump's current differs from the cell's by {worst:.2e}, "
+                              f"more than {MERGED_CURRENT_TOLERANCE:g}")
+    return netlist
+
+
 def first_feedback_edge(corner, codes, stage):
     """With the detector held in reset, the time of the divider's first edge after its release."""
     closed_loop(corner, codes, cycles=None, stage=stage)
@@ -198,6 +220,7 @@ def main(corner):
         main_bringup(corner)
         return
     codes = preset(corner)
+    codes["netlist"] = merged_netlist(corner, codes["parameters"])
     print(f"kvco_ghz_per_v = {codes['kvco'] / 1e9:.4f}")
     print(f"band = {codes['band']}")
     print(f"trim = {codes['trim']}")
@@ -304,4 +327,4 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
     name = ("open_loop_" if cycles is None else "closed_loop_") + stage
     max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
     control = [f"save {waves}", f"tran 2p {stop:.4e} 0 {max_step:.1e}", f"wrdata {name}.txt {waves}"]
-    return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params)
+    return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, netlist=codes.get("netlist"))

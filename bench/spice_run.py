@@ -40,8 +40,8 @@ BEHAVIOURAL = BENCH / "behavioural.sp"
 STIMULUS = BENCH / "stimulus.sp"
 
 
-def deck_text(corner, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS):
-    includes = [f".include {path}" for path in (corner.header, corner.netlist, STIMULUS, *levels, *extra)]
+def deck_text(corner, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS, netlist=None):
+    includes = [f".include {path}" for path in (corner.header, netlist or corner.netlist, STIMULUS, *levels, *extra)]
     settings = {"mismatch": 0, **(params or {})}
     return "\n".join([
         f"* {title}",
@@ -76,7 +76,7 @@ class RunStatistics:
         self.iterations = int(number("Transient iterations"))
 
 
-def run_deck(corner, name, deck, control, params=None, solver="klu"):
+def run_deck(corner, name, deck, control, params=None, solver="klu", netlist=None):
     """Run a plain bench deck from bench/ with the corner's models and cells, its .param values set by params.
 
     The deck's own .param lines give the defaults, and the lines written after its include override them.
@@ -85,10 +85,10 @@ def run_deck(corner, name, deck, control, params=None, solver="klu"):
     if not path.is_file():
         raise SimulationError(f"bench deck {path} does not exist")
     title = path.read_text().splitlines()[0].lstrip("* ").strip()
-    return run(corner, name, title, "", control, extra=(path,), solver=solver, params=params, levels=())
+    return run(corner, name, title, "", control, extra=(path,), solver=solver, params=params, levels=(), netlist=netlist)
 
 
-def run(corner, name, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS):
+def run(corner, name, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS, netlist=None):
     """Write a deck in the corner's folder, run ngspice on it and return (log text, statistics, cpu seconds).
 
     KLU keeps the whole loop's transient from collapsing its time step at divider edges, where the default
@@ -97,7 +97,9 @@ def run(corner, name, title, body, control, extra=(), solver="klu", params=None,
     """
     deck = corner.directory / f"{name}.sp"
     log_path = corner.directory / f"{name}.log"
-    deck.write_text(deck_text(corner, title, body, control, extra, solver, params, levels))
+    if netlist is not None and (params or {}).get("mismatch", 0) != 0:
+        raise SimulationError(f"{name}: a merged netlist holds only without mismatch")
+    deck.write_text(deck_text(corner, title, body, control, extra, solver, params, levels, netlist))
     print(f"running {name} at {corner.name}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log_file:

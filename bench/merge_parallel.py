@@ -1,0 +1,118 @@
+"""Parallel branch merging for runs without mismatch"""
+
+import re
+from pathlib import Path
+from collections import defaultdict
+
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", re.M | re.S | re.I)
+NFIN = re.compile(r"\bnfin=(\d+)\b")
+
+
+class MergeError(ValueError):
+    pass
+
+
+def scaled(value, factor, operation):
+    """A SPICE value or {expression} divided or multiplied by an integer factor, as an expression."""
+    inner = value[1:-1] if value.startswith("{") and value.endswith("}") else value
+    return f"{{({inner}){operation}{factor}}}"
+
+
+def merge_body(ports, body):
+    """One subcircuit body with every group of identical degenerated branches merged into one.
+
+    A branch is a transistor whose source node is private to it, one resistor from that node and any
+    capacitors on it. Branches that agree in every other node and value carry equal currents when
+    mismatch is off, so a group of k becomes its first member with k times the fins, the resistor
+    divided by k and the capacitors multiplied by k. Returns (body, number of elements removed).
+    """
+    lines = body.splitlines()
+    elements = []
+    for index, line in enumerate(lines):
+        code = line.split("$")[0].strip()
+        if code and code[0] not in "*.+":
+            elements.append((index, code.split()))
+    uses = defaultdict(list)
+    for index, tokens in elements:
+        kind = tokens[0][0].upper()
+        nodes = tokens[1:5] if kind == "N" else tokens[1:3] if kind in "RC" else tokens[1:-1]
+        for node in nodes:
+            uses[node].append((index, tokens))
+
+    groups = defaultdict(list)
+    for index, tokens in elements:
+        if tokens[0][0].upper() != "N" or len(tokens) < 6:
+            continue
+        source = tokens[3]
+        if source in ports or source in ("0", "vss", "vdd"):
+            continue
+        others = [(other, words) for other, words in uses[source] if other != index]
+        resistors = [(other, words) for other, words in others if words[0][0].upper() == "R"]
+        capacitors = [(other, words) for other, words in others if words[0][0].upper() == "C"]
+        if len(resistors) != 1 or len(resistors) + len(capacitors) != len(others):
+            continue
+        resistor = resistors[0][1]
+        far = resistor[2] if resistor[1] == source else resistor[1]
+        key = (tokens[1], tokens[2], tokens[4], " ".join(tokens[5:]), far, resistor[3],
+               tuple(sorted(words[3] for _, words in capacitors)))
+        groups[key].append((index, resistors[0][0], [other for other, _ in capacitors]))
+
+    removed = set()
+    replaced = {}
+    for members in groups.values():
+        if len(members) < 2:
+            continue
+        count = len(members)
+        first, resistor, capacitors = members[0]
+        device = lines[first].split("$")[0].split()
+        match = NFIN.search(" ".join(device))
+        if not match:
+            raise MergeError(f"{device[0]} has no nfin to scale")
+        replaced[first] = NFIN.sub(f"nfin={int(match.group(1)) * count}", " ".join(device))
+        words = lines[resistor].split("$")[0].split()
+        replaced[resistor] = " ".join(words[:3] + [scaled(words[3], count, "/")])
+        for capacitor in capacitors:
+            words = lines[capacitor].split("$")[0].split()
+            replaced[capacitor] = " ".join(words[:3] + [scaled(words[3], count, "*")])
+        for _, other_resistor, other_capacitors in members[1:]:
+            removed.update([_ for _ in (other_resistor, *other_capacitors)])
+        removed.update(index for index, _, _ in members[1:])
+
+    kept = [replaced.get(index, line) for index, line in enumerate(lines) if index not in removed]
+    return "\n".join(kept), len(removed)
+
+
+def merge_netlist(text):
+    """Every subcircuit of a netlist with its identical degenerated branches merged. Returns (text, removed)."""
+    total = 0
+
+    def merge(match):
+        nonlocal total
+        ports = [port for port in match.group(2).split() if "=" not in port]
+        body, removed = merge_body(ports, match.group(3))
+        total += removed
+        return f".subckt {match.group(1)} {match.group(2)}\n{body}\n.ends"
+
+    return SUBCIRCUIT.sub(merge, text), total
+
+
+def merge_cells(netlist, directory):
+    """A copy of a cells netlist of .include lines, each included file merged, written in directory.
+
+    Returns (path of the new cells netlist, elements removed).
+    """
+    lines, total = [], 0
+    for line in netlist.read_text().splitlines():
+        include = re.match(r'^\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        if not include:
+            lines.append(line)
+            continue
+        source = Path(include.group(1))
+        merged, removed = merge_netlist(source.read_text())
+        target = directory / f"merged_{source.name}"
+        target.write_text(merged + "\n")
+        lines.append(f'.include "{target}"')
+        total += removed
+    path = directory / "cells_merged.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, total

@@ -1,0 +1,47 @@
+import pytest
+
+from merge_parallel import MergeError, merge_netlist
+
+BRANCHES = """.subckt cell out bias vss
+Na_1 out bias a_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight
+Ra_1 a_1 vss {100k*res_scale} $ degeneration
+Cw_a_1 a_1 vss {wire_local*wire_scale*cap_scale}
+Na_2 out bias a_2 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight
+Ra_2 a_2 vss {100k*res_scale} $ degeneration
+Cw_a_2 a_2 vss {wire_local*wire_scale*cap_scale}
+Na_3 out bias a_3 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight
+Ra_3 a_3 vss {100k*res_scale} $ degeneration
+Cw_a_3 a_3 vss {wire_local*wire_scale*cap_scale}
+Nb_1 out bias b_1 vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ other weight
+Rb_1 b_1 vss {200k*res_scale} $ degeneration
+.ends
+"""
+
+
+def test_identical_branches_become_one_with_their_sum():
+    merged, removed = merge_netlist(BRANCHES)
+    print(merged)
+    assert removed == 6
+    lines = merged.splitlines()
+    assert "Na_1 out bias a_1 vss nmos_lvt l=42n nfin=12 delvtrand={mismatch*agauss(0,vth_sigma,1)}" in lines
+    assert "Ra_1 a_1 vss {(100k*res_scale)/3}" in lines
+    assert "Cw_a_1 a_1 vss {(wire_local*wire_scale*cap_scale)*3}" in lines
+    assert not any(line.startswith(("Na_2", "Ra_3", "Cw_a_2")) for line in lines)
+
+
+def test_a_different_branch_is_kept_apart():
+    merged, _ = merge_netlist(BRANCHES)
+    assert "Nb_1 out bias b_1 vss nmos_lvt l=42n nfin=2" in merged
+    assert "Rb_1 b_1 vss {200k*res_scale}" in merged
+
+
+def test_branches_with_a_shared_source_are_not_merged():
+    shared = BRANCHES.replace("a_2 vss nmos_lvt", "a_1 vss nmos_lvt")
+    merged, removed = merge_netlist(shared)
+    assert "Na_2 out bias a_1" in merged
+    assert removed == 0
+
+
+def test_a_branch_without_fins_fails():
+    with pytest.raises(MergeError):
+        merge_netlist(BRANCHES.replace("nfin=4", "w=4"))
