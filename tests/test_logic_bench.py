@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -127,9 +128,24 @@ def test_provisional_case_without_a_plan_figure_fails(monkeypatch):
 
 
 @pytest.mark.parametrize("corner", make_cases.CORNERS)
-def test_committed_case_is_what_the_generator_writes(corner):
+def test_committed_case_names_the_run_it_was_written_from(corner):
     committed = logic.corner_parameters(corner)
+    generated = committed["generated"]
+    print(f"{corner}: {generated}")
+    assert generated.startswith("by model/make_cases.py from ") and "provisional" not in generated
+    assert f"bench blocks, corner {corner}, commit " in generated
+    assert committed["corner"] == corner and committed["source"]["corner"] == corner
+    for key in ("vdd", "reference_hz", "taps_v", "oscillator_hz", "pushing_per_pct", "pump_up_a", "pump_dn_a",
+                "pump_leakage_a", "filter", "pfd_overlap_s", "divider_delay_s", "force_resistance_ohm",
+                "bias_startup_s", "band_settle_s"):
+        assert key in committed, key
+    assert np.shape(committed["oscillator_hz"]) == (16, 3) and np.shape(committed["pushing_per_pct"]) == (16, 3)
+
+
+@pytest.mark.parametrize("corner", make_cases.CORNERS)
+def test_provisional_case_is_what_the_generator_writes(corner, tmp_path):
     expected = make_cases.provisional(corner)
+    committed = json.loads(json.dumps(expected))
     assert committed["generated"].startswith("by model/make_cases.py") and "provisional" in committed["generated"]
     for key, value in expected.items():
         if key in ("generated", "source"):
