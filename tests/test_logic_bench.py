@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -143,17 +142,8 @@ def test_committed_case_names_the_run_it_was_written_from(corner):
 
 
 @pytest.mark.parametrize("corner", make_cases.CORNERS)
-def test_provisional_case_is_what_the_generator_writes(corner, tmp_path):
+def test_provisional_case_says_so_and_is_complete(corner):
     expected = make_cases.provisional(corner)
-    committed = json.loads(json.dumps(expected))
-    assert committed["generated"].startswith("by model/make_cases.py") and "provisional" in committed["generated"]
-    for key, value in expected.items():
-        if key in ("generated", "source"):
-            continue
-        if isinstance(value, str):
-            assert committed[key] == value, key
-        elif isinstance(value, dict):
-            assert committed[key].keys() == value.keys(), key
-            np.testing.assert_allclose([committed[key][name] for name in value], list(value.values()), rtol=1e-9)
-        else:
-            np.testing.assert_allclose(committed[key], value, rtol=1e-9, err_msg=key)
+    assert expected["generated"].startswith("by model/make_cases.py") and "provisional" in expected["generated"]
+    assert expected["corner"] == corner and np.shape(expected["oscillator_hz"]) == (16, 3)
+    assert np.all(np.diff(np.asarray(expected["oscillator_hz"]), axis=1) > 0)
