@@ -82,15 +82,44 @@ def merge_body(ports, body):
     return "\n".join(kept), len(removed)
 
 
+def merge_devices(body):
+    """One subcircuit body with every group of identical transistors on the same four nodes merged into one
+    with the summed fins. Returns (body, number of elements removed)."""
+    lines = body.splitlines()
+    groups = {}
+    for index, line in enumerate(lines):
+        code = line.split("$")[0].strip()
+        if not code or code[0].upper() != "N":
+            continue
+        tokens = code.split()
+        groups.setdefault((tuple(tokens[1:5]), " ".join(tokens[5:])), []).append(index)
+    removed, replaced = set(), {}
+    for members in groups.values():
+        if len(members) < 2:
+            continue
+        first = lines[members[0]].split("$")[0].split()
+        match = NFIN.search(" ".join(first))
+        if not match:
+            raise MergeError(f"{first[0]} has no nfin to scale")
+        replaced[members[0]] = NFIN.sub(f"nfin={int(match.group(1)) * len(members)}", " ".join(first))
+        removed.update(members[1:])
+    kept = [replaced.get(index, line) for index, line in enumerate(lines) if index not in removed]
+    return "\n".join(kept), len(removed)
+
+
 def merge_netlist(text):
-    """Every subcircuit of a netlist with its identical degenerated branches merged. Returns (text, removed)."""
+    """Every subcircuit of a netlist with its identical degenerated branches and parallel devices merged.
+
+    Returns (text, elements removed).
+    """
     total = 0
 
     def merge(match):
         nonlocal total
         ports = [port for port in match.group(2).split() if "=" not in port]
         body, removed = merge_body(ports, match.group(3))
-        total += removed
+        body, parallel = merge_devices(body)
+        total += removed + parallel
         return f".subckt {match.group(1)} {match.group(2)}\n{body}\n.ends"
 
     return SUBCIRCUIT.sub(merge, text), total

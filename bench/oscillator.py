@@ -7,6 +7,7 @@ import subprocess
 import numpy as np
 
 import measure
+from merge_parallel import merge_cells
 from spice_run import BENCH, SimulationError, deck_text
 
 SETTLE_CROSSINGS = 2
@@ -55,6 +56,11 @@ STARTUP_OPTIONS = "option trtol=3"
 # Start the points with the ring off balance. The start-up run has no such kick, because with the bias off
 # no operating point holds the ring nodes apart, and the ring starts from the solver's own asymmetry.
 POINT_KICK = ".ic v(clkp)={vdd*supply_scale} v(clkn)={0.5*vdd*supply_scale}"
+
+# The points and the start-up run take the cells with their parallel devices and degenerated branches merged,
+# which is exact without mismatch and removes about a seventh of the deck's transistors. The first point of
+# every oscillator is measured on the cells as drawn too, and the two must agree.
+MERGED_TOLERANCE = 1e-3
 
 ERROR_PATTERNS = (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: ")
 
@@ -144,7 +150,7 @@ def failed_operating_points(log):
     return sorted(index for index, text in point_segments(log).items() if OPERATING_POINT_FAILURE in text)
 
 
-def run_deck(corner, name, deck, control, body="", params=None, skip_failed_points=False):
+def run_deck(corner, name, deck, control, body="", params=None, skip_failed_points=False, netlist=None):
     """Run a bench deck with stop breakpoints and return (log, cpu seconds).
 
     With skip_failed_points, the error lines of an oscillator point whose operating point failed are left to
@@ -155,7 +161,7 @@ def run_deck(corner, name, deck, control, body="", params=None, skip_failed_poin
     deck_path = corner.directory / f"{name}.sp"
     log_path = corner.directory / f"{name}.log"
     deck_path.write_text(deck_text(corner, title, body, control, extra=(path,), solver="sparse", params=params,
-                                   levels=()))
+                                   levels=(), netlist=netlist))
     print(f"running {name} at {corner.name}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log_file:
@@ -447,8 +453,11 @@ class Oscillator:
         self.runs = 0
         self.cpu_s = 0.0
         self.statistics = []
+        self.netlist, removed = merge_cells(corner.netlist, corner.directory)
+        self.checked = False
+        print(f"oscillator runs on the cells with {removed} parallel elements merged", flush=True)
 
-    def _run_points(self, points, sizes=None):
+    def _run_points(self, points, sizes=None, merged=True):
         """One ngspice run over points, returning the counted period of each point or None.
 
         sizes gives (step, chunk) for each point, and marks the retry. Without it, each point is sized from the
@@ -468,7 +477,7 @@ class Oscillator:
             options = RETRY_OPTIONS if sizes else POINT_OPTIONS
             control += point_lines(index, point, step, chunk, same_bias, waveform, estimate, options)
         log, cpu = run_deck(self.corner, name, "oscillator.sp", "\n".join(control), body=POINT_KICK,
-                            skip_failed_points=not sizes)
+                            skip_failed_points=not sizes, netlist=self.netlist if merged else None)
         operating_failures = failed_operating_points(log) if not sizes else []
         self.cpu_s += cpu
         statistics = point_statistics(log)
@@ -519,7 +528,22 @@ class Oscillator:
                 if entry["period"] is None:
                     raise SimulationError(f"oscillator point {point} counted no period at half the step either")
                 results[point] = entry
+        if not self.checked:
+            self.check_merged(ordered[0], 1 / results[ordered[0]]["period"])
         return [1 / results[point]["period"] for point in points]
+
+    def check_merged(self, point, frequency):
+        """Measure a point on the cells as drawn and hold the merged cells' frequency to it."""
+        entry = self._run_points([point], merged=False)[0]
+        if entry["period"] is None:
+            raise SimulationError(f"oscillator point {point} counted no period on the cells as drawn")
+        difference = frequency * entry["period"] - 1
+        print(f"merged cells at band {point[0]}, {point[1]:.4f} V: {difference:+.2e} against the cells as drawn",
+              flush=True)
+        if not abs(difference) <= MERGED_TOLERANCE:
+            raise SimulationError(f"the merged cells move the frequency by {difference:+.2e}, more than "
+                                  f"{MERGED_TOLERANCE:g}")
+        self.checked = True
 
     def cpu_report(self):
         """Mean CPU split of the points run so far, in seconds per point."""
@@ -559,7 +583,7 @@ class Oscillator:
         waveform = f"{name}.txt"
         (self.corner.directory / waveform).unlink(missing_ok=True)
         control = [f"set vdd_level = {self.corner.vdd}", *startup_lines(phases, step, waveform)]
-        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control))
+        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control), netlist=self.netlist)
         self.cpu_s += cpu
 
         # check every phase on the crossings of the whole run

@@ -35,13 +35,29 @@ def test_a_different_branch_is_kept_apart():
     assert "Rb_1 b_1 vss {200k*res_scale}" in merged
 
 
-def test_branches_with_a_shared_source_are_not_merged():
+def test_branches_with_a_shared_source_keep_their_resistors():
     shared = BRANCHES.replace("a_2 vss nmos_lvt", "a_1 vss nmos_lvt")
     merged, removed = merge_netlist(shared)
-    assert "Na_2 out bias a_1" in merged
-    assert removed == 0
+    print(merged)
+    assert "Ra_1 a_1 vss {100k*res_scale}" in merged and "Ra_3 a_3 vss {100k*res_scale}" in merged
+    assert "Na_1 out bias a_1 vss nmos_lvt l=42n nfin=8" in merged and "Na_2" not in merged
+    assert removed == 1
 
 
 def test_a_branch_without_fins_fails():
     with pytest.raises(MergeError):
         merge_netlist(BRANCHES.replace("nfin=4", "w=4"))
+
+
+def test_parallel_devices_become_one_with_their_fins_summed():
+    cell = """.subckt copies out gate vdd
+Nunit_0 out gate vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ unit
+Nunit_1 out gate vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ unit
+Nother other gate vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ unit elsewhere
+.ends
+"""
+    merged, removed = merge_netlist(cell)
+    print(merged)
+    assert removed == 1
+    assert "Nunit_0 out gate vdd vdd pmos_lvt l=42n nfin=32" in merged
+    assert "Nunit_1" not in merged and "Nother other gate vdd vdd pmos_lvt l=42n nfin=16" in merged
