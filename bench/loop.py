@@ -327,4 +327,15 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
     name = ("open_loop_" if cycles is None else "closed_loop_") + stage
     max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
     control = [f"save {waves}", f"tran 2p {stop:.4e} 0 {max_step:.1e}", f"wrdata {name}.txt {waves}"]
-    return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, netlist=codes.get("netlist"))
+    try:
+        return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, netlist=codes.get("netlist"))
+    except SimulationError:
+        log = (corner.directory / f"{name}.log").read_text(errors="replace")
+        if stage != "full" or "operating point could not be simulated" not in log:
+            raise
+
+    # KLU finds no operating point for the whole loop at ss_cold, where the default solver does and then runs the
+    # transient too now that the divider buffer's edges are slower.
+    print(f"{name}: no operating point with KLU, rerunning with the default solver", flush=True)
+    return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, solver="sparse",
+                    netlist=codes.get("netlist"))
