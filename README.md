@@ -2,7 +2,11 @@
 
 nestring-txclk is the transmit clock PLL of a multi-lane serial PHY. It multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to a half-rate clock of 3.0, 3.5, 4.0 or 4.5 GHz, for line rates of 6 to 9 Gb/s. It is a pre-layout design on the ASAP7 predictive FinFET models, low-threshold devices only, for 0.7 V ±5 % and -40 to 125 °C.
 
-The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply, and serializer ripple on vdd cancels to first order without a regulator. The first cut does not reach that aim yet, and its measured supply pushing is in the results below. Coarse frequency comes from 16 tail-current bands and fine frequency from the control voltage. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump trimmed in 16 steps and a series R-C filter with a shunt C.
+The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.21 %/% at any corner without a regulator.
+
+Coarse frequency comes from 16 bands and fine frequency from the control voltage. vtoi turns vctrl into one unit current, I_f + G·vctrl, where I_f copies the constant-gm reference and G comes from a resistor, and band_dac mirrors that unit 6 + band times into the ring's tail reference. Because vctrl tunes a fixed fraction of every band, Kvco/N stays between 0.37 and 0.56 GHz/V at every corner and N, and the pump trim absorbs the rest. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (3.33 kOhm, 57 pF) with a 3.9 pF shunt.
+
+The control logic starts the bias, finds the band by a binary search over 64-cycle windows, sets the pump trim from two 256-cycle counts at the ends of the control window, then releases the loop and watches for lock and loss of lock. It is synthesisable SystemVerilog in `rtl/`, described with its ports and sequence in `rtl/README.md`.
 
 ## Block diagram
 
@@ -12,78 +16,117 @@ The oscillator is a four-stage differential ring of source-coupled pairs with sy
  fb ───►└─────┘       └──────┘  │    └─────────────┘
   ▲                  trim ▲     ├───► vctrl_force (calibration taps)
   │                       │     ▼
-  │                 vbn_pump ┌──────┐ isum ┌──────────────┐ vtail, vbp ┌──────────────┐
-  │                       │  │ vtoi │─────►│ replica_bias │───────────►│ ring, four   │
-  │                       │  └──────┘  ┌──►└──────────────┘            │ delay_cells  │
-  │   ┌──────────┐        │   band ──► band_dac                        └──────┬───────┘
-  │   │ bias_gen │── vbn ─┴────────────────┘                                  │
-  │   └──────────┘                                      clk_out 20 fF ◄── buffer ◄─┤
-  │   ┌──────────┐   ┌───────────┐   ┌────────┐                                  │
-  └───│ prog_div │◄──│ div2_tspc │◄──│ buffer │◄─────────────────────────────────┘
-      │ ÷6 to ÷9 │   └───────────┘   └────────┘
+  │                vbn_pump ┌──────┐ vunit ┌──────────┐ isum ┌──────────────┐ vtail, vbp ┌──────────────┐
+  │                       │ │ vtoi │──────►│ band_dac │─────►│ replica_bias │───────────►│ ring, four   │
+  │                       │ └──────┘       └──────────┘      └──────────────┘            │ delay_cells  │
+  │   ┌──────────┐        │     ▲  band ──────►┘                                         └──────┬───────┘
+  │   │ bias_gen │── vbn ─┴─────┘                                                               │
+  │   └──────────┘                                                  clk_out 20 fF ◄── buffer ◄──┤
+  │   ┌──────────┐   ┌───────────┐   ┌──────────────────┐                                       │
+  └───│ prog_div │◄──│ div2_tspc │◄──│ buffer, drive/16 │◄──────────────────────────────────────┘
+      │ ÷6 to ÷9 │   └───────────┘   └──────────────────┘
       └──────────┘
 ```
 
-Each leaf block is one hand-written subcircuit in `spice/`, with the reason for each size beside the device. `spice/ring.sp` and `spice/txclk_pll.sp` are the levels above. The control logic (band search, gain trim, lock detection, registers) is planned as synthesisable SystemVerilog and is not built yet.
+Each leaf block is one hand-written subcircuit in `spice/`, with the reason for each size beside the device. `spice/ring.sp` and `spice/txclk_pll.sp` are the levels above: `txclk_core` holds the bias, detector, pump, filter and force, `txclk_vco` the bias chain, ring and both buffers, and `txclk_oscillator` the VCO with its dividers. The divider buffer is the clock buffer with its output stages scaled to a sixteenth for its small load.
+
+## Registers
+
+| Register | Address | Bits | Access |
+|---|---|---|---|
+| ID | 0x0 | 0x71 | read |
+| CTRL | 0x1 | 0 start (clears itself), 2:1 n_sel, 3 manual, 4 auto_recal | read and write |
+| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done | read, write 1 to clear bits 1 and 2 |
+| BAND | 0x3 | 3:0 band found, or the band for manual mode | read and write |
+| TRIM | 0x4 | 3:0 trim found, or the trim for manual mode | read and write |
+| COUNT | 0x5 | low byte of the last window count | read |
+| DELTA | 0x6 | last gain count difference, 0 to 255 | read |
+
+You start a calibration by writing CTRL with start set and the n_sel you want. lock is set after six windows of exactly 64 in a row, and fail is set when the ring cannot reach the rate at band 0 or band 15.
 
 ## Results
 
-Every figure below comes from a simulation of the schematic netlists in ngspice 45 with mismatch off. No layout exists yet, and nothing here is from the model, which is not built yet. Each figure names its run as bench, corner and commit. The rows that are not met or not built yet are listed in `signoff/pending`.
+Every figure below is from ngspice 45 on the schematic netlists with mismatch off, except offset_mismatch (20 mismatch seeds) and the rows marked model, which come from the real-number model around the RTL with parameters measured on the transistors in the same bench at the same corner. No layout exists yet. Each figure names its run as bench, corner and commit. What is not met or not built is listed in `signoff/pending`.
 
-The figures at tt come from `make tuning` and `make loop`. The other corners come from the clean-clone CI run of commit 6414aa4 (`signoff run signoff/txclk.toml`), which gave the same figures at tt.
+### Blocks bench
 
-| Figure | Value at tt | Limit | Source | Run (bench, corner, commit) |
-|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.29 vdd | 2.020 GHz | at most 3.0 GHz | schematic | blocks (oscillator part), tt, 6414aa4 |
-| Highest frequency, band 15 at 0.64 vdd | 5.673 GHz | at least 4.5 GHz | schematic | blocks (oscillator part), tt, 6414aa4 |
-| Smallest overlap of adjacent bands | 59.2 % | at least 10 % | schematic | blocks (oscillator part), tt, 6414aa4 |
-| Supply pushing, worst band (band 15) | 0.617 %/% (not met) | at most 0.25 %/% | schematic | blocks (oscillator part), tt, 6414aa4 |
-| Oscillator gain at lock, band 7 | 2.172 GHz/V | none | schematic | loop, tt, 5c6d32d |
-| Band and trim chosen for N = 16 | band 7, trim 6 | none | schematic | loop, tt, 5c6d32d |
-| Lock from a 400 ps reference lead | locked | locked | schematic, settling and in-lock runs | loop, tt, 5c6d32d |
-| Static phase error | 7.91 ps | at most 40 ps | schematic, settling run | loop, tt, 5c6d32d |
-| Feedback edges in 10 cycles on transistors | one in every reference period | one each | schematic, in-lock run | loop, tt, 5c6d32d |
-| vc1 change for a 50 ps reference lead | +0.350 mV | positive | schematic, in-lock run | loop, tt, 5c6d32d |
-| Analog power in lock, 4 GHz, buffer into 20 fF | 0.688 mW | at most 20 mW | schematic, in-lock run | loop, tt, 5c6d32d |
+The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. The runs below are `signoff sim signoff/txclk.toml blocks` at the five corners, started at commit acdb8da. The parameter files of those runs carry the commit that was checked out when they were written (94e778e, and 4d42149 at ss_cold), whose changes after acdb8da touch only the loop bench, the netlist merger and the documents.
 
-| Corner | Band, trim | Gain at lock | Static phase error | Locked | Power | fmin, fmax | Overlap | Pushing |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7, 6 | 2.17 GHz/V | 7.91 ps | yes | 0.688 mW | 2.02, 5.67 GHz | 59 % | 0.62 %/% |
-| ss_hot | 9, 15 | 0.90 GHz/V | 6.56 ps | yes | 0.768 mW | 2.11, 4.58 GHz | 41 % | 1.21 %/% |
-| ss_cold | 12, 7 | 1.88 GHz/V | 8.93 ps | yes | 0.592 mW | not measured | not measured | not measured |
-| ff_cold | 5, 2 | 3.40 GHz/V | 7.27 ps | yes | 0.669 mW | 2.20, 6.65 GHz | 70 % | 0.33 %/% |
-| ff_hot | 2, 4 | 2.59 GHz/V | 7.48 ps | yes | 0.798 mW | 2.998, 7.24 GHz | 48 % | 0.60 %/% |
+| Corner | fmin (GHz) | fmax (GHz) | Margin below 3.0 GHz | Margin above 4.5 GHz | Least band overlap | Worst pushing (%/%) | Bias start-up | Band step 7 to 8 | Divider errors | loop_bw_mhz | phase_margin_deg | lock_time_us | Band/trim at N = 12, 14, 16, 18 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.519 | 6.572 | 49.4 % | 46.1 % | 78.5 % | 0.126 | 69.7 ns | 6.2 ns | 0 | 4.26 | 61.3 | 5.51 | 4/4 6/4 8/4 10/5 |
+| ss_hot | 1.677 | 5.949 | 44.1 % | 32.2 % | 76.4 % | 0.176 | 72.7 ns | 5.9 ns | 0 | 4.32 | 61.2 | 5.51 | 4/6 6/6 9/6 11/6 |
+| ss_cold | 1.172 | 5.559 | 61.0 % | 23.5 % | 79.8 % | 0.204 | 93.2 ns | 7.5 ns | 0 | 4.20 | 61.1 | 5.51 | 7/3 9/4 12/4 15/4 |
+| ff_cold | 1.605 | 7.696 | 46.5 % | 71.0 % | 80.4 % | 0.099 | 63.1 ns | 10.4 ns | 0 | 4.55 | 59.6 | 5.51 | 3/3 4/4 6/4 8/4 |
+| ff_hot | 2.354 | 8.389 | 21.5 % | 86.4 % | 76.7 % | 0.084 | 44.6 ns | 4.9 ns | 0 | 4.62 | 61.4 | 5.81 | 0/6 2/5 3/6 5/6 |
 
-Every figure in the corner table is schematic, from the loop bench and the oscillator part of the blocks bench in that CI run. Static phase error is from the settling run and power from the in-lock run. The oscillator bench stopped at ss_cold, because band 0 at the low tap was too slow to give ten ring periods in its 5.5 ns window. Supply pushing misses its limit at every corner measured. The loop at ss_hot locks with trim 15, the largest current that the trim table holds, because the measured gain there is less than half of tt's.
+The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value, and it is worst at band 15 and the high tap at every corner. The trim lands on codes 3 to 6, which leaves three codes below and nine above at every corner and N. The start-up is far inside the sequencer's 256 ns bias wait, and every band step inside its 32 ns settling wait.
 
-The loop bench runs the specification's two runs, because the whole loop on transistors takes far more than 25 CPU minutes a corner. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator runs at the same corner. It runs 250 reference cycles. The in-lock run puts every block on transistors for ten reference cycles, starting from the locked control voltage. At tt the settling run took 847 s of CPU for 203 142 steps, and the in-lock run took 257 s for 20 290 steps and 65 423 Newton iterations. The whole loop on transistors was run once at tt for 250 reference cycles at most 2 ps a step (netlists of commit 81d16be, before div2_tspc ran through reset). It locked with a static phase error of 11.1 ps and drew 0.687 mW, after 6707 s of CPU, 503 120 steps and 1 628 502 Newton iterations. The bring-up from behavioural blocks is in `doc/bringup.md`, the tuning curves are in `doc/tuning_tt.png`, and the design review is in `doc/design_review.rst`.
+### Loop bench
+
+The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches merged into one device (the pump's nine instances of every source position and bias_gen's nine pump diodes). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
+
+| Corner | Run | Band, trim | Kvco at lock | Settling cycles | Locked | static_phase_error_ps | model_error_pct | Count errors, vc1 change | power_mw |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | loop, tt, 94e778e | 8, 4 | 7.38 GHz/V | 199 | yes | 7.94 | 6.38 | 0, +0.044 mV | 1.621 |
+| ss_hot | loop, ss_hot, aaae160 | 9, 6 | 6.70 GHz/V | 204 | yes | 8.75 | 4.92 | 0, +0.083 mV | 1.493 |
+SS_COLD_ROW
+| ff_cold | loop, ff_cold, aaae160 | 6, 4 | 7.81 GHz/V | 168 | yes | 7.56 | 7.25 | 0, +0.128 mV | 1.742 |
+| ff_hot | loop, ff_hot, aaae160 | 3, 6 | 5.99 GHz/V | 192 | yes | 7.91 | 6.48 | 0, +0.145 mV | 1.735 |
+
+Lock means that the phase error stays within 10 ps of its final value over the last 50 cycles of the settling run, and that the in-lock run counts one feedback edge in every reference period and moves vc1 up for a leading reference. Static phase error is from the settling run and power from the in-lock run, with the clock buffer into 20 fF.
+
+### CPU time
+
+The CPU time of each bench at each corner, from the development runs named above on this machine (eight cores, shared with other runs, where the same deck's CPU time varied by up to 40 % from run to run):
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| pump | 193 to 210 s | 156 s | not run alone | not run alone | not run alone | pump, tt and ss_hot, commits 8e7fe15 and 4a66456 |
+| blocks | 465 s | 550 s | 685 s | 611 s | 392 s | blocks, tt at 8d7cdef, the others at acdb8da, before the oscillator points ran on merged cells |
+| loop | 960 s | 944 s | SS_COLD_CPU | 899 s | 925 s | loop, tt at 94e778e, ss_cold at dd772d9, the others at aaae160 |
+| logic | 67 s, no corner | | | | | logic, c006f0c |
+
+The loop bench's settling run takes 530 to 630 s of each corner and its ten transistor cycles 145 to 175 s. Each fault reruns its bench at all five corners, so the filter resistor fault costs a blocks bench and the pump dummy switch fault a pump bench at every corner. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet. CI_CPU
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine, on the PATH together with ngspice 45 and the ASAP7 kit in `$PDK_ROOT`. Its configuration is `signoff/txclk.toml`, which includes the specification's limits in `signoff/txclk.limits.toml`. Only a last line of SIGNOFF PASS is signed off. While rows are still pending the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this machine, on the PATH together with ngspice 45, Verilator, Icarus Verilog, Yosys and the ASAP7 kit in `$PDK_ROOT`. Its configuration is `signoff/txclk.toml`, which includes the specification's limits in `signoff/txclk.limits.toml`. Only a last line of SIGNOFF PASS is signed off. While rows are still pending the verdict is SIGNOFF OPEN.
+
+The configuration holds three faults, each a patch that signoff applies to a copy of the project and that says in its first lines that it is a deliberate test bug. A band search that keeps a bit on the wrong side of the count must fail logic_bench, the filter resistor left at its first-cut 10 kOhm must fail loop_bandwidth through the model, and the pump's UP dummy switch wired to the idle node must fail vctrl_leakage. The last two replace the specification's detector and trim faults, for the reasons in Oscillator plan changes (sections Detector fault and Trim fault).
 
 ## Commands
 
-You run the closed loop at one corner with `make loop`, which prints lock, the static phase error and the analog power. It exits non-zero while a row of its bench, such as model agreement, is not measured yet:
-
-```
-make loop CORNER=tt
-```
-
-The corners are tt, ss_hot, ss_cold, ff_cold and ff_hot. An unknown corner stops with the list before anything is written.
-
-You run the project's tests, the whole sign-off and then the pending list with `make check`, which is also what CI runs:
+You run the project's tests, the whole sign-off and then the pending list with `make check`, which is also what CI runs (`.ci/run`):
 
 ```
 make check
 ```
 
-Both targets create a Python environment in `build/venv` from `requirements.txt` on first use.
+You run one bench at one corner with the targets below. `CORNER=ss` runs both slow corners and `CORNER=ff` both fast corners, each under its own name, and the five corners are tt, ss_hot, ss_cold, ff_cold and ff_hot. An unknown corner stops with the list before anything is written.
+
+```
+make blocks CORNER=ff
+make loop CORNER=ss
+```
+
+Every target creates a Python environment in `build/venv` from `requirements.txt` and builds the model on first use.
 
 | Target | What it runs |
 |---|---|
-| `make loop` | the loop bench at one corner: calibration, the settling run and ten cycles on transistors |
-| `make check` | the tests in `tests/`, `signoff run signoff/txclk.toml`, and the pending list |
-| `make tuning` | the oscillator part of the blocks bench at one corner, and its tuning-curve plot in `doc/` |
+| `make check` | the tests in `tests/`, the model build, `signoff run signoff/txclk.toml`, and the pending list |
+| `make blocks` | the blocks bench and the pump bench at each corner of CORNER, which also write the model's parameters |
+| `make loop` | the loop bench at each corner of CORNER: calibration in the model, the settling run and ten cycles on transistors |
+| `make tuning` | the blocks bench at one corner, and its tuning-curve plot in `doc/` |
 | `make loop-full` | the whole loop on transistors for 250 reference cycles (hours of CPU) |
 | `make loop-bringup` | the behavioural loop and each swap to transistors, as in `doc/bringup.md` |
+| `make model` | the Verilator build of the model around the RTL |
+| `make rtl-lint`, `make rtl-synth` | Verilator lint with -Wall and Yosys synthesis onto the ASAP7 cells |
+
+The bias start-up run steps only band 7 to 8 by default. `TXCLK_BAND_STEPS=ends make blocks` adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap.
+
+The logic bench's corner cases in `tests/cases/corners/` are written by `model/make_cases.py --from-run DIRECTORY` from the model parameters of a recorded blocks run at the five corners, and each case names its run. The results table of the sign-off run is written by `bench/results_table.py` from that run's `spec/values.csv`.
+
+## Documents
+
+The changed oscillator plan and its reasons are in `doc/plan_changes.md`, the design review and the cases of its second round in `doc/design_review.rst`, the supply pushing attempts in `doc/attempts/`, the design failures and their fixes in `doc/failures/`, the loop bring-up in `doc/bringup.md`, the tuning curves at tt in `doc/tuning_tt.png`, the logic in `rtl/README.md` and the model in `model/README.md`.
