@@ -64,13 +64,13 @@ The frequencies, overlap, pushing, start-up, band step and divider errors are sc
 
 ### Loop bench
 
-The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches merged into one device (the pump's nine instances of every source position and bias_gen's nine pump diodes). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
+The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
 
 | Corner | Run | Band, trim | Kvco at lock | Settling cycles | Locked | static_phase_error_ps | model_error_pct | Count errors, vc1 change | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | loop, tt, 94e778e | 8, 4 | 7.38 GHz/V | 199 | yes | 7.94 | 6.38 | 0, +0.044 mV | 1.621 |
 | ss_hot | loop, ss_hot, aaae160 | 9, 6 | 6.70 GHz/V | 204 | yes | 8.75 | 4.92 | 0, +0.083 mV | 1.493 |
-SS_COLD_ROW
+| ss_cold | loop, ss_cold, dd772d9 | 12, 4 | 8.40 GHz/V | 193 | yes | 8.72 | 6.28 | 0, +0.081 mV | 1.445 |
 | ff_cold | loop, ff_cold, aaae160 | 6, 4 | 7.81 GHz/V | 168 | yes | 7.56 | 7.25 | 0, +0.128 mV | 1.742 |
 | ff_hot | loop, ff_hot, aaae160 | 3, 6 | 5.99 GHz/V | 192 | yes | 7.91 | 6.48 | 0, +0.145 mV | 1.735 |
 
@@ -84,10 +84,10 @@ The CPU time of each bench at each corner, from the development runs named above
 |---|---|---|---|---|---|---|
 | pump | 193 to 210 s | 156 s | not run alone | not run alone | not run alone | pump, tt and ss_hot, commits 8e7fe15 and 4a66456 |
 | blocks | 465 s | 550 s | 685 s | 611 s | 392 s | blocks, tt at 8d7cdef, the others at acdb8da, before the oscillator points ran on merged cells |
-| loop | 960 s | 944 s | SS_COLD_CPU | 899 s | 925 s | loop, tt at 94e778e, ss_cold at dd772d9, the others at aaae160 |
+| loop | 960 s | 944 s | 997 s | 899 s | 925 s | loop, tt at 94e778e, ss_cold at dd772d9, the others at aaae160 |
 | logic | 67 s, no corner | | | | | logic, c006f0c |
 
-The loop bench's settling run takes 530 to 630 s of each corner and its ten transistor cycles 145 to 175 s. Each fault reruns its bench at all five corners, so the filter resistor fault costs a blocks bench and the pump dummy switch fault a pump bench at every corner. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet. CI_CPU
+The loop bench's settling run takes 530 to 630 s of each corner and its ten transistor cycles 145 to 175 s. Each fault reruns its bench at all five corners, so the filter resistor fault costs a blocks bench and the pump dummy switch fault a pump bench at every corner. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet.
 
 ## Sign-off
 
