@@ -129,4 +129,13 @@ The logic bench's corner cases in `tests/cases/corners/` are written by `model/m
 
 ## Documents
 
-The changed oscillator plan and its reasons are in `doc/plan_changes.md`, the design review and the cases of its second round in `doc/design_review.rst`, the supply pushing attempts in `doc/attempts/`, the design failures and their fixes in `doc/failures/`, the loop bring-up in `doc/bringup.md`, the tuning curves at tt in `doc/tuning_tt.png`, the logic in `rtl/README.md` and the model in `model/README.md`.
+| Document | Where |
+|---|---|
+| Oscillator plan changes, the changed plan and its reasons | `doc/plan_changes.md` |
+| Design review, with the second review's cases | `doc/design_review.rst` |
+| Supply pushing attempts | `doc/attempts/` |
+| Design failures, each with its cause and fix | `doc/failures/` |
+| Loop bring-up | `doc/bringup.md` |
+| Tuning curves at tt | `doc/tuning_tt.png` |
+| Control logic | `rtl/README.md` |
+| Real-number model | `model/README.md` |
