@@ -57,9 +57,10 @@ STARTUP_OPTIONS = "option trtol=3"
 # no operating point holds the ring nodes apart, and the ring starts from the solver's own asymmetry.
 POINT_KICK = ".ic v(clkp)={vdd*supply_scale} v(clkn)={0.5*vdd*supply_scale}"
 
-# The points and the start-up run take the cells with their parallel devices and degenerated branches merged,
-# which is exact without mismatch and removes about a seventh of the deck's transistors. The first point of
-# every oscillator is measured on the cells as drawn too, and the two must agree.
+# The points take the cells with their parallel devices and degenerated branches merged, which is exact
+# without mismatch and removes about a seventh of the deck's transistors. The first point of every oscillator
+# is measured on the cells as drawn too, and the two must agree. The start-up run keeps the cells as drawn,
+# because on the merged cells its step collapsed at the pll_en edge at ff_cold.
 MERGED_TOLERANCE = 1e-3
 
 ERROR_PATTERNS = (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: ")
@@ -583,7 +584,7 @@ class Oscillator:
         waveform = f"{name}.txt"
         (self.corner.directory / waveform).unlink(missing_ok=True)
         control = [f"set vdd_level = {self.corner.vdd}", *startup_lines(phases, step, waveform)]
-        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control), netlist=self.netlist)
+        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control))
         self.cpu_s += cpu
 
         # check every phase on the crossings of the whole run
