@@ -116,7 +116,7 @@ def dead_zone_sweep(corner, vctrl):
     balance = measure_pump.kinked_zero(COARSE_PHASES[0], coarse[0], COARSE_PHASES[1], coarse[1], up, dn)
     print(f"coarse balance {balance * 1e12:+.3f} ps", flush=True)
     if abs(balance) > LEAD:
-        raise SimulationError(f"the coarse balance lies {balance * 1e12:+.1f} ps from aligned edges, outside the "
+        raise measure.WaveformError(f"the coarse balance lies {balance * 1e12:+.1f} ps from aligned edges, outside the "
                               f"{LEAD * 1e12:.0f} ps by which each cycle window leads the reference edge")
 
     phases = balance + FINE_STEP * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
@@ -202,31 +202,44 @@ def main(corner):
         print(f"icp_r_over_vdd_trim{code} = {icp[code] * resistance / corner.vdd:.5f}")
 
     # sweep the dead zone
-    phases, fine, overlap = dead_zone_sweep(corner, taps["mid"])
-    span, balance, below, above = measure_pump.dead_zone(phases, fine, icp[0])
-    for phase, charge in zip(phases, fine):
-        print(f"phase error {phase * 1e12:+8.3f} ps: charge {charge * 1e18:+9.3f} aC, "
-              f"{charge / (icp[0] * (phase - balance)):6.3f} of the linear value")
-    slope = np.polyfit(phases, fine, 1)[0]
-    print(f"dead zone from {below * 1e12:+.3f} to {above * 1e12:+.3f} ps about balance")
-    print(f"icp_trim0_ua = {icp[0] * 1e6:.4f}")
-    print(f"charge_gain_over_icp = {slope / icp[0]:.4f}")
-    print(f"balance_ps = {balance * 1e12:.3f}")
-    print(f"reset_overlap_ps = {overlap * 1e12:.2f}")
-    print(f"dead_zone_ps = {span * 1e12:.3f}")
+    # A detector and pump with no balance in the sweep leave the dead zone and the offset unmeasured. Their rows
+    # then print no figure and fail, while the rows measured above still count.
+    try:
+        phases, fine, overlap = dead_zone_sweep(corner, taps["mid"])
+        span, balance, below, above = measure_pump.dead_zone(phases, fine, icp[0])
+        for phase, charge in zip(phases, fine):
+            print(f"phase error {phase * 1e12:+8.3f} ps: charge {charge * 1e18:+9.3f} aC, "
+                  f"{charge / (icp[0] * (phase - balance)):6.3f} of the linear value")
+        slope = np.polyfit(phases, fine, 1)[0]
+        print(f"dead zone from {below * 1e12:+.3f} to {above * 1e12:+.3f} ps about balance")
+        print(f"icp_trim0_ua = {icp[0] * 1e6:.4f}")
+        print(f"charge_gain_over_icp = {slope / icp[0]:.4f}")
+        print(f"balance_ps = {balance * 1e12:.3f}")
+        print(f"reset_overlap_ps = {overlap * 1e12:.2f}")
+        print(f"dead_zone_ps = {span * 1e12:.3f}")
+    except measure.WaveformError as error:
+        print(f"dead zone not measured: {error}", flush=True)
+        print_cpu(before)
+        return
 
     # offset over seeds
-    offsets = seed_offsets(corner, taps)
-    spread = []
-    for tap in TAPS:
-        spread.append(np.std(offsets[tap], ddof=1))
-        print(f"offset sigma at the {tap} tap: {spread[-1] * 1e12:.3f} ps")
-    everything = [value for tap in TAPS for value in offsets[tap]]
-    worst_index, worst_offset = measure_pump.worst_magnitude(everything)
-    print(f"worst offset: seed {SEED_NUMBERS[worst_index % len(SEED_NUMBERS)]} "
-          f"at the {list(TAPS)[worst_index // len(SEED_NUMBERS)]} tap")
-    print(f"static_offset_sigma_ps = {max(spread) * 1e12:.3f}")
-    print(f"static_offset_ps = {abs(worst_offset) * 1e12:.3f}")
+    try:
+        offsets = seed_offsets(corner, taps)
+        spread = []
+        for tap in TAPS:
+            spread.append(np.std(offsets[tap], ddof=1))
+            print(f"offset sigma at the {tap} tap: {spread[-1] * 1e12:.3f} ps")
+        everything = [value for tap in TAPS for value in offsets[tap]]
+        worst_index, worst_offset = measure_pump.worst_magnitude(everything)
+        print(f"worst offset: seed {SEED_NUMBERS[worst_index % len(SEED_NUMBERS)]} "
+              f"at the {list(TAPS)[worst_index // len(SEED_NUMBERS)]} tap")
+        print(f"static_offset_sigma_ps = {max(spread) * 1e12:.3f}")
+        print(f"static_offset_ps = {abs(worst_offset) * 1e12:.3f}")
+    except measure.WaveformError as error:
+        print(f"offset not measured: {error}", flush=True)
+    print_cpu(before)
 
+
+def print_cpu(before):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")

@@ -2,6 +2,7 @@
 """Real-number model runner"""
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -61,28 +62,38 @@ def build_command(directory, rtl=ROOT / "rtl"):
     return files, ["verilator", *VERILATOR_FLAGS, "--Mdir", str(directory), *map(str, files)]
 
 
+def source_digest(rtl=ROOT / "rtl"):
+    """SHA-256 of Verilator's flags and of every source's name and text.
+
+    The build is stamped with this digest rather than with paths or times, because a copy of the project, as a
+    fault's, moves every path and may renew every time.
+    """
+    digest = hashlib.sha256(" ".join(VERILATOR_FLAGS).encode())
+    for path in sources(rtl):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def up_to_date(directory, rtl=ROOT / "rtl"):
-    """Whether directory holds a binary built by the present command and newer than every source."""
+    """Whether directory holds a binary built from the present sources with the present flags."""
     directory = Path(directory).resolve()
-    files, command = build_command(directory, rtl)
-    binary, stamp = directory / BINARY, directory / "command.txt"
-    return (binary.is_file() and stamp.is_file() and stamp.read_text() == " ".join(command)
-            and binary.stat().st_mtime > max(path.stat().st_mtime for path in files))
+    binary, stamp = directory / BINARY, directory / "sources.sha256"
+    return binary.is_file() and stamp.is_file() and stamp.read_text().strip() == source_digest(rtl)
 
 
 def prebuilt(directory=ROOT / "build" / "model"):
-    """The binary that make model built, which must be newer than every source."""
+    """The binary that make model built, which must come from the present sources."""
     if not up_to_date(directory):
-        raise ModelError(f"the model in {directory} is missing or older than its sources, run make model")
+        raise ModelError(f"the model in {directory} is missing or was built from other sources, run make model")
     return Path(directory).resolve() / BINARY
 
 
 def build(directory, rtl=ROOT / "rtl"):
-    """Build the model with Verilator in directory, unless it is newer than every source. Returns the binary."""
+    """Build the model with Verilator in directory, unless it was built from the present sources. Returns the binary."""
     directory = Path(directory).resolve()
     files, command = build_command(directory, rtl)
     binary = directory / BINARY
-    stamp = directory / "command.txt"
+    stamp = directory / "sources.sha256"
     if up_to_date(directory, rtl):
         return binary
     directory.mkdir(parents=True, exist_ok=True)
@@ -95,7 +106,7 @@ def build(directory, rtl=ROOT / "rtl"):
             raise ModelError(f"verilator is not on PATH: {error}") from error
     if result.returncode != 0 or not binary.is_file():
         raise ModelError(f"Verilator build failed, see {directory / 'build.log'}")
-    stamp.write_text(" ".join(command))
+    stamp.write_text(source_digest(rtl) + "\n")
     print(f"built the model: {cpu_of_children() - before:.1f} s of CPU", flush=True)
     return binary
 

@@ -1,4 +1,6 @@
 import json
+import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -362,3 +364,14 @@ def test_scenario_with_a_garbled_number_fails():
         run_model.scenario_lines(["preset np.float64(0.38) 0.38"])
     with pytest.raises(run_model.ModelError):
         run_model.scenario_lines(["run nan"])
+
+
+def test_model_stamp_follows_the_sources_not_their_paths_or_times(tmp_path):
+    copy = tmp_path / "rtl"
+    shutil.copytree(run_model.ROOT / "rtl", copy)
+    for path in copy.glob("*.sv"):
+        os.utime(path, (1e9, 1e9))
+    assert run_model.source_digest(copy) == run_model.source_digest()
+    first = sorted(copy.glob("*.sv"))[0]
+    first.write_text(first.read_text() + "\n// changed\n")
+    assert run_model.source_digest(copy) != run_model.source_digest()
