@@ -76,6 +76,31 @@ The loop bench calibrates N = 16 in the model on oscillator points that it measu
 
 Lock means that the phase error stays within 10 ps of its final value over the last 50 cycles of the settling run, and that the in-lock run counts one feedback edge in every reference period and moves vc1 up for a leading reference. Static phase error is from the settling run and power from the in-lock run, with the clock buffer into 20 fF.
 
+### Sign-off run
+
+The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit c336adc (`.ci/run`, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The rows that the run could not measure (reference_spur, jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`. In that run two of the three faults were not shown to be caught: under the pump dummy switch fault the pump bench stopped at two corners when the detector had no balance, and under the filter resistor fault the copied model was taken as out of date because its build was stamped with its paths. Commit 8217863 fixes both, and its CI run is recorded in the closing note of this work.
+
+| Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| tuning_low | GHz | 1.519 | 1.677 | 1.171 | 1.605 | 2.354 | blocks, schematic |
+| tuning_high | GHz | 6.572 | 5.949 | 5.559 | 7.696 | 8.389 | blocks, schematic |
+| band_overlap | % | 78.5 | 76.44 | 79.8 | 80.41 | 76.67 | blocks, schematic |
+| supply_pushing | %/% | 0.1262 | 0.1765 | 0.2036 | 0.0987 | 0.084 | blocks, schematic |
+| divider_counts | cycles | 0 | 0 | 0 | 0 | 0 | blocks, schematic |
+| dead_zone | ps | 0.25 | 0.177 | 0.213 | 0.212 | 0.236 | pump, schematic |
+| offset_mismatch | ps | 23.05 | 31.44 | 31.43 | 23.8 | 18.57 | pump, schematic, 20 seeds |
+| vctrl_leakage | nA | 0.7027 | 0.6203 | 0.6212 | 0.8147 | 0.8343 | pump, schematic |
+| loop_bandwidth | MHz | 4.26 | 4.323 | 4.198 | 4.553 | 4.618 | blocks, model |
+| phase_margin | deg | 61.27 | 61.16 | 61.11 | 59.56 | 61.45 | blocks, model |
+| lock_time | us | 5.514 | 5.514 | 5.514 | 5.514 | 5.81 | blocks, model |
+| lock_typical |  | 1 | not run | not run | not run | not run | loop, schematic |
+| lock_all_corners |  | 1 | 1 | 1 | 1 | 1 | loop, schematic |
+| static_phase_error | ps | 7.94 | 8.75 | 8.72 | 7.57 | 7.91 | loop, schematic |
+| model_agreement | % | 6.42 | 4.92 | 6.28 | 7.29 | 6.48 | loop, model against schematic |
+| power_analog | mW | 1.621 | not run | not run | not run | not run | loop, schematic |
+| logic_bench | checks | 0 | not run | not run | not run | not run | logic, model around the RTL |
+| logic_reset | outputs | 0 | not run | not run | not run | not run | logic, RTL in Icarus |
+
 ### CPU time
 
 The CPU time of each bench at each corner, from the development runs named above on this machine (eight cores, shared with other runs, where the same deck's CPU time varied by up to 40 % from run to run):
@@ -87,7 +112,7 @@ The CPU time of each bench at each corner, from the development runs named above
 | loop | 960 s | 944 s | 997 s | 899 s | 925 s | loop, tt at 94e778e, ss_cold at dd772d9, the others at aaae160 |
 | logic | 67 s, no corner | | | | | logic, c006f0c |
 
-The loop bench's settling run takes 530 to 630 s of each corner and its ten transistor cycles 145 to 175 s. Each fault reruns its bench at all five corners, so the filter resistor fault costs a blocks bench and the pump dummy switch fault a pump bench at every corner. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet.
+The loop bench's settling run takes 530 to 630 s of each corner and its ten transistor cycles 145 to 175 s. Each fault reruns its bench at all five corners, so the filter resistor fault costs a blocks bench and the pump dummy switch fault a pump bench at every corner. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet. The clean-clone CI run of commit c336adc took 3300 s of wall time on eight cores and 209 CPU-minutes, above both the 150 CPU-minutes that the work aimed at and the architecture's 180, so the CPU budget stays open in `signoff/pending`.
 
 ## Sign-off
 
