@@ -78,7 +78,7 @@ Lock means that the phase error stays within 10 ps of its final value over the l
 
 ### Sign-off run
 
-The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit c336adc (`.ci/run`, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The rows that the run could not measure (reference_spur, jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`. In that run two of the three faults were not shown to be caught: under the pump dummy switch fault the pump bench stopped at two corners when the detector had no balance, and under the filter resistor fault the copied model was taken as out of date because its build was stamped with its paths. Commit 8217863 fixes both, and its CI run is recorded in the closing note of this work.
+The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit c336adc (`.ci/run`, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The rows that the run could not measure (reference_spur, jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`. In that run two of the three faults were not shown to be caught: under the pump dummy switch fault the pump bench stopped at two corners when the detector had no balance, and under the filter resistor fault the copied model was taken as out of date because its build was stamped with its paths. Commit 8217863 fixes both. Its clean-clone CI run met the same rows with figures within the run-to-run noise, caught all three faults (vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz above 8 MHz under the filter fault), and ended SIGNOFF OPEN with every open item on the pending list.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -103,16 +103,16 @@ The table below was written by `bench/results_table.py` from the values of the c
 
 ### CPU time
 
-The CPU time of each bench at each corner, from the development runs named above on this machine (eight cores, shared with other runs, where the same deck's CPU time varied by up to 40 % from run to run):
+The CPU time of each bench at each corner in the clean-clone CI run of commit 8217863 (ngspice's CPU time for pump and loop, the bench's own total with the model for blocks), on this machine with eight cores, where the same deck's CPU time varied by up to 40 % from run to run:
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| pump | 193 to 210 s | 156 s | not run alone | not run alone | not run alone | pump, tt and ss_hot, commits 8e7fe15 and 4a66456 |
-| blocks | 465 s | 550 s | 685 s | 611 s | 392 s | blocks, tt at 8d7cdef, the others at acdb8da, before the oscillator points ran on merged cells |
-| loop | 960 s | 944 s | 997 s | 899 s | 925 s | loop, tt at 94e778e, ss_cold at dd772d9, the others at aaae160 |
-| logic | 67 s, no corner | | | | | logic, c006f0c |
+| Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| pump | 196 s | 166 s | 193 s | 225 s | 197 s |
+| blocks | 517 s | 498 s | 634 s | 556 s | 403 s |
+| loop | 912 s | 911 s | 901 s | 820 s | 911 s |
+| logic | 73 s, no corner | | | | |
 
-The loop bench's settling run takes 530 to 630 s of each corner and its ten transistor cycles 145 to 175 s. Each fault reruns its bench at all five corners, so the filter resistor fault costs a blocks bench and the pump dummy switch fault a pump bench at every corner. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet. The clean-clone CI run of commit c336adc took 3300 s of wall time on eight cores and 209 CPU-minutes, above both the 150 CPU-minutes that the work aimed at and the architecture's 180, so the CPU budget stays open in `signoff/pending`.
+In the development runs the loop bench's settling run took 530 to 630 s of each corner and its ten transistor cycles 145 to 175 s. Each fault reruns its bench at all five corners, so the filter resistor fault costs a blocks bench and the pump dummy switch fault a pump bench at every corner. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet. The clean-clone CI run of commit 8217863 (`.ci/run` with an empty HOME) took 2755 s of wall time on eight cores and 188 CPU-minutes (186.2 user and 1.6 system), faults included, above both the 150 CPU-minutes that the work aimed at and the architecture's 180, so the CPU budget stays open in `signoff/pending`. The earlier run of commit c336adc took 209 CPU-minutes.
 
 ## Sign-off
 
