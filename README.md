@@ -78,7 +78,7 @@ Lock means that the phase error stays within 10 ps of its final value over the l
 
 ### Sign-off run
 
-The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit c336adc (`.ci/run`, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The rows that the run could not measure (reference_spur, jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`. In that run two of the three faults were not shown to be caught: under the pump dummy switch fault the pump bench stopped at two corners when the detector had no balance, and under the filter resistor fault the copied model was taken as out of date because its build was stamped with its paths. Commit 8217863 fixes both. Its clean-clone CI run met the same rows with figures within the run-to-run noise, caught all three faults (vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz above 8 MHz under the filter fault), and ended SIGNOFF OPEN with every open item on the pending list.
+The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit c336adc (`.ci/run`, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The rows that the run could not measure (reference_spur, jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`. In that run two of the three faults were not shown to be caught: under the pump dummy switch fault the pump bench stopped at two corners when the detector had no balance, and under the filter resistor fault the copied model was taken as out of date because its build was stamped with its paths. Commit 8217863 fixes both. Its clean-clone CI run gave every figure of the table again to the four digits shown, caught all three faults (vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz above 8 MHz under the filter fault), and ended SIGNOFF OPEN with every open item on the pending list.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
