@@ -8,6 +8,7 @@ import subprocess
 import numpy as np
 
 import loop_parts
+import result_store
 from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
 from spice_run import ROOT, SimulationError
 
@@ -15,6 +16,7 @@ REFERENCE_HZ = 250e6
 SUPPLY_STEP = 1.01
 LOW_END_HZ = 3.0e9
 HIGH_END_HZ = 4.5e9
+OSCILLATOR_DECKS = ("oscillator.sp", "oscillator_startup.sp")
 
 
 def oscillator_part(corner, taps):
@@ -75,7 +77,7 @@ def oscillator_part(corner, taps):
     if band_settle > BAND_SETTLE_LIMIT:
         raise SimulationError(f"a band step takes {band_settle * 1e9:.1f} ns to settle, more than the sequencer's "
                               f"{BAND_SETTLE_LIMIT * 1e9:.0f} ns")
-    return {"curves": curves, "fmax": float(fmax),
+    return {"curves": curves.tolist(), "fmax": float(fmax),
             "model": {"pushing_per_pct": pushing.tolist(), "bias_startup_s": float(bias_startup),
                       "band_settle_s": float(band_settle)}}
 
@@ -112,13 +114,19 @@ def main(corner):
     # measure the blocks
     parts = loop_parts.detector_parts(corner)
     taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
-    oscillator = oscillator_part(corner, taps)
+
+    # The oscillator's decks take the taps to the microvolt, so the part is keyed and run on them as written.
+    written = [float(f"{tap:.6f}") for tap in taps]
+    band_steps = os.environ.get("TXCLK_BAND_STEPS", "")
+    oscillator = result_store.remembered(corner, "oscillator", OSCILLATOR_DECKS,
+                                         {"taps_v": written, "band_steps": band_steps},
+                                         lambda: oscillator_part(corner, written), files=("tuning.txt",))
     delay = loop_parts.divider_part(corner, oscillator["fmax"])
 
     # write the model's parameters
     parameters = {
         "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": taps,
-        "oscillator_hz": oscillator["curves"].tolist(), "pump_up_a": list(parts["currents"]["up"]),
+        "oscillator_hz": oscillator["curves"], "pump_up_a": list(parts["currents"]["up"]),
         "pump_dn_a": list(parts["currents"]["dn"]), "pump_leakage_a": float(parts["idle"]["mid"]),
         "filter": parts["filter"], "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),
         "force_resistance_ohm": parts["force_resistance"],

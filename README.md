@@ -76,6 +76,12 @@ The loop bench calibrates N = 16 in the model on oscillator points that it measu
 
 Lock means that the phase error stays within 10 ps of its final value over the last 50 cycles of the settling run, and that the in-lock run counts one feedback edge in every reference period and moves vc1 up for a leading reference. Static phase error is from the settling run and power from the in-lock run, with the clock buffer into 20 fF.
 
+### Stored parts
+
+The benches keep each costly part of a run in `build/results`, under a digest of everything that the part reads: the corner's header and the model cards that it includes, the subcircuits that the part's decks reach, the decks themselves, every file in `bench/`, ngspice, the OSDI model and the figures handed to the part. A part whose inputs are all unchanged is read back instead of run again. The log then says where it was read from and which run made it, prints the part's figure lines as they were and marks every other line of it as stored. The stored parts are the oscillator points with the start-up run, the divider, the force taps and idle currents, the pump currents, the dead-zone sweep and the force resistance.
+
+So at each corner the pump, blocks and loop benches run each detector and pump run that they share only once, and the bench that comes second waits for the first. In the filter resistor fault's copy the blocks bench reruns what the filter reaches (the taps and idle currents, the dead-zone sweep, the force resistance, the filter and the model) and reads back the oscillator, the pump currents and the divider. You delete `build/results`, or run `make clean`, to run every part again.
+
 ### Sign-off run
 
 The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit c336adc (`.ci/run`, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The rows that the run could not measure (reference_spur, jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`. In that run two of the three faults were not shown to be caught: under the pump dummy switch fault the pump bench stopped at two corners when the detector had no balance, and under the filter resistor fault the copied model was taken as out of date because its build was stamped with its paths. Commit 8217863 fixes both. Its clean-clone CI run gave every figure of the table again to the four digits shown, caught all three faults (vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz above 8 MHz under the filter fault), and ended SIGNOFF OPEN with every open item on the pending list.

@@ -1,0 +1,19 @@
+# CI over its CPU budget from fault reruns
+
+## Cause
+The clean-clone CI run of commit 8217863 cost 188 CPU-minutes against the 150 that the work aimed at and the architecture's 180. Each fault reruns its bench at all five corners in a copy of the project. The filter resistor fault must fail loop_bandwidth, which the blocks bench prints, so it reran the whole blocks bench: the 97 oscillator points, the start-up run and the divider, about 40 CPU-minutes, although the filter reaches none of them. Each corner also ran the force taps and idle currents, the pump currents and the dead-zone sweep two or three times, once in each of the pump, blocks and loop benches.
+
+## Fix
+The benches keep each costly part in a store under a digest of everything that the part reads (`bench/result_store.py`, described in the README under Stored parts). A part whose inputs are unchanged is read back with its lines. In the filter fault's copy the blocks bench now reruns only the runs that the filter reaches and the model, and at each corner the shared detector and pump runs run once.
+
+Two other savings were tried on the start-up run and left:
+
+| Change | Result |
+|---|---|
+| Step at a fiftieth of the fastest visited period, without the 3.5 ps cap (5.2 ps at ss_hot, 6.1 ps at ss_cold, 4.5 ps at ff_cold) | "Timestep too small" at the pll_en edge at ss_cold and ff_cold |
+| The same step with pll_en rising in 100 ps instead of 20 ps | ran through at ss_cold and ff_cold, but saved only 16 % and 4 % of the run's CPU (557 rejected steps at ff_cold) |
+
+Source stepping for the operating points of the pump bench's seed runs was tried too: the offsets moved by at most 0.001 ps, but the seeds' CPU did not fall, because their transients, not their operating points, take most of it.
+
+## Runs
+The blocks bench at tt (`signoff sim signoff/txclk.toml blocks --corner tt`) on the working tree after commit 72f5a22, first with an empty store (370.7 s of CPU) and then again (3.5 s of wall time, every figure the same); the pump, blocks and loop benches at tt together, sharing the store. The start-up trials are the start-up decks of the blocks bench runs at ss_hot, ss_cold, ff_cold and ff_hot on the same tree, edited by hand outside the repository.
