@@ -1,14 +1,12 @@
 """Ring oscillator runs"""
 
 import re
-import resource
-import subprocess
 
 import numpy as np
 
 import measure
 from merge_parallel import merge_cells
-from spice_run import BENCH, SimulationError, deck_text
+from spice_run import BENCH, ERROR_PATTERNS, SimulationError, run
 
 SETTLE_CROSSINGS = 2
 COUNT_PERIODS = 3
@@ -62,8 +60,6 @@ POINT_KICK = ".ic v(clkp)={vdd*supply_scale} v(clkn)={0.5*vdd*supply_scale}"
 # is measured on the cells as drawn too, and the two must agree. The start-up run keeps the cells as drawn,
 # because on the merged cells its step collapsed at the pll_en edge at ff_cold.
 MERGED_TOLERANCE = 1e-3
-
-ERROR_PATTERNS = (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: ")
 
 
 def counted_period(time, value, settle=SETTLE_CROSSINGS, count=COUNT_PERIODS):
@@ -159,31 +155,16 @@ def run_deck(corner, name, deck, control, body="", params=None, skip_failed_poin
     """
     path = BENCH / deck
     title = path.read_text().splitlines()[0].lstrip("* ").strip()
-    deck_path = corner.directory / f"{name}.sp"
-    log_path = corner.directory / f"{name}.log"
-    deck_path.write_text(deck_text(corner, title, body, control, extra=(path,), solver="sparse", params=params,
-                                   levels=(), netlist=netlist))
-    print(f"running {name} at {corner.name}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=corner.directory, stdout=log_file,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = log_path.read_text(errors="replace")
-    checked = log
-    if skip_failed_points:
-        segments = point_segments(log)
-        for index in failed_operating_points(log):
-            checked = checked.replace(segments[index], "")
-    failure = error_line(checked)
-    if failure:
-        raise SimulationError(f"{name}: '{failure}' in {log_path}")
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
-    if "run_complete" not in log:
-        raise SimulationError(f"{name}: ngspice stopped before the end of its control block, see {log_path}")
-    print(f"finished {name}: {cpu:.1f} s of CPU", flush=True)
+
+    def check(log):
+        if skip_failed_points:
+            segments = point_segments(log)
+            for index in failed_operating_points(log):
+                log = log.replace(segments[index], "")
+        return error_line(log)
+
+    log, _, cpu = run(corner, name, title, body, control, extra=(path,), solver="sparse", params=params, levels=(),
+                      netlist=netlist, check=check)
     return log, cpu
 
 

@@ -88,12 +88,25 @@ def run_deck(corner, name, deck, control, params=None, solver="klu", netlist=Non
     return run(corner, name, title, "", control, extra=(path,), solver=solver, params=params, levels=(), netlist=netlist)
 
 
-def run(corner, name, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS, netlist=None):
+ERROR_PATTERNS = (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: ")
+
+
+def failure_line(log):
+    """The first line of an ngspice log that matches an error pattern, or None."""
+    for pattern in ERROR_PATTERNS:
+        hit = re.search(pattern, log, re.M | re.I)
+        if hit:
+            return hit.group(0)
+    return None
+
+
+def run(corner, name, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS, netlist=None,
+        check=failure_line):
     """Write a deck in the corner's folder, run ngspice on it and return (log text, statistics, cpu seconds).
 
-    KLU keeps the whole loop's transient from collapsing its time step at divider edges, where the default
-    solver fails, but it misses the oscillator bench's operating point at some bands and supplies, where
-    the default solver finds it.
+    check(log) gives the line that reports a failure, or None. KLU keeps the whole loop's transient from
+    collapsing its time step at divider edges, where the default solver fails, but it misses the oscillator
+    bench's operating point at some bands and supplies, where the default solver finds it.
     """
     deck = corner.directory / f"{name}.sp"
     log_path = corner.directory / f"{name}.log"
@@ -108,13 +121,12 @@ def run(corner, name, title, body, control, extra=(), solver="klu", params=None,
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = log_path.read_text(errors="replace")
+    failure = check(log)
+    if failure:
+        raise SimulationError(f"{name}: '{failure}' in {log_path}")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
     if "run_complete" not in log:
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block, see {log_path}")
-    for pattern in (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: "):
-        hit = re.search(pattern, log, re.M | re.I)
-        if hit:
-            raise SimulationError(f"{name}: '{hit.group(0)}' in {log_path}")
     print(f"finished {name}: {cpu:.1f} s of CPU", flush=True)
     return log, RunStatistics(log), cpu
