@@ -115,8 +115,10 @@ def main(corner):
     parts = loop_parts.detector_parts(corner)
     taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
 
-    # The oscillator's decks take the taps to the microvolt, so the part is keyed and run on them as written.
-    written = [float(f"{tap:.6f}") for tap in taps]
+    # Run the oscillator part at the force's taps rounded to 0.1 mV. That moves a point by 0.6 MHz at most
+    # (0.01 %), and lets a change that moves a tap by a microvolt or two read the part back, as the filter
+    # resistor fault does at ss_cold and ff_hot. The model takes the taps of its table.
+    written = [round(tap, 4) for tap in taps]
     band_steps = os.environ.get("TXCLK_BAND_STEPS", "")
     oscillator = result_store.remembered(corner, "oscillator", OSCILLATOR_DECKS,
                                          {"taps_v": written, "band_steps": band_steps},
@@ -125,7 +127,7 @@ def main(corner):
 
     # write the model's parameters
     parameters = {
-        "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": taps,
+        "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": written,
         "oscillator_hz": oscillator["curves"], "pump_up_a": list(parts["currents"]["up"]),
         "pump_dn_a": list(parts["currents"]["dn"]), "pump_leakage_a": float(parts["idle"]["mid"]),
         "filter": parts["filter"], "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),

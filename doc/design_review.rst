@@ -115,7 +115,7 @@ The changes described in Oscillator plan changes (the tail bias, ring current, b
    * - CR4
      - With every bench at five corners and every fault rerunning its bench at five corners, the plan's own figures give 249 to 282 CPU-minutes for CI.
      - breaks the CI budget
-     - The oscillator part of the blocks bench is brought to about 3 CPU-minutes a corner, the loop bench measures only the oscillator points its calibration visits, and each fault is aimed at the shortest bench that shows it.
+     - The oscillator part of the blocks bench is brought to about 3 CPU-minutes a corner, the loop bench measures only the oscillator points its calibration visits, and each fault is aimed at the shortest bench that shows it. As built, the benches keep their costly parts under a digest of their inputs, so a fault's copy reruns only the parts that the fault reaches, and each corner runs the detector and pump runs that three benches share once.
      - The CPU time of every bench at every corner and of the whole clean-clone CI run, in the README.
    * - CR5
      - The regulation amplifier with 10 kOhm and 0.5 pF takes 36 to 62 mV more of the tail's headroom at 0.665 V than in the pushing runs, its loop bandwidth rises 8 to 16 times, and its stability was seen only at tt at 121 uA, while isum spans 31 to 330 uA.

@@ -78,7 +78,7 @@ Lock means that the phase error stays within 10 ps of its final value over the l
 
 ### Stored parts
 
-The benches keep each costly part of a run in `build/results`, under a digest of everything that the part reads: the corner's header and the model cards that it includes, the subcircuits that the part's decks reach, the decks themselves, every file in `bench/`, ngspice, the OSDI model and the figures handed to the part. A part whose inputs are all unchanged is read back instead of run again. The log then says where it was read from and which run made it, prints the part's figure lines as they were and marks every other line of it as stored. The stored parts are the oscillator points with the start-up run, the divider, the force taps and idle currents, the pump currents, the dead-zone sweep and the force resistance.
+The benches keep each costly part of a run in `build/results`, under a digest of everything that the part reads: the corner's header and the model cards that it includes, the subcircuits that the part's decks reach, the decks themselves, every file in `bench/`, ngspice, the OSDI model and the figures handed to the part. A part whose inputs are all unchanged is read back instead of run again. The log then says where it was read from and which run made it, prints the part's figure lines as they were and marks every other line of it as stored. The stored parts are the oscillator points with the start-up run, the divider, the force taps and idle currents, the pump currents, the dead-zone sweep and the force resistance. The oscillator part runs at the force's taps rounded to 0.1 mV, which moves a point by about 0.6 MHz at most (0.01 %), so that a tap that moves by a microvolt does not run the whole part again, and the model takes the taps of that table.
 
 So at each corner the pump, blocks and loop benches run each detector and pump run that they share only once, and the bench that comes second waits for the first. In the filter resistor fault's copy the blocks bench reruns what the filter reaches (the taps and idle currents, the dead-zone sweep, the force resistance, the filter and the model) and reads back the oscillator, the pump currents and the divider. You delete `build/results`, or run `make clean`, to run every part again.
 

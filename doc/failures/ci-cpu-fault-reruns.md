@@ -6,6 +6,8 @@ The clean-clone CI run of commit 8217863 cost 188 CPU-minutes against the 150 th
 ## Fix
 The benches keep each costly part in a store under a digest of everything that the part reads (`bench/result_store.py`, described in the README under Stored parts). A part whose inputs are unchanged is read back with its lines. In the filter fault's copy the blocks bench now reruns only the runs that the filter reaches and the model, and at each corner the shared detector and pump runs run once.
 
+In the clean-clone CI run of commit 6a040d7, the first with the store, the filter fault still reran the oscillator part at ss_cold and ff_hot (514 and 296 s of CPU, against 16 to 24 s at the other corners). ngspice echoes the force taps to the microvolt, and the filter resistor moved the middle tap at ss_cold (0.309046 to 0.309045 V) and the low tap at ff_hot (0.213280 to 0.213281 V) by that last digit, so the part's inputs did change. The oscillator part now runs at the taps rounded to 0.1 mV, which moves a point by about 0.6 MHz at most at the largest band gain of 12 GHz/V.
+
 Two other savings were tried on the start-up run and left:
 
 | Change | Result |
