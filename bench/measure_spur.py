@@ -1,0 +1,122 @@
+"""Reference spur measurements"""
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from measure import WaveformError
+
+HARMONICS = 3
+
+# Allow a part per million of a period at either end of the window, so a window that ends on the run's
+# last point is not refused over rounding.
+END_SLACK = 1e-6
+
+
+class Spur(NamedTuple):
+    level_dbc: float
+    harmonic: int
+    amplitudes_v: np.ndarray
+
+
+def positive_number(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise WaveformError(f"{name} = {value!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise WaveformError(f"{name} = {value!r} must be positive and finite")
+    return value
+
+
+def whole_count(name, value):
+    try:
+        count = int(value)
+    except (TypeError, ValueError, OverflowError):
+        raise WaveformError(f"{name} = {value!r} is not a whole number") from None
+    if count != value or count < 1:
+        raise WaveformError(f"{name} = {value!r} must be a whole number of one or more")
+    return count
+
+
+def ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics=HARMONICS):
+    """Peak amplitude of vctrl at each of the first harmonics of the reference, over whole periods from start.
+
+    The waveform is taken as the straight lines between its points, as ngspice interpolates it, and each
+    segment is integrated exactly against exp(-j 2 pi k f_ref t). The DC level then drops out of every
+    harmonic on any grid. A trapezoid rule on the product leaks the few hundred mV of vctrl into a ripple
+    of a fraction of a mV.
+    """
+    reference_hz = positive_number("reference frequency", reference_hz)
+    periods = whole_count("periods", periods)
+    harmonics = whole_count("harmonics", harmonics)
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
+        raise WaveformError("time and vctrl must be equal arrays of two or more points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(vctrl)):
+        raise WaveformError("the vctrl waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not increase")
+
+    # window of whole periods
+    try:
+        start = float(start)
+    except (TypeError, ValueError):
+        raise WaveformError(f"start = {start!r} is not a number") from None
+    period = 1 / reference_hz
+    window = periods * period
+    stop = start + window
+    slack = END_SLACK * period
+    if not (time[0] - slack <= start and stop <= time[-1] + slack):
+        raise WaveformError(f"{periods} periods from {start:g} s end at {stop:g} s, "
+                            f"outside the run from {time[0]:g} to {time[-1]:g} s")
+
+    # points of the window, counted from its start
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, vctrl)
+    offset = points - start
+    slope = np.diff(values) / np.diff(offset)
+
+    # exact integral of each straight segment
+    amplitudes = []
+    for harmonic in range(1, harmonics + 1):
+        omega = 2 * math.pi * harmonic * reference_hz
+        turn = np.exp(-1j * omega * offset)
+        integral = (1j / omega) * (values[-1] * turn[-1] - values[0] * turn[0]) \
+            + np.sum(slope * np.diff(turn)) / omega ** 2
+        amplitudes.append(2 * abs(integral) / window)
+    return np.array(amplitudes)
+
+
+def spur_level(amplitudes, kvco_hz_per_v, reference_hz):
+    """Worst narrowband FM sideband from ripple amplitudes at 1, 2, ... times f_ref, as (dBc, harmonic).
+
+    A ripple A_k at k f_ref gives a modulation index beta_k = Kvco A_k / (k f_ref) and sidebands of
+    beta_k / 2 at plus and minus k f_ref. A flat vctrl gives minus infinity.
+    """
+    kvco_hz_per_v = positive_number("oscillator gain", kvco_hz_per_v)
+    reference_hz = positive_number("reference frequency", reference_hz)
+    try:
+        amplitudes = np.asarray(amplitudes, dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError("ripple amplitudes are not a sequence of numbers") from None
+    if amplitudes.ndim != 1 or amplitudes.size < 1:
+        raise WaveformError("ripple amplitudes must be a list of one or more values")
+    if not np.all(np.isfinite(amplitudes)) or np.any(amplitudes < 0):
+        raise WaveformError("ripple amplitudes must be finite and not negative")
+
+    harmonics = np.arange(1, amplitudes.size + 1)
+    index = kvco_hz_per_v * amplitudes / (harmonics * reference_hz)
+    worst = int(np.argmax(index))
+    level = 20 * math.log10(index[worst] / 2) if index[worst] > 0 else -math.inf
+    return level, worst + 1
+
+
+def reference_spur(time, vctrl, reference_hz, start, periods, kvco_hz_per_v, harmonics=HARMONICS):
+    """Worst reference spur from a vctrl waveform in lock, with the ripple amplitudes behind it."""
+    amplitudes = ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics)
+    level, harmonic = spur_level(amplitudes, kvco_hz_per_v, reference_hz)
+    return Spur(level, harmonic, amplitudes)
