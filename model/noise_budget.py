@@ -1,0 +1,304 @@
+"""Noise budget"""
+
+import math
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+from loop_model import open_loop
+
+BAND_LOW_HZ = 10e3
+BAND_HIGH_HZ = 100e6
+LINEARITY_TOLERANCE = 0.05
+
+ImpulseSensitivity = namedtuple("ImpulseSensitivity", "phase gamma coefficients rms dc")
+Linearity = namedtuple("Linearity", "kick deviation")
+NoiseSpectrum = namedtuple("NoiseSpectrum", "frequency_hz density")
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def finite_number(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise NoiseError(f"{name} = {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"{name} is not finite")
+    return value
+
+
+def positive_number(name, value):
+    value = finite_number(name, value)
+    if value <= 0:
+        raise NoiseError(f"{name} = {value:g} must be positive")
+    return value
+
+
+def finite_array(name, values, minimum=1):
+    """values as a one-dimensional float array of at least minimum finite values."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError(f"{name} is not a sequence of numbers") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise NoiseError(f"{name} holds {array.size} values in {array.ndim} dimensions, {minimum} or more are needed")
+    if not np.all(np.isfinite(array)):
+        raise NoiseError(f"{name} holds values that are not finite")
+    return array
+
+
+def matching_array(name, values, size):
+    """values, or one value repeated, as a finite float array of the given size."""
+    single = np.ndim(values) == 0
+    array = finite_array(name, np.reshape(values, -1) if single else values)
+    if single:
+        array = np.full(size, array[0])
+    if array.size != size:
+        raise NoiseError(f"{name} holds {array.size} values against {size} offsets")
+    return array
+
+
+def increasing_frequencies(name, values, minimum=2):
+    frequency = finite_array(name, values, minimum)
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError(f"{name} must be positive and increase")
+    return frequency
+
+
+# Single-sideband level and phase density
+
+def dbc_to_phase(level_dbc):
+    """S_phi (rad^2/Hz) of a single-sideband level L in dBc/Hz, S_phi = 2 L."""
+    return 2 * 10 ** (np.asarray(level_dbc, dtype=float) / 10)
+
+
+def phase_to_dbc(density):
+    """L in dBc/Hz of a phase density S_phi (rad^2/Hz)."""
+    density = np.asarray(density, dtype=float)
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise NoiseError("a phase density must be finite and positive to have a level in dBc/Hz")
+    return 10 * np.log10(density / 2)
+
+
+# Integrated jitter
+
+def integrate_power_law(frequency_hz, density, low_hz, high_hz):
+    """Integral of density over low_hz to high_hz, taking it as a straight line on log-log axes between points.
+
+    Between points a and b the density is S_a (f / f_a)^k, whose integral S_a f_a ((f_b / f_a)^(k + 1) - 1) / (k + 1)
+    is written through x = (k + 1) ln(f_b / f_a) as S_a f_a ln(f_b / f_a) expm1(x) / x, so k = -1 needs no case.
+    """
+    frequency = increasing_frequencies("frequencies", frequency_hz)
+    density = finite_array("densities", density)
+    if density.size != frequency.size:
+        raise NoiseError(f"{density.size} densities against {frequency.size} frequencies")
+    if np.any(density <= 0):
+        raise NoiseError("the density must be positive to lie on a log-log line")
+    low = positive_number("band low edge", low_hz)
+    high = positive_number("band high edge", high_hz)
+    if low >= high:
+        raise NoiseError(f"band low edge {low:g} Hz is not below its high edge {high:g} Hz")
+    if low < frequency[0] or high > frequency[-1]:
+        raise NoiseError(f"the data covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                         f"not the band {low:g} to {high:g} Hz")
+
+    # clip to the band
+    inside = (frequency > low) & (frequency < high)
+    log_edges = np.log(np.concatenate([[low], frequency[inside], [high]]))
+    log_density = np.interp(log_edges, np.log(frequency), np.log(density))
+
+    # integrate each segment as a power law
+    span = np.diff(log_edges)
+    start = np.exp(log_density[:-1] + log_edges[:-1])
+    x = np.diff(log_density) + span
+    growth = np.ones_like(x)
+    bent = x != 0
+    growth[bent] = np.expm1(x[bent]) / x[bent]
+    return float(np.sum(start * span * growth))
+
+
+def integrated_jitter(offset_hz, level_dbc, carrier_hz, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_HZ):
+    """RMS jitter in seconds of the single-sideband phase noise L(f) in dBc/Hz at increasing offsets,
+
+        sigma = sqrt(2 * integral of L(f) df from low_hz to high_hz) / (2 pi f_carrier)
+    """
+    level = finite_array("phase noise levels", level_dbc, 2)
+    carrier = positive_number("carrier", carrier_hz)
+    return math.sqrt(2 * integrate_power_law(offset_hz, 10 ** (level / 10), low_hz, high_hz)) / (2 * math.pi * carrier)
+
+
+# Impulse sensitivity from charge kicks
+
+def impulse_sensitivity(kick_phase, phase_shift, charge_c, q_max_c):
+    """The ISF at each kick, Gamma(x) = shift * q_max / charge, with its Fourier series, rms and dc value.
+
+    kick_phase is the kick's place in the period as a fraction from 0 to 1 (x = 2 pi kick_phase), and phase_shift the
+    excess phase in radians that the kick left behind, positive for an earlier output. q_max is the node's capacitance
+    times its swing. The kicks can come in any order and spacing, and are weighted by the periodic trapezoid rule.
+
+    coefficients[n] is c_n exp(j theta_n) for every n below half the kick count, in
+    Gamma(x) = c_0 / 2 + sum of c_n cos(n x + theta_n), so dc = c_0 / 2 and rms = sqrt(mean of Gamma^2).
+    """
+    phase = finite_array("kick phases", kick_phase, 3)
+    shift = finite_array("phase shifts", phase_shift, 3)
+    if shift.size != phase.size:
+        raise NoiseError(f"{shift.size} phase shifts against {phase.size} kicks")
+    if np.any(phase < 0) or np.any(phase >= 1):
+        raise NoiseError("kick phases must be fractions of a period from 0 up to 1, not radians")
+    charge = finite_number("kick charge", charge_c)
+    if charge == 0:
+        raise NoiseError("the kick charge is zero")
+    q_max = positive_number("q_max", q_max_c)
+
+    # sort the kicks round the period
+    order = np.argsort(phase, kind="stable")
+    phase = phase[order]
+    gamma = shift[order] * q_max / charge
+    if np.any(np.diff(phase) == 0):
+        raise NoiseError("two kicks share a phase")
+
+    # weigh the kicks by the periodic trapezoid rule
+    weight = (np.roll(phase, -1) - np.roll(phase, 1)) % 1 / 2
+
+    # take the Fourier series
+    harmonic = np.arange((phase.size - 1) // 2 + 1)
+    x = 2 * np.pi * phase
+    coefficients = 2 * (weight * gamma) @ np.exp(-1j * np.outer(x, harmonic))
+    coefficients[0] = coefficients[0].real
+    dc = float(np.sum(weight * gamma))
+    rms = math.sqrt(np.sum(weight * gamma ** 2))
+    return ImpulseSensitivity(phase, gamma, coefficients, rms, dc)
+
+
+def check_linearity(single_shift, double_shift, tolerance=LINEARITY_TOLERANCE):
+    """The kick furthest from linear in two runs at charge q and 2q, as (kick, deviation).
+
+    The deviation is |double - 2 single| over twice the largest single shift. It is taken against the largest shift
+    because a kick near a zero of the ISF moves the phase little more than the run's own error. A deviation above
+    tolerance (5 %) raises.
+    """
+    tolerance = positive_number("tolerance", tolerance)
+    single = finite_array("shifts at q", single_shift)
+    double = finite_array("shifts at 2q", double_shift)
+    if double.size != single.size:
+        raise NoiseError(f"{double.size} shifts at 2q against {single.size} at q")
+    peak = np.max(np.abs(single))
+    if peak == 0:
+        raise NoiseError("no kick at q moved the phase")
+
+    deviation = np.abs(double - 2 * single) / (2 * peak)
+    kick = int(np.argmax(deviation))
+    if deviation[kick] > tolerance:
+        raise NoiseError(f"kick {kick} moved the phase by {double[kick]:.4g} rad at 2q and {single[kick]:.4g} rad "
+                         f"at q, {100 * deviation[kick]:.1f} % from linear against {100 * tolerance:g} %")
+    return Linearity(kick, float(deviation[kick]))
+
+
+# Ring phase noise from the ISF
+
+def ring_phase_noise(offset_hz, nodes, gamma_rms, q_max_c, white_density, gamma_dc=0.0, flicker_density=0.0):
+    """Single-sideband phase noise of the ring in dBc/Hz at each offset df (Hajimiri and Lee, "A general theory of
+    phase noise in electrical oscillators", IEEE JSSC, 1998),
+
+        L(df) = 10 log10( nodes * (Gamma_rms^2 * i_w^2/df + Gamma_dc^2 * i_f^2/df) / (8 pi^2 q_max^2 df^2) )
+
+    where i_w^2/df is the white current noise density at every node (A^2/Hz) and i_f^2/df the flicker part alone at
+    the offset, which gives the 1/f^3 region. Either density can be one value or one for each offset.
+    """
+    offset = increasing_frequencies("offsets", offset_hz, 1)
+    count = finite_number("node count", nodes)
+    if count < 1 or count != int(count):
+        raise NoiseError(f"node count {nodes!r} must be a whole number of one or more")
+    gamma_rms = finite_number("Gamma_rms", gamma_rms)
+    gamma_dc = finite_number("Gamma_dc", gamma_dc)
+    q_max = positive_number("q_max", q_max_c)
+    white = matching_array("white current density", white_density, offset.size)
+    flicker = matching_array("flicker current density", flicker_density, offset.size)
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise NoiseError("a current noise density is negative")
+
+    excess = count * (gamma_rms ** 2 * white + gamma_dc ** 2 * flicker) / (8 * math.pi ** 2 * q_max ** 2 * offset ** 2)
+    if np.any(excess <= 0):
+        raise NoiseError("the ring has no noise at some offset")
+    return 10 * np.log10(excess)
+
+
+# Loop shaping
+
+def loop_gain(frequency_hz, loop):
+    """G(j 2 pi f) of loop_model.open_loop, loop holding its keyword arguments."""
+    return open_loop(frequency_hz, **loop)
+
+
+def oscillator_to_output(density, gain):
+    """The oscillator's own noise at the output, through the high-pass |1 / (1 + G)|^2."""
+    return np.asarray(density, dtype=float) * np.abs(1 / (1 + np.asarray(gain))) ** 2
+
+
+def input_to_output(density, gain, divide):
+    """A phase noise referred to the detector input (reference, divider, pump, filter) at the output, through the
+    low-pass |N G / (1 + G)|^2."""
+    gain = np.asarray(gain)
+    return np.asarray(density, dtype=float) * np.abs(divide * gain / (1 + gain)) ** 2
+
+
+def pump_to_input(current_density, icp_a):
+    """The pump's noise current density (A^2/Hz) as an input phase density (rad^2/Hz), through its gain Icp / 2 pi."""
+    return np.asarray(current_density, dtype=float) * (2 * math.pi / positive_number("pump current", icp_a)) ** 2
+
+
+def vctrl_to_input(frequency_hz, voltage_density, loop):
+    """A noise voltage density at vctrl (V^2/Hz) as an input phase density (rad^2/Hz).
+
+    The voltage is the filter's own noise with the pump open, as its .noise run gives it. It moves the output phase by
+    2 pi Kvco / s, and dividing by N G refers that to the input, because N G is the same gain with the detector, pump
+    and filter ahead of it.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    vco = 2 * math.pi * loop["kvco_hz_per_v"] / (2j * math.pi * frequency)
+    return np.asarray(voltage_density, dtype=float) * np.abs(vco / (loop["divide"] * loop_gain(frequency, loop))) ** 2
+
+
+# ngspice .noise output
+
+def read_noise(path):
+    """Frequency (Hz) and noise density from the two columns that ngspice's wrdata writes for one .noise vector.
+
+    The density is ngspice's own amplitude density in V/rtHz (A/rtHz for a current), as onoise_spectrum or
+    inoise_spectrum give it without the sqrnoise option. Square it for a power density. The deck must not set
+    wr_vecnames, because its header line is read as a garbled line.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NoiseError(f"{path}: cannot read noise ({error})") from error
+
+    # parse each line as frequency and density
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: {line.strip()!r} is not a line of numbers") from None
+        if len(row) != 2:
+            raise NoiseError(f"{path}:{number}: {len(row)} columns, frequency and density are expected")
+        rows.append(row)
+    if len(rows) < 2:
+        raise NoiseError(f"{path}: holds {len(rows)} noise points, 2 or more are needed")
+
+    # check the spectrum
+    frequency, density = np.array(rows).T
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density)):
+        raise NoiseError(f"{path}: noise holds values that are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError(f"{path}: frequency must be positive and increase")
+    if np.any(density < 0):
+        raise NoiseError(f"{path}: a noise density is negative")
+    return NoiseSpectrum(frequency, density)
