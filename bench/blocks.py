@@ -138,6 +138,9 @@ def main(corner):
     print(f"wrote {corner.directory / 'model_parameters.json'}", flush=True)
 
     # run the model
-    loop_parts.model_rows(parameters, corner.directory)
+    points = loop_parts.model_rows(parameters, corner.directory)
+
+    # read the spur at every N
+    loop_parts.reference_spur(corner, points, parts["balance_s"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")

@@ -4,12 +4,14 @@ import numpy as np
 from scipy.optimize import least_squares
 
 import loop_model
+import measure
 import measure_loop
+import measure_spur
 import pump
 import result_store
 import run_model
 from divider import divider_errors
-from measure_pump import echoed_values
+from measure_pump import echoed_values, zero_crossing
 from pump_current import pump_currents
 from spice_run import SimulationError, run_deck
 
@@ -21,6 +23,12 @@ FILTER_POINTS = 31
 FORCE_PROBE = 10e-3
 HOLD_RESISTANCE = 100.0
 DIVIDER_DECKS = ("divider.sp", "divider_bias.sp")
+
+# Settle the ripple for three reference periods from the lock voltage, then read it over four.
+RIPPLE_SETTLE = 3
+RIPPLE_PERIODS = 4
+RIPPLE_FIRST_EDGE = 1.5e-9
+RIPPLE_LEAD = 0.5e-9
 
 
 def filter_impedance(corner):
@@ -62,13 +70,14 @@ def lock_point(taps, row, target):
 
 
 def model_rows(parameters, directory):
-    """Calibrate every N in the model with the RTL, then the linear loop after trim; print the rows."""
+    """Calibrate every N in the model with the RTL, then the linear loop after trim; print the rows and return
+    each N's band, trim, lock voltage and oscillator gain."""
     binary = run_model.prebuilt()
     taps = np.asarray(parameters["taps_v"])
     table = np.asarray(parameters["oscillator_hz"])
     icp = 0.5 * (np.asarray(parameters["pump_up_a"]) + np.asarray(parameters["pump_dn_a"]))
     loop = parameters["filter"]
-    bandwidth, margin, lock = {}, {}, {}
+    bandwidth, margin, lock, points = {}, {}, {}, {}
     for divide in DIVIDES:
         result = run_model.cold_start(parameters, divide, directory / "model_runs", binary)
         if result["fail"] or not result["lock"] or result["lock_rise_s"] is None:
@@ -78,6 +87,7 @@ def model_rows(parameters, directory):
         figures = loop_model.loop_figures(icp[trim], loop["r_ohm"], loop["c1_f"], loop["c2_f"], kvco, divide)
         lock[divide] = measure_loop.lock_time(result["reference_times"], result["phase_errors"], result["lock_rise_s"])
         bandwidth[divide], margin[divide] = figures.bandwidth_hz, figures.phase_margin_deg
+        points[divide] = {"band": band, "trim": trim, "vctrl": float(vctrl), "kvco": kvco}
         print(f"N {divide}: band {band}, trim {trim}, delta {result['delta']}, lock at vctrl {vctrl:.4f} V, "
               f"gain {kvco / 1e9:.3f} GHz/V, Icp {icp[trim] * 1e6:.3f} uA, crossover {figures.crossover_hz / 1e6:.3f} MHz, "
               f"-3 dB {figures.bandwidth_hz / 1e6:.3f} MHz, margin {figures.phase_margin_deg:.2f} deg, "
@@ -90,6 +100,7 @@ def model_rows(parameters, directory):
     print(f"loop_bw_mhz = {worst_bandwidth[1] / 1e6:.4f}")
     print(f"phase_margin_deg = {worst_margin[1]:.3f}")
     print(f"lock_time_us = {lock[worst_lock] * 1e6:.4f}")
+    return points
 
 
 def force_resistance(corner, middle, filter_r):
@@ -124,13 +135,13 @@ def detector_parts(corner):
     written = float(f"{middle:.6f}")
     currents = result_store.remembered(corner, "pump_currents", ("pump_current.sp",), {"vctrl_v": written},
                                        lambda: pump_currents(corner, written))
-    _, _, overlap = pump.dead_zone_sweep(corner, middle)
+    phases, fine, overlap = pump.dead_zone_sweep(corner, middle)
     loop_filter = filter_impedance(corner)
     switch = result_store.remembered(corner, "force_resistance", ("pump_idle.sp",),
                                      {"vctrl_v": middle, "filter_r_ohm": loop_filter["r_ohm"]},
                                      lambda: force_resistance(corner, middle, loop_filter["r_ohm"]))
     return {"taps": force, "idle": idle, "currents": currents, "overlap": overlap, "filter": loop_filter,
-            "force_resistance": switch}
+            "force_resistance": switch, "balance_s": float(zero_crossing(phases, fine))}
 
 
 def divider_part(corner, fmax):
@@ -145,3 +156,31 @@ def measured_divider_part(corner, fmax):
     if delay is None:
         raise SimulationError("no N counted right, so the divider delay is unknown")
     return delay
+
+
+def reference_spur(corner, points, balance):
+    """The reference spur at each N's lock point from the detector, pump and filter in lock; print the worst.
+
+    The feedback trails the reference by the trim-0 balance of the dead-zone sweep. At another trim a small net
+    charge is left, and the drift it gives vctrl is taken off before the ripple is read.
+    """
+    stop = RIPPLE_FIRST_EDGE - RIPPLE_LEAD + (RIPPLE_SETTLE + RIPPLE_PERIODS) * (1 / REFERENCE_HZ)
+    start = RIPPLE_FIRST_EDGE - RIPPLE_LEAD + RIPPLE_SETTLE / REFERENCE_HZ
+    spurs = {}
+    for divide, point in points.items():
+        name = f"pump_ripple_n{divide}"
+        params = {"vctrl_init": f"{point['vctrl']:.6f}", "phase": f"{balance:.4e}",
+                  **{f"trim_level{bit}": (point["trim"] >> bit) & 1 for bit in range(4)}}
+        control = ["save v(vctrl)", f"tran 1p {stop:.4e} 0 200p", f"wrdata {name}.txt v(vctrl)"]
+        run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params)
+        time, columns = measure.load_columns(corner.directory / f"{name}.txt", ["vctrl"])
+        spur = measure_spur.reference_spur(time, columns["vctrl"], REFERENCE_HZ, start, RIPPLE_PERIODS,
+                                           point["kvco"], drift=True)
+        spurs[divide] = spur.level_dbc
+        ripple = ", ".join(f"{amplitude * 1e6:.3f}" for amplitude in spur.amplitudes_v)
+        print(f"N {divide}: trim {point['trim']}, vctrl {point['vctrl']:.4f} V, ripple {ripple} uV at 1, 2 and 3 "
+              f"times the reference, gain {point['kvco'] / 1e9:.3f} GHz/V, spur {spur.level_dbc:.2f} dBc at "
+              f"harmonic {spur.harmonic}", flush=True)
+    worst = max(spurs, key=spurs.get)
+    print(f"highest spur at N = {worst}")
+    print(f"spur_dbc = {spurs[worst]:.2f}")

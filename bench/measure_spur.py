@@ -40,13 +40,15 @@ def whole_count(name, value):
     return count
 
 
-def ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics=HARMONICS):
+def ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics=HARMONICS, drift=False):
     """Peak amplitude of vctrl at each of the first harmonics of the reference, over whole periods from start.
 
     The waveform is taken as the straight lines between its points, as ngspice interpolates it, and each
     segment is integrated exactly against exp(-j 2 pi k f_ref t). The DC level then drops out of every
     harmonic on any grid. A trapezoid rule on the product leaks the few hundred mV of vctrl into a ripple
-    of a fraction of a mV.
+    of a fraction of a mV. With drift, the straight line through the means of the first and last period is
+    taken off first, because a slow drift of vctrl from a residual net charge is no ripple, and over whole
+    periods a ramp still has a component at every harmonic.
     """
     reference_hz = positive_number("reference frequency", reference_hz)
     periods = whole_count("periods", periods)
@@ -78,6 +80,13 @@ def ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics=HARMO
     points = np.concatenate([[start], time[inside], [stop]])
     values = np.interp(points, time, vctrl)
     offset = points - start
+
+    # take off a drift
+    if drift:
+        if periods < 2:
+            raise WaveformError("a drift needs two periods or more to be taken off")
+        means = [period_mean(offset, values, number * period, period) for number in (0, periods - 1)]
+        values = values - (means[1] - means[0]) / ((periods - 1) * period) * offset
     slope = np.diff(values) / np.diff(offset)
 
     # exact integral of each straight segment
@@ -89,6 +98,14 @@ def ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics=HARMO
             + np.sum(slope * np.diff(turn)) / omega ** 2
         amplitudes.append(2 * abs(integral) / window)
     return np.array(amplitudes)
+
+
+def period_mean(offset, values, begin, length):
+    """Mean of a straight-line waveform from begin over length, exact on any grid."""
+    inside = (offset > begin) & (offset < begin + length)
+    points = np.concatenate([[begin], offset[inside], [begin + length]])
+    levels = np.interp(points, offset, values)
+    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1])) / (2 * length))
 
 
 def spur_level(amplitudes, kvco_hz_per_v, reference_hz):
@@ -115,8 +132,8 @@ def spur_level(amplitudes, kvco_hz_per_v, reference_hz):
     return level, worst + 1
 
 
-def reference_spur(time, vctrl, reference_hz, start, periods, kvco_hz_per_v, harmonics=HARMONICS):
+def reference_spur(time, vctrl, reference_hz, start, periods, kvco_hz_per_v, harmonics=HARMONICS, drift=False):
     """Worst reference spur from a vctrl waveform in lock, with the ripple amplitudes behind it."""
-    amplitudes = ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics)
+    amplitudes = ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics, drift)
     level, harmonic = spur_level(amplitudes, kvco_hz_per_v, reference_hz)
     return Spur(level, harmonic, amplitudes)

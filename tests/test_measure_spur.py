@@ -100,3 +100,18 @@ def test_bad_gain_frequency_or_periods_fail(reference_hz, periods, kvco):
     time = uneven_grid(START + (PERIODS + 2) * PERIOD)
     with pytest.raises(WaveformError):
         reference_spur(time, ripple(time), reference_hz, START, periods, kvco)
+
+
+def test_drift_is_taken_off_only_when_asked():
+    time = uneven_grid(START + (PERIODS + 2) * PERIOD)
+    ramp = 2e-3 * (time - START) / (PERIODS * PERIOD)
+    kept = ripple_amplitudes(time, ripple(time) + ramp, REFERENCE_HZ, START, PERIODS)
+    taken = ripple_amplitudes(time, ripple(time) + ramp, REFERENCE_HZ, START, PERIODS, drift=True)
+    print(f"with a 2 mV ramp: {kept[0] * 1e3:.4f} mV kept, {taken[0] * 1e3:.4f} mV taken off")
+    assert taken[0] == pytest.approx(RIPPLE, rel=0.01)
+    assert np.all(taken[1:] < 0.01 * RIPPLE)
+    assert abs(kept[0] - RIPPLE) > 0.02 * RIPPLE
+    flat = ripple_amplitudes(time, ripple(time), REFERENCE_HZ, START, PERIODS, drift=True)
+    assert flat[0] == pytest.approx(RIPPLE, rel=0.01)
+    with pytest.raises(WaveformError):
+        ripple_amplitudes(time, ripple(time), REFERENCE_HZ, START, 1, drift=True)
