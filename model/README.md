@@ -113,3 +113,17 @@ Every corner case locks exactly seven windows (448 reference cycles) after the d
 | Stopped reference and relock | 0.1 s |
 | 1 ms of lock | 16.4 s |
 | Whole logic bench, build included | 80 s |
+
+## Noise budget
+
+`model/noise_budget.py` holds the equations of the jitter budget, and its known-answer tests are in `tests/test_noise_budget.py`. No bench feeds it yet, so no jitter figure comes from it so far.
+
+| Function | Use |
+|---|---|
+| `integrated_jitter` | rms jitter from single-sideband phase noise in dBc/Hz, sqrt(2 ∫ L df) / (2π f0) over 10 kHz to 100 MHz, integrated exactly between points as power laws |
+| `impulse_sensitivity` | the ISF Γ = shift × q_max / charge from kicks at fractions of a period, with its Fourier coefficients, Γ_rms and Γ_dc |
+| `check_linearity` | fails when kicks of q and 2q do not give shifts a factor of two apart within 5 % of the largest shift |
+| `ring_phase_noise` | L(Δf) of the ring from Γ_rms with the white current noise and Γ_dc with the flicker noise of its nodes |
+| `oscillator_to_output`, `input_to_output` | the oscillator's noise through 1/(1 + G) and an input-referred source through N G/(1 + G), with G from `loop_model.open_loop` |
+| `pump_to_input`, `vctrl_to_input` | pump current noise and filter voltage noise referred to the detector input |
+| `read_noise` | an ngspice `.noise` spectrum written by `wrdata` (frequency in Hz, density per root hertz), which fails on a missing, empty or garbled file |
