@@ -182,6 +182,6 @@ def reference_spur(corner, points, balance):
         print(f"N {divide}: trim {point['trim']}, vctrl {point['vctrl']:.4f} V, ripple {ripple} uV at 1, 2 and 3 "
               f"times the reference, gain {point['kvco'] / 1e9:.3f} GHz/V, spur {spur.level_dbc:.2f} dBc at "
               f"harmonic {spur.harmonic}", flush=True)
-    worst = max(spurs, key=spurs.get)
+    worst, level = measure_spur.highest_spur(spurs)
     print(f"highest spur at N = {worst}")
-    print(f"spur_dbc = {spurs[worst]:.2f}")
+    print(f"spur_dbc = {level:.2f}")

@@ -137,3 +137,14 @@ def reference_spur(time, vctrl, reference_hz, start, periods, kvco_hz_per_v, har
     amplitudes = ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics, drift)
     level, harmonic = spur_level(amplitudes, kvco_hz_per_v, reference_hz)
     return Spur(level, harmonic, amplitudes)
+
+
+def highest_spur(levels):
+    """The key and level of the highest spur in {key: level in dBc}."""
+    if not levels:
+        raise WaveformError("no spur levels to pick from")
+    values = {key: float(level) for key, level in levels.items()}
+    if any(math.isnan(level) or level == math.inf for level in values.values()):
+        raise WaveformError("a spur level is not a number or is infinite")
+    key = max(values, key=values.get)
+    return key, values[key]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import WaveformError
-from measure_spur import reference_spur, ripple_amplitudes, spur_level
+from measure_spur import highest_spur, reference_spur, ripple_amplitudes, spur_level
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
@@ -115,3 +115,12 @@ def test_drift_is_taken_off_only_when_asked():
     assert flat[0] == pytest.approx(RIPPLE, rel=0.01)
     with pytest.raises(WaveformError):
         ripple_amplitudes(time, ripple(time), REFERENCE_HZ, START, 1, drift=True)
+
+
+def test_highest_spur_is_picked_in_either_order():
+    assert highest_spur({12: -90.5, 18: -86.1}) == (18, -86.1)
+    assert highest_spur({12: -86.1, 18: -90.5}) == (12, -86.1)
+    assert highest_spur({12: -math.inf, 14: -95.0}) == (14, -95.0)
+    for levels in ({}, {12: math.nan}, {12: math.inf, 14: -90.0}):
+        with pytest.raises(WaveformError):
+            highest_spur(levels)
