@@ -84,7 +84,7 @@ So at each corner the pump, blocks and loop benches run each detector and pump r
 
 ### Sign-off run
 
-The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 698e754 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The run caught all three faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault), and ended SIGNOFF OPEN. The rows that it could not measure (jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`. The runs of commits 6a040d7 and f16740e, before the spur part, gave every other figure to the four digits shown, except the oscillator rows of f16740e and later, which run at taps rounded to 0.1 mV and moved in their fourth digit.
+The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 40a37d7 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The run caught all three faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault), and ended SIGNOFF OPEN. The rows that it could not measure (jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The table below was written by `bench/results_table.py` from the values of the c
 | band_overlap | % | 78.51 | 76.44 | 79.81 | 80.4 | 76.67 | blocks, schematic |
 | supply_pushing | %/% | 0.1261 | 0.1764 | 0.2038 | 0.0987 | 0.084 | blocks, schematic |
 | divider_counts | cycles | 0 | 0 | 0 | 0 | 0 | blocks, schematic |
-| reference_spur | dBc | -86.07 | -92.61 | -88.98 | -82.78 | -85.9 | blocks, schematic, at the model lock point of each N |
+| reference_spur | dBc | -86.01 | -92.56 | -88.92 | -82.72 | -85.84 | blocks, schematic, at the model lock point of each N |
 | dead_zone | ps | 0.25 | 0.177 | 0.213 | 0.212 | 0.236 | pump, schematic |
 | offset_mismatch | ps | 23.05 | 31.44 | 31.43 | 23.8 | 18.57 | pump, schematic, 20 seeds |
 | vctrl_leakage | nA | 0.7027 | 0.6203 | 0.6212 | 0.8147 | 0.8343 | pump, schematic |
@@ -110,17 +110,17 @@ The table below was written by `bench/results_table.py` from the values of the c
 
 ### CPU time
 
-The CPU time of each bench at each corner in the clean-clone CI run of commit 698e754, as the sum of ngspice's CPU time over the runs in each bench's log. A run that two benches share is counted in the bench that ran it, and a part read back from the store costs nothing.
+The CPU time of each bench at each corner in the clean-clone CI run of commit 40a37d7, as the sum of ngspice's CPU time over the runs in each bench's log. A run that two benches share is counted in the bench that ran it, and a part read back from the store costs nothing.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump | 206 s | 195 s | 229 s | 225 s | 197 s |
-| blocks | 637 s | 599 s | 735 s | 706 s | 504 s |
-| of which the spur runs | 63 s | 53 s | 51 s | 68 s | 63 s |
-| loop | 920 s | 859 s | 881 s | 751 s | 784 s |
-| filter resistor fault, blocks | 53 s | 45 s | 59 s | 56 s | 50 s |
-| pump dummy switch fault, pump | 138 s | 23 s | 140 s | 132 s | 16 s |
-| logic, and the band search fault | 70 s and 65 s, no corner | | | | |
+| pump | 187 s | 161 s | 185 s | 186 s | 162 s |
+| blocks | 479 s | 458 s | 564 s | 549 s | 405 s |
+| of which the spur runs | 22 s | 24 s | 34 s | 37 s | 39 s |
+| loop | 756 s | 745 s | 728 s | 657 s | 681 s |
+| filter resistor fault, blocks | 32 s | 26 s | 43 s | 44 s | 33 s |
+| pump dummy switch fault, pump | 126 s | 16 s | 136 s | 162 s | 19 s |
+| logic, and the band search fault | 70 s and 54 s, no corner | | | | |
 
 The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the faulted detector has no balance. The clean-clone CI runs of this work, each `.ci/run` with an empty HOME on this machine with eight cores:
 
@@ -129,9 +129,11 @@ The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the f
 | 8217863 | 2755 s | 188 CPU-minutes | before the store of parts |
 | 6a040d7 | 1825 s | 144.9 CPU-minutes | store of parts, shared detector runs |
 | f16740e | 1605 s | 126.4 CPU-minutes | oscillator part at taps rounded to 0.1 mV, so the filter fault reads it back at every corner |
-| 698e754 | 1797 s | 157.7 CPU-minutes | the spur part, about 8 CPU-minutes with its rerun in the filter fault |
+| 698e754 | 1797 s | 157.7 CPU-minutes | the spur part, seven reference periods a run |
+| e149411 | 1687 s | 138.7 CPU-minutes | the spur runs cut to four periods |
+| 40a37d7 | 1538 s | 130.2 CPU-minutes | the highest spur picked in the measure module |
 
-The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the machine's load moves the total by more than the spur part added. The run of 698e754 is above the 150 CPU-minutes that this work aimed at and under the architecture's 180, and the budget stays open in `signoff/pending`. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet.
+The spur part costs about 3 CPU-minutes in the run of 40a37d7 and as much again in the filter fault. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the machine's load moves the total by up to about 30 CPU-minutes. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet.
 
 ## Sign-off
 

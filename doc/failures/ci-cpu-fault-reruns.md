@@ -24,8 +24,10 @@ Source stepping for the operating points of the pump bench's seed runs was tried
 | 6a040d7, with the store | 16 to 24 s a corner, 514 s at ss_cold and 296 s at ff_hot | 144.9 CPU-minutes |
 | f16740e, taps rounded to 0.1 mV | 18 to 35 s a corner | 126.4 CPU-minutes |
 | 698e754, with the spur part | 45 to 59 s a corner, 32 to 39 s of it the spur runs | 157.7 CPU-minutes |
+| e149411, spur runs of four periods | 39 to 68 s a corner | 138.7 CPU-minutes |
+| 40a37d7 | 26 to 44 s a corner | 130.2 CPU-minutes |
 
-The last run's benches cost 20 to 50 % more CPU time than the same benches in the run before it, so the machine's load moves the whole run by more than the spur part added.
+The benches of the run of 698e754 cost 20 to 50 % more CPU time than the same benches in the run of f16740e, so the machine's load moves the whole run by up to about 30 CPU-minutes.
 
 ## Runs
 The blocks bench at tt (`signoff sim signoff/txclk.toml blocks --corner tt`) on the working tree after commit 72f5a22, first with an empty store (370.7 s of CPU) and then again (3.5 s of wall time, every figure the same); the pump, blocks and loop benches at tt together, sharing the store. The start-up trials are the start-up decks of the blocks bench runs at ss_hot, ss_cold, ff_cold and ff_hot on the same tree, edited by hand outside the repository.
