@@ -23,6 +23,19 @@ def load_columns(path, names):
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def checked_waveform(time, value, name="value"):
+    """time and value as float arrays, equal in length, finite, with two points or more and time increasing."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise WaveformError(f"time and {name} must be equal arrays of two or more points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise WaveformError(f"the {name} waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not increase")
+    return time, value
+
+
 def rising_edges(time, value, threshold):
     """Times at which value crosses threshold upwards, linearly interpolated."""
     time = np.asarray(time, dtype=float)

@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import WaveformError, falling_edges, load_columns, rising_edges
+from measure import WaveformError, checked_waveform, falling_edges, load_columns, rising_edges
 from measure_loop import least_margin
 
 DUTY_LIMITS = (48.0, 52.0)
@@ -26,14 +26,7 @@ def duty_pct(time, value, threshold, skip=2):
 
     A period runs from one rising crossing to the next and is high up to the falling crossing between them.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise WaveformError("time and value must be equal arrays of two or more points")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise WaveformError("the clock waveform holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not increase")
+    time, value = checked_waveform(time, value, "clock")
     if not math.isfinite(threshold):
         raise WaveformError(f"threshold {threshold!r} is not finite")
     if int(skip) != skip or skip < 0:

@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import WaveformError
+from measure import WaveformError, checked_waveform
 
 HARMONICS = 3
 
@@ -53,14 +53,7 @@ def ripple_amplitudes(time, vctrl, reference_hz, start, periods, harmonics=HARMO
     reference_hz = positive_number("reference frequency", reference_hz)
     periods = whole_count("periods", periods)
     harmonics = whole_count("harmonics", harmonics)
-    time = np.asarray(time, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
-        raise WaveformError("time and vctrl must be equal arrays of two or more points")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(vctrl)):
-        raise WaveformError("the vctrl waveform holds values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not increase")
+    time, vctrl = checked_waveform(time, vctrl, "vctrl")
 
     # window of whole periods
     try:
