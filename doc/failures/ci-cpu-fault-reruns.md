@@ -26,7 +26,7 @@ Source stepping for the operating points of the pump bench's seed runs was tried
 | 698e754, with the spur part | 45 to 59 s a corner, 32 to 39 s of it the spur runs | 157.7 CPU-minutes |
 | e149411, spur runs of four periods | 39 to 68 s a corner | 138.7 CPU-minutes |
 | 40a37d7 | 26 to 44 s a corner | 130.2 CPU-minutes |
-| 2e38a5b | | 136.9 CPU-minutes |
+| 2e38a5b | 43 to 65 s a corner | 136.9 CPU-minutes |
 
 The benches of the run of 698e754 cost 20 to 50 % more CPU time than the same benches in the run of f16740e, so the machine's load moves the whole run by up to about 30 CPU-minutes.
 
