@@ -15,7 +15,7 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks tuning rtl-lint rtl-synth rtl-table model check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks noise tuning rtl-lint rtl-synth rtl-table model check pending clean
 
 all: check
 
@@ -54,6 +54,21 @@ blocks: deps model
 	@status=0; for corner in $(RUN_CORNERS); do \
 		signoff sim $(CONFIG) blocks --corner $$corner || status=1; \
 		signoff sim $(CONFIG) pump --corner $$corner || status=1; \
+	done; exit $$status
+
+# jitter estimate from the blocks bench, with the phase noise plot at tt
+# The budget is read from the run's own noise_budget.json, which the bench writes only when every source ran,
+# so a stale file from an earlier run is removed first. The bench exits non-zero while any of its rows is unmet,
+# so its status is not used.
+BLOCKS_DIR := build/signoff/txclk.sim.blocks/spec/blocks
+noise: deps model
+	@status=0; for corner in $(RUN_CORNERS); do \
+		rm -f $(BLOCKS_DIR)/$$corner/noise_budget.json; \
+		signoff sim $(CONFIG) blocks --corner $$corner 2>&1 | tee build/noise_$$corner.log; \
+		if [ ! -f $(BLOCKS_DIR)/$$corner/noise_budget.json ]; then \
+			echo "no noise budget at $$corner"; grep -h "bench failed" build/noise_$$corner.log; status=1; continue; fi; \
+		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' build/noise_$$corner.log; \
+		if [ $$corner = tt ]; then $(PYTHON) bench/plot_noise.py $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
 	done; exit $$status
 
 # tuning curves of all bands

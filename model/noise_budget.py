@@ -302,3 +302,104 @@ def read_noise(path):
     if np.any(density < 0):
         raise NoiseError(f"{path}: a noise density is negative")
     return NoiseSpectrum(frequency, density)
+
+
+# Jitter budget
+
+# The specification gives no reference phase noise, so the budget assumes a flat -150 dBc/Hz at 250 MHz, the
+# floor of a good crystal reference. It is printed beside every result.
+REFERENCE_FLOOR_DBC = -150.0
+SOURCE_KINDS = ("oscillator", "pump", "vctrl", "input", "output")
+BUDGET_LOW_HZ = 1e3
+BUDGET_HIGH_HZ = 1e9
+BUDGET_POINTS_PER_DECADE = 20
+
+Share = namedtuple("Share", "source kind density jitter_s")
+Budget = namedtuple("Budget", "frequency_hz shares total jitter_s")
+
+
+def budget_frequencies(low_hz=BUDGET_LOW_HZ, high_hz=BUDGET_HIGH_HZ, per_decade=BUDGET_POINTS_PER_DECADE):
+    """The budget's offsets, evenly spaced on a log axis, with the band's edges among them."""
+    decades = math.log10(high_hz / low_hz)
+    grid = np.logspace(math.log10(low_hz), math.log10(high_hz), int(round(per_decade * decades)) + 1)
+    return np.unique(np.concatenate([grid, [BAND_LOW_HZ, BAND_HIGH_HZ]]))
+
+
+def source_density(source, frequency_hz):
+    """A source's density on the budget's offsets, interpolated as straight lines on log-log axes.
+
+    The source must cover every offset, because a density outside its own data would be a guess.
+    """
+    if not isinstance(source, dict):
+        raise NoiseError(f"a noise source must be a dict, not {type(source).__name__}")
+    missing = [key for key in ("source", "kind", "frequency_hz", "density") if key not in source]
+    if missing:
+        raise NoiseError(f"noise source {source.get('source', '?')!r} has no {', '.join(missing)}")
+    name = source["source"]
+    if source["kind"] not in SOURCE_KINDS:
+        raise NoiseError(f"noise source {name!r} is of kind {source['kind']!r}, not one of {', '.join(SOURCE_KINDS)}")
+    frequency = increasing_frequencies(f"{name} frequencies", source["frequency_hz"])
+    density = finite_array(f"{name} densities", source["density"])
+    if density.size != frequency.size:
+        raise NoiseError(f"{name}: {density.size} densities against {frequency.size} frequencies")
+    if np.any(density <= 0):
+        raise NoiseError(f"{name}: a density is zero or negative")
+    wanted = increasing_frequencies("budget offsets", frequency_hz)
+    if wanted[0] < frequency[0] * (1 - 1e-9) or wanted[-1] > frequency[-1] * (1 + 1e-9):
+        raise NoiseError(f"{name} covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {wanted[0]:g} to "
+                         f"{wanted[-1]:g} Hz")
+    return np.exp(np.interp(np.log(wanted), np.log(frequency), np.log(density)))
+
+
+def output_density(kind, density, frequency_hz, loop):
+    """A source's density as the phase density of the locked output, rad^2/Hz.
+
+        oscillator   S |1 / (1 + G)|^2
+        pump         S (2 pi / Icp)^2 |N G / (1 + G)|^2
+        vctrl        S |2 pi Kvco / s|^2 / |1 + G|^2, through the input
+        input        S |N G / (1 + G)|^2
+        output       S
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    gain = loop_gain(frequency, loop)
+    if kind == "oscillator":
+        return oscillator_to_output(density, gain)
+    if kind == "pump":
+        return input_to_output(pump_to_input(density, loop["icp_a"]), gain, loop["divide"])
+    if kind == "vctrl":
+        return input_to_output(vctrl_to_input(frequency, density, loop), gain, loop["divide"])
+    if kind == "input":
+        return input_to_output(density, gain, loop["divide"])
+    if kind == "output":
+        return np.asarray(density, dtype=float)
+    raise NoiseError(f"kind {kind!r} is not one of {', '.join(SOURCE_KINDS)}")
+
+
+def reference_source(reference_hz, level_dbc=REFERENCE_FLOOR_DBC, low_hz=BUDGET_LOW_HZ, high_hz=BUDGET_HIGH_HZ):
+    """The assumed reference, a flat single-sideband level at its own phase, as an input source."""
+    positive_number("reference frequency", reference_hz)
+    level = finite_number("reference level", level_dbc)
+    return {"source": "reference", "kind": "input", "frequency_hz": [low_hz, high_hz],
+            "density": [float(dbc_to_phase(level))] * 2}
+
+
+def jitter_budget(sources, loop, carrier_hz, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_HZ):
+    """Every source at the locked output, their sum, and the rms jitter of each and of the sum over the band.
+
+    The sources are taken as uncorrelated, so their densities add.
+    """
+    if not sources:
+        raise NoiseError("the budget has no sources")
+    names = [source.get("source") if isinstance(source, dict) else None for source in sources]
+    if len(set(names)) != len(names):
+        raise NoiseError(f"two sources share a name in {names}")
+    frequency = budget_frequencies()
+    carrier = positive_number("carrier", carrier_hz)
+    shares = []
+    for source in sources:
+        density = output_density(source["kind"], source_density(source, frequency), frequency, loop)
+        jitter = integrated_jitter(frequency, phase_to_dbc(density), carrier, low_hz, high_hz)
+        shares.append(Share(source["source"], source["kind"], density, jitter))
+    total = np.sum([share.density for share in shares], axis=0)
+    jitter = integrated_jitter(frequency, phase_to_dbc(total), carrier, low_hz, high_hz)
+    return Budget(frequency, shares, total, jitter)
