@@ -15,7 +15,7 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks tuning rtl-lint rtl-synth rtl-table model check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks tuning wireload rtl-lint rtl-synth rtl-table model check pending clean
 
 all: check
 
@@ -62,6 +62,23 @@ tuning: deps model
 	-signoff sim $(CONFIG) blocks --corner $(CORNER)
 	$(PYTHON) bench/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
 		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
+
+# every bench at wire_scale 1 and 2, then doc/wireload.md
+# signoff sim exits non-zero for a missed row too, so the table decides that a run failed when it left no figures.
+# Loop runs go first because they take longest.
+WIRELOAD_DIR := build/wireload
+
+wireload: deps model
+	@rm -rf $(WIRELOAD_DIR) && mkdir -p $(WIRELOAD_DIR)
+	@for bench in loop blocks pump; do for corner in $(RUN_CORNERS); do for scale in 1 2; do \
+		echo $$bench $$corner $$scale; \
+	done; done; done | xargs -P $$(nproc) -L 1 sh -c ' \
+		at=""; [ "$$3" = 1 ] || at="--at wire_scale=$$3"; \
+		echo "running $$1 at $$2, wire_scale $$3"; \
+		signoff sim $(CONFIG) $$1 --corner $$2 $$at -j 1 --out $(WIRELOAD_DIR)/$$1_$$2_$$3 > $(WIRELOAD_DIR)/$$1_$$2_$$3.log 2>&1; \
+		echo "finished $$1 at $$2, wire_scale $$3, signoff sim exit $$?, see $(WIRELOAD_DIR)/$$1_$$2_$$3.log"' run
+	$(PYTHON) bench/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
+		--corners $(RUN_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
 
 # control logic
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
