@@ -1,0 +1,37 @@
+* filter and force noise at vctrl
+* The pump is left out, so vctrl sees the filter, the force switched off and the vtoi input. Lhold sets the
+* operating point at vhold_v and is open above a few hertz. It resonates with C1 + C2 near 20 Hz, far below the
+* lowest point of the analysis.
+.param vhold_v={0.465*vdd} cal_sel0_level=1 cal_sel1_level=0
+
+Vdd vdd 0 {vdd}
+
+* static controls as from logic cells
+Vhigh high_src 0 {vdd}
+Vlow low_src 0 0
+Rpll_en high_src pll_en 1k
+Rcal_en low_src cal_en 1k
+Vcal_sel0 cal_sel0_src 0 {cal_sel0_level*vdd}
+Rcal_sel0 cal_sel0_src cal_sel0 1k
+Vcal_sel1 cal_sel1_src 0 {cal_sel1_level*vdd}
+Rcal_sel1 cal_sel1_src cal_sel1 1k
+
+* held control voltage
+Vhold hold 0 dc {vhold_v} ac 1
+Lhold hold vctrl 1e6
+
+* filter, force and the vtoi input on vctrl
+Xbias pll_en vbn vbn_pump vdd 0 bias_gen
+Xfilter vctrl vc1 0 loop_filter
+Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vctrl_force
+Xvtoi vctrl vbn vunit vdd 0 vtoi
+
+* wires between blocks
+Cw_pll_en pll_en 0 {wire_between*wire_scale*cap_scale}
+Cw_cal_en cal_en 0 {wire_between*wire_scale*cap_scale}
+Cw_cal_sel0 cal_sel0 0 {wire_between*wire_scale*cap_scale}
+Cw_cal_sel1 cal_sel1 0 {wire_between*wire_scale*cap_scale}
+Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
+Cw_vc1 vc1 0 {wire_between*wire_scale*cap_scale}
+Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
+Cw_vunit vunit 0 {wire_between*wire_scale*cap_scale}
