@@ -7,6 +7,8 @@ import subprocess
 
 import numpy as np
 
+import jitter
+import loop_noise
 import loop_parts
 import result_store
 from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
@@ -142,5 +144,10 @@ def main(corner):
 
     # read the spur at every N
     loop_parts.reference_spur(corner, points, parts["balance_s"])
+
+    # estimate the jitter at 4 GHz
+    lock = points[jitter.CARRIER_DIVIDE]
+    sources = loop_noise.main(corner, lock, parameters)
+    jitter.estimate(corner, parameters, lock, sources, parameters["source"]["commit"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")
