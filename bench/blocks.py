@@ -7,6 +7,7 @@ import subprocess
 
 import numpy as np
 
+import duty
 import jitter
 import loop_noise
 import loop_parts
@@ -144,6 +145,9 @@ def main(corner):
 
     # read the spur at every N
     loop_parts.reference_spur(corner, points, parts["balance_s"])
+
+    # read the duty cycle over the mismatch seeds
+    duty.duty_part(corner, points[jitter.CARRIER_DIVIDE])
 
     # estimate the jitter at 4 GHz
     lock = points[jitter.CARRIER_DIVIDE]
