@@ -7,6 +7,7 @@ import subprocess
 
 import numpy as np
 
+import chain_noise
 import duty
 import jitter
 import loop_noise
@@ -151,7 +152,7 @@ def main(corner):
 
     # estimate the jitter at 4 GHz
     lock = points[jitter.CARRIER_DIVIDE]
-    sources = loop_noise.main(corner, lock, parameters)
+    sources = chain_noise.chain_part(corner, lock) + loop_noise.main(corner, lock, parameters)
     jitter.estimate(corner, parameters, lock, sources, parameters["source"]["commit"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")
