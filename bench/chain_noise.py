@@ -5,7 +5,10 @@ import re
 
 import numpy as np
 
+import measure
+import oscillator
 import result_store
+from merge_parallel import merge_cells
 from spice_run import BENCH, SimulationError, run
 
 DECK = "chain_noise.sp"
@@ -19,16 +22,53 @@ REPORT_HZ = (100e3, 1e6)
 OPERATING_POINT_FILE = "chain_op.raw"
 OPERATING_POINT_PLOT = "Operating Point"
 NOISE_PLOT = "Noise Spectral Density Curves"
-NOISE_FILES = {"isum": "chain_isum.raw", "vtail": "chain_vtail.raw", "vbp": "chain_vbp.raw"}
+NOISE_FILES = {"isum": "chain_isum.raw", "frequency": "chain_frequency.raw"}
 SPECTRA_FILE = "chain_noise.txt"
+HZ_PER_GHZ = 1e9
 
 # The named blocks and the ring must carry the whole output noise of every run to this fraction, or a device
 # was missed in the grouping.
 COVERAGE_TOLERANCE = 0.01
 
-# The chain's current reaches the replica through an ideal copy, so the chain's share at vtail or vbp referred
-# back through the transfer must give its share at isum again.
+# The chain's current reaches the replica through an ideal copy, so the chain's share at the weighted frequency
+# referred back through the transfer must give its share at isum again.
 REFERRAL_TOLERANCE = 0.01
+
+# The weighted frequency's transfer from isum at the lowest noise frequency must equal the DC transfers through
+# the ring gains, or Eweight did not take the gains.
+TRANSFER_TOLERANCE = 0.02
+
+# The isum path through the ring gains must give Kvco / G to this fraction. A larger difference means that the
+# gains or the replica's transfers are wrong.
+CURRENT_GAIN_TOLERANCE = 0.25
+
+# Ring gain points: the lock point, a current into vtail, one into vbp, and twice the vbp current. At tt the two
+# currents move the ring by +0.65 % and -0.62 %. The vtail path stayed within 0.3 % of linear at twice its
+# current at tt, ss_hot and ff_cold, so its double point is left out to save a fifth of the run.
+LOCK_HZ = 4e9
+LOCK_TOLERANCE = 0.03
+TAIL_INJECTION_A = 0.2e-6
+BIAS_INJECTION_A = 0.6e-6
+GAIN_POINTS = ((0.0, 0.0), (TAIL_INJECTION_A, 0.0), (0.0, BIAS_INJECTION_A), (0.0, 2 * BIAS_INJECTION_A))
+GAIN_DECK = "oscillator.sp"
+GAIN_BODY = "\n".join([oscillator.POINT_KICK, "Iinject_tail 0 xvco.vtail {inject_tail}",
+                       "Iinject_bias 0 xvco.vbp {inject_bias}"])
+
+# Count 9 periods after 4 crossings, and average vtail and vbp over the same window. The bias still drifts the
+# ring by about 0.2 % over the run, which the averages follow.
+GAIN_SETTLE = 4
+GAIN_COUNT = 9
+GAIN_RUN_PERIODS = 15.5
+
+# A single injection must move the ring by 0.2 to 2 %. Below that the count's error of a few 1e-5 matters, and
+# above it the vbp path bends (its slope falls by a sixth from 0.75 to 3 uA at tt).
+MOVE_RANGE = (0.002, 0.02)
+
+# The gains of the single injections must predict the frequency move of the double one to this fraction.
+LINEARITY_TOLERANCE = 0.1
+
+# The two injections must move (vtail, vbp) in directions at least this far apart (sine of their angle).
+INDEPENDENCE_LIMIT = 0.05
 
 # Tighten the tolerances, because a 1 mV step of vctrl moves isum by 0.2 %, only twice the default reltol. At
 # these tolerances the operating point failed from a cold start at ff_cold, so the tight run starts from a
@@ -213,19 +253,10 @@ def referred(share, output, given):
     return np.asarray(share, dtype=float) * np.asarray(given, dtype=float) / np.asarray(output, dtype=float)
 
 
-def larger(first, second):
-    """The larger of two spectra at each frequency, and a mask of where the second is larger."""
-    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
-    if first.shape != second.shape:
-        raise SimulationError(f"spectra of {first.size} and {second.size} points")
-    wins = second > first
-    return np.where(wins, second, first), wins
-
-
-def oscillator_phase(frequency, current_density, current_gain):
-    """S_phi (rad^2/Hz) of a current noise density (A^2/Hz) through the frequency gain K_I (Hz/A)."""
+def oscillator_phase(frequency, frequency_density):
+    """S_phi (rad^2/Hz) of a frequency noise density S_f (Hz^2/Hz), S_f / f^2."""
     frequency = np.asarray(frequency, dtype=float)
-    return current_gain ** 2 * np.asarray(current_density, dtype=float) / frequency ** 2
+    return np.asarray(frequency_density, dtype=float) / frequency ** 2
 
 
 def echoed(log, label):
@@ -251,6 +282,146 @@ def at(frequency, density, target):
     return float(np.exp(np.interp(np.log(target), np.log(frequency), np.log(density))))
 
 
+# ring gains in vtail and vbp
+
+def window_mean(time, value, first, last):
+    """Time average of value from first to last, on straight lines between samples."""
+    inside = (time > first) & (time < last)
+    times = np.concatenate([[first], time[inside], [last]])
+    values = np.interp(times, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (last - first))
+
+
+def window_point(time, diff, vtail, vbp, settle=GAIN_SETTLE, count=GAIN_COUNT):
+    """(frequency, mean vtail, mean vbp) over count periods of diff after settle rising crossings."""
+    time, diff = measure.checked_waveform(time, diff, "clkp - clkn")
+    _, vtail = measure.checked_waveform(time, vtail, "vtail")
+    _, vbp = measure.checked_waveform(time, vbp, "vbp")
+    period, first, last = oscillator.counted_period(time, diff, settle, count)
+    return 1 / period, window_mean(time, vtail, first, last), window_mean(time, vbp, first, last)
+
+
+def checked_points(points, size=None):
+    """points as a float array of (frequency, vtail, vbp) rows, finite, with positive frequencies."""
+    try:
+        points = np.asarray(points, dtype=float)
+    except (TypeError, ValueError):
+        raise SimulationError(f"the gain points {points!r} are not numbers") from None
+    if points.ndim != 2 or points.shape[1] != 3 or (size is not None and points.shape[0] != size):
+        raise SimulationError(f"the gain points have the shape {points.shape}, {size or 'some'} rows of "
+                              "(frequency, vtail, vbp) are expected")
+    if not np.all(np.isfinite(points)) or np.any(points[:, 0] <= 0):
+        raise SimulationError("the gain points hold a value that is not finite or a frequency that is not positive")
+    return points
+
+
+def solved_gains(nominal, first, second):
+    """(df/dvtail, df/dvbp) in Hz/V through the nominal point and two moved ones, each (frequency, vtail, vbp)."""
+    nominal, first, second = checked_points([nominal, first, second], 3)
+    moves = np.array([first, second]) - nominal
+    voltages = moves[:, 1:]
+    lengths = np.linalg.norm(voltages, axis=1)
+    if np.any(lengths == 0):
+        raise SimulationError("an injection moved neither vtail nor vbp")
+    determinant = np.linalg.det(voltages)
+    if abs(determinant) < INDEPENDENCE_LIMIT * lengths.prod():
+        raise SimulationError(f"the two injections move vtail and vbp alike (sine of their angle "
+                              f"{abs(determinant) / lengths.prod():.3g}, at least {INDEPENDENCE_LIMIT:g} is needed)")
+    tail_gain, bias_gain = np.linalg.solve(voltages, moves[:, 0])
+    return float(tail_gain), float(bias_gain)
+
+
+def ring_gains(points):
+    """df/dvtail and df/dvbp from the gain points in the order of GAIN_POINTS, with their checks.
+
+    The single injections give the gains. Each current must raise its own node and move the ring within
+    MOVE_RANGE, and the gains must predict the double vbp point's move within LINEARITY_TOLERANCE.
+    """
+    points = checked_points(points, len(GAIN_POINTS))
+    nominal = points[0]
+    for position, node in ((1, "vtail"), (2, "vbp")):
+        rows = [row for row, (tail, bias) in zip(points, GAIN_POINTS) if (tail, bias)[position - 1] > 0]
+        for row in rows:
+            rise = row[position] - nominal[position]
+            if not rise > 0:
+                raise SimulationError(f"a current into {node} moved it by {rise * 1e3:+.4f} mV, so it did not "
+                                      "reach the node")
+        move = abs(points[position][0] / nominal[0] - 1)
+        if not MOVE_RANGE[0] <= move <= MOVE_RANGE[1]:
+            raise SimulationError(f"the current into {node} moved the ring by {100 * move:.3f} %, outside "
+                                  f"{100 * MOVE_RANGE[0]:g} to {100 * MOVE_RANGE[1]:g} %")
+    tail_gain, bias_gain = solved_gains(nominal, points[1], points[2])
+    move = points[3] - nominal
+    predicted = tail_gain * move[1] + bias_gain * move[2]
+    error = predicted / move[0] - 1
+    if not abs(error) <= LINEARITY_TOLERANCE:
+        raise SimulationError(f"the gains predict {predicted / 1e6:+.3f} MHz at twice the vbp current, which "
+                              f"moved the ring by {move[0] / 1e6:+.3f} MHz, more than "
+                              f"{100 * LINEARITY_TOLERANCE:g} % off")
+    return {"tail_hz_per_v": tail_gain, "bias_hz_per_v": bias_gain, "points": points.tolist(), "linearity": error}
+
+
+def gain_point_lines(index, band, vctrl, injection, step, end, waveform):
+    """Control lines of one gain point at a fixed step, with its currents into vtail and vbp."""
+    tail, bias = injection
+    return [f"alterparam vctl={vctrl:.6f}", "alterparam supply_scale=1", *oscillator.band_lines(band),
+            f"alterparam inject_tail={tail:.6e}", f"alterparam inject_bias={bias:.6e}",
+            "reset", oscillator.RETRY_OPTIONS, "delete all", "save clkp clkn xvco.vtail xvco.vbp",
+            f"tran {step:.4e} {end:.6e} 0 {step:.4e}",
+            "let diff = v(clkp) - v(clkn)",
+            f"wrdata {waveform} diff v(xvco.vtail) v(xvco.vbp)",
+            f"echo gain_point {index}",
+            "destroy all"]
+
+
+def measured_ring_gains(corner, band, vctrl):
+    """The ring's frequency gains in vtail and vbp at a lock point, from oscillator points with small currents
+    into each node."""
+    netlist, _ = merge_cells(corner.netlist, corner.directory)
+    step = min(1 / LOCK_HZ / oscillator.STEPS_PER_PERIOD, oscillator.LARGEST_STEP)
+    end = GAIN_RUN_PERIODS / LOCK_HZ
+    waveforms = [corner.directory / f"ring_gain_point{index}.txt" for index in range(len(GAIN_POINTS))]
+    control = []
+    for index, (injection, waveform) in enumerate(zip(GAIN_POINTS, waveforms)):
+        waveform.unlink(missing_ok=True)
+        control += gain_point_lines(index, band, vctrl, injection, step, end, waveform.name)
+
+    # run the points in one ngspice run
+    deck = BENCH / GAIN_DECK
+    title = deck.read_text().splitlines()[0].lstrip("* ").strip()
+    log, _, cpu = run(corner, "ring_gain", title, GAIN_BODY, "\n".join(control), extra=(deck,), solver="sparse",
+                      params={"inject_tail": 0, "inject_bias": 0}, levels=(), netlist=netlist,
+                      check=oscillator.error_line)
+    ended = [int(number) for number in re.findall(r"^gain_point (\d+)\s*$", log, re.M)]
+    if ended != list(range(len(GAIN_POINTS))):
+        raise SimulationError(f"ring_gain: points {ended} ended, {len(GAIN_POINTS)} are expected")
+
+    # count each point's periods
+    points = []
+    for (tail, bias), waveform in zip(GAIN_POINTS, waveforms):
+        try:
+            time, columns = measure.load_columns(waveform, ["diff", "vtail", "vbp"])
+            points.append(window_point(time, columns["diff"], columns["vtail"], columns["vbp"]))
+        except measure.WaveformError as error:
+            raise SimulationError(f"ring_gain: no period at {tail * 1e6:g} uA into vtail and {bias * 1e6:g} uA "
+                                  f"into vbp ({error})") from error
+        waveform.unlink()
+        print(f"ring at {tail * 1e6:.2f} uA into vtail, {bias * 1e6:.2f} uA into vbp: "
+              f"{points[-1][0] / 1e9:.5f} GHz, vtail {points[-1][1] * 1e3:.3f} mV, vbp {points[-1][2] * 1e3:.3f} mV "
+              f"over {GAIN_COUNT} periods", flush=True)
+    if abs(points[0][0] / LOCK_HZ - 1) > LOCK_TOLERANCE:
+        raise SimulationError(f"the ring runs at {points[0][0] / 1e9:.4f} GHz at the lock point, not "
+                              f"{LOCK_HZ / 1e9:g} GHz")
+
+    gains = ring_gains(points)
+    moves = [100 * (row[0] / points[0][0] - 1) for row in points[1:3]]
+    print(f"ring gains: {gains['tail_hz_per_v'] / 1e9:.3f} GHz/V in vtail, {gains['bias_hz_per_v'] / 1e9:.3f} GHz/V "
+          f"in vbp, from moves of {moves[0]:+.3f} % and {moves[1]:+.3f} %; twice the vbp current is predicted to "
+          f"{100 * gains['linearity']:+.2f} %", flush=True)
+    gains["cpu_s"] = cpu
+    return gains
+
+
 # the part
 
 def control(vctrl):
@@ -272,23 +443,25 @@ def control(vctrl):
         f"noise v(isum_sense) vctl {sweep}",
         "setplot noise1",
         f"write {NOISE_FILES['isum']}",
-        f"noise v(vtail) iprobe {sweep}",
+        f"noise v(ring_frequency) iprobe {sweep}",
         "setplot noise3",
-        f"write {NOISE_FILES['vtail']}",
-        f"noise v(vbp) iprobe {sweep}",
-        "setplot noise5",
-        f"write {NOISE_FILES['vbp']}"])
+        f"write {NOISE_FILES['frequency']}"])
 
 
 def measured_chain_noise(corner, band, vctrl, kvco):
+    gains = measured_ring_gains(corner, band, vctrl)
+    tail_gain, bias_gain = gains["tail_hz_per_v"], gains["bias_hz_per_v"]
+    cpu = gains["cpu_s"]
     devices = block_devices(corner, (*CHAIN_BLOCKS, REPLICA, RING))
-    params = {"vctl": vctrl, **{f"band_bit{bit}": (band >> bit) & 1 for bit in range(4)}}
+    params = {"vctl": vctrl, **{f"band_bit{bit}": (band >> bit) & 1 for bit in range(4)},
+              "tail_ghz_per_v": f"{tail_gain / HZ_PER_GHZ:.9g}", "bias_ghz_per_v": f"{bias_gain / HZ_PER_GHZ:.9g}"}
     title = (BENCH / DECK).read_text().splitlines()[0].lstrip("* ").strip()
     setting = {"extra": (BENCH / DECK,), "solver": "sparse", "params": params, "levels": ()}
 
     # operating point at the default tolerances, then the tight run from it
-    _, _, cpu = run(corner, "chain_noise_op", title, "", "\n".join(["op", "set filetype=ascii",
-                                                                    f"write {OPERATING_POINT_FILE}"]), **setting)
+    _, _, seconds = run(corner, "chain_noise_op", title, "", "\n".join(["op", "set filetype=ascii",
+                                                                        f"write {OPERATING_POINT_FILE}"]), **setting)
+    cpu += seconds
     body = "\n".join(nodeset_lines(*read_raw(corner.directory / OPERATING_POINT_FILE, OPERATING_POINT_PLOT)))
     log, _, seconds = run(corner, "chain_noise", title, body, control(vctrl), **setting)
     cpu += seconds
@@ -296,58 +469,65 @@ def measured_chain_noise(corner, band, vctrl, kvco):
     gain = point["gain"]
     if not point["isum_a"] > 0 or not gain > 0:
         raise SimulationError(f"isum {point['isum_a']:g} A and its gain {gain:g} A/V must be positive")
-    current_gain = kvco / gain
     print(f"chain at band {band}, vctrl {vctrl:.4f} V: isum {point['isum_a'] * 1e6:.2f} uA at {point['isum_v']:.4f} V, "
           f"vtail {point['vtail']:.4f} V, vbp {point['vbp']:.4f} V", flush=True)
-    print(f"chain gain G {gain * 1e6:.3f} uA/V, K_I {current_gain * 1e-12:.4f} MHz/uA from Kvco "
-          f"{kvco / 1e9:.3f} GHz/V; d vtail / d isum {point['tail_gain'] / 1e3:.3f} kOhm, "
+    print(f"chain gain G {gain * 1e6:.3f} uA/V; d vtail / d isum {point['tail_gain'] / 1e3:.3f} kOhm, "
           f"d vbp / d isum {point['vbp_gain'] / 1e3:.3f} kOhm", flush=True)
+
+    # isum path through the ring gains against Kvco / G
+    expected = kvco / gain
+    current_gain = tail_gain * point["tail_gain"] + bias_gain * point["vbp_gain"]
+    ratio = current_gain / expected
+    print(f"K_I {current_gain * 1e-12:.4f} MHz/uA through the ring gains, {expected * 1e-12:.4f} MHz/uA as "
+          f"Kvco / G from Kvco {kvco / 1e9:.3f} GHz/V; ratio {ratio:.4f}", flush=True)
+    if not abs(ratio - 1) <= CURRENT_GAIN_TOLERANCE:
+        raise SimulationError(f"K_I through the ring gains, {current_gain * 1e-12:.4f} MHz/uA, is off Kvco / G, "
+                              f"{expected * 1e-12:.4f} MHz/uA, by more than {100 * CURRENT_GAIN_TOLERANCE:g} %")
 
     # chain into the held isum
     runs = {node: checked_run(*read_raw(corner.directory / name, NOISE_PLOT), devices) for node, name in NOISE_FILES.items()}
     frequency, output, vctrl_referred, shares = runs["isum"]
     currents = {block: shares[block] for block in CHAIN_BLOCKS}
 
-    # replica_bias at vtail and vbp, referred to isum
-    through = {}
-    for node in ("vtail", "vbp"):
-        node_frequency, node_output, node_input, node_shares = runs[node]
-        if not np.allclose(node_frequency, frequency, rtol=1e-9):
-            raise SimulationError(f"the {node} run has other frequencies than the isum run")
-        through[node] = referred(node_shares[REPLICA], node_output, node_input)
-        chain = referred(sum(node_shares[block] for block in CHAIN_BLOCKS), node_output, node_input)
-        error = np.max(np.abs(chain / sum(currents.values()) - 1))
-        if error > REFERRAL_TOLERANCE:
-            raise SimulationError(f"the chain's noise referred back from {node} is off its isum share by "
-                                  f"{100 * error:.2f} %")
-    currents[REPLICA], vbp_larger = larger(through["vtail"], through["vbp"])
-    tail, bias = (at(frequency, through[node], REPORT_HZ[1]) ** 0.5 * 1e12 for node in ("vtail", "vbp"))
-    print(f"replica_bias referred to isum at 1 MHz: {tail:.2f} pA/rtHz through vtail, {bias:.2f} pA/rtHz through "
-          f"vbp; the larger is taken at each frequency, which is vbp at {vbp_larger.sum()} of {frequency.size} "
-          f"points", flush=True)
+    # every block at the weighted frequency
+    weighted_frequency, weighted_output, weighted_input, weighted_shares = runs["frequency"]
+    if not np.allclose(weighted_frequency, frequency, rtol=1e-9):
+        raise SimulationError("the weighted frequency run has other frequencies than the isum run")
+    transfer = math.sqrt(weighted_output[0] / weighted_input[0]) * HZ_PER_GHZ
+    if not abs(transfer / abs(current_gain) - 1) <= TRANSFER_TOLERANCE:
+        raise SimulationError(f"the weighted frequency moves {transfer * 1e-12:.4f} MHz/uA with isum at "
+                              f"{frequency[0]:g} Hz, not the {current_gain * 1e-12:.4f} MHz/uA of the ring gains")
+    chain = referred(sum(weighted_shares[block] for block in CHAIN_BLOCKS), weighted_output, weighted_input)
+    error = np.max(np.abs(chain / sum(currents.values()) - 1))
+    if error > REFERRAL_TOLERANCE:
+        raise SimulationError(f"the chain's noise referred back from the weighted frequency is off its isum share "
+                              f"by {100 * error:.2f} %")
+    noise = {block: weighted_shares[block] * HZ_PER_GHZ ** 2 for block in (*CHAIN_BLOCKS, REPLICA)}
 
-    # report against the held chain
-    whole = sum(currents[block] for block in CHAIN_BLOCKS)
+    # report each block
+    whole = sum(currents.values())
     for target in REPORT_HZ:
         label = f"{target / 1e6:g} MHz"
         print(f"at {label}: chain current noise {at(frequency, whole, target) ** 0.5 * 1e12:.2f} pA/rtHz, "
               f"{at(frequency, whole, target) ** 0.5 / gain * 1e9:.2f} nV/rtHz at vctrl through G "
               f"({at(frequency, vctrl_referred, target) ** 0.5 * 1e9:.2f} nV/rtHz input-referred by ngspice)",
               flush=True)
-        for block, density in currents.items():
-            print(f"  {SOURCE_NAMES[block]} at {label}: {at(frequency, density, target) ** 0.5 * 1e12:.2f} pA/rtHz "
-                  f"at isum, {at(frequency, density, target) ** 0.5 * current_gain:.2f} Hz/rtHz", flush=True)
+        for block, density in noise.items():
+            held = (f", {at(frequency, currents[block], target) ** 0.5 * 1e12:.2f} pA/rtHz at isum"
+                    if block in currents else "")
+            print(f"  {SOURCE_NAMES[block]} at {label}: {at(frequency, density, target) ** 0.5:.2f} Hz/rtHz{held}",
+                  flush=True)
 
     # sources
     sources = [{"source": SOURCE_NAMES[block], "kind": "oscillator", "frequency_hz": frequency,
-                "density": oscillator_phase(frequency, density, current_gain)} for block, density in currents.items()]
+                "density": oscillator_phase(frequency, density)} for block, density in noise.items()]
     for source in sources:
         if not np.all(np.isfinite(source["density"])) or np.any(source["density"] <= 0):
             raise SimulationError(f"the {source['source']} source is not finite and positive at every frequency")
-    np.savetxt(corner.directory / SPECTRA_FILE,
-               np.column_stack([frequency, *(currents[block] for block in currents)]),
-               header="frequency (Hz), isum current noise (A^2/Hz) of " + ", ".join(SOURCE_NAMES[b] for b in currents) +
-               f"; G {gain:.6e} A/V, K_I {current_gain:.6e} Hz/A")
+    np.savetxt(corner.directory / SPECTRA_FILE, np.column_stack([frequency, *noise.values()]),
+               header="frequency (Hz), frequency noise (Hz^2/Hz) of " + ", ".join(SOURCE_NAMES[b] for b in noise) +
+               f"; df/dvtail {tail_gain:.6e} Hz/V, df/dvbp {bias_gain:.6e} Hz/V, G {gain:.6e} A/V, "
+               f"K_I {current_gain:.6e} Hz/A through the gains, {expected:.6e} Hz/A as Kvco / G")
     for name in (OPERATING_POINT_FILE, *NOISE_FILES.values()):
         (corner.directory / name).unlink()
     print(f"chain noise took {cpu:.1f} s of CPU", flush=True)
@@ -360,5 +540,5 @@ def chain_part(corner, lock):
     if not 0 <= band < 16 or not kvco > 0:
         raise SimulationError(f"band {band} and Kvco {kvco:g} Hz/V make no lock point")
     figures = {"band": band, "vctrl_v": vctrl, "kvco_hz_per_v": kvco}
-    return result_store.remembered(corner, "chain_noise", (DECK,), figures,
+    return result_store.remembered(corner, "chain_noise", (DECK, GAIN_DECK), figures,
                                    lambda: measured_chain_noise(corner, band, vctrl, kvco), files=(SPECTRA_FILE,))

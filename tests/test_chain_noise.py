@@ -6,8 +6,10 @@ import numpy as np
 import pytest
 
 import chain_noise
-from chain_noise import (NOISE_PLOT, at, block_devices, block_shares, checked_run, echoed, larger, leaf_devices,
-                         nodeset_lines, oscillator_phase, read_raw, referred)
+import measure
+from chain_noise import (GAIN_POINTS, NOISE_PLOT, at, block_devices, block_shares, checked_run, echoed,
+                         leaf_devices, nodeset_lines, oscillator_phase, read_raw, referred, ring_gains, solved_gains,
+                         window_point)
 from spice_run import ROOT, SimulationError
 
 FREQUENCY = np.logspace(3, 9, 61)
@@ -161,7 +163,7 @@ def test_checked_run_fails_on_a_short_sweep():
         checked_run(*noise_run(0.0, 0.0), devices)
 
 
-# referral and the larger of two nodes
+# referral
 
 def test_referral_divides_by_the_power_gain():
     # 400 Ohm from isum to vtail: 4 nV/rtHz at vtail is 10 pA/rtHz at isum
@@ -172,19 +174,9 @@ def test_referral_divides_by_the_power_gain():
     assert math.sqrt(referred((1e-9) ** 2, output, given)) == pytest.approx(2.5e-12, rel=1e-12)
 
 
-def test_larger_takes_each_point_in_both_orders():
-    low, high = np.array([1.0, 5.0, 2.0]), np.array([3.0, 4.0, 2.5])
-    value, second = larger(low, high)
-    assert value.tolist() == [3.0, 5.0, 2.5] and second.tolist() == [True, False, True]
-    value, second = larger(high, low)
-    assert value.tolist() == [3.0, 5.0, 2.5] and second.tolist() == [False, True, False]
-    with pytest.raises(SimulationError):
-        larger(low, high[:2])
-
-
-def test_oscillator_phase_of_a_current_noise():
-    # 10 pA/rtHz at 24 MHz/uA is 240 Hz/rtHz, and at 1 MHz S_phi = 240^2 / 1e12
-    density = oscillator_phase([1e6, 2e6], [1e-22, 1e-22], 24e12)
+def test_oscillator_phase_of_a_frequency_noise():
+    # 240 Hz/rtHz at 1 MHz is S_phi = 240^2 / 1e12
+    density = oscillator_phase([1e6, 2e6], [240.0 ** 2, 240.0 ** 2])
     print(f"S_phi at 1 MHz: {density[0]:.4e} rad^2/Hz")
     assert density[0] == pytest.approx(240.0 ** 2 / 1e12, rel=1e-12)
     assert density[1] == pytest.approx(density[0] / 4, rel=1e-12)
@@ -220,37 +212,195 @@ def test_lock_point_is_checked():
             chain_noise.chain_part(None, lock)
 
 
+# ring gains
+
+TAIL_GAIN, BIAS_GAIN = 40e9, -15e9
+NOMINAL = (4.0e9, 0.3136, 0.3600)
+
+
+def gain_point(tail_move, bias_move, curvature=0.0):
+    """(frequency, vtail, vbp) of a ring with the test gains, moved from NOMINAL, with a bend in the vbp path."""
+    move = TAIL_GAIN * tail_move + BIAS_GAIN * bias_move + curvature * bias_move ** 2
+    return NOMINAL[0] + move, NOMINAL[1] + tail_move, NOMINAL[2] + bias_move
+
+
+def injected_points(curvature=0.0):
+    """The gain points: the current into vtail moves vtail 0.55 mV and vbp -0.68 mV, into vbp 2 mV, and twice."""
+    moves = [(0, 0), (0.55e-3, -0.68e-3), (0, 2e-3), (0, 4e-3)]
+    return [gain_point(*move, curvature=curvature) for move in moves]
+
+
+def test_window_point_counts_periods_and_averages_the_window():
+    frequency = 4.1e9
+    time = np.arange(0, 15.5 / frequency, 1e-12)
+    diff = np.sin(2 * np.pi * frequency * time)
+    # a ripple at twice the ring frequency and a slow ramp, whose mean is that of the window's middle
+    vtail = 0.31 + 5e-3 * np.sin(4 * np.pi * frequency * time + 0.3) + 1e6 * time
+    vbp = 0.36 + 3e-3 * np.cos(4 * np.pi * frequency * time)
+    measured, tail, bias = window_point(time, diff, vtail, vbp, settle=4, count=9)
+    middle = (5 + 14) / 2 / frequency
+    print(f"{measured / 1e9:.6f} GHz, vtail {tail * 1e3:.4f} mV, vbp {bias * 1e3:.4f} mV")
+    assert measured == pytest.approx(frequency, rel=1e-6)
+    assert tail == pytest.approx(0.31 + 1e6 * middle, abs=2e-6)
+    assert bias == pytest.approx(0.36, abs=2e-6)
+
+
+def test_window_point_of_a_short_or_garbled_waveform_fails():
+    time = np.arange(0, 10 / 4e9, 1e-12)
+    diff = np.sin(2 * np.pi * 4e9 * time)
+    flat = np.full(time.size, 0.3)
+    with pytest.raises(measure.WaveformError, match="rising crossings"):
+        window_point(time, diff, flat, flat, settle=4, count=9)
+    broken = flat.copy()
+    broken[5] = np.nan
+    with pytest.raises(measure.WaveformError, match="vtail"):
+        window_point(time, diff, broken, flat, settle=1, count=2)
+    with pytest.raises(measure.WaveformError):
+        window_point(time, diff, flat[:-1], flat, settle=1, count=2)
+
+
+def test_solved_gains_give_the_known_gains():
+    points = injected_points()
+    tail, bias = solved_gains(*points[:3])
+    print(f"{tail / 1e9:.4f} GHz/V in vtail, {bias / 1e9:.4f} GHz/V in vbp")
+    assert tail == pytest.approx(TAIL_GAIN, rel=1e-9) and bias == pytest.approx(BIAS_GAIN, rel=1e-9)
+    assert solved_gains(points[0], points[2], points[1]) == pytest.approx((TAIL_GAIN, BIAS_GAIN), rel=1e-9)
+
+
+def test_solved_gains_follow_their_columns():
+    swapped = [(frequency, bias, tail) for frequency, tail, bias in injected_points()[:3]]
+    tail, bias = solved_gains(*swapped)
+    assert tail == pytest.approx(BIAS_GAIN, rel=1e-9) and bias == pytest.approx(TAIL_GAIN, rel=1e-9)
+
+
+def test_solved_gains_of_dependent_or_garbled_points_fail():
+    nominal, first, _ = injected_points()[:3]
+    double = gain_point(1.1e-3, -1.36e-3)
+    with pytest.raises(SimulationError, match="alike"):
+        solved_gains(nominal, first, double)
+    with pytest.raises(SimulationError, match="neither"):
+        solved_gains(nominal, first, (4.01e9, *nominal[1:]))
+    for broken in ((math.nan, 0.31, 0.36), (-4e9, 0.31, 0.36), (4e9, 0.31), ("fast", 0.31, 0.36)):
+        with pytest.raises(SimulationError):
+            solved_gains(nominal, first, broken)
+        print(f"refused: {broken!r}")
+
+
+def test_ring_gains_check_linearity_and_reach():
+    gains = ring_gains(injected_points())
+    assert gains["tail_hz_per_v"] == pytest.approx(TAIL_GAIN, rel=1e-9)
+    assert gains["bias_hz_per_v"] == pytest.approx(BIAS_GAIN, rel=1e-9)
+    assert gains["linearity"] == pytest.approx(0, abs=1e-9)
+
+    # a bend that adds a twelfth of the single vbp point's move puts the double one 10 % off
+    bend = abs(BIAS_GAIN) / (12 * 2e-3)
+    ring_gains(injected_points(curvature=0.8 * bend))
+    with pytest.raises(SimulationError, match="predict"):
+        ring_gains(injected_points(curvature=1.2 * bend))
+
+    # a current that does not reach its node, a move too small, and too few points
+    points = injected_points()
+    points[1] = (points[1][0], NOMINAL[1], points[1][2])
+    with pytest.raises(SimulationError, match="into vtail .* did not reach"):
+        ring_gains(points)
+    points = injected_points()
+    points[3] = (points[3][0], points[3][1], NOMINAL[2] - 1e-4)
+    with pytest.raises(SimulationError, match="into vbp .* did not reach"):
+        ring_gains(points)
+    points = injected_points()
+    points[2] = gain_point(0, 0.2e-3)
+    with pytest.raises(SimulationError, match="into vbp moved the ring by 0.075"):
+        ring_gains(points)
+    with pytest.raises(SimulationError, match="shape"):
+        ring_gains(injected_points()[:3])
+
+
+def write_gain_runs(tmp_path, monkeypatch, skip=None):
+    """Replace ngspice by waveforms of a ring with the test gains, in which a current into vtail moves vtail by
+    2.2 kOhm and vbp by -2.7 kOhm, and a current into vbp moves vbp by 3.3 kOhm."""
+    monkeypatch.setattr(chain_noise, "merge_cells", lambda netlist, directory: (netlist, 0))
+
+    def run(corner, name, title, body, control, **settings):
+        assert name == "ring_gain" and title == "oscillator tuning" and "Iinject_tail 0 xvco.vtail" in body
+        assert settings["params"] == {"inject_tail": 0, "inject_bias": 0}
+        lines = control.splitlines()
+        log = []
+        tail = bias = 0.0
+        for line in lines:
+            if line.startswith("alterparam inject_tail="):
+                tail = float(line.split("=")[1])
+            elif line.startswith("alterparam inject_bias="):
+                bias = float(line.split("=")[1])
+            elif line.startswith("wrdata "):
+                frequency, vtail, vbp = gain_point(2.2e3 * tail, -2.7e3 * tail + 3.3e3 * bias)
+                time = np.arange(0, 15.5 / frequency, 1e-12)
+                columns = [time, np.sin(2 * np.pi * frequency * time), time, np.full(time.size, vtail), time,
+                           np.full(time.size, vbp)]
+                np.savetxt(tmp_path / line.split()[1], np.column_stack(columns))
+            elif line.startswith("echo gain_point") and line.split()[-1] != str(skip):
+                log.append(line[5:])
+        return "\n".join(log) + "\n", None, 3.0
+
+    monkeypatch.setattr(chain_noise, "run", run)
+    return SimpleNamespace(directory=tmp_path, name="test", netlist=tmp_path / "cells.spice")
+
+
+def test_measured_ring_gains_from_injected_points(tmp_path, monkeypatch):
+    corner = write_gain_runs(tmp_path, monkeypatch)
+    gains = chain_noise.measured_ring_gains(corner, 8, 0.3286)
+    print(gains)
+    assert gains["tail_hz_per_v"] == pytest.approx(TAIL_GAIN, rel=1e-4)
+    assert gains["bias_hz_per_v"] == pytest.approx(BIAS_GAIN, rel=1e-4)
+    assert len(gains["points"]) == len(GAIN_POINTS) and gains["cpu_s"] == 3.0
+    assert not list(tmp_path.glob("ring_gain_point*.txt"))
+
+
+def test_measured_ring_gains_fail_when_a_point_did_not_end(tmp_path, monkeypatch):
+    corner = write_gain_runs(tmp_path, monkeypatch, skip=3)
+    with pytest.raises(SimulationError, match="points \\[0, 1, 2\\] ended"):
+        chain_noise.measured_ring_gains(corner, 8, 0.3286)
+
+
 # the part on a stand-in for ngspice
 
 BLOCKS = ("xbias", "xvtoi", "xband", "xreplica", "xring")
 GAIN = 300e-6
 KVCO = 7.2e9
+CHAIN = {"xbias": 3e-12, "xvtoi": 4e-12, "xband": 12e-12}
+
+# 40 GHz/V through 400 Ohm and -15 GHz/V through -500 Ohm give 23.5 MHz/uA, 2 % under Kvco / G
+PATH_GAIN = TAIL_GAIN * 400 + BIAS_GAIN * -500
 
 
-def fake_runs(tmp_path, monkeypatch, vbp_chain_scale=1.0):
+def fake_runs(tmp_path, monkeypatch, gains=(TAIL_GAIN, BIAS_GAIN), chain_scale=1.0, transfer_scale=1.0):
     """Replace ngspice by files of known shares: the chain gives 3, 4 and 12 pA/rtHz into isum, and replica_bias
-    4 nV/rtHz at vtail (400 Ohm from isum) and 6 nV/rtHz at vbp (-500 Ohm)."""
-    chain = {"xbias": 3e-12, "xvtoi": 4e-12, "xband": 12e-12}
+    700 Hz/rtHz at the weighted frequency."""
     monkeypatch.setattr(chain_noise, "block_devices",
                         lambda corner, blocks: {block: {f"onoise_n.{block}.n1": "n"} for block in blocks})
+    monkeypatch.setattr(chain_noise, "measured_ring_gains",
+                        lambda corner, band, vctrl: {"tail_hz_per_v": gains[0], "bias_hz_per_v": gains[1],
+                                                     "cpu_s": 30.0})
     names = ["frequency", "inoise_spectrum", "onoise_spectrum", *(f"onoise_n.{block}.n1" for block in BLOCKS)]
 
     def noise_file(name, scale, transfer, replica, ring, chain_scale=1.0):
-        shares = [chain[block] * scale * chain_scale for block in chain] + [replica, ring]
+        shares = [CHAIN[block] * scale * chain_scale for block in CHAIN] + [replica, ring]
         output = math.sqrt(sum(share ** 2 for share in shares))
         rows = [[frequency, output / transfer, output, *shares] for frequency in FREQUENCY]
         (tmp_path / name).write_text(raw_text(names, rows))
 
     def run(corner, name, title, body, control, **settings):
         assert title == "isum chain noise" and settings["params"]["band_bit3"] == 1
+        assert float(settings["params"]["tail_ghz_per_v"]) == pytest.approx(gains[0] / 1e9, rel=1e-8)
+        assert float(settings["params"]["bias_ghz_per_v"]) == pytest.approx(gains[1] / 1e9, rel=1e-8)
         if name == "chain_noise_op":
             (tmp_path / "chain_op.raw").write_text(raw_text(["v(vdd)", "v(isum)"], [[0.7, 0.37]],
                                                             plot="Operating Point"))
             return "", None, 1.0
         assert ".nodeset v(isum)=0.37" in body and "option reltol=1e-6" in control
+        assert "noise v(ring_frequency) iprobe" in control
         noise_file("chain_isum.raw", 1.0, GAIN, 0.0, 0.0)
-        noise_file("chain_vtail.raw", 400.0, 400.0, 4e-9, 1e-9)
-        noise_file("chain_vbp.raw", 500.0, 500.0, 6e-9, 2e-9, vbp_chain_scale)
+        weight = PATH_GAIN / 1e9
+        noise_file("chain_frequency.raw", weight, weight * transfer_scale, 700e-9, 100e-9, chain_scale)
         return ("chain_point isum_v=0.37 isum_a=1.3e-4 gain=3e-4 vtail=0.31 vbp=0.36 tail_gain=400 "
                 "vbp_gain=-500\n"), None, 2.0
 
@@ -261,22 +411,35 @@ def fake_runs(tmp_path, monkeypatch, vbp_chain_scale=1.0):
 def test_part_gives_one_oscillator_source_a_block(tmp_path, monkeypatch):
     corner = fake_runs(tmp_path, monkeypatch)
     sources = chain_noise.measured_chain_noise(corner, 8, 0.3286, KVCO)
-    current_gain = KVCO / GAIN
-    expected = {"bias_gen": 3e-12, "vtoi": 4e-12, "band_dac": 12e-12, "replica_bias": 6e-9 / 500}
+    expected = {"bias_gen": 3e-12 * PATH_GAIN, "vtoi": 4e-12 * PATH_GAIN, "band_dac": 12e-12 * PATH_GAIN,
+                "replica_bias": 700.0}
     assert [source["source"] for source in sources] == list(expected)
     for source in sources:
         assert source["kind"] == "oscillator"
         density = np.asarray(source["density"])
-        noise = math.sqrt(density[0]) * FREQUENCY[0] / current_gain
-        print(f"{source['source']}: {noise * 1e12:.3f} pA/rtHz at isum")
-        assert density == pytest.approx(current_gain ** 2 * expected[source["source"]] ** 2 / FREQUENCY ** 2,
-                                        rel=1e-9)
+        print(f"{source['source']}: {math.sqrt(density[0]) * FREQUENCY[0]:.3f} Hz/rtHz")
+        assert density == pytest.approx(expected[source["source"]] ** 2 / FREQUENCY ** 2, rel=1e-9)
     spectra = np.loadtxt(tmp_path / "chain_noise.txt")
     assert spectra.shape == (FREQUENCY.size, 5)
+    assert spectra[0, 4] == pytest.approx(700.0 ** 2, rel=1e-9)
     assert not (tmp_path / "chain_isum.raw").exists()
 
 
+def test_part_fails_when_the_path_misses_kvco_over_g(tmp_path, monkeypatch):
+    # 30 % low in both gains, and the vbp gain's sign flipped
+    for gains in ((0.7 * TAIL_GAIN, 0.7 * BIAS_GAIN), (TAIL_GAIN, -BIAS_GAIN)):
+        corner = fake_runs(tmp_path, monkeypatch, gains=gains)
+        with pytest.raises(SimulationError, match="K_I through the ring gains, .* is off Kvco / G, 24.0000 MHz/uA"):
+            chain_noise.measured_chain_noise(corner, 8, 0.3286, KVCO)
+
+
 def test_part_fails_when_a_referral_does_not_return_the_chain(tmp_path, monkeypatch):
-    corner = fake_runs(tmp_path, monkeypatch, vbp_chain_scale=1.05)
-    with pytest.raises(SimulationError, match="referred back from vbp"):
+    corner = fake_runs(tmp_path, monkeypatch, chain_scale=1.05)
+    with pytest.raises(SimulationError, match="referred back from the weighted frequency"):
+        chain_noise.measured_chain_noise(corner, 8, 0.3286, KVCO)
+
+
+def test_part_fails_when_the_weighting_misses_the_gains(tmp_path, monkeypatch):
+    corner = fake_runs(tmp_path, monkeypatch, transfer_scale=0.95)
+    with pytest.raises(SimulationError, match="weighted frequency moves"):
         chain_noise.measured_chain_noise(corner, 8, 0.3286, KVCO)
