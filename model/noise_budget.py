@@ -227,6 +227,71 @@ def ring_phase_noise(offset_hz, nodes, gamma_rms, q_max_c, white_density, gamma_
     return 10 * np.log10(excess)
 
 
+def isf_at(isf, phase):
+    """Gamma of an ImpulseSensitivity at phases (fractions of the period), interpolated linearly round the period.
+
+    Linear interpolation is used rather than the Fourier series, because the series rings beside the steep parts
+    of a ring's ISF when it is taken from a few dozen kicks.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if not np.all(np.isfinite(phase)):
+        raise NoiseError("phases must be finite")
+    return np.interp(phase % 1, isf.phase, isf.gamma, period=1.0)
+
+
+def cycle_weights(phase):
+    """Periodic trapezoid weights of phases (fractions of the period, increasing from 0 up to 1), summing to 1."""
+    phase = finite_array("bias phases", phase, 2)
+    if np.any(phase < 0) or np.any(phase >= 1) or np.any(np.diff(phase) <= 0):
+        raise NoiseError("bias phases must increase from 0 up to 1")
+    return (np.roll(phase, -1) - np.roll(phase, 1)) % 1 / 2
+
+
+def cycle_phase_noise(offset_hz, phase, white_density, flicker_density, flicker_sign, stages):
+    """White (1/f^2) and flicker (1/f^3) phase densities S_phi in rad^2/Hz of a free-running ring from noise
+    weighted by the ISF at bias points of the cycle (Hajimiri and Lee, "A general theory of phase noise in
+    electrical oscillators", IEEE JSSC, 1998).
+
+    The densities are of the phase rate, each noise current times Gamma / q_max of its node, in rad^2/s^2/Hz:
+    white_density[k, f] is the white part of one stage at phase[k], and flicker_density[d, k, f] the flicker part
+    of its device d. flicker_sign[d, k] is the sign of the device's weight (Gamma_source - Gamma_drain) / q_max at
+    phase[k], which the densities have lost. White noise at different phases is uncorrelated, so its cycle mean is
+    taken. A device's flicker noise is one slow process whose amplitude follows the bias, so the cycle mean of its
+    signed amplitude is taken and squared. Each of the stages contributes the same, shifted in phase.
+    """
+    offset = increasing_frequencies("offsets", offset_hz, 1)
+    weight = cycle_weights(phase)
+    count = finite_number("stage count", stages)
+    if count < 1 or count != int(count):
+        raise NoiseError(f"stage count {stages!r} must be a whole number of one or more")
+    try:
+        white = np.asarray(white_density, dtype=float)
+        flicker = np.asarray(flicker_density, dtype=float)
+        sign = np.asarray(flicker_sign, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError("the weighted densities and signs must be arrays of numbers") from None
+    if white.shape != (weight.size, offset.size):
+        raise NoiseError(f"white density of shape {white.shape} against {weight.size} phases and {offset.size} offsets")
+    if flicker.ndim != 3 or flicker.shape[1:] != white.shape or flicker.shape[0] < 1:
+        raise NoiseError(f"flicker density of shape {flicker.shape} against {white.shape} for each device")
+    if sign.shape != flicker.shape[:2]:
+        raise NoiseError(f"flicker signs of shape {sign.shape} against {flicker.shape[:2]} devices and phases")
+    for name, values in (("white density", white), ("flicker density", flicker), ("flicker sign", sign)):
+        if not np.all(np.isfinite(values)):
+            raise NoiseError(f"the {name} holds values that are not finite")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise NoiseError("a weighted noise density is negative")
+    if not np.all(np.isin(sign, (-1, 0, 1))):
+        raise NoiseError("flicker signs must be -1, 0 or 1")
+
+    # average over the cycle
+    rate = (2 * math.pi * offset) ** 2
+    white_phase = count * (weight @ white) / rate
+    amplitude = np.einsum("k,dk,dkf->df", weight, sign, np.sqrt(flicker))
+    flicker_phase = count * np.sum(amplitude ** 2, axis=0) / rate
+    return white_phase, flicker_phase
+
+
 # Loop shaping
 
 def loop_gain(frequency_hz, loop):

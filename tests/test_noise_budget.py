@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from loop_model import loop_figures
-from noise_budget import (NoiseError, check_linearity, dbc_to_phase, impulse_sensitivity, input_to_output,
-                          integrate_power_law, integrated_jitter, loop_gain, oscillator_to_output, phase_to_dbc,
-                          pump_to_input, read_noise, ring_phase_noise, vctrl_to_input)
+from noise_budget import (NoiseError, check_linearity, cycle_phase_noise, dbc_to_phase, impulse_sensitivity,
+                          input_to_output, integrate_power_law, integrated_jitter, isf_at, loop_gain,
+                          oscillator_to_output, phase_to_dbc, pump_to_input, read_noise, ring_phase_noise,
+                          vctrl_to_input)
 
 CARRIER_HZ = 4e9
 LOOP = {"icp_a": 15e-6, "r_ohm": 3.33e3, "c1_f": 57e-12, "c2_f": 3.9e-12, "kvco_hz_per_v": 7.2e9, "divide": 16}
@@ -256,6 +257,100 @@ def test_flicker_ring_noise_adds_the_dc_part():
 def test_ring_noise_bad_input_fails(offset, nodes, q_max, white, flicker):
     with pytest.raises(NoiseError):
         ring_phase_noise(offset, nodes, 0.5, q_max, white, gamma_dc=0.1, flicker_density=flicker)
+
+
+# ring phase noise from bias points of the cycle
+
+def test_isf_is_interpolated_round_the_period():
+    isf = impulse_sensitivity([0.0, 0.25, 0.5, 0.75], [0.0, 1.0, 0.0, -1.0], 1, 1)
+    assert isf_at(isf, [0.125, 0.875, 1.125, -0.125, 0.25]) == pytest.approx([0.5, -0.5, 0.5, -0.5, 1.0])
+    with pytest.raises(NoiseError):
+        isf_at(isf, [0.1, math.nan])
+
+
+def flat_cycle(phases, gamma, q_max, white, flicker, offset):
+    """Weighted densities of one device at a flat ISF with stationary noise."""
+    weight = (gamma / q_max) ** 2
+    white_density = np.full((phases, offset.size), weight * white)
+    flicker_density = np.full((1, phases, offset.size), weight * flicker / offset)
+    return white_density, flicker_density, np.ones((1, phases))
+
+
+def test_flat_isf_and_stationary_noise_give_ring_phase_noise():
+    offset = np.array([100e3, 1e6, 10e6])
+    phases, gamma, q_max, white, flicker = 16, 0.4, 1e-14, 1e-23, 1e-18
+    white_density, flicker_density, sign = flat_cycle(phases, gamma, q_max, white, flicker, offset)
+    white_phase, flicker_phase = cycle_phase_noise(offset, np.arange(phases) / phases, white_density,
+                                                   flicker_density, sign, 4)
+    expected_white = ring_phase_noise(offset, 4, gamma, q_max, white)
+    expected_flicker = ring_phase_noise(offset, 4, 0, q_max, 0, gamma_dc=gamma, flicker_density=flicker / offset)
+    print(f"flat ISF: white {phase_to_dbc(white_phase)}, flicker {phase_to_dbc(flicker_phase)} dBc/Hz")
+    assert phase_to_dbc(white_phase) == pytest.approx(expected_white, abs=1e-9)
+    assert phase_to_dbc(flicker_phase) == pytest.approx(expected_flicker, abs=1e-9)
+    assert phase_to_dbc(flicker_phase[0]) - phase_to_dbc(flicker_phase[1]) == pytest.approx(30, abs=1e-9)
+
+
+def test_odd_weight_over_the_cycle_gives_no_flicker_but_keeps_the_white_noise():
+    offset = np.array([1e6])
+    phase = np.arange(16) / 16
+    weight = np.cos(2 * np.pi * phase)
+    white = weight[:, None] ** 2 * np.ones((16, 1))
+    flicker = np.array([weight[:, None] ** 2 * np.ones((16, 1))])
+    white_phase, flicker_phase = cycle_phase_noise(offset, phase, white, flicker, np.sign(weight)[None, :], 1)
+    assert flicker_phase == pytest.approx([0], abs=1e-30)
+    assert white_phase == pytest.approx([0.5 / (2 * np.pi * 1e6) ** 2], rel=1e-12)
+
+
+def test_flicker_takes_the_sign_of_each_device_and_adds_devices_in_power():
+    offset = np.array([1e6])
+    phase = np.arange(4) / 4
+    white = np.zeros((4, 1))
+    flicker = np.ones((2, 4, 1))
+    half = np.array([[1, 1, -1, -1], [1, 1, 1, -1]])
+    _, flicker_phase = cycle_phase_noise(offset, phase, white, flicker, half, 1)
+    assert flicker_phase == pytest.approx([(0 ** 2 + 0.5 ** 2) / (2 * np.pi * 1e6) ** 2], rel=1e-12)
+    _, swapped = cycle_phase_noise(offset, phase, white, flicker[::-1], half[::-1], 1)
+    assert swapped == pytest.approx(flicker_phase, rel=1e-12)
+    _, twice = cycle_phase_noise(offset, phase, white, flicker, half, 2)
+    assert twice == pytest.approx(2 * flicker_phase, rel=1e-12)
+
+
+def test_cycle_mean_weighs_uneven_bias_phases():
+    offset = np.array([1e6])
+    white = np.array([[1.0], [1.0], [4.0]])
+    white_phase, _ = cycle_phase_noise(offset, [0.0, 0.25, 0.5], white, np.zeros((1, 3, 1)), np.ones((1, 3)), 1)
+    # periodic trapezoid weights 0.375, 0.25, 0.375
+    assert white_phase == pytest.approx([(0.375 + 0.25 + 4 * 0.375) / (2 * np.pi * 1e6) ** 2], rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["phase order", "phase range", "white shape", "flicker shape", "sign shape",
+                                  "negative", "nan", "sign value", "stages", "offsets"])
+def test_cycle_noise_bad_input_fails(case):
+    offset, phase = np.array([1e5, 1e6]), np.arange(4) / 4
+    white, flicker, sign = np.ones((4, 2)), np.ones((3, 4, 2)), np.ones((3, 4))
+    stages = 4
+    if case == "phase order":
+        phase = phase[::-1]
+    elif case == "phase range":
+        phase = phase * 2 * np.pi
+    elif case == "white shape":
+        white = white.T
+    elif case == "flicker shape":
+        flicker = flicker[:, :3]
+    elif case == "sign shape":
+        sign = sign[:2]
+    elif case == "negative":
+        white[1, 1] = -1
+    elif case == "nan":
+        flicker[0, 2, 1] = math.nan
+    elif case == "sign value":
+        sign[1, 1] = 0.5
+    elif case == "stages":
+        stages = 0
+    elif case == "offsets":
+        offset = offset[::-1]
+    with pytest.raises(NoiseError):
+        cycle_phase_noise(offset, phase, white, flicker, sign, stages)
 
 
 # ngspice .noise output

@@ -1,0 +1,2 @@
+* ring charge kicks
+.include oscillator.sp
