@@ -34,26 +34,32 @@ PINS = {"inp": "clkp", "inn": "clkn", "outp": OUTP, "outn": "xvco.xring.s1n", "v
 # The kick run takes exactly 200 steps a period of the first run, so that every period meets the same grid.
 # Off the grid, the crossings move by about 10 fs from one period to the next as the grid slips under them.
 STEPS_PER_PERIOD = 200
-SETTLE_PERIODS = 10
+SETTLE_PERIODS = 9
 PERIOD_EDGES = 5
 END_PERIODS = 0.5
 
 # Newton's default reltol of 1e-3 leaves the periods scattered by about 4 fs rms in a run without kicks, and
-# 1e-4 by under 1 fs for a fifth more CPU time.
-KICK_OPTIONS = RETRY_OPTIONS + " reltol=1e-4"
+# 1e-5 by under 1 fs for about a seventh more iterations.
+KICK_OPTIONS = RETRY_OPTIONS + " reltol=1e-5"
 
 # Kicks
 # Each kick is a Gaussian current pulse of 2 ps full width at half height. It sets no breakpoint, so the steps
-# stay on the grid, and at 200 steps a period the trapezoid rule takes its charge to within 0.02 %. At tt a kick
-# of 0.06 fC (0.5 % of q_max at outp) moves the phase by up to 5 mrad, some 150 times the run's own timing
-# residual, and twice that charge stays within 3 % of linear. The kick count is set by the CPU budget.
-KICK_CHARGE = 0.06e-15
+# stay on the grid, and at 200 steps a period the trapezoid rule takes its charge to within 0.02 %. A kick of
+# 0.08 fC at outp (0.6 % of its q_max) moves the phase by up to 6 mrad, about a hundred times the run's own
+# timing residual. The tail's q_max is ten times smaller and its pair turns on exponentially, so 0.16 fC there
+# came out 13 % from linear at tt, and its kicks take half the charge. The kick count is set by the CPU budget.
+KICK_CHARGE = {"outp": 0.08e-15, "tail": 0.04e-15}
 KICK_WIDTH = 2e-12
 KICK_SPAN = 4
 KICK_POINTS = 65
-OUTP_PHASES = 16
-TAIL_KICKS = 6
-DOUBLED_OUTP = (1, 8, 12)
+
+# outp is kicked at 14 phases and the tail at 5, which its half-period symmetry makes 10
+OUTP_PHASES = 14
+TAIL_KICKS = 5
+
+# Kicks at twice the charge repeat outp at both extremes of its ISF and at a small value, and the tail at its
+# extreme. Mid-cycle, where the ISF of outp is steepest, twice the charge came out 4.6 % from linear at ss_hot.
+DOUBLED_OUTP = (1, 8, 11)
 DOUBLED_TAIL = (1,)
 
 # The amplitude takes one to two periods to recover after a kick. Crossings within 1.25 periods of a kick are left
@@ -112,13 +118,13 @@ def kick_list():
     tail_phases = (np.arange(TAIL_KICKS) + 0.5) / (2 * TAIL_KICKS) + 0.5 * (np.arange(TAIL_KICKS) % 2)
     kicks = []
     for number, phase in enumerate(outp_phases):
-        kicks.append(("outp", number, phase, KICK_CHARGE))
+        kicks.append(("outp", number, phase, KICK_CHARGE["outp"]))
         if number in DOUBLED_OUTP:
-            kicks.append(("outp", number, phase, 2 * KICK_CHARGE))
+            kicks.append(("outp", number, phase, 2 * KICK_CHARGE["outp"]))
         if number < TAIL_KICKS:
-            kicks.append(("tail", number, tail_phases[number], KICK_CHARGE))
+            kicks.append(("tail", number, tail_phases[number], KICK_CHARGE["tail"]))
             if number in DOUBLED_TAIL:
-                kicks.append(("tail", number, tail_phases[number], 2 * KICK_CHARGE))
+                kicks.append(("tail", number, tail_phases[number], 2 * KICK_CHARGE["tail"]))
     return kicks
 
 
@@ -278,7 +284,8 @@ def ring_noise(corner, band, vctrl):
     times = kick_plan(last, period, [kick[2] for kick in kicks], settle=0)
     nodes = [OUTP if kick[0] == "outp" else TAIL for kick in kicks]
     stop = times[-1] + (RECOVERY_PERIODS + WINDOW_EDGES + END_PERIODS) * period
-    print(f"{len(kicks)} kicks of {KICK_CHARGE * 1e15:.2f} fC and twice that, {stop / period:.0f} periods "
+    print(f"{len(kicks)} kicks of {KICK_CHARGE['outp'] * 1e15:.2f} fC at outp and "
+          f"{KICK_CHARGE['tail'] * 1e15:.2f} fC at the tail and twice that, {stop / period:.0f} periods "
           f"at {STEPS_PER_PERIOD} steps a period", flush=True)
 
     # kick the ring
@@ -314,9 +321,9 @@ def ring_noise(corner, band, vctrl):
     # check the doubled kicks
     single, double = [], []
     for position, kick in enumerate(kicks):
-        if kick[3] == 2 * KICK_CHARGE:
+        if kick[3] == 2 * KICK_CHARGE[kick[0]]:
             partner = next(index for index, other in enumerate(kicks)
-                           if other[:2] == kick[:2] and other[3] == KICK_CHARGE)
+                           if other[:2] == kick[:2] and other[3] == KICK_CHARGE[kick[0]])
             single.append(measured.shift[partner])
             double.append(measured.shift[position])
     linearity = noise_budget.check_linearity(single, double)
@@ -324,7 +331,7 @@ def ring_noise(corner, band, vctrl):
           flush=True)
 
     # take the ISF in rad per fC
-    single_kicks = [position for position, kick in enumerate(kicks) if kick[3] == KICK_CHARGE]
+    single_kicks = [position for position, kick in enumerate(kicks) if kick[3] == KICK_CHARGE[kick[0]]]
     sensitivity = {}
     for node in ("outp", "tail"):
         chosen = [position for position in single_kicks if kicks[position][0] == node]
@@ -334,7 +341,7 @@ def ring_noise(corner, band, vctrl):
             # The tail sees both halves of the cycle alike, so its ISF repeats every half period.
             phase = np.concatenate([phase, (phase + 0.5) % 1])
             shift = np.concatenate([shift, shift])
-        sensitivity[node] = noise_budget.impulse_sensitivity(phase, shift, KICK_CHARGE, CHARGE_UNIT)
+        sensitivity[node] = noise_budget.impulse_sensitivity(phase, shift, KICK_CHARGE[node], CHARGE_UNIT)
     bias_phase = np.arange(BIAS_PHASES) / BIAS_PHASES
 
     # weight the node currents at the bias points
@@ -385,8 +392,8 @@ def ring_noise(corner, band, vctrl):
     report = {}
     for node in ("outp", "tail"):
         q_max = node_capacitance[node] * swings[node]
-        scaled = noise_budget.impulse_sensitivity(sensitivity[node].phase, sensitivity[node].gamma * KICK_CHARGE /
-                                                  CHARGE_UNIT, KICK_CHARGE, q_max)
+        scaled = noise_budget.impulse_sensitivity(sensitivity[node].phase, sensitivity[node].gamma, CHARGE_UNIT,
+                                                  q_max)
         report[node] = {"gamma_rms": scaled.rms, "gamma_dc": scaled.dc, "q_max_c": q_max,
                         "capacitance_f": node_capacitance[node], "swing_v": swings[node],
                         "phase": scaled.phase.tolist(), "gamma": scaled.gamma.tolist()}
