@@ -45,10 +45,11 @@ KICK_OPTIONS = RETRY_OPTIONS + " reltol=1e-5"
 # Kicks
 # Each kick is a Gaussian current pulse of 2 ps full width at half height. It sets no breakpoint, so the steps
 # stay on the grid, and at 200 steps a period the trapezoid rule takes its charge to within 0.02 %. A kick of
-# 0.08 fC at outp (0.6 % of its q_max) moves the phase by up to 6 mrad, about a hundred times the run's own
-# timing residual. The tail's q_max is ten times smaller and its pair turns on exponentially, so 0.16 fC there
-# came out 13 % from linear at tt, and its kicks take half the charge. The kick count is set by the CPU budget.
-KICK_CHARGE = {"outp": 0.08e-15, "tail": 0.04e-15}
+# 0.06 fC at outp (0.5 % of its q_max) moves the phase by up to 4.5 mrad, about a hundred times the run's own
+# timing residual, and 0.16 fC came out 4 % from linear at the ISF's peak at tt. The tail's q_max is ten times
+# smaller and its pair turns on exponentially, so 0.16 fC there came out 13 % from linear, and its kicks take
+# 0.04 fC. The kick count is set by the CPU budget.
+KICK_CHARGE = {"outp": 0.06e-15, "tail": 0.04e-15}
 KICK_WIDTH = 2e-12
 KICK_SPAN = 4
 KICK_POINTS = 65
