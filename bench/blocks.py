@@ -13,6 +13,7 @@ import jitter
 import loop_noise
 import loop_parts
 import result_store
+import ring_noise
 from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
 from spice_run import ROOT, SimulationError
 
@@ -152,7 +153,8 @@ def main(corner):
 
     # estimate the jitter at 4 GHz
     lock = points[jitter.CARRIER_DIVIDE]
-    sources = chain_noise.chain_part(corner, lock) + loop_noise.main(corner, lock, parameters)
+    sources = (ring_noise.ring_part(corner, lock)["sources"] + chain_noise.chain_part(corner, lock)
+               + loop_noise.main(corner, lock, parameters))
     jitter.estimate(corner, parameters, lock, sources, parameters["source"]["commit"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f}")
