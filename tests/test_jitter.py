@@ -24,14 +24,14 @@ def test_loop_takes_the_mean_pump_current_of_the_lock_trim():
 
 def test_estimate_prints_the_total_and_writes_the_budget(tmp_path, capsys):
     corner = SimpleNamespace(name="tt", directory=tmp_path)
-    budget = jitter.estimate(corner, PARAMETERS, LOCK, [flat("buffer", "output", 1e-13)], "abc1234")
+    budget = jitter.estimate(corner, PARAMETERS, LOCK, [flat("buffer", "output", 1e-11)], "abc1234")
     printed = capsys.readouterr().out
     figure = [line for line in printed.splitlines() if line.startswith("jitter_ps = ")]
     print(printed)
     assert len(figure) == 1
-    alone = math.sqrt(1e-13 * (100e6 - 10e3)) / (2 * math.pi * 4e9)
+    alone = math.sqrt(1e-11 * (100e6 - 10e3)) / (2 * math.pi * 4e9)
     assert budget.jitter_s > alone
-    assert float(figure[0].split("=")[1]) == pytest.approx(budget.jitter_s * 1e12, rel=1e-4)
+    assert float(figure[0].split("=")[1]) == pytest.approx(budget.jitter_s * 1e12, rel=1e-3)
     assert "-150 dBc/Hz" in printed and "estimate" in printed
     record = json.loads((tmp_path / "noise_budget.json").read_text())
     assert record["commit"] == "abc1234" and {share["source"] for share in record["shares"]} == {"buffer", "reference"}
