@@ -56,6 +56,11 @@ blocks: deps model
 		signoff sim $(CONFIG) pump --corner $$corner || status=1; \
 	done; exit $$status
 
+# ISF of the ring against a seeded noise current, about 15 CPU-minutes, not part of CI
+# The lock point comes from the corner's last blocks run, or from BAND and VCTRL.
+isf-check: deps
+	$(PYTHON) bench/isf_check.py $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
+
 # tuning curves of all bands
 # The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.
 tuning: deps model
