@@ -15,7 +15,7 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks noise tuning wireload rtl-lint rtl-synth rtl-table model check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model check pending clean
 
 all: check
 
@@ -70,6 +70,11 @@ noise: deps model
 		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' build/noise_$$corner.log; \
 		if [ $$corner = tt ]; then $(PYTHON) bench/plot_noise.py $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
 	done; exit $$status
+
+# ISF of the ring against a seeded noise current, about 15 CPU-minutes, not part of CI
+# The lock point comes from the corner's last blocks run, or from BAND and VCTRL.
+isf-check: deps
+	$(PYTHON) bench/isf_check.py $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
 
 # tuning curves of all bands
 # The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.
