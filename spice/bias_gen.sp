@@ -4,7 +4,7 @@
 
 * invert the enable
 Npen enb en vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only static gates
-Nnen enb en vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only static gates
+Nnen enb en vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ also sinks the start-up devices' current, which flows into enb, so enb stays below Nnoff1's threshold
 Cw_enb enb vss {wire_local*wire_scale*cap_scale}
 
 * set the constant-gm current
@@ -34,6 +34,7 @@ Cw_kick_stack kick_stack vss {wire_local*wire_scale*cap_scale}
 
 * clamp the outputs when disabled
 Nnoff1 vbn enb vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sinks the core current until the mirror turns off
+Npoff mirror en vdd vdd pmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the core's mirror at vdd, so the disabled core has no floating node
 Nnoff2 vbn_pump enb vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ only holds vbn_pump low, the pump loop is already off
 
 * make Ip track vdd
