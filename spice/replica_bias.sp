@@ -26,6 +26,7 @@ Namp_tail amp_tail amp_bias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*ag
 Nbias_diode amp_bias amp_bias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode that both tails copy
 Rbias amp_bias bias_off {10k*res_scale} $ 24 to 44 uA over the corners, enough to start within 200 ns
 Nbias_en bias_off en vss vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cuts the bias when disabled
+Nbias_off amp_bias en vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the bias diode's gate at vdd while disabled, so that no amplifier node is left to leakage
 
 * replica stage
 * Written out device by device, equal to delay_cell, with the on side of the pair fully switched.

@@ -2,16 +2,16 @@
 .subckt vtoi vctrl vbn vunit vdd vss
 
 * bias the amplifier tail
-Namp_sink pbias vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 fins at the vbn density, 8 uA for the tail
-Namp_diode pbias pbias vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the tail
-Namp_tail tail pbias vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copies the diode, 8 uA
+Namp_sink pbias vbn vss vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 64 fins at the vbn density, 64 uA for the tail, so the input pair's noise falls with the pass device's
+Namp_diode pbias pbias vdd vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the tail
+Namp_tail tail pbias vdd vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copies the diode, 64 uA
 
 * input pair and mirror load
-Nin mirror vctrl tail vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ large and sparse for low flicker and a low Vsg at the window top
-Nfb drive sense tail vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the input device
-Nload mirror mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, which keeps the input pair saturated at the low tap at ss_hot
-Nload_out drive mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
-Cdrive drive vss {1p*cap_scale} $ dominant pole of the force loop, since 200 fF rang on a vctrl step
+Nin mirror vctrl tail vdd pmos_lvt l=84n nfin=1024 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ large and sparse for low flicker and a low Vsg at the window top, 60 to 100 pA of gate leakage on vctrl
+Nfb drive sense tail vdd pmos_lvt l=84n nfin=1024 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the input device
+Nload mirror mirror vss vss nmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, which keeps the input pair saturated at the low tap at ss_hot
+Nload_out drive mirror vss vss nmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
+Cdrive drive vss {8p*cap_scale} $ dominant pole of the force loop, 1 pF for each 8 uA of tail since 200 fF rang on a vctrl step
 
 * drive the unit gate
 Ndriver vunit drive vss vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ level shift from the amplifier output to the PMOS gate
