@@ -4,18 +4,18 @@
 
 * invert the enable
 Npen enb en vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only static gates
-Nnen enb en vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ also sinks the start-up devices' current, which flows into enb, so enb stays below Nnoff1's threshold
+Nnen enb en vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only static gates
 Cw_enb enb vss {wire_local*wire_scale*cap_scale}
 
 * set the constant-gm current
-Nncore1 vbn vbn vss vss nmos_lvt l=42n nfin=400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 400 fins at 1 uA per fin match the vbn reference density, and 400 uA keep vbn's noise below that of its copies
-Nncore2 middle vbn degen vss nmos_lvt l=42n nfin=3200 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight times Nncore1 for a wide Vgs step
-Nncascode2 mirror vbn middle vss nmos_lvt l=42n nfin=12800 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four times Nncore2 shields it from the vdd-tracking mirror node
-Rcore degen vss {151.25*res_scale} $ sets 400 uA in the vbn reference at tt
-Npcore1 casc1 mirror vdd vdd pmos_lvt l=84n nfin=400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ long and wide for low flicker
-Npcascode1 vbn mirror casc1 vdd pmos_lvt l=42n nfin=3200 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ low density pins Npcore1 at about 0.13 V Vsd at any vdd
-Npcore2 casc2 mirror vdd vdd pmos_lvt l=84n nfin=400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npcore1
-Npcascode2 mirror mirror casc2 vdd pmos_lvt l=42n nfin=3200 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npcascode1
+Nncore1 vbn vbn vss vss nmos_lvt l=42n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 50 fins at 1 uA per fin match the vbn reference density
+Nncore2 middle vbn degen vss nmos_lvt l=42n nfin=400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight times Nncore1 for a wide Vgs step
+Nncascode2 mirror vbn middle vss nmos_lvt l=42n nfin=1600 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four times Nncore2 shields it from the vdd-tracking mirror node
+Rcore degen vss {1.21k*res_scale} $ sets 4 uA in the vbn reference at tt
+Npcore1 casc1 mirror vdd vdd pmos_lvt l=84n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ long and wide for low flicker
+Npcascode1 vbn mirror casc1 vdd pmos_lvt l=42n nfin=400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcore2 casc2 mirror vdd vdd pmos_lvt l=84n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npcore1
+Npcascode2 mirror mirror casc2 vdd pmos_lvt l=42n nfin=400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npcascode1
 Cw_mirror mirror vss {wire_local*wire_scale*cap_scale}
 Cw_degen degen vss {wire_local*wire_scale*cap_scale}
 Cw_middle middle vss {wire_local*wire_scale*cap_scale}
@@ -27,14 +27,13 @@ Cw_casc2 casc2 vss {wire_local*wire_scale*cap_scale}
 Npkick kick vss vdd vdd pmos_lvt l=1u nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ long channel keeps the standing current near 1.5 uA
 Nnkick1 kick vbn kick_stack vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ stack of two sinks several times the pull-up when both biases run
 Nnkick2 kick_stack vbn_pump vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ stack of two sinks several times the pull-up when both biases run
-Nnstart1 mirror kick enb vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ source on enb disables start-up with the block, scaled with the core's mirror
+Nnstart1 mirror kick enb vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ source on enb disables start-up with the block
 Nnstart2 pgate kick enb vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ source on enb disables start-up with the block
 Cw_kick kick vss {wire_local*wire_scale*cap_scale}
 Cw_kick_stack kick_stack vss {wire_local*wire_scale*cap_scale}
 
 * clamp the outputs when disabled
-Nnoff1 vbn enb vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sinks the core current until the mirror turns off
-Npoff mirror en vdd vdd pmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the core's mirror at vdd, so the disabled core has no floating node
+Nnoff1 vbn enb vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sinks the core current until the mirror turns off
 Nnoff2 vbn_pump enb vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ only holds vbn_pump low, the pump loop is already off
 
 * make Ip track vdd

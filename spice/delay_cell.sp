@@ -6,7 +6,7 @@ Npair_p outn inp tail vss nmos_lvt l=21n nfin=320 delvtrand={mismatch*agauss(0,v
 Npair_n outp inn tail vss nmos_lvt l=21n nfin=320 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npair_p
 
 * tail source
-Ntail tail vtail vss vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 0.3125 times the 512-fin reference, so each tail carries 0.3125 isum
+Ntail tail vtail vss vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2.5 times the 64-fin reference, so each tail carries 2.5 isum
 
 * symmetric loads
 Ndiode_n outn outn vdd vdd pmos_lvt l=42n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode half of the load, at the density of the smaller first ring

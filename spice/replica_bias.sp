@@ -2,7 +2,7 @@
 .subckt replica_bias isum en vtail vbp vdd vss
 
 * tail reference
-Nref isum ref_gate vss vss nmos_lvt l=42n nfin=512 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ shared device, large because its flicker moves every tail at once, and 3.2 times a tail so that isum's own noise is not multiplied into the ring
+Nref isum ref_gate vss vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ shared device, large because its flicker moves every tail at once
 Ccomp ref_gate vss {0.5p*cap_scale} $ dominant pole of the regulation loop
 Rtail ref_gate vtail {2k*res_scale} $ with Ctail a 160 MHz pole that keeps ring kickback off the reference gate
 Ctail vtail vss {0.5p*cap_scale} $ holds vtail against the tails' gate-drain kickback at twice the ring frequency
@@ -26,7 +26,6 @@ Namp_tail amp_tail amp_bias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*ag
 Nbias_diode amp_bias amp_bias vdd vdd pmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode that both tails copy
 Rbias amp_bias bias_off {10k*res_scale} $ 24 to 44 uA over the corners, enough to start within 200 ns
 Nbias_en bias_off en vss vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cuts the bias when disabled
-Nbias_off amp_bias en vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the bias diode's gate at vdd while disabled, so that no amplifier node is left to leakage
 
 * replica stage
 * Written out device by device, equal to delay_cell, with the on side of the pair fully switched.
@@ -55,7 +54,7 @@ Nen_inv_n en_b en vss vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth
 Nen_inv_p en_b en vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ minimum inverter, en is static
 Noff_gate ref_gate en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the reference gate at vss
 Noff_tail vtail en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls vtail to vss, 2 fins against the 2 kOhm of Rtail
-Noff_isum vss en isum vdd pmos_lvt l=21n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds isum well below vdd while disabled (0.09 V at tt in the start-up run), and sees a reverse Vgs when enabled
+Noff_isum vss en isum vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds isum well below vdd while disabled (0.41 V at tt and 131 uA), and sees a reverse Vgs when enabled
 
 * wire loads
 Cw_ref_gate ref_gate vss {wire_local*wire_scale*cap_scale}
