@@ -40,7 +40,7 @@ The chain's `.noise` at each corner's lock point, from the schematic. The jitter
 | ff_hot | band 3, 0.3481 V, 5.995 GHz/V | former | 58.5 / 53.2 | 351 / 319 | 10.78 |
 | ff_hot | | attempt 1 | 25.9 / 24.3 | 155 / 146 | 4.93 |
 
-At tt the chain draws 2.352 mA besides the 1.046 mA of isum, 2.38 mW in all against 0.31 mW before, so the attempt costs 2.07 mW at tt. The force amplifier is now the largest group at 1 MHz (Nin and Nfb 7.9 nV/rtHz each, Nload and Nload_out 7.5 and 7.4), ahead of the pass device (8.9), the vbn core (7.7 together) and the I_f sink (4.3). The worst corner is ss_cold at 6.2 ps, so the aim of 2.5 ps is not reached and the chain alone is above the specification's 4 ps.
+At tt the scaled chain draws 2.352 mA besides the 1.046 mA of isum, 2.38 mW in all against 0.31 mW before, so the attempt costs 2.07 mW at tt. The force amplifier is now the largest group at 1 MHz (Nin and Nfb 7.9 nV/rtHz each, Nload and Nload_out 7.5 and 7.4), ahead of the pass device (8.9), the vbn core (7.7 together) and the I_f sink (4.3). The worst corner is ss_cold at 6.2 ps, so the aim of 2.5 ps is not reached and the chain alone is above the specification's 4 ps.
 
 The scale was chosen from scratch runs at tt in which the force amplifier's current and Cdrive were scaled as well, with its input pair and the band switches at their former size. They show the cost of each step.
 
@@ -74,6 +74,8 @@ The blocks bench at tt met every row it measures, with the tuning of the former 
 | lock_time_us | 5.514 | 5.514 |
 
 The bench prints no jitter_ps or duty_pct, as before, and it prints no power.
+
+The start-up run takes its operating point with the PLL disabled, and at the other corners that point was not found for these cells. The same point, cut from the start-up deck and run with each corner's header, converged at tt and ff_cold and failed at ss_hot, ss_cold and ff_hot (every node at NaN after gmin and source stepping), while the former cells converge at every corner. The blocks bench would therefore fail at three corners, so this attempt is not used and the chain's cells are as before. The scaled cells are at commit dec9137, and the failure note on the scaled chain's disabled operating point lists the clamps that were tried.
 
 ## Decks
 The chain's noise comes from a scratch deck that includes the corner's header and cells from the last blocks runs, with this clone's cells, and holds bias_gen, vtoi and band_dac as `bench/bias_chain.sp` does. vctrl is driven through 100 Ohm with `ac 1`, isum is held at 0.37 V, and `.noise v(isum_sense) vctl dec 10 1k 100meg` gives the spectrum referred to vctrl, with one-point runs at 100 kHz and 1 MHz for the shares. The integral uses `oscillator_to_output`, `loop_gain` and `integrate_power_law` of the noise budget. The scale study used copies of the cells whose fins, resistors and capacitors were set by deck parameters. The bias chain deck (`bench/bias_chain.sp`) ran unchanged after each corner's header and cells, and the blocks bench ran through `signoff sim` at tt.
