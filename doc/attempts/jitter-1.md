@@ -1,7 +1,7 @@
 # Jitter, attempt 1: the isum chain and the tail reference scaled eightfold
 
 ## Change
-Every device that carries isum or sets it was widened eightfold at its former length and density, each resistor was divided by eight and each compensation capacitor multiplied by eight:
+Every device that carries isum or sets it was widened eightfold at its former length and density, each resistor in them was divided by eight and the compensation capacitor of each scaled loop multiplied by eight:
 
 - band_dac: the 21 units (16 to 128 fins), the five cascodes, the drain regulator (Rdrop 2.5k to 312.5 Ohm, drop sink, boost amplifier, follower, Cboost 400 fF to 3.2 pF).
 - vtoi: the pass device and its cascode, the unit diode and the driver, Rsense (5.875k to 734.375 Ohm), the I_f sink (19 to 152 fins) and the drain regulator as in band_dac. The force amplifier kept its former size (attempt 2).
@@ -22,7 +22,7 @@ The chain's `.noise` at the tt lock point (band 8, vctrl 0.3286 V, isum held at 
 | force amplifier | Nin, Nfb, Nload, Nload_out | 9 % |
 | band switch | Nswitch_3 | 3 % |
 
-Every one of these devices runs in weak inversion at about 1 uA per fin (gm/I of 20 to 34 /V), so each carries the largest current noise its current allows. The chain's noise also reaches the ring through a mirror that multiplies it. The chain's 131 uA feeds a 64-fin reference, and each of the four tails copies 2.5 times that, so the ring draws ten times the chain current while its relative noise is the chain's. Widening the chain and the reference together lowers every relative current noise by the square root of the scale at unchanged bias points, and it lowers the reference device's own noise in replica_bias the same way. The units alone set a floor that no change upstream of vunit can move, 19.3 nV/rtHz at 1 MHz at the former size, which is 4.8 ps through the tt loop.
+Nearly every one of these devices runs in weak or moderate inversion at 0.6 to 1 uA per fin (gm/I of 13 to 34 /V), so each carries the largest current noise its current allows. The chain's noise also reaches the ring through a mirror that multiplies it. The chain's 131 uA feeds a 64-fin reference, and each of the four tails copies 2.5 times that, so the ring draws ten times the chain current while its relative noise is the chain's. Widening the chain and the reference together lowers every relative current noise by the square root of the scale at unchanged bias points, and it lowers the reference device's own noise in replica_bias the same way. The units alone set a floor that no change upstream of vunit can move, 19.3 nV/rtHz at 1 MHz at the former size, which is 4.8 ps through the tt loop.
 
 ## Result
 The chain's `.noise` at each corner's lock point, from the schematic. The jitter is the chain's frequency noise taken as S_phi = S_f / f^2 of the free-running oscillator, through the high-pass of the tt loop (Icp 12.003 uA, R 3.33 kOhm, C1 57.0 pF, C2 3.9 pF, N 16) and integrated from 10 kHz to 100 MHz at 4 GHz. It is an estimate, and it holds the chain alone.

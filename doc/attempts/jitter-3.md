@@ -28,7 +28,7 @@ Chain jitter through the tt loop at the tt lock point, from the chain's `.noise`
 | vbn core at half the scale | -0.40 | 5.09 |
 | pass reference of 16 units, amplifier current doubled | 0.72 | 4.13 |
 
-The wider switches cost nothing and were part of attempt 1. Longer units and pass devices do not help, because the drain regulation leaves them under 0.1 V of Vsd and a longer device then sits in triode. The pass reference buys more jitter per milliampere than the scale does (0.6 ps/mA at scale 8, against 0.44 ps/mA from scale 8 to 12). Written into vtoi with literal sizes, though, the chain's operating point at tt failed in the noise deck, so it is not used. The vbn core stays at the chain's scale, because at half of it the core is again the largest group.
+The wider switches cost nothing and were part of attempt 1. Longer units and pass devices do not help, because the drain regulation leaves them under 0.1 V of Vsd and a longer device then sits in triode. The pass reference buys more jitter per milliampere than the scale does (0.6 ps/mA at scale 8, against 0.44 ps/mA from scale 8 to 12). Written into vtoi with literal sizes, though, the chain's operating point at tt failed in the noise deck, so it is not used. The vbn core must follow the chain's scale, because at half of it the core is again the largest group.
 
 ## Deck
 The deck of attempt 1, with copies of vtoi, band_dac and bias_gen whose fins, resistors and capacitors were products of deck parameters.
