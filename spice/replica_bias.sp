@@ -54,7 +54,7 @@ Nen_inv_n en_b en vss vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth
 Nen_inv_p en_b en vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ minimum inverter, en is static
 Noff_gate ref_gate en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the reference gate at vss
 Noff_tail vtail en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls vtail to vss, with Noff_gate holding the far end of Rtail
-Noff_isum vss en isum vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds isum well below vdd while disabled (0.41 V at tt and 131 uA), and sees a reverse Vgs when enabled
+Noff_isum vss en isum vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds isum well below vdd while disabled, and sees a reverse Vgs when enabled
 
 * wire loads
 Cw_ref_gate ref_gate vss {wire_local*wire_scale*cap_scale}
