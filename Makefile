@@ -85,12 +85,13 @@ tuning: deps model
 
 # every bench at wire_scale 1 and 2, then doc/wireload.md
 # signoff sim exits non-zero for a missed row too, so the table decides that a run failed when it left no figures.
-# Loop runs go first because they take longest.
+# Loop runs go first because they take longest. Without CORNER on the command line it runs every corner.
 WIRELOAD_DIR := build/wireload
+WIRELOAD_CORNERS := $(if $(filter command line,$(origin CORNER)),$(RUN_CORNERS),$(CORNERS))
 
 wireload: deps model
 	@rm -rf $(WIRELOAD_DIR) && mkdir -p $(WIRELOAD_DIR)
-	@for bench in loop blocks pump; do for corner in $(RUN_CORNERS); do for scale in 1 2; do \
+	@for bench in loop blocks pump; do for corner in $(WIRELOAD_CORNERS); do for scale in 1 2; do \
 		echo $$bench $$corner $$scale; \
 	done; done; done | xargs -P $$(nproc) -L 1 sh -c ' \
 		at=""; [ "$$3" = 1 ] || at="--at wire_scale=$$3"; \
@@ -98,7 +99,7 @@ wireload: deps model
 		signoff sim $(CONFIG) $$1 --corner $$2 $$at -j 1 --out $(WIRELOAD_DIR)/$$1_$$2_$$3 > $(WIRELOAD_DIR)/$$1_$$2_$$3.log 2>&1; \
 		echo "finished $$1 at $$2, wire_scale $$3, signoff sim exit $$?, see $(WIRELOAD_DIR)/$$1_$$2_$$3.log"' run
 	$(PYTHON) bench/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
-		--corners $(RUN_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
+		--corners $(WIRELOAD_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
 
 # control logic
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
