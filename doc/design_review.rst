@@ -46,7 +46,7 @@ The plan was reviewed before any design work, from the requirements and the plan
      - 8-fin shared bias diodes give a relative flicker noise near 3e-9 at 1 Hz, 2.8 to 3.7 ps alone and 4.6 ps in total.
      - breaks jitter
      - A 1 ps budget line for the isum chain, shared devices of 50 to 200 fins at twice the minimum length, and the isum noise added through the measured df/dI.
-     - By structure: the 64-fin replica reference, the 128-fin vtoi input pair and the large band_dac and bias_gen mirrors. The noise budget and ``make noise`` are not built and are listed in ``signoff/pending``.
+     - The blocks bench's jitter estimate at every corner, with the chain's ``.noise`` per block through the ring's measured gains in isum, vtail and vbp, and ``make noise`` for the plot by source. The known-answer tests of the budget include a 1/f^2 source through the loop's high-pass. The estimate shows the fix short: the shared devices lead the budget and the row is unmet (``signoff/pending``, attempts in ``doc/attempts/jitter-*.md``).
    * - DR8
      - A 115 to 160 ps reset overlap and 10 mV per device give a pump offset sigma of 8 to 16 %, so the worst of 20 seeds is 29 to 69 ps.
      - breaks offset_mismatch
@@ -101,7 +101,7 @@ The changes described in Oscillator plan changes (the tail bias, ring current, b
      - With the first loop's filter (R 10 kOhm) and the threefold oscillator gain, the resistor alone gives 2.2 to 2.8 ps of jitter over the corners, and the jitter budget reaches 3.98 ps at ss_cold before vtoi's noise at the new gain is counted.
      - breaks jitter
      - The filter is scaled to R 3.33 kOhm, C1 57 pF, C2 3.9 pF with the same zero and pole, and the pump keeps 1.5 uA x (trim + 4). vctrl_force's switches drop to 0.67 kOhm or less. vtoi's input-referred noise must stay under 3.7 nV per root hertz.
-     - The noise budget and the jitter row at every corner (next work, pending). The blocks bench fits R, C1 and C2 from the filter's impedance and prints the force resistance.
+     - The jitter estimate at every corner, whose filter share (the resistor and the force, ``.noise`` at vctrl) is 1.3 to 1.9 ps at tt, ss_hot and ff_cold. vtoi's input noise is not held, and vtoi is the chain's largest block in that estimate. The blocks bench fits R, C1 and C2 from the filter's impedance and prints the force resistance.
    * - CR2
      - At ff_hot, band 15 and the high tap the ring pushes -0.143 %/%, and the present vtoi's 0.17 %/% passes in full through the unit law, for 0.255 %/% in all.
      - breaks supply_pushing
