@@ -4,8 +4,8 @@
 * tail reference
 Nref isum ref_gate vss vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ shared device, large because its flicker moves every tail at once
 Ccomp ref_gate vss {0.5p*cap_scale} $ dominant pole of the regulation loop
-Rtail ref_gate vtail {250*res_scale} $ with Ctail a 160 MHz pole that keeps ring kickback off the reference gate, low because its thermal noise reaches every tail
-Ctail vtail vss {4p*cap_scale} $ holds vtail against the tails' gate-drain kickback at twice the ring frequency
+Rtail ref_gate vtail {2k*res_scale} $ with Ctail a 160 MHz pole that keeps ring kickback off the reference gate
+Ctail vtail vss {0.5p*cap_scale} $ holds vtail against the tails' gate-drain kickback at twice the ring frequency
 
 * drain reference one Vgs below vdd
 * The reference drain must follow vdd as the ring's common source nodes do, so that the mirror ratio holds.
@@ -53,7 +53,7 @@ Cvbp vbp vdd {1p*cap_scale} $ ties vbp to vdd above the follower's bandwidth, so
 Nen_inv_n en_b en vss vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ minimum inverter, en is static
 Nen_inv_p en_b en vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ minimum inverter, en is static
 Noff_gate ref_gate en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds the reference gate at vss
-Noff_tail vtail en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls vtail to vss, with Noff_gate holding the far end of Rtail
+Noff_tail vtail en_b vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls vtail to vss, 2 fins against the 2 kOhm of Rtail
 Noff_isum vss en isum vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds isum well below vdd while disabled, and sees a reverse Vgs when enabled
 
 * wire loads

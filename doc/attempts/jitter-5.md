@@ -117,5 +117,4 @@ At N = 16 the model's calibration on the earlier replica_bias picks band 8 and t
 No bench was run at another corner. Only the disabled operating point was checked there.
 
 ## Decision
-The eightfold cell is not merged. After attempt 4 the isum chain's shared devices give about 14 ps of the estimate at tt, so taking the ring's own share from 4.1 ps to 1.4 ps moves the total from about 14.8 ps to 14.2 ps, for 6.1 mW more at tt. On the present replica_bias the eightfold ring also did not start in the blocks bench's start-up run, and the bench changes that it needs (the divider decks' source resistance, the ring noise part's kick charges, settling and tolerance) are not made. The cell is worth its power only once the chain's share is under about 3 ps.
-
+The eightfold cell is not merged. The isum chain's shared devices give 17.8 ps of the estimate at tt (attempt 4 was not kept), so taking the ring's own share from 4.1 ps to 1.4 ps moves the total from 18.3 ps to about 17.9 ps, for 6.1 mW more at tt. On the stiffer vtail filter of attempt 4 the eightfold ring also did not start in the blocks bench's start-up run, and the bench changes that the cell needs (the divider decks' source resistance, the ring noise part's kick charges, settling and tolerance) are not made. The cell is worth its power only once the chain's share is under about 3 ps.
