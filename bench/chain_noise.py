@@ -43,12 +43,11 @@ TRANSFER_TOLERANCE = 0.02
 CURRENT_GAIN_TOLERANCE = 0.25
 
 # Ring gain points: the lock point, a current into vtail, one into vbp, and twice the vbp current. At tt the two
-# currents move the ring by +0.51 % and -0.62 % through replica_bias's 250 Ohm Rtail. The vtail path stayed within
-# 0.3 % of linear at twice its current at tt, ss_hot and ff_cold (then with a 2 kOhm Rtail and a quarter of the
-# current), so its double point is left out to save a fifth of the run.
+# currents move the ring by +0.65 % and -0.62 %. The vtail path stayed within 0.3 % of linear at twice its
+# current at tt, ss_hot and ff_cold, so its double point is left out to save a fifth of the run.
 LOCK_HZ = 4e9
 LOCK_TOLERANCE = 0.03
-TAIL_INJECTION_A = 0.8e-6
+TAIL_INJECTION_A = 0.2e-6
 BIAS_INJECTION_A = 0.6e-6
 GAIN_POINTS = ((0.0, 0.0), (TAIL_INJECTION_A, 0.0), (0.0, BIAS_INJECTION_A), (0.0, 2 * BIAS_INJECTION_A))
 GAIN_DECK = "oscillator.sp"
