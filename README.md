@@ -76,15 +76,55 @@ The loop bench calibrates N = 16 in the model on oscillator points that it measu
 
 Lock means that the phase error stays within 10 ps of its final value over the last 50 cycles of the settling run, and that the in-lock run counts one feedback edge in every reference period and moves vc1 up for a leading reference. Static phase error is from the settling run and power from the in-lock run, with the clock buffer into 20 fF.
 
+### Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so jitter_ps is an estimate from simulated sensitivities and device noise. The blocks bench takes it at N = 16 (4 GHz), at the band, trim and lock voltage that the model's calibration chose at that corner. Every source below is a density that the linear loop after trim shapes to the output, and the sum is integrated from 10 kHz to 100 MHz. No transient's own jitter enters the figure.
+
+| Source | How the bench measures it | Path to the output |
+|---|---|---|
+| Ring, white and flicker | The ISF of stage 1's outp and tail node from 23 charge kicks in one transient on transistors (14 phases at outp, 5 at the tail, 4 repeated at twice the charge, which must stay within 5 % of linear). `.noise` of one delay_cell at 16 bias points of the cycle with every node held, the pin currents weighted by the ISF and each device's flicker taken with its sign, times four stages. | free-running oscillator, through 1/(1 + G) |
+| bias_gen, vtoi, band_dac | `.noise` of the chain into a held isum, split by block from the per-device shares, through the ring's gain in isum | free-running oscillator |
+| replica_bias | `.noise` of its own devices, weighted by the ring's gains in vtail and in vbp, which oscillator points with small currents injected into both nodes measure | free-running oscillator |
+| Loop filter and force | `.noise` at vctrl with the pump open and the force off | through 2 pi Kvco / s |
+| Pump | `.noise` with UP and DN on and with both off, weighted by the reset overlap's share of the reference period | through Icp |
+| Divider and detector | per-edge jitter of each switching node on the feedback path and in the detector, from its devices' `.noise` at the crossing over its slew | detector input |
+| Clock buffer | the same for the buffer into 20 fF | added at the output |
+| Reference | assumed flat at -150 dBc/Hz at 250 MHz, because the specification gives none | detector input |
+
+`make isf-check CORNER=tt` checks the ring's ISF against a transient with a seeded white noise current into stage 1's outp (three seeds, 200 periods each, against noiseless runs on the same steps). The timing walk's diffusion came out 0.83 dB above the ISF's prediction, inside the 2 dB that the check allows (`doc/isf_check.md`, tt, commit 35d239b).
+
+The estimate misses the specification's 4 ps at every corner, and it names the cause. The isum chain's shared devices, which move every tail at once, give most of it, and the ring's own white noise comes next. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit 06ceee0 (blocks bench, N = 16, estimate), and the shares add in power to the total.
+
+| Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| replica_bias | 12.81 ps | 11.23 ps | 12.54 ps | 13.02 ps | 11.88 ps |
+| vtoi | 8.83 ps | 8.56 ps | 9.66 ps | 7.69 ps | 6.91 ps |
+| band_dac | 6.17 ps | 5.45 ps | 6.44 ps | 5.57 ps | 5.21 ps |
+| bias_gen | 6.05 ps | 6.36 ps | 6.30 ps | 4.99 ps | 5.13 ps |
+| ring white | 4.12 ps | 4.54 ps | 3.50 ps | 4.16 ps | 4.99 ps |
+| loop filter and force | 1.59 ps | 1.70 ps | 1.66 ps | 1.30 ps | 1.31 ps |
+| ring flicker | 0.27 ps | 0.29 ps | 0.32 ps | 0.21 ps | 0.18 ps |
+| pump | 0.26 ps | 0.32 ps | 0.28 ps | 0.20 ps | 0.22 ps |
+| divider and detector | 0.19 ps | 0.35 ps | 0.18 ps | 0.13 ps | 0.22 ps |
+| reference | 0.07 ps | 0.07 ps | 0.07 ps | 0.08 ps | 0.07 ps |
+| clock buffer | 0.03 ps | 0.06 ps | 0.03 ps | 0.02 ps | 0.04 ps |
+| total | 18.34 ps | 17.13 ps | 18.62 ps | 17.42 ps | 16.41 ps |
+
+Five attempts at the cause are recorded in `doc/attempts/jitter-1.md` to `jitter-5.md`, and none is in the design. Widening the chain eightfold cut its share at tt from 12.5 ps to 4.4 to 5.7 ps (the chain without replica_bias), but its disabled operating point failed at three corners in the blocks bench's start-up run. A 250 Ohm or 125 Ohm tail resistor in replica_bias would take its share from 12.8 ps to 6.9 ps or less, but either the start-up run's operating point failed or the ring did not start from the balanced bias within 210 ns. An eightfold delay cell takes the ring's own share to 1.4 ps for 6.1 mW more at tt, which is worth little while the chain leads. The row stays on the pending list at 18.62 ps, its worst corner (ss_cold).
+
+### Duty cycle
+
+duty_pct is the clock buffer's duty cycle into 20 fF over 20 mismatch seeds at vth_sigma, the seed with the least margin to 48 and 52 %. Each seed runs the buffer alone, driven by one period of the ring's own clkp and clkn at the N = 16 lock point (from a nominal oscillator run, written as its first 15 harmonics) through the ring node's output resistance, which the same run measures. The ring's own mismatch is left out, because the buffer on the whole ring needs about 27 periods to settle, about 14 s of CPU a seed. A 40-period run of the whole oscillator at tt without mismatch put the buffer at 49.79 %, against 49.87 % for the same buffer in this bench (commit 260073f).
+
 ### Stored parts
 
-The benches keep each costly part of a run in `build/results`, under a digest of everything that the part reads: the corner's header and the model cards that it includes, the subcircuits that the part's decks reach, the decks themselves, every file in `bench/`, ngspice, the OSDI model and the figures handed to the part. A part whose inputs are all unchanged is read back instead of run again. The log then says where it was read from and which run made it, prints the part's figure lines as they were and marks every other line of it as stored. The stored parts are the oscillator points with the start-up run, the divider, the force taps and idle currents, the pump currents, the dead-zone sweep and the force resistance. The oscillator part runs at the force's taps rounded to 0.1 mV, which moves a point by about 0.6 MHz at most (0.01 %), so that a tap that moves by a microvolt does not run the whole part again, and the model takes the taps of that table.
+The benches keep each costly part of a run in `build/results`, under a digest of everything that the part reads: the corner's header and the model cards that it includes, the subcircuits that the part's decks reach, the decks themselves, every file in `bench/`, ngspice, the OSDI model and the figures handed to the part. A part whose inputs are all unchanged is read back instead of run again. The log then says where it was read from and which run made it, prints the part's figure lines as they were and marks every other line of it as stored. The stored parts are the oscillator points with the start-up run, the divider, the force taps and idle currents, the pump currents, the dead-zone sweep, the force resistance, and the jitter estimate's ring, chain and loop parts and the duty-cycle seeds. The oscillator part runs at the force's taps rounded to 0.1 mV, which moves a point by about 0.6 MHz at most (0.01 %), so that a tap that moves by a microvolt does not run the whole part again, and the model takes the taps of that table.
 
 So at each corner the pump, blocks and loop benches run each detector and pump run that they share only once, and the bench that comes second waits for the first. In the filter resistor fault's copy the blocks bench reruns what the filter reaches (the taps and idle currents, the dead-zone sweep, the force resistance, the filter and the model) and reads back the oscillator, the pump currents and the divider. You delete `build/results`, or run `make clean`, to run every part again.
 
 ### Sign-off run
 
-The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 40a37d7, and the run of 2e38a5b, the last, gave every value again exactly (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit. The run caught all three faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault), and ended SIGNOFF OPEN. The rows that it could not measure (jitter, duty_cycle, jitter_stretch and the four rows of the logic's flow) are not built and are listed in `signoff/pending`.
+The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 06ceee0 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch. Every row that the run of 2e38a5b measured came out again exactly. The run caught all three faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault), and ended SIGNOFF OPEN. The jitter row and the four rows of the logic's flow, which is not built, are listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -97,9 +137,12 @@ The table below was written by `bench/results_table.py` from the values of the c
 | dead_zone | ps | 0.25 | 0.177 | 0.213 | 0.212 | 0.236 | pump, schematic |
 | offset_mismatch | ps | 23.05 | 31.44 | 31.43 | 23.8 | 18.57 | pump, schematic, 20 seeds |
 | vctrl_leakage | nA | 0.7027 | 0.6203 | 0.6212 | 0.8147 | 0.8343 | pump, schematic |
+| jitter | ps | 18.34 | 17.13 | 18.62 | 17.42 | 16.41 | blocks, estimate from simulated sensitivities and device noise, N = 16, not met |
 | loop_bandwidth | MHz | 4.26 | 4.323 | 4.198 | 4.553 | 4.618 | blocks, model |
 | phase_margin | deg | 61.27 | 61.16 | 61.11 | 59.56 | 61.45 | blocks, model |
 | lock_time | us | 5.514 | 5.514 | 5.514 | 5.514 | 5.81 | blocks, model |
+| duty_cycle | % | 48.63 | 48.4 | 48.5 | 48.77 | 48.45 | blocks, schematic, 20 seeds, stretch |
+| jitter_stretch | ps | 18.34 | 17.13 | 18.62 | 17.42 | 16.41 | blocks, estimate, stretch, not met |
 | lock_typical |  | 1 | not run | not run | not run | not run | loop, schematic |
 | lock_all_corners |  | 1 | 1 | 1 | 1 | 1 | loop, schematic |
 | static_phase_error | ps | 7.94 | 8.75 | 8.72 | 7.57 | 7.91 | loop, schematic |
@@ -110,17 +153,16 @@ The table below was written by `bench/results_table.py` from the values of the c
 
 ### CPU time
 
-The CPU time of each bench at each corner in the clean-clone CI run of commit 40a37d7, as the sum of ngspice's CPU time over the runs in each bench's log. A run that two benches share is counted in the bench that ran it, and a part read back from the store costs nothing.
+The CPU time of each bench at each corner in the clean-clone CI run of commit 06ceee0, as the sum of ngspice's CPU time over the runs in each bench's log. A run that two benches share is counted in the bench that ran it, and a part read back from the store costs nothing.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump | 187 s | 161 s | 185 s | 186 s | 162 s |
-| blocks | 479 s | 458 s | 564 s | 549 s | 405 s |
-| of which the spur runs | 22 s | 24 s | 34 s | 37 s | 39 s |
-| loop | 756 s | 745 s | 728 s | 657 s | 681 s |
-| filter resistor fault, blocks | 32 s | 26 s | 43 s | 44 s | 33 s |
-| pump dummy switch fault, pump | 126 s | 16 s | 136 s | 162 s | 19 s |
-| logic, and the band search fault | 70 s and 54 s, no corner | | | | |
+| pump | 127 s | 97 s | 120 s | 157 s | 158 s |
+| blocks | 678 s | 616 s | 814 s | 789 s | 545 s |
+| of which the jitter estimate and the duty seeds | 204 s | 183 s | 204 s | 232 s | 203 s |
+| loop | 903 s | 946 s | 920 s | 818 s | 858 s |
+| filter resistor fault, blocks | 63 s | 53 s | 90 s | 90 s | 74 s |
+| pump dummy switch fault, pump | 200 s | 20 s | 216 s | 234 s | 32 s |
 
 The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the faulted detector has no balance. The clean-clone CI runs of this work, each `.ci/run` with an empty HOME on this machine with eight cores:
 
@@ -133,8 +175,9 @@ The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the f
 | e149411 | 1687 s | 138.7 CPU-minutes | the spur runs cut to four periods |
 | 40a37d7 | 1538 s | 130.2 CPU-minutes | the highest spur picked in the measure module |
 | 2e38a5b | 1664 s | 136.9 CPU-minutes | the waveform checks of the spur and duty measurements in one place |
+| 06ceee0 | 2170 s | 166.1 CPU-minutes | the jitter estimate (ring, chain and loop parts) and the duty seeds in the blocks bench |
 
-The spur part costs about 3 CPU-minutes in the run of 40a37d7 and as much again in the filter fault. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the machine's load moves the total by up to about 30 CPU-minutes. The architecture gives the pump 4, blocks 6 and loop 9 CPU-minutes a corner. The pump meets it, and the blocks and loop benches do not yet.
+The jitter estimate and the duty seeds cost 3.0 to 3.9 CPU-minutes a corner in the run of 06ceee0, of which the ring's kick transient is about half, and the filter fault reads them back except the loop noise part, which the filter reaches. The spur part costs about 3 CPU-minutes in the run of 40a37d7 and as much again in the filter fault. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the machine's load moves the total by up to about 30 CPU-minutes. The architecture gives the pump 4, blocks 6, loop 9 and the noise budget 3 CPU-minutes a corner. The pump meets it, and the blocks bench, the loop bench and the noise parts do not yet. The whole run of 06ceee0 cost 166.1 CPU-minutes, under the 180 that land within 120 minutes on a 2-core machine.
 
 ## Sign-off
 
@@ -165,6 +208,9 @@ Every target creates a Python environment in `build/venv` from `requirements.txt
 | `make blocks` | the blocks bench and the pump bench at each corner of CORNER, which also write the model's parameters |
 | `make loop` | the loop bench at each corner of CORNER: calibration in the model, the settling run and ten cycles on transistors |
 | `make tuning` | the blocks bench at one corner, and its tuning-curve plot in `doc/` |
+| `make noise` | the blocks bench at each corner of CORNER, with its jitter budget by source, and at tt the phase-noise plot `doc/phase_noise_tt.png` |
+| `make wireload` | the blocks, pump and loop benches at every corner (or at CORNER) at wire_scale 1 and 2, and the table `doc/wireload.md` |
+| `make isf-check` | the ring's ISF against a transient with a seeded noise current at CORNER, into `doc/isf_check.md` (about 15 CPU-minutes) |
 | `make loop-full` | the whole loop on transistors for 250 reference cycles (hours of CPU) |
 | `make loop-bringup` | the behavioural loop and each swap to transistors, as in `doc/bringup.md` |
 | `make model` | the Verilator build of the model around the RTL |
@@ -180,9 +226,12 @@ The logic bench's corner cases in `tests/cases/corners/` are written by `model/m
 |---|---|
 | Oscillator plan changes, the changed plan and its reasons | `doc/plan_changes.md` |
 | Design review, with the second review's cases | `doc/design_review.rst` |
-| Supply pushing attempts | `doc/attempts/` |
+| Supply pushing and jitter attempts | `doc/attempts/` |
 | Design failures, each with its cause and fix | `doc/failures/` |
 | Loop bring-up | `doc/bringup.md` |
 | Tuning curves at tt | `doc/tuning_tt.png` |
+| Phase noise by source at tt | `doc/phase_noise_tt.png` |
+| ISF check against a seeded noise current | `doc/isf_check.md` |
+| Figures and margins at doubled wire loads | `doc/wireload.md` |
 | Control logic | `rtl/README.md` |
 | Real-number model | `model/README.md` |
