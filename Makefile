@@ -66,8 +66,8 @@ noise: deps model
 		rm -f $(BLOCKS_DIR)/$$corner/noise_budget.json; \
 		signoff sim $(CONFIG) blocks --corner $$corner 2>&1 | tee build/noise_$$corner.log; \
 		if [ ! -f $(BLOCKS_DIR)/$$corner/noise_budget.json ]; then \
-			echo "no noise budget at $$corner"; grep -h "bench failed" build/noise_$$corner.log; status=1; continue; fi; \
-		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' build/noise_$$corner.log; \
+			echo "no noise budget at $$corner"; grep -h "bench failed" $(BLOCKS_DIR)/$$corner/command.log build/noise_$$corner.log 2>/dev/null; status=1; continue; fi; \
+		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' $(BLOCKS_DIR)/$$corner/command.log; \
 		if [ $$corner = tt ]; then $(PYTHON) bench/plot_noise.py $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
 	done; exit $$status
 
