@@ -46,11 +46,11 @@ You start a calibration by writing CTRL with start set and the n_sel you want. l
 
 ## Results
 
-Every figure below is from ngspice 45 on the schematic netlists with mismatch off, except offset_mismatch (20 mismatch seeds) and the rows marked model, which come from the real-number model around the RTL with parameters measured on the transistors in the same bench at the same corner. No layout exists yet. Each figure names its run as bench, corner and commit. What is not met or not built is listed in `signoff/pending`.
+Every figure below is from ngspice 45 on the schematic netlists with mismatch off, except offset_mismatch and duty_cycle (20 mismatch seeds each), the rows marked model, which come from the real-number model around the RTL with parameters measured on the transistors in the same bench at the same corner, and jitter, an estimate from simulated sensitivities and device noise through the linear loop. No layout exists yet. Each figure names its run as bench, corner and commit. What is not met or not built is listed in `signoff/pending`.
 
 ### Blocks bench
 
-The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. Last it reads the reference spur at each N's lock point. The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The runs below are `signoff sim signoff/txclk.toml blocks` at the five corners, started at commit acdb8da. The parameter files of those runs carry the commit that was checked out when they were written (94e778e, and 4d42149 at ss_cold), whose changes after acdb8da touch only the loop bench, the netlist merger and the documents.
+The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. It then reads the reference spur at each N's lock point, and last the duty cycle over 20 mismatch seeds and the jitter estimate at N = 16 (both described below). The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The runs below are `signoff sim signoff/txclk.toml blocks` at the five corners, started at commit acdb8da. The parameter files of those runs carry the commit that was checked out when they were written (94e778e, and 4d42149 at ss_cold), whose changes after acdb8da touch only the loop bench, the netlist merger and the documents.
 
 | Corner | fmin (GHz) | fmax (GHz) | Margin below 3.0 GHz | Margin above 4.5 GHz | Least band overlap | Worst pushing (%/%) | Bias start-up | Band step 7 to 8 | Divider errors | loop_bw_mhz | phase_margin_deg | lock_time_us | Band/trim at N = 12, 14, 16, 18 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
