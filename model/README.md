@@ -126,7 +126,7 @@ Every corner case locks exactly seven windows (448 reference cycles) after the d
 | `ring_phase_noise` | L(Δf) of the ring from Γ_rms with the white current noise and Γ_dc with the flicker noise of its nodes |
 | `oscillator_to_output`, `input_to_output` | the oscillator's noise through 1/(1 + G) and an input-referred source through N G/(1 + G), with G from `loop_model.open_loop` |
 | `pump_to_input`, `vctrl_to_input` | pump current noise and filter voltage noise referred to the detector input |
-| `isf_at`, `cycle_weights`, `cycle_phase_noise` | the ISF at any phase, the ISF weights of a cell's held nodes at the cycle's bias points, and the ring's 1/f^2 and 1/f^3 phase noise from the weighted `.noise` of those points, flicker taken per device with its sign |
+| `isf_at`, `cycle_weights`, `cycle_phase_noise` | the ISF at any phase, the periodic trapezoid weights of the bias points over the cycle, and the ring's 1/f^2 and 1/f^3 phase noise from the ISF-weighted `.noise` at those points, flicker taken per device with its sign |
 | `jitter_budget` | every source (oscillator, pump, vctrl, input or output kind) shaped to the locked output, their sum in power, and the jitter of each and of the total |
 | `reference_source` | the assumed reference, flat at -150 dBc/Hz at 250 MHz, since the specification gives none |
 | `read_noise` | an ngspice `.noise` spectrum written by `wrdata` (frequency in Hz, density per root hertz), which fails on a missing, empty or garbled file |
