@@ -118,7 +118,7 @@ duty_pct is the clock buffer's duty cycle into 20 fF over 20 mismatch seeds at v
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The run is `make wireload` at commit 06ceee0, the commit of the last clean-clone CI run, and its figures at wire_scale 1 are that CI run's again. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
+No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The run is `make wireload` at commit 06ceee0, the commit of the last clean-clone CI run, and its figures at wire_scale 1 are that CI run's again. `make wireload CORNER=tt` on a fresh clone (commit 1e5d7c9, 57.7 CPU-minutes for its six runs) gave every tt row of the table again. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
 
 The oscillator's range rows hold at doubled wire loads with wide margin. The top of the range moves by 3 to 5 % of its limit and the bottom by 1 to 2 %, band_overlap and supply_pushing by 1 % or less. divider_counts fails at wire_scale 2 at ss_cold and ff_cold, where the divider at 1.1 times the slower ring's fmax counts one wrong period (at ss_cold the first period after the release at N = 14 is 13 clocks), so the divider holds no margin for a drawn layout's wiring there. The largest move in percent of a limit is jitter_stretch at tt (-0.9 ps against the 3 ps stretch aim), where the calibration at wire_scale 2 picks trim 5 instead of 4 and locks at 0.343 V instead of 0.329 V. Every other row keeps its margin.
 
