@@ -21,7 +21,7 @@ import measure  # noqa: E402
 MODEL = ROOT / "model"
 BINARY = "txclk_model"
 BLOCKS = ("reference_source", "pfd_model", "pump_model", "vctrl_force_model", "loop_filter_model",
-          "oscillator_model", "txclk_model_top")
+          "oscillator_model", "txclk_loop", "txclk_model_top")
 
 # Waive warnings of -Wall that the block models raise by design: their delays are computed
 # at run time, and the harness reads logic inputs in both edge and level processes.

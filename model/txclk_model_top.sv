@@ -7,10 +7,6 @@ module txclk_model_top;
     timeunit 1ps;
     timeprecision 1fs;
 
-    // Delay every logic output to the analog models by a clock-to-output time, so that a
-    // control that changes at a reference edge is never seen by the detector at that same edge.
-    localparam real LOGIC_DELAY_PS = 30.0;
-
     // register bus and reset
     logic       rst_n = 1'b0;
     logic [3:0] reg_addr = 4'h0;
@@ -18,28 +14,6 @@ module txclk_model_top;
     logic       reg_we = 1'b0;
     logic       reg_re = 1'b0;
     logic [7:0] reg_rdata;
-
-    // logic outputs
-    logic [3:0] band_logic;
-    logic [3:0] trim_logic;
-    logic [1:0] n_sel_logic;
-    logic       cal_en_logic;
-    logic [1:0] cal_sel_logic;
-    logic       pll_en_logic;
-    logic       pfd_rst_logic;
-    logic       div_rst_logic;
-    logic       lock;
-    logic       fail;
-
-    // the same after the output delay
-    logic [3:0] band_late;
-    logic [3:0] trim_late;
-    logic [1:0] n_sel_late;
-    logic       cal_en_late;
-    logic [1:0] cal_sel_late;
-    logic       pll_en_late;
-    logic       pfd_rst_late;
-    logic       div_rst_late;
 
     // controls set by a manual scenario in place of the logic
     bit         manual = 1'b0;
@@ -52,7 +26,9 @@ module txclk_model_top;
     logic       cal_en_manual = 1'b0;
     logic [1:0] cal_sel_manual = 2'b01;
 
-    // analog controls
+    // status and analog controls
+    logic       lock;
+    logic       fail;
     logic [3:0] band;
     logic [3:0] trim;
     logic [1:0] n_sel;
@@ -67,13 +43,8 @@ module txclk_model_top;
     logic        fb_clk;
     logic        up;
     logic        dn;
-    real         pump_current;
-    logic        force_on;
-    real         force_v;
-    real         force_r;
     trajectory_t vctrl_path;
     trajectory_t vc1_path;
-    int          segment;
     real         next_rise_s;
 
     // stimulus
@@ -86,105 +57,7 @@ module txclk_model_top;
     real preset_vctrl = 0.0;
     real preset_vc1 = 0.0;
 
-    txclk_ctrl dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .fb_clk   (fb_clk),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_we   (reg_we),
-        .reg_re   (reg_re),
-        .reg_rdata(reg_rdata),
-        .band     (band_logic),
-        .trim     (trim_logic),
-        .n_sel    (n_sel_logic),
-        .cal_en   (cal_en_logic),
-        .cal_sel  (cal_sel_logic),
-        .pll_en   (pll_en_logic),
-        .pfd_rst  (pfd_rst_logic),
-        .div_rst  (div_rst_logic),
-        .lock     (lock),
-        .fail     (fail)
-    );
-
-    initial begin
-        {band_late, trim_late, n_sel_late, cal_sel_late} = '0;
-        {cal_en_late, pll_en_late, pfd_rst_late, div_rst_late} = 4'b0011;
-    end
-
-    always @(band_logic) band_late <= #(LOGIC_DELAY_PS) band_logic;
-    always @(trim_logic) trim_late <= #(LOGIC_DELAY_PS) trim_logic;
-    always @(n_sel_logic) n_sel_late <= #(LOGIC_DELAY_PS) n_sel_logic;
-    always @(cal_en_logic) cal_en_late <= #(LOGIC_DELAY_PS) cal_en_logic;
-    always @(cal_sel_logic) cal_sel_late <= #(LOGIC_DELAY_PS) cal_sel_logic;
-    always @(pll_en_logic) pll_en_late <= #(LOGIC_DELAY_PS) pll_en_logic;
-    always @(pfd_rst_logic) pfd_rst_late <= #(LOGIC_DELAY_PS) pfd_rst_logic;
-    always @(div_rst_logic) div_rst_late <= #(LOGIC_DELAY_PS) div_rst_logic;
-
-    assign band    = manual ? band_manual : band_late;
-    assign trim    = manual ? trim_manual : trim_late;
-    assign n_sel   = manual ? n_sel_manual : n_sel_late;
-    assign cal_en  = manual ? cal_en_manual : cal_en_late;
-    assign cal_sel = manual ? cal_sel_manual : cal_sel_late;
-    assign pll_en  = manual ? pll_en_manual : pll_en_late;
-    assign pfd_rst = manual ? pfd_rst_manual : pfd_rst_late;
-    assign div_rst = manual ? div_rst_manual : div_rst_late;
-
-    reference_source reference (
-        .first_edge_s (first_edge_s),
-        .pause_from_s (pause_from_s),
-        .pause_until_s(pause_until_s),
-        .ref_clk      (ref_clk)
-    );
-
-    pfd_model detector (
-        .ref_clk(ref_clk),
-        .fb_clk (fb_clk),
-        .rst    (pfd_rst),
-        .up     (up),
-        .dn     (dn)
-    );
-
-    pump_model pump (
-        .up     (up),
-        .dn     (dn),
-        .trim   (trim),
-        .current(pump_current)
-    );
-
-    vctrl_force_model force_model (
-        .cal_en  (cal_en),
-        .cal_sel (cal_sel),
-        .force_on(force_on),
-        .force_v (force_v),
-        .force_r (force_r)
-    );
-
-    loop_filter_model loop_filter (
-        .current     (pump_current),
-        .force_on    (force_on),
-        .force_v     (force_v),
-        .force_r     (force_r),
-        .preset_count(preset_count),
-        .preset_vctrl(preset_vctrl),
-        .preset_vc1  (preset_vc1),
-        .vctrl_path  (vctrl_path),
-        .vc1_path    (vc1_path),
-        .segment     (segment)
-    );
-
-    oscillator_model oscillator (
-        .pll_en     (pll_en),
-        .band       (band),
-        .n_sel      (n_sel),
-        .div_rst    (div_rst),
-        .vctrl_path (vctrl_path),
-        .segment    (segment),
-        .supply_v   (supply_v),
-        .pin_hz     (pin_hz),
-        .fb_clk     (fb_clk),
-        .next_rise_s(next_rise_s)
-    );
+    txclk_loop loop (.*);
 
     // log
     int  log_file;
@@ -205,9 +78,9 @@ module txclk_model_top;
     // Window results are read inside the logic, because COUNT alone cannot tell two equal
     // windows apart.
     always @(negedge ref_clk) begin
-        if (dut.window_done) begin
+        if (loop.dut.window_done) begin
             $fdisplay(log_file, "window %s count %0d length %0d tracking %0d band %0d cal_sel %0d",
-                      stamp(), dut.window_count, dut.window_length, dut.tracking, band, cal_sel);
+                      stamp(), loop.dut.window_count, loop.dut.window_length, loop.dut.tracking, band, cal_sel);
         end
     end
 

@@ -1,6 +1,6 @@
 # Real-number model
 
-The model closes the loop around the logic's RTL. `txclk_model_top` instantiates `txclk_ctrl` from `rtl/` with real-number SystemVerilog models of the detector, pump, filter, vctrl force and ring with its dividers, a reference source and a register-bus driver, and Verilator builds it into one binary. It is event-driven. Nothing is stepped at a fixed time step, and every edge time is exact to the simulator's 1 fs resolution. A cold start to lock costs about 0.1 s of CPU and 1 ms of lock about 16 s.
+The model closes the loop around the logic's RTL. `txclk_loop` instantiates `txclk_ctrl` from `rtl/` with real-number SystemVerilog models of the detector, pump, filter, vctrl force and ring with its dividers and a reference source. The scenario harness `txclk_model_top` wraps the loop with a register-bus driver that reads its commands from a file, and Verilator builds it into one binary. The bring-up code in `sw/` drives the same loop's register bus from C through its own top, `txclk_bringup_top`. It is event-driven. Nothing is stepped at a fixed time step, and every edge time is exact to the simulator's 1 fs resolution. A cold start to lock costs about 0.1 s of CPU and 1 ms of lock about 16 s.
 
 ## Block models
 
