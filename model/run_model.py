@@ -21,7 +21,8 @@ import measure  # noqa: E402
 MODEL = ROOT / "model"
 BINARY = "txclk_model"
 BLOCKS = ("reference_source", "pfd_model", "pump_model", "vctrl_force_model", "loop_filter_model",
-          "oscillator_model", "txclk_loop", "txclk_model_top")
+          "oscillator_model", "txclk_loop")
+TOP = "txclk_model_top"
 
 # Waive warnings of -Wall that the block models raise by design: their delays are computed
 # at run time, and the harness reads logic inputs in both edge and level processes.
@@ -44,12 +45,12 @@ class ModelError(RuntimeError):
     pass
 
 
-def sources(rtl=ROOT / "rtl"):
-    """The package, the logic's RTL and the block models, in compile order."""
+def sources(rtl=ROOT / "rtl", top=TOP):
+    """The package, the logic's RTL, the block models with the loop and the top, in compile order."""
     rtl_files = sorted(Path(rtl).glob("*.sv"))
     if not rtl_files:
         raise ModelError(f"no RTL in {rtl}")
-    return [MODEL / "txclk_model_pkg.sv", *rtl_files, *(MODEL / f"{block}.sv" for block in BLOCKS)]
+    return [MODEL / "txclk_model_pkg.sv", *rtl_files, *(MODEL / f"{block}.sv" for block in (*BLOCKS, top))]
 
 
 def cpu_of_children():
