@@ -15,7 +15,17 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model check pending clean
+# Check RATE at parse time, so that a wrong rate stops make before it writes anything.
+RATES := 6G 7G 8G 9G
+RATE ?= 8G
+ifneq ($(words $(RATE)),1)
+$(error RATE must name one line rate, one of: $(RATES))
+endif
+ifeq ($(filter $(RATE),$(RATES)),)
+$(error unknown RATE '$(RATE)', the rates are: $(RATES))
+endif
+
+.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup check pending clean
 
 all: check
 
@@ -134,6 +144,13 @@ model: $(MODEL_DIR)/txclk_model
 
 $(MODEL_DIR)/txclk_model: $(VENV)/installed $(wildcard model/*.sv rtl/*.sv) model/run_model.py
 	$(PYTHON) model/run_model.py --build $(MODEL_DIR)
+
+# C bring-up code on the model at RATE, with the corner's committed parameter set unless PARAMETERS names a file
+PARAMETERS ?= tests/cases/corners/$(CORNER).json
+BRINGUP_DIR := build/bringup
+
+bringup: $(VENV)/installed
+	$(PYTHON) sw/run_bringup.py --rate $(RATE) --parameters $(PARAMETERS) --build $(BRINGUP_DIR)
 
 PRINT_PENDING := echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending
 
