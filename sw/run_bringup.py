@@ -166,7 +166,7 @@ def main(arguments):
     divide = RATES[options.rate]
     source = Path(options.parameters)
     if not source.is_file():
-        raise ModelError(f"no model parameter file {source}")
+        raise ModelError(f"no model parameter file {source}, name one corner with CORNER or a file with PARAMETERS")
     parameters = json.loads(source.read_text())
 
     # run header

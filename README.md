@@ -317,6 +317,7 @@ Every target creates a Python environment in `build/venv` from `requirements.txt
 | `make loop-full` | the whole loop on transistors for 250 reference cycles (hours of CPU) |
 | `make loop-bringup` | the behavioural loop and each swap to transistors, as in `doc/bringup.md` |
 | `make model` | the Verilator build of the model around the RTL |
+| `make bringup` | the C bring-up code in `sw/` on the model at RATE (6G, 7G, 8G or 9G) and CORNER, described in `sw/README.md` |
 | `make rtl-lint`, `make rtl-synth` | Verilator lint with -Wall and Yosys synthesis onto the ASAP7 cells |
 
 The bias start-up run steps only band 7 to 8 by default. `TXCLK_BAND_STEPS=ends make blocks` adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap.
@@ -338,3 +339,4 @@ The logic bench's corner cases in `tests/cases/corners/` are written by `model/m
 | Figures and margins at doubled wire loads | `doc/wireload.md` |
 | Control logic | `rtl/README.md` |
 | Real-number model | `model/README.md` |
+| Bring-up code | `sw/README.md` |
