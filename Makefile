@@ -16,13 +16,16 @@ $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for
 endif
 
 # Check RATE at parse time, so that a wrong rate stops make before it writes anything.
+# Only make bringup reads it, so a RATE in the environment cannot stop another target.
 RATES := 6G 7G 8G 9G
 RATE ?= 8G
+ifneq ($(filter bringup,$(MAKECMDGOALS)),)
 ifneq ($(words $(RATE)),1)
 $(error RATE must name one line rate, one of: $(RATES))
 endif
 ifeq ($(filter $(RATE),$(RATES)),)
 $(error unknown RATE '$(RATE)', the rates are: $(RATES))
+endif
 endif
 
 .PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup check pending clean
