@@ -15,7 +15,7 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload record datasheet rtl-lint rtl-synth rtl-table model check pending clean
 
 all: check
 
@@ -100,6 +100,23 @@ wireload: deps model
 		echo "finished $$1 at $$2, wire_scale $$3, signoff sim exit $$?, see $(WIRELOAD_DIR)/$$1_$$2_$$3.log"' run
 	$(PYTHON) bench/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
 		--corners $(WIRELOAD_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
+
+# record of a sign-off run for the datasheet
+# make record RUN=DIR copies the small files of the signoff run folder DIR (build/signoff/txclk of a clean
+# clone's CI run) into doc/results/, and fails without writing if a corner, file or section is missing.
+# COMMAND names the command that made the run, where it was not the plain signoff run.
+RESULTS_DIR := doc/results
+
+record: $(VENV)/installed
+	@if [ -z "$(RUN)" ]; then echo "make record needs RUN=DIR, a signoff run folder such as build/signoff/txclk"; exit 1; fi
+	$(PYTHON) bench/record_run.py $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
+
+# datasheet from the record
+# make datasheet writes the lock transient plot from the recorded tt parameters and then doc/datasheet.md,
+# both from doc/results/ and the committed documents only, so a clean clone gives the same bytes.
+datasheet: $(VENV)/installed model
+	$(PYTHON) bench/plot_lock.py $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
+	$(PYTHON) bench/datasheet.py --results $(RESULTS_DIR) --out doc/datasheet.md
 
 # control logic
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
