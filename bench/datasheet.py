@@ -63,7 +63,7 @@ POWER_BUDGET = (("Ring, replica and bias", 3.0), ("Clock and divider buffers", 1
 LOGIC_BUDGET = 0.5
 
 KIND_WORDS = ("model", "schematic", "routed", "synthesis", "RTL")
-SIGNOFF_STATUS = {"pass": "passed", "fail": "failed"}
+SIGNOFF_STATUS = {"pass": "passed", "fail": "failed", "stretch met": "met, stretch", "stretch missed": "missed, stretch"}
 
 
 class DatasheetError(RuntimeError):
@@ -260,6 +260,7 @@ class Datasheet:
         self.commit = self.run["commit_short"]
         self.corners = [corner["name"] for corner in limits["corners"]]
         self.recorded = set(self.run["corners"])
+        self.pending = dict(read_pending(self.root / "signoff" / "pending"))
 
     # figures
 
@@ -278,7 +279,11 @@ class Datasheet:
         item = self.record["status"]["rows"].get(row.name)
         if item is None:
             return NOT_RECORDED
-        return SIGNOFF_STATUS.get(item["status"], item["status"])
+        status = SIGNOFF_STATUS.get(item["status"], item["status"])
+        names = {self.record["status"].get("name") or "txclk", "txclk"}
+        if item["status"] == "fail" and any(f"{name}:spec:{row.name}" in self.pending for name in names):
+            status += ", pending"
+        return status
 
     def row_corners(self, row):
         return [corner for corner in self.corners if not row.corners or corner in row.corners]
@@ -295,11 +300,17 @@ class Datasheet:
 
     def figure(self, name, corner="tt"):
         """(text, value) of a row's worst figure at a corner, or (not in the recorded run, None)."""
-        row = next(row for row in self.limits["rows"] if row.name == name)
+        row = self.row_named(name)
         judged = self.judged(row, corner)
         if judged is None:
             return NOT_RECORDED, None
         return number(judged[0], row.unit), judged[0]
+
+    def row_named(self, name):
+        for row in self.limits["rows"]:
+            if row.name == name:
+                return row
+        raise DatasheetError(f"the limits hold no row {name}")
 
     def run_of(self, row, corner):
         return f"{row.bench}, {corner}, {self.commit}"
@@ -425,7 +436,7 @@ class Datasheet:
         return text
 
     def worst_over_corners(self, name):
-        row = next(row for row in self.limits["rows"] if row.name == name)
+        row = self.row_named(name)
         found = [(self.judged(row, corner)[0], corner) for corner in self.row_corners(row) if self.judged(row, corner)]
         if not found:
             return NOT_RECORDED, None
@@ -593,24 +604,28 @@ class Datasheet:
             corners = [corner for corner in self.row_corners(row)
                        if self.judged(row, corner) and not self.judged(row, corner)[1]]
             if corners:
-                missed.append(f"- {row.name}{' (stretch)' * row.stretch}, {row.limit_text()}, is missed at "
+                missed.append(f"- {row.name}, {row.limit_text()}, is missed at "
                               f"{listed(corners)} ({self.worst_over_corners(row.name)[0]})")
             unrecorded = [corner for corner in self.row_corners(row) if self.judged(row, corner) is None]
             if unrecorded:
                 absent.append(f"- {row.name} at {listed(unrecorded)}")
-        failed = [row.name for row in rows if self.signoff_status(row) not in ("passed", NOT_RECORDED)]
+        failed = [row.name for row in rows if self.record["status"]["rows"].get(row.name, {}).get("status") == "fail"]
+        open_rows = [row.name for row in rows if self.signoff_status(row).endswith(", pending")]
         text = ["## Limits not met", ""]
         if missed:
             text += ["These rows miss their limits in the recorded run:", "", *missed, ""]
         else:
             text += ["Every recorded value meets its limit.", ""]
         if failed:
-            text += [f"The recorded report does not pass {listed(failed)}.", ""]
+            text += [f"The recorded report does not pass {listed(failed)}."]
+            if open_rows:
+                text[-1] += f" Of these, {listed(open_rows)} {'is' if len(open_rows) == 1 else 'are'} on the pending list."
+            text.append("")
         if absent:
             text += [f"These rows are {NOT_RECORDED}:", "", *absent, ""]
         text += ["The pending list (`signoff/pending`) holds what is not met or not built yet:", "",
                  "| Item | Reason |", "|---|---|"]
-        text += [f"| `{key}` | {reason} |" for key, reason in read_pending(self.root / "signoff" / "pending")]
+        text += [f"| `{key}` | {reason} |" for key, reason in self.pending.items()]
         return text
 
     def layout(self):

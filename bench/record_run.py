@@ -6,6 +6,7 @@ import csv
 import io
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -100,6 +101,12 @@ def status_record(report, path):
         raise RecordError(f"{path} has no checks")
     rows = item_table(report, "spec", path)
     goals = item_table(report, "goals", path)
+
+    # Stretch rows are judged in the spec check's notes, not in its items.
+    for note in checks["spec"].get("notes", []):
+        stretch = re.fullmatch(r"stretch row (\w+), (met|missed): (.*)", str(note))
+        if stretch:
+            rows[stretch[1]] = {"status": f"stretch {stretch[2]}", "text": stretch[3]}
     figures = report.get("figures", {})
     if not isinstance(figures, dict):
         raise RecordError(f"{path} has figures that are not a table")
