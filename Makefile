@@ -101,19 +101,20 @@ wireload: deps model
 	$(PYTHON) bench/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
 		--corners $(WIRELOAD_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
 
-# record of a sign-off run for the datasheet
-# make record RUN=DIR copies the small files of the signoff run folder DIR (build/signoff/txclk of a clean
-# clone's CI run) into doc/results/, and fails without writing if a corner, file or section is missing.
-# COMMAND names the command that made the run, where it was not the plain signoff run.
+# the small files of the signoff run folder DIR (build/signoff/txclk of a clean clone's CI run) into doc/results/:
+# values, verdict and row status, each corner's noise budget and model parameters, and the run's commit, command
+# and date
+# It writes nothing if a corner, file or section is missing. COMMAND names the command that made the run where it
+# was not the plain signoff run, for example COMMAND=.ci/run.
 RESULTS_DIR := doc/results
 
 record: $(VENV)/installed
 	@if [ -z "$(RUN)" ]; then echo "make record needs RUN=DIR, a signoff run folder such as build/signoff/txclk"; exit 1; fi
 	$(PYTHON) bench/record_run.py $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
 
-# datasheet from the record
-# make datasheet writes the lock transient plot from the recorded tt parameters and then doc/datasheet.md,
-# both from doc/results/ and the committed documents only, so a clean clone gives the same bytes.
+# the lock transient plot doc/lock_transient_tt.png from the model with the recorded tt parameters, and
+# doc/datasheet.md from doc/results/ and the committed documents
+# Both read nothing else and carry no date of their own, so a clean clone gives the same bytes.
 datasheet: $(VENV)/installed model
 	$(PYTHON) bench/plot_lock.py $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
 	$(PYTHON) bench/datasheet.py --results $(RESULTS_DIR) --out doc/datasheet.md

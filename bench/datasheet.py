@@ -30,14 +30,14 @@ ANALOG_PINS = {
     "n_sel": ("in", "Divider code, N = 2 × (6 + n_sel)"),
     "fb": ("out", "Divided clock, ring frequency / N, to the logic's fb_clk"),
     "clk_out": ("out", "Half-rate clock to the serializer, rated into 20 fF"),
-    "vctrl": ("analog", "Loop control voltage, for observation only, no load may be added"),
+    "vctrl": ("analog", "Loop control voltage, brought out for observation (a load on it adds to the filter's shunt C)"),
     "vdd": ("supply", "Analog supply, 0.7 V ± 5 %"),
     "vss": ("ground", "Analog ground"),
 }
 
 # Control logic ports, with the analog pins they drive or come from
 LOGIC_PORTS = {
-    "ref_clk": ("Reference clock, 250 MHz", "the clock on ref"),
+    "ref_clk": ("Reference clock, 250 MHz", "ref (the same clock)"),
     "rst_n": ("Asynchronous reset, low active, released on the second edge of each clock", ""),
     "fb_clk": ("Divided clock", "fb"),
     "reg_addr": ("Register address", ""),
@@ -651,6 +651,7 @@ def main(arguments):
     parser.add_argument("--root", default=str(ROOT), help="the project whose documents the datasheet reads")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     options = parser.parse_args(arguments)
+    # read the record and the limits, then write the datasheet
     try:
         print(f"reading the record in {options.results}", flush=True)
         sheet = Datasheet(load_record(options.results), read_limits(options.limits), options.root)

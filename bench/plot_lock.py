@@ -100,7 +100,7 @@ def plot(transient, title, target):
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(8, 7), dpi=100, sharex=True,
                                                  gridspec_kw={"height_ratios": [3, 1.2, 2]})
 
-    # calibration phases
+    # shade the calibration phases
     for axes in (top, middle, bottom):
         for phase, start, stop in transient["phases"]:
             shade = SHADES[PHASES.index(phase)]
@@ -111,12 +111,12 @@ def plot(transient, title, target):
     handles.append(Line2D([], [], color="tab:red", linewidth=1, linestyle="--", label="lock rises"))
     top.legend(handles=handles, loc="lower right", fontsize=7, ncol=len(handles))
 
-    # vctrl
+    # plot vctrl
     top.plot(transient["time"] * microseconds, transient["vctrl"], color="tab:blue", linewidth=1)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
 
-    # band and lock flag
+    # plot the band and the lock flag
     times, band = steps(transient["states"], "band", transient["end"])
     middle.step(times * microseconds, band, where="post", color="tab:purple", linewidth=1, label="band")
     middle.set_ylabel("band")
@@ -128,7 +128,7 @@ def plot(transient, title, target):
     flag.set_yticks([0, 1])
     flag.set_ylabel("lock", color="tab:red")
 
-    # phase error from the detector's release
+    # plot the phase error from the detector's release
     phase_times, errors = transient["phase"]
     bottom.plot(phase_times * microseconds, errors * 1e12, color="tab:green", linewidth=1)
     bottom.set_ylabel("phase error (ps)")
@@ -172,7 +172,7 @@ def main(arguments):
                             time_limit=(CYCLES + 100) / parameters["reference_hz"])
         print(f"model run: {log.cpu:.2f} s of CPU", flush=True)
 
-        # read and plot
+        # read the log
         transient = read_transient(Path(options.work) / "lock_transient_log.txt")
     except (OSError, ValueError, KeyError, run_model.ModelError) as error:
         print(f"lock transient failed: {error}", file=sys.stderr)

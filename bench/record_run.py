@@ -186,7 +186,7 @@ def collect(run, corners, clone=None, command=None):
         raise RecordError(f"{run} is not a folder")
     problems, files, parameter_commits = [], {}, {}
 
-    # values and report
+    # copy the values and derive the status
     values_path = run / "spec" / "values.csv"
     try:
         read_values(values_path)
@@ -201,7 +201,7 @@ def collect(run, corners, clone=None, command=None):
     except RecordError as error:
         problems.append(str(error))
 
-    # each corner's blocks bench
+    # read each corner's blocks run
     for corner in corners:
         folder = run / "spec" / "blocks" / corner
         if not folder.is_dir():
@@ -222,7 +222,7 @@ def collect(run, corners, clone=None, command=None):
     if problems:
         raise RecordError("the run folder cannot be recorded:\n  " + "\n  ".join(problems))
 
-    # run
+    # name the run
     files["run.json"] = dump(run_record(run, report_path, clone or run, command or default_command(report),
                                         corners, parameter_commits))
     return files
