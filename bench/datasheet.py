@@ -426,8 +426,8 @@ class Datasheet:
         if corner is None:
             sentence = f"The lock time (lock_time) is {NOT_RECORDED}."
         else:
-            sentence = (f"Lock comes at most {lock} after the reset release, calibration included (lock_time, model, "
-                        "worst N and corner of the record).")
+            sentence = (f"Lock comes within {lock} of the reset release, calibration included (lock_time from the "
+                        f"model, the worst N and corner of the record, which is {corner}).")
         text += ["", sentence + " The plot below shows a cold start at N = 16 in the model with the recorded "
                  "parameters at tt.", "",
                  f"![Cold start to lock at N = 16, tt]({PLOTS['lock']})"]
@@ -441,7 +441,7 @@ class Datasheet:
         if not found:
             return NOT_RECORDED, None
         value, corner = min(found, key=lambda pair: row.margin(pair[0])[0])
-        return f"{number(value, row.unit)} at {corner}", corner
+        return number(value, row.unit), corner
 
     def conditions(self):
         corners = self.limits["corners"]
@@ -605,7 +605,7 @@ class Datasheet:
                        if self.judged(row, corner) and not self.judged(row, corner)[1]]
             if corners:
                 missed.append(f"- {row.name}, {row.limit_text()}, is missed at "
-                              f"{listed(corners)} ({self.worst_over_corners(row.name)[0]})")
+                              f"{listed(corners)} ({' at '.join(self.worst_over_corners(row.name))})")
             unrecorded = [corner for corner in self.row_corners(row) if self.judged(row, corner) is None]
             if unrecorded:
                 absent.append(f"- {row.name} at {listed(unrecorded)}")
