@@ -57,7 +57,7 @@ LOGIC_PORTS = {
     "fail": ("Calibration failed, also STATUS bit 3", ""),
 }
 
-# Power budget at tt and 4 GHz, from the architecture's Budgets table
+# power budget at tt and 4 GHz
 POWER_BUDGET = (("Ring, replica and bias", 3.0), ("Clock and divider buffers", 1.0), ("Dividers", 0.6),
                 ("Detector and pump", 0.3))
 LOGIC_BUDGET = 0.5
@@ -532,8 +532,8 @@ class Datasheet:
         text = ["## Power", "",
                 "Power is given at tt and 4 GHz (N = 16). The analog part comes from the closed-loop run on "
                 "transistors with the clock buffer into 20 fF, and the logic from the flow's power report. The runs "
-                "measure no split of the analog power, so the split of the architecture's budget (nestring-txclk "
-                "architecture, section Budgets) is given beside it and is marked as a budget.", "",
+                "measure no split of the analog power by block, so the design's power budget for each part is given "
+                "beside it and is marked as a budget.", "",
                 "| Part | Budget | Recorded | Run |", "|---|---|---|---|"]
         for part, share in POWER_BUDGET:
             text.append(f"| {part} | {share:.1f} mW (budget) | not measured apart | |")
