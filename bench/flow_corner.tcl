@@ -19,6 +19,9 @@ if {$corner == "typical"} {
     set_propagated_clock [get_clocks fb_clk]
 }
 
+# stated switching activity for power, propagated through the logic
+set_power_activity -input -activity 0.1 -duty 0.5
+
 puts "report: units"
 report_units
 
