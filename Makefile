@@ -15,7 +15,7 @@ ifeq ($(filter $(RUN_CORNERS),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)', the corners are: $(CORNERS), or ss or ff for both slow or both fast)
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model check pending clean
+.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model flow flow-picture check pending clean
 
 all: check
 
@@ -141,6 +141,23 @@ pending:
 	@$(PRINT_PENDING)
 
 # everything CI runs
+# the logic's layout through the stock flow, with the bench's own log shown while it runs
+FLOW_RUN := build/signoff/txclk.sim.flow/spec/flow/tt
+flow: deps
+	@command -v openroad >/dev/null || { echo "openroad is not on PATH"; exit 1; }
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	@rm -f $(FLOW_RUN)/command.log
+	@signoff sim $(CONFIG) flow --corner tt & sim=$$!; shown=0; \
+	while kill -0 $$sim 2>/dev/null; do sleep 20; \
+		if [ -f $(FLOW_RUN)/command.log ]; then lines=$$(wc -l < $(FLOW_RUN)/command.log); \
+			if [ $$lines -gt $$shown ]; then tail -n +$$((shown + 1)) $(FLOW_RUN)/command.log | grep -v ' = '; shown=$$lines; fi; fi; \
+	done; wait $$sim
+
+# routed layout picture from the last flow run
+flow-picture: deps
+	$(PYTHON) bench/plot_layout.py $(FLOW_RUN)/orfs/reports/asap7/txclk_ctrl/base/final_routing.webp.png doc/flow_layout.png \
+		"txclk_ctrl routed, flow bench, commit $(shell git rev-parse --short HEAD)"
+
 check: test model
 	signoff run $(CONFIG); status=$$?; $(PRINT_PENDING); exit $$status
 

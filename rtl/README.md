@@ -83,6 +83,7 @@ make rtl-table
 |---|---|
 | `make rtl-lint` | `verilator --lint-only -Wall` on every module |
 | `make rtl-synth` | Yosys with read_slang onto the ASAP7 low-threshold cells at the slow Liberty corner, with no latch allowed, and prints the cell count |
+| `make flow` | the stock OpenROAD flow to detailed routing, timed at the slow and fast Liberty corners, as described in Logic layout (`flow/README.md`) |
 | `make test` | the RTL unit tests in Icarus and the reset test, among the project's other tests |
 
 The reset test is `reset_unknowns()` in `bench/logic_reset.py`. It runs `tests/rtl/txclk_reset_tb.sv` with fb_clk running and with it stopped, and counts the unknown output bits after rst_n has been asserted and released. It fails on a compile error, a crash or a missing output.
