@@ -1,5 +1,8 @@
 # Flow report parsing tests
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -77,3 +80,22 @@ def test_route_violations_takes_the_last_count():
 def test_bad_route_log_fails(name, message):
     with pytest.raises(ReportError, match=message):
         flow_reports.route_violations(read(name))
+
+
+def run_bench(environment):
+    script = Path(__file__).resolve().parent.parent / "flow" / "run_flow.py"
+    base = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "FLOW_HOME")}
+    return subprocess.run([sys.executable, str(script)], env={**base, **environment}, capture_output=True, text=True)
+
+
+def test_bench_outside_signoff_fails():
+    result = run_bench({})
+    assert result.returncode != 0
+    assert "missing SIGNOFF_DIR" in result.stderr
+
+
+def test_bench_without_the_flow_fails(tmp_path):
+    result = run_bench({"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stderr
+    assert "setup_slack_ns" not in result.stdout
