@@ -1,6 +1,8 @@
 # txclk_ctrl timing constraints, in ps and fF
 current_design txclk_ctrl
 
+# Time fb_clk at 763 MHz, 1.1 times the fastest divided clock of the band plan, which
+# the whole fb_clk domain must work at, manual mode included.
 set ref_period 4000
 set fb_period 1310
 
@@ -18,7 +20,8 @@ set_timing_derate -late -net_delay 1.05
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]
 
-# register bus
+# Hold the register bus from 0 against the ideal clock, which is pessimistic for a bus
+# master on the same clock tree and makes these inputs the hold-critical paths.
 set bus_inputs [get_ports {reg_addr* reg_wdata* reg_we reg_re}]
 set_input_delay -clock ref_clk -max [expr 0.4 * $ref_period] $bus_inputs
 set_input_delay -clock ref_clk -min 0 $bus_inputs
