@@ -46,7 +46,7 @@ You start a calibration by writing CTRL with start set and the n_sel you want. l
 
 ## Results
 
-Every figure below is from ngspice 45 on the schematic netlists with mismatch off, except offset_mismatch and duty_cycle (20 mismatch seeds each), the rows marked model, which come from the real-number model around the RTL with parameters measured on the transistors in the same bench at the same corner, and jitter, an estimate from simulated sensitivities and device noise through the linear loop. No layout exists yet. Each figure names its run as bench, corner and commit. What is not met or not built is listed in `signoff/pending`.
+Every figure below is from ngspice 45 on the schematic netlists with mismatch off, except offset_mismatch and duty_cycle (20 mismatch seeds each), the rows marked model, which come from the real-number model around the RTL with parameters measured on the transistors in the same bench at the same corner, and jitter, an estimate from simulated sensitivities and device noise through the linear loop. No analog layout exists yet, and the control logic's layout is described under Logic layout below. Each figure names its run as bench, corner and commit. What is not met or not built is listed in `signoff/pending`.
 
 ### Blocks bench
 
@@ -225,6 +225,10 @@ The benches keep each costly part of a run in `build/results`, under a digest of
 
 So at each corner the pump, blocks and loop benches run each detector and pump run that they share only once, and the bench that comes second waits for the first. In the filter resistor fault's copy the blocks bench reruns what the filter reaches (the taps and idle currents, the dead-zone sweep, the force resistance, the filter and the model) and reads back the oscillator, the pump currents and the divider. You delete `build/results`, or run `make clean`, to run every part again.
 
+### Logic layout
+
+The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. Its run on the files of commit 3da372a (`signoff sim signoff/txclk.toml flow --corner tt`) gave 0.880 ns of setup slack (slow corner), 0.015 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm² and 620 s of CPU time. The bench was added after the CI run below and is not part of it. Its settings, constraints and results are in `flow/README.md`.
+
 ### Sign-off run
 
 The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 06ceee0 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch. Every row that the run of 2e38a5b measured came out again exactly. The run caught all three faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault), and ended SIGNOFF OPEN. The jitter row and the four rows of the logic's flow, which is not built, are listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps.
@@ -286,7 +290,7 @@ The jitter estimate and the duty seeds cost 3.0 to 3.9 CPU-minutes a corner in t
 
 The project needs `signoff`, the sign-off command of this machine, on the PATH together with ngspice 45, Verilator, Icarus Verilog, Yosys and the ASAP7 kit in `$PDK_ROOT`. Its configuration is `signoff/txclk.toml`, which includes the specification's limits in `signoff/txclk.limits.toml`. Only a last line of SIGNOFF PASS is signed off. While rows are still pending the verdict is SIGNOFF OPEN.
 
-The configuration holds three faults, each a patch that signoff applies to a copy of the project and that says in its first lines that it is a deliberate test bug. A band search that keeps a bit on the wrong side of the count must fail logic_bench, the filter resistor left at its first-cut 10 kOhm must fail loop_bandwidth through the model, and the pump's UP dummy switch wired to the idle node must fail vctrl_leakage. The last two replace the specification's detector and trim faults, for the reasons in Oscillator plan changes (sections Detector fault and Trim fault).
+The configuration holds four faults, each a patch that signoff applies to a copy of the project and that says in its first lines that it is a deliberate test bug. A band search that keeps a bit on the wrong side of the count must fail logic_bench, the filter resistor left at its first-cut 10 kOhm must fail loop_bandwidth through the model, and the pump's UP dummy switch wired to the idle node must fail vctrl_leakage, and the flow left at its stock repair of the slow corner alone, without the hold margin, must fail logic_hold_slack. The second and third replace the specification's detector and trim faults, for the reasons in Oscillator plan changes (sections Detector fault and Trim fault).
 
 ## Commands
 
@@ -318,6 +322,8 @@ Every target creates a Python environment in `build/venv` from `requirements.txt
 | `make loop-bringup` | the behavioural loop and each swap to transistors, as in `doc/bringup.md` |
 | `make model` | the Verilator build of the model around the RTL |
 | `make rtl-lint`, `make rtl-synth` | Verilator lint with -Wall and Yosys synthesis onto the ASAP7 cells |
+| `make flow` | the flow bench: the control logic through the stock OpenROAD flow, timed at the slow and fast corners (about 10 CPU-minutes) |
+| `make flow-picture` | the routed layout picture `doc/flow_layout.png` from the last flow run |
 
 The bias start-up run steps only band 7 to 8 by default. `TXCLK_BAND_STEPS=ends make blocks` adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap.
 
@@ -337,4 +343,6 @@ The logic bench's corner cases in `tests/cases/corners/` are written by `model/m
 | ISF check against a seeded noise current | `doc/isf_check.md` |
 | Figures and margins at doubled wire loads | `doc/wireload.md` |
 | Control logic | `rtl/README.md` |
+| Logic layout | `flow/README.md` |
+| Routed logic layout | `doc/flow_layout.png` |
 | Real-number model | `model/README.md` |
