@@ -83,7 +83,7 @@ The worst setup path is the fb_clk domain's 9-bit increment (binary[0] to binary
 
 `tests/faults/flow_hold_repair.patch` leaves the flow at its stock repair of the synthesis corner alone. It removes CORNERS, the two Liberty lists and HOLD_SLACK_MARGIN, so hold is repaired at the slow corner only and to zero slack there.
 
-The logic has no path whose hold the slow corner's repair misses by much. Only the register bus inputs are hold-critical (75 ps short at the slow corner before repair), and after a repair at the slow corner they are tightest at the fast corner. A flow given only CORNERS = slow, with the 10 ps margin kept, left 3.0 ps of hold slack at the fast corner and no violation, so that slip would not be caught. The fault is therefore aimed at those register bus paths with the margin removed too. signoff's faults check, run on a configuration that held only the flow bench and this fault at commit 32d66c5, caught it by logic_hold_slack: the faulted flow gave -5.8 ps of hold slack at the fast corner and 7.0 ps at the slow corner (490 s of CPU time), against 14.8 ps and 34.2 ps without the fault. The check cost 18.6 CPU-minutes, because it runs the flow bench on the faulted copy and again on a clean one.
+The logic has no path whose hold the slow corner's repair misses by much. Only the register bus inputs are hold-critical (75 ps short at the slow corner before repair), and after a repair at the slow corner they are tightest at the fast corner. In a manual run of the flow with only CORNERS = slow and the 10 ps margin kept, the fast corner was left with 3.0 ps of hold slack and no violation, so that slip would not be caught. The fault is therefore aimed at those register bus paths with the margin removed too. signoff's faults check, run on a configuration that held only the flow bench and this fault at commit 32d66c5, caught it by logic_hold_slack: the faulted flow gave -5.8 ps of hold slack at the fast corner and 7.0 ps at the slow corner (490 s of CPU time), against 14.8 ps and 34.2 ps without the fault. The check cost 18.6 CPU-minutes, because it runs the flow bench on the faulted copy and again on a clean one.
 
 ## What is not run
 
