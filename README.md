@@ -227,7 +227,7 @@ So at each corner the pump, blocks and loop benches run each detector and pump r
 
 ### Logic layout
 
-The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. Its run on the files of commit 3da372a (`signoff sim signoff/txclk.toml flow --corner tt`) gave 0.880 ns of setup slack (slow corner), 0.015 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm² and 620 s of CPU time. The bench was added after the CI run below and is not part of it. Its settings, constraints and results are in `flow/README.md`.
+The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. Its run by `make flow` at commit c20dd06 gave 0.880 ns of setup slack (slow corner), 0.015 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm² and 482 s of CPU time (620 s in an earlier run of the same steps). The bench was added after the CI run below and is not part of it. Its settings, constraints and results are in `flow/README.md`.
 
 ### Sign-off run
 

@@ -1,10 +1,10 @@
 # Logic layout
 
-The control logic, `txclk_ctrl` in `rtl/`, is placed and routed by the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ASAP7 platform, with the low-threshold cells (names ending in `_L`). Nothing of the flow is copied into the project: `config.mk` and `constraint.sdc` in this folder are the design's own files in the form of the flow's designs, and `run_flow.py` runs the flow's Makefile on them, times the routed database one Liberty corner at a time and prints the figures that the specification's rows judge.
+The control logic, `txclk_ctrl` in `rtl/`, is placed and routed by the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ASAP7 platform, with the low-threshold cells (names ending in `_L`). Nothing of the flow is copied into the project. `config.mk` and `constraint.sdc` in this folder are the design's own files in the form of the flow's designs, and `run_flow.py` runs the flow's Makefile on them. It then times the routed database one Liberty corner at a time with `bench/flow_corner.tcl`, reads the reports with `bench/flow_reports.py` and prints the figures that the specification's rows judge.
 
 ## Running the flow
 
-You run the flow bench through signoff, which installs the Python environment first:
+You run the flow bench with the target below, which installs the Python environment first.
 
 ```
 make flow
@@ -65,7 +65,7 @@ Power is read at the typical Liberty (TT, 0.7 V, 25 °C) with fb_clk at 250 MHz,
 
 ## Results
 
-The figures below come from `signoff sim signoff/txclk.toml flow --corner tt` on the files of commit 3da372a (flow bench), on a machine with eight cores shared with other work.
+The figures below come from `make flow` at commit c20dd06 (flow bench), on a machine with eight cores shared with other work. An earlier run on the files of commit 3da372a, whose constraints differ only in comments, gave every figure the same.
 
 | Figure | Slow (SS) | Fast (FF) | Typical (TT) | Limit |
 |---|---|---|---|---|
@@ -75,9 +75,9 @@ The figures below come from `signoff sim signoff/txclk.toml flow --corner tt` on
 | Logic power at 250 MHz |  |  | 0.214 mW | at most 20 mW |
 | Cells, fill and tap cells excluded |  |  | 1826 |  |
 | Cell area, tap cells included |  |  | 234 µm² (46 % of the core) |  |
-| CPU time of the bench (user and system, every child) | 620.5 s |  |  |  |
+| CPU time of the bench (user and system, every child) | 481.6 s |  |  |  |
 
-The worst setup path is the fb_clk domain's 9-bit increment (binary[0] to binary[8]). The Gray bus has 1.19 ns of slack to its 1.31 ns bound at the slow corner. The worst hold path is the sampler's second stage at the slow corner (gray_meta to gray_sampled) and the register bus input reg_wdata[0] into registers.start at the fast corner. Of the CPU time, detailed routing takes about 6 minutes and global routing about 1, most of both in pin access.
+The worst setup path is the fb_clk domain's 9-bit increment (binary[0] to binary[8]). The Gray bus has 1.19 ns of slack to its 1.31 ns bound at the slow corner. The worst hold path is the sampler's second stage at the slow corner (gray_meta to gray_sampled) and the register bus input reg_wdata[0] into registers.start at the fast corner. The run of 3da372a took 620.5 s of CPU time for the same steps, so the machine's load moves the figure by about a quarter. Detailed routing takes about 6 of those 10 minutes and global routing about 1, much of both in pin access.
 
 ## Hold repair fault
 
