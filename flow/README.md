@@ -55,7 +55,7 @@ The SDC is in ps and fF. It sets the clocks, the derate, the port budgets and th
 | lock from the fb_clk domain | false path |
 | rst_n | false path |
 
-fb_clk is timed at 763 MHz, 1.1 times the fastest divided clock of the band plan, as Control logic, section Divided clock domain, requires of that domain. That is tighter than the 650 MHz of the architecture plan. The same section asks the flow to hold the Gray bus to less than one fb_clk period of skew, which the maximum delay from launch does. The analog controls get half a reference period because the detector and divider resets that they release must settle well before the next rising edge. The minimum input delay of 0 against the ideal clock is pessimistic for a bus master on the same clock tree, and it makes the register bus inputs the design's hold-critical paths.
+fb_clk is timed at 763 MHz, 1.1 times the fastest divided clock of the band plan, as Control logic, section Divided clock domain, requires of that domain. The same section asks the flow to hold the Gray bus to less than one fb_clk period of skew, which the maximum delay from launch does. The analog controls get half a reference period because the detector and divider resets that they release must settle well before the next rising edge. The minimum input delay of 0 against the ideal clock is pessimistic for a bus master on the same clock tree, and it makes the register bus inputs the design's hold-critical paths.
 
 ## Timing and power
 
