@@ -71,7 +71,7 @@ The plan was reviewed before any design work, from the requirements and the plan
      - The Gray counter runs at 360 to 600 MHz during the search, above the 250 MHz the flow would time.
      - costs timing margin
      - The flow times fb_clk at 650 MHz, and at 763 MHz after CR10.
-     - The flow bench is not built and is listed in ``signoff/pending``.
+     - The flow bench's setup slack at the slow and fast Liberty corners, with fb_clk timed at 763 MHz (logic_setup_slack).
    * - DR13
      - A write to n_sel while locked moves the target by 500 MHz against a window of plus and minus 275 MHz.
      - breaks lock
@@ -146,7 +146,7 @@ The changes described in Oscillator plan changes (the tail bias, ring current, b
      - At ff_hot, band 15 and the high tap, N = 12 puts fb at 693 MHz, above the 650 MHz at which the Gray counter's domain is timed, and the divider must work to 9.15 GHz.
      - breaks the divided-clock timing with a manual band
      - The divided clock is timed at 763 MHz, and divider_counts runs at 1.1 times the highest oscillator frequency.
-     - The flow bench's setup slack (pending) and divider_counts at every corner.
+     - The flow bench's setup slack with fb_clk at 763 MHz (logic_setup_slack) and divider_counts at every corner.
    * - CR11
      - At a third of the pump current the leakage line of the static phase error rises from 3 to 6.1 ps (5 nA at 3.3 uA, ss_cold), and charge-injection offsets triple with the same switch fins.
      - costs static phase error margin
