@@ -92,13 +92,18 @@ def prebuilt(directory=ROOT / "build" / "model"):
 def build(directory, rtl=ROOT / "rtl"):
     """Build the model with Verilator in directory, unless it was built from the present sources. Returns the binary."""
     directory = Path(directory).resolve()
-    files, command = build_command(directory, rtl)
-    binary = directory / BINARY
-    stamp = directory / "sources.sha256"
     if up_to_date(directory, rtl):
-        return binary
+        return directory / BINARY
+    _, command = build_command(directory, rtl)
+    return verilate(command, directory, BINARY, source_digest(rtl), "the model")
+
+
+def verilate(command, directory, binary_name, digest, what):
+    """Run a Verilator build into directory and stamp it with the sources' digest. Returns the binary."""
+    directory = Path(directory).resolve()
+    binary = directory / binary_name
     directory.mkdir(parents=True, exist_ok=True)
-    print(f"building the model in {directory}", flush=True)
+    print(f"building {what} in {directory}", flush=True)
     before = cpu_of_children()
     with open(directory / "build.log", "w") as log:
         try:
@@ -106,9 +111,9 @@ def build(directory, rtl=ROOT / "rtl"):
         except FileNotFoundError as error:
             raise ModelError(f"verilator is not on PATH: {error}") from error
     if result.returncode != 0 or not binary.is_file():
-        raise ModelError(f"Verilator build failed, see {directory / 'build.log'}")
-    stamp.write_text(source_digest(rtl) + "\n")
-    print(f"built the model: {cpu_of_children() - before:.1f} s of CPU", flush=True)
+        raise ModelError(f"the Verilator build of {what} failed, see {directory / 'build.log'}")
+    (directory / "sources.sha256").write_text(digest + "\n")
+    print(f"built {what}: {cpu_of_children() - before:.1f} s of CPU", flush=True)
     return binary
 
 

@@ -59,21 +59,9 @@ def build(directory):
     if binary.is_file() and stamp.is_file() and stamp.read_text().strip() == digest:
         print(f"the bring-up binary in {directory} is up to date", flush=True)
         return binary
-    directory.mkdir(parents=True, exist_ok=True)
     compiled = [str(path.resolve()) for path in sources() if path.suffix != ".h"]
     command = ["verilator", *VERILATOR_FLAGS, "--Mdir", str(directory), *compiled]
-    print(f"building the bring-up binary in {directory} with Verilator and g++", flush=True)
-    before = cpu_of_children()
-    with open(directory / "build.log", "w") as log:
-        try:
-            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=ROOT)
-        except FileNotFoundError as error:
-            raise ModelError(f"verilator is not on PATH: {error}") from error
-    if result.returncode != 0 or not binary.is_file():
-        raise ModelError(f"the bring-up build failed, see {directory / 'build.log'}")
-    stamp.write_text(digest + "\n")
-    print(f"built the bring-up binary: {cpu_of_children() - before:.1f} s of CPU", flush=True)
-    return binary
+    return run_model.verilate(command, directory, BINARY, digest, "the bring-up binary with Verilator and g++")
 
 
 def parse(text):
