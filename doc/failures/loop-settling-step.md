@@ -15,4 +15,4 @@ None found. The settling run keeps the plan's 5 ps largest step, and runs only a
 ## Runs
 Scratch copies of the loop bench's settling, in-lock and bring-up decks at tt (bench/loop_settling.sp, loop_full.sp, loop_pfd.sp, loop_pump.sp of commit 4b75dd1), and a standalone deck of the detector with bench inverters.
 
-The loop bench at tt with its settling run's largest step raised to 10 ps and to 20 ps (scratch copies of commit 4734e0e, to cut the CI run's CPU time) stopped in both cases with "Timestep too small" on node ref_mid, at 4.61 ns and 4.60 ns, at the first detector event, so the step stays at 5 ps.
+The loop bench at tt with its settling run's largest step raised to 10 ps and to 20 ps (scratch copies of commit 27e9c73, to cut the CI run's CPU time) stopped in both cases with "Timestep too small" on node ref_mid, at 4.61 ns at 10 ps and at 1.66 ns at 20 ps, so the step stays at 5 ps.
