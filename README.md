@@ -227,11 +227,11 @@ So at each corner the pump, blocks and loop benches run each detector and pump r
 
 ### Logic layout
 
-The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. Its run by `make flow` at commit c20dd06 gave 0.880 ns of setup slack (slow corner), 0.015 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm² and 482 s of CPU time (620 s in an earlier run of the same steps). The bench was added after the CI run below and is not part of it. Its settings, constraints and results are in `flow/README.md`.
+The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. In the clean-clone CI run of commit 5d26698 it gave 0.880 ns of setup slack (slow corner), 0.0148 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm², in 581 s of CPU time. The same figures came out of `make flow` at commit c20dd06. The hold repair fault's flow in that CI run gave -0.0058 ns of hold slack at the fast corner (469 s of CPU time). Its settings, constraints and results are in `flow/README.md`.
 
 ### Sign-off run
 
-The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 06ceee0 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic bench, which has no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch. Every row that the run of 2e38a5b measured came out again exactly. The run caught all three faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault), and ended SIGNOFF OPEN. The jitter row and the four rows of the logic's flow, which is not built, are listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps.
+The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 5d26698 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic and flow benches, which have no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch, and every row that the run of 06ceee0 measured came out again exactly. The goal power_total_mw, power_analog plus power_logic, came out at 1.835 mW against at most 20 mW. The run caught all four faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault, logic_hold_slack -0.0058 ns under the flow hold repair fault), and ended SIGNOFF OPEN, with the jitter row listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -257,6 +257,10 @@ The table below was written by `bench/results_table.py` from the values of the c
 | power_analog | mW | 1.621 | not run | not run | not run | not run | loop, schematic |
 | logic_bench | checks | 0 | not run | not run | not run | not run | logic, model around the RTL |
 | logic_reset | outputs | 0 | not run | not run | not run | not run | logic, RTL in Icarus |
+| logic_setup_slack | ns | 0.8802 | not run | not run | not run | not run | flow, routed, worst of the slow and fast Liberty corners |
+| logic_hold_slack | ns | 0.0148 | not run | not run | not run | not run | flow, routed, worst of the slow and fast Liberty corners |
+| logic_routing | violations | 0 | not run | not run | not run | not run | flow, routed |
+| power_logic | mW | 0.2142 | not run | not run | not run | not run | flow, routed, typical Liberty at 250 MHz |
 
 ### CPU time
 
@@ -283,8 +287,9 @@ The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the f
 | 40a37d7 | 1538 s | 130.2 CPU-minutes | the highest spur picked in the measure module |
 | 2e38a5b | 1664 s | 136.9 CPU-minutes | the waveform checks of the spur and duty measurements in one place |
 | 06ceee0 | 2170 s | 166.1 CPU-minutes | the jitter estimate (ring, chain and loop parts) and the duty seeds in the blocks bench |
+| 5d26698 | 1361 s | 122.4 CPU-minutes | the flow bench and its hold repair fault, and the bring-up tests |
 
-The jitter estimate and the duty seeds cost 3.0 to 3.9 CPU-minutes a corner in the run of 06ceee0, of which the ring's kick transient is about half, and the filter fault reads them back except the loop noise part, which the filter reaches. The spur part costs about 3 CPU-minutes in the run of 40a37d7 and as much again in the filter fault. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the machine's load moves the total by up to about 30 CPU-minutes. The architecture gives the pump 4, blocks 6, loop 9 and the noise budget 3 CPU-minutes a corner. The pump meets it, and the blocks bench, the loop bench and the noise parts do not yet. The whole run of 06ceee0 cost 166.1 CPU-minutes, under the 180 that land within 120 minutes on a 2-core machine.
+The jitter estimate and the duty seeds cost 3.0 to 3.9 CPU-minutes a corner in the run of 06ceee0, of which the ring's kick transient is about half, and the filter fault reads them back except the loop noise part, which the filter reaches. The spur part costs about 3 CPU-minutes in the run of 40a37d7 and as much again in the filter fault. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the machine's load moves the total by up to about 30 CPU-minutes. The architecture gives the pump 4, blocks 6, loop 9 and the noise budget 3 CPU-minutes a corner. The pump meets it, and the blocks bench, the loop bench and the noise parts do not yet. The whole run of 06ceee0 cost 166.1 CPU-minutes, and part of it shared the machine with `make wireload`. The run of 5d26698, the first with the flow bench (581 s of CPU time) and its hold repair fault (469 s), had the machine to itself and cost 122.4 CPU-minutes (user 120m16s, system 2m9s) in 1361 s of wall time, under the 180 that land within 120 minutes on a 2-core machine. The table by bench above was not made again for it.
 
 ## Sign-off
 
