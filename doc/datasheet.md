@@ -374,7 +374,6 @@ The pending list (`signoff/pending`) holds what is not met or not built yet:
 | `txclk:spec:jitter` | the jitter estimate at N = 16 is far over 4 ps (18.3 ps at tt in the blocks bench); the isum chain's shared devices lead it (replica_bias 12.8, vtoi 8.8, band_dac 6.2, bias_gen 6.0 ps at tt) ahead of the ring's own white noise (4.1 ps) and the filter (1.6 ps); five attempts are recorded in doc/attempts/jitter-1.md to jitter-5.md, none kept: the eightfold chain and the stiffer vtail filter break the blocks bench's start-up run, and the eightfold ring buys 0.4 ps of the total for 6.1 mW |
 | `jitter-stretch` | the stretch aim of 3 ps (jitter_stretch) is printed and missed, with the jitter row |
 | `noise-budget` | the budget runs at every corner; not built: the noise at N = 12, 14 and 18 (only the specification's 4 GHz is estimated) |
-| `datasheet` | the datasheet generator and make datasheet are built; doc/datasheet.md is written only from a recorded clean-clone CI run, which is recorded after the run |
 | `fault-pfd-reset-delay` | fault: the specification's detector fault (its reset delay shorted out must fail dead_zone) has no stage to short out, because the detector holds dead_zone at every corner with no added delay in its reset path; the pump dummy switch fault stands in its place, as Oscillator plan changes, Detector fault, records |
 | `case-fixed-code-temperature` | second review, case 2: codes calibrated at one temperature extreme are not shown to hold lock at the other; at N = 16 the blocks bench's calibration picks band 12 at ss_cold and band 9 at ss_hot, so fixed codes cannot span -40 to 125 C; no bench calibrates at one extreme and checks the other, and the window and bias temperature slope are not sized for it |
 | `window-margin` | the window margin left after calibration at each N at plus and minus 25 C and 5 % supply (design review DR6) is not measured |
