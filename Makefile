@@ -166,8 +166,8 @@ model: $(MODEL_DIR)/txclk_model
 $(MODEL_DIR)/txclk_model: $(VENV)/installed $(wildcard model/*.sv rtl/*.sv) model/run_model.py
 	$(PYTHON) model/run_model.py --build $(MODEL_DIR)
 
-# C bring-up code on the model at RATE, with the corner's committed parameter set unless PARAMETERS names a file
-PARAMETERS ?= tests/cases/corners/$(CORNER).json
+# C bring-up code on the model at RATE, with the recorded run's parameters at CORNER unless PARAMETERS names a file
+PARAMETERS ?= doc/results/model_parameters_$(CORNER).json
 BRINGUP_DIR := build/bringup
 
 bringup: $(VENV)/installed

@@ -67,15 +67,15 @@ You run the bring-up at a line rate with:
 make bringup RATE=8G
 ```
 
-RATE is 6G, 7G, 8G or 9G (N = 12, 14, 16 or 18), and 8G without it. Any other value stops make before it writes anything. The model's parameters come from `tests/cases/corners/$(CORNER).json`, tt by default, and `PARAMETERS=FILE` takes any other parameter JSON, for example a blocks run's `model_parameters.json`. The target creates `build/venv` if needed, builds the model with the C code into `build/bringup/` with Verilator and g++ (35 to 40 s of CPU, once for each change of the sources), and runs `nes_init(&pll, N)`, `nes_wait_lock(&pll, 20000)` and `nes_status(&pll)`. It exits non-zero unless the lock is seen within 10 µs of the start write.
+RATE is 6G, 7G, 8G or 9G (N = 12, 14, 16 or 18), and 8G without it. Any other value stops make before it writes anything. The model's parameters come from the recorded sign-off run, `doc/results/model_parameters_$(CORNER).json` (the blocks bench's own parameters at that corner), tt by default, and `PARAMETERS=FILE` takes any other parameter JSON, for example a corner set of `tests/cases/corners/` or a blocks run's `model_parameters.json`. The target creates `build/venv` if needed, builds the model with the C code into `build/bringup/` with Verilator and g++ (35 to 40 s of CPU, once for each change of the sources), and runs `nes_init(&pll, N)`, `nes_wait_lock(&pll, 20000)` and `nes_status(&pll)`. It exits non-zero unless the lock is seen within 10 µs of the start write.
 
-This is the output on a fresh clone of commit e2ec247:
+This is the output on a fresh clone of commit 97f6fe7 with `PARAMETERS=doc/results/model_parameters_tt.json`, which is now the default:
 
 ```
-bring-up at 8G: N = 16, 4.00 GHz, commit e2ec247
-model parameters tests/cases/corners/tt.json (bench blocks, corner tt, commit 94e778e)
-building the bring-up binary in /tmp/bu_fresh/build/bringup with Verilator and g++
-built the bring-up binary: 34.9 s of CPU
+bring-up at 8G: N = 16, 4.00 GHz, commit 97f6fe7
+model parameters doc/results/model_parameters_tt.json (bench blocks, corner tt, commit 5d26698)
+building the bring-up binary with Verilator and g++ in /tmp/dsclone/build/bringup
+built the bring-up binary with Verilator and g++: 34.2 s of CPU
 reset released at 0.031 us
 nes_init(&pll, 16) returned NES_OK with 2 register writes
 start written at 0.067 us
@@ -83,14 +83,14 @@ nes_wait_lock(&pll, 20000) returned NES_OK at 5.571 us, 5.504 us after the start
 nes_status(&pll): band 8 trim 4 lock 1 fail 0 ref_lost 0 loss_of_lock 0 busy 0 cal_done 1 count 64 delta 116
 lock rose at 5.561 us, 5.494 us after the start
 register writes 2, reads 694, simulated time 5.611 us
-lock seen 5.504 us after the start write, within the specification's 10 us, 0.05 s of CPU
+lock seen 5.504 us after the start write, within the specification's 10 us, 0.04 s of CPU
 ```
 
 The times are simulated time. Each run after the build costs about 0.05 s of CPU.
 
 ## Results
 
-These codes come from `make bringup` at every RATE and CORNER on the committed corner sets, at commit e2ec247. They match the band and trim of the blocks bench's own calibration in the top-level README at every corner and N.
+These codes come from `make bringup` at every RATE and CORNER on the recorded run's parameters (blocks bench of the clean-clone CI run of commit 5d26698), run at commit 97f6fe7 with the default changed to those parameters. They match the band and trim of the blocks bench's own calibration in the top-level README at every corner and N, as the same runs on the corner sets of `tests/cases/corners/` at commit e2ec247 did.
 
 | Corner | 6G | 7G | 8G | 9G | Lock seen after the start write |
 |---|---|---|---|---|---|
