@@ -69,13 +69,13 @@ make bringup RATE=8G
 
 RATE is 6G, 7G, 8G or 9G (N = 12, 14, 16 or 18), and 8G without it. Any other value stops make before it writes anything. The model's parameters come from the recorded sign-off run, `doc/results/model_parameters_$(CORNER).json` (the blocks bench's own parameters at that corner), tt by default, and `PARAMETERS=FILE` takes any other parameter JSON, for example a corner set of `tests/cases/corners/` or a blocks run's `model_parameters.json`. The target creates `build/venv` if needed, builds the model with the C code into `build/bringup/` with Verilator and g++ (35 to 40 s of CPU, once for each change of the sources), and runs `nes_init(&pll, N)`, `nes_wait_lock(&pll, 20000)` and `nes_status(&pll)`. It exits non-zero unless the lock is seen within 10 µs of the start write.
 
-This is the output on a fresh clone of commit 97f6fe7 with `PARAMETERS=doc/results/model_parameters_tt.json`, which is now the default:
+This is the output on a fresh clone of commit bbd467b, with an empty HOME:
 
 ```
-bring-up at 8G: N = 16, 4.00 GHz, commit 97f6fe7
+bring-up at 8G: N = 16, 4.00 GHz, commit bbd467b
 model parameters doc/results/model_parameters_tt.json (bench blocks, corner tt, commit 5d26698)
-building the bring-up binary with Verilator and g++ in /tmp/dsclone/build/bringup
-built the bring-up binary with Verilator and g++: 34.2 s of CPU
+building the bring-up binary with Verilator and g++ in /tmp/bu2/build/bringup
+built the bring-up binary with Verilator and g++: 32.4 s of CPU
 reset released at 0.031 us
 nes_init(&pll, 16) returned NES_OK with 2 register writes
 start written at 0.067 us
