@@ -8,6 +8,7 @@ WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.$")
 CELL_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+(\S+)$")
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$")
+POWER_UNIT = re.compile(r"^\s+Power\s+Power\s+Power\s+Power \((\w+)\)$")
 ROUTE_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+)\.$")
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$")
 
@@ -86,6 +87,9 @@ def cell_count(lines):
 
 
 def power_mw(lines):
+    unit = only_match(lines, POWER_UNIT, "power unit").group(1)
+    if unit != "Watts":
+        raise ReportError(f"power unit: the report gives {unit}, not Watts")
     match = only_match(lines, POWER_TOTAL, "total power")
     return number(match.group(4), "total power") * 1e3
 

@@ -61,6 +61,7 @@ def test_worst_of_nothing_fails():
     ("corner_infinite.rpt", "not a finite number"),
     ("corner_cut.rpt", "cut off"),
     ("corner_no_power.rpt", "total power"),
+    ("corner_milliwatts.rpt", "not Watts"),
 ])
 def test_bad_corner_report_fails(name, message):
     with pytest.raises(ReportError, match=message):
