@@ -2,26 +2,24 @@
 """Results table from a signoff run"""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import record_run  # noqa: E402
+
+CORNERS = tuple(record_run.corners_of())
 
 
 def read_values(path):
     """Rows of a signoff values.csv as {row: {corner: (value, unit)}}, in the file's row order."""
+    try:
+        lines = record_run.read_values(path)
+    except record_run.RecordError as error:
+        raise ValueError(str(error)) from None
     table = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or ())
-        if missing:
-            raise ValueError(f"{path} has no column {', '.join(sorted(missing))}")
-        for record in reader:
-            value = float(record["value"])
-            table.setdefault(record["row"], {})[record["where"]] = (value, record["unit"])
-    if not table:
-        raise ValueError(f"{path} holds no values")
+    for line in lines:
+        table.setdefault(line["row"], {})[line["where"]] = (float(line["value"]), line["unit"])
     return table
 
 
