@@ -227,7 +227,7 @@ So at each corner the pump, blocks and loop benches run each detector and pump r
 
 ### Logic layout
 
-The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. In the clean-clone CI run of commit 5d26698 it gave 0.880 ns of setup slack (slow corner), 0.0148 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm², in 581 s of CPU time. The same figures came out of `make flow` at commit c20dd06. The hold repair fault's flow in that CI run gave -0.0058 ns of hold slack at the fast corner (469 s of CPU time). Its settings, constraints and results are in `flow/README.md`.
+The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. In the clean-clone CI run of commit 5d26698 the routed layout (flow bench) gave 0.880 ns of setup slack (slow corner), 0.0148 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm², in 581 s of CPU time. The same figures came out of `make flow` at commit c20dd06. The hold repair fault's flow in that CI run gave -0.0058 ns of hold slack at the fast corner (469 s of CPU time). Its settings, constraints and results are in `flow/README.md`.
 
 ### Sign-off run
 

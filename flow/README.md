@@ -65,7 +65,7 @@ Power is read at the typical Liberty (TT, 0.7 V, 25 °C) with fb_clk at 250 MHz,
 
 ## Results
 
-The figures below come from `make flow` at commit c20dd06 (flow bench), on a machine with eight cores shared with other work. An earlier run on the files of commit 3da372a, whose constraints differ only in comments, gave every figure the same.
+The figures below are of the routed layout, from `make flow` at commit c20dd06 (flow bench), on a machine with eight cores shared with other work. An earlier run on the files of commit 3da372a, whose constraints differ only in comments, gave every figure the same.
 
 | Figure | Slow (SS) | Fast (FF) | Typical (TT) | Limit |
 |---|---|---|---|---|

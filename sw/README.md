@@ -90,7 +90,7 @@ The times are simulated time. Each run after the build costs about 0.05 s of CPU
 
 ## Results
 
-These codes come from `make bringup` at every RATE and CORNER on the recorded run's parameters (blocks bench of the clean-clone CI run of commit 5d26698), run with the Makefile of commit bbd467b, which makes those parameters the default. They match the band and trim of the blocks bench's own calibration in the top-level README at every corner and N, as the same runs on the corner sets of `tests/cases/corners/` at commit e2ec247 did.
+These codes come from the model with the logic's RTL, through `make bringup` at every RATE and CORNER on the recorded run's parameters (blocks bench of the clean-clone CI run of commit 5d26698), run with the Makefile of commit bbd467b, which makes those parameters the default. They match the band and trim of the blocks bench's own calibration in the top-level README at every corner and N, as the same runs on the corner sets of `tests/cases/corners/` at commit e2ec247 did.
 
 | Corner | 6G | 7G | 8G | 9G | Lock seen after the start write |
 |---|---|---|---|---|---|
