@@ -12,7 +12,6 @@ import duty
 import jitter
 import loop_noise
 import loop_parts
-import result_store
 import ring_noise
 from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
 from spice_run import ROOT, SimulationError
@@ -21,7 +20,6 @@ REFERENCE_HZ = 250e6
 SUPPLY_STEP = 1.01
 LOW_END_HZ = 3.0e9
 HIGH_END_HZ = 4.5e9
-OSCILLATOR_DECKS = ("oscillator.sp", "oscillator_startup.sp")
 
 
 def oscillator_part(corner, taps):
@@ -120,14 +118,10 @@ def main(corner):
     parts = loop_parts.detector_parts(corner)
     taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
 
-    # Run the oscillator part at the force's taps rounded to 0.1 mV. That moves a point by 0.6 MHz at most
-    # (0.01 %), and lets a change that moves a tap by a microvolt or two read the part back, as the filter
-    # resistor fault does at ss_cold and ff_hot. The model takes the taps of its table.
+    # Run the oscillator part at the force's taps rounded to 0.1 mV, which moves a point by 0.6 MHz at most
+    # (0.01 %). The model takes the taps of its table.
     written = [round(tap, 4) for tap in taps]
-    band_steps = os.environ.get("TXCLK_BAND_STEPS", "")
-    oscillator = result_store.remembered(corner, "oscillator", OSCILLATOR_DECKS,
-                                         {"taps_v": written, "band_steps": band_steps},
-                                         lambda: oscillator_part(corner, written), files=("tuning.txt",))
+    oscillator = oscillator_part(corner, written)
     delay = loop_parts.divider_part(corner, oscillator["fmax"])
 
     # write the model's parameters

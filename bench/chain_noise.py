@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import oscillator
-import result_store
+import spice_text
 from merge_parallel import merge_cells
 from spice_run import BENCH, SimulationError, run
 
@@ -170,7 +170,7 @@ def leaf_devices(library, subcircuit, path):
     if subcircuit not in library:
         raise SimulationError(f"no cell defines subcircuit {subcircuit}")
     devices = {}
-    for line in result_store.logical_lines(library[subcircuit])[1:-1]:
+    for line in spice_text.logical_lines(library[subcircuit])[1:-1]:
         words = line.split()
         if not words or not words[0][0].isalpha():
             continue
@@ -186,10 +186,10 @@ def leaf_devices(library, subcircuit, path):
 def block_devices(corner, instances):
     """{instance: its leaf devices} for the deck's top-level instances, from the corner's cells and the deck."""
     library = {}
-    for path, text in {**result_store.spice_files(corner.netlist), **result_store.spice_files(BENCH / DECK)}.items():
-        library.update(result_store.split_subcircuits(text)[1])
-    top = result_store.split_subcircuits((BENCH / DECK).read_text())[0]
-    cells = dict(instance_line(line) for line in result_store.logical_lines(top) if line[:1] in ("X", "x"))
+    for path, text in {**spice_text.spice_files(corner.netlist), **spice_text.spice_files(BENCH / DECK)}.items():
+        library.update(spice_text.split_subcircuits(text)[1])
+    top = spice_text.split_subcircuits((BENCH / DECK).read_text())[0]
+    cells = dict(instance_line(line) for line in spice_text.logical_lines(top) if line[:1] in ("X", "x"))
     missing = [instance for instance in instances if instance not in cells]
     if missing:
         raise SimulationError(f"{DECK} has no instance {', '.join(missing)}")
@@ -539,6 +539,4 @@ def chain_part(corner, lock):
     band, vctrl, kvco = int(lock["band"]), round(float(lock["vctrl"]), 4), float(lock["kvco"])
     if not 0 <= band < 16 or not kvco > 0:
         raise SimulationError(f"band {band} and Kvco {kvco:g} Hz/V make no lock point")
-    figures = {"band": band, "vctrl_v": vctrl, "kvco_hz_per_v": kvco}
-    return result_store.remembered(corner, "chain_noise", (DECK, GAIN_DECK), figures,
-                                   lambda: measured_chain_noise(corner, band, vctrl, kvco), files=(SPECTRA_FILE,))
+    return measured_chain_noise(corner, band, vctrl, kvco)

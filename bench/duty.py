@@ -5,7 +5,6 @@ import re
 import numpy as np
 
 import measure
-import result_store
 from measure import WaveformError
 from measure_duty import duty_pct, seed_spread
 from merge_parallel import merge_cells
@@ -13,7 +12,6 @@ from oscillator import OPERATING_POINT_FAILURE, POINT_KICK, POINT_OPTIONS, RETRY
 from pump import seed_header
 from spice_run import BENCH, SimulationError, run
 
-DECKS = ("oscillator.sp", "buffer_duty.sp")
 SEEDS = range(1, 21)
 LOCK_HZ = 4e9
 LOCK_TOLERANCE = 0.03
@@ -248,7 +246,6 @@ def measured_duty(corner, band, vctrl):
 
 
 def duty_part(corner, lock):
-    """Clock buffer duty over the mismatch seeds at the N = 16 lock point, through the store."""
+    """Clock buffer duty over the mismatch seeds at the N = 16 lock point."""
     band, vctrl = int(lock["band"]), round(float(lock["vctrl"]), 4)
-    return result_store.remembered(corner, "duty", DECKS, {"band": band, "vctrl_v": vctrl},
-                                   lambda: measured_duty(corner, band, vctrl))
+    return measured_duty(corner, band, vctrl)

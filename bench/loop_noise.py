@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-import result_store
+import spice_text
 from noise_budget import NoiseError, read_noise
 from spice_run import BENCH, SimulationError, run, run_deck
 
@@ -18,7 +18,6 @@ DIVIDE = 16
 OUTPUT_HZ = DIVIDE * REFERENCE_HZ
 SWEEP = "dec 10 1k 10g"
 FLICKER_SUFFIX = "_1overf"
-DECKS = ("pump_noise.sp", "filter_noise.sp", "edge_bias.sp", "edge_noise.sp")
 
 # Release the divider and raise the reference early, and stop a little after the first feedback edge. The buffers
 # reach their steady swing within two clock periods of the operating point.
@@ -234,7 +233,7 @@ def largest(contributions):
 
 def subckt_devices(text, cell):
     """Ports, default parameters and transistors of one subcircuit."""
-    _, subcircuits = result_store.split_subcircuits(text)
+    _, subcircuits = spice_text.split_subcircuits(text)
     if cell not in subcircuits:
         raise SimulationError(f"no subcircuit {cell} in the cells")
     lines = subcircuits[cell].splitlines()
@@ -256,7 +255,7 @@ def subckt_devices(text, cell):
 def deck_instances(text):
     """{instance: Instance} of the X lines of a deck."""
     instances = {}
-    for line in result_store.logical_lines(text):
+    for line in spice_text.logical_lines(text):
         if not line[:1] in ("X", "x"):
             continue
         words = line.split()
@@ -317,15 +316,15 @@ class Block:
 
 # Runs
 
-def stored_sources(corner, point, parameters):
-    """The loop's noise sources at a corner, through the store."""
+def main(corner, point, parameters):
+    """The loop's noise sources at the N = 16 lock point of a corner: pump, filter, divider and detector, and the
+    clock buffer."""
     overlap = parameters.get("pfd_overlap_s")
     if overlap is None or not overlap > 0:
         raise NoiseError(f"the blocks parameters give no positive pfd_overlap_s ({overlap!r})")
     figures = {"band": int(point["band"]), "trim": int(point["trim"]), "vctrl_v": float(f"{point['vctrl']:.6f}"),
                "overlap_s": float(overlap)}
-    return result_store.remembered(corner, "loop_noise", DECKS, figures,
-                                   lambda: loop_noise_sources(corner, figures))
+    return loop_noise_sources(corner, figures)
 
 
 def noise_control(output, source, plot, name):
@@ -387,7 +386,7 @@ def ring_bias(corner, figures):
 
 def edge_paths(corner):
     """The three edge paths as lists of (Block or None, local node, rising) with the deck's blocks."""
-    cells = "\n".join(result_store.spice_files(corner.netlist).values())
+    cells = "\n".join(spice_text.spice_files(corner.netlist).values())
     instances = deck_instances((BENCH / "edge_noise.sp").read_text())
     blocks = {name: Block(instances[name], cells) for name in ("xbuffer_clk", "xbuffer_div", "xdiv2", "xprog", "xpfd")}
     return {label: [(blocks[name] if name else None, node, rising) for name, node, rising in path]
@@ -574,8 +573,3 @@ def source(name, kind, frequency, density):
         raise NoiseError(f"the {name} source must run upwards from 1 kHz to 1 GHz")
     return {"source": name, "kind": kind, "frequency_hz": frequency.tolist(), "density": density.tolist()}
 
-
-def main(corner, point, parameters):
-    """The loop's noise sources at the N = 16 lock point of a corner: pump, filter, divider and detector, and the
-    clock buffer."""
-    return stored_sources(corner, point, parameters)

@@ -8,7 +8,6 @@ import measure
 import measure_loop
 import measure_spur
 import pump
-import result_store
 import run_model
 from divider import divider_errors
 from measure_pump import echoed_values, zero_crossing
@@ -22,7 +21,6 @@ MARGIN_LIMIT = 50.0
 FILTER_POINTS = 31
 FORCE_PROBE = 10e-3
 HOLD_RESISTANCE = 100.0
-DIVIDER_DECKS = ("divider.sp", "divider_bias.sp")
 
 # Settle the ripple for two reference periods from the lock voltage, then read it over two. At tt, ff_cold and
 # ss_cold the amplitude came out within 0.7 % of three periods and four.
@@ -126,29 +124,20 @@ def force_resistance(corner, middle, filter_r):
 
 
 def detector_parts(corner):
-    """Force taps, idle current, pump currents, reset overlap, filter and force resistance from the transistors.
-
-    The benches share each run at a corner through the store: whichever comes second waits for the first and
-    reads its result back.
-    """
+    """Force taps, idle current, pump currents, reset overlap, filter and force resistance from the transistors."""
     force, idle = pump.taps_and_leakage(corner)
     middle = force["mid"]
-    written = float(f"{middle:.6f}")
-    currents = result_store.remembered(corner, "pump_currents", ("pump_current.sp",), {"vctrl_v": written},
-                                       lambda: pump_currents(corner, written))
+    currents = pump_currents(corner, float(f"{middle:.6f}"))
     phases, fine, overlap = pump.dead_zone_sweep(corner, middle)
     loop_filter = filter_impedance(corner)
-    switch = result_store.remembered(corner, "force_resistance", ("pump_idle.sp",),
-                                     {"vctrl_v": middle, "filter_r_ohm": loop_filter["r_ohm"]},
-                                     lambda: force_resistance(corner, middle, loop_filter["r_ohm"]))
+    switch = force_resistance(corner, middle, loop_filter["r_ohm"])
     return {"taps": force, "idle": idle, "currents": currents, "overlap": overlap, "filter": loop_filter,
             "force_resistance": switch, "balance_s": float(zero_crossing(phases, fine))}
 
 
 def divider_part(corner, fmax):
-    """Divider counts and delay at 1.1 times fmax, through the store."""
-    return result_store.remembered(corner, "divider", DIVIDER_DECKS, {"fmax_hz": float(fmax)},
-                                   lambda: measured_divider_part(corner, fmax))
+    """Divider counts and delay at 1.1 times fmax."""
+    return measured_divider_part(corner, fmax)
 
 
 def measured_divider_part(corner, fmax):

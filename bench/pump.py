@@ -9,7 +9,6 @@ import numpy as np
 import loop_parts
 import measure
 import measure_pump
-import result_store
 from pump_current import pump_currents
 from spice_run import BENCH, SimulationError, run, run_deck
 
@@ -66,10 +65,8 @@ def charges(corner, name, phases, waves=SWEEP_WAVES, window=PERIOD):
 
 def taps_and_leakage(corner):
     """Control voltages that vctrl_force sets at its taps, then the idle current into vctrl at each with the
-    force off, in one run, which the pump, blocks and loop benches share at a corner through the store."""
-    taps, leakage = result_store.remembered(corner, "taps_leakage", ("pump_idle.sp",), {},
-                                            lambda: measured_taps_and_leakage(corner))
-    return taps, leakage
+    force off, in one run."""
+    return measured_taps_and_leakage(corner)
 
 
 def measured_taps_and_leakage(corner):
@@ -114,12 +111,9 @@ def dead_zone_sweep(corner, vctrl):
     """Coarse balance from two cycles, then the charge curve about it and the overlap at the sample nearest.
 
     The coarse balance takes the UP current above aligned edges and the DN current below, as the seed offsets do,
-    so a pump with unequal currents still finds its balance inside the fine sweep. The pump, blocks and loop
-    benches share the sweep at a corner through the store, keyed by vctrl as the deck writes it.
+    so a pump with unequal currents still finds its balance inside the fine sweep.
     """
-    written = float(f"{vctrl:.6f}")
-    phases, fine, overlap = result_store.remembered(corner, "dead_zone", ("pump_charge.sp",), {"vctrl_v": written},
-                                                    lambda: measured_dead_zone_sweep(corner, written))
+    phases, fine, overlap = measured_dead_zone_sweep(corner, float(f"{vctrl:.6f}"))
     return np.asarray(phases), np.asarray(fine), overlap
 
 

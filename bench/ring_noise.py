@@ -8,7 +8,7 @@ from collections import namedtuple
 import numpy as np
 
 import measure
-import result_store
+import spice_text
 from merge_parallel import merge_cells
 from oscillator import RETRY_OPTIONS, POINT_KICK, band_lines, run_deck
 from spice_run import ROOT, SimulationError
@@ -19,7 +19,6 @@ import noise_budget  # noqa: E402
 
 KICK_DECK = "ring_kicks.sp"
 NOISE_DECK = "ring_cell_noise.sp"
-DECKS = (KICK_DECK, NOISE_DECK)
 DIVIDE = 16
 REFERENCE_HZ = 250e6
 STAGES = 4
@@ -224,8 +223,8 @@ def swing(time, values, first, second):
 def cell_devices(netlist):
     """{device: (drain, source)} of the delay cell's transistors, lower case, from the corner's cells."""
     library = {}
-    for text in result_store.spice_files(netlist).values():
-        library.update(result_store.split_subcircuits(text)[1])
+    for text in spice_text.spice_files(netlist).values():
+        library.update(spice_text.split_subcircuits(text)[1])
     if "delay_cell" not in library:
         raise SimulationError(f"{netlist} defines no delay_cell")
     devices = {}
@@ -448,11 +447,8 @@ def corner_parameter(corner, name):
 
 
 def ring_part(corner, lock):
-    """The ring's noise sources at the N = 16 lock point ({"band", "vctrl"}), through the store."""
-    band = int(lock["band"])
-    vctrl = round(float(lock["vctrl"]), 4)
-    return result_store.remembered(corner, "ring_noise", DECKS, {"band": band, "vctrl_v": vctrl},
-                                   lambda: ring_noise(corner, band, vctrl))
+    """The ring's noise sources at the N = 16 lock point ({"band", "vctrl"})."""
+    return ring_noise(corner, int(lock["band"]), round(float(lock["vctrl"]), 4))
 
 
 if __name__ == "__main__":

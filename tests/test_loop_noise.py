@@ -227,6 +227,6 @@ def test_source_rejects_a_zero_or_a_short_sweep():
         loop_noise.source("pump", "pump", FREQUENCY[:50], np.ones(50))
 
 
-def test_stored_sources_need_the_overlap():
+def test_sources_need_the_overlap():
     with pytest.raises(NoiseError):
-        loop_noise.stored_sources(None, {"band": 8, "trim": 4, "vctrl": 0.33, "kvco": 7e9}, {})
+        loop_noise.main(None, {"band": 8, "trim": 4, "vctrl": 0.33, "kvco": 7e9}, {})
