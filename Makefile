@@ -81,19 +81,19 @@ noise: deps model
 		if [ ! -f $(BLOCKS_DIR)/$$corner/noise_budget.json ]; then \
 			echo "no noise budget at $$corner"; grep -h "bench failed" $(BLOCKS_DIR)/$$corner/command.log build/noise_$$corner.log 2>/dev/null; status=1; continue; fi; \
 		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' $(BLOCKS_DIR)/$$corner/command.log; \
-		if [ $$corner = tt ]; then $(PYTHON) bench/plot_noise.py $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
+		if [ $$corner = tt ]; then $(PYTHON) bench/docs/plot_noise.py $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
 	done; exit $$status
 
 # ISF of the ring against a seeded noise current, about 15 CPU-minutes, not part of CI
 # The lock point comes from the corner's last blocks run, or from BAND and VCTRL.
 isf-check: deps
-	$(PYTHON) bench/isf_check.py $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
+	$(PYTHON) bench/noise/isf_check.py $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
 
 # tuning curves of all bands
 # The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.
 tuning: deps model
 	-signoff sim $(CONFIG) blocks --corner $(CORNER)
-	$(PYTHON) bench/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
+	$(PYTHON) bench/docs/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
 		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
 
 # every bench at wire_scale 1 and 2, then doc/wireload.md
@@ -111,7 +111,7 @@ wireload: deps model
 		echo "running $$1 at $$2, wire_scale $$3"; \
 		signoff sim $(CONFIG) $$1 --corner $$2 $$at -j 1 --out $(WIRELOAD_DIR)/$$1_$$2_$$3 > $(WIRELOAD_DIR)/$$1_$$2_$$3.log 2>&1; \
 		echo "finished $$1 at $$2, wire_scale $$3, signoff sim exit $$?, see $(WIRELOAD_DIR)/$$1_$$2_$$3.log"' run
-	$(PYTHON) bench/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
+	$(PYTHON) bench/docs/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
 		--corners $(WIRELOAD_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
 
 # the small files of the signoff run folder DIR (build/signoff/txclk of a clean clone's CI run) into doc/results/:
@@ -123,14 +123,14 @@ RESULTS_DIR := doc/results
 
 record: $(VENV)/installed
 	@if [ -z "$(RUN)" ]; then echo "make record needs RUN=DIR, a signoff run folder such as build/signoff/txclk"; exit 1; fi
-	$(PYTHON) bench/record_run.py $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
+	$(PYTHON) bench/docs/record_run.py $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
 
 # the lock transient plot doc/lock_transient_tt.png from the model with the recorded tt parameters, and
 # doc/datasheet.md from doc/results/ and the committed documents
 # Both read nothing else and carry no date of their own, so a clean clone gives the same bytes.
 datasheet: $(VENV)/installed model
-	$(PYTHON) bench/plot_lock.py $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
-	$(PYTHON) bench/datasheet.py --results $(RESULTS_DIR) --out doc/datasheet.md
+	$(PYTHON) bench/docs/plot_lock.py $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
+	$(PYTHON) bench/docs/datasheet.py --results $(RESULTS_DIR) --out doc/datasheet.md
 
 # control logic
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
@@ -193,7 +193,7 @@ flow: deps
 
 # routed layout picture from the last flow run
 flow-picture: deps
-	$(PYTHON) bench/plot_layout.py $(FLOW_RUN)/orfs/reports/asap7/txclk_ctrl/base/final_routing.webp.png doc/flow_layout.png \
+	$(PYTHON) bench/docs/plot_layout.py $(FLOW_RUN)/orfs/reports/asap7/txclk_ctrl/base/final_routing.webp.png doc/flow_layout.png \
 		"txclk_ctrl routed, flow bench, commit $(shell git rev-parse --short HEAD)"
 
 check: test model

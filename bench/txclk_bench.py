@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import bench_folders  # noqa: E402, F401
 from measure import WaveformError  # noqa: E402
 from spice_run import Corner, SimulationError  # noqa: E402
 

@@ -9,13 +9,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "bench" / "flow"))
 
 import flow_reports  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
-CORNER_SCRIPT = ROOT / "bench" / "flow_corner.tcl"
+CORNER_SCRIPT = ROOT / "bench" / "flow" / "flow_corner.tcl"
 CORNER_LIBS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 STAGE = re.compile(r"^Running (\S+), stage (\S+)$")
 

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-sys.path.insert(0, str(ROOT / "model"))
+import bench_folders  # noqa: E402, F401
 import logic  # noqa: E402
 import make_cases  # noqa: E402
 import run_model  # noqa: E402

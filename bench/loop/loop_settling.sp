@@ -1,5 +1,5 @@
 * closed loop with behavioural oscillator and dividers
-.include ../spice/txclk_pll.sp
+.include ../../spice/txclk_pll.sp
 .include behavioural.sp
 .include loop_drive.sp
 

@@ -178,7 +178,7 @@ def markdown(rows, found, failed, corners, commit, others, benches=BENCHES):
     text = [
         "# Wire load",
         "",
-        f"This table was written by `bench/wireload_table.py` from `make wireload` at commit {commit}, which ran the "
+        f"This table was written by `bench/docs/wireload_table.py` from `make wireload` at commit {commit}, which ran the "
         f"{listed(benches)} bench{'es' * (len(benches) > 1)} at {listed(corners)} with wire_scale 1 and 2. "
         "Every wire load inside a block and between blocks is doubled at wire_scale 2. "
         f"The figures are {listed(kinds(rows))}, as each row's source says. "

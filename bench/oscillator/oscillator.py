@@ -6,7 +6,7 @@ import numpy as np
 
 import measure
 from merge_parallel import merge_cells
-from spice_run import BENCH, ERROR_PATTERNS, SimulationError, run
+from spice_run import ERROR_PATTERNS, SimulationError, run, deck_path
 
 SETTLE_CROSSINGS = 2
 COUNT_PERIODS = 3
@@ -153,7 +153,7 @@ def run_deck(corner, name, deck, control, body="", params=None, skip_failed_poin
     With skip_failed_points, the error lines of an oscillator point whose operating point failed are left to
     the caller, which reruns the point.
     """
-    path = BENCH / deck
+    path = deck_path(deck)
     title = path.read_text().splitlines()[0].lstrip("* ").strip()
 
     def check(log):

@@ -6,7 +6,7 @@ import resource
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 class SimulationError(RuntimeError):
@@ -36,8 +36,15 @@ class Corner:
 
 LEVELS = (ROOT / "spice" / "ring.sp", ROOT / "spice" / "txclk_pll.sp")
 BENCH = ROOT / "bench"
-BEHAVIOURAL = BENCH / "behavioural.sp"
-STIMULUS = BENCH / "stimulus.sp"
+STIMULUS = BENCH / "common" / "stimulus.sp"
+
+
+def deck_path(name):
+    """The bench deck of that file name, in whichever bench folder holds it."""
+    found = sorted(BENCH.glob(f"*/{name}"))
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} bench folders hold a deck {name}, one is expected")
+    return found[0]
 
 
 def deck_text(corner, title, body, control, extra=(), solver="klu", params=None, levels=LEVELS, netlist=None):
@@ -77,13 +84,11 @@ class RunStatistics:
 
 
 def run_deck(corner, name, deck, control, params=None, solver="klu", netlist=None):
-    """Run a plain bench deck from bench/ with the corner's models and cells, its .param values set by params.
+    """Run a plain bench deck with the corner's models and cells, its .param values set by params.
 
     The deck's own .param lines give the defaults, and the lines written after its include override them.
     """
-    path = BENCH / deck
-    if not path.is_file():
-        raise SimulationError(f"bench deck {path} does not exist")
+    path = deck_path(deck)
     title = path.read_text().splitlines()[0].lstrip("* ").strip()
     return run(corner, name, title, "", control, extra=(path,), solver=solver, params=params, levels=(), netlist=netlist)
 

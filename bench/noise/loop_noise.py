@@ -11,7 +11,7 @@ import numpy as np
 import measure
 import spice_text
 from noise_budget import NoiseError, read_noise
-from spice_run import BENCH, SimulationError, run, run_deck
+from spice_run import SimulationError, run, run_deck, deck_path
 
 REFERENCE_HZ = 250e6
 DIVIDE = 16
@@ -387,7 +387,7 @@ def ring_bias(corner, figures):
 def edge_paths(corner):
     """The three edge paths as lists of (Block or None, local node, rising) with the deck's blocks."""
     cells = "\n".join(spice_text.spice_files(corner.netlist).values())
-    instances = deck_instances((BENCH / "edge_noise.sp").read_text())
+    instances = deck_instances(deck_path("edge_noise.sp").read_text())
     blocks = {name: Block(instances[name], cells) for name in ("xbuffer_clk", "xbuffer_div", "xdiv2", "xprog", "xpfd")}
     return {label: [(blocks[name] if name else None, node, rising) for name, node, rising in path]
             for label, path in (("feedback", FEEDBACK_PATH), ("reference", REFERENCE_PATH), ("clock", CLOCK_PATH))}

@@ -9,8 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "bench" / "ring_isum.sp"
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "bench" / "oscillator" / "ring_isum.sp"
 LIMITS = ROOT / "signoff" / "txclk.limits.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK / "asap7/models/osdi/bsimcmg.osdi"

@@ -6,11 +6,11 @@ import resource
 
 import numpy as np
 
-import loop_parts
 import measure
 import measure_pump
+from filter_fit import filter_impedance
 from pump_current import pump_currents
-from spice_run import BENCH, SimulationError, run, run_deck
+from spice_run import SimulationError, run, run_deck, deck_path
 
 PERIOD = 4e-9
 FIRST_EDGE = 1.5e-9
@@ -160,7 +160,7 @@ def seed_offsets(corner, taps):
 
     Each seed is one ngspice run, which keeps its mismatch over the three taps.
     """
-    deck = BENCH / "pump_charge.sp"
+    deck = deck_path("pump_charge.sp")
     title = deck.read_text().splitlines()[0].lstrip("* ").strip()
     offsets = {tap: [] for tap in taps}
     for seed in SEED_NUMBERS:
@@ -203,7 +203,7 @@ def main(corner):
 
     # read the pump current for trim 0 and 15 and the filter resistance
     currents = pump_currents(corner, taps["mid"], codes=(0, 15))
-    resistance = loop_parts.filter_impedance(corner)["r_ohm"]
+    resistance = filter_impedance(corner)["r_ohm"]
     icp = {}
     for index, code in enumerate((0, 15)):
         icp[code] = 0.5 * (currents["up"][index] + currents["dn"][index])

@@ -10,7 +10,7 @@ from measure_duty import duty_pct, seed_spread
 from merge_parallel import merge_cells
 from oscillator import OPERATING_POINT_FAILURE, POINT_KICK, POINT_OPTIONS, RETRY_OPTIONS, band_lines, run_deck
 from pump import seed_header
-from spice_run import BENCH, SimulationError, run
+from spice_run import SimulationError, run, deck_path
 
 SEEDS = range(1, 21)
 LOCK_HZ = 4e9
@@ -196,7 +196,7 @@ def buffer_run(corner, ring, seed=None):
     step = period / BUFFER_STEPS
     stop = (1 + SETTLE_PERIODS + COUNT_PERIODS + 1) * period
     control = ["save clk_out", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {waveform.name} v(clk_out)"]
-    deck = BENCH / "buffer_duty.sp"
+    deck = deck_path("buffer_duty.sp")
     title = deck.read_text().splitlines()[0].lstrip("* ").strip()
     params = {"mismatch": 1 if seed else 0, "rsource": f"{ring['rsource_ohm']:.1f}"}
     _, _, cpu = run(seed_header(corner, seed) if seed else corner, name, title, body, "\n".join(control),

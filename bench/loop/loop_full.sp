@@ -1,6 +1,6 @@
 * closed loop on transistors
-.include ../spice/ring.sp
-.include ../spice/txclk_pll.sp
+.include ../../spice/ring.sp
+.include ../../spice/txclk_pll.sp
 .include loop_drive.sp
 
 Xpll ref pll_en pfd_rst div_rst cal_en cal_sel0 cal_sel1 band0 band1 band2 band3

@@ -1,6 +1,6 @@
 * oscillator tuning
-.include ../spice/ring.sp
-.include ../spice/txclk_pll.sp
+.include ../../spice/ring.sp
+.include ../../spice/txclk_pll.sp
 
 .param vctl=0.3 supply_scale=1 band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0
 .param pll_en_start=1 pll_en_rise=2n

@@ -1,5 +1,5 @@
 * isum chain noise
-.include ../spice/ring.sp
+.include ../../spice/ring.sp
 
 .param vctl=0.33 band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0
 .param tail_ghz_per_v=0 bias_ghz_per_v=0

@@ -4,18 +4,20 @@ import math
 import re
 import sys
 from collections import namedtuple
+from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import bench_folders  # noqa: E402, F401
 import measure
+import noise_budget
 import spice_text
 from merge_parallel import merge_cells
 from oscillator import RETRY_OPTIONS, POINT_KICK, band_lines, run_deck
 from spice_run import ROOT, SimulationError
 from spice_run import run_deck as run_plain_deck
 
-sys.path.insert(0, str(ROOT / "model"))
-import noise_budget  # noqa: E402
 
 KICK_DECK = "ring_kicks.sp"
 NOISE_DECK = "ring_cell_noise.sp"

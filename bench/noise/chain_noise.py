@@ -9,7 +9,7 @@ import measure
 import oscillator
 import spice_text
 from merge_parallel import merge_cells
-from spice_run import BENCH, SimulationError, run
+from spice_run import SimulationError, run, deck_path
 
 DECK = "chain_noise.sp"
 CHAIN_BLOCKS = ("xbias", "xvtoi", "xband")
@@ -186,9 +186,9 @@ def leaf_devices(library, subcircuit, path):
 def block_devices(corner, instances):
     """{instance: its leaf devices} for the deck's top-level instances, from the corner's cells and the deck."""
     library = {}
-    for path, text in {**spice_text.spice_files(corner.netlist), **spice_text.spice_files(BENCH / DECK)}.items():
+    for path, text in {**spice_text.spice_files(corner.netlist), **spice_text.spice_files(deck_path(DECK))}.items():
         library.update(spice_text.split_subcircuits(text)[1])
-    top = spice_text.split_subcircuits((BENCH / DECK).read_text())[0]
+    top = spice_text.split_subcircuits(deck_path(DECK).read_text())[0]
     cells = dict(instance_line(line) for line in spice_text.logical_lines(top) if line[:1] in ("X", "x"))
     missing = [instance for instance in instances if instance not in cells]
     if missing:
@@ -387,7 +387,7 @@ def measured_ring_gains(corner, band, vctrl):
         control += gain_point_lines(index, band, vctrl, injection, step, end, waveform.name)
 
     # run the points in one ngspice run
-    deck = BENCH / GAIN_DECK
+    deck = deck_path(GAIN_DECK)
     title = deck.read_text().splitlines()[0].lstrip("* ").strip()
     log, _, cpu = run(corner, "ring_gain", title, GAIN_BODY, "\n".join(control), extra=(deck,), solver="sparse",
                       params={"inject_tail": 0, "inject_bias": 0}, levels=(), netlist=netlist,
@@ -455,8 +455,8 @@ def measured_chain_noise(corner, band, vctrl, kvco):
     devices = block_devices(corner, (*CHAIN_BLOCKS, REPLICA, RING))
     params = {"vctl": vctrl, **{f"band_bit{bit}": (band >> bit) & 1 for bit in range(4)},
               "tail_ghz_per_v": f"{tail_gain / HZ_PER_GHZ:.9g}", "bias_ghz_per_v": f"{bias_gain / HZ_PER_GHZ:.9g}"}
-    title = (BENCH / DECK).read_text().splitlines()[0].lstrip("* ").strip()
-    setting = {"extra": (BENCH / DECK,), "solver": "sparse", "params": params, "levels": ()}
+    title = deck_path(DECK).read_text().splitlines()[0].lstrip("* ").strip()
+    setting = {"extra": (deck_path(DECK),), "solver": "sparse", "params": params, "levels": ()}
 
     # operating point at the default tolerances, then the tight run from it
     _, _, seconds = run(corner, "chain_noise_op", title, "", "\n".join(["op", "set filetype=ascii",

@@ -7,7 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 RTL_SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TESTBENCH_DIR = ROOT / "tests" / "rtl"
 RESET_TESTBENCH = TESTBENCH_DIR / "txclk_reset_tb.sv"

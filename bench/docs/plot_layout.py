@@ -22,7 +22,7 @@ def main(arguments):
     axes.imshow(image, interpolation="lanczos")
     axes.set_axis_off()
     axes.set_title(title, fontsize=8)
-    figure.text(0.5, 0.06, "image from the flow's final report, written by bench/plot_layout.py",
+    figure.text(0.5, 0.06, "image from the flow's final report, written by bench/docs/plot_layout.py",
                 ha="center", fontsize=6)
     figure.savefig(target, bbox_inches="tight")
     return 0

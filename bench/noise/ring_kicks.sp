@@ -1,3 +1,3 @@
 * ring charge kicks
 * The oscillator bench deck, to which the ring noise part adds its kick or noise current sources on stage 1.
-.include oscillator.sp
+.include ../oscillator/oscillator.sp

@@ -1,5 +1,5 @@
 * ring and replica bias from an ideal isum
-.include ../spice/ring.sp
+.include ../../spice/ring.sp
 
 .param isum=120u supply_scale=1 en_level=1 en_time=2n mirror=0
 

@@ -118,7 +118,7 @@ duty_pct is the clock buffer's duty cycle into 20 fF over 20 mismatch seeds at v
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The run is `make wireload` at commit 06ceee0, the commit of the last clean-clone CI run, and its figures at wire_scale 1 are that CI run's again. `make wireload CORNER=tt` on a fresh clone (commit 1e5d7c9, 57.7 CPU-minutes for its six runs) gave every tt row of the table again. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
+No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/docs/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The run is `make wireload` at commit 06ceee0, the commit of the last clean-clone CI run, and its figures at wire_scale 1 are that CI run's again. `make wireload CORNER=tt` on a fresh clone (commit 1e5d7c9, 57.7 CPU-minutes for its six runs) gave every tt row of the table again. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
 
 The oscillator's range rows hold at doubled wire loads with wide margin. The top of the range moves by 3 to 5 % of its limit and the bottom by 1 to 2 %, band_overlap and supply_pushing by 1 % or less. divider_counts fails at wire_scale 2 at ss_cold and ff_cold, where the divider at 1.1 times the slower ring's fmax counts one wrong period (at ss_cold the first period after the release at N = 14 is 13 clocks), so the divider holds no margin for a drawn layout's wiring there. The largest move in percent of a limit is jitter_stretch at tt (-0.9 ps against the 3 ps stretch aim), where the calibration at wire_scale 2 picks trim 5 instead of 4 and locks at 0.343 V instead of 0.329 V. Every other row keeps its margin.
 
@@ -231,7 +231,7 @@ The flow bench takes the control logic through the kit's stock OpenROAD flow ont
 
 ### Sign-off run
 
-The table below was written by `bench/results_table.py` from the values of the clean-clone CI run of commit 5d26698 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic and flow benches, which have no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch, and every row that the run of 06ceee0 measured came out again exactly. The goal power_total_mw, power_analog plus power_logic, came out at 1.835 mW against at most 20 mW. The run caught all four faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault, logic_hold_slack -0.0058 ns under the flow hold repair fault), and ended SIGNOFF OPEN, with the jitter row listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
+The table below was written by `bench/docs/results_table.py` from the values of the clean-clone CI run of commit 5d26698 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic and flow benches, which have no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch, and every row that the run of 06ceee0 measured came out again exactly. The goal power_total_mw, power_analog plus power_logic, came out at 1.835 mW against at most 20 mW. The run caught all four faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault, logic_hold_slack -0.0058 ns under the flow hold repair fault), and ended SIGNOFF OPEN, with the jitter row listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -335,7 +335,7 @@ Every target creates a Python environment in `build/venv` from `requirements.txt
 
 The bias start-up run steps only band 7 to 8 by default. `TXCLK_BAND_STEPS=ends make blocks` adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap.
 
-The logic bench's corner cases in `tests/cases/corners/` are written by `model/make_cases.py --from-run DIRECTORY` from the model parameters of a recorded blocks run at the five corners, and each case names its run. The results table of the sign-off run is written by `bench/results_table.py` from that run's `spec/values.csv`.
+The logic bench's corner cases in `tests/cases/corners/` are written by `model/make_cases.py --from-run DIRECTORY` from the model parameters of a recorded blocks run at the five corners, and each case names its run. The results table of the sign-off run is written by `bench/docs/results_table.py` from that run's `spec/values.csv`.
 
 ## Documents
 

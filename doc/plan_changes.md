@@ -94,7 +94,7 @@ Because the control voltage tunes a fixed fraction of the band current, Kvco/f i
 | ff_cold | 4.42 | 6.11 | 8.14 | 9.98 | 11.63 |
 | ff_hot | 4.38 | 5.74 | 7.25 | 8.47 | 9.51 |
 
-The loop cares about Kvco/N, which is Kvco/f times the 250 MHz reference and therefore does not depend on N. Running the sequencer's rules (bench/search.py) on the calculated curves gives the band, the gain count difference and the local gain at lock for every corner and N.
+The loop cares about Kvco/N, which is Kvco/f times the 250 MHz reference and therefore does not depend on N. Running the sequencer's rules (bench/common/search.py) on the calculated curves gives the band, the gain count difference and the local gain at lock for every corner and N.
 
 | Corner | N = 12 | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Logic layout
 
-The control logic, `txclk_ctrl` in `rtl/`, is placed and routed by the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ASAP7 platform, with the low-threshold cells (names ending in `_L`). Nothing of the flow is copied into the project. `config.mk` and `constraint.sdc` in this folder are the design's own files in the form of the flow's designs, and `run_flow.py` runs the flow's Makefile on them. It then times the routed database one Liberty corner at a time with `bench/flow_corner.tcl`, reads the reports with `bench/flow_reports.py` and prints the figures that the specification's rows judge.
+The control logic, `txclk_ctrl` in `rtl/`, is placed and routed by the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ASAP7 platform, with the low-threshold cells (names ending in `_L`). Nothing of the flow is copied into the project. `config.mk` and `constraint.sdc` in this folder are the design's own files in the form of the flow's designs, and `run_flow.py` runs the flow's Makefile on them. It then times the routed database one Liberty corner at a time with `bench/flow/flow_corner.tcl`, reads the reports with `bench/flow/flow_reports.py` and prints the figures that the specification's rows judge.
 
 ## Running the flow
 

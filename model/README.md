@@ -70,7 +70,7 @@ The window counts are read from `window_done` and `window_count` inside `txclk_c
 
 ## Logic bench
 
-The logic bench (`bench/logic.py`, bench `logic`) builds the model in its own output folder and runs these cases, each check printed with pass or fail:
+The logic bench (`bench/logic/logic.py`, bench `logic`) builds the model in its own output folder and runs these cases, each check printed with pass or fail:
 
 - every N at each corner's parameter set in `tests/cases/corners/`: every search window counts more than 0, the band found is within one code of the band whose middle tap is nearest the target, fail is clear, lock comes within 10 µs of the reset release and holds;
 - rings too slow and too fast for the rate, and band 15 short at its high tap: fail set and no lock;
@@ -82,7 +82,7 @@ The logic bench (`bench/logic.py`, bench `logic`) builds the model in its own ou
 
 It prints the range of lock times over the corner cases, `failures`, `reset_unknowns` from the Icarus reset test, and last its own CPU time with the build included.
 
-The corner parameter sets are provisional. `model/make_cases.py` fits the ring at each corner to the figures of the Oscillator plan changes, band 0 at the low tap and band 15 at the high tap (Band plan) and the chord gain at bands 0, 3, 7, 11 and 15 (Tuning gain). Those figures were calculated there from schematic ring runs and not from a bench of this project. The fitted ring follows the unit law, isum = (6 + band) × (I_f + G × vctrl), with log f quadratic in log isum, and meets every fitted figure within 0.9 %. With `bench/search.py` it takes the plan's band for every corner and N and a gain count within 2 of the plan's. The sets also hold the scaled filter (3.33 kΩ, 57 pF and 3.9 pF, times res_scale and cap_scale), the pump law, the specification's leakage limit of 5 nA, the largest force switch resistance (0.67 kΩ) and the longest bias start-up (200 ns) that the plan allows, an overlap of 50 ps, and an assumed divider delay of 60 ps and band settling time of 20 ns. Each file says in its first field that it is provisional. Once the blocks bench writes its parameters, you regenerate the cases from a recorded run:
+The corner parameter sets are provisional. `model/make_cases.py` fits the ring at each corner to the figures of the Oscillator plan changes, band 0 at the low tap and band 15 at the high tap (Band plan) and the chord gain at bands 0, 3, 7, 11 and 15 (Tuning gain). Those figures were calculated there from schematic ring runs and not from a bench of this project. The fitted ring follows the unit law, isum = (6 + band) × (I_f + G × vctrl), with log f quadratic in log isum, and meets every fitted figure within 0.9 %. With `bench/common/search.py` it takes the plan's band for every corner and N and a gain count within 2 of the plan's. The sets also hold the scaled filter (3.33 kΩ, 57 pF and 3.9 pF, times res_scale and cap_scale), the pump law, the specification's leakage limit of 5 nA, the largest force switch resistance (0.67 kΩ) and the longest bias start-up (200 ns) that the plan allows, an overlap of 50 ps, and an assumed divider delay of 60 ps and band settling time of 20 ns. Each file says in its first field that it is provisional. Once the blocks bench writes its parameters, you regenerate the cases from a recorded run:
 
 ```
 build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blocks/spec/blocks
@@ -116,7 +116,7 @@ Every corner case locks exactly seven windows (448 reference cycles) after the d
 
 ## Noise budget
 
-`model/noise_budget.py` holds the equations of the jitter budget, and its known-answer tests are in `tests/test_noise_budget.py` and `tests/test_jitter_budget.py`. The blocks bench feeds it with the sources that it measures on the transistors (`bench/ring_noise.py`, `bench/chain_noise.py`, `bench/loop_noise.py`), and `bench/jitter.py` prints jitter_ps, an estimate at N = 16, as the main README describes.
+`model/noise_budget.py` holds the equations of the jitter budget, and its known-answer tests are in `tests/test_noise_budget.py` and `tests/test_jitter_budget.py`. The blocks bench feeds it with the sources that it measures on the transistors (`bench/noise/ring_noise.py`, `bench/noise/chain_noise.py`, `bench/noise/loop_noise.py`), and `bench/noise/jitter.py` prints jitter_ps, an estimate at N = 16, as the main README describes.
 
 | Function | Use |
 |---|---|

@@ -86,7 +86,7 @@ make rtl-table
 | `make flow` | the stock OpenROAD flow to detailed routing, timed at the slow and fast Liberty corners, as described in Logic layout (`flow/README.md`) |
 | `make test` | the RTL unit tests in Icarus and the reset test, among the project's other tests |
 
-The reset test is `reset_unknowns()` in `bench/logic_reset.py`. It runs `tests/rtl/txclk_reset_tb.sv` with fb_clk running and with it stopped, and counts the unknown output bits after rst_n has been asserted and released. It fails on a compile error, a crash or a missing output.
+The reset test is `reset_unknowns()` in `bench/logic/logic_reset.py`. It runs `tests/rtl/txclk_reset_tb.sv` with fb_clk running and with it stopped, and counts the unknown output bits after rst_n has been asserted and released. It fails on a compile error, a crash or a missing output.
 
 The calibration testbench drives fb_clk from a ring on the unit law of the changed plan, isum = (6 + band) × (I_f + G × vctrl), with the frequency at 3.95 GHz × (isum / 131 µA)^0.78. At I_f = 2.32 µA and G = 21.4 µA/V it picks bands 4, 6, 8 and 11 for N = 12 to 18 with Δ of 111 to 116 and trim 4 or 5, as the plan's tt figures do. A ring with a quarter of that tuning (8 µA and 5 µA/V) shows the gain re-count.
 

@@ -78,7 +78,7 @@ The bench prints no jitter_ps or duty_pct, as before, and it prints no power.
 The start-up run takes its operating point with the PLL disabled, and at the other corners that point was not found for these cells. The same point, cut from the start-up deck and run with each corner's header, converged at tt and ff_cold and failed at ss_hot, ss_cold and ff_hot (every node at NaN after gmin and source stepping), while the former cells converge at every corner. The blocks bench would therefore fail at three corners, so this attempt is not used and the chain's cells are as before. The scaled cells are at commit dec9137, and the failure note on the scaled chain's disabled operating point lists the clamps that were tried.
 
 ## Decks
-The chain's noise comes from a scratch deck that includes the corner's header and cells from the last blocks runs, with this clone's cells, and holds bias_gen, vtoi and band_dac as `bench/bias_chain.sp` does. vctrl is driven through 100 Ohm with `ac 1`, isum is held at 0.37 V, and `.noise v(isum_sense) vctl dec 10 1k 100meg` gives the spectrum referred to vctrl, with one-point runs at 100 kHz and 1 MHz for the shares. The integral uses `oscillator_to_output`, `loop_gain` and `integrate_power_law` of the noise budget. The scale study used copies of the cells whose fins, resistors and capacitors were set by deck parameters. The bias chain deck (`bench/bias_chain.sp`) ran unchanged after each corner's header and cells, and the blocks bench ran through `signoff sim` at tt.
+The chain's noise comes from a scratch deck that includes the corner's header and cells from the last blocks runs, with this clone's cells, and holds bias_gen, vtoi and band_dac as `bench/oscillator/bias_chain.sp` does. vctrl is driven through 100 Ohm with `ac 1`, isum is held at 0.37 V, and `.noise v(isum_sense) vctl dec 10 1k 100meg` gives the spectrum referred to vctrl, with one-point runs at 100 kHz and 1 MHz for the shares. The integral uses `oscillator_to_output`, `loop_gain` and `integrate_power_law` of the noise budget. The scale study used copies of the cells whose fins, resistors and capacitors were set by deck parameters. The bias chain deck (`bench/oscillator/bias_chain.sp`) ran unchanged after each corner's header and cells, and the blocks bench ran through `signoff sim` at tt.
 
 ## CPU
 The chain's `.noise` took 1.5 to 4 s a corner. The blocks bench at tt took 515.5 s of CPU, of which the oscillator points took 287.1 s and the start-up run 109.9 s. The bias chain deck took 66.1 s at tt, 61.0 s at ss_hot, 61.4 s at ss_cold, 64.3 s at ff_cold and 47.8 s at ff_hot.

@@ -7,7 +7,7 @@ replica_bias's Rtail, between the regulated reference gate and vtail, went from 
 The jitter budget of the blocks bench at tt (N = 16, band 8, vctrl 0.3286 V, trim 4) gave 18.34 ps in all, and replica_bias was its largest source at 12.81 ps. Its per-device shares at 1 MHz, referred to isum, put Rtail's thermal noise first (14.4 pA/rtHz of the replica's total), ahead of each regulation amplifier device (about 12 pA/rtHz). Rtail's noise voltage, sqrt(4kTR) = 5.8 nV/rtHz at 2 kOhm, sits on vtail below the pole and moves every tail at once, at 40.7 GHz/V of ring gain in vtail.
 
 ## Result
-The chain part of the blocks bench (bench/chain_noise.py) at each corner's lock point, through that corner's own loop after trim, from the schematic with the corner's earlier model parameters. The figures are estimates.
+The chain part of the blocks bench (bench/noise/chain_noise.py) at each corner's lock point, through that corner's own loop after trim, from the schematic with the corner's earlier model parameters. The figures are estimates.
 
 | Corner | Lock point | replica_bias before | replica_bias after | Chain before | Chain after |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Not kept, because the blocks bench's start-up run fails with either filter:
 With the stiffer vtail the ring, started from the balanced bias point with the PLL's enable, did not build up its swing within the start-up run's 210 ns, which the eightfold delay cell of attempt 5 also showed on the 4 pF filter. The start-up from balance therefore depends on vtail's filter, and the ring's small-signal gain at its balanced point was not measured. The filter is back at 2 kOhm and 0.5 pF, and the margin of the ring's start-up is on the pending list.
 
 ## Deck
-`bench/chain_noise.sp` with the cells of the working tree after commit 98da6c0, run at tt, ss_hot and ff_cold through chain_noise.chain_part. The start-up checks are the blocks bench's start-up deck at tt (commit 7d2e0e3), with its control block cut to the operating point for the middle column, with each corner's header swapped in, and with the header's wire_scale at 2.0 for the 125 Ohm row.
+`bench/noise/chain_noise.sp` with the cells of the working tree after commit 98da6c0, run at tt, ss_hot and ff_cold through chain_noise.chain_part. The start-up checks are the blocks bench's start-up deck at tt (commit 7d2e0e3), with its control block cut to the operating point for the middle column, with each corner's header swapped in, and with the header's wire_scale at 2.0 for the 125 Ohm row.
 
 ## CPU
 About 30 s of CPU a corner for the chain part, a few seconds for each operating point, and about 200 s for each start-up transient.

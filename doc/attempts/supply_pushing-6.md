@@ -1,7 +1,7 @@
 # Supply pushing, attempt 6: the built ring with isum held
 
 ## Change
-The delay cell and replica bias were built from the plan changes' tables, with the final amplifier bias (10 kOhm) and compensation (0.5 pF). The pushing was then repeated in the repository deck `bench/ring_isum.sp` with an ideal isum, which holds isum exactly while the ring and replica supply moves by +1 %. Where it missed 0.15 %/%, the drain reference and the amplifier were changed in scratch copies of replica_bias, as listed below. None of those changes was kept, so the built cells are the plan's.
+The delay cell and replica bias were built from the plan changes' tables, with the final amplifier bias (10 kOhm) and compensation (0.5 pF). The pushing was then repeated in the repository deck `bench/oscillator/ring_isum.sp` with an ideal isum, which holds isum exactly while the ring and replica supply moves by +1 %. Where it missed 0.15 %/%, the drain reference and the amplifier were changed in scratch copies of replica_bias, as listed below. None of those changes was kept, so the built cells are the plan's.
 
 ## Reason
 The plan's pushing figures were taken with 40 kOhm and 2 pF, and with isum fed through a 128-fin, 84 nm PMOS test mirror, and they were to be repeated with the final values.
@@ -39,7 +39,7 @@ The share of the step that a resistor-fed follower passes depends only on its gm
 The bias chain's share must therefore be measured with the isum node moving as it does in the circuit (0.82 to 0.89 of a supply step at the corners), not into a fixed node. band_dac's output conductance then counts against the ring's positive pushing, as the test mirror's does. The ring's pushing with isum held is at most +0.26 %/% (ss_cold, 250 uA) and +0.19 %/% within the band plan, so the row depends on that cross term until the oscillator bench runs with the built chain.
 
 ## Deck
-`bench/ring_isum.sp` with `bench/ring_isum.py` at commit 39f2b4d, run at every corner. The pushing points are the nominal supply and 1.01 of it at each isum, with a largest step of the smaller of 3 ps and a fiftieth of a fast guess of the period, shared by both points. The frequency is taken over 3 periods after a settle of 2, from the operating point with `.ic v(clkp)=vdd v(clkn)=vdd/2`. The split-supply run and the trials used scratch copies of the deck and of replica_bias at commit e73fffa, which are not in the repository.
+`bench/oscillator/ring_isum.sp` with `bench/oscillator/ring_isum.py` at commit 39f2b4d, run at every corner. The pushing points are the nominal supply and 1.01 of it at each isum, with a largest step of the smaller of 3 ps and a fiftieth of a fast guess of the period, shared by both points. The frequency is taken over 3 periods after a settle of 2, from the operating point with `.ic v(clkp)=vdd v(clkn)=vdd/2`. The split-supply run and the trials used scratch copies of the deck and of replica_bias at commit e73fffa, which are not in the repository.
 
 ## CPU
 The pushing points took 15 to 34 s a corner with the ideal isum and 16 to 33 s with the mirror, for 4 to 8 points. The CPU time of the trials was not recorded.

@@ -7,4 +7,4 @@ The oscillator points find their operating point by source stepping, in 230 to 3
 The start-up run keeps ngspice's default gmin stepping for its single operating point, and only the oscillator points use source stepping.
 
 ## Runs
-`bench/oscillator_startup.sp` through `Oscillator.startup` at tt, on the working tree before the oscillator bench was committed.
+`bench/oscillator/oscillator_startup.sp` through `Oscillator.startup` at tt, on the working tree before the oscillator bench was committed.

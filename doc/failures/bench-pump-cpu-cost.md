@@ -20,4 +20,4 @@ Twenty seed copies in one run, each with its own bias, took 330 s against about 
 None that keeps the offset as accurate as it is. The bench keeps 20 runs of two cycles at each tap, trtol 2 and steps of 1 ps to 200 ps. The force settling run added to the bench costs 5.5 to 7 s a corner.
 
 ## Runs
-Hand-edited copies of the seed run (bench/pump_charge.sp and the control lines of bench/pump.py at commit df88c92) at tt and ss_cold, and a scratch deck of 4 and 20 seed copies, none of them in the repository. The costs per corner are from the pump bench at commit 67b998d.
+Hand-edited copies of the seed run (bench/pump/pump_charge.sp and the control lines of bench/pump/pump.py at commit df88c92) at tt and ss_cold, and a scratch deck of 4 and 20 seed copies, none of them in the repository. The costs per corner are from the pump bench at commit 67b998d.

@@ -15,4 +15,4 @@ None in the bench here. In a scratch driver that imports the part and changes on
 Note that the oscillator bench also runs at the default reltol, so its tuning table reads the eightfold ring higher than a run at 1e-5 would. At k = 4 that is 0.7 % at band 8.
 
 ## Runs
-`bench/ring_noise.py 8 0.3286` and the scratch driver at tt, in the corner folder of the last blocks run with cells.spice pointed at scratch copies of the delay cell, and 20 ns period runs of the part's own period deck at both reltol values. None of the scratch files is in the repository.
+`bench/noise/ring_noise.py 8 0.3286` and the scratch driver at tt, in the corner folder of the last blocks run with cells.spice pointed at scratch copies of the delay cell, and 20 ns period runs of the part's own period deck at both reltol values. None of the scratch files is in the repository.

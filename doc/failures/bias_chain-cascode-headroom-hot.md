@@ -9,4 +9,4 @@ The mirror drains are now regulated. In each block an NMOS-pair amplifier compar
 The ss_hot figure still misses 0.05 %/%. Most of what remains is vbn itself: a 50-fin copy of the vbn reference moves 0.078 %/% of vdd at ss_hot, and I_f carries that into isum in proportion to its share of the unit, which is largest at the low tap. A smaller part is the vtoi amplifier's supply rejection. Both blocks' own drain regulation contributes almost nothing.
 
 ## Runs
-`bench/bias_chain.sp` at ss_hot, with the plain cascodes at commit 479e688 (one operating point per tap) and with the regulated drains at commit f18fec0 (a DC sweep over vctrl per case). The other four corners were run with the same deck at both commits.
+`bench/oscillator/bias_chain.sp` at ss_hot, with the plain cascodes at commit 479e688 (one operating point per tap) and with the regulated drains at commit f18fec0 (a DC sweep over vctrl per case). The other four corners were run with the same deck at both commits.

@@ -7,4 +7,4 @@ The first divider bench stepped at a 40th of the clock period and at most 4 ps. 
 The bench now steps at a 60th of the clock period and at most 4 ps (2.3 ps at ff_cold at 1.1 times the highest ring frequency, 1.8 ps at ff_hot at 1.25 times). It ran through at every corner at 1.1 and 1.25 times the highest ring frequency. The whole loop is stepped at 2 ps for the same kind of collapse (see the note "Whole loop stops with time step too small"). No circuit change was made, because the buffer is sized for the 20 fF serializer load and the divider's copy must stay identical to it.
 
 ## Runs
-Shown by `divider_errors` of `bench/divider.py` at commit 8542e2c, ff_cold, at 7.31 GHz. The cut-down decks were hand-edited copies of that run's deck and are not in the repository. The fix is in the commit that adds this note.
+Shown by `divider_errors` of `bench/divider/divider.py` at commit 8542e2c, ff_cold, at 7.31 GHz. The cut-down decks were hand-edited copies of that run's deck and are not in the repository. The fix is in the commit that adds this note.

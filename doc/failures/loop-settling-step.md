@@ -13,6 +13,6 @@ With the changed oscillator, a 6 ps largest step at tt (the loop bench's own set
 None found. The settling run keeps the plan's 5 ps largest step, and runs only as many reference cycles as the model needs to settle within 10 ps, a fifth more, and the 50-cycle lock window after them, at most 250. The in-lock run on transistors steps at 4 ps, a 62nd of the ring period, which ran 8 cycles at tt with no rejected step in 158 s of CPU against 251 s at 2 ps.
 
 ## Runs
-Scratch copies of the loop bench's settling, in-lock and bring-up decks at tt (bench/loop_settling.sp, loop_full.sp, loop_pfd.sp, loop_pump.sp of commit 4b75dd1), and a standalone deck of the detector with bench inverters.
+Scratch copies of the loop bench's settling, in-lock and bring-up decks at tt (bench/loop/loop_settling.sp, loop_full.sp, loop_pfd.sp, loop_pump.sp of commit 4b75dd1), and a standalone deck of the detector with bench inverters.
 
 The loop bench at tt with its settling run's largest step raised to 10 ps and to 20 ps (scratch copies of commit 27e9c73, to cut the CI run's CPU time) stopped in both cases with "Timestep too small" on node ref_mid, at 4.61 ns at 10 ps and at 1.66 ns at 20 ps, so the step stays at 5 ps.

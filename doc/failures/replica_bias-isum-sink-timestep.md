@@ -7,4 +7,4 @@ The first build of the power-down sank isum to vss through a 16-fin NMOS whose g
 The sink is a 16-fin, 21 nm PMOS from isum to vss with its gate on en. While en is low it holds isum near half of vdd, and while en is high its Vgs is reversed by 0.3 V or more. The ring and replica now run at every isum from 30 to 350 uA at tt.
 
 ## Runs
-`bench/ring_isum.sp` at tt, driven by `bench/ring_isum.py` with the sink variants written into scratch copies of `spice/replica_bias.sp` on the working tree before the first commit of the rebuilt cells. The variant decks are not in the repository.
+`bench/oscillator/ring_isum.sp` at tt, driven by `bench/oscillator/ring_isum.py` with the sink variants written into scratch copies of `spice/replica_bias.sp` on the working tree before the first commit of the rebuilt cells. The variant decks are not in the repository.

@@ -7,4 +7,4 @@ With an ideal isum, so that isum stays exactly constant while the ring and repli
 None kept. A smaller, longer, larger or current-fed drain follower and a 40 kOhm amplifier bias moved the figure at ss_hot and 250 uA by at most 0.017 %/%. Holding the reference drain at the replica's common source node brought it to +0.067 %/% at ss_hot but left ss_cold without an operating point. The sixth supply pushing attempt record gives the trials. The bias chain's share has to be taken with the isum node moving as it does in the circuit, because band_dac's output conductance then offsets part of the ring's pushing.
 
 ## Runs
-`bench/ring_isum.sp` with `bench/ring_isum.py` at commit 39f2b4d at every corner, with the ideal isum and with `--mirror`. The trials used scratch copies of replica_bias at commit e73fffa, not in the repository.
+`bench/oscillator/ring_isum.sp` with `bench/oscillator/ring_isum.py` at commit 39f2b4d at every corner, with the ideal isum and with `--mirror`. The trials used scratch copies of replica_bias at commit e73fffa, not in the repository.

@@ -17,4 +17,4 @@ No fix within the unit law at these currents reaches the target. The pass device
 At ss_cold and 1 MHz the largest terms are the pass device (25.9 nV/rtHz), the I_f sink (11.1), the sense resistor (9.1), each input device (7.6) and each mirror load (7.1). The drain regulator's devices and drop give 4 to 7 each and the vbn diode of bias_gen 1.8. Because the pass device's noise scales only as the square root of its current, the next halving needs four times the vtoi current. The jitter budget's 1 ps share for vtoi is therefore not held, and the noise budget has to use the measured figure.
 
 ## Runs
-`bench/bias_chain.sp` at commit f18fec0, `.noise` at vctrl 0.33 V and band 7 with the default solver, at all five corners. The first build, with its cascodes biased from a 60 kOhm drop at 2 uA, gave 43 to 72 nV/rtHz at 1 MHz in the working tree before commit 479e688, with the drop's own noise the largest term, so the drop was moved to 8 uA before that commit and to 32 uA at commit 8e7fe15.
+`bench/oscillator/bias_chain.sp` at commit f18fec0, `.noise` at vctrl 0.33 V and band 7 with the default solver, at all five corners. The first build, with its cascodes biased from a 60 kOhm drop at 2 uA, gave 43 to 72 nV/rtHz at 1 MHz in the working tree before commit 479e688, with the drop's own noise the largest term, so the drop was moved to 8 uA before that commit and to 32 uA at commit 8e7fe15.
