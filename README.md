@@ -219,11 +219,26 @@ The oscillator's range rows hold at doubled wire loads with wide margin. The top
 
 The rows logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routing and power_logic were not run.
 
-### Stored parts
+### Bench layout
 
-The benches keep each costly part of a run in `build/results`, under a digest of everything that the part reads: the corner's header and the model cards that it includes, the subcircuits that the part's decks reach, the decks themselves, every file in `bench/`, ngspice, the OSDI model and the figures handed to the part. A part whose inputs are all unchanged is read back instead of run again. The log then says where it was read from and which run made it, prints the part's figure lines as they were and marks every other line of it as stored. The stored parts are the oscillator points with the start-up run, the divider, the force taps and idle currents, the pump currents, the dead-zone sweep, the force resistance, and the jitter estimate's ring, chain and loop parts and the duty-cycle seeds. The oscillator part runs at the force's taps rounded to 0.1 mV, which moves a point by about 0.6 MHz at most (0.01 %), so that a tap that moves by a microvolt does not run the whole part again, and the model takes the taps of that table.
+Each bench runs every simulation whose figures it prints in its own run folder, and no result is kept between runs or handed from one bench to another. So the pump, blocks and loop benches each run the detector and pump parts that they need at a corner, and the filter resistor fault's copy reruns the whole blocks bench at every corner.
 
-So at each corner the pump, blocks and loop benches run each detector and pump run that they share only once, and the bench that comes second waits for the first. In the filter resistor fault's copy the blocks bench reruns what the filter reaches (the taps and idle currents, the dead-zone sweep, the force resistance, the filter and the model) and reads back the oscillator, the pump currents and the divider. You delete `build/results`, or run `make clean`, to run every part again.
+`bench/txclk_bench.py` is the command that signoff starts for the blocks, pump, loop and logic benches. The decks and modules of each bench and part are in their own folder, and a module is imported by its name from any of them.
+
+| Folder | What it holds |
+|---|---|
+| `bench/common` | ngspice runs and the corner, netlist text, waveform measurements, stimulus lines, the band search, the merging of parallel devices |
+| `bench/blocks` | the blocks bench, which runs the parts below and the model |
+| `bench/oscillator` | oscillator points, the bias start-up run, the ring's isum sweep, the hand-run bias chain deck |
+| `bench/divider` | the divider counts and delay |
+| `bench/pump` | the pump bench: force taps, leakage, pump currents, dead-zone sweep, offsets, the filter fit |
+| `bench/model` | the detector parts that the model needs, the model's rows for every N, the reference spur |
+| `bench/duty` | the clock buffer's duty cycle over the mismatch seeds |
+| `bench/noise` | the jitter estimate's ring, chain and loop parts, and `make isf-check` |
+| `bench/loop` | the loop bench: the settling and in-lock runs and the full loop |
+| `bench/logic` | the logic bench around the model and the reset check in Icarus |
+| `bench/flow` | the flow bench's corner timing script and report reader |
+| `bench/docs` | the datasheet, run record, results and wireload tables, and the plots |
 
 ### Logic layout
 

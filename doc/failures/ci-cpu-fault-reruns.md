@@ -32,3 +32,6 @@ The benches of the run of 698e754 cost 20 to 50 % more CPU time than the same be
 
 ## Runs
 The blocks bench at tt (`signoff sim signoff/txclk.toml blocks --corner tt`) on the working tree after commit 72f5a22, first with an empty store (370.7 s of CPU) and then again (3.5 s of wall time, every figure the same); the pump, blocks and loop benches at tt together, sharing the store. The start-up trials are the start-up decks of the blocks bench runs at ss_hot, ss_cold, ff_cold and ff_hot on the same tree, edited by hand outside the repository.
+
+## Store removed
+The store was removed again, because a digest that misses one input hands a changed design or a fault's copy the figures of another run, and no row can show it. Every bench now runs each part that it prints, and the filter resistor fault reruns the whole blocks bench at every corner. The blocks bench at tt without the store (`signoff sim signoff/txclk.toml blocks --corner tt` after the store's removal, on a loaded machine) printed every figure of the clean-clone CI run of 5d26698 again, in 558 s of CPU against 455 s. The pump bench at tt printed every figure again too. The model's rows cannot move to a short bench of their own while the specification's limits name them as blocks figures, which `signoff/pending` lists as model-bench.
