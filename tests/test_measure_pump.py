@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import WaveformError
-from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, settled_errors, worst_magnitude,
-                          zero_crossing)
+from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, pulse_edges, settled_errors,
+                          time_on, worst_magnitude, zero_crossing)
 
 ICP = 6e-6
 PERIOD = 4e-9
@@ -211,3 +211,88 @@ def test_settled_errors_fail_on_a_short_or_garbled_run():
     value[10] = np.nan
     with pytest.raises(WaveformError):
         settled_errors(time, value, changes, targets, 50e-9)
+
+
+def trapezoid(time, leading, trailing, edge, level):
+    """A pulse of level that ramps up over edge from leading and down over edge from trailing."""
+    rise = np.clip((time - leading) / edge, 0, 1)
+    fall = np.clip((time - trailing) / edge, 0, 1)
+    return level * (rise - fall)
+
+
+def test_pulse_edges_of_a_known_pulse_either_polarity():
+    print("a 0.7 V pulse 60 ps wide at half swing, read high and then inverted and read low")
+    time = np.arange(0, 400e-12, 0.7e-12)
+    wave = trapezoid(time, 100e-12, 160e-12, 20e-12, 0.7)
+    leading, trailing = pulse_edges(time, wave, 0.35, 0, 350e-12)
+    assert (leading, trailing) == pytest.approx((110e-12, 170e-12), abs=0.05e-12)
+    leading, trailing = pulse_edges(time, 0.7 - wave, 0.35, 0, 350e-12, active_low=True)
+    assert trailing - leading == pytest.approx(60e-12, abs=0.05e-12)
+    wide = trapezoid(time, 100e-12, 220e-12, 20e-12, 0.7)
+    assert np.diff(pulse_edges(time, wide, 0.35, 0, 350e-12))[0] == pytest.approx(120e-12, abs=0.05e-12)
+
+
+def test_pulse_edges_fail_on_swapped_polarity_cut_or_double_pulses():
+    print("an active-low pulse read as active high, a window that cuts the pulse and two pulses must fail")
+    time = np.arange(0, 400e-12, 0.7e-12)
+    wave = trapezoid(time, 100e-12, 160e-12, 20e-12, 0.7)
+    with pytest.raises(WaveformError, match="active at an end"):
+        pulse_edges(time, 0.7 - wave, 0.35, 0, 350e-12)
+    with pytest.raises(WaveformError, match="active at an end"):
+        pulse_edges(time, wave, 0.35, 120e-12, 350e-12)
+    double = wave + trapezoid(time, 250e-12, 300e-12, 20e-12, 0.7)
+    with pytest.raises(WaveformError, match="4 times"):
+        pulse_edges(time, double, 0.35, 0, 390e-12)
+    with pytest.raises(WaveformError, match="0 times"):
+        pulse_edges(time, np.zeros_like(time), 0.35, 0, 350e-12)
+
+
+def test_pulse_edges_fail_on_a_missing_or_garbled_wave():
+    print("an empty wave, a NaN, unequal arrays and a window past the run must fail")
+    time = np.arange(0, 400e-12, 0.7e-12)
+    wave = trapezoid(time, 100e-12, 160e-12, 20e-12, 0.7)
+    with pytest.raises(WaveformError):
+        pulse_edges([], [], 0.35, 0, 350e-12)
+    garbled = wave.copy()
+    garbled[200] = np.nan
+    with pytest.raises(WaveformError):
+        pulse_edges(time, garbled, 0.35, 0, 350e-12)
+    with pytest.raises(WaveformError):
+        pulse_edges(time, wave[:-1], 0.35, 0, 350e-12)
+    with pytest.raises(WaveformError, match="outside the run"):
+        pulse_edges(time, wave, 0.35, 0, 500e-12)
+
+
+def branch_current(time, settled, leading, trailing, overshoot=1.0, decay=10e-12):
+    """A branch current that jumps to (1 + overshoot) times settled at leading, decays towards settled and stops
+    at trailing."""
+    on = (time >= leading) & (time < trailing)
+    return np.where(on, settled * (1 + overshoot * np.exp(-(time - leading) / decay)), 0.0)
+
+
+def test_time_on_of_a_decaying_overshoot():
+    print("an overshoot of 1 decaying over 10 ps enters the 5 % band 30 ps into a 100 ps pulse")
+    time = np.arange(0, 400e-12, 0.5e-12)
+    for settled in (6e-6, -6e-6):
+        current = branch_current(time, settled, 100e-12, 200e-12)
+        expected = 100e-12 - 10e-12 * np.log(1 / 0.05)
+        assert time_on(time, current, settled, 0, 350e-12, 0.05) == pytest.approx(expected, abs=0.6e-12)
+    short = branch_current(time, 6e-6, 100e-12, 125e-12)
+    assert time_on(time, short, 6e-6, 0, 350e-12, 0.05) == 0
+    halved = branch_current(time, 3e-6, 100e-12, 200e-12, overshoot=0)
+    assert time_on(time, halved, 6e-6, 0, 350e-12, 0.05) == 0
+    passing = branch_current(time, 3e-6, 100e-12, 200e-12)
+    assert time_on(time, passing, 6e-6, 0, 350e-12, 0.05) < 2e-12
+
+
+def test_time_on_reads_a_swapped_sign_as_off_and_fails_on_garbage():
+    print("a branch current of the wrong sign is never on, and a NaN, a zero rest current or a bad band fail")
+    time = np.arange(0, 400e-12, 0.5e-12)
+    current = branch_current(time, 6e-6, 100e-12, 200e-12)
+    assert time_on(time, -current, 6e-6, 0, 350e-12, 0.05) == 0
+    for settled, tolerance in ((0.0, 0.05), (np.nan, 0.05), (6e-6, 0.0), (6e-6, 1.5)):
+        with pytest.raises(WaveformError):
+            time_on(time, current, settled, 0, 350e-12, tolerance)
+    current[300] = np.nan
+    with pytest.raises(WaveformError):
+        time_on(time, current, 6e-6, 0, 350e-12, 0.05)

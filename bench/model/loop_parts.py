@@ -100,7 +100,7 @@ def detector_parts(corner):
     force, idle = pump.taps_and_leakage(corner)
     middle = force["mid"]
     currents = pump_currents(corner, float(f"{middle:.6f}"))
-    phases, fine, overlap = pump.dead_zone_sweep(corner, middle)
+    phases, fine, overlap, _ = pump.dead_zone_sweep(corner, middle)
     loop_filter = filter_impedance(corner)
     switch = force_resistance(corner, middle, loop_filter["r_ohm"])
     return {"taps": force, "idle": idle, "currents": currents, "overlap": overlap, "filter": loop_filter,

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from measure import WaveformError
+from measure import WaveformError, checked_waveform
 
 
 def cycle_charges(time, current, first_edge, period, count, lead, window=None, idle_current=0.0):
@@ -127,6 +127,40 @@ def overlap(time, up, dn, threshold, start, stop):
     return np.count_nonzero(both) * (fine[1] - fine[0])
 
 
+def pulse_edges(time, wave, threshold, start, stop, active_low=False):
+    """Leading and trailing crossings of threshold by the one pulse of wave inside [start, stop].
+
+    An active-low pulse is the time that the wave spends below threshold. The wave must be idle at both ends
+    of the window and cross threshold exactly twice inside it.
+    """
+    time, wave = _window(time, wave, start, stop)
+    level = (threshold - wave) if active_low else (wave - threshold)
+    active = level > 0
+    if active[0] or active[-1]:
+        raise WaveformError(f"the wave is active at an end of the window {start:g} to {stop:g} s")
+    changes = np.nonzero(np.diff(active.astype(int)))[0]
+    if changes.size != 2:
+        raise WaveformError(f"the wave crosses {threshold:g} {changes.size} times in the window, not once each way")
+    crossings = [time[index] - level[index] * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
+                 for index in changes]
+    return crossings[0], crossings[1]
+
+
+def time_on(time, current, settled, start, stop, tolerance):
+    """Longest stretch inside [start, stop] over which current stays within tolerance of settled, as a share.
+
+    A current of the wrong sign never comes near settled, so a branch read with its sign swapped reads no time on.
+    """
+    time, current = _window(time, current, start, stop)
+    if not np.isfinite(settled) or settled == 0 or not 0 < tolerance < 1:
+        raise WaveformError(f"a settled current of {settled!r} and a tolerance of {tolerance!r} give no band")
+    fine = np.linspace(start, stop, int(round((stop - start) / 0.05e-12)) + 1)
+    inside = np.abs(np.interp(fine, time, current) / settled - 1) <= tolerance
+    edges = np.diff(np.concatenate([[0], inside.astype(int), [0]]))
+    runs = np.nonzero(edges == -1)[0] - np.nonzero(edges == 1)[0]
+    return (runs.max() - 1 if runs.size else 0) * (fine[1] - fine[0])
+
+
 def settled_errors(time, value, changes, targets, wait):
     """Value less its target at wait after each change, for a waveform that steps to a new target at each change."""
     time = np.asarray(time, dtype=float)
@@ -167,6 +201,16 @@ def echoed_values(log, tag, count):
     if len(values) != count:
         raise WaveformError(f"expected {count} '{tag}' lines in the ngspice log, found {len(values)}")
     return values
+
+
+def _window(time, wave, start, stop):
+    """The samples of wave inside [start, stop], with its values at both ends interpolated in."""
+    time, wave = checked_waveform(time, wave, "wave")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return points, np.interp(points, time, wave)
 
 
 def _curve(phases, charges, least):

@@ -46,14 +46,34 @@ SWEEP_WAVES = {"hold": "i(Vhold)", "up": "v(up)", "dn": "v(dn)"}
 SEED_WAVES = {"hold": "i(Vhold)", "up_idle": "@n.xpump.nswitch_up_idle[ids]", "dn_idle": "@n.xpump.nswitch_dn_idle[ids]"}
 COARSE_WAVES = {**SWEEP_WAVES, "up_idle": SEED_WAVES["up_idle"], "dn_idle": SEED_WAVES["dn_idle"]}
 
+# Save the switch inputs and both branch currents in the fine sweep. At balance each pulse is read at half
+# swing at its switch's gate (upb for UP, dn for DN), and each branch counts as on while its current lies within
+# ON_TOLERANCE of the current that its idle switch carries at rest. A branch is fully on when it holds that for
+# ON_LEAST, two or more of the simulator's steps inside the pulse at every corner, so that a current that only
+# passes through the band, on its way down from the switch-on overshoot or at turn-off, does not count.
+FINE_WAVES = {**COARSE_WAVES, "upb": "v(upb)", "up_switch": "@n.xpump.nswitch_up[ids]",
+              "dn_switch": "@n.xpump.nswitch_dn[ids]"}
+ON_TOLERANCE = 0.05
+ON_LEAST = 10e-12
 
-def sweep_control(name, phases, waves=SWEEP_WAVES, window=PERIOD):
-    """Control lines for one transient whose phase error steps through phases, one cycle each."""
-    start, step = phases[0], (phases[1] - phases[0] if len(phases) > 1 else 0.0)
+
+def sweep_phases(phases):
+    step = phases[1] - phases[0] if len(phases) > 1 else 0.0
+    return {"phase_start": f"{phases[0]:.4e}", "phase_step": f"{step:.4e}"}
+
+
+def sweep_control(name, phases, waves=SWEEP_WAVES, window=PERIOD, restart=True):
+    """Control lines for one transient whose phase error steps through phases, one cycle each.
+
+    Without restart the phases must be given as deck parameters. ngspice stops updating the devices' operating
+    point values, such as a switch's ids, after a reset, so a run that saves them must not reset. The waves are
+    written with 12 digits, because at the default 8 two time points that the reference edges force can print
+    as the same time.
+    """
     stop = FIRST_EDGE + (len(phases) - 1) * PERIOD - LEAD + window + 10e-12
-    return [f"save {' '.join(waves.values())}", f"alterparam phase_start={start:.4e}",
-            f"alterparam phase_step={step:.4e}", "reset", f"tran 1p {stop:.4e} 0 200p",
-            f"wrdata {name}.txt {' '.join(waves.values())}"]
+    restart_lines = [f"alterparam {parameter}={value}" for parameter, value in sweep_phases(phases).items()]
+    return [f"save {' '.join(waves.values())}", *(restart_lines + ["reset"] if restart else []),
+            f"tran 1p {stop:.4e} 0 200p", "set numdgt=12", f"wrdata {name}.txt {' '.join(waves.values())}"]
 
 
 def charges(corner, name, phases, waves=SWEEP_WAVES, window=PERIOD):
@@ -108,13 +128,14 @@ def force_settling(corner, taps):
 
 
 def dead_zone_sweep(corner, vctrl):
-    """Coarse balance from two cycles, then the charge curve about it and the overlap at the sample nearest.
+    """Coarse balance from two cycles, then the charge curve about it, and the overlap, pulse widths and time on
+    of each branch at the sample nearest.
 
     The coarse balance takes the UP current above aligned edges and the DN current below, as the seed offsets do,
     so a pump with unequal currents still finds its balance inside the fine sweep.
     """
-    phases, fine, overlap = measured_dead_zone_sweep(corner, float(f"{vctrl:.6f}"))
-    return np.asarray(phases), np.asarray(fine), overlap
+    phases, fine, overlap, pulses = measured_dead_zone_sweep(corner, float(f"{vctrl:.6f}"))
+    return np.asarray(phases), np.asarray(fine), overlap, pulses
 
 
 def measured_dead_zone_sweep(corner, vctrl):
@@ -129,13 +150,26 @@ def measured_dead_zone_sweep(corner, vctrl):
                               f"{LEAD * 1e12:.0f} ps by which each cycle window leads the reference edge")
 
     phases = balance + FINE_STEP * (np.arange(FINE_CYCLES) - (FINE_CYCLES - 1) / 2)
-    run_deck(corner, "pump_fine", "pump_charge.sp", "\n".join(sweep_control("pump_fine", phases)),
-             params={"vhold_v": f"{vctrl:.6f}"})
-    time, waves, fine = charges(corner, "pump_fine", phases)
+    control = sweep_control("pump_fine", phases, FINE_WAVES, restart=False)
+    run_deck(corner, "pump_fine", "pump_charge.sp", "\n".join(control),
+             params={"vhold_v": f"{vctrl:.6f}", **sweep_phases(phases)})
+    time, waves, fine = charges(corner, "pump_fine", phases, FINE_WAVES)
     nearest = int(np.argmin(np.abs(phases - balance)))
     start = FIRST_EDGE + nearest * PERIOD - LEAD
-    overlap = measure_pump.overlap(time, waves["up"], waves["dn"], corner.vdd / 2, start, start + PERIOD / 2)
-    return phases, fine, overlap
+    stop = start + PERIOD / 2
+    overlap = measure_pump.overlap(time, waves["up"], waves["dn"], corner.vdd / 2, start, stop)
+    return phases, fine, overlap, switch_pulses(time, waves, corner.vdd, start, stop)
+
+
+def switch_pulses(time, waves, vdd, start, stop):
+    """Width at half swing of each switch input's pulse and how long each branch carries its rest current."""
+    pulses = {}
+    for branch, gate, active_low in (("up", "upb", True), ("dn", "dn", False)):
+        leading, trailing = measure_pump.pulse_edges(time, waves[gate], vdd / 2, start, stop, active_low)
+        settled = float(np.interp(start, time, waves[f"{branch}_idle"]))
+        on = measure_pump.time_on(time, waves[f"{branch}_switch"], settled, start, stop, ON_TOLERANCE)
+        pulses[branch] = {"pulse_s": trailing - leading, "settled_a": settled, "on_s": on}
+    return pulses
 
 
 def seed_header(corner, seed):
@@ -214,7 +248,7 @@ def main(corner):
     # A detector and pump with no balance in the sweep leave the dead zone and the offset unmeasured. Their rows
     # then print no figure and fail, while the rows measured above still count.
     try:
-        phases, fine, overlap = dead_zone_sweep(corner, taps["mid"])
+        phases, fine, overlap, pulses = dead_zone_sweep(corner, taps["mid"])
         span, balance, below, above = measure_pump.dead_zone(phases, fine, icp[0])
         for phase, charge in zip(phases, fine):
             print(f"phase error {phase * 1e12:+8.3f} ps: charge {charge * 1e18:+9.3f} aC, "
@@ -225,6 +259,15 @@ def main(corner):
         print(f"charge_gain_over_icp = {slope / icp[0]:.4f}")
         print(f"balance_ps = {balance * 1e12:.3f}")
         print(f"reset_overlap_ps = {overlap * 1e12:.2f}")
+        for branch in ("up", "dn"):
+            print(f"{branch.upper()} branch at balance: {pulses[branch]['settled_a'] * 1e6:+.4f} uA at rest, within "
+                  f"{ON_TOLERANCE:.0%} of it for {pulses[branch]['on_s'] * 1e12:.1f} ps of the pulse")
+            print(f"{branch}_pulse_ps = {pulses[branch]['pulse_s'] * 1e12:.2f}")
+            print(f"{branch}_on_ps = {pulses[branch]['on_s'] * 1e12:.1f}")
+        shortest = min(pulses[branch]["on_s"] for branch in ("up", "dn"))
+        verdict = "both fully on" if shortest >= ON_LEAST else "not fully on"
+        print(f"switch currents at balance: {verdict}, shortest time on {shortest * 1e12:.1f} ps "
+              f"against {ON_LEAST * 1e12:.0f} ps")
         print(f"dead_zone_ps = {span * 1e12:.3f}")
     except measure.WaveformError as error:
         print(f"dead zone not measured: {error}", flush=True)
