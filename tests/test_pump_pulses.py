@@ -53,7 +53,7 @@ def test_pulse_widths_and_time_on_from_a_written_sweep(tmp_path):
     assert pulses["up"]["settled_a"] == pytest.approx(-REST)
     assert pulses["dn"]["settled_a"] == pytest.approx(REST)
     for name, width in (("up", UP_WIDTH), ("dn", DN_WIDTH)):
-        assert pulses[name]["on_s"] == pytest.approx(width - DECAY * np.log(20), abs=0.6e-12)
+        assert pulses[name]["on_s"] == pytest.approx(width - DECAY * np.log(1 / pump.ON_TOLERANCE), abs=0.6e-12)
 
 
 def test_swapped_widths_follow_their_branches(tmp_path):

@@ -50,10 +50,12 @@ COARSE_WAVES = {**SWEEP_WAVES, "up_idle": SEED_WAVES["up_idle"], "dn_idle": SEED
 # swing at its switch's gate (upb for UP, dn for DN), and each branch counts as on while its current lies within
 # ON_TOLERANCE of the current that its idle switch carries at rest. A branch is fully on when it holds that for
 # ON_LEAST, two or more of the simulator's steps inside the pulse at every corner, so that a current that only
-# passes through the band, on its way down from the switch-on overshoot or at turn-off, does not count.
+# passes through the band, on its way down from the switch-on overshoot or at turn-off, does not count. The band
+# is not narrowed to 5 %, because at ss_cold the UP branch stays 4.5 to 5 % above its rest current for about
+# 20 ps, and its time on in such a band jumps between 10 and 22 ps with the largest time step.
 FINE_WAVES = {**COARSE_WAVES, "upb": "v(upb)", "up_switch": "@n.xpump.nswitch_up[ids]",
               "dn_switch": "@n.xpump.nswitch_dn[ids]"}
-ON_TOLERANCE = 0.05
+ON_TOLERANCE = 0.10
 ON_LEAST = 10e-12
 
 
