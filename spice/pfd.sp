@@ -40,16 +40,25 @@ Ndnb_on dnb dn_b vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_
 Ndnb_op dnb dn_b vdd vdd pmos_lvt l=42n nfin=3 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirrors upb_op
 
 * Combine both outputs with rst
-Nand_na and_a up_b and_s vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins in the stack pull and_a down fast for about 55 ps overlap
-Nand_nb and_s dn_b vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins in the stack pull and_a down fast for about 55 ps overlap
+Nand_na and_a up_b and_s vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins in the stack pull and_a down fast
+Nand_nb and_s dn_b vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins in the stack pull and_a down fast
 Nand_nr and_a rst vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 fin is enough for the static rst
 Nand_pa and_p up_b vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 fin as the release edge is not timed
 Nand_pb and_p dn_b vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 fin as the release edge is not timed
 Nand_pr and_a rst and_p vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 fin as the release edge is not timed
 
+* Delay the reset
+* Two inverters delay the reset so that both pump branches carry their rest current within 10 % for 10 ps or
+* more at balance. The path without them held that by only 0.5 ps at ss_cold with doubled wire loads, so the
+* stage is sized for the least delay two inverters give, about 15 ps at ss_cold.
+Ndelay_mid_p delay_mid and_a vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins raise delay_mid fast as the reset asserts
+Ndelay_mid_n delay_mid and_a vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 fin as the release edge is not timed
+Ndelay_out_n and_delayed delay_mid vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins pull and_delayed down fast into the reset driver
+Ndelay_out_p and_delayed delay_mid vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 fin as the release edge is not timed
+
 * Drive the reset
-Nrst_n reset and_a vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins drive four reset gates with a sharp edge
-Nrst_p reset and_a vdd vdd pmos_lvt l=42n nfin=3 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 3 fins drive four reset gates with a sharp edge
+Nrst_n reset and_delayed vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins drive four reset gates with a sharp edge
+Nrst_p reset and_delayed vdd vdd pmos_lvt l=42n nfin=3 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 3 fins drive four reset gates with a sharp edge
 
 * Load internal wires
 Cw_up_m up_m vss {wire_local*wire_scale*cap_scale} $ short local route
@@ -67,6 +76,8 @@ Cw_dn_b dn_b vss {wire_local*wire_scale*cap_scale} $ short local route
 Cw_and_a and_a vss {wire_local*wire_scale*cap_scale} $ short local route
 Cw_and_s and_s vss {wire_local*wire_scale*cap_scale} $ short local route
 Cw_and_p and_p vss {wire_local*wire_scale*cap_scale} $ short local route
+Cw_delay_mid delay_mid vss {wire_local*wire_scale*cap_scale} $ short local route
+Cw_and_delayed and_delayed vss {wire_local*wire_scale*cap_scale} $ short local route
 Cw_reset reset vss {wire_local*wire_scale*cap_scale} $ short local route
 
 .ends
