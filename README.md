@@ -4,7 +4,7 @@ nestring-txclk is the transmit clock PLL of a multi-lane serial PHY. It multipli
 
 The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.21 %/% at any corner without a regulator (schematic, blocks bench at the five corners, commit acdb8da).
 
-Coarse frequency comes from 16 bands and fine frequency from the control voltage. vtoi turns vctrl into one unit current, I_f + G·vctrl, where I_f copies the constant-gm reference and G comes from a resistor, and band_dac mirrors that unit 6 + band times into the ring's tail reference. Because vctrl tunes a fixed fraction of every band, Kvco/N stays between 0.37 and 0.56 GHz/V at every corner and N (schematic gain at the model's lock point, same runs), and the pump trim absorbs the rest. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (3.33 kOhm, 57 pF) with a 3.9 pF shunt.
+Coarse frequency comes from 16 bands and fine frequency from the control voltage. vtoi turns vctrl into one unit current, I_f + G·vctrl, where I_f copies the constant-gm reference and G comes from a resistor, and band_dac mirrors that unit 6 + band times into the ring's tail reference. Because vctrl tunes a fixed fraction of every band, Kvco/N stays between 0.37 and 0.56 GHz/V at every corner and N (schematic gain at the model's lock point, same runs), and the pump trim absorbs the rest. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (3.33 kOhm, 57 pF) with a 3.9 pF shunt. The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
 
 The control logic starts the bias, finds the band by a binary search over 64-cycle windows, sets the pump trim from two 256-cycle counts at the ends of the control window, then releases the loop and watches for lock and loss of lock. It is synthesisable SystemVerilog in `rtl/`, described with its ports and sequence in `rtl/README.md`.
 
@@ -61,6 +61,27 @@ The blocks bench measures the detector, pump and filter, the oscillator at the t
 | ff_hot | 2.354 | 8.389 | 21.5 % | 86.4 % | 76.7 % | 0.084 | 44.6 ns | 4.9 ns | 0 | 4.62 | 61.4 | 5.81 | 0/6 2/5 3/6 5/6 |
 
 The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value, and it is worst at band 15 and the high tap at every corner. The trim lands on codes 3 to 6, which leaves three codes below and nine above at every corner and N. The start-up is far inside the sequencer's 256 ns bias wait, and every band step inside its 32 ns settling wait.
+
+### Detector and pump bench
+
+The pump bench reads the reset overlap, the pulse widths and the time on of each pump branch from the cycle of its dead-zone sweep that lies nearest balance, at the middle tap and trim 0. A pulse width is the time that the branch's switch input (upb for UP, dn for DN) spends past half swing. A branch is fully on when its switch current stays within 10 % of the current that its idle switch carries at rest for at least 10 ps, and up_on_ps and dn_on_ps give that time. Each branch overshoots to about twice its rest current as it switches on, so a pulse that only reaches the rest current is not yet on. Without the delay stage the detector held both branches on at every corner, but with only 0.5 ps to spare at ss_cold with doubled wire loads (UP on for 10.5 ps, pump bench at commit 622df4b with its waves read again in the 10 % band). The stage is therefore sized for close to the least delay that two inverters give, 10 to 15 ps at ss_cold, and larger inverters took off less than 1 ps more in sizing runs of the dead-zone sweep alone.
+
+The runs below are `signoff sim signoff/txclk.toml pump` at the five corners at commit 4220b93, with `--at wire_scale=2` for the doubled wire loads. Every figure is schematic, and static_offset_ps is the worst of 20 mismatch seeds.
+
+| Corner | Wire scale | reset_overlap_ps | up_pulse_ps | dn_pulse_ps | up_on_ps | dn_on_ps | charge_gain_over_icp | dead_zone_ps | static_offset_ps | leakage_na |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 63.3 | 66.30 | 65.89 | 27.9 | 28.9 | 1.024 | 0.313 | 21.62 | 0.7025 |
+| tt | 2 | 79.05 | 82.30 | 81.60 | 32.1 | 35.4 | 1.030 | 0.218 | 24.75 | 0.7025 |
+| ss_hot | 1 | 90.6 | 93.99 | 95.39 | 48.1 | 45.3 | 0.984 | 0.311 | 29.65 | 0.6203 |
+| ss_hot | 2 | 118.45 | 122.60 | 122.67 | 55.0 | 46.9 | 1.067 | 0.174 | 34.13 | 0.6203 |
+| ss_cold | 1 | 66.15 | 68.72 | 68.98 | 26.1 | 29.7 | 1.015 | 0.262 | 29.37 | 0.6206 |
+| ss_cold | 2 | 83.35 | 85.68 | 85.52 | 25.0 | 28.9 | 1.007 | 0.212 | 32.80 | 0.6206 |
+| ff_cold | 1 | 46.5 | 49.60 | 47.80 | 20.4 | 22.0 | 1.039 | 0.242 | 24.62 | 0.8148 |
+| ff_cold | 2 | 55.15 | 58.09 | 56.94 | 20.3 | 22.3 | 1.061 | 0.203 | 27.06 | 0.8148 |
+| ff_hot | 1 | 61.85 | 65.77 | 65.49 | 40.4 | 30.8 | 1.046 | 0.273 | 18.46 | 0.8344 |
+| ff_hot | 2 | 76.15 | 80.39 | 80.14 | 43.0 | 42.5 | 1.019 | 0.270 | 21.73 | 0.8344 |
+
+The stage lengthens the overlap by 7 to 23 ps and brings the charge gain near balance from 1.09 to 1.17 times Icp down to 0.98 to 1.07. The offset over seeds moved by -2.1 to +1.0 ps, because it comes from the detector's input paths more than from the overlap. The blocks bench at tt at the same commit gave a reference spur of -86.23 dBc, loop_bw_mhz 4.26, phase_margin_deg 61.3 and a pump share of the jitter estimate of 0.28 ps, against -86.01 dBc, 4.26 and 61.3 in the sign-off run below and 0.26 ps in the jitter table above, both without the stage. The other tables in this README were run before the stage was added.
 
 ### Loop bench
 

@@ -183,7 +183,9 @@ The band plan reaches 8.32 GHz at ff_hot, band 15 and the high tap, which is 693
 
 ## Detector fault
 
-The plan's detector fault shorts out the delay in the detector's reset path and must fail dead_zone. The detector as built has no added delay. Its reset path is the flip-flops' reset, a three-input NAND of the two outputs and rst, and one inverting driver, which give an overlap of 53 ps at tt, 40 ps at ff_cold and 76 ps at ss_hot. The pump bench measured a dead zone of 0.17 to 0.22 ps at every corner, which is its sampling floor of 0.25 ps either side of balance, and a charge gain near balance of 1.10 to 1.12 times Icp. A faster reset path, a single NOR in place of the NAND and driver, shortened the overlap to 38 ps at tt and still showed no dead zone, but raised the gain near balance to 1.6 times Icp. So the shortest delay stage that holds dead_zone is no stage, and a fault that removes one has nothing to remove.
+The plan's detector fault shorts out the delay in the detector's reset path and must fail dead_zone. The detector as first built had no added delay. Its reset path was the flip-flops' reset, a three-input NAND of the two outputs and rst, and one inverting driver, which give an overlap of 53 ps at tt, 40 ps at ff_cold and 76 ps at ss_hot. The pump bench measured a dead zone of 0.17 to 0.22 ps at every corner, which is its sampling floor of 0.25 ps either side of balance, and a charge gain near balance of 1.10 to 1.12 times Icp. A faster reset path, a single NOR in place of the NAND and driver, shortened the overlap to 38 ps at tt and still showed no dead zone, but raised the gain near balance to 1.6 times Icp. So the shortest delay stage that holds dead_zone is no stage, and a fault that removes one has nothing to remove.
+
+The detector now has a delay stage of two inverters between the NAND and the reset driver, sized for the pump's switch currents instead of dead_zone, as the README describes under Detector and pump bench. Without the stage the pump bench measured a dead zone of 0.17 to 0.25 ps at every corner at wire_scale 1 and 2, so a fault that shorts the stage out would still not fail dead_zone, and the fault below stays in its place.
 
 The detector fault becomes another slip of the detector and pump that the pump bench catches with a miss of at least twice the limit at one corner or more. Short trials on the built pump gave: the dummy switches left out moved the offsets by only 5 to 9 ps, an UP mirror replica at half size gave about 45 to 65 ps, the first-cut shared trim switch no longer had an effect, and up and upb swapped at a steering switch or a DN idle switch driven from dn stopped the bench before it printed a figure. The fault chosen is the UP dummy switch with its source on the idle node instead of vctrl, a wiring slip that joins vctrl to the idle node whenever the pump is idle. It gave a vctrl leakage of 246 to 972 nA over the corners against the 5 nA limit (972 nA at ff_cold). The fault still comes as a patch applied to a copy, and the design is not changed for it.
 
