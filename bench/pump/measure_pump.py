@@ -147,7 +147,7 @@ def pulse_edges(time, wave, threshold, start, stop, active_low=False):
 
 
 def time_on(time, current, settled, start, stop, tolerance):
-    """Longest stretch inside [start, stop] over which current stays within tolerance of settled, as a share.
+    """Longest stretch inside [start, stop] over which current stays within tolerance, a share, of settled.
 
     A current of the wrong sign never comes near settled, so a branch read with its sign swapped reads no time on.
     """
