@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure_loop import LoopMeasureError, least_margin, lock_time, model_error_pct
+from measure_loop import (LoopMeasureError, edges_outside, largest_difference, least_margin, lock_time,
+                          model_error_pct)
 
 REFERENCE_PERIOD = 4e-9
 
@@ -141,3 +142,41 @@ def test_lock_time_fails_when_the_record_ends_before_settling():
 def test_lock_time_bad_input_fails(times, errors):
     with pytest.raises(LoopMeasureError):
         lock_time(times, errors, lock_rise_time=0.1e-6)
+
+
+def test_largest_difference_is_the_worst_cycle_in_either_order():
+    capped = phase_step_response(3e6, cycles=110)
+    moved = capped.copy()
+    moved[6] += 0.8e-12
+    moved[40] -= 1.3e-12
+    moved[90] += 0.4e-12
+    assert largest_difference(capped, moved) == pytest.approx(1.3e-12, rel=1e-9)
+    assert largest_difference(moved, capped) == pytest.approx(1.3e-12, rel=1e-9)
+
+
+def test_largest_difference_of_a_doubled_response_is_the_step():
+    response = phase_step_response(3e6, cycles=110)
+    assert largest_difference(2 * response, response) == pytest.approx(400e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [
+    (np.zeros(110), np.zeros(109)), (np.zeros(100), np.zeros(110)),
+    (np.zeros(110), np.where(np.arange(110) == 37, np.nan, 0.0)), (np.zeros(110), "garbled"), ([], [])])
+def test_largest_difference_of_unequal_or_missing_cycles_fails(first, second):
+    with pytest.raises(LoopMeasureError):
+        largest_difference(first, second)
+
+
+def test_edges_inside_their_windows_pass_and_others_are_named():
+    windows = [(1.0e-9, 1.5e-9), (3.0e-9, 3.2e-9)]
+    assert edges_outside([1.2e-9, 3.1e-9], windows, 50e-12).size == 0
+    outside = edges_outside([0.9e-9, 1.2e-9, 1.47e-9, 2.0e-9, 3.02e-9, 3.1e-9, 3.3e-9], windows, 50e-12)
+    assert outside == pytest.approx([0.9e-9, 1.47e-9, 2.0e-9, 3.02e-9, 3.3e-9])
+
+
+@pytest.mark.parametrize("edges, windows, guard", [
+    ([1e-9], [], 0.0), ([1e-9], [(2e-9, 1e-9)], 0.0), ([1e-9], [(0, 2e-9), (1e-9, 3e-9)], 0.0),
+    ([1e-9], [(0, 2e-9)], -1e-12), ([math.nan], [(0, 2e-9)], 0.0), ([1e-9], [(0, math.inf)], 0.0)])
+def test_edges_outside_bad_input_fails(edges, windows, guard):
+    with pytest.raises(LoopMeasureError):
+        edges_outside(edges, windows, guard)

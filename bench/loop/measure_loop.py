@@ -105,3 +105,34 @@ def lock_time(times, phase_errors, lock_rise_time, tolerance=20e-12):
     if outside[-1] >= errors.size - FINAL_COUNT:
         raise LoopMeasureError("the record ends before the phase error settles, so it has no final value")
     return max(lock_rise_time, float(times[outside[-1]]))
+
+
+def largest_difference(first, second):
+    """Largest magnitude of first minus second over two phase-error sequences, cycle for cycle.
+
+    Both must hold the same cycles, so a run that ended early or lost a cycle fails rather than being compared short.
+    """
+    first = finite_sequence("first phase errors", first, 1)
+    second = finite_sequence("second phase errors", second, 1)
+    if first.size != second.size:
+        raise LoopMeasureError(f"the sequences hold {first.size} and {second.size} cycles, the same are needed")
+    return float(np.max(np.abs(first - second)))
+
+
+def edges_outside(edges, windows, guard):
+    """Edges that lie within guard of a window's ends or outside every window, windows given as (start, stop)."""
+    guard = finite_number("guard", guard)
+    if guard < 0:
+        raise LoopMeasureError(f"guard {guard} is negative")
+    edges = finite_sequence("edges", edges, 1)
+    try:
+        windows = np.asarray(windows, dtype=float).reshape(-1, 2)
+    except (TypeError, ValueError):
+        raise LoopMeasureError("windows are not pairs of numbers") from None
+    if windows.shape[0] == 0 or not np.all(np.isfinite(windows)):
+        raise LoopMeasureError("no finite windows")
+    if np.any(windows[:, 1] <= windows[:, 0]) or np.any(windows[1:, 0] < windows[:-1, 1]):
+        raise LoopMeasureError("windows must be ordered, each ending after it starts and before the next starts")
+    position = np.searchsorted(windows[:, 0], edges, side="right") - 1
+    inside = (position >= 0) & (edges >= windows[position, 0] + guard) & (edges <= windows[position, 1] - guard)
+    return edges[~inside]
