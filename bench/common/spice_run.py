@@ -83,14 +83,16 @@ class RunStatistics:
         self.iterations = int(number("Transient iterations"))
 
 
-def run_deck(corner, name, deck, control, params=None, solver="klu", netlist=None):
-    """Run a plain bench deck with the corner's models and cells, its .param values set by params.
+def run_deck(corner, name, deck, control, params=None, solver="klu", netlist=None, body=""):
+    """Run a plain bench deck with the corner's models and cells, its .param values set by params and body's
+    elements added.
 
     The deck's own .param lines give the defaults, and the lines written after its include override them.
     """
     path = deck_path(deck)
     title = path.read_text().splitlines()[0].lstrip("* ").strip()
-    return run(corner, name, title, "", control, extra=(path,), solver=solver, params=params, levels=(), netlist=netlist)
+    return run(corner, name, title, body, control, extra=(path,), solver=solver, params=params, levels=(),
+               netlist=netlist)
 
 
 ERROR_PATTERNS = (r"^Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses: ")

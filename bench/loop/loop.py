@@ -25,6 +25,33 @@ LOCK_WINDOW = 50
 LOCK_FINAL = 10
 LOCK_TOLERANCE = 10e-12
 MAX_STEP = 5e-12
+DETECTOR_LEAD = 1e-9
+
+# The settling run steps finely only in stretches around the reference and feedback edges and the detector's
+# reset pulse, and at up to 100 ps between them. Inside a stretch three 1 pF guard capacitors, driven at 29.5 GHz
+# and 60 degrees apart, hold the truncation-error step at 4.7 ps or less under trap's default tolerances. Two in
+# quadrature had a fifth of the steps rejected. A comb of breakpoints would cut the order to backward Euler at
+# each one, which moved the reference edge by 0.8 ps, and a larger plain cap stops with a time step too small on
+# the first edge it meets.
+GUARD_HZ = 29.5e9
+GUARD_PHASES = 3
+GUARD_RAMP = 10e-12
+COARSE_STEP = 100e-12
+EDGE_LEAD = 100e-12
+RISE_TAIL = 250e-12
+FALL_TAIL = 100e-12
+
+# The feedback edges are placed from the model's phase errors, so their stretches are widened by 40 ps and a
+# quarter of the model's error, and every edge of the run must then lie 50 ps inside a stretch.
+FEEDBACK_MARGIN = 40e-12
+FEEDBACK_SPREAD = 0.25
+EDGE_GUARD = 50e-12
+
+# At tt the 5 ps capped run is repeated over the model comparison's cycles, against which the settling run's
+# phase errors may move by less than 1 ps.
+CAPPED_CORNERS = ("tt",)
+CAPPED_CYCLES = MODEL_CYCLES + LOCK_FINAL
+STEP_ERROR_LIMIT = 1e-12
 
 # The closed-loop runs take the cells with each group of identical degenerated branches merged into one
 # device, which is exact without mismatch and halves the settling run's CPU, since the pump's nine
@@ -197,21 +224,90 @@ def first_feedback_edge(corner, codes, stage):
     return feedback[0]
 
 
-def settle(corner, codes, stage, cycles=LOOP_CYCLES):
-    """Close the loop from a 400 ps reference lead and judge lock over the last 50 cycles."""
-    first_reference = first_feedback_edge(corner, codes, stage) - PHASE_STEP
-    _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage=stage)
-    time, waves = measure.load_columns(corner.directory / f"closed_loop_{stage}.txt", LOOP_WAVES)
+def fine_windows(first_reference, cycles, model_errors):
+    """The settling run's fine stretches as ordered (start, stop) pairs: the resets' releases, and each cycle's
+    rising and falling reference edges together with the feedback edges that the model places beside them."""
+    errors = np.asarray(model_errors, dtype=float)
+    if errors.size < cycles + 1 or not np.all(np.isfinite(errors[:cycles + 1])):
+        raise SimulationError(f"the model gave {errors.size} finite phase errors, {cycles + 1} are needed")
+    spans = [(release - EDGE_LEAD, release + RISE_TAIL) for release in (first_reference - DETECTOR_LEAD,
+                                                                         DIVIDER_RELEASE)]
+    for cycle in range(cycles):
+        reference = first_reference + cycle * REFERENCE_PERIOD
+        error = errors[cycle]
+        spread = FEEDBACK_MARGIN + FEEDBACK_SPREAD * abs(error)
+
+        # the falling feedback edge also moves by half the change of the period
+        drift = abs(errors[cycle + 1] - error)
+        for edge, tail, width in ((reference, RISE_TAIL, spread), (reference + REFERENCE_PERIOD / 2, FALL_TAIL,
+                                                                    spread + drift)):
+            spans.append((min(edge, edge + error - width) - EDGE_LEAD, max(edge, edge + error + width) + tail))
+
+    # merge overlapping stretches
+    windows = []
+    for start, stop in sorted(spans):
+        if windows and start <= windows[-1][1]:
+            windows[-1][1] = max(windows[-1][1], stop)
+        else:
+            windows.append([start, stop])
+    return [tuple(window) for window in windows]
+
+
+def guard_source(windows, stop):
+    """Guard capacitors whose drive is switched on inside each window by an envelope source."""
+    points = []
+    for start, end in windows:
+        start, end = max(start, 0.0), min(end, stop)
+        if end - start > 2 * GUARD_RAMP:
+            points += [(start, 0), (start + GUARD_RAMP, 1), (end - GUARD_RAMP, 1), (end, 0)]
+    if not points:
+        raise SimulationError("no fine stretch lies inside the run")
+    corners = [f"{time:.9e} {level}" for time, level in points]
+    lines = ["Vguard_envelope guard_envelope 0 pwl("]
+    lines += ["+ " + " ".join(corners[index:index + 8]) for index in range(0, len(corners), 8)]
+    lines += ["+ )"]
+    for phase in range(GUARD_PHASES):
+        lines += [f"Bguard_{phase} guard_{phase} 0 v=v(guard_envelope)*sin({2 * np.pi * GUARD_HZ:.9e}*time"
+                  f"+{np.pi * phase / GUARD_PHASES:.9f})", f"Cguard_{phase} guard_{phase} 0 1p"]
+    return "\n".join(lines)
+
+
+def settle(corner, codes, stage, cycles=LOOP_CYCLES, first_reference=None, windows=None, label=None):
+    """Close the loop from a 400 ps reference lead and judge lock over the last 50 cycles.
+
+    With windows, the run steps finely only inside them, and every edge of the run must lie inside one.
+    """
+    label = label or stage
+    if first_reference is None:
+        first_reference = first_feedback_edge(corner, codes, stage) - PHASE_STEP
+    _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage=stage,
+                                     windows=windows, label=label)
+    time, waves = measure.load_columns(corner.directory / f"closed_loop_{label}.txt", LOOP_WAVES)
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
+    if windows is not None:
+        check_fine_edges(corner, time, waves, windows)
     errors = measure.phase_errors(reference, feedback)
-    np.savetxt(corner.directory / f"phase_error_{stage}.txt", np.column_stack([reference[:errors.size], errors]),
+    np.savetxt(corner.directory / f"phase_error_{label}.txt", np.column_stack([reference[:errors.size], errors]),
                header="reference edge (s), feedback minus reference (s)")
     result = {"errors": errors, "cpu": cpu, "steps": statistics.steps, "iterations": statistics.iterations}
     if errors.size >= 50:
         result["locked"], result["final"], result["worst"] = measure.lock_state(errors)
         result["power"] = measure.average_power(time, waves["supply"], corner.vdd, reference[-51], reference[-1])
     return result
+
+
+def check_fine_edges(corner, time, waves, windows):
+    """Fail unless every rising and falling edge of ref and fb lies EDGE_GUARD inside a fine stretch."""
+    for name in ("ref", "fb"):
+        for direction, find in (("rising", measure.rising_edges), ("falling", measure.falling_edges)):
+            edges = find(time, waves[name], corner.vdd / 2)
+            outside = measure_loop.edges_outside(edges, windows, EDGE_GUARD)
+            if outside.size:
+                raise SimulationError(f"{outside.size} {direction} {name} edges lie outside the fine stretches or "
+                                      f"within {EDGE_GUARD * 1e12:.0f} ps of their ends, the first at "
+                                      f"{outside[0] * 1e9:.3f} ns")
+        print(f"fine stretches: every edge of {name} lies {EDGE_GUARD * 1e12:.0f} ps inside one", flush=True)
 
 
 def main(corner):
@@ -238,11 +334,25 @@ def main(corner):
 
     model_errors = model_step(corner, codes)
     cycles, settled = settling_cycles(model_errors)
-    settling = settle(corner, codes, "settling", cycles=cycles)
+    first_reference = first_feedback_edge(corner, codes, "settling") - PHASE_STEP
+    windows = fine_windows(first_reference, cycles, model_errors)
+    fine = sum(stop - start for start, stop in windows) / (cycles * REFERENCE_PERIOD)
+    print(f"settling run: {len(windows)} fine stretches over {100 * fine:.1f} % of the run", flush=True)
+    settling = settle(corner, codes, "settling", cycles=cycles, first_reference=first_reference, windows=windows)
     print(f"run: settling, {cycles} reference cycles (the model stays within 10 ps of its final value from cycle "
-          f"{settled}), oscillator and dividers behavioural and fitted at this corner")
+          f"{settled}), oscillator and dividers behavioural and fitted at this corner, steps of "
+          f"{MAX_STEP * 1e12:.0f} ps or less only near the edges")
     print_settling(settling)
     print(f"model_error_pct = {measure_loop.model_error_pct(model_errors, settling['errors'], MODEL_CYCLES):.2f}")
+    step_error = None
+    if corner.name in CAPPED_CORNERS:
+        capped = settle(corner, codes, "settling", cycles=CAPPED_CYCLES, first_reference=first_reference,
+                        label="settling_capped")
+        step_error = measure_loop.largest_difference(capped["errors"], settling["errors"][:CAPPED_CYCLES])
+        print(f"run: settling over the first {CAPPED_CYCLES} cycles with every step {MAX_STEP * 1e12:.0f} ps or less")
+        print(f"settling_step_error_ps = {step_error * 1e12:.3f}")
+        print(f"settling_capped_cpu_s = {capped['cpu']:.0f}")
+        print(f"settling_capped_steps = {capped['steps']}")
     check = in_lock_check(corner, codes)
     right_sign = check["vc1_change"] > 0
     print(f"run: in lock, {check['cycles']} reference cycles on transistors alone, 50 ps reference lead")
@@ -256,6 +366,9 @@ def main(corner):
     print(f"cpu_s = {check['cpu']:.0f}")
     print(f"steps = {check['steps']}")
     print(f"newton_iterations = {check['iterations']}")
+    if step_error is not None and not step_error < STEP_ERROR_LIMIT:
+        raise SimulationError(f"the settling run's phase errors move by {step_error * 1e12:.3f} ps against the "
+                              f"{MAX_STEP * 1e12:.0f} ps capped run, {STEP_ERROR_LIMIT * 1e12:.0f} ps is the most")
 
 
 def print_settling(result):
@@ -307,15 +420,15 @@ def code_levels(codes):
     return {f"{name}_level": level for name, level in levels.items()}
 
 
-def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
+def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windows=None, label=None):
     """The loop at a bring-up stage. With cycles None, the detector stays in reset and the run ends 1.25 reference
-    periods after the divider's release."""
+    periods after the divider's release. With windows, steps are fine only inside them."""
     if cycles is None:
         stop = DIVIDER_RELEASE + 1.25 * REFERENCE_PERIOD
         reference_delay, detector_release = stop, 2 * stop
     else:
         stop = first_reference + (cycles - 0.5) * REFERENCE_PERIOD
-        reference_delay, detector_release = first_reference, first_reference - 1e-9
+        reference_delay, detector_release = first_reference, first_reference - DETECTOR_LEAD
     params = {"ref_delay": f"{reference_delay:.6e}", "pfd_release": f"{detector_release:.6e}",
               "div_release": f"{DIVIDER_RELEASE:.6e}", "vctrl_init": f"{codes['vctrl']:.5f}", **code_levels(codes)}
     if stage != "full":
@@ -324,11 +437,15 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
                       divide=DIVIDE)
     filter_node = FILTER_NODES.get(stage, "vc1")
     waves = f"v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"
-    name = ("open_loop_" if cycles is None else "closed_loop_") + stage
+    name = ("open_loop_" if cycles is None else "closed_loop_") + (label or stage)
     max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
+    body = ""
+    if windows is not None:
+        max_step, body = COARSE_STEP, guard_source(windows, stop)
     control = [f"save {waves}", f"tran 2p {stop:.4e} 0 {max_step:.1e}", f"wrdata {name}.txt {waves}"]
     try:
-        return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, netlist=codes.get("netlist"))
+        return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, netlist=codes.get("netlist"),
+                        body=body)
     except SimulationError:
         log = (corner.directory / f"{name}.log").read_text(errors="replace")
         if stage != "full" or "operating point could not be simulated" not in log:
@@ -338,4 +455,4 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full"):
     # transient too now that the divider buffer's edges are slower.
     print(f"{name}: no operating point with KLU, rerunning with the default solver", flush=True)
     return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, solver="sparse",
-                    netlist=codes.get("netlist"))
+                    netlist=codes.get("netlist"), body=body)
