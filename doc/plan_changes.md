@@ -193,4 +193,4 @@ With the trim on codes 3 to 7, the planned fault of the trim bits in reverse ord
 
 ## Loop bench runs
 
-The settling run keeps 250 reference cycles at a 5 ps largest step. A longer step between edges is not possible with this simulator and these device models, because a step rejected while the BSIM-CMG devices switch is not recovered at any smaller step, and an 8 ps step moved the phase error by up to 1.28 ps. The in-lock run of ten cycles on transistors steps at 4 ps instead of 2 ps, a 62nd of the ring period, which ran 8 cycles at tt with no rejected step in 158 s of CPU against 251 s at 2 ps. The loop bench measures its own oscillator points and the filter, shares the force taps, idle currents, pump currents, dead-zone sweep and force resistance with the pump and blocks benches at the same corner through the bench's store of parts (whichever bench comes first runs them, and the others read them back), runs the model's calibration for N = 16 with the RTL, starts the settling run from that band and trim and the vctrl that gives 4 GHz, and compares the model with the settling run over the first 100 cycles.
+The settling run steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, and at up to 100 ps between them, because a plain cap above 5 ps stops when a step is rejected while the BSIM-CMG devices switch (Settling run stops when its step grows between edges, Fix). At tt the bench repeats the 5 ps capped run over the first 110 cycles, and the two phase-error sequences must agree within 1 ps. The in-lock run of ten cycles on transistors steps at 4 ps instead of 2 ps, a 62nd of the ring period, which ran 8 cycles at tt with no rejected step in 158 s of CPU against 251 s at 2 ps. The loop bench measures its own oscillator points and the filter, shares the force taps, idle currents, pump currents, dead-zone sweep and force resistance with the pump and blocks benches at the same corner through the bench's store of parts (whichever bench comes first runs them, and the others read them back), runs the model's calibration for N = 16 with the RTL, starts the settling run from that band and trim and the vctrl that gives 4 GHz, and compares the model with the settling run over the first 100 cycles.
