@@ -64,7 +64,7 @@ The frequencies, overlap, pushing, start-up, band step and divider errors are sc
 
 ### Loop bench
 
-The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies, which the runs at 94e778e and aaae160 did not merge yet). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
+The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. It steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, which the model's phase errors place, and at up to 100 ps between them. It fails when an edge falls less than 50 ps inside a stretch. At tt the bench repeats the settling run at a 5 ps cap over the first 110 cycles and fails when the two phase-error sequences differ by 1 ps or more in any cycle (settling_step_error_ps). The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies, which the runs at 94e778e and aaae160 did not merge yet). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
 
 | Corner | Run | Band, trim | Kvco at lock | Settling cycles | Locked | static_phase_error_ps | model_error_pct | Count errors, vc1 change | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
