@@ -18,11 +18,11 @@ The behavioural oscillator's phase also used to start as a step when div_rst cro
 
 At tt the loop bench repeats the 5 ps capped run over the first 110 cycles, which hold the large transient that model_agreement compares, and fails when the two phase-error sequences differ by 1 ps or more in any cycle. A capped run over all 199 cycles at tt differed from the bench's settling run by 0.56 ps at most in the first 110 cycles (at cycle 33) and by 0.75 ps at most after them (at cycle 172). Those later cycles are in lock, where the phase error of either run wanders by up to 2.9 ps about its final value, and the final values differ by 0.01 ps. The capped run is cut to 110 cycles for its CPU time.
 
-With the loop bench of commit 57f8611 the settling run took 48 323 to 57 436 steps and 152 to 187 s of CPU time at the five corners, against 136 560 to 165 792 steps and 296 to 434 s for the 5 ps cap on commit 09af3fd. The capped run of 110 cycles at tt adds 89 461 steps and 221 s there. The settling run's phase errors differed from the capped run's by 0.56 ps at most at tt (settling_step_error_ps). Against the bench of commit 09af3fd, whose oscillator still started as a step, the static phase error moved by -0.09 to +0.32 ps and model_error_pct by -0.17 to -0.04 points, and every loop row is met at every corner.
+With the loop bench of commit 57f8611, the code of 4826ef5 before the benches moved into their folders, the settling run took 48 323 to 57 436 steps and 152 to 187 s of CPU time at the five corners, against 136 560 to 165 792 steps and 296 to 434 s for the 5 ps cap on commit 09af3fd. The capped run of 110 cycles at tt adds 89 461 steps and 221 s there. The settling run's phase errors differed from the capped run's by 0.56 ps at most at tt (settling_step_error_ps). Against the bench of commit 09af3fd, whose oscillator still started as a step, the static phase error moved by -0.09 to +0.32 ps and model_error_pct by -0.17 to -0.04 points, and every loop row is met at every corner.
 
 ## Runs
 Scratch copies of the loop bench's settling, in-lock and bring-up decks at tt (bench/loop/loop_settling.sp, loop_full.sp, loop_pfd.sp, loop_pump.sp of commit 4b75dd1), and a standalone deck of the detector with bench inverters.
 
-The loop bench at tt with its settling run's largest step raised to 10 ps and to 20 ps (scratch copies of commit 27e9c73, to cut the CI run's CPU time) stopped in both cases with "Timestep too small" on node ref_mid, at 4.61 ns at 10 ps and at 1.66 ns at 20 ps, so the step stays at 5 ps.
+The loop bench at tt with its settling run's largest step raised to 10 ps and to 20 ps (scratch copies of commit 27e9c73, to cut the CI run's CPU time) stopped in both cases with "Timestep too small" on node ref_mid, at 4.61 ns at 10 ps and at 1.66 ns at 20 ps, so a plain cap stays at 5 ps.
 
-The stretches were tried at tt on scratch copies of the settling deck that the loop bench wrote on commit 09af3fd and on the code of commit 57f8611 with two guard phases, over 30, 60 and 199 cycles, against capped runs of the same decks at 5 ps, 2.5 ps and 1 ps (3 cycles for the last two). The comparison over 199 cycles is of the loop bench's settling run at tt on commit 57f8611 with a 5 ps capped copy of its deck. The loop bench's own figures are in the README.
+The stretches were tried at tt on scratch copies of the settling deck that the loop bench wrote on commit 09af3fd and on the code of commit 57f8611 (4826ef5) with two guard phases, over 30, 60 and 199 cycles, against capped runs of the same decks at 5 ps, 2.5 ps and 1 ps (3 cycles for the last two). The comparison over 199 cycles is of the loop bench's settling run at tt on commit 57f8611 with a 5 ps capped copy of its deck.
