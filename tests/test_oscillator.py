@@ -3,8 +3,8 @@ import pytest
 
 from blocks import band_overlap, worst_magnitude
 from measure import WaveformError
-from oscillator import (armed_edges, band_lines, counted_period, error_line, failed_operating_points, period_estimate,
-                        settling_time)
+from oscillator import (armed_edges, band_lines, counted_period, error_line, failed_operating_points, held_lines,
+                        period_estimate, settling_time)
 
 
 def sine(frequency_hz, duration, phase=0.0, points_per_period=60):
@@ -221,7 +221,18 @@ def test_real_failures_are_caught(failure):
 def test_band_bits_go_least_significant_first():
     print("band 7 as parameters, band 8 as source levels")
     assert band_lines(7) == [f"alterparam band_bit{bit}={level}" for bit, level in enumerate([1, 1, 1, 0])]
-    assert band_lines(8, 0.7) == [f"alter vband{bit}_src dc={level}" for bit, level in enumerate([0, 0, 0, 0.7])]
+    sources = [f"vband{bit}_src" for bit in range(4)] + ["vctl"]
+    levels = [0.0, 0.0, 0.0, 0.7, 0.325]
+    assert held_lines(8, 0.325, 0.7) == [f"alter @{source}[pwl] = [ 0 {level:.6f} 1 {level:.6f} ]"
+                                         for source, level in zip(sources, levels)]
+
+
+def test_held_sources_ramp_from_zero_with_the_supply():
+    print("band 7 at 0.3 V on a 10 ns ramp to 0.7 V")
+    levels = [0.7, 0.7, 0.7, 0.0, 0.3]
+    sources = [f"vband{bit}_src" for bit in range(4)] + ["vctl"]
+    assert held_lines(7, 0.3, 0.7, 10e-9) == [f"alter @{source}[pwl] = [ 0 0 1.000000e-08 {level:.6f} ]"
+                                              for source, level in zip(sources, levels)]
 
 
 # band overlap and worst pushing

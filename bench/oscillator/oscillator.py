@@ -21,7 +21,13 @@ FIRST_PERIOD = 1e-9
 CROSSING_SLOTS = 64
 
 # Start-up run
-PLL_EN_RISE = 2e-9
+# The run starts from 0 V on every node and ramps the supply over 10 ns, the fast end of the tens of nanoseconds
+# in which a power switch brings up a small analog supply, because a fast ramp couples the most charge into the
+# disabled blocks' floating nodes. A slower ramp costs about half a CPU second a nanosecond at the run's step.
+# It cannot step freely instead (nostepsizelimit until pll_en), because at tt the step then collapsed
+# mid-ramp where the disabled isum node rises by 0.1 V in one step.
+SUPPLY_RAMP = 10e-9
+PLL_EN_RISE = 12e-9
 STARTUP_CHUNK = 2e-9
 STARTUP_LIMIT = 200e-9
 BAND_SETTLE_LIMIT = 32e-9
@@ -48,12 +54,15 @@ POINT_OPTIONS = "option gminsteps=0 noopiter trtol=3"
 RETRY_OPTIONS = "option trtol=3"
 OPERATING_POINT_FAILURE = "The operating point could not be simulated successfully"
 
-# With the bias off, source stepping meets a singular matrix in the ring, so the start-up keeps gmin stepping.
 STARTUP_OPTIONS = "option trtol=3"
 
-# Start the points with the ring off balance. The start-up run has no such kick, because with the bias off
-# no operating point holds the ring nodes apart, and the ring starts from the solver's own asymmetry.
+# Start the points with the ring off balance.
 POINT_KICK = ".ic v(clkp)={vdd*supply_scale} v(clkn)={0.5*vdd*supply_scale}"
+
+# Kick the start-up run's ring with 0.1 fC into clkp 1 ns after pll_en rises, because a noiseless symmetric ring
+# can rest at its balanced point. On the 40 to 50 fF of a ring node that is about 2 mV, under 1 % of the swing.
+KICK_DELAY = 1e-9
+KICK_CHARGE = 0.1e-15
 
 # The points take the cells with their parallel devices and degenerated branches merged, which is exact
 # without mismatch and removes about a seventh of the deck's transistors. The first point of every oscillator
@@ -168,11 +177,21 @@ def run_deck(corner, name, deck, control, body="", params=None, skip_failed_poin
     return log, cpu
 
 
-def band_lines(band, vdd=None):
-    """Band bits as deck parameters, or as source levels in volts for a step in a running transient."""
-    if vdd is None:
-        return [f"alterparam band_bit{bit}={(band >> bit) & 1}" for bit in range(4)]
-    return [f"alter vband{bit}_src dc={vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+def band_lines(band):
+    """Band bits as deck parameters."""
+    return [f"alterparam band_bit{bit}={(band >> bit) & 1}" for bit in range(4)]
+
+
+def held_lines(band, vctrl, vdd, ramp=None):
+    """Control lines that turn the band bit and control voltage sources into PWL sources.
+
+    With ramp, each source rises from 0 V with the supply over ramp seconds, as the band register and the
+    control voltage force do. Without it, each steps to its level at the present time of a paused transient.
+    """
+    levels = [(f"vband{bit}_src", vdd if (band >> bit) & 1 else 0.0) for bit in range(4)] + [("vctl", vctrl)]
+    if ramp is None:
+        return [f"alter @{source}[pwl] = [ 0 {level:.6f} 1 {level:.6f} ]" for source, level in levels]
+    return [f"alter @{source}[pwl] = [ 0 0 {ramp:.6e} {level:.6f} ]" for source, level in levels]
 
 
 def scan_lines(limit, arm=None):
@@ -381,24 +400,27 @@ def settled_lines(event, expected):
             "end"]
 
 
-def startup_lines(phases, step, waveform):
+def startup_lines(phases, step, waveform, vdd):
     """Control lines of the start-up run.
 
-    The first phase runs on the deck's parameters. Each later one switches the band and control voltage
-    sources in the running transient at the end of the phase before, which is then its event.
+    The run starts with every node at 0 V and no operating point. The supply ramps from 0 V to vdd, with the band
+    bits and control voltage of the first phase on it, and the deck raises pll_en once it has settled. Each
+    later phase switches the band and control voltage sources in the running transient at the end of the phase
+    before, which is then its event.
     """
     total = sum(phase["chunks"] for phase in phases)
-    lines = [f"alterparam vctl={phases[0]['vctrl']:.6f}", *band_lines(phases[0]["band"]), "reset", STARTUP_OPTIONS,
-             "delete all", "save clkp clkn"]
+    first = phases[0]
+    lines = ["reset", STARTUP_OPTIONS, "delete all", "save clkp clkn",
+             f"alter @vdd[pwl] = [ 0 0 {SUPPLY_RAMP:.6e} {vdd:.6f} ]",
+             *held_lines(first["band"], first["vctrl"], vdd, SUPPLY_RAMP)]
     lines += [f"stop when time={STARTUP_CHUNK * number:.6e}" for number in range(1, total)]
-    lines += [f"tran {step:.4e} {STARTUP_CHUNK * total:.6e} 0 {step:.4e}",
+    lines += [f"tran {step:.4e} {STARTUP_CHUNK * total:.6e} 0 {step:.4e} uic",
               f"let crossings = vector({STARTUP_SLOTS})",
               "let found = 0", "let scanned = 0", "let armed = 0", "let chunk = 1",
               f"let phase_start = {PLL_EN_RISE:.6e}"]
     for number, phase in enumerate(phases):
         if number:
-            lines += ["let phase_start = time[length(time)-1]",
-                      *band_lines(phase["band"], "$vdd_level"), f"alter vctl dc={phase['vctrl']:.6f}",
+            lines += ["let phase_start = time[length(time)-1]", *held_lines(phase["band"], phase["vctrl"], vdd),
                       "resume", "let chunk = chunk + 1"]
         lines += ["let phase_chunk = 1",
                   f"while phase_chunk <= {phase['chunks']}",
@@ -564,8 +586,12 @@ class Oscillator:
         name = f"oscillator_startup_{self.runs}"
         waveform = f"{name}.txt"
         (self.corner.directory / waveform).unlink(missing_ok=True)
-        control = [f"set vdd_level = {self.corner.vdd}", *startup_lines(phases, step, waveform)]
-        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control))
+        control = startup_lines(phases, step, waveform, self.corner.vdd)
+        params = {"pll_en_rise": f"{PLL_EN_RISE:.6e}", "kick_time": f"{PLL_EN_RISE + KICK_DELAY:.6e}",
+                  "kick_charge": f"{KICK_CHARGE:.6e}"}
+        print(f"start-up from a {SUPPLY_RAMP * 1e9:.0f} ns supply ramp at 0 V, pll_en at {PLL_EN_RISE * 1e9:.0f} ns "
+              f"and {KICK_CHARGE * 1e15:.2f} fC into clkp {KICK_DELAY * 1e9:.0f} ns later", flush=True)
+        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control), params=params)
         self.cpu_s += cpu
 
         # check every phase on the crossings of the whole run

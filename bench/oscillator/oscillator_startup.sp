@@ -3,3 +3,7 @@
 
 * start with the bias, replica and ring off
 .param pll_en_start=0
+
+* ring kick
+* The bench sets kick_time and kick_charge. The triangle holds kick_charge over its 20 ps.
+Ikick 0 clkp pwl(0 0 {kick_time} 0 {kick_time+10p} {kick_charge/10p} {kick_time+20p} 0)
