@@ -12,6 +12,7 @@ import duty
 import jitter
 import loop_noise
 import loop_parts
+import ring_loop
 import ring_noise
 from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
 from spice_run import ROOT, SimulationError
@@ -80,6 +81,16 @@ def oscillator_part(corner, taps):
     if band_settle > BAND_SETTLE_LIMIT:
         raise SimulationError(f"a band step takes {band_settle * 1e9:.1f} ns to settle, more than the sequencer's "
                               f"{BAND_SETTLE_LIMIT * 1e9:.0f} ns")
+
+    # small-signal loop gain at the balanced point
+    loop = ring_loop.loop_gain_part(corner, oscillator.netlist, taps)
+    weakest = loop["weakest"]
+    print(f"weakest ring loop gain at {weakest['label']}", flush=True)
+    print(f"ring_startup_gain = {weakest['gain']:.3f}")
+    print(f"ring_loop_cpu_s = {loop['cpu_s']:.1f}")
+    if weakest["gain"] < ring_loop.GAIN_LIMIT:
+        raise SimulationError(f"the ring's loop gain at its balanced point is {weakest['gain']:.3f} at "
+                              f"{weakest['label']}, less than {ring_loop.GAIN_LIMIT}")
     return {"curves": curves.tolist(), "fmax": float(fmax),
             "model": {"pushing_per_pct": pushing.tolist(), "bias_startup_s": float(bias_startup),
                       "band_settle_s": float(band_settle)}}
