@@ -28,6 +28,10 @@ CROSSING_SLOTS = 64
 # mid-ramp where the disabled isum node rises by 0.1 V in one step.
 SUPPLY_RAMP = 10e-9
 PLL_EN_RISE = 12e-9
+
+# pll_en's source rises over 100 ps in the start-up run. At ff_cold the points' 20 ps edge stopped the run with its
+# step collapsed on pll_en, 12 ps into the edge, and the bias takes tens of nanoseconds to start either way.
+PLL_EN_EDGE = 100e-12
 STARTUP_CHUNK = 2e-9
 STARTUP_LIMIT = 200e-9
 BAND_SETTLE_LIMIT = 32e-9
@@ -404,7 +408,7 @@ def startup_lines(phases, step, waveform, vdd):
     """Control lines of the start-up run.
 
     The run starts with every node at 0 V and no operating point. The supply ramps from 0 V to vdd, with the band
-    bits and control voltage of the first phase on it, and the deck raises pll_en once it has settled. Each
+    bits and control voltage of the first phase on it, and pll_en rises once it has settled. Each
     later phase switches the band and control voltage sources in the running transient at the end of the phase
     before, which is then its event.
     """
@@ -412,6 +416,7 @@ def startup_lines(phases, step, waveform, vdd):
     first = phases[0]
     lines = ["reset", STARTUP_OPTIONS, "delete all", "save clkp clkn",
              f"alter @vdd[pwl] = [ 0 0 {SUPPLY_RAMP:.6e} {vdd:.6f} ]",
+             f"alter @vpll_en_src[pwl] = [ 0 0 {PLL_EN_RISE:.6e} 0 {PLL_EN_RISE + PLL_EN_EDGE:.6e} {vdd:.6f} ]",
              *held_lines(first["band"], first["vctrl"], vdd, SUPPLY_RAMP)]
     lines += [f"stop when time={STARTUP_CHUNK * number:.6e}" for number in range(1, total)]
     lines += [f"tran {step:.4e} {STARTUP_CHUNK * total:.6e} 0 {step:.4e} uic",
@@ -587,8 +592,7 @@ class Oscillator:
         waveform = f"{name}.txt"
         (self.corner.directory / waveform).unlink(missing_ok=True)
         control = startup_lines(phases, step, waveform, self.corner.vdd)
-        params = {"pll_en_rise": f"{PLL_EN_RISE:.6e}", "kick_time": f"{PLL_EN_RISE + KICK_DELAY:.6e}",
-                  "kick_charge": f"{KICK_CHARGE:.6e}"}
+        params = {"kick_time": f"{PLL_EN_RISE + KICK_DELAY:.6e}", "kick_charge": f"{KICK_CHARGE:.6e}"}
         print(f"start-up from a {SUPPLY_RAMP * 1e9:.0f} ns supply ramp at 0 V, pll_en at {PLL_EN_RISE * 1e9:.0f} ns "
               f"and {KICK_CHARGE * 1e15:.2f} fC into clkp {KICK_DELAY * 1e9:.0f} ns later", flush=True)
         log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control), params=params)
