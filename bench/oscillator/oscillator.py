@@ -70,8 +70,8 @@ KICK_CHARGE = 0.1e-15
 
 # The points take the cells with their parallel devices and degenerated branches merged, which is exact
 # without mismatch and removes about a seventh of the deck's transistors. The first point of every oscillator
-# is measured on the cells as drawn too, and the two must agree. The start-up run keeps the cells as drawn,
-# because on the merged cells its step collapsed at the pll_en edge at ff_cold.
+# is measured on the cells as drawn too, and the two must agree. The start-up run takes the merged cells as
+# well, and its step collapsed at ff_cold on either cells while pll_en rose in 20 ps.
 MERGED_TOLERANCE = 1e-3
 
 
@@ -595,7 +595,8 @@ class Oscillator:
         params = {"kick_time": f"{PLL_EN_RISE + KICK_DELAY:.6e}", "kick_charge": f"{KICK_CHARGE:.6e}"}
         print(f"start-up from a {SUPPLY_RAMP * 1e9:.0f} ns supply ramp at 0 V, pll_en at {PLL_EN_RISE * 1e9:.0f} ns "
               f"and {KICK_CHARGE * 1e15:.2f} fC into clkp {KICK_DELAY * 1e9:.0f} ns later", flush=True)
-        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control), params=params)
+        log, cpu = run_deck(self.corner, name, "oscillator_startup.sp", "\n".join(control), params=params,
+                            netlist=self.netlist)
         self.cpu_s += cpu
 
         # check every phase on the crossings of the whole run
