@@ -62,6 +62,18 @@ The blocks bench measures the detector, pump and filter, the oscillator at the t
 
 The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value, and it is worst at band 15 and the high tap at every corner. The trim lands on codes 3 to 6, which leaves three codes below and nine above at every corner and N. The start-up is far inside the sequencer's 256 ns bias wait, and every band step inside its 32 ns settling wait.
 
+The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The runs below are `signoff sim signoff/txclk.toml blocks` at commit 21de4cf, against the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns.
+
+| Corner | Bias start-up | Band step 7 to 8 | ring_startup_gain | Weakest bias point | Bias start-up at 09af3fd | Band step at 09af3fd |
+|---|---|---|---|---|---|---|
+| tt | 70.96 ns | 6.10 ns | 674 | band 15, high tap | 69.62 ns | 6.12 ns |
+| ss_hot | 74.78 ns | 6.11 ns | 83.8 | band 0, low tap | 72.90 ns | 5.88 ns |
+| ss_cold | 99.18 ns | 7.60 ns | 5140 | band 15, high tap | 93.04 ns | 7.37 ns |
+| ff_cold | 63.80 ns | 10.60 ns | 3423 | band 15, high tap | 63.17 ns | 10.48 ns |
+| ff_hot | 47.93 ns | 5.07 ns | 72.3 | band 0, low tap | 44.70 ns | 4.23 ns |
+
+The start-up run now takes the merged cells, with pll_en's source rising over 100 ps, and at tt it cost 60.1 s of CPU against 67.6 s for the run at 09af3fd, run one after the other under the same load.
+
 ### Detector and pump bench
 
 The pump bench reads the reset overlap, the pulse widths and the time on of each pump branch from the cycle of its dead-zone sweep that lies nearest balance, at the middle tap and trim 0. A pulse width is the time that the branch's switch input (upb for UP, dn for DN) spends past half swing. A branch is fully on when its switch current stays within 10 % of the current that its idle switch carries at rest for at least 10 ps, and up_on_ps and dn_on_ps give that time. Each branch overshoots to about twice its rest current as it switches on, so a pulse that only reaches the rest current is not yet on. Without the delay stage the detector held both branches on at every corner, but with only 0.5 ps to spare at ss_cold with doubled wire loads (UP on for 10.5 ps, pump bench at commit 622df4b with its waves read again in the 10 % band). The stage is therefore sized for close to the least delay that two inverters give, 10 to 15 ps at ss_cold, and larger inverters took off less than 1 ps more in sizing runs of the dead-zone sweep alone.
@@ -250,7 +262,7 @@ Each bench runs every simulation whose figures it prints in its own run folder, 
 |---|---|
 | `bench/common` | ngspice runs and the corner, netlist text, waveform measurements, stimulus lines, the band search, the merging of parallel devices |
 | `bench/blocks` | the blocks bench, which runs the parts below and the model |
-| `bench/oscillator` | oscillator points, the bias start-up run, the ring's isum sweep, the hand-run bias chain deck |
+| `bench/oscillator` | oscillator points, the bias start-up run, the ring's loop gain at its balanced point, the ring's isum sweep, the hand-run bias chain deck |
 | `bench/divider` | the divider counts and delay |
 | `bench/pump` | the pump bench: force taps, leakage, pump currents, dead-zone sweep, offsets, the filter fit |
 | `bench/model` | the detector parts that the model needs, the model's rows for every N, the reference spur |

@@ -142,6 +142,10 @@ Between 1.0 and 1.9 s of each point is the operating point (1000 to 2600 Newton 
 
 A separate run at every corner starts the oscillator deck with pll_en low, so that bias_gen, replica_bias and the ring are off, raises pll_en through the bench's 1 kOhm at 2 ns, and runs until the ring period has stayed within 1 % of its mean for 20 periods. It then steps the band from 7 to 8, which changes every band bit, at the middle tap, and runs until the same holds again. Each phase runs in 10 ns chunks. As built, the run checks its criterion every 2 ns, counts a crossing only after clkp - clkn has swung below -0.1 V, and also requires each phase to settle within 3 % of the frequency that the oscillator points measured for its band and tap. The band steps at the window's ends run only with `TXCLK_BAND_STEPS=ends`, for their CPU time. The bench fails when the start-up takes longer than 200 ns, which leaves 56 ns of the sequencer's 64-cycle bias wait, or when a band step takes longer than the sequencer's settling wait after a band change. The band steps are run at the worst ends of the regulation loop too: band 0 to 1 at the low tap and band 14 to 15 at the high tap. It prints bias_startup_s (pll_en rising to the last period outside 1 %) and band_settle_s, which go into the model's parameters.
 
+As built now, the run takes no operating point. It starts with every node at 0 V (`uic`), ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, holds pll_en low for 2 ns more and raises it at 12 ns. Its source rises over 100 ps, because the 20 ps edge of the oscillator points collapsed the run's step on pll_en at ff_cold. A disabled operating point, taken with gmin stepping, failed at some corners for the widened chains of the jitter attempts, and a supply that ramps from zero needs none. One nanosecond after pll_en rises, 0.1 fC is put into clkp, about 2 mV on the node and under 1 % of the ring's swing, because a noiseless symmetric ring can rest at its balanced point. The start-up time is still measured from pll_en's rise.
+
+The blocks bench also opens the ring between the fourth stage's outputs and the first stage's inputs and runs it in AC at its balanced point. Two 1 kH inductors close the ring at DC, so that the operating point is the closed ring's, and a 1 F capacitor on each first-stage input ties it to a differential source over the sweep of 1 MHz to 100 GHz. A dummy stage, itself loaded by a second one, keeps the first stage's input load on the fourth stage's outputs. The gain round the loop, crossed pair included, is 180 degrees at low frequency, and ring_startup_gain is its magnitude where the unwrapped phase first reaches a multiple of 360 degrees, the least over band 0 and band 15 at the outer taps and band 7 at the middle tap. The bench fails when the sweep holds no such crossing or the gain is under 1.5.
+
 In scratch runs at tt, band 7 and the middle tap:
 
 | Blocks | Start-up | Band 7 to 8 | CPU |
