@@ -72,7 +72,7 @@ The bias start-up run takes no operating point. It starts with every node at 0 V
 | ff_cold | 63.80 ns | 10.60 ns | 3423 | band 15, high tap | 63.17 ns | 10.48 ns |
 | ff_hot | 47.93 ns | 5.07 ns | 72.3 | band 0, low tap | 44.70 ns | 4.23 ns |
 
-The start-up run now takes the merged cells, with pll_en's source rising over 100 ps, and at tt it cost 60.1 s of CPU against 67.6 s for the run at 09af3fd, run one after the other under the same load.
+The start-up run now takes the merged cells, with pll_en's source rising over 100 ps, and it cost 60.1 s of CPU at tt and 114.0 s at ss_cold against 67.6 s and 125.2 s for the run at 09af3fd, each pair run one after the other under the same load.
 
 ### Detector and pump bench
 
