@@ -62,7 +62,7 @@ The blocks bench measures the detector, pump and filter, the oscillator at the t
 
 The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value, and it is worst at band 15 and the high tap at every corner. The trim lands on codes 3 to 6, which leaves three codes below and nine above at every corner and N. The start-up is far inside the sequencer's 256 ns bias wait, and every band step inside its 32 ns settling wait.
 
-The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The runs below are `signoff sim signoff/txclk.toml blocks` at commit b95f14d, made before it was rebased onto 8abac39 (as 21de4cf), against the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns. The rebase changes no file of the oscillator and blocks benches or of the cells.
+The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The runs below are `signoff sim signoff/txclk.toml blocks` at commit b95f14d, made before it was rebased onto 8abac39 (as 21de4cf), against the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns. The rebase brings in the detector's reset delay stage and pump bench changes, and none of them reaches the decks of the start-up run or the loop gain run.
 
 | Corner | Bias start-up | Band step 7 to 8 | ring_startup_gain | Weakest bias point | Bias start-up at 09af3fd | Band step at 09af3fd |
 |---|---|---|---|---|---|---|

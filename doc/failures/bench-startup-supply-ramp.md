@@ -11,4 +11,4 @@ On the merged cells, with a 20 ns ramp and pll_en at 24 ns, the run stopped at f
 The ramp runs at the run's own step, so it is 10 ns long. pll_en's source rises over 100 ps, and with that edge the merged cells ran at ff_cold too (63.80 ns start-up and 10.60 ns band step, as on the cells as drawn), so the run takes the merged cells. The start-up and band step came out the same to 0.01 ns at tt and ss_hot with the 20 ps and the 100 ps edge, and within 0.02 ns at ss_cold.
 
 ## Runs
-Scratch decks cut from the blocks bench's start-up deck, with the corner headers of that bench, and the blocks bench through `signoff sim` at tt, ss_hot, ss_cold and ff_cold with the 20 ps edge (commit 9660da5), at every corner on commit 4db288b (100 ps edge, cells as drawn) and at every corner on commit b95f14d (merged cells). Each ran before its commit was rebased onto later work that changes no file of these benches or of the cells. The scratch decks are not in the repository.
+Scratch decks cut from the blocks bench's start-up deck, with the corner headers of that bench, and the blocks bench through `signoff sim` at tt, ss_hot, ss_cold and ff_cold with the 20 ps edge (commit 9660da5), at every corner on commit 4db288b (100 ps edge, cells as drawn) and at every corner on commit b95f14d (merged cells). Each ran before its commit was rebased onto later work, none of which reaches the start-up run's deck. The scratch decks are not in the repository.
