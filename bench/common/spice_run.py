@@ -33,6 +33,17 @@ class Corner:
         if not self.osdi.is_file():
             raise SimulationError(f"{self.osdi} does not exist")
 
+    @property
+    def temperature(self):
+        """The corner's temperature in C, from the header's .temp line."""
+        found = re.findall(r"^\.temp\s+(\S+)\s*$", self.header.read_text(), re.M | re.I)
+        if len(found) != 1:
+            raise SimulationError(f"{self.header} holds {len(found)} .temp lines, one expected")
+        try:
+            return float(found[0])
+        except ValueError:
+            raise SimulationError(f"{self.header} sets .temp {found[0]}, not a number") from None
+
 
 LEVELS = (ROOT / "spice" / "ring.sp", ROOT / "spice" / "txclk_pll.sp")
 BENCH = ROOT / "bench"

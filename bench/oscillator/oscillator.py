@@ -364,6 +364,18 @@ def period_estimate(points, index):
     return None
 
 
+def check_temperature(log, temperature, skipped=(), name="oscillator"):
+    """Fail unless every analysis of every point but the skipped ones ran at temperature."""
+    for index, text in point_segments(log).items():
+        if index in skipped:
+            continue
+        used = [float(value) for value in re.findall(r"^Doing analysis at TEMP = (\S+)", text, re.M)]
+        if not used:
+            raise SimulationError(f"{name}: point {index} reports no analysis temperature")
+        if any(abs(value - temperature) > 0.01 for value in used):
+            raise SimulationError(f"{name}: point {index} ran at {used[0]:g} C, not {temperature:g} C")
+
+
 def point_statistics(log):
     """Crossings, step, chunk, CPU split and steps of each point, from the lines ahead of its end line."""
     statistics = {}
@@ -466,11 +478,12 @@ class Oscillator:
         self.checked = False
         print(f"oscillator runs on the cells with {removed} parallel elements merged", flush=True)
 
-    def _run_points(self, points, sizes=None, merged=True):
+    def _run_points(self, points, sizes=None, merged=True, temperature=None):
         """One ngspice run over points, returning the counted period of each point or None.
 
         sizes gives (step, chunk) for each point, and marks the retry. Without it, each point is sized from the
-        one before, and a point whose operating point fails is returned without a period.
+        one before, and a point whose operating point fails is returned without a period. Without temperature
+        the run keeps the corner's.
         """
         self.runs += 1
         name = f"oscillator_{self.runs}"
@@ -484,6 +497,8 @@ class Oscillator:
             step, chunk = sizes[index] if sizes else (None, None)
             estimate = None if sizes or same_bias else period_estimate(points, index)
             options = RETRY_OPTIONS if sizes else POINT_OPTIONS
+            if temperature is not None:
+                options += f" temp={temperature:g}"
             control += point_lines(index, point, step, chunk, same_bias, waveform, estimate, options)
         log, cpu = run_deck(self.corner, name, "oscillator.sp", "\n".join(control), body=POINT_KICK,
                             skip_failed_points=not sizes, netlist=self.netlist if merged else None)
@@ -492,9 +507,11 @@ class Oscillator:
         statistics = point_statistics(log)
         if sorted(statistics) != list(range(len(points))):
             raise SimulationError(f"{name}: {len(statistics)} of {len(points)} points reported their end")
+        check_temperature(log, self.corner.temperature if temperature is None else temperature, operating_failures,
+                          name)
         results = []
         for index, waveform in enumerate(waveforms):
-            entry = {**statistics[index], "point": points[index], "run": name}
+            entry = {**statistics[index], "point": points[index], "run": name, "temperature": temperature}
             if index in operating_failures:
                 print(f"{name}: point {index} {points[index]} found no operating point", flush=True)
                 entry["period"] = None
@@ -512,15 +529,16 @@ class Oscillator:
         self.statistics += results
         return results
 
-    def measure(self, points):
+    def measure(self, points, temperature=None):
         """Frequencies at (band, vctrl) or (band, vctrl, supply scale) points, in the order given.
 
         The points run in order of band, control voltage and supply, so that each is sized from the point
-        before, and the supply points of one band and control voltage share a step.
+        before, and the supply points of one band and control voltage share a step. Every point of the call runs
+        at temperature in C, or at the corner's without it.
         """
         points = [(int(point[0]), float(point[1]), float((*point, 1.0)[2])) for point in points]
         ordered = sorted(set(points))
-        results = dict(zip(ordered, self._run_points(ordered)))
+        results = dict(zip(ordered, self._run_points(ordered, temperature=temperature)))
 
         # rerun failed points once at half the step and with gmin stepping, with the other supply points of their
         # bias
@@ -533,17 +551,17 @@ class Oscillator:
                 estimate = entry.get("estimate") or 2 * entry["chunk"] / CHUNK_PERIODS
                 sizes.append((0.5 * entry["step"], CHUNK_PERIODS * estimate))
             print(f"rerunning {len(retry)} oscillator points at half the step", flush=True)
-            for point, entry in zip(retry, self._run_points(retry, sizes)):
+            for point, entry in zip(retry, self._run_points(retry, sizes, temperature=temperature)):
                 if entry["period"] is None:
                     raise SimulationError(f"oscillator point {point} counted no period at half the step either")
                 results[point] = entry
         if not self.checked:
-            self.check_merged(ordered[0], 1 / results[ordered[0]]["period"])
+            self.check_merged(ordered[0], 1 / results[ordered[0]]["period"], temperature)
         return [1 / results[point]["period"] for point in points]
 
-    def check_merged(self, point, frequency):
+    def check_merged(self, point, frequency, temperature=None):
         """Measure a point on the cells as drawn and hold the merged cells' frequency to it."""
-        entry = self._run_points([point], merged=False)[0]
+        entry = self._run_points([point], merged=False, temperature=temperature)[0]
         if entry["period"] is None:
             raise SimulationError(f"oscillator point {point} counted no period on the cells as drawn")
         difference = frequency * entry["period"] - 1
