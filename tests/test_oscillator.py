@@ -3,8 +3,9 @@ import pytest
 
 from blocks import band_overlap, worst_magnitude
 from measure import WaveformError
-from oscillator import (armed_edges, band_lines, counted_period, error_line, failed_operating_points, held_lines,
-                        period_estimate, settling_time)
+from oscillator import (armed_edges, band_lines, check_temperature, counted_period, error_line, failed_operating_points,
+                        held_lines, period_estimate, settling_time)
+from spice_run import Corner, SimulationError
 
 
 def sine(frequency_hz, duration, phase=0.0, points_per_period=60):
@@ -268,3 +269,37 @@ def test_failed_operating_point_is_found_by_point():
                      "oscillator_point 2 6 4E-12 1E-09", "run_complete"])
     assert failed_operating_points(log) == [1]
     assert failed_operating_points(log.replace("could not", "could")) == []
+
+
+def temperature_log(*temperatures):
+    return "\n".join(line for index, temperature in enumerate(temperatures) for line in
+                     ([f"Doing analysis at TEMP = {temperature:.6f} and TNOM = 27.000000"] if temperature is not None else [])
+                     + [f"oscillator_point {index} 6 3.5E-12 1E-09"])
+
+
+def test_points_must_run_at_the_wanted_temperature():
+    print("two points at 0 C, then one of them at 25 C, then one with no analysis line")
+    check_temperature(temperature_log(0.0, 0.0), 0.0)
+    with pytest.raises(SimulationError, match="point 1 ran at 25"):
+        check_temperature(temperature_log(0.0, 25.0), 0.0)
+    with pytest.raises(SimulationError, match="point 0 ran at 0"):
+        check_temperature(temperature_log(0.0, 25.0), 25.0)
+    with pytest.raises(SimulationError, match="no analysis temperature"):
+        check_temperature(temperature_log(0.0, None), 0.0)
+    check_temperature(temperature_log(0.0, None), 0.0, skipped=[1])
+
+
+@pytest.mark.parametrize("lines, expected", [(".temp -40", -40.0), (".TEMP 125\n", 125.0), (".temp 25", 25.0),
+                                             ("", None), (".temp 25\n.temp 0", None), (".temp hot", None)])
+def test_corner_temperature_comes_from_the_header(tmp_path, lines, expected):
+    print(f"header with {lines!r}")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(f".include models.pm\n{lines}\n.param vdd=0.7\n")
+    netlist.write_text("* cells\n")
+    corner = Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                     "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt"})
+    if expected is None:
+        with pytest.raises(SimulationError):
+            corner.temperature
+    else:
+        assert corner.temperature == expected
