@@ -8,6 +8,7 @@ import subprocess
 import numpy as np
 
 import chain_noise
+import control_window
 import duty
 import jitter
 import loop_noise
@@ -149,6 +150,9 @@ def main(corner):
 
     # run the model
     points = loop_parts.model_rows(parameters, corner.directory)
+
+    # hold the codes against supply and temperature
+    control_window.main(corner, parameters, points)
 
     # read the spur at every N
     loop_parts.reference_spur(corner, points, parts["balance_s"])
