@@ -41,7 +41,7 @@ The plan was reviewed before any design work, from the requirements and the plan
      - Half a band step plus one 64-cycle count uses 187.5 MHz of a 225 MHz half-window at tt and leaves 7.6 MHz at the slow end, less than supply pushing alone.
      - breaks lock after calibration
      - One band spans about 2.5 steps, the final choice uses the 256-cycle counts, and drift beyond the window is caught as loss of lock.
-     - The oscillator part of the blocks bench measures the band span and overlap at every corner. The window margin left after calibration at plus and minus 25 C and 5 % supply is not measured yet and is listed in ``signoff/pending`` (window-margin), as is the wider case SR2.
+     - The oscillator part of the blocks bench measures the band span and overlap at every corner. After the model's calibration the blocks bench runs the oscillator again at each N's chosen band with the supply at 0.665 V and 0.735 V and the temperature 25 C either side of the corner's, finds each lock voltage from two points that bracket the target, and prints window_margin_pct, the least window left over the four N and the conditions, with every N and condition in its log. The lock voltage, the margin and the selection have unit tests (``tests/test_measure_window.py``). The wider case SR2 stays open.
    * - DR7
      - 8-fin shared bias diodes give a relative flicker noise near 3e-9 at 1 Hz, 2.8 to 3.7 ps alone and 4.6 ps in total.
      - breaks jitter
@@ -175,8 +175,8 @@ A second review read the specification and the plan, simulated nothing, and gave
    * - SR2
      - Codes found at one temperature are not shown to hold lock over the operating range. Calibrated at -40 C and warmed to 125 C, the band and trim stay, while the band plan moves the ring by far more than the window's margin: at N = 16 the changed plan's band plan selects band 12 at ss_cold and band 9 at ss_hot.
      - breaks lock over temperature
-     - None yet. The window and the bias temperature slope must be sized for -40 to 125 C at fixed codes, or the part must re-band without dropping the link. A bench that calibrates at one temperature extreme and checks lock at the other is not built.
-     - Listed as open in ``signoff/pending`` (case-fixed-code-temperature).
+     - None yet. The window and the bias temperature slope must be sized for -40 to 125 C at fixed codes, or the part must re-band without dropping the link.
+     - At tt the blocks bench calibrates the model at -40 C on oscillator points measured there, holds the codes while the temperature rises and prints drift_hold_c, the rise over which every N's target stays inside the window. Lock itself is not run at the raised temperatures. The case stays open in ``signoff/pending`` (case-fixed-code-temperature).
    * - SR3
      - One bandwidth figure for four N shows both limits only if its worst case is defined. A bench that prints the least bandwidth hides an N above 8 MHz.
      - hides a loop_bandwidth miss

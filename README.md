@@ -74,6 +74,28 @@ The bias start-up run takes no operating point. It starts with every node at 0 V
 
 The start-up run now takes the merged cells, with pll_en's source rising over 100 ps, and it cost 60.1 s of CPU at tt and 114.0 s at ss_cold against 67.6 s and 125.2 s for the run at 09af3fd, each pair run one after the other under the same load.
 
+### Control window after calibration
+
+After the model's calibration the blocks bench runs the oscillator again at each N's chosen band. It takes the supply to 0.665 V and 0.735 V at the corner's temperature, and the temperature 25 °C either side of the corner's at the corner's supply, wherever that stays inside -40 to 125 °C. A supply end that is the corner's own supply is the calibration's own condition, and its lock voltage is the model's. Each other lock voltage comes from two points. The first is at the calibration's lock voltage, and the second a quarter beyond the voltage that the first predicts along the band's tuning at the corner. The band's curvature from its three taps is taken as known, and the line through the two points with that curvature gives the lock voltage. The target must lie between the two points' frequencies, and a condition whose points do not bracket it takes more points, four at most, before the bench fails. window_margin_pct is the smaller distance from the lock voltage to either end of the control window (0.29 to 0.64 of the run's vdd), in percent of the window's width, at the worst N and condition. The log gives every N and condition.
+
+At tt the bench also calibrates at -40 °C. The model's calibration runs on a table whose entries that the logic counts are measured at -40 °C and whose other entries are the tt table scaled by the median ratio of the measured ones. It runs again until it counts no entry that was not measured, so its band is the one the logic picks on the ring at -40 °C. With those codes held, the bench measures the chosen bands' three taps at rising temperatures, each step aimed at the point where the N's target leaves the window as its earlier temperatures predict, until a step lands within 0.5 % of the window of that point. drift_hold_c is the smallest rise from -40 °C over the four N at which the target leaves the window, and 165 if every N holds to 125 °C. Lock itself is not run at the raised temperatures.
+
+The runs below are `signoff sim signoff/txclk.toml blocks` at commit dbbbe89, tt and ss_hot together and ss_cold and ff_cold together with `-j 2`, and ff_hot alone. Neither figure has a row in the specification.
+
+| Corner | window_margin_pct | Worst N and condition | Oscillator points | CPU time of the part |
+|---|---|---|---|---|
+| tt | 33.84 % | N = 12, 0.700 V, 50 °C | 33 | 91.8 s |
+| ss_hot | 31.59 % | N = 12, 0.735 V, 125 °C | 17 | 48.9 s |
+| ss_cold | 31.84 % | N = 12, 0.735 V, -40 °C | 17 | 57.8 s |
+| ff_cold | 27.17 % | N = 14, 0.665 V, -40 °C | 17 | 62.4 s |
+| ff_hot | 26.87 % | N = 12, 0.735 V, 100 °C | 17 | 53.5 s |
+
+Each count includes the one point that the oscillator checks on the cells as drawn. The window part costs 49 to 62 s of CPU time at ss_hot, ss_cold, ff_cold and ff_hot. At tt it has twice the conditions and costs 92 s, and 182 s with the drift part (window_cpu_s). The whole blocks bench took 624 s at tt in this run. The margin after calibration, before any drift, is 39.9 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 22 to 53 mV (28 to 31 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 6 mV. The window itself moves with vdd, and at ss_hot, ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt and ff_hot the temperature step is.
+
+At tt the calibration at -40 °C picks bands 6, 8, 11 and 13 for N = 12 to 18, two or three bands above the 4, 6, 8 and 10 that it picks at 25 °C. With those codes held the target leaves the window at 67.5 °C at N = 12, 76.4 °C at N = 16, 81.4 °C at N = 14 and 91.7 °C at N = 18, so drift_hold_c is 107.5. The drift part took 36 oscillator points and 90.2 s of CPU time. Two check points were run by hand afterwards on the same tt netlists. Band 6 at the window's low end and 67.5 °C ran at 3.0003 GHz against the 3.0 GHz target, and band 4 at 0.2859 V and 50 °C, the worst condition of the window margin at tt, at 3.0001 GHz.
+
+The logic does not watch vctrl. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time (lock_time_us), and nothing happens while lock holds. Codes found at -40 °C therefore keep the target inside the verified window only up to about 67 °C, and beyond it the loop is not verified whether or not it holds lock. This is case SR2 of the design review, which stays open in `signoff/pending`.
+
 ### Detector and pump bench
 
 The pump bench reads the reset overlap, the pulse widths and the time on of each pump branch from the cycle of its dead-zone sweep that lies nearest balance, at the middle tap and trim 0. A pulse width is the time that the branch's switch input (upb for UP, dn for DN) spends past half swing. A branch is fully on when its switch current stays within 10 % of the current that its idle switch carries at rest for at least 10 ps, and up_on_ps and dn_on_ps give that time. Each branch overshoots to about twice its rest current as it switches on, so a pulse that only reaches the rest current is not yet on. Without the delay stage the detector held both branches on at every corner, but with only 0.5 ps to spare at ss_cold with doubled wire loads (UP on for 10.5 ps, pump bench at commit 622df4b with its waves read again in the 10 % band). The stage is therefore sized for close to the least delay that two inverters give, 10 to 15 ps at ss_cold, and larger inverters took off less than 1 ps more in sizing runs of the dead-zone sweep alone.
