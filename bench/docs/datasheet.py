@@ -445,7 +445,7 @@ class Datasheet:
                  "",
                  "The logic does not watch vctrl. Beyond the window the loop is not verified, and it may still hold "
                  "lock there. With auto_recal set, a loss of lock or a lost reference while locked starts a new "
-                 "calibration, which interrupts the output clock for about one lock time. auto_recal does nothing "
+                 "calibration, which leaves the loop out of lock for about one lock time. auto_recal does nothing "
                  "while lock holds, so if the temperature can move by more than drift_hold_c after the start, you "
                  "start a new calibration yourself (CTRL start) before it has."]
         return text

@@ -119,7 +119,7 @@ The bring-up code in `sw/` runs this sequence against the model (`make bringup`)
 
 Calibration sets the band and trim once, at the supply and temperature of the start, and the loop then tracks with those codes. The blocks bench gives two figures for the drift that the codes can take. window_margin_pct is the part of the control window (0.29 to 0.64 of vdd) left between the lock voltage and the nearer window end, at the worst N, with the supply at 0.665 V and 0.735 V and the temperature 25 °C either side of the calibration's. drift_hold_c is the temperature rise over which every N's target stays inside the window after a calibration at -40 °C at tt. Neither figure has a row in the specification, so the recorded run does not hold them, and the README gives their values.
 
-The logic does not watch vctrl. Beyond the window the loop is not verified, and it may still hold lock there. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which interrupts the output clock for about one lock time. auto_recal does nothing while lock holds, so if the temperature can move by more than drift_hold_c after the start, you start a new calibration yourself (CTRL start) before it has.
+The logic does not watch vctrl. Beyond the window the loop is not verified, and it may still hold lock there. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time. auto_recal does nothing while lock holds, so if the temperature can move by more than drift_hold_c after the start, you start a new calibration yourself (CTRL start) before it has.
 
 ## Operating conditions
 
