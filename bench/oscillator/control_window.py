@@ -31,7 +31,7 @@ CALIBRATION_ROUNDS = 6
 
 # Each N's next temperature is its crossing, extrapolated linearly from its last two samples or interpolated
 # between the two that bracket it, until a sample lies within half a percent of the window of the crossing.
-# At about 0.4 % of the window per degree at tt that is a degree or two.
+# At about 0.4 % of the window per degree at tt that is about a degree.
 REFINE_MARGIN = 0.5
 REFINE_ROUNDS = 3
 
