@@ -72,6 +72,7 @@ def test_conditions_stay_inside_the_range():
 
 
 def test_window_margin_of_a_drifting_ring(tmp_path, capsys):
+    print("window part on a ring with known supply and temperature slopes at tt")
     parameters = json.loads((CASES / "tt.json").read_text())
     ring = DriftingRing(parameters, 25.0)
     points = lock_points(ring)
@@ -99,6 +100,7 @@ def test_window_margin_fails_when_the_ring_stops_tuning(tmp_path):
 
 
 def test_drift_hold_of_a_warming_ring(binary, tmp_path, monkeypatch, capsys):
+    print("drift part on a ring 0.15 % faster a degree, against the whole cold table")
     monkeypatch.setattr(run_model, "prebuilt", lambda: binary)
     parameters = json.loads((CASES / "tt.json").read_text())
     ring = DriftingRing(parameters, 25.0)
@@ -123,6 +125,7 @@ def test_drift_hold_of_a_warming_ring(binary, tmp_path, monkeypatch, capsys):
 
 
 def test_drift_hold_of_a_steady_ring_is_the_whole_range(binary, tmp_path, monkeypatch, capsys):
+    print("drift part on a ring that does not move with temperature")
     monkeypatch.setattr(run_model, "prebuilt", lambda: binary)
     parameters = json.loads((CASES / "tt.json").read_text())
     ring = DriftingRing(parameters, 25.0, per_degree=0.0)

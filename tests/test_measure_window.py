@@ -15,11 +15,13 @@ def band(vctrl):
 
 
 def test_known_line_gives_its_crossing():
+    print("a line from 3.0 to 3.2 GHz over 0.30 to 0.40 V, in both orders")
     assert control_voltage([0.30, 0.40], [3.0e9, 3.2e9], 3.05e9) == pytest.approx(0.325, abs=1e-9)
     assert control_voltage([0.40, 0.30], [3.2e9, 3.0e9], 3.15e9) == pytest.approx(0.375, abs=1e-9)
 
 
 def test_known_curvature_gives_the_quadratic_crossing():
+    print("a quadratic band solved with and without its curvature")
     answer = 0.37
     points = [0.33, 0.41]
     found = control_voltage(points, [band(v) for v in points], band(answer), CURVATURE)
@@ -36,6 +38,7 @@ def test_doubled_gain_halves_the_step():
 
 @pytest.mark.parametrize("target", [2.99e9, 3.21e9])
 def test_target_outside_the_points_fails(target):
+    print(f"target {target / 1e9:.2f} GHz outside 3.0 to 3.2 GHz")
     with pytest.raises(WindowMeasureError, match="outside"):
         control_voltage([0.30, 0.40], [3.0e9, 3.2e9], target)
 
@@ -45,6 +48,7 @@ def test_target_outside_the_points_fails(target):
     ([0.30, 0.40], [3.0e9, math.inf], 3.1e9), ([0.30, 0.30], [3.0e9, 3.2e9], 3.1e9), ([0.30, 0.40], [3.2e9, 3.0e9], 3.1e9),
     ([0.30, 0.40], [3.0e9, 3.2e9], "fast"), (None, [3.0e9, 3.2e9], 3.1e9), ([0.30, 0.40], [3.0e9, 3.2e9], math.nan)])
 def test_garbled_points_fail(vctrls, frequencies, target):
+    print(f"points {vctrls} V, {frequencies} Hz, target {target}")
     with pytest.raises(WindowMeasureError):
         control_voltage(vctrls, frequencies, target)
 
@@ -73,6 +77,7 @@ def test_window_margin_of_known_points():
 
 
 def test_least_window_margin_in_either_order():
+    print("two margins in both orders, then one of them negative")
     assert least_window_margin({(12, "0 C"): 31.0, (18, "50 C"): 12.5}) == ((18, "50 C"), 12.5)
     assert least_window_margin({(18, "50 C"): 12.5, (12, "0 C"): 31.0}) == ((18, "50 C"), 12.5)
     assert least_window_margin({16: -4.0, 14: 2.0}) == (16, -4.0)
@@ -86,6 +91,7 @@ def test_garbled_margins_fail(margins):
 
 
 def test_hold_temperature_interpolates_the_first_crossing():
+    print("margins crossing once, twice and never")
     assert hold_temperature([-40, 25, 125], [40.0, 20.0, -30.0]) == pytest.approx(65.0)
     assert hold_temperature([-40, 25, 75, 125], [40.0, -10.0, 20.0, -30.0]) == pytest.approx(12.0)
     assert hold_temperature([-40, 25, 125], [40.0, 20.0, 5.0]) is None
