@@ -80,19 +80,19 @@ After the model's calibration the blocks bench runs the oscillator again at each
 
 At tt the bench also calibrates at -40 °C. The model's calibration runs on a table whose entries that the logic counts are measured at -40 °C and whose other entries are the tt table scaled by the median ratio of the measured ones. It runs again until it counts no entry that was not measured, so its band is the one the logic picks on the ring at -40 °C. With those codes held, the bench measures the chosen bands' three taps at rising temperatures, each step aimed at the point where the N's target leaves the window as its earlier temperatures predict, until a step lands within 0.5 % of the window of that point. drift_hold_c is the smallest rise from -40 °C over the four N at which the target leaves the window, and 165 if every N holds to 125 °C. Lock itself is not run at the raised temperatures.
 
-The runs below are `signoff sim signoff/txclk.toml blocks` at commit 8d9bd77, tt and ss_hot together and ss_cold and ff_cold together with `-j 2`, and ff_hot alone, on a machine shared with other runs. Neither figure has a row in the specification.
+The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification.
 
 | Corner | window_margin_pct | Worst N and condition | Oscillator points | CPU time of the part |
 |---|---|---|---|---|
-| tt | 33.84 % | N = 12, 0.700 V, 50 °C | 33 | 103.4 s |
-| ss_hot | 31.59 % | N = 12, 0.735 V, 125 °C | 17 | 48.0 s |
-| ss_cold | 31.84 % | N = 12, 0.735 V, -40 °C | 17 | 54.3 s |
-| ff_cold | 27.17 % | N = 14, 0.665 V, -40 °C | 17 | 60.8 s |
-| ff_hot | 26.87 % | N = 12, 0.735 V, 100 °C | 17 | 45.4 s |
+| tt | 33.84 % | N = 12, 0.700 V, 50 °C | 33 | 97.0 s |
+| ss_hot | 31.59 % | N = 12, 0.735 V, 125 °C | 17 | 43.0 s |
+| ss_cold | 31.84 % | N = 12, 0.735 V, -40 °C | 17 | 57.2 s |
+| ff_cold | 27.17 % | N = 14, 0.665 V, -40 °C | 17 | 64.8 s |
+| ff_hot | 26.87 % | N = 12, 0.735 V, 100 °C | 17 | 41.0 s |
 
-Each count includes the one point that the oscillator checks on the cells as drawn. The window part costs 45 to 61 s of CPU time at ss_hot, ss_cold, ff_cold and ff_hot. At tt it has twice the conditions and costs 103 s, and 213 s with the drift part (window_cpu_s). The whole blocks bench took 424 to 728 s (cpu_s), 728 s at tt. An earlier run of the same bench code at the five corners gave every figure the same, with 182 s for both parts at tt. The margin after calibration, before any drift, is 39.9 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 22 to 53 mV (28 to 31 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 6 mV. The window itself moves with vdd, and at ss_hot, ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt and ff_hot the temperature step is.
+Each count includes the one point that the oscillator checks on the cells as drawn. The window part costs 41 to 65 s of CPU time at ss_hot, ss_cold, ff_cold and ff_hot. At tt it has twice the conditions and costs 97 s, and 191 s with the drift part (window_cpu_s). The whole blocks bench took 483 to 670 s (cpu_s) at tt, ss_hot, ss_cold and ff_cold, 661 s at tt. Two earlier runs of the same part's code at the five corners, before the detector's reset delay stage, gave every figure of the part the same, with 182 and 213 s for both parts at tt. The margin after calibration, before any drift, is 39.9 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 22 to 53 mV (28 to 31 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 6 mV. The window itself moves with vdd, and at ss_hot, ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt and ff_hot the temperature step is.
 
-At tt the calibration at -40 °C picks bands 6, 8, 11 and 13 for N = 12 to 18, two or three bands above the 4, 6, 8 and 10 that it picks at 25 °C. With those codes held the target leaves the window at 67.5 °C at N = 12, 76.4 °C at N = 16, 81.4 °C at N = 14 and 91.7 °C at N = 18, so drift_hold_c is 107.5. The drift part took 36 oscillator points and 109.4 s of CPU time. Two check points were run by hand afterwards on the same tt netlists. Band 6 at the window's low end and 67.5 °C ran at 3.0003 GHz against the 3.0 GHz target, and band 4 at 0.2859 V and 50 °C, the worst condition of the window margin at tt, at 3.0001 GHz.
+At tt the calibration at -40 °C picks bands 6, 8, 11 and 13 for N = 12 to 18, two or three bands above the 4, 6, 8 and 10 that it picks at 25 °C. With those codes held the target leaves the window at 67.5 °C at N = 12, 76.4 °C at N = 16, 81.4 °C at N = 14 and 91.7 °C at N = 18, so drift_hold_c is 107.5. The drift part took 36 oscillator points and 93.5 s of CPU time. Two check points were run by hand afterwards on the same tt netlists. Band 6 at the window's low end and 67.5 °C ran at 3.0003 GHz against the 3.0 GHz target, and band 4 at 0.2859 V and 50 °C, the worst condition of the window margin at tt, at 3.0001 GHz.
 
 The logic does not watch vctrl. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time (lock_time_us), and nothing happens while lock holds. Codes found at -40 °C therefore keep the target inside the verified window only up to about 67 °C, and beyond it the loop is not verified whether or not it holds lock. This is case SR2 of the design review, which stays open in `signoff/pending`.
 
