@@ -80,7 +80,7 @@ After the model's calibration the blocks bench runs the oscillator again at each
 
 At tt the bench also calibrates at -40 °C. The model's calibration runs on a table whose entries that the logic counts are measured at -40 °C and whose other entries are the tt table scaled by the median ratio of the measured ones. It runs again until it counts no entry that was not measured, so its band is the one the logic picks on the ring at -40 °C. With those codes held, the bench measures the chosen bands' three taps at rising temperatures, each step aimed at the point where the N's target leaves the window as its earlier temperatures predict, until a step lands within 0.5 % of the window of that point. drift_hold_c is the smallest rise from -40 °C over the four N at which the target leaves the window, and 165 if every N holds to 125 °C. Lock itself is not run at the raised temperatures.
 
-The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification.
+The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, made before it was rebased onto 6b37872 (as 389b6d0), whose start-up run from a supply ramp does not enter this part, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification.
 
 | Corner | window_margin_pct | Worst N and condition | Oscillator points | CPU time of the part |
 |---|---|---|---|---|
