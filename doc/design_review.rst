@@ -182,3 +182,28 @@ A second review read the specification and the plan, simulated nothing, and gave
      - hides a loop_bandwidth miss
      - loop_bw_mhz and phase_margin_deg print the value with the least margin to either limit over the four N, and every N is logged. The same rule is written down for duty_pct, which is not built yet.
      - Unit tests of the selection with one value too low and one too high in both orders (``tests/test_measure_loop.py``), and the blocks bench's log of all four N.
+
+Review of the built design
+--------------------------
+
+A review of the built design at commit 63f44c5 ran a clean clone's CI and read the cells and benches. Each design fault that it found is entered here with its case, fix and cover. Its bench repairs (no store of results, the start-up run from a supply ramp, the settling run's step) are described in the README and in ``doc/failures/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RB1
+     - The specification's detector carries a delay in its reset path against dead zone, and the detector had none: the AND drove the reset driver directly. The overlap then ends while each pump branch is still settling from a switch-on overshoot of about twice its current, so the charge gain near balance is 1.09 to 1.17 times Icp, and at ss_cold with doubled wire loads the UP branch stays within 10 % of its rest current for only 10.5 ps.
+     - thins the pump gain's margin near lock
+     - Two inverters between the AND and the reset driver, sized for close to the least delay that two inverters give, because the path without them already held 10 ps within 10 % by 0.5 ps. Both branches then stay within 10 % for 20 to 55 ps at every corner at wire_scale 1 and 2, and the charge gain near balance is 0.98 to 1.07 times Icp.
+     - The pump bench prints up_pulse_ps, dn_pulse_ps, up_on_ps and dn_on_ps beside dead_zone_ps at every corner, with tests in ``tests/test_measure_pump.py`` and ``tests/test_pump_pulses.py``.
+   * - RB3
+     - The window margin that DR6 asks for after calibration, at ±25 C and at both supply ends, was not measured, and no bench showed whether codes calibrated at one temperature extreme hold at the other (SR2).
+     - hides a loss of lock after calibration
+     - The blocks bench prints window_margin_pct at every corner (26.9 to 33.8 % of the window left at the worst N and condition) and drift_hold_c at tt (107.5 C of the 165 C range for codes calibrated at -40 C). The drift case stays open as SR2.
+     - The blocks bench at every corner, with tests in ``tests/test_measure_window.py`` and ``tests/test_control_window.py``.
