@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import WaveformError, load_columns, rising_edges
-from measure_divider import PeriodCounts, chain_delays, period_counts, wrong_periods
+from measure_divider import PeriodCounts, cause_edges, chain_delays, period_counts, wrong_periods
 
 PERIOD = 150e-12
 DELAY = 118e-12
@@ -22,7 +22,7 @@ def divided(divide, release_clock=20, first_clocks=2, count=200):
 def judge(output, release, divide, reset=0.0, periods=4, stop=None):
     clocks = clock_edges()
     stop = clocks[-1] if stop is None else stop
-    counts = period_counts(clocks, output, reset, release, stop)
+    counts = period_counts([clocks], output, reset, release, stop)
     return counts, wrong_periods(counts, divide, periods, 8)
 
 
@@ -166,7 +166,53 @@ def test_window_out_of_order_fails():
 def test_window_without_clock_fails():
     output, release = divided(12)
     with pytest.raises(WaveformError):
-        period_counts(np.array([]), output, 0.0, release, 30e-9)
+        period_counts([np.array([])], output, 0.0, release, 30e-9)
+
+
+def test_window_without_stages_fails():
+    output, release = divided(12)
+    with pytest.raises(WaveformError):
+        period_counts([], output, 0.0, release, 30e-9)
+
+
+def half_rate_chain(divide, late_first=0.0, skip_first=0):
+    """Clock, buffer and half-rate edges, and divider output edges 2 ps short of a clock period behind them."""
+    clocks = clock_edges()
+    buffer = clocks + 40e-12
+    half = buffer[::2] + 30e-12
+    output = half[11 + skip_first::divide // 2] + (PERIOD - 72e-12)
+    output[0] += late_first
+    return [clocks, buffer, half], output, clocks[20] + 0.3 * PERIOD
+
+
+def test_late_first_edge_through_the_chain_counts_right():
+    print("first edge 12 ps late, chain delay 2 ps short of a clock period")
+    stages, output, release = half_rate_chain(14, late_first=12e-12)
+    counts = period_counts(stages, output, 0.0, release, stages[0][-1])
+    assert counts.periods[:4] == [14] * 4
+    assert wrong_periods(counts, 14, 4, 8) == 0
+    assert period_counts(stages[:1], output, 0.0, release, stages[0][-1]).periods[:2] == [13, 14]
+
+
+def test_first_edge_a_half_period_late_is_wrong():
+    print("first edge from the next half-rate edge")
+    stages, output, release = half_rate_chain(14)
+    skipped = np.concatenate([half_rate_chain(14, skip_first=1)[1][:1], output[1:]])
+    counts = period_counts(stages, skipped, 0.0, release, stages[0][-1])
+    assert counts.periods[:2] == [12, 14]
+    assert wrong_periods(counts, 14, 4, 8) == 1
+
+
+def test_causes_are_clock_edges():
+    stages, output, _ = half_rate_chain(16, late_first=30e-12)
+    causes = cause_edges(stages, output)
+    assert np.all(np.isin(causes, stages[0]))
+    assert np.diff(causes) == pytest.approx(np.full(causes.size - 1, 16 * PERIOD))
+
+
+def test_causes_need_stages():
+    with pytest.raises(WaveformError):
+        cause_edges([], [1e-9])
 
 
 def test_delay_traced_through_each_stage():
@@ -216,7 +262,7 @@ def test_counts_from_a_written_waveform(tmp_path):
     time, waves = load_columns(path, ["divp", "divn", "fb"])
     clocks = rising_edges(time, waves["divp"] - waves["divn"], 0.0)
     edges = rising_edges(time, waves["fb"], 0.35)
-    counts = period_counts(clocks, edges, 0.0, release, time[-1])
+    counts = period_counts([clocks], edges, 0.0, release, time[-1])
     assert counts.first_edge == 1 and counts.periods[:4] == [14] * 4
     assert wrong_periods(counts, 14, 4, 8) == 0
 

@@ -97,18 +97,22 @@ def divider_errors(corner, clock_hz, count=len(DIVIDES)):
     output = measure.rising_edges(time, waves["fb"], threshold)
 
     # count each N and trace its edges
+    # Take the delay from the edges after the first, because a release just before a half edge leaves a0 part
+    # charged and makes the first edge late by up to a few tens of ps.
+    stages = [clock, divclk, half]
     errors = {}
     traced = []
     for window in windows:
         divide = window["divide"]
-        counts = measure_divider.period_counts(clock, output, window["reset"], window["release"], window["stop"])
+        counts = measure_divider.period_counts(stages, output, window["reset"], window["release"], window["stop"])
         errors[divide] = measure_divider.wrong_periods(counts, divide, PERIODS, FIRST_EDGE_CLOCKS)
         inside = output[(output > window["release"]) & (output <= window["stop"])]
         delay_text = "no delay from a wrong count"
         if errors[divide] == 0:
-            delays = measure_divider.chain_delays([clock, divclk, half], inside)
-            traced.append(delays)
-            delay_text = f"delay {np.mean(delays) * 1e12:.1f} ps"
+            delays = measure_divider.chain_delays(stages, inside)
+            traced.append(delays[1:])
+            delay_text = (f"delay {np.mean(delays[1:]) * 1e12:.1f} ps, first edge "
+                          f"{(delays[0] - np.mean(delays[1:])) * 1e12:+.1f} ps from it")
         print(f"N {divide}: {errors[divide]} wrong, periods of {counts.periods[:PERIODS]} clocks, first edge "
               f"{counts.first_edge} clocks after the release, {counts.in_reset} edges in reset, {delay_text}",
               flush=True)

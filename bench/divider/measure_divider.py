@@ -28,15 +28,22 @@ def clocks_between(clock_edges, start, stop):
     return int(np.searchsorted(clock_edges, stop, side="right") - np.searchsorted(clock_edges, start, side="right"))
 
 
-def period_counts(clock_edges, output_edges, reset, release, stop):
+def period_counts(stage_edges, output_edges, reset, release, stop):
     """Clock counts of the divider output around one reset.
 
-    in_reset is the number of rising output edges from reset to release, first_edge the number of clock edges
-    from the release to the first rising output edge (None when the output never rose), periods the clock edges
-    in each output period up to stop, and span the clock edges from the release to stop. A period runs from one rising output edge to the next, so the first period
-    after the release is the first one listed.
+    stage_edges lists the rising edges of each node of the chain from its input clock onwards, as chain_delays
+    takes them. in_reset is the number of rising output edges from reset to release, first_edge the number of
+    clock edges from the release to the first rising output edge (None when the output never rose), periods the
+    clock edges in each output period up to stop, and span the clock edges from the release to stop. A period
+    runs from one rising output edge to the next, so the first period after the release is the first one listed.
+
+    Each period is counted between the clock edges that caused its two output edges, traced back through every
+    stage. Counting between the output edges themselves would read an edge that is late by a few ps as a period
+    one clock short whenever the chain delay lies just under a whole number of clock periods.
     """
-    clock_edges = edge_array(clock_edges, "clock")
+    if not stage_edges:
+        raise WaveformError("no clock edges to count")
+    clock_edges = edge_array(stage_edges[0], "clock")
     output_edges = edge_array(output_edges, "output")
     if not reset <= release < stop:
         raise WaveformError(f"reset {reset:g} s, release {release:g} s and stop {stop:g} s are out of order")
@@ -48,7 +55,8 @@ def period_counts(clock_edges, output_edges, reset, release, stop):
     span = clocks_between(clock_edges, release, stop)
     if after.size == 0:
         return PeriodCounts(in_reset, None, [], span)
-    counts = [clocks_between(clock_edges, start, end) for start, end in zip(after[:-1], after[1:])]
+    causes = cause_edges(stage_edges, after)
+    counts = [clocks_between(clock_edges, start, end) for start, end in zip(causes[:-1], causes[1:])]
     return PeriodCounts(in_reset, clocks_between(clock_edges, release, after[0]), counts, span)
 
 
@@ -78,8 +86,8 @@ def wrong_periods(counts, divide, periods, first_edge_limit):
     return counts.in_reset + int(late) + periods - exact
 
 
-def chain_delays(stage_edges, output_edges):
-    """Delay of each output edge from the chain input edge that caused it.
+def cause_edges(stage_edges, output_edges):
+    """The chain input edge that caused each output edge.
 
     stage_edges lists the rising edges of each node from the chain input onwards. Each output edge is traced
     back to the latest earlier edge on the node before it, node by node, so every stage must switch within one
@@ -89,7 +97,7 @@ def chain_delays(stage_edges, output_edges):
     output_edges = edge_array(output_edges, "output")
     if not stages or output_edges.size == 0:
         raise WaveformError("no stage or no output edge to trace")
-    delays = []
+    causes = []
     for edge in output_edges:
         cause = edge
         for index, edges in reversed(list(enumerate(stages))):
@@ -97,5 +105,10 @@ def chain_delays(stage_edges, output_edges):
             if position < 0:
                 raise WaveformError(f"output edge at {edge:g} s has no earlier edge on stage {index}")
             cause = edges[position]
-        delays.append(edge - cause)
-    return np.array(delays)
+        causes.append(cause)
+    return np.array(causes)
+
+
+def chain_delays(stage_edges, output_edges):
+    """Delay of each output edge from the chain input edge that caused it, traced as cause_edges does."""
+    return edge_array(output_edges, "output") - cause_edges(stage_edges, output_edges)
