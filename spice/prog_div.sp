@@ -6,8 +6,24 @@
 Nsel_p n_sel1b n_sel1 vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static select, smallest device
 Nsel_n n_sel1b n_sel1 vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static select, smallest device
 
+* retime the release to clk
+* Pass rst through a flop on clk, so that the count sees its fall just after a rising clk edge and a0 always
+* gets a full low half period to charge. An asynchronous release late in that half period left a0 part charged
+* and made the first out edge late. out stays gated by rst itself, so it is held low as soon as rst rises.
+Nrs_p1 ar_up rst vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins charge ar fast, which narrows the window a late release can catch
+Nrs_p2 ar clk ar_up vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins charge ar fast, which narrows the window a late release can catch
+Nrs_n1 ar rst vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ single nmos, one fin
+Nrs_p3 br clk vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ precharge has a full clk half period, one fin
+Nrs_n2 br ar br_dn vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins discharge br before the output stage can glitch
+Nrs_n3 br_dn clk vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins discharge br before the output stage can glitch
+Nrs_p4 rstb_sync br vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives one inverter, one fin
+Nrs_n4 rstb_sync br rstb_sync_dn vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ kept weaker than the br pull-down to limit the glitch
+Nrs_n5 rstb_sync_dn clk vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ kept weaker than the br pull-down to limit the glitch
+Nrs_p5 rst_sync rstb_sync vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ rises in reset, which has many cycles to act, one fin
+Nrs_n6 rst_sync rstb_sync vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ falls within the clk high half period into three fins of gate, one fin
+
 * select feedback taps into flop 0
-* The input stage gives a0 = not(rst + q2 n_sel1b + q3 (n_sel1 + n_sel0) + q4 n_sel1 n_sel0). The true q3 is taken from a4, the input latch of flop 4, which holds it at every rising clk edge and saves an inverter.
+* The input stage gives a0 = not(rst_sync + q2 n_sel1b + q3 (n_sel1 + n_sel0) + q4 n_sel1 n_sel0). The true q3 is taken from a4, the input latch of flop 4, which holds it at every rising clk edge and saves an inverter.
 Nf0_pu1 a0_up1 q4 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins per device keep the six-high stack under one clk half period at ss
 Nf0_pu2 a0_up1 n_sel1 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static bypass, matched to its tap device
 Nf0_pu3 a0_up1 n_sel0 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static bypass, matched to its tap device
@@ -16,9 +32,9 @@ Nf0_pu5 a0_ups n_sel1 a0_up1 vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agaus
 Nf0_pu6 a0_up2 n_sel0 a0_ups vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static bypass, matched to its tap device
 Nf0_pu7 a0_up3 q2 a0_up2 vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins per device keep the six-high stack under one clk half period at ss
 Nf0_pu8 a0_up3 n_sel1b a0_up2 vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static bypass, matched to its tap device
-Nf0_pu9 a0_up4 rst a0_up3 vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins per device keep the six-high stack under one clk half period at ss
+Nf0_pu9 a0_up4 rst_sync a0_up3 vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins per device keep the six-high stack under one clk half period at ss
 Nf0_pu10 a0 clk a0_up4 vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins per device keep the six-high stack under one clk half period at ss
-Nf0_pd1 a0 rst vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ reset has many cycles to act, one fin
+Nf0_pd1 a0 rst_sync vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ reset has many cycles to act, one fin
 Nf0_pd2 a0 q2 a0_dn1 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one fin discharges a0 well inside a clk cycle
 Nf0_pd3 a0_dn1 n_sel1b vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static enable, matched to its tap device
 Nf0_pd4 a0 a4 a0_dn2 vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one fin discharges a0 well inside a clk cycle
@@ -89,6 +105,13 @@ Nout_n1 out a1 vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_si
 Nout_n2 out rst vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ holds out low in reset only, one fin
 
 * add wire loads
+Cw_ar_up ar_up vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
+Cw_ar ar vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
+Cw_br br vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
+Cw_br_dn br_dn vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
+Cw_rstb_sync rstb_sync vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
+Cw_rstb_sync_dn rstb_sync_dn vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
+Cw_rst_sync rst_sync vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
 Cw_n_sel1b n_sel1b vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
 Cw_a0_up1 a0_up1 vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
 Cw_a0_up2 a0_up2 vss {wire_local*wire_scale*cap_scale} $ local wire of one cell
