@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import WaveformError, load_columns, rising_edges
-from measure_divider import PeriodCounts, cause_edges, chain_delays, period_counts, wrong_periods
+from measure_divider import (PeriodCounts, cause_edges, chain_delays, first_edge_lateness, latest_first_edge,
+                             period_counts, wrong_periods)
 
 PERIOD = 150e-12
 DELAY = 118e-12
@@ -241,6 +242,49 @@ def test_delay_of_an_edge_before_any_input_fails():
 def test_delay_needs_an_output_edge():
     with pytest.raises(WaveformError):
         chain_delays([clock_edges()], [])
+
+
+def test_first_edge_lateness_is_read_against_the_steady_delay():
+    print("first edge 12 ps late, chain delay 2 ps short of a clock period")
+    stages, output, _ = half_rate_chain(14, late_first=12e-12)
+    assert first_edge_lateness(stages, output[:4]) == pytest.approx(12e-12, abs=0.01e-12)
+
+
+def test_early_first_edge_reads_negative():
+    stages, output, _ = half_rate_chain(16, late_first=-5e-12)
+    assert first_edge_lateness(stages, output[:3]) == pytest.approx(-5e-12, abs=0.01e-12)
+
+
+def test_late_second_edge_is_not_taken_for_the_first():
+    print("second edge 20 ps late")
+    stages, output, _ = half_rate_chain(14)
+    output[1] += 20e-12
+    assert first_edge_lateness(stages, output[:3]) == pytest.approx(-10e-12, abs=0.01e-12)
+
+
+def test_first_edge_lateness_needs_two_edges():
+    print("one edge after the release")
+    stages, output, _ = half_rate_chain(14)
+    with pytest.raises(WaveformError):
+        first_edge_lateness(stages, output[:1])
+    with pytest.raises(WaveformError):
+        first_edge_lateness(stages, [])
+
+
+def test_latest_first_edge_in_either_order():
+    print("worst first edge picked in both orders")
+    latenesses = {"N 14 released at 0.25 clocks": 3.5e-12, "N 16 released at 0.50 clocks": -0.2e-12,
+                  "N 12 released at 0.00 clocks": 1.0e-12}
+    assert latest_first_edge(latenesses) == ("N 14 released at 0.25 clocks", pytest.approx(3.5e-12))
+    reversed_order = dict(reversed(list(latenesses.items())))
+    assert latest_first_edge(reversed_order) == ("N 14 released at 0.25 clocks", pytest.approx(3.5e-12))
+
+
+def test_latest_first_edge_needs_finite_values():
+    with pytest.raises(WaveformError):
+        latest_first_edge({})
+    with pytest.raises(WaveformError):
+        latest_first_edge({"N 12 released at 0.00 clocks": float("nan"), "N 14 released at 0.25 clocks": 1e-12})
 
 
 def write_waves(path, time, columns):

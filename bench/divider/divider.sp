@@ -1,7 +1,6 @@
 * divider chain bench
 
-.param period=150p vtail_level=0.38 vbp_level=0.29 logic_edge=20p select_delay=50p
-.param release12=4n start14=10n release14=12n start16=20n release16=22n start18=30n release18=32n
+.param period=150p vtail_level=0.38 vbp_level=0.29
 
 Vdd vdd 0 {vdd}
 
@@ -32,16 +31,9 @@ Xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
 Clogic fb 0 1f
 
 * sequencer outputs through a logic cell's impedance
-Vdiv_rst_src div_rst_src 0 pwl(0 {vdd} {release12} {vdd} {release12+logic_edge} 0
-+ {start14} 0 {start14+logic_edge} {vdd} {release14} {vdd} {release14+logic_edge} 0
-+ {start16} 0 {start16+logic_edge} {vdd} {release16} {vdd} {release16+logic_edge} 0
-+ {start18} 0 {start18+logic_edge} {vdd} {release18} {vdd} {release18+logic_edge} 0)
+* The bench writes the pwl sources of div_rst_src, n_sel0_src and n_sel1_src for its windows.
 Rdiv_rst div_rst_src div_rst 1k
-Vn_sel0_src n_sel0_src 0 pwl(0 0 {start14+select_delay} 0 {start14+select_delay+logic_edge} {vdd}
-+ {start16+select_delay} {vdd} {start16+select_delay+logic_edge} 0
-+ {start18+select_delay} 0 {start18+select_delay+logic_edge} {vdd})
 Rn_sel0 n_sel0_src n_sel0 1k
-Vn_sel1_src n_sel1_src 0 pwl(0 0 {start16+select_delay} 0 {start16+select_delay+logic_edge} {vdd})
 Rn_sel1 n_sel1_src n_sel1 1k
 Vref_src ref_src 0 0
 Rref ref_src ref 1k

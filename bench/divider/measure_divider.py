@@ -112,3 +112,27 @@ def cause_edges(stage_edges, output_edges):
 def chain_delays(stage_edges, output_edges):
     """Delay of each output edge from the chain input edge that caused it, traced as cause_edges does."""
     return edge_array(output_edges, "output") - cause_edges(stage_edges, output_edges)
+
+
+def first_edge_lateness(stage_edges, output_edges):
+    """Lateness of the first output edge after a release against the steady chain delay.
+
+    output_edges are the rising output edges after one release. The delay of the first, traced as chain_delays
+    does, is taken against the mean delay of the others, so at least two edges are needed.
+    """
+    output_edges = edge_array(output_edges, "output")
+    if output_edges.size < 2:
+        raise WaveformError(f"{output_edges.size} output edges after the release, too few to judge the first one")
+    delays = chain_delays(stage_edges, output_edges)
+    return float(delays[0] - np.mean(delays[1:]))
+
+
+def latest_first_edge(latenesses):
+    """The release with the latest first edge, from {release: lateness in s}, as (release, lateness)."""
+    if not latenesses:
+        raise WaveformError("no first edge to judge")
+    for release, lateness in latenesses.items():
+        if not np.isfinite(lateness):
+            raise WaveformError(f"first edge lateness {lateness} at {release} is not finite")
+    worst = max(latenesses, key=latenesses.get)
+    return worst, float(latenesses[worst])

@@ -74,7 +74,7 @@ def model_parameters(corner):
     """The model's parameters from this corner's transistors, all but the oscillator table."""
     parts = loop_parts.detector_parts(corner)
     taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
-    _, delay = divider_errors(corner, DIVIDE * REFERENCE_HZ, count=1)
+    _, delay, _ = divider_errors(corner, DIVIDE * REFERENCE_HZ, count=1)
     if delay is None:
         raise SimulationError("the divider counted wrong at the lock frequency, so its delay is unknown")
     return {

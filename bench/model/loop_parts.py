@@ -8,7 +8,7 @@ import measure_loop
 import measure_spur
 import pump
 import run_model
-from divider import divider_errors
+from divider import FIRST_EDGE_BOUND, divider_errors
 from filter_fit import filter_impedance
 from measure_pump import echoed_values, zero_crossing
 from pump_current import pump_currents
@@ -113,10 +113,18 @@ def divider_part(corner, fmax):
 
 
 def measured_divider_part(corner, fmax):
-    errors, delay = divider_errors(corner, 1.1 * fmax)
+    errors, delay, latest = divider_errors(corner, 1.1 * fmax)
     print(f"divider_errors = {sum(errors.values())}")
     if delay is None:
-        raise SimulationError("no N counted right, so the divider delay is unknown")
+        raise SimulationError("no N counted right, so the divider delay and first edge are unknown")
+
+    # judge the first edge after each release
+    window, lateness = latest
+    print(f"latest first edge at {window}")
+    print(f"divider_first_edge_ps = {lateness * 1e12:.2f}")
+    if lateness > FIRST_EDGE_BOUND:
+        raise SimulationError(f"first divider edge {lateness * 1e12:.2f} ps late at {window}, above the bench's bound "
+                              f"of {FIRST_EDGE_BOUND * 1e12:g} ps")
     return delay
 
 

@@ -117,6 +117,10 @@ The runs below are `signoff sim signoff/txclk.toml pump` at the five corners at 
 
 The stage lengthens the overlap by 7 to 23 ps and brings the charge gain near balance from 1.09 to 1.17 times Icp down to 0.98 to 1.07. The offset over seeds moved by -2.1 to +1.0 ps, because it comes from the detector's input paths more than from the overlap. The blocks bench at tt at the same commit gave a reference spur of -86.23 dBc, loop_bw_mhz 4.26, phase_margin_deg 61.3 and a pump share of the jitter estimate of 0.28 ps, against -86.01 dBc, 4.26 and 61.3 in the sign-off run below and 0.26 ps in the jitter table above, both without the stage. The other tables in this README were run before the stage was added.
 
+The divider part clocks the divider buffer, div2_tspc and prog_div at 1.1 times the corner's fmax from a ring stage at the ring's fastest bias. It steps through eight reset windows in one transient, each N twice, and holds div_rst for one locked reference cycle (N clocks) in each. The eight releases lie a quarter clock period apart and cover a whole period of half, so each N is released once in either half of it. Each window counts two output periods between the clock edges that caused them (divider_errors), and the delay of its first edge is read against the mean delay of the later ones. The latest first edge over the eight windows is printed as divider_first_edge_ps, and the bench fails above 3 ps.
+
+prog_div retimes div_rst to half with a TSPC flop, so its count starts a fixed rising edge of half after the release and its input stage always gets a full low half period to charge. The output stays gated by div_rst itself. Without the flop a release late in that half period left the input stage part charged, and the first edge came 12 ps late at ss_cold and 34 ps late at ff_cold at N = 14 with doubled wire loads. The flop makes the first edge come one half period of half later than before.
+
 ### Loop bench
 
 The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. It steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, which the model's phase errors place, and at up to 100 ps between them. It fails when an edge falls less than 50 ps inside a stretch. At tt the bench repeats the settling run at a 5 ps cap over the first 110 cycles and fails when the two phase-error sequences differ by 1 ps or more in any cycle (settling_step_error_ps). The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies, which the runs at 94e778e and aaae160 did not merge yet). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
@@ -285,7 +289,7 @@ Each bench runs every simulation whose figures it prints in its own run folder, 
 | `bench/common` | ngspice runs and the corner, netlist text, waveform measurements, stimulus lines, the band search, the merging of parallel devices |
 | `bench/blocks` | the blocks bench, which runs the parts below and the model |
 | `bench/oscillator` | oscillator points, the bias start-up run, the ring's loop gain at its balanced point, the ring's isum sweep, the hand-run bias chain deck |
-| `bench/divider` | the divider counts and delay |
+| `bench/divider` | the divider counts, delay and first edge after the release |
 | `bench/pump` | the pump bench: force taps, leakage, pump currents, dead-zone sweep, offsets, the filter fit |
 | `bench/model` | the detector parts that the model needs, the model's rows for every N, the reference spur |
 | `bench/duty` | the clock buffer's duty cycle over the mismatch seeds |
