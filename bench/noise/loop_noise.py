@@ -20,11 +20,12 @@ SWEEP = "dec 10 1k 10g"
 FLICKER_SUFFIX = "_1overf"
 
 # Release the divider and raise the reference early, and stop a little after the first feedback edge. The buffers
-# reach their steady swing within two clock periods of the operating point.
+# reach their steady swing within two clock periods of the operating point. prog_div passes the release on a
+# rising edge of half, so the first feedback edge comes near 1.96 ns at tt, and the reference rises 0.4 ns ahead.
 CLOCK_PERIOD = 1 / OUTPUT_HZ
 RELEASE = 0.8e-9
-REFERENCE_RISE = 1.05e-9
-EDGE_STOP = 1.7e-9
+REFERENCE_RISE = 1.55e-9
+EDGE_STOP = 2.2e-9
 EDGE_STEP = 1e-12
 EDGE_LARGEST_STEP = 4e-12
 STAGE_DELAY_LIMIT = 150e-12
