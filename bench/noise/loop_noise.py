@@ -19,13 +19,15 @@ OUTPUT_HZ = DIVIDE * REFERENCE_HZ
 SWEEP = "dec 10 1k 10g"
 FLICKER_SUFFIX = "_1overf"
 
-# Release the divider and raise the reference early, and stop a little after the first feedback edge. The buffers
-# reach their steady swing within two clock periods of the operating point. prog_div passes the release on a
-# rising edge of half, so the first feedback edge comes near 1.96 ns at tt, and the reference rises 0.4 ns ahead.
+# Hold the divider in reset for six edges of half, raise the reference ahead of the first feedback edge, and stop
+# a little after that edge. The operating point leaves prog_div's reset flop and count undefined, and the reset
+# flop and the five count flops need a rising edge of half each to clear them. A release after fewer edges gave a
+# feedback edge from the leftover count. The first feedback edge then comes on the second edge of half after the
+# release, 3.86 to 4.4 ns.
 CLOCK_PERIOD = 1 / OUTPUT_HZ
-RELEASE = 0.8e-9
-REFERENCE_RISE = 1.55e-9
-EDGE_STOP = 2.2e-9
+RELEASE = 3.3e-9
+REFERENCE_RISE = 3.75e-9
+EDGE_STOP = 4.7e-9
 EDGE_STEP = 1e-12
 EDGE_LARGEST_STEP = 4e-12
 STAGE_DELAY_LIMIT = 150e-12
