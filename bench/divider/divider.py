@@ -122,7 +122,11 @@ def divider_errors(corner, clock_hz, count=RELEASE_PHASES):
     windows = schedule(period)[:count]
     stop = windows[-1]["stop"]
     step = min(LARGEST_STEP, period / STEPS_PER_CLOCK)
-    control = "\n".join([f"tran {step:.4e} {stop:.6e}", "wrdata divider.txt " + " ".join(f"v({name})" for name in WAVES)])
+
+    # End the transient a tenth of a clock period after the last window. A run at 4 GHz that ended exactly on a
+    # clock period collapsed its time step at its last point at tt.
+    end = stop + 0.1 * period
+    control = "\n".join([f"tran {step:.4e} {end:.6e}", "wrdata divider.txt " + " ".join(f"v({name})" for name in WAVES)])
     path = deck_path("divider.sp")
     title = path.read_text().splitlines()[0].lstrip("* ").strip()
     _, statistics, cpu = run(corner, "divider", title, sequencer_sources(windows), control, extra=(path,),
