@@ -50,7 +50,7 @@ The plan was reviewed before any design work, from the requirements and the plan
    * - DR8
      - A 115 to 160 ps reset overlap and 10 mV per device give a pump offset sigma of 8 to 16 %, so the worst of 20 seeds is 29 to 69 ps.
      - breaks offset_mismatch
-     - Each source position is 9 or more degenerated instances, and the reset overlap is the shortest that holds dead_zone, with own flip-flops.
+     - Each source position is 9 or more degenerated instances, and the reset overlap is the shortest that holds dead_zone, with own flip-flops. Since RB1 it is the shortest that keeps both pump branches fully on, 46 to 118 ps over the corners and wire loads.
      - By structure in ``spice/pump.sp`` and ``spice/pfd.sp``. The pump bench prints static_offset_ps, the worst of 20 seeds at the window's ends and middle, at every corner, and the overlap and sign have unit tests (``tests/test_measure_pump.py``).
    * - DR9
      - Forcing through R into C1 from 12 kOhm gives a 343 ns time constant at ss_hot, and a stiff 2 kOhm gate leaks 50 to 80 nA at ff_hot.
@@ -202,6 +202,11 @@ A review of the built design at commit 63f44c5 ran a clean clone's CI and read t
      - thins the pump gain's margin near lock
      - Two inverters between the AND and the reset driver, sized for close to the least delay that two inverters give, because the path without them already held 10 ps within 10 % by 0.5 ps. Both branches then stay within 10 % for 20 to 55 ps at every corner at wire_scale 1 and 2, and the charge gain near balance is 0.98 to 1.07 times Icp.
      - The pump bench prints up_pulse_ps, dn_pulse_ps, up_on_ps and dn_on_ps beside dead_zone_ps at every corner, with tests in ``tests/test_measure_pump.py`` and ``tests/test_pump_pulses.py``.
+   * - RB2
+     - div_rst is released at any time against half. A release late in half's low phase leaves prog_div's input stage (a six-high PMOS stack in the all-zero state) part charged at the next rising edge, so the first feedback edge comes late: 12 ps at ss_cold and 34 ps at ff_cold at N = 14 with doubled wire loads, and 118.5 ps at ss_cold at N = 16 for one of 20 release phases. With the chain delay 1.3 ps under one clock period at ss_cold, the divider bench, which counted clock edges between output edges, read that first period as 13 clocks.
+     - threatens divider_counts in a drawn layout, and delays the detector's first comparison
+     - prog_div retimes div_rst to half with a TSPC flop, so the count starts a fixed rising edge of half after the release and the input stage always gets a full low half period, while the output stays gated by div_rst itself. The bench counts each period between the clock edges that caused its two output edges.
+     - The blocks bench's divider part releases each N at eight phases over a period of half, prints divider_errors and divider_first_edge_ps (0.05 to 0.42 ps) and fails above 3 ps, at every corner and in ``make wireload`` at wire_scale 2, with tests in ``tests/test_measure_divider.py`` and ``tests/test_divider.py``.
    * - RB3
      - The window margin that DR6 asks for after calibration, at ±25 C and at both supply ends, was not measured, and no bench showed whether codes calibrated at one temperature extreme hold at the other (SR2).
      - hides a loss of lock after calibration

@@ -90,7 +90,7 @@ The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, ma
 | ff_cold | 27.17 % | N = 14, 0.665 V, -40 °C | 17 | 64.8 s |
 | ff_hot | 26.87 % | N = 12, 0.735 V, 100 °C | 17 | 41.0 s |
 
-Each count includes the one point that the oscillator checks on the cells as drawn. The window part costs 41 to 65 s of CPU time at ss_hot, ss_cold, ff_cold and ff_hot. At tt it has twice the conditions and costs 97 s, and 191 s with the drift part (window_cpu_s). The whole blocks bench took 483 to 670 s (cpu_s) at tt, ss_hot, ss_cold and ff_cold, 661 s at tt. Two earlier runs of the same part's code at the five corners, before the detector's reset delay stage, gave every figure of the part the same, with 182 and 213 s for both parts at tt. The margin after calibration, before any drift, is 39.9 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 22 to 53 mV (28 to 31 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 6 mV. The window itself moves with vdd, and at ss_hot, ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt and ff_hot the temperature step is.
+Each count includes the one point that the oscillator checks on the cells as drawn. The window part costs 41 to 65 s of CPU time at ss_hot, ss_cold, ff_cold and ff_hot. At tt it has twice the conditions and costs 97 s, and 191 s with the drift part (window_cpu_s). The whole blocks bench took 483 to 670 s (cpu_s) at tt, ss_hot, ss_cold and ff_cold, 661 s at tt. Two earlier runs of the same part's code at the five corners, before the detector's reset delay stage, gave every figure of the part the same, with 182 and 213 s for both parts at tt. The margin after calibration, before any drift, is 39.9 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 22 to 53 mV (28 to 31 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 6 mV. The window itself moves with vdd, and at ss_hot, ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt and ff_hot the temperature step is the worst condition.
 
 At tt the calibration at -40 °C picks bands 6, 8, 11 and 13 for N = 12 to 18, two or three bands above the 4, 6, 8 and 10 that it picks at 25 °C. With those codes held the target leaves the window at 67.5 °C at N = 12, 76.4 °C at N = 16, 81.4 °C at N = 14 and 91.7 °C at N = 18, so drift_hold_c is 107.5. The drift part took 36 oscillator points and 93.5 s of CPU time. Two check points were run by hand afterwards on the same tt netlists. Band 6 at the window's low end and 67.5 °C ran at 3.0003 GHz against the 3.0 GHz target, and band 4 at 0.2859 V and 50 °C, the worst condition of the window margin at tt, at 3.0001 GHz.
 
