@@ -7,3 +7,16 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import bench_folders  # noqa: E402, F401
+
+import pytest  # noqa: E402
+
+import run_model  # noqa: E402
+
+
+# Share the model binary of make model, or build it once
+@pytest.fixture(scope="session")
+def model_binary():
+    try:
+        return run_model.prebuilt()
+    except run_model.ModelError:
+        return run_model.build(Path(__file__).resolve().parent.parent / "build" / "model")

@@ -55,11 +55,8 @@ def lock_points(ring):
 
 
 @pytest.fixture(scope="module")
-def binary():
-    try:
-        return run_model.prebuilt()
-    except run_model.ModelError:
-        return run_model.build(Path(__file__).resolve().parent.parent / "build" / "model")
+def binary(model_binary):
+    return model_binary
 
 
 def test_conditions_stay_inside_the_range():

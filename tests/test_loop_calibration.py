@@ -31,11 +31,8 @@ class Folder:
 
 
 @pytest.fixture(scope="module")
-def binary():
-    try:
-        return run_model.prebuilt()
-    except run_model.ModelError:
-        return run_model.build(Path(__file__).resolve().parent.parent / "build" / "model")
+def binary(model_binary):
+    return model_binary
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
