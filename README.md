@@ -50,19 +50,19 @@ Every figure below is from ngspice 45 on the schematic netlists with mismatch of
 
 ### Blocks bench
 
-The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. It then reads the reference spur at each N's lock point, and last the duty cycle over 20 mismatch seeds and the jitter estimate at N = 16 (both described below). The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The runs below are `signoff sim signoff/txclk.toml blocks` at the five corners, started at commit acdb8da. The parameter files of those runs carry the commit that was checked out when they were written (94e778e, and 4d42149 at ss_cold), whose changes after acdb8da touch only the loop bench, the netlist merger and the documents.
+The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. It then reads the reference spur at each N's lock point, and last the duty cycle over 20 mismatch seeds and the jitter estimate at N = 16 (both described below). The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The figures below are the blocks bench's in the clean-clone CI run of commit bbd2043 (`.ci/run`, recorded in `doc/results/`).
 
 | Corner | fmin (GHz) | fmax (GHz) | Margin below 3.0 GHz | Margin above 4.5 GHz | Least band overlap | Worst pushing (%/%) | Bias start-up | Band step 7 to 8 | Divider errors | loop_bw_mhz | phase_margin_deg | lock_time_us | Band/trim at N = 12, 14, 16, 18 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.519 | 6.572 | 49.4 % | 46.1 % | 78.5 % | 0.126 | 69.7 ns | 6.2 ns | 0 | 4.26 | 61.3 | 5.51 | 4/4 6/4 8/4 10/5 |
-| ss_hot | 1.677 | 5.949 | 44.1 % | 32.2 % | 76.4 % | 0.176 | 72.7 ns | 5.9 ns | 0 | 4.32 | 61.2 | 5.51 | 4/6 6/6 9/6 11/6 |
-| ss_cold | 1.172 | 5.559 | 61.0 % | 23.5 % | 79.8 % | 0.204 | 93.2 ns | 7.5 ns | 0 | 4.20 | 61.1 | 5.51 | 7/3 9/4 12/4 15/4 |
-| ff_cold | 1.605 | 7.696 | 46.5 % | 71.0 % | 80.4 % | 0.099 | 63.1 ns | 10.4 ns | 0 | 4.55 | 59.6 | 5.51 | 3/3 4/4 6/4 8/4 |
-| ff_hot | 2.354 | 8.389 | 21.5 % | 86.4 % | 76.7 % | 0.084 | 44.6 ns | 4.9 ns | 0 | 4.62 | 61.4 | 5.81 | 0/6 2/5 3/6 5/6 |
+| tt | 1.519 | 6.572 | 49.4 % | 46.1 % | 78.5 % | 0.126 | 71.0 ns | 6.1 ns | 0 | 4.26 | 61.3 | 5.51 | 4/4 6/4 8/4 10/5 |
+| ss_hot | 1.677 | 5.950 | 44.1 % | 32.2 % | 76.4 % | 0.176 | 74.8 ns | 6.1 ns | 0 | 4.32 | 61.2 | 5.51 | 4/6 6/6 9/6 11/6 |
+| ss_cold | 1.172 | 5.559 | 61.0 % | 23.5 % | 79.8 % | 0.204 | 99.2 ns | 7.6 ns | 0 | 4.20 | 61.1 | 5.51 | 7/3 9/4 12/4 15/4 |
+| ff_cold | 1.605 | 7.695 | 46.5 % | 71.0 % | 80.4 % | 0.099 | 63.8 ns | 10.6 ns | 0 | 4.55 | 59.6 | 5.51 | 3/3 4/4 6/4 8/4 |
+| ff_hot | 2.354 | 8.389 | 21.5 % | 86.4 % | 76.7 % | 0.084 | 47.9 ns | 5.1 ns | 0 | 4.62 | 61.4 | 5.81 | 0/6 2/5 3/6 5/6 |
 
 The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value, and it is worst at band 15 and the high tap at every corner. The trim lands on codes 3 to 6, which leaves three codes below and nine above at every corner and N. The start-up is far inside the sequencer's 256 ns bias wait, and every band step inside its 32 ns settling wait.
 
-The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The runs below are `signoff sim signoff/txclk.toml blocks` at commit b95f14d, made before it was rebased onto 8abac39 (as 21de4cf), against the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns. The rebase brings in the detector's reset delay stage and pump bench changes, and none of them reaches the decks of the start-up run or the loop gain run.
+The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The first three columns below are from the clean-clone CI run of commit bbd2043 (blocks bench). The last two are the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns.
 
 | Corner | Bias start-up | Band step 7 to 8 | ring_startup_gain | Weakest bias point | Bias start-up at 09af3fd | Band step at 09af3fd |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ After the model's calibration the blocks bench runs the oscillator again at each
 
 At tt the bench also calibrates at -40 °C. The model's calibration runs on a table whose entries that the logic counts are measured at -40 °C and whose other entries are the tt table scaled by the median ratio of the measured ones. It runs again until it counts no entry that was not measured, so its band is the one the logic picks on the ring at -40 °C. With those codes held, the bench measures the chosen bands' three taps at rising temperatures, each step aimed at the point where the N's target leaves the window as its earlier temperatures predict, until a step lands within 0.5 % of the window of that point. drift_hold_c is the smallest rise from -40 °C over the four N at which the target leaves the window, and 165 if every N holds to 125 °C. Lock itself is not run at the raised temperatures.
 
-The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, made before it was rebased onto 6b37872 (as 389b6d0), whose start-up run from a supply ramp does not enter this part, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification.
+The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, made before it was rebased onto 6b37872 (as 389b6d0), whose start-up run from a supply ramp does not enter this part, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification. The clean-clone CI run of commit bbd2043 gave the same window_margin_pct at every corner and the same drift_hold_c, with 46 to 55 s of CPU time for the part at ss_hot, ss_cold, ff_cold and ff_hot and 202 s at tt (window_cpu_s).
 
 | Corner | window_margin_pct | Worst N and condition | Oscillator points | CPU time of the part |
 |---|---|---|---|---|
@@ -115,23 +115,25 @@ The runs below are `signoff sim signoff/txclk.toml pump` at the five corners at 
 | ff_hot | 1 | 61.85 | 65.77 | 65.49 | 40.4 | 30.8 | 1.046 | 0.273 | 18.46 | 0.8344 |
 | ff_hot | 2 | 76.15 | 80.39 | 80.14 | 43.0 | 42.5 | 1.019 | 0.270 | 21.73 | 0.8344 |
 
-The stage lengthens the overlap by 7 to 23 ps and brings the charge gain near balance from 1.09 to 1.17 times Icp down to 0.98 to 1.07. The offset over seeds moved by -2.1 to +1.0 ps, because it comes from the detector's input paths more than from the overlap. The blocks bench at tt at the same commit gave a reference spur of -86.23 dBc, loop_bw_mhz 4.26, phase_margin_deg 61.3 and a pump share of the jitter estimate of 0.28 ps, against -86.01 dBc, 4.26 and 61.3 in the sign-off run below and 0.26 ps in the jitter table above, both without the stage. The other tables in this README were run before the stage was added.
+The stage lengthens the overlap by 7 to 23 ps and brings the charge gain near balance from 1.09 to 1.17 times Icp down to 0.98 to 1.07. The offset over seeds moved by -2.1 to +1.0 ps, because it comes from the detector's input paths more than from the overlap. The blocks bench at tt at the same commit gave a reference spur of -86.23 dBc, loop_bw_mhz 4.26, phase_margin_deg 61.3 and a pump share of the jitter estimate of 0.28 ps, against -86.01 dBc, 4.26 and 61.3 in the sign-off run below and 0.26 ps in the jitter table above, both without the stage. The clean-clone CI run of commit bbd2043 gave the same figures at wire_scale 1 at every corner, and the other tables in this README are from that run.
 
 The divider part clocks the divider buffer, div2_tspc and prog_div at 1.1 times the corner's fmax from a ring stage at the ring's fastest bias. It steps through eight reset windows in one transient, each N twice, and holds div_rst for one locked reference cycle (N clocks) in each. The eight releases lie a quarter clock period apart and cover a whole period of half, so each N is released once in either half of it. Each window counts two output periods between the clock edges that caused them (divider_errors), and the delay of its first edge is read against the mean delay of the later ones. The latest first edge over the eight windows is printed as divider_first_edge_ps, and the bench fails above 3 ps.
 
-prog_div retimes div_rst to half with a TSPC flop, so its count starts a fixed rising edge of half after the release and its input stage always gets a full low half period to charge. The output stays gated by div_rst itself. Without the flop a release late in that half period left the input stage part charged, and the first edge came 12 ps late at ss_cold and 34 ps late at ff_cold at N = 14 with doubled wire loads. The flop makes the first edge come one half period of half later than before.
+prog_div retimes div_rst to half with a TSPC flop, so its count starts a fixed rising edge of half after the release and its input stage always gets a full low half period to charge. The output stays gated by div_rst itself. Without the flop a release late in that half period left the input stage part charged, and the first edge came 12 ps late at ss_cold and 34 ps late at ff_cold at N = 14 with doubled wire loads. The flop makes the first edge come one half period of half later than before. In the clean-clone CI run of commit bbd2043 divider_first_edge_ps was 0.05 to 0.23 ps at wire_scale 1 (0.08 ps at tt), with no wrong period at any corner.
 
 ### Loop bench
 
 The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. It steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, which the model's phase errors place, and at up to 100 ps between them. It fails when an edge falls less than 50 ps inside a stretch. At tt the bench repeats the settling run at a 5 ps cap over the first 110 cycles and fails when the two phase-error sequences differ by 1 ps or more in any cycle (settling_step_error_ps). The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies, which the runs at 94e778e and aaae160 did not merge yet). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
 
-| Corner | Run | Band, trim | Kvco at lock | Settling cycles | Locked | static_phase_error_ps | model_error_pct | Count errors, vc1 change | power_mw |
+| Corner | Band, trim | Kvco at lock | Settling cycles | Settling steps | Locked | static_phase_error_ps | model_error_pct | Count errors, vc1 change | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | loop, tt, 94e778e | 8, 4 | 7.38 GHz/V | 199 | yes | 7.94 | 6.38 | 0, +0.044 mV | 1.621 |
-| ss_hot | loop, ss_hot, aaae160 | 9, 6 | 6.70 GHz/V | 204 | yes | 8.75 | 4.92 | 0, +0.083 mV | 1.493 |
-| ss_cold | loop, ss_cold, dd772d9 | 12, 4 | 8.40 GHz/V | 193 | yes | 8.72 | 6.28 | 0, +0.081 mV | 1.445 |
-| ff_cold | loop, ff_cold, aaae160 | 6, 4 | 7.81 GHz/V | 168 | yes | 7.56 | 7.25 | 0, +0.128 mV | 1.742 |
-| ff_hot | loop, ff_hot, aaae160 | 3, 6 | 5.99 GHz/V | 192 | yes | 7.91 | 6.48 | 0, +0.145 mV | 1.735 |
+| tt | 8, 4 | 7.38 GHz/V | 199 | 56770 | yes | 8.12 | 6.77 | 0, +0.092 mV | 1.623 |
+| ss_hot | 9, 6 | 6.70 GHz/V | 204 | 57388 | yes | 9.01 | 5.45 | 0, +0.083 mV | 1.494 |
+| ss_cold | 12, 4 | 8.40 GHz/V | 193 | 54897 | yes | 9.34 | 6.74 | 0, +0.078 mV | 1.446 |
+| ff_cold | 6, 4 | 7.81 GHz/V | 168 | 48336 | yes | 7.24 | 7.15 | 0, +0.129 mV | 1.743 |
+| ff_hot | 3, 6 | 5.99 GHz/V | 192 | 54593 | yes | 8.09 | 6.89 | 0, +0.145 mV | 1.737 |
+
+The table is the loop bench's in the clean-clone CI run of commit bbd2043. At tt the settling run and the 5 ps capped run over its first 110 cycles differed by at most 0.741 ps (settling_step_error_ps).
 
 Lock means that the phase error stays within 10 ps of its final value over the last 50 cycles of the settling run, and that the in-lock run counts one feedback edge in every reference period and moves vc1 up for a leading reference. Static phase error is from the settling run and power from the in-lock run, with the clock buffer into 20 fF.
 
@@ -152,7 +154,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 `make isf-check CORNER=tt` checks the ring's ISF against a transient with a seeded white noise current into stage 1's outp (three seeds, 200 periods each, against noiseless runs on the same steps). The timing walk's diffusion came out 0.83 dB above the ISF's prediction, inside the 2 dB that the check allows (`doc/isf_check.md`, tt, commit 35d239b).
 
-The estimate misses the specification's 4 ps at every corner, and it names the cause. The isum chain's shared devices, which move every tail at once, give most of it, and the ring's own white noise comes next. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit 06ceee0 (blocks bench, N = 16, estimate), and the shares add in power to the total.
+The estimate misses the specification's 4 ps at every corner, and it names the cause. The isum chain's shared devices, which move every tail at once, give most of it, and the ring's own white noise comes next. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit bbd2043 (blocks bench, N = 16, estimate), and the shares add in power to the total.
 
 | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -162,9 +164,9 @@ The estimate misses the specification's 4 ps at every corner, and it names the c
 | bias_gen | 6.05 ps | 6.36 ps | 6.30 ps | 4.99 ps | 5.13 ps |
 | ring white | 4.12 ps | 4.54 ps | 3.50 ps | 4.16 ps | 4.99 ps |
 | loop filter and force | 1.59 ps | 1.70 ps | 1.66 ps | 1.30 ps | 1.31 ps |
+| pump | 0.28 ps | 0.35 ps | 0.31 ps | 0.21 ps | 0.24 ps |
 | ring flicker | 0.27 ps | 0.29 ps | 0.32 ps | 0.21 ps | 0.18 ps |
-| pump | 0.26 ps | 0.32 ps | 0.28 ps | 0.20 ps | 0.22 ps |
-| divider and detector | 0.19 ps | 0.35 ps | 0.18 ps | 0.13 ps | 0.22 ps |
+| divider and detector | 0.19 ps | 0.35 ps | 0.19 ps | 0.13 ps | 0.23 ps |
 | reference | 0.07 ps | 0.07 ps | 0.07 ps | 0.08 ps | 0.07 ps |
 | clock buffer | 0.03 ps | 0.06 ps | 0.03 ps | 0.02 ps | 0.04 ps |
 | total | 18.34 ps | 17.13 ps | 18.62 ps | 17.42 ps | 16.41 ps |
@@ -301,11 +303,11 @@ Each bench runs every simulation whose figures it prints in its own run folder, 
 
 ### Logic layout
 
-The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. In the clean-clone CI run of commit 5d26698 the routed layout (flow bench) gave 0.880 ns of setup slack (slow corner), 0.0148 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm², in 581 s of CPU time. The same figures came out of `make flow` at commit c20dd06. The hold repair fault's flow in that CI run gave -0.0058 ns of hold slack at the fast corner (469 s of CPU time). Its settings, constraints and results are in `flow/README.md`.
+The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. In the clean-clone CI run of commit 5d26698 the routed layout (flow bench) gave 0.880 ns of setup slack (slow corner), 0.0148 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm², in 581 s of CPU time. The same figures came out of `make flow` at commit c20dd06, and again in the clean-clone CI run of commit bbd2043 (525 s of CPU time). The hold repair fault's flow gave -0.0058 ns of hold slack at the fast corner in both CI runs (469 and 442 s of CPU time). Its settings, constraints and results are in `flow/README.md`.
 
 ### Sign-off run
 
-The table below was written by `bench/docs/results_table.py` from the values of the clean-clone CI run of commit 5d26698 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic and flow benches, which have no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch, and every row that the run of 06ceee0 measured came out again exactly. The goal power_total_mw, power_analog plus power_logic, came out at 1.835 mW against at most 20 mW. The run caught all four faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault, logic_hold_slack -0.0058 ns under the flow hold repair fault), and ended SIGNOFF OPEN, with the jitter row listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
+The table below was written by `bench/docs/results_table.py` from the values of the clean-clone CI run of commit bbd2043 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic and flow benches, which have no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch, and every row that the run of 5d26698 met is met again. The detector's reset delay moved dead_zone, offset_mismatch and reference_spur, the settling run's step moved static_phase_error and model_agreement, and the flow, logic and oscillator rows came out as before. The goal power_total_mw, power_analog plus power_logic, came out at 1.837 mW against at most 20 mW. The run caught all four faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault, logic_hold_slack -0.0058 ns under the flow hold repair fault), and ended SIGNOFF OPEN, with the jitter row listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -314,10 +316,10 @@ The table below was written by `bench/docs/results_table.py` from the values of 
 | band_overlap | % | 78.51 | 76.44 | 79.81 | 80.4 | 76.67 | blocks, schematic |
 | supply_pushing | %/% | 0.1261 | 0.1764 | 0.2038 | 0.0987 | 0.084 | blocks, schematic |
 | divider_counts | cycles | 0 | 0 | 0 | 0 | 0 | blocks, schematic |
-| reference_spur | dBc | -86.01 | -92.56 | -88.92 | -82.72 | -85.84 | blocks, schematic, at the model lock point of each N |
-| dead_zone | ps | 0.25 | 0.177 | 0.213 | 0.212 | 0.236 | pump, schematic |
-| offset_mismatch | ps | 23.05 | 31.44 | 31.43 | 23.8 | 18.57 | pump, schematic, 20 seeds |
-| vctrl_leakage | nA | 0.7027 | 0.6203 | 0.6212 | 0.8147 | 0.8343 | pump, schematic |
+| reference_spur | dBc | -86.23 | -92.55 | -88.84 | -82.92 | -85.87 | blocks, schematic, at the model lock point of each N |
+| dead_zone | ps | 0.313 | 0.311 | 0.262 | 0.242 | 0.273 | pump, schematic |
+| offset_mismatch | ps | 21.62 | 29.65 | 29.37 | 24.62 | 18.46 | pump, schematic, 20 seeds |
+| vctrl_leakage | nA | 0.7025 | 0.6203 | 0.6206 | 0.8148 | 0.8344 | pump, schematic |
 | jitter | ps | 18.34 | 17.13 | 18.62 | 17.42 | 16.41 | blocks, estimate from simulated sensitivities and device noise, N = 16, not met |
 | loop_bandwidth | MHz | 4.26 | 4.323 | 4.198 | 4.553 | 4.618 | blocks, model |
 | phase_margin | deg | 61.27 | 61.16 | 61.11 | 59.56 | 61.45 | blocks, model |
@@ -326,9 +328,9 @@ The table below was written by `bench/docs/results_table.py` from the values of 
 | jitter_stretch | ps | 18.34 | 17.13 | 18.62 | 17.42 | 16.41 | blocks, estimate, stretch, not met |
 | lock_typical |  | 1 | not run | not run | not run | not run | loop, schematic |
 | lock_all_corners |  | 1 | 1 | 1 | 1 | 1 | loop, schematic |
-| static_phase_error | ps | 7.94 | 8.75 | 8.72 | 7.57 | 7.91 | loop, schematic |
-| model_agreement | % | 6.42 | 4.92 | 6.28 | 7.29 | 6.48 | loop, model against schematic |
-| power_analog | mW | 1.621 | not run | not run | not run | not run | loop, schematic |
+| static_phase_error | ps | 8.12 | 9.01 | 9.34 | 7.24 | 8.09 | loop, schematic |
+| model_agreement | % | 6.77 | 5.45 | 6.74 | 7.15 | 6.89 | loop, model against schematic |
+| power_analog | mW | 1.623 | not run | not run | not run | not run | loop, schematic |
 | logic_bench | checks | 0 | not run | not run | not run | not run | logic, model around the RTL |
 | logic_reset | outputs | 0 | not run | not run | not run | not run | logic, RTL in Icarus |
 | logic_setup_slack | ns | 0.8802 | not run | not run | not run | not run | flow, routed, worst of the slow and fast Liberty corners |
@@ -338,18 +340,18 @@ The table below was written by `bench/docs/results_table.py` from the values of 
 
 ### CPU time
 
-The CPU time of each bench at each corner in the clean-clone CI run of commit 06ceee0, as the sum of ngspice's CPU time over the runs in each bench's log. A run that two benches share is counted in the bench that ran it, and a part read back from the store costs nothing.
+The CPU time of each bench at each corner in the clean-clone CI run of commit bbd2043, as the sum of ngspice's CPU time over the runs in each bench's log. No bench reads a result of another, so each bench pays for every run that it prints.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump | 127 s | 97 s | 120 s | 157 s | 158 s |
-| blocks | 678 s | 616 s | 814 s | 789 s | 545 s |
-| of which the jitter estimate and the duty seeds | 204 s | 183 s | 204 s | 232 s | 203 s |
-| loop | 903 s | 946 s | 920 s | 818 s | 858 s |
-| filter resistor fault, blocks | 63 s | 53 s | 90 s | 90 s | 74 s |
-| pump dummy switch fault, pump | 200 s | 20 s | 216 s | 234 s | 32 s |
+| pump | 189 s | 168 s | 180 s | 198 s | 170 s |
+| blocks | 832 s | 625 s | 741 s | 713 s | 610 s |
+| of which the control window part | 202 s | 51 s | 55 s | 46 s | 55 s |
+| loop | 646 s | 386 s | 406 s | 347 s | 339 s |
+| filter resistor fault, blocks | 585 s | 420 s | 591 s | 559 s | 404 s |
+| pump dummy switch fault, pump | 108 s | 12 s | 119 s | 138 s | 14 s |
 
-The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the faulted detector has no balance. The clean-clone CI runs of this work, each `.ci/run` with an empty HOME on this machine with eight cores:
+The flow bench took 525 s of CPU time and its hold repair fault 442 s, and the logic bench and its fault about 45 s each. The loop bench at tt includes the 5 ps capped comparison run (219 s). The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the faulted detector has no balance. The clean-clone CI runs of this work, each `.ci/run` with an empty HOME on this machine with eight cores:
 
 | Commit | Wall time | CPU time (user and system) | What changed |
 |---|---|---|---|
@@ -362,8 +364,9 @@ The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the f
 | 2e38a5b | 1664 s | 136.9 CPU-minutes | the waveform checks of the spur and duty measurements in one place |
 | 06ceee0 | 2170 s | 166.1 CPU-minutes | the jitter estimate (ring, chain and loop parts) and the duty seeds in the blocks bench |
 | 5d26698 | 1361 s | 122.4 CPU-minutes | the flow bench and its hold repair fault, and the bring-up tests |
+| bbd2043 | 2661 s | 179.4 CPU-minutes | no store of results, the detector's reset delay, the divider's release flop and sweep, the start-up run from a supply ramp, the control window part, the settling run's step |
 
-The jitter estimate and the duty seeds cost 3.0 to 3.9 CPU-minutes a corner in the run of 06ceee0, of which the ring's kick transient is about half, and the filter fault reads them back except the loop noise part, which the filter reaches. The spur part costs about 3 CPU-minutes in the run of 40a37d7 and as much again in the filter fault. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the machine's load moves the total by up to about 30 CPU-minutes. The architecture gives the pump 4, blocks 6, loop 9 and the noise budget 3 CPU-minutes a corner. The pump meets it, and the blocks bench, the loop bench and the noise parts do not yet. The whole run of 06ceee0 cost 166.1 CPU-minutes, and part of it shared the machine with `make wireload`. The run of 5d26698, the first with the flow bench (581 s of CPU time) and its hold repair fault (469 s), had the machine to itself and cost 122.4 CPU-minutes (user 120m16s, system 2m9s) in 1361 s of wall time, under the 180 that land within 120 minutes on a 2-core machine. The table by bench above was not made again for it.
+The run of bbd2043 cost 179.4 CPU-minutes (user 176m35s, system 2m47s) in 2661 s of wall time. That is under the 180 that land within 120 minutes on a 2-core machine, with almost no margin, and over the 150 that the work aims at. The largest single cost is the filter resistor fault, which must fail loop_bandwidth and so reruns the whole blocks bench at every corner (2559 s, 42.7 CPU-minutes), because the specification's limits name the model's rows as blocks figures (model-bench in `signoff/pending`). The settling run's step took the loop bench from 903 to 946 s a corner in the run of 06ceee0 to 339 to 406 s, and 646 s at tt with its comparison run. The control window part adds 409 s to the blocks bench over the five corners and about as much again in the filter fault. The benches also ran slower per step than in the run of 5d26698: the pump bench took 168 to 198 s a corner against 93 to 116 s, of which the reset delay's 11 to 13 % more time points explain only a part, so the machine's load moved this run too. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the load can move the total by 30 CPU-minutes or more. The architecture gives the pump 4, blocks 6, loop 9 and the noise budget 3 CPU-minutes a corner. The pump and loop benches meet it, and the blocks bench does not.
 
 ## Sign-off
 
