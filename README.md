@@ -290,7 +290,7 @@ Each bench runs every simulation whose figures it prints in its own run folder, 
 |---|---|
 | `bench/common` | ngspice runs and the corner, netlist text, waveform measurements, stimulus lines, the band search, the merging of parallel devices |
 | `bench/blocks` | the blocks bench, which runs the parts below and the model |
-| `bench/oscillator` | oscillator points, the bias start-up run, the ring's loop gain at its balanced point, the ring's isum sweep, the hand-run bias chain deck |
+| `bench/oscillator` | oscillator points, the bias start-up run, the ring's loop gain at its balanced point, the control window after calibration, the ring's isum sweep, the hand-run bias chain deck |
 | `bench/divider` | the divider counts, delay and first edge after the release |
 | `bench/pump` | the pump bench: force taps, leakage, pump currents, dead-zone sweep, offsets, the filter fit |
 | `bench/model` | the detector parts that the model needs, the model's rows for every N, the reference spur |
