@@ -335,7 +335,7 @@ The phase noise by source at tt:
 
 ## Wire load
 
-No block is drawn, so `make wireload` doubles every wire load in place of a layout. The table below summarises `doc/wireload.md`, which was written from `make wireload` at commit 06ceee0 and ran the blocks, pump and loop benches at tt, ss_hot, ss_cold, ff_cold and ff_hot. It gives each row's largest move from wire_scale 1 to 2 (in percent of its limit where the limit is not zero) and the corners where the row fails at each scale.
+No block is drawn, so `make wireload` doubles every wire load in place of a layout. The table below summarises `doc/wireload.md`, which was written from `make wireload` at commit 6b156f5 and ran the blocks, pump and loop benches at tt, ss_hot, ss_cold, ff_cold and ff_hot. It gives each row's largest move from wire_scale 1 to 2 (in percent of its limit where the limit is not zero) and the corners where the row fails at each scale.
 
 | Row | Largest move | At | Fails at wire_scale 1 | Fails at wire_scale 2 |
 |---|---|---|---|---|
@@ -344,20 +344,20 @@ No block is drawn, so `make wireload` doubles every wire load in place of a layo
 | band_overlap | +0.2 % | tt | none | none |
 | supply_pushing | +1.0 % | ss_cold | none | none |
 | jitter | -23.1 % | tt | tt, ss_hot, ss_cold, ff_cold and ff_hot | tt, ss_hot, ss_cold, ff_cold and ff_hot |
-| jitter_stretch | -30.8 % | tt | tt, ss_hot, ss_cold, ff_cold and ff_hot | tt, ss_hot, ss_cold, ff_cold and ff_hot |
+| jitter_stretch | -30.7 % | tt | tt, ss_hot, ss_cold, ff_cold and ff_hot | tt, ss_hot, ss_cold, ff_cold and ff_hot |
 | duty_cycle | -0.3 % | ss_cold | none | none |
-| divider_counts | +1 cycles | ss_cold | none | ss_cold and ff_cold |
-| reference_spur | -17.9 % | ss_hot | none | none |
-| dead_zone | -0.8 % | tt | none | none |
-| offset_mismatch | +8.6 % | tt | none | none |
+| divider_counts | +0 cycles | tt | none | none |
+| reference_spur | -27.9 % | ss_hot | none | none |
+| dead_zone | -6.9 % | ss_hot | none | none |
+| offset_mismatch | +11.2 % | ss_hot | none | none |
 | vctrl_leakage | +0.0 % | tt | none | none |
 | loop_bandwidth | -6.0 % | ff_hot | none | none |
 | phase_margin | -0.5 % | ff_cold | none | none |
 | lock_time | +0.0 % | tt | none | none |
 | lock_typical | +0.0 % | tt | none | none |
 | lock_all_corners | +0.0 % | tt | none | none |
-| static_phase_error | -11.1 % | ss_hot | none | none |
-| model_agreement | -13.2 % | ss_hot | none | none |
+| static_phase_error | -14.1 % | ss_hot | none | none |
+| model_agreement | -13.5 % | ss_hot | none | none |
 | power_analog | +0.3 % | tt | none | none |
 
 ## Layout

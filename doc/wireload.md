@@ -1,6 +1,6 @@
 # Wire load
 
-This table was written by `bench/wireload_table.py` from `make wireload` at commit 06ceee0, which ran the blocks, pump and loop benches at tt, ss_hot, ss_cold, ff_cold and ff_hot with wire_scale 1 and 2. Every wire load inside a block and between blocks is doubled at wire_scale 2. The figures are schematic simulations, model results and estimates, as each row's source says. Run `make wireload` again to renew it rather than editing it.
+This table was written by `bench/docs/wireload_table.py` from `make wireload` at commit 6b156f5, which ran the blocks, pump and loop benches at tt, ss_hot, ss_cold, ff_cold and ff_hot with wire_scale 1 and 2. Every wire load inside a block and between blocks is doubled at wire_scale 2. The figures are schematic simulations, model results and estimates, as each row's source says. Run `make wireload` again to renew it rather than editing it.
 
 Margin is the distance to the nearest limit, in the row's unit and in percent of that limit, and is negative where the row fails. Where a figure is printed several times, its worst value is given. Move is the figure at wire_scale 2 less the figure at 1, in percent of the limit nearest at 1.
 
@@ -26,46 +26,46 @@ Margin is the distance to the nearest limit, in the row's unit and in percent of
 |  |  |  | ss_cold | 0.2038 %/% | 0.0462 %/% (18.5 %) | 0.2064 %/% | 0.0436 %/% (17.4 %) | +0.0026 %/% (+1.0 %) |  |
 |  |  |  | ff_cold | 0.0987 %/% | 0.1513 %/% (60.5 %) | 0.0978 %/% | 0.1522 %/% (60.9 %) | -0.0009 %/% (-0.4 %) |  |
 |  |  |  | ff_hot | 0.084 %/% | 0.166 %/% (66.4 %) | 0.0841 %/% | 0.1659 %/% (66.4 %) | +0.0001 %/% (+0.0 %) |  |
-| jitter | model, estimate from .noise and the ring's impulse sensitivity | at most 4 ps | tt | 18.34 ps | -14.34 ps (-358.5 %) | 17.42 ps | -13.42 ps (-335.5 %) | -0.9226 ps (-23.1 %) | fails at 1 and 2 |
-|  |  |  | ss_hot | 17.13 ps | -13.13 ps (-328.3 %) | 17.15 ps | -13.15 ps (-328.8 %) | +0.0194 ps (+0.5 %) | fails at 1 and 2 |
-|  |  |  | ss_cold | 18.62 ps | -14.62 ps (-365.5 %) | 18.65 ps | -14.65 ps (-366.3 %) | +0.0322 ps (+0.8 %) | fails at 1 and 2 |
+| jitter | model, estimate from .noise and the ring's impulse sensitivity | at most 4 ps | tt | 18.34 ps | -14.34 ps (-358.5 %) | 17.42 ps | -13.42 ps (-335.5 %) | -0.9225 ps (-23.1 %) | fails at 1 and 2 |
+|  |  |  | ss_hot | 17.13 ps | -13.13 ps (-328.3 %) | 17.15 ps | -13.15 ps (-328.8 %) | +0.0196 ps (+0.5 %) | fails at 1 and 2 |
+|  |  |  | ss_cold | 18.62 ps | -14.62 ps (-365.5 %) | 18.65 ps | -14.65 ps (-366.4 %) | +0.0324 ps (+0.8 %) | fails at 1 and 2 |
 |  |  |  | ff_cold | 17.42 ps | -13.42 ps (-335.6 %) | 17.46 ps | -13.46 ps (-336.5 %) | +0.0361 ps (+0.9 %) | fails at 1 and 2 |
-|  |  |  | ff_hot | 16.41 ps | -12.41 ps (-310.3 %) | 16.36 ps | -12.36 ps (-309.0 %) | -0.0521 ps (-1.3 %) | fails at 1 and 2 |
-| jitter_stretch | model, estimate from .noise and the ring's impulse sensitivity | at most 3 ps (stretch) | tt | 18.34 ps | -15.34 ps (-511.4 %) | 17.42 ps | -14.42 ps (-480.6 %) | -0.9226 ps (-30.8 %) | fails at 1 and 2, largest move |
-|  |  |  | ss_hot | 17.13 ps | -14.13 ps (-471.1 %) | 17.15 ps | -14.15 ps (-471.7 %) | +0.0194 ps (+0.6 %) | fails at 1 and 2 |
-|  |  |  | ss_cold | 18.62 ps | -15.62 ps (-520.7 %) | 18.65 ps | -15.65 ps (-521.8 %) | +0.0322 ps (+1.1 %) | fails at 1 and 2 |
+|  |  |  | ff_hot | 16.41 ps | -12.41 ps (-310.3 %) | 16.67 ps | -12.67 ps (-316.8 %) | +0.2605 ps (+6.5 %) | fails at 1 and 2 |
+| jitter_stretch | model, estimate from .noise and the ring's impulse sensitivity | at most 3 ps (stretch) | tt | 18.34 ps | -15.34 ps (-511.4 %) | 17.42 ps | -14.42 ps (-480.6 %) | -0.9225 ps (-30.7 %) | fails at 1 and 2, largest move |
+|  |  |  | ss_hot | 17.13 ps | -14.13 ps (-471.1 %) | 17.15 ps | -14.15 ps (-471.7 %) | +0.0196 ps (+0.7 %) | fails at 1 and 2 |
+|  |  |  | ss_cold | 18.62 ps | -15.62 ps (-520.7 %) | 18.65 ps | -15.65 ps (-521.8 %) | +0.0324 ps (+1.1 %) | fails at 1 and 2 |
 |  |  |  | ff_cold | 17.42 ps | -14.42 ps (-480.8 %) | 17.46 ps | -14.46 ps (-482.0 %) | +0.0361 ps (+1.2 %) | fails at 1 and 2 |
-|  |  |  | ff_hot | 16.41 ps | -13.41 ps (-447.0 %) | 16.36 ps | -13.36 ps (-445.3 %) | -0.0521 ps (-1.7 %) | fails at 1 and 2 |
+|  |  |  | ff_hot | 16.41 ps | -13.41 ps (-447.0 %) | 16.67 ps | -13.67 ps (-455.7 %) | +0.2605 ps (+8.7 %) | fails at 1 and 2 |
 | duty_cycle | schematic, buffer bench | at least 48 and at most 52 % (stretch) | tt | 48.63 % | 0.634 % (1.3 %) | 48.53 % | 0.527 % (1.1 %) | -0.107 % (-0.2 %) |  |
 |  |  |  | ss_hot | 48.4 % | 0.4 % (0.8 %) | 48.28 % | 0.282 % (0.6 %) | -0.118 % (-0.2 %) |  |
 |  |  |  | ss_cold | 48.5 % | 0.503 % (1.0 %) | 48.36 % | 0.357 % (0.7 %) | -0.146 % (-0.3 %) |  |
 |  |  |  | ff_cold | 48.77 % | 0.768 % (1.6 %) | 48.66 % | 0.656 % (1.4 %) | -0.112 % (-0.2 %) |  |
-|  |  |  | ff_hot | 48.45 % | 0.448 % (0.9 %) | 48.32 % | 0.324 % (0.7 %) | -0.124 % (-0.3 %) |  |
+|  |  |  | ff_hot | 48.45 % | 0.448 % (0.9 %) | 48.31 % | 0.313 % (0.7 %) | -0.135 % (-0.3 %) |  |
 | divider_counts | schematic, divider bench | at most 0 cycles | tt | 0 cycles | 0 cycles | 0 cycles | 0 cycles | +0 cycles |  |
 |  |  |  | ss_hot | 0 cycles | 0 cycles | 0 cycles | 0 cycles | +0 cycles |  |
-|  |  |  | ss_cold | 0 cycles | 0 cycles | 1 cycles | -1 cycles | +1 cycles | fails at 2 |
-|  |  |  | ff_cold | 0 cycles | 0 cycles | 1 cycles | -1 cycles | +1 cycles | fails at 2 |
+|  |  |  | ss_cold | 0 cycles | 0 cycles | 0 cycles | 0 cycles | +0 cycles |  |
+|  |  |  | ff_cold | 0 cycles | 0 cycles | 0 cycles | 0 cycles | +0 cycles |  |
 |  |  |  | ff_hot | 0 cycles | 0 cycles | 0 cycles | 0 cycles | +0 cycles |  |
-| reference_spur | schematic, detector and pump bench | at most -32 dBc | tt | -86.01 dBc | 54.01 dBc (168.8 %) | -89.18 dBc | 57.18 dBc (178.7 %) | -3.17 dBc (-9.9 %) |  |
-|  |  |  | ss_hot | -92.56 dBc | 60.56 dBc (189.2 %) | -98.29 dBc | 66.29 dBc (207.2 %) | -5.73 dBc (-17.9 %) |  |
-|  |  |  | ss_cold | -88.92 dBc | 56.92 dBc (177.9 %) | -89.09 dBc | 57.09 dBc (178.4 %) | -0.17 dBc (-0.5 %) |  |
-|  |  |  | ff_cold | -82.72 dBc | 50.72 dBc (158.5 %) | -84.63 dBc | 52.63 dBc (164.5 %) | -1.91 dBc (-6.0 %) |  |
-|  |  |  | ff_hot | -85.84 dBc | 53.84 dBc (168.2 %) | -89.59 dBc | 57.59 dBc (180.0 %) | -3.75 dBc (-11.7 %) |  |
-| dead_zone | schematic, detector and pump bench | at most 2 ps | tt | 0.25 ps | 1.75 ps (87.5 %) | 0.234 ps | 1.766 ps (88.3 %) | -0.016 ps (-0.8 %) |  |
-|  |  |  | ss_hot | 0.177 ps | 1.823 ps (91.1 %) | 0.172 ps | 1.828 ps (91.4 %) | -0.005 ps (-0.3 %) |  |
-|  |  |  | ss_cold | 0.213 ps | 1.787 ps (89.3 %) | 0.226 ps | 1.774 ps (88.7 %) | +0.013 ps (+0.7 %) |  |
-|  |  |  | ff_cold | 0.212 ps | 1.788 ps (89.4 %) | 0.203 ps | 1.797 ps (89.8 %) | -0.009 ps (-0.4 %) |  |
-|  |  |  | ff_hot | 0.236 ps | 1.764 ps (88.2 %) | 0.236 ps | 1.764 ps (88.2 %) | +0 ps (+0.0 %) |  |
-| offset_mismatch | schematic, detector and pump bench | at most 40 ps | tt | 23.05 ps | 16.95 ps (42.4 %) | 26.49 ps | 13.51 ps (33.8 %) | +3.434 ps (+8.6 %) |  |
-|  |  |  | ss_hot | 31.44 ps | 8.561 ps (21.4 %) | 33.12 ps | 6.885 ps (17.2 %) | +1.676 ps (+4.2 %) |  |
-|  |  |  | ss_cold | 31.43 ps | 8.574 ps (21.4 %) | 33.65 ps | 6.354 ps (15.9 %) | +2.22 ps (+5.6 %) |  |
-|  |  |  | ff_cold | 23.8 ps | 16.2 ps (40.5 %) | 27.26 ps | 12.74 ps (31.9 %) | +3.454 ps (+8.6 %) |  |
-|  |  |  | ff_hot | 18.57 ps | 21.43 ps (53.6 %) | 21.94 ps | 18.06 ps (45.1 %) | +3.376 ps (+8.4 %) |  |
-| vctrl_leakage | schematic, detector and pump bench | at most 5 nA | tt | 0.7027 nA | 4.297 nA (85.9 %) | 0.7027 nA | 4.297 nA (85.9 %) | +0 nA (+0.0 %) |  |
+| reference_spur | schematic, detector and pump bench | at most -32 dBc | tt | -86.23 dBc | 54.23 dBc (169.5 %) | -89.6 dBc | 57.6 dBc (180.0 %) | -3.37 dBc (-10.5 %) |  |
+|  |  |  | ss_hot | -92.55 dBc | 60.55 dBc (189.2 %) | -101.5 dBc | 69.47 dBc (217.1 %) | -8.92 dBc (-27.9 %) |  |
+|  |  |  | ss_cold | -88.84 dBc | 56.84 dBc (177.6 %) | -90.53 dBc | 58.53 dBc (182.9 %) | -1.69 dBc (-5.3 %) |  |
+|  |  |  | ff_cold | -82.92 dBc | 50.92 dBc (159.1 %) | -84.84 dBc | 52.84 dBc (165.1 %) | -1.92 dBc (-6.0 %) |  |
+|  |  |  | ff_hot | -85.87 dBc | 53.87 dBc (168.3 %) | -90.56 dBc | 58.56 dBc (183.0 %) | -4.69 dBc (-14.7 %) |  |
+| dead_zone | schematic, detector and pump bench | at most 2 ps | tt | 0.313 ps | 1.687 ps (84.4 %) | 0.218 ps | 1.782 ps (89.1 %) | -0.095 ps (-4.8 %) |  |
+|  |  |  | ss_hot | 0.311 ps | 1.689 ps (84.5 %) | 0.174 ps | 1.826 ps (91.3 %) | -0.137 ps (-6.9 %) |  |
+|  |  |  | ss_cold | 0.262 ps | 1.738 ps (86.9 %) | 0.212 ps | 1.788 ps (89.4 %) | -0.05 ps (-2.5 %) |  |
+|  |  |  | ff_cold | 0.242 ps | 1.758 ps (87.9 %) | 0.203 ps | 1.797 ps (89.8 %) | -0.039 ps (-1.9 %) |  |
+|  |  |  | ff_hot | 0.273 ps | 1.727 ps (86.3 %) | 0.27 ps | 1.73 ps (86.5 %) | -0.003 ps (-0.2 %) |  |
+| offset_mismatch | schematic, detector and pump bench | at most 40 ps | tt | 21.62 ps | 18.38 ps (45.9 %) | 24.75 ps | 15.25 ps (38.1 %) | +3.125 ps (+7.8 %) |  |
+|  |  |  | ss_hot | 29.65 ps | 10.35 ps (25.9 %) | 34.13 ps | 5.869 ps (14.7 %) | +4.483 ps (+11.2 %) |  |
+|  |  |  | ss_cold | 29.37 ps | 10.63 ps (26.6 %) | 32.8 ps | 7.201 ps (18.0 %) | +3.431 ps (+8.6 %) |  |
+|  |  |  | ff_cold | 24.62 ps | 15.38 ps (38.5 %) | 27.06 ps | 12.94 ps (32.4 %) | +2.44 ps (+6.1 %) |  |
+|  |  |  | ff_hot | 18.46 ps | 21.54 ps (53.8 %) | 21.73 ps | 18.27 ps (45.7 %) | +3.262 ps (+8.2 %) |  |
+| vctrl_leakage | schematic, detector and pump bench | at most 5 nA | tt | 0.7025 nA | 4.298 nA (86.0 %) | 0.7025 nA | 4.298 nA (86.0 %) | +0 nA (+0.0 %) |  |
 |  |  |  | ss_hot | 0.6203 nA | 4.38 nA (87.6 %) | 0.6203 nA | 4.38 nA (87.6 %) | +0 nA (+0.0 %) |  |
-|  |  |  | ss_cold | 0.6212 nA | 4.379 nA (87.6 %) | 0.6212 nA | 4.379 nA (87.6 %) | +0 nA (+0.0 %) |  |
-|  |  |  | ff_cold | 0.8147 nA | 4.185 nA (83.7 %) | 0.8147 nA | 4.185 nA (83.7 %) | +0 nA (+0.0 %) |  |
-|  |  |  | ff_hot | 0.8343 nA | 4.166 nA (83.3 %) | 0.8343 nA | 4.166 nA (83.3 %) | +0 nA (+0.0 %) |  |
+|  |  |  | ss_cold | 0.6206 nA | 4.379 nA (87.6 %) | 0.6206 nA | 4.379 nA (87.6 %) | +0 nA (+0.0 %) |  |
+|  |  |  | ff_cold | 0.8148 nA | 4.185 nA (83.7 %) | 0.8148 nA | 4.185 nA (83.7 %) | +0 nA (+0.0 %) |  |
+|  |  |  | ff_hot | 0.8344 nA | 4.166 nA (83.3 %) | 0.8344 nA | 4.166 nA (83.3 %) | +0 nA (+0.0 %) |  |
 | loop_bandwidth | model | at least 3 and at most 8 MHz | tt | 4.26 MHz | 1.26 MHz (42.0 %) | 4.221 MHz | 1.221 MHz (40.7 %) | -0.0385 MHz (-1.3 %) |  |
 |  |  |  | ss_hot | 4.323 MHz | 1.323 MHz (44.1 %) | 4.392 MHz | 1.392 MHz (46.4 %) | +0.0695 MHz (+2.3 %) |  |
 |  |  |  | ss_cold | 4.198 MHz | 1.198 MHz (39.9 %) | 4.359 MHz | 1.359 MHz (45.3 %) | +0.1609 MHz (+5.4 %) |  |
@@ -87,16 +87,16 @@ Margin is the distance to the nearest limit, in the row's unit and in percent of
 |  |  |  | ss_cold | 1 | 0 (0.0 %) | 1 | 0 (0.0 %) | +0 (+0.0 %) |  |
 |  |  |  | ff_cold | 1 | 0 (0.0 %) | 1 | 0 (0.0 %) | +0 (+0.0 %) |  |
 |  |  |  | ff_hot | 1 | 0 (0.0 %) | 1 | 0 (0.0 %) | +0 (+0.0 %) |  |
-| static_phase_error | schematic, closed-loop run | at most 40 ps | tt | 7.94 ps | 32.06 ps (80.2 %) | 6.29 ps | 33.71 ps (84.3 %) | -1.65 ps (-4.1 %) |  |
-|  |  |  | ss_hot | 8.75 ps | 31.25 ps (78.1 %) | 4.33 ps | 35.67 ps (89.2 %) | -4.42 ps (-11.1 %) |  |
-|  |  |  | ss_cold | 8.72 ps | 31.28 ps (78.2 %) | 6.19 ps | 33.81 ps (84.5 %) | -2.53 ps (-6.3 %) |  |
-|  |  |  | ff_cold | 7.57 ps | 32.43 ps (81.1 %) | 5.08 ps | 34.92 ps (87.3 %) | -2.49 ps (-6.2 %) |  |
-|  |  |  | ff_hot | 7.91 ps | 32.09 ps (80.2 %) | 5.8 ps | 34.2 ps (85.5 %) | -2.11 ps (-5.3 %) |  |
-| model_agreement | model and schematic | at most 20 % | tt | 6.42 % | 13.58 % (67.9 %) | 4.83 % | 15.17 % (75.8 %) | -1.59 % (-8.0 %) |  |
-|  |  |  | ss_hot | 4.92 % | 15.08 % (75.4 %) | 2.28 % | 17.72 % (88.6 %) | -2.64 % (-13.2 %) |  |
-|  |  |  | ss_cold | 6.28 % | 13.72 % (68.6 %) | 4.53 % | 15.47 % (77.3 %) | -1.75 % (-8.8 %) |  |
-|  |  |  | ff_cold | 7.29 % | 12.71 % (63.5 %) | 6.1 % | 13.9 % (69.5 %) | -1.19 % (-6.0 %) |  |
-|  |  |  | ff_hot | 6.48 % | 13.52 % (67.6 %) | 4.94 % | 15.06 % (75.3 %) | -1.54 % (-7.7 %) |  |
-| power_analog | schematic, closed-loop run | at most 20 mW | tt | 1.621 mW | 18.38 mW (91.9 %) | 1.677 mW | 18.32 mW (91.6 %) | +0.056 mW (+0.3 %) |  |
+| static_phase_error | schematic, closed-loop run | at most 40 ps | tt | 8.12 ps | 31.88 ps (79.7 %) | 6.21 ps | 33.79 ps (84.5 %) | -1.91 ps (-4.8 %) |  |
+|  |  |  | ss_hot | 9.01 ps | 30.99 ps (77.5 %) | 3.37 ps | 36.63 ps (91.6 %) | -5.64 ps (-14.1 %) |  |
+|  |  |  | ss_cold | 9.34 ps | 30.66 ps (76.7 %) | 6.25 ps | 33.75 ps (84.4 %) | -3.09 ps (-7.7 %) |  |
+|  |  |  | ff_cold | 7.24 ps | 32.76 ps (81.9 %) | 5.28 ps | 34.72 ps (86.8 %) | -1.96 ps (-4.9 %) |  |
+|  |  |  | ff_hot | 8.09 ps | 31.91 ps (79.8 %) | 5.79 ps | 34.21 ps (85.5 %) | -2.3 ps (-5.7 %) |  |
+| model_agreement | model and schematic | at most 20 % | tt | 6.77 % | 13.23 % (66.2 %) | 5.39 % | 14.61 % (73.0 %) | -1.38 % (-6.9 %) |  |
+|  |  |  | ss_hot | 5.45 % | 14.55 % (72.8 %) | 2.76 % | 17.24 % (86.2 %) | -2.69 % (-13.5 %) |  |
+|  |  |  | ss_cold | 6.74 % | 13.26 % (66.3 %) | 5.04 % | 14.96 % (74.8 %) | -1.7 % (-8.5 %) |  |
+|  |  |  | ff_cold | 7.15 % | 12.85 % (64.2 %) | 6.43 % | 13.57 % (67.8 %) | -0.72 % (-3.6 %) |  |
+|  |  |  | ff_hot | 6.89 % | 13.11 % (65.5 %) | 5.57 % | 14.43 % (72.2 %) | -1.32 % (-6.6 %) |  |
+| power_analog | schematic, closed-loop run | at most 20 mW | tt | 1.623 mW | 18.38 mW (91.9 %) | 1.679 mW | 18.32 mW (91.6 %) | +0.056 mW (+0.3 %) |  |
 
 The rows logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routing and power_logic were not run.
