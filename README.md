@@ -2,7 +2,7 @@
 
 nestring-txclk is the transmit clock PLL of a multi-lane serial PHY. It multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to a half-rate clock of 3.0, 3.5, 4.0 or 4.5 GHz, for line rates of 6 to 9 Gb/s. It is a pre-layout design on the ASAP7 predictive FinFET models, low-threshold devices only, for 0.7 V ±5 % and -40 to 125 °C.
 
-The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.21 %/% at any corner without a regulator (schematic, blocks bench at the five corners, commit acdb8da).
+The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.21 %/% at any corner without a regulator (schematic, blocks bench at the five corners, clean-clone CI run of commit bbd2043).
 
 Coarse frequency comes from 16 bands and fine frequency from the control voltage. vtoi turns vctrl into one unit current, I_f + G·vctrl, where I_f copies the constant-gm reference and G comes from a resistor, and band_dac mirrors that unit 6 + band times into the ring's tail reference. Because vctrl tunes a fixed fraction of every band, Kvco/N stays between 0.37 and 0.56 GHz/V at every corner and N (schematic gain at the model's lock point, same runs), and the pump trim absorbs the rest. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (3.33 kOhm, 57 pF) with a 3.9 pF shunt. The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
 
