@@ -386,3 +386,4 @@ The pending list (`signoff/pending`) holds what is not met or not built yet:
 | `bias-chain-deck-failed-points` | bench/oscillator/bias_chain.sp, the hand-run characterisation deck of the bias chain, prints supply sensitivities computed from operating points that failed (-71 %/% at ff_cold on a widened chain) instead of stopping |
 | `model-bench` | the model's rows stay in the blocks bench beside the tuning sweep, pushing, divider, spur, duty cycle and jitter estimate, because the specification's limits name their figures blocks.loop_bw_mhz, blocks.phase_margin_deg and blocks.lock_time_us and a locked file cannot be changed here; so the filter resistor fault, which runs the bench that prints loop_bandwidth, reruns the whole blocks bench at every corner; a short bench of the model's own parts needs those three figures under a bench name of their own in the locked limits |
 | `model-divider-first-edge` | the model's divider gives its first rising edge N ring cycles after div_rst falls, while prog_div now retimes the release to the half clock, so on transistors the first edge comes 2 to 5 ring cycles plus the chain delay later than in the model; the model's lock time and first count windows do not carry that offset |
+| `ci-cpu-time` | the clean-clone CI run of bbd2043 cost 179.4 CPU-minutes, under the 180 that land within 120 minutes on a 2-core machine but over the 150 aimed at; the filter resistor fault's rerun of the whole blocks bench (42.7 CPU-minutes) is the cost that model-bench would remove, and the control window part adds about 14 CPU-minutes with that rerun |
