@@ -12,7 +12,7 @@ Nsel_n n_sel1b n_sel1 vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0
 * and made the first out edge late. out stays gated by rst itself, so it is held low as soon as rst rises.
 Nrs_p1 ar_up rst vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins charge ar fast, which narrows the window a late release can catch
 Nrs_p2 ar clk ar_up vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins charge ar fast, which narrows the window a late release can catch
-Nrs_n1 ar rst vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ single nmos, one fin
+Nrs_n1 ar rst vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ clears ar while rst is held for many cycles, one fin
 Nrs_p3 br clk vdd vdd pmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ precharge has a full clk half period, one fin
 Nrs_n2 br ar br_dn vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins discharge br before the output stage can glitch
 Nrs_n3 br_dn clk vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 fins discharge br before the output stage can glitch

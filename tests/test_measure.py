@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+import measure
+
 from measure import (WaveformError, average_power, count_errors, falling_edges, frequency, load_columns,
                      lock_state, phase_errors, rising_edges)
 
@@ -123,3 +125,13 @@ def test_count_sees_a_feedback_at_half_the_rate():
 def test_count_needs_reference_edges():
     with pytest.raises(WaveformError):
         count_errors([], [1e-9], 4e-9)
+
+
+def test_finite_number_raises_the_given_error():
+    class OwnError(ValueError):
+        pass
+
+    assert measure.finite_number("x", "2.5e-3") == 2.5e-3
+    for bad in ("garbled", None, float("inf"), float("nan")):
+        with pytest.raises(OwnError):
+            measure.finite_number("x", bad, OwnError)

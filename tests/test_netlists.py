@@ -99,3 +99,15 @@ def test_replica_stage_equals_the_delay_cell():
     stage = stage_devices(cell, "")
     assert len(stage) == 9
     assert stage_devices(replica, "rep_") == stage
+
+
+def test_opened_ring_matches_the_closed_ring():
+    opened = subcircuits(SPICE.parent / "bench" / "oscillator" / "ring_loop.sp")["ring"][1]
+    closed = subcircuits(SPICE / "ring.sp")["ring"][1]
+
+    def stages(body):
+        return {words[0]: words[1:] for _, words in elements(body) if words[0].startswith(("Xstage", "Cw_s"))}
+
+    expected = stages(closed)
+    expected["Xstage1"] = ["break_p", "break_n"] + expected["Xstage1"][2:]
+    assert stages(opened) == expected

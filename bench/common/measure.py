@@ -1,10 +1,23 @@
 """Waveform measurements"""
 
+import math
+
 import numpy as np
 
 
 class WaveformError(ValueError):
     pass
+
+
+def finite_number(name, value, error=ValueError):
+    """value as a finite float, or error with the name."""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise error(f"{name} = {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{name} is not finite")
+    return value
 
 
 def load_columns(path, names):

@@ -5,6 +5,8 @@ from collections.abc import Mapping
 
 import numpy as np
 
+import measure
+
 FINAL_COUNT = 10
 
 
@@ -13,13 +15,7 @@ class LoopMeasureError(ValueError):
 
 
 def finite_number(name, value):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise LoopMeasureError(f"{name} = {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise LoopMeasureError(f"{name} is not finite")
-    return value
+    return measure.finite_number(name, value, LoopMeasureError)
 
 
 def finite_sequence(name, values, minimum, keep=None):

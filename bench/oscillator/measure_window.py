@@ -1,9 +1,10 @@
 """Control window measures"""
 
-import math
 from collections.abc import Mapping
 
 import numpy as np
+
+import measure
 
 WINDOW_LOW = 0.29
 WINDOW_HIGH = 0.64
@@ -26,13 +27,7 @@ def finite_array(name, values, size):
 
 
 def finite_number(name, value):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise WindowMeasureError(f"{name} = {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise WindowMeasureError(f"{name} is not finite")
-    return value
+    return measure.finite_number(name, value, WindowMeasureError)
 
 
 def control_voltage(vctrls, frequencies, target, curvature=0.0):

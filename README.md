@@ -62,7 +62,7 @@ The blocks bench measures the detector, pump and filter, the oscillator at the t
 
 The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value, and it is worst at band 15 and the high tap at every corner. The trim lands on codes 3 to 6, which leaves three codes below and nine above at every corner and N. The start-up is far inside the sequencer's 256 ns bias wait, and every band step inside its 32 ns settling wait.
 
-The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The first three columns below are from the clean-clone CI run of commit bbd2043 (blocks bench). The last two are the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns.
+The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The first three columns below are from the clean-clone CI run of commit bbd2043 (blocks bench, schematic). The last two are the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns.
 
 | Corner | Bias start-up | Band step 7 to 8 | ring_startup_gain | Weakest bias point | Bias start-up at 09af3fd | Band step at 09af3fd |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ After the model's calibration the blocks bench runs the oscillator again at each
 
 At tt the bench also calibrates at -40 °C. The model's calibration runs on a table whose entries that the logic counts are measured at -40 °C and whose other entries are the tt table scaled by the median ratio of the measured ones. It runs again until it counts no entry that was not measured, so its band is the one the logic picks on the ring at -40 °C. With those codes held, the bench measures the chosen bands' three taps at rising temperatures, each step aimed at the point where the N's target leaves the window as its earlier temperatures predict, until a step lands within 0.5 % of the window of that point. drift_hold_c is the smallest rise from -40 °C over the four N at which the target leaves the window, and 165 if every N holds to 125 °C. Lock itself is not run at the raised temperatures.
 
-The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, made before it was rebased onto 6b37872 (as 389b6d0), whose start-up run from a supply ramp does not enter this part, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification. The clean-clone CI run of commit bbd2043 gave the same window_margin_pct at every corner and the same drift_hold_c, with 46 to 55 s of CPU time for the part at ss_hot, ss_cold, ff_cold and ff_hot and 202 s at tt (window_cpu_s).
+The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, made before it was rebased onto 6b37872 (as 389b6d0), whose start-up run from a supply ramp does not enter this part, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification. Both are schematic oscillator points at the codes and lock voltages of the model's calibration at the same corner. The clean-clone CI run of commit bbd2043 gave the same window_margin_pct at every corner and the same drift_hold_c, with 46 to 55 s of CPU time for the part at ss_hot, ss_cold, ff_cold and ff_hot and 202 s at tt (window_cpu_s).
 
 | Corner | window_margin_pct | Worst N and condition | Oscillator points | CPU time of the part |
 |---|---|---|---|---|
