@@ -9,13 +9,13 @@ from pathlib import Path
 PUMP_UNIT_A = 1.5e-6
 TRIM_OFFSET = 4
 TRIM_CODES = 16
-R_OHM = 3.33e3
+R_OHM = 10e3
 VDD_V = 0.70
 WINDOW_LOW = 0.29
 WINDOW_HIGH = 0.64
 GAIN_CYCLES = 256
 REFERENCE_HZ = 250e6
-CROSSOVER_HZ = 3.1e6
+CROSSOVER_HZ = 4.4e6
 
 # The sequencer clamps the gain count difference into 8 bits.
 DELTA_CODES = 256

@@ -7,38 +7,38 @@ module txclk_trim_table (
     output logic [3:0] trim
 );
 
-    // Icp = 1.5 uA x (trim + 4) at 0.7 V and 3.33 kOhm, crossover 3.1 MHz,
+    // Icp = 1.5 uA x (trim + 4) at 0.7 V and 10 kOhm, crossover 4.4 MHz,
     // window 0.29 to 0.64 of vdd, 256-cycle counts at 250 MHz
     always_comb begin
-        if (delta <= 8'd52) begin
+        if (delta <= 8'd24) begin
             trim = 4'd15;
-        end else if (delta <= 8'd55) begin
+        end else if (delta <= 8'd26) begin
             trim = 4'd14;
-        end else if (delta <= 8'd59) begin
+        end else if (delta <= 8'd28) begin
             trim = 4'd13;
-        end else if (delta <= 8'd63) begin
+        end else if (delta <= 8'd29) begin
             trim = 4'd12;
-        end else if (delta <= 8'd67) begin
+        end else if (delta <= 8'd31) begin
             trim = 4'd11;
-        end else if (delta <= 8'd72) begin
+        end else if (delta <= 8'd34) begin
             trim = 4'd10;
-        end else if (delta <= 8'd78) begin
+        end else if (delta <= 8'd36) begin
             trim = 4'd9;
-        end else if (delta <= 8'd85) begin
+        end else if (delta <= 8'd40) begin
             trim = 4'd8;
-        end else if (delta <= 8'd93) begin
+        end else if (delta <= 8'd44) begin
             trim = 4'd7;
-        end else if (delta <= 8'd102) begin
+        end else if (delta <= 8'd48) begin
             trim = 4'd6;
-        end else if (delta <= 8'd115) begin
+        end else if (delta <= 8'd54) begin
             trim = 4'd5;
-        end else if (delta <= 8'd130) begin
+        end else if (delta <= 8'd61) begin
             trim = 4'd4;
-        end else if (delta <= 8'd150) begin
+        end else if (delta <= 8'd71) begin
             trim = 4'd3;
-        end else if (delta <= 8'd177) begin
+        end else if (delta <= 8'd84) begin
             trim = 4'd2;
-        end else if (delta <= 8'd217) begin
+        end else if (delta <= 8'd102) begin
             trim = 4'd1;
         end else begin
             trim = 4'd0;

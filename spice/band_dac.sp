@@ -1,71 +1,108 @@
 * band dac
-.subckt band_dac band0 band1 band2 band3 vbn vunit isum vdd vss
+.subckt band_dac band0 band1 band2 band3 cal_en vbn isum vdd vss
 
-* regulate the mirror drain
-* An amplifier holds the mirror drain at the drop below vdd and drives the cascode gate through a follower, because a plain cascode at 125 C runs out of Vsd at 0.665 V. The circuit is the same in vtoi and band_dac, so the two drains sit at the same Vsd.
-Rdrop vdd drop {2.5k*res_scale} $ 80 mV at tt, the same drop as in vtoi
-Ndrop_sink drop vbn vss vss nmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 32 uA at the vbn density, because the drop noise reaches the input nearly 1:1
-Nboost_ref boost_mirror drop boost_tail vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse, so its Vgs leaves the tail in saturation
-Nboost_sense boost_out drain_base boost_tail vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the reference input
-Nboost_tail boost_tail vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 16 uA at the vbn density
-Nboost_diode boost_mirror boost_mirror vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirror load
-Nboost_load boost_out boost_mirror vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
-Cboost boost_out vss {400f*cap_scale} $ dominant pole of the drain loop
-Nfollow vdd boost_out cascode vss nmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, so the amplifier output stays below vdd at ss_cold
-Nfollow_sink cascode vbn vss vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2 uA at the vbn density
+* force vbn across a resistor
+* The static current is vbn over a resistor rather than a copy of the constant-gm current, whose rise of about 0.35 % per K moved the bands out of the control window within 20 K. The copy's drain sits near vbn, like the pass device's, so the two follow vdd alike.
+Namp_sink amp_bias vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 16 uA at the vbn density
+Namp_diode amp_bias amp_bias vdd vdd pmos_lvt l=84n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the tail
+Namp_tail amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copies the diode
+Nin_ref amp_mirror vbn amp_tail vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vsg above a 0.26 V input
+Nin_sense amp_out sense amp_tail vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nin_ref
+Nmirror_in amp_mirror amp_mirror vss vss nmos_lvt l=84n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ mirror load
+Nmirror_out amp_out amp_mirror vss vss nmos_lvt l=84n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nmirror_in
+Camp amp_out vss {1p*cap_scale} $ dominant pole of the force loop
+Ndriver vgate amp_out vss vss nmos_lvt l=42n nfin=24 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ level shift to the PMOS gate
+Ndiode vgate vgate vdd vdd pmos_lvt l=84n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the pass device
+Npass sense vgate vdd vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 50 uA
+Rsense sense vss {5.6k*res_scale} $ vbn over 5.6 kOhm, 50 uA at tt
+Ncopy copy vgate vdd vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ equal to the pass device
+
+* form the unit reference
+* The sinks are self-cascodes, because a single sink's drain follows vdd and its current moved 0.3 % per 1 % of supply.
+Ncopy_diode copy copy copy_stack vss nmos_lvt l=42n nfin=200 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode of the self-cascode mirror, copy near vbn
+Ncopy_sink copy_stack copy vss vss nmos_lvt l=42n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the stack above it
+Nref_sink ref_stack copy vss vss nmos_lvt l=42n nfin=230 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 4.6 times the copy, about 230 uA, one unit
+Nref_stack vref copy ref_stack vss nmos_lvt l=42n nfin=920 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four times the sink's fins
+Nref_switch ref_source vss vdd vdd pmos_lvt l=21n nfin=176 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ always on, the same drop as a unit's band switch
+Nref_diode vref vref ref_source vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ equal to a unit
+
+* speed the start
+* While cal_en is high, four more diode and sink pairs at the reference's density share the filter capacitor, so the bias settles in tens of ns. They leave vref where it is when they turn off.
+Ncal_invert_n cal_en_b cal_en vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only switch gates
+Ncal_invert_p cal_en_b cal_en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only switch gates
+Nfast_switch fast_source cal_en_b vdd vdd pmos_lvt l=21n nfin=704 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference switches
+Nfast_diode vref vref fast_source vdd pmos_lvt l=84n nfin=320 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference diodes
+Nfast_enable vref cal_en fast_top vss nmos_lvt l=21n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a few mV at 0.9 mA
+Nfast_stack fast_top copy fast_stack vss nmos_lvt l=42n nfin=3680 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference stacks
+Nfast_sink fast_stack copy vss vss nmos_lvt l=42n nfin=920 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference sinks
+
+* filter the unit gates
+* The corner near 8 kHz takes the reference's and bias_gen's noise off the units far below the loop bandwidth.
+* While cal_en is high the switch shorts the resistor, so the bias start-up and band steps settle at once.
+Rfilter vref vstat {400k*res_scale} $ the units' gate leakage drops about 0.3 mV across it at tt
+Cfilter vstat vdd {50p*cap_scale} $ to vdd, so a supply step leaves the units' Vsg unchanged
+Nbypass vref cal_en vstat vss nmos_lvt l=21n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 80 Ohm, 4 ns with Cfilter
+
+* invert the band bits
+Ninvert_n0 gate_0 band0 vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+Ninvert_p0 gate_0 band0 vdd vdd pmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+Ninvert_n1 gate_1 band1 vss vss nmos_lvt l=21n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+Ninvert_p1 gate_1 band1 vdd vdd pmos_lvt l=21n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+Ninvert_n2 gate_2 band2 vss vss nmos_lvt l=21n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+Ninvert_p2 gate_2 band2 vdd vdd pmos_lvt l=21n nfin=6 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+Ninvert_n3 gate_3 band3 vss vss nmos_lvt l=21n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+Ninvert_p3 gate_3 band3 vdd vdd pmos_lvt l=21n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate
+
+* switch the unit groups
+* The switches sit between vdd and the units' sources, where they see the whole gate drive, and drop about 10 mV, so the units stay saturated at 0.665 V and 125 C.
+Nswitch_base source_base vss vdd vdd pmos_lvt l=21n nfin=352 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ always on, 176 fins a unit like the band switches
+Nswitch_0 source_0 gate_0 vdd vdd pmos_lvt l=21n nfin=176 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 176 fins a unit
+Nswitch_1 source_1 gate_1 vdd vdd pmos_lvt l=21n nfin=352 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 176 fins a unit
+Nswitch_2 source_2 gate_2 vdd vdd pmos_lvt l=21n nfin=704 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 176 fins a unit
+Nswitch_3 source_3 gate_3 vdd vdd pmos_lvt l=21n nfin=1408 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 176 fins a unit
 
 * copy the units
-Nunit_base_0 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 16 fins per unit as in the vtoi pass device, one instance per unit so that offsets average
-Nunit_base_1 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_base_2 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_base_3 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_base_4 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_base_5 drain_base vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_0_0 drain_0 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
-Nunit_1_0 drain_1 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
-Nunit_1_1 drain_1 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_2_0 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
-Nunit_2_1 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_2_2 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_2_3 drain_2 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_3_0 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one instance per unit so that the offsets of a group average
-Nunit_3_1 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_3_2 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_3_3 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_3_4 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_3_5 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_3_6 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-Nunit_3_7 drain_3 vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
-
-* cascode each group
-Ncascode_base isum cascode drain_base vdd pmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 32 fins per unit, twice the vtoi density
-Ncascode_0 isum gate_0 drain_0 vdd pmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
-Ncascode_1 isum gate_1 drain_1 vdd pmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
-Ncascode_2 isum gate_2 drain_2 vdd pmos_lvt l=42n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
-Ncascode_3 isum gate_3 drain_3 vdd pmos_lvt l=42n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ scaled with its units
-
-* switch the cascode gates
-* A band bit low lifts its cascode gate to vdd and turns the group off. The unit gates stay on vunit, so vtoi sees the same load at every band.
-Nswitch_0 gate_0 band0 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
-Noff_0 gate_0 band0 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
-Nswitch_1 gate_1 band1 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
-Noff_1 gate_1 band1 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
-Nswitch_2 gate_2 band2 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
-Noff_2 gate_2 band2 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
-Nswitch_3 gate_3 band3 cascode vss nmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ passes only a gate, no DC current
-Noff_3 gate_3 band3 vdd vdd pmos_lvt l=42n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pulls the idle group's gate to vdd
+* Every unit is its own instance, so that the offsets of a group average.
+Nunit_base_0 isum vstat source_base vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 2.8 uA per fin, a Vdsat near 0.1 V against 0.24 V of Vsd at ss_hot
+Nunit_base_1 isum vstat source_base vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_0_0 isum vstat source_0 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_1_0 isum vstat source_1 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_1_1 isum vstat source_1 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_2_0 isum vstat source_2 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_2_1 isum vstat source_2 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_2_2 isum vstat source_2 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_2_3 isum vstat source_2 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_0 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_1 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_2 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_3 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_4 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_5 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_6 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
+Nunit_3_7 isum vstat source_3 vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ another unit
 
 * wire loads
-Cw_drop drop vss {wire_local*wire_scale*cap_scale}
-Cw_boost_mirror boost_mirror vss {wire_local*wire_scale*cap_scale}
-Cw_boost_out boost_out vss {wire_local*wire_scale*cap_scale}
-Cw_boost_tail boost_tail vss {wire_local*wire_scale*cap_scale}
-Cw_cascode cascode vss {wire_local*wire_scale*cap_scale}
-Cw_drain_base drain_base vss {wire_local*wire_scale*cap_scale}
-Cw_drain_0 drain_0 vss {wire_local*wire_scale*cap_scale}
-Cw_drain_1 drain_1 vss {wire_local*wire_scale*cap_scale}
-Cw_drain_2 drain_2 vss {wire_local*wire_scale*cap_scale}
-Cw_drain_3 drain_3 vss {wire_local*wire_scale*cap_scale}
+Cw_vref vref vss {wire_local*wire_scale*cap_scale}
+Cw_vstat vstat vss {wire_local*wire_scale*cap_scale}
+Cw_amp_bias amp_bias vss {wire_local*wire_scale*cap_scale}
+Cw_amp_tail amp_tail vss {wire_local*wire_scale*cap_scale}
+Cw_amp_mirror amp_mirror vss {wire_local*wire_scale*cap_scale}
+Cw_amp_out amp_out vss {wire_local*wire_scale*cap_scale}
+Cw_vgate vgate vss {wire_local*wire_scale*cap_scale}
+Cw_sense sense vss {wire_local*wire_scale*cap_scale}
+Cw_copy copy vss {wire_local*wire_scale*cap_scale}
+Cw_copy_stack copy_stack vss {wire_local*wire_scale*cap_scale}
+Cw_ref_stack ref_stack vss {wire_local*wire_scale*cap_scale}
+Cw_ref_source ref_source vss {wire_local*wire_scale*cap_scale}
+Cw_cal_en_b cal_en_b vss {wire_local*wire_scale*cap_scale}
+Cw_fast_source fast_source vss {wire_local*wire_scale*cap_scale}
+Cw_fast_top fast_top vss {wire_local*wire_scale*cap_scale}
+Cw_fast_stack fast_stack vss {wire_local*wire_scale*cap_scale}
+Cw_source_base source_base vss {wire_local*wire_scale*cap_scale}
+Cw_source_0 source_0 vss {wire_local*wire_scale*cap_scale}
+Cw_source_1 source_1 vss {wire_local*wire_scale*cap_scale}
+Cw_source_2 source_2 vss {wire_local*wire_scale*cap_scale}
+Cw_source_3 source_3 vss {wire_local*wire_scale*cap_scale}
 Cw_gate_0 gate_0 vss {wire_local*wire_scale*cap_scale}
 Cw_gate_1 gate_1 vss {wire_local*wire_scale*cap_scale}
 Cw_gate_2 gate_2 vss {wire_local*wire_scale*cap_scale}

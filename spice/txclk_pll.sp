@@ -2,7 +2,7 @@
 .subckt txclk_pll ref pll_en pfd_rst div_rst cal_en cal_sel0 cal_sel1 band0 band1 band2 band3
 + trim0 trim1 trim2 trim3 n_sel0 n_sel1 fb clk_out vctrl vdd vss
 Xcore ref fb pll_en pfd_rst cal_en cal_sel0 cal_sel1 trim0 trim1 trim2 trim3 vctrl vbn vdd vss txclk_core
-Xoscillator vctrl vbn pll_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd vss txclk_oscillator
+Xoscillator vctrl vbn pll_en cal_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd vss txclk_oscillator
 Cw_vctrl vctrl vss {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn vss {wire_between*wire_scale*cap_scale}
 Cw_fb fb vss {wire_between*wire_scale*cap_scale}
@@ -28,10 +28,10 @@ Cw_dnb dnb vss {wire_between*wire_scale*cap_scale}
 Cw_vc1 vc1 vss {wire_between*wire_scale*cap_scale}
 .ends
 
-.subckt txclk_oscillator vctrl vbn pll_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd vss
+.subckt txclk_oscillator vctrl vbn pll_en cal_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd vss
 
 * ring and buffers
-Xvco vctrl vbn pll_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd vss txclk_vco
+Xvco vctrl vbn pll_en cal_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd vss txclk_vco
 
 * dividers
 * Keep div2_tspc running in reset, because prog_div clears its count only on clock edges.
@@ -45,12 +45,11 @@ Cw_divclk divclk vss {wire_between*wire_scale*cap_scale}
 Cw_half half vss {wire_between*wire_scale*cap_scale}
 .ends
 
-.subckt txclk_vco vctrl vbn pll_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd vss
+.subckt txclk_vco vctrl vbn pll_en cal_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd vss
 
 * tuning and bias
-Xvtoi vctrl vbn vunit vdd vss vtoi
-Xband band0 band1 band2 band3 vbn vunit isum vdd vss band_dac
-Cw_vunit vunit vss {wire_between*wire_scale*cap_scale}
+Xvtoi vctrl vbn isum vdd vss vtoi
+Xband band0 band1 band2 band3 cal_en vbn isum vdd vss band_dac
 Xreplica isum pll_en vtail vbp vdd vss replica_bias
 Xring vtail vbp clkp clkn divp divn vdd vss ring
 

@@ -1,33 +1,36 @@
 * vtoi
-.subckt vtoi vctrl vbn vunit vdd vss
+.subckt vtoi vctrl vbn isum vdd vss
 
 * bias the amplifier tail
-Namp_sink pbias vbn vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 8 fins at the vbn density, 8 uA for the tail
-Namp_diode pbias pbias vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the tail
-Namp_tail tail pbias vdd vdd pmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copies the diode, 8 uA
+Namp_sink pbias vbn vss vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 64 uA at the vbn density, because the amplifier's input noise reaches the ring through the gain
+Namp_diode pbias pbias vdd vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the tail
+Namp_tail tail pbias vdd vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copies the diode, 64 uA
 
 * input pair and mirror load
-Nin mirror vctrl tail vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ large and sparse for low flicker and a low Vsg at the window top
-Nfb drive sense tail vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the input device
-Nload mirror mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, which keeps the input pair saturated at the low tap at ss_hot
-Nload_out drive mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
-Cdrive drive vss {1p*cap_scale} $ dominant pole of the force loop, since 200 fF rang on a vctrl step
+Nin mirror vctrl tail vdd pmos_lvt l=84n nfin=1024 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ large and sparse for low flicker and a low Vsg at the window top
+Nfb drive sense tail vdd pmos_lvt l=84n nfin=1024 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the input device
+Nload mirror mirror vss vss nmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse for a low Vgs, which keeps the input pair saturated at the low tap at ss_hot
+Nload_out drive mirror vss vss nmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode
+Cdrive drive vss {4p*cap_scale} $ dominant pole of the force loop
 
-* drive the unit gate
-Ndriver vunit drive vss vss nmos_lvt l=42n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ level shift from the amplifier output to the PMOS gate
-Nunit_diode vunit vunit vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one unit of diode holds vunit low in impedance against band switching
+* drive the pass gate
+Ndriver vgate drive vss vss nmos_lvt l=42n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ level shift from the amplifier output to the PMOS gate
+Ndiode vgate vgate vdd vdd pmos_lvt l=84n nfin=192 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the pass device, holds vgate low in impedance
 
 * force vctrl across the resistor
-* The pass device carries eight units, so the resistor is 47k/8 and the fixed sink is eight I_f copies. Its drain is regulated to the same drop below vdd as the band_dac units' drains, so the copies see the same Vsd.
-Npass drain_pass vunit vdd vdd pmos_lvt l=42n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight band_dac units of 16 fins
-Npass_cascode sense cascode drain_pass vdd pmos_lvt l=42n nfin=512 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half the band_dac cascode density for the smaller Vsd at the window top
-Rsense sense vss {5.875k*res_scale} $ 47k per unit, G of 21.4 uA/V at tt
-Nfixed sense vbn vss vss nmos_lvt l=42n nfin=19 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 2.3 fins per unit at the vbn density, I_f of 2.3 uA at tt
+Npass drain_pass vgate vdd vdd pmos_lvt l=84n nfin=768 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 1.3 uA per fin at the high tap, so it stays saturated at the regulated drop
+Npass_cascode sense cascode drain_pass vdd pmos_lvt l=42n nfin=768 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ low density for a small Vsd at the window top
+Rsense sense vss {533*res_scale} $ G of 1.88 mA/V, about three band units over the window at tt
 
-* regulate the mirror drain
-* An amplifier holds the mirror drain at the drop below vdd and drives the cascode gate through a follower, because a plain cascode at 125 C runs out of Vsd at 0.665 V. The circuit is the same in vtoi and band_dac, so the two drains sit at the same Vsd.
-Rdrop vdd drop {2.5k*res_scale} $ 80 mV at tt, the same drop as in band_dac
-Ndrop_sink drop vbn vss vss nmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 32 uA at the vbn density, because the drop noise reaches the input nearly 1:1
+* copy into isum
+Nout isum vgate vdd vdd pmos_lvt l=84n nfin=768 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ equal to the pass device, because the force loop copies the pass device's noise into isum times the ratio
+
+* regulate the pass drain
+* An amplifier holds the pass drain at a fixed fraction of vdd below it and drives the cascode gate through a follower. With the drain at vctrl, the pass device's Vsd followed vdd and the copy lost 0.25 % of its current per 1 % of supply.
+* The drop comes from a divider rather than a vbn copy through a resistor, whose noise reached isum through the pass device's output conductance.
+Rdrop_top vdd drop {4.7k*res_scale} $ drop of 0.21 vdd, 150 mV at tt
+Rdrop_bottom drop vss {17.3k*res_scale} $ about 32 uA, so the divider's 3.7 kOhm sets a 7 ns start with Cdrop
+Cdrop drop vdd {2p*cap_scale} $ holds the drop on a supply step
 Nboost_ref boost_mirror drop boost_tail vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sparse, so its Vgs leaves the tail in saturation
 Nboost_sense boost_out drain_pass boost_tail vss nmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the reference input
 Nboost_tail boost_tail vbn vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 16 uA at the vbn density
@@ -42,8 +45,9 @@ Cw_pbias pbias vss {wire_local*wire_scale*cap_scale}
 Cw_tail tail vss {wire_local*wire_scale*cap_scale}
 Cw_mirror mirror vss {wire_local*wire_scale*cap_scale}
 Cw_drive drive vss {wire_local*wire_scale*cap_scale}
-Cw_drain_pass drain_pass vss {wire_local*wire_scale*cap_scale}
+Cw_vgate vgate vss {wire_local*wire_scale*cap_scale}
 Cw_sense sense vss {wire_local*wire_scale*cap_scale}
+Cw_drain_pass drain_pass vss {wire_local*wire_scale*cap_scale}
 Cw_drop drop vss {wire_local*wire_scale*cap_scale}
 Cw_boost_mirror boost_mirror vss {wire_local*wire_scale*cap_scale}
 Cw_boost_out boost_out vss {wire_local*wire_scale*cap_scale}

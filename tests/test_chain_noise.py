@@ -317,7 +317,7 @@ def test_ring_gains_check_linearity_and_reach():
 
 def write_gain_runs(tmp_path, monkeypatch, skip=None):
     """Replace ngspice by waveforms of a ring with the test gains, in which a current into vtail moves vtail by
-    2.2 kOhm and vbp by -2.7 kOhm, and a current into vbp moves vbp by 3.3 kOhm."""
+    60 Ohm and vbp by -75 Ohm, and a current into vbp moves vbp by 52 Ohm."""
     monkeypatch.setattr(chain_noise, "merge_cells", lambda netlist, directory: (netlist, 0))
 
     def run(corner, name, title, body, control, **settings):
@@ -332,7 +332,7 @@ def write_gain_runs(tmp_path, monkeypatch, skip=None):
             elif line.startswith("alterparam inject_bias="):
                 bias = float(line.split("=")[1])
             elif line.startswith("wrdata "):
-                frequency, vtail, vbp = gain_point(2.2e3 * tail, -2.7e3 * tail + 3.3e3 * bias)
+                frequency, vtail, vbp = gain_point(60 * tail, -75 * tail + 52 * bias)
                 time = np.arange(0, 15.5 / frequency, 1e-12)
                 columns = [time, np.sin(2 * np.pi * frequency * time), time, np.full(time.size, vtail), time,
                            np.full(time.size, vbp)]

@@ -5,7 +5,8 @@ import pytest
 
 import measure
 from noise_budget import NoiseError
-from ring_noise import bias_points, kick_plan, kick_shifts, kick_sources, settled_period
+from ring_noise import KICK_CHARGE, bias_points, kick_charges, kick_list, kick_plan, kick_shifts, kick_sources, settled_period
+from spice_run import SimulationError
 
 PERIOD = 250e-12
 
@@ -114,3 +115,34 @@ def test_bias_points_sample_one_period():
     assert points["ramp"] == pytest.approx([0.2, 0.3, 0.4, 0.5], abs=1e-12)
     with pytest.raises(measure.WaveformError):
         bias_points(time, {"ramp": time}, 0.8e-9, 1.2e-9, 4)
+
+
+CELL = """* delay cell
+.subckt delay_cell inp inn outp outn vtail vbp vdd vss
+Npair_p outn inp tail vss nmos_lvt l=21n nfin=1280
+Ntail tail vtail vss vss nmos_lvt l=42n nfin={fins} $ tail
+Cload_n outn vss {{80f*cap_scale}}
+.ends
+"""
+
+
+def cells(tmp_path, text):
+    (tmp_path / "delay_cell.sp").write_text(text)
+    (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "delay_cell.sp"}"\n')
+    return tmp_path / "cells.spice"
+
+
+@pytest.mark.parametrize("fins, scale", [(160, 1), (640, 4), (80, 0.5)])
+def test_kicks_follow_the_tail_fins(tmp_path, fins, scale):
+    charges = kick_charges(cells(tmp_path, CELL.format(fins=fins)))
+    assert charges["outp"] == pytest.approx(KICK_CHARGE["outp"] * scale, rel=1e-12)
+    assert charges["tail"] == pytest.approx(KICK_CHARGE["tail"] * scale, rel=1e-12)
+    assert {kick[3] for kick in kick_list(charges)} == {charges["outp"], 2 * charges["outp"], charges["tail"],
+                                                         2 * charges["tail"]}
+
+
+def test_kicks_need_one_tail(tmp_path):
+    with pytest.raises(SimulationError, match="2 tails"):
+        kick_charges(cells(tmp_path, CELL.format(fins=160).replace("$ tail\n", "$ tail\nNtail tail vtail vss vss nmos_lvt l=42n nfin=9\n")))
+    with pytest.raises(SimulationError, match="no delay_cell"):
+        kick_charges(cells(tmp_path, "* empty\n"))

@@ -13,9 +13,9 @@ Vbp vbp 0 {vbp_level}
 * a sine, so the tap gets the ring's own edge from the real stage that drives it.
 Vclkp_src clkp_src 0 sin({0.5*(vdd+vbp_level)} {0.5*(vdd-vbp_level)} {1/period} 0 0 0)
 Vclkn_src clkn_src 0 sin({0.5*(vdd+vbp_level)} {0.5*(vdd-vbp_level)} {1/period} 0 0 180)
-* Feed it through 2 kOhm, about the output resistance of a ring stage's symmetric load.
-Rclkp clkp_src clkp 2k
-Rclkn clkn_src clkn 2k
+* Feed it through 500 Ohm, about the output resistance of a ring stage's symmetric load.
+Rclkp clkp_src clkp 500
+Rclkn clkn_src clkn 500
 
 * one ring stage drives the tap, the next one loads it
 Xstage2 clkp clkn divp divn vtail vbp vdd 0 delay_cell

@@ -47,8 +47,8 @@ CURRENT_GAIN_TOLERANCE = 0.25
 # current at tt, ss_hot and ff_cold, so its double point is left out to save a fifth of the run.
 LOCK_HZ = 4e9
 LOCK_TOLERANCE = 0.03
-TAIL_INJECTION_A = 0.2e-6
-BIAS_INJECTION_A = 0.6e-6
+TAIL_INJECTION_A = 8e-6
+BIAS_INJECTION_A = 16e-6
 GAIN_POINTS = ((0.0, 0.0), (TAIL_INJECTION_A, 0.0), (0.0, BIAS_INJECTION_A), (0.0, 2 * BIAS_INJECTION_A))
 GAIN_DECK = "oscillator.sp"
 GAIN_BODY = "\n".join([oscillator.POINT_KICK, "Iinject_tail 0 xvco.vtail {inject_tail}",

@@ -15,8 +15,8 @@ Vctl vctrl 0 {vctl} ac 1
 
 * bias chain
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
-Xvtoi vctrl vbn vunit vdd 0 vtoi
-Xband band0 band1 band2 band3 vbn vunit isum vdd 0 band_dac
+Xvtoi vctrl vbn isum vdd 0 vtoi
+Xband band0 band1 band2 band3 0 vbn isum vdd 0 band_dac
 
 * isum held, and copied into replica_bias
 * Eisum holds the chain's isum at the replica's input voltage, low-passed far below 1 kHz, so the operating
@@ -47,7 +47,6 @@ Eweight ring_frequency 0 poly(2) vtail 0 vbp 0 0 {tail_ghz_per_v} {bias_ghz_per_
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
-Cw_vunit vunit 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
 Cw_replica_isum replica_isum 0 {wire_between*wire_scale*cap_scale}
 Cw_vtail vtail 0 {wire_between*wire_scale*cap_scale}

@@ -17,8 +17,8 @@ Rctl vctrl_src vctrl 100
 
 * bias chain at the band
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
-Xvtoi vctrl vbn vunit vdd 0 vtoi
-Xband band0 band1 band2 band3 vbn vunit isum vdd 0 band_dac
+Xvtoi vctrl vbn isum vdd 0 vtoi
+Xband band0 band1 band2 band3 0 vbn isum vdd 0 band_dac
 Xreplica isum pll_en vtail vbp vdd 0 replica_bias
 
 * wires between blocks
@@ -30,7 +30,6 @@ Cw_band3 band3 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
-Cw_vunit vunit 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
 Cw_vtail vtail 0 {wire_between*wire_scale*cap_scale}
 Cw_vbp vbp 0 {wire_between*wire_scale*cap_scale}

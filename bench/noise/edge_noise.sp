@@ -15,8 +15,8 @@ Vbp vbp 0 {vbp_level}
 * drive at ring levels through about a ring load's output resistance
 Vclkp_src clkp_src 0 sin({0.5*(vdd+vbp_level)} {0.5*(vdd-vbp_level)} {1/period} 0 0 0)
 Vclkn_src clkn_src 0 sin({0.5*(vdd+vbp_level)} {0.5*(vdd-vbp_level)} {1/period} 0 0 180)
-Rclkp clkp_src drivep 2k
-Rclkn clkn_src driven 2k
+Rclkp clkp_src drivep 500
+Rclkn clkn_src driven 500
 
 * ring stages at the clock and divider taps, each with the next stage as its load
 Xstage_clk drivep driven clkp clkn vtail vbp vdd 0 delay_cell

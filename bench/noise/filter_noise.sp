@@ -24,7 +24,9 @@ Lhold hold vctrl 1e6
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
 Xfilter vctrl vc1 0 loop_filter
 Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vctrl_force
-Xvtoi vctrl vbn vunit vdd 0 vtoi
+* vtoi's output held near the replica's isum level
+Xvtoi vctrl vbn isum vdd 0 vtoi
+Visum isum 0 {0.53*vdd}
 
 * wires between blocks
 Cw_pll_en pll_en 0 {wire_between*wire_scale*cap_scale}
@@ -34,4 +36,4 @@ Cw_cal_sel1 cal_sel1 0 {wire_between*wire_scale*cap_scale}
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
 Cw_vc1 vc1 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
-Cw_vunit vunit 0 {wire_between*wire_scale*cap_scale}
+Cw_isum isum 0 {wire_between*wire_scale*cap_scale}

@@ -35,7 +35,7 @@ PINS = {"inp": "clkp", "inn": "clkn", "outp": OUTP, "outn": "xvco.xring.s1n", "v
 # The kick run takes exactly 200 steps a period of the first run, so that every period meets the same grid.
 # Off the grid, the crossings move by about 10 fs from one period to the next as the grid slips under them.
 STEPS_PER_PERIOD = 200
-SETTLE_PERIODS = 9
+SETTLE_PERIODS = 20
 PERIOD_EDGES = 5
 END_PERIODS = 0.5
 
@@ -51,6 +51,10 @@ KICK_OPTIONS = RETRY_OPTIONS + " reltol=1e-5"
 # smaller and its pair turns on exponentially, so 0.16 fC there came out 13 % from linear, and its kicks take
 # 0.04 fC. The kick count is set by the CPU budget.
 KICK_CHARGE = {"outp": 0.06e-15, "tail": 0.04e-15}
+
+# The charges above are for a delay cell with a 160-fin tail. A larger cell at the same densities has its node
+# charges in proportion, so the kicks follow the tail's fin count.
+KICK_TAIL_FINS = 160
 KICK_WIDTH = 2e-12
 KICK_SPAN = 4
 KICK_POINTS = 65
@@ -114,19 +118,19 @@ def settled_period(edges, count=PERIOD_EDGES):
     return float(period), float(first + (count - 1) * period)
 
 
-def kick_list():
+def kick_list(charges=KICK_CHARGE):
     """The kicks in run order as (node, number, planned phase, charge), each doubled kick beside its single."""
     outp_phases = (np.arange(OUTP_PHASES) + 0.5) / OUTP_PHASES
     tail_phases = (np.arange(TAIL_KICKS) + 0.5) / (2 * TAIL_KICKS) + 0.5 * (np.arange(TAIL_KICKS) % 2)
     kicks = []
     for number, phase in enumerate(outp_phases):
-        kicks.append(("outp", number, phase, KICK_CHARGE["outp"]))
+        kicks.append(("outp", number, phase, charges["outp"]))
         if number in DOUBLED_OUTP:
-            kicks.append(("outp", number, phase, 2 * KICK_CHARGE["outp"]))
+            kicks.append(("outp", number, phase, 2 * charges["outp"]))
         if number < TAIL_KICKS:
-            kicks.append(("tail", number, tail_phases[number], KICK_CHARGE["tail"]))
+            kicks.append(("tail", number, tail_phases[number], charges["tail"]))
             if number in DOUBLED_TAIL:
-                kicks.append(("tail", number, tail_phases[number], 2 * KICK_CHARGE["tail"]))
+                kicks.append(("tail", number, tail_phases[number], 2 * charges["tail"]))
     return kicks
 
 
@@ -259,6 +263,20 @@ def noise_control(points, weights, devices):
     return lines
 
 
+def kick_charges(netlist):
+    """KICK_CHARGE scaled by the delay cell's tail fins against KICK_TAIL_FINS."""
+    library = {}
+    for text in spice_text.spice_files(netlist).values():
+        library.update(spice_text.split_subcircuits(text)[1])
+    if "delay_cell" not in library:
+        raise SimulationError(f"{netlist} defines no delay_cell")
+    fins = re.findall(r"^ntail\s.*\bnfin=(\d+)", library["delay_cell"], re.M | re.I)
+    if len(fins) != 1:
+        raise SimulationError(f"the delay cell holds {len(fins)} tails with a fin count, one is expected")
+    scale = int(fins[0]) / KICK_TAIL_FINS
+    return {node: charge * scale for node, charge in KICK_CHARGE.items()}
+
+
 def ring_noise(corner, band, vctrl):
     """ISF of stage 1's outp and tail from kicks, device noise from .noise at bias points, and the ring's
     free-running phase noise as budget sources."""
@@ -270,7 +288,7 @@ def ring_noise(corner, band, vctrl):
     estimate = 1 / (DIVIDE * REFERENCE_HZ)
     step = estimate / STEPS_PER_PERIOD
     length = (SETTLE_PERIODS + 0.5) * estimate
-    control = [*settings, RETRY_OPTIONS, "save clkp clkn", f"tran {step:.4e} {length:.4e} 0 {step:.4e}",
+    control = [*settings, KICK_OPTIONS, "save clkp clkn", f"tran {step:.4e} {length:.4e} 0 {step:.4e}",
                "wrdata ring_period.txt v(clkp) v(clkn)"]
     _, cpu["period"] = run_deck(corner, "ring_period", KICK_DECK, "\n".join(control), body=POINT_KICK,
                                 netlist=netlist)
@@ -282,12 +300,13 @@ def ring_noise(corner, band, vctrl):
     print(f"ring at band {band}, vctrl {vctrl:.4f} V: {1 / period / 1e9:.4f} GHz", flush=True)
 
     # plan the kicks
-    kicks = kick_list()
+    charges = kick_charges(corner.netlist)
+    kicks = kick_list(charges)
     times = kick_plan(last, period, [kick[2] for kick in kicks], settle=0)
     nodes = [OUTP if kick[0] == "outp" else TAIL for kick in kicks]
     stop = times[-1] + (RECOVERY_PERIODS + WINDOW_EDGES + END_PERIODS) * period
-    print(f"{len(kicks)} kicks of {KICK_CHARGE['outp'] * 1e15:.2f} fC at outp and "
-          f"{KICK_CHARGE['tail'] * 1e15:.2f} fC at the tail and twice that, {stop / period:.0f} periods "
+    print(f"{len(kicks)} kicks of {charges['outp'] * 1e15:.2f} fC at outp and "
+          f"{charges['tail'] * 1e15:.2f} fC at the tail and twice that, {stop / period:.0f} periods "
           f"at {STEPS_PER_PERIOD} steps a period", flush=True)
 
     # kick the ring
@@ -323,9 +342,9 @@ def ring_noise(corner, band, vctrl):
     # check the doubled kicks
     single, double = [], []
     for position, kick in enumerate(kicks):
-        if kick[3] == 2 * KICK_CHARGE[kick[0]]:
+        if kick[3] == 2 * charges[kick[0]]:
             partner = next(index for index, other in enumerate(kicks)
-                           if other[:2] == kick[:2] and other[3] == KICK_CHARGE[kick[0]])
+                           if other[:2] == kick[:2] and other[3] == charges[kick[0]])
             single.append(measured.shift[partner])
             double.append(measured.shift[position])
     linearity = noise_budget.check_linearity(single, double)
@@ -333,7 +352,7 @@ def ring_noise(corner, band, vctrl):
           flush=True)
 
     # take the ISF in rad per fC
-    single_kicks = [position for position, kick in enumerate(kicks) if kick[3] == KICK_CHARGE[kick[0]]]
+    single_kicks = [position for position, kick in enumerate(kicks) if kick[3] == charges[kick[0]]]
     sensitivity = {}
     for node in ("outp", "tail"):
         chosen = [position for position in single_kicks if kicks[position][0] == node]
@@ -343,7 +362,7 @@ def ring_noise(corner, band, vctrl):
             # The tail sees both halves of the cycle alike, so its ISF repeats every half period.
             phase = np.concatenate([phase, (phase + 0.5) % 1])
             shift = np.concatenate([shift, shift])
-        sensitivity[node] = noise_budget.impulse_sensitivity(phase, shift, KICK_CHARGE[node], CHARGE_UNIT)
+        sensitivity[node] = noise_budget.impulse_sensitivity(phase, shift, charges[node], CHARGE_UNIT)
     bias_phase = np.arange(BIAS_PHASES) / BIAS_PHASES
 
     # weight the node currents at the bias points

@@ -44,8 +44,8 @@ Nvbn_probe vbn_probe vbn 0 0 nmos_lvt l=42n nfin=50 delvtrand={mismatch*agauss(0
 * Start the operating point from the vbn level, because at ff_cold a cold start lost it in some sweeps.
 .nodeset v(vbn)=0.28
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
-Xvtoi vctrl vbn vunit vdd 0 vtoi
-Xband band0 band1 band2 band3 vbn vunit isum vdd 0 band_dac
+Xvtoi vctrl vbn isum vdd 0 vtoi
+Xband band0 band1 band2 band3 0 vbn isum vdd 0 band_dac
 
 * wires between blocks
 Cw_pll_en pll_en 0 {wire_between*wire_scale*cap_scale}
@@ -56,28 +56,19 @@ Cw_band3 band3 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
-Cw_vunit vunit 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
 
 .control
 set num_threads=1
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 
-* input-referred noise at the middle tap and band 7, vtoi alone and the whole chain
+* input-referred noise at the middle tap and band 7
 alterparam band_level0=1
 alterparam band_level1=1
 alterparam band_level2=1
 reset
-noise v(vunit) vctl dec 10 1k 100meg
-setplot noise1
-let vtoi_noise = vector(4)
-let vtoi_noise[0] = inoise_spectrum[10]
-let vtoi_noise[1] = inoise_spectrum[20]
-let vtoi_noise[2] = inoise_spectrum[30]
-let vtoi_noise[3] = inoise_spectrum[40]
-echo chain_noise vtoi at 10k 100k 1meg 10meg: $&vtoi_noise
 noise v(isum_sense) vctl dec 10 1k 100meg
-setplot noise3
+setplot noise1
 let chain_noise = vector(4)
 let chain_noise[0] = inoise_spectrum[10]
 let chain_noise[1] = inoise_spectrum[20]
@@ -85,14 +76,14 @@ let chain_noise[2] = inoise_spectrum[30]
 let chain_noise[3] = inoise_spectrum[40]
 echo chain_noise chain at 10k 100k 1meg 10meg: $&chain_noise
 
-* split vtoi's 1 MHz input noise by device, from a run that keeps each device's share
-noise v(vunit) vctl dec 1 1meg 1meg 1
-setplot noise5
+* split the chain's 1 MHz input noise by device, from a run that keeps each device's share
+noise v(isum_sense) vctl dec 1 1meg 1meg 1
+setplot noise3
 let gain = onoise_spectrum / inoise_spectrum
 let value = onoise_n.xvtoi.npass / gain
 set term_pass = $&value
-let value = onoise_n.xvtoi.nfixed / gain
-set term_fixed = $&value
+let value = onoise_n.xvtoi.nout / gain
+set term_out = $&value
 let value = onoise_r.xvtoi.rsense / gain
 set term_rsense = $&value
 let value = onoise_n.xvtoi.nin / gain
@@ -103,21 +94,13 @@ let value = onoise_n.xvtoi.nload / gain
 set term_load = $&value
 let value = onoise_n.xvtoi.nload_out / gain
 set term_load_out = $&value
-let value = onoise_n.xvtoi.nboost_ref / gain
-set term_boost_ref = $&value
-let value = onoise_n.xvtoi.nboost_sense / gain
-set term_boost_sense = $&value
-let value = onoise_n.xvtoi.nboost_load / gain
-set term_boost_load = $&value
-let value = onoise_n.xvtoi.nboost_diode / gain
-set term_boost_diode = $&value
-let value = onoise_n.xvtoi.ndrop_sink / gain
-set term_drop_sink = $&value
-let value = onoise_r.xvtoi.rdrop / gain
-set term_rdrop = $&value
+let value = onoise_n.xband.nunit_3_0 / gain
+set term_unit = $&value
+let value = onoise_r.xband.rfilter / gain
+set term_filter = $&value
 let value = onoise_n.xbias.nncore1 / gain
 set term_vbn_diode = $&value
-echo chain_noise_terms 1meg pass=$term_pass fixed=$term_fixed rsense=$term_rsense input=$term_input feedback=$term_feedback load=$term_load load_out=$term_load_out boost_ref=$term_boost_ref boost_sense=$term_boost_sense boost_load=$term_boost_load boost_diode=$term_boost_diode drop_sink=$term_drop_sink rdrop=$term_rdrop vbn_diode=$term_vbn_diode
+echo chain_noise_terms 1meg pass=$term_pass out=$term_out rsense=$term_rsense input=$term_input feedback=$term_feedback load=$term_load load_out=$term_load_out unit=$term_unit filter=$term_filter vbn_diode=$term_vbn_diode
 
 * print isum, its supply sensitivity and the chain's own current at each point
 * Each case is a DC sweep over vctrl rather than a fresh operating point at each tap, because at ss_cold the
@@ -149,29 +132,29 @@ foreach follow 0 0.85
       set isum_low = $&value
       let value = -i(vdd)[0] - i(visum)[0]
       set chain_low = $&value
-      let value = v(vunit)[0]
-      set vunit_low = $&value
+      let value = v(xvtoi.vgate)[0]
+      set vgate_low = $&value
       let value = i(visum)[13]
       set isum_mid = $&value
       let value = -i(vdd)[13] - i(visum)[13]
       set chain_mid = $&value
-      let value = v(vunit)[13]
-      set vunit_mid = $&value
+      let value = v(xvtoi.vgate)[13]
+      set vgate_mid = $&value
       let value = i(visum)[25]
       set isum_high = $&value
       let value = -i(vdd)[25] - i(visum)[25]
       set chain_high = $&value
-      let value = v(vunit)[25]
-      set vunit_high = $&value
+      let value = v(xvtoi.vgate)[25]
+      set vgate_high = $&value
       alterparam supply_scale=1.01
       reset
       dc vctl 0.20 0.45 0.01
       let value = (i(visum)[0] / $isum_low - 1) / 0.01
-      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.20 isum=$isum_low sensitivity=$&value chain=$chain_low vunit=$vunit_low
+      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.20 isum=$isum_low sensitivity=$&value chain=$chain_low vgate=$vgate_low
       let value = (i(visum)[13] / $isum_mid - 1) / 0.01
-      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.33 isum=$isum_mid sensitivity=$&value chain=$chain_mid vunit=$vunit_mid
+      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.33 isum=$isum_mid sensitivity=$&value chain=$chain_mid vgate=$vgate_mid
       let value = (i(visum)[25] / $isum_high - 1) / 0.01
-      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.45 isum=$isum_high sensitivity=$&value chain=$chain_high vunit=$vunit_high
+      echo chain_point follow=$follow isum_v=$held band=$band vctrl=0.45 isum=$isum_high sensitivity=$&value chain=$chain_high vgate=$vgate_high
     end
   end
 end

@@ -3,7 +3,7 @@
 .include ../../spice/txclk_pll.sp
 
 .param vctl=0.3 supply_scale=1 band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0
-.param pll_en_start=1 pll_en_rise=2n
+.param pll_en_start=1 pll_en_rise=2n cal_en_level=0
 
 * supply
 Vdd vdd 0 {vdd*supply_scale}
@@ -20,6 +20,8 @@ Vband2_src band2_src 0 {band_bit2*vdd}
 Rband2 band2_src band2 1k
 Vband3_src band3_src 0 {band_bit3*vdd}
 Rband3 band3_src band3 1k
+Vcal_en_src cal_en_src 0 {cal_en_level*vdd}
+Rcal_en cal_en_src cal_en 1k
 
 * control voltage, held as by the filter
 Vctl vctrl_src 0 {vctl}
@@ -27,7 +29,7 @@ Rctl vctrl_src vctrl 100
 
 * bias, ring and buffers
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
-Xvco vctrl vbn pll_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd 0 txclk_vco
+Xvco vctrl vbn pll_en cal_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd 0 txclk_vco
 
 * next stages
 Cserializer clk_out 0 20f
@@ -40,6 +42,7 @@ Cw_band0 band0 0 {wire_between*wire_scale*cap_scale}
 Cw_band1 band1 0 {wire_between*wire_scale*cap_scale}
 Cw_band2 band2 0 {wire_between*wire_scale*cap_scale}
 Cw_band3 band3 0 {wire_between*wire_scale*cap_scale}
+Cw_cal_en cal_en 0 {wire_between*wire_scale*cap_scale}
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}

@@ -2,7 +2,8 @@
 .include oscillator.sp
 
 * start with the bias, replica and ring off
-.param pll_en_start=0
+* cal_en is high, as the sequencer holds it from the bias wait to the end of the gain trim.
+.param pll_en_start=0 cal_en_level=1
 
 * ring kick
 * The bench sets kick_time and kick_charge. The triangle holds kick_charge over its 20 ps.

@@ -10,9 +10,11 @@ The kicks start after 9 periods, while the bias still relaxes from the operating
 The kick charges are fixed (0.06 fC at outp, 0.04 fC at the tail), so at k = 4 they move the phase a quarter as far against the same residual. With the fixed charges and both other settings unchanged, k = 4 came out 17.7 % from linear.
 
 ## Fix
-None in the bench here. In a scratch driver that imports the part and changes only these settings, the period run took the kick run's options, the settle was 40 periods, and the kick charges were multiplied by k. The first cell then gave a residual of 0.0097 mrad and 1.27 % from linear, k = 4 gave 0.0223 mrad and 3.68 %, and k = 8 gave 0.0133 mrad and 2.12 %. The longer settle costs about 80 s of CPU a run (176 s against 105 s for the first cell). Kick charges set as a fixed share of each node's q_max would serve any cell size.
+The part now runs its period run at the kick run's options, lets the ring settle for 20 periods before the kicks, and scales both kick charges by the delay cell's tail fins against the first cell's 160 (`kick_charges`). On the fourfold cell at tt (band 7, 0.375 V) the largest doubled kick then came out 1.29 % from linear, and the part took 64 s of CPU against 77 s for the first cell in the last CI run, because the larger cell's runs take fewer steps. With the fixed charges, the same cell stopped with the tail's largest shift at 9.1 times the run's timing residual, and with the scaled charges alone at 7.9 % from linear.
 
 Note that the oscillator bench also runs at the default reltol, so its tuning table reads the eightfold ring higher than a run at 1e-5 would. At k = 4 that is 0.7 % at band 8.
 
 ## Runs
-`bench/noise/ring_noise.py 8 0.3286` and the scratch driver at tt, in the corner folder of the last blocks run with cells.spice pointed at scratch copies of the delay cell, and 20 ns period runs of the part's own period deck at both reltol values. None of the scratch files is in the repository.
+The first runs: `bench/noise/ring_noise.py 8 0.3286` and the scratch driver at tt, in the corner folder of the last blocks run with cells.spice pointed at scratch copies of the delay cell, and 20 ns period runs of the part's own period deck at both reltol values. None of the scratch files is in the repository.
+
+The fix: the part through a scratch driver at tt on the fourfold cell, and then the blocks bench at tt (`signoff sim signoff/txclk.toml blocks --corner tt`).
