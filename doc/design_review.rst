@@ -212,3 +212,53 @@ A review of the built design at commit 63f44c5 ran a clean clone's CI and read t
      - hides a loss of lock after calibration
      - The blocks bench prints window_margin_pct at every corner (26.9 to 33.8 % of the window left at the worst N and condition) and drift_hold_c at tt (107.5 C of the 165 C range for codes calibrated at -40 C). The drift case stays open as SR2.
      - The blocks bench at every corner, with tests in ``tests/test_measure_window.py`` and ``tests/test_control_window.py``.
+
+Review of the bias chain for noise
+----------------------------------
+
+The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise) was reviewed before it was built, from the specification, the plan and that section, by working concrete cases at the worst corner with hand calculations and ngspice scratch decks on the kit's models. The review found no fault in the gate leakage through the filter resistor, the band steps with the filter bypassed, the supply ramp with cal_en low, the loop after trim (5.97 to 6.88 MHz, 58.8 to 61.6 degrees over every corner and N), the overlap and the bottom of the range, and the lock time. It did not work vtoi's own pushing and flicker, the replica loop's stability, the spur, the static phase error, the duty cycle, mismatch or the CPU time. Each fault it showed is entered here with the fix that the built design carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RC1
+     - A single vbn copy sinking the reference diode has its drain one Vsg below vdd, moving with it, and the units have 0.24 V of Vsd at ss_hot after their switches, where they carry 79 % of the diode current with gds/I of 1.9 /V. The static current moves 0.37 to 0.97 %/% of supply, so the oscillator pushes +0.31 (ff_cold) to +0.75 (ss_hot) %/% at band 15. The blocks bench at tt measured 0.309 %/% on the first cells.
+     - breaks supply_pushing at every corner
+     - Self-cascode sinks, units at about 2.8 uA per fin with band switches of 176 fins a unit in their sources, and vtoi's pass drain held 0.21 vdd below vdd, so the pushing at bands 0, 8 and 15 came out at most 0.14 %/% at tt and 0.23 %/% at ss_cold (scratch decks on the oscillator points).
+     - supply_pushing at every corner in the blocks bench.
+   * - RC2
+     - The static current follows the constant-gm reference, +0.35 % per K, and the ring at a fixed current speeds up by about 0.14 % per K, so codes calibrated at 25 C lose the target before 50 C at N = 16, and N = 18 leaves its window at both 0 and 50 C. The blocks bench at tt on the first cells printed window_margin_pct at -31.5 % and drift_hold_c at 13.5 C.
+     - breaks the frequency plan's hold of ±25 C at fixed codes (DR6)
+     - The static current is vbn forced across 5.6 kOhm, which falls by about 0.04 % per K. At ss, band 8 at the middle tap runs at 4.05 GHz at -40 C and 4.00 GHz at 125 C.
+     - window_margin_pct at every corner and drift_hold_c at tt in the blocks bench.
+   * - RC3
+     - With the filter bypassed the reference diode alone charges the filter capacitor, through its 1/gm and at I_u / C, so the bias is within 1 % only 96 to 155 ns after pll_en, 48 ns short of the start-up run's 200 ns at ss_hot.
+     - costs start-up margin
+     - Four more diode-and-sink pairs at the reference's density share the capacitor while cal_en is high. The blocks bench at tt measured bias_startup_ns at 64.8 ns, against 179.8 ns without them.
+     - bias_startup_ns at every corner in the blocks bench, with cal_en high as the sequencer holds it.
+   * - RC4
+     - The plan budgeted the vctrl-side shares at 2.6 GHz/V, while the gain at lock is 2.5 to 3.8 GHz/V over the corners. The 13.3 kOhm filter resistor alone gives 1.37 ps at ff_hot against the 1.1 ps line, and vtoi's amplifier and resistor 0.83 to 1.14 ps against the 0.8 ps line.
+     - costs jitter margin
+     - The filter returns to 10 kOhm, the band spans about two and a half steps instead of three, and every share is taken at the gain that the oscillator bench measures at lock. The blocks bench at tt gave 0.84 ps for the filter and force and 0.93 ps for vtoi.
+     - jitter_ps at every corner with each share printed, and the README's jitter table.
+   * - RC5
+     - At ss_cold, band 15 and the high tap reach 4.77 GHz, 6 % above 4.5 GHz instead of the 10 % that the plan claims, and 4.65 GHz with doubled wire loads.
+     - costs margin on tuning_high
+     - The static current of vbn over a resistor does not fall at ss_cold as the constant-gm copy did, and band 15 at the high tap reaches 5.97 GHz there (scratch deck on the oscillator points).
+     - fmax_ghz and tuning_high_margin_pct at every corner, and ``make wireload``.
+   * - RC6
+     - At N = 12 the fast corners need 5.6 to 6.0 uA of pump current and get code 0 (6 uA), with no code left below, at a bandwidth of 6.9 MHz.
+     - costs margin on loop_bandwidth
+     - The filter resistor of 10 kOhm and a 4.4 MHz crossover put the trim on codes 4 to 9 at tt.
+     - loop_bandwidth at every corner and N in the blocks bench.
+   * - RC7
+     - No power line holds vtoi's resistor current or band_dac's reference, and the replica's amplifiers add about 0.5 mW, so the plan's 5.7 mW is about 6.0 mW.
+     - low
+     - The power budget gives the chain's own lines, and the loop bench measures the whole.
+     - power_analog in the loop bench at tt, 7.667 mW.

@@ -8,7 +8,7 @@ module txclk_calibration_tb;
     localparam real TAP_LOW = 0.29;
     localparam real TAP_MID = 0.465;
     localparam real TAP_HIGH = 0.64;
-    localparam real RING_UA = 131.0;
+    localparam real RING_UA = 2600.0;
     localparam int  CYCLE_LIMIT = 6000;
 
     logic       ref_clk = 1'b0;
@@ -30,10 +30,10 @@ module txclk_calibration_tb;
     logic       lock;
     logic       fail;
 
-    real ring_hz = 3.95e9;
-    real exponent = 0.78;
-    real fixed_ua = 2.32;
-    real gain_ua_per_v = 21.4;
+    real ring_hz = 4.07e9;
+    real exponent = 0.787;
+    real unit_ua = 221.6;
+    real gain_ua_per_v = 2000.0;
     int  divide = 16;
     int  errors = 0;
     int  windows = 0;
@@ -72,11 +72,11 @@ module txclk_calibration_tb;
         return cal_sel[1] ? TAP_HIGH : TAP_LOW;
     endfunction
 
-    // ring on the unit law, isum = (6 + band) x (fixed_ua + gain_ua_per_v x vctrl)
+    // ring on the unit law, isum = (2 + band) x unit_ua + gain_ua_per_v x vctrl
     function automatic real oscillator_hz();
-        real unit_ua;
-        unit_ua = fixed_ua + gain_ua_per_v * tap_fraction() * VDD_V;
-        return ring_hz * ((6 + band) * unit_ua / RING_UA) ** exponent;
+        real isum_ua;
+        isum_ua = (2 + band) * unit_ua + gain_ua_per_v * tap_fraction() * VDD_V;
+        return ring_hz * (isum_ua / RING_UA) ** exponent;
     endfunction
 
     function automatic string tap_name();
@@ -117,12 +117,12 @@ module txclk_calibration_tb;
     initial begin
         void'($value$plusargs("ring_hz=%f", ring_hz));
         void'($value$plusargs("exponent=%f", exponent));
-        void'($value$plusargs("fixed_ua=%f", fixed_ua));
+        void'($value$plusargs("unit_ua=%f", unit_ua));
         void'($value$plusargs("gain_ua_per_v=%f", gain_ua_per_v));
         void'($value$plusargs("divide=%d", divide));
         n_sel_code = divide / 2 - 6;
-        $display("calibrating a ring of %g Hz at %g uA to the power %g, unit %g uA + %g uA/V, N = %0d",
-                 ring_hz, RING_UA, exponent, fixed_ua, gain_ua_per_v, divide);
+        $display("calibrating a ring of %g Hz at %g uA to the power %g, %g uA a unit and %g uA/V, N = %0d",
+                 ring_hz, RING_UA, exponent, unit_ua, gain_ua_per_v, divide);
 
         // reset with a real falling edge, then start with n_sel for N
         #1 rst_n = 1'b0;

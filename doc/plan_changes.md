@@ -203,54 +203,54 @@ The settling run steps as finely as a 5 ps cap only in stretches around the refe
 
 ## Bias chain for noise
 
-The jitter estimate of the built design is 16.4 to 18.6 ps against the specification's 4 ps, and 17.8 ps of it at tt comes from the shared bias: replica_bias 12.8 ps, vtoi 8.8 ps, band_dac 6.2 ps and bias_gen 6.0 ps, ahead of the ring's own 4.1 ps and the filter's 1.6 ps (blocks bench, tt, N = 16). Every tail is a copy of one unit current near 9 uA that band_dac multiplies 6 + band times, so the relative noise of that unit reaches the ring whole. A noise current i_n on a current I that sets every tail moves the frequency by about f0 x alpha x i_n / I, with alpha = d ln f / d ln I near 0.8 here. Through the loop of commit 63f44c5, 1 ps at 4 GHz is 29 Hz/rtHz of white frequency noise. The bias chain is therefore rebuilt on four rules: the static currents are low-pass filtered far below the loop bandwidth, vctrl moves only a part of the current, every shared stage runs at a current near the ring's, and the ring takes the power that its own white noise needs.
+The jitter estimate of the first built chain was 16.4 to 18.6 ps against the specification's 4 ps, and 17.8 ps of it at tt came from the shared bias: replica_bias 12.8 ps, vtoi 8.8 ps, band_dac 6.2 ps and bias_gen 6.0 ps, ahead of the ring's own 4.1 ps and the filter's 1.6 ps (blocks bench, tt, N = 16). Every tail was a copy of one unit current near 9 uA that band_dac multiplied 6 + band times, so the relative noise of that unit reached the ring whole. A noise current i_n on a current I that sets every tail moves the frequency by about f0 x alpha x i_n / I, with alpha = d ln f / d ln I near 0.8 here. The chain is rebuilt on four rules: the static current is low-pass filtered far below the loop bandwidth, vctrl moves only a part of the current, every shared stage runs at a current near the ring's, and the ring takes the power that its own white noise needs. The first form of this section was reviewed before it was built, and the review's findings (RC1 to RC7 in the design review) changed the static reference, the start, the range and the budget as described below.
 
-### Ring and reference
+### Ring and replica
 
-The delay cell grows fourfold at the same densities: pair 1280 fins, tail 640, each load 320, Cload 80 fF. The ring's own white share then falls from 4.1 ps to about 2.0 ps (fifth jitter attempt, fourfold cell), and the stage delay stays. At 4 GHz and tt each tail carries about 1.31 mA. The reference device at isum in replica_bias grows to 640 fins, equal to a tail, so isum carries about 1.31 mA at 4 GHz instead of 131 uA, and its relative noise falls by the square root of ten. replica_bias's replica stage stays at the first cell's sizes, a quarter of the new cell at the same densities, so it sets the same symmetric-load point for a quarter of a tail's current. The netlist test compares the two at that ratio.
+The delay cell grows fourfold at the same densities: pair 1280 fins, tail 640, each load 320, Cload 80 fF. The stage delay stays, and the ring's own white share falls from 4.1 ps to about 1.6 ps at the higher bandwidth. The reference device at isum in replica_bias grows to 1280 fins, twice a tail, so isum carries about 2.6 mA at 4 GHz and tt, and the ring 5.2 mA. The replica stage is a full copy of the delay cell again.
+
+The 2 kOhm resistor between the reference gate and vtail is removed, because its 5.8 nV/rtHz sat on vtail at 40.7 GHz/V and was replica_bias's largest device. The amplifier drives vtail directly with 4 pF on it as its dominant pole. The vbp follower is removed as well. A bias load whose gate sits at the replica's low level is the symmetric-load condition itself, so vbp is the replica stage's low output, with 4 pF to vdd. The follower's four devices had given a third of replica_bias's noise. The regulation amplifier and the drain reference follower run at eight times their first current.
 
 ### Static current, filtered
 
-band_dac makes the band current from a static reference and no longer from vctrl:
-
 isum = I_u x (2 + band) + G x vctrl
 
-A PMOS reference diode in band_dac carries one unit I_u of about 100 uA at tt, sunk by a copy of vbn. Its gate reaches the unit gates (vstat) through 2 MOhm, with 10 pF from vstat to vdd, a corner near 8 kHz. Above the corner, the noise of bias_gen, of the reference diode and of the filter resistor at the unit gates falls as the square of frequency, and the filter's own share goes as one over sqrt(R) x C, about 0.2 to 0.4 ps by hand. The capacitor goes to vdd, so a supply step leaves the units' Vsg unchanged. The 2 + 15 units are saturated PMOS devices whose drains go to isum through series PMOS switches for the 1, 2, 4 and 8 unit groups. Their Vsd is vdd minus isum, which the replica loop holds one follower Vgs below vdd (about 0.25 to 0.35 V), so no drain regulator or cascode is needed. The drain regulators, whose noise reached the units through their output conductance, go away.
+band_dac's static unit I_u (about 220 uA at tt) is vbn forced across 5.6 kOhm by an amplifier, copied by a PMOS device whose drain sits near vbn like the pass device's, and mirrored by self-cascode NMOS sinks into a PMOS reference diode at the units' density. A copy of the constant-gm current would rise by about 0.35 % per K (RC2), while vbn over a resistor falls by about 0.04 % per K and nearly cancels the ring's own rise. The diode's gate reaches the unit gates (vstat) through 400 kOhm with 50 pF to vdd, a corner near 8 kHz. Above it the noise of bias_gen, of the amplifier, of the mirrors and of the filter resistor falls as the square of frequency. The resistor is no larger because the units' gate leakage drops across it (0.3 mV at tt). The units run at about 2.8 uA per fin, saturated between vdd and isum, with the band switches of 176 fins a unit in their sources, so the static current moves about 0.11 % per 1 % of supply at tt (RC1).
 
-The filter is bypassed by an NMOS switch on cal_en, which the sequencer holds high from the bias wait to the end of the gain trim and low in tracking. During calibration the filter's time constant is that of the switch with 10 pF (a few ns), so the bias start-up and every band step settle inside the sequencer's waits, and a band switch's kick onto vstat recovers at once. When cal_en falls, the switch's charge lands on 10 pF and the loop acquires the small step. In manual mode a band written while tracking settles with the filter's own time constant (about 20 us). band_dac's ports become band0 band1 band2 band3 cal_en vbn isum vdd vss, and txclk_vco takes cal_en from the level above.
+The filter is bypassed by an NMOS switch while cal_en is high, which the sequencer holds from the bias wait to the end of the gain trim, and four more diode-and-sink pairs at the reference's density share the capacitor in that time, so the bias start-up settles within about 85 ns of pll_en at tt and every band step within 1 ns (RC3). In manual mode a band written while tracking settles with the filter's own time constant, about 20 us. band_dac's ports become band0 band1 band2 band3 cal_en vbn isum vdd vss, and txclk_vco takes cal_en from the level above.
 
 ### Fine current
 
-vtoi forces vctrl across a resistor with its amplifier and copies the pass current into isum, G about 1.25 mA/V at tt, which spans three unit steps over the 0.245 V window. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about 30 % of isum at the middle tap at band 7 and 20 % at band 15. Each band spans about three steps, so adjacent bands overlap by about two thirds of a band. The reach with base 2 and 16 bands is 4.5 to 22.5 units, about 1.7 to 6.2 GHz at tt, which holds the first loop's corner spread of the ends (ff_hot 1.55 times tt at the bottom, ss_cold 0.85 times tt at the top) with 10 % to spare.
-
-The chord gain at lock is about alpha x f0 x G / isum, near 2.6 GHz/V at tt against 7.4 GHz/V today. Every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) is cut by that ratio. vtoi's amplifier runs at about 100 uA, so its input noise is near 10 nV/rtHz, and G comes from a resistor near 800 Ohm.
-
-### Replica loop
-
-The 2 kOhm resistor between the reference gate and vtail goes away, because its 5.8 nV/rtHz sat on vtail at 40.7 GHz/V and was replica_bias's largest device. The compensation capacitor moves onto vtail, which the amplifier then drives directly, with the tails' gates in parallel. The amplifier's input noise reaches the tails through the reference's and the units' output conductance, so the amplifier and the drain reference follower run at about eight times their present current, and the vbp follower at about four times, for the fourfold load gates.
+vtoi forces vctrl across 533 Ohm with its amplifier and copies the pass current into isum one to one, G about 1.88 mA/V at tt, so each band spans about two and a half band steps and adjacent bands overlap by 56 % or more at tt. The pass device's drain is held 0.21 vdd below vdd by an amplifier and a cascode from a divider, so its Vsd does not follow vdd, and the copy's Vsd is vdd minus isum. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about a sixth of isum at the N = 16 lock point. The chord gain at lock falls to about 2.9 GHz/V at tt against 7.4 GHz/V, which cuts every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) by that ratio.
 
 ### Loop
 
-The gain falls by about 2.8, and the bandwidth is raised from 4.3 to about 6 MHz, where oscillator-side noise integrates about 15 % lower while every corner stays inside 3 to 8 MHz (4.2 to 4.6 MHz today after trim, so 5.9 to 6.5 MHz). The filter's resistor goes to 13.3 kOhm, C1 to 14.25 pF and C2 to 0.975 pF, which keeps the zero at 0.84 MHz, the pole at 13 MHz and C1/C2 = 15. The pump keeps its law, Icp = 1.5 uA x (trim + 4), and the trim table is generated again for the new resistor and a crossover of about 4.4 MHz. The gain count difference Delta falls from about 118 to about 41 at N = 16. The filter fault becomes the resistor left at the former 3.33 kOhm, which puts the bandwidth near 1.5 MHz.
+The filter returns to the first plan's 10 kOhm, 19 pF and 1.27 pF (zero 0.84 MHz, pole 13 MHz, C1/C2 = 15), the pump keeps its law of Icp = 1.5 uA x (trim + 4), and the trim table is generated again for a 4.4 MHz crossover, so the bandwidth after trim is 5.8 to 6.7 MHz over N at tt with trim codes 4 to 9. The filter fault becomes the resistor left at the former 3.33 kOhm.
 
 ### Budget
 
-| Share at the worst corner | Plan (ps) | Basis |
+The blocks bench at tt (N = 16, band 7, estimate) measured these shares on the built chain.
+
+| Share at tt | First chain (ps) | Rebuilt chain (ps) |
 |---|---|---|
-| ring, fourfold cell | 1.7 | fifth jitter attempt, 2.0 ps at 4.3 MHz, 15 % lower at 6 MHz |
-| band units and reference at 1.3 mA | 1.0 | 4kT gamma (gm/I) / I at gm/I near 8 |
-| vtoi, filtered static parts, replica loop | 0.8 | amplifier at 100 uA, vctrl path at a third of the gain |
-| filter and force | 1.1 | 13.3 kOhm at 2.6 GHz/V |
-| pump, dividers, buffer, detector, reference | 0.4 | today's figures |
-| total, power sum | 2.4 | against 4 ps |
+| ring white | 4.12 | 1.65 |
+| replica_bias | 12.81 | 0.93 |
+| vtoi | 8.83 | 0.93 |
+| band_dac | 6.17 | 0.53 |
+| bias_gen | 6.05 | 1.01 |
+| loop filter and force | 1.59 | 0.84 |
+| pump, dividers, detector, buffer, reference and ring flicker | 0.45 | 0.40 |
+| total | 18.34 | 2.57 |
+
+That run took bias_gen's share from vtoi's first drain reference, which was fed from vbn (see the failure note on vtoi's drain reference), and the rebuilt chain's shares at every corner are in the README from the CI run.
 
 | Power at tt, 4 GHz | Plan (mW) |
 |---|---|
-| ring, four tails at 1.31 mA | 3.7 |
-| isum, replica stage, amplifiers and followers | 1.4 |
-| bias_gen, vtoi, pump, detector, force | 0.3 |
+| ring, four tails at 1.3 mA | 3.7 |
+| isum, replica stage, amplifiers | 2.6 |
+| bias_gen, vtoi's pass and amplifiers, band_dac's reference, pump, detector, force | 0.8 |
 | buffers and dividers | 0.1 |
 | logic | 0.2 |
-| total | 5.7 |
+| total | 7.4 |
 
-The start-up from a supply ramp sees the bypass closed, so the bias starts as before. The ring's loop gain at its balanced point is measured again on the fourfold cell.
+The loop bench at tt measured 7.667 mW for the analog part.
