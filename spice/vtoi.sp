@@ -20,7 +20,7 @@ Ndiode vgate vgate vdd vdd pmos_lvt l=84n nfin=192 delvtrand={mismatch*agauss(0,
 * force vctrl across the resistor
 Npass drain_pass vgate vdd vdd pmos_lvt l=84n nfin=768 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 1.3 uA per fin at the high tap, so it stays saturated at the regulated drop
 Npass_cascode sense cascode drain_pass vdd pmos_lvt l=42n nfin=768 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ low density for a small Vsd at the window top
-Rsense sense vss {533*res_scale} $ G of 1.88 mA/V, about three band units over the window at tt
+Rsense sense vss {444*res_scale} $ G of 2.25 mA/V, about three band units over the window at tt, which leaves the window margin for 25 C of drift
 
 * copy into isum
 Nout isum vgate vdd vdd pmos_lvt l=84n nfin=768 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ equal to the pass device, because the force loop copies the pass device's noise into isum times the ratio

@@ -2,9 +2,9 @@
 
 nestring-txclk is the transmit clock PLL of a multi-lane serial PHY. It multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to a half-rate clock of 3.0, 3.5, 4.0 or 4.5 GHz, for line rates of 6 to 9 Gb/s. It is a pre-layout design on the ASAP7 predictive FinFET models, low-threshold devices only, for 0.7 V ±5 % and -40 to 125 °C.
 
-The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage and a follower hold the load bias vbp at the replica's low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.21 %/% at any corner without a regulator (schematic, blocks bench at the five corners, clean-clone CI run of commit bbd2043).
+The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage of the delay cell gives the load bias vbp from its own low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd and drives vtail directly, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.25 %/% without a regulator, the specification's limit, at every corner (schematic, blocks bench, see Results).
 
-Coarse frequency comes from 16 bands and fine frequency from the control voltage. vtoi turns vctrl into one unit current, I_f + G·vctrl, where I_f copies the constant-gm reference and G comes from a resistor, and band_dac mirrors that unit 6 + band times into the ring's tail reference. Because vctrl tunes a fixed fraction of every band, Kvco/N stays between 0.37 and 0.56 GHz/V at every corner and N (schematic gain at the model's lock point, same runs), and the pump trim absorbs the rest. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (3.33 kOhm, 57 pF) with a 3.9 pF shunt. The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
+Coarse frequency comes from 16 bands and fine frequency from the control voltage, with isum = I_u x (2 + band) + G x vctrl. band_dac makes the static unit I_u from vbn forced across a resistor, and its unit gates reach the reference through a low-pass of 400 kOhm and 50 pF (about 8 kHz), so the noise of the bias and of the reference is filtered far below the loop bandwidth. The filter is bypassed while cal_en is high, during the bias start and the calibration. vtoi adds G x vctrl, G from a resistor, so vctrl moves only a sixth or so of the tail current at lock and the oscillator gain is about 2.5 to 3 GHz/V. Each band spans about two and a half band steps. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (10 kOhm, 19 pF) with a 1.27 pF shunt, trimmed to about 6 MHz of bandwidth. The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
 
 The control logic starts the bias, finds the band by a binary search over 64-cycle windows, sets the pump trim from two 256-cycle counts at the ends of the control window, then releases the loop and watches for lock and loss of lock. It is synthesisable SystemVerilog in `rtl/`, described with its ports and sequence in `rtl/README.md`.
 
@@ -16,14 +16,15 @@ The control logic starts the bias, finds the band by a binary search over 64-cyc
  fb ───►└─────┘       └──────┘  │    └─────────────┘
   ▲                  trim ▲     ├───► vctrl_force (calibration taps)
   │                       │     ▼
-  │                vbn_pump ┌──────┐ vunit ┌──────────┐ isum ┌──────────────┐ vtail, vbp ┌──────────────┐
-  │                       │ │ vtoi │──────►│ band_dac │─────►│ replica_bias │───────────►│ ring, four   │
-  │                       │ └──────┘       └──────────┘      └──────────────┘            │ delay_cells  │
-  │   ┌──────────┐        │     ▲  band ──────►┘                                         └──────┬───────┘
-  │   │ bias_gen │── vbn ─┴─────┘                                                               │
-  │   └──────────┘                                                  clk_out 20 fF ◄── buffer ◄──┤
-  │   ┌──────────┐   ┌───────────┐   ┌──────────────────┐                                       │
-  └───│ prog_div │◄──│ div2_tspc │◄──│ buffer, drive/16 │◄──────────────────────────────────────┘
+  │                vbn_pump ┌──────┐   isum   ┌──────────────┐ vtail, vbp ┌──────────────┐
+  │                       │ │ vtoi │─────────►│ replica_bias │───────────►│ ring, four   │
+  │                       │ └──────┘     ┌───►└──────────────┘            │ delay_cells  │
+  │                       │     ▲        │                                └──────┬───────┘
+  │   ┌──────────┐        │     │  ┌─────┴────┐                                  │
+  │   │ bias_gen │── vbn ─┴─────┴─►│ band_dac │◄── band, cal_en                  │
+  │   └──────────┘                 └──────────┘      clk_out 20 fF ◄── buffer ◄──┤
+  │   ┌──────────┐   ┌───────────┐   ┌──────────────────┐                        │
+  └───│ prog_div │◄──│ div2_tspc │◄──│ buffer, drive/16 │◄───────────────────────┘
       │ ÷6 to ÷9 │   └───────────┘   └──────────────────┘
       └──────────┘
 ```
