@@ -4,9 +4,12 @@ from rtl_runner import build, result, run_checked, windows
 from search import TAPS, calibrate, trim_from_delta
 
 VDD = 0.70
-RING_A = 131e-6
-TYPICAL = {"ring_hz": 3.95e9, "exponent": 0.78, "fixed_a": 2.32e-6, "gain_a_per_v": 21.4e-6}
-WEAK_TUNING = {"fixed_a": 8e-6, "gain_a_per_v": 5e-6}
+RING_A = 2.6e-3
+
+# The fit of the tt tuning table puts 4.07 GHz at 2.6 mA. The typical ring runs 0.9 % above it, because at the
+# fit itself bands 6 and 7 at N = 16 count 2.4 and 2.0 either side of 64, and the window phase decides between them.
+TYPICAL = {"ring_hz": 4.105e9, "exponent": 0.787, "unit_a": 221.6e-6, "gain_a_per_v": 2.0e-3}
+WEAK_TUNING = {"gain_a_per_v": 0.5e-3}
 
 
 @pytest.fixture(scope="module")
@@ -14,11 +17,11 @@ def image(tmp_path_factory):
     return build("txclk_calibration_tb", tmp_path_factory.mktemp("calibration"))
 
 
-def unit_law_oscillator(ring_hz, exponent, fixed_a, gain_a_per_v):
-    """The testbench's ring, isum = (6 + band) x (fixed_a + gain_a_per_v x vctrl) at
+def unit_law_oscillator(ring_hz, exponent, unit_a, gain_a_per_v):
+    """The testbench's ring, isum = (2 + band) x unit_a + gain_a_per_v x vctrl at
     ring_hz x (isum / RING_A)^exponent."""
     def frequency(band, tap):
-        isum = (6 + band) * (fixed_a + gain_a_per_v * TAPS[tap] * VDD)
+        isum = (2 + band) * unit_a + gain_a_per_v * TAPS[tap] * VDD
         return ring_hz * (isum / RING_A) ** exponent
     return frequency
 
@@ -26,7 +29,7 @@ def unit_law_oscillator(ring_hz, exponent, fixed_a, gain_a_per_v):
 def run_case(image, divide, **ring):
     ring = {**TYPICAL, **ring}
     log = run_checked(image, [f"+ring_hz={ring['ring_hz']}", f"+exponent={ring['exponent']}",
-                              f"+fixed_ua={ring['fixed_a'] * 1e6}", f"+gain_ua_per_v={ring['gain_a_per_v'] * 1e6}",
+                              f"+unit_ua={ring['unit_a'] * 1e6}", f"+gain_ua_per_v={ring['gain_a_per_v'] * 1e6}",
                               f"+divide={divide}"])
     return result(log), windows(log), calibrate(unit_law_oscillator(**ring), divide)
 
@@ -44,26 +47,26 @@ def assert_matches_python(found, expected):
         assert found["trim"] == trim_from_delta(found["delta"])
 
 
-@pytest.mark.parametrize("divide, band", [(12, 4), (14, 6), (16, 8), (18, 11)])
+@pytest.mark.parametrize("divide, band", [(12, 3), (14, 5), (16, 6), (18, 8)])
 def test_search_finds_the_python_band_at_every_divide(image, divide, band):
     found, log_windows, expected = run_case(image, divide)
     assert_matches_python(found, expected)
-    assert found["band"] == band and 3 <= found["trim"] <= 7
+    assert found["band"] == band and 4 <= found["trim"] <= 10
     assert [cycles for _, tap, cycles, _ in log_windows if tap == "mid"] == [64] * 4
     assert all(count > 0 for *_, count in log_windows)
 
 
 def test_search_keeps_bits_on_the_slow_side_of_the_count(image):
-    found, log_windows, _ = run_case(image, 14)
-    # The trials count about 71.8, 55.2, 63.7 and 67.8, so bands 8 and 7 are too fast and dropped.
+    found, log_windows, _ = run_case(image, 16)
+    # The trials count about 70.9, 53.0, 62.2 and 66.6, so bands 8 and 7 are too fast and dropped.
     trials = [(band, count) for band, tap, _, count in log_windows if tap == "mid"]
     assert [band for band, _ in trials] == [8, 4, 6, 7]
     assert [count <= 64 for _, count in trials] == [False, True, True, False]
-    assert found["band"] == 6 and found["trim"] == 5
+    assert found["band"] == 6 and found["trim"] == 8
 
 
 def test_band_zero_is_counted_in_its_own_window(image):
-    found, log_windows, expected = run_case(image, 12, ring_hz=5.75e9)
+    found, log_windows, expected = run_case(image, 12, ring_hz=6.4e9)
     assert_matches_python(found, expected)
     assert found["band"] == 0 and not found["fail"]
     assert (0, "mid", 64) in [(band, tap, cycles) for band, tap, cycles, _ in log_windows]
@@ -84,13 +87,13 @@ def test_fail_when_band_fifteen_is_too_slow_at_the_high_tap(image):
 
 
 def test_band_fifteen_short_at_mid_but_long_at_high_passes(image):
-    found, log_windows, expected = run_case(image, 18, ring_hz=3.18e9)
+    found, log_windows, expected = run_case(image, 18, ring_hz=2.88e9)
     assert_matches_python(found, expected)
     assert found["band"] == 15 and not found["fail"]
     assert [count for band, tap, _, count in log_windows if band == 15 and tap == "mid"][-1] < 64
 
 
-@pytest.mark.parametrize("ring_hz, move", [(4.36e9, +1), (4.70e9, -1)])
+@pytest.mark.parametrize("ring_hz, move", [(4.53e9, +1), (4.78e9, -1)])
 def test_target_in_the_outer_fifth_takes_the_next_band_once(image, ring_hz, move):
     found, log_windows, expected = run_case(image, 12, ring_hz=ring_hz, **WEAK_TUNING)
     assert_matches_python(found, expected)
