@@ -19,9 +19,9 @@ TEMPERATURES = {"tt": 25, "ss_hot": 125, "ss_cold": -40, "ff_cold": -40, "ff_hot
 CORNER_SCALES = {"tt": (0.70, 1.0, 1.0), "ss_hot": (0.665, 1.15, 1.15), "ss_cold": (0.665, 1.15, 0.85),
                  "ff_cold": (0.735, 0.85, 0.85), "ff_hot": (0.735, 0.85, 1.15)}
 
-# Figures of the changed oscillator plan, calculated there from schematic ring runs: band 0 at the low
-# tap and band 15 at the high tap in Hz (Band plan), and the chord gain over the window in Hz/V at
-# the bands of GAIN_BANDS (Tuning gain).
+# Figures of the first band plan in the Oscillator plan changes, calculated there from schematic ring runs:
+# band 0 at the low tap and band 15 at the high tap in Hz (Band plan), and the chord gain over the window in
+# Hz/V at the bands of GAIN_BANDS (Tuning gain). The rebuilt bias chain has no such figures at every corner.
 GAIN_BANDS = (0, 3, 7, 11, 15)
 PLAN_FIGURES = {
     "tt": (1.554e9, 6.505e9, (3.81e9, 5.17e9, 6.76e9, 8.14e9, 9.33e9)),
@@ -78,16 +78,17 @@ def fit_unit_law(corner):
 
 
 def provisional(corner):
-    """A parameter set fitted to the changed plan's figures, with the design's filter and pump law."""
+    """A parameter set fitted to the first band plan's figures, with that plan's scaled filter and the pump law."""
     vdd, res_scale, cap_scale = CORNER_SCALES[corner]
     coefficients, misfit = fit_unit_law(corner)
     table = [[unit_law_hz(coefficients, band, position) for position in (0.0, 0.5, 1.0)] for band in range(16)]
     unit = 1.5e-6 * (vdd / 0.70) / res_scale
     return {
-        "generated": (f"by model/make_cases.py at commit {commit()}, provisional: the ring is the unit law fitted "
-                      "to the reach (Band plan) and chord gains (Tuning gain) of the Oscillator plan changes, "
-                      f"with errors up to {misfit * 100:.1f} %, and assumed values, not from a recorded blocks run, "
-                      "until make_cases.py --from-run replaces it with one"),
+        "generated": (f"by model/make_cases.py at commit {commit()}, provisional: the ring is the first band plan's "
+                      "unit law fitted to the reach (Band plan) and chord gains (Tuning gain) of the Oscillator "
+                      f"plan changes with errors up to {misfit * 100:.1f} %, beside that plan's 3.33 kOhm filter and "
+                      "assumed values, not from a recorded blocks run, until make_cases.py --from-run replaces it "
+                      "with one"),
         "corner": corner, "vdd": vdd, "temp": TEMPERATURES[corner], "reference_hz": 250e6,
         "taps_v": [tap * vdd for tap in TAPS], "oscillator_hz": table,
         "pump_up_a": [unit * (trim + 4) for trim in range(16)],

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -95,6 +96,10 @@ PLAN_LOCKS = {
     "ff_hot": [(0, 96), (1, 91), (3, 95), (5, 95)],
 }
 
+# The trim table is generated for the rebuilt chain's 10 kOhm filter, so the first band plan's counts of 85 to 134
+# fall on its two lowest codes, 1 up to a count of 102 and 0 from 103.
+PLAN_TRIMS = {"tt": 0, "ss_hot": 1, "ss_cold": 0, "ff_cold": 0, "ff_hot": 1}
+
 
 def table_oscillator(parameters):
     taps = ("low", "mid", "high")
@@ -108,7 +113,7 @@ def test_provisional_case_takes_the_plan_band_and_gain_count(corner):
         result = search.calibrate(oscillator, divide)
         print(f"{corner} N={divide}: band {result['band']} and delta {result['delta']}, plan {band} and {count}")
         assert result["band"] == band and abs(result["delta"] - count) <= 2
-        assert 3 <= result["trim"] <= 8
+        assert result["trim"] == PLAN_TRIMS[corner]
 
 
 def test_provisional_case_meets_the_plan_reach_and_gain():
@@ -139,6 +144,45 @@ def test_committed_case_names_the_run_it_was_written_from(corner):
                 "bias_startup_s", "band_settle_s"):
         assert key in committed, key
     assert np.shape(committed["oscillator_hz"]) == (16, 3) and np.shape(committed["pushing_per_pct"]) == (16, 3)
+
+
+def write_run(directory, corner_of_file=None):
+    for corner in make_cases.CORNERS:
+        parameters = {key: value for key, value in logic.corner_parameters(corner).items() if key != "generated"}
+        if corner_of_file:
+            parameters["corner"] = corner_of_file
+        (directory / corner).mkdir(parents=True)
+        (directory / corner / "model_parameters.json").write_text(json.dumps(parameters))
+
+
+def test_case_from_a_run_names_the_run(tmp_path, monkeypatch):
+    write_run(tmp_path / "blocks")
+    monkeypatch.setattr(make_cases, "ROOT", tmp_path)
+    monkeypatch.setattr(make_cases, "CASES", tmp_path / "corners")
+    assert make_cases.main(["--from-run", str(tmp_path / "blocks")]) == 0
+    for corner in make_cases.CORNERS:
+        written = json.loads((tmp_path / "corners" / f"{corner}.json").read_text())
+        source = logic.corner_parameters(corner)["source"]
+        path = tmp_path / "blocks" / corner / "model_parameters.json"
+        print(f"{corner}: {written['generated']}")
+        assert written["generated"] == (f"by model/make_cases.py from {path}, bench {source['bench']}, "
+                                        f"corner {corner}, commit {source['commit']}")
+        assert written["oscillator_hz"] == logic.corner_parameters(corner)["oscillator_hz"]
+
+
+def test_case_from_a_run_of_another_corner_or_a_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_cases, "ROOT", tmp_path)
+    monkeypatch.setattr(make_cases, "CASES", tmp_path / "corners")
+    write_run(tmp_path / "swapped", corner_of_file="ss_hot")
+    with pytest.raises(SystemExit, match="holds corner 'ss_hot', not tt"):
+        make_cases.main(["--from-run", str(tmp_path / "swapped")])
+    with pytest.raises(FileNotFoundError):
+        make_cases.main(["--from-run", str(tmp_path / "missing")])
+    garbled = tmp_path / "garbled" / "tt"
+    garbled.mkdir(parents=True)
+    (garbled / "model_parameters.json").write_text('{"corner": "tt", "oscillator_hz": [[')
+    with pytest.raises(json.JSONDecodeError):
+        make_cases.main(["--from-run", str(tmp_path / "garbled")])
 
 
 @pytest.mark.parametrize("corner", make_cases.CORNERS)
