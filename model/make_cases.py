@@ -114,9 +114,11 @@ def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--from-run", metavar="DIRECTORY",
                         help="signoff output of a blocks run, holding CORNER/model_parameters.json for each corner")
+    parser.add_argument("--corner", action="append", choices=CORNERS,
+                        help="write only this corner's case, again for more (every corner if left out)")
     options = parser.parse_args(arguments)
     CASES.mkdir(parents=True, exist_ok=True)
-    for corner in CORNERS:
+    for corner in options.corner or CORNERS:
         if options.from_run:
             parameters = recorded(corner, Path(options.from_run) / corner / "model_parameters.json")
         else:

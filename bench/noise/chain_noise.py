@@ -42,13 +42,14 @@ TRANSFER_TOLERANCE = 0.02
 # gains or the replica's transfers are wrong.
 CURRENT_GAIN_TOLERANCE = 0.25
 
-# Ring gain points: the lock point, a current into vtail, one into vbp, and twice the vbp current. At tt the two
-# currents move the ring by +0.65 % and -0.62 %. The vtail path stayed within 0.3 % of linear at twice its
-# current at tt, ss_hot and ff_cold, so its double point is left out to save a fifth of the run.
+# Ring gain points: the lock point, a current into vtail, one into vbp, and twice the vbp current. The replica
+# loop holds both nodes stiff (about 60 Ohm and 50 Ohm at tt), and the two currents move the ring by +0.61 % and
+# -0.46 % at tt. The vtail path's double point is left out to save a fifth of the run. On the first chain it
+# stayed within 0.3 % of linear at twice its current at tt, ss_hot and ff_cold.
 LOCK_HZ = 4e9
 LOCK_TOLERANCE = 0.03
 TAIL_INJECTION_A = 8e-6
-BIAS_INJECTION_A = 16e-6
+BIAS_INJECTION_A = 24e-6
 GAIN_POINTS = ((0.0, 0.0), (TAIL_INJECTION_A, 0.0), (0.0, BIAS_INJECTION_A), (0.0, 2 * BIAS_INJECTION_A))
 GAIN_DECK = "oscillator.sp"
 GAIN_BODY = "\n".join([oscillator.POINT_KICK, "Iinject_tail 0 xvco.vtail {inject_tail}",
