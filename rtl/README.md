@@ -71,7 +71,7 @@ With manual set at start, the sequencer takes band and trim from BAND and TRIM, 
 
 ## Trim table
 
-`gen_trim_table.py` writes `txclk_trim_table.sv`. It holds the pump current law, Icp = 1.5 µA × (trim + 4) at 0.7 V, and the loop target, a 3.1 MHz crossover with the 3.33 kΩ filter resistor from 256-cycle counts over 0.29 to 0.64 of vdd. For each Δ it picks the code whose current is nearest the target, which gives trim + 4 = round(978.3 / Δ) clamped to 0 to 15. Δ = 0 gives 15, and the sequencer clamps Δ into 0 to 255 before the table. The gains of the changed oscillator plan give Δ of 85 to 134 over every corner and N, which the table puts on codes 3 to 8. You change the law in `pump_current_a` and regenerate the table:
+`gen_trim_table.py` writes `txclk_trim_table.sv`. It holds the pump current law, Icp = 1.5 µA × (trim + 4) at 0.7 V, and the loop target, a 4.4 MHz crossover with the 10 kΩ filter resistor from 256-cycle counts over 0.29 to 0.64 of vdd. For each Δ it picks the code whose current is nearest the target, which gives trim + 4 = round(462.4 / Δ) clamped to 0 to 15. Δ = 0 gives 15, and the sequencer clamps Δ into 0 to 255 before the table. Δ of 24 or less gives code 15 and Δ of 103 or more code 0. You change the law in `pump_current_a` and regenerate the table:
 
 ```
 make rtl-table
