@@ -170,6 +170,16 @@ def test_case_from_a_run_names_the_run(tmp_path, monkeypatch):
         assert written["oscillator_hz"] == logic.corner_parameters(corner)["oscillator_hz"]
 
 
+def test_case_from_a_run_writes_only_the_named_corner(tmp_path, monkeypatch):
+    write_run(tmp_path / "blocks")
+    monkeypatch.setattr(make_cases, "ROOT", tmp_path)
+    monkeypatch.setattr(make_cases, "CASES", tmp_path / "corners")
+    assert make_cases.main(["--from-run", str(tmp_path / "blocks"), "--corner", "tt"]) == 0
+    assert sorted(path.name for path in (tmp_path / "corners").iterdir()) == ["tt.json"]
+    with pytest.raises(SystemExit):
+        make_cases.main(["--from-run", str(tmp_path / "blocks"), "--corner", "nocorner"])
+
+
 def test_case_from_a_run_of_another_corner_or_a_missing_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(make_cases, "ROOT", tmp_path)
     monkeypatch.setattr(make_cases, "CASES", tmp_path / "corners")
