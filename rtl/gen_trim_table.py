@@ -9,7 +9,7 @@ from pathlib import Path
 PUMP_UNIT_A = 1.5e-6
 TRIM_OFFSET = 4
 TRIM_CODES = 16
-R_OHM = 10e3
+R_OHM = 8.2e3
 VDD_V = 0.70
 WINDOW_LOW = 0.29
 WINDOW_HIGH = 0.64
