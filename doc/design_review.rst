@@ -245,7 +245,7 @@ The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise)
    * - RC4
      - The plan budgeted the vctrl-side shares at 2.6 GHz/V, while the gain at lock is 2.5 to 3.8 GHz/V over the corners. The 13.3 kOhm filter resistor alone gives 1.37 ps at ff_hot against the 1.1 ps line, and vtoi's amplifier and resistor 0.83 to 1.14 ps against the 0.8 ps line.
      - costs jitter margin
-     - The filter returns to 10 kOhm, the band spans about two and a half steps instead of three, and every share is taken at the gain that the oscillator bench measures at lock. The blocks bench at tt gave 0.84 ps for the filter and force and 0.93 ps for vtoi.
+     - The filter resistor is 8.2 kOhm, and every share is taken at the gain that the oscillator bench measures at lock. The blocks bench at tt with 10 kOhm and 3.2 GHz/V at lock gave 0.99 ps for the filter and force and 0.96 ps for vtoi.
      - jitter_ps at every corner with each share printed, and the README's jitter table.
    * - RC5
      - At ss_cold, band 15 and the high tap reach 4.77 GHz, 6 % above 4.5 GHz instead of the 10 % that the plan claims, and 4.65 GHz with doubled wire loads.
@@ -255,7 +255,7 @@ The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise)
    * - RC6
      - At N = 12 the fast corners need 5.6 to 6.0 uA of pump current and get code 0 (6 uA), with no code left below, at a bandwidth of 6.9 MHz.
      - costs margin on loop_bandwidth
-     - The filter resistor of 10 kOhm and a 4.4 MHz crossover put the trim on codes 4 to 9 at tt.
+     - The filter resistor of 8.2 kOhm and a 4.4 MHz crossover put the trim on codes 4, 5, 7 and 9 for N = 12 to 18 at the gain counts of the blocks bench at tt.
      - loop_bandwidth at every corner and N in the blocks bench.
    * - RC7
      - No power line holds vtoi's resistor current or band_dac's reference, and the replica's amplifiers add about 0.5 mW, so the plan's 5.7 mW is about 6.0 mW.

@@ -221,11 +221,11 @@ The filter is bypassed by an NMOS switch while cal_en is high, which the sequenc
 
 ### Fine current
 
-vtoi forces vctrl across 533 Ohm with its amplifier and copies the pass current into isum one to one, G about 1.88 mA/V at tt, so each band spans about two and a half band steps and adjacent bands overlap by 56 % or more at tt. The pass device's drain is held 0.21 vdd below vdd by an amplifier and a cascode from a divider, so its Vsd does not follow vdd, and the copy's Vsd is vdd minus isum. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about a sixth of isum at the N = 16 lock point. The chord gain at lock falls to about 2.9 GHz/V at tt against 7.4 GHz/V, which cuts every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) by that ratio.
+vtoi forces vctrl across 444 Ohm with its amplifier and copies the pass current into isum one to one, G about 2.25 mA/V at tt, so each band spans about three band steps and adjacent bands overlap by 64 % or more at tt. At 533 Ohm (1.88 mA/V) the window left after calibration at tt was 12.8 % at 0 C, against 24.6 % at 444 Ohm. The pass device's drain is held 0.21 vdd below vdd by an amplifier and a cascode from a divider, so its Vsd does not follow vdd, and the copy's Vsd is vdd minus isum. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about a sixth of isum at the N = 16 lock point. The chord gain at lock falls to about 3.2 GHz/V at tt against 7.4 GHz/V, which cuts every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) by that ratio.
 
 ### Loop
 
-The filter returns to the first plan's 10 kOhm, 19 pF and 1.27 pF (zero 0.84 MHz, pole 13 MHz, C1/C2 = 15), the pump keeps its law of Icp = 1.5 uA x (trim + 4), and the trim table is generated again for a 4.4 MHz crossover, so the bandwidth after trim is 5.8 to 6.7 MHz over N at tt with trim codes 4 to 9. The filter fault becomes the resistor left at the former 3.33 kOhm.
+The filter is 8.2 kOhm, 23.1 pF and 1.54 pF (zero 0.84 MHz, pole 13 MHz, C1/C2 = 15), the pump keeps its law of Icp = 1.5 uA x (trim + 4), and the trim table is generated again for a 4.4 MHz crossover, so trim + 4 = round(563.9 / delta). With the gain counts of the blocks bench at tt (delta 75, 62, 51 and 43 for N = 12 to 18) the trim lands on codes 4, 5, 7 and 9, and the bandwidth after trim is about 6 MHz. The filter fault becomes the resistor left at the former 3.33 kOhm.
 
 ### Budget
 
