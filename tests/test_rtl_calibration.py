@@ -6,10 +6,11 @@ from search import TAPS, calibrate, trim_from_delta
 VDD = 0.70
 RING_A = 2.6e-3
 
-# The fit of the tt tuning table puts 4.07 GHz at 2.6 mA. The typical ring runs 0.9 % above it, because at the
-# fit itself bands 6 and 7 at N = 16 count 2.4 and 2.0 either side of 64, and the window phase decides between them.
-TYPICAL = {"ring_hz": 4.105e9, "exponent": 0.787, "unit_a": 221.6e-6, "gain_a_per_v": 2.0e-3}
-WEAK_TUNING = {"gain_a_per_v": 0.5e-3}
+# The fit of the tt tuning table puts 4.086 GHz at 2.6 mA. The typical ring runs 0.4 % below it, in the middle of
+# the span from 4.049 to 4.088 GHz in which every read of every count gives one band at each N. At the fit itself
+# band 8 at N = 18 counts 64.95 in the search, 0.05 short of where a read of 66 can take band 7.
+TYPICAL = {"ring_hz": 4.07e9, "exponent": 0.783, "unit_a": 221.6e-6, "gain_a_per_v": 2.4e-3}
+WEAK_TUNING = {"gain_a_per_v": 0.8e-3}
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +48,7 @@ def assert_matches_python(found, expected):
         assert found["trim"] == trim_from_delta(found["delta"])
 
 
-@pytest.mark.parametrize("divide, band", [(12, 3), (14, 5), (16, 6), (18, 8)])
+@pytest.mark.parametrize("divide, band", [(12, 2), (14, 4), (16, 6), (18, 8)])
 def test_search_finds_the_python_band_at_every_divide(image, divide, band):
     found, log_windows, expected = run_case(image, divide)
     assert_matches_python(found, expected)
@@ -57,16 +58,16 @@ def test_search_finds_the_python_band_at_every_divide(image, divide, band):
 
 
 def test_search_keeps_bits_on_the_slow_side_of_the_count(image):
-    found, log_windows, _ = run_case(image, 16)
-    # The trials count about 70.9, 53.0, 62.2 and 66.6, so bands 8 and 7 are too fast and dropped.
+    found, log_windows, _ = run_case(image, 14)
+    # The trials count about 83.2, 63.2, 73.4 and 68.4, so bands 8, 6 and 5 are too fast and dropped.
     trials = [(band, count) for band, tap, _, count in log_windows if tap == "mid"]
-    assert [band for band, _ in trials] == [8, 4, 6, 7]
-    assert [count <= 64 for _, count in trials] == [False, True, True, False]
-    assert found["band"] == 6 and found["trim"] == 8
+    assert [band for band, _ in trials] == [8, 4, 6, 5]
+    assert [count <= 64 for _, count in trials] == [False, True, False, False]
+    assert found["band"] == 4 and found["trim"] == 6
 
 
 def test_band_zero_is_counted_in_its_own_window(image):
-    found, log_windows, expected = run_case(image, 12, ring_hz=6.4e9)
+    found, log_windows, expected = run_case(image, 12, ring_hz=5.9e9)
     assert_matches_python(found, expected)
     assert found["band"] == 0 and not found["fail"]
     assert (0, "mid", 64) in [(band, tap, cycles) for band, tap, cycles, _ in log_windows]
@@ -87,13 +88,13 @@ def test_fail_when_band_fifteen_is_too_slow_at_the_high_tap(image):
 
 
 def test_band_fifteen_short_at_mid_but_long_at_high_passes(image):
-    found, log_windows, expected = run_case(image, 18, ring_hz=2.88e9)
+    found, log_windows, expected = run_case(image, 18, ring_hz=2.81e9)
     assert_matches_python(found, expected)
     assert found["band"] == 15 and not found["fail"]
     assert [count for band, tap, _, count in log_windows if band == 15 and tap == "mid"][-1] < 64
 
 
-@pytest.mark.parametrize("ring_hz, move", [(4.53e9, +1), (4.78e9, -1)])
+@pytest.mark.parametrize("ring_hz, move", [(4.75e9, +1), (5.2e9, -1)])
 def test_target_in_the_outer_fifth_takes_the_next_band_once(image, ring_hz, move):
     found, log_windows, expected = run_case(image, 12, ring_hz=ring_hz, **WEAK_TUNING)
     assert_matches_python(found, expected)

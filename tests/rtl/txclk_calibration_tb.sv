@@ -30,10 +30,10 @@ module txclk_calibration_tb;
     logic       lock;
     logic       fail;
 
-    real ring_hz = 4.07e9;
-    real exponent = 0.787;
+    real ring_hz = 4.086e9;
+    real exponent = 0.783;
     real unit_ua = 221.6;
-    real gain_ua_per_v = 2000.0;
+    real gain_ua_per_v = 2400.0;
     int  divide = 16;
     int  errors = 0;
     int  windows = 0;
