@@ -40,19 +40,20 @@ def test_generated_table_is_current():
 
 
 def test_target_current_at_the_typical_gain():
-    # 2 pi 4.4 MHz x 0.245 V x 1.024 us / (10 kOhm x 42) = 16.51 uA, nearest 16.5 uA at code 7
-    assert gen_trim_table.target_current_a(42) == pytest.approx(16.51e-6, rel=2e-3)
-    assert gen_trim_table.trim_code(42) == 7
+    # 2 pi 4.4 MHz x 0.245 V x 1.024 us / (8.2 kOhm x 51) = 16.58 uA, nearest 16.5 uA at code 7
+    assert gen_trim_table.target_current_a(51) == pytest.approx(16.58e-6, rel=2e-3)
+    assert gen_trim_table.trim_code(51) == 7
 
 
 def test_trim_falls_as_the_gain_rises():
     codes = [gen_trim_table.trim_code(delta) for delta in range(1, 256)]
     assert all(first >= second for first, second in zip(codes, codes[1:]))
-    assert gen_trim_table.trim_code(61) < gen_trim_table.trim_code(42) < gen_trim_table.trim_code(36)
+    assert gen_trim_table.trim_code(75) < gen_trim_table.trim_code(51) < gen_trim_table.trim_code(43)
 
 
 def test_gain_counts_at_tt_fall_inside_the_table():
-    # Delta runs from 36 to 61 over N in the blocks bench at tt, which must leave codes to spare at both ends.
-    codes = {gen_trim_table.trim_code(delta) for delta in range(36, 62)}
-    assert min(codes) >= 4 and max(codes) <= 9
-    assert gen_trim_table.trim_code(24) == 15 and gen_trim_table.trim_code(103) == 0
+    # Delta runs from 43 to 75 over N in the blocks bench at tt, which must leave codes to spare at both ends.
+    codes = {gen_trim_table.trim_code(delta) for delta in range(43, 76)}
+    assert min(codes) == 4 and max(codes) == 9
+    assert gen_trim_table.trim_code(30) == 15 and gen_trim_table.trim_code(31) == 14
+    assert gen_trim_table.trim_code(125) == 1 and gen_trim_table.trim_code(126) == 0
