@@ -96,9 +96,10 @@ PLAN_LOCKS = {
     "ff_hot": [(0, 96), (1, 91), (3, 95), (5, 95)],
 }
 
-# The trim table is generated for the rebuilt chain's 10 kOhm filter, so the first band plan's counts of 85 to 134
-# fall on its two lowest codes, 1 up to a count of 102 and 0 from 103.
-PLAN_TRIMS = {"tt": 0, "ss_hot": 1, "ss_cold": 0, "ff_cold": 0, "ff_hot": 1}
+# The trim table is generated for the rebuilt chain's 8.2 kOhm filter, so the first band plan's counts of 85 to 134
+# fall on its four lowest codes, 3 up to a count of 86, 2 up to 102, 1 up to 125 and 0 from 126.
+PLAN_TRIMS = {"tt": [1, 1, 1, 1], "ss_hot": [2, 2, 2, 3], "ss_cold": [0, 1, 1, 1], "ff_cold": [0, 1, 0, 0],
+              "ff_hot": [2, 2, 2, 2]}
 
 
 def table_oscillator(parameters):
@@ -109,11 +110,12 @@ def table_oscillator(parameters):
 @pytest.mark.parametrize("corner", make_cases.CORNERS)
 def test_provisional_case_takes_the_plan_band_and_gain_count(corner):
     oscillator = table_oscillator(make_cases.provisional(corner))
-    for divide, (band, count) in zip(run_model.DIVIDES, PLAN_LOCKS[corner]):
+    for divide, (band, count), trim in zip(run_model.DIVIDES, PLAN_LOCKS[corner], PLAN_TRIMS[corner], strict=True):
         result = search.calibrate(oscillator, divide)
-        print(f"{corner} N={divide}: band {result['band']} and delta {result['delta']}, plan {band} and {count}")
+        print(f"{corner} N={divide}: band {result['band']}, delta {result['delta']} and trim {result['trim']}, "
+              f"plan {band} and {count}")
         assert result["band"] == band and abs(result["delta"] - count) <= 2
-        assert result["trim"] == PLAN_TRIMS[corner]
+        assert result["trim"] == trim
 
 
 def test_provisional_case_meets_the_plan_reach_and_gain():
