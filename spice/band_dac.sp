@@ -32,6 +32,8 @@ Ncal_invert_n cal_en_b cal_en vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*
 Ncal_invert_p cal_en_b cal_en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only switch gates
 Nfast_switch fast_source cal_en_b vdd vdd pmos_lvt l=21n nfin=704 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference switches
 Nfast_diode vref vref fast_source vdd pmos_lvt l=84n nfin=320 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference diodes
+* Hold fast_source low in tracking, because the off switch leaks 3 to 5 uA at 125 C, which the diodes would otherwise pass into vref.
+Nfast_clamp fast_source cal_en_b vss vss nmos_lvt l=21n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sinks the off switch's leakage
 Nfast_enable vref cal_en fast_top vss nmos_lvt l=21n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a few mV at 0.9 mA
 Nfast_stack fast_top copy fast_stack vss nmos_lvt l=42n nfin=3680 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference stacks
 Nfast_sink fast_stack copy vss vss nmos_lvt l=42n nfin=920 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference sinks
@@ -39,9 +41,9 @@ Nfast_sink fast_stack copy vss vss nmos_lvt l=42n nfin=920 delvtrand={mismatch*a
 * filter the unit gates
 * The corner near 8 kHz takes the reference's and bias_gen's noise off the units far below the loop bandwidth.
 * While cal_en is high the switch shorts the resistor, so the bias start-up and band steps settle at once.
-Rfilter vref vstat {400k*res_scale} $ the units' gate leakage drops about 0.3 mV across it at tt
-Cfilter vstat vdd {50p*cap_scale} $ to vdd, so a supply step leaves the units' Vsg unchanged
-Nbypass vref cal_en vstat vss nmos_lvt l=21n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 80 Ohm, 4 ns with Cfilter
+Rfilter vref vstat {200k*res_scale} $ the units' gate leakage of 3 to 4 nA at 125 C drops under 1 mV across it
+Cfilter vstat vdd {100p*cap_scale} $ to vdd, so a supply step leaves the units' Vsg unchanged
+Nbypass vref cal_en vstat vss nmos_lvt l=21n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 40 Ohm, 4 ns with Cfilter
 
 * invert the band bits
 Ninvert_n0 gate_0 band0 vss vss nmos_lvt l=21n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only the switch gate

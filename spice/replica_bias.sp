@@ -14,16 +14,16 @@ Rsense sense sense_off {8.75k*res_scale} $ sets the follower current with Nsense
 Nsense_en sense_off en vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cuts the follower current when disabled, a few mV drop at 48 uA
 
 * regulation amplifier
-Namp_isum amp_mirror isum amp_tail vdd pmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ PMOS pair for a 0.32 to 0.43 V input, at eight times the first current for its input noise
-Namp_sense vtail sense amp_tail vdd pmos_lvt l=42n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Namp_isum
+Namp_isum amp_mirror isum amp_tail vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ PMOS pair for a 0.32 to 0.43 V input, sparse so that its low Vsg leaves the tail about 0.1 V at 0.665 V
+Namp_sense vtail sense amp_tail vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Namp_isum
 Nmirror_in amp_mirror amp_mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ long mirror for gain
 Nmirror_out vtail amp_mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nmirror_in
-Namp_tail amp_tail amp_bias vdd vdd pmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copy of the bias diode
+Namp_tail amp_tail amp_bias vdd vdd pmos_lvt l=42n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copy of the bias diode
 
 * amplifier and follower bias
 * The bias comes from a resistor, not from vtail, so that the amplifier is on before vtail is.
-Nbias_diode amp_bias amp_bias vdd vdd pmos_lvt l=42n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode that the amplifier tail copies
-Rbias amp_bias bias_off {1.25k*res_scale} $ 0.2 to 0.35 mA over the corners, enough to start within 200 ns
+Nbias_diode amp_bias amp_bias vdd vdd pmos_lvt l=42n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode that the amplifier tail copies
+Rbias amp_bias bias_off {3.3k*res_scale} $ about 0.1 mA, what the tail can carry above the pair at every corner
 Nbias_en bias_off en vss vss nmos_lvt l=21n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cuts the bias when disabled
 
 * replica stage
