@@ -262,3 +262,28 @@ The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise)
      - low
      - The power budget gives the chain's own lines, and the loop bench measures the whole.
      - power_analog in the loop bench at tt, 7.667 mW.
+
+Review of the changes after that review
+---------------------------------------
+
+The changes made for RC1 to RC7 and for noise after that review (vbp taken from the replica stage's own low level without the follower, vtail driven by the amplifier without the 2 kOhm, the reference at twice a ring tail, the static current of vbn over a resistor with self-cascode sinks and the fast pairs, and vtoi's regulated pass drain) were reviewed by a second reviewer on the cells of commit 446e069, from the specification, the plan, that section and the cells, with ngspice scratch decks at every corner. It found no fault in the replica loop's and vbp's step response (3 ns to settle and at most 3 % overshoot at ss_hot and ff_cold, kickback under 0.4 mV on isum), in the start-up of every bias loop from a supply ramp (every bias node within 1 % by 62 to 117 ns), in vtoi's and band_dac's headroom at the window top at ss_hot, in the static current over temperature and supply, or in the charge injection when cal_en falls. It did not work the oscillator's pushing in frequency, the band coverage at every corner, mismatch beyond one offset, the noise shares, the closed loop or the resistor of 444 Ohm beyond one operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RD1
+     - The regulation amplifier's PMOS pair, with its inputs one NMOS Vgs below vdd, left its tail 19 to 46 mV of Vsd over the corners, so the tail carried 22 to 35 % of the bias diode's 0.17 to 0.31 mA, and the diode branch burnt the rest.
+     - costs the replica share's margin and up to 0.2 mW
+     - A pair of 256 fins at 84 nm near weak inversion, a tail and bias diode of 128 fins, and 3.3 kOhm for about 0.1 mA. The tail then has 52 to 115 mV of Vsd over the corners (scratch operating points), with its diode at 250 to 320 mV of Vsg.
+     - The replica_bias share of jitter_ps at every corner. No bench prints the tail's Vsd, which stays on the pending list.
+   * - RD2
+     - When cal_en falls, the off fast switch leaks 3.1 to 4.8 uA at 125 C through the fast diodes into vref, and the units' gate leakage drops 1.1 to 1.6 mV across 400 kOhm, so the static current falls 1.8 to 2.1 % at ss_hot and ff_hot, and the ring 1.05 to 1.24 %, about a quarter of the half-window, over the 20 us after calibration.
+     - costs window margin at fixed codes at the hot corners
+     - An NMOS on cal_en_b holds the fast pairs' source at vss in tracking, and the filter is 200 kOhm with 100 pF. The static current then moves -0.09 to +0.31 % from calibration to tracking over the corners (scratch operating points at band 15 and the middle tap).
+     - window_margin_pct at every corner. The shift itself is not printed by a bench, which stays on the pending list.

@@ -209,15 +209,15 @@ The jitter estimate of the first built chain was 16.4 to 18.6 ps against the spe
 
 The delay cell grows fourfold at the same densities: pair 1280 fins, tail 640, each load 320, Cload 80 fF. The stage delay stays, and the ring's own white share falls from 4.1 ps to about 1.6 ps at the higher bandwidth. The reference device at isum in replica_bias grows to 1280 fins, twice a tail, so isum carries about 2.6 mA at 4 GHz and tt, and the ring 5.2 mA. The replica stage is a full copy of the delay cell again.
 
-The 2 kOhm resistor between the reference gate and vtail is removed, because its 5.8 nV/rtHz sat on vtail at 40.7 GHz/V and was replica_bias's largest device. The amplifier drives vtail directly with 4 pF on it as its dominant pole. The vbp follower is removed as well. A bias load whose gate sits at the replica's low level is the symmetric-load condition itself, so vbp is the replica stage's low output, with 4 pF to vdd. The follower's four devices had given a third of replica_bias's noise. The regulation amplifier and the drain reference follower run at eight times their first current.
+The 2 kOhm resistor between the reference gate and vtail is removed, because its 5.8 nV/rtHz sat on vtail at 40.7 GHz/V and was replica_bias's largest device. The amplifier drives vtail directly with 4 pF on it as its dominant pole. The vbp follower is removed as well. A bias load whose gate sits at the replica's low level is the symmetric-load condition itself, so vbp is the replica stage's low output, with 4 pF to vdd. The follower's four devices had given a third of replica_bias's noise. The drain reference follower runs at eight times its first current, and the regulation amplifier at about 0.1 mA with a sparse pair that leaves its tail in saturation at 0.665 V (RD1).
 
 ### Static current, filtered
 
 isum = I_u x (2 + band) + G x vctrl
 
-band_dac's static unit I_u (about 220 uA at tt) is vbn forced across 5.6 kOhm by an amplifier, copied by a PMOS device whose drain sits near vbn like the pass device's, and mirrored by self-cascode NMOS sinks into a PMOS reference diode at the units' density. A copy of the constant-gm current would rise by about 0.35 % per K (RC2), while vbn over a resistor falls by about 0.04 % per K and nearly cancels the ring's own rise. The diode's gate reaches the unit gates (vstat) through 400 kOhm with 50 pF to vdd, a corner near 8 kHz. Above it the noise of bias_gen, of the amplifier, of the mirrors and of the filter resistor falls as the square of frequency. The resistor is no larger because the units' gate leakage drops across it (0.3 mV at tt). The units run at about 2.8 uA per fin, saturated between vdd and isum, with the band switches of 176 fins a unit in their sources, so the static current moves about 0.11 % per 1 % of supply at tt (RC1).
+band_dac's static unit I_u (about 220 uA at tt) is vbn forced across 5.6 kOhm by an amplifier, copied by a PMOS device whose drain sits near vbn like the pass device's, and mirrored by self-cascode NMOS sinks into a PMOS reference diode at the units' density. A copy of the constant-gm current would rise by about 0.35 % per K (RC2), while vbn over a resistor falls by about 0.04 % per K and nearly cancels the ring's own rise. The diode's gate reaches the unit gates (vstat) through 200 kOhm with 100 pF to vdd, a corner near 8 kHz. Above it the noise of bias_gen, of the amplifier, of the mirrors and of the filter resistor falls as the square of frequency. The resistor is no larger because the units' gate leakage drops across it (0.1 to 0.8 mV over the corners, RD2). The units run at about 2.8 uA per fin, saturated between vdd and isum, with the band switches of 176 fins a unit in their sources, so the static current moves about 0.11 % per 1 % of supply at tt (RC1).
 
-The filter is bypassed by an NMOS switch while cal_en is high, which the sequencer holds from the bias wait to the end of the gain trim, and four more diode-and-sink pairs at the reference's density share the capacitor in that time, so the bias start-up settles within about 85 ns of pll_en at tt and every band step within 1 ns (RC3). In manual mode a band written while tracking settles with the filter's own time constant, about 20 us. band_dac's ports become band0 band1 band2 band3 cal_en vbn isum vdd vss, and txclk_vco takes cal_en from the level above.
+The filter is bypassed by an NMOS switch while cal_en is high, the fast pairs' source is held at vss in tracking so that their off switch's leakage stays out of vref (RD2),, which the sequencer holds from the bias wait to the end of the gain trim, and four more diode-and-sink pairs at the reference's density share the capacitor in that time, so the bias start-up settles within about 85 ns of pll_en at tt and every band step within 1 ns (RC3). In manual mode a band written while tracking settles with the filter's own time constant, about 20 us. band_dac's ports become band0 band1 band2 band3 cal_en vbn isum vdd vss, and txclk_vco takes cal_en from the level above.
 
 ### Fine current
 

@@ -5,7 +5,7 @@ The chain was rebuilt on the rules of the section Bias chain for noise in Oscill
 
 - The ring's delay cell is four times as large at the same densities, and the replica stage is a full copy of it.
 - replica_bias's reference at isum is twice a ring tail (1280 fins), so isum carries about 2.6 mA at 4 GHz and tt. The regulation amplifier drives vtail directly, without the 2 kOhm between them, and vbp is the replica stage's own low level, without the follower.
-- band_dac makes a static unit of about 220 uA from vbn forced across 5.6 kOhm, mirrored into a reference diode whose gate reaches the units through 400 kOhm with 50 pF to vdd, bypassed while cal_en is high.
+- band_dac makes a static unit of about 220 uA from vbn forced across 5.6 kOhm, mirrored into a reference diode whose gate reaches the units through a low-pass near 8 kHz (400 kOhm and 50 pF in the run below, 200 kOhm and 100 pF in the design), bypassed while cal_en is high.
 - vtoi adds G x vctrl straight into isum, with its pass device's drain regulated below vdd.
 - The filter is 10 kOhm, 19 pF and 1.27 pF, and the trim table targets a 4.4 MHz crossover.
 
