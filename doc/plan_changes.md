@@ -217,7 +217,7 @@ isum = I_u x (2 + band) + G x vctrl
 
 band_dac's static unit I_u (about 220 uA at tt) is vbn forced across 5.6 kOhm by an amplifier, copied by a PMOS device whose drain sits near vbn like the pass device's, and mirrored by self-cascode NMOS sinks into a PMOS reference diode at the units' density. A copy of the constant-gm current would rise by about 0.35 % per K (RC2), while vbn over a resistor falls by about 0.04 % per K and nearly cancels the ring's own rise. The diode's gate reaches the unit gates (vstat) through 200 kOhm with 100 pF to vdd, a corner near 8 kHz. Above it the noise of bias_gen, of the amplifier, of the mirrors and of the filter resistor falls as the square of frequency. The resistor is no larger because the units' gate leakage drops across it (0.1 to 0.8 mV over the corners, RD2). The units run at about 2.8 uA per fin, saturated between vdd and isum, with the band switches of 176 fins a unit in their sources, so the static current moves about 0.11 % per 1 % of supply at tt (RC1).
 
-The filter is bypassed by an NMOS switch while cal_en is high, the fast pairs' source is held at vss in tracking so that their off switch's leakage stays out of vref (RD2),, which the sequencer holds from the bias wait to the end of the gain trim, and four more diode-and-sink pairs at the reference's density share the capacitor in that time, so the bias start-up settles within about 85 ns of pll_en at tt and every band step within 1 ns (RC3). In manual mode a band written while tracking settles with the filter's own time constant, about 20 us. band_dac's ports become band0 band1 band2 band3 cal_en vbn isum vdd vss, and txclk_vco takes cal_en from the level above.
+The filter is bypassed by an NMOS switch while cal_en is high, which the sequencer holds from the bias wait to the end of the gain trim, and four more diode-and-sink pairs at the reference's density share the capacitor in that time, so the bias start-up settles within about 65 ns of pll_en at tt and every band step within 1 ns (RC3). In tracking the fast pairs' source is held at vss, so that their off switch's leakage stays out of vref (RD2). In manual mode a band written while tracking settles with the filter's own time constant, about 20 us. band_dac's ports become band0 band1 band2 band3 cal_en vbn isum vdd vss, and txclk_vco takes cal_en from the level above.
 
 ### Fine current
 
