@@ -13,7 +13,7 @@ import run_bringup  # noqa: E402
 TT = json.loads((ROOT / "tests" / "cases" / "corners" / "tt.json").read_text())
 
 # band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Blocks bench)
-TT_CODES = {12: (4, 4), 14: (6, 4), 16: (8, 4), 18: (10, 5)}
+TT_CODES = {12: (2, 3), 14: (4, 5), 16: (6, 7), 18: (8, 9)}
 
 # one STATUS read is two reference periods on the model's bus
 READ_US = 0.008

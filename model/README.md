@@ -82,7 +82,7 @@ The logic bench (`bench/logic/logic.py`, bench `logic`) builds the model in its 
 
 It prints the range of lock times over the corner cases, `failures`, `reset_unknowns` from the Icarus reset test, and last its own CPU time with the build included.
 
-The corner parameter sets are provisional. `model/make_cases.py` fits the ring at each corner to the figures of the Oscillator plan changes, band 0 at the low tap and band 15 at the high tap (Band plan) and the chord gain at bands 0, 3, 7, 11 and 15 (Tuning gain). Those figures were calculated there from schematic ring runs and not from a bench of this project. The fitted ring follows the unit law, isum = (6 + band) × (I_f + G × vctrl), with log f quadratic in log isum, and meets every fitted figure within 0.9 %. With `bench/common/search.py` it takes the plan's band for every corner and N and a gain count within 2 of the plan's. The sets also hold the scaled filter (3.33 kΩ, 57 pF and 3.9 pF, times res_scale and cap_scale), the pump law, the specification's leakage limit of 5 nA, the largest force switch resistance (0.67 kΩ) and the longest bias start-up (200 ns) that the plan allows, an overlap of 50 ps, and an assumed divider delay of 60 ps and band settling time of 20 ns. Each file says in its first field that it is provisional. Once the blocks bench writes its parameters, you regenerate the cases from a recorded run:
+The corner parameter sets in `tests/cases/corners/` are the blocks bench's own parameter files, each naming its run in its first field. The tt set is from the blocks bench at tt on the rebuilt bias chain (isum = I_u × (2 + band) + G × vctrl, with the 8.2 kΩ filter). The ss_hot, ss_cold, ff_cold and ff_hot sets are still those of the blocks run at commit 94e778e, on the first chain (isum = (6 + band) × (I_f + G × vctrl), with the 3.33 kΩ filter), so on the regenerated trim table their trims land on codes 0 to 3. They serve the logic bench as oscillator tables that the calibration must handle, and a five-corner blocks run of the rebuilt chain replaces them (`signoff/pending`). `model/make_cases.py` without `--from-run` writes provisional sets instead, fitted to the figures of the first band plan in Oscillator plan changes (Band plan and Tuning gain), with the first plan's filter. You regenerate the cases from a recorded run, every corner or one with `--corner`:
 
 ```
 build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blocks/spec/blocks
