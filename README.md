@@ -4,7 +4,7 @@ nestring-txclk is the transmit clock PLL of a multi-lane serial PHY. It multipli
 
 The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage of the delay cell gives the load bias vbp from its own low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd and drives vtail directly, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.25 %/% without a regulator, the specification's limit, at every corner (schematic, blocks bench, see Results).
 
-Coarse frequency comes from 16 bands and fine frequency from the control voltage, with isum = I_u x (2 + band) + G x vctrl. band_dac makes the static unit I_u from vbn forced across a resistor, and its unit gates reach the reference through a low-pass of 200 kOhm and 100 pF (about 8 kHz), so the noise of the bias and of the reference is filtered far below the loop bandwidth. The filter is bypassed while cal_en is high, during the bias start and the calibration. vtoi adds G x vctrl, G from a resistor, so vctrl moves only a sixth or so of the tail current at lock and the oscillator gain is about 2.5 to 3 GHz/V. Each band spans about two and a half band steps. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (8.2 kOhm, 23.1 pF) with a 1.54 pF shunt, trimmed to about 6 MHz of bandwidth. The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
+Coarse frequency comes from 16 bands and fine frequency from the control voltage, with isum = I_u x (2 + band) + G x vctrl. band_dac makes the static unit I_u from vbn forced across a resistor, and its unit gates reach the reference through a low-pass of 200 kOhm and 100 pF (about 8 kHz), so the noise of the bias and of the reference is filtered far below the loop bandwidth. The filter is bypassed while cal_en is high, during the bias start and the calibration. vtoi adds G x vctrl, G from a resistor, so vctrl moves only about 30 % of the tail current at lock (N = 16, tt) and the oscillator gain at lock is about 3.1 to 3.6 GHz/V at tt. Each band spans about three band steps. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (8.2 kOhm, 23.1 pF) with a 1.54 pF shunt, trimmed to about 6 MHz of bandwidth. The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
 
 The control logic starts the bias, finds the band by a binary search over 64-cycle windows, sets the pump trim from two 256-cycle counts at the ends of the control window, then releases the loop and watches for lock and loss of lock. It is synthesisable SystemVerilog in `rtl/`, described with its ports and sequence in `rtl/README.md`.
 

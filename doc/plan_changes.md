@@ -221,7 +221,7 @@ The filter is bypassed by an NMOS switch while cal_en is high, which the sequenc
 
 ### Fine current
 
-vtoi forces vctrl across 444 Ohm with its amplifier and copies the pass current into isum one to one, G about 2.25 mA/V at tt, so each band spans about three band steps and adjacent bands overlap by 64 % or more at tt. At 533 Ohm (1.88 mA/V) the window left after calibration at tt was 12.8 % at 0 C, against 24.6 % at 444 Ohm. The pass device's drain is held 0.21 vdd below vdd by an amplifier and a cascode from a divider, so its Vsd does not follow vdd, and the copy's Vsd is vdd minus isum. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about a sixth of isum at the N = 16 lock point. The chord gain at lock falls to about 3.2 GHz/V at tt against 7.4 GHz/V, which cuts every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) by that ratio.
+vtoi forces vctrl across 444 Ohm with its amplifier and copies the pass current into isum one to one, G about 2.25 mA/V at tt, so each band spans about three band steps and adjacent bands overlap by 64 % or more at tt. At 533 Ohm (1.88 mA/V) the window left after calibration at tt was 12.8 % at 0 C, against 24.6 % at 444 Ohm. The pass device's drain is held 0.21 vdd below vdd by an amplifier and a cascode from a divider, so its Vsd does not follow vdd, and the copy's Vsd is vdd minus isum. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about 30 % of isum at the N = 16 lock point at tt (0.31 V), and less at higher bands. The chord gain at lock falls to about 3.2 GHz/V at tt against 7.4 GHz/V, which cuts every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) by that ratio.
 
 ### Loop
 
