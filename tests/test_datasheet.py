@@ -152,9 +152,15 @@ def test_recorder_names_every_missing_part(run, tmp_path, capsys):
 def project(tmp_path):
     """The project's documents with stand-in plots, so that the test needs no plot run."""
     root = tmp_path / "project"
-    for name in ("README.md", "spice", "rtl", "signoff"):
+    for name in ("README.md", "spice", "rtl"):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         os.symlink(ROOT / name, root / name)
+
+    # The recorded run misses jitter, so the pending list is the one of that run's design, not the project's own.
+    (root / "signoff").mkdir()
+    for name in ("txclk.limits.toml", "txclk.toml"):
+        os.symlink(ROOT / "signoff" / name, root / "signoff" / name)
+    os.symlink(ROOT / "tests" / "cases" / "datasheet" / "pending", root / "signoff" / "pending")
     (root / "doc").mkdir()
     os.symlink(ROOT / "doc" / "wireload.md", root / "doc" / "wireload.md")
     for name in datasheet.PLOTS.values():
