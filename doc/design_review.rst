@@ -130,7 +130,7 @@ The changes described in Oscillator plan changes (the tail bias, ring current, b
    * - CR7
      - With the trim on codes 3 to 7, reversing the trim bits leaves code 6 unchanged and moves the bandwidth outside 3 to 8 MHz only at ff_cold with N = 12, so a 3 % change of gain would hide the fault.
      - fault not shown to be caught
-     - The trim fault becomes the filter resistor left at its first-cut 10 kOhm, which moves loop_bandwidth at every corner and N through the model.
+     - The trim fault becomes the filter resistor left at its first-cut 10 kOhm, which moves loop_bandwidth at every corner and N through the model. With the rebuilt chain's 8.2 kOhm filter it is the resistor left at the former 3.33 kOhm, which moves phase_margin (see Oscillator plan changes, Bias chain for noise).
      - The fault's rerun of the blocks bench at five corners.
    * - CR8
      - Neither candidate for the replaced detector fault is shown to be caught: the detector shows no dead zone at any overlap tried, and the starved idle buffer missed offset_mismatch by 0.03 ps at tt only.
@@ -230,7 +230,7 @@ The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise)
    * - RC1
      - A single vbn copy sinking the reference diode has its drain one Vsg below vdd, moving with it, and the units have 0.24 V of Vsd at ss_hot after their switches, where they carry 79 % of the diode current with gds/I of 1.9 /V. The static current moves 0.37 to 0.97 %/% of supply, so the oscillator pushes +0.31 (ff_cold) to +0.75 (ss_hot) %/% at band 15. The blocks bench at tt measured 0.309 %/% on the first cells.
      - breaks supply_pushing at every corner
-     - Self-cascode sinks, units at about 2.8 uA per fin with band switches of 176 fins a unit in their sources, and vtoi's pass drain held 0.21 vdd below vdd, so the pushing at bands 0, 8 and 15 came out at most 0.14 %/% at tt and 0.23 %/% at ss_cold (scratch decks on the oscillator points).
+     - Three-high self-cascode sinks, units at about 2.8 uA per fin with band switches of 176 fins a unit in their sources, and vtoi's pass device and copy at the same regulated Vsd, so the pushing at bands 0, 8 and 15 came out at most 0.12 %/% at tt and 0.22 %/% at ss_cold (scratch decks on the oscillator points). The first form of this fix still pushed 0.277 %/% at ss_hot, band 0 and the high tap, in the CI run of commit bc0ab8a (failure note on the static band current).
      - supply_pushing at every corner in the blocks bench.
    * - RC2
      - The static current follows the constant-gm reference, +0.35 % per K, and the ring at a fixed current speeds up by about 0.14 % per K, so codes calibrated at 25 C lose the target before 50 C at N = 16, and N = 18 leaves its window at both 0 and 50 C. The blocks bench at tt on the first cells printed window_margin_pct at -31.5 % and drift_hold_c at 13.5 C.

@@ -18,11 +18,13 @@ Rsense sense vss {5.6k*res_scale} $ vbn over 5.6 kOhm, 50 uA at tt
 Ncopy copy vgate vdd vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ equal to the pass device
 
 * form the unit reference
-* The sinks are self-cascodes, because a single sink's drain follows vdd and its current moved 0.3 % per 1 % of supply.
-Ncopy_diode copy copy copy_stack vss nmos_lvt l=42n nfin=200 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode of the self-cascode mirror, copy near vbn
-Ncopy_sink copy_stack copy vss vss nmos_lvt l=42n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the stack above it
+* The sinks are three-high self-cascodes on the same gate, because a single sink's drain follows vdd and its current moved 0.3 % per 1 % of supply, and a two-high one still 0.08 %.
+Ncopy_diode copy copy copy_mid vss nmos_lvt l=42n nfin=800 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode of the self-cascode mirror, copy near vbn
+Ncopy_stack copy_mid copy copy_stack vss nmos_lvt l=42n nfin=200 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
+Ncopy_sink copy_stack copy vss vss nmos_lvt l=42n nfin=50 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
 Nref_sink ref_stack copy vss vss nmos_lvt l=42n nfin=230 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 4.6 times the copy, about 230 uA, one unit
-Nref_stack vref copy ref_stack vss nmos_lvt l=42n nfin=920 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four times the sink's fins
+Nref_stack ref_mid copy ref_stack vss nmos_lvt l=42n nfin=920 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four times the sink's fins
+Nref_top vref copy ref_mid vss nmos_lvt l=42n nfin=3680 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four times the fins below it
 Nref_switch ref_source vss vdd vdd pmos_lvt l=21n nfin=176 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ always on, the same drop as a unit's band switch
 Nref_diode vref vref ref_source vdd pmos_lvt l=84n nfin=80 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ equal to a unit
 
@@ -35,7 +37,8 @@ Nfast_diode vref vref fast_source vdd pmos_lvt l=84n nfin=320 delvtrand={mismatc
 * Hold fast_source low in tracking, because the off switch leaks 3 to 5 uA at 125 C, which the diodes would otherwise pass into vref.
 Nfast_clamp fast_source cal_en_b vss vss nmos_lvt l=21n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ sinks the off switch's leakage
 Nfast_enable vref cal_en fast_top vss nmos_lvt l=21n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a few mV at 0.9 mA
-Nfast_stack fast_top copy fast_stack vss nmos_lvt l=42n nfin=3680 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference stacks
+Nfast_top fast_top copy fast_mid vss nmos_lvt l=42n nfin=14720 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference tops
+Nfast_stack fast_mid copy fast_stack vss nmos_lvt l=42n nfin=3680 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference stacks
 Nfast_sink fast_stack copy vss vss nmos_lvt l=42n nfin=920 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four reference sinks
 
 * filter the unit gates
@@ -94,6 +97,9 @@ Cw_vgate vgate vss {wire_local*wire_scale*cap_scale}
 Cw_sense sense vss {wire_local*wire_scale*cap_scale}
 Cw_copy copy vss {wire_local*wire_scale*cap_scale}
 Cw_copy_stack copy_stack vss {wire_local*wire_scale*cap_scale}
+Cw_copy_mid copy_mid vss {wire_local*wire_scale*cap_scale}
+Cw_ref_mid ref_mid vss {wire_local*wire_scale*cap_scale}
+Cw_fast_mid fast_mid vss {wire_local*wire_scale*cap_scale}
 Cw_ref_stack ref_stack vss {wire_local*wire_scale*cap_scale}
 Cw_ref_source ref_source vss {wire_local*wire_scale*cap_scale}
 Cw_cal_en_b cal_en_b vss {wire_local*wire_scale*cap_scale}

@@ -13,7 +13,7 @@ import run_bringup  # noqa: E402
 TT = json.loads((ROOT / "tests" / "cases" / "corners" / "tt.json").read_text())
 
 # band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Blocks bench)
-TT_CODES = {12: (2, 3), 14: (4, 5), 16: (6, 7), 18: (8, 9)}
+TT_CODES = {12: (3, 5), 14: (4, 7), 16: (6, 9), 18: (8, 11)}
 
 # one STATUS read is two reference periods on the model's bus
 READ_US = 0.008

@@ -396,7 +396,7 @@ def fake_runs(tmp_path, monkeypatch, gains=(TAIL_GAIN, BIAS_GAIN), chain_scale=1
             (tmp_path / "chain_op.raw").write_text(raw_text(["v(vdd)", "v(isum)"], [[0.7, 0.37]],
                                                             plot="Operating Point"))
             return "", None, 1.0
-        assert ".nodeset v(isum)=0.37" in body and "option reltol=1e-6" in control
+        assert ".nodeset v(isum)=0.37" in body and "option reltol=1e-5" in control
         assert "noise v(ring_frequency) iprobe" in control
         noise_file("chain_isum.raw", 1.0, GAIN, 0.0, 0.0)
         weight = PATH_GAIN / 1e9

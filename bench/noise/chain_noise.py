@@ -43,12 +43,12 @@ TRANSFER_TOLERANCE = 0.02
 CURRENT_GAIN_TOLERANCE = 0.25
 
 # Ring gain points: the lock point, a current into vtail, one into vbp, and twice the vbp current. The replica
-# loop holds both nodes stiff (about 60 Ohm and 50 Ohm at tt), and the two currents move the ring by +0.61 % and
-# -0.46 % at tt. The vtail path's double point is left out to save a fifth of the run. On the first chain it
-# stayed within 0.3 % of linear at twice its current at tt, ss_hot and ff_cold.
+# loop holds both nodes stiff (about 30 Ohm and 50 Ohm at tt), and the two currents move the ring by about +0.4 to
+# +1.1 % and -0.46 to -0.53 % over the corners. The vtail path's double point is left out to save a fifth of the
+# run. On the first chain it stayed within 0.3 % of linear at twice its current at tt, ss_hot and ff_cold.
 LOCK_HZ = 4e9
 LOCK_TOLERANCE = 0.03
-TAIL_INJECTION_A = 8e-6
+TAIL_INJECTION_A = 16e-6
 BIAS_INJECTION_A = 24e-6
 GAIN_POINTS = ((0.0, 0.0), (TAIL_INJECTION_A, 0.0), (0.0, BIAS_INJECTION_A), (0.0, 2 * BIAS_INJECTION_A))
 GAIN_DECK = "oscillator.sp"
@@ -73,8 +73,9 @@ INDEPENDENCE_LIMIT = 0.05
 
 # Tighten the tolerances, because a 1 mV step of vctrl moves isum by 0.2 %, only twice the default reltol. At
 # these tolerances the operating point failed from a cold start at ff_cold, so the tight run starts from a
-# nodeset of every node, which a run at the default tolerances gives.
-TIGHT_OPTIONS = "option reltol=1e-6 vntol=1e-9 abstol=1e-12"
+# nodeset of every node, which a run at the default tolerances gives. A reltol of 1e-6 then lost the noise runs'
+# own operating point at ff_cold on the fourfold ring, while 1e-5 gave the same gain within 3e-5.
+TIGHT_OPTIONS = "option reltol=1e-5 vntol=1e-9 abstol=1e-12"
 
 # Transistors and resistors are the noisy leaves. A transistor without a share means that the names did not
 # match, while a resistor can be made silent with noisy=0.

@@ -373,7 +373,7 @@ The run of bbd2043 cost 179.4 CPU-minutes (user 176m35s, system 2m47s) in 2661 s
 
 The project needs `signoff`, the sign-off command of this machine, on the PATH together with ngspice 45, Verilator, Icarus Verilog, Yosys and the ASAP7 kit in `$PDK_ROOT`. Its configuration is `signoff/txclk.toml`, which includes the specification's limits in `signoff/txclk.limits.toml`. Only a last line of SIGNOFF PASS is signed off. While rows are still pending the verdict is SIGNOFF OPEN.
 
-The configuration holds four faults, each a patch that signoff applies to a copy of the project and that says in its first lines that it is a deliberate test bug. A band search that keeps a bit on the wrong side of the count must fail logic_bench, the filter resistor left at its first-cut 10 kOhm must fail loop_bandwidth through the model, and the pump's UP dummy switch wired to the idle node must fail vctrl_leakage, and the flow left at its stock repair of the slow corner alone, without the hold margin, must fail logic_hold_slack. The second and third replace the specification's detector and trim faults, for the reasons in Oscillator plan changes (sections Detector fault and Trim fault).
+The configuration holds four faults, each a patch that signoff applies to a copy of the project and that says in its first lines that it is a deliberate test bug. A band search that keeps a bit on the wrong side of the count must fail logic_bench, the filter resistor left at its former 3.33 kOhm must fail phase_margin through the model, and the pump's UP dummy switch wired to the idle node must fail vctrl_leakage, and the flow left at its stock repair of the slow corner alone, without the hold margin, must fail logic_hold_slack. The second and third replace the specification's detector and trim faults, for the reasons in Oscillator plan changes (sections Detector fault and Trim fault).
 
 ## Commands
 

@@ -215,17 +215,17 @@ The 2 kOhm resistor between the reference gate and vtail is removed, because its
 
 isum = I_u x (2 + band) + G x vctrl
 
-band_dac's static unit I_u (about 220 uA at tt) is vbn forced across 5.6 kOhm by an amplifier, copied by a PMOS device whose drain sits near vbn like the pass device's, and mirrored by self-cascode NMOS sinks into a PMOS reference diode at the units' density. A copy of the constant-gm current would rise by about 0.35 % per K (RC2), while vbn over a resistor falls by about 0.04 % per K and nearly cancels the ring's own rise. The diode's gate reaches the unit gates (vstat) through 200 kOhm with 100 pF to vdd, a corner near 8 kHz. Above it the noise of bias_gen, of the amplifier, of the mirrors and of the filter resistor falls as the square of frequency. The resistor is no larger because the units' gate leakage drops across it (0.1 to 0.8 mV over the corners, RD2). The units run at about 2.8 uA per fin, saturated between vdd and isum, with the band switches of 176 fins a unit in their sources, so the static current moves about 0.11 % per 1 % of supply at tt (RC1).
+band_dac's static unit I_u (about 220 uA at tt) is vbn forced across 5.6 kOhm by an amplifier, copied by a PMOS device whose drain sits near vbn like the pass device's, and mirrored by three-high self-cascode NMOS sinks into a PMOS reference diode at the units' density. A copy of the constant-gm current would rise by about 0.35 % per K (RC2), while vbn over a resistor falls by about 0.04 % per K and nearly cancels the ring's own rise. The diode's gate reaches the unit gates (vstat) through 200 kOhm with 100 pF to vdd, a corner near 8 kHz. Above it the noise of bias_gen, of the amplifier, of the mirrors and of the filter resistor falls as the square of frequency. The resistor is no larger because the units' gate leakage drops across it (0.1 to 0.8 mV over the corners, RD2). The units run at about 2.8 uA per fin, saturated between vdd and isum, with the band switches of 176 fins a unit in their sources, so the static current moves about 0.07 % per 1 % of supply at ss_cold, band 15 (RC1).
 
 The filter is bypassed by an NMOS switch while cal_en is high, which the sequencer holds from the bias wait to the end of the gain trim, and four more diode-and-sink pairs at the reference's density share the capacitor in that time, so the bias start-up settles within about 65 ns of pll_en at tt and every band step within 1 ns (RC3). In tracking the fast pairs' source is held at vss, so that their off switch's leakage stays out of vref (RD2). In manual mode a band written while tracking settles with the filter's own time constant, about 20 us. band_dac's ports become band0 band1 band2 band3 cal_en vbn isum vdd vss, and txclk_vco takes cal_en from the level above.
 
 ### Fine current
 
-vtoi forces vctrl across 444 Ohm with its amplifier and copies the pass current into isum one to one, G about 2.25 mA/V at tt, so each band spans about three band steps and adjacent bands overlap by 64 % or more at tt. At 533 Ohm (1.88 mA/V) the window left after calibration at tt was 12.8 % at 0 C, against 24.6 % at 444 Ohm. The pass device's drain is held 0.21 vdd below vdd by an amplifier and a cascode from a divider, so its Vsd does not follow vdd, and the copy's Vsd is vdd minus isum. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about 30 % of isum at the N = 16 lock point at tt (0.31 V), and less at higher bands. The chord gain at lock falls to about 3.2 GHz/V at tt against 7.4 GHz/V, which cuts every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) by that ratio.
+vtoi forces vctrl across 444 Ohm with its amplifier and copies the pass current into isum one to one, G about 2.25 mA/V at tt, so each band spans about three band steps and adjacent bands overlap by 64 % or more at tt. At 533 Ohm (1.88 mA/V) the window left after calibration at tt was 12.8 % at 0 C, against 24.6 % at 444 Ohm. The pass device's drain is held 0.25 vdd below vdd by an amplifier and a cascode from a divider, and the copy has a cascode on the same gate, so the pass device and the copy see the same Vsd and their ratio does not follow vdd. vtoi's ports return to those of the first plan (vctrl vbn isum vdd vss), and vunit goes away. The fine part is G x vctrl, about 30 % of isum at the N = 16 lock point at tt (0.31 V), and less at higher bands. The chord gain at lock falls to about 3.2 GHz/V at tt against 7.4 GHz/V, which cuts every noise that enters as a voltage on vctrl (the filter resistor, the force, vtoi's amplifier) by that ratio.
 
 ### Loop
 
-The filter is 8.2 kOhm, 23.1 pF and 1.54 pF (zero 0.84 MHz, pole 13 MHz, C1/C2 = 15), the pump keeps its law of Icp = 1.5 uA x (trim + 4), and the trim table is generated again for a 4.4 MHz crossover, so trim + 4 = round(563.9 / delta). With the gain counts of the blocks bench at tt (delta 75, 62, 51 and 43 for N = 12 to 18) the trim lands on codes 4, 5, 7 and 9, and the bandwidth after trim is about 6 MHz. The filter fault becomes the resistor left at the former 3.33 kOhm.
+The filter is 8.2 kOhm, 23.1 pF and 1.54 pF (zero 0.84 MHz, pole 13 MHz, C1/C2 = 15), the pump keeps its law of Icp = 1.5 uA x (trim + 4), and the trim table is generated again for a 4.4 MHz crossover, so trim + 4 = round(563.9 / delta). With the gain counts of the blocks bench at tt (delta 75, 62, 51 and 43 for N = 12 to 18) the trim lands on codes 4, 5, 7 and 9, and the bandwidth after trim is about 6 MHz. The filter fault becomes the resistor left at the former 3.33 kOhm. With the 8.2 kOhm filter that slip moves the zero from 0.84 to about 2 MHz, and the model's phase margin after trim falls to about 43 degrees while its bandwidth stays at 3.2 to 3.4 MHz (the CI run's fault at tt and ss_hot on the first cells of this filter), so the fault is held to phase_margin instead of loop_bandwidth. A resistor low enough to take the bandwidth under 3 MHz takes the margin near 15 degrees, and one high enough to take it over 8 MHz is not a slip that the change invites.
 
 ### Budget
 
