@@ -448,11 +448,12 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windo
                         body=body)
     except SimulationError:
         log = (corner.directory / f"{name}.log").read_text(errors="replace")
-        if stage != "full" or "operating point could not be simulated" not in log:
+        if stage != "full" or not ("operating point could not be simulated" in log or "Timestep too small" in log):
             raise
 
     # KLU finds no operating point for the whole loop at ss_cold, where the default solver does and then runs the
-    # transient too now that the divider buffer's edges are slower.
-    print(f"{name}: no operating point with KLU, rerunning with the default solver", flush=True)
+    # transient too now that the divider buffer's edges are slower. At ff_cold with the rebuilt chain KLU also
+    # collapsed its step at the first reference edge (53 ps into the open-loop run).
+    print(f"{name}: no operating point or a collapsed step with KLU, rerunning with the default solver", flush=True)
     return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params, solver="sparse",
                     netlist=codes.get("netlist"), body=body)
