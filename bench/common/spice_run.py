@@ -140,6 +140,12 @@ def run(corner, name, title, body, control, extra=(), solver="klu", params=None,
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = log_path.read_text(errors="replace")
     failure = check(log)
+    if failure and solver == "klu" and "operating point could not be simulated" in log:
+        # KLU misses some operating points that the default solver finds (the spur deck at ss_cold and a
+        # mismatch seed of the pump bench at ff_cold with the rebuilt chain), so such a run is made once more
+        # with the default solver.
+        print(f"{name}: no operating point with KLU, rerunning with the default solver", flush=True)
+        return run(corner, name, title, body, control, extra, "sparse", params, levels, netlist, check)
     if failure:
         raise SimulationError(f"{name}: '{failure}' in {log_path}")
     if result.returncode != 0:

@@ -142,16 +142,7 @@ def reference_spur(corner, points, balance):
         params = {"vctrl_init": f"{point['vctrl']:.6f}", "phase": f"{balance:.4e}",
                   **{f"trim_level{bit}": (point["trim"] >> bit) & 1 for bit in range(4)}}
         control = ["save v(vctrl)", f"tran 1p {stop:.4e} 0 200p", f"wrdata {name}.txt v(vctrl)"]
-        try:
-            run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params)
-        except SimulationError:
-            # KLU found no operating point for this deck at ss_cold with the rebuilt chain, where the default
-            # solver finds it.
-            log = (corner.directory / f"{name}.log").read_text(errors="replace")
-            if "operating point could not be simulated" not in log:
-                raise
-            print(f"{name}: no operating point with KLU, rerunning with the default solver", flush=True)
-            run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params, solver="sparse")
+        run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params)
         time, columns = measure.load_columns(corner.directory / f"{name}.txt", ["vctrl"])
         spur = measure_spur.reference_spur(time, columns["vctrl"], REFERENCE_HZ, start, RIPPLE_PERIODS,
                                            point["kvco"], drift=True)
