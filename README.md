@@ -2,9 +2,9 @@
 
 nestring-txclk is the transmit clock PLL of a multi-lane serial PHY. It multiplies a 250 MHz reference by N = 12, 14, 16 or 18 to a half-rate clock of 3.0, 3.5, 4.0 or 4.5 GHz, for line rates of 6 to 9 Gb/s. It is a pre-layout design on the ASAP7 predictive FinFET models, low-threshold devices only, for 0.7 V ±5 % and -40 to 125 °C.
 
-The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage of the delay cell gives the load bias vbp from its own low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd and drives vtail directly, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.25 %/% without a regulator, the specification's limit, at every corner (schematic, blocks bench, see Results).
+The oscillator is a four-stage differential ring of source-coupled pairs with symmetric loads. A replica stage of the delay cell gives the load bias vbp from its own low output level, so the swing is set by the tail current and not by the supply. An amplifier in the replica bias holds the reference device's drain one follower Vgs below vdd and drives vtail directly, so the reference sees the same supply-following Vds as the ring's tails and their current does not follow vdd. Serializer ripple on vdd therefore moves the frequency by at most 0.22 %/% without a regulator (ss_cold, band 15), inside the specification's 0.25 %/% at every corner (blocks bench, schematic, clean-clone CI run of commit 33453d1).
 
-Coarse frequency comes from 16 bands and fine frequency from the control voltage, with isum = I_u x (2 + band) + G x vctrl. band_dac makes the static unit I_u from vbn forced across a resistor, and its unit gates reach the reference through a low-pass of 200 kOhm and 100 pF (about 8 kHz), so the noise of the bias and of the reference is filtered far below the loop bandwidth. The filter is bypassed while cal_en is high, during the bias start and the calibration. vtoi adds G x vctrl, G from a resistor, so vctrl moves only about 30 % of the tail current at lock (N = 16, tt) and the oscillator gain at lock is about 3.1 to 3.6 GHz/V at tt. Each band spans about three band steps. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (8.2 kOhm, 23.1 pF) with a 1.54 pF shunt, trimmed to about 6 MHz of bandwidth. The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
+Coarse frequency comes from 16 bands and fine frequency from the control voltage, with isum = I_u x (2 + band) + G x vctrl. band_dac makes the static unit I_u from vbn forced across a resistor, and its unit gates reach the reference through a low-pass of 200 kOhm and 100 pF (about 8 kHz), so the noise of the bias and of the reference is filtered far below the loop bandwidth. The filter is bypassed while cal_en is high, during the bias start and the calibration. vtoi adds G x vctrl, G from a resistor, so vctrl moves only about 30 % of the tail current at lock (N = 16, tt) and the oscillator gain at lock is 2.7 to 3.1 GHz/V at tt (N = 18 to 12) and 2.2 to 4.0 GHz/V over the corners. Each band spans about three band steps. The loop is a third-order charge-pump PLL with a tri-state detector, a current-steering pump of 1.5 µA × (trim + 4) that follows vdd/R, and a series R-C filter (8.2 kOhm, 23.1 pF) with a 1.54 pF shunt, trimmed to about 6 MHz of bandwidth (5.8 to 6.7 MHz over the corners and N). The detector's reset path holds a delay stage of two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
 
 The control logic starts the bias, finds the band by a binary search over 64-cycle windows, sets the pump trim from two 256-cycle counts at the ends of the control window, then releases the loop and watches for lock and loss of lock. It is synthesisable SystemVerilog in `rtl/`, described with its ports and sequence in `rtl/README.md`.
 
@@ -51,29 +51,29 @@ Every figure below is from ngspice 45 on the schematic netlists with mismatch of
 
 ### Blocks bench
 
-The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. It then reads the reference spur at each N's lock point, and last the duty cycle over 20 mismatch seeds and the jitter estimate at N = 16 (both described below). The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The figures below are the blocks bench's in the clean-clone CI run of commit bbd2043 (`.ci/run`, recorded in `doc/results/`).
+The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. It then reads the reference spur at each N's lock point, and last the duty cycle over 20 mismatch seeds and the jitter estimate at N = 16 (both described below). The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The figures below are the blocks bench's in the clean-clone CI run of commit 33453d1 (`.ci/run`, recorded in `doc/results/`).
 
 | Corner | fmin (GHz) | fmax (GHz) | Margin below 3.0 GHz | Margin above 4.5 GHz | Least band overlap | Worst pushing (%/%) | Bias start-up | Band step 7 to 8 | Divider errors | loop_bw_mhz | phase_margin_deg | lock_time_us | Band/trim at N = 12, 14, 16, 18 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.519 | 6.572 | 49.4 % | 46.1 % | 78.5 % | 0.126 | 71.0 ns | 6.1 ns | 0 | 4.26 | 61.3 | 5.51 | 4/4 6/4 8/4 10/5 |
-| ss_hot | 1.677 | 5.950 | 44.1 % | 32.2 % | 76.4 % | 0.176 | 74.8 ns | 6.1 ns | 0 | 4.32 | 61.2 | 5.51 | 4/6 6/6 9/6 11/6 |
-| ss_cold | 1.172 | 5.559 | 61.0 % | 23.5 % | 79.8 % | 0.204 | 99.2 ns | 7.6 ns | 0 | 4.20 | 61.1 | 5.51 | 7/3 9/4 12/4 15/4 |
-| ff_cold | 1.605 | 7.695 | 46.5 % | 71.0 % | 80.4 % | 0.099 | 63.8 ns | 10.6 ns | 0 | 4.55 | 59.6 | 5.51 | 3/3 4/4 6/4 8/4 |
-| ff_hot | 2.354 | 8.389 | 21.5 % | 86.4 % | 76.7 % | 0.084 | 47.9 ns | 5.1 ns | 0 | 4.62 | 61.4 | 5.81 | 0/6 2/5 3/6 5/6 |
+| tt | 1.726 | 6.501 | 42.5 % | 44.5 % | 58.6 % | 0.130 | 93.6 ns | 0.43 ns | 0 | 6.51 | 61.4 | 5.51 | 3/5 4/7 6/9 8/11 |
+| ss_hot | 1.719 | 5.687 | 42.7 % | 26.4 % | 57.9 % | 0.170 | 128.1 ns | 0.79 ns | 0 | 6.40 | 59.6 | 5.51 | 3/6 5/9 8/12 10/15 |
+| ss_cold | 1.491 | 6.081 | 50.3 % | 35.1 % | 53.8 % | 0.223 | 95.7 ns | 0.35 ns | 0 | 6.34 | 61.6 | 5.51 | 4/6 6/9 7/10 9/14 |
+| ff_cold | 1.953 | 7.737 | 34.9 % | 71.9 % | 59.9 % | 0.099 | 67.2 ns | 0.16 ns | 0 | 6.57 | 61.7 | 5.51 | 1/3 3/4 4/6 6/8 |
+| ff_hot | 2.316 | 7.438 | 22.8 % | 65.3 % | 63.3 % | 0.093 | 88.9 ns | 0.29 ns | 0 | 6.75 | 61.3 | 5.81 | 0/2 2/4 4/6 5/8 |
 
-The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value, and it is worst at band 15 and the high tap at every corner. The trim lands on codes 3 to 6, which leaves three codes below and nine above at every corner and N. The start-up is far inside the sequencer's 256 ns bias wait, and every band step inside its 32 ns settling wait.
+The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value. It is worst at band 15 at every corner, at the middle tap at tt and ff_cold, the low tap at ss_hot and ff_hot and the high tap at ss_cold. The trim lands on codes 2 to 15. At ss_hot and N = 18 the gain count Δ is 28, where the trim law would take code 16, so the table's clamp gives the top code 15 and that point has no code left above it. Its bandwidth after trim is still 6.17 MHz. Every other corner and N lands on codes 2 to 14. The start-up is inside the sequencer's 256 ns bias wait with at least 128 ns to spare, and every band step far inside its 32 ns settling wait, because the filter is bypassed while cal_en is high.
 
-The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. One nanosecond later 0.1 fC is put into clkp, about 2 mV, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. The first three columns below are from the clean-clone CI run of commit bbd2043 (blocks bench, schematic). The last two are the same bench at commit 09af3fd, which took a disabled operating point and raised pll_en at 2 ns.
+The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. cal_en is held high, as the sequencer holds it from the bias wait to the end of the gain trim. One nanosecond later 0.1 fC is put into clkp, under 1 mV on the fourfold cell's output node, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. Every column below is from the clean-clone CI run of commit 33453d1 (blocks bench, schematic).
 
-| Corner | Bias start-up | Band step 7 to 8 | ring_startup_gain | Weakest bias point | Bias start-up at 09af3fd | Band step at 09af3fd |
-|---|---|---|---|---|---|---|
-| tt | 70.96 ns | 6.10 ns | 674 | band 15, high tap | 69.62 ns | 6.12 ns |
-| ss_hot | 74.78 ns | 6.11 ns | 83.8 | band 0, low tap | 72.90 ns | 5.88 ns |
-| ss_cold | 99.18 ns | 7.60 ns | 5140 | band 15, high tap | 93.04 ns | 7.37 ns |
-| ff_cold | 63.80 ns | 10.60 ns | 3423 | band 15, high tap | 63.17 ns | 10.48 ns |
-| ff_hot | 47.93 ns | 5.07 ns | 72.3 | band 0, low tap | 44.70 ns | 4.23 ns |
+| Corner | Bias start-up | Band step 7 to 8 | ring_startup_gain | Weakest bias point | CPU time of the start-up run |
+|---|---|---|---|---|---|
+| tt | 93.63 ns | 0.43 ns | 705 | band 15, high tap | 102.3 s |
+| ss_hot | 128.12 ns | 0.79 ns | 82.0 | band 0, low tap | 120.7 s |
+| ss_cold | 95.72 ns | 0.35 ns | 5186 | band 15, high tap | 96.4 s |
+| ff_cold | 67.18 ns | 0.16 ns | 3320 | band 15, high tap | 74.4 s |
+| ff_hot | 88.94 ns | 0.29 ns | 69.7 | band 0, low tap | 80.6 s |
 
-The start-up run now takes the merged cells, with pll_en's source rising over 100 ps, and it cost 60.1 s of CPU at tt and 114.0 s at ss_cold against 67.6 s and 125.2 s for the run at 09af3fd, each pair run one after the other under the same load.
+The start-up run takes the merged cells, with pll_en's source rising over 100 ps, and its CPU time is printed as startup_cpu_s.
 
 ### Control window after calibration
 
@@ -81,46 +81,46 @@ After the model's calibration the blocks bench runs the oscillator again at each
 
 At tt the bench also calibrates at -40 °C. The model's calibration runs on a table whose entries that the logic counts are measured at -40 °C and whose other entries are the tt table scaled by the median ratio of the measured ones. It runs again until it counts no entry that was not measured, so its band is the one the logic picks on the ring at -40 °C. With those codes held, the bench measures the chosen bands' three taps at rising temperatures, each step aimed at the point where the N's target leaves the window as its earlier temperatures predict, until a step lands within 0.5 % of the window of that point. drift_hold_c is the smallest rise from -40 °C over the four N at which the target leaves the window, and 165 if every N holds to 125 °C. Lock itself is not run at the raised temperatures.
 
-The runs below are `signoff sim signoff/txclk.toml blocks` at commit c15ef1d, made before it was rebased onto 6b37872 (as 389b6d0), whose start-up run from a supply ramp does not enter this part, tt and ss_hot together and then ss_cold, ff_cold and ff_hot together with `-j 2`, on a machine shared with other runs. At ff_hot the figures are read from the bench's log once the part had ended, before the rest of that bench ended. Neither figure has a row in the specification. Both are schematic oscillator points at the codes and lock voltages of the model's calibration at the same corner. The clean-clone CI run of commit bbd2043 gave the same window_margin_pct at every corner and the same drift_hold_c, with 46 to 55 s of CPU time for the part at ss_hot, ss_cold, ff_cold and ff_hot and 202 s at tt (window_cpu_s).
+The figures below are the blocks bench's in the clean-clone CI run of commit 33453d1. Neither figure has a row in the specification. Both are schematic oscillator points at the codes and lock voltages of the model's calibration at the same corner.
 
 | Corner | window_margin_pct | Worst N and condition | Oscillator points | CPU time of the part |
 |---|---|---|---|---|
-| tt | 33.84 % | N = 12, 0.700 V, 50 °C | 33 | 97.0 s |
-| ss_hot | 31.59 % | N = 12, 0.735 V, 125 °C | 17 | 43.0 s |
-| ss_cold | 31.84 % | N = 12, 0.735 V, -40 °C | 17 | 57.2 s |
-| ff_cold | 27.17 % | N = 14, 0.665 V, -40 °C | 17 | 64.8 s |
-| ff_hot | 26.87 % | N = 12, 0.735 V, 100 °C | 17 | 41.0 s |
+| tt | 20.29 % | N = 14, 0.700 V, 0 °C | 33 | 85.2 s |
+| ss_hot | 13.62 % | N = 14, 0.665 V, 100 °C | 17 | 41.3 s |
+| ss_cold | 14.65 % | N = 14, 0.735 V, -40 °C | 17 | 54.1 s |
+| ff_cold | 16.39 % | N = 12, 0.665 V, -40 °C | 17 | 46.3 s |
+| ff_hot | 17.94 % | N = 12, 0.735 V, 100 °C | 17 | 40.0 s |
 
-Each count includes the one point that the oscillator checks on the cells as drawn. The window part costs 41 to 65 s of CPU time at ss_hot, ss_cold, ff_cold and ff_hot. At tt it has twice the conditions and costs 97 s, and 191 s with the drift part (window_cpu_s). The whole blocks bench took 483 to 670 s (cpu_s) at tt, ss_hot, ss_cold and ff_cold, 661 s at tt. Two earlier runs of the same part's code at the five corners, before the detector's reset delay stage, gave every figure of the part the same, with 182 and 213 s for both parts at tt. The margin after calibration, before any drift, is 39.9 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 22 to 53 mV (28 to 31 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 6 mV. The window itself moves with vdd, and at ss_hot, ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt and ff_hot the temperature step is the worst condition.
+Each count includes the one point that the oscillator checks on the cells as drawn. At tt the part has twice the conditions, and with the drift part it costs 182.1 s (window_cpu_s). The whole blocks bench took 452.7 s (ff_hot) to 641.4 s (tt) of CPU time (cpu_s). The margin after calibration, before any drift, is 30.3 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 28 to 52 mV (32 to 41 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 23 mV. The window itself moves with vdd, and at ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt, ss_hot and ff_hot the temperature step is the worst condition.
 
-At tt the calibration at -40 °C picks bands 6, 8, 11 and 13 for N = 12 to 18, two or three bands above the 4, 6, 8 and 10 that it picks at 25 °C. With those codes held the target leaves the window at 67.5 °C at N = 12, 76.4 °C at N = 16, 81.4 °C at N = 14 and 91.7 °C at N = 18, so drift_hold_c is 107.5. The drift part took 36 oscillator points and 93.5 s of CPU time. Two check points were run by hand afterwards on the same tt netlists. Band 6 at the window's low end and 67.5 °C ran at 3.0003 GHz against the 3.0 GHz target, and band 4 at 0.2859 V and 50 °C, the worst condition of the window margin at tt, at 3.0001 GHz.
+At tt the calibration at -40 °C picks bands 3, 5, 7 and 9 for N = 12 to 18, against the 3, 4, 6 and 8 that it picks at 25 °C. With those codes held the target leaves the window at 40.5 °C at N = 18, 50.3 °C at N = 16, 66.9 °C at N = 14 and 91.4 °C at N = 12, so drift_hold_c is 80.5. The drift part took 48 oscillator points and 96.9 s of CPU time.
 
-The logic does not watch vctrl. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time (lock_time_us), and nothing happens while lock holds. Codes found at -40 °C therefore keep the target inside the verified window only up to about 67 °C, and beyond it the loop is not verified whether or not it holds lock. This is case SR2 of the design review, which stays open in `signoff/pending`.
+The logic does not watch vctrl. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time (lock_time_us), and nothing happens while lock holds. Codes found at -40 °C therefore keep the target inside the verified window only up to about 40 °C, and beyond it the loop is not verified whether or not it holds lock. This is case SR2 of the design review, which stays open in `signoff/pending`.
 
 ### Detector and pump bench
 
 The pump bench reads the reset overlap, the pulse widths and the time on of each pump branch from the cycle of its dead-zone sweep that lies nearest balance, at the middle tap and trim 0. A pulse width is the time that the branch's switch input (upb for UP, dn for DN) spends past half swing. A branch is fully on when its switch current stays within 10 % of the current that its idle switch carries at rest for at least 10 ps, and up_on_ps and dn_on_ps give that time. Each branch overshoots to about twice its rest current as it switches on, so a pulse that only reaches the rest current is not yet on. Without the delay stage the detector held both branches on at every corner, but with only 0.5 ps to spare at ss_cold with doubled wire loads (UP on for 10.5 ps, pump bench at commit 622df4b with its waves read again in the 10 % band). The stage is therefore sized for close to the least delay that two inverters give, 10 to 15 ps at ss_cold, and larger inverters took off less than 1 ps more in sizing runs of the dead-zone sweep alone.
 
-The runs below are `signoff sim signoff/txclk.toml pump` at the five corners at commit 4220b93, with `--at wire_scale=2` for the doubled wire loads. Every figure is schematic, and static_offset_ps is the worst of 20 mismatch seeds.
+The wire_scale 1 rows below are the pump bench's in the clean-clone CI run of commit 33453d1. The wire_scale 2 rows are `signoff sim signoff/txclk.toml pump --at wire_scale=2` at the five corners at commit 4220b93, on the first bias chain with the 3.33 kOhm filter, and they were not run again on the rebuilt chain. The detector, pump, bias_gen and force cells are the same in both runs, and the filter and vtoi are not. Every figure is schematic, and static_offset_ps is the worst of 20 mismatch seeds.
 
 | Corner | Wire scale | reset_overlap_ps | up_pulse_ps | dn_pulse_ps | up_on_ps | dn_on_ps | charge_gain_over_icp | dead_zone_ps | static_offset_ps | leakage_na |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 63.3 | 66.30 | 65.89 | 27.9 | 28.9 | 1.024 | 0.313 | 21.62 | 0.7025 |
+| tt | 1 | 63.3 | 66.30 | 65.89 | 27.9 | 28.9 | 1.054 | 0.311 | 21.64 | 0.6600 |
 | tt | 2 | 79.05 | 82.30 | 81.60 | 32.1 | 35.4 | 1.030 | 0.218 | 24.75 | 0.7025 |
-| ss_hot | 1 | 90.6 | 93.99 | 95.39 | 48.1 | 45.3 | 0.984 | 0.311 | 29.65 | 0.6203 |
+| ss_hot | 1 | 90.6 | 93.98 | 95.39 | 48.1 | 45.3 | 1.013 | 0.246 | 29.76 | 0.5535 |
 | ss_hot | 2 | 118.45 | 122.60 | 122.67 | 55.0 | 46.9 | 1.067 | 0.174 | 34.13 | 0.6203 |
-| ss_cold | 1 | 66.15 | 68.72 | 68.98 | 26.1 | 29.7 | 1.015 | 0.262 | 29.37 | 0.6206 |
+| ss_cold | 1 | 66.15 | 68.72 | 68.99 | 26.1 | 29.7 | 1.027 | 0.257 | 29.38 | 0.5992 |
 | ss_cold | 2 | 83.35 | 85.68 | 85.52 | 25.0 | 28.9 | 1.007 | 0.212 | 32.80 | 0.6206 |
-| ff_cold | 1 | 46.5 | 49.60 | 47.80 | 20.4 | 22.0 | 1.039 | 0.242 | 24.62 | 0.8148 |
+| ff_cold | 1 | 46.5 | 49.56 | 47.79 | 20.4 | 22.0 | 1.092 | 0.223 | 24.64 | 0.7903 |
 | ff_cold | 2 | 55.15 | 58.09 | 56.94 | 20.3 | 22.3 | 1.061 | 0.203 | 27.06 | 0.8148 |
-| ff_hot | 1 | 61.85 | 65.77 | 65.49 | 40.4 | 30.8 | 1.046 | 0.273 | 18.46 | 0.8344 |
+| ff_hot | 1 | 61.8 | 65.80 | 65.50 | 32.8 | 31.0 | 1.080 | 0.260 | 18.49 | 0.7798 |
 | ff_hot | 2 | 76.15 | 80.39 | 80.14 | 43.0 | 42.5 | 1.019 | 0.270 | 21.73 | 0.8344 |
 
-The stage lengthens the overlap by 7 to 23 ps and brings the charge gain near balance from 1.09 to 1.17 times Icp down to 0.98 to 1.07. The offset over seeds moved by -2.1 to +1.0 ps, because it comes from the detector's input paths more than from the overlap. The blocks bench at tt at the same commit gave a reference spur of -86.23 dBc, loop_bw_mhz 4.26, phase_margin_deg 61.3 and a pump share of the jitter estimate of 0.28 ps, against -86.01 dBc, 4.26 and 61.3 in the sign-off run below and 0.26 ps in the jitter table above, both without the stage. The clean-clone CI run of commit bbd2043 gave the same figures at wire_scale 1 at every corner, and the other tables in this README are from that run.
+At commit 4220b93 the stage lengthened the overlap by 7 to 23 ps and brought the charge gain near balance from 1.09 to 1.17 times Icp down to 0.98 to 1.07, and the offset over seeds moved by -2.1 to +1.0 ps, because it comes from the detector's input paths more than from the overlap. In this run the overlap and pulse widths at wire_scale 1 are within 0.1 ps of that commit's at every corner, the charge gain near balance is 1.01 to 1.09 times Icp, and up_on_ps at ff_hot is 32.8 ps against 40.4 ps.
 
 The divider part clocks the divider buffer, div2_tspc and prog_div at 1.1 times the corner's fmax from a ring stage at the ring's fastest bias. It steps through eight reset windows in one transient, each N twice, and holds div_rst for one locked reference cycle (N clocks) in each. The eight releases lie a quarter clock period apart and cover a whole period of half, so each N is released once in either half of it. Each window counts two output periods between the clock edges that caused them (divider_errors), and the delay of its first edge is read against the mean delay of the later ones. The latest first edge over the eight windows is printed as divider_first_edge_ps, and the bench fails above 3 ps.
 
-prog_div retimes div_rst to half with a TSPC flop, so its count starts a fixed rising edge of half after the release and its input stage always gets a full low half period to charge. The output stays gated by div_rst itself. Without the flop a release late in that half period left the input stage part charged, and the first edge came 12 ps late at ss_cold and 34 ps late at ff_cold at N = 14 with doubled wire loads. The flop makes the first edge come one half period of half later than before. In the clean-clone CI run of commit bbd2043 divider_first_edge_ps was 0.05 to 0.23 ps at wire_scale 1 (0.08 ps at tt), with no wrong period at any corner.
+prog_div retimes div_rst to half with a TSPC flop, so its count starts a fixed rising edge of half after the release and its input stage always gets a full low half period to charge. The output stays gated by div_rst itself. Without the flop a release late in that half period left the input stage part charged, and the first edge came 12 ps late at ss_cold and 34 ps late at ff_cold at N = 14 with doubled wire loads. The flop makes the first edge come one half period of half later than before. In the clean-clone CI run of commit 33453d1 divider_first_edge_ps was 0.01 to 0.22 ps at wire_scale 1 (0.09 ps at tt), with no wrong period at any corner.
 
 ### Loop bench
 
@@ -128,13 +128,13 @@ The loop bench calibrates N = 16 in the model on oscillator points that it measu
 
 | Corner | Band, trim | Kvco at lock | Settling cycles | Settling steps | Locked | static_phase_error_ps | model_error_pct | Count errors, vc1 change | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8, 4 | 7.38 GHz/V | 199 | 56770 | yes | 8.12 | 6.77 | 0, +0.092 mV | 1.623 |
-| ss_hot | 9, 6 | 6.70 GHz/V | 204 | 57388 | yes | 9.01 | 5.45 | 0, +0.083 mV | 1.494 |
-| ss_cold | 12, 4 | 8.40 GHz/V | 193 | 54897 | yes | 9.34 | 6.74 | 0, +0.078 mV | 1.446 |
-| ff_cold | 6, 4 | 7.81 GHz/V | 168 | 48336 | yes | 7.24 | 7.15 | 0, +0.129 mV | 1.743 |
-| ff_hot | 3, 6 | 5.99 GHz/V | 192 | 54593 | yes | 8.09 | 6.89 | 0, +0.145 mV | 1.737 |
+| tt | 6, 9 | 2.81 GHz/V | 175 | 49062 | yes | 10.12 | 6.92 | 0, +0.365 mV | 7.688 |
+| ss_hot | 8, 12 | 2.29 GHz/V | 181 | 50748 | yes | 9.30 | 5.76 | 0, +0.307 mV | 6.810 |
+| ss_cold | 7, 10 | 2.51 GHz/V | 180 | 50906 | yes | 10.73 | 6.68 | 0, +0.389 mV | 7.066 |
+| ff_cold | 4, 6 | 3.46 GHz/V | 153 | 43108 | yes | 8.42 | 7.04 | 0, +0.421 mV | 8.366 |
+| ff_hot | 3, 6 | 3.53 GHz/V | 177 | 49631 | yes | 9.02 | 6.58 | 0, +0.318 mV | 7.826 |
 
-The table is the loop bench's in the clean-clone CI run of commit bbd2043. At tt the settling run and the 5 ps capped run over its first 110 cycles differed by at most 0.741 ps (settling_step_error_ps).
+The table is the loop bench's in the clean-clone CI run of commit 33453d1. At tt the settling run and the 5 ps capped run over its first 110 cycles differed by at most 0.455 ps (settling_step_error_ps). At ff_cold both runs of the in-lock part found no operating point or collapsed their step with KLU, and the bench ran each again with ngspice's default solver, as it does at every corner when that happens. The loop bench's calibration measures its own oscillator points, so at ff_hot it picks band 3 at N = 16 where the blocks bench picks band 4.
 
 Lock means that the phase error stays within 10 ps of its final value over the last 50 cycles of the settling run, and that the in-lock run counts one feedback edge in every reference period and moves vc1 up for a leading reference. Static phase error is from the settling run and power from the in-lock run, with the clock buffer into 20 fF.
 
@@ -155,32 +155,32 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 `make isf-check CORNER=tt` checks the ring's ISF against a transient with a seeded white noise current into stage 1's outp (three seeds, 200 periods each, against noiseless runs on the same steps). The timing walk's diffusion came out 0.83 dB above the ISF's prediction, inside the 2 dB that the check allows (`doc/isf_check.md`, tt, commit 35d239b).
 
-The estimate misses the specification's 4 ps at every corner, and it names the cause. The isum chain's shared devices, which move every tail at once, give most of it, and the ring's own white noise comes next. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit bbd2043 (blocks bench, N = 16, estimate), and the shares add in power to the total.
+The estimate meets the specification's 4 ps at every corner, and the 3 ps stretch aim as well, at 2.24 to 2.77 ps with the worst at ff_hot. The ring's own white noise leads at every corner, ahead of replica_bias, vtoi and the loop filter and force. bias_gen's share is 0.01 to 0.02 ps, because band_dac's low-pass takes its noise off the static current. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit 33453d1 (blocks bench, N = 16, estimate), and the shares add in power to the total.
 
 | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| replica_bias | 12.81 ps | 11.23 ps | 12.54 ps | 13.02 ps | 11.88 ps |
-| vtoi | 8.83 ps | 8.56 ps | 9.66 ps | 7.69 ps | 6.91 ps |
-| band_dac | 6.17 ps | 5.45 ps | 6.44 ps | 5.57 ps | 5.21 ps |
-| bias_gen | 6.05 ps | 6.36 ps | 6.30 ps | 4.99 ps | 5.13 ps |
-| ring white | 4.12 ps | 4.54 ps | 3.50 ps | 4.16 ps | 4.99 ps |
-| loop filter and force | 1.59 ps | 1.70 ps | 1.66 ps | 1.30 ps | 1.31 ps |
-| pump | 0.28 ps | 0.35 ps | 0.31 ps | 0.21 ps | 0.24 ps |
-| ring flicker | 0.27 ps | 0.29 ps | 0.32 ps | 0.21 ps | 0.18 ps |
-| divider and detector | 0.19 ps | 0.35 ps | 0.19 ps | 0.13 ps | 0.23 ps |
-| reference | 0.07 ps | 0.07 ps | 0.07 ps | 0.08 ps | 0.07 ps |
+| ring white | 1.72 ps | 1.94 ps | 1.65 ps | 1.69 ps | 2.08 ps |
+| replica_bias | 0.93 ps | 0.98 ps | 0.94 ps | 0.92 ps | 1.01 ps |
+| vtoi | 0.79 ps | 0.75 ps | 0.74 ps | 0.85 ps | 0.94 ps |
+| loop filter and force | 0.77 ps | 0.79 ps | 0.69 ps | 0.77 ps | 0.99 ps |
+| band_dac | 0.52 ps | 0.54 ps | 0.53 ps | 0.50 ps | 0.53 ps |
+| pump | 0.24 ps | 0.30 ps | 0.24 ps | 0.21 ps | 0.27 ps |
+| divider and detector | 0.23 ps | 0.40 ps | 0.21 ps | 0.15 ps | 0.26 ps |
+| ring flicker | 0.09 ps | 0.10 ps | 0.14 ps | 0.07 ps | 0.06 ps |
+| reference | 0.08 ps | 0.08 ps | 0.08 ps | 0.09 ps | 0.08 ps |
 | clock buffer | 0.03 ps | 0.06 ps | 0.03 ps | 0.02 ps | 0.04 ps |
-| total | 18.34 ps | 17.13 ps | 18.62 ps | 17.42 ps | 16.41 ps |
+| bias_gen | 0.01 ps | 0.02 ps | 0.01 ps | 0.01 ps | 0.02 ps |
+| total | 2.33 ps | 2.54 ps | 2.24 ps | 2.31 ps | 2.77 ps |
 
-Five attempts at the cause are recorded in `doc/attempts/jitter-1.md` to `jitter-5.md`, and none is in the design. Widening the chain eightfold cut its share at tt from 12.5 ps to 4.4 to 5.7 ps (the chain without replica_bias), but its disabled operating point failed at three corners in the blocks bench's start-up run. A 250 Ohm or 125 Ohm tail resistor in replica_bias would take its share from 12.8 ps to 6.9 ps or less, but either the start-up run's operating point failed or the ring did not start from the balanced bias within 210 ns. An eightfold delay cell takes the ring's own share to 1.4 ps for 6.1 mW more at tt, which is worth little while the chain leads. The row stays on the pending list at 18.62 ps, its worst corner (ss_cold).
+Six attempts at the jitter row are recorded in `doc/attempts/jitter-1.md` to `jitter-6.md`. On the first bias chain the same bench gave 16.4 to 18.6 ps (clean-clone CI run of commit bbd2043), most of it from the chain's shared devices, which moved every tail at once. Attempts 1 to 5 did not reach the design. Widening the chain eightfold cut its share at tt from 12.5 ps to 4.4 to 5.7 ps (the chain without replica_bias), but its disabled operating point failed at three corners in the blocks bench's start-up run. A 250 Ohm or 125 Ohm tail resistor in replica_bias would have taken its share from 12.8 ps to 6.9 ps or less, but either the start-up run's operating point failed or the ring did not start from the balanced bias within 210 ns. An eightfold delay cell took the ring's own share to 1.4 ps for 6.1 mW more at tt, which was worth little while the chain led. Attempt 6 rebuilt the bias chain for noise, as Oscillator plan changes describes in its section Bias chain for noise, and it is the design.
 
 ### Duty cycle
 
-duty_pct is the clock buffer's duty cycle into 20 fF over 20 mismatch seeds at vth_sigma, the seed with the least margin to 48 and 52 %. Each seed runs the buffer alone, driven by one period of the ring's own clkp and clkn at the N = 16 lock point (from a nominal oscillator run, written as its first 15 harmonics) through the ring node's output resistance, which the same run measures. The ring's own mismatch is left out, because the buffer on the whole ring needs about 27 periods to settle, about 14 s of CPU a seed. A 40-period run of the whole oscillator at tt without mismatch put the buffer at 49.79 %, against 49.87 % for the same buffer in this bench (commit 260073f).
+duty_pct is the clock buffer's duty cycle into 20 fF over 20 mismatch seeds at vth_sigma, the seed with the least margin to 48 and 52 %. Each seed runs the buffer alone, driven by one period of the ring's own clkp and clkn at the N = 16 lock point (from a nominal oscillator run, written as its first 15 harmonics) through the ring node's output resistance, which the same run measures. The ring's own mismatch is left out, because the buffer on the whole ring needs about 27 periods to settle, about 14 s of CPU a seed. A 40-period run of the whole oscillator at tt without mismatch put the buffer at 49.79 %, against 49.87 % for the same buffer in this bench (commit 260073f, on the first delay cell). In the clean-clone CI run of commit 33453d1 the buffer at tt gave 49.89 % without mismatch and 48.65 % at its worst seed, on the fourfold ring.
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/docs/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The run is `make wireload` at commit 6b156f5, whose benches and cells are those of the clean-clone CI run of bbd2043 (the commits between touch only documents and a test fixture), and its figures at wire_scale 1 are that CI run's again. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
+No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/docs/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The table is `make wireload` at commit 6b156f5 on the first bias chain, whose benches and cells are those of the clean-clone CI run of bbd2043, and it has not been run again on the rebuilt chain. Its figures are therefore those of the first chain, with jitter at 16 to 19 ps, and they show how doubled wire loads moved that design, not the one described above. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
 
 Every row that holds at wire_scale 1 holds at wire_scale 2. divider_counts is 0 at every corner at both scales, and the first feedback edge after the release comes at most 0.42 ps late (divider_first_edge_ps at ss_hot, wire_scale 2). The oscillator's range rows move by 1 to 5 % of their limits, band_overlap and supply_pushing by 1 % or less. offset_mismatch moves most towards its limit, by 11.2 % at ss_hot (34.13 ps at wire_scale 2, 5.9 ps inside 40 ps), because the longer reset overlap of the doubled wire loads meets the seeds' mismatch there. The largest move in percent of a limit is jitter_stretch at tt (-0.9 ps against the 3 ps stretch aim), where the calibration at wire_scale 2 picks trim 5 instead of 4.
 
@@ -304,7 +304,7 @@ Each bench runs every simulation whose figures it prints in its own run folder, 
 
 ### Logic layout
 
-The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. In the clean-clone CI run of commit 5d26698 the routed layout (flow bench) gave 0.880 ns of setup slack (slow corner), 0.0148 ns of hold slack (fast corner), no detailed-route violation and 0.214 mW of logic power at 250 MHz from the typical Liberty, for 1826 cells in 234 µm², in 581 s of CPU time. The same figures came out of `make flow` at commit c20dd06, and again in the clean-clone CI run of commit bbd2043 (525 s of CPU time). The hold repair fault's flow gave -0.0058 ns of hold slack at the fast corner in both CI runs (469 and 442 s of CPU time). Its settings, constraints and results are in `flow/README.md`.
+The flow bench takes the control logic through the kit's stock OpenROAD flow onto the ASAP7 low-threshold cells, routes it and times the final database at the slow and fast Liberty corners with a 5 % derate. In the clean-clone CI run of commit 33453d1 the routed layout (flow bench) gave 0.880 ns of setup slack (slow corner), 0.0150 ns of hold slack (fast corner), no detailed-route violation and 0.2125 mW of logic power at 250 MHz from the typical Liberty, for 1808 cells in 232 µm², in 413 s of CPU time. The trim table regenerated for the 8.2 kOhm filter is the only change of the logic since the run of bbd2043, which gave 1826 cells in 234 µm² and 0.0148 ns of hold slack. The hold repair fault's flow gave -0.0033 ns of hold slack at the fast corner (395 s of CPU time), against -0.0058 ns in the run of bbd2043. Its settings, constraints and results are in `flow/README.md`.
 
 ### Sign-off run
 
