@@ -82,7 +82,7 @@ The logic bench (`bench/logic/logic.py`, bench `logic`) builds the model in its 
 
 It prints the range of lock times over the corner cases, `failures`, `reset_unknowns` from the Icarus reset test, and last its own CPU time with the build included.
 
-The corner parameter sets in `tests/cases/corners/` are the blocks bench's own parameter files, each naming its run in its first field. The tt set is from the blocks bench at tt on the rebuilt bias chain (isum = I_u × (2 + band) + G × vctrl, with the 8.2 kΩ filter). The ss_hot, ss_cold, ff_cold and ff_hot sets are still those of the blocks run at commit 94e778e, on the first chain (isum = (6 + band) × (I_f + G × vctrl), with the 3.33 kΩ filter), so on the regenerated trim table their trims land on codes 0 to 3. They serve the logic bench as oscillator tables that the calibration must handle, and a five-corner blocks run of the rebuilt chain replaces them (`signoff/pending`). `model/make_cases.py` without `--from-run` writes provisional sets instead, fitted to the figures of the first band plan in Oscillator plan changes (Band plan and Tuning gain), with the first plan's filter. You regenerate the cases from a recorded run, every corner or one with `--corner`:
+The corner parameter sets in `tests/cases/corners/` are the blocks bench's own parameter files, each naming its run in its first field. The tt set is from the blocks bench at tt on the rebuilt bias chain (isum = I_u × (2 + band) + G × vctrl, with the 8.2 kΩ filter). The ss_hot, ss_cold, ff_cold and ff_hot sets are still those of the blocks run at commit 94e778e, on the first chain (isum = (6 + band) × (I_f + G × vctrl), with the 3.33 kΩ filter), so on the regenerated trim table their trims land on codes 0 to 2 (logic bench, clean-clone CI run of commit 33453d1). They serve the logic bench as oscillator tables that the calibration must handle, and a five-corner blocks run of the rebuilt chain replaces them (`signoff/pending`). `model/make_cases.py` without `--from-run` writes provisional sets instead, fitted to the figures of the first band plan in Oscillator plan changes (Band plan and Tuning gain), with the first plan's filter. You regenerate the cases from a recorded run, every corner or one with `--corner`:
 
 ```
 build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blocks/spec/blocks
@@ -90,29 +90,29 @@ build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blo
 
 ## Results
 
-These figures come from the model with the RTL of commit 60c7b34 and the provisional corner sets, not from transistors.
+These figures come from the model with the RTL, not from transistors. The logic bench's are from the clean-clone CI run of commit 33453d1 (`signoff sim signoff/txclk.toml logic` inside `.ci/run`), on the corner sets of `tests/cases/corners/` described above.
 
 | Figure | Value | Run |
 |---|---|---|
-| Logic bench | 117 of 117 checks pass, `failures` 0, `reset_unknowns` 0 | `signoff sim signoff/txclk.toml logic`, commit 60c7b34 |
-| Lock after reset release, 20 corner cases | 5.514 µs, and 5.810 µs at ff_hot with N = 12, where band 0 is counted on its own | logic bench, commit 60c7b34 |
-| Lock with band 0 taken and the target just above its low tap | 7.09 µs | logic bench, commit 60c7b34 |
-| Ring pinned 0.3 % slow | lock never rose in 50 µs | logic bench, commit 60c7b34 |
-| Lock drop after the reference stops | 75.4 ns | logic bench, commit 60c7b34 |
-| Relock after the reference returns | 5.51 µs | logic bench, commit 60c7b34 |
+| Logic bench | 117 of 117 checks pass, `failures` 0, `reset_unknowns` 0 | logic bench, commit 33453d1 |
+| Lock after reset release, 20 corner cases | 5.514 µs, and 5.810 µs at ff_hot with N = 12, where band 0 is counted on its own | logic bench, commit 33453d1 |
+| Lock with band 0 taken and the target just above its low tap | 6.322 µs | logic bench, commit 33453d1 |
+| Ring pinned 0.3 % slow | lock never rose in 50 µs | logic bench, commit 33453d1 |
+| Lock drop after the reference stops | 73.3 ns | logic bench, commit 33453d1 |
+| Relock after the reference returns | 5.506 µs | logic bench, commit 33453d1 |
 | Largest divider edge error against an independent integration, vctrl relaxing | 0.35 fs | `tests/test_model.py`, commit 60414df |
 | Largest phase error difference from an independent event simulation, 20 cycles of a 400 ps step | 0.66 fs | `tests/test_model.py`, commit 60414df |
 
-Every corner case locks exactly seven windows (448 reference cycles) after the detector's release, because the first window, which starts as the divider restarts, counts 62 or 63. The lock times therefore follow the calibration's length and not the corner. With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same bench reported 45 failures.
+The lock times follow the calibration's length and not the corner, so every corner case but ff_hot at N = 12 locks at the same time. With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same run's faults check reported 61 failed checks.
 
 | Run | CPU time |
 |---|---|
-| Verilator build | 54 to 58 s |
-| Cold start to lock and 400 cycles after it | 0.08 to 0.18 s |
-| Ring pinned slow, 50 µs after calibration | 0.55 s |
-| Stopped reference and relock | 0.1 s |
-| 1 ms of lock | 16.4 s |
-| Whole logic bench, build included | 80 s |
+| Verilator build | 34.1 s |
+| Cold start to lock and 400 cycles after it | 0.05 to 0.11 s |
+| Ring pinned slow, 50 µs after calibration | 0.25 s |
+| Stopped reference and relock | 0.15 s |
+| 1 ms of lock | 9.08 s |
+| Whole logic bench, build included | 46.6 s |
 
 ## Noise budget
 
