@@ -88,7 +88,7 @@ make rtl-table
 
 The reset test is `reset_unknowns()` in `bench/logic/logic_reset.py`. It runs `tests/rtl/txclk_reset_tb.sv` with fb_clk running and with it stopped, and counts the unknown output bits after rst_n has been asserted and released. It fails on a compile error, a crash or a missing output.
 
-The calibration testbench drives fb_clk from a ring on the unit law of the changed plan, isum = (6 + band) × (I_f + G × vctrl), with the frequency at 3.95 GHz × (isum / 131 µA)^0.78. At I_f = 2.32 µA and G = 21.4 µA/V it picks bands 4, 6, 8 and 11 for N = 12 to 18 with Δ of 111 to 116 and trim 4 or 5, as the plan's tt figures do. A ring with a quarter of that tuning (8 µA and 5 µA/V) shows the gain re-count.
+The calibration testbench drives fb_clk from a ring on the law of the rebuilt bias chain, isum = (2 + band) × I_u + G × vctrl, with the frequency at 4.07 GHz × (isum / 2.6 mA)^0.783 in the tests. That is 0.4 % below the fit of the tt tuning table, where every count of the search reads one band at each N. At I_u = 221.6 µA and G = 2.4 mA/V it picks bands 2, 4, 6 and 8 for N = 12 to 18 with trims of 4 to 10 (`tests/test_rtl_calibration.py`). A ring with a third of that gain (0.8 mA/V) shows the gain re-count. The blocks bench's own calibration at tt picks bands 3, 4, 6 and 8 with trims 5, 7, 9 and 11 (clean-clone CI run of commit 33453d1).
 
 The band-search fault in `tests/faults/band_search_side.patch` keeps a bit when its window counts more than 64. Applied to a copy with `patch -p1`, it fails all 11 of the calibration unit tests.
 
