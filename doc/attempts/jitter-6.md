@@ -36,5 +36,17 @@ On the way, the chain part of the same bench measured the stages one change at a
 
 G was then raised to 2.25 mA/V, which widens each band to about three band steps and leaves more window for temperature drift at fixed codes (window_margin_pct was 12.8 % at tt at 1.88 mA/V), for about 20 % more of the vctrl-side shares. The CI run gives the shares at every corner with that G.
 
+The clean-clone CI run of commit 33453d1 (`.ci/run`, blocks bench at every corner, N = 16, estimate) took the design with G at 2.25 mA/V, band_dac's 200 kOhm and 100 pF low-pass and the 8.2 kOhm loop filter. It met the row and the stretch aim at every corner, and the ring's own white noise led everywhere.
+
+| Corner | jitter_ps | ring white | replica_bias | vtoi | loop filter and force | band_dac |
+|---|---|---|---|---|---|---|
+| tt | 2.33 | 1.72 | 0.93 | 0.79 | 0.77 | 0.52 |
+| ss_hot | 2.54 | 1.94 | 0.98 | 0.75 | 0.79 | 0.54 |
+| ss_cold | 2.24 | 1.65 | 0.94 | 0.74 | 0.69 | 0.53 |
+| ff_cold | 2.31 | 1.69 | 0.92 | 0.85 | 0.77 | 0.50 |
+| ff_hot | 2.77 | 2.08 | 1.01 | 0.94 | 0.99 | 0.53 |
+
+Every figure is in ps. The other sources give at most 0.40 ps each (divider and detector at ss_hot).
+
 ## Decks
 The blocks bench through `signoff sim signoff/txclk.toml blocks --corner tt`, and the chain noise part through a scratch driver in a scratch corner folder with the tt header and the working tree's cells.
