@@ -155,7 +155,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 `make isf-check CORNER=tt` checks the ring's ISF against a transient with a seeded white noise current into stage 1's outp (three seeds, 200 periods each, against noiseless runs on the same steps). The timing walk's diffusion came out 0.83 dB above the ISF's prediction, inside the 2 dB that the check allows (`doc/isf_check.md`, tt, commit 35d239b).
 
-The estimate meets the specification's 4 ps at every corner, and the 3 ps stretch aim as well, at 2.24 to 2.77 ps with the worst at ff_hot. The ring's own white noise leads at every corner, ahead of replica_bias, vtoi and the loop filter and force. bias_gen's share is 0.01 to 0.02 ps, because band_dac's low-pass takes its noise off the static current. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit 33453d1 (blocks bench, N = 16, estimate), and the shares add in power to the total.
+The estimate meets the specification's 4 ps at every corner, and the 3 ps stretch aim as well, at 2.24 to 2.77 ps with the worst at ff_hot. The ring's own white noise leads at every corner, ahead of replica_bias, vtoi and the loop filter and force. bias_gen's share is 0.01 to 0.02 ps, because band_dac's low-pass takes its noise off the static current. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit 33453d1 (blocks bench, N = 16, estimate, recorded in `doc/results/noise_budget_*.json`), and the shares add in power to the total.
 
 | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -166,8 +166,8 @@ The estimate meets the specification's 4 ps at every corner, and the 3 ps stretc
 | band_dac | 0.52 ps | 0.54 ps | 0.53 ps | 0.50 ps | 0.53 ps |
 | pump | 0.24 ps | 0.30 ps | 0.24 ps | 0.21 ps | 0.27 ps |
 | divider and detector | 0.23 ps | 0.40 ps | 0.21 ps | 0.15 ps | 0.26 ps |
-| ring flicker | 0.09 ps | 0.10 ps | 0.14 ps | 0.07 ps | 0.06 ps |
-| reference | 0.08 ps | 0.08 ps | 0.08 ps | 0.09 ps | 0.08 ps |
+| ring flicker | 0.09 ps | 0.11 ps | 0.14 ps | 0.07 ps | 0.06 ps |
+| reference | 0.08 ps | 0.08 ps | 0.08 ps | 0.08 ps | 0.08 ps |
 | clock buffer | 0.03 ps | 0.06 ps | 0.03 ps | 0.02 ps | 0.04 ps |
 | bias_gen | 0.01 ps | 0.02 ps | 0.01 ps | 0.01 ps | 0.02 ps |
 | total | 2.33 ps | 2.54 ps | 2.24 ps | 2.31 ps | 2.77 ps |
