@@ -308,51 +308,53 @@ The flow bench takes the control logic through the kit's stock OpenROAD flow ont
 
 ### Sign-off run
 
-The table below was written by `bench/docs/results_table.py` from the values of the clean-clone CI run of commit bbd2043 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic and flow benches, which have no corner, show no run at the other corners. Every figure met its limit except jitter and jitter_stretch, and every row that the run of 5d26698 met is met again. The detector's reset delay moved dead_zone, offset_mismatch and reference_spur, the settling run's step moved static_phase_error and model_agreement, and the flow, logic and oscillator rows came out as before. The goal power_total_mw, power_analog plus power_logic, came out at 1.837 mW against at most 20 mW. The run caught all four faults (logic_bench 46 failed checks under the band search fault, vctrl_leakage 260 to 972 nA under the pump fault, loop_bw_mhz 8.11 to 10.29 MHz under the filter fault, logic_hold_slack -0.0058 ns under the flow hold repair fault), and ended SIGNOFF OPEN, with the jitter row listed in `signoff/pending`. The stretch rows gate nothing: duty_cycle is inside 48 to 52 % at every corner, and jitter_stretch misses its 3 ps. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
+The table below was written by `bench/docs/results_table.py` from the values of the clean-clone CI run of commit 33453d1 (`.ci/run` with an empty HOME, which runs `make check`), and gives every row that the run measured at every corner. Rows that the specification gives at tt only, and the logic and flow benches, which have no corner, show no run at the other corners. Every row met its limit at every corner, jitter among them, and both stretch rows met their aims (duty_cycle 48.40 to 48.83 %, jitter_stretch 2.24 to 2.77 ps against 3 ps). The goal power_total_mw, power_analog plus power_logic, came out at 7.90 mW against at most 20 mW, with 7.688 mW in the analog part against 1.623 mW on the first chain (loop bench at tt, clean-clone CI run of commit bbd2043).
+
+The run caught three of its four faults. The band search fault gave 61 failed checks of logic_bench, the filter resistor fault took phase_margin to 37.5 to 48.0 degrees at every corner, and the flow hold repair fault gave -0.0033 ns of logic_hold_slack. The pump dummy switch fault took vctrl_leakage to 260 to 972 nA at every corner, but at ff_cold the faulted pump bench printed its leakage and then stopped at its 13th mismatch seed, whose operating point failed. signoff takes a row with a run that gave no value as an error and not as a failure, so that fault was not counted as caught, the faults check failed and the run ended SIGNOFF FAIL. The items of `signoff/pending` stay open as well, among them case-fixed-code-temperature, noise-budget and model-bench. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| tuning_low | GHz | 1.519 | 1.677 | 1.171 | 1.605 | 2.354 | blocks, schematic |
-| tuning_high | GHz | 6.572 | 5.95 | 5.559 | 7.695 | 8.389 | blocks, schematic |
-| band_overlap | % | 78.51 | 76.44 | 79.81 | 80.4 | 76.67 | blocks, schematic |
-| supply_pushing | %/% | 0.1261 | 0.1764 | 0.2038 | 0.0987 | 0.084 | blocks, schematic |
+| tuning_low | GHz | 1.726 | 1.718 | 1.491 | 1.953 | 2.316 | blocks, schematic |
+| tuning_high | GHz | 6.501 | 5.687 | 6.081 | 7.737 | 7.438 | blocks, schematic |
+| band_overlap | % | 58.58 | 57.94 | 53.8 | 59.93 | 63.28 | blocks, schematic |
+| supply_pushing | %/% | 0.1296 | 0.1695 | 0.2233 | 0.0987 | 0.0933 | blocks, schematic |
 | divider_counts | cycles | 0 | 0 | 0 | 0 | 0 | blocks, schematic |
-| reference_spur | dBc | -86.23 | -92.55 | -88.84 | -82.92 | -85.87 | blocks, schematic, at the model lock point of each N |
-| dead_zone | ps | 0.313 | 0.311 | 0.262 | 0.242 | 0.273 | pump, schematic |
-| offset_mismatch | ps | 21.62 | 29.65 | 29.37 | 24.62 | 18.46 | pump, schematic, 20 seeds |
-| vctrl_leakage | nA | 0.7025 | 0.6203 | 0.6206 | 0.8148 | 0.8344 | pump, schematic |
-| jitter | ps | 18.34 | 17.13 | 18.62 | 17.42 | 16.41 | blocks, estimate from simulated sensitivities and device noise, N = 16, not met |
-| loop_bandwidth | MHz | 4.26 | 4.323 | 4.198 | 4.553 | 4.618 | blocks, model |
-| phase_margin | deg | 61.27 | 61.16 | 61.11 | 59.56 | 61.45 | blocks, model |
+| reference_spur | dBc | -81.82 | -90.59 | -83.67 | -77.79 | -82.3 | blocks, schematic, at the model lock point of each N |
+| dead_zone | ps | 0.311 | 0.246 | 0.257 | 0.223 | 0.26 | pump, schematic |
+| offset_mismatch | ps | 21.64 | 29.76 | 29.38 | 24.64 | 18.49 | pump, schematic, 20 seeds |
+| vctrl_leakage | nA | 0.66 | 0.5535 | 0.5992 | 0.7903 | 0.7798 | pump, schematic |
+| jitter | ps | 2.328 | 2.542 | 2.244 | 2.312 | 2.766 | blocks, estimate from simulated sensitivities and device noise, N = 16 |
+| loop_bandwidth | MHz | 6.514 | 6.398 | 6.339 | 6.57 | 6.745 | blocks, model |
+| phase_margin | deg | 61.4 | 59.57 | 61.6 | 61.66 | 61.35 | blocks, model |
 | lock_time | us | 5.514 | 5.514 | 5.514 | 5.514 | 5.81 | blocks, model |
-| duty_cycle | % | 48.63 | 48.4 | 48.5 | 48.77 | 48.45 | blocks, schematic, 20 seeds, stretch |
-| jitter_stretch | ps | 18.34 | 17.13 | 18.62 | 17.42 | 16.41 | blocks, estimate, stretch, not met |
+| duty_cycle | % | 48.65 | 48.4 | 48.51 | 48.83 | 48.53 | blocks, schematic, 20 seeds, stretch |
+| jitter_stretch | ps | 2.328 | 2.542 | 2.244 | 2.312 | 2.766 | blocks, estimate, stretch |
 | lock_typical |  | 1 | not run | not run | not run | not run | loop, schematic |
 | lock_all_corners |  | 1 | 1 | 1 | 1 | 1 | loop, schematic |
-| static_phase_error | ps | 8.12 | 9.01 | 9.34 | 7.24 | 8.09 | loop, schematic |
-| model_agreement | % | 6.77 | 5.45 | 6.74 | 7.15 | 6.89 | loop, model against schematic |
-| power_analog | mW | 1.623 | not run | not run | not run | not run | loop, schematic |
+| static_phase_error | ps | 10.12 | 9.3 | 10.73 | 8.42 | 9.02 | loop, schematic |
+| model_agreement | % | 6.92 | 5.76 | 6.68 | 7.04 | 6.58 | loop, model against schematic |
+| power_analog | mW | 7.688 | not run | not run | not run | not run | loop, schematic |
 | logic_bench | checks | 0 | not run | not run | not run | not run | logic, model around the RTL |
 | logic_reset | outputs | 0 | not run | not run | not run | not run | logic, RTL in Icarus |
-| logic_setup_slack | ns | 0.8802 | not run | not run | not run | not run | flow, routed, worst of the slow and fast Liberty corners |
-| logic_hold_slack | ns | 0.0148 | not run | not run | not run | not run | flow, routed, worst of the slow and fast Liberty corners |
+| logic_setup_slack | ns | 0.8804 | not run | not run | not run | not run | flow, routed, worst of the slow and fast Liberty corners |
+| logic_hold_slack | ns | 0.015 | not run | not run | not run | not run | flow, routed, worst of the slow and fast Liberty corners |
 | logic_routing | violations | 0 | not run | not run | not run | not run | flow, routed |
-| power_logic | mW | 0.2142 | not run | not run | not run | not run | flow, routed, typical Liberty at 250 MHz |
+| power_logic | mW | 0.2125 | not run | not run | not run | not run | flow, routed, typical Liberty at 250 MHz |
 
 ### CPU time
 
-The CPU time of each bench at each corner in the clean-clone CI run of commit bbd2043, as the sum of ngspice's CPU time over the runs in each bench's log. No bench reads a result of another, so each bench pays for every run that it prints.
+The CPU time of each bench at each corner in the clean-clone CI run of commit 33453d1. Each figure is the bench's own cpu_s, except for the loop bench, whose cpu_s covers its in-lock run alone, and the pump fault at ff_cold, which stopped before it printed one. Those are the sum of the CPU times of the runs in the bench's log. No bench reads a result of another, so each bench pays for every run that it prints.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| pump | 189 s | 168 s | 180 s | 198 s | 170 s |
-| blocks | 832 s | 625 s | 741 s | 713 s | 610 s |
-| of which the control window part | 202 s | 51 s | 55 s | 46 s | 55 s |
-| loop | 646 s | 386 s | 406 s | 347 s | 339 s |
-| filter resistor fault, blocks | 585 s | 420 s | 591 s | 559 s | 404 s |
-| pump dummy switch fault, pump | 108 s | 12 s | 119 s | 138 s | 14 s |
+| pump | 96 s | 87 s | 93 s | 98 s | 95 s |
+| blocks | 641 s | 483 s | 513 s | 490 s | 453 s |
+| of which the control window part | 182 s | 41 s | 54 s | 46 s | 40 s |
+| loop | 446 s | 307 s | 304 s | 254 s | 244 s |
+| filter resistor fault, blocks | 622 s | 483 s | 529 s | 555 s | 543 s |
+| pump dummy switch fault, pump | 99 s | 16 s | 102 s | 77 s | 17 s |
 
-The flow bench took 525 s of CPU time and its hold repair fault 442 s, and the logic bench and its fault about 45 s each. The loop bench at tt includes the 5 ps capped comparison run (219 s). The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the faulted detector has no balance. The clean-clone CI runs of this work, each `.ci/run` with an empty HOME on this machine with eight cores:
+The flow bench took 413 s of CPU time and its hold repair fault 395 s, and the logic bench 47 s and its fault 36 s. The loop bench at tt includes the 5 ps capped comparison run (160 s). The pump fault's bench stops after its leakage at ss_hot and ff_hot, where the faulted detector has no balance, and at ff_cold it stopped at its 13th mismatch seed (Sign-off run above). The clean-clone CI runs of this work, each `.ci/run` with an empty HOME on this machine with eight cores:
 
 | Commit | Wall time | CPU time (user and system) | What changed |
 |---|---|---|---|
@@ -366,8 +368,9 @@ The flow bench took 525 s of CPU time and its hold repair fault 442 s, and the l
 | 06ceee0 | 2170 s | 166.1 CPU-minutes | the jitter estimate (ring, chain and loop parts) and the duty seeds in the blocks bench |
 | 5d26698 | 1361 s | 122.4 CPU-minutes | the flow bench and its hold repair fault, and the bring-up tests |
 | bbd2043 | 2661 s | 179.4 CPU-minutes | no store of results, the detector's reset delay, the divider's release flop and sweep, the start-up run from a supply ramp, the control window part, the settling run's step |
+| 33453d1 | 2435 s | 145.2 CPU-minutes | bias chain rebuilt for noise |
 
-The run of bbd2043 cost 179.4 CPU-minutes (user 176m35s, system 2m47s) in 2661 s of wall time. That is under the 180 that land within 120 minutes on a 2-core machine, with almost no margin, and over the 150 that the work aims at. The largest single cost is the filter resistor fault, which must fail loop_bandwidth and so reruns the whole blocks bench at every corner (2559 s, 42.7 CPU-minutes), because the specification's limits name the model's rows as blocks figures (model-bench in `signoff/pending`). The settling run's step took the loop bench from 903 to 946 s a corner in the run of 06ceee0 to 339 to 406 s, and 646 s at tt with its comparison run. The control window part adds 409 s to the blocks bench over the five corners and about as much again in the filter fault. The benches also ran slower per step than in the run of 5d26698: the pump bench took 168 to 198 s a corner against 93 to 116 s, of which the reset delay's 11 to 13 % more time points explain only a part, so the machine's load moved this run too. The same benches cost 20 to 50 % more CPU time in the run of 698e754 than in that of f16740e (the loop bench 920 s against 735 s at tt, with the same steps), so the load can move the total by 30 CPU-minutes or more. The architecture gives the pump 4, blocks 6, loop 9 and the noise budget 3 CPU-minutes a corner. The pump and loop benches meet it, and the blocks bench does not.
+The run of 33453d1 cost 145.2 CPU-minutes (user 142m42s, system 2m27s) in 2435 s of wall time. That is under the 180 that land within 120 minutes on a 2-core machine, and under the 150 that the work aims at by 4.8 CPU-minutes. The largest single cost is still the filter resistor fault, which must fail phase_margin and so reruns the whole blocks bench at every corner (2731 s, 45.5 CPU-minutes), because the specification's limits name the model's rows as blocks figures (model-bench in `signoff/pending`). The control window part adds 364 s to the blocks bench over the five corners and 368 s in the filter fault. The pump bench took 87 to 98 s a corner against 168 to 198 s in the run of bbd2043, with the same detector and pump cells, and that drop was not traced to a change of its runs. The same benches have cost 20 to 50 % more CPU time in one CI run than in another with the same steps (the runs of 698e754 and f16740e), so the machine's load can move the total by 30 CPU-minutes or more, and the margin to 150 is inside that spread. The architecture gives the pump 4, blocks 6, loop 9 and the noise budget 3 CPU-minutes a corner. The pump and loop benches meet it, and the blocks bench, which holds the noise budget's parts, stays inside their 9 CPU-minutes together at every corner but tt (10.7).
 
 ## Sign-off
 
@@ -424,10 +427,10 @@ The logic bench's corner cases in `tests/cases/corners/` are written by `model/m
 | Supply pushing and jitter attempts | `doc/attempts/` |
 | Design failures, each with its cause and fix | `doc/failures/` |
 | Loop bring-up | `doc/bringup.md` |
-| Tuning curves at tt | `doc/tuning_tt.png` |
-| Phase noise by source at tt | `doc/phase_noise_tt.png` |
+| Tuning curves at tt, plotted by `bench/docs/plot_tuning.py` from the blocks bench's `tuning.txt` at tt in the clean-clone CI run of commit 33453d1 | `doc/tuning_tt.png` |
+| Phase noise by source at tt, plotted by `bench/docs/plot_noise.py` from the blocks bench's `noise_budget.json` at tt in the clean-clone CI run of commit 33453d1, because the copy in `doc/results/` keeps only the shares | `doc/phase_noise_tt.png` |
 | ISF check against a seeded noise current | `doc/isf_check.md` |
-| Figures and margins at doubled wire loads | `doc/wireload.md` |
+| Figures and margins at doubled wire loads, from `make wireload` at commit 6b156f5 on the first bias chain, not run again on the rebuilt chain | `doc/wireload.md` |
 | Control logic | `rtl/README.md` |
 | Logic layout | `flow/README.md` |
 | Routed logic layout | `doc/flow_layout.png` |
