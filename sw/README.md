@@ -67,38 +67,38 @@ You run the bring-up at a line rate with:
 make bringup RATE=8G
 ```
 
-RATE is 6G, 7G, 8G or 9G (N = 12, 14, 16 or 18), and 8G without it. Any other value stops make before it writes anything. The model's parameters come from the recorded sign-off run, `doc/results/model_parameters_$(CORNER).json` (the blocks bench's own parameters at that corner), tt by default, and `PARAMETERS=FILE` takes any other parameter JSON, for example a corner set of `tests/cases/corners/` or a blocks run's `model_parameters.json`. The target creates `build/venv` if needed, builds the model with the C code into `build/bringup/` with Verilator and g++ (35 to 40 s of CPU, once for each change of the sources), and runs `nes_init(&pll, N)`, `nes_wait_lock(&pll, 20000)` and `nes_status(&pll)`. It exits non-zero unless the lock is seen within 10 µs of the start write.
+RATE is 6G, 7G, 8G or 9G (N = 12, 14, 16 or 18), and 8G without it. Any other value stops make before it writes anything. The model's parameters come from the recorded sign-off run, `doc/results/model_parameters_$(CORNER).json` (the blocks bench's own parameters at that corner), tt by default, and `PARAMETERS=FILE` takes any other parameter JSON, for example a corner set of `tests/cases/corners/` or a blocks run's `model_parameters.json`. The target creates `build/venv` if needed, builds the model with the C code into `build/bringup/` with Verilator and g++ (30 to 40 s of CPU, once for each change of the sources), and runs `nes_init(&pll, N)`, `nes_wait_lock(&pll, 20000)` and `nes_status(&pll)`. It exits non-zero unless the lock is seen within 10 µs of the start write.
 
-This is the output on a fresh clone of commit bbd467b, with an empty HOME:
+This is the output of its first run in a clone at commit 43e2a16, whose recorded run in `doc/results/` is the clean-clone CI run of commit 33453d1:
 
 ```
-bring-up at 8G: N = 16, 4.00 GHz, commit bbd467b
-model parameters doc/results/model_parameters_tt.json (bench blocks, corner tt, commit 5d26698)
-building the bring-up binary with Verilator and g++ in /tmp/bu2/build/bringup
-built the bring-up binary with Verilator and g++: 32.4 s of CPU
+bring-up at 8G: N = 16, 4.00 GHz, commit 43e2a16
+model parameters doc/results/model_parameters_tt.json (bench blocks, corner tt, commit 33453d1)
+building the bring-up binary with Verilator and g++ in /work/runs/docs14/build/bringup
+built the bring-up binary with Verilator and g++: 30.0 s of CPU
 reset released at 0.031 us
 nes_init(&pll, 16) returned NES_OK with 2 register writes
 start written at 0.067 us
 nes_wait_lock(&pll, 20000) returned NES_OK at 5.571 us, 5.504 us after the start
-nes_status(&pll): band 8 trim 4 lock 1 fail 0 ref_lost 0 loss_of_lock 0 busy 0 cal_done 1 count 64 delta 116
+nes_status(&pll): band 6 trim 9 lock 1 fail 0 ref_lost 0 loss_of_lock 0 busy 0 cal_done 1 count 64 delta 44
 lock rose at 5.561 us, 5.494 us after the start
 register writes 2, reads 694, simulated time 5.611 us
-lock seen 5.504 us after the start write, within the specification's 10 us, 0.04 s of CPU
+lock seen 5.504 us after the start write, within the specification's 10 us, 0.07 s of CPU
 ```
 
-The times are simulated time. Each run after the build costs about 0.05 s of CPU.
+The times are simulated time. Each run after the build costs 0.05 to 0.1 s of CPU.
 
 ## Results
 
-These codes come from the model with the logic's RTL, through `make bringup` at every RATE and CORNER on the recorded run's parameters (blocks bench of the clean-clone CI run of commit 5d26698), run with the Makefile of commit bbd467b, which makes those parameters the default. They match the band and trim of the blocks bench's own calibration in the top-level README at every corner and N, as the same runs on the corner sets of `tests/cases/corners/` at commit e2ec247 did.
+These codes come from the model with the logic's RTL, through `make bringup` at every RATE and CORNER at commit 43e2a16, on the recorded run's parameters (blocks bench of the clean-clone CI run of commit 33453d1). They match the band and trim of the blocks bench's own calibration in the top-level README at every corner and N.
 
 | Corner | 6G | 7G | 8G | 9G | Lock seen after the start write |
 |---|---|---|---|---|---|
-| tt | 4/4 | 6/4 | 8/4 | 10/5 | 5.504 µs |
-| ss_hot | 4/6 | 6/6 | 9/6 | 11/6 | 5.504 µs |
-| ss_cold | 7/3 | 9/4 | 12/4 | 15/4 | 5.504 µs |
-| ff_cold | 3/3 | 4/4 | 6/4 | 8/4 | 5.504 µs |
-| ff_hot | 0/6 | 2/5 | 3/6 | 5/6 | 5.504 µs, and 5.800 µs at 6G, where band 0 is counted on its own |
+| tt | 3/5 | 4/7 | 6/9 | 8/11 | 5.504 µs |
+| ss_hot | 3/6 | 5/9 | 8/12 | 10/15 | 5.504 µs |
+| ss_cold | 4/6 | 6/9 | 7/10 | 9/14 | 5.504 µs |
+| ff_cold | 1/3 | 3/4 | 4/6 | 6/8 | 5.504 µs |
+| ff_hot | 0/2 | 2/4 | 4/6 | 5/8 | 5.504 µs, and 5.800 µs at 6G, where band 0 is counted on its own |
 
 ## Tests
 
