@@ -153,7 +153,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | Clock buffer | the same for the buffer into 20 fF | added at the output |
 | Reference | assumed flat at -150 dBc/Hz at 250 MHz, because the specification gives none | detector input |
 
-`make isf-check CORNER=tt` checks the ring's ISF against a transient with a seeded white noise current into stage 1's outp (three seeds, 200 periods each, against noiseless runs on the same steps). The timing walk's diffusion came out 0.83 dB above the ISF's prediction, inside the 2 dB that the check allows (`doc/isf_check.md`, tt, commit 35d239b).
+`make isf-check CORNER=tt` checks the ring's ISF against a transient with a seeded white noise current into stage 1's outp (three seeds, 200 periods each, against noiseless runs on the same steps). The timing walk's diffusion came out 0.83 dB above the ISF's prediction, inside the 2 dB that the check allows (`doc/isf_check.md`, tt, commit 35d239b). That check ran on the first delay cell and has not been run again on the fourfold cell.
 
 The estimate meets the specification's 4 ps at every corner, and the 3 ps stretch aim as well, at 2.24 to 2.77 ps with the worst at ff_hot. The ring's own white noise leads at every corner, ahead of replica_bias, vtoi and the loop filter and force. bias_gen's share is 0.01 to 0.02 ps, because band_dac's low-pass takes its noise off the static current. The table gives each source's own jitter through the loop at every corner, from the clean-clone CI run of commit 33453d1 (blocks bench, N = 16, estimate, recorded in `doc/results/noise_budget_*.json`), and the shares add in power to the total.
 
