@@ -61,7 +61,7 @@ The blocks bench measures the detector, pump and filter, the oscillator at the t
 | ff_cold | 1.953 | 7.737 | 34.9 % | 71.9 % | 59.9 % | 0.099 | 67.2 ns | 0.16 ns | 0 | 6.57 | 61.7 | 5.51 | 1/3 3/4 4/6 6/8 |
 | ff_hot | 2.316 | 7.438 | 22.8 % | 65.3 % | 63.3 % | 0.093 | 88.9 ns | 0.29 ns | 0 | 6.75 | 61.3 | 5.81 | 0/2 2/4 4/6 5/8 |
 
-The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value. It is worst at band 15 at every corner, at the middle tap at tt and ff_cold, the low tap at ss_hot and ff_hot and the high tap at ss_cold. The trim lands on codes 2 to 15. At ss_hot and N = 18 the gain count Δ is 28, where the trim law would take code 16, so the table's clamp gives the top code 15 and that point has no code left above it. Its bandwidth after trim is still 6.17 MHz. Every other corner and N lands on codes 2 to 14. The start-up is inside the sequencer's 256 ns bias wait with at least 128 ns to spare, and every band step far inside its 32 ns settling wait, because the filter is bypassed while cal_en is high.
+The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value. It is worst at band 15 at every corner, at the middle tap at tt and ff_cold, the low tap at ss_hot and ff_hot and the high tap at ss_cold. The trim lands on codes 2 to 15. At ss_hot and N = 18 the gain count Δ is 28, where the trim law would take code 16, so the table's clamp gives the top code 15 and that point has no code left above it. Its bandwidth after trim is still 6.17 MHz. Every other corner and N lands on codes 2 to 14. The start-up is inside the sequencer's 256 ns bias wait with at least 127 ns to spare, and every band step far inside its 32 ns settling wait, because the filter is bypassed while cal_en is high.
 
 The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. cal_en is held high, as the sequencer holds it from the bias wait to the end of the gain trim. One nanosecond later 0.1 fC is put into clkp, under 1 mV on the fourfold cell's output node, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. Every column below is from the clean-clone CI run of commit 33453d1 (blocks bench, schematic).
 
