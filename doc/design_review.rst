@@ -261,7 +261,7 @@ The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise)
      - No power line holds vtoi's resistor current or band_dac's reference, and the replica's amplifiers add about 0.5 mW, so the plan's 5.7 mW is about 6.0 mW.
      - low
      - The power budget gives the chain's own lines, and the loop bench measures the whole.
-     - power_analog in the loop bench at tt, 7.667 mW.
+     - power_analog in the loop bench at tt, 7.688 mW in the clean-clone CI run of commit 33453d1.
 
 Review of the changes after that review
 ---------------------------------------

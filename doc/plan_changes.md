@@ -253,4 +253,4 @@ That run took bias_gen's share from vtoi's first drain reference, which was fed 
 | logic | 0.2 |
 | total | 7.4 |
 
-The loop bench at tt measured 7.667 mW for the analog part.
+The loop bench at tt measured 7.667 mW for the analog part on the first cells of this chain, and 7.688 mW in the clean-clone CI run of commit 33453d1, 7.90 mW in all with the logic (power_total_mw).
