@@ -312,6 +312,8 @@ The table below was written by `bench/docs/results_table.py` from the values of 
 
 The run caught three of its four faults. The band search fault gave 61 failed checks of logic_bench, the filter resistor fault took phase_margin to 37.5 to 48.0 degrees at every corner, and the flow hold repair fault gave -0.0033 ns of logic_hold_slack. The pump dummy switch fault took vctrl_leakage to 260 to 972 nA at every corner, but at ff_cold the faulted pump bench printed its leakage and then stopped at its 13th mismatch seed, whose operating point failed. signoff takes a row with a run that gave no value as an error and not as a failure, so that fault was not counted as caught, the faults check failed and the run ended SIGNOFF FAIL. The items of `signoff/pending` stay open as well, among them case-fixed-code-temperature, noise-budget and model-bench. The same run is recorded in `doc/results/` and is the source of the datasheet, `doc/datasheet.md`.
 
+The clean-clone CI run of commit 578e50c, which makes every run that KLU leaves without an operating point again with the default solver, gave the same figure for every row at every corner, caught all four faults (the pump fault's bench at ff_cold reran its seed 13 with the default solver and ended), and ended SIGNOFF PASS in 2567 s of wall time and 158.0 CPU-minutes (user 155m28s, system 2m32s). `doc/results/` and the datasheet still record the run of 33453d1.
+
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | tuning_low | GHz | 1.726 | 1.718 | 1.491 | 1.953 | 2.316 | blocks, schematic |
