@@ -226,15 +226,20 @@ def swing(time, values, first, second):
     return float(np.ptp(np.asarray(values)[inside]))
 
 
-def cell_devices(netlist):
-    """{device: (drain, source)} of the delay cell's transistors, lower case, from the corner's cells."""
+def delay_cell_text(netlist):
+    """The delay cell's subcircuit text from the corner's cells."""
     library = {}
     for text in spice_text.spice_files(netlist).values():
         library.update(spice_text.split_subcircuits(text)[1])
     if "delay_cell" not in library:
         raise SimulationError(f"{netlist} defines no delay_cell")
+    return library["delay_cell"]
+
+
+def cell_devices(netlist):
+    """{device: (drain, source)} of the delay cell's transistors, lower case, from the corner's cells."""
     devices = {}
-    for line in library["delay_cell"].splitlines():
+    for line in delay_cell_text(netlist).splitlines():
         words = line.split("$")[0].split()
         if words and words[0][0] in "Nn":
             devices[words[0].lower()] = (words[1].lower(), words[3].lower())
@@ -265,12 +270,7 @@ def noise_control(points, weights, devices):
 
 def kick_charges(netlist):
     """KICK_CHARGE scaled by the delay cell's tail fins against KICK_TAIL_FINS."""
-    library = {}
-    for text in spice_text.spice_files(netlist).values():
-        library.update(spice_text.split_subcircuits(text)[1])
-    if "delay_cell" not in library:
-        raise SimulationError(f"{netlist} defines no delay_cell")
-    fins = re.findall(r"^ntail\s.*\bnfin=(\d+)", library["delay_cell"], re.M | re.I)
+    fins = re.findall(r"^ntail\s.*\bnfin=(\d+)", delay_cell_text(netlist), re.M | re.I)
     if len(fins) != 1:
         raise SimulationError(f"the delay cell holds {len(fins)} tails with a fin count, one is expected")
     scale = int(fins[0]) / KICK_TAIL_FINS
