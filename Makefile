@@ -81,19 +81,19 @@ noise: deps model
 		if [ ! -f $(BLOCKS_DIR)/$$corner/noise_budget.json ]; then \
 			echo "no noise budget at $$corner"; grep -h "bench failed" $(BLOCKS_DIR)/$$corner/command.log build/noise_$$corner.log 2>/dev/null; status=1; continue; fi; \
 		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' $(BLOCKS_DIR)/$$corner/command.log; \
-		if [ $$corner = tt ]; then $(PYTHON) bench/docs/plot_noise.py $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
+		if [ $$corner = tt ]; then $(PYTHON) -m bench.docs.plot_noise $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
 	done; exit $$status
 
 # ISF of the ring against a seeded noise current, about 15 CPU-minutes, not part of CI
 # The lock point comes from the corner's last blocks run, or from BAND and VCTRL.
 isf-check: deps
-	$(PYTHON) bench/noise/isf_check.py $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
+	$(PYTHON) -m bench.noise.isf_check $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
 
 # tuning curves of all bands
 # The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.
 tuning: deps model
 	-signoff sim $(CONFIG) blocks --corner $(CORNER)
-	$(PYTHON) bench/docs/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
+	$(PYTHON) -m bench.docs.plot_tuning build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
 		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
 
 # every bench at wire_scale 1 and 2, then doc/wireload.md
@@ -111,7 +111,7 @@ wireload: deps model
 		echo "running $$1 at $$2, wire_scale $$3"; \
 		signoff sim $(CONFIG) $$1 --corner $$2 $$at -j 1 --out $(WIRELOAD_DIR)/$$1_$$2_$$3 > $(WIRELOAD_DIR)/$$1_$$2_$$3.log 2>&1; \
 		echo "finished $$1 at $$2, wire_scale $$3, signoff sim exit $$?, see $(WIRELOAD_DIR)/$$1_$$2_$$3.log"' run
-	$(PYTHON) bench/docs/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
+	$(PYTHON) -m bench.docs.wireload_table --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
 		--corners $(WIRELOAD_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
 
 # the small files of the signoff run folder DIR (build/signoff/txclk of a clean clone's CI run) into doc/results/:
@@ -123,14 +123,14 @@ RESULTS_DIR := doc/results
 
 record: $(VENV)/installed
 	@if [ -z "$(RUN)" ]; then echo "make record needs RUN=DIR, a signoff run folder such as build/signoff/txclk"; exit 1; fi
-	$(PYTHON) bench/docs/record_run.py $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
+	$(PYTHON) -m bench.docs.record_run $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
 
 # the lock transient plot doc/lock_transient_tt.png from the model with the recorded tt parameters, and
 # doc/datasheet.md from doc/results/ and the committed documents
 # Both read nothing else and carry no date of their own, so a clean clone gives the same bytes.
 datasheet: $(VENV)/installed model
-	$(PYTHON) bench/docs/plot_lock.py $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
-	$(PYTHON) bench/docs/datasheet.py --results $(RESULTS_DIR) --out doc/datasheet.md
+	$(PYTHON) -m bench.docs.plot_lock $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
+	$(PYTHON) -m bench.docs.datasheet --results $(RESULTS_DIR) --out doc/datasheet.md
 
 # control logic
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
@@ -164,14 +164,14 @@ MODEL_DIR := build/model
 model: $(MODEL_DIR)/txclk_model
 
 $(MODEL_DIR)/txclk_model: $(VENV)/installed $(wildcard model/*.sv rtl/*.sv) model/run_model.py
-	$(PYTHON) model/run_model.py --build $(MODEL_DIR)
+	$(PYTHON) -m model.run_model --build $(MODEL_DIR)
 
 # C bring-up code on the model at RATE, with the recorded run's parameters at CORNER unless PARAMETERS names a file
 PARAMETERS ?= doc/results/model_parameters_$(CORNER).json
 BRINGUP_DIR := build/bringup
 
 bringup: $(VENV)/installed
-	$(PYTHON) sw/run_bringup.py --rate $(RATE) --parameters $(PARAMETERS) --build $(BRINGUP_DIR)
+	$(PYTHON) -m sw.run_bringup --rate $(RATE) --parameters $(PARAMETERS) --build $(BRINGUP_DIR)
 
 PRINT_PENDING := echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending
 
@@ -193,7 +193,7 @@ flow: deps
 
 # routed layout picture from the last flow run
 flow-picture: deps
-	$(PYTHON) bench/docs/plot_layout.py $(FLOW_RUN)/orfs/reports/asap7/txclk_ctrl/base/final_routing.webp.png doc/flow_layout.png \
+	$(PYTHON) -m bench.docs.plot_layout $(FLOW_RUN)/orfs/reports/asap7/txclk_ctrl/base/final_routing.webp.png doc/flow_layout.png \
 		"txclk_ctrl routed, flow bench, commit $(shell git rev-parse --short HEAD)"
 
 check: test model

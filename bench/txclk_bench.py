@@ -6,9 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-import bench_folders  # noqa: E402, F401
-from measure import WaveformError  # noqa: E402
-from spice_run import Corner, SimulationError  # noqa: E402
+from bench.common.measure import WaveformError
+from bench.common.spice_run import Corner, SimulationError
 
 BENCHES = ("loop", "blocks", "pump", "logic")
 
@@ -18,10 +17,10 @@ NO_CORNER = ("logic",)
 
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: txclk_bench.py {'|'.join(BENCHES)}", file=sys.stderr)
+        print(f"usage: python -m bench.txclk_bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        bench = importlib.import_module(arguments[0])
+        bench = importlib.import_module(f"bench.{arguments[0]}.{arguments[0]}")
         if arguments[0] in NO_CORNER:
             if not os.environ.get("SIGNOFF_DIR"):
                 raise SimulationError("not started by signoff, missing SIGNOFF_DIR")

@@ -8,11 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bench.flow import flow_reports
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench" / "flow"))
-
-import flow_reports  # noqa: E402
-
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 CORNER_SCRIPT = ROOT / "bench" / "flow" / "flow_corner.tcl"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loop_model import open_loop
+from model.loop_model import open_loop
 
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 100e6

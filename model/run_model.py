@@ -14,10 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench" / "common"))
-import measure  # noqa: E402
+from bench.common import measure
 
+ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 BINARY = "txclk_model"
 BLOCKS = ("reference_source", "pfd_model", "pump_model", "vctrl_force_model", "loop_filter_model",

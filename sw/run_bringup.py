@@ -9,11 +9,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import run_model
+from model.run_model import ModelError, cpu_of_children
+
 ROOT = Path(__file__).resolve().parent.parent
 SW = ROOT / "sw"
-sys.path.insert(0, str(ROOT / "model"))
-import run_model  # noqa: E402
-from run_model import ModelError, cpu_of_children  # noqa: E402
 
 RATES = {"6G": 12, "7G": 14, "8G": 16, "9G": 18}
 BINARY = "txclk_bringup"

@@ -2,7 +2,7 @@
 
 import re
 
-from logic_reset import RTL_SOURCES, TESTBENCH_DIR, compile_icarus, run_icarus
+from bench.logic.logic_reset import RTL_SOURCES, TESTBENCH_DIR, compile_icarus, run_icarus
 
 WINDOW_LINE = re.compile(r"^window band=(\d+) tap=(\w+) cycles=(\d+) count=(\d+)$")
 RESULT_LINE = re.compile(r"^result band=(\d+) trim=(\d+) fail=(\d+) delta=(\d+)$")

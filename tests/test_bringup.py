@@ -1,15 +1,13 @@
 import json
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "sw"))
-import run_bringup  # noqa: E402
+from sw import run_bringup
 
+ROOT = Path(__file__).resolve().parent.parent
 TT = json.loads((ROOT / "tests" / "cases" / "corners" / "tt.json").read_text())
 
 # band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Blocks bench)

@@ -5,12 +5,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-import chain_noise
-import measure
-from chain_noise import (GAIN_POINTS, NOISE_PLOT, at, block_devices, block_shares, checked_run, echoed,
-                         leaf_devices, nodeset_lines, oscillator_phase, read_raw, referred, ring_gains, solved_gains,
-                         window_point)
-from spice_run import ROOT, SimulationError
+from bench.common import measure
+from bench.common.spice_run import ROOT, SimulationError
+from bench.noise import chain_noise
+from bench.noise.chain_noise import (GAIN_POINTS, NOISE_PLOT, at, block_devices, block_shares, checked_run, echoed,
+                                     leaf_devices, nodeset_lines, oscillator_phase, read_raw, referred, ring_gains,
+                                     solved_gains, window_point)
 
 FREQUENCY = np.logspace(3, 9, 61)
 

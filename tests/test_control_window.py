@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import control_window
-import run_model
-from measure_window import tuning_voltage, window_margin_pct
-from spice_run import SimulationError
+from bench.common.spice_run import SimulationError
+from bench.oscillator import control_window
+from bench.oscillator.measure_window import tuning_voltage, window_margin_pct
+from model import run_model
 
 CASES = Path(__file__).resolve().parent / "cases" / "corners"
 DIVIDES = (12, 14, 16, 18)

@@ -8,10 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import datasheet
-import plot_lock
-import record_run
-from run_model import ModelError
+from bench.docs import datasheet, plot_lock, record_run
+from model.run_model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"

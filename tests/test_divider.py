@@ -1,7 +1,7 @@
 import pytest
 
-from divider import (DIVIDES, FIRST_EDGE_CLOCKS, HALF_CLOCKS, PERIODS, RELEASE_PHASES, SELECTS, WARM_UP_CLOCKS,
-                     schedule, sequencer_sources)
+from bench.divider.divider import (DIVIDES, FIRST_EDGE_CLOCKS, HALF_CLOCKS, PERIODS, RELEASE_PHASES, SELECTS,
+                                   WARM_UP_CLOCKS, schedule, sequencer_sources)
 
 PERIOD = 1 / 7.97e9
 
@@ -60,9 +60,9 @@ def test_sources_give_each_release_and_select():
 
 
 def test_divider_part_fails_above_the_first_edge_bound(monkeypatch, capsys):
-    import loop_parts
-    from divider import FIRST_EDGE_BOUND
-    from spice_run import SimulationError
+    from bench.model import loop_parts
+    from bench.divider.divider import FIRST_EDGE_BOUND
+    from bench.common.spice_run import SimulationError
 
     print("first edge just under and just over the bound")
     result = ({12: 0, 14: 0}, 150e-12, ("N 14 released at 0.25 clocks", FIRST_EDGE_BOUND - 0.1e-12))

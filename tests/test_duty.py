@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from duty import harmonic_series, probe_figures, ring_period, settled_duty
-from measure import WaveformError
-from spice_run import SimulationError
+from bench.common.measure import WaveformError
+from bench.common.spice_run import SimulationError
+from bench.duty.duty import harmonic_series, probe_figures, ring_period, settled_duty
 
 PERIOD = 250e-12
 VDD = 0.7

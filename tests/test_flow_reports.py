@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-import flow_reports
-from flow_reports import ReportError
+from bench.flow import flow_reports
+from bench.flow.flow_reports import ReportError
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -84,9 +84,10 @@ def test_bad_route_log_fails(name, message):
 
 
 def run_bench(environment):
-    script = Path(__file__).resolve().parent.parent / "flow" / "run_flow.py"
+    root = Path(__file__).resolve().parent.parent
     base = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "FLOW_HOME")}
-    return subprocess.run([sys.executable, str(script)], env={**base, **environment}, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "flow.run_flow"], cwd=root, env={**base, **environment},
+                          capture_output=True, text=True)
 
 
 def test_bench_outside_signoff_fails():

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-import measure
-from isf_check import bspline_covariance, crossing_walk, predicted_diffusion, structure_slope
+from bench.common import measure
+from bench.noise.isf_check import bspline_covariance, crossing_walk, predicted_diffusion, structure_slope
 
 PERIOD = 250e-12
 

@@ -4,8 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-import jitter
-from spice_run import SimulationError
+from bench.common.spice_run import SimulationError
+from bench.noise import jitter
 
 PARAMETERS = {"pump_up_a": [6e-6, 7.5e-6, 9e-6], "pump_dn_a": [6.2e-6, 7.7e-6, 9.2e-6],
               "filter": {"r_ohm": 3.33e3, "c1_f": 57e-12, "c2_f": 3.9e-12}}

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from noise_budget import (REFERENCE_FLOOR_DBC, NoiseError, budget_frequencies, dbc_to_phase, integrated_jitter,
-                          jitter_budget, output_density, reference_source, source_density)
+from model.noise_budget import (REFERENCE_FLOOR_DBC, NoiseError, budget_frequencies, dbc_to_phase, integrated_jitter,
+                                jitter_budget, output_density, reference_source, source_density)
 
 CARRIER_HZ = 4e9
 LOOP = {"icp_a": 12e-6, "r_ohm": 3.33e3, "c1_f": 57e-12, "c2_f": 3.9e-12, "kvco_hz_per_v": 7.4e9, "divide": 16}

@@ -1,17 +1,14 @@
 import json
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from bench.common import search
+from bench.logic import logic
+from model import make_cases, run_model
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
-import bench_folders  # noqa: E402, F401
-import logic  # noqa: E402
-import make_cases  # noqa: E402
-import run_model  # noqa: E402
-import search  # noqa: E402
 
 
 def table(middles):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from logic_reset import CASES, OUTPUTS, SAMPLES, IcarusError, count_unknowns, reset_unknowns
+from bench.logic.logic_reset import CASES, OUTPUTS, SAMPLES, IcarusError, count_unknowns, reset_unknowns
 
 CASE_DIR = Path(__file__).resolve().parent / "cases"
 

@@ -4,10 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import loop
-import measure_loop
-import run_model
-from spice_run import SimulationError
+from bench.common.spice_run import SimulationError
+from bench.loop import loop, measure_loop
+from model import run_model
 
 CASES = Path(__file__).resolve().parent / "cases" / "corners"
 

@@ -1,11 +1,8 @@
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from loop_model import LoopError, loop_figures, open_loop
+from model.loop_model import LoopError, loop_figures, open_loop
 
 PLAN = {"icp_a": 15e-6, "r_ohm": 10e3, "c1_f": 19e-12, "c2_f": 1.3e-12, "kvco_hz_per_v": 2.2e9, "divide": 16}
 

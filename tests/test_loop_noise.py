@@ -3,11 +3,12 @@ import math
 import numpy as np
 import pytest
 
-import loop_noise
-from loop_noise import (Device, NoiseSplit, channel_current, channel_group, crossing, edge_phase, flicker_corner,
-                        gated_pump, largest, node_jitter, noise_split, path_crossings, read_flicker)
-from measure import WaveformError
-from noise_budget import NoiseError
+from bench.common.measure import WaveformError
+from bench.noise import loop_noise
+from bench.noise.loop_noise import (Device, NoiseSplit, channel_current, channel_group, crossing, edge_phase,
+                                    flicker_corner, gated_pump, largest, node_jitter, noise_split, path_crossings,
+                                    read_flicker)
+from model.noise_budget import NoiseError
 
 FREQUENCY = np.logspace(3, 10, 71)
 

@@ -1,10 +1,9 @@
 import numpy as np
 import pytest
 
-import measure
-
-from measure import (WaveformError, average_power, count_errors, falling_edges, frequency, load_columns,
-                     lock_state, phase_errors, rising_edges)
+from bench.common import measure
+from bench.common.measure import (WaveformError, average_power, count_errors, falling_edges, frequency, load_columns,
+                                  lock_state, phase_errors, rising_edges)
 
 
 def square(frequency_hz, duration, delay=0.0, points_per_period=200):

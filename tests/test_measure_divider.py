@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from measure import WaveformError, load_columns, rising_edges
-from measure_divider import (PeriodCounts, cause_edges, chain_delays, first_edge_lateness, latest_first_edge,
-                             period_counts, wrong_periods)
+from bench.common.measure import WaveformError, load_columns, rising_edges
+from bench.divider.measure_divider import (PeriodCounts, cause_edges, chain_delays, first_edge_lateness,
+                                           latest_first_edge, period_counts, wrong_periods)
 
 PERIOD = 150e-12
 DELAY = 118e-12

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from measure import WaveformError
-from measure_duty import duty_from_file, duty_pct, seed_spread
-from measure_loop import LoopMeasureError
+from bench.common.measure import WaveformError
+from bench.duty.measure_duty import duty_from_file, duty_pct, seed_spread
+from bench.loop.measure_loop import LoopMeasureError
 
 VDD = 0.7
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure_loop import (LoopMeasureError, edges_outside, largest_difference, least_margin, lock_time,
-                          model_error_pct)
+from bench.loop.measure_loop import (LoopMeasureError, edges_outside, largest_difference, least_margin, lock_time,
+                                     model_error_pct)
 
 REFERENCE_PERIOD = 4e-9
 

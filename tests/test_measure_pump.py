@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from measure import WaveformError
-from measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, pulse_edges, settled_errors,
-                          time_on, worst_magnitude, zero_crossing)
+from bench.common.measure import WaveformError
+from bench.pump.measure_pump import (cycle_charges, dead_zone, echoed_values, kinked_zero, overlap, pulse_edges,
+                                     settled_errors, time_on, worst_magnitude, zero_crossing)
 
 ICP = 6e-6
 PERIOD = 4e-9

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import WaveformError
-from measure_spur import highest_spur, reference_spur, ripple_amplitudes, spur_level
+from bench.common.measure import WaveformError
+from bench.model.measure_spur import highest_spur, reference_spur, ripple_amplitudes, spur_level
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ

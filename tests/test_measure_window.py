@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure_window import (WindowMeasureError, control_voltage, hold_temperature, least_window_margin,
-                            tuning_voltage, window_margin_pct)
+from bench.oscillator.measure_window import (WindowMeasureError, control_voltage, hold_temperature, least_window_margin,
+                                             tuning_voltage, window_margin_pct)
 
 # a band near 4 GHz: 2.4 GHz/V at 0.35 V with a curvature of -1 GHz/V^2
 CURVATURE = -1e9

@@ -1,6 +1,6 @@
 import pytest
 
-from merge_parallel import MergeError, merge_netlist
+from bench.common.merge_parallel import MergeError, merge_netlist
 
 BRANCHES = """.subckt cell out bias vss
 Na_1 out bias a_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight

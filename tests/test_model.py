@@ -1,7 +1,6 @@
 import json
 import os
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,11 +9,10 @@ from scipy.integrate import quad
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import run_model  # noqa: E402
-from run_model import ModelError  # noqa: E402
+from model import run_model
+from model.run_model import ModelError
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
 VDD = 0.7
 TAPS = [0.203, 0.3255, 0.448]

@@ -3,11 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from loop_model import loop_figures
-from noise_budget import (NoiseError, check_linearity, cycle_phase_noise, dbc_to_phase, impulse_sensitivity,
-                          input_to_output, integrate_power_law, integrated_jitter, isf_at, loop_gain,
-                          oscillator_to_output, phase_to_dbc, pump_to_input, read_noise, ring_phase_noise,
-                          vctrl_to_input)
+from model.loop_model import loop_figures
+from model.noise_budget import (NoiseError, check_linearity, cycle_phase_noise, dbc_to_phase, impulse_sensitivity,
+                                input_to_output, integrate_power_law, integrated_jitter, isf_at, loop_gain,
+                                oscillator_to_output, phase_to_dbc, pump_to_input, read_noise, ring_phase_noise,
+                                vctrl_to_input)
 
 CARRIER_HZ = 4e9
 LOOP = {"icp_a": 15e-6, "r_ohm": 3.33e3, "c1_f": 57e-12, "c2_f": 3.9e-12, "kvco_hz_per_v": 7.2e9, "divide": 16}

@@ -1,11 +1,11 @@
 import numpy as np
 import pytest
 
-from blocks import band_overlap, worst_magnitude
-from measure import WaveformError
-from oscillator import (armed_edges, band_lines, check_temperature, counted_period, error_line, failed_operating_points,
-                        held_lines, period_estimate, settling_time)
-from spice_run import Corner, SimulationError
+from bench.blocks.blocks import band_overlap, worst_magnitude
+from bench.common.measure import WaveformError
+from bench.common.spice_run import Corner, SimulationError
+from bench.oscillator.oscillator import (armed_edges, band_lines, check_temperature, counted_period, error_line,
+                                         failed_operating_points, held_lines, period_estimate, settling_time)
 
 
 def sine(frequency_hz, duration, phase=0.0, points_per_period=60):
@@ -193,7 +193,7 @@ def test_wiggle_before_the_ring_starts_is_not_counted():
 def test_armed_edges_of_a_full_swing_match_the_plain_ones():
     print("0.3 V sine at 4 GHz")
     time, value = sine(4e9, 3e-9, phase=np.pi)
-    from measure import rising_edges
+    from bench.common.measure import rising_edges
     assert armed_edges(time, value, 0.1) == pytest.approx(rising_edges(time, value, 0.0))
 
 

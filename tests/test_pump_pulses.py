@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-import pump
-from measure import WaveformError, load_columns
+from bench.common.measure import WaveformError, load_columns
+from bench.pump import pump
 
 VDD = 0.7
 REST = 6e-6

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from results_table import markdown, read_values
+from bench.docs.results_table import markdown, read_values
 
 CASES = Path(__file__).resolve().parent / "cases" / "results"
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ring_loop import LoopGainError, load_loop_gain, oscillation_gain, weakest
+from bench.oscillator.ring_loop import LoopGainError, load_loop_gain, oscillation_gain, weakest
 
 CASES = Path(__file__).resolve().parent / "cases" / "ring_loop"
 

@@ -3,10 +3,11 @@ import math
 import numpy as np
 import pytest
 
-import measure
-from noise_budget import NoiseError
-from ring_noise import KICK_CHARGE, bias_points, kick_charges, kick_list, kick_plan, kick_shifts, kick_sources, settled_period
-from spice_run import SimulationError
+from bench.common import measure
+from bench.common.spice_run import SimulationError
+from bench.noise.ring_noise import (KICK_CHARGE, bias_points, kick_charges, kick_list, kick_plan, kick_shifts,
+                                    kick_sources, settled_period)
+from model.noise_budget import NoiseError
 
 PERIOD = 250e-12
 

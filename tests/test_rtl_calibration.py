@@ -1,7 +1,7 @@
 import pytest
 
+from bench.common.search import TAPS, calibrate, trim_from_delta
 from rtl_runner import build, result, run_checked, windows
-from search import TAPS, calibrate, trim_from_delta
 
 VDD = 0.70
 RING_A = 2.6e-3

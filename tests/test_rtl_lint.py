@@ -1,6 +1,6 @@
 import subprocess
 
-from logic_reset import RTL_SOURCES
+from bench.logic.logic_reset import RTL_SOURCES
 
 
 def test_rtl_lints_clean():

@@ -1,13 +1,10 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-from logic_reset import ROOT, compile_icarus, run_icarus
-from search import trim_from_delta
-
-sys.path.insert(0, str(ROOT / "rtl"))
-import gen_trim_table  # noqa: E402
+from bench.common.search import trim_from_delta
+from bench.logic.logic_reset import ROOT, compile_icarus, run_icarus
+from rtl import gen_trim_table
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,6 @@
 import pytest
 
-from search import TAPS, calibrate, trim_from_delta, window_count
+from bench.common.search import TAPS, calibrate, trim_from_delta, window_count
 
 
 def unit_law_oscillator(ring_hz=4.086e9, exponent=0.783, unit_a=221.6e-6, gain_a_per_v=2.4e-3, vdd=0.7):

@@ -2,8 +2,8 @@
 
 import pytest
 
-import spice_text
-from spice_run import SimulationError
+from bench.common import spice_text
+from bench.common.spice_run import SimulationError
 
 CELL = """* cell a
 .subckt cell_a in out vdd vss w=1

@@ -2,7 +2,7 @@ import textwrap
 
 import pytest
 
-from wireload_table import NOT_RUN, collect, main, read_rows, read_values, table_lines
+from bench.docs.wireload_table import NOT_RUN, collect, main, read_rows, read_values, table_lines
 
 LIMITS = textwrap.dedent("""\
     kind = "models"

@@ -7,16 +7,12 @@ import subprocess
 
 import numpy as np
 
-import chain_noise
-import control_window
-import duty
-import jitter
-import loop_noise
-import loop_parts
-import ring_loop
-import ring_noise
-from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
-from spice_run import ROOT, SimulationError
+from bench.common.spice_run import ROOT, SimulationError
+from bench.duty import duty
+from bench.model import loop_parts
+from bench.noise import chain_noise, jitter, loop_noise, ring_noise
+from bench.oscillator import control_window, ring_loop
+from bench.oscillator.oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
 
 REFERENCE_HZ = 250e6
 SUPPLY_STEP = 1.01

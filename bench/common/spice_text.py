@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from spice_run import SimulationError
+from bench.common.spice_run import SimulationError
 
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\"'\s]+)[\"']?", re.I)
 

@@ -4,10 +4,9 @@ import math
 
 import numpy as np
 
-import measure
-import measure_divider
-import search
-from spice_run import SimulationError, deck_path, run, run_deck
+from bench.common import measure, search
+from bench.common.spice_run import SimulationError, deck_path, run, run_deck
+from bench.divider import measure_divider
 
 DIVIDES = (12, 14, 16, 18)
 

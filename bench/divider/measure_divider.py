@@ -4,7 +4,7 @@ from typing import NamedTuple, Optional
 
 import numpy as np
 
-from measure import WaveformError
+from bench.common.measure import WaveformError
 
 
 class PeriodCounts(NamedTuple):

@@ -8,8 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from record_run import RecordError, parse_values
-from wireload_table import Row, listed, number
+from bench.docs.record_run import RecordError, parse_values
+from bench.docs.wireload_table import Row, listed, number
 
 ROOT = Path(__file__).resolve().parents[2]
 NOT_RECORDED = "not in the recorded run"

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main(arguments):
     if len(arguments) != 3:
-        print("usage: plot_layout.py FLOW_IMAGE OUT_PNG TITLE", file=sys.stderr)
+        print("usage: python -m bench.docs.plot_layout FLOW_IMAGE OUT_PNG TITLE", file=sys.stderr)
         return 2
     source, target, title = arguments
     image = plt.imread(source)

@@ -14,10 +14,9 @@ import numpy as np
 from matplotlib.lines import Line2D
 from matplotlib.patches import Patch
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "model"))
-import run_model  # noqa: E402
+from model import run_model
 
+ROOT = Path(__file__).resolve().parents[2]
 DIVIDE = 16
 CYCLES = 2500
 PHASES = ("bias wait", "band search", "gain counts", "tracking")

@@ -43,5 +43,5 @@ def main(source, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_noise.py noise_budget.json out.png")
+        raise SystemExit("usage: python -m bench.docs.plot_noise noise_budget.json out.png")
     main(*sys.argv[1:])

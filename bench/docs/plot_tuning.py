@@ -34,5 +34,5 @@ def main(source, target, title):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit("usage: plot_tuning.py tuning.txt out.png title")
+        raise SystemExit("usage: python -m bench.docs.plot_tuning tuning.txt out.png title")
     main(*sys.argv[1:])

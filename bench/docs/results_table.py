@@ -5,8 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import record_run  # noqa: E402
+from bench.docs import record_run
 
 CORNERS = tuple(record_run.corners_of())
 

@@ -4,13 +4,14 @@ import re
 
 import numpy as np
 
-import measure
-from measure import WaveformError
-from measure_duty import duty_pct, seed_spread
-from merge_parallel import merge_cells
-from oscillator import OPERATING_POINT_FAILURE, POINT_KICK, POINT_OPTIONS, RETRY_OPTIONS, band_lines, run_deck
-from pump import seed_header
-from spice_run import SimulationError, run, deck_path
+from bench.common import measure
+from bench.common.measure import WaveformError
+from bench.common.merge_parallel import merge_cells
+from bench.common.spice_run import SimulationError, run, deck_path
+from bench.duty.measure_duty import duty_pct, seed_spread
+from bench.oscillator.oscillator import (OPERATING_POINT_FAILURE, POINT_KICK, POINT_OPTIONS, RETRY_OPTIONS, band_lines,
+                                         run_deck)
+from bench.pump.pump import seed_header
 
 SEEDS = range(1, 21)
 LOCK_HZ = 4e9

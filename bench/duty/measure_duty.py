@@ -5,8 +5,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import WaveformError, checked_waveform, falling_edges, load_columns, rising_edges
-from measure_loop import least_margin
+from bench.common.measure import WaveformError, checked_waveform, falling_edges, load_columns, rising_edges
+from bench.loop.measure_loop import least_margin
 
 DUTY_LIMITS = (48.0, 52.0)
 

@@ -2,17 +2,15 @@
 
 import json
 import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "model"))
-import run_model  # noqa: E402
-from logic_reset import reset_unknowns  # noqa: E402
-from run_model import ADDRESS, STATUS_BITS  # noqa: E402
+from bench.logic.logic_reset import reset_unknowns
+from model import run_model
+from model.run_model import ADDRESS, STATUS_BITS
 
+ROOT = Path(__file__).resolve().parents[2]
 CORNER_CASES = ROOT / "tests" / "cases" / "corners"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 REFERENCE_HZ = 250e6

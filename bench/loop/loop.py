@@ -4,16 +4,16 @@ import os
 
 import numpy as np
 
-import loop_parts
-import measure
-import measure_loop
-import run_model
-from divider import divider_errors
-from merge_parallel import merge_cells
-from pump_current import pump_currents
-from oscillator import Oscillator
-from spice_run import SimulationError, run_deck
-from stimulus import code_bits, n_select
+from bench.common import measure
+from bench.common.merge_parallel import merge_cells
+from bench.common.spice_run import SimulationError, run_deck
+from bench.common.stimulus import code_bits, n_select
+from bench.divider.divider import divider_errors
+from bench.loop import measure_loop
+from bench.model import loop_parts
+from bench.oscillator.oscillator import Oscillator
+from bench.pump.pump_current import pump_currents
+from model import run_model
 
 DIVIDE = 16
 REFERENCE_HZ = 250e6

@@ -5,7 +5,7 @@ from collections.abc import Mapping
 
 import numpy as np
 
-import measure
+from bench.common import measure
 
 FINAL_COUNT = 10
 

@@ -2,17 +2,16 @@
 
 import numpy as np
 
-import loop_model
-import measure
-import measure_loop
-import measure_spur
-import pump
-import run_model
-from divider import FIRST_EDGE_BOUND, divider_errors
-from filter_fit import filter_impedance
-from measure_pump import echoed_values, zero_crossing
-from pump_current import pump_currents
-from spice_run import SimulationError, run_deck
+from bench.common import measure
+from bench.common.spice_run import SimulationError, run_deck
+from bench.divider.divider import FIRST_EDGE_BOUND, divider_errors
+from bench.loop import measure_loop
+from bench.model import measure_spur
+from bench.pump import pump
+from bench.pump.filter_fit import filter_impedance
+from bench.pump.measure_pump import echoed_values, zero_crossing
+from bench.pump.pump_current import pump_currents
+from model import loop_model, run_model
 
 DIVIDES = (12, 14, 16, 18)
 REFERENCE_HZ = 250e6

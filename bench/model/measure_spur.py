@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import WaveformError, checked_waveform
+from bench.common.measure import WaveformError, checked_waveform
 
 HARMONICS = 3
 

@@ -5,11 +5,10 @@ import re
 
 import numpy as np
 
-import measure
-import oscillator
-import spice_text
-from merge_parallel import merge_cells
-from spice_run import SimulationError, run, deck_path
+from bench.common import measure, spice_text
+from bench.common.merge_parallel import merge_cells
+from bench.common.spice_run import SimulationError, run, deck_path
+from bench.oscillator import oscillator
 
 DECK = "chain_noise.sp"
 CHAIN_BLOCKS = ("xbias", "xvtoi", "xband")

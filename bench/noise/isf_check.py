@@ -6,19 +6,16 @@ import re
 import resource
 import subprocess
 import sys
-from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import bench_folders  # noqa: E402, F401
-import measure
-import ring_noise
-from merge_parallel import merge_cells
-from oscillator import POINT_KICK, band_lines, run_deck
-from ring_isum import corners, header_text
-from spice_run import ROOT, Corner, SimulationError
+from bench.common import measure
+from bench.common.merge_parallel import merge_cells
+from bench.common.spice_run import ROOT, Corner, SimulationError
+from bench.noise import ring_noise
+from bench.oscillator.oscillator import POINT_KICK, band_lines, run_deck
+from bench.oscillator.ring_isum import corners, header_text
 
 DOCUMENT = ROOT / "doc" / "isf_check.md"
 CELLS = ("bias_gen", "vtoi", "band_dac", "replica_bias", "delay_cell", "buffer")

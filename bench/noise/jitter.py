@@ -4,8 +4,8 @@ import json
 
 import numpy as np
 
-import noise_budget
-from spice_run import SimulationError
+from bench.common.spice_run import SimulationError
+from model import noise_budget
 
 CARRIER_DIVIDE = 16
 REFERENCE_HZ = 250e6

@@ -8,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-import spice_text
-from noise_budget import NoiseError, read_noise
-from spice_run import SimulationError, run, run_deck, deck_path
+from bench.common import measure, spice_text
+from bench.common.spice_run import SimulationError, run, run_deck, deck_path
+from model.noise_budget import NoiseError, read_noise
 
 REFERENCE_HZ = 250e6
 DIVIDE = 16

@@ -4,19 +4,15 @@ import math
 import re
 import sys
 from collections import namedtuple
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-import bench_folders  # noqa: E402, F401
-import measure
-import noise_budget
-import spice_text
-from merge_parallel import merge_cells
-from oscillator import RETRY_OPTIONS, POINT_KICK, band_lines, run_deck
-from spice_run import ROOT, SimulationError
-from spice_run import run_deck as run_plain_deck
+from bench.common import measure, spice_text
+from bench.common.merge_parallel import merge_cells
+from bench.common.spice_run import ROOT, SimulationError
+from bench.common.spice_run import run_deck as run_plain_deck
+from bench.oscillator.oscillator import RETRY_OPTIONS, POINT_KICK, band_lines, run_deck
+from model import noise_budget
 
 
 KICK_DECK = "ring_kicks.sp"
@@ -473,8 +469,9 @@ def ring_part(corner, lock):
 
 
 if __name__ == "__main__":
-    from spice_run import Corner
+    from bench.common.spice_run import Corner
     if len(sys.argv) != 3:
-        raise SystemExit("usage: ring_noise.py BAND VCTRL, with the corner in the SIGNOFF_ environment")
+        raise SystemExit("usage: python -m bench.noise.ring_noise BAND VCTRL, "
+                         "with the corner in the SIGNOFF_ environment")
     result = ring_part(Corner(), {"band": sys.argv[1], "vctrl": sys.argv[2]})
     print(f"{len(result['sources'])} ring noise sources", flush=True)

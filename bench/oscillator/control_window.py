@@ -4,11 +4,11 @@ from collections import defaultdict
 
 import numpy as np
 
-import run_model
-from measure_window import (WindowMeasureError, control_voltage, hold_temperature, least_window_margin,
-                            tuning_voltage, window_margin_pct)
-from oscillator import Oscillator
-from spice_run import SimulationError
+from bench.common.spice_run import SimulationError
+from bench.oscillator.measure_window import (WindowMeasureError, control_voltage, hold_temperature, least_window_margin,
+                                             tuning_voltage, window_margin_pct)
+from bench.oscillator.oscillator import Oscillator
+from model import run_model
 
 REFERENCE_HZ = 250e6
 DIVIDES = (12, 14, 16, 18)

@@ -4,7 +4,7 @@ from collections.abc import Mapping
 
 import numpy as np
 
-import measure
+from bench.common import measure
 
 WINDOW_LOW = 0.29
 WINDOW_HIGH = 0.64

@@ -4,9 +4,9 @@ import re
 
 import numpy as np
 
-import measure
-from merge_parallel import merge_cells
-from spice_run import ERROR_PATTERNS, SimulationError, run, deck_path
+from bench.common import measure
+from bench.common.merge_parallel import merge_cells
+from bench.common.spice_run import ERROR_PATTERNS, SimulationError, run, deck_path
 
 SETTLE_CROSSINGS = 2
 COUNT_PERIODS = 3

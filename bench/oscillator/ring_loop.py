@@ -4,8 +4,8 @@ import re
 
 import numpy as np
 
-from oscillator import RETRY_OPTIONS, STARTUP_BAND, band_lines, run_deck
-from spice_run import SimulationError
+from bench.common.spice_run import SimulationError
+from bench.oscillator.oscillator import RETRY_OPTIONS, STARTUP_BAND, band_lines, run_deck
 
 DECK = "ring_loop.sp"
 SWEEP = "dec 50 1meg 100g"

@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from spice_run import SimulationError, run_deck
+from bench.common.spice_run import SimulationError, run_deck
 
 FILTER_POINTS = 31
 

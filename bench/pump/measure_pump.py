@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from measure import WaveformError, checked_waveform
+from bench.common.measure import WaveformError, checked_waveform
 
 
 def cycle_charges(time, current, first_edge, period, count, lead, window=None, idle_current=0.0):

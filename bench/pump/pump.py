@@ -6,11 +6,11 @@ import resource
 
 import numpy as np
 
-import measure
-import measure_pump
-from filter_fit import filter_impedance
-from pump_current import pump_currents
-from spice_run import SimulationError, run, run_deck, deck_path
+from bench.common import measure
+from bench.common.spice_run import SimulationError, run, run_deck, deck_path
+from bench.pump import measure_pump
+from bench.pump.filter_fit import filter_impedance
+from bench.pump.pump_current import pump_currents
 
 PERIOD = 4e-9
 FIRST_EDGE = 1.5e-9

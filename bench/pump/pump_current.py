@@ -1,7 +1,7 @@
 """Pump current by trim code"""
 
-from measure_pump import echoed_values
-from spice_run import run_deck
+from bench.common.spice_run import run_deck
+from bench.pump.measure_pump import echoed_values
 
 DECK = "pump_current.sp"
 CODES = tuple(range(16))
