@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.common import measure
+from model import edge_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -227,7 +227,7 @@ class ModelLog:
         feedback = self.edges["fb"][self.edges["fb"] > since - 2e-9]
         if reference.size < 2 or feedback.size < 1:
             raise ModelError(f"too few recorded edges after {since:g} s to pair")
-        errors = measure.phase_errors(reference, feedback)
+        errors = edge_pairs.phase_errors(reference, feedback)
         paired = np.isfinite(errors)
         return reference[paired], errors[paired]
 

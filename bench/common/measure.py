@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from model import edge_pairs
+
 
 class WaveformError(ValueError):
     pass
@@ -83,14 +85,7 @@ def phase_errors(reference_edges, feedback_edges):
     feedback_edges = np.asarray(feedback_edges, dtype=float)
     if reference_edges.size < 2 or feedback_edges.size < 1:
         raise WaveformError("too few edges to pair")
-    half_period = 0.5 * np.median(np.diff(reference_edges))
-    nearest = np.searchsorted(feedback_edges, reference_edges)
-    errors = []
-    for position, edge in zip(nearest, reference_edges):
-        candidates = feedback_edges[max(position - 1, 0):position + 1]
-        best = candidates[np.argmin(np.abs(candidates - edge))]
-        errors.append(best - edge if abs(best - edge) < half_period else np.nan)
-    return np.array(errors)
+    return edge_pairs.phase_errors(reference_edges, feedback_edges)
 
 
 def lock_state(errors, window=50, final_count=10, tolerance=10e-12):
