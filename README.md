@@ -285,7 +285,7 @@ The rows logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_ro
 
 Each bench runs every simulation whose figures it prints in its own run folder, and no result is kept between runs or handed from one bench to another. So the pump, blocks and loop benches each run the detector and pump parts that they need at a corner, and the filter resistor fault's copy reruns the whole blocks bench at every corner.
 
-`bench/txclk_bench.py` is the command that signoff starts for the blocks, pump, loop and logic benches. The decks and modules of each bench and part are in their own folder, and a module is imported by its name from any of them.
+signoff starts the blocks, pump, loop and logic benches as `build/venv/bin/python -m bench.txclk_bench BENCH` from the project's root. `bench` is a Python package with a subpackage for each folder below, and `model` is the package of the model's Python modules. Every import names its package (for example `from bench.common import measure` or `from model import run_model`), and each bench folder also holds the decks of its own modules. You run every Python script of the project with `python -m` from the root in the same way, for example `build/venv/bin/python -m model.make_cases`.
 
 | Folder | What it holds |
 |---|---|
@@ -418,7 +418,7 @@ Every target creates a Python environment in `build/venv` from `requirements.txt
 
 The bias start-up run steps only band 7 to 8 by default. `TXCLK_BAND_STEPS=ends make blocks` adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap.
 
-The logic bench's corner cases in `tests/cases/corners/` are written by `model/make_cases.py --from-run DIRECTORY` from the model parameters of a recorded blocks run at the five corners, and each case names its run. The results table of the sign-off run is written by `bench/docs/results_table.py` from that run's `spec/values.csv`.
+The logic bench's corner cases in `tests/cases/corners/` are written by `build/venv/bin/python -m model.make_cases --from-run DIRECTORY` from the model parameters of a recorded blocks run at the five corners, and each case names its run. The results table of the sign-off run is written by `bench/docs/results_table.py` from that run's `spec/values.csv`.
 
 ## Documents
 

@@ -85,7 +85,7 @@ It prints the range of lock times over the corner cases, `failures`, `reset_unkn
 The corner parameter sets in `tests/cases/corners/` are the blocks bench's own parameter files, each naming its run in its first field. The tt set is from the blocks bench at tt on the rebuilt bias chain (isum = I_u × (2 + band) + G × vctrl, with the 8.2 kΩ filter). The ss_hot, ss_cold, ff_cold and ff_hot sets are still those of the blocks run at commit 94e778e, on the first chain (isum = (6 + band) × (I_f + G × vctrl), with the 3.33 kΩ filter), so on the regenerated trim table their trims land on codes 0 to 2 (logic bench, clean-clone CI run of commit 33453d1). They serve the logic bench as oscillator tables that the calibration must handle, and a five-corner blocks run of the rebuilt chain replaces them (`signoff/pending`). `model/make_cases.py` without `--from-run` writes provisional sets instead, fitted to the figures of the first band plan in Oscillator plan changes (Band plan and Tuning gain), with the first plan's filter. You regenerate the cases from a recorded run, every corner or one with `--corner`:
 
 ```
-build/venv/bin/python model/make_cases.py --from-run build/signoff/txclk.sim.blocks/spec/blocks
+build/venv/bin/python -m model.make_cases --from-run build/signoff/txclk.sim.blocks/spec/blocks
 ```
 
 ## Results
