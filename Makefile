@@ -47,39 +47,51 @@ deps: $(VENV)/installed
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# Run a bench at each corner of RUN_CORNERS and fail if any run failed.
-SIM_EACH = status=0; for corner in $(RUN_CORNERS); do $(1) signoff sim $(CONFIG) $(2) --corner $$corner || status=1; done; exit $$status
+# the folder of a bench's corners in a signoff sim run without --out
+BENCH_DIR = build/signoff/txclk.sim.$(1)/spec/$(1)
+BLOCKS_DIR := $(call BENCH_DIR,blocks)
+
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+# Run bench $(2) with the environment $(1) at every corner of RUN_CORNERS in one signoff call.
+# Separate calls would empty the output folder each time and keep only the last corner. signoff prints a bench's
+# output only when it ends, so each corner's live log is named first for you to follow.
+SIM_CORNERS = for corner in $(RUN_CORNERS); do echo "$(2) at $$corner logs to $(call BENCH_DIR,$(2))/$$corner/command.log"; done; \
+	$(1) signoff sim $(CONFIG) $(2) --corner $(subst $(space),$(comma),$(RUN_CORNERS))
 
 # closed loop
 loop: deps model
-	@$(call SIM_EACH,,loop)
+	@$(call SIM_CORNERS,,loop)
 
 # whole loop on transistors, 250 reference cycles
 loop-full: deps model
-	@$(call SIM_EACH,TXCLK_LOOP_RUN=full,loop)
+	@$(call SIM_CORNERS,TXCLK_LOOP_RUN=full,loop)
 
 # behavioural loop, then each swap to transistors
 loop-bringup: deps model
-	@$(call SIM_EACH,TXCLK_LOOP_RUN=bringup,loop)
+	@$(call SIM_CORNERS,TXCLK_LOOP_RUN=bringup,loop)
 
 # oscillator, divider, pump and model parameters
 blocks: deps model
-	@status=0; for corner in $(RUN_CORNERS); do \
-		signoff sim $(CONFIG) blocks --corner $$corner || status=1; \
-		signoff sim $(CONFIG) pump --corner $$corner || status=1; \
-	done; exit $$status
+	@status=0; \
+	$(call SIM_CORNERS,,blocks) || status=1; \
+	$(call SIM_CORNERS,,pump) || status=1; \
+	exit $$status
 
 # jitter estimate from the blocks bench, with the phase noise plot at tt
-# The budget is read from the run's own noise_budget.json, which the bench writes only when every source ran,
-# so a stale file from an earlier run is removed first. The bench exits non-zero while any of its rows is unmet,
+# The budget is read from each corner's own noise_budget.json, which the bench writes only when every source ran,
+# so stale files from an earlier run are removed first. The bench exits non-zero while any of its rows is unmet,
 # so its status is not used.
-BLOCKS_DIR := build/signoff/txclk.sim.blocks/spec/blocks
 noise: deps model
-	@status=0; for corner in $(RUN_CORNERS); do \
-		rm -f $(BLOCKS_DIR)/$$corner/noise_budget.json; \
-		signoff sim $(CONFIG) blocks --corner $$corner 2>&1 | tee build/noise_$$corner.log; \
+	@status=0; \
+	for corner in $(RUN_CORNERS); do rm -f $(BLOCKS_DIR)/$$corner/noise_budget.json; done; \
+	{ $(call SIM_CORNERS,,blocks); } 2>&1 | tee build/noise.log; \
+	for corner in $(RUN_CORNERS); do \
 		if [ ! -f $(BLOCKS_DIR)/$$corner/noise_budget.json ]; then \
-			echo "no noise budget at $$corner"; grep -h "bench failed" $(BLOCKS_DIR)/$$corner/command.log build/noise_$$corner.log 2>/dev/null; status=1; continue; fi; \
+			echo "no noise budget at $$corner"; grep -h "bench failed" $(BLOCKS_DIR)/$$corner/command.log 2>/dev/null; \
+			grep -h "^blocks $$corner:" build/noise.log; status=1; continue; fi; \
 		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' $(BLOCKS_DIR)/$$corner/command.log; \
 		if [ $$corner = tt ]; then $(PYTHON) -m bench.docs.plot_noise $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
 	done; exit $$status
@@ -93,7 +105,7 @@ isf-check: deps
 # The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.
 tuning: deps model
 	-signoff sim $(CONFIG) blocks --corner $(CORNER)
-	$(PYTHON) -m bench.docs.plot_tuning build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
+	$(PYTHON) -m bench.docs.plot_tuning $(BLOCKS_DIR)/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
 		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
 
 # every bench at wire_scale 1 and 2, then doc/wireload.md

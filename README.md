@@ -395,12 +395,14 @@ make blocks CORNER=ff
 make loop CORNER=ss
 ```
 
+The targets `make blocks`, `make noise`, `make loop`, `make loop-full` and `make loop-bringup` run each bench at all the corners of CORNER in one signoff call, so every corner's folder stays until that bench runs again, the blocks bench's `model_parameters.json` among its files. signoff prints a bench's figures only when it ends, so the target first names each corner's live log, for example `build/signoff/txclk.sim.loop/spec/loop/ss_hot/command.log`, which you can follow with `tail -f`.
+
 Every target creates a Python environment in `build/venv` from `requirements.txt` and builds the model on first use.
 
 | Target | What it runs |
 |---|---|
 | `make check` | the tests in `tests/`, the model build, `signoff run signoff/txclk.toml`, and the pending list |
-| `make blocks` | the blocks bench and the pump bench at each corner of CORNER, which also write the model's parameters |
+| `make blocks` | the blocks bench and then the pump bench at the corners of CORNER, which also write the model's parameters |
 | `make loop` | the loop bench at each corner of CORNER: calibration in the model, the settling run and ten cycles on transistors |
 | `make tuning` | the blocks bench at one corner, and its tuning-curve plot in `doc/` |
 | `make noise` | the blocks bench at each corner of CORNER, with its jitter budget by source, and at tt the phase-noise plot `doc/phase_noise_tt.png` |
