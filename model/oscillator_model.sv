@@ -11,6 +11,9 @@ module oscillator_model
     input  int         segment,
     input  real        supply_v,
     input  real        pin_hz,
+    input  real        drift_offset_v,
+    input  real        weight,
+    input  int         tracker_step,
     output logic       fb_clk,
     output real        next_rise_s
 );
@@ -44,6 +47,21 @@ module oscillator_model
     real vdd;
     real divider_delay_s;
 
+    // the far end's tuning, as the same law through points in the equivalent control voltage
+    typedef struct {
+        real node[3];
+        real base;
+        real first;
+        real curve;
+        real low_slope;
+        real high_slope;
+    } law_t;
+
+    bit   far_listed[16];
+    bit   far_shift_given[16];
+    law_t far[16];
+    real  far_shift_v[16];
+
     // state
     trajectory_t path;
     real supply;
@@ -59,6 +77,7 @@ module oscillator_model
     bit  counting = 1'b0;
     bit  rising_next = 1'b1;
     int  divide = 12;
+    real temperature_weight = 0.0;
     real phase = 0.0;
     real phase_time = 0.0;
     real boundary = 0.0;
@@ -68,6 +87,52 @@ module oscillator_model
     int  output_generation = 0;
 
     bit  ready = 1'b0;
+
+    // Read the far end's bands. Their points were measured at the far taps with vdrift held, so
+    // each lies at its tap plus the far correction at that vdrift over G.
+    function automatic void read_far();
+        real    taps[3];
+        real    f[3];
+        real    shift;
+        real    d01;
+        real    d12;
+        curve_t correction_far;
+        real    g_a_per_v;
+
+        for (int b = 0; b < 16; b++) begin
+            far_listed[b] = 1'b0;
+            far_shift_given[b] = 1'b0;
+        end
+        if (!present("far_taps_v_0")) return;
+        for (int tap = 0; tap < 3; tap++) taps[tap] = positive($sformatf("far_taps_v_%0d", tap));
+        assert (taps[0] < taps[1] && taps[1] < taps[2] && taps[2] < vdd)
+            else $fatal(1, "far taps %g, %g, %g V not rising inside the rails", taps[0], taps[1], taps[2]);
+        correction_far = read_curve("tracker_vdrift_points", "tracker_vdrift_v", "tracker_correction_far_a");
+        g_a_per_v = positive("tracker_g_a_per_v");
+        for (int b = 0; b < 16; b++) begin
+            if (!present($sformatf("far_oscillator_hz_%0d_0", b))) continue;
+            shift = curve_at(correction_far, finite($sformatf("far_vdrift_v_%0d", b))) / g_a_per_v;
+            for (int tap = 0; tap < 3; tap++) begin
+                far[b].node[tap] = taps[tap] + shift;
+                f[tap] = positive($sformatf("far_oscillator_hz_%0d_%0d", b, tap));
+                assert (f[tap] < HIGHEST_HZ) else $fatal(1, "far band %0d tap %0d at %g Hz", b, tap, f[tap]);
+            end
+            d01 = (f[1] - f[0]) / (far[b].node[1] - far[b].node[0]);
+            d12 = (f[2] - f[1]) / (far[b].node[2] - far[b].node[1]);
+            far[b].base = f[0];
+            far[b].first = d01;
+            far[b].curve = (d12 - d01) / (far[b].node[2] - far[b].node[0]);
+            far[b].low_slope = d01 + far[b].curve * (far[b].node[0] - far[b].node[1]);
+            far[b].high_slope = d01 + far[b].curve * (2.0 * far[b].node[2] - far[b].node[0] - far[b].node[1]);
+            assert (far[b].low_slope > 0.0 && far[b].high_slope > 0.0)
+                else $fatal(1, "far band %0d does not tune upward across the taps", b);
+            assert (law_at(far[b], shift) > 0.0 && law_at(far[b], vdd + shift) < HIGHEST_HZ)
+                else $fatal(1, "far band %0d extrapolates outside 0 to %g Hz at the rails", b, HIGHEST_HZ);
+            far_listed[b] = 1'b1;
+            far_shift_given[b] = present($sformatf("far_shift_v_%0d", b));
+            if (far_shift_given[b]) far_shift_v[b] = finite($sformatf("far_shift_v_%0d", b));
+        end
+    endfunction
 
     // read the tuning table
     function automatic void read_parameters();
@@ -114,10 +179,13 @@ module oscillator_model
         ready = 1'b1;
     endfunction
 
+    // The far rows are read here and not in update, whose process would set up their locals at
+    // every call. They are needed only once a ramp has started.
     initial begin
         fb_clk = 1'b0;
         next_rise_s = -1.0;
         if (!ready) read_parameters();
+        read_far();
     end
 
     // Quadratic through the taps inside the window and its tangent outside it, out to the
@@ -126,6 +194,23 @@ module oscillator_model
         if (v < tap_v[0]) return tune_base[b] + tune_low_slope[b] * (v - tap_v[0]);
         if (v > tap_v[2]) return tuning(b, tap_v[2]) + tune_high_slope[b] * (v - tap_v[2]);
         return tune_base[b] + (v - tap_v[0]) * (tune_first[b] + tune_curve[b] * (v - tap_v[1]));
+    endfunction
+
+    // the same law through the far end's points
+    function automatic real law_at(const ref law_t law, input real v);
+        if (v < law.node[0]) return law.base + law.low_slope * (v - law.node[0]);
+        if (v > law.node[2]) return law_at(law, law.node[2]) + law.high_slope * (v - law.node[2]);
+        return law.base + (v - law.node[0]) * (law.first + law.curve * (v - law.node[1]));
+    endfunction
+
+    // At a temperature weight w above 0 the two ends are blended, each shifted toward the lock
+    // point that w gives, so that a pure shift of the tuning moves the lock point linearly. The
+    // corner's part is the same function at w = 0, which also keeps it out of line.
+    function automatic real warmed_tuning(logic [3:0] b, real v, real w);
+        if (w == 0.0) return tuning(b, v);
+        if (!far_listed[b]) $fatal(1, "band %0d is not in the far table, at temperature weight %g", b, w);
+        if (!far_shift_given[b]) $fatal(1, "model parameter far_shift_v_%0d is absent", b);
+        return (1.0 - w) * warmed_tuning(b, v - w * far_shift_v[b], 0.0) + w * law_at(far[b], v + (1.0 - w) * far_shift_v[b]);
     endfunction
 
     // pushing in % per %, held at the end taps outside the window
@@ -140,7 +225,7 @@ module oscillator_model
         if (!biased) return 0.0;
         if (pinned > 0.0) return pinned;
         v = value_at(path, time_s);
-        f = tuning(band_now, v);
+        f = temperature_weight == 0.0 ? tuning(band_now, v) : warmed_tuning(band_now, v, temperature_weight);
         if (supply != vdd) f *= 1.0 + pushing(band_now, v) * (supply - vdd) / vdd;
         assert (f > 0.0 && f < HIGHEST_HZ) else $fatal(1, "ring frequency %g Hz at vctrl %g V", f, v);
         return f;
@@ -308,13 +393,17 @@ module oscillator_model
 
         if (supply_v != vdd && !pushing_given) $fatal(1, "supply %g V differs from vdd but pushing_per_pct is absent", supply_v);
         assert (supply_v > 0.5 * vdd && supply_v < 1.5 * vdd) else $fatal(1, "supply %g V out of range", supply_v);
+        // The correction moves the ring as a constant step of vctrl would, so it is carried in the
+        // trajectory's offset, which gives v_eq.
         path = vctrl_path;
+        if (drift_offset_v != 0.0) path.offset += drift_offset_v;
         supply = supply_v;
         pinned = pin_hz;
+        temperature_weight = weight;
         predict();
         arm();
     endfunction
 
-    always @(segment or pll_en or band or div_rst or supply_v or pin_hz or wake) update();
+    always @(segment or pll_en or band or div_rst or supply_v or pin_hz or tracker_step or wake) update();
 
 endmodule

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench" / "common"))
@@ -21,7 +22,7 @@ import measure  # noqa: E402
 MODEL = ROOT / "model"
 BINARY = "txclk_model"
 BLOCKS = ("reference_source", "pfd_model", "pump_model", "vctrl_force_model", "loop_filter_model",
-          "oscillator_model", "txclk_loop")
+          "drift_tracker_model", "oscillator_model", "txclk_loop")
 TOP = "txclk_model_top"
 
 # Waive warnings of -Wall that the block models raise by design: their delays are computed
@@ -39,6 +40,21 @@ TABLES = {"taps_v": (3,), "oscillator_hz": (16, 3), "pushing_per_pct": (16, 3), 
           "pump_dn_a": (16,)}
 FILTER = {"r_ohm": "filter_r_ohm", "c1_f": "filter_c1_f", "c2_f": "filter_c2_f"}
 NOTES = ("corner", "source", "generated")
+
+# The tracker's curves are written point by point, with each grid's length as tracker_GRID_points.
+TRACKER_CURVES = {"gm1": ("gm1_dv_v", "gm1_a"), "vdrift": ("vdrift_v", "correction_a", "correction_far_a")}
+TRACKER_SCALARS = ("c_drift_f", "offset_v", "vmid_fraction", "zero_v", "g_a_per_v")
+TRACKER_TABLES = {"window_fraction": (2,)}
+MOST_POINTS = 256
+
+# The far end's rows are written under their band numbers, one row for each band in bands.
+FAR_ROWS = {"oscillator_hz": (3,), "vdrift_v": (), "shift_v": ()}
+FAR_NEEDED = ("bands", "taps_v", "oscillator_hz", "vdrift_v")
+
+WATCH_FIELDS = ("weight", "vctrl", "vdrift", "correction", "phase_error", "vctrl_low", "vctrl_high", "lock_low")
+WATCH_KEYS = {"weight": "weight", "vctrl_v": "vctrl", "vdrift_v": "vdrift", "correction_a": "correction",
+              "phase_error_s": "phase_error", "vctrl_low_v": "vctrl_low", "vctrl_high_v": "vctrl_high",
+              "lock_low": "lock_low"}
 
 
 class ModelError(RuntimeError):
@@ -123,10 +139,79 @@ def number(name, value):
     return float(value)
 
 
+def table_lines(name, value, shape):
+    array = np.asarray(value, dtype=object)
+    if array.shape != shape:
+        raise ModelError(f"parameter {name} has shape {array.shape}, not {shape}")
+    lines = []
+    for index in np.ndindex(array.shape):
+        entry = "_".join([name, *map(str, index)])
+        lines.append(f"{entry} {number(entry, array[index])!r}")
+    return lines
+
+
+def group(name, value, known, needed):
+    if not isinstance(value, dict):
+        raise ModelError(f"parameter {name} must be a dict")
+    unknown = sorted(set(value) - set(known))
+    if unknown:
+        raise ModelError(f"unknown parameter {name}.{unknown[0]}")
+    missing = [field for field in needed if field not in value]
+    if missing:
+        raise ModelError(f"parameter {name} has no {missing[0]}")
+
+
+def tracker_lines(tracker):
+    """The tracker's lines, each curve on a strictly rising grid of 2 to MOST_POINTS points."""
+    curves = [field for fields in TRACKER_CURVES.values() for field in fields]
+    group("tracker", tracker, [*curves, *TRACKER_SCALARS, *TRACKER_TABLES], [*curves, *TRACKER_SCALARS])
+    lines = []
+    for grid, fields in TRACKER_CURVES.items():
+        points = len(tracker[fields[0]]) if isinstance(tracker[fields[0]], (list, tuple, np.ndarray)) else 0
+        if not 2 <= points <= MOST_POINTS:
+            raise ModelError(f"parameter tracker.{fields[0]} must hold 2 to {MOST_POINTS} points")
+        lines.append(f"tracker_{grid}_points {points}")
+        for field in fields:
+            lines += table_lines(f"tracker_{field}", tracker[field], (points,))
+        values = np.asarray(tracker[fields[0]], dtype=float)
+        if np.any(np.diff(values) <= 0):
+            raise ModelError(f"parameter tracker.{fields[0]} does not rise")
+    lines += [f"tracker_{field} {number(f'tracker.{field}', tracker[field])!r}" for field in TRACKER_SCALARS]
+    for field, shape in TRACKER_TABLES.items():
+        if field in tracker:
+            lines += table_lines(f"tracker_{field}", tracker[field], shape)
+    return lines
+
+
+def far_lines(far):
+    """The far end's lines, its rows named by band number."""
+    group("far", far, ["temp", "bands", "taps_v", *FAR_ROWS], FAR_NEEDED)
+    bands = far["bands"]
+    if (not isinstance(bands, (list, tuple, np.ndarray)) or len(bands) == 0
+            or not all(isinstance(band, (int, np.integer)) and not isinstance(band, bool) and 0 <= band < 16
+                       for band in bands)
+            or len(set(bands)) != len(bands)):
+        raise ModelError(f"parameter far.bands = {bands!r} must list distinct band numbers 0 to 15")
+    lines = [f"far_temp {number('far.temp', far['temp'])!r}"] if "temp" in far else []
+    lines += table_lines("far_taps_v", far["taps_v"], (3,))
+    bands = [int(band) for band in bands]
+    for field, shape in FAR_ROWS.items():
+        if field not in far:
+            continue
+        rows = np.asarray(far[field], dtype=object)
+        if rows.shape != (len(bands), *shape):
+            raise ModelError(f"parameter far.{field} has shape {rows.shape}, not {(len(bands), *shape)}")
+        for band, row in zip(bands, rows):
+            lines += table_lines(f"far_{field}_{band}", row, shape)
+    return lines
+
+
 def parameter_lines(parameters):
     """The model's parameter file: one 'name value' line for each number, tables flattened by index."""
     if not isinstance(parameters, dict):
         raise ModelError("parameters must be a dict")
+    if "far" in parameters and "tracker" not in parameters:
+        raise ModelError("parameter far needs tracker, whose far correction places the far points")
     lines = []
     for key, value in parameters.items():
         if key in NOTES:
@@ -134,16 +219,15 @@ def parameter_lines(parameters):
         if key in SCALARS:
             lines.append(f"{key} {number(key, value)!r}")
         elif key in TABLES:
-            array = np.asarray(value, dtype=object)
-            if array.shape != TABLES[key]:
-                raise ModelError(f"parameter {key} has shape {array.shape}, not {TABLES[key]}")
-            for index in np.ndindex(array.shape):
-                name = "_".join([key, *map(str, index)])
-                lines.append(f"{name} {number(name, array[index])!r}")
+            lines += table_lines(key, value, TABLES[key])
         elif key == "filter":
             if not isinstance(value, dict) or set(value) - set(FILTER):
                 raise ModelError(f"parameter filter must hold only {', '.join(FILTER)}")
             lines += [f"{FILTER[part]} {number(part, value[part])!r}" for part in FILTER if part in value]
+        elif key == "tracker":
+            lines += tracker_lines(value)
+        elif key == "far":
+            lines += far_lines(value)
         else:
             raise ModelError(f"unknown parameter {key}")
     return lines
@@ -160,6 +244,7 @@ class ModelLog:
         self.windows = []
         self.reads = {}
         self.probes = []
+        self.watches = []
         self.commands = []
         self.edges = {"ref": [], "fb": []}
         self.pulses = {"up": [], "dn": []}
@@ -186,6 +271,8 @@ class ModelLog:
                 self.reads.setdefault(int(fields["address"]), []).append((time, int(fields["data"])))
             elif kind == "probe":
                 self.probes.append({"time": time, **{name: float(value) for name, value in fields.items()}})
+            elif kind == "watch":
+                self.watches.append({"time": time, **watch_fields(line, words)})
             elif kind == "reset_release":
                 self.reset_release = time
             elif kind == "complete":
@@ -231,6 +318,20 @@ class ModelLog:
         errors = measure.phase_errors(reference, feedback)
         paired = np.isfinite(errors)
         return reference[paired], errors[paired]
+
+
+def watch_fields(line, words):
+    """The numbers of one watch line, which must hold every field once and nothing else."""
+    names, values = words[2::2], words[3::2]
+    if len(words) % 2 or sorted(names) != sorted(WATCH_FIELDS):
+        raise ModelError(f"unparsed model log line: {line}")
+    try:
+        fields = {name: float(value) for name, value in zip(names, values)}
+    except ValueError:
+        raise ModelError(f"unparsed model log line: {line}") from None
+    if not all(math.isfinite(value) for value in fields.values()) or fields["lock_low"] not in (0.0, 1.0):
+        raise ModelError(f"unparsed model log line: {line}")
+    return fields
 
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -363,6 +464,94 @@ def scaled_band(parameters, band, vctrl, start_hz):
     table = [list(map(float, values)) for values in parameters["oscillator_hz"]]
     table[band] = list(row * start_hz / frequency)
     return {**parameters, "oscillator_hz": table}
+
+
+def tuning_at(nodes, row, v):
+    """The model's tuning law: the quadratic through three points, and its tangents beyond them."""
+    (n0, n1, n2), (f0, f1, f2) = nodes, row
+    first = (f1 - f0) / (n1 - n0)
+    curve = ((f2 - f1) / (n2 - n1) - first) / (n2 - n0)
+    if v < n0:
+        return f0 + (first + curve * (n0 - n1)) * (v - n0)
+    if v > n2:
+        return tuning_at(nodes, row, n2) + (first + curve * (2 * n2 - n0 - n1)) * (v - n2)
+    return f0 + (v - n0) * (first + curve * (v - n1))
+
+
+def lock_point(nodes, row, target):
+    """The control voltage at which the tuning law gives target. The law rises everywhere, and its tangents carry it
+    to any target, so a band far from the target still has a lock point."""
+    nodes, row = [float(node) for node in nodes], [float(value) for value in row]
+    first = (row[1] - row[0]) / (nodes[1] - nodes[0])
+    curve = ((row[2] - row[1]) / (nodes[2] - nodes[1]) - first) / (nodes[2] - nodes[0])
+    low_slope, high_slope = first + curve * (nodes[0] - nodes[1]), first + curve * (2 * nodes[2] - nodes[0] - nodes[1])
+    if not (low_slope > 0 and high_slope > 0):
+        raise ModelError(f"the tuning through {row} Hz does not rise")
+    if target <= row[0]:
+        return nodes[0] + (target - row[0]) / low_slope
+    if target >= row[2]:
+        return nodes[2] + (target - row[2]) / high_slope
+    return brentq(lambda v: tuning_at(nodes, row, v) - target, nodes[0], nodes[2], xtol=1e-15,
+                  rtol=4 * np.finfo(float).eps)
+
+
+def far_nodes(parameters, position):
+    """The far points of the listed band at position, in the equivalent control voltage."""
+    tracker, far = parameters["tracker"], parameters["far"]
+    correction = np.interp(far["vdrift_v"][position], tracker["vdrift_v"], tracker["correction_far_a"])
+    return [tap + correction / tracker["g_a_per_v"] for tap in far["taps_v"]]
+
+
+def far_shifts(parameters, divide):
+    """D = c_far - c_own for every band in far, the move of its lock point for divide from the corner's
+    temperature to the far end, in V of the equivalent control voltage."""
+    if "tracker" not in parameters or "far" not in parameters:
+        raise ModelError("tracking needs the tracker and far parameters")
+    parameter_lines(parameters)
+    target = divide * parameters["reference_hz"]
+    shifts = []
+    for position, band in enumerate(parameters["far"]["bands"]):
+        own = lock_point(parameters["taps_v"], parameters["oscillator_hz"][band], target)
+        far = lock_point(far_nodes(parameters, position), parameters["far"]["oscillator_hz"][position], target)
+        shifts.append(far - own)
+    return shifts
+
+
+def track(parameters, divide, directory, binary, ramp_s=1e-3, watch_cycles=250, cycle_limit=5000, after_ramp=0.05,
+          name=None):
+    """Cold start, then from the rise of lock watch every watch_cycles reference cycles and ramp the temperature to
+    the far end over ramp_s, and run on for the fraction after_ramp of the ramp.
+
+    far.shift_v is computed here for every listed band at divide, before the run, and replaces any that is given.
+    Times are taken from the reset release.
+    """
+    name = name or f"track_{divide}"
+    shifts = far_shifts(parameters, divide)
+    parameters = {**parameters, "far": {**parameters["far"], "shift_v": shifts}}
+    period = 1 / parameters["reference_hz"]
+    watches = math.ceil((1 + after_ramp) * ramp_s / period / watch_cycles)
+    control = 1 | n_select(divide) << 1
+    commands = ["reference 1e-9", "reset 8", "run 4", "record 1", f"write {ADDRESS['CTRL']} {control}",
+                f"wait_lock {cycle_limit}", "record 0", f"watch {watch_cycles}", f"ramp {float(ramp_s)!r}",
+                f"run {watches * watch_cycles + 0.5}",
+                *(f"read {ADDRESS[register]}" for register in ("STATUS", "BAND", "TRIM", "DELTA"))]
+    log = run(parameters, commands, directory, binary, name,
+              time_limit=(cycle_limit + watches * watch_cycles + 100) * period)
+    result = cold_start_result(log)
+    if result["lock_rise_s"] is None:
+        raise ModelError(f"{name}: lock never rose within {cycle_limit} reference cycles")
+    if len(log.watches) != watches:
+        raise ModelError(f"{name}: {len(log.watches)} watch lines, {watches} expected")
+    origin = log.reset_release
+    releases = [time for time in log.falls("cal_en") if time > origin]
+    if not releases:
+        raise ModelError(f"{name}: cal_en never fell")
+    ramp_start = next(time for command, time in log.commands if command == "ramp")
+    watch = {key: np.array([line[field] for line in log.watches]) for key, field in WATCH_KEYS.items()}
+    watch["time_s"] = np.array([line["time"] for line in log.watches]) - origin
+    watch["lock_low"] = watch["lock_low"].astype(bool)
+    return {**result, "release_s": releases[-1] - origin, "ramp_start_s": ramp_start - origin,
+            "shift_v": dict(zip(parameters["far"]["bands"], shifts)), "watch": watch}
 
 
 def main(arguments):

@@ -38,6 +38,10 @@ module txclk_bringup_top
     trajectory_t vctrl_path;
     trajectory_t vc1_path;
     real         next_rise_s;
+    real         vdrift;
+    real         correction;
+    real         weight;
+    int          reference_edges;
     /* verilator lint_on UNUSEDSIGNAL */
 
     initial begin
@@ -46,46 +50,52 @@ module txclk_bringup_top
     end
 
     txclk_loop loop (
-        .rst_n         (rst_n),
-        .reg_addr      (reg_addr),
-        .reg_wdata     (reg_wdata),
-        .reg_we        (reg_we),
-        .reg_re        (reg_re),
-        .reg_rdata     (reg_rdata),
-        .manual        (1'b0),
-        .band_manual   (4'd0),
-        .trim_manual   (4'd0),
-        .n_sel_manual  (2'd0),
-        .pll_en_manual (1'b0),
-        .pfd_rst_manual(1'b1),
-        .div_rst_manual(1'b1),
-        .cal_en_manual (1'b0),
-        .cal_sel_manual(2'b01),
-        .first_edge_s  (first_edge_s),
-        .pause_from_s  (-1.0),
-        .pause_until_s (-1.0),
-        .supply_v      (supply_v),
-        .pin_hz        (0.0),
-        .preset_count  (0),
-        .preset_vctrl  (0.0),
-        .preset_vc1    (0.0),
-        .lock          (lock),
-        .fail          (fail),
-        .band          (band),
-        .trim          (trim),
-        .n_sel         (n_sel),
-        .cal_en        (cal_en),
-        .cal_sel       (cal_sel),
-        .pll_en        (pll_en),
-        .pfd_rst       (pfd_rst),
-        .div_rst       (div_rst),
-        .ref_clk       (ref_clk),
-        .fb_clk        (fb_clk),
-        .up            (up),
-        .dn            (dn),
-        .vctrl_path    (vctrl_path),
-        .vc1_path      (vc1_path),
-        .next_rise_s   (next_rise_s)
+        .rst_n          (rst_n),
+        .reg_addr       (reg_addr),
+        .reg_wdata      (reg_wdata),
+        .reg_we         (reg_we),
+        .reg_re         (reg_re),
+        .reg_rdata      (reg_rdata),
+        .manual         (1'b0),
+        .band_manual    (4'd0),
+        .trim_manual    (4'd0),
+        .n_sel_manual   (2'd0),
+        .pll_en_manual  (1'b0),
+        .pfd_rst_manual (1'b1),
+        .div_rst_manual (1'b1),
+        .cal_en_manual  (1'b0),
+        .cal_sel_manual (2'b01),
+        .first_edge_s   (first_edge_s),
+        .pause_from_s   (-1.0),
+        .pause_until_s  (-1.0),
+        .supply_v       (supply_v),
+        .pin_hz         (0.0),
+        .preset_count   (0),
+        .preset_vctrl   (0.0),
+        .preset_vc1     (0.0),
+        .ramp_start_s   (-1.0),
+        .ramp_duration_s(0.0),
+        .lock           (lock),
+        .fail           (fail),
+        .band           (band),
+        .trim           (trim),
+        .n_sel          (n_sel),
+        .cal_en         (cal_en),
+        .cal_sel        (cal_sel),
+        .pll_en         (pll_en),
+        .pfd_rst        (pfd_rst),
+        .div_rst        (div_rst),
+        .ref_clk        (ref_clk),
+        .fb_clk         (fb_clk),
+        .up             (up),
+        .dn             (dn),
+        .vctrl_path     (vctrl_path),
+        .vc1_path       (vc1_path),
+        .next_rise_s    (next_rise_s),
+        .vdrift         (vdrift),
+        .correction     (correction),
+        .weight         (weight),
+        .reference_edges(reference_edges)
     );
 
 endmodule

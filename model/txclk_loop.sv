@@ -31,6 +31,8 @@ module txclk_loop
     input  int         preset_count,
     input  real        preset_vctrl,
     input  real        preset_vc1,
+    input  real        ramp_start_s,
+    input  real        ramp_duration_s,
 
     // status and analog controls
     output logic       lock,
@@ -51,7 +53,11 @@ module txclk_loop
     output logic        dn,
     output trajectory_t vctrl_path,
     output trajectory_t vc1_path,
-    output real         next_rise_s
+    output real         next_rise_s,
+    output real         vdrift,
+    output real         correction,
+    output real         weight,
+    output int          reference_edges
 );
 
     timeunit 1ps;
@@ -87,6 +93,8 @@ module txclk_loop
     real force_v;
     real force_r;
     int  segment;
+    real drift_offset_v;
+    int  tracker_step;
 
     txclk_ctrl dut (
         .ref_clk  (ref_clk),
@@ -175,17 +183,35 @@ module txclk_loop
         .segment     (segment)
     );
 
+    drift_tracker_model drift_tracker (
+        .ref_clk        (ref_clk),
+        .hold           (cal_en),
+        .vctrl_path     (vctrl_path),
+        .supply_v       (supply_v),
+        .ramp_start_s   (ramp_start_s),
+        .ramp_duration_s(ramp_duration_s),
+        .vdrift         (vdrift),
+        .correction     (correction),
+        .weight         (weight),
+        .drift_offset_v (drift_offset_v),
+        .tracker_step   (tracker_step),
+        .reference_edges(reference_edges)
+    );
+
     oscillator_model oscillator (
-        .pll_en     (pll_en),
-        .band       (band),
-        .n_sel      (n_sel),
-        .div_rst    (div_rst),
-        .vctrl_path (vctrl_path),
-        .segment    (segment),
-        .supply_v   (supply_v),
-        .pin_hz     (pin_hz),
-        .fb_clk     (fb_clk),
-        .next_rise_s(next_rise_s)
+        .pll_en        (pll_en),
+        .band          (band),
+        .n_sel         (n_sel),
+        .div_rst       (div_rst),
+        .vctrl_path    (vctrl_path),
+        .segment       (segment),
+        .supply_v      (supply_v),
+        .pin_hz        (pin_hz),
+        .drift_offset_v(drift_offset_v),
+        .weight        (weight),
+        .tracker_step  (tracker_step),
+        .fb_clk        (fb_clk),
+        .next_rise_s   (next_rise_s)
     );
 
 endmodule

@@ -21,6 +21,15 @@ package txclk_model_pkg;
 
     localparam real CROSSING_TOLERANCE = 1e-9;
 
+    // A measured curve, linear between its points and held at its end values outside them
+    localparam int MOST_POINTS = 256;
+
+    typedef struct {
+        int  points;
+        real x[MOST_POINTS];
+        real y[MOST_POINTS];
+    } curve_t;
+
     real values[string];
     bit  loaded = 1'b0;
 
@@ -86,6 +95,39 @@ package txclk_model_pkg;
         real value = parameter_value(name);
         if (!(value > -1e300 && value < 1e300)) $fatal(1, "model parameter %s = %g must be finite", name, value);
         return value;
+    endfunction
+
+    function automatic int whole_count(string name);
+        real value = parameter_value(name);
+        if (!(value >= 1.0 && value <= 1e9 && value == $floor(value))) $fatal(1, "model parameter %s = %g must be a whole count", name, value);
+        return int'(value);
+    endfunction
+
+    // Read a curve from name_x_K and name_y_K, with its point count in points_name.
+    function automatic curve_t read_curve(string points_name, string x_name, string y_name);
+        curve_t curve;
+        curve.points = whole_count(points_name);
+        if (curve.points < 2 || curve.points > MOST_POINTS) $fatal(1, "%s = %0d is not 2 to %0d", points_name, curve.points, MOST_POINTS);
+        for (int k = 0; k < curve.points; k++) begin
+            curve.x[k] = finite($sformatf("%s_%0d", x_name, k));
+            curve.y[k] = finite($sformatf("%s_%0d", y_name, k));
+            if (k > 0 && !(curve.x[k] > curve.x[k - 1])) $fatal(1, "%s does not rise at point %0d", x_name, k);
+        end
+        return curve;
+    endfunction
+
+    function automatic real curve_at(const ref curve_t curve, input real at);
+        int low = 0;
+        int high = curve.points - 1;
+        int middle;
+        if (at <= curve.x[0]) return curve.y[0];
+        if (at >= curve.x[high]) return curve.y[high];
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (curve.x[middle] <= at) low = middle;
+            else high = middle;
+        end
+        return curve.y[low] + (curve.y[high] - curve.y[low]) * (at - curve.x[low]) / (curve.x[high] - curve.x[low]);
     endfunction
 
     function automatic real magnitude(real value);

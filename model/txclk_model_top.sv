@@ -56,6 +56,14 @@ module txclk_model_top;
     int  preset_count = 0;
     real preset_vctrl = 0.0;
     real preset_vc1 = 0.0;
+    real ramp_start_s = -1.0;
+    real ramp_duration_s = 0.0;
+
+    // tracker and temperature
+    real vdrift;
+    real correction;
+    real weight;
+    int  reference_edges;
 
     txclk_loop loop (.*);
 
@@ -84,8 +92,53 @@ module txclk_model_top;
         end
     end
 
+    // Watch the tracker every few reference edges. The block follows the tracker's own step at
+    // each edge, so it logs vdrift after that step, and it sees lock as the edge sampled it.
+    int  watch_cycles = 0;
+    int  watch_count = 0;
+    real watch_reference_s = -1.0;
+    real watch_error_s = 0.0;
+    real watch_low_v = 0.0;
+    real watch_high_v = 0.0;
+    bit  watch_unlocked = 1'b0;
+
+    function automatic void watch_clear();
+        watch_count = 0;
+        watch_error_s = 0.0;
+        watch_low_v = 1e9;
+        watch_high_v = -1e9;
+        watch_unlocked = 1'b0;
+    endfunction
+
+    function automatic void watch_edge();
+        real v = value_at(vctrl_path, now_s());
+        watch_reference_s = now_s();
+        if (v < watch_low_v) watch_low_v = v;
+        if (v > watch_high_v) watch_high_v = v;
+        if (!lock) watch_unlocked = 1'b1;
+        watch_count++;
+        if (watch_count < watch_cycles) return;
+        $fdisplay(log_file, "watch %s weight %.9f vctrl %.9f vdrift %.9f correction %.6e phase_error %.6e vctrl_low %.9f vctrl_high %.9f lock_low %0d",
+                  stamp(), weight, v, vdrift, correction, watch_error_s, watch_low_v, watch_high_v, watch_unlocked);
+        watch_clear();
+    endfunction
+
+    // A feedback edge is paired with the nearer reference edge of the grid.
+    function automatic void watch_feedback();
+        real error;
+        if (watch_reference_s < 0.0) return;
+        error = now_s() - watch_reference_s;
+        if (error > 0.5 * period_s) error -= period_s;
+        if (magnitude(error) > watch_error_s) watch_error_s = magnitude(error);
+    endfunction
+
+    always @(reference_edges) if (watch_cycles > 0) watch_edge();
+
     always @(posedge ref_clk) if (recording) $fdisplay(log_file, "ref %s", stamp());
-    always @(posedge fb_clk) if (recording) $fdisplay(log_file, "fb %s", stamp());
+    always @(posedge fb_clk) begin
+        if (recording) $fdisplay(log_file, "fb %s", stamp());
+        if (watch_cycles > 0) watch_feedback();
+    end
     always @(up) if (recording) $fdisplay(log_file, "up %s %0d", stamp(), up);
     always @(dn) if (recording) $fdisplay(log_file, "dn %s %0d", stamp(), dn);
 
@@ -150,6 +203,7 @@ module txclk_model_top;
         int    scenario_file;
         int    line_number;
         real   limit_s;
+        real   until_s;
 
         if (!$value$plusargs("scenario=%s", path)) $fatal(1, "no +scenario=FILE given");
         scenario_file = $fopen(path, "r");
@@ -195,6 +249,21 @@ module txclk_model_top;
                 "run": wait_cycles(first);
                 "run_until_lock": begin
                     for (int cycle = 0; cycle < int'(first) && !lock; cycle++) wait_cycles(1.0);
+                end
+                "wait_lock": begin
+                    // return at the rise itself, or at the first reference edge past the limit
+                    until_s = now_s() + first * period_s;
+                    while (!lock && now_s() < until_s) @(lock or posedge ref_clk);
+                end
+                "ramp": begin
+                    assert (first > 0.0) else $fatal(1, "ramp duration %g s must be positive", first);
+                    ramp_duration_s = first;
+                    ramp_start_s = now_s();
+                end
+                "watch": begin
+                    assert (first >= 1.0 && first == $floor(first)) else $fatal(1, "watch takes a whole number of cycles, not %g", first);
+                    watch_clear();
+                    watch_cycles = int'(first);
                 end
                 "pause_reference": begin
                     pause_from_s = now_s();

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from loop_model import LoopError, loop_figures, open_loop
+from loop_model import LoopError, curve_slope, loop_figures, open_loop, tracker_crossover_hz
 
 PLAN = {"icp_a": 15e-6, "r_ohm": 10e3, "c1_f": 19e-12, "c2_f": 1.3e-12, "kvco_hz_per_v": 2.2e9, "divide": 16}
 
@@ -85,3 +85,48 @@ def test_loop_outside_the_search_range_fails():
 def test_bandwidth_above_half_the_reference_fails():
     with pytest.raises(LoopError, match="-3 dB"):
         loop_figures(**{**PLAN, "icp_a": 3e-3})
+
+
+def test_slow_tracker_takes_its_phase_at_the_crossover_and_leaves_the_bandwidth():
+    plain = loop_figures(**PLAN)
+    tracked = loop_figures(**PLAN, tracker_hz=plain.crossover_hz / 1000)
+    print(f"without the tracker {plain}, with it {tracked}")
+    assert plain.phase_margin_deg - tracked.phase_margin_deg == pytest.approx(math.degrees(math.atan(1e-3)), rel=0.01)
+    assert tracked.bandwidth_hz == pytest.approx(plain.bandwidth_hz, rel=2e-3)
+    assert loop_figures(**PLAN, tracker_hz=0) == plain
+
+
+def test_tracker_adds_its_integrator_to_the_open_loop():
+    frequency = 20e3
+    ratio = open_loop(frequency, **PLAN, tracker_hz=5e3) / open_loop(frequency, **PLAN)
+    assert ratio == pytest.approx(1 - 0.25j, rel=1e-12)
+
+
+def test_tracker_crossover_from_its_slopes():
+    # 0.2 uS into 20 pF, a correction of 2 mA/V against G of 2.25 mA/V: 8889 rad/s
+    crossover = tracker_crossover_hz(0.2e-6, 2e-3, 20e-12, 2.25e-3)
+    assert crossover == pytest.approx(0.2e-6 * 2e-3 / (20e-12 * 2.25e-3) / (2 * math.pi), rel=1e-12)
+    assert crossover == pytest.approx(1414.7, abs=0.1)
+    for bad in (0, -1e-6, math.nan, "fast"):
+        with pytest.raises(LoopError):
+            tracker_crossover_hz(bad, 2e-3, 20e-12, 2.25e-3)
+
+
+def test_curve_slope_takes_the_segment_or_the_chord_about_a_point():
+    grid, values = [-0.2, -0.1, 0.0, 0.1, 0.3], [-30e-9, -20e-9, 0.0, 30e-9, 40e-9]
+    assert curve_slope(grid, values, 0.05) == pytest.approx(3e-7, rel=1e-12)
+    assert curve_slope(grid, values, -0.15) == pytest.approx(1e-7, rel=1e-12)
+    assert curve_slope(grid, values, 0.0) == pytest.approx(2.5e-7, rel=1e-12)
+    assert curve_slope(grid, values, 0.3) == pytest.approx(0.5e-7, rel=1e-12)
+    with pytest.raises(LoopError, match="outside"):
+        curve_slope(grid, values, 0.5)
+    with pytest.raises(LoopError, match="rising grid"):
+        curve_slope(grid[::-1], values, 0.0)
+    with pytest.raises(LoopError, match="rising grid"):
+        curve_slope(grid, values[:4], 0.0)
+
+
+@pytest.mark.parametrize("value", [-1.0, math.nan, math.inf, "slow"])
+def test_bad_tracker_crossover_fails(value):
+    with pytest.raises(LoopError):
+        loop_figures(**PLAN, tracker_hz=value)

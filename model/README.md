@@ -10,10 +10,13 @@ The model closes the loop around the logic's RTL. `txclk_loop` instantiates `txc
 | `pump_model.sv` | pump | A constant current for each state of up and dn, from `pump_up_a` and `pump_dn_a` at the trim code, plus `pump_leakage_a` at all times. |
 | `loop_filter_model.sv` | loop_filter | vctrl and vc1 as two states. For a constant current and a fixed force the filter has an exact solution, so it is recomputed only when one of them changes. vctrl is held at a rail while the net current pushes it outward. |
 | `vctrl_force_model.sv` | vctrl_force | While cal_en is high, vctrl and vc1 are each tied to the selected tap through `force_resistance_ohm`. |
-| `oscillator_model.sv` | ring, buffer, div2_tspc, prog_div | The ring's phase is the integral of f(band, vctrl(t)) over the filter's trajectory, by 5-point Gauss-Legendre panels. The next divider edge is found by Newton steps on that integral and found again whenever the trajectory changes before it. The output divides by N = 2 × (6 + n_sel) and is delayed by `divider_delay_s`. |
+| `drift_tracker_model.sv` | drift_tracker and its correction | At every reference rising edge while hold (cal_en) is low, vdrift steps by i_out × dt / C_drift and is clamped to the rails. i_out is the gm1 curve at vctrl − vmid − offset, sampled at each edge and held until the next. The correction into isum is (1 − w) × correction_a(vdrift) + w × correction_far_a(vdrift). Hold sets vdrift to its zero point and the correction to 0 at once, and the steps start again at the first reference edge after the release. |
+| `oscillator_model.sv` | ring, buffer, div2_tspc, prog_div | The ring's phase is the integral of f(band, v_eq(t), w) over the filter's trajectory, by 5-point Gauss-Legendre panels. The next divider edge is found by Newton steps on that integral and found again whenever the trajectory, the correction or the temperature weight changes before it. The output divides by N = 2 × (6 + n_sel) and is delayed by `divider_delay_s`. |
 | `reference_source.sv` | bench | The reference at `reference_hz`, with every edge placed from the first one. A pause holds it low, and its edges resume on the same grid. |
 
-The tuning f(band, vctrl) is the quadratic through the three taps of each band. Outside the taps it continues along its tangent as far as the rails, and vctrl cannot pass the rails. The pushing slope scales the frequency when the supply differs from `vdd`, and the model stops if it is needed but absent. After pll_en rises the ring has no frequency until `bias_startup_s` has passed. After a band change it runs at the old band until `band_settle_s` has passed. While div_rst is high the divider output is low, and the first rising edge after its release comes N ring cycles later.
+The tuning f(band, vctrl) is the quadratic through the three taps of each band. Outside the taps it continues along its tangent as far as the rails, and vctrl cannot pass the rails. The ring is tuned by the equivalent control voltage v_eq = vctrl + I_corr / G, because the correction and vtoi's G × vctrl are summed at isum. v_eq equals vctrl without a tracker and while hold is high.
+
+The temperature weight w runs from 0 at the corner's temperature to 1 at the far end of the range. At w = 0 the tuning is the corner's table. At w > 0 the band must be listed in `far`, and f = (1 − w) Q_own(v_eq − w D) + w Q_far(v_eq + (1 − w) D). Q_own is the corner's tuning, Q_far the same law through the far points placed at taps + correction_far_a(vdrift_v) / G, and D the band's `shift_v`. A far table that is the corner's tuning shifted by D gives Q_own(v_eq − w D), so the lock point moves linearly with w. w and the correction change only at reference edges. The pushing slope scales the frequency when the supply differs from `vdd`, and the model stops if it is needed but absent. After pll_en rises the ring has no frequency until `bias_startup_s` has passed. After a band change it runs at the old band until `band_settle_s` has passed. While div_rst is high the divider output is low, and the first rising edge after its release comes N ring cycles later.
 
 The harness delays every logic output by 30 ps before it reaches the analog models. A control that changes at a reference edge is therefore never seen by the detector at that same edge, as in the circuit.
 
@@ -31,8 +34,14 @@ The model reads the blocks bench's `model_parameters.json`. `model/run_model.py`
 | bias_startup_s | s | when pll_en rises, zero for a bias that is up at once |
 | band_settle_s | s | at a band change with the bias running, zero for a band current that settles at once |
 | pushing_per_pct | %/% | when the supply differs from vdd |
+| tracker: gm1_dv_v, gm1_a, c_drift_f, offset_v, vmid_fraction, zero_v | V, A, F, V, fraction of the supply, V | for a drift tracker |
+| tracker: vdrift_v, correction_a, correction_far_a, g_a_per_v | V, A, A, A/V | for a drift tracker |
+| far: bands, taps_v, oscillator_hz, vdrift_v | band numbers, V, Hz, V | for a temperature weight above 0, with a tracker |
+| far: shift_v | V | for each band that runs at a temperature weight above 0 |
 
-An unknown field or a table of the wrong shape stops the runner before the model starts. `corner`, `temp`, `source` and `generated` are carried along and not used.
+gm1_a is the tracker's output current on the rising grid of vctrl − vmid in gm1_dv_v. The two correction curves give the net current into isum at the corner's temperature and at the far end, on the rising grid of vdrift_v. Every curve has 2 to 256 points, is linear between them and is held at its end values outside them. `far` has one row of oscillator_hz, vdrift_v and shift_v for each band in bands, measured at the vctrl points taps_v with vdrift held at vdrift_v. shift_v is D = c_far − c_own, the move of the band's lock point in v_eq from the corner's temperature to the far end at the run's N, and `track` computes it.
+
+An unknown field or a table of the wrong shape stops the runner before the model starts. `corner`, `temp`, `source` and `generated` are carried along and not used, and so are the tracker's `window_fraction` and the far end's `temp`. Without `tracker` and `far` the model runs exactly as before, edge for edge.
 
 Assertions stop the run on a parameter that is absent, not positive or out of range, on taps that do not rise inside the rails, on a band that does not tune upward or extrapolates to no frequency at a rail, and on vctrl or vc1 outside the rails by more than 1 mV. Verilator simulates two states, so an unknown code cannot reach the models. The Icarus reset test checks that every output of the logic is known after reset.
 
@@ -50,9 +59,21 @@ From Python you call the runner's scenarios. The first two return a dict, and ev
 |---|---|---|
 | `cold_start(parameters, divide, directory, binary)` | reset, a CTRL write with start and n_sel for N, run until lock or a cycle limit, then `after_lock` more cycles | band, trim, delta, the window counts, lock, fail, STATUS, `lock_rise_s`, `detector_release_s`, and the reference times and phase errors (feedback minus reference) from the detector's release on |
 | `manual_step(parameters, band, trim, divide, vctrl, directory, binary)` | band and trim set, vctrl and vc1 preset, the divider released and the reference placed `phase_step` (400 ps) ahead of its next edge, then `cycles` reference cycles | the phase error of every reference cycle |
+| `track(parameters, divide, directory, binary, ramp_s=1e-3, watch_cycles=250)` | the cold start's reset and CTRL write, a wait to lock, then from the rise of lock `watch` and `ramp`, and 5 % of the ramp after it | the cold start's dict with its phase errors up to lock, `release_s` (cal_en's fall), `ramp_start_s`, `shift_v` by band, and `watch` |
 | `run(parameters, commands, directory, binary)` | a list of the harness commands below | the parsed log |
 
-With `start_hz`, `manual_step` scales the band's tuning so that the ring starts at that frequency, for a comparison started from the transistor run's own vctrl and frequency.
+With `start_hz`, `manual_step` scales the band's tuning so that the ring starts at that frequency, for a comparison started from the transistor run's own vctrl and frequency. With tracker parameters, hold is low throughout a manual step, so the tracker runs from its zero point from the first reference edge.
+
+`track` computes `shift_v` for every band in `far` before the run, from both tables at N × `reference_hz`, so the calibration can pick any listed band in the same run. It fails on a picked band that `far` does not list, on a log that ends early and on no lock. Its `watch` holds one array per field, each entry covering `watch_cycles` reference edges.
+
+| Field | Unit | Value |
+|---|---|---|
+| time_s | s | the edge of the line, from the reset release |
+| weight | | w at that edge |
+| vctrl_v, vdrift_v, correction_a | V, V, A | at that edge, after the tracker's step |
+| phase_error_s | s | the largest \|fb − ref\| since the line before, each feedback edge against the nearer reference edge |
+| vctrl_low_v, vctrl_high_v | V | the lowest and highest vctrl at the reference edges since the line before |
+| lock_low | | whether lock was low at any of those edges |
 
 | Command | Action |
 |---|---|
@@ -60,6 +81,9 @@ With `start_hz`, `manual_step` scales the band's tuning so that the ring starts 
 | `reset N` | hold rst_n low for N reference periods, then release it on a falling reference edge |
 | `write A D`, `read A` | one register bus cycle |
 | `run N`, `run_until_lock N`, `wait_release N` | wait N reference periods, or until lock rises or the detector is released |
+| `wait_lock N` | wait until lock rises, at most N reference periods, and go on at the rise itself |
+| `ramp T` | take w from 0 to 1 over T seconds from now, and hold it at 1 after |
+| `watch K` | from now, log a `watch` line every K reference edges |
 | `pause_reference T` | stop the reference for T seconds from now |
 | `pin F`, `supply V` | run the ring at F Hz whatever vctrl is (0 ends it), set the supply |
 | `manual B T S`, `preset V U`, `release_divider`, `force K` | drive band, trim and n_sel in place of the logic, preset vctrl and vc1, release the divider, force tap K (-1 for off) |
@@ -112,6 +136,7 @@ The lock times follow the calibration's length and not the corner, so every corn
 | Ring pinned slow, 50 µs after calibration | 0.25 s |
 | Stopped reference and relock | 0.15 s |
 | 1 ms of lock | 9.08 s |
+| Tracking run at N = 16, test tracker, 1 ms ramp and 1.05 ms of lock | TRACK_CPU |
 | Whole logic bench, build included | 46.6 s |
 
 ## Noise budget
