@@ -248,6 +248,16 @@ def test_track_with_too_few_watch_lines_fails(monkeypatch, tmp_path):
         run_model.track(with_tracker(), 16, tmp_path, "unused", ramp_s=10e-6)
 
 
+def test_track_on_a_log_that_ends_early_fails(tmp_path):
+    binary = tmp_path / "txclk_model"
+    binary.write_text("#!/bin/sh\n"
+                      "for argument; do case $argument in +log=*) log=${argument#+log=};; esac; done\n"
+                      "printf 'reset_release 100.000\\nstate 200.000 lock 0 fail 0 band 6\\n' > \"$log\"\n")
+    binary.chmod(0o755)
+    with pytest.raises(ModelError, match="ends before the scenario"):
+        run_model.track(with_tracker(), 16, tmp_path, binary, ramp_s=10e-6)
+
+
 def test_manual_step_runs_with_the_tracker_from_its_zero_point(binary, tmp_path):
     plain = run_model.manual_step(corner(), 6, 9, 16, 0.33, tmp_path, binary, cycles=250, name="plain")
     tracked = run_model.manual_step(with_tracker(far_table=False), 6, 9, 16, 0.33, tmp_path, binary, cycles=250,

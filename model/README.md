@@ -14,9 +14,9 @@ The model closes the loop around the logic's RTL. `txclk_loop` instantiates `txc
 | `oscillator_model.sv` | ring, buffer, div2_tspc, prog_div | The ring's phase is the integral of f(band, v_eq(t), w) over the filter's trajectory, by 5-point Gauss-Legendre panels. The next divider edge is found by Newton steps on that integral and found again whenever the trajectory, the correction or the temperature weight changes before it. The output divides by N = 2 × (6 + n_sel) and is delayed by `divider_delay_s`. |
 | `reference_source.sv` | bench | The reference at `reference_hz`, with every edge placed from the first one. A pause holds it low, and its edges resume on the same grid. |
 
-The tuning f(band, vctrl) is the quadratic through the three taps of each band. Outside the taps it continues along its tangent as far as the rails, and vctrl cannot pass the rails. The ring is tuned by the equivalent control voltage v_eq = vctrl + I_corr / G, because the correction and vtoi's G × vctrl are summed at isum. v_eq equals vctrl without a tracker and while hold is high.
+The tuning f(band, vctrl) is the quadratic through the three taps of each band. Outside the taps it continues along its tangent as far as the rails, and vctrl cannot pass the rails. The pushing slope scales the frequency when the supply differs from `vdd`, and the model stops if it is needed but absent. After pll_en rises the ring has no frequency until `bias_startup_s` has passed. After a band change it runs at the old band until `band_settle_s` has passed. While div_rst is high the divider output is low, and the first rising edge after its release comes N ring cycles later.
 
-The temperature weight w runs from 0 at the corner's temperature to 1 at the far end of the range. At w = 0 the tuning is the corner's table. At w > 0 the band must be listed in `far`, and f = (1 − w) Q_own(v_eq − w D) + w Q_far(v_eq + (1 − w) D). Q_own is the corner's tuning, Q_far the same law through the far points placed at taps + correction_far_a(vdrift_v) / G, and D the band's `shift_v`. A far table that is the corner's tuning shifted by D gives Q_own(v_eq − w D), so the lock point moves linearly with w. w and the correction change only at reference edges. The pushing slope scales the frequency when the supply differs from `vdd`, and the model stops if it is needed but absent. After pll_en rises the ring has no frequency until `bias_startup_s` has passed. After a band change it runs at the old band until `band_settle_s` has passed. While div_rst is high the divider output is low, and the first rising edge after its release comes N ring cycles later.
+The tuning and the pushing are read at the equivalent control voltage v_eq = vctrl + I_corr / G, because the correction and vtoi's G × vctrl are summed at isum. v_eq equals vctrl without a tracker and while hold is high. The temperature weight w runs from 0 at the corner's temperature to 1 at the far end of the range, and at w = 0 the tuning is the corner's table. At w > 0 the band must be listed in `far`, and f = (1 − w) Q_own(v_eq − w D) + w Q_far(v_eq + (1 − w) D). Q_own is the corner's tuning, Q_far the same law through the far points placed at taps + correction_far_a(vdrift_v) / G, and D the band's `shift_v`. A far table that is the corner's tuning shifted by D gives Q_own(v_eq − w D), so the lock point moves linearly with w. w and the correction change only at reference edges.
 
 The harness delays every logic output by 30 ps before it reaches the analog models. A control that changes at a reference edge is therefore never seen by the detector at that same edge, as in the circuit.
 
@@ -126,6 +126,10 @@ These figures come from the model with the RTL, not from transistors. The logic 
 | Relock after the reference returns | 5.506 µs | logic bench, commit 33453d1 |
 | Largest divider edge error against an independent integration, vctrl relaxing | 0.35 fs | `tests/test_model.py`, commit 60414df |
 | Largest phase error difference from an independent event simulation, 20 cycles of a 400 ps step | 0.66 fs | `tests/test_model.py`, commit 60414df |
+| vdrift step over 250 cycles against i_out × 1 µs / C_drift, inside the gm1 curve and in saturation | within 1e-12 V | `tests/test_tracker_model.py`, commit eefb93c |
+| Lock voltage over a 200 µs ramp on a far table that is the tt tuning shifted by 40 mV, N = 16 | 40.0000 mV, within 0.01 µV of a line | `tests/test_tracker_model.py`, commit eefb93c |
+
+The tracking figures use made-up tracker values on the tt corner set (0.2 µS into 20 pF, a 2 mA/V correction). The tracking run's CPU time was taken at commit eefb93c on a machine loaded by other runs, where the same binary gave 7.0 to 9.1 s for 1.05 ms of plain lock. Counted in instructions by callgrind over 42 µs of lock, the tracking run costs 1.28 times plain lock, and plain lock costs 1.035 times what it did before the tracker was added. The logic bench at tt on commit eefb93c passes 117 of 117 checks with the lock times above.
 
 The lock times follow the calibration's length and not the corner, so every corner case but ff_hot at N = 12 locks at the same time. With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same run's faults check reported 61 failed checks.
 
@@ -136,8 +140,12 @@ The lock times follow the calibration's length and not the corner, so every corn
 | Ring pinned slow, 50 µs after calibration | 0.25 s |
 | Stopped reference and relock | 0.15 s |
 | 1 ms of lock | 9.08 s |
-| Tracking run at N = 16, test tracker, 1 ms ramp and 1.05 ms of lock | TRACK_CPU |
+| Tracking run at N = 16, 1 ms ramp, 1.05 ms of lock | 8.8 to 12.9 s |
 | Whole logic bench, build included | 46.6 s |
+
+## Linear loop
+
+`model/loop_model.py` gives the crossover, phase margin and closed-loop −3 dB bandwidth of the continuous-time loop (`loop_figures`). With `tracker_hz` it takes the dual-path loop G(s) (1 + ω_t / s), where ω_t = gm1'(0) × Gc / (C_drift × G). `tracker_crossover_hz` gives f_t from the two slopes, and `curve_slope` gives a measured curve's slope at the operating point. A tracker 1000 times below the planned loop's crossover takes 0.0573 ° of margin, which is atan(1/1000), and moves the −3 dB point by 0.05 %.
 
 ## Noise budget
 
