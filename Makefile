@@ -28,7 +28,7 @@ $(error unknown RATE '$(RATE)', the rates are: $(RATES))
 endif
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup record datasheet flow flow-picture check pending clean
+.PHONY: all deps test loop loop-step-check loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup record datasheet flow flow-picture check pending clean
 
 all: check
 
@@ -65,6 +65,14 @@ SIM_CORNERS = for corner in $(RUN_CORNERS); do echo "$(2) at $$corner logs to $(
 loop: deps model
 	@$(call SIM_CORNERS,,loop)
 
+# closed loop with the settling run repeated at a 5 ps cap over 110 cycles, about 160 CPU-seconds more at tt
+# The bench fails when the two runs' phase errors differ by 1 ps or more in any cycle.
+loop-step-check: deps model
+	@status=0; $(call SIM_CORNERS,TXCLK_LOOP_RUN=step-check,loop) || status=1; \
+	for corner in $(RUN_CORNERS); do \
+		echo "loop at $$corner:"; grep -h "^settling_step_error_ps = " $(call BENCH_DIR,loop)/$$corner/command.log || status=1; \
+	done; exit $$status
+
 # whole loop on transistors, 250 reference cycles
 loop-full: deps model
 	@$(call SIM_CORNERS,TXCLK_LOOP_RUN=full,loop)
@@ -73,11 +81,12 @@ loop-full: deps model
 loop-bringup: deps model
 	@$(call SIM_CORNERS,TXCLK_LOOP_RUN=bringup,loop)
 
-# oscillator, divider, pump and model parameters
+# oscillator, divider, pump and model parameters, and the model's loop rows
 blocks: deps model
 	@status=0; \
 	$(call SIM_CORNERS,,blocks) || status=1; \
 	$(call SIM_CORNERS,,pump) || status=1; \
+	$(call SIM_CORNERS,,model) || status=1; \
 	exit $$status
 
 # jitter estimate from the blocks bench, with the phase noise plot at tt
@@ -116,7 +125,7 @@ WIRELOAD_CORNERS := $(if $(filter command line,$(origin CORNER)),$(RUN_CORNERS),
 
 wireload: deps model
 	@rm -rf $(WIRELOAD_DIR) && mkdir -p $(WIRELOAD_DIR)
-	@for bench in loop blocks pump; do for corner in $(WIRELOAD_CORNERS); do for scale in 1 2; do \
+	@for bench in loop blocks pump model; do for corner in $(WIRELOAD_CORNERS); do for scale in 1 2; do \
 		echo $$bench $$corner $$scale; \
 	done; done; done | xargs -P $$(nproc) -L 1 sh -c ' \
 		at=""; [ "$$3" = 1 ] || at="--at wire_scale=$$3"; \

@@ -47,7 +47,8 @@ def test_recorder_copies_known_values(run, tmp_path):
     assert record(run, out) == 0
     assert sorted(path.name for path in out.iterdir()) == sorted(
         ["run.json", "status.json", "values.csv", *(f"model_parameters_{corner}.json" for corner in CORNERS),
-         *(f"noise_budget_{corner}.json" for corner in CORNERS)])
+         *(f"noise_budget_{corner}.json" for corner in CORNERS),
+         *(f"model_bench_parameters_{corner}.json" for corner in CORNERS)])
 
     # values, with the note line first
     lines = (out / "values.csv").read_text().splitlines()
@@ -75,6 +76,8 @@ def test_recorder_copies_known_values(run, tmp_path):
     parameters = json.loads((out / "model_parameters_ff_hot.json").read_text())
     assert parameters["filter"]["r_ohm"] == pytest.approx(3330 * 0.85)
     assert parameters["source"]["commit"] == "1234567" and "generated" in parameters
+    model = json.loads((out / "model_bench_parameters_ss_hot.json").read_text())
+    assert model["source"]["bench"] == "model" and model["corner"] == "ss_hot" and "generated" in model
 
     # run
     named = json.loads((out / "run.json").read_text())
@@ -122,8 +125,13 @@ def spoil_parameters(run):
     return "not of tt"
 
 
+def spoil_model_bench(run):
+    (run / "spec" / "model" / "ff_hot" / "model_parameters.json").unlink()
+    return "no model bench parameters at ff_hot"
+
+
 @pytest.mark.parametrize("spoil", [spoil_corner, spoil_file, spoil_values, spoil_number, spoil_section,
-                                   spoil_parameters])
+                                   spoil_parameters, spoil_model_bench])
 def test_recorder_fails_and_writes_nothing(run, tmp_path, capsys, spoil):
     out = tmp_path / "results"
     out.mkdir()

@@ -1,65 +1,8 @@
-import json
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from bench.common.spice_run import SimulationError
 from bench.loop import loop, measure_loop
-from model import run_model
-
-CASES = Path(__file__).resolve().parent / "cases" / "corners"
-
-
-class TableOscillator:
-    """Answers oscillator points from a known table, and counts what it was asked."""
-
-    def __init__(self, parameters):
-        self.taps = list(parameters["taps_v"])
-        self.table = np.asarray(parameters["oscillator_hz"])
-        self.asked = []
-
-    def measure(self, points):
-        self.asked += list(points)
-        return [self.table[band, self.taps.index(vctrl)] for band, vctrl in points]
-
-
-class Folder:
-    def __init__(self, directory):
-        self.directory = directory
-
-
-@pytest.fixture(scope="module")
-def binary(model_binary):
-    return model_binary
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_lazy_calibration_matches_the_whole_table(corner, binary, tmp_path, monkeypatch):
-    monkeypatch.setattr(run_model, "prebuilt", lambda: binary)
-    parameters = json.loads((CASES / f"{corner}.json").read_text())
-    whole = run_model.cold_start(parameters, 16, tmp_path / "whole", binary)
-    oscillator = TableOscillator(parameters)
-    base = {key: value for key, value in parameters.items() if key != "oscillator_hz"}
-    result, _, points = loop.calibrate(Folder(tmp_path), oscillator, base)
-    assert (result["band"], result["trim"]) == (whole["band"], whole["trim"])
-    assert points == len(set(oscillator.asked)) < 48
-
-
-def test_filled_table_keeps_measured_points_and_interpolates_the_rest():
-    truth = np.array([[2e9 * (6 + band) ** 0.7 * (1 + 0.2 * tap) for tap in range(3)] for band in range(16)])
-    measured = {(band, tap): truth[band, tap] for band in (0, 15) for tap in range(3)}
-    measured[(8, 1)] = truth[8, 1] * 1.01
-    table = loop.filled_table(measured)
-    assert table[8, 1] == truth[8, 1] * 1.01
-    assert table[0, 2] == truth[0, 2]
-    assert table[5, 0] == pytest.approx(truth[5, 0], rel=1e-2)
-    assert table[5, 0] < table[5, 1] < table[5, 2]
-
-
-def test_filled_table_needs_two_whole_bands():
-    with pytest.raises(SimulationError):
-        loop.filled_table({(0, 0): 1e9, (0, 1): 1.1e9, (0, 2): 1.2e9, (15, 0): 5e9, (8, 1): 3e9})
 
 
 def decaying(cycles=250, amplitude=400e-12, decay=25.0, final=-8e-12):
@@ -140,3 +83,10 @@ def test_guard_source_drives_the_guards_only_inside_the_run_s_windows():
     assert [float(line.split("time+")[1].rstrip(")")) for line in guards] == pytest.approx([0, np.pi / 3, 2 * np.pi / 3])
     with pytest.raises(SimulationError):
         loop.guard_source([(6e-9, 7e-9)], 5.5e-9)
+
+
+@pytest.mark.parametrize("run", ["step_check", "capped", "Full"])
+def test_unknown_loop_run_fails_before_any_run(run, monkeypatch):
+    monkeypatch.setenv("TXCLK_LOOP_RUN", run)
+    with pytest.raises(SimulationError, match="TXCLK_LOOP_RUN"):
+        loop.main(None)

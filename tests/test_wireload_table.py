@@ -23,7 +23,7 @@ LIMITS = textwrap.dedent("""\
 
     [[spec]]
     name = "loop_bandwidth"
-    figure = "blocks.loop_bw_mhz"
+    figure = "model.loop_bw_mhz"
     min = 3
     max = 8
     unit = "MHz"
@@ -68,8 +68,8 @@ def write_run(runs, bench, corner, scale, values):
     return folder / "values.csv"
 
 
-def write_all(runs, corner="tt", blocks=((), ()), pump=((), ()), loop=((), ())):
-    for bench, pair in (("blocks", blocks), ("pump", pump), ("loop", loop)):
+def write_all(runs, corner="tt", blocks=((), ()), model=((), ()), pump=((), ()), loop=((), ())):
+    for bench, pair in (("blocks", blocks), ("model", model), ("pump", pump), ("loop", loop)):
         for scale, values in zip((1, 2), pair):
             write_run(runs, bench, corner, scale, values or [("placeholder", 0)])
 
@@ -133,12 +133,23 @@ def test_both_limits_take_the_nearer(limits, value, margin, limit):
 @pytest.mark.parametrize("order", [(0.3, 1.9, 0.7), (1.9, 0.7, 0.3)])
 def test_worst_of_several_printed_values(limits, tmp_path, order):
     write_all(tmp_path, pump=([("dead_zone", value) for value in order], [("dead_zone", 0.2)]),
-              blocks=([("loop_bandwidth", 7.0), ("loop_bandwidth", 3.2)], [("loop_bandwidth", 3.2), ("loop_bandwidth", 7.0)]))
+              model=([("loop_bandwidth", 7.0), ("loop_bandwidth", 3.2)], [("loop_bandwidth", 3.2), ("loop_bandwidth", 7.0)]))
     lines, _ = lines_by_row(limits, tmp_path)
     assert lines["dead_zone", "tt"]["at"][0][0] == 1.9
     assert lines["dead_zone", "tt"]["at"][1][0] == 0.2
     assert lines["loop_bandwidth", "tt"]["at"][0][0] == 3.2
     assert lines["loop_bandwidth", "tt"]["at"][1][0] == 3.2
+
+
+def test_model_rows_come_from_the_model_bench(limits, tmp_path):
+    write_all(tmp_path, blocks=([("loop_bandwidth", 9.0)], [("loop_bandwidth", 9.5)]),
+              model=([("loop_bandwidth", 5.0)], [("loop_bandwidth", 5.5)]))
+    lines, failed = lines_by_row(limits, tmp_path)
+    assert not failed
+    bandwidth = lines["loop_bandwidth", "tt"]
+    print(bandwidth)
+    assert bandwidth["row"].bench == "model"
+    assert [cells[0] for cells in bandwidth["at"]] == [5.0, 5.5]
 
 
 def test_row_absent_at_one_scale_reads_not_run(limits, tmp_path):

@@ -3,11 +3,10 @@
 import json
 import os
 import resource
-import subprocess
 
 import numpy as np
 
-from bench.common.spice_run import ROOT, SimulationError
+from bench.common.spice_run import SimulationError, commit
 from bench.duty import duty
 from bench.model import loop_parts
 from bench.noise import chain_noise, jitter, loop_noise, ring_noise
@@ -113,13 +112,9 @@ def band_overlap(curves):
     return 100 * (curves[:-1, -1] - curves[1:, 0]) / span[:-1]
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
-
-
 def main(corner):
-    """Oscillator, divider, detector, pump and filter on transistors, then the model's rows for every N."""
+    """Oscillator, divider, detector, pump and filter on transistors, the model's lock point for every N, then the
+    control window, spur, duty cycle and jitter at those points."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # measure the blocks
@@ -144,10 +139,13 @@ def main(corner):
     (corner.directory / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"wrote {corner.directory / 'model_parameters.json'}", flush=True)
 
-    # run the model
-    points = loop_parts.model_rows(parameters, corner.directory)
+    # find each N's lock point
+    # The model bench prints the loop's rows from its own calibration, so here the points are only logged.
+    results = loop_parts.cold_starts(parameters, corner.directory)
+    points = loop_parts.lock_points(parameters, results)
+    loop_parts.log_points(parameters, results, points)
 
-    # hold the codes against supply and temperature
+    # hold the codes at both supply ends
     control_window.main(corner, parameters, points)
 
     # read the spur at every N

@@ -45,6 +45,12 @@ class Corner:
             raise SimulationError(f"{self.header} sets .temp {found[0]}, not a number") from None
 
 
+def commit():
+    """The short commit of the work tree, for a bench's parameter file."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
 LEVELS = (ROOT / "spice" / "ring.sp", ROOT / "spice" / "txclk_pll.sp")
 BENCH = ROOT / "bench"
 STIMULUS = BENCH / "common" / "stimulus.sp"

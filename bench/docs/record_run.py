@@ -219,6 +219,13 @@ def collect(run, corners, clone=None, command=None):
             files[f"noise_budget_{corner}.json"] = dump(budget)
         except RecordError as error:
             problems.append(str(error))
+
+        # the model bench's own parameters, from which the model's rows come
+        path = run / "spec" / "model" / corner / "model_parameters.json"
+        try:
+            files[f"model_bench_parameters_{corner}.json"] = dump(parameter_record(read_json(path), corner, path))
+        except RecordError as error:
+            problems.append(f"no model bench parameters at {corner}: {error}")
     if problems:
         raise RecordError("the run folder cannot be recorded:\n  " + "\n  ".join(problems))
 

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-BENCHES = ("blocks", "pump", "loop")
+BENCHES = ("blocks", "model", "pump", "loop")
 SCALES = (1, 2)
 RING_ROWS = ("tuning_low", "tuning_high", "band_overlap", "supply_pushing", "jitter", "jitter_stretch", "duty_cycle")
 NOT_RUN = "not run"

@@ -8,9 +8,8 @@ from bench.common import measure
 from bench.common.merge_parallel import merge_cells
 from bench.common.spice_run import SimulationError, run_deck
 from bench.common.stimulus import code_bits, n_select
-from bench.divider.divider import divider_errors
 from bench.loop import measure_loop
-from bench.model import loop_parts
+from bench.model import calibration, loop_parts
 from bench.oscillator.oscillator import Oscillator
 from bench.pump.pump_current import pump_currents
 from model import run_model
@@ -47,9 +46,8 @@ FEEDBACK_MARGIN = 40e-12
 FEEDBACK_SPREAD = 0.25
 EDGE_GUARD = 50e-12
 
-# At tt the 5 ps capped run is repeated over the model comparison's cycles, against which the settling run's
-# phase errors may move by less than 1 ps.
-CAPPED_CORNERS = ("tt",)
+# With TXCLK_LOOP_RUN=step-check the settling run is repeated with a 5 ps cap over the model comparison's cycles,
+# against which its phase errors may move by less than 1 ps. The CI run leaves it out for its CPU time.
 CAPPED_CYCLES = MODEL_CYCLES + LOCK_FINAL
 STEP_ERROR_LIMIT = 1e-12
 
@@ -65,93 +63,20 @@ WHOLE_LOOP_MAX_STEP = 4e-12
 
 LOOP_WAVES = ["ref", "fb", "vctrl", "supply", "vc1"]
 
-# cal_sel to tap index, as vctrl_force decodes it
-TAP_OF_SELECT = {0: 0, 1: 1, 2: 2, 3: 1}
-CALIBRATION_ROUNDS = 4
-
-
-def model_parameters(corner):
-    """The model's parameters from this corner's transistors, all but the oscillator table."""
-    parts = loop_parts.detector_parts(corner)
-    taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
-    _, delay, _ = divider_errors(corner, DIVIDE * REFERENCE_HZ, count=1)
-    if delay is None:
-        raise SimulationError("the divider counted wrong at the lock frequency, so its delay is unknown")
-    return {
-        "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": taps,
-        "pump_up_a": list(parts["currents"]["up"]), "pump_dn_a": list(parts["currents"]["dn"]),
-        "pump_leakage_a": float(parts["idle"]["mid"]), "filter": parts["filter"],
-        "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),
-        "force_resistance_ohm": parts["force_resistance"], "bias_startup_s": 0.0, "band_settle_s": 0.0}
-
-
-def filled_table(measured):
-    """The 16 x 3 tuning table from the measured points, the others interpolated.
-
-    The unit law makes the band current proportional to 6 + band, so the middle tap is interpolated in log f
-    against log(6 + band), and the low and high taps as ratios to it, linear in band between the bands measured
-    at all three taps. Interpolated entries only fill the table. The calibration's visited points are all measured.
-    """
-    middle = sorted(band for band, tap in measured if tap == 1)
-    whole = sorted(band for band in middle if (band, 0) in measured and (band, 2) in measured)
-    if len(middle) < 2 or len(whole) < 2:
-        raise SimulationError(f"{len(middle)} bands measured at the middle tap and {len(whole)} at all three, "
-                              "two of each are needed to fill the table")
-    slope, offset = np.polyfit(np.log(6 + np.array(middle, dtype=float)),
-                               np.log([measured[(band, 1)] for band in middle]), 1)
-    bands = np.arange(16)
-    estimate = np.zeros((16, 3))
-    estimate[:, 1] = np.exp(offset + slope * np.log(6 + bands))
-    for tap in (0, 2):
-        ratios = [measured[(band, tap)] / measured[(band, 1)] for band in whole]
-        estimate[:, tap] = estimate[:, 1] * np.interp(bands, whole, ratios)
-
-    # anchor each band on its own measured points, so that it keeps its shape across the taps
-    table = estimate.copy()
-    for band in range(16):
-        ratios = [measured[(band, tap)] / estimate[band, tap] for tap in range(3) if (band, tap) in measured]
-        if ratios:
-            table[band] *= np.exp(np.mean(np.log(ratios)))
-        for tap in range(3):
-            if (band, tap) in measured:
-                table[band, tap] = measured[(band, tap)]
-    return table
-
-
-def calibrate(corner, oscillator, parameters):
-    """The model's calibration for N = 16 with the RTL, on oscillator points measured as it visits them."""
-    binary = run_model.prebuilt()
-    taps = parameters["taps_v"]
-    measured = {}
-    wanted = {(0, 0), (0, 1), (0, 2), (8, 1), (15, 0), (15, 1), (15, 2)}
-    for attempt in range(CALIBRATION_ROUNDS):
-        new = sorted(wanted - set(measured))
-        for point, frequency in zip(new, oscillator.measure([(band, taps[tap]) for band, tap in new])):
-            measured[point] = frequency
-        trial = {**parameters, "oscillator_hz": filled_table(measured).tolist()}
-        result = run_model.cold_start(trial, DIVIDE, corner.directory / "model_runs", binary,
-                                      name=f"calibration_{attempt}")
-        visited = {(window["band"], TAP_OF_SELECT[window["cal_sel"]]) for window in result["counts"]
-                   if not window["tracking"]}
-        visited |= {(result["band"], tap) for tap in range(3)}
-        print(f"calibration round {attempt}: {len(measured)} points measured, {len(visited - set(measured))} "
-              f"visited points still unmeasured, band {result['band']}, trim {result['trim']}", flush=True)
-        if visited <= set(measured):
-            return result, trial, len(measured)
-        wanted |= visited
-    raise SimulationError(f"the calibration still visits unmeasured points after {CALIBRATION_ROUNDS} rounds")
+# TXCLK_LOOP_RUN values, the empty one being the CI run
+RUNS = ("", "step-check", "full", "bringup")
 
 
 def preset(corner):
     """Band and trim from the model's calibration for N = 16 at this corner, and the control voltage for 4 GHz."""
-    parameters = model_parameters(corner)
+    parameters = loop_parts.model_parameters(corner)
     oscillator = Oscillator(corner)
-    calibration, parameters, points = calibrate(corner, oscillator, parameters)
-    band, trim = calibration["band"], calibration["trim"]
-    print(f"model calibration: band {band}, trim {trim}, delta {calibration['delta']}, "
-          f"fail {int(calibration['fail'])}, lock {int(calibration['lock'])}, on {points} measured oscillator points",
-          flush=True)
-    if calibration["fail"] or not calibration["lock"]:
+    found = calibration.calibrate(oscillator, parameters, (DIVIDE,), corner.directory / "model_runs")
+    result, parameters = found["results"][DIVIDE], found["parameters"]
+    band, trim = result["band"], result["trim"]
+    print(f"model calibration: band {band}, trim {trim}, delta {result['delta']}, fail {int(result['fail'])}, "
+          f"lock {int(result['lock'])}, on {len(found['measured'])} measured oscillator points", flush=True)
+    if result["fail"] or not result["lock"]:
         raise SimulationError("the model's calibration did not lock at N = 16")
 
     # solve the tuning curve for the locked control voltage
@@ -167,7 +92,7 @@ def preset(corner):
         vctrl += (target - measured) / np.polyval(np.polyder(fit), vctrl - taps[1])
     kvco = float(np.polyval(np.polyder(fit), vctrl - taps[1]))
     print(f"locked control voltage {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V", flush=True)
-    return {"band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco, "delta": calibration["delta"],
+    return {"band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco, "delta": result["delta"],
             "parameters": parameters,
             "model": {"f0": float(fit[2]), "v0": float(taps[1]), "kv": float(fit[1]), "kv2": float(fit[0])}}
 
@@ -311,8 +236,12 @@ def check_fine_edges(corner, time, waves, windows):
 
 
 def main(corner):
-    """The closed loop as the specification's two runs, or whole on transistors with TXCLK_LOOP_RUN=full."""
-    if os.environ.get("TXCLK_LOOP_RUN") == "bringup":
+    """The closed loop as the specification's two runs, with the capped settling run too for TXCLK_LOOP_RUN=step-check,
+    or whole on transistors for TXCLK_LOOP_RUN=full."""
+    run = os.environ.get("TXCLK_LOOP_RUN", "")
+    if run not in RUNS:
+        raise SimulationError(f"TXCLK_LOOP_RUN={run} is none of {', '.join(name for name in RUNS if name)}")
+    if run == "bringup":
         main_bringup(corner)
         return
     codes = preset(corner)
@@ -321,7 +250,7 @@ def main(corner):
     print(f"band = {codes['band']}")
     print(f"trim = {codes['trim']}")
     print(f"vctrl_lock_v = {codes['vctrl']:.4f}")
-    if os.environ.get("TXCLK_LOOP_RUN") == "full":
+    if run == "full":
         result = settle(corner, codes, "full")
         print("run: whole loop on transistors, 250 reference cycles")
         print_settling(result)
@@ -345,7 +274,7 @@ def main(corner):
     print_settling(settling)
     print(f"model_error_pct = {measure_loop.model_error_pct(model_errors, settling['errors'], MODEL_CYCLES):.2f}")
     step_error = None
-    if corner.name in CAPPED_CORNERS:
+    if run == "step-check":
         capped = settle(corner, codes, "settling", cycles=CAPPED_CYCLES, first_reference=first_reference,
                         label="settling_capped")
         step_error = measure_loop.largest_difference(capped["errors"], settling["errors"][:CAPPED_CYCLES])

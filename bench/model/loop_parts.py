@@ -14,6 +14,7 @@ from bench.pump.pump_current import pump_currents
 from model import loop_model, run_model
 
 DIVIDES = (12, 14, 16, 18)
+LOCK_DIVIDE = 16
 REFERENCE_HZ = 250e6
 BANDWIDTH_LIMITS = (3e6, 8e6)
 MARGIN_LIMIT = 50.0
@@ -39,29 +40,50 @@ def lock_point(taps, row, target):
     return vctrl, float(np.polyval(np.polyder(fit), vctrl))
 
 
-def model_rows(parameters, directory):
-    """Calibrate every N in the model with the RTL, then the linear loop after trim; print the rows and return
-    each N's band, trim, lock voltage and oscillator gain."""
+def cold_starts(parameters, directory):
+    """Every N's calibration in the model with the RTL, on the parameters' whole table."""
     binary = run_model.prebuilt()
+    return {divide: run_model.cold_start(parameters, divide, directory / "model_runs", binary) for divide in DIVIDES}
+
+
+def lock_points(parameters, results):
+    """Each N's band, trim, lock voltage and oscillator gain from its calibration, on the band's measured taps."""
     taps = np.asarray(parameters["taps_v"])
     table = np.asarray(parameters["oscillator_hz"])
-    icp = 0.5 * (np.asarray(parameters["pump_up_a"]) + np.asarray(parameters["pump_dn_a"]))
-    loop = parameters["filter"]
-    bandwidth, margin, lock, points = {}, {}, {}, {}
-    for divide in DIVIDES:
-        result = run_model.cold_start(parameters, divide, directory / "model_runs", binary)
+    points = {}
+    for divide, result in results.items():
         if result["fail"] or not result["lock"] or result["lock_rise_s"] is None:
             raise SimulationError(f"N = {divide}: the model's calibration did not lock (fail {int(result['fail'])})")
-        band, trim = result["band"], result["trim"]
-        vctrl, kvco = lock_point(taps, table[band], divide * REFERENCE_HZ)
-        figures = loop_model.loop_figures(icp[trim], loop["r_ohm"], loop["c1_f"], loop["c2_f"], kvco, divide)
+        vctrl, kvco = lock_point(taps, table[result["band"]], divide * REFERENCE_HZ)
+        points[divide] = {"band": result["band"], "trim": result["trim"], "vctrl": float(vctrl), "kvco": kvco}
+    return points
+
+
+def log_points(parameters, results, points):
+    """One line for each N's lock point."""
+    icp = 0.5 * (np.asarray(parameters["pump_up_a"]) + np.asarray(parameters["pump_dn_a"]))
+    for divide, point in points.items():
+        print(f"N {divide}: band {point['band']}, trim {point['trim']}, delta {results[divide]['delta']}, lock at "
+              f"vctrl {point['vctrl']:.4f} V, gain {point['kvco'] / 1e9:.3f} GHz/V, Icp {icp[point['trim']] * 1e6:.3f} uA "
+              "(model calibration)", flush=True)
+
+
+def model_rows(parameters, results):
+    """The linear loop after trim and the lock time of every N's calibration; print the rows and return each N's
+    band, trim, lock voltage and oscillator gain."""
+    icp = 0.5 * (np.asarray(parameters["pump_up_a"]) + np.asarray(parameters["pump_dn_a"]))
+    loop = parameters["filter"]
+    points = lock_points(parameters, results)
+    bandwidth, margin, lock = {}, {}, {}
+    for divide, point in points.items():
+        result, trim = results[divide], point["trim"]
+        figures = loop_model.loop_figures(icp[trim], loop["r_ohm"], loop["c1_f"], loop["c2_f"], point["kvco"], divide)
         lock[divide] = measure_loop.lock_time(result["reference_times"], result["phase_errors"], result["lock_rise_s"])
         bandwidth[divide], margin[divide] = figures.bandwidth_hz, figures.phase_margin_deg
-        points[divide] = {"band": band, "trim": trim, "vctrl": float(vctrl), "kvco": kvco}
-        print(f"N {divide}: band {band}, trim {trim}, delta {result['delta']}, lock at vctrl {vctrl:.4f} V, "
-              f"gain {kvco / 1e9:.3f} GHz/V, Icp {icp[trim] * 1e6:.3f} uA, crossover {figures.crossover_hz / 1e6:.3f} MHz, "
-              f"-3 dB {figures.bandwidth_hz / 1e6:.3f} MHz, margin {figures.phase_margin_deg:.2f} deg, "
-              f"lock {lock[divide] * 1e6:.3f} us (model)", flush=True)
+        print(f"N {divide}: band {point['band']}, trim {trim}, delta {result['delta']}, lock at vctrl "
+              f"{point['vctrl']:.4f} V, gain {point['kvco'] / 1e9:.3f} GHz/V, Icp {icp[trim] * 1e6:.3f} uA, crossover "
+              f"{figures.crossover_hz / 1e6:.3f} MHz, -3 dB {figures.bandwidth_hz / 1e6:.3f} MHz, margin "
+              f"{figures.phase_margin_deg:.2f} deg, lock {lock[divide] * 1e6:.3f} us (model)", flush=True)
     worst_bandwidth = measure_loop.least_margin(bandwidth, *BANDWIDTH_LIMITS)
     worst_margin = measure_loop.least_margin(margin, MARGIN_LIMIT)
     worst_lock = max(lock, key=lock.get)
@@ -71,6 +93,27 @@ def model_rows(parameters, directory):
     print(f"phase_margin_deg = {worst_margin[1]:.3f}")
     print(f"lock_time_us = {lock[worst_lock] * 1e6:.4f}")
     return points
+
+
+def model_parameters(corner):
+    """The model's parameters from this corner's transistors, all but the oscillator table."""
+    parts = detector_parts(corner)
+    taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
+    _, delay, _ = divider_errors(corner, LOCK_DIVIDE * REFERENCE_HZ, count=1)
+    if delay is None:
+        raise SimulationError("the divider counted wrong at the lock frequency, so its delay is unknown")
+
+    # The bias start-up and the band steps are taken as instant. The blocks bench fails when the bias takes
+    # more than 200 ns against the sequencer's 256 ns bias wait, or a band step more than its 32 ns settling
+    # wait, so neither moves the sequence or the lock time. A band step's settling still shifts the ring's phase
+    # at the start of the next count window by a small fraction of a divided cycle, so a count that lies on the
+    # edge between two values can come out one different.
+    return {
+        "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": taps,
+        "pump_up_a": list(parts["currents"]["up"]), "pump_dn_a": list(parts["currents"]["dn"]),
+        "pump_leakage_a": float(parts["idle"]["mid"]), "filter": parts["filter"],
+        "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),
+        "force_resistance_ohm": parts["force_resistance"], "bias_startup_s": 0.0, "band_settle_s": 0.0}
 
 
 def force_resistance(corner, middle, filter_r):
