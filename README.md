@@ -51,7 +51,7 @@ Every figure below is from ngspice 45 on the schematic netlists with mismatch of
 
 ### Blocks bench
 
-The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N and the linear loop after trim. It then reads the reference spur at each N's lock point, and last the duty cycle over 20 mismatch seeds and the jitter estimate at N = 16 (both described below). The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The figures below are the blocks bench's in the clean-clone CI run of commit 33453d1 (`.ci/run`, recorded in `doc/results/`).
+The blocks bench measures the detector, pump and filter, the oscillator at the three taps of every band and again at 1.01 of vdd, the bias start-up and a band step, and the dividers, then runs the model's calibration for every N on that whole table and logs each N's lock point (band, trim, lock voltage and gain). It then reads the reference spur at each N's lock point, and last the duty cycle over 20 mismatch seeds and the jitter estimate at N = 16 (both described below). The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, from the lock voltage and trim that the model's calibration chose for that N, with the feedback trailing the reference by the pump's balance phase. The ripple on vctrl is read over two reference periods after two, with its drift from any residual net charge taken off, and each harmonic A_k at k times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. The figures below are the blocks bench's in the clean-clone CI run of commit 33453d1 (`.ci/run`, recorded in `doc/results/`).
 
 | Corner | fmin (GHz) | fmax (GHz) | Margin below 3.0 GHz | Margin above 4.5 GHz | Least band overlap | Worst pushing (%/%) | Bias start-up | Band step 7 to 8 | Divider errors | loop_bw_mhz | phase_margin_deg | lock_time_us | Band/trim at N = 12, 14, 16, 18 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The blocks bench measures the detector, pump and filter, the oscillator at the t
 | ff_cold | 1.953 | 7.737 | 34.9 % | 71.9 % | 59.9 % | 0.099 | 67.2 ns | 0.16 ns | 0 | 6.57 | 61.7 | 5.51 | 1/3 3/4 4/6 6/8 |
 | ff_hot | 2.316 | 7.438 | 22.8 % | 65.3 % | 63.3 % | 0.093 | 88.9 ns | 0.29 ns | 0 | 6.75 | 61.3 | 5.81 | 0/2 2/4 4/6 5/8 |
 
-The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value. It is worst at band 15 at every corner, at the middle tap at tt and ff_cold, the low tap at ss_hot and ff_hot and the high tap at ss_cold. The trim lands on codes 2 to 15. At ss_hot and N = 18 the gain count Δ is 28, where the trim law would take code 16, so the table's clamp gives the top code 15 and that point has no code left above it. Its bandwidth after trim is still 6.17 MHz. Every other corner and N lands on codes 2 to 14. The start-up is inside the sequencer's 256 ns bias wait with at least 127 ns to spare, and every band step far inside its 32 ns settling wait, because the filter is bypassed while cal_en is high.
+The frequencies, overlap, pushing, start-up, band step and divider errors are schematic. In that run the blocks bench still printed the model's rows, which the model bench prints now (Model bench below). loop_bw_mhz and phase_margin_deg are the model's, each the value with the least margin to its limits over the four N (every N is in the bench log), and lock_time_us is the model's worst N from a cold start, calibration included. Pushing is the worst magnitude over all 48 points of the band plan, with vctrl held at its absolute value. It is worst at band 15 at every corner, at the middle tap at tt and ff_cold, the low tap at ss_hot and ff_hot and the high tap at ss_cold. The trim lands on codes 2 to 15. At ss_hot and N = 18 the gain count Δ is 28, where the trim law would take code 16, so the table's clamp gives the top code 15 and that point has no code left above it. Its bandwidth after trim is still 6.17 MHz. Every other corner and N lands on codes 2 to 14. The start-up is inside the sequencer's 256 ns bias wait with at least 127 ns to spare, and every band step far inside its 32 ns settling wait, because the filter is bypassed while cal_en is high.
 
 The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns. cal_en is held high, as the sequencer holds it from the bias wait to the end of the gain trim. One nanosecond later 0.1 fC is put into clkp, under 1 mV on the fourfold cell's output node, because a noiseless symmetric ring can rest at its balanced point. The start-up time is counted from pll_en's rise. The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5. Every column below is from the clean-clone CI run of commit 33453d1 (blocks bench, schematic).
 
@@ -75,13 +75,22 @@ The bias start-up run takes no operating point. It starts with every node at 0 V
 
 The start-up run takes the merged cells, with pll_en's source rising over 100 ps, and its CPU time is printed as startup_cpu_s.
 
+### Model bench
+
+The model bench prints the model's rows. It measures the force taps and leakage, the pump currents at every trim, the reset overlap, the filter, the force resistance and the divider delay at 4 GHz, and the oscillator only at the points that the calibration visits. Starting from band 0 and band 15 at all three taps and band 8 at the middle tap, it fills the rest of the tuning table on the chain's law, runs every N's cold start in the model, and measures in one batch every counted point and every tap of each chosen band that it does not have yet, until no N visits an unmeasured point. The model's guide (`model/README.md`) describes the fill. loop_bw_mhz and phase_margin_deg are the values with the least margin over the four N, and lock_time_us is the worst N from a cold start, calibration included. The figures below are `signoff sim signoff/txclk.toml model` at commit 9ceae86.
+
+| Corner | loop_bw_mhz | phase_margin_deg | lock_time_us | Band/trim at N = 12, 14, 16, 18 | Rounds | Oscillator points | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 6.5144 | 61.403 | 5.514 | 3/5 4/7 6/9 8/11 | 3 | 26 | 76.6 s |
+| ss_hot | 6.3978 | 59.573 | 5.514 | 3/6 5/9 8/12 10/15 | 3 | 26 | 79.2 s |
+
+Every band and trim is the blocks bench's at the same corner in the run of 33453d1 (the table above). Against that run's recorded parameters the lock voltages agree within 0.01 mV and the gains within 0.0005 GHz/V, because this bench measures at the force's taps as found and the blocks bench at the taps rounded to 0.1 mV, and loop_bw_mhz is 0.0001 MHz (tt) and 0.0003 MHz (ss_hot) lower and phase_margin_deg 0.001 deg higher at ss_hot. The bench gives the model an instant bias start-up and band step, which moves no lock time, as the model's guide explains.
+
 ### Control window after calibration
 
-After the model's calibration the blocks bench runs the oscillator again at each N's chosen band. It takes the supply to 0.665 V and 0.735 V at the corner's temperature, and the temperature 25 °C either side of the corner's at the corner's supply, wherever that stays inside -40 to 125 °C. A supply end that is the corner's own supply is the calibration's own condition, and its lock voltage is the model's. Each other lock voltage comes from two points. The first is at the calibration's lock voltage, and the second a quarter beyond the voltage that the first predicts along the band's tuning at the corner. The band's curvature from its three taps is taken as known, and the line through the two points with that curvature gives the lock voltage. The target must lie between the two points' frequencies, and a condition whose points do not bracket it takes more points, four at most, before the bench fails. window_margin_pct is the smaller distance from the lock voltage to either end of the control window (0.29 to 0.64 of the run's vdd), in percent of the window's width, at the worst N and condition. The log gives every N and condition.
+After the model's calibration the blocks bench runs the oscillator again at each N's chosen band. It takes the supply to 0.665 V and 0.735 V at the corner's temperature. A supply end that is the corner's own supply is the calibration's own condition, and its lock voltage is the model's. Each other lock voltage comes from two points. The first is at the calibration's lock voltage, and the second a quarter beyond the voltage that the first predicts along the band's tuning at the corner. The band's curvature from its three taps is taken as known, and the line through the two points with that curvature gives the lock voltage. The target must lie between the two points' frequencies, and a condition whose points do not bracket it takes more points, four at most, before the bench fails. window_margin_pct is the smaller distance from the lock voltage to either end of the control window (0.29 to 0.64 of the run's vdd), in percent of the window's width, at the worst N and condition. The log gives every N and condition.
 
-At tt the bench also calibrates at -40 °C. The model's calibration runs on a table whose entries that the logic counts are measured at -40 °C and whose other entries are the tt table scaled by the median ratio of the measured ones. It runs again until it counts no entry that was not measured, so its band is the one the logic picks on the ring at -40 °C. With those codes held, the bench measures the chosen bands' three taps at rising temperatures, each step aimed at the point where the N's target leaves the window as its earlier temperatures predict, until a step lands within 0.5 % of the window of that point. drift_hold_c is the smallest rise from -40 °C over the four N at which the target leaves the window, and 165 if every N holds to 125 °C. Lock itself is not run at the raised temperatures.
-
-The figures below are the blocks bench's in the clean-clone CI run of commit 33453d1. Neither figure has a row in the specification. Both are schematic oscillator points at the codes and lock voltages of the model's calibration at the same corner.
+The figures below are the blocks bench's in the clean-clone CI run of commit 33453d1, which still ran the temperature 25 °C either side of the corner's and, at tt, a drift part with the codes of a calibration at -40 °C (drift_hold_c). The bench runs neither now, because the tracking bench with the drift tracker is to cover temperature (row drift_hold). window_margin_pct has no row in the specification. It comes from schematic oscillator points at the codes and lock voltages of the model's calibration at the same corner.
 
 | Corner | window_margin_pct | Worst N and condition | Oscillator points | CPU time of the part |
 |---|---|---|---|---|
@@ -91,11 +100,9 @@ The figures below are the blocks bench's in the clean-clone CI run of commit 334
 | ff_cold | 16.39 % | N = 12, 0.665 V, -40 °C | 17 | 46.3 s |
 | ff_hot | 17.94 % | N = 12, 0.735 V, 100 °C | 17 | 40.0 s |
 
-Each count includes the one point that the oscillator checks on the cells as drawn. At tt the part has twice the conditions, and with the drift part it costs 182.1 s (window_cpu_s). The whole blocks bench took 452.7 s (ff_hot) to 641.4 s (tt) of CPU time (cpu_s). The margin after calibration, before any drift, is 30.3 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 28 to 52 mV (32 to 41 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 23 mV. The window itself moves with vdd, and at ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt, ss_hot and ff_hot the temperature step is the worst condition.
+Each count includes the one point that the oscillator checks on the cells as drawn. At tt the part has twice the conditions, and with the drift part it costs 182.1 s (window_cpu_s). The whole blocks bench took 452.7 s (ff_hot) to 641.4 s (tt) of CPU time (cpu_s). The margin after calibration, before any drift, is 30.3 to 50.0 % at every corner and N. A step of 25 °C moves the lock voltage by 28 to 52 mV (32 to 41 mV at tt), the ring running faster when it is warmer, and a supply end moves it by 2 to 23 mV. The window itself moves with vdd, and at ss_cold and ff_cold the other supply end lies about 10 % from the corner's own, so that end is the worst condition there. At tt, ss_hot and ff_hot the temperature step was the worst condition. With the supply ends alone the bench at tt gives window_margin_pct 25.35 % (N = 14, 0.665 V) from 17 points and 33.8 s of CPU time, and the whole bench takes 444.8 s (commit 9ceae86). Each supply end's margin is the one that the blocks bench at tt of commit 71f950f gave with the temperature conditions still in.
 
-At tt the calibration at -40 °C picks bands 3, 5, 7 and 9 for N = 12 to 18, against the 3, 4, 6 and 8 that it picks at 25 °C. With those codes held the target leaves the window at 40.5 °C at N = 18, 50.3 °C at N = 16, 66.9 °C at N = 14 and 91.4 °C at N = 12, so drift_hold_c is 80.5. The drift part took 48 oscillator points and 96.9 s of CPU time.
-
-The logic does not watch vctrl. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time (lock_time_us), and nothing happens while lock holds. Codes found at -40 °C therefore keep the target inside the verified window only up to about 40 °C, and beyond it the loop is not verified whether or not it holds lock. This is case SR2 of the design review, which stays open in `signoff/pending`.
+The logic does not watch vctrl. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time (lock_time_us), and nothing happens while lock holds. In the run of 33453d1 the codes found at -40 °C kept the target inside the verified window only up to 40.5 °C at tt (drift_hold_c 80.5, N = 18), and beyond it the loop is not verified whether or not it holds lock. This is case SR2 of the design review, which stays open in `signoff/pending`.
 
 ### Detector and pump bench
 
@@ -124,7 +131,7 @@ prog_div retimes div_rst to half with a TSPC flop, so its count starts a fixed r
 
 ### Loop bench
 
-The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. It steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, which the model's phase errors place, and at up to 100 ps between them. It fails when an edge falls less than 50 ps inside a stretch. At tt the bench repeats the settling run at a 5 ps cap over the first 110 cycles and fails when the two phase-error sequences differ by 1 ps or more in any cycle (settling_step_error_ps). The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies, which the runs at 94e778e and aaae160 did not merge yet). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
+The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, then runs the specification's two runs. The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner, and it starts from a 400 ps reference lead. It steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, which the model's phase errors place, and at up to 100 ps between them. It fails when an edge falls less than 50 ps inside a stretch. `make loop-step-check` repeats the settling run at a 5 ps cap over the first 110 cycles and fails when the two phase-error sequences differ by 1 ps or more in any cycle (settling_step_error_ps). The CI run leaves that run out for its CPU time. The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead. Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies, which the runs at 94e778e and aaae160 did not merge yet). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench checks that the merged pump gives the cell's currents at every trim code, within 4.2e-4 at tt.
 
 | Corner | Band, trim | Kvco at lock | Settling cycles | Settling steps | Locked | static_phase_error_ps | model_error_pct | Count errors, vc1 change | power_mw |
 |---|---|---|---|---|---|---|---|---|---|
@@ -180,7 +187,7 @@ duty_pct is the clock buffer's duty cycle into 20 fF over 20 mismatch seeds at v
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/docs/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The table is `make wireload` at commit 6b156f5 on the first bias chain, whose benches and cells are those of the clean-clone CI run of bbd2043, and it has not been run again on the rebuilt chain. Its figures are therefore those of the first chain, with jitter at 16 to 19 ps, and they show how doubled wire loads moved that design, not the one described above. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
+No analog block is drawn on ASAP7, so `make wireload` stands in for the layout step. It runs the blocks, model, pump and loop benches at every corner at wire_scale 1 and again with every wire load doubled, and `bench/docs/wireload_table.py` writes `doc/wireload.md`, whose table is copied below. The table is `make wireload` at commit 6b156f5 on the first bias chain, whose benches and cells are those of the clean-clone CI run of bbd2043, and it has not been run again on the rebuilt chain. Its figures are therefore those of the first chain, with jitter at 16 to 19 ps, and they show how doubled wire loads moved that design, not the one described above. The figures are schematic, model or estimate as each row's source says. Margin is the distance to the nearest limit, and the move is the figure at 2 less the figure at 1 in percent of that limit.
 
 Every row that holds at wire_scale 1 holds at wire_scale 2. divider_counts is 0 at every corner at both scales, and the first feedback edge after the release comes at most 0.42 ps late (divider_first_edge_ps at ss_hot, wire_scale 2). The oscillator's range rows move by 1 to 5 % of their limits, band_overlap and supply_pushing by 1 % or less. offset_mismatch moves most towards its limit, by 11.2 % at ss_hot (34.13 ps at wire_scale 2, 5.9 ps inside 40 ps), because the longer reset overlap of the doubled wire loads meets the seeds' mismatch there. The largest move in percent of a limit is jitter_stretch at tt (-0.9 ps against the 3 ps stretch aim), where the calibration at wire_scale 2 picks trim 5 instead of 4.
 
@@ -283,18 +290,18 @@ The rows logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_ro
 
 ### Bench layout
 
-Each bench runs every simulation whose figures it prints in its own run folder, and no result is kept between runs or handed from one bench to another. So the pump, blocks and loop benches each run the detector and pump parts that they need at a corner, and the filter resistor fault's copy reruns the whole blocks bench at every corner.
+Each bench runs every simulation whose figures it prints in its own run folder, and no result is kept between runs or handed from one bench to another. So the pump, blocks, model and loop benches each run the detector and pump parts that they need at a corner, and the filter resistor fault's copy reruns the model bench at every corner.
 
-signoff starts the blocks, pump, loop and logic benches as `build/venv/bin/python -m bench.txclk_bench BENCH` from the project's root. `bench` is a Python package with a subpackage for each folder below, and `model` is the package of the model's Python modules. Every import names its package (for example `from bench.common import measure` or `from model import run_model`), and each bench folder also holds the decks of its own modules. You run every Python script of the project with `python -m` from the root in the same way, for example `build/venv/bin/python -m model.make_cases`.
+signoff starts the blocks, model, pump, loop and logic benches as `build/venv/bin/python -m bench.txclk_bench BENCH` from the project's root. `bench` is a Python package with a subpackage for each folder below, and `model` is the package of the model's Python modules. Every import names its package (for example `from bench.common import measure` or `from model import run_model`), and each bench folder also holds the decks of its own modules. You run every Python script of the project with `python -m` from the root in the same way, for example `build/venv/bin/python -m model.make_cases`.
 
 | Folder | What it holds |
 |---|---|
 | `bench/common` | ngspice runs and the corner, netlist text, waveform measurements, stimulus lines, the band search, the merging of parallel devices |
-| `bench/blocks` | the blocks bench, which runs the parts below and the model |
+| `bench/blocks` | the blocks bench, which runs the parts below at the model's lock points |
 | `bench/oscillator` | oscillator points, the bias start-up run, the ring's loop gain at its balanced point, the control window after calibration, the ring's isum sweep, the hand-run bias chain deck |
 | `bench/divider` | the divider counts, delay and first edge after the release |
 | `bench/pump` | the pump bench: force taps, leakage, pump currents, dead-zone sweep, offsets, the filter fit |
-| `bench/model` | the detector parts that the model needs, the model's rows for every N, the reference spur |
+| `bench/model` | the model bench, the calibration on measured oscillator points that it and the loop bench share, the detector parts that the model needs, the model's rows for every N, the reference spur |
 | `bench/duty` | the clock buffer's duty cycle over the mismatch seeds |
 | `bench/noise` | the jitter estimate's ring, chain and loop parts, and `make isf-check` |
 | `bench/loop` | the loop bench: the settling and in-lock runs and the full loop |
@@ -395,24 +402,25 @@ make blocks CORNER=ff
 make loop CORNER=ss
 ```
 
-The targets `make blocks`, `make noise`, `make loop`, `make loop-full` and `make loop-bringup` run each bench at all the corners of CORNER in one signoff call, so every corner's folder stays until that bench runs again, the blocks bench's `model_parameters.json` among its files. signoff prints a bench's figures only when it ends, so the target first names each corner's live log, for example `build/signoff/txclk.sim.loop/spec/loop/ss_hot/command.log`, which you can follow with `tail -f`.
+The targets `make blocks`, `make noise`, `make loop`, `make loop-step-check`, `make loop-full` and `make loop-bringup` run each bench at all the corners of CORNER in one signoff call, so every corner's folder stays until that bench runs again, the blocks bench's `model_parameters.json` among its files. signoff prints a bench's figures only when it ends, so the target first names each corner's live log, for example `build/signoff/txclk.sim.loop/spec/loop/ss_hot/command.log`, which you can follow with `tail -f`.
 
 Every target creates a Python environment in `build/venv` from `requirements.txt` and builds the model on first use.
 
 | Target | What it runs |
 |---|---|
 | `make check` | the tests in `tests/`, the model build, `signoff run signoff/txclk.toml`, and the pending list |
-| `make blocks` | the blocks bench and then the pump bench at the corners of CORNER, which also write the model's parameters |
+| `make blocks` | the blocks, pump and model benches at the corners of CORNER, which also write the model's parameters |
 | `make loop` | the loop bench at each corner of CORNER: calibration in the model, the settling run and ten cycles on transistors |
+| `make loop-step-check` | the loop bench with the settling run repeated at a 5 ps cap over 110 cycles, which fails when the two differ by 1 ps or more (settling_step_error_ps, about 160 CPU-seconds more at tt) |
 | `make tuning` | the blocks bench at one corner, and its tuning-curve plot in `doc/` |
 | `make noise` | the blocks bench at each corner of CORNER, with its jitter budget by source, and at tt the phase-noise plot `doc/phase_noise_tt.png` |
-| `make wireload` | the blocks, pump and loop benches at every corner (or at CORNER) at wire_scale 1 and 2, and the table `doc/wireload.md` |
+| `make wireload` | the blocks, model, pump and loop benches at every corner (or at CORNER) at wire_scale 1 and 2, and the table `doc/wireload.md` |
 | `make isf-check` | the ring's ISF against a transient with a seeded noise current at CORNER, into `doc/isf_check.md` (about 15 CPU-minutes) |
 | `make loop-full` | the whole loop on transistors for 250 reference cycles (hours of CPU) |
 | `make loop-bringup` | the behavioural loop and each swap to transistors, as in `doc/bringup.md` |
 | `make model` | the Verilator build of the model around the RTL |
 | `make bringup` | the C bring-up code in `sw/` on the model at RATE (6G, 7G, 8G or 9G) and CORNER, described in `sw/README.md` |
-| `make record RUN=DIR` | copies the small result files of a sign-off run folder (`build/signoff/txclk` of a clean clone's CI run) into `doc/results/`: values, verdict and row status, each corner's jitter budget and model parameters, and the run's commit, command and date |
+| `make record RUN=DIR` | copies the small result files of a sign-off run folder (`build/signoff/txclk` of a clean clone's CI run) into `doc/results/`: values, verdict and row status, each corner's jitter budget, the blocks and model benches' model parameters, and the run's commit, command and date |
 | `make datasheet` | the lock transient plot `doc/lock_transient_tt.png` from the model with the recorded tt parameters, then `doc/datasheet.md` from `doc/results/` and the committed documents |
 | `make rtl-lint`, `make rtl-synth` | Verilator lint with -Wall and Yosys synthesis onto the ASAP7 cells |
 | `make flow` | the flow bench: the control logic through the stock OpenROAD flow, timed at the slow and fast corners (about 10 CPU-minutes) |

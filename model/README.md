@@ -19,7 +19,7 @@ The harness delays every logic output by 30 ps before it reaches the analog mode
 
 ## Parameters
 
-The model reads the blocks bench's `model_parameters.json`. `model/run_model.py` writes it out as one `name value` line for each number, and the model stops with the name of any parameter that it needs and does not find.
+The model reads a bench's `model_parameters.json`, the blocks bench's with the whole tuning table or the model bench's (below). `model/run_model.py` writes it out as one `name value` line for each number, and the model stops with the name of any parameter that it needs and does not find.
 
 | Field | Unit | Needed |
 |---|---|---|
@@ -67,6 +67,12 @@ With `start_hz`, `manual_step` scales the band's tuning so that the ring starts 
 | `record 1`, `probe` | log every ref, fb, up and dn edge from now, log vctrl and vc1 now |
 
 The window counts are read from `window_done` and `window_count` inside `txclk_ctrl`, because COUNT alone cannot tell two equal windows apart.
+
+## Model bench
+
+The model bench (`bench/model/model.py`, bench `model`) prints the model's rows loop_bw_mhz, phase_margin_deg and lock_time_us. It measures the force taps and leakage, the pump currents at every trim, the reset overlap, the filter and the force resistance on the transistors as the blocks bench does, and the divider delay at 4 GHz from one count. The oscillator is measured only where the calibration looks. `bench/model/calibration.py`, which the loop bench calls for N = 16 alone, starts from band 0 and band 15 at all three taps and band 8 at the middle tap. It fills the rest of the 16 × 3 table, runs the cold start of every N, and then measures in one batch every point that a search or gain window counted and every tap of each chosen band that is not measured yet. It repeats this until no N visits an unmeasured point, so band, trim and the gain at lock come from measured points only. The fill follows the chain's law, f = A (2 + band + K vctrl)^s with K = G / I_u, fitted to every measured point and corrected at each tap towards the bands measured there. It decides only how many rounds the calibration takes.
+
+The bench gives the model bias_startup_s and band_settle_s as 0. The sequencer waits longer than either, so neither moves the lock time. A band step's settling does shift the ring's phase at the start of the next count window, and a count that lies on the edge between two values can then come out one different. With the blocks bench's tt parameters of commit 71f950f, setting band_settle_s to 0 moved one search count at N = 18 by one without changing its band or trim. With the ff_hot corner set of the first chain (commit 94e778e) it took N = 14 from band 2 and trim 1 to band 1 and trim 2, at the same lock time. The bench writes its own `model_parameters.json`, whose `source.measured_points` lists the measured (band, tap) entries of `oscillator_hz`.
 
 ## Logic bench
 
