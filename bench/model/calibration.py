@@ -19,7 +19,7 @@ SEED_POINTS = ((0, 0), (0, 1), (0, 2), (8, 1), (15, 0), (15, 1), (15, 2))
 ROUNDS = 6
 
 # isum = I_u (2 + band) + G vctrl, so the fill takes f = A (2 + band + K vctrl)^s with K = G / I_u in 1/V.
-# K is searched on a log grid first, because the fit's residual can have more than one dip over decades of K.
+# K is searched on a log grid over five decades first, then refined between the grid points beside the best.
 BAND_OFFSET = 2.0
 GAIN_RATIO_GRID = np.concatenate([[0.0], np.logspace(-2, 3, 101)])
 
