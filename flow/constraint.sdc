@@ -30,7 +30,7 @@ set_output_delay -clock ref_clk -min 0 [get_ports reg_rdata*]
 
 # Give the analog controls half a reference period, because the detector and divider
 # resets are released by these outputs and must settle well before the next rising edge.
-set analog_outputs [get_ports {band* trim* n_sel* cal_en cal_sel* pll_en pfd_rst div_rst lock fail}]
+set analog_outputs [get_ports {band* trim* n_sel* cal_en cal_sel* pll_en pfd_rst div_rst drift_hold lock fail}]
 set_output_delay -clock ref_clk -max [expr 0.5 * $ref_period] $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs
 

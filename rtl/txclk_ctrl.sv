@@ -17,6 +17,7 @@ module txclk_ctrl (
     output logic       pll_en,
     output logic       pfd_rst,
     output logic       div_rst,
+    output logic       drift_hold,
     output logic       lock,
     output logic       fail
 );
@@ -111,6 +112,7 @@ module txclk_ctrl (
         .window_count  (window_count),
         .loss_event    (loss_event),
         .ref_lost_event(ref_lost_event),
+        .locked        (lock_held),
         .window_run    (window_run),
         .window_length (window_length),
         .tracking      (tracking),
@@ -122,6 +124,7 @@ module txclk_ctrl (
         .pll_en        (pll_en),
         .pfd_rst       (pfd_rst),
         .div_rst       (div_rst),
+        .drift_hold    (drift_hold),
         .busy          (busy),
         .cal_done      (cal_done),
         .fail          (fail),
@@ -171,6 +174,7 @@ module txclk_ctrl (
         .fail          (fail),
         .busy          (busy),
         .cal_done      (cal_done),
+        .drift_on      (!drift_hold),
         .loss_event    (loss_event),
         .ref_lost_event(ref_lost_event),
         .result_load   (result_load),

@@ -15,6 +15,7 @@ module txclk_registers (
     input  logic       fail,
     input  logic       busy,
     input  logic       cal_done,
+    input  logic       drift_on,
     input  logic       loss_event,
     input  logic       ref_lost_event,
     input  logic       result_load,
@@ -126,7 +127,7 @@ module txclk_registers (
         case (reg_addr)
             ADDR_ID:     read_value = ID_VALUE;
             ADDR_CTRL:   read_value = {3'b000, auto_recal, manual, n_sel_request, start};
-            ADDR_STATUS: read_value = {2'b00, cal_done, busy, fail, ref_lost, loss_of_lock, lock};
+            ADDR_STATUS: read_value = {1'b0, drift_on, cal_done, busy, fail, ref_lost, loss_of_lock, lock};
             ADDR_BAND:   read_value = {4'h0, band_setting};
             ADDR_TRIM:   read_value = {4'h0, trim_setting};
             ADDR_COUNT:  read_value = last_count;

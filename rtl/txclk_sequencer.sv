@@ -15,6 +15,7 @@ module txclk_sequencer #(
     input  logic [COUNT_WIDTH-1:0] window_count,
     input  logic                   loss_event,
     input  logic                   ref_lost_event,
+    input  logic                   locked,
     output logic                   window_run,
     output logic [8:0]             window_length,
     output logic                   tracking,
@@ -26,6 +27,7 @@ module txclk_sequencer #(
     output logic                   pll_en,
     output logic                   pfd_rst,
     output logic                   div_rst,
+    output logic                   drift_hold,
     output logic                   busy,
     output logic                   cal_done,
     output logic                   fail,
@@ -376,6 +378,17 @@ module txclk_sequencer #(
             {pll_en, div_rst, pfd_rst, cal_en, cal_sel} <= controls(IDLE);
         end else begin
             {pll_en, div_rst, pfd_rst, cal_en, cal_sel} <= controls(state);
+        end
+    end
+
+    // Hold the drift tracker outside tracking and release it on the edge after the first lock.
+    // It stays released through a loss of lock or a lost reference, because resetting the
+    // tracker then would step the frequency just when the loop is disturbed.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            drift_hold <= 1'b1;
+        end else begin
+            drift_hold <= state != TRACK || (drift_hold && !locked);
         end
     end
 

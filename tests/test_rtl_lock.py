@@ -9,7 +9,8 @@ def image(tmp_path_factory):
 
 
 @pytest.mark.parametrize("scenario", ["lock", "clear", "auto_recal", "watchdog_quiet", "slow_ring",
-                                      "calibration_restart", "n_sel", "registers"])
+                                      "calibration_restart", "n_sel", "registers",
+                                      "drift_hold"])
 def test_lock_scenario(image, scenario):
     log = run_checked(image, [f"+scenario={scenario}"])
     assert any(line.startswith("pass: ") for line in log.splitlines())

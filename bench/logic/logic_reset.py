@@ -16,7 +16,7 @@ END_MARKER = "end of test"
 # outputs of txclk_ctrl and their widths
 OUTPUTS = {
     "reg_rdata": 8, "band": 4, "trim": 4, "n_sel": 2, "cal_en": 1, "cal_sel": 2,
-    "pll_en": 1, "pfd_rst": 1, "div_rst": 1, "lock": 1, "fail": 1,
+    "pll_en": 1, "pfd_rst": 1, "div_rst": 1, "drift_hold": 1, "lock": 1, "fail": 1,
 }
 CASES = ("fb_running", "fb_stopped")
 SAMPLES = 2

@@ -27,6 +27,7 @@ module txclk_calibration_tb;
     logic       pll_en;
     logic       pfd_rst;
     logic       div_rst;
+    logic       drift_hold;
     logic       lock;
     logic       fail;
 
@@ -41,24 +42,25 @@ module txclk_calibration_tb;
     `include "txclk_bus.svh"
 
     txclk_ctrl dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .fb_clk   (fb_clk),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_we   (reg_we),
-        .reg_re   (reg_re),
-        .reg_rdata(reg_rdata),
-        .band     (band),
-        .trim     (trim),
-        .n_sel    (n_sel),
-        .cal_en   (cal_en),
-        .cal_sel  (cal_sel),
-        .pll_en   (pll_en),
-        .pfd_rst  (pfd_rst),
-        .div_rst  (div_rst),
-        .lock     (lock),
-        .fail     (fail)
+        .ref_clk   (ref_clk),
+        .rst_n     (rst_n),
+        .fb_clk    (fb_clk),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_re    (reg_re),
+        .reg_rdata (reg_rdata),
+        .band      (band),
+        .trim      (trim),
+        .n_sel     (n_sel),
+        .cal_en    (cal_en),
+        .cal_sel   (cal_sel),
+        .pll_en    (pll_en),
+        .pfd_rst   (pfd_rst),
+        .div_rst   (div_rst),
+        .drift_hold(drift_hold),
+        .lock      (lock),
+        .fail      (fail)
     );
 
     // reference at 250 MHz

@@ -30,6 +30,7 @@ module txclk_lock_tb;
     logic       pll_en;
     logic       pfd_rst;
     logic       div_rst;
+    logic       drift_hold;
     logic       lock;
     logic       fail;
 
@@ -44,24 +45,25 @@ module txclk_lock_tb;
     `include "txclk_bus.svh"
 
     txclk_ctrl dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .fb_clk   (fb_clk),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_we   (reg_we),
-        .reg_re   (reg_re),
-        .reg_rdata(reg_rdata),
-        .band     (band),
-        .trim     (trim),
-        .n_sel    (n_sel),
-        .cal_en   (cal_en),
-        .cal_sel  (cal_sel),
-        .pll_en   (pll_en),
-        .pfd_rst  (pfd_rst),
-        .div_rst  (div_rst),
-        .lock     (lock),
-        .fail     (fail)
+        .ref_clk   (ref_clk),
+        .rst_n     (rst_n),
+        .fb_clk    (fb_clk),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_re    (reg_re),
+        .reg_rdata (reg_rdata),
+        .band      (band),
+        .trim      (trim),
+        .n_sel     (n_sel),
+        .cal_en    (cal_en),
+        .cal_sel   (cal_sel),
+        .pll_en    (pll_en),
+        .pfd_rst   (pfd_rst),
+        .div_rst   (div_rst),
+        .drift_hold(drift_hold),
+        .lock      (lock),
+        .fail      (fail)
     );
 
     // reference at 250 MHz, stopped where ref_running is cleared
@@ -400,6 +402,130 @@ module txclk_lock_tb;
         check(n_sel == 2'd3, "n_sel takes the new value at start");
     endtask
 
+    // drift_hold against cal_en, pll_en and fail at every falling edge, and the times of its edges
+    bit      watch_drift = 1'b0;
+    int      drift_conflicts = 0;
+    int      drift_rises = 0;
+    int      drift_falls = 0;
+    realtime lock_rise_time;
+    realtime cal_en_rise_time;
+    realtime drift_rise_time;
+    realtime drift_fall_time;
+    always @(negedge ref_clk) begin
+        if (watch_drift && !drift_hold && (cal_en || !pll_en || fail)) begin
+            drift_conflicts++;
+        end
+    end
+    always @(posedge lock) lock_rise_time = $realtime;
+    always @(posedge cal_en) cal_en_rise_time = $realtime;
+    always @(posedge drift_hold) begin
+        drift_rise_time = $realtime;
+        drift_rises++;
+    end
+    always @(negedge drift_hold) begin
+        drift_fall_time = $realtime;
+        drift_falls++;
+    end
+
+    // Wait for the edge after lock's rise, where drift_hold must fall.
+    task automatic expect_release(input string after);
+        @(posedge ref_clk);
+        #1;
+        check(!drift_hold && drift_fall_time - lock_rise_time == REFERENCE_PERIOD_PS,
+              {"drift_hold falls one reference cycle after lock rises, ", after});
+        read_register(ADDR_STATUS, value);
+        check(value[6] && value[0], {"STATUS shows drift_on with lock, ", after});
+    endtask
+
+    task automatic expect_hold(input string cause);
+        @(posedge cal_en);
+        #1;
+        check(drift_hold && drift_rise_time == cal_en_rise_time, {"drift_hold rises with cal_en at ", cause});
+        read_register(ADDR_STATUS, value);
+        check(!value[6] && value[4], {"STATUS shows drift_on clear while busy after ", cause});
+    endtask
+
+    // drift_hold through calibration, lock, loss of lock, new starts, reset and a failed calibration
+    task automatic scenario_drift_hold();
+        watch_drift = 1'b1;
+        check(drift_hold, "drift_hold is high out of reset");
+        read_register(ADDR_STATUS, value);
+        check(!value[6], "STATUS shows drift_on clear out of reset");
+
+        write_register(ADDR_BAND, 8'h07);
+        write_register(ADDR_TRIM, 8'h06);
+        write_register(ADDR_CTRL, MANUAL | 8'h04 | START);
+        drift_rises = 0;
+        drift_falls = 0;
+        @(negedge cal_en);
+        #1;
+        check(drift_hold && !pfd_rst, "drift_hold stays high as cal_en falls and the detector is released");
+        wait_acquisition();
+        wait_windows(5);
+        check(drift_hold && !lock, "drift_hold stays high through acquisition");
+        read_register(ADDR_STATUS, value);
+        check(!value[6], "STATUS shows drift_on clear during acquisition");
+        wait_windows(1);
+        check(lock && drift_hold, "drift_hold is still high in the cycle of lock's rise");
+        expect_release("first lock");
+
+        // loss of lock and a lost reference without auto_recal
+        skip_pulses = 1;
+        wait_windows(1);
+        check(!lock && !drift_hold, "drift_hold stays low through a window of 63");
+        wait_windows(6);
+        check(lock && !drift_hold, "drift_hold stays low as lock returns");
+        stop_reference(1.0e6, 2'd0);
+        check(!lock && !drift_hold, "drift_hold stays low through a lost reference");
+        read_register(ADDR_STATUS, value);
+        check(value[6] && value[2] && value[1], "STATUS shows drift_on with ref_lost and loss_of_lock");
+        wait_windows(7);
+        check(lock && !drift_hold, "lock again with drift_hold low");
+        check(drift_rises == 0 && drift_falls == 1, "drift_hold fell once and did not rise in tracking");
+
+        // a new start and auto_recal's restart
+        write_register(ADDR_CTRL, MANUAL | 8'h04 | START);
+        expect_hold("a new start");
+        wait_tracking();
+        wait_acquisition();
+        wait_windows(5);
+        check(drift_hold && !lock, "drift_hold stays high until the next lock");
+        wait_windows(1);
+        expect_release("after a new start");
+        write_register(ADDR_CTRL, MANUAL | AUTO_RECAL | 8'h04);
+        skip_pulses = 1;
+        expect_hold("auto_recal's restart");
+        wait_tracking();
+        wait_acquisition();
+        wait_windows(6);
+        expect_release("after auto_recal's restart");
+
+        // reset while released
+        @(negedge ref_clk);
+        rst_n = 1'b0;
+        #1;
+        check(drift_hold, "drift_hold rises as soon as rst_n is asserted");
+        repeat (4) @(posedge ref_clk);
+        rst_n = 1'b1;
+        repeat (4) @(posedge ref_clk);
+
+        // a ring too slow for band 15 fails the calibration
+        fb_period_ps = REFERENCE_PERIOD_PS / 0.9;
+        drift_falls = 0;
+        write_register(ADDR_CTRL, 8'h04 | START);
+        fork
+            wait (fail === 1'b1);
+            repeat (3000) @(posedge ref_clk);
+        join_any
+        disable fork;
+        repeat (4) @(posedge ref_clk);
+        read_register(ADDR_STATUS, value);
+        check(fail && value[3] && !value[6], "STATUS shows fail with drift_on clear");
+        check(drift_hold && drift_falls == 0, "drift_hold stays high from the start through the failed calibration");
+        check(drift_conflicts == 0, "drift_hold is high whenever cal_en or fail is high or pll_en is low");
+        $display("drift_hold: %0d cycles low while cal_en or fail was high or pll_en low", drift_conflicts);
+    endtask
+
     // register block
     task automatic scenario_registers();
         read_register(ADDR_ID, value);
@@ -449,6 +575,7 @@ module txclk_lock_tb;
         else if (scenario == "slow_ring") scenario_slow_ring();
         else if (scenario == "calibration_restart") scenario_calibration_restart();
         else if (scenario == "registers") scenario_registers();
+        else if (scenario == "drift_hold") scenario_drift_hold();
         else begin
             $display("FAIL: unknown scenario %s", scenario);
             errors++;

@@ -21,6 +21,7 @@ module txclk_reset_tb;
     logic       pll_en;
     logic       pfd_rst;
     logic       div_rst;
+    logic       drift_hold;
     logic       lock;
     logic       fail;
 
@@ -28,24 +29,25 @@ module txclk_reset_tb;
     bit    fb_running;
 
     txclk_ctrl dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .fb_clk   (fb_clk),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_we   (reg_we),
-        .reg_re   (reg_re),
-        .reg_rdata(reg_rdata),
-        .band     (band),
-        .trim     (trim),
-        .n_sel    (n_sel),
-        .cal_en   (cal_en),
-        .cal_sel  (cal_sel),
-        .pll_en   (pll_en),
-        .pfd_rst  (pfd_rst),
-        .div_rst  (div_rst),
-        .lock     (lock),
-        .fail     (fail)
+        .ref_clk   (ref_clk),
+        .rst_n     (rst_n),
+        .fb_clk    (fb_clk),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_re    (reg_re),
+        .reg_rdata (reg_rdata),
+        .band      (band),
+        .trim      (trim),
+        .n_sel     (n_sel),
+        .cal_en    (cal_en),
+        .cal_sel   (cal_sel),
+        .pll_en    (pll_en),
+        .pfd_rst   (pfd_rst),
+        .div_rst   (div_rst),
+        .drift_hold(drift_hold),
+        .lock      (lock),
+        .fail      (fail)
     );
 
     // reference at 250 MHz
@@ -64,6 +66,7 @@ module txclk_reset_tb;
         $display("output %s %0d pll_en %b", case_name, sample, pll_en);
         $display("output %s %0d pfd_rst %b", case_name, sample, pfd_rst);
         $display("output %s %0d div_rst %b", case_name, sample, div_rst);
+        $display("output %s %0d drift_hold %b", case_name, sample, drift_hold);
         $display("output %s %0d lock %b", case_name, sample, lock);
         $display("output %s %0d fail %b", case_name, sample, fail);
     endtask

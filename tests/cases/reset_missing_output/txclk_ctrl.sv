@@ -18,18 +18,20 @@ module txclk_ctrl (
     output logic       pll_en,
     output logic       pfd_rst,
     output logic       div_rst,
+    output logic       drift_hold,
     output logic       lock
 );
 
-    assign reg_rdata = 8'h00;
-    assign band      = 4'h0;
-    assign trim      = 4'h0;
-    assign n_sel     = 2'b00;
-    assign cal_en    = 1'b0;
-    assign cal_sel   = 2'b01;
-    assign pll_en    = 1'b0;
-    assign pfd_rst   = 1'b1;
-    assign div_rst   = 1'b1;
-    assign lock      = 1'b0;
+    assign reg_rdata  = 8'h00;
+    assign band       = 4'h0;
+    assign trim       = 4'h0;
+    assign n_sel      = 2'b00;
+    assign cal_en     = 1'b0;
+    assign cal_sel    = 2'b01;
+    assign pll_en     = 1'b0;
+    assign pfd_rst    = 1'b1;
+    assign div_rst    = 1'b1;
+    assign drift_hold = 1'b1;
+    assign lock       = 1'b0;
 
 endmodule
