@@ -30,7 +30,7 @@ VERILATOR_FLAGS = ["--binary", "--timing", "--assert", "-Wall", "--timescale", "
                    "-Wno-ZERODLY", "-Wno-SYNCASYNCNET", "--top-module", "txclk_model_top", "-o", BINARY]
 
 ADDRESS = {"ID": 0x0, "CTRL": 0x1, "STATUS": 0x2, "BAND": 0x3, "TRIM": 0x4, "COUNT": 0x5, "DELTA": 0x6}
-STATUS_BITS = {"lock": 0, "loss_of_lock": 1, "ref_lost": 2, "fail": 3, "busy": 4, "cal_done": 5}
+STATUS_BITS = {"lock": 0, "loss_of_lock": 1, "ref_lost": 2, "fail": 3, "busy": 4, "cal_done": 5, "drift_on": 6}
 DIVIDES = (12, 14, 16, 18)
 
 SCALARS = ("vdd", "temp", "reference_hz", "pump_leakage_a", "pfd_overlap_s", "divider_delay_s",
@@ -280,22 +280,36 @@ class ModelLog:
                 raise ModelError(f"unparsed model log line: {line}")
         self.edges = {kind: np.array(times) for kind, times in self.edges.items()}
 
+    def levels(self, signal):
+        """(time, level) of every state line, which must all log the control."""
+        missing = next((time for time, state in self.states if signal not in state), None)
+        if missing is not None:
+            raise ModelError(f"the state line at {missing:g} s has no {signal}")
+        return [(time, state[signal]) for time, state in self.states]
+
     def rises(self, signal):
         """Times at which a logged control rose from 0."""
         times, last = [], None
-        for time, state in self.states:
-            if last is not None and state[signal] and not last:
+        for time, level in self.levels(signal):
+            if last is not None and level and not last:
                 times.append(time)
-            last = state[signal]
+            last = level
         return times
 
     def falls(self, signal):
         times, last = [], None
-        for time, state in self.states:
-            if last is not None and not state[signal] and last:
+        for time, level in self.levels(signal):
+            if last is not None and not level and last:
                 times.append(time)
-            last = state[signal]
+            last = level
         return times
+
+    def level_at(self, signal, time):
+        """The control's level in force at time, from the last state line at or before it."""
+        earlier = [level for when, level in self.levels(signal) if when <= time]
+        if not earlier:
+            raise ModelError(f"the model logged no state of {signal} by {time:g} s")
+        return earlier[-1]
 
     def final(self, signal):
         if not self.states:
@@ -416,6 +430,9 @@ def cold_start_result(log):
         "status": {flag: bool(status >> bit & 1) for flag, bit in STATUS_BITS.items()},
         "lock_rise_s": lock_rises[0] - origin if lock_rises else None,
         "detector_release_s": releases[-1] - origin if releases else None,
+        "drift_hold_at_reset_release": bool(log.level_at("drift_hold", origin)),
+        "drift_hold_rises_s": [time - origin for time in log.rises("drift_hold") if time > origin],
+        "drift_hold_falls_s": [time - origin for time in log.falls("drift_hold") if time > origin],
         "reference_times": [], "phase_errors": [], "cpu_s": log.cpu,
     }
     if releases:
@@ -542,14 +559,14 @@ def track(parameters, divide, directory, binary, ramp_s=1e-3, watch_cycles=250, 
     if len(log.watches) != watches:
         raise ModelError(f"{name}: {len(log.watches)} watch lines, {watches} expected")
     origin = log.reset_release
-    releases = [time for time in log.falls("cal_en") if time > origin]
+    releases = result["drift_hold_falls_s"]
     if not releases:
-        raise ModelError(f"{name}: cal_en never fell")
+        raise ModelError(f"{name}: drift_hold never fell")
     ramp_start = next(time for command, time in log.commands if command == "ramp")
     watch = {key: np.array([line[field] for line in log.watches]) for key, field in WATCH_KEYS.items()}
     watch["time_s"] = np.array([line["time"] for line in log.watches]) - origin
     watch["lock_low"] = watch["lock_low"].astype(bool)
-    return {**result, "release_s": releases[-1] - origin, "ramp_start_s": ramp_start - origin,
+    return {**result, "release_s": releases[-1], "ramp_start_s": ramp_start - origin,
             "shift_v": dict(zip(parameters["far"]["bands"], shifts)), "watch": watch}
 
 

@@ -32,6 +32,7 @@ module txclk_bringup_top
     logic        pll_en;
     logic        pfd_rst;
     logic        div_rst;
+    logic        drift_hold;
     logic        fb_clk;
     logic        up;
     logic        dn;
@@ -85,6 +86,7 @@ module txclk_bringup_top
         .pll_en         (pll_en),
         .pfd_rst        (pfd_rst),
         .div_rst        (div_rst),
+        .drift_hold     (drift_hold),
         .ref_clk        (ref_clk),
         .fb_clk         (fb_clk),
         .up             (up),

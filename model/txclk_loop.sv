@@ -45,6 +45,7 @@ module txclk_loop
     output logic       pll_en,
     output logic       pfd_rst,
     output logic       div_rst,
+    output logic       drift_hold,
 
     // analog nets
     output logic        ref_clk,
@@ -76,6 +77,7 @@ module txclk_loop
     logic       pll_en_logic;
     logic       pfd_rst_logic;
     logic       div_rst_logic;
+    logic       drift_hold_logic;
 
     // the same after the output delay
     logic [3:0] band_late;
@@ -86,6 +88,7 @@ module txclk_loop
     logic       pll_en_late;
     logic       pfd_rst_late;
     logic       div_rst_late;
+    logic       drift_hold_late;
 
     // analog nets inside the loop
     real pump_current;
@@ -97,29 +100,31 @@ module txclk_loop
     int  tracker_step;
 
     txclk_ctrl dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .fb_clk   (fb_clk),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_we   (reg_we),
-        .reg_re   (reg_re),
-        .reg_rdata(reg_rdata),
-        .band     (band_logic),
-        .trim     (trim_logic),
-        .n_sel    (n_sel_logic),
-        .cal_en   (cal_en_logic),
-        .cal_sel  (cal_sel_logic),
-        .pll_en   (pll_en_logic),
-        .pfd_rst  (pfd_rst_logic),
-        .div_rst  (div_rst_logic),
-        .lock     (lock),
-        .fail     (fail)
+        .ref_clk   (ref_clk),
+        .rst_n     (rst_n),
+        .fb_clk    (fb_clk),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_re    (reg_re),
+        .reg_rdata (reg_rdata),
+        .band      (band_logic),
+        .trim      (trim_logic),
+        .n_sel     (n_sel_logic),
+        .cal_en    (cal_en_logic),
+        .cal_sel   (cal_sel_logic),
+        .pll_en    (pll_en_logic),
+        .pfd_rst   (pfd_rst_logic),
+        .div_rst   (div_rst_logic),
+        .drift_hold(drift_hold_logic),
+        .lock      (lock),
+        .fail      (fail)
     );
 
     initial begin
         {band_late, trim_late, n_sel_late, cal_sel_late} = '0;
         {cal_en_late, pll_en_late, pfd_rst_late, div_rst_late} = 4'b0011;
+        drift_hold_late = 1'b1;
     end
 
     always @(band_logic) band_late <= #(LOGIC_DELAY_PS) band_logic;
@@ -130,6 +135,7 @@ module txclk_loop
     always @(pll_en_logic) pll_en_late <= #(LOGIC_DELAY_PS) pll_en_logic;
     always @(pfd_rst_logic) pfd_rst_late <= #(LOGIC_DELAY_PS) pfd_rst_logic;
     always @(div_rst_logic) div_rst_late <= #(LOGIC_DELAY_PS) div_rst_logic;
+    always @(drift_hold_logic) drift_hold_late <= #(LOGIC_DELAY_PS) drift_hold_logic;
 
     assign band    = manual ? band_manual : band_late;
     assign trim    = manual ? trim_manual : trim_late;
@@ -139,6 +145,10 @@ module txclk_loop
     assign pll_en  = manual ? pll_en_manual : pll_en_late;
     assign pfd_rst = manual ? pfd_rst_manual : pfd_rst_late;
     assign div_rst = manual ? div_rst_manual : div_rst_late;
+
+    // A manual run holds the tracker with its own force, because the logic stays idle and
+    // would hold it throughout.
+    assign drift_hold = manual ? cal_en_manual : drift_hold_late;
 
     reference_source reference (
         .first_edge_s (first_edge_s),
@@ -185,7 +195,7 @@ module txclk_loop
 
     drift_tracker_model drift_tracker (
         .ref_clk        (ref_clk),
-        .hold           (cal_en),
+        .hold           (drift_hold),
         .vctrl_path     (vctrl_path),
         .supply_v       (supply_v),
         .ramp_start_s   (ramp_start_s),

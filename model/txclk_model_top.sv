@@ -37,6 +37,7 @@ module txclk_model_top;
     logic       pll_en;
     logic       pfd_rst;
     logic       div_rst;
+    logic       drift_hold;
 
     // analog nets
     logic        ref_clk;
@@ -76,10 +77,10 @@ module txclk_model_top;
         return $sformatf("%.3f", $realtime);
     endfunction
 
-    always @(lock or fail or band or trim or n_sel or pll_en or div_rst or pfd_rst or cal_en or cal_sel) begin
+    always @(lock or fail or band or trim or n_sel or pll_en or div_rst or pfd_rst or cal_en or cal_sel or drift_hold) begin
         if (log_file != 0) begin
-            $fdisplay(log_file, "state %s lock %0d fail %0d band %0d trim %0d n_sel %0d pll_en %0d div_rst %0d pfd_rst %0d cal_en %0d cal_sel %0d",
-                      stamp(), lock, fail, band, trim, n_sel, pll_en, div_rst, pfd_rst, cal_en, cal_sel);
+            $fdisplay(log_file, "state %s lock %0d fail %0d band %0d trim %0d n_sel %0d pll_en %0d div_rst %0d pfd_rst %0d cal_en %0d cal_sel %0d drift_hold %0d",
+                      stamp(), lock, fail, band, trim, n_sel, pll_en, div_rst, pfd_rst, cal_en, cal_sel, drift_hold);
         end
     end
 

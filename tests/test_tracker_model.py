@@ -202,12 +202,15 @@ def test_pure_shift_ramp_moves_the_lock_voltage_linearly(binary, tmp_path):
     assert watch["vctrl_v"][-1] == pytest.approx(lock_voltage + SHIFT, abs=20e-6)
 
 
-def test_track_releases_the_tracker_at_the_end_of_calibration(binary, tmp_path):
+def test_track_releases_the_tracker_after_lock(binary, tmp_path):
     result = run_model.track(with_tracker(), 16, tmp_path, binary, ramp_s=20e-6, watch_cycles=WATCH)
     watch = result["watch"]
-    print(f"release {result['release_s'] * 1e6:.3f} us, lock {result['lock_rise_s'] * 1e6:.3f} us, "
+    print(f"lock {result['lock_rise_s'] * 1e6:.3f} us, release {result['release_s'] * 1e6:.3f} us, "
           f"first vdrift {watch['vdrift_v'][0]:.6f} V, last weight {watch['weight'][-1]}")
-    assert 0 < result["release_s"] < result["lock_rise_s"] == result["ramp_start_s"]
+
+    # drift_hold falls on the edge after lock's rise, and reaches the tracker 30 ps after that edge
+    assert result["lock_rise_s"] == result["ramp_start_s"]
+    assert result["release_s"] - result["lock_rise_s"] == pytest.approx(PERIOD + 30e-12, abs=1e-15)
     assert watch["vdrift_v"][0] != ZERO and watch["weight"][-1] == 1.0
     assert watch["time_s"][0] == pytest.approx(result["lock_rise_s"] + WATCH * PERIOD, abs=1e-12)
     assert np.all(watch["vctrl_low_v"] <= watch["vctrl_v"]) and np.all(watch["vctrl_v"] <= watch["vctrl_high_v"])
@@ -235,14 +238,30 @@ def test_track_without_lock_fails(binary, tmp_path):
 
 
 def test_track_with_too_few_watch_lines_fails(monkeypatch, tmp_path):
-    text = "\n".join(["reset_release 100.000", "state 200.000 lock 0 fail 0 band 6 pfd_rst 1 cal_en 1",
-                      "state 300.000 lock 0 fail 0 band 6 pfd_rst 0 cal_en 0",
-                      "state 5000.000 lock 1 fail 0 band 6 pfd_rst 0 cal_en 0",
+    text = "\n".join(["state 0.000 lock 0 fail 0 band 0 pfd_rst 1 cal_en 0 drift_hold 1", "reset_release 100.000",
+                      "state 200.000 lock 0 fail 0 band 6 pfd_rst 1 cal_en 1 drift_hold 1",
+                      "state 300.000 lock 0 fail 0 band 6 pfd_rst 0 cal_en 0 drift_hold 1",
+                      "state 5000.000 lock 1 fail 0 band 6 pfd_rst 0 cal_en 0 drift_hold 1",
+                      "state 5004.030 lock 1 fail 0 band 6 pfd_rst 0 cal_en 0 drift_hold 0",
                       "command 5000.000 ramp", *(f"read 6000.000 address {address} data 1" for address in (2, 3, 4, 6)),
                       "complete 9000.000"])
     monkeypatch.setattr(run_model, "run", lambda *arguments, **options: run_model.ModelLog(text, 0.0))
     monkeypatch.setattr(run_model.ModelLog, "phase_errors", lambda self, since: (np.zeros(2), np.zeros(2)))
     with pytest.raises(ModelError, match="0 watch lines"):
+        run_model.track(with_tracker(), 16, tmp_path, "unused", ramp_s=10e-6)
+
+
+def test_track_whose_drift_hold_never_falls_fails(monkeypatch, tmp_path):
+    watch = ("watch {time:.3f} weight 0 vctrl 0.33 vdrift 0.35 correction 0 phase_error 1e-12 vctrl_low 0.32 "
+             "vctrl_high 0.34 lock_low 0")
+    text = "\n".join(["state 0.000 lock 0 fail 0 band 0 pfd_rst 1 cal_en 0 drift_hold 1", "reset_release 100.000",
+                      "state 300.000 lock 0 fail 0 band 6 pfd_rst 0 cal_en 0 drift_hold 1",
+                      "state 5000.000 lock 1 fail 0 band 6 pfd_rst 0 cal_en 0 drift_hold 1",
+                      "command 5000.000 ramp", *(watch.format(time=6000.0 + 1e6 * k) for k in range(11)),
+                      *(f"read 2e7 address {address} data 1" for address in (2, 3, 4, 6)), "complete 3e7"])
+    monkeypatch.setattr(run_model, "run", lambda *arguments, **options: run_model.ModelLog(text, 0.0))
+    monkeypatch.setattr(run_model.ModelLog, "phase_errors", lambda self, since: (np.zeros(2), np.zeros(2)))
+    with pytest.raises(ModelError, match="drift_hold never fell"):
         run_model.track(with_tracker(), 16, tmp_path, "unused", ramp_s=10e-6)
 
 
