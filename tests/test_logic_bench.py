@@ -52,6 +52,59 @@ def test_checks_count_failures_and_print_each(capsys):
     assert "check second: fail (empty counts as a failure)" in capsys.readouterr().out
 
 
+PERIOD = 4e-9
+
+
+@pytest.mark.parametrize("held, locks, rises, falls, passed", [
+    (True, [5e-6], [], [5e-6 + PERIOD + 30e-12], True),
+    (True, [5e-6], [], [5e-6 + 2 * PERIOD], True),
+    (True, [5e-6], [], [5e-6 + 3 * PERIOD], False),
+    (True, [5e-6], [], [4e-6], False),
+    (True, [5e-6], [], [5e-6], False),
+    (False, [5e-6], [], [5e-6 + PERIOD], False),
+    (True, [5e-6], [6e-6], [5e-6 + PERIOD], False),
+    (True, [5e-6], [], [5e-6 + PERIOD, 6e-6], False),
+    (True, [5e-6], [], [], False),
+    (True, [], [], [5e-6], False),
+])
+def test_release_after_lock_needs_a_hold_until_lock_and_one_fall_within_two_cycles(held, locks, rises, falls,
+                                                                                    passed):
+    verdict, detail = logic.release_after_lock(held, locks, rises, falls)
+    print(f"held {held}, locks {locks}, rises {rises}, falls {falls}: {verdict} ({detail})")
+    assert verdict == passed
+
+
+def status_log(pairs):
+    """A log whose drift_hold changes 30 ps after rising edges and whose STATUS reads return the given drift_on."""
+    lines, time = ["state 0.000 lock 0 drift_hold 1"], 1000.0
+    for held, drift_on in pairs:
+        time += 8000.0
+        lines.append(f"state {time + 30:.3f} lock 0 drift_hold {held}")
+        lines.append(f"read {time + 8000 + 2000:.3f} address 2 data {drift_on << 6 | 0x20}")
+        time += 8000.0
+    return run_model.ModelLog("\n".join([*lines, f"complete {time + 9000:.3f}"]), 0.0)
+
+
+def test_status_follows_hold_reads_each_read_at_its_sampling_edge():
+    assert logic.status_follows_hold(status_log([(1, 0), (0, 1), (1, 0)]))[0]
+    assert not logic.status_follows_hold(status_log([(1, 0), (0, 0)]))[0]
+    assert not logic.status_follows_hold(status_log([(0, 1), (1, 1)]))[0]
+    assert not logic.status_follows_hold(status_log([(1, 0), (1, 0)]))[0]
+    assert not logic.status_follows_hold(run_model.ModelLog("state 0.000 lock 0 drift_hold 1\n", 0.0))[0]
+
+
+def test_status_follows_hold_takes_the_level_before_the_sampling_edge():
+    # drift_hold falls 30 ps after the edge at 8 ns that samples the second read, so that read still shows it high
+    text = "\n".join(["state 0.000 lock 0 drift_hold 1", "read 6000.000 address 2 data 0",
+                      "state 8030.000 lock 1 drift_hold 0", "read 10000.000 address 2 data 0",
+                      "read 14000.000 address 2 data 64", "complete 20000.000"])
+    log = run_model.ModelLog(text, 0.0)
+    print(logic.status_follows_hold(log))
+    assert logic.status_follows_hold(log)[0]
+    shifted = text.replace("state 8030.000", "state 7990.000")
+    assert not logic.status_follows_hold(run_model.ModelLog(shifted, 0.0))[0]
+
+
 def test_log_rises_and_falls_of_a_control():
     text = "\n".join([
         "state 0.000 lock 0 pfd_rst 1",
@@ -65,6 +118,22 @@ def test_log_rises_and_falls_of_a_control():
     assert log.falls("lock") == [2e-9]
     assert log.falls("pfd_rst") == [1e-9]
     assert log.complete
+
+
+def test_log_level_of_a_control_at_a_time():
+    text = "\n".join(["state 0.000 lock 0 drift_hold 1", "state 1000.000 lock 1 drift_hold 1",
+                      "state 5030.000 lock 1 drift_hold 0", "complete 9000.000"])
+    log = run_model.ModelLog(text, 0.0)
+    assert [log.level_at("drift_hold", time) for time in (0.0, 5.0e-9, 5.03e-9, 8e-9)] == [1, 1, 0, 0]
+    assert log.falls("drift_hold") == [5.03e-9] and log.rises("drift_hold") == []
+    with pytest.raises(run_model.ModelError, match="no state of drift_hold"):
+        run_model.ModelLog("state 2000.000 lock 0 drift_hold 1\n", 0.0).level_at("drift_hold", 1e-9)
+
+
+def test_log_of_a_control_missing_from_a_state_line_fails():
+    log = run_model.ModelLog("state 0.000 lock 0 drift_hold 1\nstate 1000.000 lock 1\ncomplete 2000.000\n", 0.0)
+    with pytest.raises(run_model.ModelError, match="state line at 1e-09 s has no drift_hold"):
+        log.falls("drift_hold")
 
 
 def test_log_pairs_each_reference_edge_with_its_feedback_edge():

@@ -70,6 +70,39 @@ def status_flags(log):
     return {flag: bool(value >> bit & 1) for flag, bit in STATUS_BITS.items()}
 
 
+def release_after_lock(held, lock_rises, hold_rises, hold_falls):
+    """drift_hold over a span from a reset release or a start: high at its start, never rising, and falling once,
+    after the span's first lock rise and within two reference cycles of it. Returns the verdict and its detail."""
+    if not lock_rises:
+        return False, "no lock"
+    if not held:
+        return False, "drift_hold low at the start"
+    if hold_rises or len(hold_falls) != 1:
+        return False, f"drift_hold rose {len(hold_rises)} and fell {len(hold_falls)} times"
+    delay = hold_falls[0] - lock_rises[0]
+    return 0 < delay <= 2 * PERIOD, f"drift_hold fell {delay * 1e9:.3f} ns after lock rose"
+
+
+def span_release(log, since, until=float("inf")):
+    """release_after_lock on the log between since and until."""
+    def inside(times):
+        return [time for time in times if since < time < until]
+    return release_after_lock(log.level_at("drift_hold", since), inside(log.rises("lock")),
+                              inside(log.rises("drift_hold")), inside(log.falls("drift_hold")))
+
+
+def status_follows_hold(log):
+    """Whether every STATUS read shows drift_on as the inverse of drift_hold at the edge that sampled it, with both
+    values read at least once."""
+    reads = log.reads.get(ADDRESS["STATUS"], [])
+    pairs = [(value >> STATUS_BITS["drift_on"] & 1, log.level_at("drift_hold", time - PERIOD / 2))
+             for time, value in reads]
+    passed = bool(pairs) and all(drift_on != held for drift_on, held in pairs) \
+        and {drift_on for drift_on, _ in pairs} == {0, 1}
+    return passed, f"drift_on read as {''.join(str(drift_on) for drift_on, _ in pairs)}, " \
+                   f"drift_hold {''.join(str(held) for _, held in pairs)}"
+
+
 def corner_cases(check, binary, directory):
     lock_times = []
     for corner in CORNERS:
@@ -91,6 +124,9 @@ def corner_cases(check, binary, directory):
                   "no lock" if lock_rise is None else f"lock {lock_rise * 1e6:.3f} us after reset release")
             check(f"{case} lock held", result["lock"] and not result["status"]["loss_of_lock"],
                   f"lock {int(result['lock'])}, loss_of_lock {int(result['status']['loss_of_lock'])} at the end")
+            check(f"{case} drift_hold released after lock",
+                  *release_after_lock(result["drift_hold_at_reset_release"], [lock_rise] if lock_rise is not None else [],
+                                      result["drift_hold_rises_s"], result["drift_hold_falls_s"]))
             if lock_rise is not None:
                 lock_times.append(lock_rise)
 
@@ -107,6 +143,10 @@ def failing_case(check, binary, directory, name, parameters, divide):
           f"fail {int(result['fail'])}, band output {result['band_output']}, delta {result['delta']}")
     check(f"{name} no lock", result["lock_rise_s"] is None and result["detector_release_s"] is None,
           "lock never rose and the detector stayed in reset" if result["lock_rise_s"] is None else "lock rose")
+    check(f"{name} drift_hold held",
+          result["drift_hold_at_reset_release"] and not result["drift_hold_falls_s"]
+          and not result["status"]["drift_on"],
+          f"drift_hold fell {len(result['drift_hold_falls_s'])} times, drift_on {int(result['status']['drift_on'])}")
 
 
 def locking_case(check, binary, directory, name, parameters, divide, band):
@@ -160,6 +200,12 @@ def stopped_reference(check, binary, directory):
     check("DR5 stopped reference sets ref_lost", status["ref_lost"], f"ref_lost {int(status['ref_lost'])}")
     check("DR5 stopped reference relocks", rises and rises[0] - (pause + 1e-6) <= LOCK_LIMIT,
           f"relocked {(rises[0] - pause - 1e-6) * 1e6:.3f} us after the reference returned" if rises else "no relock")
+    restarts = [time for time in log.rises("cal_en") if time > pause]
+    hold_rises = [time for time in log.rises("drift_hold") if time > pause]
+    passed, detail = span_release(log, restarts[0]) if restarts else (False, "no restart")
+    check("stopped reference with auto_recal holds drift_hold from the restart to the relock",
+          restarts and hold_rises[:1] == restarts[:1] and passed,
+          f"drift_hold rose {'with' if hold_rises[:1] == restarts[:1] else 'apart from'} cal_en, {detail}")
     print(f"stopped reference: {log.cpu:.2f} s of CPU", flush=True)
 
 
@@ -171,6 +217,9 @@ def clean_lock(check, binary, directory):
     status = status_flags(log)
     check("DR5 1 ms of clean lock", len(rises) == 1 and not falls and status["lock"] and not status["loss_of_lock"],
           f"{len(rises)} lock rises, {len(falls)} falls, loss_of_lock {int(status['loss_of_lock'])}")
+    passed, detail = span_release(log, log.reset_release)
+    check("1 ms of clean lock keeps drift_hold low", passed and status["drift_on"],
+          f"{detail}, drift_on {int(status['drift_on'])} after 1 ms")
     print(f"1 ms of lock: {log.cpu:.2f} s of CPU", flush=True)
 
 
@@ -194,6 +243,61 @@ def n_sel_write(check, binary, directory):
                                          else "no relock"))
 
 
+def drift_hold_sequence(check, binary, directory):
+    """drift_hold through calibration and lock, a slip and a stopped reference without auto_recal, a new start and
+    a start that fails, at tt and N = 16."""
+    status = f"read {ADDRESS['STATUS']}"
+    start = f"write {ADDRESS['CTRL']} {control(16)}"
+    commands = [*start_commands(16), "run 300", status, "run_until_lock 3000", "run 20", status,
+                "pin 3.96e9", "run 640", "pin 0", status, "run_until_lock 5000", "run 100",
+                "pause_reference 1e-6", "run 260", status, "run_until_lock 3000", "run 20",
+                start, "run 20", status, "run_until_lock 3000", "run 20", status,
+                "pin 3.0e9", start, "run 3000", status]
+    log = run_model.run(corner_parameters("tt"), commands, directory, binary, "drift_hold", time_limit=20000 * PERIOD)
+    writes = [time for kind, time in log.commands if kind == "write"]
+    pin, pause = (next(time for kind, time in log.commands if kind == name) for name in ("pin", "pause_reference"))
+    reads = [value for _, value in log.reads[ADDRESS["STATUS"]]]
+
+    def bit(read, flag):
+        return reads[read] >> STATUS_BITS[flag] & 1
+
+    def between(times, since, until):
+        return [time for time in times if since < time < until]
+
+    # calibration and acquisition
+    check("drift_hold held through calibration and acquisition", *span_release(log, log.reset_release, writes[1]))
+
+    # A slip and a stopped reference must move neither drift_hold nor cal_en.
+    released = between(log.falls("drift_hold"), log.reset_release, pin)
+    for name, since, until, flag, read in (("a loss of lock", pin, pause, "loss_of_lock", 2),
+                                           ("a lost reference", pause, writes[1], "ref_lost", 3)):
+        raised = between(log.rises("drift_hold") + log.rises("cal_en"), since, until)
+        losses, relocks = between(log.falls("lock"), since, until), between(log.rises("lock"), since, until)
+        check(f"drift_hold stays low through {name} without auto_recal",
+              released and losses and relocks and bit(read, flag) and not raised,
+              f"lock fell {len(losses)} and rose {len(relocks)} times, {flag} {bit(read, flag)}, "
+              f"{len(raised)} rises of drift_hold or cal_en")
+
+    # a new start, released again after its lock
+    holds = between(log.rises("cal_en"), writes[1], writes[2])[:1]
+    rises = between(log.rises("drift_hold"), writes[1], writes[2])[:1]
+    passed, detail = span_release(log, holds[0], writes[2]) if holds else (False, "no calibration")
+    check("drift_hold rises with cal_en at a new start", holds and rises == holds and passed,
+          f"drift_hold rose {'with' if holds and rises == holds else 'apart from'} cal_en, {detail}")
+
+    # A ring pinned at 3 GHz fails the next calibration, and drift_hold must stay high after it.
+    holds = [time for time in log.rises("cal_en") if time > writes[2]][:1]
+    rises = [time for time in log.rises("drift_hold") if time > writes[2]][:1]
+    falls = [time for time in log.falls("drift_hold") if time > writes[2]]
+    check("drift_hold held through a failed calibration",
+          holds and rises == holds and not falls and log.final("fail") and bit(-1, "fail"),
+          f"drift_hold rose {'with' if holds and rises == holds else 'apart from'} cal_en and fell {len(falls)} "
+          f"times, fail {log.final('fail')}")
+
+    check("STATUS drift_on follows drift_hold", *status_follows_hold(log))
+    print(f"drift_hold sequence: {log.cpu:.2f} s of CPU", flush=True)
+
+
 def main(directory):
     directory = Path(directory)
     check = Checks()
@@ -205,6 +309,7 @@ def main(directory):
     stopped_reference(check, binary, runs)
     clean_lock(check, binary, runs)
     n_sel_write(check, binary, runs)
+    drift_hold_sequence(check, binary, runs)
     failed = [name for name, passed in check.results if not passed]
     print(f"{len(check.results)} checks, failed: {', '.join(failed) if failed else 'none'}")
     print(f"failures = {check.failures}")
