@@ -86,10 +86,12 @@ uint8_t nes_status(nes_pll *pll)
     unsigned count = read_register(pll, NES_COUNT);
     unsigned delta = read_register(pll, NES_DELTA);
 
-    printf("band %u trim %u lock %u fail %u ref_lost %u loss_of_lock %u busy %u cal_done %u count %u delta %u\n",
+    printf("band %u trim %u lock %u fail %u ref_lost %u loss_of_lock %u busy %u cal_done %u drift_on %u count %u "
+           "delta %u\n",
            band, trim, !!(status & NES_STATUS_LOCK), !!(status & NES_STATUS_FAIL),
            !!(status & NES_STATUS_REF_LOST), !!(status & NES_STATUS_LOSS_OF_LOCK),
-           !!(status & NES_STATUS_BUSY), !!(status & NES_STATUS_CAL_DONE), count, delta);
+           !!(status & NES_STATUS_BUSY), !!(status & NES_STATUS_CAL_DONE), !!(status & NES_STATUS_DRIFT_ON),
+           count, delta);
     return status;
 }
 

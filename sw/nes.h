@@ -33,6 +33,7 @@ extern "C" {
 #define NES_STATUS_FAIL         0x08u
 #define NES_STATUS_BUSY         0x10u
 #define NES_STATUS_CAL_DONE     0x20u
+#define NES_STATUS_DRIFT_ON     0x40u
 
 // A calibration must raise busy within this time of its start write.
 #define NES_START_TIMEOUT_NS 1000u

@@ -38,6 +38,9 @@ def test_every_rate_locks_at_tt_within_the_lock_time(binary, tmp_path, rate):
     status = result["status"]
     assert (status["band"], status["trim"]) == TT_CODES[divide]
     assert status["lock"] == 1 and status["fail"] == 0 and status["ref_lost"] == 0 and status["cal_done"] == 1
+
+    # drift_hold falls on the edge after lock's rise, before nes_status reads STATUS
+    assert status["drift_on"] == 1
     assert status["count"] == 64
 
     # The logic needs 926 reference cycles (3.7 us) to calibrate band 8, so a lock seen
@@ -50,7 +53,7 @@ def test_a_short_time_out_returns_the_time_out_code(binary, tmp_path):
     result = bringup(binary, tmp_path, 16, timeout_us=2)
     assert result["code"] == "NES_TIMEOUT" and result["returncode"] == 2
     assert 2.0 <= result["wait_us"] <= 2.0 + 2 * READ_US
-    assert result["status"]["busy"] == 1 and result["status"]["lock"] == 0
+    assert result["status"]["busy"] == 1 and result["status"]["lock"] == 0 and result["status"]["drift_on"] == 0
     assert result["lock_rise_us"] is None
 
 
@@ -60,6 +63,7 @@ def test_a_ring_too_slow_for_the_rate_returns_the_fail_code(binary, tmp_path):
     result = bringup(binary, tmp_path, 16, parameters)
     assert result["code"] == "NES_FAIL" and result["returncode"] == 1
     assert result["status"]["fail"] == 1 and result["status"]["lock"] == 0 and result["status"]["busy"] == 0
+    assert result["status"]["drift_on"] == 0
     assert result["lock_rise_us"] is None
 
 
