@@ -53,6 +53,7 @@ LOGIC_PORTS = {
     "pll_en": ("Bias enable", "pll_en"),
     "pfd_rst": ("Detector reset", "pfd_rst"),
     "div_rst": ("Divider reset", "div_rst"),
+    "drift_hold": ("Drift tracker hold, high until the first lock after a calibration", "drift_hold"),
     "lock": ("Lock flag, also STATUS bit 0", ""),
     "fail": ("Calibration failed, also STATUS bit 3", ""),
 }

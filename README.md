@@ -37,13 +37,13 @@ Each leaf block is one hand-written subcircuit in `spice/`, with the reason for 
 |---|---|---|---|
 | ID | 0x0 | 0x71 | read |
 | CTRL | 0x1 | 0 start (clears itself), 2:1 n_sel, 3 manual, 4 auto_recal | read and write |
-| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done | read, write 1 to clear bits 1 and 2 |
+| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done, 6 drift_on | read, write 1 to clear bits 1 and 2 |
 | BAND | 0x3 | 3:0 band found, or the band for manual mode | read and write |
 | TRIM | 0x4 | 3:0 trim found, or the trim for manual mode | read and write |
 | COUNT | 0x5 | low byte of the last window count | read |
 | DELTA | 0x6 | last gain count difference, 0 to 255 | read |
 
-You start a calibration by writing CTRL with start set and the n_sel you want. lock is set after six windows of exactly 64 in a row, and fail is set when the ring cannot reach the rate at band 0 or band 15.
+You start a calibration by writing CTRL with start set and the n_sel you want. lock is set after six windows of exactly 64 in a row, and fail is set when the ring cannot reach the rate at band 0 or band 15. drift_on is set while the drift tracker runs, from the reference edge after the first lock of a calibration until the next start, and a loss of lock does not clear it.
 
 ## Results
 

@@ -48,7 +48,7 @@ The SDC is in ps and fF. It sets the clocks, the derate, the port budgets and th
 | Derate | 0.95 early and 1.05 late, on cell and net delays |
 | reg_addr, reg_wdata, reg_we, reg_re | input delay 1600 ps max and 0 min against ref_clk, driven by BUFx2 |
 | reg_rdata | output delay 1600 ps max and 0 min against ref_clk |
-| band, trim, n_sel, cal_en, cal_sel, pll_en, pfd_rst, div_rst, lock, fail | output delay 2000 ps max and 0 min against ref_clk |
+| band, trim, n_sel, cal_en, cal_sel, pll_en, pfd_rst, div_rst, drift_hold, lock, fail | output delay 2000 ps max and 0 min against ref_clk |
 | Outputs | 2 fF load each |
 | Gray count bus into the sampler's first flops | at most 1310 ps from fb_clk, clock latency ignored, no hold check |
 | Other crossings between ref_clk and fb_clk | false paths, each into a two-flop synchroniser |
@@ -77,7 +77,7 @@ The figures below are of the routed layout, from `make flow` at commit c20dd06 (
 | Cell area, tap cells included |  |  | 234 µm² (46 % of the core) |  |
 | CPU time of the bench (user and system, every child) | 481.6 s |  |  |  |
 
-The worst setup path is the fb_clk domain's 9-bit increment (binary[0] to binary[8]). The Gray bus has 1.19 ns of slack to its 1.31 ns bound at the slow corner. The worst hold path is the sampler's second stage at the slow corner (gray_meta to gray_sampled) and the register bus input reg_wdata[0] into registers.start at the fast corner. The run of 3da372a took 620.5 s of CPU time for the same steps, so the machine's load moves the figure by about a quarter. Detailed routing takes about 6 of those 10 minutes and global routing about 1, much of both in pin access.
+The worst setup path is the fb_clk domain's 9-bit increment (binary[0] to binary[8]). The Gray bus has 1.19 ns of slack to its 1.31 ns bound at the slow corner. The worst hold path is the sampler's second stage at the slow corner (gray_meta to gray_sampled) and the register bus input reg_wdata[0] into registers.start at the fast corner. The run of 3da372a took 620.5 s of CPU time for the same steps, so the machine's load moves the figure by about a quarter. The flow bench at commit d7e6286, which adds the drift_hold output, gave 0.882 ns (slow) and 1.080 ns (fast) of setup slack, 0.033 ns and 0.014 ns of hold slack, no route violations, 0.209 mW, 1832 cells and 235 µm² in 439.9 s of CPU time. drift_hold has 1.78 ns of setup slack to its output budget at the slow corner. Detailed routing takes about 6 of those 10 minutes and global routing about 1, much of both in pin access.
 
 ## Hold repair fault
 

@@ -10,7 +10,7 @@ The model closes the loop around the logic's RTL. `txclk_loop` instantiates `txc
 | `pump_model.sv` | pump | A constant current for each state of up and dn, from `pump_up_a` and `pump_dn_a` at the trim code, plus `pump_leakage_a` at all times. |
 | `loop_filter_model.sv` | loop_filter | vctrl and vc1 as two states. For a constant current and a fixed force the filter has an exact solution, so it is recomputed only when one of them changes. vctrl is held at a rail while the net current pushes it outward. |
 | `vctrl_force_model.sv` | vctrl_force | While cal_en is high, vctrl and vc1 are each tied to the selected tap through `force_resistance_ohm`. |
-| `drift_tracker_model.sv` | drift_tracker and its correction | At every reference rising edge while hold (cal_en) is low, vdrift steps by i_out × dt / C_drift and is clamped to the rails. i_out is the gm1 curve at vctrl − vmid − offset, sampled at each edge and held until the next. The correction into isum is (1 − w) × correction_a(vdrift) + w × correction_far_a(vdrift). Hold sets vdrift to its zero point and the correction to 0 at once, and the steps start again at the first reference edge after the release. |
+| `drift_tracker_model.sv` | drift_tracker and its correction | At every reference rising edge while hold (drift_hold) is low, vdrift steps by i_out × dt / C_drift and is clamped to the rails. i_out is the gm1 curve at vctrl − vmid − offset, sampled at each edge and held until the next. The correction into isum is (1 − w) × correction_a(vdrift) + w × correction_far_a(vdrift). Hold sets vdrift to its zero point and the correction to 0 at once, and the steps start again at the first reference edge after the release. |
 | `oscillator_model.sv` | ring, buffer, div2_tspc, prog_div | The ring's phase is the integral of f(band, v_eq(t), w) over the filter's trajectory, by 5-point Gauss-Legendre panels. The next divider edge is found by Newton steps on that integral and found again whenever the trajectory, the correction or the temperature weight changes before it. The output divides by N = 2 × (6 + n_sel) and is delayed by `divider_delay_s`. |
 | `reference_source.sv` | bench | The reference at `reference_hz`, with every edge placed from the first one. A pause holds it low, and its edges resume on the same grid. |
 
@@ -18,7 +18,7 @@ The tuning f(band, vctrl) is the quadratic through the three taps of each band. 
 
 The tuning and the pushing are read at the equivalent control voltage v_eq = vctrl + I_corr / G, because the correction and vtoi's G × vctrl are summed at isum. v_eq equals vctrl without a tracker and while hold is high. The temperature weight w runs from 0 at the corner's temperature to 1 at the far end of the range, and at w = 0 the tuning is the corner's table. At w > 0 the band must be listed in `far`, and f = (1 − w) Q_own(v_eq − w D) + w Q_far(v_eq + (1 − w) D). Q_own is the corner's tuning, Q_far the same law through the far points placed at taps + correction_far_a(vdrift_v) / G, and D the band's `shift_v`. A far table that is the corner's tuning shifted by D gives Q_own(v_eq − w D), so the lock point moves linearly with w. w and the correction change only at reference edges.
 
-The harness delays every logic output by 30 ps before it reaches the analog models. A control that changes at a reference edge is therefore never seen by the detector at that same edge, as in the circuit.
+The harness delays every logic output by 30 ps before it reaches the analog models. A control that changes at a reference edge is therefore never seen by the detector at that same edge, as in the circuit. drift_hold reaches the tracker's hold the same way, so the tracker is held from reset until the edge after the first lock of each calibration. A manual run drives hold from its own force instead, because the logic stays idle there and would hold the tracker throughout.
 
 ## Parameters
 
@@ -57,12 +57,12 @@ From Python you call the runner's scenarios. The first two return a dict, and ev
 
 | Call | Scenario | Returns |
 |---|---|---|
-| `cold_start(parameters, divide, directory, binary)` | reset, a CTRL write with start and n_sel for N, run until lock or a cycle limit, then `after_lock` more cycles | band, trim, delta, the window counts, lock, fail, STATUS, `lock_rise_s`, `detector_release_s`, and the reference times and phase errors (feedback minus reference) from the detector's release on |
+| `cold_start(parameters, divide, directory, binary)` | reset, a CTRL write with start and n_sel for N, run until lock or a cycle limit, then `after_lock` more cycles | band, trim, delta, the window counts, lock, fail, STATUS, `lock_rise_s`, `detector_release_s`, drift_hold's level at the reset release and its rises and falls after it, and the reference times and phase errors (feedback minus reference) from the detector's release on |
 | `manual_step(parameters, band, trim, divide, vctrl, directory, binary)` | band and trim set, vctrl and vc1 preset, the divider released and the reference placed `phase_step` (400 ps) ahead of its next edge, then `cycles` reference cycles | the phase error of every reference cycle |
-| `track(parameters, divide, directory, binary, ramp_s=1e-3, watch_cycles=250)` | the cold start's reset and CTRL write, a wait to lock, then from the rise of lock `watch` and `ramp`, and 5 % of the ramp after it | the cold start's dict with its phase errors up to lock, `release_s` (cal_en's fall), `ramp_start_s`, `shift_v` by band, and `watch` |
+| `track(parameters, divide, directory, binary, ramp_s=1e-3, watch_cycles=250)` | the cold start's reset and CTRL write, a wait to lock, then from the rise of lock `watch` and `ramp`, and 5 % of the ramp after it | the cold start's dict with its phase errors up to lock, `release_s` (drift_hold's fall, one reference cycle after lock's rise), `ramp_start_s`, `shift_v` by band, and `watch` |
 | `run(parameters, commands, directory, binary)` | a list of the harness commands below | the parsed log |
 
-With `start_hz`, `manual_step` scales the band's tuning so that the ring starts at that frequency, for a comparison started from the transistor run's own vctrl and frequency. With tracker parameters, hold is low throughout a manual step, so the tracker runs from its zero point from the first reference edge.
+With `start_hz`, `manual_step` scales the band's tuning so that the ring starts at that frequency, for a comparison started from the transistor run's own vctrl and frequency. With tracker parameters, hold follows the force and is low throughout a manual step, so the tracker runs from its zero point from the first reference edge.
 
 `track` computes `shift_v` for every band in `far` before the run, from both tables at N × `reference_hz`, so the calibration can pick any listed band in the same run. It fails on a picked band that `far` does not list, on a log that ends early and on no lock. Its `watch` holds one array per field, each entry covering `watch_cycles` reference edges.
 
@@ -74,6 +74,8 @@ With `start_hz`, `manual_step` scales the band's tuning so that the ring starts 
 | phase_error_s | s | the largest \|fb − ref\| since the line before, each feedback edge against the nearer reference edge |
 | vctrl_low_v, vctrl_high_v | V | the lowest and highest vctrl at the reference edges since the line before |
 | lock_low | | whether lock was low at any of those edges |
+
+Every change of a logic output (lock, fail, band, trim, n_sel, pll_en, div_rst, pfd_rst, cal_en, cal_sel and drift_hold) writes a `state` line with all of them, as the analog models see them after the output delay.
 
 | Command | Action |
 |---|---|
@@ -102,7 +104,9 @@ The logic bench (`bench/logic/logic.py`, bench `logic`) builds the model in its 
 - a ring pinned 0.3 % slow from the detector's release never locks;
 - a reference stopped for 1 µs with auto_recal set drops lock within 100 ns, sets ref_lost and relocks within 10 µs of its return;
 - 1 ms of clean lock gives no clear and no loss_of_lock;
-- an n_sel write while locked changes nothing, and the next start takes it.
+- an n_sel write while locked changes nothing, and the next start takes it;
+- drift_hold is high from the reset release through calibration and acquisition and falls within two reference cycles of lock's rise, in every corner case above, in 1 ms of clean lock and after auto_recal's restart, and stays high with fail in the failing cases;
+- in one run at tt and N = 16 without auto_recal, drift_hold stays low through a loss of lock (the ring pinned 1 % slow for 640 cycles) and through a reference stopped for 1 µs, rises with cal_en at a new start and falls again after its lock, and rises with cal_en at a start that fails on a ring pinned at 3 GHz and stays high after it. Every STATUS read of that run shows drift_on as the inverse of drift_hold at the edge that sampled it.
 
 It prints the range of lock times over the corner cases, `failures`, `reset_unknowns` from the Icarus reset test, and last its own CPU time with the build included.
 
@@ -129,7 +133,7 @@ These figures come from the model with the RTL, not from transistors. The logic 
 | vdrift step over 250 cycles against i_out × 1 µs / C_drift, inside the gm1 curve and in saturation | within 1e-12 V | `tests/test_tracker_model.py`, commit eefb93c |
 | Lock voltage over a 200 µs ramp on a far table that is the tt tuning shifted by 40 mV, N = 16 | 40.0000 mV, within 0.01 µV of a line | `tests/test_tracker_model.py`, commit eefb93c |
 
-The tracking figures use made-up tracker values on the tt corner set (0.2 µS into 20 pF, a 2 mA/V correction). The tracking run's CPU time was taken at commit eefb93c on a machine loaded by other runs, where the same binary gave 7.0 to 9.1 s for 1.05 ms of plain lock. Counted in instructions by callgrind over 42 µs of lock, the tracking run costs 1.28 times plain lock, and plain lock costs 1.035 times what it did before the tracker was added. The logic bench at tt on commit eefb93c passes 117 of 117 checks with the lock times above.
+The tracking figures use made-up tracker values on the tt corner set (0.2 µS into 20 pF, a 2 mA/V correction). The tracking run's CPU time was taken at commit eefb93c on a machine loaded by other runs, where the same binary gave 7.0 to 9.1 s for 1.05 ms of plain lock. Counted in instructions by callgrind over 42 µs of lock, the tracking run costs 1.28 times plain lock, and plain lock costs 1.035 times what it did before the tracker was added. The logic bench at tt on commit eefb93c passes 117 of 117 checks with the lock times above. At commit c278923, which adds the drift_hold checks, it passes 148 of 148 with the same lock times, failures 0 and reset_unknowns 0. Against the build of commit 2776f6e, where the tracker's hold was cal_en, the build of commit b05edf7 logs the same edges, windows and states in all 20 corner cases' cold starts and in manual steps with and without a tracker, apart from drift_hold itself and STATUS bit 6.
 
 The lock times follow the calibration's length and not the corner, so every corner case but ff_hot at N = 12 locks at the same time. With the band-search fault `tests/faults/band_search_side.patch` applied to a copy, the same run's faults check reported 61 failed checks.
 

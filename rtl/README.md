@@ -16,6 +16,7 @@ The control logic calibrates and watches the loop. It is synthesisable SystemVer
 | pll_en | out | Bias enable, high when enabled |
 | pfd_rst | out | Detector reset, high while held |
 | div_rst | out | Divider reset, high while the divider output is held low |
+| drift_hold | out | Drift tracker hold, high until the first lock after a calibration |
 | lock, fail | out | Status, also in STATUS |
 
 A write takes effect on the rising edge at which reg_we is high. A read returns the register on reg_rdata from the rising edge at which reg_re is high, and reg_rdata holds it until the next read. Every analog control output comes from a flop, so none of them glitches.
@@ -26,13 +27,13 @@ A write takes effect on the rising edge at which reg_we is high. A read returns 
 |---|---|---|---|
 | ID | 0x0 | 0x71 | read |
 | CTRL | 0x1 | 0 start (clears itself), 2:1 n_sel, 3 manual, 4 auto_recal | read and write |
-| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done | read, write 1 to clear bits 1 and 2 |
+| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done, 6 drift_on | read, write 1 to clear bits 1 and 2 |
 | BAND | 0x3 | 3:0 band found, or the band for manual mode | read and write |
 | TRIM | 0x4 | 3:0 trim found, or the trim for manual mode | read and write |
 | COUNT | 0x5 | low byte of the last window count | read |
 | DELTA | 0x6 | last gain count difference, 0 to 255 | read |
 
-Other addresses read 0. A calibration result overwrites BAND and TRIM when it is found, and a failed calibration leaves them unchanged.
+Other addresses read 0. A calibration result overwrites BAND and TRIM when it is found, and a failed calibration leaves them unchanged. drift_on is high while drift_hold is low, that is while the drift tracker runs.
 
 ## Calibration
 
@@ -58,6 +59,12 @@ At the end, div_rst is high for one cycle with the middle tap forced, and div_rs
 In tracking the logic counts 64-cycle windows back to back. lock is set after six windows of exactly 64 in a row, and any window that is not 64 clears it and sets loss_of_lock. A ring off frequency by e loses a count every 1/(64 e) windows, so only a ring within 0.26 % can count six 64s in a row, and a ring held 0.3 % off never sets lock.
 
 A watchdog in the fb_clk domain clears lock and sets ref_lost when 16 fb_clk cycles pass without a change of a beacon that the reference toggles every fourth cycle. lock is gated by a flop of the watchdog in the fb_clk domain, which lets it fall while the reference is stopped. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration with the n_sel in use. A lost reference during calibration always restarts the calibration, because its counts are spoilt.
+
+## Drift tracker release
+
+drift_hold holds the analog drift tracker at its zero point. It is high out of reset, through the whole calibration and through acquisition, and it falls on the reference edge after lock first rises in tracking. Manual mode works the same way, so the tracker is released at the first lock after the start. The tracker therefore never integrates the transient from the middle tap to the lock voltage, which is up to 48 mV and a phase error of hundreds of picoseconds.
+
+Once released, drift_hold stays low as long as the logic is tracking, through a loss of lock and a lost reference alike. Resetting the tracker there would step the frequency just when the loop is disturbed. drift_hold rises with cal_en at the next start, auto_recal's restart included, and it stays high through a failed calibration and whenever pll_en is low.
 
 ## Divided clock domain
 
@@ -94,16 +101,17 @@ The band-search fault in `tests/faults/band_search_side.patch` keeps a bit when 
 
 ## Results
 
-These figures come from the RTL and testbenches at commit e392e41, in Icarus for the simulations and in Yosys 0.69 for synthesis. They are not from the model or from transistors.
+These figures come from the RTL and testbenches, in Icarus for the simulations and in Yosys 0.69 for synthesis, at commit e392e41 unless the row names another. They are not from the model or from transistors.
 
 | Figure | Value | Run |
 |---|---|---|
-| Cells after synthesis | 1307, of which 229 flip-flops | `make rtl-synth` |
-| Cell area | 191.5 µm² | `make rtl-synth` |
-| Unknown output bits after reset | 0 | `reset_unknowns()` |
+| Cells after synthesis | 1328, of which 230 flip-flops | `make rtl-synth`, commit d7e6286 |
+| Cell area | 193.0 µm² | `make rtl-synth`, commit d7e6286 |
+| Unknown output bits after reset | 0 | `reset_unknowns()`, commit d7e6286 |
 | Start to end of calibration, band 8 at N = 16 | 926 reference cycles (3.7 µs) | calibration testbench, unit-law ring |
 | Start to end of calibration with band 0 counted on its own | 1000 reference cycles (4.0 µs) | calibration testbench, unit-law ring at 5.75 GHz, N = 12 |
 | Start to end of calibration with one gain re-count | 1473 reference cycles (5.9 µs) | calibration testbench, a quarter of the tuning at N = 12 |
 | Lock drop after the reference stops | 60 to 74 ns | lock testbench, watchdog scenario at both beacon phases and both clock phases |
+| drift_hold's fall after lock's rise | 1 reference cycle (4 ns), after a start, a new start and auto_recal's restart | lock testbench, drift_hold scenario, commit d7e6286 |
 | Longest run of windows of 64 with fb_clk 0.3 % slow | 5, no lock in 200 windows | lock testbench, slow_ring scenario |
 | Largest quiet count of the watchdog at 763 MHz | 12 fb_clk cycles (alarm at 16) | lock testbench, watchdog_quiet scenario |
