@@ -22,7 +22,7 @@ if (nes_init(&pll, 16) == NES_OK && nes_wait_lock(&pll, 20000) == NES_OK) {
 |---|---|---|
 | `nes_init(pll, divide)` | the handle, N of 12, 14, 16 or 18 | `NES_OK` once busy is seen after the start, `NES_BAD_DIVIDE`, `NES_BAD_ID` or `NES_NOT_STARTED` |
 | `nes_wait_lock(pll, timeout_us)` | the handle, the time-out in microseconds | `NES_OK` at lock, `NES_FAIL`, `NES_REF_LOST` or `NES_TIMEOUT` |
-| `nes_status(pll)` | the handle | the STATUS byte, after it prints band, trim, lock, fail, ref_lost, loss_of_lock, busy, cal_done, COUNT and DELTA on one line |
+| `nes_status(pll)` | the handle | the STATUS byte, after it prints band, trim, lock, fail, ref_lost, loss_of_lock, busy, cal_done, drift_on, COUNT and DELTA on one line |
 | `nes_code_name(code)` | a status code | its name as a string |
 | `nes_mmio_bus(bus, mmio)` | the handle's layer, a `nes_mmio` with base, stride and timer | nothing |
 
