@@ -67,23 +67,23 @@ You run the bring-up at a line rate with:
 make bringup RATE=8G
 ```
 
-RATE is 6G, 7G, 8G or 9G (N = 12, 14, 16 or 18), and 8G without it. Any other value stops make before it writes anything. The model's parameters come from the recorded sign-off run, `doc/results/model_parameters_$(CORNER).json` (the blocks bench's own parameters at that corner), tt by default, and `PARAMETERS=FILE` takes any other parameter JSON, for example a corner set of `tests/cases/corners/` or a blocks run's `model_parameters.json`. The target creates `build/venv` if needed, builds the model with the C code into `build/bringup/` with Verilator and g++ (30 to 40 s of CPU, once for each change of the sources), and runs `nes_init(&pll, N)`, `nes_wait_lock(&pll, 20000)` and `nes_status(&pll)`. It exits non-zero unless the lock is seen within 10 µs of the start write.
+RATE is 6G, 7G, 8G or 9G (N = 12, 14, 16 or 18), and 8G without it. Any other value stops make before it writes anything. The model's parameters come from the recorded sign-off run, `doc/results/model_parameters_$(CORNER).json` (the blocks bench's own parameters at that corner), tt by default, and `PARAMETERS=FILE` takes any other parameter JSON, for example a corner set of `tests/cases/corners/` or a blocks run's `model_parameters.json`. The target creates `build/venv` if needed, builds the model with the C code into `build/bringup/` with Verilator and g++ (25 to 40 s of CPU, once for each change of the sources), and runs `nes_init(&pll, N)`, `nes_wait_lock(&pll, 20000)` and `nes_status(&pll)`. It exits non-zero unless the lock is seen within 10 µs of the start write.
 
-This is the output of its first run in a clone at commit 43e2a16, whose recorded run in `doc/results/` is the clean-clone CI run of commit 33453d1:
+This is the output of its first run in a clone at commit a444018, whose recorded run in `doc/results/` is the clean-clone CI run of commit 33453d1:
 
 ```
-bring-up at 8G: N = 16, 4.00 GHz, commit 43e2a16
+bring-up at 8G: N = 16, 4.00 GHz, commit a444018
 model parameters doc/results/model_parameters_tt.json (bench blocks, corner tt, commit 33453d1)
-building the bring-up binary with Verilator and g++ in /work/runs/docs14/build/bringup
-built the bring-up binary with Verilator and g++: 30.0 s of CPU
+building the bring-up binary with Verilator and g++ in /work/runs/rtl/build/bringup
+built the bring-up binary with Verilator and g++: 25.8 s of CPU
 reset released at 0.031 us
 nes_init(&pll, 16) returned NES_OK with 2 register writes
 start written at 0.067 us
 nes_wait_lock(&pll, 20000) returned NES_OK at 5.571 us, 5.504 us after the start
-nes_status(&pll): band 6 trim 9 lock 1 fail 0 ref_lost 0 loss_of_lock 0 busy 0 cal_done 1 count 64 delta 44
+nes_status(&pll): band 6 trim 9 lock 1 fail 0 ref_lost 0 loss_of_lock 0 busy 0 cal_done 1 drift_on 1 count 64 delta 44
 lock rose at 5.561 us, 5.494 us after the start
 register writes 2, reads 694, simulated time 5.611 us
-lock seen 5.504 us after the start write, within the specification's 10 us, 0.07 s of CPU
+lock seen 5.504 us after the start write, within the specification's 10 us, 0.05 s of CPU
 ```
 
 The times are simulated time. Each run after the build costs 0.05 to 0.1 s of CPU.
