@@ -116,7 +116,7 @@ The changes described in Oscillator plan changes (the tail bias, ring current, b
      - With every bench at five corners and every fault rerunning its bench at five corners, the plan's own figures give 249 to 282 CPU-minutes for CI.
      - breaks the CI budget
      - The oscillator part of the blocks bench is brought to about 3 CPU-minutes a corner, the loop bench measures only the oscillator points its calibration visits, and each fault is aimed at the shortest bench that shows it. As built, the benches keep their costly parts under a digest of their inputs, so a fault's copy reruns only the parts that the fault reaches, and each corner runs the detector and pump runs that three benches share once.
-     - The CPU time of every bench at every corner and of the whole clean-clone CI run, in the README.
+     - The CPU time of every bench and of the whole clean-clone CI run, in Testbenches, section CPU time.
    * - CR5
      - The regulation amplifier with 10 kOhm and 0.5 pF takes 36 to 62 mV more of the tail's headroom at 0.665 V than in the pushing runs, its loop bandwidth rises 8 to 16 times, and its stability was seen only at tt at 121 uA, while isum spans 31 to 330 uA.
      - start-up and supply_pushing unproven at the worst corner
@@ -246,7 +246,7 @@ The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise)
      - The plan budgeted the vctrl-side shares at 2.6 GHz/V, while the gain at lock is 2.5 to 3.8 GHz/V over the corners. The 13.3 kOhm filter resistor alone gives 1.37 ps at ff_hot against the 1.1 ps line, and vtoi's amplifier and resistor 0.83 to 1.14 ps against the 0.8 ps line.
      - costs jitter margin
      - The filter resistor is 8.2 kOhm, and every share is taken at the gain that the oscillator bench measures at lock. The blocks bench at tt with 10 kOhm and 3.2 GHz/V at lock gave 0.99 ps for the filter and force and 0.96 ps for vtoi.
-     - jitter_ps at every corner with each share printed, and the README's jitter table.
+     - jitter_ps at every corner with each share printed, and the jitter table in Testbenches, section Jitter estimate.
    * - RC5
      - At ss_cold, band 15 and the high tap reach 4.77 GHz, 6 % above 4.5 GHz instead of the 10 % that the plan claims, and 4.65 GHz with doubled wire loads.
      - costs margin on tuning_high

@@ -10,7 +10,7 @@ from sw import run_bringup
 ROOT = Path(__file__).resolve().parent.parent
 TT = json.loads((ROOT / "tests" / "cases" / "corners" / "tt.json").read_text())
 
-# band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Blocks bench)
+# band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Results, Model)
 TT_CODES = {12: (3, 5), 14: (4, 7), 16: (6, 9), 18: (8, 11)}
 
 # one STATUS read is two reference periods on the model's bus

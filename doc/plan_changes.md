@@ -158,7 +158,7 @@ The first amplifier bias would not have met the 256 ns wait at every corner, whi
 
 ## Open points
 
-- The blocks are now built, and the README gives what the benches measure on them. The ring's pushing with isum held is larger than these figures, up to +0.26 %/% at ss_cold and 250 uA, because the figures above included the test mirror's output conductance (sixth supply pushing attempt). With the built band_dac the oscillator bench measures the whole.
+- The blocks are now built, and Testbenches gives what the benches measure on them. The ring's pushing with isum held is larger than these figures, up to +0.26 %/% at ss_cold and 250 uA, because the figures above included the test mirror's output conductance (sixth supply pushing attempt). With the built band_dac the oscillator bench measures the whole.
 - band_dac and vtoi reach 0.060 %/% at ss_hot against the 0.05 %/% share, and vtoi's input noise is about ten times the 3.7 nV per root hertz that its jitter share assumes (bias chain deck).
 - The pump's current law, the loop filter's noise line and the leakage line follow from the threefold gain, and belong to the pump and the model.
 - The blocks bench costs about 7 CPU-minutes a corner at tt, above the architecture's 6.
@@ -189,7 +189,7 @@ The band plan reaches 8.32 GHz at ff_hot, band 15 and the high tap, which is 693
 
 The plan's detector fault shorts out the delay in the detector's reset path and must fail dead_zone. The detector as first built had no added delay. Its reset path was the flip-flops' reset, a three-input NAND of the two outputs and rst, and one inverting driver, which give an overlap of 53 ps at tt, 40 ps at ff_cold and 76 ps at ss_hot. The pump bench measured a dead zone of 0.17 to 0.22 ps at every corner, which is its sampling floor of 0.25 ps either side of balance, and a charge gain near balance of 1.10 to 1.12 times Icp. A faster reset path, a single NOR in place of the NAND and driver, shortened the overlap to 38 ps at tt and still showed no dead zone, but raised the gain near balance to 1.6 times Icp. So the shortest delay stage that holds dead_zone is no stage, and a fault that removes one has nothing to remove.
 
-The detector now has a delay stage of two inverters between the NAND and the reset driver, sized for the pump's switch currents instead of dead_zone, as the README describes under Detector and pump bench. Without the stage the pump bench measured a dead zone of 0.17 to 0.25 ps at every corner at wire_scale 1 and 2, so a fault that shorts the stage out would still not fail dead_zone, and the fault below stays in its place.
+The detector now has a delay stage of two inverters between the NAND and the reset driver, sized for the pump's switch currents instead of dead_zone, as Testbenches describes under Pump bench. Without the stage the pump bench measured a dead zone of 0.17 to 0.25 ps at every corner at wire_scale 1 and 2, so a fault that shorts the stage out would still not fail dead_zone, and the fault below stays in its place.
 
 The detector fault becomes another slip of the detector and pump that the pump bench catches with a miss of at least twice the limit at one corner or more. Short trials on the built pump gave: the dummy switches left out moved the offsets by only 5 to 9 ps, an UP mirror replica at half size gave about 45 to 65 ps, the first-cut shared trim switch no longer had an effect, and up and upb swapped at a steering switch or a DN idle switch driven from dn stopped the bench before it printed a figure. The fault chosen is the UP dummy switch with its source on the idle node instead of vctrl, a wiring slip that joins vctrl to the idle node whenever the pump is idle. It gave a vctrl leakage of 246 to 972 nA over the corners against the 5 nA limit (972 nA at ff_cold). The fault still comes as a patch applied to a copy, and the design is not changed for it.
 
@@ -242,7 +242,7 @@ The blocks bench at tt (N = 16, band 7, estimate) measured these shares on the b
 | pump, dividers, detector, buffer, reference and ring flicker | 0.45 | 0.40 |
 | total | 18.34 | 2.57 |
 
-That run took bias_gen's share from vtoi's first drain reference, which was fed from vbn (see the failure note on vtoi's drain reference), and the rebuilt chain's shares at every corner are in the README from the CI run.
+That run took bias_gen's share from vtoi's first drain reference, which was fed from vbn (see the failure note on vtoi's drain reference), and the rebuilt chain's shares at every corner are in Testbenches, section Jitter estimate, from the CI run.
 
 | Power at tt, 4 GHz | Plan (mW) |
 |---|---|

@@ -159,7 +159,7 @@ The lock times follow the calibration's length and not the corner, so every corn
 
 ## Noise budget
 
-`model/noise_budget.py` holds the equations of the jitter budget, and its known-answer tests are in `tests/test_noise_budget.py` and `tests/test_jitter_budget.py`. The blocks bench feeds it with the sources that it measures on the transistors (`bench/noise/ring_noise.py`, `bench/noise/chain_noise.py`, `bench/noise/loop_noise.py`), and `bench/noise/jitter.py` prints jitter_ps, an estimate at N = 16, as the main README describes.
+`model/noise_budget.py` holds the equations of the jitter budget, and its known-answer tests are in `tests/test_noise_budget.py` and `tests/test_jitter_budget.py`. The blocks bench feeds it with the sources that it measures on the transistors (`bench/noise/ring_noise.py`, `bench/noise/chain_noise.py`, `bench/noise/loop_noise.py`), and `bench/noise/jitter.py` prints jitter_ps, an estimate at N = 16, as Testbenches, section Jitter estimate, describes.
 
 | Function | Use |
 |---|---|
