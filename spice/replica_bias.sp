@@ -14,16 +14,47 @@ Rsense sense sense_off {8.75k*res_scale} $ sets the follower current with Nsense
 Nsense_en sense_off en vss vss nmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cuts the follower current when disabled, a few mV drop at 48 uA
 
 * regulation amplifier
-Namp_isum amp_mirror isum amp_tail vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ PMOS pair for a 0.32 to 0.43 V input, sparse so that its low Vsg leaves the tail about 0.1 V at 0.665 V
-Namp_sense vtail sense amp_tail vdd pmos_lvt l=84n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Namp_isum
-Nmirror_in amp_mirror amp_mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ long mirror for gain
-Nmirror_out vtail amp_mirror vss vss nmos_lvt l=84n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nmirror_in
-Namp_tail amp_tail amp_bias vdd vdd pmos_lvt l=42n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ copy of the bias diode
+* The pair runs deep in weak inversion, at 0.04 to 0.09 uA a fin, because its inputs sit one follower Vgs below vdd
+* and its Vsg must leave the tail 0.11 V or more at the cold corners, where the tail's Vdsat is 66 to 68 mV.
+* Every device of the amplifier is split into equal instances, because mismatch is drawn per device whatever
+* its fins. As single devices of the same fins, the tail carried 0.37 to 1.89 times its share over 20 seeds at
+* ss_cold and left saturation at one of them.
+Namp_isum_1 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ an eighth of the isum side, minimum length for the least Vsg
+Namp_isum_2 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_isum_1
+Namp_isum_3 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_isum_1
+Namp_isum_4 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_isum_1
+Namp_isum_5 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_isum_1
+Namp_isum_6 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_isum_1
+Namp_isum_7 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_isum_1
+Namp_isum_8 amp_mirror isum amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_isum_1
+Namp_sense_1 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Namp_isum_1
+Namp_sense_2 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_sense_1
+Namp_sense_3 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_sense_1
+Namp_sense_4 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_sense_1
+Namp_sense_5 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_sense_1
+Namp_sense_6 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_sense_1
+Namp_sense_7 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_sense_1
+Namp_sense_8 vtail sense amp_tail vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_sense_1
+Nmirror_in_1 amp_mirror amp_mirror vss vss nmos_lvt l=84n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of the mirror diode, long for gain
+Nmirror_in_2 amp_mirror amp_mirror vss vss nmos_lvt l=84n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nmirror_in_1
+Nmirror_out_1 vtail amp_mirror vss vss nmos_lvt l=84n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Nmirror_in_1
+Nmirror_out_2 vtail amp_mirror vss vss nmos_lvt l=84n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nmirror_out_1
+Namp_tail_1 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ an eighth of the tail, twice the bias diode's fins at 84 nm, which halves the current error from the Vsd it does not share with the diode
+Namp_tail_2 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_tail_1
+Namp_tail_3 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_tail_1
+Namp_tail_4 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_tail_1
+Namp_tail_5 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_tail_1
+Namp_tail_6 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_tail_1
+Namp_tail_7 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_tail_1
+Namp_tail_8 amp_tail amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Namp_tail_1
 
 * amplifier and follower bias
 * The bias comes from a resistor, not from vtail, so that the amplifier is on before vtail is.
-Nbias_diode amp_bias amp_bias vdd vdd pmos_lvt l=42n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ diode that the amplifier tail copies
-Rbias amp_bias bias_off {3.3k*res_scale} $ about 0.1 mA, what the tail can carry above the pair at every corner
+Nbias_diode_1 amp_bias amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the diode that the tail copies, at the tail's density
+Nbias_diode_2 amp_bias amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nbias_diode_1
+Nbias_diode_3 amp_bias amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nbias_diode_1
+Nbias_diode_4 amp_bias amp_bias vdd vdd pmos_lvt l=84n nfin=128 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nbias_diode_1
+Rbias amp_bias bias_off {16k*res_scale} $ about 30 uA, so that the tail's 60 uA at tt keeps the regulation loop's unity gain a tenth below its earlier value
 Nbias_en bias_off en vss vss nmos_lvt l=21n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cuts the bias when disabled
 
 * replica stage

@@ -209,7 +209,7 @@ The jitter estimate of the first built chain was 16.4 to 18.6 ps against the spe
 
 The delay cell grows fourfold at the same densities: pair 1280 fins, tail 640, each load 320, Cload 80 fF. The stage delay stays, and the ring's own white share falls from 4.1 ps to about 1.6 ps at the higher bandwidth. The reference device at isum in replica_bias grows to 1280 fins, twice a tail, so isum carries about 2.6 mA at 4 GHz and tt, and the ring 5.2 mA. The replica stage is a full copy of the delay cell again.
 
-The 2 kOhm resistor between the reference gate and vtail is removed, because its 5.8 nV/rtHz sat on vtail at 40.7 GHz/V and was replica_bias's largest device. The amplifier drives vtail directly with 4 pF on it as its dominant pole. The vbp follower is removed as well. A bias load whose gate sits at the replica's low level is the symmetric-load condition itself, so vbp is the replica stage's low output, with 4 pF to vdd. The follower's four devices had given a third of replica_bias's noise. The drain reference follower runs at eight times its first current, and the regulation amplifier at about 0.1 mA with a sparse pair that leaves its tail in saturation at 0.665 V (RD1).
+The 2 kOhm resistor between the reference gate and vtail is removed, because its 5.8 nV/rtHz sat on vtail at 40.7 GHz/V and was replica_bias's largest device. The amplifier drives vtail directly with 4 pF on it as its dominant pole. The vbp follower is removed as well. A bias load whose gate sits at the replica's low level is the symmetric-load condition itself, so vbp is the replica stage's low output, with 4 pF to vdd. The follower's four devices had given a third of replica_bias's noise. The drain reference follower runs at eight times its first current, and the regulation amplifier's tail at about 60 uA under a pair deep in weak inversion, which leaves the tail saturated at 0.665 V (RD1).
 
 ### Static current, filtered
 
