@@ -13,6 +13,7 @@ import duty
 import jitter
 import loop_noise
 import loop_parts
+import replica_tail
 import ring_loop
 import ring_noise
 from oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
@@ -134,6 +135,7 @@ def main(corner):
     # (0.01 %). The model takes the taps of its table.
     written = [round(tap, 4) for tap in taps]
     oscillator = oscillator_part(corner, written)
+    replica_tail.tail_part(corner, written)
     delay = loop_parts.divider_part(corner, oscillator["fmax"])
 
     # write the model's parameters

@@ -1,0 +1,250 @@
+"""Replica amplifier tail"""
+
+import re
+import resource
+
+import spice_text
+from measure import finite_number
+from oscillator import POINT_OPTIONS, RETRY_OPTIONS, band_lines
+from pump import seed_header
+from spice_run import SimulationError, deck_path, run
+
+DECK = "replica_tail.sp"
+SEEDS = range(1, 21)
+REPLICA = "replica_bias"
+INSTANCE = "xvco.xreplica"
+TAIL_PREFIX = "namp_tail"
+DIODE_PREFIX = "nbias_diode"
+TAIL_SOURCE = "amp_tail"
+
+# The tail counts as a current source only with its Vsd this far above its own Vdsat, at every corner, point
+# and seed. Below it the tail's current moves with the pair's common-mode level.
+SATURATION_MARGIN = 0.015
+
+# Each run tries source stepping on the default solver first, which finds most points in a third of the
+# iterations, and then gmin stepping on KLU, which run repeats on the default solver if KLU fails. KLU with
+# source stepping missed most seeds at ss_cold, and a missed point costs about 15 s of CPU.
+ATTEMPTS = (("sparse", POINT_OPTIONS), ("klu", RETRY_OPTIONS))
+
+DEVICE_LINE = re.compile(r"^replica_tail_device (\d+) (tail|diode) (\S+) (\S+) (\S+)\s*$", re.M)
+VSD_LINE = re.compile(r"^replica_tail_vsd (\d+) (\S+)\s*$", re.M)
+END_LINE = re.compile(r"^replica_tail_point (\d+)\s*$", re.M)
+TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
+
+
+def mirror_devices(cell_text):
+    """({tail instance: fins}, {diode instance: fins}, length) of the replica_bias subcircuit's text.
+
+    Every tail and diode instance must have the same length, so that the fins give the mirror ratio.
+    """
+    tails, diodes, lengths = {}, {}, set()
+    for line in spice_text.logical_lines(cell_text):
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        name = words[0].lower()
+        if not name.startswith((TAIL_PREFIX, DIODE_PREFIX)):
+            continue
+        settings = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "nfin" not in settings or "l" not in settings:
+            raise SimulationError(f"{name} gives no fins or length")
+        try:
+            fins = int(settings["nfin"])
+        except ValueError:
+            raise SimulationError(f"{name} has nfin={settings['nfin']}, not a whole number") from None
+        if fins <= 0:
+            raise SimulationError(f"{name} has {fins} fins")
+        (tails if name.startswith(TAIL_PREFIX) else diodes)[name] = fins
+        lengths.add(settings["l"])
+    if not tails or not diodes:
+        raise SimulationError(f"{REPLICA} has {len(tails)} tail and {len(diodes)} bias diode instances, "
+                              "one or more of each expected")
+    if len(lengths) != 1:
+        raise SimulationError(f"the tail and bias diode instances have lengths {sorted(lengths)}, one expected")
+    return tails, diodes, lengths.pop()
+
+
+def mirror_ratio(tails, diodes):
+    """The tail's nominal current over the bias diode's, from their fins."""
+    return sum(tails.values()) / sum(diodes.values())
+
+
+def tail_point(vsd, devices, ratio):
+    """(Vsd, Vdsat, current ratio) of the tail at one operating point.
+
+    devices holds (role, name, drain current, Vdsat) for every tail and diode instance, currents as the
+    model gives them, negative into a PMOS drain. The Vdsat is the largest of the tail's instances, and the
+    ratio is the tail's current over the diode's, divided by the mirror's nominal ratio.
+    """
+    vsd = finite_number("the tail's Vsd", vsd, SimulationError)
+    ratio = finite_number("the mirror ratio", ratio, SimulationError)
+    if not ratio > 0:
+        raise SimulationError(f"the mirror ratio {ratio:g} is not positive")
+    currents = {"tail": 0.0, "diode": 0.0}
+    saturation = []
+    for role, name, current, vdsat in devices:
+        current = finite_number(f"{name} drain current", current, SimulationError)
+        vdsat = finite_number(f"{name} Vdsat", vdsat, SimulationError)
+        if role not in currents:
+            raise SimulationError(f"{name} has role {role!r}, tail or diode expected")
+        if not current < 0:
+            raise SimulationError(f"{name} carries {current:g} A into its drain, a PMOS source must carry a "
+                                  "negative drain current")
+        if not vdsat > 0:
+            raise SimulationError(f"{name} has a Vdsat of {vdsat:g} V")
+        currents[role] -= current
+        if role == "tail":
+            saturation.append(vdsat)
+    if not saturation or currents["diode"] == 0:
+        raise SimulationError("a point lacks its tail or its bias diode")
+    return vsd, max(saturation), currents["tail"] / (ratio * currents["diode"])
+
+
+def parsed_points(log, count):
+    """{index: (Vsd, [(role, name, current, Vdsat)])} of the count points a run's log reports."""
+    ends = [int(index) for index in END_LINE.findall(log)]
+    if ends != list(range(count)):
+        raise SimulationError(f"{len(ends)} of {count} points reported their end")
+    vsd = {}
+    for index, value in VSD_LINE.findall(log):
+        if int(index) in vsd:
+            raise SimulationError(f"point {index} reports its Vsd twice")
+        vsd[int(index)] = value
+    devices = {index: [] for index in range(count)}
+    for index, role, name, current, vdsat in DEVICE_LINE.findall(log):
+        if int(index) not in devices:
+            raise SimulationError(f"a device line names point {index}, which the run does not have")
+        devices[int(index)].append((role, name, current, vdsat))
+    if sorted(vsd) != list(range(count)):
+        raise SimulationError(f"{len(vsd)} of {count} points report the tail's Vsd")
+    return {index: (vsd[index], devices[index]) for index in range(count)}
+
+
+def least_vsd(entries):
+    """The entry with the least Vsd."""
+    if not entries:
+        raise SimulationError("no tail operating point was measured")
+    return min(entries, key=lambda entry: entry["vsd"])
+
+
+def worst_ratio(entries):
+    """The entry whose current ratio lies furthest from 1."""
+    if not entries:
+        raise SimulationError("no tail operating point was measured")
+    return max(entries, key=lambda entry: abs(entry["ratio"] - 1))
+
+
+def least_headroom(entries):
+    """The entry with the least Vsd above its Vdsat."""
+    if not entries:
+        raise SimulationError("no tail operating point was measured")
+    return min(entries, key=lambda entry: entry["vsd"] - entry["vdsat"])
+
+
+def saturated(entry, margin=SATURATION_MARGIN):
+    return entry["vsd"] >= entry["vdsat"] + margin
+
+
+def point_lines(index, band, vctrl, options, tails, diodes):
+    """Control lines of one operating point, with the tail's Vsd and every tail and diode instance."""
+    lines = [f"alterparam vctl={vctrl:.6f}", *band_lines(band), "reset", options, "op",
+             f"let vsd = v(vdd) - v({INSTANCE}.{TAIL_SOURCE})",
+             f"echo replica_tail_vsd {index} $&vsd"]
+    for role, names in (("tail", tails), ("diode", diodes)):
+        for name in names:
+            lines += [f"let current = @n.{INSTANCE}.{name}[ids]",
+                      f"let saturation = @n.{INSTANCE}.{name}[vdssat]",
+                      f"echo replica_tail_device {index} {role} {name} $&current $&saturation"]
+    return lines + [f"echo replica_tail_point {index}"]
+
+
+def check_temperature(log, temperature, count, name):
+    """Fail unless every one of the count operating points ran at temperature."""
+    used = [float(value) for value in TEMPERATURE_LINE.findall(log)]
+    if len(used) < count:
+        raise SimulationError(f"{name}: {len(used)} analyses report a temperature, {count} expected")
+    if any(abs(value - temperature) > 0.01 for value in used):
+        raise SimulationError(f"{name}: an operating point ran at {used[0]:g} C, not {temperature:g} C")
+
+
+def seed_run(corner, points, tails, diodes, ratio, seed=None):
+    """The tail at every point for one seed, or without mismatch, as a list of entries."""
+    name = f"replica_tail_seed{seed}" if seed else "replica_tail_nominal"
+    deck = deck_path(DECK)
+    title = deck.read_text().splitlines()[0].lstrip("* ").strip()
+    seeded = seed_header(corner, seed) if seed else corner
+    params = {"mismatch": 1 if seed else 0}
+    failures = []
+    for solver, options in ATTEMPTS:
+        control = [line for index, (band, vctrl) in enumerate(points)
+                   for line in point_lines(index, band, vctrl, options, tails, diodes)]
+        try:
+            log, _, _ = run(seeded, name, title, "", "\n".join(control), extra=(deck,), solver=solver, params=params,
+                            levels=())
+            break
+        except SimulationError as error:
+            failures.append(str(error))
+            print(f"{name}: no operating point with {solver} and '{options}'", flush=True)
+    else:
+        raise SimulationError(f"{name}: no operating point in any attempt: {'; '.join(failures)}")
+    check_temperature(log, corner.temperature, len(points), name)
+    entries = []
+    for index, (vsd, devices) in parsed_points(log, len(points)).items():
+        band, vctrl = points[index]
+        vsd, vdsat, current_ratio = tail_point(vsd, devices, ratio)
+        entries.append({"seed": seed, "band": band, "vctrl": vctrl, "vsd": vsd, "vdsat": vdsat,
+                        "ratio": current_ratio})
+    return entries
+
+
+def label(entry):
+    seed = f"seed {entry['seed']}" if entry["seed"] else "no mismatch"
+    return f"{seed}, band {entry['band']}, {entry['vctrl']:.4f} V"
+
+
+def tail_part(corner, taps):
+    """The amplifier tail's Vsd, Vdsat and current against its bias diode at both band ends and the window's
+    ends, without mismatch and for every seed, and a failure wherever the tail leaves saturation."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    library = {}
+    for text in spice_text.spice_files(corner.netlist).values():
+        library.update(spice_text.split_subcircuits(text)[1])
+    if REPLICA not in library:
+        raise SimulationError(f"the corner's cells define no {REPLICA}")
+    tails, diodes, length = mirror_devices(library[REPLICA])
+    ratio = mirror_ratio(tails, diodes)
+    print(f"replica tail: {len(tails)} instances of {sum(tails.values())} fins against a bias diode of "
+          f"{len(diodes)} instances of {sum(diodes.values())} fins at l={length}, mirror ratio {ratio:g}",
+          flush=True)
+    points = [(band, vctrl) for band in (0, 15) for vctrl in (taps[0], taps[-1])]
+
+    # without mismatch, then every seed
+    nominal = seed_run(corner, points, tails, diodes, ratio)
+    for entry in nominal:
+        print(f"replica tail at {label(entry)}: Vsd {entry['vsd'] * 1e3:.1f} mV, Vdsat {entry['vdsat'] * 1e3:.1f} mV, "
+              f"current ratio {entry['ratio']:.4f}", flush=True)
+    seeded = []
+    for seed in SEEDS:
+        entries = seed_run(corner, points, tails, diodes, ratio, seed)
+        seeded += entries
+        low, far = least_vsd(entries), worst_ratio(entries)
+        print(f"seed {seed}: least Vsd {low['vsd'] * 1e3:.1f} mV (Vdsat {low['vdsat'] * 1e3:.1f} mV) at band "
+              f"{low['band']}, {low['vctrl']:.4f} V; current ratio {far['ratio']:.4f} at band {far['band']}, "
+              f"{far['vctrl']:.4f} V", flush=True)
+
+    # report the worst
+    everything = nominal + seeded
+    low, far, tight = least_vsd(everything), worst_ratio(everything), least_headroom(everything)
+    print(f"least tail Vsd at {label(low)}: {low['vsd'] * 1e3:.1f} mV, Vdsat {low['vdsat'] * 1e3:.1f} mV", flush=True)
+    print(f"current ratio furthest from 1 at {label(far)}: {far['ratio']:.4f}", flush=True)
+    print(f"least Vsd above Vdsat at {label(tight)}: {(tight['vsd'] - tight['vdsat']) * 1e3:.1f} mV", flush=True)
+    print(f"replica_tail_vsd_mv = {low['vsd'] * 1e3:.2f}")
+    print(f"replica_tail_current_ratio = {far['ratio']:.4f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    print(f"replica_tail_cpu_s = {cpu:.1f}")
+    if not saturated(tight):
+        raise SimulationError(f"the replica amplifier's tail leaves saturation at {label(tight)}: Vsd "
+                              f"{tight['vsd'] * 1e3:.1f} mV against a Vdsat of {tight['vdsat'] * 1e3:.1f} mV and "
+                              f"a margin of {SATURATION_MARGIN * 1e3:.0f} mV")
+    return {"nominal": nominal, "seeded": seeded, "least_vsd": low, "worst_ratio": far, "cpu_s": cpu}
