@@ -280,8 +280,8 @@ The changes made for RC1 to RC7 and for noise after that review (vbp taken from 
    * - RD1
      - The regulation amplifier's PMOS pair, with its inputs one NMOS Vgs below vdd, left its tail 19 to 46 mV of Vsd over the corners, so the tail carried 22 to 35 % of the bias diode's 0.17 to 0.31 mA, and the diode branch burnt the rest.
      - costs the replica share's margin and up to 0.2 mW
-     - A pair of 256 fins at 84 nm near weak inversion, a tail and bias diode of 128 fins, and 3.3 kOhm for about 0.1 mA. The tail then has 52 to 115 mV of Vsd over the corners (scratch operating points), with its diode at 250 to 320 mV of Vsg.
-     - The replica_bias share of jitter_ps at every corner. No bench prints the tail's Vsd, which stays on the pending list.
+     - The first fix, a pair of 256 fins at 84 nm and 3.3 kOhm for about 0.1 mA, still left the tail 53 to 118 mV of Vsd against a Vdsat of 92 to 164 mV, at 0.72 to 0.86 of the diode's current. The pair now runs deep in weak inversion at 512 fins a side and 21 nm, the tail is 1024 fins at 84 nm copying a 512-fin diode, 16 kOhm sets about 60 uA in the tail at tt, and every amplifier device is split into equal instances, because mismatch is drawn per device. The tail then has 115 to 217 mV of Vsd against 66 to 116 mV of Vdsat and carries 0.95 to 1.04 of its share, and it stays 26 mV or more above its Vdsat over 20 seeds (the blocks bench's replica tail part, run on its own at every corner). The regulation loop's least phase margin is 35.7 degrees against 33.7 before (ff_cold, band 0), and the amplifier's input-referred noise falls from 6.0 to 5.7 nV/rtHz at 100 kHz (tt). The failure note on the amplifier tail's headroom gives the attempts.
+     - The blocks bench's replica tail part prints replica_tail_vsd_mv, the least Vsd, and replica_tail_current_ratio, the ratio furthest from 1, at both band ends and the window's ends, without mismatch and over 20 seeds, at every corner. It fails when the tail's Vsd is less than 15 mV above its Vdsat. At tt it printed 135.61 mV and 1.5025 (blocks bench, commit 3d7c20b). Its measurement has tests (``tests/test_replica_tail.py``).
    * - RD2
      - When cal_en falls, the off fast switch leaks 3.1 to 4.8 uA at 125 C through the fast diodes into vref, and the units' gate leakage drops 1.1 to 1.6 mV across 400 kOhm, so the static current falls 1.8 to 2.1 % at ss_hot and ff_hot, and the ring 1.05 to 1.24 %, about a quarter of the half-window, over the 20 us after calibration.
      - costs window margin at fixed codes at the hot corners
