@@ -10,7 +10,7 @@ from bench.common.spice_run import SimulationError, commit
 from bench.duty import duty
 from bench.model import loop_parts
 from bench.noise import chain_noise, jitter, loop_noise, ring_noise
-from bench.oscillator import control_window, ring_loop
+from bench.oscillator import control_window, replica_tail, ring_loop
 from bench.oscillator.oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
 
 REFERENCE_HZ = 250e6
@@ -125,6 +125,7 @@ def main(corner):
     # (0.01 %). The model takes the taps of its table.
     written = [round(tap, 4) for tap in taps]
     oscillator = oscillator_part(corner, written)
+    replica_tail.tail_part(corner, written)
     delay = loop_parts.divider_part(corner, oscillator["fmax"])
 
     # write the model's parameters
