@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from bench.loop.measure_loop import (LoopMeasureError, edges_outside, largest_difference, least_margin, lock_time,
-                                     model_error_pct)
+from bench.loop.measure_loop import (LoopMeasureError, edges_outside, group_powers, largest_difference, least_margin,
+                                     lock_time, model_error_pct, power_sum_error)
 
 REFERENCE_PERIOD = 4e-9
 
@@ -180,3 +180,69 @@ def test_edges_inside_their_windows_pass_and_others_are_named():
 def test_edges_outside_bad_input_fails(edges, windows, guard):
     with pytest.raises(LoopMeasureError):
         edges_outside(edges, windows, guard)
+
+
+def supply_record():
+    """Three groups' source currents over 10 ns at 0.7 V, negative while delivering, with the window from 2 to 8 ns.
+
+    ring draws 2 mA in the window and 5 mA outside it, pump a 1 mA square wave of half duty, and bias 0.5 mA
+    into the supply.
+    """
+    time = np.linspace(0, 10e-9, 10001)
+    inside = (time >= 2e-9) & (time <= 8e-9)
+    square = np.where(np.floor(time / 1e-9) % 2 == 0, 1e-3, 0.0)
+    waves = {"supply_ring": np.where(inside, -2e-3, -5e-3), "supply_pump": -square,
+             "supply_bias": np.full(time.size, 0.5e-3)}
+    return time, waves
+
+
+def test_group_powers_average_each_source_over_the_window():
+    time, waves = supply_record()
+    powers = group_powers(time, waves, ("ring", "pump", "bias"), 0.7, 2e-9, 8e-9)
+    print("group powers (mW): " + ", ".join(f"{group} {power * 1e3:.4f}" for group, power in powers.items()))
+    assert list(powers) == ["ring", "pump", "bias"]
+    assert powers["ring"] == pytest.approx(1.4e-3, rel=1e-9)
+    assert powers["pump"] == pytest.approx(0.35e-3, rel=2e-3)
+    assert powers["bias"] == pytest.approx(-0.35e-3, rel=1e-9)
+
+
+def test_group_powers_take_the_groups_named_and_only_those():
+    time, waves = supply_record()
+    assert list(group_powers(time, waves, {"bias": (), "ring": ()}, 0.7, 2e-9, 8e-9)) == ["bias", "ring"]
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "nan", "window", "no groups"])
+def test_group_powers_of_a_missing_or_garbled_wave_fail(change):
+    time, waves = supply_record()
+    groups, start, stop = ("ring", "pump", "bias"), 2e-9, 8e-9
+    if change == "missing":
+        del waves["supply_pump"]
+    elif change == "short":
+        waves["supply_pump"] = waves["supply_pump"][:-1]
+    elif change == "nan":
+        waves["supply_bias"][500] = np.nan
+    elif change == "window":
+        stop = 12e-9
+    else:
+        groups = ()
+    with pytest.raises(LoopMeasureError):
+        group_powers(time, waves, groups, 0.7, start, stop)
+
+
+def test_power_sum_error_is_signed_and_relative_to_the_total():
+    powers = {"ring": 3.0e-3, "bias": 2.0e-3, "pump": 1.0e-3}
+    assert power_sum_error(6.0e-3, powers, 5e-3) == pytest.approx(0, abs=1e-12)
+    assert power_sum_error(6.0e-3 / 1.004, powers, 5e-3) == pytest.approx(4e-3, rel=1e-6)
+    assert power_sum_error(6.0e-3 / 0.996, powers, 5e-3) == pytest.approx(-4e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("total, powers", [
+    (6.0e-3 / 1.006, {"ring": 3.0e-3, "bias": 2.0e-3, "pump": 1.0e-3}),
+    (6.0e-3 / 0.994, {"ring": 3.0e-3, "bias": 2.0e-3, "pump": 1.0e-3}),
+    (6.0e-3, {"ring": 3.0e-3, "bias": 2.0e-3}), (12.0e-3, {"ring": 3.0e-3, "bias": 2.0e-3, "pump": 1.0e-3}),
+    (6.0e-3, {"ring": 3.0e-3, "bias": 2.0e-3, "pump": -1.0e-3}),
+    (6.0e-3, {"ring": 3.0e-3, "bias": math.nan, "pump": 1.0e-3}), (6.0e-3, {"ring": 3.0e-3, "bias": "high"}),
+    (6.0e-3, {}), (6.0e-3, None), (math.nan, {"ring": 6.0e-3}), (0.0, {"ring": 0.0})])
+def test_power_sum_beyond_tolerance_or_garbled_fails(total, powers):
+    with pytest.raises(LoopMeasureError):
+        power_sum_error(total, powers, 5e-3)

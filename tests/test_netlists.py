@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
+LOOP = SPICE.parent / "bench" / "loop"
 MISMATCH = "delvtrand={mismatch*agauss(0,vth_sigma,1)}"
 PORTS = {
     "bias_gen": "en vbn vbn_pump vdd vss",
@@ -111,3 +112,81 @@ def test_opened_ring_matches_the_closed_ring():
     expected = stages(closed)
     expected["Xstage1"] = ["break_p", "break_n"] + expected["Xstage1"][2:]
     assert stages(opened) == expected
+
+
+def top_elements(path):
+    """Element tokens outside every .subckt of a deck, keyed by element name."""
+    text = re.sub(r"^\.subckt.*?^\.ends", "", path.read_text().replace("\n+", " "), flags=re.M | re.S | re.I)
+    return {tokens[0]: tokens[1:] for _, tokens in elements(text)}
+
+
+def leaf_supplies(level, connections, circuits):
+    """(cell, net on its vdd pin) of every leaf block below level, with the level's ports on connections."""
+    ports, body = circuits[level]
+    nets = dict(zip(ports, connections))
+    found = []
+    for _, tokens in elements(body):
+        if tokens[0][0].upper() != "X":
+            continue
+        words = [token for token in tokens[1:] if "=" not in token]
+        cell, outer = words[-1], [nets.get(net, f"{level}.{net}") for net in words[:-1]]
+        if cell in circuits:
+            found += leaf_supplies(cell, outer, circuits)
+        else:
+            cell_ports = subcircuits(SPICE / f"{cell}.sp")[cell][0]
+            assert len(cell_ports) == len(outer), f"{level}: {tokens[0]} has {len(outer)} of {cell}'s pins"
+            if "vdd" in cell_ports:
+                found.append((cell, outer[cell_ports.index("vdd")]))
+    return found
+
+
+def test_txclk_pll_feeds_every_block_from_its_vdd_pin():
+    from bench.loop.loop import POWER_GROUPS
+
+    circuits = subcircuits(SPICE / "txclk_pll.sp")
+    supplies = leaf_supplies("txclk_pll", circuits["txclk_pll"][0], circuits)
+    print(f"txclk_pll: {len(supplies)} blocks with a supply pin")
+    assert {cell for cell, _ in supplies} == {cell for cells in POWER_GROUPS.values() for cell in cells}
+    assert {net for _, net in supplies} == {"vdd"}
+
+
+def test_in_lock_deck_connects_exactly_as_txclk_pll():
+    from bench.loop.loop import POWER_GROUPS
+
+    ports, body = subcircuits(SPICE / "txclk_pll.sp")["txclk_pll"]
+    deck = top_elements(LOOP / "loop_full.sp")
+    supplies = {f"vdd_{group}": group for group in POWER_GROUPS}
+
+    # one zero-volt source a group, from vdd
+    sources = {name: tokens for name, tokens in deck.items() if name.upper().startswith("V")}
+    assert sources == {f"Vsupply_{group}": [f"vdd_{group}", "vdd", "0"] for group in POWER_GROUPS}
+
+    # the rest as txclk_pll's body, with the group supplies on vdd and vss on ground
+    expected = {name: ["0" if net == "vss" else net for net in tokens] for name, tokens in
+                [(tokens[0], tokens[1:]) for _, tokens in elements(body)]}
+    placed = {name: ["vdd" if net in supplies else net for net in tokens] for name, tokens in deck.items()
+              if name not in sources}
+    print(f"loop_full.sp: {len(placed)} elements of txclk_pll and {len(sources)} group sources")
+    assert placed == expected
+
+    # txclk_pll's inner nets stay clear of the drive's
+    inner = {net for tokens in expected.values() for net in tokens if "=" not in net and not net.startswith("{")}
+    inner -= set(ports) | {"0"} | {tokens[-1] for name, tokens in expected.items() if name[0].upper() == "X"}
+    drive = {net for tokens in top_elements(LOOP / "loop_drive.sp").values() for net in tokens}
+    assert inner and not inner & drive
+
+
+def test_in_lock_deck_feeds_each_group_its_own_blocks():
+    from bench.loop.loop import POWER_GROUPS
+
+    circuits = subcircuits(SPICE / "txclk_pll.sp")
+    deck = top_elements(LOOP / "loop_full.sp")
+    found = {}
+    for name in ("Xcore", "Xoscillator"):
+        words = [token for token in deck[name] if "=" not in token]
+        for cell, net in leaf_supplies(words[-1], words[:-1], circuits):
+            assert net.startswith("vdd_"), f"{name}: {cell} is fed from {net}, not a group's supply"
+            found.setdefault(net.removeprefix("vdd_"), set()).add(cell)
+    for group, cells in found.items():
+        print(f"group {group}: {', '.join(sorted(cells))}")
+    assert found == {group: set(cells) for group, cells in POWER_GROUPS.items()}

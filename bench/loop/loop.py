@@ -63,6 +63,19 @@ WHOLE_LOOP_MAX_STEP = 4e-12
 
 LOOP_WAVES = ["ref", "fb", "vctrl", "supply", "vc1"]
 
+# Block groups of the in-lock run and their cells. Each group's supply port on the levels below txclk_pll is fed
+# in loop_full.sp through its own zero-volt source, Vsupply_ plus the group's name.
+POWER_GROUPS = {
+    "ring": ("ring",),
+    "replica": ("replica_bias",),
+    "bias": ("bias_gen", "band_dac", "vtoi", "vctrl_force"),
+    "buffers": ("buffer",),
+    "dividers": ("div2_tspc", "prog_div"),
+    "pfd": ("pfd",),
+    "pump": ("pump",),
+}
+POWER_SUM_TOLERANCE = 5e-3
+
 # TXCLK_LOOP_RUN values, the empty one being the CI run
 RUNS = ("", "step-check", "full", "bringup")
 
@@ -142,7 +155,7 @@ def merged_netlist(corner, parameters):
 def first_feedback_edge(corner, codes, stage):
     """With the detector held in reset, the time of the divider's first edge after its release."""
     closed_loop(corner, codes, cycles=None, stage=stage)
-    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", LOOP_WAVES)
+    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", stage_waves(stage))
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     if feedback.size < 1:
         raise SimulationError("the divider gave no edge after its reset")
@@ -207,7 +220,7 @@ def settle(corner, codes, stage, cycles=LOOP_CYCLES, first_reference=None, windo
         first_reference = first_feedback_edge(corner, codes, stage) - PHASE_STEP
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage=stage,
                                      windows=windows, label=label)
-    time, waves = measure.load_columns(corner.directory / f"closed_loop_{label}.txt", LOOP_WAVES)
+    time, waves = measure.load_columns(corner.directory / f"closed_loop_{label}.txt", stage_waves(stage))
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     if windows is not None:
@@ -290,11 +303,16 @@ def main(corner):
     print(f"transistor_correction_sign = {int(right_sign)}")
     print(f"locked = {int(settling['locked'] and check['count_error'] == 0 and right_sign)}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
+    for group, power in check["groups"].items():
+        print(f"power_{group}_mw = {power * 1e3:.3f}")
     print(f"settling_cpu_s = {settling['cpu']:.0f}")
     print(f"settling_steps = {settling['steps']}")
     print(f"cpu_s = {check['cpu']:.0f}")
     print(f"steps = {check['steps']}")
     print(f"newton_iterations = {check['iterations']}")
+    sum_error = measure_loop.power_sum_error(check["power"], check["groups"], POWER_SUM_TOLERANCE)
+    print(f"block groups: {sum(check['groups'].values()) * 1e3:.4f} mW in all, {100 * sum_error:+.4f} % against "
+          f"power_mw", flush=True)
     if step_error is not None and not step_error < STEP_ERROR_LIMIT:
         raise SimulationError(f"the settling run's phase errors move by {step_error * 1e12:.3f} ps against the "
                               f"{MAX_STEP * 1e12:.0f} ps capped run, {STEP_ERROR_LIMIT * 1e12:.0f} ps is the most")
@@ -315,13 +333,14 @@ def in_lock_check(corner, codes, cycles=10, lead=50e-12):
     """
     first_reference = first_feedback_edge(corner, codes, "full") - lead
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage="full")
-    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", LOOP_WAVES)
+    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", stage_waves("full"))
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     count_error = measure.count_errors(reference, feedback, REFERENCE_PERIOD)
     vc1_change = float(np.interp(reference[-1], time, waves["vc1"]) - np.interp(reference[0], time, waves["vc1"]))
     power = measure.average_power(time, waves["supply"], corner.vdd, reference[1], reference[-1])
-    return {"count_error": count_error, "vc1_change": vc1_change, "power": power, "cpu": cpu,
+    groups = measure_loop.group_powers(time, waves, POWER_GROUPS, corner.vdd, reference[1], reference[-1])
+    return {"count_error": count_error, "vc1_change": vc1_change, "power": power, "groups": groups, "cpu": cpu,
             "steps": statistics.steps, "iterations": statistics.iterations, "cycles": reference.size}
 
 
@@ -340,7 +359,15 @@ def main_bringup(corner):
 
 STAGE_DECKS = {"behavioural": "loop_behavioural.sp", "pfd": "loop_pfd.sp", "pump": "loop_pump.sp",
                "settling": "loop_settling.sp", "full": "loop_full.sp"}
-FILTER_NODES = {"settling": "xcore.vc1", "full": "xpll.xcore.vc1"}
+FILTER_NODES = {"settling": "xcore.vc1", "full": "xcore.vc1"}
+
+
+def stage_waves(stage):
+    """Names of the columns that closed_loop writes at a stage, with each block group's supply current on the whole
+    transistor loop."""
+    if stage != "full":
+        return LOOP_WAVES
+    return LOOP_WAVES + [f"supply_{group}" for group in POWER_GROUPS]
 
 
 def code_levels(codes):
@@ -366,6 +393,8 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windo
                       divide=DIVIDE)
     filter_node = FILTER_NODES.get(stage, "vc1")
     waves = f"v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"
+    if stage == "full":
+        waves += "".join(f" vsupply_{group}#branch" for group in POWER_GROUPS)
     name = ("open_loop_" if cycles is None else "closed_loop_") + (label or stage)
     max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
     body = ""

@@ -3,9 +3,25 @@
 .include ../../spice/txclk_pll.sp
 .include loop_drive.sp
 
-Xpll ref pll_en pfd_rst div_rst cal_en cal_sel0 cal_sel1 band0 band1 band2 band3
-+ trim0 trim1 trim2 trim3 n_sel0 n_sel1 fb clk_out vctrl vdd 0 txclk_pll
+* txclk_pll's own level, with each block group's supply through its own source
+Xcore ref fb pll_en pfd_rst cal_en cal_sel0 cal_sel1 trim0 trim1 trim2 trim3 vctrl vbn vdd_bias vdd_pfd vdd_pump 0
++ txclk_core
+Xoscillator vctrl vbn pll_en cal_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd_bias vdd_replica
++ vdd_ring vdd_buffers vdd_dividers 0 txclk_oscillator
+Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
+Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
+Cw_fb fb 0 {wire_between*wire_scale*cap_scale}
+
+* group supplies
+* Each source has its plus node on the group's side, so that its current has the sign of Vdd's.
+Vsupply_ring vdd_ring vdd 0
+Vsupply_replica vdd_replica vdd 0
+Vsupply_bias vdd_bias vdd 0
+Vsupply_buffers vdd_buffers vdd 0
+Vsupply_dividers vdd_dividers vdd 0
+Vsupply_pfd vdd_pfd vdd 0
+Vsupply_pump vdd_pump vdd 0
 
 * start the ring off balance, with the divider clock low
-.ic v(vctrl)={vctrl_init} v(xpll.xcore.vc1)={vctrl_init} v(xpll.xoscillator.clkp)={vdd}
-+ v(xpll.xoscillator.clkn)={0.5*vdd} v(xpll.xoscillator.half)=0
+.ic v(vctrl)={vctrl_init} v(xcore.vc1)={vctrl_init} v(xoscillator.clkp)={vdd}
++ v(xoscillator.clkn)={0.5*vdd} v(xoscillator.half)=0

@@ -132,3 +132,42 @@ def edges_outside(edges, windows, guard):
     position = np.searchsorted(windows[:, 0], edges, side="right") - 1
     inside = (position >= 0) & (edges >= windows[position, 0] + guard) & (edges <= windows[position, 1] - guard)
     return edges[~inside]
+
+
+def group_powers(time, waves, groups, volts, start, stop):
+    """Mean power of each block group over [start, stop], keyed as groups, from its source current supply_<group>.
+
+    Each source carries the sign of the main supply's, negative while it delivers.
+    """
+    if not groups:
+        raise LoopMeasureError("no block groups to measure")
+    powers = {}
+    for group in groups:
+        name = f"supply_{group}"
+        if name not in waves:
+            raise LoopMeasureError(f"no supply current {name} for block group {group}")
+        try:
+            current = measure.checked_waveform(time, waves[name], name)[1]
+            power = measure.average_power(time, current, volts, start, stop)
+        except measure.WaveformError as error:
+            raise LoopMeasureError(f"block group {group}: {error}") from None
+        powers[group] = finite_number(f"power of {group}", power)
+    return powers
+
+
+def power_sum_error(total, powers, tolerance):
+    """The block groups' powers summed, less the total, over the total. Beyond tolerance either way it fails."""
+    total = finite_number("total power", total)
+    tolerance = finite_number("tolerance", tolerance)
+    if not total > 0:
+        raise LoopMeasureError(f"total power {total:g} W is not positive")
+    if not tolerance > 0:
+        raise LoopMeasureError(f"tolerance {tolerance:g} is not positive")
+    if not isinstance(powers, Mapping) or not powers:
+        raise LoopMeasureError("no block group powers to sum")
+    summed = sum(finite_number(f"power of {group}", power) for group, power in powers.items())
+    error = summed / total - 1
+    if not abs(error) <= tolerance:
+        raise LoopMeasureError(f"the block groups' powers sum to {summed * 1e3:.4f} mW, {100 * error:+.3f} % off the "
+                               f"total of {total * 1e3:.4f} mW, {100 * tolerance:.1f} % is the most")
+    return error

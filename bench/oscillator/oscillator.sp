@@ -29,7 +29,7 @@ Rctl vctrl_src vctrl 100
 
 * bias, ring and buffers
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
-Xvco vctrl vbn pll_en cal_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd 0 txclk_vco
+Xvco vctrl vbn pll_en cal_en band0 band1 band2 band3 clkp clkn clk_out divclk vdd vdd vdd vdd 0 txclk_vco
 
 * next stages
 Cserializer clk_out 0 20f
