@@ -304,7 +304,7 @@ def main(corner):
     print(f"locked = {int(settling['locked'] and check['count_error'] == 0 and right_sign)}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
     for group, power in check["groups"].items():
-        print(f"power_{group}_mw = {power * 1e3:.3f}")
+        print(f"power_{group}_mw = {power * 1e3:.4f}")
     print(f"settling_cpu_s = {settling['cpu']:.0f}")
     print(f"settling_steps = {settling['steps']}")
     print(f"cpu_s = {check['cpu']:.0f}")
