@@ -177,6 +177,23 @@ These figures are the loop bench's in the clean-clone CI run of commit 33453d1 (
 
 `make loop-full` runs the whole loop on transistors for 250 reference cycles, and `make loop-bringup` the behavioural loop with each swap to transistors (Loop bring-up). Neither is part of the CI run.
 
+### Supply split in lock
+
+The in-lock run also splits power_mw into its block groups. The levels below `txclk_pll` have one supply port for each group, and `txclk_pll` ties all of them to its vdd pin, so the macro's pins and netlist stay as they are. The in-lock deck places the two instances and three wires of `txclk_pll` at its top level and feeds each group's port from vdd through a zero-volt source of its own. A netlist test fails when the deck connects otherwise than `txclk_pll` does, or when a group's port feeds other blocks than the bench's group table lists. ngspice's `.probe` cannot take the place of these sources, because it inserts its zero-volt sources only at instances on the deck's top level and ignores the blocks inside `txclk_pll`.
+
+Each group's power is averaged over the same eight reference periods as power_mw, and the bench fails when the groups' sum lies more than 0.5 % from power_mw. All blocks with a supply pin are in a group, so nothing is left over except the 10 GΩ shunt on vdd (about 0.05 nW). The table gives the loop bench at tt at commit 9cb10cc (schematic), where the groups' sum came within 1e-8 of power_mw.
+
+| Group | Blocks | Supply port | Figure | Power at tt |
+|---|---|---|---|---|
+| ring | ring | vdd_ring | power_ring_mw | 3.5490 mW |
+| replica | replica_bias | vdd_replica | power_replica_mw | 0.9789 mW |
+| bias | bias_gen, band_dac, vtoi, vctrl_force | vdd_bias | power_bias_mw | 2.9396 mW |
+| buffers | clock and divider buffers | vdd_buffers | power_buffers_mw | 0.0780 mW |
+| dividers | div2_tspc, prog_div | vdd_dividers | power_dividers_mw | 0.0090 mW |
+| pfd | pfd | vdd_pfd | power_pfd_mw | 0.0018 mW |
+| pump | pump | vdd_pump | power_pump_mw | 0.0482 mW |
+| all | | vdd | power_mw | 7.604 mW |
+
 ## Logic bench
 
 The logic bench builds the real-number model around the RTL with Verilator in its own run folder and closes the logic's loops around it. Its cases and checks are listed in Real-number model, section Logic bench. They cover every N at each corner's parameter set in `tests/cases/corners/`, rings too slow and too fast for the rate, a ring pinned 0.3 % slow, a stopped reference, 1 ms of clean lock and drift_hold through calibration, lock and a new start. failures is the number of failed checks, and reset_unknowns the number of unknown output bits after rst_n has been asserted and released in Icarus, with fb_clk running and with it stopped. A compile error, a crash or a missing output fails the reset test. The bench has no process corner and runs once.
