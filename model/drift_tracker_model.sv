@@ -31,11 +31,13 @@ module drift_tracker_model
     real    vmid_fraction;
     real    zero_v;
     real    g_a_per_v;
+    real    release_tau_s;
 
     logic hold_seen;
     bit   running;
     real  last_s;
     real  output_a;
+    real  release_s;
 
     function automatic void read_parameters();
         present_here = present("tracker_c_drift_f");
@@ -48,6 +50,8 @@ module drift_tracker_model
         vmid_fraction = positive("tracker_vmid_fraction");
         zero_v = finite("tracker_zero_v");
         g_a_per_v = positive("tracker_g_a_per_v");
+        release_tau_s = present("tracker_release_tau_s") ? finite("tracker_release_tau_s") : 0.0;
+        assert (release_tau_s >= 0.0) else $fatal(1, "tracker release time constant %g s is negative", release_tau_s);
         assert (vmid_fraction < 1.0) else $fatal(1, "tracker vmid fraction %g not below 1", vmid_fraction);
         assert (zero_v >= 0.0 && zero_v <= positive("vdd")) else $fatal(1, "tracker zero point %g V outside the rails", zero_v);
     endfunction
@@ -58,6 +62,7 @@ module drift_tracker_model
         running = 1'b0;
         last_s = 0.0;
         output_a = 0.0;
+        release_s = 0.0;
         vdrift = present_here ? zero_v : 0.0;
         correction = 0.0;
         weight = 0.0;
@@ -85,11 +90,19 @@ module drift_tracker_model
         return w < 0.0 ? 0.0 : w > 1.0 ? 1.0 : w;
     endfunction
 
+    // The circuit switches the correction into isum, and turns gm1 on, through a slow R-C gate, so both
+    // enter with the same first-order rise after a release.
+    function automatic real entry(real now);
+        if (release_tau_s <= 0.0) return 1.0;
+        return 1.0 - $exp(-(now - release_s) / release_tau_s);
+    endfunction
+
     // one forward step at a reference edge
     function automatic void step();
         real now = now_s();
         real w = ramp_weight(now);
         real next_correction = 0.0;
+        real share;
 
         if (present_here && !hold) begin
             if (running) begin
@@ -97,10 +110,11 @@ module drift_tracker_model
                 if (vdrift < 0.0) vdrift = 0.0;
                 if (vdrift > supply_v) vdrift = supply_v;
             end
-            output_a = curve_at(gm1, value_at(vctrl_path, now) - vmid_fraction * supply_v - offset_v);
+            share = entry(now);
+            output_a = share * curve_at(gm1, value_at(vctrl_path, now) - vmid_fraction * supply_v - offset_v);
             last_s = now;
             running = 1'b1;
-            next_correction = (1.0 - w) * curve_at(correction_near, vdrift) + w * curve_at(correction_far, vdrift);
+            next_correction = share * ((1.0 - w) * curve_at(correction_near, vdrift) + w * curve_at(correction_far, vdrift));
         end
         publish(next_correction, w);
         reference_edges++;
@@ -117,6 +131,7 @@ module drift_tracker_model
         if (!present_here) return;
         running = 1'b0;
         if (hold) vdrift = zero_v;
+        else release_s = now_s();
         publish(0.0, weight);
     endfunction
 

@@ -43,6 +43,7 @@ NOTES = ("corner", "source", "generated")
 # The tracker's curves are written point by point, with each grid's length as tracker_GRID_points.
 TRACKER_CURVES = {"gm1": ("gm1_dv_v", "gm1_a"), "vdrift": ("vdrift_v", "correction_a", "correction_far_a")}
 TRACKER_SCALARS = ("c_drift_f", "offset_v", "vmid_fraction", "zero_v", "g_a_per_v")
+TRACKER_OPTIONAL = ("release_tau_s",)
 TRACKER_TABLES = {"window_fraction": (2,)}
 MOST_POINTS = 256
 
@@ -163,7 +164,8 @@ def group(name, value, known, needed):
 def tracker_lines(tracker):
     """The tracker's lines, each curve on a strictly rising grid of 2 to MOST_POINTS points."""
     curves = [field for fields in TRACKER_CURVES.values() for field in fields]
-    group("tracker", tracker, [*curves, *TRACKER_SCALARS, *TRACKER_TABLES], [*curves, *TRACKER_SCALARS])
+    group("tracker", tracker, [*curves, *TRACKER_SCALARS, *TRACKER_OPTIONAL, *TRACKER_TABLES],
+          [*curves, *TRACKER_SCALARS])
     lines = []
     for grid, fields in TRACKER_CURVES.items():
         points = len(tracker[fields[0]]) if isinstance(tracker[fields[0]], (list, tuple, np.ndarray)) else 0
@@ -176,6 +178,11 @@ def tracker_lines(tracker):
         if np.any(np.diff(values) <= 0):
             raise ModelError(f"parameter tracker.{fields[0]} does not rise")
     lines += [f"tracker_{field} {number(f'tracker.{field}', tracker[field])!r}" for field in TRACKER_SCALARS]
+    for field in TRACKER_OPTIONAL:
+        if field in tracker:
+            if not number(f"tracker.{field}", tracker[field]) >= 0:
+                raise ModelError(f"parameter tracker.{field} must not be negative")
+            lines.append(f"tracker_{field} {float(tracker[field])!r}")
     for field, shape in TRACKER_TABLES.items():
         if field in tracker:
             lines += table_lines(f"tracker_{field}", tracker[field], shape)

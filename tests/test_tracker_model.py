@@ -155,6 +155,28 @@ def test_vdrift_ramps_at_the_output_current_over_c_drift(binary, tmp_path, above
     assert np.allclose(np.diff(vdrift), expected, rtol=0, atol=1e-12)
 
 
+def test_release_ramp_brings_gm1_and_the_correction_in_together(binary, tmp_path):
+    tau = 1e-6
+    above = 0.05
+    log = held_run(binary, tmp_path, with_tracker(far_table=False, release_tau_s=tau), VMID_FRACTION * VDD + above)
+    time = np.array([line["time"] for line in log.watches])
+    vdrift = np.array([line["vdrift"] for line in log.watches])
+    correction = np.array([line["correction"] for line in log.watches])
+
+    # integrate the gm1 current under the rise 1 - exp(-t / tau) from the run's start; the log keeps eight digits of vdrift
+    current = 10e-9
+    expected = ZERO + current / C_DRIFT * (time - tau * (1 - np.exp(-time / tau)))
+    share = 1 - np.exp(-time / tau)
+    print(f"vdrift {(vdrift - ZERO) * 1e6} uV against {(expected - ZERO) * 1e6} uV by hand, entry {share}")
+    assert np.allclose(vdrift, expected, rtol=0, atol=0.01 * current * PERIOD * WATCH / C_DRIFT)
+    assert np.allclose(correction, share * CORRECTION_GAIN * (vdrift - ZERO), rtol=1e-4, atol=0)
+
+
+def test_negative_release_time_constant_fails():
+    with pytest.raises(ModelError, match="must not be negative"):
+        run_model.parameter_lines(with_tracker(release_tau_s=-1e-6))
+
+
 @pytest.mark.parametrize("above", [0.03, -0.03])
 def test_correction_follows_the_side_of_vctrl(binary, tmp_path, above):
     log = held_run(binary, tmp_path, with_tracker(far_table=False), VMID_FRACTION * VDD + above)

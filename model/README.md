@@ -10,7 +10,7 @@ The model closes the loop around the logic's RTL. `txclk_loop` instantiates `txc
 | `pump_model.sv` | pump | A constant current for each state of up and dn, from `pump_up_a` and `pump_dn_a` at the trim code, plus `pump_leakage_a` at all times. |
 | `loop_filter_model.sv` | loop_filter | vctrl and vc1 as two states. For a constant current and a fixed force the filter has an exact solution, so it is recomputed only when one of them changes. vctrl is held at a rail while the net current pushes it outward. |
 | `vctrl_force_model.sv` | vctrl_force | While cal_en is high, vctrl and vc1 are each tied to the selected tap through `force_resistance_ohm`. |
-| `drift_tracker_model.sv` | drift_tracker and its correction | At every reference rising edge while hold (drift_hold) is low, vdrift steps by i_out × dt / C_drift and is clamped to the rails. i_out is the gm1 curve at vctrl − vmid − offset, sampled at each edge and held until the next. The correction into isum is (1 − w) × correction_a(vdrift) + w × correction_far_a(vdrift). Hold sets vdrift to its zero point and the correction to 0 at once, and the steps start again at the first reference edge after the release. |
+| `drift_tracker_model.sv` | drift_tracker and its correction | At every reference rising edge while hold (drift_hold) is low, vdrift steps by i_out × dt / C_drift and is clamped to the rails. i_out is the gm1 curve at vctrl − vmid − offset, sampled at each edge and held until the next. The correction into isum is (1 − w) × correction_a(vdrift) + w × correction_far_a(vdrift). Hold sets vdrift to its zero point and the correction to 0 at once, and the steps start again at the first reference edge after the release. With `release_tau_s`, gm1's current and the correction both enter as 1 − exp(−t / release_tau_s) from the release, because the circuit switches the correction into isum, and gm1 on, through one slow R-C gate. |
 | `oscillator_model.sv` | ring, buffer, div2_tspc, prog_div | The ring's phase is the integral of f(band, v_eq(t), w) over the filter's trajectory, by 5-point Gauss-Legendre panels. The next divider edge is found by Newton steps on that integral and found again whenever the trajectory, the correction or the temperature weight changes before it. The output divides by N = 2 × (6 + n_sel) and is delayed by `divider_delay_s`. |
 | `reference_source.sv` | bench | The reference at `reference_hz`, with every edge placed from the first one. A pause holds it low, and its edges resume on the same grid. |
 
@@ -36,6 +36,7 @@ The model reads a bench's `model_parameters.json`, the blocks bench's with the w
 | pushing_per_pct | %/% | when the supply differs from vdd |
 | tracker: gm1_dv_v, gm1_a, c_drift_f, offset_v, vmid_fraction, zero_v | V, A, F, V, fraction of the supply, V | for a drift tracker |
 | tracker: vdrift_v, correction_a, correction_far_a, g_a_per_v | V, A, A, A/V | for a drift tracker |
+| tracker: release_tau_s | s | optional, 0 (an entry at once) when absent |
 | far: bands, taps_v, oscillator_hz, vdrift_v | band numbers, V, Hz, V | for a temperature weight above 0, with a tracker |
 | far: shift_v | V | for each band that runs at a temperature weight above 0 |
 
