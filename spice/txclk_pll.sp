@@ -17,7 +17,7 @@ Xbias pll_en vbn vbn_pump vdd vss bias_gen
 Xpfd ref fb pfd_rst up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd vss pump
 Xfilter vctrl vc1 vss loop_filter
-Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd vss vctrl_force
+Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd vss vmid vctrl_force
 
 * wires between blocks
 Cw_vbn_pump vbn_pump vss {wire_between*wire_scale*cap_scale}
@@ -26,6 +26,7 @@ Cw_upb upb vss {wire_between*wire_scale*cap_scale}
 Cw_dn dn vss {wire_between*wire_scale*cap_scale}
 Cw_dnb dnb vss {wire_between*wire_scale*cap_scale}
 Cw_vc1 vc1 vss {wire_between*wire_scale*cap_scale}
+Cw_vmid vmid vss {wire_between*wire_scale*cap_scale}
 .ends
 
 .subckt txclk_oscillator vctrl vbn pll_en cal_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd vss

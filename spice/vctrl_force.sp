@@ -1,5 +1,5 @@
 * vctrl force
-.subckt vctrl_force cal_en cal_sel0 cal_sel1 vctrl vc1 vdd vss
+.subckt vctrl_force cal_en cal_sel0 cal_sel1 vctrl vc1 vdd vss vmid
 
 * invert the controls
 Nn_sel0_inv sel0_b cal_sel0 vss vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ static logic, minimum size
@@ -17,10 +17,17 @@ Cw_en_b en_b vss {wire_local*wire_scale*cap_scale}
 Rlad1 vss tap_low {203k*res_scale} $ 0.203 of a 1 Meg string, 0.7 uA idle
 Rlad2 tap_low tap_mid {122.5k*res_scale} $ 0.1225 of the string
 Rlad3 tap_mid tap_high {122.5k*res_scale} $ 0.1225 of the string
-Rlad4 tap_high vdd {552k*res_scale} $ remaining 0.552 of the string
+Rlad4 tap_high tap_drift {17k*res_scale} $ 0.017 of the string, up to the window's middle at 0.465 of vdd
+Rlad5 tap_drift vdd {535k*res_scale} $ remaining 0.535 of the string
 Cw_tap_low tap_low vss {wire_local*wire_scale*cap_scale}
 Cw_tap_mid tap_mid vss {wire_local*wire_scale*cap_scale}
 Cw_tap_high tap_high vss {wire_local*wire_scale*cap_scale}
+Cw_tap_drift tap_drift vss {wire_local*wire_scale*cap_scale}
+
+* filter the tracker reference
+* vmid is the window's middle itself, not a forced level, so it is its own tap above tap_high rather than tap_mid.
+Rmid tap_drift vmid {250k*res_scale} $ with the string's 250 kOhm, the tracker's gate leakage of tens of pA drops under 0.1 mV
+Cmid vmid vss {5p*cap_scale} $ corner near 64 kHz, takes the tracker's kickback off the string
 
 * select the level
 Nn_mux_low tap_low sel1_b sel_a vss nmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drives only a gate

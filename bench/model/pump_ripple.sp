@@ -42,7 +42,7 @@ Xbias pll_en vbn vbn_pump vdd 0 bias_gen
 Xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd 0 pump
 Xfilter vctrl vc1 0 loop_filter
-Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vctrl_force
+Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vmid vctrl_force
 * vtoi's output held near the replica's isum level
 Xvtoi vctrl vbn isum vdd 0 vtoi
 Visum isum 0 {0.53*vdd}
@@ -63,6 +63,7 @@ Cw_dn dn 0 {wire_between*wire_scale*cap_scale}
 Cw_dnb dnb 0 {wire_between*wire_scale*cap_scale}
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
 Cw_vc1 vc1 0 {wire_between*wire_scale*cap_scale}
+Cw_vmid vmid 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}

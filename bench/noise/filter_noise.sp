@@ -23,7 +23,7 @@ Lhold hold vctrl 1e6
 * filter, force and the vtoi input on vctrl
 Xbias pll_en vbn vbn_pump vdd 0 bias_gen
 Xfilter vctrl vc1 0 loop_filter
-Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vctrl_force
+Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vmid vctrl_force
 * vtoi's output held near the replica's isum level
 Xvtoi vctrl vbn isum vdd 0 vtoi
 Visum isum 0 {0.53*vdd}
@@ -35,5 +35,6 @@ Cw_cal_sel0 cal_sel0 0 {wire_between*wire_scale*cap_scale}
 Cw_cal_sel1 cal_sel1 0 {wire_between*wire_scale*cap_scale}
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
 Cw_vc1 vc1 0 {wire_between*wire_scale*cap_scale}
+Cw_vmid vmid 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
