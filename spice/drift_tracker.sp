@@ -19,14 +19,17 @@ Ngm_ref_0 gm_bias vbn vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0
 Ngm_ref_1 gm_bias vbn vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 uA at the vbn density
 Ngm_ref_2 gm_bias vbn vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 uA at the vbn density
 Ngm_ref_3 gm_bias vbn vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 uA at the vbn density
-Ngm_diode_0 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 near 0.56 uS and a crossover of 2.3 to 4.6 kHz
-Ngm_diode_1 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 near 0.56 uS and a crossover of 2.3 to 4.6 kHz
-Ngm_diode_2 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 near 0.56 uS and a crossover of 2.3 to 4.6 kHz
-Ngm_diode_3 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 near 0.56 uS and a crossover of 2.3 to 4.6 kHz
-Ngm_tail_0 gm_tail gm_bias vdd vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
-Ngm_tail_1 gm_tail gm_bias vdd vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
-Ngm_tail_2 gm_tail gm_bias vdd vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
-Ngm_tail_3 gm_tail gm_bias vdd vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
+Ngm_diode_0 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 of 0.42 to 0.80 uS and a crossover of 2.4 to 4.3 kHz
+Ngm_diode_1 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 of 0.42 to 0.80 uS and a crossover of 2.4 to 4.3 kHz
+Ngm_diode_2 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 of 0.42 to 0.80 uS and a crossover of 2.4 to 4.3 kHz
+Ngm_diode_3 gm_bias gm_bias vdd vdd pmos_lvt l=84n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ the tail takes a 160th, for gm1 of 0.42 to 0.80 uS and a crossover of 2.4 to 4.3 kHz
+Ngm_tail_0 gm_tail gm_bias gm_supply vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
+Ngm_tail_1 gm_tail gm_bias gm_supply vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
+Ngm_tail_2 gm_tail gm_bias gm_supply vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
+Ngm_tail_3 gm_tail gm_bias gm_supply vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ about 25 nA in all at tt, rising with the vbn current so that gm1 stays flat with temperature
+* Turn gm1 on with the switch from out to isum. Otherwise it would wind vdrift up for the 15 to 30 us in which the
+* correction does not yet reach isum, and the wound-up current would enter with the switch's ramp.
+Ngm_enable gm_supply track_p vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ carries only the tail, a drop under 1 mV
 
 * gm1 input pair
 * Each side is eight instances, so that their threshold offsets average to a quarter.
@@ -99,7 +102,7 @@ Ngm_sink_6 vdrift gm_b vss vss nmos_lvt l=1u nfin=1 delvtrand={mismatch*agauss(0
 Ngm_sink_7 vdrift gm_b vss vss nmos_lvt l=1u nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches the diode, reaches within 0.1 V of vss
 
 * hold vdrift
-Cdrift vdrift vdd {100p*cap_scale} $ to vdd, so a supply step leaves the correction's Vsg unchanged; small enough for a zero point within 0.2 us
+Cdrift vdrift vdd {100p*cap_scale} $ to vdd, so a supply step leaves the source's Vsg unchanged, and small enough for a zero point within about 0.2 us
 * Pull vdrift low while disabled, so that at start-up the correction rushes up to its zero point instead of
 * slewing down on the sink current. In tracking its gate at vdd sits 0.3 V above vdrift, and it leaks under a pA.
 Nprecharge vss en vdrift vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ brings 100 pF to about 0.2 V within a us
@@ -225,36 +228,36 @@ Nsink_bypass sink_copy hold sink_gate vss nmos_lvt l=21n nfin=64 delvtrand={mism
 
 * sink
 * I_sink rises with the vbn current, about 0.35 % per K, as the ring's need for current falls.
-Nsink_top_0 out sink_gate sink_mid_0 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_top_0 out sink_gate sink_mid_0 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_0 sink_mid_0 sink_gate sink_bottom_0 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_0 sink_bottom_0 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
-Nsink_top_1 out sink_gate sink_mid_1 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_rail_0 sink_bottom_0 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
+Nsink_top_1 out sink_gate sink_mid_1 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_1 sink_mid_1 sink_gate sink_bottom_1 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_1 sink_bottom_1 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
-Nsink_top_2 out sink_gate sink_mid_2 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_rail_1 sink_bottom_1 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
+Nsink_top_2 out sink_gate sink_mid_2 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_2 sink_mid_2 sink_gate sink_bottom_2 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_2 sink_bottom_2 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
-Nsink_top_3 out sink_gate sink_mid_3 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_rail_2 sink_bottom_2 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
+Nsink_top_3 out sink_gate sink_mid_3 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_3 sink_mid_3 sink_gate sink_bottom_3 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_3 sink_bottom_3 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
-Nsink_top_4 out sink_gate sink_mid_4 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_rail_3 sink_bottom_3 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
+Nsink_top_4 out sink_gate sink_mid_4 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_4 sink_mid_4 sink_gate sink_bottom_4 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_4 sink_bottom_4 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
-Nsink_top_5 out sink_gate sink_mid_5 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_rail_4 sink_bottom_4 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
+Nsink_top_5 out sink_gate sink_mid_5 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_5 sink_mid_5 sink_gate sink_bottom_5 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_5 sink_bottom_5 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
-Nsink_top_6 out sink_gate sink_mid_6 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_rail_5 sink_bottom_5 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
+Nsink_top_6 out sink_gate sink_mid_6 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_6 sink_mid_6 sink_gate sink_bottom_6 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_6 sink_bottom_6 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
-Nsink_top_7 out sink_gate sink_mid_7 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.64 mA at tt
+Nsink_rail_6 sink_bottom_6 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
+Nsink_top_7 out sink_gate sink_mid_7 vss nmos_lvt l=42n nfin=1400 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ eight stacks, 3.5 times the diode in all, 0.66 mA at tt
 Nsink_stack_7 sink_mid_7 sink_gate sink_bottom_7 vss nmos_lvt l=42n nfin=350 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a quarter of the device above it
-Nsink_rail_7 sink_bottom_7 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high, so the sink's output resistance is 140 to 300 kOhm
+Nsink_rail_7 sink_bottom_7 sink_gate vss vss nmos_lvt l=42n nfin=88 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ three high like band_dac's sinks, so that the current does not follow out
 
 * correction source
-* The source's Vsg at the zero point is 0.35 to 0.36 V, so that vdrift there lies within 50 mV of isum and the
+* The source's Vsg at the zero point is 0.36 to 0.38 V, so that vdrift there lies 20 to 70 mV below isum and the
 * source stays saturated at 0.665 V and 125 C. Near its zero-temperature point of 0.45 V it left triode at the hot
 * corners and the net current moved by 45 uA when out moved from vdrift to isum.
-Ncorr_switch corr_source en_b vdd vdd pmos_lvt l=21n nfin=512 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ drops a few mV at 1.6 mA
+Ncorr_switch corr_source en_b vdd vdd pmos_lvt l=21n nfin=512 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ off while vbn is down, 512 fins at full drive for a small drop
 Ncorr_top_0 out vdrift corr_mid_0 vdd pmos_lvt l=42n nfin=600 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ self-cascode, four times the device below it, 42 nm for half the gate leakage on vdrift
 Ncorr_rail_0 corr_mid_0 vdrift corr_source vdd pmos_lvt l=84n nfin=150 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 1 uA per fin at the zero point, weak inversion
 Ncorr_top_1 out vdrift corr_mid_1 vdd pmos_lvt l=42n nfin=600 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ self-cascode, four times the device below it, 42 nm for half the gate leakage on vdrift
@@ -267,10 +270,10 @@ Ncorr_rail_3 corr_mid_3 vdrift corr_source vdd pmos_lvt l=84n nfin=150 delvtrand
 * switch out
 * While hold is high, out is on vdrift, so the source is a diode that carries exactly the sink current and vdrift
 * settles at the zero point whatever the mismatch.
-Nzero_n out hold vdrift vss nmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ well under the source's 1/gm of 110 to 180 Ohm
+Nzero_n out hold vdrift vss nmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ well under the source's 1/gm of 100 to 170 Ohm
 Nzero_p out hold_b vdrift vdd pmos_lvt l=21n nfin=64 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pairs with the NMOS
-* When hold falls, out reaches isum over a few us rather than at once. A step of 1 uA into isum is a phase error
-* of about 10 ps, and the same current spread over 5 us is under 0.5 ps.
+* When hold falls, out reaches isum over 15 to 30 us rather than at once. A step of 1 uA into isum is a phase error
+* of about 10 ps, and the same current spread over 10 us about 0.2 ps.
 Ntrack_n out track_n isum vss nmos_lvt l=21n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ under 1 mV at the tracker's full range
 Ntrack_p out track_p isum vdd pmos_lvt l=21n nfin=256 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ pairs with the NMOS
 Rramp_n hold_b track_n {5meg*res_scale} $ with the capacitor, a time constant of 20 us
@@ -285,6 +288,7 @@ Cw_hold_b hold_b vss {wire_local*wire_scale*cap_scale}
 Cw_en_b en_b vss {wire_local*wire_scale*cap_scale}
 Cw_en en vss {wire_local*wire_scale*cap_scale}
 Cw_gm_bias gm_bias vss {wire_local*wire_scale*cap_scale}
+Cw_gm_supply gm_supply vss {wire_local*wire_scale*cap_scale}
 Cw_gm_tail gm_tail vss {wire_local*wire_scale*cap_scale}
 Cw_gm_a gm_a vss {wire_local*wire_scale*cap_scale}
 Cw_gm_b gm_b vss {wire_local*wire_scale*cap_scale}
