@@ -7,4 +7,4 @@ I_sink and gm1's tail are copies of vbn's current density, as the plan asks, so 
 Every mirror device in the tracker is now 4 to 16 instances, which removes the tracker's own share. bias_gen's core is not changed on this branch. With its seven core devices split into ten instances each in a scratch copy, vbn's density spread falls to 0.79 to 1.17 times nominal at ss_hot, and the tracker's supply current over 20 seeds to 0.56 to 1.25 mA at tt and 0.32 to 0.89 mA at ss_cold, and the worst net current after the release from -126 to -23 uA. This is left open for the design review (see Temperature tracking in Oscillator plan changes).
 
 ## Runs
-20 seeds at every corner (`build/scratch/dc/seeds.py`), with the bias_gen of the branch and with the scratch copy, and 20 seeds of bias_gen alone at ss_hot (`build/scratch/vbnseeds/run.py`), on the working tree of branch drift-tracker before its first commit.
+20 seeds at every corner (`build/scratch/dc/seeds.py`), with the bias_gen of the branch and with the scratch copy, and 20 seeds of bias_gen alone at ss_hot (`build/scratch/vbnseeds/run.py`), on the working tree of branch drift-tracker before its first commit, and on commit 5fb63e8 for the figures with the fix.
