@@ -61,3 +61,48 @@ Nother other gate vdd vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vt
     assert removed == 1
     assert "Nunit_0 out gate vdd vdd pmos_lvt l=42n nfin=32" in merged
     assert "Nunit_1" not in merged and "Nother other gate vdd vdd pmos_lvt l=42n nfin=16" in merged
+
+
+STACKS = """.subckt copies out gate vdd
+Ntop_0 out gate mid_0 vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cascode
+Nrail_0 mid_0 gate vdd vdd pmos_lvt l=84n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ rail
+Cw_mid_0 mid_0 vdd {wire_local*wire_scale*cap_scale}
+Ntop_1 out gate mid_1 vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cascode
+Nrail_1 mid_1 gate vdd vdd pmos_lvt l=84n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ rail
+Cw_mid_1 mid_1 vdd {wire_local*wire_scale*cap_scale}
+Ntop_2 out gate mid_2 vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ cascode
+Nrail_2 mid_2 gate vdd vdd pmos_lvt l=84n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ rail
+Cw_mid_2 mid_2 vdd {wire_local*wire_scale*cap_scale}
+Nshort_0 other gate short_0 vdd pmos_lvt l=42n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ elsewhere
+Nshort_rail_0 short_0 gate vdd vdd pmos_lvt l=84n nfin=8 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ other rail
+.ends
+"""
+
+
+def test_identical_stacks_become_one_with_their_fins_summed():
+    merged, removed = merge_netlist(STACKS)
+    print(merged)
+    lines = merged.splitlines()
+    assert removed == 6
+    assert "Ntop_0 out gate mid_0 vdd pmos_lvt l=42n nfin=48 delvtrand={mismatch*agauss(0,vth_sigma,1)}" in lines
+    assert "Nrail_0 mid_0 gate vdd vdd pmos_lvt l=84n nfin=12 delvtrand={mismatch*agauss(0,vth_sigma,1)}" in lines
+    assert "Cw_mid_0 mid_0 vdd {(wire_local*wire_scale*cap_scale)*3}" in lines
+    assert not any(line.startswith(("Ntop_1", "Nrail_2", "Cw_mid_1")) for line in lines)
+
+
+def test_a_stack_that_differs_in_a_value_or_an_outer_node_is_kept_apart():
+    merged, _ = merge_netlist(STACKS)
+    assert "Nshort_rail_0 short_0 gate vdd vdd pmos_lvt l=84n nfin=8" in merged
+    moved, removed = merge_netlist(STACKS.replace("Ntop_1 out gate", "Ntop_1 other gate"))
+    print(moved)
+    assert removed == 3
+    assert "Ntop_1 other gate mid_1 vdd" in moved and "Ntop_0 out gate mid_0 vdd pmos_lvt l=42n nfin=32" in moved
+
+
+def test_a_node_that_a_gate_touches_is_not_inside_a_stack():
+    tapped = STACKS.replace("Nshort_0 other gate short_0", "Nshort_0 other mid_2 short_0")
+    merged, removed = merge_netlist(tapped)
+    print(merged)
+    assert "Ntop_2 out gate mid_2 vdd pmos_lvt l=42n nfin=16" in merged
+    assert "Ntop_0 out gate mid_0 vdd pmos_lvt l=42n nfin=32" in merged
+    assert removed == 3

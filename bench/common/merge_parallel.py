@@ -107,8 +107,90 @@ def merge_devices(body):
     return "\n".join(kept), len(removed)
 
 
+def merge_stacks(ports, body):
+    """One subcircuit body with every group of identical transistor stacks merged into one.
+
+    A stack is a chain of transistors joined drain to source through inner nodes that only the two transistors and
+    capacitors touch, as a self-cascode or a cascoded source is drawn. Stacks that agree in every outer node and
+    value, with their elements in the same order, carry equal currents when mismatch is off, so a group of k
+    becomes its first member with k times the fins and its inner capacitors multiplied by k. Returns (body, number
+    of elements removed).
+    """
+    lines = body.splitlines()
+    elements = {}
+    for index, line in enumerate(lines):
+        code = line.split("$")[0].strip()
+        if code and code[0] not in "*.+":
+            elements[index] = code.split()
+    touching = defaultdict(list)
+    for index, tokens in elements.items():
+        kind = tokens[0][0].upper()
+        nodes = tokens[1:5] if kind == "N" else tokens[1:3] if kind in "RC" else tokens[1:-1]
+        for position, node in enumerate(nodes):
+            touching[node].append((index, kind, position))
+
+    # inner nodes: two transistors on drain or source, and capacitors
+    inner = set()
+    for node, uses in touching.items():
+        if node in ports or node in ("0", "vss", "vdd"):
+            continue
+        transistors = [(index, position) for index, kind, position in uses if kind == "N"]
+        if (len(transistors) == 2 and all(position in (0, 2) for _, position in transistors)
+                and len({index for index, _ in transistors}) == 2
+                and all(kind in "NC" for _, kind, _ in uses)):
+            inner.add(node)
+
+    # stacks as the transistors and capacitors joined through inner nodes
+    stacks, seen = [], set()
+    for node in sorted(inner, key=lambda name: touching[name][0][0]):
+        if node in seen:
+            continue
+        members, nodes, pending = set(), set(), [node]
+        while pending:
+            current = pending.pop()
+            if current in nodes:
+                continue
+            nodes.add(current)
+            for index, kind, _ in touching[current]:
+                members.add(index)
+                if kind == "N":
+                    pending += [other for other in elements[index][1:5] if other in inner and other not in nodes]
+        seen |= nodes
+        stacks.append((sorted(members), nodes))
+
+    # group the stacks by their text with the inner nodes renamed in order
+    groups = defaultdict(list)
+    for members, nodes in stacks:
+        names, signature = {}, []
+        for index in members:
+            tokens = elements[index]
+            renamed = [names.setdefault(token, f"<{len(names)}>") if token in nodes else token for token in tokens[1:]]
+            signature.append((tokens[0][0].upper(), tuple(renamed)))
+        groups[tuple(signature)].append(members)
+
+    removed, replaced = set(), {}
+    for members_list in groups.values():
+        if len(members_list) < 2:
+            continue
+        count = len(members_list)
+        for index in members_list[0]:
+            tokens = elements[index]
+            if tokens[0][0].upper() == "N":
+                match = NFIN.search(" ".join(tokens))
+                if not match:
+                    raise MergeError(f"{tokens[0]} has no nfin to scale")
+                replaced[index] = NFIN.sub(f"nfin={int(match.group(1)) * count}", " ".join(tokens))
+            else:
+                replaced[index] = " ".join(tokens[:3] + [scaled(tokens[3], count, "*")])
+        for members in members_list[1:]:
+            removed.update(members)
+
+    kept = [replaced.get(index, line) for index, line in enumerate(lines) if index not in removed]
+    return "\n".join(kept), len(removed)
+
+
 def merge_netlist(text):
-    """Every subcircuit of a netlist with its identical degenerated branches and parallel devices merged.
+    """Every subcircuit of a netlist with its identical degenerated branches, stacks and parallel devices merged.
 
     Returns (text, elements removed).
     """
@@ -118,8 +200,9 @@ def merge_netlist(text):
         nonlocal total
         ports = [port for port in match.group(2).split() if "=" not in port]
         body, removed = merge_body(ports, match.group(3))
+        body, stacked = merge_stacks(ports, body)
         body, parallel = merge_devices(body)
-        total += removed + parallel
+        total += removed + stacked + parallel
         return f".subckt {match.group(1)} {match.group(2)}\n{body}\n.ends"
 
     return SUBCIRCUIT.sub(merge, text), total
