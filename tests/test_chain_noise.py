@@ -9,7 +9,7 @@ from bench.common import measure
 from bench.common.spice_run import ROOT, SimulationError
 from bench.noise import chain_noise
 from bench.noise.chain_noise import (GAIN_POINTS, NOISE_PLOT, at, block_devices, block_shares, checked_run, echoed,
-                                     leaf_devices, nodeset_lines, oscillator_phase, read_raw, referred, ring_gains,
+                                     leaf_devices, oscillator_phase, read_raw, referred, ring_gains,
                                      solved_gains, window_point)
 
 FREQUENCY = np.logspace(3, 9, 61)
@@ -62,15 +62,6 @@ def test_raw_file_that_is_missing_or_garbled_fails(tmp_path):
         with pytest.raises(SimulationError, match=message):
             read_raw(path, NOISE_PLOT)
         print(f"refused: {message}")
-
-
-def test_nodesets_take_node_voltages_only():
-    names = ["v(vdd)", "v(xbias.mirror)", "i(vsense)", "v(n.xbias.nncore1#dint)"]
-    lines = nodeset_lines(names, np.array([[0.7], [0.41], [1e-4], [0.2]]))
-    print(lines)
-    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xbias.mirror)=0.41"]
-    with pytest.raises(SimulationError):
-        nodeset_lines(["i(vsense)"], np.array([[1e-4]]))
 
 
 # device names from the netlist
@@ -339,6 +330,8 @@ def write_gain_runs(tmp_path, monkeypatch, skip=None):
                 np.savetxt(tmp_path / line.split()[1], np.column_stack(columns))
             elif line.startswith("echo gain_point") and line.split()[-1] != str(skip):
                 log.append(line[5:])
+            elif line.startswith("echo tracker_zero"):
+                log.append("tracker_zero tracker_zero 0.337")
         return "\n".join(log) + "\n", None, 3.0
 
     monkeypatch.setattr(chain_noise, "run", run)
@@ -363,18 +356,20 @@ def test_measured_ring_gains_fail_when_a_point_did_not_end(tmp_path, monkeypatch
 
 # the part on a stand-in for ngspice
 
-BLOCKS = ("xbias", "xvtoi", "xband", "xreplica", "xring")
+BLOCKS = ("xbias", "xvtoi", "xband", "xdrift", "xforce", "xreplica", "xring")
 GAIN = 300e-6
 KVCO = 7.2e9
-CHAIN = {"xbias": 3e-12, "xvtoi": 4e-12, "xband": 12e-12}
+# The force's noise reaches isum through the tracker, so the tracker's source carries both: 10 and 1 pA/rtHz.
+CHAIN = {"xbias": 3e-12, "xvtoi": 4e-12, "xband": 12e-12, "xdrift": 10e-12, "xforce": 1e-12}
+TRACKER_SHARE = math.hypot(10e-12, 1e-12)
 
 # 40 GHz/V through 400 Ohm and -15 GHz/V through -500 Ohm give 23.5 MHz/uA, 2 % under Kvco / G
 PATH_GAIN = TAIL_GAIN * 400 + BIAS_GAIN * -500
 
 
 def fake_runs(tmp_path, monkeypatch, gains=(TAIL_GAIN, BIAS_GAIN), chain_scale=1.0, transfer_scale=1.0):
-    """Replace ngspice by files of known shares: the chain gives 3, 4 and 12 pA/rtHz into isum, and replica_bias
-    700 Hz/rtHz at the weighted frequency."""
+    """Replace ngspice by files of known shares: bias_gen, vtoi, band_dac, the tracker and the force give 3, 4, 12,
+    10 and 1 pA/rtHz into isum, and replica_bias 700 Hz/rtHz at the weighted frequency."""
     monkeypatch.setattr(chain_noise, "block_devices",
                         lambda corner, blocks: {block: {f"onoise_n.{block}.n1": "n"} for block in blocks})
     monkeypatch.setattr(chain_noise, "measured_ring_gains",
@@ -392,16 +387,14 @@ def fake_runs(tmp_path, monkeypatch, gains=(TAIL_GAIN, BIAS_GAIN), chain_scale=1
         assert title == "isum chain noise" and settings["params"]["band_bit3"] == 1
         assert float(settings["params"]["tail_ghz_per_v"]) == pytest.approx(gains[0] / 1e9, rel=1e-8)
         assert float(settings["params"]["bias_ghz_per_v"]) == pytest.approx(gains[1] / 1e9, rel=1e-8)
-        if name == "chain_noise_op":
-            (tmp_path / "chain_op.raw").write_text(raw_text(["v(vdd)", "v(isum)"], [[0.7, 0.37]],
-                                                            plot="Operating Point"))
-            return "", None, 1.0
-        assert ".nodeset v(isum)=0.37" in body and "option reltol=1e-5" in control
+        assert name == "chain_noise" and not body
+        assert control.index("alterparam drift_hold_level=1") < control.index("tf i(vsense) vctl")
         assert "noise v(ring_frequency) iprobe" in control
         noise_file("chain_isum.raw", 1.0, GAIN, 0.0, 0.0)
         weight = PATH_GAIN / 1e9
         noise_file("chain_frequency.raw", weight, weight * transfer_scale, 700e-9, 100e-9, chain_scale)
-        return ("chain_point isum_v=0.37 isum_a=1.3e-4 gain=3e-4 vtail=0.31 vbp=0.36 tail_gain=400 "
+        return ("tracker_zero tracker_zero 0.337\n"
+                "chain_point isum_v=0.37 isum_a=1.3e-4 gain=3e-4 vtail=0.31 vbp=0.36 tail_gain=400 "
                 "vbp_gain=-500\n"), None, 2.0
 
     monkeypatch.setattr(chain_noise, "run", run)
@@ -412,7 +405,7 @@ def test_part_gives_one_oscillator_source_a_block(tmp_path, monkeypatch):
     corner = fake_runs(tmp_path, monkeypatch)
     sources = chain_noise.measured_chain_noise(corner, 8, 0.3286, KVCO)
     expected = {"bias_gen": 3e-12 * PATH_GAIN, "vtoi": 4e-12 * PATH_GAIN, "band_dac": 12e-12 * PATH_GAIN,
-                "replica_bias": 700.0}
+                "drift_tracker": TRACKER_SHARE * PATH_GAIN, "replica_bias": 700.0}
     assert [source["source"] for source in sources] == list(expected)
     for source in sources:
         assert source["kind"] == "oscillator"
@@ -420,8 +413,8 @@ def test_part_gives_one_oscillator_source_a_block(tmp_path, monkeypatch):
         print(f"{source['source']}: {math.sqrt(density[0]) * FREQUENCY[0]:.3f} Hz/rtHz")
         assert density == pytest.approx(expected[source["source"]] ** 2 / FREQUENCY ** 2, rel=1e-9)
     spectra = np.loadtxt(tmp_path / "chain_noise.txt")
-    assert spectra.shape == (FREQUENCY.size, 5)
-    assert spectra[0, 4] == pytest.approx(700.0 ** 2, rel=1e-9)
+    assert spectra.shape == (FREQUENCY.size, 6)
+    assert spectra[0, 5] == pytest.approx(700.0 ** 2, rel=1e-9)
     assert not (tmp_path / "chain_isum.raw").exists()
 
 

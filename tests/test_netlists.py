@@ -191,3 +191,42 @@ def test_in_lock_deck_feeds_each_group_its_own_blocks():
     for group, cells in found.items():
         print(f"group {group}: {', '.join(sorted(cells))}")
     assert found == {group: set(cells) for group, cells in POWER_GROUPS.items()}
+
+
+def leaf_connections(level, connections, circuits):
+    """(cell, {pin: net}) of every leaf block below level, with the level's ports on connections."""
+    ports, body = circuits[level]
+    nets = dict(zip(ports, connections))
+    found = []
+    for _, tokens in elements(body):
+        if tokens[0][0].upper() != "X":
+            continue
+        words = [token for token in tokens[1:] if "=" not in token]
+        cell, outer = words[-1], [nets.get(net, f"{level}.{net}") for net in words[:-1]]
+        if cell in circuits:
+            found += leaf_connections(cell, outer, circuits)
+        else:
+            found.append((cell, dict(zip(subcircuits(SPICE / f"{cell}.sp")[cell][0], outer))))
+    return found
+
+
+def test_the_drift_tracker_sits_on_the_bias_chain_and_its_own_pin():
+    circuits = subcircuits(SPICE / "txclk_pll.sp")
+    ports = circuits["txclk_pll"][0]
+    blocks = {}
+    for cell, pins in leaf_connections("txclk_pll", ports, circuits):
+        blocks.setdefault(cell, []).append(pins)
+    (tracker,) = blocks["drift_tracker"]
+    (force,) = blocks["vctrl_force"]
+    (vtoi,) = blocks["vtoi"]
+    (replica,) = blocks["replica_bias"]
+    (band,) = blocks["band_dac"]
+    print(f"drift_tracker: {tracker}")
+    assert tracker["vctrl"] == "vctrl" and tracker["vmid"] == force["vmid"] != "vctrl"
+    assert tracker["hold"] == "drift_hold" and "drift_hold" in ports and band["cal_en"] == "cal_en"
+    assert tracker["vbn"] == vtoi["vbn"] and tracker["isum"] == vtoi["isum"] == replica["isum"]
+    assert tracker["vdrift"] not in ports and tracker["vdd"] == "vdd"
+
+    # vdrift is a port of the two levels that benches force it on
+    for level in ("txclk_oscillator", "txclk_vco"):
+        assert "vdrift" in circuits[level][0] and "drift_hold" in circuits[level][0]

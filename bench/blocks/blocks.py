@@ -11,7 +11,8 @@ from bench.duty import duty
 from bench.model import loop_parts
 from bench.noise import chain_noise, jitter, loop_noise, ring_noise
 from bench.oscillator import control_window, replica_tail, ring_loop
-from bench.oscillator.oscillator import BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, Oscillator
+from bench.oscillator.oscillator import (BAND_SETTLE_LIMIT, STARTUP_BAND, STARTUP_LIMIT, TRACKER_SETTLE_LIMIT,
+                                         Oscillator)
 
 REFERENCE_HZ = 250e6
 SUPPLY_STEP = 1.01
@@ -24,7 +25,8 @@ def oscillator_part(corner, taps):
     vdd = corner.vdd
     oscillator = Oscillator(corner)
     nominal = [(band, vctrl) for band in range(16) for vctrl in taps]
-    frequencies = np.array(oscillator.measure(nominal + [(band, vctrl, SUPPLY_STEP) for band, vctrl in nominal]))
+    frequencies = np.array(oscillator.measure(nominal + [(band, vctrl, SUPPLY_STEP) for band, vctrl in nominal],
+                                              zero_supply=1.0))
     points_cpu = oscillator.cpu_s
     curves = frequencies[:48].reshape(16, 3)
     pushed = frequencies[48:].reshape(16, 3)
@@ -68,12 +70,17 @@ def oscillator_part(corner, taps):
     band_settle, worst_step = worst_magnitude([phase["settle_s"] for phase in band_steps])
     worst = band_steps[worst_step[0]]
     print(f"slowest band step to band {worst['band']} at {worst['vctrl']:.4f} V", flush=True)
+    tracker_settle = startup["tracker"]["settle_s"]
     print(f"bias_startup_ns = {bias_startup * 1e9:.2f}")
     print(f"band_settle_ns = {band_settle * 1e9:.2f}")
+    print(f"tracker_zero_settle_ns = {tracker_settle * 1e9:.2f}")
     print(f"startup_cpu_s = {startup['cpu_s']:.1f}")
     if bias_startup > STARTUP_LIMIT:
         raise SimulationError(f"the bias takes {bias_startup * 1e9:.1f} ns to start, more than "
                               f"{STARTUP_LIMIT * 1e9:.0f} ns")
+    if tracker_settle > TRACKER_SETTLE_LIMIT:
+        raise SimulationError(f"vdrift takes {tracker_settle * 1e9:.1f} ns after pll_en to reach its zero point, "
+                              f"more than the sequencer's {TRACKER_SETTLE_LIMIT * 1e9:.0f} ns bias wait")
     if band_settle > BAND_SETTLE_LIMIT:
         raise SimulationError(f"a band step takes {band_settle * 1e9:.1f} ns to settle, more than the sequencer's "
                               f"{BAND_SETTLE_LIMIT * 1e9:.0f} ns")

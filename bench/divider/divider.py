@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from bench.common import measure, search
+from bench.common import measure, search, tracker
 from bench.common.spice_run import SimulationError, deck_path, run, run_deck
 from bench.divider import measure_divider
 
@@ -43,9 +43,10 @@ SELECT_DELAY = 50e-12
 def ring_bias(corner):
     """vtail and vbp of the replica bias at band 15 and the high tap, from an operating point."""
     vctl = search.TAPS["high"] * corner.vdd
-    control = "\n".join(["op", "let bias_tail = v(vtail)", "let bias_load = v(vbp)",
-                         "echo ring_bias $&bias_tail $&bias_load"])
+    control = "\n".join([*tracker.released_lines(), "reset", "op", "let bias_tail = v(vtail)",
+                         "let bias_load = v(vbp)", "echo ring_bias $&bias_tail $&bias_load"])
     log, _, _ = run_deck(corner, "divider_bias", "divider_bias.sp", control, {"vctl": f"{vctl:.6f}"}, solver="sparse")
+    tracker.checked_zero(log, "divider_bias")
     for line in log.splitlines():
         if line.startswith("ring_bias"):
             _, tail, load = line.split()

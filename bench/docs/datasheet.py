@@ -25,6 +25,7 @@ ANALOG_PINS = {
     "div_rst": ("in", "Divider reset, high while the divided clock is held low"),
     "cal_en": ("in", "vctrl force enable, high during calibration"),
     "cal_sel": ("in", "Force tap (00 low, 01 middle, 10 high)"),
+    "drift_hold": ("in", "Drift tracker hold, high to hold the tracker at its zero point"),
     "band": ("in", "Tail-current band, 0 to 15"),
     "trim": ("in", "Pump current code, Icp = 1.5 µA × (trim + 4) at 0.7 V"),
     "n_sel": ("in", "Divider code, N = 2 × (6 + n_sel)"),

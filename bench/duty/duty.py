@@ -10,7 +10,7 @@ from bench.common.merge_parallel import merge_cells
 from bench.common.spice_run import SimulationError, run, deck_path
 from bench.duty.measure_duty import duty_pct, seed_spread
 from bench.oscillator.oscillator import (OPERATING_POINT_FAILURE, POINT_KICK, POINT_OPTIONS, RETRY_OPTIONS, band_lines,
-                                         run_deck)
+                                         checked_zero, run_deck, tracker_lines)
 from bench.pump.pump import seed_header
 
 SEEDS = range(1, 21)
@@ -149,7 +149,7 @@ def ring_run(corner, band, vctrl):
 
     def control(options):
         return "\n".join([
-            f"alterparam vctl={vctrl:.6f}", *band_lines(band), "reset", options,
+            *tracker_lines(), f"alterparam vctl={vctrl:.6f}", *band_lines(band), "reset", options,
             "save clkp clkn xvco.vtail xvco.vbp",
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
             f"wrdata {waveform.name} v(clkp) v(clkn)",
@@ -174,6 +174,7 @@ def ring_run(corner, band, vctrl):
         log, cpu = run_deck(corner, name, "oscillator.sp", control(RETRY_OPTIONS), body=body, netlist=netlist)
 
     # check the period and the lock frequency
+    checked_zero(log, name)
     time, columns = measure.load_columns(waveform, ["clkp", "clkn"])
     period, clkp, clkn = ring_period(time, columns["clkp"], columns["clkn"])
     if abs(period * LOCK_HZ - 1) > LOCK_TOLERANCE:

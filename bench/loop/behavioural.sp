@@ -30,7 +30,8 @@ Bpump vss vctrl i={1.5u/res_scale}*v(vdd)/0.7*(4 + (v(trim0)>0.5*v(vdd)) + 2*(v(
 
 * oscillator and dividers, f = f0 + kv (vctrl - v0) + kv2 (vctrl - v0)^2
 * The phase starts linearly over the release's ramp, whose ends are breakpoints, rather than as a step at its
-* middle, which the time step would place to within a step.
+* middle, which the time step would place to within a step. In the settling run vctrl is the filter's voltage
+* plus the drift tracker's correction over the chain's G, which the deck adds ahead of this input.
 .subckt oscillator_model vctrl vbn pll_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd vss
 + f0=4e9 v0=0.33 kv=2.2e9 kv2=0 divide=16
 Bphase vss phase i={1/divide}*(f0 + kv*(v(vctrl) - v0) + kv2*(v(vctrl) - v0)**2)*max(0, min(1, 1 - v(div_rst)/v(vdd)))*1e-9

@@ -10,6 +10,7 @@ from bench.common.spice_run import SimulationError, run_deck
 from bench.common.stimulus import code_bits, n_select
 from bench.loop import measure_loop
 from bench.model import calibration, loop_parts
+from bench.noise import chain_noise
 from bench.oscillator.oscillator import Oscillator
 from bench.pump.pump_current import pump_currents
 from model import run_model
@@ -73,6 +74,7 @@ POWER_GROUPS = {
     "dividers": ("div2_tspc", "prog_div"),
     "pfd": ("pfd",),
     "pump": ("pump",),
+    "tracker": ("drift_tracker",),
 }
 POWER_SUM_TOLERANCE = 5e-3
 
@@ -105,8 +107,13 @@ def preset(corner):
         vctrl += (target - measured) / np.polyval(np.polyder(fit), vctrl - taps[1])
     kvco = float(np.polyval(np.polyder(fit), vctrl - taps[1]))
     print(f"locked control voltage {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V", flush=True)
+
+    # the chain's isum and G, and the tracker's zero point, at the lock point
+    chain = chain_noise.chain_point(corner, band, vctrl)
+    print(f"chain at the lock point: isum {chain['isum_a'] * 1e6:.2f} uA at {chain['isum_v']:.4f} V, G "
+          f"{chain['gain_a_per_v'] * 1e3:.4f} mA/V, tracker zero point {chain['zero_v']:.5f} V", flush=True)
     return {"band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco, "delta": result["delta"],
-            "parameters": parameters,
+            "parameters": parameters, "chain": chain,
             "model": {"f0": float(fit[2]), "v0": float(taps[1]), "kv": float(fit[1]), "kv2": float(fit[0])}}
 
 
@@ -371,7 +378,8 @@ def stage_waves(stage):
 
 
 def code_levels(codes):
-    levels = {"pll_en": 1, "cal_en": 0, "cal_sel0": 1, "cal_sel1": 0, **code_bits("band", codes["band"], 4),
+    levels = {"pll_en": 1, "cal_en": 0, "cal_sel0": 1, "cal_sel1": 0, "drift_hold": 0,
+              **code_bits("band", codes["band"], 4),
               **code_bits("trim", codes["trim"], 4), **code_bits("n_sel", n_select(DIVIDE), 2)}
     return {f"{name}_level": level for name, level in levels.items()}
 
@@ -386,11 +394,13 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windo
         stop = first_reference + (cycles - 0.5) * REFERENCE_PERIOD
         reference_delay, detector_release = first_reference, first_reference - DETECTOR_LEAD
     params = {"ref_delay": f"{reference_delay:.6e}", "pfd_release": f"{detector_release:.6e}",
-              "div_release": f"{DIVIDER_RELEASE:.6e}", "vctrl_init": f"{codes['vctrl']:.5f}", **code_levels(codes)}
+              "div_release": f"{DIVIDER_RELEASE:.6e}", "vctrl_init": f"{codes['vctrl']:.5f}",
+              "vdrift_init": f"{codes['chain']['zero_v']:.6f}", **code_levels(codes)}
     if stage != "full":
         tune = codes["model"]
         params.update(f0=f"{tune['f0']:.6e}", v0=f"{tune['v0']:.5f}", kv=f"{tune['kv']:.6e}", kv2=f"{tune['kv2']:.6e}",
-                      divide=DIVIDE)
+                      divide=DIVIDE, isum_level=f"{codes['chain']['isum_v']:.6f}",
+                      chain_gain=f"{codes['chain']['gain_a_per_v']:.6e}")
     filter_node = FILTER_NODES.get(stage, "vc1")
     waves = f"v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"
     if stage == "full":

@@ -1,7 +1,7 @@
 * loop drive
 
 .param ref_delay=10n pfd_release=9n div_release=2n edge=20p vctrl_init=0.3
-.param pll_en_level=1 cal_en_level=0 cal_sel0_level=1 cal_sel1_level=0
+.param pll_en_level=1 cal_en_level=0 cal_sel0_level=1 cal_sel1_level=0 drift_hold_level=0 vdrift_init=0.35
 .param band0_level=0 band1_level=0 band2_level=0 band3_level=0
 .param trim0_level=0 trim1_level=0 trim2_level=0 trim3_level=0
 .param n_sel0_level=0 n_sel1_level=0
@@ -31,6 +31,8 @@ Vcal_sel0_src cal_sel0_src 0 {cal_sel0_level*vdd}
 Rcal_sel0_src cal_sel0_src cal_sel0 1k
 Vcal_sel1_src cal_sel1_src 0 {cal_sel1_level*vdd}
 Rcal_sel1_src cal_sel1_src cal_sel1 1k
+Vdrift_hold_src drift_hold_src 0 {drift_hold_level*vdd}
+Rdrift_hold_src drift_hold_src drift_hold 1k
 Vband0_src band0_src 0 {band0_level*vdd}
 Rband0_src band0_src band0 1k
 Vband1_src band1_src 0 {band1_level*vdd}
@@ -60,6 +62,7 @@ Cw_pll_en pll_en 0 {wire_between*wire_scale*cap_scale}
 Cw_cal_en cal_en 0 {wire_between*wire_scale*cap_scale}
 Cw_cal_sel0 cal_sel0 0 {wire_between*wire_scale*cap_scale}
 Cw_cal_sel1 cal_sel1 0 {wire_between*wire_scale*cap_scale}
+Cw_drift_hold drift_hold 0 {wire_between*wire_scale*cap_scale}
 Cw_band0 band0 0 {wire_between*wire_scale*cap_scale}
 Cw_band1 band1 0 {wire_between*wire_scale*cap_scale}
 Cw_band2 band2 0 {wire_between*wire_scale*cap_scale}

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.common import measure
+from bench.common import measure, tracker
 from bench.common.spice_run import SimulationError, run_deck
 from bench.divider.divider import FIRST_EDGE_BOUND, divider_errors
 from bench.loop import measure_loop
@@ -122,11 +122,12 @@ def force_resistance(corner, middle, filter_r):
     From vctrl the force on vctrl lies in parallel with the filter resistor in series with the force on vc1,
     so each switch's resistance solves R_f (R + R_f) / (R + 2 R_f) = R_seen.
     """
-    control = ["alterparam cal_en_level=1", "alterparam cal_sel0_level=1", "alterparam cal_sel1_level=0",
-               f"alterparam rhold={HOLD_RESISTANCE}"]
+    control = [*tracker.released_lines(), "alterparam cal_en_level=1", "alterparam cal_sel0_level=1",
+               "alterparam cal_sel1_level=0", f"alterparam rhold={HOLD_RESISTANCE}"]
     for label, offset in (("above", FORCE_PROBE), ("below", -FORCE_PROBE)):
         control += [f"alterparam vhold_v={middle + offset:.6f}", "reset", "op", f"echo force_current {label} $&i(Vhold)"]
     log, _, _ = run_deck(corner, "force_resistance", "pump_idle.sp", "\n".join(control))
+    tracker.checked_zero(log, "force_resistance")
     currents = echoed_values(log, "force_current", 2)
     difference = currents["below"] - currents["above"]
     if not difference > 0:
@@ -183,8 +184,10 @@ def reference_spur(corner, points, balance):
         name = f"pump_ripple_n{divide}"
         params = {"vctrl_init": f"{point['vctrl']:.6f}", "phase": f"{balance:.4e}",
                   **{f"trim_level{bit}": (point["trim"] >> bit) & 1 for bit in range(4)}}
-        control = ["save v(vctrl)", f"tran 1p {stop:.4e} 0 200p", f"wrdata {name}.txt v(vctrl)"]
-        run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params)
+        control = [*tracker.released_lines(), "reset", "save v(vctrl)", f"tran 1p {stop:.4e} 0 200p",
+                   f"wrdata {name}.txt v(vctrl)"]
+        log, _, _ = run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params)
+        tracker.checked_zero(log, name)
         time, columns = measure.load_columns(corner.directory / f"{name}.txt", ["vctrl"])
         spur = measure_spur.reference_spur(time, columns["vctrl"], REFERENCE_HZ, start, RIPPLE_PERIODS,
                                            point["kvco"], drift=True)

@@ -1,6 +1,7 @@
 * detector, pump and filter in lock
 * The feedback edge trails the reference by the phase at which the pump's charge balances, and vctrl floats on
-* the filter with the force off and vtoi's gate on it, as in the loop, so its ripple is the loop's own.
+* the filter with the force off and the gates of vtoi and the drift tracker on it, as in the loop, so its ripple is
+* the loop's own.
 .param vctrl_init={0.465*vdd} period=4n first_edge=1.5n phase=0 edge=20p
 .param trim_level0=0 trim_level1=0 trim_level2=0 trim_level3=0
 
@@ -43,9 +44,19 @@ Xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd 0 pump
 Xfilter vctrl vc1 0 loop_filter
 Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vmid vctrl_force
-* vtoi's output held near the replica's isum level
+* vtoi's and the tracker's output held near the replica's isum level
 Xvtoi vctrl vbn isum vdd 0 vtoi
 Visum isum 0 {0.53*vdd}
+
+* drift tracker in tracking
+* vdrift is forced at its zero point through 1 kOhm, from an operating point with drift_hold high and vdrift free
+* (drift_forced=0, which leaves it on 1 TOhm).
+.param drift_hold_level=0 drift_level=0.35 drift_forced=1
+Vdrift_hold drift_hold_src 0 {drift_hold_level*vdd}
+Rdrift_hold drift_hold_src drift_hold 1k
+Vdrift vdrift_src 0 {drift_level}
+Rdrift vdrift_src vdrift {1k+1e12*(1-drift_forced)}
+Xdrift vctrl vmid drift_hold vbn isum vdrift vdd 0 drift_tracker
 
 * start at the lock voltage with the flip-flops precharged
 .ic v(vctrl)={vctrl_init} v(vc1)={vctrl_init}
@@ -67,3 +78,5 @@ Cw_vmid vmid 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
+Cw_drift_hold drift_hold 0 {wire_between*wire_scale*cap_scale}
+Cw_vdrift vdrift 0 {wire_between*wire_scale*cap_scale}

@@ -5,21 +5,23 @@ import re
 
 import numpy as np
 
-from bench.common import measure, spice_text
+from bench.common import measure, spice_text, tracker
 from bench.common.merge_parallel import merge_cells
 from bench.common.spice_run import SimulationError, run, deck_path
 from bench.oscillator import oscillator
 
 DECK = "chain_noise.sp"
-CHAIN_BLOCKS = ("xbias", "xvtoi", "xband")
+CHAIN_BLOCKS = ("xbias", "xvtoi", "xband", "xdrift")
 REPLICA = "xreplica"
 RING = "xring"
-SOURCE_NAMES = {"xbias": "bias_gen", "xvtoi": "vtoi", "xband": "band_dac", "xreplica": "replica_bias"}
+SOURCE_NAMES = {"xbias": "bias_gen", "xvtoi": "vtoi", "xband": "band_dac", "xdrift": "drift_tracker",
+                "xreplica": "replica_bias"}
+
+# vctrl_force's noise reaches isum only through vmid and the tracker's gm1, so its devices count with the tracker.
+TRACKER = "xdrift"
+FORCE = "xforce"
 START_HZ, STOP_HZ, PER_DECADE = 1e3, 1e9, 10
-STEP_V = 1e-3
 REPORT_HZ = (100e3, 1e6)
-OPERATING_POINT_FILE = "chain_op.raw"
-OPERATING_POINT_PLOT = "Operating Point"
 NOISE_PLOT = "Noise Spectral Density Curves"
 NOISE_FILES = {"isum": "chain_isum.raw", "frequency": "chain_frequency.raw"}
 SPECTRA_FILE = "chain_noise.txt"
@@ -70,11 +72,10 @@ LINEARITY_TOLERANCE = 0.1
 # The two injections must move (vtail, vbp) in directions at least this far apart (sine of their angle).
 INDEPENDENCE_LIMIT = 0.05
 
-# Tighten the tolerances, because a 1 mV step of vctrl moves isum by 0.2 %, only twice the default reltol. At
-# these tolerances the operating point failed from a cold start at ff_cold, so the tight run starts from a
-# nodeset of every node, which a run at the default tolerances gives. A reltol of 1e-6 then lost the noise runs'
-# own operating point at ff_cold on the fourfold ring, while 1e-5 gave the same gain within 3e-5.
-TIGHT_OPTIONS = "option reltol=1e-5 vntol=1e-9 abstol=1e-12"
+# G and the bias nodes' slopes come from .tf at the operating point rather than from a swept vctrl, which needed
+# tolerances ten times tighter than the default. At those tolerances no operating point was found once the deck
+# held vctrl_force, whose switched-off amplifier leaves its output node on leakage alone. At tt the two agreed
+# within 3e-5.
 
 # Transistors and resistors are the noisy leaves. A transistor without a share means that the names did not
 # match, while a resistor can be made silent with noisy=0.
@@ -146,15 +147,6 @@ def read_raw(path, plot):
 
 
 # device names from the netlist
-
-def nodeset_lines(names, data):
-    """A .nodeset line for every circuit node of an operating point, leaving out the devices' own nodes."""
-    lines = [f".nodeset {name}={data[position][0]:.9g}" for position, name in enumerate(names)
-             if name.startswith("v(") and "#" not in name]
-    if not lines:
-        raise SimulationError("the operating point holds no node voltages")
-    return lines
-
 
 def instance_line(line):
     """(instance name, subcircuit name) of an X line, in lower case."""
@@ -382,7 +374,7 @@ def measured_ring_gains(corner, band, vctrl):
     step = min(1 / LOCK_HZ / oscillator.STEPS_PER_PERIOD, oscillator.LARGEST_STEP)
     end = GAIN_RUN_PERIODS / LOCK_HZ
     waveforms = [corner.directory / f"ring_gain_point{index}.txt" for index in range(len(GAIN_POINTS))]
-    control = []
+    control = oscillator.tracker_lines()
     for index, (injection, waveform) in enumerate(zip(GAIN_POINTS, waveforms)):
         waveform.unlink(missing_ok=True)
         control += gain_point_lines(index, band, vctrl, injection, step, end, waveform.name)
@@ -393,6 +385,7 @@ def measured_ring_gains(corner, band, vctrl):
     log, _, cpu = run(corner, "ring_gain", title, GAIN_BODY, "\n".join(control), extra=(deck,), solver="sparse",
                       params={"inject_tail": 0, "inject_bias": 0}, levels=(), netlist=netlist,
                       check=oscillator.error_line)
+    oscillator.checked_zero(log, "ring_gain")
     ended = [int(number) for number in re.findall(r"^gain_point (\d+)\s*$", log, re.M)]
     if ended != list(range(len(GAIN_POINTS))):
         raise SimulationError(f"ring_gain: points {ended} ended, {len(GAIN_POINTS)} are expected")
@@ -425,21 +418,27 @@ def measured_ring_gains(corner, band, vctrl):
 
 # the part
 
-def control(vctrl):
-    low, high = vctrl - STEP_V, vctrl + STEP_V
+def point_lines():
+    """Control lines of the tracker's zero point and the chain's operating point with its slopes."""
+    slopes = []
+    for output, name in (("i(vsense)", "gain"), ("v(vtail)", "tail_slope"), ("v(vbp)", "vbp_slope")):
+        slopes += [f"tf {output} vctl", "let slope = transfer_function", f"set {name} = $&slope", "destroy all"]
+    return [*tracker.released_lines(), "reset", "op",
+            *(f"set {name} = $&{vector}" for name, vector in (("isum_v", "v(isum)"), ("isum_a", "i(vsense)"),
+                                                              ("vtail_v", "v(vtail)"), ("vbp_v", "v(vbp)"))),
+            "destroy all",
+            *slopes,
+            "let tail_gain = $tail_slope / $gain",
+            "let vbp_gain = $vbp_slope / $gain",
+            "echo chain_point isum_v=$isum_v isum_a=$isum_a gain=$gain vtail=$vtail_v vbp=$vbp_v "
+            "tail_gain=$&tail_gain vbp_gain=$&vbp_gain"]
+
+
+def control():
+    """Control lines of the chain's run: the operating point and both noise runs."""
     sweep = f"dec {PER_DECADE} {START_HZ:g} {STOP_HZ:g} 1"
     return "\n".join([
-        TIGHT_OPTIONS,
-        f"dc vctl {low:.6f} {high:.6f} {STEP_V:.6f}",
-        "let isum_v = v(isum)[1]",
-        "let isum_a = i(vsense)[1]",
-        f"let gain = (i(vsense)[2] - i(vsense)[0]) / {2 * STEP_V:g}",
-        "let vtail_v = v(vtail)[1]",
-        "let vbp_v = v(vbp)[1]",
-        "let tail_gain = (v(vtail)[2] - v(vtail)[0]) / (i(vsense)[2] - i(vsense)[0])",
-        "let vbp_gain = (v(vbp)[2] - v(vbp)[0]) / (i(vsense)[2] - i(vsense)[0])",
-        "echo chain_point isum_v=$&isum_v isum_a=$&isum_a gain=$&gain vtail=$&vtail_v vbp=$&vbp_v "
-        "tail_gain=$&tail_gain vbp_gain=$&vbp_gain",
+        *point_lines(),
         "set filetype=ascii",
         f"noise v(isum_sense) vctl {sweep}",
         "setplot noise1",
@@ -449,29 +448,41 @@ def control(vctrl):
         f"write {NOISE_FILES['frequency']}"])
 
 
+def chain_point(corner, band, vctrl):
+    """isum's level and current, G = d isum / d vctrl and the tracker's zero point at a lock point, from the
+    chain's operating point in lock."""
+    params = {"vctl": f"{vctrl:.6f}", **{f"band_bit{bit}": (band >> bit) & 1 for bit in range(4)}}
+    title = deck_path(DECK).read_text().splitlines()[0].lstrip("* ").strip()
+    log, _, cpu = run(corner, "chain_point", title, "", "\n".join(point_lines()), extra=(deck_path(DECK),),
+                      solver="sparse", params=params, levels=())
+    point = echoed(log, "chain_point")
+    if not point["isum_a"] > 0 or not point["gain"] > 0:
+        raise SimulationError(f"isum {point['isum_a']:g} A and its gain {point['gain']:g} A/V must be positive")
+    return {"isum_v": point["isum_v"], "isum_a": point["isum_a"], "gain_a_per_v": point["gain"],
+            "zero_v": tracker.checked_zero(log, "chain_point"), "cpu_s": cpu}
+
+
 def measured_chain_noise(corner, band, vctrl, kvco):
     gains = measured_ring_gains(corner, band, vctrl)
     tail_gain, bias_gain = gains["tail_hz_per_v"], gains["bias_hz_per_v"]
     cpu = gains["cpu_s"]
-    devices = block_devices(corner, (*CHAIN_BLOCKS, REPLICA, RING))
+    devices = block_devices(corner, (*CHAIN_BLOCKS, REPLICA, RING, FORCE))
+    devices[TRACKER].update(devices.pop(FORCE))
     params = {"vctl": vctrl, **{f"band_bit{bit}": (band >> bit) & 1 for bit in range(4)},
               "tail_ghz_per_v": f"{tail_gain / HZ_PER_GHZ:.9g}", "bias_ghz_per_v": f"{bias_gain / HZ_PER_GHZ:.9g}"}
     title = deck_path(DECK).read_text().splitlines()[0].lstrip("* ").strip()
     setting = {"extra": (deck_path(DECK),), "solver": "sparse", "params": params, "levels": ()}
 
-    # operating point at the default tolerances, then the tight run from it
-    _, _, seconds = run(corner, "chain_noise_op", title, "", "\n".join(["op", "set filetype=ascii",
-                                                                        f"write {OPERATING_POINT_FILE}"]), **setting)
+    # tracker's zero point, the chain's operating point and its noise in one run
+    log, _, seconds = run(corner, "chain_noise", title, "", control(), **setting)
     cpu += seconds
-    body = "\n".join(nodeset_lines(*read_raw(corner.directory / OPERATING_POINT_FILE, OPERATING_POINT_PLOT)))
-    log, _, seconds = run(corner, "chain_noise", title, body, control(vctrl), **setting)
-    cpu += seconds
+    zero = tracker.checked_zero(log, "chain_noise")
     point = echoed(log, "chain_point")
     gain = point["gain"]
     if not point["isum_a"] > 0 or not gain > 0:
         raise SimulationError(f"isum {point['isum_a']:g} A and its gain {gain:g} A/V must be positive")
     print(f"chain at band {band}, vctrl {vctrl:.4f} V: isum {point['isum_a'] * 1e6:.2f} uA at {point['isum_v']:.4f} V, "
-          f"vtail {point['vtail']:.4f} V, vbp {point['vbp']:.4f} V", flush=True)
+          f"vtail {point['vtail']:.4f} V, vbp {point['vbp']:.4f} V, tracker zero point {zero:.4f} V", flush=True)
     print(f"chain gain G {gain * 1e6:.3f} uA/V; d vtail / d isum {point['tail_gain'] / 1e3:.3f} kOhm, "
           f"d vbp / d isum {point['vbp_gain'] / 1e3:.3f} kOhm", flush=True)
 
@@ -529,7 +540,7 @@ def measured_chain_noise(corner, band, vctrl, kvco):
                header="frequency (Hz), frequency noise (Hz^2/Hz) of " + ", ".join(SOURCE_NAMES[b] for b in noise) +
                f"; df/dvtail {tail_gain:.6e} Hz/V, df/dvbp {bias_gain:.6e} Hz/V, G {gain:.6e} A/V, "
                f"K_I {current_gain:.6e} Hz/A through the gains, {expected:.6e} Hz/A as Kvco / G")
-    for name in (OPERATING_POINT_FILE, *NOISE_FILES.values()):
+    for name in NOISE_FILES.values():
         (corner.directory / name).unlink()
     print(f"chain noise took {cpu:.1f} s of CPU", flush=True)
     return sources

@@ -18,6 +18,25 @@ Xbias pll_en vbn vbn_pump vdd 0 bias_gen
 Xvtoi vctrl vbn isum vdd 0 vtoi
 Xband band0 band1 band2 band3 0 vbn isum vdd 0 band_dac
 
+* window middle from vctrl_force, switched off as in lock
+Vlow low_src 0 0
+Rcal_en low_src cal_en 1k noisy=0
+Rcal_sel0 pll_en cal_sel0 1k noisy=0
+Rcal_sel1 low_src cal_sel1 1k noisy=0
+Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vmid vctrl_force
+
+* drift tracker in tracking, its correction into isum
+* Ldrift holds vdrift at its zero point for the operating point, which one with drift_hold high and vdrift free
+* (drift_forced=0, 1 TOhm in series) gives first, and is open at every noise frequency, so that vdrift rides on
+* C_drift with gm1's output on it as in lock.
+.param drift_hold_level=0 drift_level=0.35 drift_forced=1
+Vdrift_hold drift_hold_src 0 {drift_hold_level*vdd}
+Rdrift_hold drift_hold_src drift_hold 1k noisy=0
+Vdrift vdrift_src 0 {drift_level}
+Rdrift vdrift_src vdrift_held {1+1e12*(1-drift_forced)} noisy=0
+Ldrift vdrift_held vdrift 1e6
+Xdrift vctrl vmid drift_hold vbn isum vdrift vdd 0 drift_tracker
+
 * isum held, and copied into replica_bias
 * Eisum holds the chain's isum at the replica's input voltage, low-passed far below 1 kHz, so the operating
 * point is that of the connected chain while every noise frequency sees a held isum. Fisum copies the chain's
@@ -48,6 +67,13 @@ Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
+Cw_cal_en cal_en 0 {wire_between*wire_scale*cap_scale}
+Cw_cal_sel0 cal_sel0 0 {wire_between*wire_scale*cap_scale}
+Cw_cal_sel1 cal_sel1 0 {wire_between*wire_scale*cap_scale}
+Cw_vc1 vc1 0 {wire_between*wire_scale*cap_scale}
+Cw_vmid vmid 0 {wire_between*wire_scale*cap_scale}
+Cw_drift_hold drift_hold 0 {wire_between*wire_scale*cap_scale}
+Cw_vdrift vdrift 0 {wire_between*wire_scale*cap_scale}
 Cw_replica_isum replica_isum 0 {wire_between*wire_scale*cap_scale}
 Cw_vtail vtail 0 {wire_between*wire_scale*cap_scale}
 Cw_vbp vbp 0 {wire_between*wire_scale*cap_scale}

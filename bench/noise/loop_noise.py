@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.common import measure, spice_text
+from bench.common import measure, spice_text, tracker
 from bench.common.spice_run import SimulationError, run, run_deck, deck_path
 from model.noise_budget import NoiseError, read_noise
 
@@ -368,9 +368,10 @@ def measure_echoes(log, tag, labels):
 
 def filter_spectrum(corner, figures):
     """The noise voltage density at vctrl (V^2/Hz) of the filter, the force switched off and the vtoi input."""
-    control = ["op"] + noise_control("v(vctrl)", "Vhold", "noise1", "filter_noise")
-    _, _, cpu = run_deck(corner, "filter_noise", "filter_noise.sp", "\n".join(control),
-                         params={"vhold_v": f"{figures['vctrl_v']:.6f}"}, solver="sparse")
+    control = [*tracker.released_lines(), "reset", "op", *noise_control("v(vctrl)", "Vhold", "noise1", "filter_noise")]
+    log, _, cpu = run_deck(corner, "filter_noise", "filter_noise.sp", "\n".join(control),
+                           params={"vhold_v": f"{figures['vctrl_v']:.6f}"}, solver="sparse")
+    tracker.checked_zero(log, "filter_noise")
     return noise_split(corner.directory / "filter_noise_spectrum.txt", corner.directory / "filter_noise_plot.raw"), cpu
 
 
@@ -378,8 +379,10 @@ def ring_bias(corner, figures):
     """vtail and vbp of the replica bias at the lock band and vctrl."""
     params = {"vctl": f"{figures['vctrl_v']:.6f}",
               **{f"band_level{bit}": (figures["band"] >> bit) & 1 for bit in range(4)}}
-    log, _, cpu = run_deck(corner, "edge_bias", "edge_bias.sp", "op\necho ring_bias tail $&v(vtail)\n"
-                           "echo ring_bias load $&v(vbp)", params=params, solver="sparse")
+    control = [*tracker.released_lines(), "reset", "op", "echo ring_bias tail $&v(vtail)",
+               "echo ring_bias load $&v(vbp)"]
+    log, _, cpu = run_deck(corner, "edge_bias", "edge_bias.sp", "\n".join(control), params=params, solver="sparse")
+    tracker.checked_zero(log, "edge_bias")
     bias = measure_echoes(log, "ring_bias", ("tail", "load"))
     if not all(0 < value < corner.vdd for value in bias.values()):
         raise SimulationError(f"ring bias {bias} lies outside the supply")

@@ -11,7 +11,7 @@ from bench.common import measure, spice_text
 from bench.common.merge_parallel import merge_cells
 from bench.common.spice_run import ROOT, SimulationError
 from bench.common.spice_run import run_deck as run_plain_deck
-from bench.oscillator.oscillator import RETRY_OPTIONS, POINT_KICK, band_lines, run_deck
+from bench.oscillator.oscillator import RETRY_OPTIONS, POINT_KICK, band_lines, run_deck, tracker_lines
 from model import noise_budget
 
 
@@ -278,7 +278,7 @@ def ring_noise(corner, band, vctrl):
     free-running phase noise as budget sources."""
     cpu = {}
     netlist, _ = merge_cells(corner.netlist, corner.directory)
-    settings = [f"alterparam vctl={vctrl:.6f}", *band_lines(band), "reset"]
+    settings = [*tracker_lines(), f"alterparam vctl={vctrl:.6f}", *band_lines(band), "reset"]
 
     # measure the period
     estimate = 1 / (DIVIDE * REFERENCE_HZ)

@@ -2,8 +2,9 @@
 * Include this deck after the corner header and the cells.
 
 * Tighten the tolerances, because the default reltol of 1e-3 leaves 0.1 % of noise on a swept isum, twice the
-* sensitivity that is measured.
-.option reltol=1e-6 vntol=1e-9 abstol=1e-12
+* sensitivity that is measured. A reltol of 1e-5 or less finds no operating point with the drift tracker in the
+* deck, so 1e-4 leaves a fifth of the sensitivity at band 0 as noise.
+.option reltol=1e-4 vntol=1e-9 abstol=1e-12
 
 .param vctl=0.33 visum=0.37 isum_follow=0 supply_scale=1
 .param band_level0=0 band_level1=0 band_level2=0 band_level3=0
@@ -47,6 +48,26 @@ Xbias pll_en vbn vbn_pump vdd 0 bias_gen
 Xvtoi vctrl vbn isum vdd 0 vtoi
 Xband band0 band1 band2 band3 0 vbn isum vdd 0 band_dac
 
+* window middle as vctrl_force gives it, 0.465 of the supply through about 500 kOhm and 5 pF
+* The force itself is left out, because its switched-off amplifier leaves its output node on leakage alone, and
+* no operating point converged with it at this deck's tolerances.
+Vmid vmid_src 0 {0.465*vdd*supply_scale}
+Rmid vmid_src vmid 500k
+Cmid vmid 0 5p
+
+* drift tracker in tracking, its correction into the held isum
+* Ldrift holds vdrift at its zero point, moved with vdd by a supply step as C_drift to vdd moves it, for the
+* operating points, and is open at the noise frequencies and over the steps' transients, so that vdrift rides on
+* C_drift with gm1's output on it as in lock. The zero point comes first, from an operating point with drift_hold
+* high and vdrift free (drift_forced=0, 1 TOhm in series).
+.param drift_hold_level=0 drift_level=0.35 drift_forced=1
+Vdrift_hold drift_hold_src 0 {drift_hold_level*vdd}
+Rdrift_hold drift_hold_src drift_hold 1k
+Vdrift vdrift_src 0 {drift_level+vdd*(supply_scale-1)}
+Rdrift vdrift_src vdrift_held {1+1e12*(1-drift_forced)} noisy=0
+Ldrift vdrift_held vdrift 1e6
+Xdrift vctrl vmid drift_hold vbn isum vdrift vdd 0 drift_tracker
+
 * wires between blocks
 Cw_pll_en pll_en 0 {wire_between*wire_scale*cap_scale}
 Cw_band0 band0 0 {wire_between*wire_scale*cap_scale}
@@ -57,10 +78,24 @@ Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
 Cw_vctrl vctrl 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
+Cw_vmid vmid 0 {wire_between*wire_scale*cap_scale}
+Cw_drift_hold drift_hold 0 {wire_between*wire_scale*cap_scale}
+Cw_vdrift vdrift 0 {wire_between*wire_scale*cap_scale}
 
 .control
 set num_threads=1
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+
+* take the tracker's zero point, then hold it
+alterparam drift_hold_level=1
+alterparam drift_forced=0
+reset
+op
+let tracker_zero = v(vdrift)
+echo tracker_zero $&tracker_zero
+alterparam drift_hold_level=0
+alterparam drift_forced=1
+alterparam drift_level=$&tracker_zero
 
 * input-referred noise at the middle tap and band 7
 alterparam band_level0=1

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from bench.common import measure
+from bench.common import measure, tracker
 from bench.common.merge_parallel import merge_cells
 from bench.common.spice_run import ERROR_PATTERNS, SimulationError, run, deck_path
 
@@ -73,6 +73,21 @@ KICK_CHARGE = 0.1e-15
 # is measured on the cells as drawn too, and the two must agree. The start-up run takes the merged cells as
 # well, and its step collapsed at ff_cold on either cells while pll_en rose in 20 ps.
 MERGED_TOLERANCE = 1e-3
+MERGED_ZERO_TOLERANCE = 1e-4
+
+# Drift tracker
+# Every point runs in the tracking state just after the release, drift_hold low and vdrift forced at the zero point
+# that an operating point with drift_hold high gives at the same supply, one for each supply level of a run. The
+# zero operating points keep the full sequence with gmin stepping, because a run cannot go on without them.
+TRACKER_ZERO_OPTIONS = RETRY_OPTIONS
+TRACKER_ZEROS_DONE = "tracker_zeros_done"
+
+# The start-up run holds drift_hold high, as the sequencer does from pll_en through the calibration, and vdrift must
+# come within 1 mV of its zero point inside the sequencer's 256 ns bias wait after pll_en. The run goes on past the
+# ring's phases until vdrift has stayed inside for TRACKER_HOLD_TIME.
+TRACKER_TOLERANCE = 1e-3
+TRACKER_SETTLE_LIMIT = 256e-9
+TRACKER_HOLD_TIME = 20e-9
 
 
 def counted_period(time, value, settle=SETTLE_CROSSINGS, count=COUNT_PERIODS):
@@ -148,7 +163,8 @@ def error_line(log):
 def point_segments(log):
     """The log text of each oscillator point, by index, up to and including its end line."""
     segments = {}
-    start = 0
+    done = re.search(rf"^{TRACKER_ZEROS_DONE}\s*$", log, re.M)
+    start = done.end() if done else 0
     for match in re.finditer(r"^oscillator_point (\d+) .*$", log, re.M):
         segments[int(match.group(1))] = log[start:match.end()]
         start = match.end()
@@ -184,6 +200,15 @@ def run_deck(corner, name, deck, control, body="", params=None, skip_failed_poin
 def band_lines(band):
     """Band bits as deck parameters."""
     return [f"alterparam band_bit{bit}={(band >> bit) & 1}" for bit in range(4)]
+
+
+def tracker_lines(options=TRACKER_ZERO_OPTIONS):
+    """Control lines that leave the tracker just released from its zero point, for a run of this bench's deck."""
+    return tracker.released_lines(options)
+
+
+def checked_zero(log, run):
+    return tracker.checked_zero(log, run)
 
 
 def held_lines(band, vctrl, vdd, ramp=None):
@@ -252,7 +277,7 @@ def point_lines(index, point, step=None, chunk=None, same_bias=False, waveform="
     chunk, the point runs in a ladder of equal chunks. With same_bias the point takes its step and pauses from
     the point before, so that the supply points of one bias share their time steps and breakpoints.
     """
-    band, vctrl, supply = point
+    band, vctrl, supply = point[:3]
     needed = SETTLE_CROSSINGS + COUNT_PERIODS + 1
     ladder = chunk is not None
     copied = same_bias and not ladder
@@ -346,8 +371,8 @@ def period_estimate(points, index):
     A tap is estimated from the tap before in its own band, scaled as the same two taps of the nearest band
     below, and the first tap of a band from the two bands below at that tap.
     """
-    band, vctrl, supply = points[index]
-    earlier = {point: position for position, point in enumerate(points[:index])}
+    band, vctrl, supply = points[index][:3]
+    earlier = {point[:3]: position for position, point in enumerate(points[:index])}
     below = sorted({other for other, _, level in earlier if other < band and level == supply}, reverse=True)
     own = [other_vctrl for other, other_vctrl, level in earlier if other == band and level == supply]
     if own:
@@ -419,14 +444,23 @@ def settled_lines(event, expected):
 def startup_lines(phases, step, waveform, vdd):
     """Control lines of the start-up run.
 
-    The run starts with every node at 0 V and no operating point. The supply ramps from 0 V to vdd, with the band
-    bits and control voltage of the first phase on it, and pll_en rises once it has settled. Each
-    later phase switches the band and control voltage sources in the running transient at the end of the phase
-    before, which is then its event.
+    An operating point with pll_en high gives the tracker's zero point first. The run itself starts with every
+    node at 0 V and no operating point. The supply ramps from 0 V to vdd, with the band bits and control voltage of
+    the first phase on it, and pll_en rises once it has settled. Each later phase switches the band and control
+    voltage sources in the running transient at the end of the phase before, which is then its event. After the
+    phases the run goes on until vdrift has stayed within TRACKER_TOLERANCE of its zero point for
+    TRACKER_HOLD_TIME, or past the bias wait.
     """
-    total = sum(phase["chunks"] for phase in phases)
+    tracker_end = PLL_EN_RISE + TRACKER_SETTLE_LIMIT + TRACKER_HOLD_TIME
+    total = max(sum(phase["chunks"] for phase in phases), int(np.ceil(tracker_end / STARTUP_CHUNK)) + 1)
     first = phases[0]
-    lines = ["reset", STARTUP_OPTIONS, "delete all", "save clkp clkn",
+
+    # zero point, with drift_hold high and vdrift free as in the run
+    lines = ["alterparam pll_en_start=1", "reset", TRACKER_ZERO_OPTIONS, "op", "let tracker_zero = v(vdrift)",
+             "set tracker_startup = $&tracker_zero", "echo tracker_zero tracker_startup $&tracker_zero",
+             "destroy all", "alterparam pll_en_start=0"]
+
+    lines += ["reset", STARTUP_OPTIONS, "delete all", "save clkp clkn vdrift",
              f"alter @vdd[pwl] = [ 0 0 {SUPPLY_RAMP:.6e} {vdd:.6f} ]",
              f"alter @vpll_en_src[pwl] = [ 0 0 {PLL_EN_RISE:.6e} 0 {PLL_EN_RISE + PLL_EN_EDGE:.6e} {vdd:.6f} ]",
              *held_lines(first["band"], first["vctrl"], vdd, SUPPLY_RAMP)]
@@ -450,10 +484,43 @@ def startup_lines(phases, step, waveform, vdd):
                   "let phase_end = time[length(time)-1]",
                   f"echo startup_phase {number} $&settled $&phase_start $&phase_end $&found",
                   "if settled eq 0", "goto finish", "end"]
+
+    # wait for the tracker
+    lines += [f"while time[length(time)-1] < {tracker_end:.6e}",
+              "let tracker_offset = abs(v(vdrift) - $tracker_startup)",
+              f"let tracker_last = vecmax((tracker_offset gt {TRACKER_TOLERANCE:.4e}) * time)",
+              f"if time[length(time)-1] - tracker_last >= {TRACKER_HOLD_TIME:.4e}", "break", "end",
+              "resume",
+              "end"]
     lines += ["label finish",
               "let diff = v(clkp) - v(clkn)",
-              f"wrdata {waveform} diff"]
+              f"wrdata {waveform} diff v(vdrift)"]
     return lines
+
+
+def tracker_settling(time, vdrift, zero, event, tolerance=TRACKER_TOLERANCE, hold=TRACKER_HOLD_TIME):
+    """Time from event until vdrift last lies more than tolerance from zero.
+
+    vdrift must leave the band after event and then stay inside it for hold before the waveform ends, or the
+    tracker has not settled and this raises.
+    """
+    time, vdrift = measure.checked_waveform(time, vdrift, "vdrift")
+    if not (np.isfinite(zero) and np.isfinite(event) and tolerance > 0 and hold > 0):
+        raise measure.WaveformError("the zero point, event, tolerance and hold must be finite and positive")
+    outside = np.nonzero(np.abs(vdrift - zero) > tolerance)[0]
+    if outside.size == 0 or time[outside[-1]] <= event:
+        raise measure.WaveformError(f"vdrift lies within {tolerance * 1e3:g} mV of its zero point from before "
+                                    f"{event * 1e9:.2f} ns, so it gives no settling time")
+    last = outside[-1]
+    if last + 1 >= time.size or time[-1] - time[last] < hold:
+        raise measure.WaveformError(f"vdrift does not stay within {tolerance * 1e3:g} mV of {zero:.4f} V for "
+                                    f"{hold * 1e9:g} ns before the run ends at {time[-1] * 1e9:.1f} ns")
+
+    # the crossing into the band between the last sample outside and the first inside
+    low, high = time[last], time[last + 1]
+    before, after = abs(vdrift[last] - zero) - tolerance, abs(vdrift[last + 1] - zero) - tolerance
+    crossing = low + (high - low) * before / (before - after) if before != after else high
+    return float(crossing - event)
 
 
 def rough_period(waveform):
@@ -466,6 +533,23 @@ def rough_period(waveform):
     return float(np.mean(np.diff(edges))) if edges.size >= 3 else None
 
 
+def normal_point(point):
+    """(band, vctrl, supply scale, vdrift or None) of a point given with two to four fields."""
+    if not 2 <= len(point) <= 4:
+        raise SimulationError(f"oscillator point {point!r} must hold band, vctrl and optionally supply and vdrift")
+    band, vctrl, supply, vdrift = (*point, 1.0, None)[:4] if len(point) == 2 else (*point, None)[:4]
+    values = [float(vctrl), float(supply)] + ([] if vdrift is None else [float(vdrift)])
+    if not np.all(np.isfinite(values)) or not float(supply) > 0:
+        raise SimulationError(f"oscillator point {point!r} holds a value that is not finite or a supply that is "
+                              "not positive")
+    return int(band), float(vctrl), float(supply), None if vdrift is None else float(vdrift)
+
+
+def point_order(point):
+    """Sort key of a normal point, with the zero-point default ahead of any forced vdrift."""
+    return point[:3] + (-np.inf if point[3] is None else point[3],)
+
+
 class Oscillator:
     """Ring frequency at given band and control voltage, from the transistor oscillator with its bias."""
 
@@ -474,22 +558,39 @@ class Oscillator:
         self.runs = 0
         self.cpu_s = 0.0
         self.statistics = []
+        self.zero_points = {}
         self.netlist, removed = merge_cells(corner.netlist, corner.directory)
         self.checked = False
         print(f"oscillator runs on the cells with {removed} parallel elements merged", flush=True)
 
-    def _run_points(self, points, sizes=None, merged=True, temperature=None):
-        """One ngspice run over points, returning the counted period of each point or None.
+    def _run_points(self, points, sizes=None, merged=True, temperature=None, zero_supply=None):
+        """One ngspice run over (band, vctrl, supply, vdrift) points, returning the counted period of each point or
+        None.
 
         sizes gives (step, chunk) for each point, and marks the retry. Without it, each point is sized from the
         one before, and a point whose operating point fails is returned without a period. Without temperature
-        the run keeps the corner's.
+        the run keeps the corner's. A point whose vdrift is None takes the tracker's zero point at its own supply,
+        or with zero_supply the one at that supply scale moved by the supply step.
         """
         self.runs += 1
         name = f"oscillator_{self.runs}"
         control = [f"set previous_period = {FIRST_PERIOD:.4e}"]
+
+        # take the tracker's zero points first
+        zero_options = TRACKER_ZERO_OPTIONS + (f" temp={temperature:g}" if temperature is not None else "")
+        levels = sorted({point[2] if zero_supply is None else zero_supply for point in points if point[3] is None})
+        for number, level in enumerate(levels):
+            control += tracker.zero_lines(f"tracker_zero_{number}", zero_options, level)
+        control.append(f"echo {TRACKER_ZEROS_DONE}")
+
         waveforms = []
         for index, point in enumerate(points):
+            if point[3] is None:
+                level = point[2] if zero_supply is None else zero_supply
+                control += tracker.level_lines(f"tracker_zero_{levels.index(level)}",
+                                               (point[2] - level) * self.corner.vdd)
+            else:
+                control.append(f"alterparam drift_level={point[3]:.6f}")
             waveform = f"{name}_point{index}.txt"
             waveforms.append(self.corner.directory / waveform)
             waveforms[-1].unlink(missing_ok=True)
@@ -504,6 +605,13 @@ class Oscillator:
                             skip_failed_points=not sizes, netlist=self.netlist if merged else None)
         operating_failures = failed_operating_points(log) if not sizes else []
         self.cpu_s += cpu
+        zeros = tracker.zeros(log)
+        if sorted(zeros) != sorted(f"tracker_zero_{number}" for number in range(len(levels))):
+            raise SimulationError(f"{name}: {len(zeros)} of {len(levels)} tracker zero points were taken")
+        for number, level in enumerate(levels):
+            self.zero_points[level, temperature] = zeros[f"tracker_zero_{number}"]
+            print(f"{name}: tracker zero point {zeros[f'tracker_zero_{number}']:.5f} V at {level:.4f} of vdd",
+                  flush=True)
         statistics = point_statistics(log)
         if sorted(statistics) != list(range(len(points))):
             raise SimulationError(f"{name}: {len(statistics)} of {len(points)} points reported their end")
@@ -529,16 +637,20 @@ class Oscillator:
         self.statistics += results
         return results
 
-    def measure(self, points, temperature=None):
-        """Frequencies at (band, vctrl) or (band, vctrl, supply scale) points, in the order given.
+    def measure(self, points, temperature=None, zero_supply=None):
+        """Frequencies at (band, vctrl), (band, vctrl, supply scale) or (band, vctrl, supply scale, vdrift) points,
+        in the order given.
 
         The points run in order of band, control voltage and supply, so that each is sized from the point
         before, and the supply points of one band and control voltage share a step. Every point of the call runs
-        at temperature in C, or at the corner's without it.
+        at temperature in C, or at the corner's without it. vdrift is the tracker's integrator in volts, and
+        without it (or with None) the tracker is just released from its zero point at the point's supply. With
+        zero_supply, every such point keeps vdd - vdrift of the zero point at that supply scale, as after a supply
+        step faster than the tracker, since C_drift is tied to vdd.
         """
-        points = [(int(point[0]), float(point[1]), float((*point, 1.0)[2])) for point in points]
-        ordered = sorted(set(points))
-        results = dict(zip(ordered, self._run_points(ordered, temperature=temperature)))
+        points = [normal_point(point) for point in points]
+        ordered = sorted(set(points), key=point_order)
+        results = dict(zip(ordered, self._run_points(ordered, temperature=temperature, zero_supply=zero_supply)))
 
         # rerun failed points once at half the step and with gmin stepping, with the other supply points of their
         # bias
@@ -551,25 +663,33 @@ class Oscillator:
                 estimate = entry.get("estimate") or 2 * entry["chunk"] / CHUNK_PERIODS
                 sizes.append((0.5 * entry["step"], CHUNK_PERIODS * estimate))
             print(f"rerunning {len(retry)} oscillator points at half the step", flush=True)
-            for point, entry in zip(retry, self._run_points(retry, sizes, temperature=temperature)):
+            for point, entry in zip(retry, self._run_points(retry, sizes, temperature=temperature,
+                                                            zero_supply=zero_supply)):
                 if entry["period"] is None:
                     raise SimulationError(f"oscillator point {point} counted no period at half the step either")
                 results[point] = entry
         if not self.checked:
-            self.check_merged(ordered[0], 1 / results[ordered[0]]["period"], temperature)
+            self.check_merged(ordered[0], 1 / results[ordered[0]]["period"], temperature, zero_supply)
         return [1 / results[point]["period"] for point in points]
 
-    def check_merged(self, point, frequency, temperature=None):
-        """Measure a point on the cells as drawn and hold the merged cells' frequency to it."""
-        entry = self._run_points([point], merged=False, temperature=temperature)[0]
+    def check_merged(self, point, frequency, temperature=None, zero_supply=None):
+        """Measure a point on the cells as drawn and hold the merged cells' frequency and tracker zero point to it."""
+        level = (point[2] if zero_supply is None else zero_supply, temperature)
+        merged_zero = self.zero_points[level]
+        entry = self._run_points([point], merged=False, temperature=temperature, zero_supply=zero_supply)[0]
         if entry["period"] is None:
             raise SimulationError(f"oscillator point {point} counted no period on the cells as drawn")
         difference = frequency * entry["period"] - 1
-        print(f"merged cells at band {point[0]}, {point[1]:.4f} V: {difference:+.2e} against the cells as drawn",
-              flush=True)
+        zero_difference = merged_zero - self.zero_points[level]
+        print(f"merged cells at band {point[0]}, {point[1]:.4f} V: {difference:+.2e} against the cells as drawn, "
+              f"tracker zero point {zero_difference * 1e3:+.4f} mV", flush=True)
         if not abs(difference) <= MERGED_TOLERANCE:
             raise SimulationError(f"the merged cells move the frequency by {difference:+.2e}, more than "
                                   f"{MERGED_TOLERANCE:g}")
+        if not abs(zero_difference) <= MERGED_ZERO_TOLERANCE:
+            raise SimulationError(f"the merged cells move the tracker's zero point by {zero_difference * 1e3:+.4f} mV, "
+                                  f"more than {MERGED_ZERO_TOLERANCE * 1e3:g} mV")
+        self.zero_points[level] = merged_zero
         self.checked = True
 
     def cpu_report(self):
@@ -619,7 +739,7 @@ class Oscillator:
 
         # check every phase on the crossings of the whole run
         reports = re.findall(r"^startup_phase (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
-        time, columns = measure.load_columns(self.corner.directory / waveform, ["diff"])
+        time, columns = measure.load_columns(self.corner.directory / waveform, ["diff", "vdrift"])
         edges = armed_edges(time, columns["diff"], STARTUP_ARM)
         for number, phase in enumerate(phases):
             if number >= len(reports):
@@ -636,4 +756,16 @@ class Oscillator:
             print(f"{phase['kind']} to band {phase['band']} at {phase['vctrl']:.4f} V from "
                   f"{phase['event_s'] * 1e9:.2f} ns: settled in {phase['settle_s'] * 1e9:.2f} ns at "
                   f"{1 / phase['period_s'] / 1e9:.4f} GHz", flush=True)
-        return {"phases": phases, "step_s": step, "cpu_s": cpu}
+
+        # tracker zero point
+        zeros = tracker.zeros(log)
+        if "tracker_startup" not in zeros:
+            raise SimulationError(f"{name}: the tracker's zero point was not taken, see {name}.log")
+        tracker = {"zero_v": zeros["tracker_startup"]}
+        try:
+            tracker["settle_s"] = tracker_settling(time, columns["vdrift"], tracker["zero_v"], PLL_EN_RISE)
+        except measure.WaveformError as error:
+            raise SimulationError(f"{name}: {error}") from None
+        print(f"tracker: vdrift within {TRACKER_TOLERANCE * 1e3:g} mV of its zero point {tracker['zero_v']:.5f} V "
+              f"{tracker['settle_s'] * 1e9:.2f} ns after pll_en", flush=True)
+        return {"phases": phases, "step_s": step, "cpu_s": cpu, "tracker": tracker}

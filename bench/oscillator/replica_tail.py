@@ -6,7 +6,7 @@ import resource
 from bench.common import spice_text
 from bench.common.measure import finite_number
 from bench.common.spice_run import SimulationError, deck_path, run
-from bench.oscillator.oscillator import POINT_OPTIONS, RETRY_OPTIONS, band_lines
+from bench.oscillator.oscillator import POINT_OPTIONS, RETRY_OPTIONS, band_lines, checked_zero, tracker_lines
 from bench.pump.pump import seed_header
 
 DECK = "replica_tail.sp"
@@ -176,8 +176,8 @@ def seed_run(corner, points, tails, diodes, ratio, seed=None):
     params = {"mismatch": 1 if seed else 0}
     failures = []
     for solver, options in ATTEMPTS:
-        control = [line for index, (band, vctrl) in enumerate(points)
-                   for line in point_lines(index, band, vctrl, options, tails, diodes)]
+        control = tracker_lines(options) + [line for index, (band, vctrl) in enumerate(points)
+                                            for line in point_lines(index, band, vctrl, options, tails, diodes)]
         try:
             log, _, _ = run(seeded, name, title, "", "\n".join(control), extra=(deck,), solver=solver, params=params,
                             levels=())
@@ -187,6 +187,7 @@ def seed_run(corner, points, tails, diodes, ratio, seed=None):
             print(f"{name}: no operating point with {solver} and '{options}'", flush=True)
     else:
         raise SimulationError(f"{name}: no operating point in any attempt: {'; '.join(failures)}")
+    checked_zero(log, name)
     check_temperature(log, corner.temperature, len(points), name)
     entries = []
     for index, (vsd, devices) in parsed_points(log, len(points)).items():

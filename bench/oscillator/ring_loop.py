@@ -5,7 +5,8 @@ import re
 import numpy as np
 
 from bench.common.spice_run import SimulationError
-from bench.oscillator.oscillator import RETRY_OPTIONS, STARTUP_BAND, band_lines, run_deck
+from bench.oscillator.oscillator import (RETRY_OPTIONS, STARTUP_BAND, band_lines, checked_zero, run_deck,
+                                         tracker_lines)
 
 DECK = "ring_loop.sp"
 SWEEP = "dec 50 1meg 100g"
@@ -109,7 +110,7 @@ def loop_gain_part(corner, netlist, taps):
     """Small-signal loop gain of the ring at its balanced point, at every bias point, with the weakest."""
     points = bias_points(taps)
     name = "ring_loop"
-    control = []
+    control = tracker_lines()
     waveforms = []
     for index, (band, vctrl, _) in enumerate(points):
         waveform = corner.directory / f"{name}_point{index}.txt"
@@ -117,6 +118,7 @@ def loop_gain_part(corner, netlist, taps):
         waveforms.append(waveform)
         control += point_lines(index, band, vctrl, waveform.name)
     log, cpu = run_deck(corner, name, DECK, "\n".join(control), netlist=netlist)
+    checked_zero(log, name)
     reported = [int(number) for number in re.findall(r"^ring_loop_point (\d+)\s*$", log, re.M)]
     if reported != list(range(len(points))):
         raise SimulationError(f"{name}: {len(reported)} of {len(points)} points reported their end, see {name}.log")

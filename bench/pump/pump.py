@@ -6,7 +6,7 @@ import resource
 
 import numpy as np
 
-from bench.common import measure
+from bench.common import measure, tracker
 from bench.common.spice_run import SimulationError, run, run_deck, deck_path
 from bench.pump import measure_pump
 from bench.pump.filter_fit import filter_impedance
@@ -92,7 +92,7 @@ def taps_and_leakage(corner):
 
 
 def measured_taps_and_leakage(corner):
-    control = []
+    control = tracker.released_lines()
     for tap, (select0, select1) in TAPS.items():
         control += ["alterparam cal_en_level=1", f"alterparam cal_sel0_level={select0}",
                     f"alterparam cal_sel1_level={select1}", "alterparam rhold=1e12", "reset", "op",
@@ -101,6 +101,7 @@ def measured_taps_and_leakage(corner):
         control += ["alterparam cal_en_level=0", "alterparam rhold=100", f"alterparam vhold_v = $tap_{tap}",
                     "reset", "op", f"echo idle_current {tap} $&i(Vhold)"]
     log, _, _ = run_deck(corner, "pump_idle", "pump_idle.sp", "\n".join(control))
+    tracker.checked_zero(log, "pump_idle")
     return measure_pump.echoed_values(log, "force_tap", 3), measure_pump.echoed_values(log, "idle_current", 3)
 
 
@@ -118,7 +119,7 @@ def force_settling(corner, taps):
 
     select0, select1 = TAPS[FORCE_START]
     waves = "v(vctrl) v(vc1)"
-    control = ["alterparam cal_en_level=1", f"alterparam cal_sel0_level={select0}",
+    control = [*tracker.released_lines(), "alterparam cal_en_level=1", f"alterparam cal_sel0_level={select0}",
                f"alterparam cal_sel1_level={select1}", "alterparam rhold=1e12", "reset",
                f"alter @vcal_sel0[pwl] = [ {schedule(0)} ]", f"alter @vcal_sel1[pwl] = [ {schedule(1)} ]",
                f"save {waves}", f"tran 50p {changes[-1] + FORCE_DWELL:.4e} 0 500p", f"wrdata force_settling.txt {waves}"]

@@ -1,6 +1,7 @@
 * detector and pump at rest
 * The detector is held in reset, so the pump is idle, and Vhold holds vctrl through rhold. With the force on and
-* rhold large, the force sets vctrl at its taps instead. The filter, the force and vtoi load vctrl as in the loop.
+* rhold large, the force sets vctrl at its taps instead. The filter, the force, vtoi and the drift tracker load
+* vctrl as in the loop.
 .param vhold_v={0.465*vdd} rhold=100 cal_en_level=0 cal_sel0_level=1 cal_sel1_level=0
 
 Vdd vdd 0 {vdd}
@@ -42,9 +43,19 @@ Xpfd ref fb pfd_rst up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 vbn_pump vctrl vdd 0 pump
 Xfilter vctrl vc1 0 loop_filter
 Xforce cal_en cal_sel0 cal_sel1 vctrl vc1 vdd 0 vmid vctrl_force
-* vtoi's output held near the replica's isum level
+* vtoi's and the tracker's output held near the replica's isum level
 Xvtoi vctrl vbn isum vdd 0 vtoi
 Visum isum 0 {0.53*vdd}
+
+* drift tracker in tracking
+* vdrift is forced at its zero point through 1 kOhm, from an operating point with drift_hold high and vdrift free
+* (drift_forced=0, which leaves it on 1 TOhm).
+.param drift_hold_level=0 drift_level=0.35 drift_forced=1
+Vdrift_hold drift_hold_src 0 {drift_hold_level*vdd}
+Rdrift_hold drift_hold_src drift_hold 1k
+Vdrift vdrift_src 0 {drift_level}
+Rdrift vdrift_src vdrift {1k+1e12*(1-drift_forced)}
+Xdrift vctrl vmid drift_hold vbn isum vdrift vdd 0 drift_tracker
 
 * wires between blocks
 Cw_ref ref 0 {wire_between*wire_scale*cap_scale}
@@ -60,3 +71,5 @@ Cw_vmid vmid 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn vbn 0 {wire_between*wire_scale*cap_scale}
 Cw_vbn_pump vbn_pump 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
+Cw_drift_hold drift_hold 0 {wire_between*wire_scale*cap_scale}
+Cw_vdrift vdrift 0 {wire_between*wire_scale*cap_scale}

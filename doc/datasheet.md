@@ -51,6 +51,7 @@ The pins are listed in the order of the subcircuit `txclk_pll` in `spice/txclk_p
 | div_rst | in | Divider reset, high while the divided clock is held low |
 | cal_en | in | vctrl force enable, high during calibration |
 | cal_sel0 and cal_sel1 | in | Force tap (00 low, 01 middle, 10 high) |
+| drift_hold | in | Drift tracker hold, high to hold the tracker at its zero point |
 | band0 to band3 | in | Tail-current band, 0 to 15 |
 | trim0 to trim3 | in | Pump current code, Icp = 1.5 µA × (trim + 4) at 0.7 V |
 | n_sel0 and n_sel1 | in | Divider code, N = 2 × (6 + n_sel) |
@@ -82,6 +83,7 @@ Every output that drives the macro comes from a flop, so none of them glitches. 
 | pll_en | out | 1 | Bias enable | pll_en |
 | pfd_rst | out | 1 | Detector reset | pfd_rst |
 | div_rst | out | 1 | Divider reset | div_rst |
+| drift_hold | out | 1 | Drift tracker hold, high until the first lock after a calibration | drift_hold |
 | lock | out | 1 | Lock flag, also STATUS bit 0 |  |
 | fail | out | 1 | Calibration failed, also STATUS bit 3 |  |
 
@@ -93,7 +95,7 @@ The registers are read and written on the reference clock's register bus. A writ
 |---|---|---|---|
 | ID | 0x0 | 0x71 | read |
 | CTRL | 0x1 | 0 start (clears itself), 2:1 n_sel, 3 manual, 4 auto_recal | read and write |
-| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done | read, write 1 to clear bits 1 and 2 |
+| STATUS | 0x2 | 0 lock, 1 loss_of_lock, 2 ref_lost, 3 fail, 4 busy, 5 cal_done, 6 drift_on | read, write 1 to clear bits 1 and 2 |
 | BAND | 0x3 | 3:0 band found, or the band for manual mode | read and write |
 | TRIM | 0x4 | 3:0 trim found, or the trim for manual mode | read and write |
 | COUNT | 0x5 | low byte of the last window count | read |
@@ -118,9 +120,9 @@ The bring-up code in `sw/` runs this sequence against the model (`make bringup`)
 
 ### Drift after calibration
 
-Calibration sets the band and trim once, at the supply and temperature of the start, and the loop then tracks with those codes. The blocks bench gives two figures for the drift that the codes can take. window_margin_pct is the part of the control window (0.29 to 0.64 of vdd) left between the lock voltage and the nearer window end, at the worst N, with the supply at 0.665 V and 0.735 V and the temperature 25 °C either side of the calibration's. drift_hold_c is the temperature rise over which every N's target stays inside the window after a calibration at -40 °C at tt. Neither figure has a row in the specification, so the recorded run does not hold them, and the README gives their values.
+Calibration sets the band and trim once, at the supply and temperature of the start, and the loop then tracks with those codes. The blocks bench gives window_margin_pct for the supply drift that the codes can take. It is the part of the control window (0.29 to 0.64 of vdd) left between the lock voltage and the nearer window end, at the worst N, with the supply at 0.665 V and 0.735 V and the temperature of the calibration. The figure has no row in the specification, so the recorded run does not hold it, and the README gives its values. The drift over temperature is the drift_hold row.
 
-The logic does not watch vctrl. Beyond the window the loop is not verified, and it may still hold lock there. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time. auto_recal does nothing while lock holds, so if the temperature can move by more than drift_hold_c after the start, you start a new calibration yourself (CTRL start) before it has.
+The logic does not watch vctrl. Beyond the window the loop is not verified, and it may still hold lock there. With auto_recal set, a loss of lock or a lost reference while locked starts a new calibration, which leaves the loop out of lock for about one lock time. auto_recal does nothing while lock holds, so if the temperature can move far from that of the start, you start a new calibration yourself (CTRL start) before the lock voltage leaves the window.
 
 ## Operating conditions
 
@@ -200,21 +202,21 @@ Every row of the specification is given below at each corner that it applies to,
 |  |  |  |  | ss_cold | 2.244 ps | met | blocks, ss_cold, 33453d1 |
 |  |  |  |  | ff_cold | 2.312 ps | met | blocks, ff_cold, 33453d1 |
 |  |  |  |  | ff_hot | 2.766 ps | met | blocks, ff_hot, 33453d1 |
-| loop_bandwidth | model | at least 3 and at most 8 MHz | passed | tt | 6.514 MHz | met | blocks, tt, 33453d1 |
-|  |  |  |  | ss_hot | 6.398 MHz | met | blocks, ss_hot, 33453d1 |
-|  |  |  |  | ss_cold | 6.339 MHz | met | blocks, ss_cold, 33453d1 |
-|  |  |  |  | ff_cold | 6.57 MHz | met | blocks, ff_cold, 33453d1 |
-|  |  |  |  | ff_hot | 6.745 MHz | met | blocks, ff_hot, 33453d1 |
-| phase_margin | model | at least 50 deg | passed | tt | 61.4 deg | met | blocks, tt, 33453d1 |
-|  |  |  |  | ss_hot | 59.57 deg | met | blocks, ss_hot, 33453d1 |
-|  |  |  |  | ss_cold | 61.6 deg | met | blocks, ss_cold, 33453d1 |
-|  |  |  |  | ff_cold | 61.66 deg | met | blocks, ff_cold, 33453d1 |
-|  |  |  |  | ff_hot | 61.35 deg | met | blocks, ff_hot, 33453d1 |
-| lock_time | model and RTL | at most 10 us | passed | tt | 5.514 us | met | blocks, tt, 33453d1 |
-|  |  |  |  | ss_hot | 5.514 us | met | blocks, ss_hot, 33453d1 |
-|  |  |  |  | ss_cold | 5.514 us | met | blocks, ss_cold, 33453d1 |
-|  |  |  |  | ff_cold | 5.514 us | met | blocks, ff_cold, 33453d1 |
-|  |  |  |  | ff_hot | 5.81 us | met | blocks, ff_hot, 33453d1 |
+| loop_bandwidth | model | at least 3 and at most 8 MHz | passed | tt | 6.514 MHz | met | model, tt, 33453d1 |
+|  |  |  |  | ss_hot | 6.398 MHz | met | model, ss_hot, 33453d1 |
+|  |  |  |  | ss_cold | 6.339 MHz | met | model, ss_cold, 33453d1 |
+|  |  |  |  | ff_cold | 6.57 MHz | met | model, ff_cold, 33453d1 |
+|  |  |  |  | ff_hot | 6.745 MHz | met | model, ff_hot, 33453d1 |
+| phase_margin | model | at least 50 deg | passed | tt | 61.4 deg | met | model, tt, 33453d1 |
+|  |  |  |  | ss_hot | 59.57 deg | met | model, ss_hot, 33453d1 |
+|  |  |  |  | ss_cold | 61.6 deg | met | model, ss_cold, 33453d1 |
+|  |  |  |  | ff_cold | 61.66 deg | met | model, ff_cold, 33453d1 |
+|  |  |  |  | ff_hot | 61.35 deg | met | model, ff_hot, 33453d1 |
+| lock_time | model and RTL | at most 10 us | passed | tt | 5.514 us | met | model, tt, 33453d1 |
+|  |  |  |  | ss_hot | 5.514 us | met | model, ss_hot, 33453d1 |
+|  |  |  |  | ss_cold | 5.514 us | met | model, ss_cold, 33453d1 |
+|  |  |  |  | ff_cold | 5.514 us | met | model, ff_cold, 33453d1 |
+|  |  |  |  | ff_hot | 5.81 us | met | model, ff_hot, 33453d1 |
 | duty_cycle | schematic | at least 48 and at most 52 % (stretch) | met, stretch | tt | 48.65 % | met (stretch) | blocks, tt, 33453d1 |
 |  |  |  |  | ss_hot | 48.4 % | met (stretch) | blocks, ss_hot, 33453d1 |
 |  |  |  |  | ss_cold | 48.51 % | met (stretch) | blocks, ss_cold, 33453d1 |
@@ -225,6 +227,15 @@ Every row of the specification is given below at each corner that it applies to,
 |  |  |  |  | ss_cold | 2.244 ps | met (stretch) | blocks, ss_cold, 33453d1 |
 |  |  |  |  | ff_cold | 2.312 ps | met (stretch) | blocks, ff_cold, 33453d1 |
 |  |  |  |  | ff_hot | 2.766 ps | met (stretch) | blocks, ff_hot, 33453d1 |
+| drift_hold | model | at least 165 C | not in the recorded run | every corner | not in the recorded run |  |  |
+| drift_phase_error | model | at most 40 ps | not in the recorded run | every corner | not in the recorded run |  |  |
+| drift_loop_bandwidth | model | at least 3 and at most 8 MHz | not in the recorded run | every corner | not in the recorded run |  |  |
+| drift_phase_margin | model | at least 50 deg | not in the recorded run | every corner | not in the recorded run |  |  |
+| frac_jitter | estimate | at most 4 ps | not in the recorded run | every corner | not in the recorded run |  |  |
+| frac_spur | model | at most -50 dBc | not in the recorded run | every corner | not in the recorded run |  |  |
+| frac_lock | model and RTL | at most 0 cases | not in the recorded run | every corner | not in the recorded run |  |  |
+| ssc_depth | model and RTL | at least 4000 and at most 5000 ppm | not in the recorded run | every corner | not in the recorded run |  |  |
+| ssc_rate | model and RTL | at least 30 and at most 33 kHz | not in the recorded run | every corner | not in the recorded run |  |  |
 | lock_typical | schematic | at least 1 | passed | tt | 1 | met | loop, tt, 33453d1 |
 | lock_all_corners | schematic | at least 1 | passed | tt | 1 | met | loop, tt, 33453d1 |
 |  |  |  |  | ss_hot | 1 | met | loop, ss_hot, 33453d1 |
@@ -274,11 +285,20 @@ Each row measures:
 | offset_mismatch | pump.static_offset_ps | Phase error at zero net charge, magnitude, 20 mismatch seeds at vth_sigma, at the control window's ends and middle (schematic, detector and pump bench) |
 | vctrl_leakage | pump.leakage_na | Magnitude of the net current into vctrl with the pump idle and the force off, at the control window's ends and middle (schematic, detector and pump bench) |
 | jitter | blocks.jitter_ps | Integrated random jitter 10 kHz to 100 MHz at 4 GHz (model, estimate from .noise and the ring's impulse sensitivity) |
-| loop_bandwidth | blocks.loop_bw_mhz | Closed-loop -3 dB bandwidth of the reference-to-output phase transfer after trim, every N (model) |
-| phase_margin | blocks.phase_margin_deg | Phase margin after trim, every N (model) |
-| lock_time | blocks.lock_time_us | Reset release to lock flag, calibration included, every N (model with the logic's RTL) |
+| loop_bandwidth | model.loop_bw_mhz | Closed-loop -3 dB bandwidth of the reference-to-output phase transfer after trim, every N (model) |
+| phase_margin | model.phase_margin_deg | Phase margin after trim, every N (model) |
+| lock_time | model.lock_time_us | Reset release to lock flag, calibration included, every N (model with the logic's RTL) |
 | duty_cycle | blocks.duty_pct | Output duty cycle into 20 fF, 20 mismatch seeds at vth_sigma (schematic, buffer bench) |
 | jitter_stretch | blocks.jitter_ps | Integrated random jitter 10 kHz to 100 MHz at 4 GHz, the stretch aim (model, estimate from .noise and the ring's impulse sensitivity) |
+| drift_hold | tracking.drift_hold_c | Temperature span over which one calibration at the corner's temperature holds lock with vctrl inside the control window, the tracker on, every N (model) |
+| drift_phase_error | tracking.drift_phase_error_ps | Largest phase error from the tracker's release after calibration to the end of the temperature ramp, every N (model) |
+| drift_loop_bandwidth | tracking.far_loop_bw_mhz | Closed-loop -3 dB bandwidth at the far end of the temperature ramp with the codes of the calibration held, every N (model) |
+| drift_phase_margin | tracking.far_phase_margin_deg | Phase margin at the far end of the temperature ramp with the codes of the calibration held, every N (model) |
+| frac_jitter | blocks.frac_jitter_ps | Integrated jitter 10 kHz to 100 MHz at N = 16.2 in the fractional mode, random sources and the modulator's quantisation in power sum (model, estimate) |
+| frac_spur | fractional.spur_dbc | Largest spur from 10 kHz to 100 MHz over the listed fractional words, on the measured pump curve (model) |
+| frac_lock | fractional.lock_failures | N from 12 to 18 in steps of 1/8, spread-spectrum off and on, that do not calibrate and lock within 10 us (model with the logic's RTL) |
+| ssc_depth | fractional.ssc_depth_ppm | Down-spread of the output frequency in lock over two triangle periods, at N = 12.0 and 16.2, the worst (model with the logic's RTL) |
+| ssc_rate | fractional.ssc_rate_khz | Spread-spectrum modulation rate of the output frequency in lock (model with the logic's RTL) |
 | lock_typical | loop.locked | Closed loop reaches and holds lock from preset codes with a phase error (schematic, closed-loop run) |
 | lock_all_corners | loop.locked | Closed loop reaches and holds lock from preset codes with a phase error (schematic, closed-loop run) |
 | static_phase_error | loop.static_phase_error_ps | Magnitude of the reference to feedback phase error in lock, after loop-gain trim, no offset trim (schematic, closed-loop run) |
@@ -369,19 +389,39 @@ No block is drawn, so `make wireload` doubles every wire load in place of a layo
 
 Every recorded value meets its limit.
 
+These rows are not in the recorded run:
+
+- drift_hold at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- drift_phase_error at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- drift_loop_bandwidth at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- drift_phase_margin at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- frac_jitter at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- frac_spur at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- frac_lock at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- ssc_depth at tt, ss_hot, ss_cold, ff_cold and ff_hot
+- ssc_rate at tt, ss_hot, ss_cold, ff_cold and ff_hot
+
 The pending list (`signoff/pending`) holds what is not met or not built yet:
 
 | Item | Reason |
 |---|---|
-| `jitter-stretch` | the stretch aim of 3 ps (jitter_stretch) is printed and gates nothing; the blocks bench at tt gave 2.45 ps on the rebuilt chain, and the other corners are read from the CI run |
+| `txclk:spec:drift_hold` | not built: the tracking bench and the drift tracker are not built yet |
+| `txclk:spec:drift_phase_error` | not built: the tracking bench and the drift tracker are not built yet |
+| `txclk:spec:drift_loop_bandwidth` | not built: the tracking bench and the drift tracker are not built yet |
+| `txclk:spec:drift_phase_margin` | not built: the tracking bench and the drift tracker are not built yet |
+| `txclk:spec:frac_jitter` | not built: the fractional-N mode (modulator, divide-by-2/3 and 8 to 23 divider) is later work, and the blocks bench does not print frac_jitter_ps |
+| `txclk:spec:frac_spur` | not built: the fractional-N mode and its bench fractional are later work |
+| `txclk:spec:frac_lock` | not built: the fractional-N mode and its bench fractional are later work |
+| `txclk:spec:ssc_depth` | not built: the fractional-N mode, its spread-spectrum generator and its bench fractional are later work |
+| `txclk:spec:ssc_rate` | not built: the fractional-N mode, its spread-spectrum generator and its bench fractional are later work |
 | `noise-budget` | the budget runs at every corner; not built: the noise at N = 12, 14 and 18 (only the specification's 4 GHz is estimated) |
-| `case-fixed-code-temperature` | second review, case 2: codes calibrated at -40 C do not keep the target inside the control window up to 125 C; at tt the blocks bench calibrates the model at -40 C, holds the codes, and the target leaves the window at 30.8 C at N = 18 (drift_hold_c 70.8 of 165, rebuilt chain, blocks bench at tt); lock itself is not run at the raised temperatures, and the logic recalibrates only after a loss of lock with auto_recal set |
-| `bias-chain-supply-share` | the rebuilt chain's static current moves +0.11 to +0.18 % per 1 % of supply (tt, ss_cold and ss_hot, band 15, scratch DC decks with isum held by the replica) and vtoi's fine current -0.09 to -0.17 % at the low tap, against the plan's 0.05 %/% share for the chain; supply_pushing as a whole is met |
+| `case-fixed-code-temperature` | second review, case 2: codes calibrated at -40 C do not keep the target inside the control window up to 125 C; at tt the blocks bench calibrates the model at -40 C, holds the codes, and the target leaves the window at 40.5 C (drift_hold_c 80.5 of 165, clean-clone CI run of 33453d1); lock itself is not run at the raised temperatures, and the logic recalibrates only after a loss of lock with auto_recal set |
+| `bias-chain-supply-share` | band_dac's static current moves +0.07 % (ss_cold, band 15) to +0.17 % (ss_hot) per 1 % of supply in scratch DC decks with isum held by the replica, against the plan's 0.05 %/% share for the bias chain; supply_pushing as a whole is met at every corner (at most 0.223 %/% at ss_cold, CI run of 33453d1) |
 | `oscillator-step-accuracy` | on the first delay cell the oscillator bench's points, at steps of at most 3.5 ps, read the ring 0.15 to 0.2 % slower than the ring noise part's runs at 200 steps a period at the same lock point, and the model's tuning table carries that error; not measured again on the fourfold cell |
 | `bias-chain-deck-failed-points` | bench/oscillator/bias_chain.sp, the hand-run characterisation deck of the bias chain, prints supply sensitivities computed from operating points that failed (-71 %/% at ff_cold on a widened first chain) instead of stopping; the deck takes the rebuilt chain's ports and devices but was not run on them |
-| `model-bench` | the model's rows stay in the blocks bench beside the tuning sweep, pushing, divider, spur, duty cycle and jitter estimate, because the specification's limits name their figures blocks.loop_bw_mhz, blocks.phase_margin_deg and blocks.lock_time_us and a locked file cannot be changed here; so the filter resistor fault, which runs the bench that prints loop_bandwidth, reruns the whole blocks bench at every corner; a short bench of the model's own parts needs those three figures under a bench name of their own in the locked limits |
 | `model-divider-first-edge` | the model's divider gives its first rising edge N ring cycles after div_rst falls, while prog_div retimes the release to the half clock, so on transistors the first edge comes 2 to 5 ring cycles plus the chain delay later than in the model; the model's lock time and first count windows do not carry that offset |
-| `logic-corner-cases` | the logic bench's corner sets for ss_hot, ss_cold, ff_cold and ff_hot (tests/cases/corners) are still the blocks runs of commit 94e778e on the first chain, whose trims land on codes 0 to 3 of the regenerated table; only tt is from the rebuilt chain; model/make_cases.py --from-run on a five-corner blocks run of the rebuilt chain replaces them, and the trim table's reach at the other corners is then checked by tests/test_rtl_trim_table.py only at tt |
-| `replica-amplifier-tail` | second review of the rebuilt chain, RD1: replica_bias's regulation amplifier tail has 52 to 115 mV of Vsd over the corners after the fix (scratch operating points); no bench prints its Vsd or its current against its bias diode, at the corners or over mismatch seeds |
+| `logic-corner-cases` | the logic bench's corner sets for ss_hot, ss_cold, ff_cold and ff_hot (tests/cases/corners) are still the blocks runs of commit 94e778e on the first chain, whose trims land on codes 0 to 2 of the regenerated table; only tt is from the rebuilt chain (commit 8c427ec); model/make_cases.py --from-run on the CI run's five-corner blocks folder replaces them, and until then tests/test_rtl_trim_table.py checks the trim table's reach only at tt (the CI run put the trim on codes 2 to 15, with ss_hot at N = 18 on the clamped top code at 6.17 MHz) |
 | `calibration-to-tracking-shift` | second review of the rebuilt chain, RD2: the static current moves -0.09 to +0.31 % when cal_en falls after the fix (scratch operating points at band 15 and the middle tap); no bench prints the shift, and window_margin_pct is taken at the tracking state's operating points only |
-| `ci-cpu-time` | the clean-clone CI run of bbd2043 cost 179.4 CPU-minutes, under the 180 that land within 120 minutes on a 2-core machine but over the 150 aimed at; the filter resistor fault's rerun of the whole blocks bench (42.7 CPU-minutes) is the cost that model-bench would remove, and the control window part adds about 14 CPU-minutes with that rerun |
+| `wireload-rebuilt-chain` | make wireload was not run on the rebuilt chain; doc/wireload.md, the README's wire-load section and the datasheet's wire-load table are from make wireload at 6b156f5 on the first chain |
+| `isf-check-fourfold-cell` | make isf-check was not run again on the fourfold delay cell; doc/isf_check.md is from the first cell |
+| `ci-cpu-time` | the clean-clone CI run of 578e50c cost 158.0 CPU-minutes (user 155m28s, system 2m32s) in 2567 s of wall time, and that of 33453d1 145.2, under the 180 that land within 120 minutes on a 2-core machine but not both under the 150 aimed at; the filter resistor fault's reruns of the whole blocks bench are the largest single cost, which model-bench would remove |
