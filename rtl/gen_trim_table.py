@@ -15,7 +15,7 @@ WINDOW_LOW = 0.29
 WINDOW_HIGH = 0.64
 GAIN_CYCLES = 256
 REFERENCE_HZ = 250e6
-CROSSOVER_HZ = 4.4e6
+CROSSOVER_HZ = 3.7e6
 
 # The sequencer clamps the gain count difference into 8 bits.
 DELTA_CODES = 256

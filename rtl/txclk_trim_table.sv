@@ -7,38 +7,38 @@ module txclk_trim_table (
     output logic [3:0] trim
 );
 
-    // Icp = 1.5 uA x (trim + 4) at 0.7 V and 8.2 kOhm, crossover 4.4 MHz,
+    // Icp = 1.5 uA x (trim + 4) at 0.7 V and 8.2 kOhm, crossover 3.7 MHz,
     // window 0.29 to 0.64 of vdd, 256-cycle counts at 250 MHz
     always_comb begin
-        if (delta <= 8'd30) begin
+        if (delta <= 8'd25) begin
             trim = 4'd15;
-        end else if (delta <= 8'd32) begin
+        end else if (delta <= 8'd27) begin
             trim = 4'd14;
-        end else if (delta <= 8'd34) begin
+        end else if (delta <= 8'd28) begin
             trim = 4'd13;
-        end else if (delta <= 8'd36) begin
+        end else if (delta <= 8'd30) begin
             trim = 4'd12;
-        end else if (delta <= 8'd38) begin
+        end else if (delta <= 8'd32) begin
             trim = 4'd11;
-        end else if (delta <= 8'd41) begin
+        end else if (delta <= 8'd35) begin
             trim = 4'd10;
-        end else if (delta <= 8'd45) begin
+        end else if (delta <= 8'd37) begin
             trim = 4'd9;
-        end else if (delta <= 8'd49) begin
+        end else if (delta <= 8'd41) begin
             trim = 4'd8;
-        end else if (delta <= 8'd53) begin
+        end else if (delta <= 8'd45) begin
             trim = 4'd7;
-        end else if (delta <= 8'd59) begin
+        end else if (delta <= 8'd49) begin
             trim = 4'd6;
-        end else if (delta <= 8'd66) begin
+        end else if (delta <= 8'd55) begin
             trim = 4'd5;
-        end else if (delta <= 8'd75) begin
+        end else if (delta <= 8'd63) begin
             trim = 4'd4;
-        end else if (delta <= 8'd86) begin
+        end else if (delta <= 8'd72) begin
             trim = 4'd3;
-        end else if (delta <= 8'd102) begin
+        end else if (delta <= 8'd86) begin
             trim = 4'd2;
-        end else if (delta <= 8'd125) begin
+        end else if (delta <= 8'd105) begin
             trim = 4'd1;
         end else begin
             trim = 4'd0;

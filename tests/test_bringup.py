@@ -10,8 +10,9 @@ from sw import run_bringup
 ROOT = Path(__file__).resolve().parent.parent
 TT = json.loads((ROOT / "tests" / "cases" / "corners" / "tt.json").read_text())
 
-# band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Results, Model)
-TT_CODES = {12: (3, 5), 14: (4, 7), 16: (6, 9), 18: (8, 11)}
+# band that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Results, Model), and the trim
+# that the 3.7 MHz table gives for its gain counts of 64, 53, 44 and 37
+TT_CODES = {12: (3, 3), 14: (4, 5), 16: (6, 7), 18: (8, 9)}
 
 # one STATUS read is two reference periods on the model's bus
 READ_US = 0.008

@@ -162,10 +162,10 @@ PLAN_LOCKS = {
     "ff_hot": [(0, 96), (1, 91), (3, 95), (5, 95)],
 }
 
-# The trim table is generated for the rebuilt chain's 8.2 kOhm filter, so the first band plan's counts of 85 to 134
-# fall on its four lowest codes, 3 up to a count of 86, 2 up to 102, 1 up to 125 and 0 from 126.
-PLAN_TRIMS = {"tt": [1, 1, 1, 1], "ss_hot": [2, 2, 2, 3], "ss_cold": [0, 1, 1, 1], "ff_cold": [0, 1, 0, 0],
-              "ff_hot": [2, 2, 2, 2]}
+# The trim table is generated for the rebuilt chain's 8.2 kOhm filter and a 3.7 MHz crossover, so the first band
+# plan's counts of 85 to 134 fall on its three lowest codes, 2 up to a count of 86, 1 up to 105 and 0 from 106.
+PLAN_TRIMS = {"tt": [0, 0, 0, 0], "ss_hot": [1, 1, 1, 2], "ss_cold": [0, 0, 0, 0], "ff_cold": [0, 0, 0, 0],
+              "ff_hot": [1, 1, 1, 1]}
 
 
 def table_oscillator(parameters):

@@ -52,7 +52,7 @@ def assert_matches_python(found, expected):
 def test_search_finds_the_python_band_at_every_divide(image, divide, band):
     found, log_windows, expected = run_case(image, divide)
     assert_matches_python(found, expected)
-    assert found["band"] == band and 4 <= found["trim"] <= 10
+    assert found["band"] == band and 2 <= found["trim"] <= 9
     assert [cycles for _, tap, cycles, _ in log_windows if tap == "mid"] == [64] * 4
     assert all(count > 0 for *_, count in log_windows)
 
@@ -63,7 +63,7 @@ def test_search_keeps_bits_on_the_slow_side_of_the_count(image):
     trials = [(band, count) for band, tap, _, count in log_windows if tap == "mid"]
     assert [band for band, _ in trials] == [8, 4, 6, 5]
     assert [count <= 64 for _, count in trials] == [False, True, False, False]
-    assert found["band"] == 4 and found["trim"] == 6
+    assert found["band"] == 4 and found["trim"] == 5
 
 
 def test_band_zero_is_counted_in_its_own_window(image):

@@ -37,9 +37,9 @@ def test_generated_table_is_current():
 
 
 def test_target_current_at_the_typical_gain():
-    # 2 pi 4.4 MHz x 0.245 V x 1.024 us / (8.2 kOhm x 51) = 16.58 uA, nearest 16.5 uA at code 7
-    assert gen_trim_table.target_current_a(51) == pytest.approx(16.58e-6, rel=2e-3)
-    assert gen_trim_table.trim_code(51) == 7
+    # 2 pi 3.7 MHz x 0.245 V x 1.024 us / (8.2 kOhm x 51) = 13.95 uA, nearest 13.5 uA at code 5
+    assert gen_trim_table.target_current_a(51) == pytest.approx(13.95e-6, rel=2e-3)
+    assert gen_trim_table.trim_code(51) == 5
 
 
 def test_trim_falls_as_the_gain_rises():
@@ -49,8 +49,9 @@ def test_trim_falls_as_the_gain_rises():
 
 
 def test_gain_counts_at_tt_fall_inside_the_table():
-    # Delta runs from 43 to 75 over N in the blocks bench at tt, which must leave codes to spare at both ends.
-    codes = {gen_trim_table.trim_code(delta) for delta in range(43, 76)}
-    assert min(codes) == 4 and max(codes) == 9
-    assert gen_trim_table.trim_code(30) == 15 and gen_trim_table.trim_code(31) == 14
-    assert gen_trim_table.trim_code(125) == 1 and gen_trim_table.trim_code(126) == 0
+    # Delta runs from 37 to 64 over N in the model's calibration on the recorded tt parameters, which must leave
+    # codes to spare at both ends.
+    codes = {gen_trim_table.trim_code(delta) for delta in range(37, 65)}
+    assert min(codes) == 3 and max(codes) == 9
+    assert gen_trim_table.trim_code(25) == 15 and gen_trim_table.trim_code(26) == 14
+    assert gen_trim_table.trim_code(105) == 1 and gen_trim_table.trim_code(106) == 0

@@ -21,7 +21,7 @@ def test_search_finds_the_band_nearest_the_target():
     result = calibrate(unit_law_oscillator(), 16)
     assert result["band"] == 6 and not result["fail"]
     assert result["low_count"] < 256 < result["high_count"]
-    assert result["delta"] == 46 and result["trim"] == 8
+    assert result["delta"] == 46 and result["trim"] == 6
 
 
 def test_search_follows_the_divide_ratio():
@@ -66,14 +66,14 @@ def test_target_in_the_outer_fifth_moves_one_band_toward_it(ring_hz, bands):
 
 def test_gain_counts_of_the_typical_ring_take_the_middle_trim_codes():
     trims = [calibrate(unit_law_oscillator(), divide)["trim"] for divide in (12, 14, 16, 18)]
-    assert all(4 <= trim <= 10 for trim in trims)
+    assert trims == [3, 4, 6, 8]
 
 
 def test_trim_falls_as_the_gain_count_rises():
     assert trim_from_delta(43) > trim_from_delta(51) > trim_from_delta(75)
-    assert trim_from_delta(51) == 7
-    assert trim_from_delta(30) == 15 and trim_from_delta(31) == 14
-    assert trim_from_delta(125) == 1 and trim_from_delta(126) == 0 and trim_from_delta(500) == 0
+    assert trim_from_delta(51) == 5
+    assert trim_from_delta(25) == 15 and trim_from_delta(26) == 14
+    assert trim_from_delta(105) == 1 and trim_from_delta(106) == 0 and trim_from_delta(500) == 0
 
 
 def test_trim_for_no_gain_is_the_largest_current():

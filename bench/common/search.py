@@ -7,9 +7,9 @@ SEARCH_WINDOW = 64
 GAIN_WINDOW = 256
 TAPS = {"low": 0.29, "mid": 0.465, "high": 0.64}
 
-# The trim table keeps Icp*R*Kvco/N constant for a 4.4 MHz crossover: with Icp = 1.5 uA*(trim+4)
-# tracking vdd/R, trim + 4 = 2*pi*4.4 MHz * 1.024 us * 0.35*0.70 V / (1.5 uA * 8.2 kOhm) / delta.
-TRIM_CONSTANT = 2 * math.pi * 4.4e6 * (GAIN_WINDOW / REFERENCE_HZ) * (TAPS["high"] - TAPS["low"]) * 0.70 / (1.5e-6 * 8.2e3)
+# The trim table keeps Icp*R*Kvco/N constant for a 3.7 MHz crossover: with Icp = 1.5 uA*(trim+4)
+# tracking vdd/R, trim + 4 = 2*pi*3.7 MHz * 1.024 us * 0.35*0.70 V / (1.5 uA * 8.2 kOhm) / delta.
+TRIM_CONSTANT = 2 * math.pi * 3.7e6 * (GAIN_WINDOW / REFERENCE_HZ) * (TAPS["high"] - TAPS["low"]) * 0.70 / (1.5e-6 * 8.2e3)
 
 
 def window_count(oscillator_hz, divide, cycles):

@@ -78,7 +78,7 @@ With manual set at start, the sequencer takes band and trim from BAND and TRIM, 
 
 ## Trim table
 
-`gen_trim_table.py` writes `txclk_trim_table.sv`. It holds the pump current law, Icp = 1.5 µA × (trim + 4) at 0.7 V, and the loop target, a 4.4 MHz crossover with the 8.2 kΩ filter resistor from 256-cycle counts over 0.29 to 0.64 of vdd. For each Δ it picks the code whose current is nearest the target, which gives trim + 4 = round(563.9 / Δ) clamped to 0 to 15. Δ = 0 gives 15, and the sequencer clamps Δ into 0 to 255 before the table. Δ of 30 or less gives code 15 and Δ of 126 or more code 0. You change the law in `pump_current_a` and regenerate the table:
+`gen_trim_table.py` writes `txclk_trim_table.sv`. It holds the pump current law, Icp = 1.5 µA × (trim + 4) at 0.7 V, and the loop target, a 3.7 MHz crossover with the 8.2 kΩ filter resistor from 256-cycle counts over 0.29 to 0.64 of vdd. For each Δ it picks the code whose current is nearest the target, which gives trim + 4 = round(474.2 / Δ) clamped to 0 to 15. Δ = 0 gives 15, and the sequencer clamps Δ into 0 to 255 before the table. Δ of 25 or less gives code 15 and Δ of 106 or more code 0. The target sits below the 4.4 MHz of the loop alone, because the drift tracker's correction moves the oscillator gain with the codes held, by about 1.3 times when the die warms from a cold calibration and to about 0.65 when it cools from a hot one, and the bandwidth must stay within 3 to 8 MHz at both ends. You change the law in `pump_current_a` and regenerate the table:
 
 ```
 make rtl-table
