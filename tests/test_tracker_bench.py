@@ -143,3 +143,29 @@ def test_a_run_without_its_zero_points_fails(tmp_path, monkeypatch):
     ring, _ = fake_oscillator(tmp_path, monkeypatch, zeros=())
     with pytest.raises(SimulationError, match="0 of 1 tracker zero points"):
         ring.measure([(7, 0.33)])
+
+
+def test_start_up_gives_the_tracker_settling_from_its_own_zero_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(oscillator, "merge_cells", lambda netlist, directory: (netlist, 0))
+    curves = np.array([[3e9 + 0.2e9 * band + 0.3e9 * tap for tap in range(3)] for band in range(16)])
+
+    def run_deck(corner, name, deck, control, body="", params=None, skip_failed_points=False, netlist=None):
+        assert deck == "oscillator_startup.sp" and "save clkp clkn vdrift" in control
+        assert control.index("alterparam pll_en_start=1") < control.index("op") < control.index("uic")
+        time = np.arange(0, 300e-9, 2e-12)
+        frequency = np.where(time < 150e-9, curves[7, 1], curves[8, 1])
+        diff = np.sin(2 * np.pi * np.cumsum(frequency) * 2e-12)
+        _, vdrift = approach(0.2, duration=300e-9, step=2e-12)
+        np.savetxt(tmp_path / control.split("wrdata ")[1].split()[0],
+                   np.column_stack([time, diff, time, vdrift[:time.size]]))
+        log = [f"tracker_zero tracker_startup {ZERO}", "startup_phase 0 1 1.2e-08 1.5e-07 500",
+               "startup_phase 1 1 1.5e-07 3e-07 1100"]
+        return "\n".join(log) + "\n", 5.0
+
+    monkeypatch.setattr(oscillator, "run_deck", run_deck)
+    corner = SimpleNamespace(directory=tmp_path, netlist=tmp_path / "cells.spice", vdd=0.7, temperature=25.0)
+    result = oscillator.Oscillator(corner).startup([0.2, 0.33, 0.45], curves)
+    expected = TAU * math.log((ZERO - 0.2) / 1e-3) + EVENT - oscillator.PLL_EN_RISE
+    print(result["tracker"], expected)
+    assert result["tracker"]["zero_v"] == ZERO
+    assert result["tracker"]["settle_s"] == pytest.approx(expected, abs=0.2e-9)

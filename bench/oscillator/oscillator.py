@@ -761,11 +761,11 @@ class Oscillator:
         zeros = tracker.zeros(log)
         if "tracker_startup" not in zeros:
             raise SimulationError(f"{name}: the tracker's zero point was not taken, see {name}.log")
-        tracker = {"zero_v": zeros["tracker_startup"]}
+        drift = {"zero_v": zeros["tracker_startup"]}
         try:
-            tracker["settle_s"] = tracker_settling(time, columns["vdrift"], tracker["zero_v"], PLL_EN_RISE)
+            drift["settle_s"] = tracker_settling(time, columns["vdrift"], drift["zero_v"], PLL_EN_RISE)
         except measure.WaveformError as error:
             raise SimulationError(f"{name}: {error}") from None
-        print(f"tracker: vdrift within {TRACKER_TOLERANCE * 1e3:g} mV of its zero point {tracker['zero_v']:.5f} V "
-              f"{tracker['settle_s'] * 1e9:.2f} ns after pll_en", flush=True)
-        return {"phases": phases, "step_s": step, "cpu_s": cpu, "tracker": tracker}
+        print(f"tracker: vdrift within {TRACKER_TOLERANCE * 1e3:g} mV of its zero point {drift['zero_v']:.5f} V "
+              f"{drift['settle_s'] * 1e9:.2f} ns after pll_en", flush=True)
+        return {"phases": phases, "step_s": step, "cpu_s": cpu, "tracker": drift}
