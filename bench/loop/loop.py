@@ -37,6 +37,11 @@ GUARD_HZ = 29.5e9
 GUARD_PHASES = 3
 GUARD_RAMP = 10e-12
 COARSE_STEP = 100e-12
+
+# At ff_hot with the drift tracker in the settling run and the 3.7 MHz trim, the step collapsed at 100 ps between the
+# stretches (2.5 ns into the run, and at 22 ns with the tracker left out), with KLU and the default solver alike. A
+# run whose step collapses is made once more with the step between stretches halved.
+RETRY_COARSE_STEP = 50e-12
 EDGE_LEAD = 100e-12
 RISE_TAIL = 250e-12
 FALL_TAIL = 100e-12
@@ -416,6 +421,12 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windo
                         body=body)
     except SimulationError:
         log = (corner.directory / f"{name}.log").read_text(errors="replace")
+        if windows is not None and "Timestep too small" in log:
+            print(f"{name}: the step collapsed, rerunning with {RETRY_COARSE_STEP * 1e12:.0f} ps between the "
+                  "stretches", flush=True)
+            control[1] = f"tran 2p {stop:.4e} 0 {RETRY_COARSE_STEP:.1e}"
+            return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params,
+                            netlist=codes.get("netlist"), body=body)
         if stage != "full" or not ("operating point could not be simulated" in log or "Timestep too small" in log):
             raise
 
