@@ -169,3 +169,8 @@ def test_start_up_gives_the_tracker_settling_from_its_own_zero_point(tmp_path, m
     print(result["tracker"], expected)
     assert result["tracker"]["zero_v"] == ZERO
     assert result["tracker"]["settle_s"] == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_a_held_zero_point_is_the_first_point_of_a_short_transient():
+    lines = tracker.released_lines(held=True)
+    assert "tran 1p 1p" in lines and "let tracker_zero = v(vdrift)[0]" in lines and "op" not in lines

@@ -11,13 +11,18 @@ from bench.common.spice_run import SimulationError
 ZERO_LINE = re.compile(r"^tracker_zero (\S+) (\S+)\s*$", re.M)
 
 
-def zero_lines(name, options="", supply=None):
+def zero_lines(name, options="", supply=None, held=False):
     """Control lines that take the tracker's zero point, keep it in the variable name and echo it, then leave the
-    parameters in the tracking state, drift_hold low and vdrift forced, for the next reset."""
+    parameters in the tracking state, drift_hold low and vdrift forced, for the next reset.
+
+    With held, the point is the first of a 1 ps transient, whose operating point holds the deck's .ic nodes, for a
+    deck whose detector finds no plain operating point.
+    """
     lines = [f"alterparam supply_scale={supply:.4f}"] if supply is not None else []
     lines += ["alterparam drift_hold_level=1", "alterparam drift_forced=0", "reset"]
     lines += [options] if options else []
-    return lines + ["op", "let tracker_zero = v(vdrift)", f"set {name} = $&tracker_zero",
+    analysis = ["tran 1p 1p", "let tracker_zero = v(vdrift)[0]"] if held else ["op", "let tracker_zero = v(vdrift)"]
+    return lines + [*analysis, f"set {name} = $&tracker_zero",
                     f"echo tracker_zero {name} $&tracker_zero",
                     "alterparam drift_hold_level=0", "alterparam drift_forced=1", "destroy all"]
 
@@ -27,10 +32,10 @@ def level_lines(name, offset=0.0):
     return [f"let forced_drift = ${name} + {offset:.6f}", "alterparam drift_level=$&forced_drift"]
 
 
-def released_lines(options="", name="tracker_zero"):
+def released_lines(options="", name="tracker_zero", held=False):
     """Control lines that leave the tracker just released from its zero point at the present supply, for a run
     whose own lines reset the circuit after them."""
-    return zero_lines(name, options) + level_lines(name)
+    return zero_lines(name, options, held=held) + level_lines(name)
 
 
 def zeros(log):

@@ -184,7 +184,7 @@ def reference_spur(corner, points, balance):
         name = f"pump_ripple_n{divide}"
         params = {"vctrl_init": f"{point['vctrl']:.6f}", "phase": f"{balance:.4e}",
                   **{f"trim_level{bit}": (point["trim"] >> bit) & 1 for bit in range(4)}}
-        control = [*tracker.released_lines(), "reset", "save v(vctrl)", f"tran 1p {stop:.4e} 0 200p",
+        control = [*tracker.released_lines(held=True), "reset", "save v(vctrl)", f"tran 1p {stop:.4e} 0 200p",
                    f"wrdata {name}.txt v(vctrl)"]
         log, _, _ = run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params)
         tracker.checked_zero(log, name)
