@@ -1,6 +1,7 @@
 """Loop bench"""
 
 import os
+import re
 
 import numpy as np
 
@@ -37,11 +38,6 @@ GUARD_HZ = 29.5e9
 GUARD_PHASES = 3
 GUARD_RAMP = 10e-12
 COARSE_STEP = 100e-12
-
-# At ff_hot with the drift tracker in the settling run and the 3.7 MHz trim, the step collapsed at 100 ps between the
-# stretches (2.5 ns into the run, and at 22 ns with the tracker left out), with KLU and the default solver alike. A
-# run whose step collapses is made once more with the step between stretches halved.
-RETRY_COARSE_STEP = 50e-12
 EDGE_LEAD = 100e-12
 RISE_TAIL = 250e-12
 FALL_TAIL = 100e-12
@@ -164,6 +160,28 @@ def merged_netlist(corner, parameters):
     return netlist
 
 
+def correction_start(corner, codes):
+    """The tracker's net current into isum at the settling run's start, which the oscillator points that the
+    behavioural oscillator is fitted to already hold."""
+    name = "settling_start"
+    params = {"vctrl_init": f"{codes['vctrl']:.5f}", "vdrift_init": f"{codes['chain']['zero_v']:.6f}",
+              "isum_level": f"{codes['chain']['isum_v']:.6f}", "chain_gain": f"{codes['chain']['gain_a_per_v']:.6e}",
+              **code_levels(codes)}
+    control = ["save i(visum)", "tran 1p 1p", "let start = i(visum)[0]", "echo tracker_start $&start"]
+    log, _, _ = run_deck(corner, name, STAGE_DECKS["settling"], "\n".join(control), params, netlist=codes.get("netlist"))
+    found = re.findall(r"^tracker_start (\S+)\s*$", log, re.M)
+    try:
+        current = float(found[-1])
+    except (IndexError, ValueError):
+        raise SimulationError(f"{name}: the tracker's starting current was not printed") from None
+    if not np.isfinite(current):
+        raise SimulationError(f"{name}: the tracker's starting current reads {current}")
+    shift = current / codes["chain"]["gain_a_per_v"]
+    print(f"tracker: {current * 1e6:+.3f} uA into isum at the settling run's start, {shift * 1e3:+.4f} mV of vctrl, "
+          "which the fitted oscillator holds already", flush=True)
+    return current
+
+
 def first_feedback_edge(corner, codes, stage):
     """With the detector held in reset, the time of the divider's first edge after its release."""
     closed_loop(corner, codes, cycles=None, stage=stage)
@@ -271,6 +289,7 @@ def main(corner):
         return
     codes = preset(corner)
     codes["netlist"] = merged_netlist(corner, codes["parameters"])
+    codes["correction_start"] = correction_start(corner, codes)
     print(f"kvco_ghz_per_v = {codes['kvco'] / 1e9:.4f}")
     print(f"band = {codes['band']}")
     print(f"trim = {codes['trim']}")
@@ -362,6 +381,7 @@ def main_bringup(corner):
     The last swap, the oscillator and dividers, is the whole loop of make loop-full.
     """
     codes = preset(corner)
+    codes["correction_start"] = correction_start(corner, codes)
     for stage in ("behavioural", "pfd", "pump", "settling"):
         result = settle(corner, codes, stage)
         print(f"stage {stage}: locked {int(result['locked'])}, static phase error {result['final'] * 1e12:.2f} ps, "
@@ -405,7 +425,8 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windo
         tune = codes["model"]
         params.update(f0=f"{tune['f0']:.6e}", v0=f"{tune['v0']:.5f}", kv=f"{tune['kv']:.6e}", kv2=f"{tune['kv2']:.6e}",
                       divide=DIVIDE, isum_level=f"{codes['chain']['isum_v']:.6f}",
-                      chain_gain=f"{codes['chain']['gain_a_per_v']:.6e}")
+                      chain_gain=f"{codes['chain']['gain_a_per_v']:.6e}",
+                      correction_start=f"{codes.get('correction_start', 0.0):.6e}")
     filter_node = FILTER_NODES.get(stage, "vc1")
     waves = f"v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"
     if stage == "full":
@@ -421,12 +442,6 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windo
                         body=body)
     except SimulationError:
         log = (corner.directory / f"{name}.log").read_text(errors="replace")
-        if windows is not None and "Timestep too small" in log:
-            print(f"{name}: the step collapsed, rerunning with {RETRY_COARSE_STEP * 1e12:.0f} ps between the "
-                  "stretches", flush=True)
-            control[1] = f"tran 2p {stop:.4e} 0 {RETRY_COARSE_STEP:.1e}"
-            return run_deck(corner, name, STAGE_DECKS[stage], "\n".join(control), params,
-                            netlist=codes.get("netlist"), body=body)
         if stage != "full" or not ("operating point could not be simulated" in log or "Timestep too small" in log):
             raise
 

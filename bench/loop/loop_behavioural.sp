@@ -22,4 +22,6 @@ Cw_dn dn 0 {wire_between*wire_scale*cap_scale}
 Cw_dnb dnb 0 {wire_between*wire_scale*cap_scale}
 Cw_vc1 vc1 0 {wire_between*wire_scale*cap_scale}
 
-.ic v(vctrl)={vctrl_init} v(vc1)={vctrl_init}
+* Start the divider's phase at 0. Its operating point would otherwise sit at the 10 GOhm shunt times the phase
+* current that the reset leaves, hundreds of volts, and fb could start high and fall before the first reference.
+.ic v(vctrl)={vctrl_init} v(vc1)={vctrl_init} v(xosc.phase)=0

@@ -3,17 +3,19 @@
 .include behavioural.sp
 .include loop_drive.sp
 
-.param f0=4e9 v0=0.33 kv=2.2e9 kv2=0 divide=16 isum_level=0.37 chain_gain=2.25e-3
+.param f0=4e9 v0=0.33 kv=2.2e9 kv2=0 divide=16 isum_level=0.37 chain_gain=2.25e-3 correction_start=0
 
 Xcore ref fb pll_en pfd_rst cal_en cal_sel0 cal_sel1 trim0 trim1 trim2 trim3 vctrl vbn vmid vdd vdd vdd 0 txclk_core
 
 * drift tracker, released from its zero point
 * The behavioural oscillator takes the tracker's correction as a control voltage. Visum holds the tracker's isum
 * at the chain's isum level in lock, and its current over G, the chain's d isum / d vctrl at the lock point, adds
-* to vctrl at the oscillator's input, as the same current into isum moves the ring.
+* to vctrl at the oscillator's input, as the same current into isum moves the ring. The current at the run's start,
+* correction_start, is taken off, because the oscillator points that the model is fitted to hold the tracker just
+* released and so hold that current already.
 Xdrift vctrl vmid drift_hold vbn isum vdrift vdd 0 drift_tracker
 Visum isum 0 {isum_level}
-Bcontrol control 0 v=v(vctrl)+i(Visum)/{chain_gain}
+Bcontrol control 0 v=v(vctrl)+(i(Visum)-{correction_start})/{chain_gain}
 
 Xosc control vbn pll_en div_rst band0 band1 band2 band3 n_sel0 n_sel1 fb clk_out vdd 0 oscillator_model
 + f0={f0} v0={v0} kv={kv} kv2={kv2} divide={divide}
@@ -24,4 +26,6 @@ Cw_vmid vmid 0 {wire_between*wire_scale*cap_scale}
 Cw_isum isum 0 {wire_between*wire_scale*cap_scale}
 Cw_vdrift vdrift 0 {wire_between*wire_scale*cap_scale}
 
-.ic v(vctrl)={vctrl_init} v(xcore.vc1)={vctrl_init} v(vdrift)={vdrift_init}
+* Start the divider's phase at 0. Its operating point would otherwise sit at the 10 GOhm shunt times the phase
+* current that the reset leaves, hundreds of volts, and fb could start high and fall before the first reference.
+.ic v(vctrl)={vctrl_init} v(xcore.vc1)={vctrl_init} v(vdrift)={vdrift_init} v(xosc.phase)=0
