@@ -9,7 +9,7 @@ from pathlib import Path
 from bench.common.measure import WaveformError
 from bench.common.spice_run import Corner, SimulationError
 
-BENCHES = ("loop", "blocks", "model", "pump", "logic")
+BENCHES = ("loop", "blocks", "model", "tracking", "pump", "logic")
 
 # benches that no corner bears on, given only their output folder
 NO_CORNER = ("logic",)

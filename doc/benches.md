@@ -148,6 +148,39 @@ The figures below are `signoff sim signoff/txclk.toml model` at commit 9ceae86 (
 
 No run of the model bench at ss_cold, ff_cold or ff_hot is recorded. The filter resistor fault's copy reruns it at every corner.
 
+## Tracking bench
+
+The tracking bench (`bench/tracking/tracking.py`, bench `tracking`) checks that the codes of one calibration hold lock from the corner's temperature to the other end of -40 to 125 °C while the drift tracker follows the ring. From a cold corner the model ramps to 125 °C, from a hot one to -40 °C, and at tt to both ends from 25 °C. The bench runs in four steps, all at the corner.
+
+1. The calibration of the model bench at the corner's temperature, on the loop's parts and the oscillator points that it visits for every N, which gives each N's band, trim and lock voltage.
+2. The tracker on transistors in `bench/tracking/tracker.sp`, with bias_gen, band_dac at N = 16's band, vtoi, replica_bias loaded by the ring's four tails at their balanced point, and vctrl_force for vmid. hold and the logic inputs come through 1 kOhm and vctrl through 100 Ohm. vdrift is forced through 1 kOhm, and isum is held at its own level through 10 mOhm, where a bench reads a current.
+3. The far end's oscillator points, for each band that the calibration chose, and the pump's current at the chosen trims at the far temperature.
+4. The model's ramp for every N, `run_model.track` over 1 ms from the corner's temperature to the far end.
+
+The tracker runs are operating points and dc sweeps. The zero point is the operating point with hold high, at the corner's temperature and at each far temperature. With hold low, vdrift forced at the zero point and isum held at its level, a sweep of vctrl over 0.3 V either side of vmid gives gm1's output current into vdrift and vtoi's current, and sweeps of vdrift over the supply give the net correction into isum, with gm1 driven 0.3 V each way, and finely over 10 mV either side of the zero point. Each seed of 1 to 20 finds its own zero point and sweeps vctrl over 80 mV either side of vmid. A transient from hold high to hold low with vctrl 20 mV above vmid gives C_drift and the release.
+
+| Figure | Definition |
+|---|---|
+| tracker_zero_v, tracker_vmid_ratio | vdrift with hold high, and vmid over vdd |
+| tracker_gm1_us | the slope of gm1's output current against vctrl - vmid where it crosses zero |
+| tracker_gain_ma_per_v | Gc, the slope of the net correction against vdrift at the zero point |
+| tracker_g_ma_per_v | G, the slope of vtoi's current against vctrl at N = 16's lock point |
+| tracker_range_low_ma, tracker_range_high_ma | the net correction at the two ends of vdrift's reach, where gm1's current driven by 0.3 V falls to half its value at the zero point; tracker_far_hot_ and tracker_far_cold_ give the same at the far ends |
+| tracker_offset_mv | vctrl - vmid at zero gm1 current, the largest magnitude over the 20 seeds |
+| tracker_zero_error_ua | the net current into isum with hold low and vdrift at the seed's own zero point, the largest magnitude over the 20 seeds |
+| tracker_c_drift_pf | gm1's current at 20 mV over the slope of vdrift from 60 to 120 µs after the release |
+| tracker_release_step_mv, tracker_release_tau_us | vdrift's move over the first 2 µs after the release, and the lag of its steady line behind the release |
+| tracker_crossover_khz | f_t = gm1 Gc / (2π C_drift G) |
+| drift_hold_c | the span from the corner's temperature to the first temperature at which vctrl leaves 0.29 to 0.64 of vdd or lock falls, 165 if neither happens, the sum of both ramps' spans at tt, the least over N |
+| drift_phase_error_ps | the largest \|phase error\| from drift_hold's fall to the ramp's end, the largest over N and ramps |
+| far_loop_bw_mhz, far_phase_margin_deg | the linear loop at the ramp's end, the N and ramp with the least margin to 3 to 8 MHz and to 50 ° |
+
+The bench fails when a curve has the wrong sign or cannot be read: gm1 must fall through zero once and flatten at both ends to a tenth of its slope, the correction must fall at the zero point and take both signs over the reach, and the correction must not move by more than 1 µA with gm1's drive. A temperature sample ends a span at the sample before it, because each sample covers the reference edges since the one before.
+
+The far points start with one point at the middle tap of each band with vdrift at the far zero point. The correction that puts the middle of the band's targets at the middle tap follows from the band's tuning slope at the corner and G, and the vdrift that gives it from the far correction curve. The band's three taps are then measured with vdrift forced there, and these are the model's `far` row for the band. If a target lies outside the three frequencies, the correction is planned once more from the three points, and the bench fails if a target is still outside. A correction beyond vdrift's reach is taken at the end of the reach and printed as such, because the tracker cannot go further and the model then shows vctrl leaving the window.
+
+The model takes gm1's curve centred on its own zero crossing, with the worst seed's offset in the direction that moves vctrl towards the window's edge that the drift pushes it to. That is the direction of the band's lock point shift from the corner's temperature to the far end, because vctrl lags the equivalent voltage as the tracker follows. Both correction curves are held at their values at the ends of their own reach, G is the N's own at its lock point, and gm1 and the correction enter with the release's measured time constant. The far-end loop takes Icp as the mean of UP and DN at the held trim at the far temperature, the filter, the oscillator gain of the far row at the end-of-ramp equivalent voltage vctrl + I_corr / G, N and the tracker's crossover with Gc at the end-of-ramp vdrift.
+
 ## Loop bench
 
 The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, with the model bench's calibration, then runs the specification's two runs in place of the whole loop on transistors.
@@ -234,6 +267,7 @@ The loop figures are the sums of the runs in the bench's log, and at tt they inc
 | `bench/divider` | the divider counts, delay and first edge after the release |
 | `bench/pump` | the pump bench: force taps, leakage, pump currents, dead-zone sweep, offsets, the filter fit |
 | `bench/model` | the model bench, the calibration on measured oscillator points that it and the loop bench share, the detector parts that the model needs, the model's rows for every N, the reference spur |
+| `bench/tracking` | the tracking bench: the drift tracker on its bias chain, the far end's oscillator points and the model's temperature ramps |
 | `bench/duty` | the clock buffer's duty cycle over the mismatch seeds |
 | `bench/noise` | the jitter estimate's ring, chain and loop parts, and `make isf-check` |
 | `bench/loop` | the loop bench: the settling and in-lock runs and the full loop |
