@@ -280,3 +280,31 @@ def test_echoed_rows_need_every_index_once():
                 "tracker_zero 1 0.3 0.3\n"):
         with pytest.raises(SimulationError):
             tracker.echoed_rows(bad, "tracker_zero", 2, 2)
+
+
+def test_seed_rows_take_the_side_of_the_crossing(tmp_path):
+    vmid = 0.3254
+
+    def write(name, vctrl, offset):
+        current = -0.5e-6 * (vctrl - vmid - offset)
+        (tmp_path / name).write_text("".join(f"{v:.6e} {v:.6e} {v:.6e} {vmid:.6e} {v:.6e} {i:.6e} {v:.6e} "
+                                             f"{1e-3 * (v - vmid):.6e}\n" for v, i in zip(vctrl, current)))
+
+    up, down = vmid + np.linspace(0, 0.08, 9), vmid - np.linspace(0, 0.08, 9)
+    write("seed_up.txt", up, 0.012)
+    rows = tracker.seed_rows(tmp_path, "seed")
+    assert tracker.seed_offset(rows, 1)[0] == pytest.approx(0.012)
+    write("seed_down.txt", down, 0.012)
+    with pytest.raises(SimulationError, match="downward sweep ran"):
+        tracker.seed_rows(tmp_path, "seed")
+
+    print("an offset of -23 mV is found on the downward sweep, on a rising vctrl")
+    write("seed_up.txt", up, -0.023)
+    write("seed_down.txt", down, -0.023)
+    rows = tracker.seed_rows(tmp_path, "seed")
+    assert np.all(np.diff(rows["vctrl"]) > 0)
+    offset, net = tracker.seed_offset(rows, 2)
+    assert offset == pytest.approx(-0.023) and net == pytest.approx(-23e-6)
+    (tmp_path / "seed_down.txt").unlink()
+    with pytest.raises(SimulationError, match="cannot read"):
+        tracker.seed_rows(tmp_path, "seed")

@@ -18,14 +18,18 @@ HOLD_OHM = 0.01
 OPEN_OHM = 1e15
 
 # Source stepping finds the tracker's operating point with hold high in about 300 iterations, where gmin stepping
-# takes thousands. A dc sweep that starts from nodesets of its own state converges directly, so the defaults come
-# back before it.
+# takes thousands.
 POINT_OPTIONS = "option gminsteps=0 noopiter"
-SWEEP_OPTIONS = "option noopiter=0 gminsteps=10"
 
-# KLU missed the zero-point run's operating point at tt (commit 49693dd) after about a minute of CPU, where the
-# default solver finds it in 4 s.
-ZERO_SOLVER = "sparse"
+# A seed's sweep starts at vmid from the nominal tracking state's nodesets and converges directly at most seeds. At
+# others gmin stepping fails there after seconds and source stepping succeeds (ff_cold, seed 19), and from 80 mV
+# below vmid source stepping failed too, so the sweeps start at vmid and skip gmin stepping.
+SEED_OPTIONS = "option noopiter=0 gminsteps=0"
+
+# KLU missed the operating point with hold high in the zero-point run at tt and at 2 of 20 seeds at ff_cold and at
+# ff_hot (commit f11fb5d). Each miss cost 45 s of transient operating point and as much again in the sweep after
+# it before the default solver ran, which finds them all, so these runs take the default solver at once.
+HOLD_SOLVER = "sparse"
 
 # gm1 is swept 0.3 V either side of vmid, past the window's half-width of 0.175 of vdd, and must flatten there.
 GM1_REACH = 0.3
@@ -170,7 +174,7 @@ def zero_part(corner, band, vctrl, far_temps):
                         "let level = v(isum)", "set isum = $&level", *held_state(vdd, False, "$zero", "$isum"), "op",
                         "print all > tracker_track_nodes.txt"]
     log, _, cpu = run_deck(corner, "tracker_zero", DECK, "\n".join(control),
-                           params={**band_params(band), "vctl": f"{vctrl:.6f}"}, solver=ZERO_SOLVER)
+                           params={**band_params(band), "vctl": f"{vctrl:.6f}"}, solver=HOLD_SOLVER)
     check_temperatures(log, "tracker_zero", temperatures)
     rows = echoed_rows(log, "tracker_zero", len(temperatures), 4)
     hold_body, _ = node_sets(corner.directory / "tracker_hold_nodes.txt")
@@ -272,27 +276,50 @@ def gm1_figures(gm1):
             "end_slopes": ends}
 
 
+def seed_lines(name, vmid):
+    """dc sweeps of vctrl from vmid towards the side where gm1's current crosses zero: upwards, and downwards
+    as well when the current at vmid already sinks."""
+    vectors = ["v(vctrl)", "v(vmid)", "i(Vdrift_src)", "i(Vtracker_isum)"]
+    return [*sweep_lines(f"{name}_up", f"dc Vctl {vmid:.6f} {vmid + SEED_REACH:.6f} {SEED_STEP:g}", vectors),
+            "let first = i(Vdrift_src)[0]", "if first < 0",
+            *sweep_lines(f"{name}_down", f"dc Vctl {vmid:.6f} {vmid - SEED_REACH:.6f} {-SEED_STEP:g}", vectors),
+            "end"]
+
+
+def seed_rows(directory, name):
+    """The sweep of the side that holds the crossing, on a rising vctrl."""
+    count = int(round(SEED_REACH / SEED_STEP)) + 1
+    names = ["vctrl", "vmid", "gm1", "net"]
+    up = sweep_columns(directory / f"{name}_up.txt", names, count)
+    down_path = directory / f"{name}_down.txt"
+    if up["gm1"][0] >= 0:
+        if down_path.exists():
+            raise SimulationError(f"{name}: the downward sweep ran although gm1 sources at vmid")
+        return up
+    down = sweep_columns(down_path, names, count)
+    return {key: values[::-1] for key, values in down.items()}
+
+
 def seed_part(corner, band, zero):
     """For each seed, the input offset (vctrl - vmid at zero gm1 current, vdrift at the seed's own zero point)
     and the zero point's error (the net current into isum there with hold low)."""
     vdd = corner.vdd
-    near = zero["points"][0]
-    vmid = near["vmid_v"]
-    count = int(round(2 * SEED_REACH / SEED_STEP)) + 1
+    vmid = zero["points"][0]["vmid_v"]
     control = [POINT_OPTIONS, *held_state(vdd, True), "op", "echo tracker_seed 0 $&v(vdrift) $&v(isum)",
                "let level = v(vdrift)", "set zero = $&level", "let level = v(isum)", "set isum = $&level",
-               *held_state(vdd, False, "$zero", "$isum"), SWEEP_OPTIONS]
+               *held_state(vdd, False, "$zero", "$isum"), SEED_OPTIONS]
     offsets, errors, cpu = {}, {}, 0.0
     for seed in SEEDS:
         name = f"tracker_seed{seed}"
-        lines = control + sweep_lines(name, f"dc Vctl {vmid - SEED_REACH:.6f} {vmid + SEED_REACH:.6f} {SEED_STEP:g}",
-                                      ["v(vctrl)", "v(vmid)", "i(Vdrift_src)", "i(Vtracker_isum)"])
-        log, _, seconds = run_deck(seed_header(corner, seed), name, DECK, "\n".join(lines), body=zero["track_nodes"],
-                                   params={**band_params(band), "vctl": f"{vmid:.6f}", "mismatch": 1})
+        for side in ("up", "down"):
+            (corner.directory / f"{name}_{side}.txt").unlink(missing_ok=True)
+        log, _, seconds = run_deck(seed_header(corner, seed), name, DECK, "\n".join(control + seed_lines(name, vmid)),
+                                   body=zero["track_nodes"],
+                                   params={**band_params(band), "vctl": f"{vmid:.6f}", "mismatch": 1},
+                                   solver=HOLD_SOLVER)
         cpu += seconds
         seed_zero = echoed_rows(log, "tracker_seed", 1, 2)[0, 0]
-        rows = sweep_columns(corner.directory / f"{name}.txt", ["vctrl", "vmid", "gm1", "net"], count)
-        offsets[seed], errors[seed] = seed_offset(rows, seed)
+        offsets[seed], errors[seed] = seed_offset(seed_rows(corner.directory, name), seed)
         print(f"seed {seed:2d}: zero point {seed_zero:.4f} V, offset {offsets[seed] * 1e3:+.3f} mV, zero-point "
               f"error {errors[seed] * 1e6:+.3f} uA", flush=True)
     return {"offsets": offsets, "errors": errors, "cpu_s": cpu}
