@@ -162,8 +162,10 @@ def far_plan(band_targets, taps, rows, g, middle_hz, middle_correction):
 
 
 def far_frequencies(oscillator, points, temperature, vdrifts):
-    """Ring frequencies at (band, vctrl) points at the far temperature, each with vdrift forced at its level."""
-    return oscillator.measure(points, temperature=temperature, vdrift=vdrifts)
+    """Ring frequencies at (band, vctrl) points at the far temperature and the nominal supply, each with vdrift
+    forced at its level."""
+    return oscillator.measure([(band, vctrl, 1.0, vdrift) for (band, vctrl), vdrift in zip(points, vdrifts)],
+                              temperature=temperature)
 
 
 def far_part(oscillator, corner, parameters, points, tracked, far, temperature):

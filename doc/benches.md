@@ -157,7 +157,7 @@ The tracking bench (`bench/tracking/tracking.py`, bench `tracking`) checks that 
 3. The far end's oscillator points, for each band that the calibration chose, and the pump's current at the chosen trims at the far temperature.
 4. The model's ramp for every N, `run_model.track` over 1 ms from the corner's temperature to the far end.
 
-The tracker runs are operating points and dc sweeps. The zero point is the operating point with hold high, at the corner's temperature and at each far temperature. With hold low, vdrift forced at the zero point and isum held at its level, a sweep of vctrl over 0.3 V either side of vmid gives gm1's output current into vdrift and vtoi's current, and sweeps of vdrift over the supply give the net correction into isum, with gm1 driven 0.3 V each way, and finely over 10 mV either side of the zero point. Each seed of 1 to 20 finds its own zero point and sweeps vctrl over 80 mV either side of vmid. A transient from hold high to hold low with vctrl 20 mV above vmid gives C_drift and the release.
+The tracker runs are operating points and dc sweeps. The zero point is the operating point with hold high, at the corner's temperature and at each far temperature. With hold low, vdrift forced at the zero point and isum held at its level, a sweep of vctrl over 0.3 V either side of vmid gives gm1's output current into vdrift and vtoi's current, and sweeps of vdrift over the supply give the net correction into isum, with gm1 driven 0.3 V each way, and finely over 10 mV either side of the zero point. Each seed of 1 to 20 finds its own zero point and sweeps vctrl from vmid, up to 80 mV, towards the side where gm1's current crosses zero. A transient from hold high to hold low with vctrl 20 mV above vmid gives C_drift and the release.
 
 | Figure | Definition |
 |---|---|
