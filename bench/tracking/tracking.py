@@ -1,11 +1,12 @@
 """Tracking bench"""
 
 import json
+import re
 import resource
 
 import numpy as np
 
-from bench.common.spice_run import SimulationError, commit
+from bench.common.spice_run import SimulationError, commit, deck_path
 from bench.loop import measure_loop
 from bench.model import calibration, loop_parts
 from bench.oscillator.measure_window import WINDOW_HIGH, WINDOW_LOW
@@ -164,6 +165,9 @@ def far_plan(band_targets, taps, rows, g, middle_hz, middle_correction):
 def far_frequencies(oscillator, points, temperature, vdrifts):
     """Ring frequencies at (band, vctrl) points at the far temperature and the nominal supply, each with vdrift
     forced at its level."""
+    # Check the deck first, because an oscillator without the tracker would drop the fourth value unseen.
+    if not re.search(r"^Vdrift_src\s", deck_path("oscillator.sp").read_text(), re.M):
+        raise SimulationError("the oscillator deck does not force vdrift, so the far points cannot be taken")
     return oscillator.measure([(band, vctrl, 1.0, vdrift) for (band, vctrl), vdrift in zip(points, vdrifts)],
                               temperature=temperature)
 
