@@ -308,3 +308,17 @@ def test_seed_rows_take_the_side_of_the_crossing(tmp_path):
     (tmp_path / "seed_down.txt").unlink()
     with pytest.raises(SimulationError, match="cannot read"):
         tracker.seed_rows(tmp_path, "seed")
+
+
+def test_falling_span_stops_at_a_flat_end():
+    grid = np.linspace(0, 0.7, 29)
+    correction = np.maximum(-8e-3 * (grid - 0.35), -0.5e-3)
+    correction[-3:] = [-0.5e-3, -0.50001e-3, -0.5e-3]
+    span, values = tm.falling_span(grid, correction, 0.35)
+    print(f"falls from {span[0]:.3f} to {span[-1]:.3f} V")
+    assert span[0] == 0 and span[-1] == pytest.approx(0.425)
+    assert np.all(np.diff(values) < 0)
+    with pytest.raises(TrackingMeasureError, match="does not fall"):
+        tm.falling_span(grid, correction, 0.6)
+    with pytest.raises(TrackingMeasureError, match="outside"):
+        tm.falling_span(grid, correction, 0.8)

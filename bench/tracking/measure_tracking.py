@@ -144,6 +144,25 @@ def inverse(grid, values, target, name):
     return float(np.interp(target, values[::-1], grid[::-1]))
 
 
+def falling_span(grid, values, at):
+    """The grid and values of the stretch about at over which a curve falls point to point. A flat end, where the
+    correction's source has turned off, stops it."""
+    grid, values = checked_curve(grid, values, "falling span")
+    if not grid[0] <= at <= grid[-1]:
+        raise TrackingMeasureError(f"{at:g} lies outside the curve's grid {grid[0]:g} to {grid[-1]:g}")
+    falls = np.diff(values) < 0
+    index = min(int(np.searchsorted(grid, at, side="right")) - 1, grid.size - 2)
+    if not falls[index]:
+        raise TrackingMeasureError(f"the curve does not fall at {at:g}")
+    low = index
+    while low > 0 and falls[low - 1]:
+        low -= 1
+    high = index
+    while high < falls.size - 1 and falls[high + 1]:
+        high += 1
+    return grid[low:high + 2], values[low:high + 2]
+
+
 def steady_line(time, value, start, stop, tolerance=0.05):
     """Least-squares line of value over [start, stop] as (slope, value at time 0), the slope agreeing with each
     half's within tolerance."""

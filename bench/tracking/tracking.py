@@ -185,7 +185,7 @@ def far_part(oscillator, corner, parameters, points, tracked, far, temperature):
     g = {band: float(np.mean([tracked["g"][divide] for divide in band_divides[band]])) for band in bands}
     grid, correction = far["grid"], far["correction"]
     reach = tm.reach_grid(grid, *far["reach"])
-    reached = np.interp(reach, grid, correction)
+    reach, reached = tm.falling_span(reach, np.interp(reach, grid, correction), far["zero_v"])
 
     def vdrift_for(target):
         """The vdrift that gives target, or the end of vdrift's reach when target lies beyond it."""
