@@ -28,7 +28,7 @@ $(error unknown RATE '$(RATE)', the rates are: $(RATES))
 endif
 endif
 
-.PHONY: all deps test loop loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup record datasheet flow flow-picture check pending clean
+.PHONY: all deps test loop loop-step-check loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup record datasheet flow flow-picture check pending clean
 
 all: check
 
@@ -47,53 +47,74 @@ deps: $(VENV)/installed
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# Run a bench at each corner of RUN_CORNERS and fail if any run failed.
-SIM_EACH = status=0; for corner in $(RUN_CORNERS); do $(1) signoff sim $(CONFIG) $(2) --corner $$corner || status=1; done; exit $$status
+# the folder of a bench's corners in a signoff sim run without --out
+BENCH_DIR = build/signoff/txclk.sim.$(1)/spec/$(1)
+BLOCKS_DIR := $(call BENCH_DIR,blocks)
+
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+# Run bench $(2) with the environment $(1) at every corner of RUN_CORNERS in one signoff call.
+# Separate calls would empty the output folder each time and keep only the last corner. signoff prints a bench's
+# output only when it ends, so each corner's live log is named first for you to follow.
+SIM_CORNERS = for corner in $(RUN_CORNERS); do echo "$(2) at $$corner logs to $(call BENCH_DIR,$(2))/$$corner/command.log"; done; \
+	$(1) signoff sim $(CONFIG) $(2) --corner $(subst $(space),$(comma),$(RUN_CORNERS))
 
 # closed loop
 loop: deps model
-	@$(call SIM_EACH,,loop)
+	@$(call SIM_CORNERS,,loop)
+
+# closed loop with the settling run repeated at a 5 ps cap over 110 cycles, about 160 CPU-seconds more at tt
+# The bench fails when the two runs' phase errors differ by 1 ps or more in any cycle.
+loop-step-check: deps model
+	@status=0; $(call SIM_CORNERS,TXCLK_LOOP_RUN=step-check,loop) || status=1; \
+	for corner in $(RUN_CORNERS); do \
+		echo "loop at $$corner:"; grep -h "^settling_step_error_ps = " $(call BENCH_DIR,loop)/$$corner/command.log || status=1; \
+	done; exit $$status
 
 # whole loop on transistors, 250 reference cycles
 loop-full: deps model
-	@$(call SIM_EACH,TXCLK_LOOP_RUN=full,loop)
+	@$(call SIM_CORNERS,TXCLK_LOOP_RUN=full,loop)
 
 # behavioural loop, then each swap to transistors
 loop-bringup: deps model
-	@$(call SIM_EACH,TXCLK_LOOP_RUN=bringup,loop)
+	@$(call SIM_CORNERS,TXCLK_LOOP_RUN=bringup,loop)
 
-# oscillator, divider, pump and model parameters
+# oscillator, divider, pump and model parameters, and the model's loop rows
 blocks: deps model
-	@status=0; for corner in $(RUN_CORNERS); do \
-		signoff sim $(CONFIG) blocks --corner $$corner || status=1; \
-		signoff sim $(CONFIG) pump --corner $$corner || status=1; \
-	done; exit $$status
+	@status=0; \
+	$(call SIM_CORNERS,,blocks) || status=1; \
+	$(call SIM_CORNERS,,pump) || status=1; \
+	$(call SIM_CORNERS,,model) || status=1; \
+	exit $$status
 
 # jitter estimate from the blocks bench, with the phase noise plot at tt
-# The budget is read from the run's own noise_budget.json, which the bench writes only when every source ran,
-# so a stale file from an earlier run is removed first. The bench exits non-zero while any of its rows is unmet,
+# The budget is read from each corner's own noise_budget.json, which the bench writes only when every source ran,
+# so stale files from an earlier run are removed first. The bench exits non-zero while any of its rows is unmet,
 # so its status is not used.
-BLOCKS_DIR := build/signoff/txclk.sim.blocks/spec/blocks
 noise: deps model
-	@status=0; for corner in $(RUN_CORNERS); do \
-		rm -f $(BLOCKS_DIR)/$$corner/noise_budget.json; \
-		signoff sim $(CONFIG) blocks --corner $$corner 2>&1 | tee build/noise_$$corner.log; \
+	@status=0; \
+	for corner in $(RUN_CORNERS); do rm -f $(BLOCKS_DIR)/$$corner/noise_budget.json; done; \
+	{ $(call SIM_CORNERS,,blocks); } 2>&1 | tee build/noise.log; \
+	for corner in $(RUN_CORNERS); do \
 		if [ ! -f $(BLOCKS_DIR)/$$corner/noise_budget.json ]; then \
-			echo "no noise budget at $$corner"; grep -h "bench failed" $(BLOCKS_DIR)/$$corner/command.log build/noise_$$corner.log 2>/dev/null; status=1; continue; fi; \
+			echo "no noise budget at $$corner"; grep -h "bench failed" $(BLOCKS_DIR)/$$corner/command.log 2>/dev/null; \
+			grep -h "^blocks $$corner:" build/noise.log; status=1; continue; fi; \
 		echo "noise budget at $$corner:"; sed -n '/^jitter budget/,/^jitter_ps/p' $(BLOCKS_DIR)/$$corner/command.log; \
-		if [ $$corner = tt ]; then $(PYTHON) bench/docs/plot_noise.py $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
+		if [ $$corner = tt ]; then $(PYTHON) -m bench.docs.plot_noise $(BLOCKS_DIR)/tt/noise_budget.json doc/phase_noise_tt.png || status=1; fi; \
 	done; exit $$status
 
 # ISF of the ring against a seeded noise current, about 15 CPU-minutes, not part of CI
 # The lock point comes from the corner's last blocks run, or from BAND and VCTRL.
 isf-check: deps
-	$(PYTHON) bench/noise/isf_check.py $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
+	$(PYTHON) -m bench.noise.isf_check $(CORNER) $(if $(BAND),--band $(BAND) --vctrl $(VCTRL))
 
 # tuning curves of all bands
 # The bench exits non-zero while rows it does not print yet are unmeasured, and the plot fails without its data.
 tuning: deps model
 	-signoff sim $(CONFIG) blocks --corner $(CORNER)
-	$(PYTHON) bench/docs/plot_tuning.py build/signoff/txclk.sim.blocks/spec/blocks/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
+	$(PYTHON) -m bench.docs.plot_tuning $(BLOCKS_DIR)/$(CORNER)/tuning.txt doc/tuning_$(CORNER).png \
 		"ring tuning, 16 bands, $(CORNER), oscillator bench (schematic), commit $(shell git rev-parse --short HEAD)"
 
 # every bench at wire_scale 1 and 2, then doc/wireload.md
@@ -104,14 +125,14 @@ WIRELOAD_CORNERS := $(if $(filter command line,$(origin CORNER)),$(RUN_CORNERS),
 
 wireload: deps model
 	@rm -rf $(WIRELOAD_DIR) && mkdir -p $(WIRELOAD_DIR)
-	@for bench in loop blocks pump; do for corner in $(WIRELOAD_CORNERS); do for scale in 1 2; do \
+	@for bench in loop blocks pump model; do for corner in $(WIRELOAD_CORNERS); do for scale in 1 2; do \
 		echo $$bench $$corner $$scale; \
 	done; done; done | xargs -P $$(nproc) -L 1 sh -c ' \
 		at=""; [ "$$3" = 1 ] || at="--at wire_scale=$$3"; \
 		echo "running $$1 at $$2, wire_scale $$3"; \
 		signoff sim $(CONFIG) $$1 --corner $$2 $$at -j 1 --out $(WIRELOAD_DIR)/$$1_$$2_$$3 > $(WIRELOAD_DIR)/$$1_$$2_$$3.log 2>&1; \
 		echo "finished $$1 at $$2, wire_scale $$3, signoff sim exit $$?, see $(WIRELOAD_DIR)/$$1_$$2_$$3.log"' run
-	$(PYTHON) bench/docs/wireload_table.py --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
+	$(PYTHON) -m bench.docs.wireload_table --limits signoff/txclk.limits.toml --runs $(WIRELOAD_DIR) \
 		--corners $(WIRELOAD_CORNERS) --commit $(shell git describe --always --dirty) --out doc/wireload.md
 
 # the small files of the signoff run folder DIR (build/signoff/txclk of a clean clone's CI run) into doc/results/:
@@ -123,14 +144,14 @@ RESULTS_DIR := doc/results
 
 record: $(VENV)/installed
 	@if [ -z "$(RUN)" ]; then echo "make record needs RUN=DIR, a signoff run folder such as build/signoff/txclk"; exit 1; fi
-	$(PYTHON) bench/docs/record_run.py $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
+	$(PYTHON) -m bench.docs.record_run $(RUN) --out $(RESULTS_DIR) $(if $(COMMAND),--command "$(COMMAND)")
 
 # the lock transient plot doc/lock_transient_tt.png from the model with the recorded tt parameters, and
 # doc/datasheet.md from doc/results/ and the committed documents
 # Both read nothing else and carry no date of their own, so a clean clone gives the same bytes.
 datasheet: $(VENV)/installed model
-	$(PYTHON) bench/docs/plot_lock.py $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
-	$(PYTHON) bench/docs/datasheet.py --results $(RESULTS_DIR) --out doc/datasheet.md
+	$(PYTHON) -m bench.docs.plot_lock $(RESULTS_DIR)/model_parameters_tt.json doc/lock_transient_tt.png
+	$(PYTHON) -m bench.docs.datasheet --results $(RESULTS_DIR) --out doc/datasheet.md
 
 # control logic
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
@@ -164,14 +185,14 @@ MODEL_DIR := build/model
 model: $(MODEL_DIR)/txclk_model
 
 $(MODEL_DIR)/txclk_model: $(VENV)/installed $(wildcard model/*.sv rtl/*.sv) model/run_model.py
-	$(PYTHON) model/run_model.py --build $(MODEL_DIR)
+	$(PYTHON) -m model.run_model --build $(MODEL_DIR)
 
 # C bring-up code on the model at RATE, with the recorded run's parameters at CORNER unless PARAMETERS names a file
 PARAMETERS ?= doc/results/model_parameters_$(CORNER).json
 BRINGUP_DIR := build/bringup
 
 bringup: $(VENV)/installed
-	$(PYTHON) sw/run_bringup.py --rate $(RATE) --parameters $(PARAMETERS) --build $(BRINGUP_DIR)
+	$(PYTHON) -m sw.run_bringup --rate $(RATE) --parameters $(PARAMETERS) --build $(BRINGUP_DIR)
 
 PRINT_PENDING := echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending
 
@@ -193,7 +214,7 @@ flow: deps
 
 # routed layout picture from the last flow run
 flow-picture: deps
-	$(PYTHON) bench/docs/plot_layout.py $(FLOW_RUN)/orfs/reports/asap7/txclk_ctrl/base/final_routing.webp.png doc/flow_layout.png \
+	$(PYTHON) -m bench.docs.plot_layout $(FLOW_RUN)/orfs/reports/asap7/txclk_ctrl/base/final_routing.webp.png doc/flow_layout.png \
 		"txclk_ctrl routed, flow bench, commit $(shell git rev-parse --short HEAD)"
 
 check: test model

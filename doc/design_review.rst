@@ -116,7 +116,7 @@ The changes described in Oscillator plan changes (the tail bias, ring current, b
      - With every bench at five corners and every fault rerunning its bench at five corners, the plan's own figures give 249 to 282 CPU-minutes for CI.
      - breaks the CI budget
      - The oscillator part of the blocks bench is brought to about 3 CPU-minutes a corner, the loop bench measures only the oscillator points its calibration visits, and each fault is aimed at the shortest bench that shows it. As built, the benches keep their costly parts under a digest of their inputs, so a fault's copy reruns only the parts that the fault reaches, and each corner runs the detector and pump runs that three benches share once.
-     - The CPU time of every bench at every corner and of the whole clean-clone CI run, in the README.
+     - The CPU time of every bench and of the whole clean-clone CI run, in Testbenches, section CPU time.
    * - CR5
      - The regulation amplifier with 10 kOhm and 0.5 pF takes 36 to 62 mV more of the tail's headroom at 0.665 V than in the pushing runs, its loop bandwidth rises 8 to 16 times, and its stability was seen only at tt at 121 uA, while isum spans 31 to 330 uA.
      - start-up and supply_pushing unproven at the worst corner
@@ -246,7 +246,7 @@ The bias chain rebuilt for noise (Oscillator plan changes, Bias chain for noise)
      - The plan budgeted the vctrl-side shares at 2.6 GHz/V, while the gain at lock is 2.5 to 3.8 GHz/V over the corners. The 13.3 kOhm filter resistor alone gives 1.37 ps at ff_hot against the 1.1 ps line, and vtoi's amplifier and resistor 0.83 to 1.14 ps against the 0.8 ps line.
      - costs jitter margin
      - The filter resistor is 8.2 kOhm, and every share is taken at the gain that the oscillator bench measures at lock. The blocks bench at tt with 10 kOhm and 3.2 GHz/V at lock gave 0.99 ps for the filter and force and 0.96 ps for vtoi.
-     - jitter_ps at every corner with each share printed, and the README's jitter table.
+     - jitter_ps at every corner with each share printed, and the jitter table in Testbenches, section Jitter estimate.
    * - RC5
      - At ss_cold, band 15 and the high tap reach 4.77 GHz, 6 % above 4.5 GHz instead of the 10 % that the plan claims, and 4.65 GHz with doubled wire loads.
      - costs margin on tuning_high
@@ -280,8 +280,8 @@ The changes made for RC1 to RC7 and for noise after that review (vbp taken from 
    * - RD1
      - The regulation amplifier's PMOS pair, with its inputs one NMOS Vgs below vdd, left its tail 19 to 46 mV of Vsd over the corners, so the tail carried 22 to 35 % of the bias diode's 0.17 to 0.31 mA, and the diode branch burnt the rest.
      - costs the replica share's margin and up to 0.2 mW
-     - A pair of 256 fins at 84 nm near weak inversion, a tail and bias diode of 128 fins, and 3.3 kOhm for about 0.1 mA. The tail then has 52 to 115 mV of Vsd over the corners (scratch operating points), with its diode at 250 to 320 mV of Vsg.
-     - The replica_bias share of jitter_ps at every corner. No bench prints the tail's Vsd, which stays on the pending list.
+     - The first fix, a pair of 256 fins at 84 nm and 3.3 kOhm for about 0.1 mA, still left the tail 53 to 118 mV of Vsd against a Vdsat of 92 to 164 mV, at 0.72 to 0.86 of the diode's current. The pair now runs deep in weak inversion at 512 fins a side and 21 nm, the tail is 1024 fins at 84 nm copying a 512-fin diode, 16 kOhm sets about 60 uA in the tail at tt, and every amplifier device is split into equal instances, because mismatch is drawn per device. The tail then has 115 to 217 mV of Vsd against 66 to 116 mV of Vdsat and carries 0.95 to 1.04 of its share, and it stays 26 mV or more above its Vdsat over 20 seeds (the blocks bench's replica tail part, run on its own at every corner). The regulation loop's least phase margin is 35.7 degrees against 33.7 before (ff_cold, band 0), and the amplifier's input-referred noise falls from 6.0 to 5.7 nV/rtHz at 100 kHz (tt). The failure note on the amplifier tail's headroom gives the attempts.
+     - The blocks bench's replica tail part prints replica_tail_vsd_mv, the least Vsd, and replica_tail_current_ratio, the ratio furthest from 1, at both band ends and the window's ends, without mismatch and over 20 seeds, at every corner. It fails when the tail's Vsd is less than 15 mV above its Vdsat. At tt it printed 135.61 mV and 1.5025 (blocks bench, commit 3d7c20b). Its measurement has tests (``tests/test_replica_tail.py``).
    * - RD2
      - When cal_en falls, the off fast switch leaks 3.1 to 4.8 uA at 125 C through the fast diodes into vref, and the units' gate leakage drops 1.1 to 1.6 mV across 400 kOhm, so the static current falls 1.8 to 2.1 % at ss_hot and ff_hot, and the ring 1.05 to 1.24 %, about a quarter of the half-window, over the 20 us after calibration.
      - costs window margin at fixed codes at the hot corners

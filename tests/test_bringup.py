@@ -1,18 +1,16 @@
 import json
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "sw"))
-import run_bringup  # noqa: E402
+from sw import run_bringup
 
+ROOT = Path(__file__).resolve().parent.parent
 TT = json.loads((ROOT / "tests" / "cases" / "corners" / "tt.json").read_text())
 
-# band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Blocks bench)
+# band and trim that the blocks bench's calibration chose at tt for N = 12, 14, 16, 18 (README, Results, Model)
 TT_CODES = {12: (3, 5), 14: (4, 7), 16: (6, 9), 18: (8, 11)}
 
 # one STATUS read is two reference periods on the model's bus
@@ -40,6 +38,9 @@ def test_every_rate_locks_at_tt_within_the_lock_time(binary, tmp_path, rate):
     status = result["status"]
     assert (status["band"], status["trim"]) == TT_CODES[divide]
     assert status["lock"] == 1 and status["fail"] == 0 and status["ref_lost"] == 0 and status["cal_done"] == 1
+
+    # drift_hold falls on the edge after lock's rise, before nes_status reads STATUS
+    assert status["drift_on"] == 1
     assert status["count"] == 64
 
     # The logic needs 926 reference cycles (3.7 us) to calibrate band 8, so a lock seen
@@ -52,7 +53,7 @@ def test_a_short_time_out_returns_the_time_out_code(binary, tmp_path):
     result = bringup(binary, tmp_path, 16, timeout_us=2)
     assert result["code"] == "NES_TIMEOUT" and result["returncode"] == 2
     assert 2.0 <= result["wait_us"] <= 2.0 + 2 * READ_US
-    assert result["status"]["busy"] == 1 and result["status"]["lock"] == 0
+    assert result["status"]["busy"] == 1 and result["status"]["lock"] == 0 and result["status"]["drift_on"] == 0
     assert result["lock_rise_us"] is None
 
 
@@ -62,6 +63,7 @@ def test_a_ring_too_slow_for_the_rate_returns_the_fail_code(binary, tmp_path):
     result = bringup(binary, tmp_path, 16, parameters)
     assert result["code"] == "NES_FAIL" and result["returncode"] == 1
     assert result["status"]["fail"] == 1 and result["status"]["lock"] == 0 and result["status"]["busy"] == 0
+    assert result["status"]["drift_on"] == 0
     assert result["lock_rise_us"] is None
 
 

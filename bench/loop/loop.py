@@ -4,16 +4,15 @@ import os
 
 import numpy as np
 
-import loop_parts
-import measure
-import measure_loop
-import run_model
-from divider import divider_errors
-from merge_parallel import merge_cells
-from pump_current import pump_currents
-from oscillator import Oscillator
-from spice_run import SimulationError, run_deck
-from stimulus import code_bits, n_select
+from bench.common import measure
+from bench.common.merge_parallel import merge_cells
+from bench.common.spice_run import SimulationError, run_deck
+from bench.common.stimulus import code_bits, n_select
+from bench.loop import measure_loop
+from bench.model import calibration, loop_parts
+from bench.oscillator.oscillator import Oscillator
+from bench.pump.pump_current import pump_currents
+from model import run_model
 
 DIVIDE = 16
 REFERENCE_HZ = 250e6
@@ -47,9 +46,8 @@ FEEDBACK_MARGIN = 40e-12
 FEEDBACK_SPREAD = 0.25
 EDGE_GUARD = 50e-12
 
-# At tt the 5 ps capped run is repeated over the model comparison's cycles, against which the settling run's
-# phase errors may move by less than 1 ps.
-CAPPED_CORNERS = ("tt",)
+# With TXCLK_LOOP_RUN=step-check the settling run is repeated with a 5 ps cap over the model comparison's cycles,
+# against which its phase errors may move by less than 1 ps. The CI run leaves it out for its CPU time.
 CAPPED_CYCLES = MODEL_CYCLES + LOCK_FINAL
 STEP_ERROR_LIMIT = 1e-12
 
@@ -65,93 +63,33 @@ WHOLE_LOOP_MAX_STEP = 4e-12
 
 LOOP_WAVES = ["ref", "fb", "vctrl", "supply", "vc1"]
 
-# cal_sel to tap index, as vctrl_force decodes it
-TAP_OF_SELECT = {0: 0, 1: 1, 2: 2, 3: 1}
-CALIBRATION_ROUNDS = 4
+# Block groups of the in-lock run and their cells. Each group's supply port on the levels below txclk_pll is fed
+# in loop_full.sp through its own zero-volt source, Vsupply_ plus the group's name.
+POWER_GROUPS = {
+    "ring": ("ring",),
+    "replica": ("replica_bias",),
+    "bias": ("bias_gen", "band_dac", "vtoi", "vctrl_force"),
+    "buffers": ("buffer",),
+    "dividers": ("div2_tspc", "prog_div"),
+    "pfd": ("pfd",),
+    "pump": ("pump",),
+}
+POWER_SUM_TOLERANCE = 5e-3
 
-
-def model_parameters(corner):
-    """The model's parameters from this corner's transistors, all but the oscillator table."""
-    parts = loop_parts.detector_parts(corner)
-    taps = [parts["taps"][tap] for tap in ("low", "mid", "high")]
-    _, delay, _ = divider_errors(corner, DIVIDE * REFERENCE_HZ, count=1)
-    if delay is None:
-        raise SimulationError("the divider counted wrong at the lock frequency, so its delay is unknown")
-    return {
-        "corner": corner.name, "vdd": corner.vdd, "reference_hz": REFERENCE_HZ, "taps_v": taps,
-        "pump_up_a": list(parts["currents"]["up"]), "pump_dn_a": list(parts["currents"]["dn"]),
-        "pump_leakage_a": float(parts["idle"]["mid"]), "filter": parts["filter"],
-        "pfd_overlap_s": float(parts["overlap"]), "divider_delay_s": float(delay),
-        "force_resistance_ohm": parts["force_resistance"], "bias_startup_s": 0.0, "band_settle_s": 0.0}
-
-
-def filled_table(measured):
-    """The 16 x 3 tuning table from the measured points, the others interpolated.
-
-    The unit law makes the band current proportional to 6 + band, so the middle tap is interpolated in log f
-    against log(6 + band), and the low and high taps as ratios to it, linear in band between the bands measured
-    at all three taps. Interpolated entries only fill the table. The calibration's visited points are all measured.
-    """
-    middle = sorted(band for band, tap in measured if tap == 1)
-    whole = sorted(band for band in middle if (band, 0) in measured and (band, 2) in measured)
-    if len(middle) < 2 or len(whole) < 2:
-        raise SimulationError(f"{len(middle)} bands measured at the middle tap and {len(whole)} at all three, "
-                              "two of each are needed to fill the table")
-    slope, offset = np.polyfit(np.log(6 + np.array(middle, dtype=float)),
-                               np.log([measured[(band, 1)] for band in middle]), 1)
-    bands = np.arange(16)
-    estimate = np.zeros((16, 3))
-    estimate[:, 1] = np.exp(offset + slope * np.log(6 + bands))
-    for tap in (0, 2):
-        ratios = [measured[(band, tap)] / measured[(band, 1)] for band in whole]
-        estimate[:, tap] = estimate[:, 1] * np.interp(bands, whole, ratios)
-
-    # anchor each band on its own measured points, so that it keeps its shape across the taps
-    table = estimate.copy()
-    for band in range(16):
-        ratios = [measured[(band, tap)] / estimate[band, tap] for tap in range(3) if (band, tap) in measured]
-        if ratios:
-            table[band] *= np.exp(np.mean(np.log(ratios)))
-        for tap in range(3):
-            if (band, tap) in measured:
-                table[band, tap] = measured[(band, tap)]
-    return table
-
-
-def calibrate(corner, oscillator, parameters):
-    """The model's calibration for N = 16 with the RTL, on oscillator points measured as it visits them."""
-    binary = run_model.prebuilt()
-    taps = parameters["taps_v"]
-    measured = {}
-    wanted = {(0, 0), (0, 1), (0, 2), (8, 1), (15, 0), (15, 1), (15, 2)}
-    for attempt in range(CALIBRATION_ROUNDS):
-        new = sorted(wanted - set(measured))
-        for point, frequency in zip(new, oscillator.measure([(band, taps[tap]) for band, tap in new])):
-            measured[point] = frequency
-        trial = {**parameters, "oscillator_hz": filled_table(measured).tolist()}
-        result = run_model.cold_start(trial, DIVIDE, corner.directory / "model_runs", binary,
-                                      name=f"calibration_{attempt}")
-        visited = {(window["band"], TAP_OF_SELECT[window["cal_sel"]]) for window in result["counts"]
-                   if not window["tracking"]}
-        visited |= {(result["band"], tap) for tap in range(3)}
-        print(f"calibration round {attempt}: {len(measured)} points measured, {len(visited - set(measured))} "
-              f"visited points still unmeasured, band {result['band']}, trim {result['trim']}", flush=True)
-        if visited <= set(measured):
-            return result, trial, len(measured)
-        wanted |= visited
-    raise SimulationError(f"the calibration still visits unmeasured points after {CALIBRATION_ROUNDS} rounds")
+# TXCLK_LOOP_RUN values, the empty one being the CI run
+RUNS = ("", "step-check", "full", "bringup")
 
 
 def preset(corner):
     """Band and trim from the model's calibration for N = 16 at this corner, and the control voltage for 4 GHz."""
-    parameters = model_parameters(corner)
+    parameters = loop_parts.model_parameters(corner)
     oscillator = Oscillator(corner)
-    calibration, parameters, points = calibrate(corner, oscillator, parameters)
-    band, trim = calibration["band"], calibration["trim"]
-    print(f"model calibration: band {band}, trim {trim}, delta {calibration['delta']}, "
-          f"fail {int(calibration['fail'])}, lock {int(calibration['lock'])}, on {points} measured oscillator points",
-          flush=True)
-    if calibration["fail"] or not calibration["lock"]:
+    found = calibration.calibrate(oscillator, parameters, (DIVIDE,), corner.directory / "model_runs")
+    result, parameters = found["results"][DIVIDE], found["parameters"]
+    band, trim = result["band"], result["trim"]
+    print(f"model calibration: band {band}, trim {trim}, delta {result['delta']}, fail {int(result['fail'])}, "
+          f"lock {int(result['lock'])}, on {len(found['measured'])} measured oscillator points", flush=True)
+    if result["fail"] or not result["lock"]:
         raise SimulationError("the model's calibration did not lock at N = 16")
 
     # solve the tuning curve for the locked control voltage
@@ -167,7 +105,7 @@ def preset(corner):
         vctrl += (target - measured) / np.polyval(np.polyder(fit), vctrl - taps[1])
     kvco = float(np.polyval(np.polyder(fit), vctrl - taps[1]))
     print(f"locked control voltage {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V", flush=True)
-    return {"band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco, "delta": calibration["delta"],
+    return {"band": band, "trim": trim, "vctrl": vctrl, "kvco": kvco, "delta": result["delta"],
             "parameters": parameters,
             "model": {"f0": float(fit[2]), "v0": float(taps[1]), "kv": float(fit[1]), "kv2": float(fit[0])}}
 
@@ -217,7 +155,7 @@ def merged_netlist(corner, parameters):
 def first_feedback_edge(corner, codes, stage):
     """With the detector held in reset, the time of the divider's first edge after its release."""
     closed_loop(corner, codes, cycles=None, stage=stage)
-    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", LOOP_WAVES)
+    time, waves = measure.load_columns(corner.directory / f"open_loop_{stage}.txt", stage_waves(stage))
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     if feedback.size < 1:
         raise SimulationError("the divider gave no edge after its reset")
@@ -282,7 +220,7 @@ def settle(corner, codes, stage, cycles=LOOP_CYCLES, first_reference=None, windo
         first_reference = first_feedback_edge(corner, codes, stage) - PHASE_STEP
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage=stage,
                                      windows=windows, label=label)
-    time, waves = measure.load_columns(corner.directory / f"closed_loop_{label}.txt", LOOP_WAVES)
+    time, waves = measure.load_columns(corner.directory / f"closed_loop_{label}.txt", stage_waves(stage))
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     if windows is not None:
@@ -311,8 +249,12 @@ def check_fine_edges(corner, time, waves, windows):
 
 
 def main(corner):
-    """The closed loop as the specification's two runs, or whole on transistors with TXCLK_LOOP_RUN=full."""
-    if os.environ.get("TXCLK_LOOP_RUN") == "bringup":
+    """The closed loop as the specification's two runs, with the capped settling run too for TXCLK_LOOP_RUN=step-check,
+    or whole on transistors for TXCLK_LOOP_RUN=full."""
+    run = os.environ.get("TXCLK_LOOP_RUN", "")
+    if run not in RUNS:
+        raise SimulationError(f"TXCLK_LOOP_RUN={run} is none of {', '.join(name for name in RUNS if name)}")
+    if run == "bringup":
         main_bringup(corner)
         return
     codes = preset(corner)
@@ -321,7 +263,7 @@ def main(corner):
     print(f"band = {codes['band']}")
     print(f"trim = {codes['trim']}")
     print(f"vctrl_lock_v = {codes['vctrl']:.4f}")
-    if os.environ.get("TXCLK_LOOP_RUN") == "full":
+    if run == "full":
         result = settle(corner, codes, "full")
         print("run: whole loop on transistors, 250 reference cycles")
         print_settling(result)
@@ -345,7 +287,7 @@ def main(corner):
     print_settling(settling)
     print(f"model_error_pct = {measure_loop.model_error_pct(model_errors, settling['errors'], MODEL_CYCLES):.2f}")
     step_error = None
-    if corner.name in CAPPED_CORNERS:
+    if run == "step-check":
         capped = settle(corner, codes, "settling", cycles=CAPPED_CYCLES, first_reference=first_reference,
                         label="settling_capped")
         step_error = measure_loop.largest_difference(capped["errors"], settling["errors"][:CAPPED_CYCLES])
@@ -361,11 +303,16 @@ def main(corner):
     print(f"transistor_correction_sign = {int(right_sign)}")
     print(f"locked = {int(settling['locked'] and check['count_error'] == 0 and right_sign)}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
+    for group, power in check["groups"].items():
+        print(f"power_{group}_mw = {power * 1e3:.4f}")
     print(f"settling_cpu_s = {settling['cpu']:.0f}")
     print(f"settling_steps = {settling['steps']}")
     print(f"cpu_s = {check['cpu']:.0f}")
     print(f"steps = {check['steps']}")
     print(f"newton_iterations = {check['iterations']}")
+    sum_error = measure_loop.power_sum_error(check["power"], check["groups"], POWER_SUM_TOLERANCE)
+    print(f"block groups: {sum(check['groups'].values()) * 1e3:.4f} mW in all, {100 * sum_error:+.4f} % against "
+          f"power_mw", flush=True)
     if step_error is not None and not step_error < STEP_ERROR_LIMIT:
         raise SimulationError(f"the settling run's phase errors move by {step_error * 1e12:.3f} ps against the "
                               f"{MAX_STEP * 1e12:.0f} ps capped run, {STEP_ERROR_LIMIT * 1e12:.0f} ps is the most")
@@ -386,13 +333,14 @@ def in_lock_check(corner, codes, cycles=10, lead=50e-12):
     """
     first_reference = first_feedback_edge(corner, codes, "full") - lead
     _, statistics, cpu = closed_loop(corner, codes, cycles=cycles, first_reference=first_reference, stage="full")
-    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", LOOP_WAVES)
+    time, waves = measure.load_columns(corner.directory / "closed_loop_full.txt", stage_waves("full"))
     reference = measure.rising_edges(time, waves["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(time, waves["fb"], corner.vdd / 2)
     count_error = measure.count_errors(reference, feedback, REFERENCE_PERIOD)
     vc1_change = float(np.interp(reference[-1], time, waves["vc1"]) - np.interp(reference[0], time, waves["vc1"]))
     power = measure.average_power(time, waves["supply"], corner.vdd, reference[1], reference[-1])
-    return {"count_error": count_error, "vc1_change": vc1_change, "power": power, "cpu": cpu,
+    groups = measure_loop.group_powers(time, waves, POWER_GROUPS, corner.vdd, reference[1], reference[-1])
+    return {"count_error": count_error, "vc1_change": vc1_change, "power": power, "groups": groups, "cpu": cpu,
             "steps": statistics.steps, "iterations": statistics.iterations, "cycles": reference.size}
 
 
@@ -411,7 +359,15 @@ def main_bringup(corner):
 
 STAGE_DECKS = {"behavioural": "loop_behavioural.sp", "pfd": "loop_pfd.sp", "pump": "loop_pump.sp",
                "settling": "loop_settling.sp", "full": "loop_full.sp"}
-FILTER_NODES = {"settling": "xcore.vc1", "full": "xpll.xcore.vc1"}
+FILTER_NODES = {"settling": "xcore.vc1", "full": "xcore.vc1"}
+
+
+def stage_waves(stage):
+    """Names of the columns that closed_loop writes at a stage, with each block group's supply current on the whole
+    transistor loop."""
+    if stage != "full":
+        return LOOP_WAVES
+    return LOOP_WAVES + [f"supply_{group}" for group in POWER_GROUPS]
 
 
 def code_levels(codes):
@@ -437,6 +393,8 @@ def closed_loop(corner, codes, cycles, first_reference=None, stage="full", windo
                       divide=DIVIDE)
     filter_node = FILTER_NODES.get(stage, "vc1")
     waves = f"v(ref) v(fb) v(vctrl) vdd#branch v({filter_node})"
+    if stage == "full":
+        waves += "".join(f" vsupply_{group}#branch" for group in POWER_GROUPS)
     name = ("open_loop_" if cycles is None else "closed_loop_") + (label or stage)
     max_step = WHOLE_LOOP_MAX_STEP if stage == "full" else MAX_STEP
     body = ""
