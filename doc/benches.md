@@ -181,6 +181,24 @@ The far points start with one point at the middle tap of each band with vdrift a
 
 The model takes gm1's curve centred on its own zero crossing, with the worst seed's offset in the direction that moves vctrl towards the window's edge that the drift pushes it to. That is the direction of the band's lock point shift from the corner's temperature to the far end, because vctrl lags the equivalent voltage as the tracker follows. Both correction curves are held at their values at the ends of their own reach, G is the N's own at its lock point, and gm1 and the correction enter with the release's measured time constant. The far-end loop takes Icp as the mean of UP and DN at the held trim at the far temperature, the filter, the oscillator gain of the far row at the end-of-ramp equivalent voltage vctrl + I_corr / G, N and the tracker's crossover with Gc at the end-of-ramp vdrift.
 
+The figures below are `signoff sim signoff/txclk.toml tracking` at commit a3e26e0 (model and schematic), which holds the tracker in txclk_vco and the trim table retargeted to a 3.7 MHz crossover. Every ramp kept vctrl inside the window and lock high, and every far row spanned its targets in the first round.
+
+| Corner | Ramps | drift_hold_c | drift_phase_error_ps | far_loop_bw_mhz | far_phase_margin_deg | gm1 (µS) | C_drift (pF) | Gc (mA/V) | G (mA/V) | f_t (kHz) | Offset (mV) | Zero-point error (µA) | Range (mA) | cpu_s (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | to 125 and -40 °C | 165.0 | 6.875 (N = 12, cooled) | 7.0886 (N = 12, warmed) | 60.929 | 0.5406 | 101.78 | 8.041 | 2.256 | 3.013 | 24.15 | 15.83 | -0.662 to +2.948 | 275.0 |
+| ff_cold | to 125 °C | 165.0 | 8.278 (N = 12) | 7.7988 (N = 12) | 61.815 | 0.5996 | 86.70 | 10.290 | 2.652 | 4.271 | 22.53 | 7.91 | -0.590 to +5.322 | 252.4 |
+| ff_hot | to -40 °C | 165.0 | 9.632 (N = 12) | 3.8335 (N = 12) | 60.718 | 0.7912 | 118.38 | 9.598 | 2.667 | 3.829 | 27.16 | 64.67 | -1.073 to +2.169 | 203.1 |
+
+At the far end the range is -0.909 to +1.470 mA at 125 °C and -0.503 to +3.709 mA at -40 °C from tt, -1.073 to +2.167 mA at 125 °C from ff_cold and -0.590 to +5.325 mA at -40 °C from ff_hot. The largest correction that a ramp ended on was -0.637 mA (ff_cold, N = 18) and +0.799 mA (ff_hot, N = 16). The worst offset and the worst zero-point error both come from seed 6 at every corner. The far-end bandwidth keeps 0.20 MHz to the upper limit at ff_cold, where warming raises the gain of band 1 at N = 12 from 3.72 to 4.96 GHz/V, and 0.83 MHz to the lower limit at ff_hot, where cooling lowers Icp at trim 1 to 9.28 µA.
+
+| Part | tt | ff_cold | ff_hot |
+|---|---|---|---|
+| detector, pump, filter, force and divider | 36.7 s | 41.5 s | 33.0 s |
+| calibration | 65.1 s | 73.5 s | 68.0 s |
+| tracker | 29.6 s | 63.2 s | 27.7 s |
+| far points and far pump | 67.5 s | 36.9 s | 38.5 s |
+| model ramps | 76.0 s | 37.3 s | 35.9 s |
+
 ## Loop bench
 
 The loop bench calibrates N = 16 in the model on oscillator points that it measures as the calibration visits them, with the model bench's calibration, then runs the specification's two runs in place of the whole loop on transistors.
@@ -251,6 +269,7 @@ nestring-txclk architecture, section Budgets, gives the pump bench 4, the blocks
 | blocks | 444.8 s |  |  |  |  | blocks bench at commit 9ceae86 |
 | blocks, with the model's rows and the temperature conditions | 641 s | 483 s | 513 s | 490 s | 453 s | clean-clone CI run of commit 33453d1 |
 | model | 76.6 s | 79.2 s |  |  |  | model bench at commit 9ceae86 |
+| tracking | 275.0 s |  |  | 252.4 s | 203.1 s | tracking bench at commit a3e26e0 |
 | loop | 446 s | 307 s | 304 s | 254 s | 244 s | clean-clone CI run of commit 33453d1 |
 
 The loop figures are the sums of the runs in the bench's log, and at tt they include the 160 s of the 5 ps capped comparison, which only `make loop-step-check` runs now. The logic bench took 47 s in the same CI run. The whole run of 33453d1 cost 145.2 CPU-minutes in 2435 s of wall time, when the filter resistor fault still reran the whole blocks bench at every corner (2731 s of CPU). The same benches have cost 20 to 50 % more CPU time in one CI run than in another with the same steps, so the machine's load can move a total by 30 CPU-minutes or more.
