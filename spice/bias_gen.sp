@@ -8,80 +8,80 @@ Nnen enb en vss vss nmos_lvt l=42n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma
 Cw_enb enb vss {wire_local*wire_scale*cap_scale}
 
 * set the constant-gm current
-* Every device whose offset moves the core current is split into ten equal instances, because mismatch is
-* drawn per device whatever its fins. The current goes with the square of the small Vgs step, so with single
-* devices a mirror of vbn carried 0.13 to 3.4 times its nominal current over 20 seeds.
-Nncore1_1 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a tenth of the diode, 50 fins at 1 uA a fin match the vbn density
-Nncore1_2 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_3 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_4 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_5 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_6 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_7 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_8 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_9 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore1_10 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore1_1
-Nncore2_1 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a tenth of eight times Nncore1 for a wide Vgs step
-Nncore2_2 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_3 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_4 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_5 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_6 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_7 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_8 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_9 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncore2_10 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncore2_1
-Nncascode2_1 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a tenth of four times Nncore2, shields it from the vdd-tracking mirror node
-Nncascode2_2 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_3 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_4 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_5 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_6 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_7 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_8 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_9 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Nncascode2_10 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Nncascode2_1
-Rcore degen vss {1.21k*res_scale} $ sets about 50 uA in Nncore1 at tt
-Npcore1_1 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a tenth of the mirror side, long and wide for low flicker
-Npcore1_2 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_3 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_4 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_5 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_6 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_7 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_8 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_9 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcore1_10 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore1_1
-Npcascode1_1 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a tenth of the cascode, low density pins Npcore1 at about 0.13 V Vsd at any vdd
-Npcascode1_2 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_3 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_4 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_5 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_6 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_7 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_8 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_9 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcascode1_10 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode1_1
-Npcore2_1 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npcore1_1
-Npcore2_2 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_3 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_4 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_5 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_6 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_7 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_8 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_9 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcore2_10 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcore2_1
-Npcascode2_1 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ matches Npcascode1_1
-Npcascode2_2 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_3 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_4 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_5 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_6 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_7 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_8 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_9 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
-Npcascode2_10 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ as Npcascode2_1
+* Each core device and cascode is ten equal instances, because every instance draws its own threshold offset
+* whatever its fins and the core current goes with the square of its small Vgs step. As single devices they
+* moved a copy of vbn from 0.13 to 3.2 times its nominal current over 20 seeds.
+Nncore1_1 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_2 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_3 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_4 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_5 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_6 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_7 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_8 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_9 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore1_10 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
+Nncore2_1 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_2 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_3 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_4 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_5 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_6 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_7 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_8 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_9 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncore2_10 middle vbn degen vss nmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, eight times Nncore1 for a wide Vgs step
+Nncascode2_1 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_2 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_3 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_4 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_5 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_6 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_7 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_8 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_9 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Nncascode2_10 mirror vbn middle vss nmos_lvt l=42n nfin=160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 1600 fins in all, four times Nncore2 shields it from the vdd-tracking mirror node
+Rcore degen vss {1.21k*res_scale} $ sets 4 uA in the vbn reference at tt
+Npcore1_1 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_2 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_3 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_4 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_5 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_6 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_7 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_8 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_9 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcore1_10 casc1 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all, long and wide for low flicker
+Npcascode1_1 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_2 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_3 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_4 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_5 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_6 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_7 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_8 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_9 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcascode1_10 vbn mirror casc1 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 400 fins in all, low density pins Npcore1 at about 0.13 V Vsd at any vdd
+Npcore2_1 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_2 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_3 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_4 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_5 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_6 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_7 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_8 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_9 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcore2_10 casc2 mirror vdd vdd pmos_lvt l=84n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcore1
+Npcascode2_1 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_2 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_3 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_4 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_5 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_6 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_7 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_8 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_9 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
+Npcascode2_10 mirror mirror casc2 vdd pmos_lvt l=42n nfin=40 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, matches Npcascode1
 Cw_mirror mirror vss {wire_local*wire_scale*cap_scale}
 Cw_degen degen vss {wire_local*wire_scale*cap_scale}
 Cw_middle middle vss {wire_local*wire_scale*cap_scale}

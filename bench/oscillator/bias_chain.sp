@@ -98,7 +98,8 @@ let value = onoise_n.xband.nunit_3_0 / gain
 set term_unit = $&value
 let value = onoise_r.xband.rfilter / gain
 set term_filter = $&value
-let value = onoise_n.xbias.nncore1 / gain
+* add the diode's ten instances in power, because the shares are amplitudes
+let value = sqrt(onoise_n.xbias.nncore1_1^2 + onoise_n.xbias.nncore1_2^2 + onoise_n.xbias.nncore1_3^2 + onoise_n.xbias.nncore1_4^2 + onoise_n.xbias.nncore1_5^2 + onoise_n.xbias.nncore1_6^2 + onoise_n.xbias.nncore1_7^2 + onoise_n.xbias.nncore1_8^2 + onoise_n.xbias.nncore1_9^2 + onoise_n.xbias.nncore1_10^2) / gain
 set term_vbn_diode = $&value
 echo chain_noise_terms 1meg pass=$term_pass out=$term_out rsense=$term_rsense input=$term_input feedback=$term_feedback load=$term_load load_out=$term_load_out unit=$term_unit filter=$term_filter vbn_diode=$term_vbn_diode
 
