@@ -190,3 +190,19 @@ def test_in_lock_deck_feeds_each_group_its_own_blocks():
     for group, cells in found.items():
         print(f"group {group}: {', '.join(sorted(cells))}")
     assert found == {group: set(cells) for group, cells in POWER_GROUPS.items()}
+
+
+@pytest.mark.parametrize("block", ["bias_gen", "pump", "replica_bias"])
+def test_split_devices_are_equal_instances(block):
+    groups = {}
+    for _, (_, body) in subcircuits(SPICE / f"{block}.sp").items():
+        for _, tokens in elements(body):
+            numbered = re.fullmatch(r"(N\w+?)_(\d+)", tokens[0])
+            if numbered:
+                groups.setdefault(numbered.group(1), []).append((int(numbered.group(2)), tokens))
+    assert groups, f"{block} has no split devices"
+    for group, members in groups.items():
+        assert sorted(number for number, _ in members) == list(range(1, len(members) + 1)), f"{block}: {group}"
+        shapes = {(tokens[1], tokens[2], tokens[4], " ".join(tokens[5:])) for _, tokens in members}
+        assert len(shapes) == 1, f"{block}: {group} instances differ in drain, gate, bulk or size"
+        print(f"{block}: {group} is {len(members)} equal instances")
