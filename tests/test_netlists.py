@@ -230,3 +230,19 @@ def test_the_drift_tracker_sits_on_the_bias_chain_and_its_own_pin():
     # vdrift is a port of the two levels that benches force it on
     for level in ("txclk_oscillator", "txclk_vco"):
         assert "vdrift" in circuits[level][0] and "drift_hold" in circuits[level][0]
+
+
+@pytest.mark.parametrize("block", ["bias_gen", "pump", "replica_bias"])
+def test_split_devices_are_equal_instances(block):
+    groups = {}
+    for _, (_, body) in subcircuits(SPICE / f"{block}.sp").items():
+        for _, tokens in elements(body):
+            numbered = re.fullmatch(r"(N\w+?)_(\d+)", tokens[0])
+            if numbered:
+                groups.setdefault(numbered.group(1), []).append((int(numbered.group(2)), tokens))
+    assert groups, f"{block} has no split devices"
+    for group, members in groups.items():
+        assert sorted(number for number, _ in members) == list(range(1, len(members) + 1)), f"{block}: {group}"
+        shapes = {(tokens[1], tokens[2], tokens[4], " ".join(tokens[5:])) for _, tokens in members}
+        assert len(shapes) == 1, f"{block}: {group} instances differ in drain, gate, bulk or size"
+        print(f"{block}: {group} is {len(members)} equal instances")
