@@ -25,11 +25,11 @@ The oscillator is a four-stage differential ring of source-coupled pairs with sy
       └──────────┘
 ```
 
-Each leaf block is one subcircuit in `spice/`, with the reason for each size beside the device. `spice/ring.sp` and `spice/txclk_pll.sp` hold the levels above. `txclk_core` contains the bias, detector, pump, filter and force, `txclk_vco` the bias chain, ring and both buffers, and `txclk_oscillator` the VCO with its dividers. band_dac's unit gates reach their reference through a low-pass of 200 kΩ and 100 pF (about 8 kHz), which is bypassed while cal_en is high, during the bias start and the calibration. The detector's reset path holds two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
+Each leaf block is one subcircuit in `spice/`, with the reason for each size beside the device. `spice/ring.sp` and `spice/txclk_pll.sp` hold the levels above. `txclk_core` contains the bias, detector, pump, filter and force, `txclk_vco` the bias chain, the drift tracker, the ring and both buffers, and `txclk_oscillator` the VCO with its dividers. The drift tracker adds a slow correction to isum that holds vctrl near the middle of its window as the temperature moves, and drift_hold keeps it at its zero point until the first lock after a calibration. band_dac's unit gates reach their reference through a low-pass of 200 kΩ and 100 pF (about 8 kHz), which is bypassed while cal_en is high, during the bias start and the calibration. The detector's reset path holds two inverters between its NAND and the reset driver, so that both pump branches are fully on at balance before the reset ends the overlap.
 
 ## Pins
 
-The macro's pins are those of the subcircuit `txclk_pll`, and bit 0 of each bus is its least significant bit. The control logic's ports are given in Control logic, section Ports. Its band, trim, n_sel, cal_en, cal_sel, pll_en, pfd_rst and div_rst outputs drive the macro pins of the same names, ref_clk is the reference on ref, and fb drives fb_clk. The logic's drift_hold output has no macro pin, because no drift tracker is on main.
+The macro's pins are those of the subcircuit `txclk_pll`, and bit 0 of each bus is its least significant bit. The control logic's ports are given in Control logic, section Ports. Its band, trim, n_sel, cal_en, cal_sel, drift_hold, pll_en, pfd_rst and div_rst outputs drive the macro pins of the same names, ref_clk is the reference on ref, and fb drives fb_clk.
 
 | Pin | Direction | Use |
 |---|---|---|
@@ -39,6 +39,7 @@ The macro's pins are those of the subcircuit `txclk_pll`, and bit 0 of each bus 
 | div_rst | in | Divider reset, high while the divided clock is held low |
 | cal_en | in | vctrl force enable, high during calibration |
 | cal_sel0, cal_sel1 | in | Force tap (00 low, 01 middle, 10 high) |
+| drift_hold | in | Drift tracker hold, high to hold the tracker at its zero point |
 | band0 to band3 | in | Tail-current band, 0 to 15 |
 | trim0 to trim3 | in | Pump current code, Icp = 1.5 µA × (trim + 4) at 0.7 V |
 | n_sel0, n_sel1 | in | Divider code, N = 2 × (6 + n_sel) |

@@ -46,6 +46,8 @@ The blocks bench runs on all twelve cells. It measures the detector parts as the
 
 The oscillator part measures every band at the force's three taps, rounded to 0.1 mV, and every point again with the supply at 1.01 of vdd. Each point's frequency is the mean of three ring periods after two settling crossings. The bench fails when a band does not tune upwards or the bands are out of order, and it writes the table to `tuning.txt`.
 
+Every point runs the drift tracker as just released, drift_hold low and vdrift forced through 1 kOhm at the zero point that an operating point with drift_hold high gives at the start of the same ngspice run. The points at 1.01 of vdd keep vdd - vdrift of the nominal supply's zero point, because C_drift is tied to vdd, so their pushing includes the correction's own supply sensitivity. The first point is also measured on the cells as drawn, and the bench fails when the merged cells move its frequency by more than 1e-3 or the tracker's zero point by more than 0.1 mV.
+
 | Figure | Row | Definition |
 |---|---|---|
 | fmin_ghz | tuning_low | band 0 at the low tap, the lowest frequency over the control window (0.29 to 0.64 of vdd) |
@@ -57,7 +59,7 @@ In the clean-clone CI run of commit 33453d1 the worst pushing lay at band 15 at 
 
 ### Bias start-up and ring start-up gain
 
-The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns with a 100 ps edge. cal_en is held high, as the sequencer holds it from the bias wait to the end of the gain trim, so band_dac's low-pass is bypassed. One nanosecond after pll_en rises, 0.1 fC is put into clkp, under 1 mV on the output node, because a noiseless symmetric ring can rest at its balanced point. The run takes the merged cells. bias_startup_ns runs from pll_en's rise to the end of the last ring period that lies more than 1 % from the mean of the last 20 periods, and band_settle_ns is the same time after the step from band 7 to 8 at the middle tap. The bench fails when the start-up exceeds 200 ns or a band step exceeds the sequencer's 32 ns wait. `TXCLK_BAND_STEPS=ends` adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap.
+The bias start-up run takes no operating point. It starts with every node at 0 V, ramps the supply from 0 V to vdd over 10 ns with the band bits and the control voltage on it, and raises pll_en at 12 ns with a 100 ps edge. cal_en is held high, as the sequencer holds it from the bias wait to the end of the gain trim, so band_dac's low-pass is bypassed. One nanosecond after pll_en rises, 0.1 fC is put into clkp, under 1 mV on the output node, because a noiseless symmetric ring can rest at its balanced point. The run takes the merged cells. bias_startup_ns runs from pll_en's rise to the end of the last ring period that lies more than 1 % from the mean of the last 20 periods, and band_settle_ns is the same time after the step from band 7 to 8 at the middle tap. drift_hold is high through the run and vdrift is free, and tracker_zero_settle_ns is the time from pll_en's rise until vdrift stays within 1 mV of the zero point that an operating point at the start of the same run gives. The run goes on after the ring's phases until vdrift has stayed within 1 mV for 20 ns. The bench fails when the start-up exceeds 200 ns, a band step exceeds the sequencer's 32 ns wait, or vdrift's settling exceeds its 256 ns bias wait. At commit 2bdd1b2 tracker_zero_settle_ns was 132.88 ns at tt and 157.20 ns at ss_cold. `TXCLK_BAND_STEPS=ends` adds the steps from band 0 to 1 at the low tap and from 14 to 15 at the high tap.
 
 The bench also opens the ring between its fourth and first stages, holds every node at the closed ring's balanced point and reads the gain round the loop where its phase first reaches 360 degrees. ring_startup_gain is the least of band 0 and band 15 at the outer taps and band 7 at the middle tap, and the bench fails under 1.5.
 
@@ -87,7 +89,7 @@ In the clean-clone CI run of commit 33453d1 the margin at the calibration's own 
 
 ### Reference spur
 
-The detector, pump and filter run on transistors with the force off and vtoi's gate on vctrl, at each N's lock voltage and trim, with the feedback trailing the reference by the pump's balance phase at trim 0. The ripple on vctrl is read over two reference periods after two, with the drift from any residual net charge taken off. Each harmonic A_k at k = 1, 2 and 3 times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. spur_dbc is the highest over the harmonics and the four N.
+The detector, pump and filter run on transistors with the force off and the gates of vtoi and the drift tracker on vctrl, at each N's lock voltage and trim, with the feedback trailing the reference by the pump's balance phase at trim 0. The ripple on vctrl is read over two reference periods after two, with the drift from any residual net charge taken off. Each harmonic A_k at k = 1, 2 and 3 times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. spur_dbc is the highest over the harmonics and the four N.
 
 ### Duty cycle
 
@@ -101,6 +103,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 |---|---|---|
 | Ring, white and flicker | The ISF of stage 1's outp and tail node from 23 charge kicks in one transient on transistors (14 phases at outp, 5 at the tail, 4 repeated at twice the charge, which must stay within 5 % of linear). `.noise` of one delay_cell at 16 bias points of the cycle with every node held, the pin currents weighted by the ISF and each device's flicker taken with its sign, times four stages. | free-running oscillator, through 1/(1 + G) |
 | bias_gen, vtoi, band_dac | `.noise` of the chain into a held isum, split by block from the per-device shares, through the ring's gain in isum | free-running oscillator |
+| drift_tracker | the same run, with the tracker's correction into isum and vdrift on C_drift with gm1's output on it (a 1 MH choke to its zero point sets the operating point), together with vctrl_force's noise, which reaches isum only through vmid | free-running oscillator |
 | replica_bias | `.noise` of its own devices, weighted by the ring's gains in vtail and in vbp, which oscillator points with small currents injected into both nodes measure | free-running oscillator |
 | Loop filter and force | `.noise` at vctrl with the pump open and the force off | through 2 pi Kvco / s |
 | Pump | `.noise` with UP and DN on and with both off, weighted by the reset overlap's share of the reference period | through Icp |
@@ -123,6 +126,8 @@ The table gives each source's own jitter through the loop from the clean-clone C
 | reference | 0.08 ps | 0.08 ps | 0.08 ps | 0.08 ps | 0.08 ps |
 | clock buffer | 0.03 ps | 0.06 ps | 0.03 ps | 0.02 ps | 0.04 ps |
 | bias_gen | 0.01 ps | 0.02 ps | 0.01 ps | 0.01 ps | 0.02 ps |
+
+With the drift tracker in the chain and the 3.7 MHz trim table, the blocks bench (commit 2bdd1b2) gave the tracker 0.670 ps at tt and 0.573 ps at ss_cold, and jitter_ps 2.573 ps and 2.437 ps. The other oscillator-side shares rose by 5 to 8 % with the lower bandwidth after trim (ring white 1.828 ps and 1.726 ps, band_dac 0.555 ps and 0.568 ps).
 
 `make isf-check CORNER=tt` checks the ring's ISF against a transient with a seeded white noise current into stage 1's outp (three seeds, 200 periods each, against noiseless runs on the same steps), and allows 2 dB between the timing walk's diffusion and the ISF's prediction. The check ran on the first delay cell at commit 35d239b (ISF check) and has not been run on the fourfold cell.
 
@@ -154,7 +159,9 @@ The loop bench calibrates N = 16 in the model on oscillator points that it measu
 
 The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner. It starts from a 400 ps reference lead. It steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, which the model's phase errors place, and at up to 100 ps between them. It fails when an edge falls less than 50 ps inside a stretch. The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead.
 
-Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench fails when the merged pump's current at any trim code differs from the cell's by more than 0.1 %. When KLU finds no operating point or collapses its step, the bench runs that simulation again with ngspice's default solver.
+Both runs hold the drift tracker with drift_hold low from the start and vdrift started at its zero point by .ic, the zero point and the chain's isum level and G coming from an operating point of the chain at the lock point (`bench/noise/chain_noise.sp`). In the settling run the tracker is on transistors with its isum on a source at that isum level, and the behavioural oscillator takes the source's current over G on top of vctrl, as the same current into isum moves the ring.
+
+Both runs take the cells with each group of identical degenerated branches, stacks or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes, band_dac's unit copies and the drift tracker's self-cascodes). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench fails when the merged pump's current at any trim code differs from the cell's by more than 0.1 %. When KLU finds no operating point or collapses its step, the bench runs that simulation again with ngspice's default solver.
 
 | Figure | Row | Definition |
 |---|---|---|
@@ -181,18 +188,21 @@ These figures are the loop bench's in the clean-clone CI run of commit 33453d1 (
 
 The in-lock run also splits power_mw into its block groups. The levels below `txclk_pll` have one supply port for each group, and `txclk_pll` ties all of them to its vdd pin, so the macro's pins and netlist stay as they are. The in-lock deck places the two instances and three wires of `txclk_pll` at its top level and feeds each group's port from vdd through a zero-volt source of its own. A netlist test fails when the deck connects otherwise than `txclk_pll` does, or when a group's port feeds other blocks than the bench's group table lists. ngspice's `.probe` cannot take the place of these sources, because it inserts its zero-volt sources only at instances on the deck's top level and ignores the blocks inside `txclk_pll`.
 
-Each group's power is averaged over the same eight reference periods as power_mw, and the bench fails when the groups' sum lies more than 0.5 % from power_mw. All blocks with a supply pin are in a group, so nothing is left over except the 10 GΩ shunt on vdd (about 0.05 nW). The table gives the loop bench at tt at commit 9cb10cc (schematic), where the groups' sum came within 1e-8 of power_mw.
+Each group's power is averaged over the same eight reference periods as power_mw, and the bench fails when the groups' sum lies more than 0.5 % from power_mw. All blocks with a supply pin are in a group, so nothing is left over except the 10 GΩ shunt on vdd (about 0.05 nW). The table gives the loop bench at tt at commit 9cb10cc (schematic), where the groups' sum came within 1e-8 of power_mw, and at commit 87ba766, with the drift tracker in the netlist and the 3.7 MHz trim table.
 
-| Group | Blocks | Supply port | Figure | Power at tt |
-|---|---|---|---|---|
-| ring | ring | vdd_ring | power_ring_mw | 3.5490 mW |
-| replica | replica_bias | vdd_replica | power_replica_mw | 0.9789 mW |
-| bias | bias_gen, band_dac, vtoi, vctrl_force | vdd_bias | power_bias_mw | 2.9396 mW |
-| buffers | clock and divider buffers | vdd_buffers | power_buffers_mw | 0.0780 mW |
-| dividers | div2_tspc, prog_div | vdd_dividers | power_dividers_mw | 0.0090 mW |
-| pfd | pfd | vdd_pfd | power_pfd_mw | 0.0018 mW |
-| pump | pump | vdd_pump | power_pump_mw | 0.0482 mW |
-| all | | vdd | power_mw | 7.604 mW |
+| Group | Blocks | Supply port | Figure | Power at tt, 9cb10cc | Power at tt, 87ba766 |
+|---|---|---|---|---|---|
+| ring | ring | vdd_ring | power_ring_mw | 3.5490 mW | 3.5477 mW |
+| replica | replica_bias | vdd_replica | power_replica_mw | 0.9789 mW | 0.9786 mW |
+| bias | bias_gen, band_dac, vtoi, vctrl_force | vdd_bias | power_bias_mw | 2.9396 mW | 2.9383 mW |
+| buffers | clock and divider buffers | vdd_buffers | power_buffers_mw | 0.0780 mW | 0.0780 mW |
+| dividers | div2_tspc, prog_div | vdd_dividers | power_dividers_mw | 0.0090 mW | 0.0089 mW |
+| pfd | pfd | vdd_pfd | power_pfd_mw | 0.0018 mW | 0.0018 mW |
+| pump | pump | vdd_pump | power_pump_mw | 0.0482 mW | 0.0440 mW |
+| tracker | drift_tracker | vdd_tracker | power_tracker_mw | | 0.6320 mW |
+| all | | vdd | power_mw | 7.604 mW | 8.229 mW |
+
+The pump's share falls with the trim, 7 at N = 16 against 9 before.
 
 ## Logic bench
 

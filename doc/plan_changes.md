@@ -257,11 +257,11 @@ The loop bench at tt measured 7.667 mW for the analog part on the first cells of
 
 ## Temperature tracking
 
-The drift tracker keeps vctrl near the middle of the control window while the ring warms or cools, so that the codes of one calibration hold from the corner's temperature to the other end of -40 to 125 °C. It is the integral path of a dual-path loop. gm1, a slow transconductor, compares vctrl with vmid and charges a 100 pF capacitor at vdrift. vdrift sets a PMOS source into isum against an NMOS sink of fixed current I_sink, and the difference of the two is the correction. The block is `spice/drift_tracker.sp`. It is designed and simulated in scratch decks only, and neither the loop nor any bench includes it yet.
+The drift tracker keeps vctrl near the middle of the control window while the ring warms or cools, so that the codes of one calibration hold from the corner's temperature to the other end of -40 to 125 °C. It is the integral path of a dual-path loop. gm1, a slow transconductor, compares vctrl with vmid and charges a 100 pF capacitor at vdrift. vdrift sets a PMOS source into isum against an NMOS sink of fixed current I_sink, and the difference of the two is the correction. The block is `spice/drift_tracker.sp`, placed in txclk_vco, and every bench that builds the bias chain or loads vctrl holds it in the state that the loop has there (section Benches with the tracker).
 
 ### Operation
 
-While hold is high, the joined drains of the source and the sink (node out) are switched onto vdrift. The source is then a diode that carries exactly the sink's current, and vdrift settles at the zero point, where the net correction is zero whatever the devices' mismatch. hold is cal_en, which the sequencer raises with pll_en and lowers at the end of the gain trim, so the band search and the gain counts see no correction. When hold falls, out leaves vdrift at once and vdrift stays on its capacitor. A second switch then connects out to isum over about 20 µs. gm1 turns on with that switch, so that it does not wind vdrift up before the correction reaches isum, and from then on it moves vdrift so that vctrl settles at vmid. When vctrl lies above vmid the ring needs more current, so gm1 pulls vdrift down and the source's current rises.
+While hold is high, the joined drains of the source and the sink (node out) are switched onto vdrift. The source is then a diode that carries exactly the sink's current, and vdrift settles at the zero point, where the net correction is zero whatever the devices' mismatch. hold is the logic's drift_hold, which is high from pll_en through the calibration and acquisition and falls at the first lock after a calibration, so the band search, the gain counts and the acquisition see no correction. When hold falls, out leaves vdrift at once and vdrift stays on its capacitor. A second switch then connects out to isum over about 20 µs. gm1 turns on with that switch, so that it does not wind vdrift up before the correction reaches isum, and from then on it moves vdrift so that vctrl settles at vmid. When vctrl lies above vmid the ring needs more current, so gm1 pulls vdrift down and the source's current rises.
 
 The release is slow on purpose. Where vdrift's zero point and isum differ, out moves by that difference when it reaches isum, and the net current moves with it through the output resistance. Through the loop of the CI run (Icp 19.4 µA, 8.2 kOhm, 23.1 pF, 1.54 pF, 2.81 GHz/V, N = 16) a step of 1 µA into isum peaks at 10.3 ps of phase error, and a charge of 1 fC at 0.31 ps, while the same 1 µA spread over 10 µs gives 0.22 ps. The switch to isum is therefore driven through 5 MOhm and 4 pF, and a small device turns it off at once when hold rises.
 
@@ -275,13 +275,13 @@ vctrl_force gains the port vmid at 0.465 of vdd, the middle of the forced levels
 |---|---|---|
 | vctrl | in | gm1's input |
 | vmid | in | middle of the control window, from vctrl_force |
-| hold | in | cal_en; while high, vdrift is set to its zero point and out is off isum |
+| hold | in | drift_hold; while high, vdrift is set to its zero point and out is off isum |
 | vbn | in | constant-gm bias; at vss the tracker is off |
 | isum | out | net correction, into the replica's reference node |
 | vdrift | inout | the integrator's node, a port so that a bench can read it and force it |
 | vdd, vss | supply | |
 
-The tracker goes into txclk_vco beside vtoi and band_dac, as `Xdrift vctrl vmid cal_en vbn isum vdrift vdd vss drift_tracker`. No level needs a new hold port, because txclk_oscillator and txclk_vco already carry cal_en for band_dac. vmid becomes an output port of txclk_core (from Xforce) and an input port of txclk_oscillator and txclk_vco, joined in txclk_pll. vdrift becomes a port of txclk_vco, txclk_oscillator and txclk_pll, so that the tracking bench can read and force it. On this branch vmid is only named in txclk_core with its wire load, and the three bench decks that instantiate vctrl_force (the pump's idle deck, the filter noise deck and the pump ripple deck) name the new port with its wire load, so that every netlist still parses and no bench figure moves.
+The tracker sits in txclk_vco beside vtoi and band_dac, as `Xdrift vctrl vmid drift_hold vbn isum vdrift vdd_tracker vss drift_tracker`. hold comes from the macro pin drift_hold, which the logic's drift_hold output drives, and the pin passes through txclk_oscillator and txclk_vco. vmid is an output port of txclk_core (from Xforce) and an input port of txclk_oscillator and txclk_vco, joined in txclk_pll with its wire load. vdrift is a port of txclk_vco and txclk_oscillator, so that a bench can force it, and has no macro pin. The tracker has its own supply port, vdd_tracker, on txclk_vco and txclk_oscillator, so that the loop bench's in-lock run gives its power as the block group tracker.
 
 ### Sizes
 
@@ -369,7 +369,20 @@ The release rows hold vctrl at vmid plus gm1's offset, so gm1 is balanced, and t
 
 - Mismatch in bias_gen spreads everything that copies vbn's current density. Over 20 seeds the tracker's supply current runs from 0.07 to 3.4 mA over the corners and gm1 from 0.06 to 1.75 µS, so at the low seeds the negative range at 125 °C and f_t fall short, and at the high seeds the source nears triode at the hot corners and the net current after the release reaches -126 µA at ss_hot, about 20 ps if it enters like the nominal one. The cause is bias_gen's core of single devices. A 16-instance NMOS on vbn carried 7.4 to 40 µA over 20 seeds at ss_hot against 19.4 µA nominal. With bias_gen's seven core devices split into ten instances each (a scratch copy, same total fins), the spread at ss_hot falls to 15.4 to 22.7 µA, the tracker's supply current to 0.32 to 1.9 mA and the worst release current to -23 µA. Either bias_gen's core is split (which also moves the pump bench's seeds, so the pump and blocks benches must run again), or I_sink comes from vbn forced across a resistor like band_dac's static unit, which follows isum over mismatch and R but is flat with temperature, so the correction's net drift turns against the ring and f_t, by estimate, spreads by about three over the corners.
 - The correction's noise share, 0.53 to 0.83 ps, is about band_dac's rather than well under it.
-- The correction adds to isum, so with the codes held the gain moves with the correction, as TR2 gives, and the trim's target must move to about 5.5 MHz before drift_loop_bandwidth can be met.
+- The correction adds to isum, so with the codes held the gain moves with the correction, as TR2 gives. The trim table now targets a 3.7 MHz crossover (section Trim target with the tracker).
 - The positive range reaches +1.0 to +4.6 mA at vdrift 0.1 V. If the loop loses lock with vctrl pinned high, gm1 drives the ring faster until the divider's limit, and only a recalibration (auto_recal) raises hold and restores the zero point. A clamp on vdrift's lower end would bound it.
 - The switch's 15 to 30 µs entry and gm1's enable are part of the release, so the tracker's block model in the real-number model needs both, not just gm1, Gc, C_drift, range and offset.
-- Not run: the tracker with doubled wire loads, the closed loop with the tracker in it, and the start-up and vmid check on commit 5fb63e8.
+- Not run: the tracker with doubled wire loads, and the tracking bench, which is not built yet.
+
+### Benches with the tracker
+
+Every bench takes the tracker just after the release, which is the state of the loop in lock. An operating point with drift_hold high and vdrift free gives the zero point in the same ngspice run, and vdrift is then forced there with drift_hold low, through 1 kOhm in transient and operating-point decks and through 1 MH in `.noise` decks, where vdrift must ride on C_drift with gm1's output on it. A deck names the node vdrift and takes the parameters drift_hold_level, drift_level and drift_forced, and `bench/common/tracker.py` writes the control lines. The oscillator bench takes one zero point for each supply level of a run. Its pushing points keep vdd - vdrift of the zero point at the nominal supply, because C_drift is tied to vdd and a supply step moves vdrift with it, and `Oscillator.measure` takes a forced vdrift per point for the tracking bench's far-end points. The oscillator deck gives vmid from a source at 0.465 of its supply through 500 kOhm and 5 pF, as the force gives it, and so does the hand-run `bench/oscillator/bias_chain.sp`. Every other deck that needs vmid holds vctrl_force with cal_en low. `bench/oscillator/ring_isum.sp` keeps its ideal isum without the tracker, because it measures the ring against a swept isum.
+
+The start-up run holds drift_hold high from pll_en and prints tracker_zero_settle_ns, the time after pll_en until vdrift stays within 1 mV of its zero point, which must be under the sequencer's 256 ns bias wait. The chain noise part gives the tracker its own budget source, drift_tracker, which also carries vctrl_force's noise, since that reaches isum only through vmid and gm1. The settling run of the loop bench has the tracker on transistors with its isum on a source at the chain's isum level, and the change of the source's current from its value at the run's start, over the chain's G, adds to the behavioural oscillator's control voltage. The starting current is left out because the oscillator points that the behavioural oscillator is fitted to hold it already (-6.2 µA at ff_hot, -0.1 µA at tt). The in-lock run has it inside txclk_oscillator, with vdrift started at its zero point by .ic.
+
+The tracker's 231 devices cost more than the oscillator deck's own 162. The benches' runs without mismatch therefore merge identical stacks (a self-cascode or a cascoded source, joined through nodes that only the two devices and capacitors touch) as they merge parallel devices, which leaves the tracker 40 devices, and the oscillator bench's check on the cells as drawn also holds the zero point to within 0.1 mV. Each Newton iteration of an oscillator point still costs about 1.6 times as much as without the tracker, and the blocks bench at tt took 840 s of CPU time against 400 s on main.
+
+### Trim target with the tracker
+
+With the codes held, a correction ΔI into isum moves the gain in Hz/V as isum / (isum + ΔI), so warming from the cold corners raises the gain to about 1.3 times its calibrated value and cooling from the hot corners lowers it to about 0.65 times. The trim table's crossover is 3.7 MHz instead of 4.4 MHz for that reason. On the recorded parameters of every corner (`doc/results/`, model calibration with the RTL) the bandwidth after trim is 4.97 to 5.76 MHz with 60.6 degrees of margin or more, and the trim lands on codes 1 to 13. At 1.35 and 0.65 times each lock point's gain the bandwidth is 3.32 to 7.74 MHz with 56.7 degrees or more. The 7.74 MHz is ff_hot at N = 14 raised 1.35 times, which the tracker does not give, since ff_hot can only cool. Raised at the corners that warm (tt, ss_cold, ff_cold) the highest is 7.43 MHz, and lowered at those that cool (tt, ss_hot, ff_hot) the lowest is 3.37 MHz. A crossover of 3.55 MHz would centre the 1.35 and 0.65 times figures at 3.23 to 7.43 MHz, with the bandwidth after trim at 4.81 to 5.56 MHz.
+

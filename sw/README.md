@@ -86,19 +86,21 @@ register writes 2, reads 694, simulated time 5.611 us
 lock seen 5.504 us after the start write, within the specification's 10 us, 0.05 s of CPU
 ```
 
+The trim table has been generated for a 3.7 MHz crossover since that run, so the same run now reports trim 7 at delta 44, with the same lock time.
+
 The times are simulated time. Each run after the build costs 0.05 to 0.1 s of CPU.
 
 ## Results
 
-These codes come from the model with the logic's RTL, through `make bringup` at every RATE and CORNER at commit 43e2a16, on the recorded run's parameters (blocks bench of the clean-clone CI run of commit 33453d1). They match the band and trim of the blocks bench's own calibration in the top-level README at every corner and N.
+These codes come from the model with the logic's RTL, through `make bringup` at every RATE and CORNER at commit 87ba766, whose trim table targets a 3.7 MHz crossover, on the recorded run's parameters (blocks bench of the clean-clone CI run of commit 33453d1). The bands match those of the blocks bench's own calibration in the top-level README at every corner and N, and the trims are that run's gain counts through the new table.
 
 | Corner | 6G | 7G | 8G | 9G | Lock seen after the start write |
 |---|---|---|---|---|---|
-| tt | 3/5 | 4/7 | 6/9 | 8/11 | 5.504 µs |
-| ss_hot | 3/6 | 5/9 | 8/12 | 10/15 | 5.504 µs |
-| ss_cold | 4/6 | 6/9 | 7/10 | 9/14 | 5.504 µs |
-| ff_cold | 1/3 | 3/4 | 4/6 | 6/8 | 5.504 µs |
-| ff_hot | 0/2 | 2/4 | 4/6 | 5/8 | 5.504 µs, and 5.800 µs at 6G, where band 0 is counted on its own |
+| tt | 3/3 | 4/5 | 6/7 | 8/9 | 5.504 µs |
+| ss_hot | 3/5 | 5/7 | 8/10 | 10/13 | 5.504 µs |
+| ss_cold | 4/5 | 6/7 | 7/8 | 9/11 | 5.504 µs |
+| ff_cold | 1/2 | 3/3 | 4/4 | 6/6 | 5.504 µs |
+| ff_hot | 0/1 | 2/3 | 4/4 | 5/6 | 5.504 µs, and 5.800 µs at 6G, where band 0 is counted on its own |
 
 ## Tests
 
