@@ -10,7 +10,8 @@ Cw_enb enb vss {wire_local*wire_scale*cap_scale}
 * set the constant-gm current
 * Each core device and cascode is ten equal instances, because every instance draws its own threshold offset
 * whatever its fins and the core current goes with the square of its small Vgs step. As single devices they
-* moved a copy of vbn from 0.13 to 3.2 times its nominal current over 20 seeds.
+* moved a copy of vbn from 0.13 to 3.4 times its nominal current over 20 seeds, and at a few seeds in 200 the
+* strong core stayed on against Nnoff1 with en low.
 Nncore1_1 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
 Nncore1_2 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density
 Nncore1_3 vbn vbn vss vss nmos_lvt l=42n nfin=5 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of ten, 50 fins in all at 1 uA a fin match the vbn reference density

@@ -154,7 +154,7 @@ The loop bench calibrates N = 16 in the model on oscillator points that it measu
 
 The settling run has every block on transistors except the oscillator and dividers, which are behavioural and fitted to the oscillator points at the same corner. It starts from a 400 ps reference lead. It steps as finely as a 5 ps cap only in stretches around the reference and feedback edges and the detector's reset pulse, which the model's phase errors place, and at up to 100 ps between them. It fails when an edge falls less than 50 ps inside a stretch. The in-lock run puts every block on transistors for ten reference cycles, started in lock with a 50 ps lead.
 
-Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and band_dac's unit copies). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench fails when the merged pump's current at any trim code differs from the cell's by more than 0.1 %. When KLU finds no operating point or collapses its step, the bench runs that simulation again with ngspice's default solver.
+Both runs take the cells with each group of identical degenerated branches or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and ten instances of each core device, and band_dac's unit copies). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench fails when the merged pump's current at any trim code differs from the cell's by more than 0.1 %. When KLU finds no operating point or collapses its step, the bench runs that simulation again with ngspice's default solver.
 
 | Figure | Row | Definition |
 |---|---|---|
