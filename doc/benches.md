@@ -212,7 +212,7 @@ The settling run has every block on transistors except the oscillator and divide
 
 Both runs hold the drift tracker with drift_hold low from the start and vdrift started at its zero point by .ic, the zero point and the chain's isum level and G coming from an operating point of the chain at the lock point (`bench/noise/chain_noise.sp`). In the settling run the tracker is on transistors with its isum on a source at that isum level, and the behavioural oscillator takes the source's current over G on top of vctrl, as the same current into isum moves the ring.
 
-Both runs take the cells with each group of identical degenerated branches, stacks or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes, band_dac's unit copies and the drift tracker's self-cascodes). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench fails when the merged pump's current at any trim code differs from the cell's by more than 0.1 %. When KLU finds no operating point or collapses its step, the bench runs that simulation again with ngspice's default solver.
+Both runs take the cells with each group of identical degenerated branches, stacks or parallel devices merged into one device (the pump's nine instances of every source position, bias_gen's nine pump diodes and ten instances of each core device, band_dac's unit copies and the drift tracker's self-cascodes). That is exact without mismatch, which both runs have, and it halves the settling run's CPU time. The bench fails when the merged pump's current at any trim code differs from the cell's by more than 0.1 %. When KLU finds no operating point or collapses its step, the bench runs that simulation again with ngspice's default solver.
 
 | Figure | Row | Definition |
 |---|---|---|
