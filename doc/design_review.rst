@@ -41,7 +41,7 @@ The plan was reviewed before any design work, from the requirements and the plan
      - Half a band step plus one 64-cycle count uses 187.5 MHz of a 225 MHz half-window at tt and leaves 7.6 MHz at the slow end, less than supply pushing alone.
      - breaks lock after calibration
      - One band spans about 2.5 steps, the final choice uses the 256-cycle counts, and drift beyond the window is caught as loss of lock.
-     - The oscillator part of the blocks bench measures the band span and overlap at every corner. After the model's calibration the blocks bench runs the oscillator again at each N's chosen band with the supply at 0.665 V and 0.735 V and the temperature 25 C either side of the corner's, finds each lock voltage from two points that bracket the target, and prints window_margin_pct, the least window left over the four N and the conditions, with every N and condition in its log. The lock voltage, the margin and the selection have unit tests (``tests/test_measure_window.py``). The wider case SR2 stays open.
+     - The oscillator part of the blocks bench measures the band span and overlap at every corner. After the model's calibration the blocks bench runs the oscillator again at each N's chosen band with the supply at 0.665 V and 0.735 V, finds each lock voltage from two points that bracket the target, and prints window_margin_pct, the least window left over the four N and both supply ends, with every N in its log. The lock voltage, the margin and the selection have unit tests (``tests/test_measure_window.py``). Temperature is held by the drift tracker and covered by the tracking bench (SR2).
    * - DR7
      - 8-fin shared bias diodes give a relative flicker noise near 3e-9 at 1 Hz, 2.8 to 3.7 ps alone and 4.6 ps in total.
      - breaks jitter
@@ -175,8 +175,8 @@ A second review read the specification and the plan, simulated nothing, and gave
    * - SR2
      - Codes found at one temperature are not shown to hold lock over the operating range. Calibrated at -40 C and warmed to 125 C, the band and trim stay, while the band plan moves the ring by far more than the window's margin: at N = 16 the changed plan's band plan selects band 12 at ss_cold and band 9 at ss_hot.
      - breaks lock over temperature
-     - None yet. The window and the bias temperature slope must be sized for -40 to 125 C at fixed codes, or the part must re-band without dropping the link.
-     - At tt the blocks bench calibrates the model at -40 C on oscillator points measured there, holds the codes while the temperature rises and prints drift_hold_c, the rise over which every N's target stays inside the window. Lock itself is not run at the raised temperatures. The case stays open in ``signoff/pending`` (case-fixed-code-temperature).
+     - A drift tracker integrates vctrl against the window's middle after the first lock of each calibration and adds a slow correction to isum, so the codes of one calibration hold lock from -40 to 125 C with no band change (Review of the temperature tracking plan, Review of the drift tracker).
+     - The tracking bench calibrates at the corner's temperature, releases the tracker in the model and ramps the temperature to the other end of the range in 1 ms, and prints drift_hold_c (row drift_hold) and drift_phase_error_ps at every corner, at tt over both ramps.
    * - SR3
      - One bandwidth figure for four N shows both limits only if its worst case is defined. A bench that prints the least bandwidth hides an N above 8 MHz.
      - hides a loop_bandwidth miss
@@ -210,8 +210,8 @@ A review of the built design at commit 63f44c5 ran a clean clone's CI and read t
    * - RB3
      - The window margin that DR6 asks for after calibration, at ±25 C and at both supply ends, was not measured, and no bench showed whether codes calibrated at one temperature extreme hold at the other (SR2).
      - hides a loss of lock after calibration
-     - The blocks bench prints window_margin_pct at every corner (26.9 to 33.8 % of the window left at the worst N and condition) and drift_hold_c at tt (107.5 C of the 165 C range for codes calibrated at -40 C). The drift case stays open as SR2.
-     - The blocks bench at every corner, with tests in ``tests/test_measure_window.py`` and ``tests/test_control_window.py``.
+     - The blocks bench prints window_margin_pct at every corner over both supply ends, and the tracking bench prints drift_hold_c at every corner for codes held over the whole temperature range (SR2).
+     - The blocks and tracking benches at every corner, with tests in ``tests/test_measure_window.py``, ``tests/test_control_window.py`` and ``tests/test_measure_tracking.py``.
 
 Review of the bias chain for noise
 ----------------------------------
@@ -287,3 +287,103 @@ The changes made for RC1 to RC7 and for noise after that review (vbp taken from 
      - costs window margin at fixed codes at the hot corners
      - An NMOS on cal_en_b holds the fast pairs' source at vss in tracking, and the filter is 200 kOhm with 100 pF. The static current then moves -0.09 to +0.31 % from calibration to tracking over the corners (scratch operating points at band 15 and the middle tap).
      - window_margin_pct at every corner. The shift itself is not printed by a bench, which stays on the pending list.
+
+Review of the temperature tracking plan
+---------------------------------------
+
+The plan's temperature tracking (a slow integral path beside the proportional loop, so that one calibration holds lock from -40 to 125 C) was reviewed before it was designed, from the specification and the plan, by working concrete cases with hand calculations on the recorded figures of the blocks bench. Findings TR3, TR6, TR7 and TR8 concern the fractional-N mode, which is not built yet, and stand in the pending list with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - TR1
+     - Released at the end of calibration with vctrl up to 48 mV from the middle, a tracker with a 40 kHz crossover makes the pump carry C1 dv/dt, a peak phase error of 50 to 63 ps (ff_hot worst) and still -46 to -48 ps after a 250-cycle loop run at ss_cold and ff_hot.
+     - breaks static_phase_error and drift_phase_error
+     - The tracker's crossover is 2 to 5 kHz, set by its release, and the tracker is held until the first lock after a calibration (drift_hold), so the acquisition transient is not integrated.
+     - The tracking bench releases the model's tracker from the calibration's residual at every corner and N and prints drift_phase_error_ps. The loop bench runs both its runs with the tracker in the netlist, released from its zero point.
+   * - TR2
+     - With codes held and vctrl at the middle, the gain goes as G alpha f / isum, so warmed from ff_cold an added correction takes the bandwidth from 6.4 to 8.2 MHz.
+     - breaks drift_loop_bandwidth
+     - The correction adds to isum, and the trim law is retargeted from a 4.4 MHz to a 3.7 MHz crossover (TK1).
+     - The tracking bench prints far_loop_bw_mhz and far_phase_margin_deg at the far end of the ramp with the held codes.
+   * - TR4
+     - 158 CPU-minutes of CI plus the new parts exceed the 180 CPU-minutes that land within 120 minutes on a 2-core machine.
+     - breaks the CI budget
+     - The model's rows are in their own short bench, which the filter fault reruns, and the far-end oscillator points are taken only for the bands that the calibration chose.
+     - The CPU table of the README, from the clean-clone CI run.
+   * - TR5
+     - A signed V-to-I into isum has less degeneration than vtoi, so its noise is at least vtoi's 0.74 to 0.94 ps, not the 0.5 ps budgeted.
+     - costs jitter margin
+     - The correction's gates sit behind a low-pass, so only their own channel noise reaches the ring.
+     - The jitter estimate includes the tracker's .noise as its own source (drift_tracker).
+   * - TR9
+     - A range of +-0.8 mA covers only tt's 41 mV per 25 C. The worst drift needs 0.97 mA at tt's G and 1.14 mA at the fast corners.
+     - costs hold range
+     - The range is about +-30 % of isum with 25 % to spare beyond the worst corner and N.
+     - The tracking bench prints the correction's range both ways at both ends (tracker_range_low_ma, tracker_range_high_ma) and drift_hold_c at every corner.
+   * - TR10
+     - A correction that scales only band_dac's static unit cannot reach at band 0, where the static part is under half of isum.
+     - breaks drift_hold at the fast corners
+     - The correction adds a current to isum behind a low-pass.
+     - drift_hold_c and far_loop_bw_mhz at ff_cold and ff_hot, where N = 12 uses band 0 or 1.
+
+Review of the drift tracker
+---------------------------
+
+The drift tracker's circuit (``spice/drift_tracker.sp`` and vctrl_force's middle tap, at commit 91e7ff8, before it was wired into the loop) was reviewed by a reviewer who had no part in its design, from the specification, the plan, the built cells and the design note, with ngspice scratch decks of bias_gen and the tracker over 20 mismatch seeds at every corner and scripts on the recorded parameters of the CI run of 33453d1. The review found sound the dual path's stability (f_t of 0.5 to 11 kHz costs under 0.2 degrees against a crossover of 3.1 to 5.2 MHz, and no low-pass sits inside the tracker's loop), the far-end gain's independence from where vctrl settles (within 1.5 % over vmid +-50 mV), the isum switch's leakage in hold (0.26 to 0.72 nA at 125 C, so the calibration's counts see no correction), the charge injection at release (about 0.1 uA of correction), the supply sensitivity (under 0.02 %/% of isum) and the phase error of the ramp itself (about 2 ps). It did not run the release on transistors with mismatch, the start-up and power-down transients, doubled wire loads, the closed loop with the tracker or the fractional-N mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - TK1
+     - With the trim target left at a 4.4 MHz crossover and the codes held, the far-end bandwidth reaches 8.46 MHz at ff_cold N = 12 and 8.21 MHz at ss_cold N = 12, because the added correction moves the gain by 1.17 to 1.32 times warming and 0.77 to 0.94 times cooling.
+     - breaks drift_loop_bandwidth
+     - The trim table is regenerated for a 3.7 MHz crossover (``rtl/gen_trim_table.py``), which gives 4.97 to 5.76 MHz after trim on codes 1 to 13 of the recorded parameters of every corner.
+     - The model bench prints loop_bw_mhz after trim at every corner, and the tracking bench far_loop_bw_mhz and far_phase_margin_deg at the far end with the held codes.
+   * - TK2
+     - The correction's positive range is unbounded. After a long loss of lock with vctrl high and auto_recal clear, gm1 winds vdrift down to about 0.1 V in about 1 ms, where the ring at the chosen bands reaches 8.66 to 10.0 GHz at ff_cold, 7.42 GHz at tt N = 18 and 6.89 GHz at ss_cold N = 18, above the 8.51, 7.15 and 6.69 GHz to which the divider is verified. The divider then drops edges and the loop stays out of lock until a new start.
+     - breaks lock recovery without auto_recal, no row
+     - A clamp of the correction at about +1.3 mA, beyond the largest need with spare (+1.035 mA).
+     - Not built. The item stands in ``signoff/pending`` (tracker-clamp).
+   * - TK3
+     - With bias_gen's core split into ten instances, I_sink still spans 0.54 to 1.55 times and gm1 0.33 to 3.25 times its nominal over 20 seeds at -40 C, because gm1's tail copies vbn through single weak-inversion devices. f_t then spans 0.77 to 10.8 kHz at ff_cold, the lag behind the 1 ms ramp reaches 110.8 mV at ss_hot (seed 2) against a 116 mV half window, and the range at 125 C keeps only 11 to 15 % to spare at the low seeds.
+     - costs window and drift_phase_error margin
+     - bias_gen's core and cascode devices are split into ten instances each, which narrows I_sink at ss_hot from 0.21 to 3.27 times to the figures above. gm1's tail and the sink from a resistor-set or degenerated current are not built.
+     - The tracking bench prints the worst of 20 seeds for the offset and the zero-point error. The spread of gm1 and I_sink over seeds is not fed to the model, and the item stands in ``signoff/pending`` (tracker-seed-spread).
+   * - TK4
+     - The tracker's noise share, 0.53 to 0.83 ps in the design's scratch runs and 0.56 to 0.90 ps with the retargeted trim, exceeds the plan's 0.5 ps line.
+     - costs jitter margin, jitter holds
+     - None. The jitter estimate carries the tracker as its own source.
+     - The blocks bench's jitter estimate, whose drift_tracker share is 0.670 ps at tt and 0.573 ps at ss_cold (jitter 2.573 and 2.437 ps). The plan line stands in ``signoff/pending`` (tracker-noise-share).
+   * - TK5
+     - The design note tied hold to cal_en, so on transistors the release would start at cal_en's fall, about 3 us before the model's, and after a failed calibration the tracker would run free.
+     - minor, model and circuit disagree
+     - txclk_pll has a pin drift_hold, driven by the logic's drift_hold, which holds the tracker until the first lock after a calibration.
+     - ``tests/test_netlists.py`` checks that the tracker's hold is drift_hold and not cal_en, and the loop and tracking benches release the tracker from drift_hold.
+   * - TK6
+     - The tracker draws 1.095 mW at its zero point at ff_hot and about 1.2 mW at the far end, over the plan's 1 mW.
+     - minor, power_analog holds
+     - None.
+     - The loop bench prints power_tracker_mw (0.632 mW at tt, 1.092 mW at ff_hot). The plan line stands in ``signoff/pending`` (tracker-power).
+   * - TK7
+     - The tracker has 231 devices against txclk_vco's 209, so every oscillator point and transistor run would cost up to twice as much.
+     - costs the CI budget
+     - Without mismatch the benches merge every group of identical instances and stacks into one device (the tracker's 231 become 40). The benches still cost 1.6 to 2.6 times what they did without the tracker.
+     - The README's CPU table from the clean-clone CI run.
+   * - TK8
+     - The tracker's branch was cut before the supplies were split by block group, so its one-line change to the force and its planned ports no longer applied.
+     - minor, merge
+     - The tracker is wired on the split levels, on its own supply group (tracker), so the loop bench prints its power apart from the bias chain's.
+     - ``tests/test_netlists.py`` (ports and the in-lock run's supply groups) and power_tracker_mw in the loop bench.
