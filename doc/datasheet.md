@@ -405,23 +405,23 @@ The pending list (`signoff/pending`) holds what is not met or not built yet:
 
 | Item | Reason |
 |---|---|
-| `txclk:spec:drift_hold` | not built: the tracking bench and the drift tracker are not built yet |
-| `txclk:spec:drift_phase_error` | not built: the tracking bench and the drift tracker are not built yet |
-| `txclk:spec:drift_loop_bandwidth` | not built: the tracking bench and the drift tracker are not built yet |
-| `txclk:spec:drift_phase_margin` | not built: the tracking bench and the drift tracker are not built yet |
 | `txclk:spec:frac_jitter` | not built: the fractional-N mode (modulator, divide-by-2/3 and 8 to 23 divider) is later work, and the blocks bench does not print frac_jitter_ps |
 | `txclk:spec:frac_spur` | not built: the fractional-N mode and its bench fractional are later work |
 | `txclk:spec:frac_lock` | not built: the fractional-N mode and its bench fractional are later work |
 | `txclk:spec:ssc_depth` | not built: the fractional-N mode, its spread-spectrum generator and its bench fractional are later work |
 | `txclk:spec:ssc_rate` | not built: the fractional-N mode, its spread-spectrum generator and its bench fractional are later work |
 | `noise-budget` | the budget runs at every corner; not built: the noise at N = 12, 14 and 18 (only the specification's 4 GHz is estimated) |
-| `case-fixed-code-temperature` | second review, case 2: codes calibrated at -40 C do not keep the target inside the control window up to 125 C; at tt the blocks bench calibrates the model at -40 C, holds the codes, and the target leaves the window at 40.5 C (drift_hold_c 80.5 of 165, clean-clone CI run of 33453d1); lock itself is not run at the raised temperatures, and the logic recalibrates only after a loss of lock with auto_recal set |
 | `bias-chain-supply-share` | band_dac's static current moves +0.07 % (ss_cold, band 15) to +0.17 % (ss_hot) per 1 % of supply in scratch DC decks with isum held by the replica, against the plan's 0.05 %/% share for the bias chain; supply_pushing as a whole is met at every corner (at most 0.223 %/% at ss_cold, CI run of 33453d1) |
 | `oscillator-step-accuracy` | on the first delay cell the oscillator bench's points, at steps of at most 3.5 ps, read the ring 0.15 to 0.2 % slower than the ring noise part's runs at 200 steps a period at the same lock point, and the model's tuning table carries that error; not measured again on the fourfold cell |
-| `bias-chain-deck-failed-points` | bench/oscillator/bias_chain.sp, the hand-run characterisation deck of the bias chain, prints supply sensitivities computed from operating points that failed (-71 %/% at ff_cold on a widened first chain) instead of stopping; the deck takes the rebuilt chain's ports and devices but was not run on them |
+| `bias-chain-deck-failed-points` | bench/oscillator/bias_chain.sp, the hand-run characterisation deck of the bias chain, prints supply sensitivities computed from operating points that failed (-71 %/% at ff_cold on a widened first chain) instead of stopping; with the drift tracker in it finds no operating point at reltol 1e-6 or 1e-5, and at 1e-4 three of its supply-stepped sweeps still fail |
 | `model-divider-first-edge` | the model's divider gives its first rising edge N ring cycles after div_rst falls, while prog_div retimes the release to the half clock, so on transistors the first edge comes 2 to 5 ring cycles plus the chain delay later than in the model; the model's lock time and first count windows do not carry that offset |
-| `logic-corner-cases` | the logic bench's corner sets for ss_hot, ss_cold, ff_cold and ff_hot (tests/cases/corners) are still the blocks runs of commit 94e778e on the first chain, whose trims land on codes 0 to 2 of the regenerated table; only tt is from the rebuilt chain (commit 8c427ec); model/make_cases.py --from-run on the CI run's five-corner blocks folder replaces them, and until then tests/test_rtl_trim_table.py checks the trim table's reach only at tt (the CI run put the trim on codes 2 to 15, with ss_hot at N = 18 on the clamped top code at 6.17 MHz) |
+| `logic-corner-cases` | the logic bench's corner sets for ss_hot, ss_cold, ff_cold and ff_hot (tests/cases/corners) are still the blocks runs of commit 94e778e on the first chain; on the trim table retargeted to a 3.7 MHz crossover they trim to codes 0 and 1 (ss_cold and ff_cold on the clamped code 0), though all 20 cases still lock; only tt is from the rebuilt chain (commit 8c427ec); model/make_cases.py --from-run on a five-corner model bench run replaces them, and until then tests/test_rtl_trim_table.py checks the trim table's reach only at tt |
 | `calibration-to-tracking-shift` | second review of the rebuilt chain, RD2: the static current moves -0.09 to +0.31 % when cal_en falls after the fix (scratch operating points at band 15 and the middle tap); no bench prints the shift, and window_margin_pct is taken at the tracking state's operating points only |
-| `wireload-rebuilt-chain` | make wireload was not run on the rebuilt chain; doc/wireload.md, the README's wire-load section and the datasheet's wire-load table are from make wireload at 6b156f5 on the first chain |
+| `tracker-clamp` | design review of the drift tracker, TK2: the correction's positive range is unbounded, so after a loss of lock of about 1 ms with vctrl high and auto_recal clear, vdrift winds until the ring passes the divider's verified frequency (8.66 to 10.0 GHz at ff_cold against 8.51 GHz, scratch calculation of the review) and the loop stays out of lock until a new start; no clamp is built and no model case pins the ring slow with auto_recal clear |
+| `tracker-seed-spread` | design review of the drift tracker, TK3: over 20 seeds with bias_gen split into ten, gm1 spans 0.33 to 3.25 times and I_sink 0.54 to 1.55 times their nominal at -40 C, so f_t spans 0.77 to 10.8 kHz at ff_cold and the lag behind the 1 ms ramp reaches 110.8 mV at ss_hot (seed 2) against a 116 mV half window (review's scratch decks); the tracking bench models the nominal gm1 and correction with the worst seed's offset, and feeds neither the seeds' spread nor the zero-point error at release (up to 64.7 uA at ff_hot, seed 6) to the model |
+| `tracker-noise-share` | design review of the drift tracker, TK4: the tracker's share of the jitter estimate is 0.670 ps at tt and 0.573 ps at ss_cold (blocks bench on the tracker-integration branch, commits 2bdd1b2 and 7ea78bd) against the plan's 0.5 ps line in Budgets beyond the specification; the jitter row itself holds |
+| `tracker-power` | design review of the drift tracker, TK6: power_tracker_mw is 1.092 mW at ff_hot (loop bench on the tracker-integration branch, commit 7ea78bd) against the plan's 1 mW line in Budgets beyond the specification; power_analog holds |
+| `bias-gen-power-down-seeds` | no bench checks that bias_gen turns off with en low over mismatch seeds; in scratch DC sweeps of en over 200 seeds the single-device core of commit 34ac7ba stayed on at 5 seeds at ss_hot and 2 at ff_hot (98 to 168 uA, vbn 0.23 to 0.31 V), and the core split into ten instances at none, each non-converged seed turned off in a transient |
+| `wireload-rebuilt-chain` | make wireload was not run on the rebuilt chain nor with the drift tracker in the netlist; doc/wireload.md, the README's wire-load section and the datasheet's wire-load table are from make wireload at 6b156f5 on the first chain |
 | `isf-check-fourfold-cell` | make isf-check was not run again on the fourfold delay cell; doc/isf_check.md is from the first cell |
-| `ci-cpu-time` | the clean-clone CI run of 578e50c cost 158.0 CPU-minutes (user 155m28s, system 2m32s) in 2567 s of wall time, and that of 33453d1 145.2, under the 180 that land within 120 minutes on a 2-core machine but not both under the 150 aimed at; the filter resistor fault's reruns of the whole blocks bench are the largest single cost, which model-bench would remove |
+| `ci-cpu-time` | the review's clean-clone CI run of 71f950f cost 237.9 CPU-minutes with eight cores busy, against the 180 that land within 120 minutes on a 2-core machine; with the drift tracker in txclk_vco the blocks, model and loop benches cost 1.6 to 2.6 times their CPU time at 34ac7ba in runs of the tracker-integration branch (blocks 840 s at tt and 1083 s at ss_cold against 400 and 415 s), and the README gives the CPU of the clean-clone CI run by bench |
