@@ -123,21 +123,11 @@ def top_elements(path):
 
 def leaf_supplies(level, connections, circuits):
     """(cell, net on its vdd pin) of every leaf block below level, with the level's ports on connections."""
-    ports, body = circuits[level]
-    nets = dict(zip(ports, connections))
     found = []
-    for _, tokens in elements(body):
-        if tokens[0][0].upper() != "X":
-            continue
-        words = [token for token in tokens[1:] if "=" not in token]
-        cell, outer = words[-1], [nets.get(net, f"{level}.{net}") for net in words[:-1]]
-        if cell in circuits:
-            found += leaf_supplies(cell, outer, circuits)
-        else:
-            cell_ports = subcircuits(SPICE / f"{cell}.sp")[cell][0]
-            assert len(cell_ports) == len(outer), f"{level}: {tokens[0]} has {len(outer)} of {cell}'s pins"
-            if "vdd" in cell_ports:
-                found.append((cell, outer[cell_ports.index("vdd")]))
+    for cell, pins in leaf_connections(level, connections, circuits):
+        assert len(pins) == len(subcircuits(SPICE / f"{cell}.sp")[cell][0]), f"{level}: a {cell} lacks pins"
+        if "vdd" in pins:
+            found.append((cell, pins["vdd"]))
     return found
 
 

@@ -1,5 +1,6 @@
 """ngspice runs"""
 
+import copy
 import os
 import re
 import resource
@@ -43,6 +44,19 @@ class Corner:
             return float(found[0])
         except ValueError:
             raise SimulationError(f"{self.header} sets .temp {found[0]}, not a number") from None
+
+def header_with_line(corner, pattern, replacement, name):
+    """The corner, with a copy of its header named name in which the one line matching pattern is replacement."""
+    lines = corner.header.read_text().splitlines()
+    found = [line for line in lines if re.match(pattern, line, re.I)]
+    if len(found) != 1:
+        raise SimulationError(f"{corner.header} holds {len(found)} lines matching {pattern!r}, one expected")
+    path = corner.directory / name
+    path.write_text("\n".join(replacement if line in found else line for line in lines) + "\n")
+    changed = copy.copy(corner)
+    changed.header = path
+    return changed
+
 
 
 def commit():

@@ -1,13 +1,11 @@
 """Pump bench"""
 
-import copy
-import re
 import resource
 
 import numpy as np
 
 from bench.common import measure, tracker
-from bench.common.spice_run import SimulationError, run, run_deck, deck_path
+from bench.common.spice_run import SimulationError, deck_path, header_with_line, run, run_deck
 from bench.pump import measure_pump
 from bench.pump.filter_fit import filter_impedance
 from bench.pump.pump_current import pump_currents
@@ -181,15 +179,7 @@ def seed_header(corner, seed):
     The corner header fixes one seed for every run, and ngspice keeps the first seed option it reads, so each
     seed run includes a copy whose seed line is replaced.
     """
-    lines = corner.header.read_text().splitlines()
-    seeded = [line for line in lines if re.match(r"\.option\s+seed\s*=", line, re.I)]
-    if len(seeded) != 1:
-        raise SimulationError(f"{corner.header} has {len(seeded)} seed options, expected one")
-    path = corner.directory / f"header_seed{seed}.spice"
-    path.write_text("\n".join(f".option seed={seed}" if line in seeded else line for line in lines) + "\n")
-    seeded_corner = copy.copy(corner)
-    seeded_corner.header = path
-    return seeded_corner
+    return header_with_line(corner, r"\.option\s+seed\s*=", f".option seed={seed}", f"header_seed{seed}.spice")
 
 
 def seed_offsets(corner, taps):

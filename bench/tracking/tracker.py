@@ -1,13 +1,12 @@
 """Drift tracker on transistors"""
 
-import copy
 import math
 import re
 
 import numpy as np
 
 from bench.common import measure
-from bench.common.spice_run import SimulationError, run_deck
+from bench.common.spice_run import SimulationError, header_with_line, run_deck
 from bench.pump.pump import seed_header
 from bench.tracking import measure_tracking as tm
 from model import loop_model
@@ -84,15 +83,7 @@ def held_state(vdd, hold, vdrift=None, isum=None):
 
 def temperature_corner(corner, temperature):
     """The corner at another temperature, with a copy of its header whose .temp line is replaced."""
-    lines = corner.header.read_text().splitlines()
-    found = [line for line in lines if re.match(r"\.temp\s", line, re.I)]
-    if len(found) != 1:
-        raise SimulationError(f"{corner.header} holds {len(found)} .temp lines, one expected")
-    path = corner.directory / f"header_temp{temperature:g}.spice"
-    path.write_text("\n".join(f".temp {temperature:g}" if line in found else line for line in lines) + "\n")
-    moved = copy.copy(corner)
-    moved.header = path
-    return moved
+    return header_with_line(corner, r"\.temp\s", f".temp {temperature:g}", f"header_temp{temperature:g}.spice")
 
 
 def check_temperatures(log, name, allowed):
