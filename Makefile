@@ -28,7 +28,7 @@ $(error unknown RATE '$(RATE)', the rates are: $(RATES))
 endif
 endif
 
-.PHONY: all deps test loop loop-step-check loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup record datasheet flow flow-picture check pending clean
+.PHONY: all deps test tracking loop loop-step-check loop-full loop-bringup blocks noise isf-check tuning wireload rtl-lint rtl-synth rtl-table model bringup record datasheet flow flow-picture check pending clean
 
 all: check
 
@@ -60,6 +60,10 @@ comma := ,
 # output only when it ends, so each corner's live log is named first for you to follow.
 SIM_CORNERS = for corner in $(RUN_CORNERS); do echo "$(2) at $$corner logs to $(call BENCH_DIR,$(2))/$$corner/command.log"; done; \
 	$(1) signoff sim $(CONFIG) $(2) --corner $(subst $(space),$(comma),$(RUN_CORNERS))
+
+# drift tracker, far-end points and the model's temperature ramps
+tracking: deps model
+	@$(call SIM_CORNERS,,tracking)
 
 # closed loop
 loop: deps model

@@ -139,6 +139,7 @@ signoff prints a bench's figures only when it ends, so each bench target first n
 |---|---|
 | `make check` | the tests in `tests/`, the model build, `signoff run signoff/txclk.toml`, and the pending list |
 | `make blocks` | the blocks, pump and model benches at the corners of CORNER, which also write the model's parameters |
+| `make tracking` | the tracking bench at the corners of CORNER: the drift tracker on transistors, the far end's oscillator points and the model's 1 ms temperature ramps |
 | `make loop` | the loop bench at the corners of CORNER: calibration in the model, the settling run and ten cycles on transistors |
 | `make loop-step-check` | the loop bench with the settling run repeated at a 5 ps cap over 110 cycles, which fails when the two differ by 1 ps or more (about 160 CPU-seconds more at tt) |
 | `make loop-full` | the whole loop on transistors for 250 reference cycles (hours of CPU) |
