@@ -441,14 +441,19 @@ class Datasheet:
                  "the codes can take. It is the part of the control window (0.29 to 0.64 of vdd) left between the "
                  "lock voltage and the nearer window end, at the worst N, with the supply at 0.665 V and 0.735 V and "
                  "the temperature of the calibration. The figure has no row in the specification, so the recorded "
-                 "run does not hold it, and the README gives its values. The drift over temperature is the drift_hold "
-                 "row.",
+                 "run does not hold it, and the README gives its values.",
                  "",
-                 "The logic does not watch vctrl. Beyond the window the loop is not verified, and it may still hold "
-                 "lock there. With auto_recal set, a loss of lock or a lost reference while locked starts a new "
-                 "calibration, which leaves the loop out of lock for about one lock time. auto_recal does nothing "
-                 "while lock holds, so if the temperature can move far from that of the start, you start a new "
-                 "calibration yourself (CTRL start) before the lock voltage leaves the window."]
+                 "The temperature is followed by the drift tracker. From the first lock after a calibration it "
+                 "integrates vctrl against the window's middle and adds a slow correction to isum, with a crossover "
+                 "of a few kilohertz, so vctrl stays near the middle from -40 to 125 C with the codes held. "
+                 "drift_hold holds the tracker at its zero point from a start until that first lock, and a loss of "
+                 "lock does not hold it again. The tracking bench ramps the temperature over the whole range in 1 ms "
+                 "after a calibration at each corner, and the rows drift_hold, drift_phase_error, "
+                 "drift_loop_bandwidth and drift_phase_margin give the result. With auto_recal set, a loss of lock or "
+                 "a lost reference while locked starts a new calibration, which leaves the loop out of lock for about "
+                 "one lock time. The tracker's correction has no clamp yet (tracker-clamp in the pending list), so a "
+                 "loss of lock of about 1 ms with vctrl high can wind it until the ring runs faster than the divider "
+                 "is verified for, and only a new start clears that. You should therefore set auto_recal."]
         return text
 
     def worst_over_corners(self, name):
