@@ -304,10 +304,18 @@ def seed_part(corner, band, zero):
         name = f"tracker_seed{seed}"
         for side in ("up", "down"):
             (corner.directory / f"{name}_{side}.txt").unlink(missing_ok=True)
-        log, _, seconds = run_deck(seed_header(corner, seed), name, DECK, "\n".join(control + seed_lines(name, vmid)),
-                                   body=zero["track_nodes"],
-                                   params={**band_params(band), "vctl": f"{vmid:.6f}", "mismatch": 1},
-                                   solver=HOLD_SOLVER)
+        arguments = dict(body=zero["track_nodes"], params={**band_params(band), "vctl": f"{vmid:.6f}", "mismatch": 1})
+        deck_control = "\n".join(control + seed_lines(name, vmid))
+        try:
+            log, _, seconds = run_deck(seed_header(corner, seed), name, DECK, deck_control, solver=HOLD_SOLVER,
+                                       **arguments)
+        except SimulationError as error:
+            # The default solver missed the hold-high operating point at seed 15 at ss_hot and seed 18 at ff_cold
+            # (CI run of 24695cd), where KLU finds it in a second, so a seed that fails runs once more on KLU.
+            print(f"seed {seed:2d}: {error}; running it again on KLU", flush=True)
+            for side in ("up", "down"):
+                (corner.directory / f"{name}_{side}.txt").unlink(missing_ok=True)
+            log, _, seconds = run_deck(seed_header(corner, seed), name, DECK, deck_control, solver="klu", **arguments)
         cpu += seconds
         seed_zero = echoed_rows(log, "tracker_seed", 1, 2)[0, 0]
         offsets[seed], errors[seed] = seed_offset(seed_rows(corner.directory, name), seed)

@@ -420,6 +420,7 @@ The pending list (`signoff/pending`) holds what is not met or not built yet:
 | `tracker-clamp` | design review of the drift tracker, TK2: the correction's positive range is unbounded, so after a loss of lock of about 1 ms with vctrl high and auto_recal clear, vdrift winds until the ring passes the divider's verified frequency (8.66 to 10.0 GHz at ff_cold against 8.51 GHz, scratch calculation of the review) and the loop stays out of lock until a new start; no clamp is built and no model case pins the ring slow with auto_recal clear |
 | `tracker-seed-spread` | design review of the drift tracker, TK3: over 20 seeds with bias_gen split into ten, gm1 spans 0.33 to 3.25 times and I_sink 0.54 to 1.55 times their nominal at -40 C, so f_t spans 0.77 to 10.8 kHz at ff_cold and the lag behind the 1 ms ramp reaches 110.8 mV at ss_hot (seed 2) against a 116 mV half window (review's scratch decks); the tracking bench models the nominal gm1 and correction with the worst seed's offset, and feeds neither the seeds' spread nor the zero-point error at release (up to 64.7 uA at ff_hot, seed 6) to the model |
 | `tracker-noise-share` | design review of the drift tracker, TK4: the tracker's share of the jitter estimate is 0.670 ps at tt and 0.573 ps at ss_cold (blocks bench on the tracker-integration branch, commits 2bdd1b2 and 7ea78bd) against the plan's 0.5 ps line in Budgets beyond the specification; the jitter row itself holds |
+| `jitter-stretch-ff-hot` | the stretch aim of the jitter row (at most 3 ps) is missed at ff_hot with the drift tracker's noise in the estimate: 3.1384 ps (clean-clone CI run of 24695cd), against 2.77 ps without the tracker (CI run of 71f950f); the row's 4 ps limit is met at every corner (2.437 to 3.1384 ps) |
 | `tracker-power` | design review of the drift tracker, TK6: power_tracker_mw is 1.092 mW at ff_hot (loop bench on the tracker-integration branch, commit 7ea78bd) against the plan's 1 mW line in Budgets beyond the specification; power_analog holds |
 | `bias-gen-power-down-seeds` | no bench checks that bias_gen turns off with en low over mismatch seeds; in scratch DC sweeps of en over 200 seeds the single-device core of commit 34ac7ba stayed on at 5 seeds at ss_hot and 2 at ff_hot (98 to 168 uA, vbn 0.23 to 0.31 V), and the core split into ten instances at none, each non-converged seed turned off in a transient |
 | `wireload-rebuilt-chain` | make wireload was not run on the rebuilt chain nor with the drift tracker in the netlist; doc/wireload.md, the README's wire-load section and the datasheet's wire-load table are from make wireload at 6b156f5 on the first chain |
