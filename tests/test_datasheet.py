@@ -46,7 +46,8 @@ def test_recorder_copies_known_values(run, tmp_path):
     out = tmp_path / "results"
     assert record(run, out) == 0
     assert sorted(path.name for path in out.iterdir()) == sorted(
-        ["run.json", "status.json", "values.csv", *(f"model_parameters_{corner}.json" for corner in CORNERS),
+        ["run.json", "status.json", "values.csv", "power_split_tt.json",
+         *(f"model_parameters_{corner}.json" for corner in CORNERS),
          *(f"noise_budget_{corner}.json" for corner in CORNERS),
          *(f"model_bench_parameters_{corner}.json" for corner in CORNERS)])
 
@@ -318,3 +319,15 @@ def test_lock_plot_fails_on_a_garbled_line(tmp_path):
     path.write_text((CASES / "lock_log.txt").read_text().replace("probe 2001000.000", "probe two"))
     with pytest.raises(ModelError, match="unparsed"):
         plot_lock.read_transient(path)
+
+
+def test_power_split_reads_every_group_of_the_loop_log():
+    log = "power_mw = 8.229\npower_ring_mw = 3.5477\npower_tracker_mw = 0.632\nsettling_cpu_s = 118\n"
+    split = record_run.power_split(log, "command.log")
+    print(f"split: {split['groups_mw']}")
+    assert split["groups_mw"] == {"ring": 3.5477, "tracker": 0.632}
+
+
+def test_power_split_without_group_lines_fails():
+    with pytest.raises(record_run.RecordError):
+        record_run.power_split("power_mw = 8.229\n", "command.log")

@@ -100,8 +100,10 @@ def load_record(folder):
         units[line["row"]] = line["unit"]
     parameters = {corner: read_json(folder / f"model_parameters_{corner}.json") for corner in run["corners"]}
     noise = {corner: read_json(folder / f"noise_budget_{corner}.json") for corner in run["corners"]}
+    split_path = folder / "power_split_tt.json"
+    split = read_json(split_path)["groups_mw"] if split_path.exists() else None
     return {"run": run, "status": status, "values": values, "units": units, "parameters": parameters,
-            "noise": noise}
+            "noise": noise, "power_split": split}
 
 
 def read_limits(path):
@@ -550,11 +552,11 @@ class Datasheet:
         else:
             total = f"not known, because {'power_analog' if analog is None else 'power_logic'} is {NOT_RECORDED}"
         budget_analog = sum(share for _, share in POWER_BUDGET)
+        split = self.record.get("power_split")
         text = ["## Power", "",
                 "Power is given at tt and 4 GHz (N = 16). The analog part comes from the closed-loop run on "
-                "transistors with the clock buffer into 20 fF, and the logic from the flow's power report. The runs "
-                "measure no split of the analog power by block, so the design's power budget for each part is given "
-                "beside it and is marked as a budget.", "",
+                "transistors with the clock buffer into 20 fF, and the logic from the flow's power report. The "
+                "design's power budget for each part is given beside it and is marked as a budget.", "",
                 "| Part | Budget | Recorded | Run |", "|---|---|---|---|"]
         for part, share in POWER_BUDGET:
             text.append(f"| {part} | {share:.1f} mW (budget) | not measured apart | |")
@@ -565,6 +567,11 @@ class Datasheet:
         text.append(f"| Total (power_total_mw) | {budget_analog + LOGIC_BUDGET:.1f} mW (budget) | {total} | |")
         if limit is not None:
             text += ["", f"The specification's limit on the total is {limit:g} mW."]
+        if split:
+            text += ["", "The in-lock run feeds each block group from its own supply source, which gives this split "
+                     "of power_analog.", "", "| Block group | Power | Run |", "|---|---|---|"]
+            for group, power in sorted(split.items(), key=lambda item: -item[1]):
+                text.append(f"| {group} | {power:.4g} mW | loop, tt, {self.commit} |")
         return text
 
     def jitter(self):

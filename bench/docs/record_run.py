@@ -119,6 +119,14 @@ def status_record(report, path):
             "rows": rows, "goals": goals}
 
 
+def power_split(log, path):
+    """The loop bench's power of each block group in mW, from the power_GROUP_mw lines of its log."""
+    groups = {name: float(value) for name, value in re.findall(r"^power_([a-z]+)_mw = ([-+0-9.eE]+)$", log, re.M)}
+    if not groups:
+        raise RecordError(f"{path} prints no power_GROUP_mw line")
+    return {"generated": GENERATED, "bench": "loop", "corner": "tt", "groups_mw": groups}
+
+
 def noise_summary(budget, corner, path):
     """Each source's jitter and the total, without the spectra."""
     if not isinstance(budget, dict):
@@ -226,6 +234,12 @@ def collect(run, corners, clone=None, command=None):
             files[f"model_bench_parameters_{corner}.json"] = dump(parameter_record(read_json(path), corner, path))
         except RecordError as error:
             problems.append(f"no model bench parameters at {corner}: {error}")
+    # the in-lock run's supply split by block group at tt
+    log_path = run / "spec" / "loop" / "tt" / "command.log"
+    try:
+        files["power_split_tt.json"] = dump(power_split(log_path.read_text(errors="replace"), log_path))
+    except (OSError, RecordError) as error:
+        problems.append(f"no power split of the loop bench at tt: {error}")
     if problems:
         raise RecordError("the run folder cannot be recorded:\n  " + "\n  ".join(problems))
 

@@ -65,44 +65,64 @@ You start a calibration by writing CTRL with start set and the n_sel you want. l
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 33453d1 (`.ci/run`, which runs `make check`), the latest run recorded in `doc/results/`. Each table holds one source and names the bench that printed each row. Schematic figures are ngspice 45 on the schematic netlists with mismatch off, except where 20 mismatch seeds are named. Model figures come from the real-number model around the RTL, with parameters measured on the transistors in the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise through the linear loop. The corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 125 °C), ss_cold (0.665 V, -40 °C), ff_cold (0.735 V, -40 °C) and ff_hot (0.735 V, 125 °C), each with its own resistor and capacitor spread. How each figure is measured, and the jitter budget by source, are given in Testbenches.
+Every figure below is from the clean-clone CI run of commit 1f4237e (`.ci/run` with an empty HOME, which runs `make check`), the latest run recorded in `doc/results/`. Each table holds one source and names the bench that printed each row. Schematic figures are ngspice 45 on the schematic netlists with mismatch off, except where 20 mismatch seeds are named. Model figures come from the real-number model around the RTL, with parameters measured on the transistors in the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise through the linear loop. The corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 125 °C), ss_cold (0.665 V, -40 °C), ff_cold (0.735 V, -40 °C) and ff_hot (0.735 V, 125 °C), each with its own resistor and capacitor spread. How each figure is measured, and the jitter budget by source, are given in Testbenches.
 
 ### Schematic
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| tuning_low (GHz) | at most 3.0 | 1.726 | 1.718 | 1.491 | 1.953 | 2.316 | blocks |
-| tuning_high (GHz) | at least 4.5 | 6.501 | 5.687 | 6.081 | 7.737 | 7.438 | blocks |
-| band_overlap (%) | at least 10 | 58.58 | 57.94 | 53.80 | 59.93 | 63.28 | blocks |
-| supply_pushing (%/%) | at most 0.25 | 0.1296 | 0.1695 | 0.2233 | 0.0987 | 0.0933 | blocks |
+| tuning_low (GHz) | at most 3.0 | 1.725 | 1.712 | 1.492 | 1.953 | 2.306 | blocks |
+| tuning_high (GHz) | at least 4.5 | 6.497 | 5.676 | 6.080 | 7.735 | 7.426 | blocks |
+| band_overlap (%) | at least 10 | 58.61 | 57.96 | 53.81 | 59.96 | 63.32 | blocks |
+| supply_pushing (%/%) | at most 0.25 | 0.1275 | 0.1683 | 0.2224 | 0.0924 | 0.0895 | blocks |
 | divider_counts (cycles) | 0 | 0 | 0 | 0 | 0 | 0 | blocks |
-| reference_spur (dBc) | at most -32 | -81.82 | -90.59 | -83.67 | -77.79 | -82.30 | blocks |
-| duty_cycle (%), 20 seeds | 48 to 52, stretch | 48.65 | 48.40 | 48.51 | 48.83 | 48.53 | blocks |
-| window_margin_pct (%) | no row | 20.29 | 13.62 | 14.65 | 16.39 | 17.94 | blocks |
+| reference_spur (dBc) | at most -32 | -83.20 | -91.60 | -84.28 | -80.18 | -84.54 | blocks |
+| duty_cycle (%), 20 seeds | 48 to 52, stretch | 48.65 | 48.41 | 48.51 | 48.83 | 48.53 | blocks |
+| window_margin_pct (%) | no row | 25.31 | 18.06 | 24.33 | 16.40 | 15.68 | blocks |
+| tracker_zero_settle_ns (ns) | no row, at most 256 | 132.9 | 167.6 | 157.2 | 102.8 | 106.7 | blocks |
 | dead_zone (ps) | at most 2 | 0.311 | 0.246 | 0.257 | 0.223 | 0.260 | pump |
-| offset_mismatch (ps), 20 seeds | at most 40 | 21.64 | 29.76 | 29.38 | 24.64 | 18.49 | pump |
-| vctrl_leakage (nA) | at most 5 | 0.660 | 0.554 | 0.599 | 0.790 | 0.780 | pump |
+| offset_mismatch (ps), 20 seeds | at most 40 | 20.76 | 33.12 | 27.16 | 16.67 | 17.99 | pump |
+| vctrl_leakage (nA) | at most 5 | 0.660 | 0.553 | 0.599 | 0.791 | 0.781 | pump |
 | lock_typical, lock_all_corners | locked | 1 | 1 | 1 | 1 | 1 | loop |
-| static_phase_error (ps) | at most 40 | 10.12 | 9.30 | 10.73 | 8.42 | 9.02 | loop |
-| power_analog (mW) | at most 20 at tt | 7.688 | not run | not run | not run | not run | loop |
+| static_phase_error (ps) | at most 40 | 10.70 | 5.68 | 13.34 | 9.31 | 13.37 | loop |
+| power_analog (mW) | at most 20 at tt | 8.229 | not run | not run | not run | not run | loop |
+
+The in-lock run at tt draws 8.229 mW from the 0.7 V supply, split by block group as follows.
+
+| Group | Blocks | Power (mW) |
+|---|---|---|
+| ring | the four delay cells | 3.548 |
+| bias | bias_gen, band_dac, vtoi, vctrl_force | 2.938 |
+| replica | replica_bias | 0.979 |
+| tracker | drift_tracker | 0.632 |
+| buffers | the buffer cells (clk_out's and the divider's) | 0.078 |
+| pump | pump | 0.044 |
+| dividers | div2_tspc, prog_div | 0.009 |
+| pfd | pfd | 0.002 |
 
 ### Model
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| loop_bandwidth (MHz) | 3 to 8 | 6.514 | 6.398 | 6.339 | 6.570 | 6.745 | blocks |
-| phase_margin (deg) | at least 50 | 61.40 | 59.57 | 61.60 | 61.66 | 61.35 | blocks |
-| lock_time (µs) | at most 10 | 5.514 | 5.514 | 5.514 | 5.514 | 5.810 | blocks |
-| Band/trim at N = 12, 14, 16, 18 | | 3/5 4/7 6/9 8/11 | 3/6 5/9 8/12 10/15 | 4/6 6/9 7/10 9/14 | 1/3 3/4 4/6 6/8 | 0/2 2/4 4/6 5/8 | blocks |
-| model_agreement (%), model against schematic | at most 20 | 6.92 | 5.76 | 6.68 | 7.04 | 6.58 | loop |
+| loop_bandwidth (MHz) | 3 to 8 | 5.769 | 5.243 | 4.970 | 5.187 | 5.766 | model |
+| phase_margin (deg) | at least 50 | 61.81 | 60.63 | 61.89 | 60.87 | 61.85 | model |
+| lock_time (µs) | at most 10 | 5.514 | 5.514 | 5.514 | 5.514 | 5.810 | model |
+| Band/trim at N = 12, 14, 16, 18 | | 3/4 4/5 6/7 8/9 | 3/5 5/7 8/10 10/12 | 4/5 6/7 7/8 9/11 | 1/2 3/3 4/4 6/6 | 0/1 2/3 3/4 5/6 | model |
+| model_agreement (%), model against schematic | at most 20 | 7.18 | 4.99 | 7.42 | 7.45 | 7.79 | loop |
+| drift_hold (°C) | at least 165 | 165 | 165 | 165 | 165 | 165 | tracking |
+| drift_phase_error (ps) | at most 40 | 6.596 | 5.638 | 4.253 | 8.130 | 9.616 | tracking |
+| drift_loop_bandwidth (MHz) | 3 to 8 | 7.089 | 4.346 | 7.166 | 7.799 | 3.833 | tracking |
+| drift_phase_margin (deg) | at least 50 | 60.93 | 61.60 | 61.01 | 61.82 | 60.72 | tracking |
 
-The trim lands on codes 2 to 14 at every corner and N but one. At ss_hot and N = 18 the gain count Δ is 28, where the trim law would take code 16, so the table's clamp gives the top code 15, with 6.17 MHz of bandwidth after trim. On the recorded parameters the oscillator gain at the chosen lock points is 2.2 to 4.0 GHz/V and the bandwidth after trim 5.8 to 6.8 MHz over the corners and N. In that run the blocks bench printed loop_bandwidth, phase_margin and lock_time. The model bench prints them now, from oscillator points that it measures itself, and the blocks bench's control window now takes the two supply ends without the temperature conditions that its window_margin_pct above still includes. A new CI run is needed to renew those cells. The model bench at commit 9ceae86 gave the same bands and trims at tt and ss_hot (Testbenches, section Model bench).
+The trim law targets a 3.7 MHz crossover, so that the codes held while the drift tracker corrects isum keep the far-end bandwidth inside 3 to 8 MHz. The drift rows come from the tracking bench, which calibrates at the corner's temperature, releases the tracker and ramps the temperature in 1 ms to the other end of -40 to 125 °C (tt both ways). Each is the worst over N = 12 to 18, and at tt over both ramps.
 
 ### Estimate
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| jitter (ps rms, 10 kHz to 100 MHz, N = 16) | at most 4, stretch 3 | 2.33 | 2.54 | 2.24 | 2.31 | 2.77 | blocks |
+| jitter (ps rms, 10 kHz to 100 MHz, N = 16) | at most 4, stretch 3 | 2.573 | 2.762 | 2.437 | 2.656 | 3.138 | blocks |
+
+The estimate includes the drift tracker as its own source. The stretch aim of 3 ps is missed at ff_hot, which is on the pending list.
 
 ### Logic
 
@@ -113,15 +133,35 @@ The logic and flow benches have no process corner and run once. Their rows are j
 | logic_bench (failed checks) | 0 | 0 | logic, model around the RTL |
 | logic_reset (unknown outputs) | 0 | 0 | logic, RTL in Icarus |
 | logic_setup_slack (ns) | at least 0 | 0.880 | flow, routed, worst of SS and FF Liberty |
-| logic_hold_slack (ns) | at least 0 | 0.015 | flow, routed, worst of SS and FF Liberty |
+| logic_hold_slack (ns) | at least 0 | 0.005 | flow, routed, worst of SS and FF Liberty |
 | logic_routing (violations) | 0 | 0 | flow, routed |
-| power_logic (mW) | at most 20 | 0.2125 | flow, routed, TT Liberty at 250 MHz |
+| power_logic (mW) | at most 20 | 0.2113 | flow, routed, TT Liberty at 250 MHz |
 
-The goal power_total_mw, power_analog plus power_logic, came out at 7.90 mW against at most 20 mW. The logic has gained the drift_hold output and STATUS bit 6 since that run, and the logic and flow benches on the new logic give the figures in Real-number model, section Results, and Logic layout, section Results.
+The goal power_total_mw, power_analog plus power_logic, came out at 8.44 mW against at most 20 mW.
+
+### CPU time
+
+`make check` took 2356 s of wall time and 209.1 CPU-minutes in all (user 207m21.6s, system 1m41.6s, the `times` line of `.ci/run`) on eight cores, with two more simulations of other work running beside it, above the 180 CPU-minutes that land within 120 minutes on a 2-core machine. The table gives each bench's CPU seconds, the sums of the cpu_s that each bench's log prints (for the loop bench, its two runs). Tests, builds and signoff's own work make up the rest.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Sum |
+|---|---|---|---|---|---|---|
+| blocks | 907 | 826 | 1293 | 942 | 794 | 4762 |
+| tracking | 386 | 358 | 357 | 408 | 236 | 1745 |
+| loop | 259 | 266 | 272 | 251 | 296 | 1344 |
+| pump | 166 | 153 | 164 | 134 | 118 | 734 |
+| model | 105 | 110 | 149 | 129 | 120 | 613 |
+| flow | 627 | | | | | 627 |
+| logic | 45 | | | | | 45 |
+| fault filter_resistor (model bench) | 131 | 116 | 134 | 114 | 95 | 590 |
+| fault pump_dummy_on_idle (pump bench) | 158 | 33 | 163 | 168 | 27 | 549 |
+| fault flow_hold_repair (flow bench) | 475 | | | | | 475 |
+| fault band_search_side (logic bench) | 58 | | | | | 58 |
+
+The blocks bench is the largest cost. With the drift tracker in txclk_vco its oscillator points, start-up run and replica tail seeds cost about twice what they did before (the replica tail's 20 seeds took 413 s at ss_cold, where the tracker's 231 devices are not merged because mismatch is on). The filter fault now reruns only the model bench, about 10 CPU-minutes instead of about 66.
 
 ### What was not run
 
-No analog block is laid out, so no figure comes from an extracted netlist and no DRC or LVS has been run on the analog blocks. The flow's own LVS step fails as installed and is not run. The jitter is estimated at N = 16 only. `make wireload` has not been run on the present bias chain, and `make isf-check` has not been run on the present delay cell. No bench measures the drift over temperature after a calibration, and the tracking and fractional-N benches that the specification's later rows need are not built. The only model bench figures in these documents are from tt and ss_hot, outside CI.
+No analog block is laid out, so no figure comes from an extracted netlist and no DRC or LVS has been run on the analog blocks. The flow's own LVS step fails as installed and is not run. The jitter is estimated at N = 16 only. `make wireload` has not been run on the present bias chain or with the drift tracker, and `make isf-check` has not been run on the present delay cell. The fractional-N mode and its bench are not built.
 
 ## Commands
 
@@ -171,7 +211,7 @@ The configuration holds four faults. Each is a patch that signoff applies to a c
 
 The filter and pump faults replace the specification's detector and trim faults, for the reasons in Oscillator plan changes, sections Detector fault and Trim fault.
 
-In the recorded run of 33453d1 every row met its limit at every corner, both stretch rows met their aims, and three of the four faults were caught. The band search fault gave 61 failed checks, the filter resistor fault took phase_margin to 37.5 to 48.0 degrees at every corner, and the hold repair fault gave -0.0033 ns of hold slack. The pump dummy switch fault took vctrl_leakage to 260 to 972 nA, but at ff_cold its bench stopped at a mismatch seed whose operating point failed, so signoff counted an error and not a failure and the run ended SIGNOFF FAIL. The clean-clone CI run of commit 578e50c, which reruns any simulation that KLU leaves without an operating point with the default solver, gave the same figure for every row at every corner, caught all four faults and ended SIGNOFF PASS in 2567 s of wall time and 158.0 CPU-minutes. Both runs were judged on the limits in force then. The present limits add rows for drift tracking and the fractional-N mode, whose benches are not built, and no CI run of the present main is recorded.
+In the recorded run of 1f4237e every row of the specification that is built met its limit at every corner, and all four faults were caught. The band search fault gave 79 failed checks, the filter resistor fault took phase_margin to 34.9 to 45.3 degrees at every corner on the model bench, the pump dummy switch fault took vctrl_leakage to 260 to 971 nA, and the hold repair fault gave -0.0009 ns of hold slack. The run ended SIGNOFF OPEN, because the fractional-N rows, whose benches are not built, are on the pending list. The stretch aim of the jitter row was missed at ff_hot (3.138 ps against 3 ps).
 
 ### Pending list
 
@@ -179,20 +219,23 @@ In the recorded run of 33453d1 every row met its limit at every corner, both str
 
 | Item | What is open |
 |---|---|
-| drift_hold, drift_phase_error, drift_loop_bandwidth, drift_phase_margin | the tracking bench and the drift tracker are not built |
 | frac_jitter, frac_spur, frac_lock, ssc_depth, ssc_rate | the fractional-N mode and its bench are later work |
 | noise-budget | the noise at N = 12, 14 and 18 is not estimated |
-| case-fixed-code-temperature | codes calibrated at -40 °C do not keep the target inside the control window up to 125 °C (Design review, case SR2) |
 | bias-chain-supply-share | band_dac's static current follows the supply by more than the plan's share for the bias chain, though supply_pushing is met |
 | oscillator-step-accuracy | the oscillator points' step error is known on the first delay cell only |
 | bias-chain-deck-failed-points | the hand-run bias chain deck prints figures from failed operating points instead of stopping |
 | model-divider-first-edge | the model's first divider edge after div_rst comes earlier than on transistors |
 | logic-corner-cases | the logic bench's corner sets other than tt are still from the first bias chain |
-| replica-amplifier-tail | no bench prints the Vsd of replica_bias's amplifier tail (Design review, case RD1) |
 | calibration-to-tracking-shift | no bench prints the static current's shift when cal_en falls (Design review, case RD2) |
-| wireload-rebuilt-chain | `make wireload` not run on the rebuilt chain |
+| tracker-clamp | the drift tracker's correction has no clamp (Design review, case TK2) |
+| tracker-seed-spread | gm1 and the sink current of the tracker spread widely over mismatch seeds, and the model takes the nominal (TK3) |
+| tracker-noise-share | the tracker's jitter share is above the plan's 0.5 ps line (TK4) |
+| jitter-stretch-ff-hot | the jitter's 3 ps stretch aim is missed at ff_hot |
+| tracker-power | the tracker draws more than the plan's 1 mW at ff_hot (TK6) |
+| bias-gen-power-down-seeds | no bench checks bias_gen's power-down over mismatch seeds |
+| wireload-rebuilt-chain | `make wireload` not run on the rebuilt chain or with the tracker |
 | isf-check-fourfold-cell | `make isf-check` not run on the fourfold delay cell |
-| ci-cpu-time | the CI runs' CPU time against the 150 CPU-minutes aimed at |
+| ci-cpu-time | the CI run's CPU time is above 180 CPU-minutes |
 
 ## Documents
 
@@ -204,9 +247,9 @@ In the recorded run of 33453d1 every row met its limit at every corner, both str
 | Bring-up code | `sw/README.md` |
 | Logic layout | `flow/README.md` |
 | Datasheet, generated by `make datasheet` from the recorded run | `doc/datasheet.md` |
-| Recorded run of 33453d1, written by `make record` | `doc/results/` |
+| Recorded run of 1f4237e, written by `make record` | `doc/results/` |
 | Oscillator plan changes, the changed plan and its reasons | `doc/plan_changes.md` |
-| Design review, with the second review's cases | `doc/design_review.rst` |
+| Design review, with the later reviews' cases and the drift tracker's review | `doc/design_review.rst` |
 | Supply pushing and jitter attempts | `doc/attempts/` |
 | Design failures, each with its cause and fix | `doc/failures/` |
 | Loop bring-up | `doc/bringup.md` |
