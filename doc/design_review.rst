@@ -366,7 +366,7 @@ The drift tracker's circuit (``spice/drift_tracker.sp`` and vctrl_force's middle
      - The tracker's noise share, 0.53 to 0.83 ps in the design's scratch runs and 0.56 to 0.90 ps with the retargeted trim, exceeds the plan's 0.5 ps line.
      - costs jitter margin, jitter holds
      - None. The jitter estimate carries the tracker as its own source.
-     - The blocks bench's jitter estimate, whose drift_tracker share is 0.670 ps at tt and 0.573 ps at ss_cold (jitter 2.573 and 2.437 ps). The plan line stands in ``signoff/pending`` (tracker-noise-share).
+     - The blocks bench's jitter estimate, whose drift_tracker share is 0.670 ps at tt (jitter 2.573 ps, blocks bench, clean-clone CI run of 1f4237e) and 0.573 ps at ss_cold (blocks bench on the tracker-integration branch, commit 7ea78bd). The plan line stands in ``signoff/pending`` (tracker-noise-share).
    * - TK5
      - The design note tied hold to cal_en, so on transistors the release would start at cal_en's fall, about 3 us before the model's, and after a failed calibration the tracker would run free.
      - minor, model and circuit disagree
@@ -376,7 +376,7 @@ The drift tracker's circuit (``spice/drift_tracker.sp`` and vctrl_force's middle
      - The tracker draws 1.095 mW at its zero point at ff_hot and about 1.2 mW at the far end, over the plan's 1 mW.
      - minor, power_analog holds
      - None.
-     - The loop bench prints power_tracker_mw (0.632 mW at tt, 1.092 mW at ff_hot). The plan line stands in ``signoff/pending`` (tracker-power).
+     - The loop bench prints power_tracker_mw (0.632 mW at tt and 1.092 mW at ff_hot in the clean-clone CI run of 1f4237e). The plan line stands in ``signoff/pending`` (tracker-power).
    * - TK7
      - The tracker has 231 devices against txclk_vco's 209, so every oscillator point and transistor run would cost up to twice as much.
      - costs the CI budget
