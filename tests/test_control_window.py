@@ -99,3 +99,19 @@ def test_window_margin_fails_when_the_ring_stops_tuning(tmp_path):
     ring.measure = lambda points, temperature=None: [4e9 for _ in points]
     with pytest.raises(SimulationError):
         control_window.window_part(Corner("tt", 0.7, 25.0, tmp_path), parameters, points, ring)
+
+
+def test_window_runs_on_the_oscillator_it_is_given(tmp_path, capsys, monkeypatch):
+    print("window main on a given ring, which must not build an oscillator of its own")
+    parameters = json.loads((CASES / "tt.json").read_text())
+    ring = SupplyRing(parameters)
+    ring.cpu_s = 100.0
+    points = lock_points(ring)
+
+    def no_oscillator(corner):
+        raise AssertionError("the window built an oscillator of its own")
+
+    monkeypatch.setattr(control_window, "Oscillator", no_oscillator)
+    control_window.main(Corner("tt", 0.7, 25.0, tmp_path), parameters, points, ring)
+    assert len(ring.asked) == 2 * len(points) * 2
+    assert "window_cpu_s = 0.0" in capsys.readouterr().out

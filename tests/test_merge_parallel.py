@@ -1,6 +1,6 @@
 import pytest
 
-from bench.common.merge_parallel import MergeError, merge_netlist
+from bench.common.merge_parallel import MergeError, merge_cells, merge_netlist
 
 BRANCHES = """.subckt cell out bias vss
 Na_1 out bias a_1 vss nmos_lvt l=42n nfin=4 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weight
@@ -106,3 +106,23 @@ def test_a_node_that_a_gate_touches_is_not_inside_a_stack():
     assert "Ntop_2 out gate mid_2 vdd pmos_lvt l=42n nfin=16" in merged
     assert "Ntop_0 out gate mid_0 vdd pmos_lvt l=42n nfin=32" in merged
     assert removed == 3
+
+
+def test_a_kept_cell_stays_as_drawn(tmp_path):
+    print("merge_cells with the pump kept as drawn")
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "pump.sp").write_text(BRANCHES)
+    (cells / "vtoi.sp").write_text(BRANCHES)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'* cells\n.include "{cells / "pump.sp"}"\n.include "{cells / "vtoi.sp"}"\n')
+    path, removed = merge_cells(netlist, tmp_path, keep=("pump",))
+    assert path.name == "cells_merged_but_pump.spice"
+    text = path.read_text()
+    assert f'.include "{cells / "pump.sp"}"' in text
+    assert f'.include "{tmp_path / "merged_vtoi.sp"}"' in text
+    assert not (tmp_path / "merged_pump.sp").exists()
+    assert removed > 0
+    everything, all_removed = merge_cells(netlist, tmp_path)
+    assert everything.name == "cells_merged.spice"
+    assert all_removed == 2 * removed

@@ -94,7 +94,7 @@ def oscillator_part(corner, taps):
     if weakest["gain"] < ring_loop.GAIN_LIMIT:
         raise SimulationError(f"the ring's loop gain at its balanced point is {weakest['gain']:.3f} at "
                               f"{weakest['label']}, less than {ring_loop.GAIN_LIMIT}")
-    return {"curves": curves.tolist(), "fmax": float(fmax),
+    return {"curves": curves.tolist(), "fmax": float(fmax), "oscillator": oscillator,
             "model": {"pushing_per_pct": pushing.tolist(), "bias_startup_s": float(bias_startup),
                       "band_settle_s": float(band_settle)}}
 
@@ -154,7 +154,9 @@ def main(corner):
     loop_parts.log_points(parameters, results, points)
 
     # hold the codes at both supply ends
-    control_window.main(corner, parameters, points)
+    # The window points run on the oscillator part's merged cells, whose check against the cells as drawn has
+    # already passed in this run, so the check is not repeated.
+    control_window.main(corner, parameters, points, oscillator["oscillator"])
 
     # read the spur at every N
     loop_parts.reference_spur(corner, points, parts["balance_s"])

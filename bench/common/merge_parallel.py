@@ -208,10 +208,11 @@ def merge_netlist(text):
     return SUBCIRCUIT.sub(merge, text), total
 
 
-def merge_cells(netlist, directory):
+def merge_cells(netlist, directory, keep=()):
     """A copy of a cells netlist of .include lines, each included file merged, written in directory.
 
-    Returns (path of the new cells netlist, elements removed).
+    The files named in keep (by stem, such as pump) stay included as drawn. Returns (path of the new cells
+    netlist, elements removed).
     """
     lines, total = [], 0
     for line in netlist.read_text().splitlines():
@@ -220,11 +221,14 @@ def merge_cells(netlist, directory):
             lines.append(line)
             continue
         source = Path(include.group(1))
+        if source.stem in keep:
+            lines.append(line)
+            continue
         merged, removed = merge_netlist(source.read_text())
         target = directory / f"merged_{source.name}"
         target.write_text(merged + "\n")
         lines.append(f'.include "{target}"')
         total += removed
-    path = directory / "cells_merged.spice"
+    path = directory / ("cells_merged.spice" if not keep else f"cells_merged_but_{'_'.join(sorted(keep))}.spice")
     path.write_text("\n".join(lines) + "\n")
     return path, total

@@ -3,6 +3,7 @@
 import numpy as np
 
 from bench.common import measure, tracker
+from bench.common.merge_parallel import merge_cells
 from bench.common.spice_run import SimulationError, run_deck
 from bench.divider.divider import FIRST_EDGE_BOUND, divider_errors
 from bench.loop import measure_loop
@@ -179,6 +180,9 @@ def reference_spur(corner, points, balance):
     """
     stop = RIPPLE_FIRST_EDGE - RIPPLE_LEAD + (RIPPLE_SETTLE + RIPPLE_PERIODS) * (1 / REFERENCE_HZ)
     start = RIPPLE_FIRST_EDGE - RIPPLE_LEAD + RIPPLE_SETTLE / REFERENCE_HZ
+    # Merge every cell but the pump. The merged pump moved the spur at N = 18 by 0.1 dB at tt, while the merged
+    # tracker and bias moved it by under 0.001 dB and cut each run's CPU time to a third.
+    netlist, _ = merge_cells(corner.netlist, corner.directory, keep=("pump",))
     spurs = {}
     for divide, point in points.items():
         name = f"pump_ripple_n{divide}"
@@ -186,7 +190,7 @@ def reference_spur(corner, points, balance):
                   **{f"trim_level{bit}": (point["trim"] >> bit) & 1 for bit in range(4)}}
         control = [*tracker.released_lines(held=True), "reset", "save v(vctrl)", f"tran 1p {stop:.4e} 0 200p",
                    f"wrdata {name}.txt v(vctrl)"]
-        log, _, _ = run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params)
+        log, _, _ = run_deck(corner, name, "pump_ripple.sp", "\n".join(control), params=params, netlist=netlist)
         tracker.checked_zero(log, name)
         time, columns = measure.load_columns(corner.directory / f"{name}.txt", ["vctrl"])
         spur = measure_spur.reference_spur(time, columns["vctrl"], REFERENCE_HZ, start, RIPPLE_PERIODS,

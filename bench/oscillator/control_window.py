@@ -114,8 +114,10 @@ def window_part(corner, parameters, points, oscillator):
     return margin
 
 
-def main(corner, parameters, points):
-    """The window margin at both supply ends, on an oscillator of its own."""
-    oscillator = Oscillator(corner)
+def main(corner, parameters, points, oscillator=None):
+    """The window margin at both supply ends, on the given oscillator or on one of its own."""
+    if oscillator is None:
+        oscillator = Oscillator(corner)
+    before = oscillator.cpu_s
     window_part(corner, parameters, points, oscillator)
-    print(f"window_cpu_s = {oscillator.cpu_s:.1f}")
+    print(f"window_cpu_s = {oscillator.cpu_s - before:.1f}")
