@@ -30,7 +30,9 @@ class SupplyRing:
         fit = np.polyfit(self.taps, self.table[band], 2)
         return float(np.polyval(fit, vctrl)) * self.scale(supply)
 
-    def measure(self, points, temperature=None):
+    def measure(self, points, temperature=None, expected_hz=None):
+        assert expected_hz is not None and len(expected_hz) == len(points)
+        self.expected = list(expected_hz)
         self.asked += [(*point, temperature) for point in points]
         self.statistics += [{} for _ in points]
         return [self.frequency(*point) for point in points]
@@ -96,7 +98,7 @@ def test_window_margin_fails_when_the_ring_stops_tuning(tmp_path):
     parameters = json.loads((CASES / "tt.json").read_text())
     ring = SupplyRing(parameters)
     points = lock_points(ring)
-    ring.measure = lambda points, temperature=None: [4e9 for _ in points]
+    ring.measure = lambda points, temperature=None, expected_hz=None: [4e9 for _ in points]
     with pytest.raises(SimulationError):
         control_window.window_part(Corner("tt", 0.7, 25.0, tmp_path), parameters, points, ring)
 
@@ -115,3 +117,13 @@ def test_window_runs_on_the_oscillator_it_is_given(tmp_path, capsys, monkeypatch
     control_window.main(Corner("tt", 0.7, 25.0, tmp_path), parameters, points, ring)
     assert len(ring.asked) == 2 * len(points) * 2
     assert "window_cpu_s = 0.0" in capsys.readouterr().out
+
+
+def test_window_gives_each_point_the_frequency_of_its_band_fit(tmp_path):
+    print("window part asks every point with its band's fitted frequency at its control voltage")
+    parameters = json.loads((CASES / "tt.json").read_text())
+    ring = SupplyRing(parameters, per_supply=0.0)
+    points = lock_points(ring)
+    control_window.window_part(Corner("tt", 0.7, 25.0, tmp_path), parameters, points, ring)
+    band, vctrl = ring.asked[-1][:2]
+    assert ring.expected[-1] == pytest.approx(ring.frequency(band, vctrl), rel=1e-9)

@@ -1,11 +1,15 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from bench.blocks.blocks import band_overlap, worst_magnitude
 from bench.common.measure import WaveformError
 from bench.common.spice_run import Corner, SimulationError
-from bench.oscillator.oscillator import (armed_edges, band_lines, check_temperature, counted_period, error_line,
-                                         failed_operating_points, held_lines, period_estimate, settling_time)
+from bench.oscillator import oscillator
+from bench.oscillator.oscillator import (FIRST_PERIOD, armed_edges, band_lines, check_temperature, counted_period,
+                                         error_line, failed_operating_points, held_lines, period_estimate,
+                                         settling_time)
 
 
 def sine(frequency_hz, duration, phase=0.0, points_per_period=60):
@@ -303,3 +307,62 @@ def test_corner_temperature_comes_from_the_header(tmp_path, lines, expected):
             corner.temperature
     else:
         assert corner.temperature == expected
+
+
+# first point's size on a stand-in for ngspice
+
+def ring_runs(tmp_path, monkeypatch, frequency=4e9):
+    """An Oscillator whose runs count a ring at frequency, and the control blocks that it ran."""
+    monkeypatch.setattr(oscillator, "merge_cells", lambda netlist, directory: (netlist, 0))
+    controls = []
+
+    def run_deck(corner, name, deck, control, body="", params=None, skip_failed_points=False, netlist=None):
+        controls.append(control)
+        log = ["tracker_zero tracker_zero_0 0.3374", oscillator.TRACKER_ZEROS_DONE]
+        index = 0
+        for line in control.splitlines():
+            if line.startswith("wrdata "):
+                time = np.arange(0, 3e-9, 1e-12)
+                np.savetxt(tmp_path / line.split()[1], np.column_stack([time, np.sin(2 * np.pi * frequency * time)]))
+            elif line.startswith("echo oscillator_point"):
+                log += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+                        f"oscillator_point {index} 6 3.5E-12 3.75E-10"]
+                index += 1
+        return "\n".join(log) + "\n", 1.0
+
+    monkeypatch.setattr(oscillator, "run_deck", run_deck)
+    corner = SimpleNamespace(directory=tmp_path, netlist=tmp_path / "cells.spice", vdd=0.7, temperature=25.0)
+    return oscillator.Oscillator(corner), controls
+
+
+def test_first_point_is_sized_from_its_expected_frequency(tmp_path, monkeypatch):
+    print("the run's first point in band order takes its own expected period")
+    ring, controls = ring_runs(tmp_path, monkeypatch)
+    ring.checked = True
+    ring.measure([(8, 0.33), (3, 0.30)], expected_hz=[4.5e9, 2.5e9])
+    print(controls[0].splitlines()[0])
+    assert controls[0].splitlines()[0] == f"set previous_period = {1 / 2.5e9:.4e}"
+
+
+def test_first_point_without_expected_frequency_takes_the_default(tmp_path, monkeypatch):
+    ring, controls = ring_runs(tmp_path, monkeypatch)
+    ring.checked = True
+    ring.measure([(3, 0.30)])
+    assert controls[0].splitlines()[0] == f"set previous_period = {FIRST_PERIOD:.4e}"
+
+
+def test_check_on_the_cells_as_drawn_is_sized_from_the_merged_point(tmp_path, monkeypatch):
+    print("the check on the cells as drawn starts from the merged point's own period")
+    ring, controls = ring_runs(tmp_path, monkeypatch)
+    frequencies = ring.measure([(3, 0.30)])
+    assert len(controls) == 2 and ring.checked
+    assert controls[1].splitlines()[0] == f"set previous_period = {1 / frequencies[0]:.4e}"
+    assert frequencies[0] == pytest.approx(4e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("expected", [[4e9], [4e9, float("nan")], [4e9, -1.0], [[4e9, 3e9]]])
+def test_garbled_expected_frequencies_fail(tmp_path, monkeypatch, expected):
+    ring, controls = ring_runs(tmp_path, monkeypatch)
+    with pytest.raises(SimulationError):
+        ring.measure([(8, 0.33), (3, 0.30)], expected_hz=expected)
+    assert controls == []

@@ -86,7 +86,11 @@ def window_part(corner, parameters, points, oscillator):
         if not pending:
             break
         wanted = [(key, next_voltage(case)) for key, case in pending.items()]
-        frequencies = oscillator.measure([(cases[key]["band"], vctrl, cases[key]["scale"]) for key, vctrl in wanted])
+
+        # Size the run's first point from the band's fit. FIRST_PERIOD would run it on for several periods.
+        expected = [float(np.polyval(cases[key]["fit"], vctrl)) for key, vctrl in wanted]
+        frequencies = oscillator.measure([(cases[key]["band"], vctrl, cases[key]["scale"]) for key, vctrl in wanted],
+                                         expected_hz=expected)
         for (key, vctrl), frequency in zip(wanted, frequencies):
             cases[key]["points"].append((vctrl, frequency))
         for key in list(pending):

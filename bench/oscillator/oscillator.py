@@ -563,18 +563,19 @@ class Oscillator:
         self.checked = False
         print(f"oscillator runs on the cells with {removed} parallel elements merged", flush=True)
 
-    def _run_points(self, points, sizes=None, merged=True, temperature=None, zero_supply=None):
+    def _run_points(self, points, sizes=None, merged=True, temperature=None, zero_supply=None, first_period=None):
         """One ngspice run over (band, vctrl, supply, vdrift) points, returning the counted period of each point or
         None.
 
         sizes gives (step, chunk) for each point, and marks the retry. Without it, each point is sized from the
-        one before, and a point whose operating point fails is returned without a period. Without temperature
-        the run keeps the corner's. A point whose vdrift is None takes the tracker's zero point at its own supply,
-        or with zero_supply the one at that supply scale moved by the supply step.
+        one before, and the first from first_period or FIRST_PERIOD, and a point whose operating point fails is
+        returned without a period. Without temperature the run keeps the corner's. A point whose vdrift is None
+        takes the tracker's zero point at its own supply, or with zero_supply the one at that supply scale moved
+        by the supply step.
         """
         self.runs += 1
         name = f"oscillator_{self.runs}"
-        control = [f"set previous_period = {FIRST_PERIOD:.4e}"]
+        control = [f"set previous_period = {first_period or FIRST_PERIOD:.4e}"]
 
         # take the tracker's zero points first
         zero_options = TRACKER_ZERO_OPTIONS + (f" temp={temperature:g}" if temperature is not None else "")
@@ -637,7 +638,7 @@ class Oscillator:
         self.statistics += results
         return results
 
-    def measure(self, points, temperature=None, zero_supply=None):
+    def measure(self, points, temperature=None, zero_supply=None, expected_hz=None):
         """Frequencies at (band, vctrl), (band, vctrl, supply scale) or (band, vctrl, supply scale, vdrift) points,
         in the order given.
 
@@ -646,11 +647,19 @@ class Oscillator:
         at temperature in C, or at the corner's without it. vdrift is the tracker's integrator in volts, and
         without it (or with None) the tracker is just released from its zero point at the point's supply. With
         zero_supply, every such point keeps vdd - vdrift of the zero point at that supply scale, as after a supply
-        step faster than the tracker, since C_drift is tied to vdd.
+        step faster than the tracker, since C_drift is tied to vdd. With expected_hz, a frequency for each point,
+        the run's first point is sized from its own expected period instead of FIRST_PERIOD.
         """
         points = [normal_point(point) for point in points]
         ordered = sorted(set(points), key=point_order)
-        results = dict(zip(ordered, self._run_points(ordered, temperature=temperature, zero_supply=zero_supply)))
+        first_period = None
+        if expected_hz is not None:
+            expected = np.asarray(expected_hz, dtype=float)
+            if expected.shape != (len(points),) or not np.all(np.isfinite(expected)) or np.any(expected <= 0):
+                raise SimulationError("the expected frequencies must be one finite positive value for each point")
+            first_period = 1 / dict(zip(points, expected))[ordered[0]]
+        results = dict(zip(ordered, self._run_points(ordered, temperature=temperature, zero_supply=zero_supply,
+                                                     first_period=first_period)))
 
         # rerun failed points once at half the step and with gmin stepping, with the other supply points of their
         # bias
@@ -676,7 +685,8 @@ class Oscillator:
         """Measure a point on the cells as drawn and hold the merged cells' frequency and tracker zero point to it."""
         level = (point[2] if zero_supply is None else zero_supply, temperature)
         merged_zero = self.zero_points[level]
-        entry = self._run_points([point], merged=False, temperature=temperature, zero_supply=zero_supply)[0]
+        entry = self._run_points([point], merged=False, temperature=temperature, zero_supply=zero_supply,
+                                 first_period=1 / frequency)[0]
         if entry["period"] is None:
             raise SimulationError(f"oscillator point {point} counted no period on the cells as drawn")
         difference = frequency * entry["period"] - 1

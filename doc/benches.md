@@ -46,7 +46,7 @@ The blocks bench runs on all twelve cells. It measures the detector parts as the
 
 The oscillator part measures every band at the force's three taps, rounded to 0.1 mV, and every point again with the supply at 1.01 of vdd. Each point's frequency is the mean of three ring periods after two settling crossings. The bench fails when a band does not tune upwards or the bands are out of order, and it writes the table to `tuning.txt`.
 
-Every point runs the drift tracker as just released, drift_hold low and vdrift forced through 1 kOhm at the zero point that an operating point with drift_hold high gives at the start of the same ngspice run. The points at 1.01 of vdd keep vdd - vdrift of the nominal supply's zero point, because C_drift is tied to vdd, so their pushing includes the correction's own supply sensitivity. The first point is also measured on the cells as drawn, and the bench fails when the merged cells move its frequency by more than 1e-3 or the tracker's zero point by more than 0.1 mV.
+Every point runs the drift tracker as just released, drift_hold low and vdrift forced through 1 kOhm at the zero point that an operating point with drift_hold high gives at the start of the same ngspice run. The points at 1.01 of vdd keep vdd - vdrift of the nominal supply's zero point, because C_drift is tied to vdd, so their pushing includes the correction's own supply sensitivity. The first point is also measured on the cells as drawn, and the bench fails when the merged cells move its frequency by more than 1e-3 or the tracker's zero point by more than 0.1 mV. A run's first point has no earlier point to be sized from, so it pauses after 5.9 ns unless the caller gives its expected frequency. The check on the cells as drawn takes the merged point's own period, and the control window each band's fit.
 
 | Figure | Row | Definition |
 |---|---|---|
@@ -77,11 +77,11 @@ The start-up lies inside the sequencer's 256 ns bias wait with at least 127 ns t
 
 ### Dividers
 
-The divider part clocks the divider buffer, div2_tspc and prog_div at 1.1 times the corner's fmax from a ring stage at the ring's fastest bias. It steps through eight reset windows in one transient, each N twice, and holds div_rst for one locked reference cycle (N clocks) in each. The eight releases lie a quarter clock period apart and cover a whole period of half, so each N is released once in either half of it. Each window counts two output periods between the clock edges that caused them, and divider_errors is the number of wrong periods. The delay of each window's first edge is read against the mean delay of the later ones, divider_first_edge_ps is the latest over the eight windows, and the bench fails above 3 ps. In the clean-clone CI run of commit 33453d1 divider_first_edge_ps was 0.01 to 0.22 ps (0.09 ps at tt).
+The divider part clocks the divider buffer, div2_tspc and prog_div at 1.1 times the corner's fmax from a ring stage at the ring's fastest bias, whose vtail and vbp come from an operating point of the bias chain on the merged cells. It steps through eight reset windows in one transient, each N twice, and holds div_rst for one locked reference cycle (N clocks) in each. The eight releases lie a quarter clock period apart and cover a whole period of half, so each N is released once in either half of it. Each window counts two output periods between the clock edges that caused them, and divider_errors is the number of wrong periods. The delay of each window's first edge is read against the mean delay of the later ones, divider_first_edge_ps is the latest over the eight windows, and the bench fails above 3 ps. In the clean-clone CI run of commit 33453d1 divider_first_edge_ps was 0.01 to 0.22 ps (0.09 ps at tt).
 
 ### Control window after calibration
 
-After the model's calibration the bench runs the oscillator again at each N's chosen band with the supply at 0.665 V and 0.735 V, at the corner's temperature. A supply end that is the corner's own supply is the calibration's own condition, and its lock voltage is the model's. Each other lock voltage comes from two points. The first is at the calibration's lock voltage, and the second a quarter beyond the voltage that the first predicts along the band's tuning. The band's curvature from its three taps is taken as known, and the line through the two points with that curvature gives the lock voltage. The target must lie between the two points' frequencies, and a condition whose points do not bracket it takes more points, four at most, before the bench fails.
+After the model's calibration the bench runs the oscillator again at each N's chosen band with the supply at 0.665 V and 0.735 V, at the corner's temperature. These points take the oscillator part's merged cells, which that part has already held to the cells as drawn in the same run, so the check is not repeated. A supply end that is the corner's own supply is the calibration's own condition, and its lock voltage is the model's. Each other lock voltage comes from two points. The first is at the calibration's lock voltage, and the second a quarter beyond the voltage that the first predicts along the band's tuning. The band's curvature from its three taps is taken as known, and the line through the two points with that curvature gives the lock voltage. The target must lie between the two points' frequencies, and a condition whose points do not bracket it takes more points, four at most, before the bench fails.
 
 window_margin_pct is the smaller distance from the lock voltage to either end of the control window (0.29 to 0.64 of the run's vdd), in percent of the window's width, at the worst N and supply end. It has no row in the specification. The log gives every N and condition, and the part prints its own CPU time as window_cpu_s.
 
@@ -89,7 +89,7 @@ In the clean-clone CI run of commit 33453d1 the margin at the calibration's own 
 
 ### Reference spur
 
-The detector, pump and filter run on transistors with the force off and the gates of vtoi and the drift tracker on vctrl, at each N's lock voltage and trim, with the feedback trailing the reference by the pump's balance phase at trim 0. The ripple on vctrl is read over two reference periods after two, with the drift from any residual net charge taken off. Each harmonic A_k at k = 1, 2 and 3 times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. spur_dbc is the highest over the harmonics and the four N.
+The detector, pump and filter run on transistors with the force off and the gates of vtoi and the drift tracker on vctrl, at each N's lock voltage and trim, with the feedback trailing the reference by the pump's balance phase at trim 0. The ripple on vctrl is read over two reference periods after two, with the drift from any residual net charge taken off. Each harmonic A_k at k = 1, 2 and 3 times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. spur_dbc is the highest over the harmonics and the four N. The runs take every cell merged except the pump, whose merged copy moved the spur at N = 18 by 0.1 dB at tt, while the other merged cells moved it by under 0.001 dB and cut each run's CPU time to about a third.
 
 ### Duty cycle
 
