@@ -89,7 +89,7 @@ In the clean-clone CI run of commit 33453d1 the margin at the calibration's own 
 
 ### Reference spur
 
-The detector, pump and filter run on transistors with the force off and the gates of vtoi and the drift tracker on vctrl, at each N's lock voltage and trim, with the feedback trailing the reference by the pump's balance phase at trim 0. The ripple on vctrl is read over two reference periods after two, with the drift from any residual net charge taken off. Each harmonic A_k at k = 1, 2 and 3 times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. spur_dbc is the highest over the harmonics and the four N. The runs take every cell merged except the pump, whose merged copy moved the spur at N = 18 by 0.1 dB at tt, while the other merged cells moved it by under 0.001 dB and cut each run's CPU time to about a third.
+The detector, pump and filter run on transistors with the force off and the gates of vtoi and the drift tracker on vctrl, at each N's lock voltage and trim, with the feedback trailing the reference by the pump's balance phase at trim 0. The ripple on vctrl is read over two reference periods after two, with the drift from any residual net charge taken off. Each harmonic A_k at k = 1, 2 and 3 times the reference gives a sideband of 20 log10(Kvco A_k / (2 k f_ref)) with the oscillator gain at that lock point. spur_dbc is the highest over the harmonics and the four N. The runs take every cell merged except the pump. In copies of the blocks bench's N = 18 run at tt of commit 2a0818f, the merged pump moved the spur by 0.095 dB, while the other merged cells moved it by 0.0006 dB and cut the run's CPU time to about a third. The blocks bench at tt of commit 93ef440 printed the spur of 2a0818f again (-83.20 dBc).
 
 ### Duty cycle
 
