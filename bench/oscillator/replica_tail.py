@@ -5,7 +5,7 @@ import resource
 
 from bench.common import spice_text
 from bench.common.measure import finite_number
-from bench.common.spice_run import SimulationError, deck_path, run
+from bench.common.spice_run import SimulationError, deck_path, failure_line, run
 from bench.oscillator.oscillator import POINT_OPTIONS, RETRY_OPTIONS, band_lines, checked_zero, tracker_lines
 from bench.pump.pump import seed_header
 
@@ -24,11 +24,23 @@ SATURATION_MARGIN = 0.015
 # Each run tries source stepping on the default solver first, which finds most points in a third of the
 # iterations, and then gmin stepping on KLU, which run repeats on the default solver if KLU fails. KLU with
 # source stepping missed most seeds at ss_cold, and a missed point costs about 15 s of CPU.
-ATTEMPTS = (("sparse", POINT_OPTIONS), ("klu", RETRY_OPTIONS))
+# The first attempt turns off ngspice's pseudo-transient fallback (optran, on by default), because it ran for
+# about 120 s on a point that source stepping missed and then stopped on a time step too small. A zero optran
+# step turns it off for the rest of that ngspice run. The first three flags are the defaults, which every
+# reset restores anyway.
+# Each attempt runs only the points that no attempt before it found, because the attempts miss different
+# points. At ss_cold seed 18 the first attempt missed band 0 at both taps, which KLU found alone, while whole
+# runs on KLU and on the default solver each missed a point. A fixed ladder of 50 source steps, the last
+# attempt, found band 0 at the low tap in that run but missed band 15 at the high tap.
+OPTRAN_OFF = "optran 1 1 1 0 0 0"
+LADDER_OPTIONS = "option gminsteps=0 noopiter srcsteps=50 trtol=3"
+ATTEMPTS = (("sparse", POINT_OPTIONS, (OPTRAN_OFF,)), ("klu", RETRY_OPTIONS, ()),
+            ("sparse", LADDER_OPTIONS, (OPTRAN_OFF,)))
 
 DEVICE_LINE = re.compile(r"^replica_tail_device (\d+) (tail|diode) (\S+) (\S+) (\S+)\s*$", re.M)
 VSD_LINE = re.compile(r"^replica_tail_vsd (\d+) (\S+)\s*$", re.M)
 END_LINE = re.compile(r"^replica_tail_point (\d+)\s*$", re.M)
+START_LINE = re.compile(r"^replica_tail_start (\d+)\s*$", re.M)
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
 
 
@@ -100,24 +112,46 @@ def tail_point(vsd, devices, ratio):
     return vsd, max(saturation), currents["tail"] / (ratio * currents["diode"])
 
 
-def parsed_points(log, count):
-    """{index: (Vsd, [(role, name, current, Vdsat)])} of the count points a run's log reports."""
+def parsed_points(log, indices):
+    """{index: (Vsd, [(role, name, current, Vdsat)])} of the points of indices that a run's log reports."""
+    indices = list(indices)
+    count = len(indices)
     ends = [int(index) for index in END_LINE.findall(log)]
-    if ends != list(range(count)):
+    if ends != indices:
         raise SimulationError(f"{len(ends)} of {count} points reported their end")
     vsd = {}
     for index, value in VSD_LINE.findall(log):
         if int(index) in vsd:
             raise SimulationError(f"point {index} reports its Vsd twice")
         vsd[int(index)] = value
-    devices = {index: [] for index in range(count)}
+    devices = {index: [] for index in indices}
     for index, role, name, current, vdsat in DEVICE_LINE.findall(log):
         if int(index) not in devices:
             raise SimulationError(f"a device line names point {index}, which the run does not have")
         devices[int(index)].append((role, name, current, vdsat))
-    if sorted(vsd) != list(range(count)):
+    if sorted(vsd) != sorted(indices):
         raise SimulationError(f"{len(vsd)} of {count} points report the tail's Vsd")
-    return {index: (vsd[index], devices[index]) for index in range(count)}
+    return {index: (vsd[index], devices[index]) for index in indices}
+
+
+def converged_segments(log, indices):
+    """{index: log text} of the points of indices whose operating point one attempt's log holds.
+
+    A point counts only between its own start and end lines and without an error line there. Nothing counts
+    when the run stopped early or when its lines ahead of the first point report an error.
+    """
+    starts = {int(found.group(1)): found.end() for found in START_LINE.finditer(log)}
+    first = min((found.start() for found in START_LINE.finditer(log)), default=len(log))
+    if "run_complete" not in log or failure_line(log[:first]):
+        return {}
+    segments = {}
+    for index in indices:
+        if index not in starts:
+            continue
+        end = re.compile(rf"^replica_tail_point {index}\s*$", re.M).search(log, starts[index])
+        if end and not failure_line(log[starts[index]:end.end()]):
+            segments[index] = log[starts[index]:end.end()]
+    return segments
 
 
 def least_vsd(entries):
@@ -147,7 +181,8 @@ def saturated(entry, margin=SATURATION_MARGIN):
 
 def point_lines(index, band, vctrl, options, tails, diodes):
     """Control lines of one operating point, with the tail's Vsd and every tail and diode instance."""
-    lines = [f"alterparam vctl={vctrl:.6f}", *band_lines(band), "reset", options, "op",
+    lines = [f"echo replica_tail_start {index}", f"alterparam vctl={vctrl:.6f}", *band_lines(band), "reset",
+             options, "op",
              f"let vsd = v(vdd) - v({INSTANCE}.{TAIL_SOURCE})",
              f"echo replica_tail_vsd {index} $&vsd"]
     for role, names in (("tail", tails), ("diode", diodes)):
@@ -156,6 +191,12 @@ def point_lines(index, band, vctrl, options, tails, diodes):
                       f"let saturation = @n.{INSTANCE}.{name}[vdssat]",
                       f"echo replica_tail_device {index} {role} {name} $&current $&saturation"]
     return lines + [f"echo replica_tail_point {index}"]
+
+
+def attempt_lines(preamble, options, points, tails, diodes):
+    """Control lines of one attempt at the points, each (index, band, vctrl), after the tracker's zero point."""
+    return [*preamble, *tracker_lines(options)] + [line for index, band, vctrl in points
+                                                   for line in point_lines(index, band, vctrl, options, tails, diodes)]
 
 
 def check_temperature(log, temperature, count, name):
@@ -174,25 +215,36 @@ def seed_run(corner, points, tails, diodes, ratio, seed=None):
     title = deck.read_text().splitlines()[0].lstrip("* ").strip()
     seeded = seed_header(corner, seed) if seed else corner
     params = {"mismatch": 1 if seed else 0}
-    failures = []
-    for solver, options in ATTEMPTS:
-        control = tracker_lines(options) + [line for index, (band, vctrl) in enumerate(points)
-                                            for line in point_lines(index, band, vctrl, options, tails, diodes)]
+    pending = list(range(len(points)))
+    found, failures = {}, []
+    for solver, options, preamble in ATTEMPTS:
+        control = attempt_lines(preamble, options, [(index, *points[index]) for index in pending], tails, diodes)
+        log_path = seeded.directory / f"{name}.log"
+        log_path.unlink(missing_ok=True)
         try:
             log, _, _ = run(seeded, name, title, "", "\n".join(control), extra=(deck,), solver=solver, params=params,
                             levels=())
-            break
         except SimulationError as error:
             failures.append(str(error))
-            print(f"{name}: no operating point with {solver} and '{options}'", flush=True)
+            log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+        segments = converged_segments(log, pending)
+        if segments:
+            checked_zero(log, name)
+        for index, segment in segments.items():
+            check_temperature(segment, corner.temperature, 1, name)
+            found.update(parsed_points(segment, [index]))
+        pending = [index for index in pending if index not in found]
+        if not pending:
+            break
+        print(f"{name}: {len(pending)} of {len(points)} points without an operating point with {solver} and "
+              f"'{options}'", flush=True)
     else:
-        raise SimulationError(f"{name}: no operating point in any attempt: {'; '.join(failures)}")
-    checked_zero(log, name)
-    check_temperature(log, corner.temperature, len(points), name)
+        raise SimulationError(f"{name}: no operating point in any attempt at {len(pending)} of {len(points)} "
+                              f"points: {'; '.join(failures)}")
     entries = []
-    for index, (vsd, devices) in parsed_points(log, len(points)).items():
+    for index in range(len(points)):
         band, vctrl = points[index]
-        vsd, vdsat, current_ratio = tail_point(vsd, devices, ratio)
+        vsd, vdsat, current_ratio = tail_point(*found[index], ratio)
         entries.append({"seed": seed, "band": band, "vctrl": vctrl, "vsd": vsd, "vdsat": vdsat,
                         "ratio": current_ratio})
     return entries
