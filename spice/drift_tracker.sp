@@ -120,7 +120,7 @@ Rgm_sink gm_foot_s vss {3.6meg*res_scale} $ 0.12 V
 Cdrift vdrift vdd {110p*cap_scale} $ to vdd, so a supply step leaves the source's Vsg unchanged, and sized for a crossover of 2 to 5 kHz
 * Pull vdrift low while disabled, so that at start-up the source rushes up to its zero point instead of
 * slewing down on the sink current. In tracking its gate at vdd sits above vdrift, and it leaks under a pA.
-Nprecharge vss en vdrift vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ brings 100 pF to about 0.2 V within a us
+Nprecharge vss en vdrift vdd pmos_lvt l=21n nfin=16 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ brings C_drift to about 0.2 V within a us
 
 * correction source
 * The source's resistor bounds its current. Once vdrift is low the device falls into triode and the current
