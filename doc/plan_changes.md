@@ -257,15 +257,17 @@ The loop bench at tt measured 7.667 mW for the analog part on the first cells of
 
 ## Temperature tracking
 
-The drift tracker keeps vctrl near the middle of the control window while the ring warms or cools, so that the codes of one calibration hold from the corner's temperature to the other end of -40 to 125 °C. It is the integral path of a dual-path loop. gm1, a slow transconductor, compares vctrl with vmid and charges a 100 pF capacitor at vdrift. vdrift sets a PMOS source into isum against an NMOS sink of fixed current I_sink, and the difference of the two is the correction. The block is `spice/drift_tracker.sp`, placed in txclk_vco, and every bench that builds the bias chain or loads vctrl holds it in the state that the loop has there (section Benches with the tracker).
+The drift tracker keeps vctrl near the middle of the control window while the ring warms or cools, so that the codes of one calibration hold from the corner's temperature to the other end of -40 to 125 °C. It is the integral path of a dual-path loop. gm1, a slow transconductor, compares vctrl with vmid and charges a 110 pF capacitor at vdrift. vdrift sets a PMOS source into isum against an NMOS sink of fixed current I_sink, and the difference of the two is the correction. Every current in the block is a copy of bias_gen's core current through devices that carry 60 mV to 0.15 V on their own source resistors, so the currents follow resistor ratios rather than threshold offsets, and the source's resistor bounds the correction. The block is `spice/drift_tracker.sp`, placed in txclk_vco, and every bench that builds the bias chain or loads vctrl holds it in the state that the loop has there (section Benches with the tracker).
 
 ### Operation
 
 While hold is high, the joined drains of the source and the sink (node out) are switched onto vdrift. The source is then a diode that carries exactly the sink's current, and vdrift settles at the zero point, where the net correction is zero whatever the devices' mismatch. hold is the logic's drift_hold, which is high from pll_en through the calibration and acquisition and falls at the first lock after a calibration, so the band search, the gain counts and the acquisition see no correction. When hold falls, out leaves vdrift at once and vdrift stays on its capacitor. A second switch then connects out to isum over about 20 µs. gm1 turns on with that switch, so that it does not wind vdrift up before the correction reaches isum, and from then on it moves vdrift so that vctrl settles at vmid. When vctrl lies above vmid the ring needs more current, so gm1 pulls vdrift down and the source's current rises.
 
-The release is slow on purpose. Where vdrift's zero point and isum differ, out moves by that difference when it reaches isum, and the net current moves with it through the output resistance. Through the loop of the CI run (Icp 19.4 µA, 8.2 kOhm, 23.1 pF, 1.54 pF, 2.81 GHz/V, N = 16) a step of 1 µA into isum peaks at 10.3 ps of phase error, and a charge of 1 fC at 0.31 ps, while the same 1 µA spread over 10 µs gives 0.22 ps. The switch to isum is therefore driven through 5 MOhm and 4 pF, and a small device turns it off at once when hold rises.
+The release is slow on purpose. Where vdrift's zero point and isum differ, out moves by that difference when it reaches isum, and the net current moves with it through the output resistance. Through the loop of the CI run (Icp 19.4 µA, 8.2 kOhm, 23.1 pF, 1.54 pF, 2.81 GHz/V, N = 16) a step of 1 µA into isum peaks at 10.3 ps of phase error, and a charge of 1 fC at 0.31 ps, while the same 1 µA spread over 10 µs gives 0.22 ps. The switch to isum is therefore driven through 5 MOhm and 4 pF, and a small device turns it off at once when hold rises. The source is wide enough that its zero point lies 13 to 26 mV below isum, so the step that remains is small (section Crossover, range and release).
 
-With pll_en low, vbn sits at vss, which turns off gm1's tail and the sink's mirror. A detector on vbn then cuts the source from vdd, because with hold low out is on isum while vdrift is not held, and it pulls vdrift down to about 0.2 V. At start-up the source therefore comes on hard while hold is high, and it charges vdrift up to its zero point instead of letting the sink slew it down from vdd.
+The correction cannot grow without bound. Once gm1 has pulled vdrift low, the source falls into triode and its current stays near (vdd - isum) / R_s, because isum sits one follower Vgs below vdd (0.31 to 0.34 V under it at every corner) and the source's resistor takes the rest. At the other end the source turns off and the correction is -I_sink. A loss of lock with vctrl pinned high therefore leaves the net correction at +0.71 (ss_hot) to +1.94 mA (ff_cold) at the corners' own temperatures, where the earlier tracker reached +4.6 mA.
+
+With pll_en low, vbn sits at vss, which turns off every core copy and with them gm1's tail and the sink. A detector on vbn then cuts the source from vdd, because with hold low out is on isum while vdrift is not held, and it pulls vdrift down to about 0.2 V. At start-up the source therefore comes on hard while hold is high, and it charges vdrift up to its zero point instead of letting the sink slew it down from vdd.
 
 vctrl_force gains the port vmid at 0.465 of vdd, the middle of the forced levels 0.29 and 0.64 of vdd. It is a new tap of the force's string between tap_high and vdd (Rlad4 split into 17 kOhm and 535 kOhm), so the three existing taps do not move, and it reaches the port through 250 kOhm with 5 pF to vss.
 
@@ -287,100 +289,97 @@ The tracker sits in txclk_vco beside vtoi and band_dac, as `Xdrift vctrl vmid dr
 
 | Group | Devices | Reason |
 |---|---|---|
-| gm1 bias | 4 × NMOS 1 fin at vbn (42 nm), 4 × PMOS diode 160 fins, 4 × PMOS tail 1 fin (84 nm) | a tail of about 25 nA at tt that rises with the vbn current, so that a weak-inversion pair keeps its gm with temperature |
-| gm1 enable | PMOS 1 fin, 21 nm, gate on the isum switch's slow gate | gm1 off in hold, on with the switch |
-| gm1 pair | 8 + 8 PMOS of 2 fins, 84 nm | weak inversion for the most gm per current, eight instances a side to average the offsets |
-| gm1 mirrors | 6 groups of 8 NMOS or PMOS of 1 fin, 1 µm | a symmetric output that reaches within about 0.1 V of either rail, long devices for the least offset at 2 nA each |
-| C_drift | 100 pF to vdd | a supply step leaves the source's Vsg unchanged, and the zero point settles within the bias wait |
-| enable | NMOS 4 fins on vbn against 1 MOhm, an inverter | the local enable, about 4 µA against under 1 µA |
-| precharge | PMOS 16 fins, 21 nm, gate on the local enable | holds vdrift near 0.2 V while disabled, and in tracking its gate sits 0.3 V above vdrift |
-| sink bias | 16 × self-cascode NMOS 16 over 4 fins at vbn, 16 × PMOS self-cascode diodes 16 over 4 fins, 16 × PMOS self-cascode copies 64 over 16 fins (84 nm), 4 × NMOS self-cascode diodes 800/200/50 fins | 256 µA into the sink's diode at tt, self-cascoded so that I_sink does not follow vdd |
-| sink filter | 1 MOhm, 20 pF, bypass NMOS 64 fins on hold | a corner near 8 kHz like band_dac's, and in hold a few ns so that the zero point is taken at the tracking current |
-| sink | 8 × NMOS self-cascode 1400/350/88 fins, 42 nm | 3.5 times the diode, 0.66 mA at tt, sized for the negative range at 125 °C with spare (see below) |
-| source | 4 × PMOS self-cascode, 600 fins at 42 nm over 150 fins at 84 nm, power switch 512 fins | a Vsg of 0.36 to 0.38 V at the zero point, in weak to moderate inversion, which stays saturated at 0.31 V of Vsd at the hot corners; 42 nm on the drain device halves its gate leakage on vdrift |
-| out switches | T-gates of 64 fins to vdrift and of 256 fins to isum, 21 nm | the first well under the source's 1/gm (100 to 170 Ohm), the second under 1 mV of drop at the full range |
-| release ramp | 5 MOhm and 4 pF on each gate of the isum switch, 4-fin turn-off devices | the correction enters isum over 15 to 30 µs |
+| core copies | 6 NMOS of 20 fins at vbn (42 nm), each over 24.2 kOhm | each is half of one of bias_gen's degenerated core instances, so it carries a twentieth of the core current (15 µA in all at tt), and its offset moves it by about 10 % where a plain vbn copy moves 30 % |
+| reference diodes | 2 PMOS diodes of 12 fins (84 nm), each over 20 kOhm | 0.15 V on the resistors, so the feed follows the resistor ratio |
+| feed | 2 PMOS of 30 fins, each over 8 kOhm | 2.5 times a reference diode each, 37 µA in all into the sink's diodes, enough to settle the sink's filter within the bias wait |
+| sink diodes | 4 NMOS diodes of 30 fins (84 nm), each over 12 kOhm | 0.12 V on the resistors at a low density, which leaves the feed saturated at 0.665 V and -40 C |
+| sink filter | 4 MOhm, 5 pF, bypass NMOS of 32 fins on hold | a corner near 8 kHz like band_dac's, and in hold a few ns, so the zero point is taken at the tracking current |
+| sink | 4 NMOS of 580 fins (84 nm), each over 680 Ohm | 19 times a sink diode each, 0.71 mA at tt, sized for the negative range at 125 °C (see below) |
+| gm1 bias | 4 core copies as above, 2 PMOS diodes of 420 fins each over 14 kOhm, 4 PMOS tails of 1 fin each over 5.3 MOhm, enable PMOS of 1 fin on the isum switch's slow gate | a tail of 57 nA at tt that follows the core current, with 60 to 100 mV on the resistors, as much as the pair leaves the tails at 0.665 V and -40 C |
+| gm1 pair | 4 + 4 PMOS of 1 fin (84 nm) | weak inversion, four instances a side to average the offsets, dense enough that the pair stays saturated at 125 °C |
+| gm1 mirrors | 6 devices of 8 fins (84 nm), NMOS over 3.6 MOhm (0.12 V), PMOS over 1.8 MOhm (60 mV) | a symmetric output that takes vdrift down to 0.08 to 0.19 V and up to 0.54 to 0.69 V over the corners, each device's offset cut to a quarter to a third at gm1's input |
+| C_drift | 110 pF to vdd | a supply step leaves the source's Vsg unchanged, and the crossover lies in 2 to 5 kHz at every corner |
+| enable | NMOS of 4 fins on vbn against 1 MOhm, an inverter | the local enable, about 4 µA against under 1 µA |
+| precharge | PMOS of 16 fins (21 nm), gate on the local enable | holds vdrift near 0.2 V while disabled, and in tracking its gate sits above vdrift |
+| source | PMOS of 3000 fins (84 nm) over 110 Ohm, power switch of 512 fins | the resistor bounds the correction and degenerates the source by 80 mV at tt, and the low density puts the zero point 13 to 26 mV below isum |
+| out switches | T-gates of 64 fins to vdrift and of 256 fins to isum (21 nm) | the first well under the source's 1/Gc (about 160 Ohm), the second under 1 mV of drop at the full range |
+| release ramp | 5 MOhm and 4 pF on each gate of the isum switch, turn-off devices of 4 fins | the correction enters isum over 15 to 30 µs |
 
-Each mirror and sink group is several instances because every device draws its own 10 mV of threshold mismatch whatever its fins, so only parallel instances average it.
+The block has 58 transistors, against 231 in the earlier tracker. Every mirror group is two to six equal instances with their own resistors, because each device draws its own 10 mV of threshold offset whatever its fins, and the resistors turn that offset into a few % of current instead of tens of %.
 
 ### Crossover, range and release
 
-The tracker's loop closes through the PLL, which holds the ring's frequency, so a correction ΔI moves vctrl by -ΔI/G, with G = d(isum)/d(vctrl) of vtoi. Its crossover is f_t = gm1 Gc / (2π C_drift G), where Gc = d(I)/d(vdrift) of the correction at its zero point. gm1 is a weak-inversion pair on a tail copied from vbn, so it stays nearly flat with temperature, and the source runs in weak to moderate inversion, so Gc/G stays between 3.0 and 3.8 over the corners. C_drift alone spreads f_t by 1.35 over the corners (cap_scale 0.85 to 1.15). With the scratch figures below, f_t is 2.33 kHz at ss_hot to 4.31 kHz at ff_cold.
+The tracker's loop closes through the PLL, which holds the ring's frequency, so a correction ΔI moves vctrl by -ΔI/G, with G = d(isum)/d(vctrl) of vtoi. Its crossover is f_t = gm1 Gc / (2π C_drift G), where Gc = d(I)/d(vdrift) of the correction at its zero point. gm1 is a weak-inversion pair, gm1 = I_tail / (2 n UT), on a tail that follows the core current, which rises with absolute temperature and falls with the resistors, so gm1 stays flat with temperature and goes as 1/R. Gc is near 1/(R_s + 1/gm) of the degenerated source and G is set by vtoi's resistor, so Gc/G holds within 2.2 to 2.5 over the corners. f_t therefore spreads mainly with the product of the resistor and capacitor scales (0.72 at ff_cold to 1.32 at ss_hot), and it runs from 2.14 kHz at ss_hot to 4.76 kHz at ff_cold.
 
-The range comes from the ring itself. The scratch decks measured the ring's frequency at the window's middle for every band at the corner's temperature and at the other end of the range, with the bias chain's isum at each band, and took the current that puts each N's target at vmid with the bands that the blocks bench's calibration chose. The table gives the correction that the ring needs at the far end, as the worst N, and the range that 25 % to spare asks for. The negative range is I_sink itself, since the source can turn fully off, so I_sink at 125 °C is sized for ff_cold. The positive range is the source at vdrift 0.1 V above vss, where gm1's output still works.
+The range comes from the ring itself. The needs below are those of the earlier design note, from scratch decks that put each N's target at vmid at the far end of the range with the bands that the calibration chose, with 25 % to spare. The negative range is I_sink at 125 °C, once the source has turned off, and the positive range is the source's bound at -40 °C.
 
-| Corner | Far end | Correction needed there, worst N | With 25 % to spare | Net drift of the correction at a fixed vdrift |
+| Corner | Far end | Needed with 25 % to spare | Range at the far end, nominal | Lowest of 20 seeds, scaled |
 |---|---|---|---|---|
-| tt | 125 °C | -0.388 mA (N = 12) | -0.485 mA | -42 µA, 11 to 13 % of the ring's |
-| tt | -40 °C | +0.292 mA (N = 14) | +0.365 mA | +13 µA, 6 to 7 % |
-| ss_hot | -40 °C | +0.635 mA (N = 14) | +0.794 mA | +98 µA, 17 to 19 % |
-| ss_cold | 125 °C | -0.526 mA (N = 14) | -0.658 mA | -83 µA, 17 to 20 % |
-| ff_cold | 125 °C | -0.730 mA (N = 18) | -0.913 mA | -16 µA, 3 to 5 % |
-| ff_hot | -40 °C | +0.828 mA (N = 18) | +1.035 mA | +17 µA, 2 to 3 % |
+| tt | 125 °C | -0.485 mA | -0.805 mA | -0.64 mA |
+| tt | -40 °C | +0.365 mA | +1.435 mA | +1.27 mA |
+| ss_hot | -40 °C | +0.794 mA | +1.092 mA | +0.93 mA |
+| ss_cold | 125 °C | -0.658 mA | -0.651 mA (ss_hot's own range) | -0.56 mA |
+| ff_cold | 125 °C | -0.913 mA | -0.984 mA | -0.84 mA |
+| ff_hot | -40 °C | +1.035 mA | +1.846 mA | +1.65 mA |
 
-The worst N needs 22 % (tt) to 54 % (ff_hot, N = 12 at band 0) of its isum, which is 1.4 to 3.0 mA at the middle of the window at the bands chosen. That exceeds the plan's 25 to 30 % at ss_hot (36 %, band 3) and ff_hot (54 %, band 0), where isum is smallest. At the corner's own temperature the calibration leaves at most 0.08 to 0.13 mA (vctrl 37 to 50 mV from vmid), which the range covers many times. The net correction at a fixed vdrift moves in the direction that helps at every corner, because I_sink rises about 0.35 % per K like the vbn current and the source at its zero-point density rises a little less, and it never exceeds the ring's own drift. It is a small share, because a source near its zero-temperature point (a Vsg near 0.45 V) leaves triode at the hot corners (failure note Correction source near triode at the hot corners), and it does not reduce I_sink, which the far end's need sets.
+The last column scales the nominal range by the lowest seed's ratio at the same process and temperature (scratch seeds, table below). Every nominal range meets its need with spare except the ss corners at 125 °C, where -0.651 mA leaves 24 % over the bare need of -0.526 mA instead of 25 %. At the lowest seeds the negative ranges at 125 °C fall under the spare (-0.56 mA at ss and -0.84 mA at ff) but stay above the bare needs (-0.526 and -0.730 mA), and every positive range keeps its spare. The bound on the positive side is +0.71 mA (ss_hot) to +1.94 mA (ff_cold) at vdrift = 0 and the corner's own temperature, and +1.09 to +1.85 mA at -40 °C at the end of vdrift's reach, where the far ends need it.
 
-The lag behind the model's ramp of 430 mV-equivalent in 1 ms is that slope over 2π f_t, 16 mV at ff_cold to 29 mV at ss_hot (22 mV at tt). With each corner's own drift less the correction's net drift, the slope is 200 to 300 mV-equivalent per ms and the lag 9 to 17 mV.
+The lag behind the model's ramp of 430 mV-equivalent in 1 ms is that slope over 2π f_t, 14 mV at ff_cold to 32 mV at ss_hot (21 mV at tt), inside the 116 mV half window.
 
-At the release, vctrl lies up to the calibration's residual plus gm1's offset from where the tracker will hold it, and the pump carries C1 dv/dt while the tracker moves it back. The plan's estimate C1 Δv 2π f_t T_ref / Icp, with C1 = 23.1 pF, Icp = 19.4 µA and Δv = 48 mV, gives 3.4 ps at ss_hot to 6.2 ps at ff_cold. A behavioural model of the release, with gm1, Gc, C_drift and G as measured, the switch's measured ramp and the loop of the CI run, gives 2.5 to 6.5 ps (ff_hot worst) at each corner's own residual, so the slow switch costs nothing there once gm1 turns on with it. The zero point's own error enters with the switch and adds 0.34 to 2.1 ps in the release transients. The worst of 20 seeds of gm1's offset (23 mV) adds to Δv, about 3 ps more at ff_hot. The zero point's entry peaks 15 to 30 µs after hold falls and the tracker's pull about 50 to 100 µs after it, so the two do not simply add, and the worst case stays near the 10 ps budget of drift_phase_error_ps.
+At the release, vctrl lies up to the calibration's residual plus gm1's offset from where the tracker will hold it, and the pump carries C1 dv/dt while the tracker moves it back. The zero point's own error enters with the switch. Because the zero point lies within 26 mV of isum, the net correction after the release is -0.06 to -4.6 µA nominal (ff_hot largest) and 3.2 to 13.7 µA at the worst of 20 seeds, against 64.7 µA in the earlier tracker. drift_phase_error_ps, from the release to the end of the ramp, is 6.03 to 9.57 ps over the corners run.
 
 ### Noise, supply and power
 
-The correction's current noise into isum is its own devices' channel noise. The sink's gate sits behind 1 MOhm and 20 pF, vdrift is quiet on C_drift, and gm1's output noise integrated there is negligible. The source runs in weak inversion, where its noise is the shot noise of its current, about 15 pA/√Hz at 0.66 mA, so the correction's noise is close to band_dac's, not well under it. In one .noise deck, weighted by the loop's high-pass on oscillator noise and integrated from 10 kHz to 100 MHz, the correction's share is 1.00 to 1.57 times band_dac's, 0.53 to 0.83 ps against band_dac's 0.50 to 0.54 ps in the CI run. Added in power to the worst corner's 2.77 ps (ff_hot) it gives 2.89 ps. A lower share needs less current, which the range does not allow, or a source in strong inversion, which the hot corners' headroom does not allow.
+The correction's current noise into isum is its own devices' channel noise, reduced by their resistors. A device with V_R on its resistor delivers roughly 4kT/R_s of noise instead of its shot noise 2qI, a share of about 2 UT / V_R. The sink's gate sits behind 4 MOhm and 5 pF, vdrift is quiet on C_drift, and the degenerated sink's transconductance is about a quarter of the earlier sink's, so the filter resistor's noise adds little.
 
-With vdrift riding on C_drift to vdd, the correction's net current moves by -0.11 to -0.42 µA per 1 % of supply, against +0.81 to +2.79 µA for band_dac's static current at the same bands, so the correction slightly lowers the chain's share of supply_pushing. The first sink, with single devices in its mirror, moved -1.2 to -2.8 µA per 1 %, because the mirror's drains follow vdd.
+In the blocks bench at tt the tracker's share of the jitter estimate is 0.492 ps, against 0.670 ps for the earlier tracker, and the jitter is 2.523 ps (blocks bench at tt, commit c148df0). At the other corners the share is estimated from a scratch deck (`build/scratch/noise.py`), which takes `.noise` of the tracker's current into a held isum, weights it by the loop's high-pass on oscillator noise with each corner's recorded loop, and scales the recorded share of the earlier tracker by the root of the two weighted powers in the same deck. It gives 0.492 ps at tt, the bench's own figure, 0.489 ps at ss_hot, 0.519 ps at ff_cold and 0.641 ps at ff_hot, against 0.921 ps before at ff_hot. The white floor dominates there, 15.0 pA/√Hz against 20.7 pA/√Hz, and it is set by I_sink at 125 °C, which the negative range needs, and by the source's resistor, which the clamp bounds. The fast corners therefore stay above the 0.5 ps line. Without the tracker's former share, the jitter at ff_hot would be about 3.0 ps, so the stretch aim of 3 ps cannot be reached there with any tracker that adds noise. The correction's move with the supply was not measured on this circuit.
 
-The tracker takes 0.904 mA at tt, 0.63 mW, of which I_sink is 0.66 mA and the sink's mirror most of the rest. At the zero point it takes 0.40 to 1.10 mW over the corners (ff_hot highest), and more where the correction is large. With pll_en low it draws 1.0 to 6.6 µA, most of it the off power switch's leakage at 125 °C.
+Power at the zero point is 0.36 mW (ss_cold) to 0.88 mW (ff_hot), 0.55 mW at tt, of which I_sink is 0.49 to 1.09 mA at the corners' own temperatures and the reference, the feed and gm1's bias 60 to 100 µA.
 
 ### Scratch figures
 
-Every figure below is scratch, from ngspice 45 decks under `build/scratch/` (not committed) that run the tracker with the real bias chain (bias_gen, band_dac at the calibrated band for N = 16, vtoi and replica_bias, the ring left out because only its DC load matters) at each corner's header, on the netlist of commit 5fb63e8. The start-up runs and the vmid check ran on commit 7487181, whose tracker lacks only gm1's enable. In hold the zero-point loop takes gm1's current of tens of nA at several mS, so the start-up does not depend on it, and in tracking the two netlists are the same. Mismatch is off except in the seed rows, 20 seeds (`.param mismatch=1`, `.option seed=N`), of which 18 at ss_cold and 19 at ff_cold found an operating point. The far end is 125 °C for tt, ss_cold and ff_cold and -40 °C for tt, ss_hot and ff_hot. Ranges are the net correction with vdrift 0.1 V from either rail, where gm1 still gives 15 to 63 nA of the right sign at both ends of the window.
+The bench figures come from the tracking bench (`signoff sim signoff/txclk.toml tracking --corner C`) at tt, ss_hot, ff_cold and ff_hot on the netlist of commit f4566d0, at the band of N = 16 that each corner's calibration chose. The tracking bench was not run at ss_cold. The scratch figures come from ngspice decks under `build/scratch/` (not committed) that run the tracker on its bias chain at band 6 with isum held at its level in hold: `char.py` for the operating points, sweeps and power, and `seeds.py` for 20 seeds of it (`.param mismatch=1`, `.option seed=N`, seeds 1 to 20) with f_t from each seed's gm1 at its own crossing, its Gc, the bench's G and 110 pF times cap_scale. At one seed at tt (seed 1) the scratch deck's operating point in hold put isum 28 mV low, so its zero-point error there is left out; the bench's own seed run finds 3.6 µA at that seed.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gm1 (µS) | 0.541 | 0.554 | 0.421 | 0.600 | 0.791 |
-| C_drift (pF) | 100 | 115 | 85 | 85 | 115 |
-| Gc at the zero point (mS) | 7.99 | 6.09 | 6.77 | 10.19 | 9.55 |
-| G of vtoi (mA/V) | 2.270 | 2.008 | 1.968 | 2.656 | 2.675 |
-| f_t (kHz) | 3.03 | 2.33 | 2.71 | 4.31 | 3.91 |
-| vdrift at the zero point (V), isum node (V) | 0.337, 0.373 | 0.284, 0.352 | 0.297, 0.324 | 0.379, 0.402 | 0.378, 0.429 |
-| Net current into isum after the release, DC (µA) | -0.12 | -3.69 | +0.73 | +0.06 | -6.22 |
-| The same 30 µs after hold falls, transient (µA) | -2.76 | -4.98 | -1.13 | -1.70 | -8.41 |
-| Peak phase error of its entry through the loop (ps) | 0.93 | 0.93 | 0.34 | 1.13 | 2.13 |
-| Range at the corner's temperature (mA) | -0.661, +2.47 | -0.793, +0.969 | -0.441, +2.00 | -0.590, +4.59 | -1.078, +2.20 |
-| Range at the far end (mA) | -0.914, +1.46 (125 °C); -0.503, +3.04 (-40 °C) | -0.441, +1.99 | -0.794, +0.973 | -1.078, +2.20 | -0.590, +4.59 |
-| Needed at the far end with 25 % to spare (mA) | -0.485; +0.365 | +0.794 | -0.658 | -0.913 | +1.035 |
-| Net drift at a fixed vdrift to the far end (µA) | -41.6; +13.5 | +98.4 | -83.0 | -16.3 | +17.0 |
-| gm1 offset without mismatch (mV) | +3.20 | +6.35 | +2.45 | +2.09 | +5.66 |
-| gm1 offset, worst of 20 seeds (σ), input-referred (mV) | +21.4 (10.5) | +23.9 (10.5) | +21.3 (10.0) | +20.9 (10.4) | +23.1 (10.6) |
-| Leakage into vdrift at 125 °C (nA), its input offset (mV) | 1.98, 3.02 | 2.19, 3.95 | 2.00, 3.61 | 1.87, 2.37 | 1.89, 2.39 |
-| Correction per 1 % of supply, vdrift on vdd (µA) | -0.19 | -0.20 | -0.11 | -0.42 | -0.35 |
-| band_dac's static current per 1 % of supply (µA) | +1.29 | +2.79 | +1.31 | +0.81 | +1.37 |
-| Noise into isum at 3 MHz, tracker and band_dac (pA/√Hz) | 16.6, 14.3 | 17.4, 15.1 | 13.2, 13.6 | 16.7, 13.6 | 21.6, 14.4 |
-| Jitter share, tracker and band_dac (ps) | 0.62, 0.52 | 0.63, 0.54 | 0.53, 0.53 | 0.64, 0.50 | 0.83, 0.53 |
-| Power at the zero point (mW) | 0.633 | 0.732 | 0.401 | 0.591 | 1.095 |
-| Supply current with pll_en low (µA) | 1.5 | 4.4 | 1.0 | 1.0 | 6.6 |
-| vdrift within 1 µA and 0.1 µA of its zero point after pll_en (ns) | 124, 159 | 165, 215 | 138, 172 | 93, 117 | 106, 141 |
-| vmid (of vdd), moved by the tracker's input (mV) | 0.46488, -0.016 | 0.46486, -0.018 | 0.46486, -0.017 | 0.46490, -0.015 | 0.46489, -0.015 |
+| gm1 (µS), bench | 0.967 | 0.800 | 0.832 (scratch) | 1.127 | 1.111 |
+| Gc at the zero point (mS), bench | 5.44 | 4.22 | 4.72 (scratch) | 6.65 | 6.11 |
+| G of vtoi (mA/V), bench | 2.256 | 1.949 | not run | 2.652 | 2.667 |
+| C_drift (pF), bench | 111.3 | 129.0 | not run | 94.5 | 129.0 |
+| f_t (kHz), bench | 3.33 | 2.14 | 3.40 (scratch) | 4.76 | 3.14 |
+| f_t over 20 seeds (kHz), scratch | 2.12 to 4.16 | 1.67 to 2.42 | 1.77 to 4.44 | 2.49 to 6.31 | 2.37 to 3.68 |
+| gm1 over 20 seeds (of nominal), scratch | 0.65 to 1.20 | 0.77 to 1.10 | 0.54 to 1.26 | 0.54 to 1.27 | 0.75 to 1.13 |
+| I_sink over 20 seeds (of nominal), scratch | 0.80 to 1.14 | 0.86 to 1.09 | 0.81 to 1.19 | 0.72 to 1.20 | 0.85 to 1.09 |
+| Range at the corner's temperature (mA), bench | -0.710, +1.189 | -0.651, +0.560 | -0.491, +1.105 (scratch) | -0.665, +1.844 | -0.984, +0.897 |
+| Range at the far end (mA), bench | -0.805, +0.697 (125 °C); -0.564, +1.435 (-40 °C) | -0.491, +1.092 | not run | -0.984, +0.896 | -0.665, +1.846 |
+| Net correction at vdrift = 0 (mA), scratch | +1.33 | +0.71 | +1.23 | +1.94 | +1.02 |
+| vdrift at the zero point, isum (V), bench | 0.352, 0.374 | 0.339, 0.353 | 0.307, 0.324 (scratch) | 0.382, 0.402 | 0.403, 0.429 |
+| Net correction after the release, nominal (µA), bench | -0.50 | -0.49 | +0.49 (scratch) | -0.06 | -4.60 |
+| Zero-point error, worst of 20 seeds (µA), bench | 4.12 | 7.83 | not run | 3.23 | 13.74 |
+| gm1 offset, worst of 20 seeds (mV), bench | 18.5 | 23.5 | not run | 17.2 | 22.7 |
+| Power at the zero point (mW), scratch | 0.546 | 0.535 | 0.358 | 0.535 | 0.884 |
+| drift_hold_c, bench | 165 | 165 | not run | 165 | 165 |
+| drift_phase_error_ps, bench | 7.15 | 6.03 | not run | 9.57 | 8.41 |
+| far_loop_bw_mhz, far_phase_margin_deg, bench | 7.09, 60.9 | 4.34, 61.6 | not run | 7.80, 61.8 | 3.83, 60.8 |
 
-The release rows hold vctrl at vmid plus gm1's offset, so gm1 is balanced, and the peak phase error comes from the current waveform through the loop of the CI run. The jitter share weights both densities by the loop's high-pass on oscillator noise from 10 kHz to 100 MHz and scales band_dac's share from the CI run by the ratio. A 10 mV ripple at 250 MHz on vctrl moves vmid by 1 µV peak to peak or less. vmid sits 0.1 mV under 0.465 of vdd because the decks put 10 GOhm on every node.
+The ranges are the net correction at the ends of vdrift's reach, where gm1's driven current keeps half of its value at the zero point. The power is the tracker's own supply with the correction at zero.
 
 ### Open points
 
-- Mismatch in bias_gen spreads everything that copies vbn's current density. Over 20 seeds the tracker's supply current runs from 0.07 to 3.4 mA over the corners and gm1 from 0.06 to 1.75 µS, so at the low seeds the negative range at 125 °C and f_t fall short, and at the high seeds the source nears triode at the hot corners and the net current after the release reaches -126 µA at ss_hot, about 20 ps if it enters like the nominal one. The cause is bias_gen's core of single devices. A 16-instance NMOS on vbn carried 7.4 to 40 µA over 20 seeds at ss_hot against 19.4 µA nominal. With bias_gen's seven core devices split into ten instances each (a scratch copy, same total fins), the spread at ss_hot falls to 15.4 to 22.7 µA, the tracker's supply current to 0.32 to 1.9 mA and the worst release current to -23 µA. Either bias_gen's core is split (which also moves the pump bench's seeds, so the pump and blocks benches must run again), or I_sink comes from vbn forced across a resistor like band_dac's static unit, which follows isum over mismatch and R but is flat with temperature, so the correction's net drift turns against the ring and f_t, by estimate, spreads by about three over the corners.
-- The correction's noise share, 0.53 to 0.83 ps, is about band_dac's rather than well under it.
-- The correction adds to isum, so with the codes held the gain moves with the correction, as TR2 gives. The trim table now targets a 3.7 MHz crossover (section Trim target with the tracker).
-- The positive range reaches +1.0 to +4.6 mA at vdrift 0.1 V. If the loop loses lock with vctrl pinned high, gm1 drives the ring faster until the divider's limit, and only a recalibration (auto_recal) raises hold and restores the zero point. A clamp on vdrift's lower end would bound it.
-- The switch's 15 to 30 µs entry and gm1's enable are part of the release, so the tracker's block model in the real-number model needs both, not just gm1, Gc, C_drift, range and offset.
-- Not run: the tracker with doubled wire loads, and the tracking bench, which is not built yet.
+- The ss corners keep 24 % instead of 25 % to spare on the negative range at 125 °C, and less at the low seeds. A larger I_sink raises the power at ff_hot, which is 0.88 mW against the 1 mW line.
+- The noise share is 0.49 ps at tt and ss_hot but about 0.52 ps at ff_cold and 0.64 ps at ff_hot (scratch estimate), over the 0.5 ps line. A lower share at the fast corners needs less standing current than the negative range at 125 °C allows, or a correction whose source and sink both follow vdrift so that little current flows at the zero point.
+- f_t runs from 2.14 to 4.76 kHz at the corners, and the seeds spread it to 1.67 to 6.31 kHz (table below), through the core current that every copy follows and through the copies' own offsets. Centring it better needs a gm1 whose current does not go as 1/R, because C_drift and R together spread it by 1.8.
+- The clamp bounds the net correction at +0.71 to +1.94 mA, not exactly at +1.3 mA, because the triode source depends on the process and the temperature. No bench checks the ring's frequency at the clamp against the divider's verified frequency.
+- The correction adds to isum, so with the codes held the gain moves with the correction, as TR2 gives. The trim table targets a 3.7 MHz crossover (section Trim target with the tracker).
+- Not run: the tracking bench at ss_cold, the blocks bench at corners other than tt and ss_hot, the tracker with doubled wire loads, the correction's supply sensitivity, the supply current with pll_en low, and the power-down with mismatch.
 
 ### Benches with the tracker
 
 Every bench takes the tracker just after the release, which is the state of the loop in lock. An operating point with drift_hold high and vdrift free gives the zero point in the same ngspice run, and vdrift is then forced there with drift_hold low, through 1 kOhm in transient and operating-point decks and through 1 MH in `.noise` decks, where vdrift must ride on C_drift with gm1's output on it. A deck names the node vdrift and takes the parameters drift_hold_level, drift_level and drift_forced, and `bench/common/tracker.py` writes the control lines. The oscillator bench takes one zero point for each supply level of a run. Its pushing points keep vdd - vdrift of the zero point at the nominal supply, because C_drift is tied to vdd and a supply step moves vdrift with it, and `Oscillator.measure` takes a forced vdrift per point for the tracking bench's far-end points. The oscillator deck gives vmid from a source at 0.465 of its supply through 500 kOhm and 5 pF, as the force gives it, and so does the hand-run `bench/oscillator/bias_chain.sp`. Every other deck that needs vmid holds vctrl_force with cal_en low. `bench/oscillator/ring_isum.sp` keeps its ideal isum without the tracker, because it measures the ring against a swept isum.
 
-The start-up run holds drift_hold high from pll_en and prints tracker_zero_settle_ns, the time after pll_en until vdrift stays within 1 mV of its zero point, which must be under the sequencer's 256 ns bias wait. The chain noise part gives the tracker its own budget source, drift_tracker, which also carries vctrl_force's noise, since that reaches isum only through vmid and gm1. The settling run of the loop bench has the tracker on transistors with its isum on a source at the chain's isum level, and the change of the source's current from its value at the run's start, over the chain's G, adds to the behavioural oscillator's control voltage. The starting current is left out because the oscillator points that the behavioural oscillator is fitted to hold it already (-6.2 µA at ff_hot, -0.1 µA at tt). The in-lock run has it inside txclk_oscillator, with vdrift started at its zero point by .ic.
+The start-up run holds drift_hold high from pll_en and prints tracker_zero_settle_ns, the time after pll_en until vdrift stays within 1 mV of its zero point, which must be under the sequencer's 256 ns bias wait. The chain noise part gives the tracker its own budget source, drift_tracker, which also carries vctrl_force's noise, since that reaches isum only through vmid and gm1. The settling run of the loop bench has the tracker on transistors with its isum on a source at the chain's isum level, and the change of the source's current from its value at the run's start, over the chain's G, adds to the behavioural oscillator's control voltage. The starting current is left out because the oscillator points that the behavioural oscillator is fitted to hold it already (-4.6 µA at ff_hot, -0.5 µA at tt). The in-lock run has it inside txclk_oscillator, with vdrift started at its zero point by .ic.
 
-The tracker's 231 devices cost more than the oscillator deck's own 162. The benches' runs without mismatch therefore merge identical stacks (a self-cascode or a cascoded source, joined through nodes that only the two devices and capacitors touch) as they merge parallel devices, which leaves the tracker 40 devices, and the oscillator bench's check on the cells as drawn also holds the zero point to within 0.1 mV. Each Newton iteration of an oscillator point still costs about 1.6 times as much as without the tracker, and the blocks bench at tt took 840 s of CPU time against 400 s on main.
+The tracker's 58 devices are fewer than the oscillator deck's own 162, and the benches' runs without mismatch merge its groups of equal degenerated instances (a device and its own source resistor) as they merge parallel devices. The oscillator bench's check on the cells as drawn holds the zero point to within 0.01 mV. The tracking bench at tt took 314 s of CPU time, against 493 s with the earlier tracker (tracking bench at tt, commit f4566d0 and main at 2a0818f).
 
 ### Trim target with the tracker
 
