@@ -332,7 +332,7 @@ At the release, vctrl lies up to the calibration's residual plus gm1's offset fr
 
 The correction's current noise into isum is its own devices' channel noise, reduced by their resistors. A device with V_R on its resistor delivers roughly 4kT/R_s of noise instead of its shot noise 2qI, a share of about 2 UT / V_R. The sink's gate sits behind 4 MOhm and 5 pF, vdrift is quiet on C_drift, and the degenerated sink's transconductance is about a quarter of the earlier sink's, so the filter resistor's noise adds little.
 
-In the blocks bench at tt the tracker's share of the jitter estimate is 0.492 ps, against 0.670 ps for the earlier tracker, and the jitter is 2.523 ps (blocks bench at tt, commit c148df0). At the other corners the share is estimated from a scratch deck (`build/scratch/noise.py`), which takes `.noise` of the tracker's current into a held isum, weights it by the loop's high-pass on oscillator noise with each corner's recorded loop, and scales the recorded share of the earlier tracker by the root of the two weighted powers in the same deck. It gives 0.492 ps at tt, the bench's own figure, 0.489 ps at ss_hot, 0.519 ps at ff_cold and 0.641 ps at ff_hot, against 0.921 ps before at ff_hot. The white floor dominates there, 15.0 pA/√Hz against 20.7 pA/√Hz, and it is set by I_sink at 125 °C, which the negative range needs, and by the source's resistor, which the clamp bounds. The fast corners therefore stay above the 0.5 ps line. Without the tracker's former share, the jitter at ff_hot would be about 3.0 ps, so the stretch aim of 3 ps cannot be reached there with any tracker that adds noise. The correction's move with the supply was not measured on this circuit.
+In the blocks bench at tt the tracker's share of the jitter estimate is 0.492 ps, against 0.670 ps for the earlier tracker, and the jitter is 2.523 ps (blocks bench at tt, commit c148df0). At the other corners the share is estimated from a scratch deck (`build/scratch/noise.py`), which takes `.noise` of the tracker's current into a held isum, weights it by the loop's high-pass on oscillator noise with each corner's recorded loop, and scales the recorded share of the earlier tracker by the root of the two weighted powers in the same deck. It gives 0.492 ps at tt and 0.489 ps at ss_hot, the blocks bench's own figures at both (jitter 2.720 ps at ss_hot, blocks bench at ss_hot, commit c148df0), 0.519 ps at ff_cold and 0.641 ps at ff_hot, against 0.921 ps before at ff_hot. The white floor dominates there, 15.0 pA/√Hz against 20.7 pA/√Hz, and it is set by I_sink at 125 °C, which the negative range needs, and by the source's resistor, which the clamp bounds. The fast corners therefore stay above the 0.5 ps line. Without the tracker's former share, the jitter at ff_hot would be about 3.0 ps, so the stretch aim of 3 ps cannot be reached there with any tracker that adds noise. The correction's move with the supply was not measured on this circuit.
 
 Power at the zero point is 0.36 mW (ss_cold) to 0.88 mW (ff_hot), 0.55 mW at tt (scratch), of which I_sink is 0.49 to 1.09 mA at the corners' own temperatures and the reference, the feed and gm1's bias 60 to 100 µA. The loop bench's in-lock run at ff_hot gives power_tracker_mw = 0.883, against 1.092 mW for the earlier tracker (loop bench at ff_hot, commit c148df0).
 
@@ -372,7 +372,7 @@ The ranges are the net correction at the ends of vdrift's reach, where gm1's dri
 - f_t runs from 2.14 to 4.76 kHz at the corners, and the seeds spread it to 1.67 to 6.31 kHz (table below), through the core current that every copy follows and through the copies' own offsets. Centring it better needs a gm1 whose current does not go as 1/R, because C_drift and R together spread it by 1.8.
 - The clamp bounds the net correction at +0.71 to +1.94 mA, not exactly at +1.3 mA, because the triode source depends on the process and the temperature. No bench checks the ring's frequency at the clamp against the divider's verified frequency.
 - The correction adds to isum, so with the codes held the gain moves with the correction, as TR2 gives. The trim table targets a 3.7 MHz crossover (section Trim target with the tracker).
-- Not run: the tracking bench at ss_cold, the blocks bench at corners other than tt and ss_hot, the tracker with doubled wire loads, the correction's supply sensitivity, the supply current with pll_en low, and the power-down with mismatch.
+- Not run: the tracking bench at ss_cold, the blocks bench at ss_cold, ff_cold and ff_hot, the loop bench at corners other than ff_hot, the tracker with doubled wire loads, the correction's supply sensitivity, the supply current with pll_en low, and the power-down with mismatch.
 
 ### Benches with the tracker
 
