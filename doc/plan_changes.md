@@ -366,13 +366,14 @@ The ranges are the net correction at the ends of vdrift's reach, where gm1's dri
 
 ### Open points
 
+- supply_pushing is missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), and met at tt at 0.117 %/%. The likely cause is the core copies' drains, which follow vdd (failure note on supply pushing with the rebuilt tracker). The correction's supply sensitivity was not measured apart.
 - vdrift settles to within 1 mV of its zero point 188 ns after pll_en at tt and 240 ns at ss_hot (tracker_zero_settle_ns, blocks bench, commit c148df0), against 133 and 168 ns for the earlier tracker and the 256 ns bias wait. In the start-up run from a supply ramp vdrift starts near vdd, because the precharge device has only the 40 ns before vbn rises, and the sink then slews 110 pF down. A wider precharge device would take vdrift low before the bias comes up, but it was not tried.
 - The ss corners keep 24 % instead of 25 % to spare on the negative range at 125 °C, and less at the low seeds. A larger I_sink raises the power at ff_hot, which is 0.88 mW against the 1 mW line.
 - The noise share is 0.49 ps at tt and ss_hot but about 0.52 ps at ff_cold and 0.64 ps at ff_hot (scratch estimate), over the 0.5 ps line. A lower share at the fast corners needs less standing current than the negative range at 125 °C allows, or a correction whose source and sink both follow vdrift so that little current flows at the zero point.
 - f_t runs from 2.14 to 4.76 kHz at the corners, and the seeds spread it to 1.67 to 6.31 kHz (table below), through the core current that every copy follows and through the copies' own offsets. Centring it better needs a gm1 whose current does not go as 1/R, because C_drift and R together spread it by 1.8.
 - The clamp bounds the net correction at +0.71 to +1.94 mA, not exactly at +1.3 mA, because the triode source depends on the process and the temperature. No bench checks the ring's frequency at the clamp against the divider's verified frequency.
 - The correction adds to isum, so with the codes held the gain moves with the correction, as TR2 gives. The trim table targets a 3.7 MHz crossover (section Trim target with the tracker).
-- Not run: the tracking bench at ss_cold, the blocks bench at ss_cold, ff_cold and ff_hot, the loop bench at corners other than ff_hot, the tracker with doubled wire loads, the correction's supply sensitivity, the supply current with pll_en low, and the power-down with mismatch.
+- Not run: the tracking bench at ss_cold, the blocks bench at ss_cold, ff_cold and ff_hot, the loop bench at corners other than ff_hot, the tracker with doubled wire loads, the supply current with pll_en low, and the power-down with mismatch.
 
 ### Benches with the tracker
 
