@@ -332,7 +332,7 @@ At the release, vctrl lies up to the calibration's residual plus gm1's offset fr
 
 The correction's current noise into isum is its own devices' channel noise, reduced by their resistors. A device with V_R on its resistor delivers roughly 4kT/R_s of noise instead of its shot noise 2qI, a share of about 2 UT / V_R. The sink's gate sits behind 4 MOhm and 5 pF, vdrift is quiet on C_drift, and the degenerated sink's transconductance is about a quarter of the earlier sink's, so the filter resistor's noise adds little.
 
-In the blocks bench at tt the tracker's share of the jitter estimate is 0.492 ps, against 0.670 ps for the earlier tracker, and the jitter is 2.523 ps (blocks bench at tt, commit c148df0). At the other corners the share is estimated from a scratch deck (`build/scratch/noise.py`), which takes `.noise` of the tracker's current into a held isum, weights it by the loop's high-pass on oscillator noise with each corner's recorded loop, and scales the recorded share of the earlier tracker by the root of the two weighted powers in the same deck. It gives 0.492 ps at tt and 0.489 ps at ss_hot, the blocks bench's own figures at both (jitter 2.720 ps at ss_hot, blocks bench at ss_hot, commit c148df0), 0.519 ps at ff_cold and 0.641 ps at ff_hot, against 0.921 ps before at ff_hot. The white floor dominates there, 15.0 pA/√Hz against 20.7 pA/√Hz, and it is set by I_sink at 125 °C, which the negative range needs, and by the source's resistor, which the clamp bounds. The fast corners therefore stay above the 0.5 ps line. Without the tracker's former share, the jitter at ff_hot would be about 3.0 ps, so the stretch aim of 3 ps cannot be reached there with any tracker that adds noise. The correction's move with the supply was not measured on this circuit.
+In the blocks bench at tt the tracker's share of the jitter estimate is 0.492 ps, against 0.670 ps for the earlier tracker, and the jitter is 2.523 ps (blocks bench at tt, commit c148df0). At the other corners the share is estimated from a scratch deck (`build/scratch/noise.py`), which takes `.noise` of the tracker's current into a held isum, weights it by the loop's high-pass on oscillator noise with each corner's recorded loop, and scales the recorded share of the earlier tracker by the root of the two weighted powers in the same deck. It gives 0.492 ps at tt and 0.489 ps at ss_hot, the blocks bench's own figures at both (jitter 2.720 ps at ss_hot, blocks bench at ss_hot, commit c148df0), 0.519 ps at ff_cold and 0.641 ps at ff_hot, against 0.921 ps before at ff_hot. The white floor dominates there, 15.0 pA/√Hz against 20.7 pA/√Hz, and it is set by I_sink at 125 °C, which the negative range needs, and by the source's resistor, which the clamp bounds. The fast corners therefore stay above the 0.5 ps line. Without the tracker's former share, the jitter at ff_hot would be about 3.0 ps, so the stretch aim of 3 ps cannot be reached there with any tracker that adds noise. The correction falls by 7.4 µA per 1 % of supply at ss_hot (Open points).
 
 Power at the zero point is 0.36 mW (ss_cold) to 0.88 mW (ff_hot), 0.55 mW at tt (scratch), of which I_sink is 0.49 to 1.09 mA at the corners' own temperatures and the reference, the feed and gm1's bias 60 to 100 µA. The loop bench's in-lock run at ff_hot gives power_tracker_mw = 0.883, against 1.092 mW for the earlier tracker (loop bench at ff_hot, commit c148df0).
 
@@ -366,7 +366,7 @@ The ranges are the net correction at the ends of vdrift's reach, where gm1's dri
 
 ### Open points
 
-- supply_pushing is missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), and met at tt at 0.117 %/%. The likely cause is the core copies' drains, which follow vdd (failure note on supply pushing with the rebuilt tracker). The correction's supply sensitivity was not measured apart.
+- supply_pushing is missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), and met at tt at 0.117 %/%. I_sink rises by 1.14 %/% of supply at ss_hot, so the net correction falls by 7.4 µA per 1 %, half of it through the core copies, whose drains follow vdd (scratch DC deck, failure note on supply pushing with the rebuilt tracker).
 - vdrift settles to within 1 mV of its zero point 188 ns after pll_en at tt and 240 ns at ss_hot (tracker_zero_settle_ns, blocks bench, commit c148df0), against 133 and 168 ns for the earlier tracker and the 256 ns bias wait. In the start-up run from a supply ramp vdrift starts near vdd, because the precharge device has only the 40 ns before vbn rises, and the sink then slews 110 pF down. A wider precharge device would take vdrift low before the bias comes up, but it was not tried.
 - The ss corners keep 24 % instead of 25 % to spare on the negative range at 125 °C, and less at the low seeds. A larger I_sink raises the power at ff_hot, which is 0.88 mW against the 1 mW line.
 - The noise share is 0.49 ps at tt and ss_hot but about 0.52 ps at ff_cold and 0.64 ps at ff_hot (scratch estimate), over the 0.5 ps line. A lower share at the fast corners needs less standing current than the negative range at 125 °C allows, or a correction whose source and sink both follow vdrift so that little current flows at the zero point.
