@@ -15,79 +15,90 @@ Nen_inv_p en en_b vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth
 
 * copy the core current
 * Each copy repeats half of one of bias_gen's ten degenerated core instances, so it carries a twentieth of the
-* core current, and 10 mV of offset moves it by about 10 % rather than the 30 % of a plain vbn copy.
-Nref_0 ref_diode vbn ref_foot_0 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+* core current, and 10 mV of offset moves it by about 10 % rather than the 30 % of a plain vbn copy. The copies
+* share a cascode at the density of bias_gen's, so their drains sit where the core's do instead of following vdd.
+Nref_0 ref_middle vbn ref_foot_0 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rref_0 ref_foot_0 vss {24.2k*res_scale} $ twenty times Rcore
-Nref_1 ref_diode vbn ref_foot_1 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Nref_1 ref_middle vbn ref_foot_1 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rref_1 ref_foot_1 vss {24.2k*res_scale} $ twenty times Rcore
-Nref_2 ref_diode vbn ref_foot_2 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Nref_2 ref_middle vbn ref_foot_2 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rref_2 ref_foot_2 vss {24.2k*res_scale} $ twenty times Rcore
-Nref_3 ref_diode vbn ref_foot_3 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Nref_3 ref_middle vbn ref_foot_3 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rref_3 ref_foot_3 vss {24.2k*res_scale} $ twenty times Rcore
-Nref_4 ref_diode vbn ref_foot_4 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Nref_4 ref_middle vbn ref_foot_4 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rref_4 ref_foot_4 vss {24.2k*res_scale} $ twenty times Rcore
-Nref_5 ref_diode vbn ref_foot_5 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Nref_5 ref_middle vbn ref_foot_5 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rref_5 ref_foot_5 vss {24.2k*res_scale} $ twenty times Rcore
-Nref_diode_0 ref_diode ref_diode ref_top_0 vdd pmos_lvt l=84n nfin=12 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of two, about 7.5 uA each at tt
-Rref_diode_0 vdd ref_top_0 {20k*res_scale} $ 0.15 V, so the copies below follow the resistors
-Nref_diode_1 ref_diode ref_diode ref_top_1 vdd pmos_lvt l=84n nfin=12 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of two, about 7.5 uA each at tt
-Rref_diode_1 vdd ref_top_1 {20k*res_scale} $ 0.15 V, so the copies below follow the resistors
+Nref_cascode ref_diode vbn ref_middle vss nmos_lvt l=42n nfin=480 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ six halves of Nncascode2_1
+Nref_diode_0 ref_diode ref_diode ref_top_0 vdd pmos_lvt l=84n nfin=96 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of two, wide for a low Vsg that leaves the cascode saturated
+Rref_diode_0 vdd ref_top_0 {9.8k*res_scale} $ 73 mV at tt, so the feed follows the resistors
+Nref_diode_1 ref_diode ref_diode ref_top_1 vdd pmos_lvt l=84n nfin=96 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of two, wide for a low Vsg that leaves the cascode saturated
+Rref_diode_1 vdd ref_top_1 {9.8k*res_scale} $ 73 mV at tt, so the feed follows the resistors
 
 * feed the sink diode
-Nfeed_0 sink_ref ref_diode feed_top_0 vdd pmos_lvt l=84n nfin=30 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2.5 times a reference diode
-Rfeed_0 vdd feed_top_0 {8k*res_scale} $ the diode's over 2.5
-Nfeed_1 sink_ref ref_diode feed_top_1 vdd pmos_lvt l=84n nfin=30 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ 2.5 times a reference diode
-Rfeed_1 vdd feed_top_1 {8k*res_scale} $ the diode's over 2.5
-Nsink_diode_0 sink_ref sink_ref sink_diode_foot_0 vss nmos_lvt l=84n nfin=30 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
-Rsink_diode_0 sink_diode_foot_0 vss {12k*res_scale} $ 0.12 V
-Nsink_diode_1 sink_ref sink_ref sink_diode_foot_1 vss nmos_lvt l=84n nfin=30 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
-Rsink_diode_1 sink_diode_foot_1 vss {12k*res_scale} $ 0.12 V
-Nsink_diode_2 sink_ref sink_ref sink_diode_foot_2 vss nmos_lvt l=84n nfin=30 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
-Rsink_diode_2 sink_diode_foot_2 vss {12k*res_scale} $ 0.12 V
-Nsink_diode_3 sink_ref sink_ref sink_diode_foot_3 vss nmos_lvt l=84n nfin=30 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
-Rsink_diode_3 sink_diode_foot_3 vss {12k*res_scale} $ 0.12 V
+* The feed's drain sits on the sink diodes, so every mV of its Vsd comes out of vdd. The low density of the reference
+* diodes and the sink diodes and the small drop on the resistors keep it at 0.19 V or more at 0.665 V, where its current
+* no longer follows vdd.
+Nfeed_0 sink_ref ref_diode feed_top_0 vdd pmos_lvt l=84n nfin=480 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ five times a reference diode
+Rfeed_0 vdd feed_top_0 {1.96k*res_scale} $ the diode's over 5
+Nfeed_1 sink_ref ref_diode feed_top_1 vdd pmos_lvt l=84n nfin=480 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ five times a reference diode
+Rfeed_1 vdd feed_top_1 {1.96k*res_scale} $ the diode's over 5
+Nsink_diode_0 sink_ref sink_ref sink_diode_foot_0 vss nmos_lvt l=84n nfin=120 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
+Rsink_diode_0 sink_diode_foot_0 vss {6k*res_scale} $ 0.11 V
+Nsink_diode_1 sink_ref sink_ref sink_diode_foot_1 vss nmos_lvt l=84n nfin=120 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
+Rsink_diode_1 sink_diode_foot_1 vss {6k*res_scale} $ 0.11 V
+Nsink_diode_2 sink_ref sink_ref sink_diode_foot_2 vss nmos_lvt l=84n nfin=120 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
+Rsink_diode_2 sink_diode_foot_2 vss {6k*res_scale} $ 0.11 V
+Nsink_diode_3 sink_ref sink_ref sink_diode_foot_3 vss nmos_lvt l=84n nfin=120 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, low density for the feed's headroom
+Rsink_diode_3 sink_diode_foot_3 vss {6k*res_scale} $ 0.11 V
+
+* hold the sink off while disabled
+* The pull-down sits on the diodes' low-impedance node, not behind the filter resistor, so its leakage in tracking
+* moves I_sink by well under 0.1 uA.
+Nsink_off sink_ref en_b vss vss nmos_lvt l=84n nfin=2 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ beats the feed's leakage with vbn at vss
 
 * filter the sink gate
 * The corner near 8 kHz takes the reference's noise off the sink. While hold is high the switch shorts the
 * resistor, so the sink settles with the bias and the zero point is taken at its tracking current.
 Rsink_filter sink_ref sink_gate {4meg*res_scale} $ the sinks' gate leakage drops under 1 mV across it
-Csink_filter sink_gate vss {5p*cap_scale} $ small, so that in hold the diodes settle it within 100 ns
+Csink_filter sink_gate vss {5p*cap_scale} $ small, so that at start-up the feed charges it within 50 ns
 Nsink_bypass sink_ref hold sink_gate vss nmos_lvt l=21n nfin=32 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ a few ns with the filter capacitor
 
 * sink
-Nsink_0 out sink_gate sink_foot_0 vss nmos_lvt l=84n nfin=580 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each 19 times a diode
-Rsink_0 sink_foot_0 vss {680*res_scale} $ a 17th of a diode's, so the sink follows the resistor ratio
-Nsink_1 out sink_gate sink_foot_1 vss nmos_lvt l=84n nfin=580 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each 19 times a diode
-Rsink_1 sink_foot_1 vss {680*res_scale} $ a 17th of a diode's, so the sink follows the resistor ratio
-Nsink_2 out sink_gate sink_foot_2 vss nmos_lvt l=84n nfin=580 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each 19 times a diode
-Rsink_2 sink_foot_2 vss {680*res_scale} $ a 17th of a diode's, so the sink follows the resistor ratio
-Nsink_3 out sink_gate sink_foot_3 vss nmos_lvt l=84n nfin=580 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each 19 times a diode
-Rsink_3 sink_foot_3 vss {680*res_scale} $ a 17th of a diode's, so the sink follows the resistor ratio
+Nsink_0 out sink_gate sink_foot_0 vss nmos_lvt l=84n nfin=1160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each ten times a diode
+Rsink_0 sink_foot_0 vss {680*res_scale} $ a ninth of a diode's, so the sink follows the resistor ratio
+Nsink_1 out sink_gate sink_foot_1 vss nmos_lvt l=84n nfin=1160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each ten times a diode
+Rsink_1 sink_foot_1 vss {680*res_scale} $ a ninth of a diode's, so the sink follows the resistor ratio
+Nsink_2 out sink_gate sink_foot_2 vss nmos_lvt l=84n nfin=1160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each ten times a diode
+Rsink_2 sink_foot_2 vss {680*res_scale} $ a ninth of a diode's, so the sink follows the resistor ratio
+Nsink_3 out sink_gate sink_foot_3 vss nmos_lvt l=84n nfin=1160 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, each ten times a diode
+Rsink_3 sink_foot_3 vss {680*res_scale} $ a ninth of a diode's, so the sink follows the resistor ratio
 
 * bias gm1
 * gm1 turns on with the switch from out to isum. Otherwise it would wind vdrift up for the 15 to 30 us in which
 * the correction does not yet reach isum.
 Ngm_enable gm_supply track_p vdd vdd pmos_lvt l=21n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ carries only the tail
-Ngm_ref_0 gm_diode vbn gm_ref_foot_0 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Ngm_ref_0 gm_middle vbn gm_ref_foot_0 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rgm_ref_0 gm_ref_foot_0 vss {24.2k*res_scale} $ twenty times Rcore
-Ngm_ref_1 gm_diode vbn gm_ref_foot_1 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Ngm_ref_1 gm_middle vbn gm_ref_foot_1 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rgm_ref_1 gm_ref_foot_1 vss {24.2k*res_scale} $ twenty times Rcore
-Ngm_ref_2 gm_diode vbn gm_ref_foot_2 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Ngm_ref_2 gm_middle vbn gm_ref_foot_2 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rgm_ref_2 gm_ref_foot_2 vss {24.2k*res_scale} $ twenty times Rcore
-Ngm_ref_3 gm_diode vbn gm_ref_foot_3 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
+Ngm_ref_3 gm_middle vbn gm_ref_foot_3 vss nmos_lvt l=42n nfin=20 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ half of Nncore2_1
 Rgm_ref_3 gm_ref_foot_3 vss {24.2k*res_scale} $ twenty times Rcore
+Ngm_cascode gm_diode vbn gm_middle vss nmos_lvt l=42n nfin=320 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ four halves of Nncascode2_1
 Ngm_diode_0 gm_diode gm_diode gm_diode_top_0 vdd pmos_lvt l=84n nfin=420 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of two, at the tails' density
 Rgm_diode_0 vdd gm_diode_top_0 {14k*res_scale} $ 70 mV, as much as the pair leaves the tails at 0.665 V and -40 C
 Ngm_diode_1 gm_diode gm_diode gm_diode_top_1 vdd pmos_lvt l=84n nfin=420 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of two, at the tails' density
 Rgm_diode_1 vdd gm_diode_top_1 {14k*res_scale} $ 70 mV, as much as the pair leaves the tails at 0.665 V and -40 C
 Ngm_tail_0 gm_tail gm_diode gm_tail_top_0 vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, about 14 nA at tt
-Rgm_tail_0 gm_supply gm_tail_top_0 {5.3meg*res_scale} $ 380 times a diode's, so the tail follows the resistor ratio
+Rgm_tail_0 gm_supply gm_tail_top_0 {4.6meg*res_scale} $ 330 times a diode's, so the tail follows the resistor ratio
 Ngm_tail_1 gm_tail gm_diode gm_tail_top_1 vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, about 14 nA at tt
-Rgm_tail_1 gm_supply gm_tail_top_1 {5.3meg*res_scale} $ 380 times a diode's, so the tail follows the resistor ratio
+Rgm_tail_1 gm_supply gm_tail_top_1 {4.6meg*res_scale} $ 330 times a diode's, so the tail follows the resistor ratio
 Ngm_tail_2 gm_tail gm_diode gm_tail_top_2 vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, about 14 nA at tt
-Rgm_tail_2 gm_supply gm_tail_top_2 {5.3meg*res_scale} $ 380 times a diode's, so the tail follows the resistor ratio
+Rgm_tail_2 gm_supply gm_tail_top_2 {4.6meg*res_scale} $ 330 times a diode's, so the tail follows the resistor ratio
 Ngm_tail_3 gm_tail gm_diode gm_tail_top_3 vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ one of four, about 14 nA at tt
-Rgm_tail_3 gm_supply gm_tail_top_3 {5.3meg*res_scale} $ 380 times a diode's, so the tail follows the resistor ratio
+Rgm_tail_3 gm_supply gm_tail_top_3 {4.6meg*res_scale} $ 330 times a diode's, so the tail follows the resistor ratio
 
 * gm1 input pair
 Ngm_ctrl_0 gm_a vctrl gm_tail vdd pmos_lvt l=84n nfin=1 delvtrand={mismatch*agauss(0,vth_sigma,1)} $ weak inversion, four instances a side to average the offsets
@@ -150,6 +161,7 @@ Cw_hold_b hold_b vss {wire_local*wire_scale*cap_scale}
 Cw_en_b en_b vss {wire_local*wire_scale*cap_scale}
 Cw_en en vss {wire_local*wire_scale*cap_scale}
 Cw_ref_diode ref_diode vss {wire_local*wire_scale*cap_scale}
+Cw_ref_middle ref_middle vss {wire_local*wire_scale*cap_scale}
 Cw_ref_foot_0 ref_foot_0 vss {wire_local*wire_scale*cap_scale}
 Cw_ref_foot_1 ref_foot_1 vss {wire_local*wire_scale*cap_scale}
 Cw_ref_foot_2 ref_foot_2 vss {wire_local*wire_scale*cap_scale}
@@ -174,6 +186,7 @@ Cw_sink_foot_3 sink_foot_3 vss {wire_local*wire_scale*cap_scale}
 Cw_gm_supply gm_supply vss {wire_local*wire_scale*cap_scale}
 Cw_track_p track_p vss {wire_local*wire_scale*cap_scale}
 Cw_gm_diode gm_diode vss {wire_local*wire_scale*cap_scale}
+Cw_gm_middle gm_middle vss {wire_local*wire_scale*cap_scale}
 Cw_gm_ref_foot_0 gm_ref_foot_0 vss {wire_local*wire_scale*cap_scale}
 Cw_gm_ref_foot_1 gm_ref_foot_1 vss {wire_local*wire_scale*cap_scale}
 Cw_gm_ref_foot_2 gm_ref_foot_2 vss {wire_local*wire_scale*cap_scale}

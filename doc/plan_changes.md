@@ -263,7 +263,7 @@ The drift tracker keeps vctrl near the middle of the control window while the ri
 
 While hold is high, the joined drains of the source and the sink (node out) are switched onto vdrift. The source is then a diode that carries exactly the sink's current, and vdrift settles at the zero point, where the net correction is zero whatever the devices' mismatch. hold is the logic's drift_hold, which is high from pll_en through the calibration and acquisition and falls at the first lock after a calibration, so the band search, the gain counts and the acquisition see no correction. When hold falls, out leaves vdrift at once and vdrift stays on its capacitor. A second switch then connects out to isum over about 20 µs. gm1 turns on with that switch, so that it does not wind vdrift up before the correction reaches isum, and from then on it moves vdrift so that vctrl settles at vmid. When vctrl lies above vmid the ring needs more current, so gm1 pulls vdrift down and the source's current rises.
 
-The release is slow on purpose. Where vdrift's zero point and isum differ, out moves by that difference when it reaches isum, and the net current moves with it through the output resistance. Through the loop of the CI run (Icp 19.4 µA, 8.2 kOhm, 23.1 pF, 1.54 pF, 2.81 GHz/V, N = 16) a step of 1 µA into isum peaks at 10.3 ps of phase error, and a charge of 1 fC at 0.31 ps, while the same 1 µA spread over 10 µs gives 0.22 ps. The switch to isum is therefore driven through 5 MOhm and 4 pF, and a small device turns it off at once when hold rises. The source is wide enough that its zero point lies 13 to 26 mV below isum, so the step that remains is small (section Crossover, range and release).
+The release is slow on purpose. Where vdrift's zero point and isum differ, out moves by that difference when it reaches isum, and the net current moves with it through the output resistance. Through the loop of the CI run (Icp 19.4 µA, 8.2 kOhm, 23.1 pF, 1.54 pF, 2.81 GHz/V, N = 16) a step of 1 µA into isum peaks at 10.3 ps of phase error, and a charge of 1 fC at 0.31 ps, while the same 1 µA spread over 10 µs gives 0.22 ps. The switch to isum is therefore driven through 5 MOhm and 4 pF, and a small device turns it off at once when hold rises. The source is wide enough that its zero point lies 10 to 28 mV below isum, so the step that remains is small (section Crossover, range and release).
 
 The correction cannot grow without bound. Once gm1 has pulled vdrift low, the source falls into triode and its current stays near (vdd - isum) / R_s, because isum sits one follower Vgs below vdd (0.31 to 0.34 V under it at every corner) and the source's resistor takes the rest. At the other end the source turns off and the correction is -I_sink. A loss of lock with vctrl pinned high therefore leaves the net correction at +0.71 (ss_hot) to +1.94 mA (ff_cold) at the corners' own temperatures, where the earlier tracker reached +4.6 mA.
 
@@ -289,23 +289,24 @@ The tracker sits in txclk_vco beside vtoi and band_dac, as `Xdrift vctrl vmid dr
 
 | Group | Devices | Reason |
 |---|---|---|
-| core copies | 6 NMOS of 20 fins at vbn (42 nm), each over 24.2 kOhm | each is half of one of bias_gen's degenerated core instances, so it carries a twentieth of the core current (15 µA in all at tt), and its offset moves it by about 10 % where a plain vbn copy moves 30 % |
-| reference diodes | 2 PMOS diodes of 12 fins (84 nm), each over 20 kOhm | 0.15 V on the resistors, so the feed follows the resistor ratio |
-| feed | 2 PMOS of 30 fins, each over 8 kOhm | 2.5 times a reference diode each, 37 µA in all into the sink's diodes, enough to settle the sink's filter within the bias wait |
-| sink diodes | 4 NMOS diodes of 30 fins (84 nm), each over 12 kOhm | 0.12 V on the resistors at a low density, which leaves the feed saturated at 0.665 V and -40 C |
+| core copies | 6 NMOS of 20 fins at vbn (42 nm), each over 24.2 kOhm, under one cascode NMOS of 480 fins at vbn | each is half of one of bias_gen's degenerated core instances, so it carries a twentieth of the core current (15 µA in all at tt), and its offset moves it by about 10 % where a plain vbn copy moves 30 %. The cascode has the density of bias_gen's, so the copies' drains sit at its middle node and do not follow vdd |
+| reference diodes | 2 PMOS diodes of 96 fins (84 nm), each over 9.8 kOhm | 73 mV on the resistors at tt, so the feed follows the resistor ratio, and a low Vsg that leaves the cascode 0.25 V at ss_hot |
+| feed | 2 PMOS of 480 fins, each over 1.96 kOhm | five times a reference diode each, 75 µA in all into the sink's diodes at tt, which charges the sink's filter at start-up, and at least 0.19 V of Vsd at 0.665 V, so its current does not follow vdd |
+| sink diodes | 4 NMOS diodes of 120 fins (84 nm), each over 6 kOhm | 0.11 V on the resistors at a low density, which leaves the feed saturated at 0.665 V at both temperature ends |
 | sink filter | 4 MOhm, 5 pF, bypass NMOS of 32 fins on hold | a corner near 8 kHz like band_dac's, and in hold a few ns, so the zero point is taken at the tracking current |
-| sink | 4 NMOS of 580 fins (84 nm), each over 680 Ohm | 19 times a sink diode each, 0.71 mA at tt, sized for the negative range at 125 °C (see below) |
-| gm1 bias | 4 core copies as above, 2 PMOS diodes of 420 fins each over 14 kOhm, 4 PMOS tails of 1 fin each over 5.3 MOhm, enable PMOS of 1 fin on the isum switch's slow gate | a tail of 57 nA at tt that follows the core current, with 60 to 100 mV on the resistors, as much as the pair leaves the tails at 0.665 V and -40 C |
+| sink | 4 NMOS of 1160 fins (84 nm), each over 680 Ohm | ten times a sink diode each, 0.67 mA at tt, sized for the negative range at 125 °C (see below) |
+| sink off | NMOS of 2 fins (84 nm) from the sink diodes to vss, gate on en_b | holds the sink off while disabled, and its leakage in tracking lands on the diodes' low-impedance node rather than behind the filter resistor |
+| gm1 bias | 4 core copies as above under a cascode of 320 fins, 2 PMOS diodes of 420 fins each over 14 kOhm, 4 PMOS tails of 1 fin each over 4.6 MOhm, enable PMOS of 1 fin on the isum switch's slow gate | a tail of 57 nA at tt that follows the core current, with 60 to 100 mV on the resistors, as much as the pair leaves the tails at 0.665 V and -40 C |
 | gm1 pair | 4 + 4 PMOS of 1 fin (84 nm) | weak inversion, four instances a side to average the offsets, dense enough that the pair stays saturated at 125 °C |
 | gm1 mirrors | 6 devices of 8 fins (84 nm), NMOS over 3.6 MOhm (0.12 V), PMOS over 1.8 MOhm (60 mV) | a symmetric output that takes vdrift down to 0.08 to 0.19 V and up to 0.54 to 0.69 V over the corners, each device's offset cut to a quarter to a third at gm1's input |
 | C_drift | 110 pF to vdd | a supply step leaves the source's Vsg unchanged, and the crossover lies in 2 to 5 kHz at every corner |
 | enable | NMOS of 4 fins on vbn against 1 MOhm, an inverter | the local enable, about 4 µA against under 1 µA |
 | precharge | PMOS of 16 fins (21 nm), gate on the local enable | holds vdrift near 0.2 V while disabled, and in tracking its gate sits above vdrift |
-| source | PMOS of 3000 fins (84 nm) over 110 Ohm, power switch of 512 fins | the resistor bounds the correction and degenerates the source by 80 mV at tt, and the low density puts the zero point 13 to 26 mV below isum |
+| source | PMOS of 3000 fins (84 nm) over 110 Ohm, power switch of 512 fins | the resistor bounds the correction and degenerates the source by 80 mV at tt, and the low density puts the zero point 10 to 28 mV below isum |
 | out switches | T-gates of 64 fins to vdrift and of 256 fins to isum (21 nm) | the first well under the source's 1/Gc (about 160 Ohm), the second under 1 mV of drop at the full range |
 | release ramp | 5 MOhm and 4 pF on each gate of the isum switch, turn-off devices of 4 fins | the correction enters isum over 15 to 30 µs |
 
-The block has 58 transistors, against 231 in the earlier tracker. Every mirror group is two to six equal instances with their own resistors, because each device draws its own 10 mV of threshold offset whatever its fins, and the resistors turn that offset into a few % of current instead of tens of %.
+The block has 61 transistors, against 231 in the earlier tracker. Every mirror group is two to six equal instances with their own resistors, because each device draws its own 10 mV of threshold offset whatever its fins, and the resistors turn that offset into a few % of current instead of tens of %.
 
 ### Crossover, range and release
 
@@ -326,19 +327,19 @@ The last column scales the nominal range by the lowest seed's ratio at the same 
 
 The lag behind the model's ramp of 430 mV-equivalent in 1 ms is that slope over 2π f_t, 14 mV at ff_cold to 32 mV at ss_hot (21 mV at tt), inside the 116 mV half window.
 
-At the release, vctrl lies up to the calibration's residual plus gm1's offset from where the tracker will hold it, and the pump carries C1 dv/dt while the tracker moves it back. The zero point's own error enters with the switch. Because the zero point lies within 26 mV of isum, the net correction after the release is -0.06 to -4.6 µA nominal (ff_hot largest) and 3.2 to 13.7 µA at the worst of 20 seeds, against 64.7 µA in the earlier tracker. drift_phase_error_ps, from the release to the end of the ramp, is 6.03 to 9.57 ps over the corners run.
+At the release, vctrl lies up to the calibration's residual plus gm1's offset from where the tracker will hold it, and the pump carries C1 dv/dt while the tracker moves it back. The zero point's own error enters with the switch. Because the zero point lies within 26 mV of isum, the net correction after the release is -0.06 to -4.6 µA nominal (ff_hot largest, -4.2 µA with the cascoded copies) and 3.2 to 13.7 µA at the worst of 20 seeds, against 64.7 µA in the earlier tracker. drift_phase_error_ps, from the release to the end of the ramp, is 6.03 to 9.57 ps over the corners run.
 
 ### Noise, supply and power
 
 The correction's current noise into isum is its own devices' channel noise, reduced by their resistors. A device with V_R on its resistor delivers roughly 4kT/R_s of noise instead of its shot noise 2qI, a share of about 2 UT / V_R. The sink's gate sits behind 4 MOhm and 5 pF, vdrift is quiet on C_drift, and the degenerated sink's transconductance is about a quarter of the earlier sink's, so the filter resistor's noise adds little.
 
-In the blocks bench at tt the tracker's share of the jitter estimate is 0.492 ps, against 0.670 ps for the earlier tracker, and the jitter is 2.523 ps (blocks bench at tt, commit c148df0). At the other corners the share is estimated from a scratch deck (`build/scratch/noise.py`), which takes `.noise` of the tracker's current into a held isum, weights it by the loop's high-pass on oscillator noise with each corner's recorded loop, and scales the recorded share of the earlier tracker by the root of the two weighted powers in the same deck. It gives 0.492 ps at tt and 0.489 ps at ss_hot, the blocks bench's own figures at both (jitter 2.720 ps at ss_hot, blocks bench at ss_hot, commit c148df0), 0.519 ps at ff_cold and 0.641 ps at ff_hot, against 0.921 ps before at ff_hot. The white floor dominates there, 15.0 pA/√Hz against 20.7 pA/√Hz, and it is set by I_sink at 125 °C, which the negative range needs, and by the source's resistor, which the clamp bounds. The fast corners therefore stay above the 0.5 ps line. Without the tracker's former share, the jitter at ff_hot would be about 3.0 ps, so the stretch aim of 3 ps cannot be reached there with any tracker that adds noise. The correction falls by 7.4 µA per 1 % of supply at ss_hot (Open points).
+In the blocks bench at tt the tracker's share of the jitter estimate is 0.492 ps, against 0.670 ps for the earlier tracker, and the jitter is 2.523 ps (blocks bench at tt, commit c148df0). At the other corners the share is estimated from a scratch deck (`build/scratch/noise.py`), which takes `.noise` of the tracker's current into a held isum, weights it by the loop's high-pass on oscillator noise with each corner's recorded loop, and scales the recorded share of the earlier tracker by the root of the two weighted powers in the same deck. It gives 0.492 ps at tt and 0.489 ps at ss_hot, the blocks bench's own figures at both (jitter 2.720 ps at ss_hot, blocks bench at ss_hot, commit c148df0), 0.519 ps at ff_cold and 0.641 ps at ff_hot, against 0.921 ps before at ff_hot. The white floor dominates there, 15.0 pA/√Hz against 20.7 pA/√Hz, and it is set by I_sink at 125 °C, which the negative range needs, and by the source's resistor, which the clamp bounds. The fast corners therefore stay above the 0.5 ps line. Without the tracker's former share, the jitter at ff_hot would be about 3.0 ps, so the stretch aim of 3 ps cannot be reached there with any tracker that adds noise. A step of 1 % in vdd, with vdd - vdrift held, moves the net correction by -0.27 (ss_cold) to -0.59 µA (ss_hot), because every copy of the core current sits under a cascode or has its drain well clear of saturation (table below).
 
-Power at the zero point is 0.36 mW (ss_cold) to 0.88 mW (ff_hot), 0.55 mW at tt (scratch), of which I_sink is 0.49 to 1.09 mA at the corners' own temperatures and the reference, the feed and gm1's bias 60 to 100 µA. The loop bench's in-lock run at ff_hot gives power_tracker_mw = 0.883, against 1.092 mW for the earlier tracker (loop bench at ff_hot, commit c148df0).
+Power at the zero point is 0.35 mW (ss_cold) to 0.91 mW (ff_hot), 0.54 mW at tt (scratch), of which I_sink is 0.46 to 1.08 mA at the corners' own temperatures and the reference, the feed and gm1's bias about 0.1 mA. The loop bench's in-lock run at ff_hot gives power_tracker_mw = 0.883, against 1.092 mW for the earlier tracker (loop bench at ff_hot, commit c148df0).
 
 ### Scratch figures
 
-The bench figures come from the tracking bench (`signoff sim signoff/txclk.toml tracking --corner C`) at tt, ss_hot, ff_cold and ff_hot on the netlist of commit f4566d0, at the band of N = 16 that each corner's calibration chose. The tracking bench was not run at ss_cold. The scratch figures come from ngspice decks under `build/scratch/` (not committed) that run the tracker on its bias chain at band 6 with isum held at its level in hold: `char.py` for the operating points, sweeps and power, and `seeds.py` for 20 seeds of it (`.param mismatch=1`, `.option seed=N`, seeds 1 to 20) with f_t from each seed's gm1 at its own crossing, its Gc, the bench's G and 110 pF times cap_scale. At one seed at tt (seed 1) the scratch deck's operating point in hold put isum 28 mV low, so its zero-point error there is left out; the bench's own seed run finds 3.6 µA at that seed.
+The figures of this table are those of the netlist before the cascoded copies, and section Supply step and start-up gives the scratch figures after them. The bench figures come from the tracking bench (`signoff sim signoff/txclk.toml tracking --corner C`) at tt, ss_hot, ff_cold and ff_hot on the netlist of commit f4566d0, at the band of N = 16 that each corner's calibration chose. The tracking bench was not run at ss_cold. The scratch figures come from ngspice decks under `build/scratch/` (not committed) that run the tracker on its bias chain at band 6 with isum held at its level in hold: `char.py` for the operating points, sweeps and power, and `seeds.py` for 20 seeds of it (`.param mismatch=1`, `.option seed=N`, seeds 1 to 20) with f_t from each seed's gm1 at its own crossing, its Gc, the bench's G and 110 pF times cap_scale. At one seed at tt (seed 1) the scratch deck's operating point in hold put isum 28 mV low, so its zero-point error there is left out; the bench's own seed run finds 3.6 µA at that seed.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -364,10 +365,34 @@ The bench figures come from the tracking bench (`signoff sim signoff/txclk.toml 
 
 The ranges are the net correction at the ends of vdrift's reach, where gm1's driven current keeps half of its value at the zero point. The power is the tracker's own supply with the correction at zero.
 
+### Supply step and start-up
+
+The core copies sit under cascodes and the feed keeps its headroom (failure note on supply pushing with the rebuilt tracker), so a step of vdd moves the correction little. The feed's doubled current charges the sink filter faster at start-up, which brings vdrift to its zero point 30 to 35 ns sooner. The figures below come from scratch decks of the tracker on its bias chain (`build/s3/`, not committed) on the netlist of commit 1601dd6 (before) and of the fix. `push.py` steps vdd by 1 % at band 0 with vdd - vdrift held at the zero point. `start.py` runs the bench's start-up from a 10 ns supply ramp at 0 V with pll_en at 12 ns and drift_hold high, without the ring and with a 1 ns pll_en edge, which the deck needs at tt to run. It gave 187 and 239 ns on the old netlist at tt and ss_hot, where the blocks bench gave 188 and 240 ns. `char.py` and `noise.py` in `build/scratch/` give the rest, and f_t is the tracking bench's figure of commit f4566d0 scaled by the scratch change of gm1 Gc.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Net correction per 1 % of vdd, before (µA) | -1.77 | -7.37 | -0.98 | -0.97 | -4.77 |
+| Net correction per 1 % of vdd (µA) | -0.37 | -0.59 | -0.27 | -0.56 | -0.54 |
+| I_sink per 1 % of vdd | +0.135 % | +0.203 % | +0.142 % | +0.141 % | +0.137 % |
+| vdrift within 1 mV after pll_en, before (ns) | 187 | 239 | not run | not run | not run |
+| vdrift within 1 mV after pll_en (ns) | 157 | 205 | 172 | not run | not run |
+| I_sink (mA) | 0.673 | 0.799 | 0.458 | 0.611 | 1.080 |
+| gm1 (µS) | 0.962 | 0.804 | 0.826 | 1.110 | 1.114 |
+| Gc at the zero point (mS) | 5.35 | 4.28 | 4.73 | 6.51 | 6.07 |
+| f_t, scaled (kHz) | 3.26 | 2.18 | 3.38 | 4.59 | 3.13 |
+| Range at the corner's temperature (mA) | -0.671, +1.231 | -0.728, +0.528 | -0.457, +1.133 | -0.611, +1.899 | -0.981, +0.920 |
+| Range at the far end (mA) | -0.826 (125 °C), +1.483 (-40 °C) | +1.133 | -0.728 | -0.981 | +1.899 |
+| vdrift at the zero point, isum (V) | 0.359, 0.374 | 0.325, 0.352 | 0.314, 0.324 | 0.390, 0.403 | 0.406, 0.430 |
+| Net correction after the release, nominal (µA) | +0.20 | -3.70 | +1.00 | +0.43 | -4.24 |
+| Power at the zero point (mW) | 0.542 | 0.608 | 0.351 | 0.517 | 0.908 |
+| Tracker's noise share (ps) | 0.492 | not run | not run | not run | 0.644 |
+
+Every far-end range now meets its need with 25 % to spare, including ss at 125 °C (-0.728 mA against -0.658 mA), because the cascoded copies carry more at 125 °C and less at -40 °C than the plain ones did. The zero point lies 10 to 28 mV below isum. With pll_en low the sink-off device holds the sink diodes at 11 mV at ss_hot and ff_hot, where the sink gate sat at 75 mV before, and the sink then takes 0.09 µA from isum at ff_hot instead of 0.61 µA (isum held at 0.4 V). The tracker's own supply current while disabled is 8.8 µA at ff_hot, 7.5 µA before, which is the leakage of the wider devices.
+
 ### Open points
 
-- supply_pushing is missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), and met at tt at 0.117 %/%. I_sink rises by 1.14 %/% of supply at ss_hot, so the net correction falls by 7.4 µA per 1 %, half of it through the core copies, whose drains follow vdd (scratch DC deck, failure note on supply pushing with the rebuilt tracker).
-- vdrift settles to within 1 mV of its zero point 188 ns after pll_en at tt and 240 ns at ss_hot (tracker_zero_settle_ns, blocks bench, commit c148df0), against 133 and 168 ns for the earlier tracker and the 256 ns bias wait. In the start-up run from a supply ramp vdrift starts near vdd, because the precharge device has only the 40 ns before vbn rises, and the sink then slews 110 pF down. A wider precharge device would take vdrift low before the bias comes up, but it was not tried.
+- supply_pushing was missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), because the net correction fell by 7.4 µA per 1 % of supply there. With the cascoded copies and the feed's headroom it falls by 0.27 to 0.59 µA at the five corners (section Supply step and start-up), of the order of the earlier tracker's 0.11 to 0.42 µA, but the blocks bench has not been run again, so supply_pushing itself is not yet measured on the fix.
+- vdrift settles to within 1 mV of its zero point 157 ns after pll_en at tt, 172 ns at ss_cold and 205 ns at ss_hot in the scratch start-up deck, against 188 and 240 ns (tracker_zero_settle_ns, blocks bench, commit c148df0) before, 133 and 168 ns for the earlier tracker and the 256 ns bias wait. The blocks bench has not been run on the fix. In the start-up run vbn rises to about 0.2 V during the supply ramp itself, which raises the local enable before pll_en, so the precharge device is off from the ramp on and vdrift rides vdd up on C_drift. A wider precharge device would not change that. What remains is the sink's slew of C_drift and a tail of C_drift/Gc (26 ns at ss_hot). A filter capacitor of 2 pF gave 197 ns at ss_hot but raised the noise share at tt to 0.633 ps, so it was not kept.
 - The ss corners keep 24 % instead of 25 % to spare on the negative range at 125 °C, and less at the low seeds. A larger I_sink raises the power at ff_hot, which is 0.88 mW against the 1 mW line.
 - The noise share is 0.49 ps at tt and ss_hot but about 0.52 ps at ff_cold and 0.64 ps at ff_hot (scratch estimate), over the 0.5 ps line. A lower share at the fast corners needs less standing current than the negative range at 125 °C allows, or a correction whose source and sink both follow vdrift so that little current flows at the zero point.
 - f_t runs from 2.14 to 4.76 kHz at the corners, and the seeds spread it to 1.67 to 6.31 kHz (table below), through the core current that every copy follows and through the copies' own offsets. Centring it better needs a gm1 whose current does not go as 1/R, because C_drift and R together spread it by 1.8.
@@ -381,7 +406,7 @@ Every bench takes the tracker just after the release, which is the state of the 
 
 The start-up run holds drift_hold high from pll_en and prints tracker_zero_settle_ns, the time after pll_en until vdrift stays within 1 mV of its zero point, which must be under the sequencer's 256 ns bias wait. The chain noise part gives the tracker its own budget source, drift_tracker, which also carries vctrl_force's noise, since that reaches isum only through vmid and gm1. The settling run of the loop bench has the tracker on transistors with its isum on a source at the chain's isum level, and the change of the source's current from its value at the run's start, over the chain's G, adds to the behavioural oscillator's control voltage. The starting current is left out because the oscillator points that the behavioural oscillator is fitted to hold it already (-4.6 µA at ff_hot, -0.5 µA at tt). The in-lock run has it inside txclk_oscillator, with vdrift started at its zero point by .ic.
 
-The tracker's 58 devices are fewer than the oscillator deck's own 162, and the benches' runs without mismatch merge its groups of equal degenerated instances (a device and its own source resistor) as they merge parallel devices. The oscillator bench's check on the cells as drawn holds the zero point to within 0.01 mV. The tracking bench at tt took 314 s of CPU time, against 493 s with the earlier tracker (tracking bench at tt, commit f4566d0 and main at 2a0818f).
+The tracker's 61 devices are fewer than the oscillator deck's own 162, and the benches' runs without mismatch merge its groups of equal degenerated instances (a device and its own source resistor) as they merge parallel devices. The oscillator bench's check on the cells as drawn holds the zero point to within 0.01 mV. The tracking bench at tt took 314 s of CPU time, against 493 s with the earlier tracker (tracking bench at tt, commit f4566d0 and main at 2a0818f).
 
 ### Trim target with the tracker
 
