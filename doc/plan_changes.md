@@ -367,7 +367,7 @@ The ranges are the net correction at the ends of vdrift's reach, where gm1's dri
 
 ### Supply step and start-up
 
-The core copies sit under cascodes and the feed keeps its headroom (failure note on supply pushing with the rebuilt tracker), so a step of vdd moves the correction little. The feed's doubled current charges the sink filter faster at start-up, which brings vdrift to its zero point 30 to 35 ns sooner. The figures below come from scratch decks of the tracker on its bias chain (`build/s3/`, not committed) on the netlist of commit 1601dd6 (before) and of the fix. `push.py` steps vdd by 1 % at band 0 with vdd - vdrift held at the zero point. `start.py` runs the bench's start-up from a 10 ns supply ramp at 0 V with pll_en at 12 ns and drift_hold high, without the ring and with a 1 ns pll_en edge, which the deck needs at tt to run. It gave 187 and 239 ns on the old netlist at tt and ss_hot, where the blocks bench gave 188 and 240 ns. `char.py` and `noise.py` in `build/scratch/` give the rest, and f_t is the tracking bench's figure of commit f4566d0 scaled by the scratch change of gm1 Gc.
+The core copies sit under cascodes and the feed keeps its headroom (failure note on supply pushing with the rebuilt tracker), so a step of vdd moves the correction little. The feed's doubled current charges the sink filter faster at start-up, which brings vdrift to its zero point 30 to 35 ns sooner. The figures below come from scratch decks of the tracker on its bias chain (`build/s3/`, not committed) on the netlist of commit 1601dd6 (before) and of commit 89df344. `push.py` steps vdd by 1 % at band 0 with vdd - vdrift held at the zero point. `start.py` runs the bench's start-up from a 10 ns supply ramp at 0 V with pll_en at 12 ns and drift_hold high, without the ring and with a 1 ns pll_en edge, which the deck needs at tt to run. It gave 187 and 239 ns on the old netlist at tt and ss_hot, where the blocks bench gave 188 and 240 ns. `char.py` and `noise.py` in `build/scratch/` give the rest, and f_t is the tracking bench's figure of commit f4566d0 scaled by the scratch change of gm1 Gc.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -6,7 +6,7 @@ The blocks bench at ss_hot on commit c148df0 measured supply_pushing at 0.666 %/
 ## Fix
 Each group of core copies (six for the reference, four for gm1's bias) shares one cascode at vbn, at the density of bias_gen's Nncascode2, so the copies' drains sit at bias_gen's middle node (0.143 V at ss_hot) instead of following vdd. The cascode needs headroom under the reference diodes, so they are eight times wider (96 fins) with 73 mV on their resistors at tt instead of 0.15 V, which lifts ref_diode from 0.16 to 0.40 V at ss_hot. The lower Vsg also gives the feed its headroom. With the sink diodes at half their former density, the feed keeps 0.19 V of Vsd at ss_hot and 0.25 V at ss_cold. The feed then carries twice its former current (five times a reference diode), and the sink is ten times its diodes, so that the sink filter's 5 pF charges twice as fast at start-up and the reference reaches the sink at half the former gain. gm1's tail resistors are 4.6 MOhm instead of 5.3 MOhm, because the cascoded copies carry about 8 % less than the plain ones did.
 
-A longer sink or feed (168 nm at the same density) was tried first and changed the sink's share by under 0.02 %/%, so the lengths stay at 84 nm. A filter capacitor of 2 pF brought the start-up at ss_hot to 197 ns, but it raised the tracker's noise share at tt from 0.492 to 0.633 ps, so the capacitor stays at 5 pF.
+A longer sink or feed (168 nm at the same density) was tried first and changed the sink's share by under 0.02 %/%, so the lengths stay at 84 nm. A filter capacitor of 2 pF, with the feed at its former current, brought the start-up at ss_hot to 197 ns, but it raised the tracker's noise share at tt from 0.492 to 0.633 ps, so the capacitor stays at 5 pF.
 
 | Corner | Net correction per 1 % of vdd, before (µA) | After (µA) | I_sink per 1 % of vdd, after |
 |---|---|---|---|
@@ -19,4 +19,4 @@ A longer sink or feed (168 nm at the same density) was tried first and changed t
 At ss_hot what is left comes from bias_gen's own core current (+0.06 %/%), the feed (+0.09 %/%) and the sink (+0.06 %/%).
 
 ## Runs
-`signoff sim signoff/txclk.toml blocks --corner ss_hot` on commit c148df0 for the failure, and the same bench at tt, where supply_pushing was met at 0.117 %/% (band 0). The supply steps come from a scratch DC deck of the tracker on its bias chain at band 0 (`build/s3/push.py`, not committed) at every corner, on the netlist of commit 1601dd6 and on the committed fix. The blocks bench was not run again on the fix, so supply_pushing itself is not yet measured with it.
+`signoff sim signoff/txclk.toml blocks --corner ss_hot` on commit c148df0 for the failure, and the same bench at tt, where supply_pushing was met at 0.117 %/% (band 0). The supply steps come from a scratch DC deck of the tracker on its bias chain at band 0 (`build/s3/push.py`, not committed) at every corner, on the netlists of commits 1601dd6 and 89df344. The blocks bench was not run again on the fix, so supply_pushing itself is not yet measured with it.
