@@ -387,7 +387,7 @@ The core copies sit under cascodes and the feed keeps its headroom (failure note
 | Power at the zero point (mW) | 0.542 | 0.608 | 0.351 | 0.517 | 0.908 |
 | Tracker's noise share (ps) | 0.492 | not run | not run | not run | 0.644 |
 
-Every far-end range now meets its need with 25 % to spare, including ss at 125 °C (-0.728 mA against -0.658 mA), because the cascoded copies carry more at 125 °C and less at -40 °C than the plain ones did. The zero point lies 10 to 28 mV below isum. With pll_en low the sink-off device holds the sink diodes at 11 mV at ss_hot and ff_hot, where the sink gate sat at 75 mV before, and the sink then takes 0.09 µA from isum at ff_hot instead of 0.61 µA (isum held at 0.4 V). The tracker's own supply current while disabled is 8.8 µA at ff_hot, 7.5 µA before, which is the leakage of the wider devices.
+The tracking bench at tt on commit 89df344 meets its rows and gives gm1 = 0.963 µS, Gc = 5.37 mS, f_t = 3.28 kHz, a range of -0.671 to +1.224 mA, -0.822 mA at 125 °C and +1.474 mA at -40 °C, a zero-point error of 5.27 µA and a gm1 offset of 17.7 mV at its worst seeds, drift_phase_error_ps = 7.97 and a far-end loop of 6.36 MHz with 61.5 degrees (tracking bench at tt, commit 89df344). Every far-end range now meets its need with 25 % to spare, including ss at 125 °C (-0.728 mA against -0.658 mA), because the cascoded copies carry more at 125 °C and less at -40 °C than the plain ones did. The zero point lies 10 to 28 mV below isum. With pll_en low the sink-off device holds the sink diodes at 11 mV at ss_hot and ff_hot, where the sink gate sat at 75 mV before, and the sink then takes 0.09 µA from isum at ff_hot instead of 0.61 µA (isum held at 0.4 V). The tracker's own supply current while disabled is 8.8 µA at ff_hot, 7.5 µA before, which is the leakage of the wider devices.
 
 ### Open points
 
