@@ -387,3 +387,50 @@ The drift tracker's circuit (``spice/drift_tracker.sp`` and vctrl_force's middle
      - minor, merge
      - The tracker is wired on the split levels, on its own supply group (tracker), so the loop bench prints its power apart from the bias chain's.
      - ``tests/test_netlists.py`` (ports and the in-lock run's supply groups) and power_tracker_mw in the loop bench.
+
+Review of the rebuilt drift tracker
+-----------------------------------
+
+The drift tracker rebuilt on degenerated mirrors (``spice/drift_tracker.sp`` at commit c148df0, 58 devices) was reviewed by a reviewer who had no part in its design, from the specification, the plan, the design note and failure notes of that commit and the findings TK1 to TK8 above. The reviewer ran ngspice scratch decks on the tracking bench's deck with the real bias chain and on the oscillator deck with the whole txclk_vco, at all five corners' headers: operating points at the zero point, with vctrl pinned at vdd, at the window top and at 0 V, and with vdrift forced to 0 V, at each corner's own temperature and at the far end; 20 mismatch seeds at ff_hot and at ss_hot; ring frequencies at the correction's bound; ``.noise`` of the currents into isum at tt and ff_hot; start-up from a supply ramp at tt and ff_hot; the release at tt; and the operating point with pll_en low at ff_hot. After the review the design put its core copies under cascodes, doubled the feed of the sink's diodes and added the pull-down of TV5 (commit 89df344, 61 devices), because the blocks bench at ss_hot on c148df0 gave supply_pushing 0.666 %/% against 0.25 (note Supply pushing at ss_hot with the rebuilt tracker). Those changes were not reviewed. The review did not run the power-down and restart as transients (each stopped on a time step too small at pll_en), the release with mismatch, the long loss of lock as a transient, doubled wire loads, the closed loop, seeds at ss_cold or the pump's top reach on vctrl.
+
+The review found TK2 closed while vctrl stays inside the window: the net correction is bounded at +0.66 mA (ss_hot) to +1.91 mA (ff_cold), and with vctrl at the window top and the correction at its bound the ring stays under the divider's verified frequency (6.28 against 7.15 GHz at tt band 8, 5.85 against 6.69 GHz at ss_cold band 8, 7.25 against 8.51 GHz at ff_cold band 6). It found TK3 closed in the tracker's own devices (over 20 seeds gm1 spans 0.74 to 1.13 and I_sink 0.84 to 1.09 of nominal at ff_hot, against 0.33 to 3.25 and 0.54 to 1.55 before), TK7 closed (58 devices against 231), the start-up clean (vdrift within 1 mV of its zero point 14 to 30 ns after the supply ramp ends), the release free of charge dump (0.2 fC over the first 10 us) and the zero point's power under 1 mW at every corner without mismatch (0.36 to 0.89 mW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - TV1
+     - I_sink is fixed, so the tracker's power goes as the zero point's current plus the positive correction. At ff_hot the far end's need of +0.828 mA (N = 18, -40 C) costs 1.14 mW, and the zero point reaches 0.961 mW at the worst of 20 seeds (seed 10).
+     - breaks the plan's 1 mW tracker line at ff_hot's far end, power_analog holds
+     - Not built. A push-pull correction whose sink falls as the source rises, or less drift at its source.
+     - The loop bench prints power_tracker_mw at the zero point. The far end stands in ``signoff/pending`` (tracker-power).
+   * - TV2
+     - At ff_hot the tracker puts 19.2 pA/rtHz into isum at 1 MHz against band_dac's 15.1 pA/rtHz in the same deck, a share of 0.55 to 0.88 ps against the plan's 0.5 ps.
+     - costs jitter margin, jitter holds
+     - Not built. The fix of TV1 lowers it, or more voltage on the sink's and source's resistors where headroom allows.
+     - The blocks bench's jitter estimate, with drift_tracker as its own source at every corner. The plan line stands in ``signoff/pending`` (tracker-noise-share).
+   * - TV3
+     - vtoi is not bounded above the window. At ff_cold it gives 12.9 mA at vctrl = vdd, and band 6 then runs at 15.7 GHz with the tracker at its zero point, against 8.51 GHz verified. Whether the pump can pull vctrl that high was not run.
+     - breaks lock recovery without auto_recal if the pump reaches the rail, no row
+     - Not built. A bound on vtoi's pass current or a clamp on vctrl above the window, and a measure of the pump's top reach.
+     - Not built. The item stands in ``signoff/pending`` (vtoi-above-window).
+   * - TV4
+     - With vctrl pinned at 0 V at ff_hot band 0, vdrift winds to 0.64 V, the source turns off and the sink's 0.61 to 0.72 mA pulls isum from 0.428 to about 0.15 V, so the ring stalls. gm1 needs about 0.5 ms to slew vdrift back.
+     - slows lock recovery after a low-side loss of lock, no row
+     - Not built. A bound on the negative correction at the band that needs least, or the tracker held at its zero point on loss of lock.
+     - Not built. The item stands in ``signoff/pending`` (tracker-sink-stalls-ring).
+   * - TV5
+     - With pll_en low at ff_hot the sink's gate sits at 0.18 V and the sink takes 172 uA out of isum, which only the bias chain's supply shows.
+     - costs power-down current, no row
+     - An NMOS of 2 fins on en_b pulls the sink's diode node to vss while disabled, on that low-impedance node so that its leakage in tracking moves the net correction by 0.02 uA (commit 89df344, after the review). In the design's operating point at ff_hot with pll_en low the sink then takes 0.09 uA.
+     - No bench prints the disabled current. The design's scratch operating points at ff_hot (note Tracker's sink conducts with pll_en low).
+   * - TV6
+     - The negative range is thin at the low seeds: at 125 C I_sink falls to 0.608 mA at ss (16 % over the bare need of 0.526 mA) and 0.875 mA at ff (under the 0.913 mA that 25 % to spare asks).
+     - costs hold-range margin, drift_hold holds at the seeds run
+     - Not built. About 10 % more I_sink at the ss corners, or a smaller need.
+     - The tracking bench prints the worst of 20 seeds for the offset and the zero-point error. The range over seeds stands in ``signoff/pending`` (tracker-seed-spread).
