@@ -687,6 +687,14 @@ class Oscillator:
         merged_zero = self.zero_points[level]
         entry = self._run_points([point], merged=False, temperature=temperature, zero_supply=zero_supply,
                                  first_period=1 / frequency)[0]
+
+        # rerun a failed point once with gmin stepping, at its own step, so that it stays comparable
+        # Source stepping missed the operating point of the cells as drawn at band 0 and the low tap at ss_cold,
+        # where the merged cells found it.
+        if entry["period"] is None:
+            print(f"rerunning oscillator point {point} on the cells as drawn with gmin stepping", flush=True)
+            entry = self._run_points([point], [(entry["step"], CHUNK_PERIODS / frequency)], merged=False,
+                                     temperature=temperature, zero_supply=zero_supply)[0]
         if entry["period"] is None:
             raise SimulationError(f"oscillator point {point} counted no period on the cells as drawn")
         difference = frequency * entry["period"] - 1
