@@ -311,22 +311,27 @@ def test_corner_temperature_comes_from_the_header(tmp_path, lines, expected):
 
 # first point's size on a stand-in for ngspice
 
-def ring_runs(tmp_path, monkeypatch, frequency=4e9):
-    """An Oscillator whose runs count a ring at frequency, and the control blocks that it ran."""
+def ring_runs(tmp_path, monkeypatch, frequency=4e9, failures=()):
+    """An Oscillator whose runs count a ring at frequency, and the control blocks that it ran. The runs whose
+    numbers are in failures lose their points' operating points."""
     monkeypatch.setattr(oscillator, "merge_cells", lambda netlist, directory: (netlist, 0))
     controls = []
 
     def run_deck(corner, name, deck, control, body="", params=None, skip_failed_points=False, netlist=None):
         controls.append(control)
+        failed = len(controls) in failures
+        if failed and not skip_failed_points:
+            raise SimulationError(f"{name}: {oscillator.OPERATING_POINT_FAILURE}")
         log = ["tracker_zero tracker_zero_0 0.3374", oscillator.TRACKER_ZEROS_DONE]
         index = 0
         for line in control.splitlines():
-            if line.startswith("wrdata "):
+            if line.startswith("wrdata ") and not failed:
                 time = np.arange(0, 3e-9, 1e-12)
                 np.savetxt(tmp_path / line.split()[1], np.column_stack([time, np.sin(2 * np.pi * frequency * time)]))
             elif line.startswith("echo oscillator_point"):
-                log += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
-                        f"oscillator_point {index} 6 3.5E-12 3.75E-10"]
+                log.append(f"Error: {oscillator.OPERATING_POINT_FAILURE}." if failed
+                           else "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000")
+                log.append(f"oscillator_point {index} 6 3.5E-12 3.75E-10")
                 index += 1
         return "\n".join(log) + "\n", 1.0
 
@@ -368,39 +373,9 @@ def test_garbled_expected_frequencies_fail(tmp_path, monkeypatch, expected):
     assert controls == []
 
 
-def failing_check_runs(tmp_path, monkeypatch, failures, frequency=4e9):
-    """An Oscillator whose run numbers in failures lose their first point's operating point."""
-    monkeypatch.setattr(oscillator, "merge_cells", lambda netlist, directory: (netlist, 0))
-    controls = []
-
-    def run_deck(corner, name, deck, control, body="", params=None, skip_failed_points=False, netlist=None):
-        controls.append(control)
-        failed = len(controls) in failures
-        if failed and not skip_failed_points:
-            raise SimulationError(f"{name}: {oscillator.OPERATING_POINT_FAILURE}")
-        log = ["tracker_zero tracker_zero_0 0.3374", oscillator.TRACKER_ZEROS_DONE]
-        index = 0
-        for line in control.splitlines():
-            if line.startswith("wrdata ") and not failed:
-                time = np.arange(0, 3e-9, 1e-12)
-                np.savetxt(tmp_path / line.split()[1], np.column_stack([time, np.sin(2 * np.pi * frequency * time)]))
-            elif line.startswith("echo oscillator_point"):
-                if failed:
-                    log.append(f"Error: {oscillator.OPERATING_POINT_FAILURE}.")
-                else:
-                    log.append("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000")
-                log.append(f"oscillator_point {index} 6 3.5E-12 3.75E-10")
-                index += 1
-        return "\n".join(log) + "\n", 1.0
-
-    monkeypatch.setattr(oscillator, "run_deck", run_deck)
-    corner = SimpleNamespace(directory=tmp_path, netlist=tmp_path / "cells.spice", vdd=0.7, temperature=25.0)
-    return oscillator.Oscillator(corner), controls
-
-
 def test_check_on_the_cells_as_drawn_reruns_a_failed_operating_point_at_its_own_step(tmp_path, monkeypatch):
     print("a missed operating point on the cells as drawn is rerun once with gmin stepping at the same step")
-    ring, controls = failing_check_runs(tmp_path, monkeypatch, failures={2})
+    ring, controls = ring_runs(tmp_path, monkeypatch, failures={2})
     frequencies = ring.measure([(0, 0.19)])
     assert len(controls) == 3 and ring.checked
     assert oscillator.RETRY_OPTIONS in controls[2].splitlines()
@@ -409,7 +384,7 @@ def test_check_on_the_cells_as_drawn_reruns_a_failed_operating_point_at_its_own_
 
 
 def test_check_on_the_cells_as_drawn_fails_when_the_rerun_fails_too(tmp_path, monkeypatch):
-    ring, controls = failing_check_runs(tmp_path, monkeypatch, failures={2, 3})
+    ring, controls = ring_runs(tmp_path, monkeypatch, failures={2, 3})
     with pytest.raises(SimulationError, match=oscillator.OPERATING_POINT_FAILURE):
         ring.measure([(0, 0.19)])
     assert len(controls) == 3
