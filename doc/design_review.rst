@@ -355,18 +355,18 @@ The drift tracker's circuit (``spice/drift_tracker.sp`` and vctrl_force's middle
    * - TK2
      - The correction's positive range is unbounded. After a long loss of lock with vctrl high and auto_recal clear, gm1 winds vdrift down to about 0.1 V in about 1 ms, where the ring at the chosen bands reaches 8.66 to 10.0 GHz at ff_cold, 7.42 GHz at tt N = 18 and 6.89 GHz at ss_cold N = 18, above the 8.51, 7.15 and 6.69 GHz to which the divider is verified. The divider then drops edges and the loop stays out of lock until a new start.
      - breaks lock recovery without auto_recal, no row
-     - A clamp of the correction at about +1.3 mA, beyond the largest need with spare (+1.035 mA).
-     - Not built. The item stands in ``signoff/pending`` (tracker-clamp).
+     - A clamp of the correction at about +1.3 mA, beyond the largest need with spare (+1.035 mA). The rebuilt tracker bounds it through its source's resistor, at +0.66 mA (ss_hot) to +1.91 mA (ff_cold) at the corners' own temperatures, which covers the largest need at every seed run, though not at one level, because the triode source follows process and temperature.
+     - The review of the rebuilt drift tracker (below) found the ring at that bound under the divider's verified frequency while vctrl stays in the window. No bench prints the bound. vctrl above the window stands in ``signoff/pending`` (vtoi-above-window).
    * - TK3
      - With bias_gen's core split into ten instances, I_sink still spans 0.54 to 1.55 times and gm1 0.33 to 3.25 times its nominal over 20 seeds at -40 C, because gm1's tail copies vbn through single weak-inversion devices. f_t then spans 0.77 to 10.8 kHz at ff_cold, the lag behind the 1 ms ramp reaches 110.8 mV at ss_hot (seed 2) against a 116 mV half window, and the range at 125 C keeps only 11 to 15 % to spare at the low seeds.
      - costs window and drift_phase_error margin
-     - bias_gen's core and cascode devices are split into ten instances each, which narrows I_sink at ss_hot from 0.21 to 3.27 times to the figures above. gm1's tail and the sink from a resistor-set or degenerated current are not built.
+     - bias_gen's core and cascode devices are split into ten instances each, which narrows I_sink at ss_hot from 0.21 to 3.27 times to the figures above. The rebuilt tracker copies bias_gen's degenerated core instances and gives every mirror device its own source resistor, so gm1 spans 0.74 to 1.13 and I_sink 0.84 to 1.09 of nominal over 20 seeds at ff_hot (review of the rebuilt drift tracker).
      - The tracking bench prints the worst of 20 seeds for the offset and the zero-point error. The spread of gm1 and I_sink over seeds is not fed to the model, and the item stands in ``signoff/pending`` (tracker-seed-spread).
    * - TK4
      - The tracker's noise share, 0.53 to 0.83 ps in the design's scratch runs and 0.56 to 0.90 ps with the retargeted trim, exceeds the plan's 0.5 ps line.
      - costs jitter margin, jitter holds
-     - None. The jitter estimate carries the tracker as its own source.
-     - The blocks bench's jitter estimate, whose drift_tracker share is 0.670 ps at tt (jitter 2.573 ps, blocks bench, clean-clone CI run of 1f4237e) and 0.573 ps at ss_cold (blocks bench on the tracker-integration branch, commit 7ea78bd). The plan line stands in ``signoff/pending`` (tracker-noise-share).
+     - The rebuilt tracker's degenerated devices deliver about their resistors' noise rather than their shot noise (TV2 below).
+     - The blocks bench's jitter estimate, with drift_tracker as its own source, whose share is 0.492 ps at tt, 0.500 ps at ss_hot, 0.433 ps at ss_cold, 0.516 ps at ff_cold and 0.646 ps at ff_hot on the rebuilt tracker (blocks bench, clean-clone CI run of d812f43). The plan line stands in ``signoff/pending`` (tracker-noise-share).
    * - TK5
      - The design note tied hold to cal_en, so on transistors the release would start at cal_en's fall, about 3 us before the model's, and after a failed calibration the tracker would run free.
      - minor, model and circuit disagree
@@ -375,13 +375,13 @@ The drift tracker's circuit (``spice/drift_tracker.sp`` and vctrl_force's middle
    * - TK6
      - The tracker draws 1.095 mW at its zero point at ff_hot and about 1.2 mW at the far end, over the plan's 1 mW.
      - minor, power_analog holds
-     - None.
-     - The loop bench prints power_tracker_mw (0.632 mW at tt and 1.092 mW at ff_hot in the clean-clone CI run of 1f4237e). The plan line stands in ``signoff/pending`` (tracker-power).
+     - The rebuilt tracker takes its currents from copies with a large mirror ratio to the sink, so its reference and feed carry about 0.1 mA instead of the first sink mirror's 0.3 mA.
+     - The loop bench prints power_tracker_mw, 0.351 mW (ss_cold) to 0.908 mW (ff_hot) on the rebuilt tracker and 0.542 mW at tt (clean-clone CI run of d812f43). The far end (TV1) stands in ``signoff/pending`` (tracker-power).
    * - TK7
      - The tracker has 231 devices against txclk_vco's 209, so every oscillator point and transistor run would cost up to twice as much.
      - costs the CI budget
-     - Without mismatch the benches merge every group of identical instances and stacks into one device (the tracker's 231 become 40). The benches still cost 1.6 to 2.6 times what they did without the tracker.
-     - The README's CPU table from the clean-clone CI run.
+     - Without mismatch the benches merge every group of identical instances and stacks into one device (the first tracker's 231 became 40). The rebuilt tracker has 61 devices, and the mismatch runs that carry it (the tracking bench's seeds and the blocks bench's replica tail seeds) run on all of them.
+     - The README's CPU table from the clean-clone CI run. The whole run's cost stands in ``signoff/pending`` (ci-cpu-time).
    * - TK8
      - The tracker's branch was cut before the supplies were split by block group, so its one-line change to the force and its planned ports no longer applied.
      - minor, merge

@@ -453,9 +453,11 @@ class Datasheet:
                  "after a calibration at each corner, and the rows drift_hold, drift_phase_error, "
                  "drift_loop_bandwidth and drift_phase_margin give the result. With auto_recal set, a loss of lock or "
                  "a lost reference while locked starts a new calibration, which leaves the loop out of lock for about "
-                 "one lock time. The tracker's correction has no clamp yet (tracker-clamp in the pending list), so a "
-                 "loss of lock of about 1 ms with vctrl high can wind it until the ring runs faster than the divider "
-                 "is verified for, and only a new start clears that. You should therefore set auto_recal."]
+                 "one lock time. The tracker's correction is bounded, so while vctrl stays inside the control window "
+                 "the ring stays under the frequency to which the divider is verified. vtoi is not bounded above the "
+                 "window (vtoi-above-window in the pending list), and a loss of lock with vctrl at 0 V at the lowest "
+                 "band can stall the ring for about 0.5 ms (tracker-sink-stalls-ring). You should therefore set "
+                 "auto_recal."]
         return text
 
     def worst_over_corners(self, name):

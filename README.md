@@ -65,36 +65,36 @@ You start a calibration by writing CTRL with start set and the n_sel you want. l
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 1f4237e (`.ci/run` with an empty HOME, which runs `make check`), the latest run recorded in `doc/results/`. Each table holds one source and names the bench that printed each row. Schematic figures are ngspice 45 on the schematic netlists with mismatch off, except where 20 mismatch seeds are named. Model figures come from the real-number model around the RTL, with parameters measured on the transistors in the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise through the linear loop. The corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 125 °C), ss_cold (0.665 V, -40 °C), ff_cold (0.735 V, -40 °C) and ff_hot (0.735 V, 125 °C), each with its own resistor and capacitor spread. How each figure is measured, and the jitter budget by source, are given in Testbenches.
+Every figure below is from the clean-clone CI run of commit d812f43 (`.ci/run` with an empty HOME, which runs `make check`), the latest run recorded in `doc/results/`. Each table holds one source and names the bench that printed each row. Schematic figures are ngspice 45 on the schematic netlists with mismatch off, except where 20 mismatch seeds are named. Model figures come from the real-number model around the RTL, with parameters measured on the transistors in the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise through the linear loop. The corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 125 °C), ss_cold (0.665 V, -40 °C), ff_cold (0.735 V, -40 °C) and ff_hot (0.735 V, 125 °C), each with its own resistor and capacitor spread. How each figure is measured, and the jitter budget by source, are given in Testbenches.
 
 ### Schematic
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| tuning_low (GHz) | at most 3.0 | 1.725 | 1.712 | 1.492 | 1.953 | 2.306 | blocks |
-| tuning_high (GHz) | at least 4.5 | 6.497 | 5.676 | 6.080 | 7.735 | 7.426 | blocks |
-| band_overlap (%) | at least 10 | 58.61 | 57.96 | 53.81 | 59.96 | 63.32 | blocks |
-| supply_pushing (%/%) | at most 0.25 | 0.1275 | 0.1683 | 0.2224 | 0.0924 | 0.0895 | blocks |
+| tuning_low (GHz) | at most 3.0 | 1.726 | 1.713 | 1.492 | 1.954 | 2.310 | blocks |
+| tuning_high (GHz) | at least 4.5 | 6.498 | 5.676 | 6.080 | 7.734 | 7.428 | blocks |
+| band_overlap (%) | at least 10 | 58.62 | 57.97 | 53.82 | 59.96 | 63.32 | blocks |
+| supply_pushing (%/%) | at most 0.25 | 0.1244 | 0.1613 | 0.2199 | 0.0902 | 0.0866 | blocks |
 | divider_counts (cycles) | 0 | 0 | 0 | 0 | 0 | 0 | blocks |
-| reference_spur (dBc) | at most -32 | -83.20 | -91.60 | -84.28 | -80.18 | -84.54 | blocks |
-| duty_cycle (%), 20 seeds | 48 to 52, stretch | 48.65 | 48.41 | 48.51 | 48.83 | 48.53 | blocks |
-| window_margin_pct (%) | no row | 25.31 | 18.06 | 24.33 | 16.40 | 15.68 | blocks |
-| tracker_zero_settle_ns (ns) | no row, at most 256 | 132.9 | 167.6 | 157.2 | 102.8 | 106.7 | blocks |
+| reference_spur (dBc) | at most -32 | -83.20 | -91.60 | -84.27 | -80.18 | -84.54 | blocks |
+| duty_cycle (%), 20 seeds | 48 to 52, stretch | 48.65 | 48.40 | 48.51 | 48.83 | 48.53 | blocks |
+| window_margin_pct (%) | no row | 25.25 | 17.56 | 24.40 | 16.37 | 15.49 | blocks |
+| tracker_zero_settle_ns (ns) | no row, at most 256 | 158.2 | 205.1 | 173.1 | 119.0 | 140.0 | blocks |
 | dead_zone (ps) | at most 2 | 0.311 | 0.246 | 0.257 | 0.223 | 0.260 | pump |
 | offset_mismatch (ps), 20 seeds | at most 40 | 20.76 | 33.12 | 27.16 | 16.67 | 17.99 | pump |
-| vctrl_leakage (nA) | at most 5 | 0.660 | 0.553 | 0.599 | 0.791 | 0.781 | pump |
+| vctrl_leakage (nA) | at most 5 | 0.660 | 0.553 | 0.600 | 0.790 | 0.780 | pump |
 | lock_typical, lock_all_corners | locked | 1 | 1 | 1 | 1 | 1 | loop |
-| static_phase_error (ps) | at most 40 | 10.70 | 5.68 | 13.34 | 9.31 | 13.37 | loop |
-| power_analog (mW) | at most 20 at tt | 8.229 | not run | not run | not run | not run | loop |
+| static_phase_error (ps) | at most 40 | 11.04 | 6.31 | 14.35 | 9.72 | 12.71 | loop |
+| power_analog (mW) | at most 20 at tt | 8.139 | not run | not run | not run | not run | loop |
 
-The in-lock run at tt draws 8.229 mW from the 0.7 V supply, split by block group as follows.
+The in-lock run at tt draws 8.139 mW from the 0.7 V supply, split by block group as follows.
 
 | Group | Blocks | Power (mW) |
 |---|---|---|
 | ring | the four delay cells | 3.548 |
 | bias | bias_gen, band_dac, vtoi, vctrl_force | 2.938 |
 | replica | replica_bias | 0.979 |
-| tracker | drift_tracker | 0.632 |
+| tracker | drift_tracker | 0.542 |
 | buffers | the buffer cells (clk_out's and the divider's) | 0.078 |
 | pump | pump | 0.044 |
 | dividers | div2_tspc, prog_div | 0.009 |
@@ -104,15 +104,15 @@ The in-lock run at tt draws 8.229 mW from the 0.7 V supply, split by block group
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| loop_bandwidth (MHz) | 3 to 8 | 5.769 | 5.243 | 4.970 | 5.187 | 5.766 | model |
-| phase_margin (deg) | at least 50 | 61.81 | 60.63 | 61.89 | 60.87 | 61.85 | model |
+| loop_bandwidth (MHz) | 3 to 8 | 5.062 | 5.242 | 4.971 | 5.187 | 5.761 | model |
+| phase_margin (deg) | at least 50 | 61.90 | 60.63 | 61.89 | 60.87 | 61.85 | model |
 | lock_time (µs) | at most 10 | 5.514 | 5.514 | 5.514 | 5.514 | 5.810 | model |
-| Band/trim at N = 12, 14, 16, 18 | | 3/4 4/5 6/7 8/9 | 3/5 5/7 8/10 10/12 | 4/5 6/7 7/8 9/11 | 1/2 3/3 4/4 6/6 | 0/1 2/3 3/4 5/6 | model |
-| model_agreement (%), model against schematic | at most 20 | 7.18 | 4.99 | 7.42 | 7.45 | 7.79 | loop |
+| Band/trim at N = 12, 14, 16, 18 | | 3/3 4/5 6/7 8/9 | 3/5 5/7 8/10 10/12 | 4/5 5/7 7/8 9/11 | 1/2 3/3 4/4 6/6 | 0/1 2/3 3/4 5/6 | model |
+| model_agreement (%), model against schematic | at most 20 | 7.28 | 5.10 | 7.70 | 7.57 | 7.57 | loop |
 | drift_hold (°C) | at least 165 | 165 | 165 | 165 | 165 | 165 | tracking |
-| drift_phase_error (ps) | at most 40 | 6.596 | 5.638 | 4.253 | 8.130 | 9.616 | tracking |
-| drift_loop_bandwidth (MHz) | 3 to 8 | 7.089 | 4.346 | 7.166 | 7.799 | 3.833 | tracking |
-| drift_phase_margin (deg) | at least 50 | 60.93 | 61.60 | 61.01 | 61.82 | 60.72 | tracking |
+| drift_phase_error (ps) | at most 40 | 7.967 | 5.608 | 6.605 | 9.418 | 7.507 | tracking |
+| drift_loop_bandwidth (MHz) | 3 to 8 | 6.363 | 4.343 | 7.165 | 7.796 | 3.831 | tracking |
+| drift_phase_margin (deg) | at least 50 | 61.46 | 61.61 | 61.00 | 61.81 | 60.78 | tracking |
 
 The trim law targets a 3.7 MHz crossover, so that the codes held while the drift tracker corrects isum keep the far-end bandwidth inside 3 to 8 MHz. The drift rows come from the tracking bench, which calibrates at the corner's temperature, releases the tracker and ramps the temperature in 1 ms to the other end of -40 to 125 °C (tt both ways). Each is the worst over N = 12 to 18, and at tt over both ramps.
 
@@ -120,7 +120,7 @@ The trim law targets a 3.7 MHz crossover, so that the codes held while the drift
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| jitter (ps rms, 10 kHz to 100 MHz, N = 16) | at most 4, stretch 3 | 2.573 | 2.762 | 2.437 | 2.656 | 3.138 | blocks |
+| jitter (ps rms, 10 kHz to 100 MHz, N = 16) | at most 4, stretch 3 | 2.524 | 2.709 | 2.409 | 2.615 | 3.070 | blocks |
 
 The estimate includes the drift tracker as its own source. The stretch aim of 3 ps is missed at ff_hot, which is on the pending list.
 
@@ -137,27 +137,27 @@ The logic and flow benches have no process corner and run once. Their rows are j
 | logic_routing (violations) | 0 | 0 | flow, routed |
 | power_logic (mW) | at most 20 | 0.2113 | flow, routed, TT Liberty at 250 MHz |
 
-The goal power_total_mw, power_analog plus power_logic, came out at 8.44 mW against at most 20 mW.
+The goal power_total_mw, power_analog plus power_logic, came out at 8.35 mW against at most 20 mW.
 
 ### CPU time
 
-`make check` took 2356 s of wall time and 209.1 CPU-minutes in all (user 207m21.6s, system 1m41.6s, the `times` line of `.ci/run`) on eight cores, with two more simulations of other work running beside it, above the 180 CPU-minutes that land within 120 minutes on a 2-core machine. The table gives each bench's CPU seconds, the sums of the cpu_s that each bench's log prints (for the loop bench, its two runs). Tests, builds and signoff's own work make up the rest.
+`make check` took 2500 s of wall time and 265.9 CPU-minutes in all (user 262m33.4s, system 3m19.7s, the `times` line of `.ci/run`) on eight cores with nothing else running, above the 180 CPU-minutes that land within 120 minutes on a 2-core machine. The table gives each bench's CPU seconds, the sums of the cpu_s that each bench's log prints (for the loop bench, its two runs, and for the logic bench its finished line). Tests, builds and signoff's own work make up the rest.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|
-| blocks | 907 | 826 | 1293 | 942 | 794 | 4762 |
-| tracking | 386 | 358 | 357 | 408 | 236 | 1745 |
-| loop | 259 | 266 | 272 | 251 | 296 | 1344 |
-| pump | 166 | 153 | 164 | 134 | 118 | 734 |
-| model | 105 | 110 | 149 | 129 | 120 | 613 |
-| flow | 627 | | | | | 627 |
-| logic | 45 | | | | | 45 |
-| fault filter_resistor (model bench) | 131 | 116 | 134 | 114 | 95 | 590 |
-| fault pump_dummy_on_idle (pump bench) | 158 | 33 | 163 | 168 | 27 | 549 |
-| fault flow_hold_repair (flow bench) | 475 | | | | | 475 |
-| fault band_search_side (logic bench) | 58 | | | | | 58 |
+| blocks | 1200 | 1122 | 1305 | 1169 | 1018 | 5814 |
+| tracking | 498 | 334 | 510 | 362 | 282 | 1985 |
+| loop | 389 | 386 | 399 | 354 | 390 | 1918 |
+| pump | 216 | 174 | 203 | 221 | 207 | 1021 |
+| model | 159 | 158 | 217 | 171 | 139 | 844 |
+| flow | 686 | | | | | 686 |
+| logic | 62 | | | | | 62 |
+| fault filter_resistor (model bench) | 180 | 155 | 178 | 152 | 132 | 798 |
+| fault pump_dummy_on_idle (pump bench) | 255 | 34 | 248 | 250 | 37 | 825 |
+| fault flow_hold_repair (flow bench) | 584 | | | | | 584 |
+| fault band_search_side (logic bench) | 71 | | | | | 71 |
 
-The blocks bench is the largest cost. With the drift tracker in txclk_vco its oscillator points, start-up run and replica tail seeds cost about twice what they did before (the replica tail's 20 seeds took 413 s at ss_cold, where the tracker's 231 devices are not merged because mismatch is on). The filter fault now reruns only the model bench, about 10 CPU-minutes instead of about 66.
+The run of 1f4237e, on an earlier machine of this kind, cost 209.1 CPU-minutes. The model bench, whose runs changed least since, took 844 CPU-seconds here against 613 there, and the pump bench 1021 against 734, which suggests that part of the difference lies in the machine. No bench was run on both machines at the same commit, so the share is not measured. The rebuilt drift tracker has 61 devices against 231, and the replica tail part no longer spends minutes on the pseudo-transient fallback of a missed operating point (145 CPU-seconds at ss_cold against 648 before, blocks bench runs at ss_cold on the same machine), but the start-up run of the blocks bench runs on until the tracker's zero point settles, 119 to 205 ns after pll_en. The CPU time stands in the pending list.
 
 ### What was not run
 
@@ -211,13 +211,13 @@ The configuration holds four faults. Each is a patch that signoff applies to a c
 
 The filter and pump faults replace the specification's detector and trim faults, for the reasons in Oscillator plan changes, sections Detector fault and Trim fault.
 
-In the recorded run of 1f4237e every row of the specification that is built met its limit at every corner, and all four faults were caught. The band search fault gave 79 failed checks, the filter resistor fault took phase_margin to 34.9 to 45.3 degrees at every corner on the model bench, the pump dummy switch fault took vctrl_leakage to 260 to 971 nA, and the hold repair fault gave -0.0009 ns of hold slack. The run ended SIGNOFF OPEN, because the fractional-N rows, whose benches are not built, are on the pending list. The stretch aim of the jitter row was missed at ff_hot (3.138 ps against 3 ps).
+In the recorded run of d812f43 every row of the specification that is built met its limit at every corner, and all four faults were caught. The band search fault gave 79 failed checks, the filter resistor fault took phase_margin to 34.9 to 45.3 degrees at every corner on the model bench, the pump dummy switch fault took vctrl_leakage to 260 to 971 nA, and the hold repair fault gave -0.0009 ns of hold slack. The run ended SIGNOFF OPEN, because the fractional-N rows, whose benches are not built, are on the pending list. The stretch aim of the jitter row was missed at ff_hot (3.070 ps against 3 ps).
 
 ### Pending list
 
 `signoff/pending` lists what is not met or not built yet, and `make pending` prints it.
 
-Besides the fractional-N rows, whose mode is not built, it holds the drift tracker's open review findings (tracker-clamp, tracker-seed-spread, tracker-noise-share, tracker-power), the jitter's stretch aim at ff_hot, the CI run's CPU time, checks not built yet (noise-budget, bias-gen-power-down-seeds, calibration-to-tracking-shift) and runs not repeated on the present design (wireload-rebuilt-chain, isf-check-fourfold-cell, oscillator-step-accuracy, logic-corner-cases, bias-chain-deck-failed-points, model-divider-first-edge, bias-chain-supply-share). The datasheet lists every item with its reason.
+Besides the fractional-N rows, whose mode is not built, it holds the drift tracker's open review findings (tracker-seed-spread, tracker-noise-share, tracker-power, vtoi-above-window, tracker-sink-stalls-ring), the jitter's stretch aim at ff_hot, the CI run's CPU time, checks not built yet (noise-budget, bias-gen-power-down-seeds, calibration-to-tracking-shift) and runs not repeated on the present design (wireload-rebuilt-chain, isf-check-fourfold-cell, oscillator-step-accuracy, logic-corner-cases, bias-chain-deck-failed-points, model-divider-first-edge, bias-chain-supply-share). The datasheet lists every item with its reason.
 
 ## Documents
 
@@ -229,9 +229,9 @@ Besides the fractional-N rows, whose mode is not built, it holds the drift track
 | Bring-up code | `sw/README.md` |
 | Logic layout | `flow/README.md` |
 | Datasheet, generated by `make datasheet` from the recorded run | `doc/datasheet.md` |
-| Recorded run of 1f4237e, written by `make record` | `doc/results/` |
+| Recorded run of d812f43, written by `make record` | `doc/results/` |
 | Oscillator plan changes, the changed plan and its reasons | `doc/plan_changes.md` |
-| Design review, with the later reviews' cases and the drift tracker's review | `doc/design_review.rst` |
+| Design review, with the later reviews' cases and the drift tracker's two reviews | `doc/design_review.rst` |
 | Supply pushing and jitter attempts | `doc/attempts/` |
 | Design failures, each with its cause and fix | `doc/failures/` |
 | Loop bring-up | `doc/bringup.md` |
