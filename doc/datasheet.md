@@ -451,7 +451,7 @@ The pending list (`signoff/pending`) holds what is not met or not built yet:
 | `tracker-sink-stalls-ring` | design review of the rebuilt drift tracker, TV4: with vctrl pinned at 0 V at ff_hot band 0 the correction reaches -I_sink (0.61 to 0.72 mA), isum falls from 0.428 to about 0.15 V and the ring stalls until gm1 slews vdrift back, about 0.5 ms (review's scratch decks at commit c148df0); no bound on the negative correction is built, and no bench runs the case |
 | `tracker-seed-spread` | design reviews of the drift tracker, TK3, and of the rebuilt tracker, TV6: on the rebuilt tracker gm1 spans 0.54 to 1.27 and I_sink 0.72 to 1.20 of nominal over 20 seeds, and f_t 1.67 to 6.31 kHz against the plan's 2 to 5 kHz (the design's scratch decks at commit f4566d0, not run again on the cascoded copies of 89df344); at 125 C the negative range falls to 16 % over the bare need at the lowest ss seed (0.608 against 0.526 mA) and under the 25 % spare at ff (0.875 against 0.913 mA) (review's scratch decks at c148df0); the tracking bench models the nominal gm1 and correction with the worst seed's offset, and feeds neither the seeds' spread nor the zero-point error at release (up to 17.6 uA at ss_hot, clean-clone CI run of d812f43) to the model |
 | `tracker-noise-share` | design reviews of the drift tracker, TK4, and of the rebuilt tracker, TV2: the tracker's share of the jitter estimate is 0.516 ps at ff_cold and 0.646 ps at ff_hot against the plan's 0.5 ps line in Budgets beyond the specification (0.492 tt, 0.500 ss_hot, 0.433 ss_cold; blocks bench, clean-clone CI run of d812f43); the jitter row itself holds |
-| `jitter-stretch-ff-hot` | the stretch aim of the jitter row (at most 3 ps) is missed at ff_hot with the drift tracker's noise in the estimate: 3.0702 ps (clean-clone CI run of d812f43), against 2.77 ps without the tracker (CI run of 71f950f); the row's 4 ps limit is met at every corner (2.409 to 3.070 ps) |
+| `jitter-stretch-ff-hot` | the stretch aim of the jitter row (at most 3 ps) is missed at ff_hot with the drift tracker's noise in the estimate: 3.0702 ps (clean-clone CI run of d812f43), against 2.77 ps without the tracker (CI run of 71f950f); the other sources alone give 3.001 ps there (the total less the tracker's 0.646 ps share in power), so no tracker reaches the aim at ff_hot without less noise elsewhere; the row's 4 ps limit is met at every corner (2.409 to 3.070 ps) |
 | `tracker-power` | design reviews of the drift tracker, TK6, and of the rebuilt tracker, TV1: power_tracker_mw at the zero point is 0.351 to 0.908 mW (ff_hot highest; loop bench, clean-clone CI run of d812f43), under the plan's 1 mW line in Budgets beyond the specification, but I_sink is fixed, so at ff_hot's far end the needed correction of +0.828 mA takes it to about 1.14 mW, and the zero point reaches 0.961 mW at the worst of 20 seeds at ff_hot (review's scratch decks at c148df0); no bench prints the far end's power |
 | `bias-gen-power-down-seeds` | no bench checks that bias_gen turns off with en low over mismatch seeds; in scratch DC sweeps of en over 200 seeds the single-device core of commit 34ac7ba stayed on at 5 seeds at ss_hot and 2 at ff_hot (98 to 168 uA, vbn 0.23 to 0.31 V), and the core split into ten instances at none, each non-converged seed turned off in a transient |
 | `wireload-rebuilt-chain` | make wireload was not run on the rebuilt chain nor with the drift tracker in the netlist; doc/wireload.md, the README's wire-load section and the datasheet's wire-load table are from make wireload at 6b156f5 on the first chain |

@@ -267,7 +267,7 @@ The release is slow on purpose. Where vdrift's zero point and isum differ, out m
 
 The correction cannot grow without bound. Once gm1 has pulled vdrift low, the source falls into triode and its current stays near (vdd - isum) / R_s, because isum sits one follower Vgs below vdd (0.31 to 0.34 V under it at every corner) and the source's resistor takes the rest. At the other end the source turns off and the correction is -I_sink. A loss of lock with vctrl pinned high therefore leaves the net correction at +0.71 (ss_hot) to +1.94 mA (ff_cold) at the corners' own temperatures, where the earlier tracker reached +4.6 mA.
 
-With pll_en low, vbn sits at vss, which turns off every core copy and with them gm1's tail and the sink. A detector on vbn then cuts the source from vdd, because with hold low out is on isum while vdrift is not held, and it pulls vdrift down to about 0.2 V. At start-up the source therefore comes on hard while hold is high, and it charges vdrift up to its zero point instead of letting the sink slew it down from vdd.
+With pll_en low, vbn sits at vss, which turns off every core copy and with them gm1's tail and the sink. A detector on vbn then cuts the source from vdd, because with hold low out is on isum while vdrift is not held, and it pulls vdrift down to about 0.2 V, and a pull-down on en_b holds the sink's diodes off. After a power-down with the supply up, the source therefore comes on hard at pll_en while hold is high, and it charges vdrift up to its zero point instead of letting the sink slew it down from vdd. From a supply ramp, vbn rises before pll_en and the precharge is already off, so vdrift starts near vdd and the sink slews it down (see the open points).
 
 vctrl_force gains the port vmid at 0.465 of vdd, the middle of the forced levels 0.29 and 0.64 of vdd. It is a new tap of the force's string between tap_high and vdd (Rlad4 split into 17 kOhm and 535 kOhm), so the three existing taps do not move, and it reaches the port through 250 kOhm with 5 pF to vss.
 
@@ -392,7 +392,7 @@ The tracking bench at tt on commit 89df344 meets its rows and gives gm1 = 0.963 
 ### Open points
 
 - supply_pushing was missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), because the net correction fell by 7.4 µA per 1 % of supply there. With the cascoded copies and the feed's headroom it falls by 0.27 to 0.59 µA at the five corners (section Supply step and start-up), of the order of the earlier tracker's 0.11 to 0.42 µA, but the blocks bench has not been run again, so supply_pushing itself is not yet measured on the fix.
-- vdrift settles to within 1 mV of its zero point 157 ns after pll_en at tt, 172 ns at ss_cold and 205 ns at ss_hot in the scratch start-up deck, against 188 and 240 ns (tracker_zero_settle_ns, blocks bench, commit c148df0) before, 133 and 168 ns for the earlier tracker and the 256 ns bias wait. The blocks bench has not been run on the fix. In the start-up run vbn rises to about 0.2 V during the supply ramp itself, which raises the local enable before pll_en, so the precharge device is off from the ramp on and vdrift rides vdd up on C_drift. A wider precharge device would not change that. What remains is the sink's slew of C_drift and a tail of C_drift/Gc (26 ns at ss_hot). A filter capacitor of 2 pF gave 197 ns at ss_hot but raised the noise share at tt to 0.633 ps, so it was not kept.
+- vdrift settles to within 1 mV of its zero point 157 ns after pll_en at tt, 172 ns at ss_cold and 205 ns at ss_hot in the scratch start-up deck, against 188 and 240 ns (tracker_zero_settle_ns, blocks bench, commit c148df0) before, 133 and 168 ns for the earlier tracker and the 256 ns bias wait. The blocks bench gave 158, 205 and 173 ns at tt, ss_hot and ss_cold, and 119 and 140 ns at ff_cold and ff_hot, on the fix (tracker_zero_settle_ns, clean-clone CI run of d812f43). In the start-up run vbn rises to about 0.2 V during the supply ramp itself, which raises the local enable before pll_en, so the precharge device is off from the ramp on and vdrift rides vdd up on C_drift. A wider precharge device would not change that. What remains is the sink's slew of C_drift and a tail of C_drift/Gc (26 ns at ss_hot). A filter capacitor of 2 pF gave 197 ns at ss_hot but raised the noise share at tt to 0.633 ps, so it was not kept.
 - The ss corners keep 24 % instead of 25 % to spare on the negative range at 125 °C, and less at the low seeds. A larger I_sink raises the power at ff_hot, which is 0.88 mW against the 1 mW line.
 - The noise share is 0.49 ps at tt and ss_hot but about 0.52 ps at ff_cold and 0.64 ps at ff_hot (scratch estimate), over the 0.5 ps line. A lower share at the fast corners needs less standing current than the negative range at 125 °C allows, or a correction whose source and sink both follow vdrift so that little current flows at the zero point.
 - f_t runs from 2.14 to 4.76 kHz at the corners, and the seeds spread it to 1.67 to 6.31 kHz (table below), through the core current that every copy follows and through the copies' own offsets. Centring it better needs a gm1 whose current does not go as 1/R, because C_drift and R together spread it by 1.8.
