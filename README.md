@@ -141,7 +141,7 @@ The goal power_total_mw, power_analog plus power_logic, came out at 8.35 mW agai
 
 ### CPU time
 
-`make check` took 2500 s of wall time and 265.9 CPU-minutes in all (user 262m33.4s, system 3m19.7s, the `times` line of `.ci/run`) on eight cores with nothing else running, above the 180 CPU-minutes that land within 120 minutes on a 2-core machine. The table gives each bench's CPU seconds, the sums of the cpu_s that each bench's log prints (for the loop bench, its two runs, and for the logic bench its finished line). Tests, builds and signoff's own work make up the rest.
+`make check` took 2500 s of wall time and 265.9 CPU-minutes in all (user 262m33.4s, system 3m19.7s, the `times` line of `.ci/run`) on eight cores, with one tracking bench run of the design work beside it for its first few minutes and nothing else after that, above the 180 CPU-minutes that land within 120 minutes on a 2-core machine. The table gives each bench's CPU seconds, the sums of the cpu_s that each bench's log prints (for the loop bench, its two runs, and for the logic bench its finished line). Tests, builds and signoff's own work make up the rest.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|

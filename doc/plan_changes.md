@@ -391,12 +391,12 @@ The tracking bench at tt on commit 89df344 meets its rows and gives gm1 = 0.963 
 
 ### Open points
 
-- supply_pushing was missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), because the net correction fell by 7.4 µA per 1 % of supply there. With the cascoded copies and the feed's headroom it falls by 0.27 to 0.59 µA at the five corners (section Supply step and start-up), of the order of the earlier tracker's 0.11 to 0.42 µA, but the blocks bench has not been run again, so supply_pushing itself is not yet measured on the fix.
+- supply_pushing was missed at ss_hot, 0.666 %/% against 0.25 %/% (blocks bench at ss_hot, commit c148df0), because the net correction fell by 7.4 µA per 1 % of supply there. With the cascoded copies and the feed's headroom it falls by 0.27 to 0.59 µA at the five corners (section Supply step and start-up), of the order of the earlier tracker's 0.11 to 0.42 µA. supply_pushing on the fix is 0.1244 (tt), 0.1613 (ss_hot), 0.2199 (ss_cold), 0.0902 (ff_cold) and 0.0866 %/% (ff_hot), against 0.1275, 0.1683, 0.2224, 0.0924 and 0.0895 %/% with the earlier tracker (blocks bench, clean-clone CI runs of d812f43 and 1f4237e).
 - vdrift settles to within 1 mV of its zero point 157 ns after pll_en at tt, 172 ns at ss_cold and 205 ns at ss_hot in the scratch start-up deck, against 188 and 240 ns (tracker_zero_settle_ns, blocks bench, commit c148df0) before, 133 and 168 ns for the earlier tracker and the 256 ns bias wait. The blocks bench gave 158, 205 and 173 ns at tt, ss_hot and ss_cold, and 119 and 140 ns at ff_cold and ff_hot, on the fix (tracker_zero_settle_ns, clean-clone CI run of d812f43). In the start-up run vbn rises to about 0.2 V during the supply ramp itself, which raises the local enable before pll_en, so the precharge device is off from the ramp on and vdrift rides vdd up on C_drift. A wider precharge device would not change that. What remains is the sink's slew of C_drift and a tail of C_drift/Gc (26 ns at ss_hot). A filter capacitor of 2 pF gave 197 ns at ss_hot but raised the noise share at tt to 0.633 ps, so it was not kept.
-- The ss corners keep 24 % instead of 25 % to spare on the negative range at 125 °C, and less at the low seeds. A larger I_sink raises the power at ff_hot, which is 0.88 mW against the 1 mW line.
-- The noise share is 0.49 ps at tt and ss_hot but about 0.52 ps at ff_cold and 0.64 ps at ff_hot (scratch estimate), over the 0.5 ps line. A lower share at the fast corners needs less standing current than the negative range at 125 °C allows, or a correction whose source and sink both follow vdrift so that little current flows at the zero point.
+- Before the cascoded copies the ss corners kept 24 % instead of 25 % to spare on the negative range at 125 °C. With them the nominal range there is -0.728 mA against the -0.658 mA that 25 % asks (scratch, section Supply step and start-up), but the low seeds were not run again, and at c148df0 they fell under the spare (review of the rebuilt tracker, TV6). A larger I_sink raises the power at ff_hot, which is 0.908 mW at the zero point against the 1 mW line (power_tracker_mw, loop bench, clean-clone CI run of d812f43).
+- The noise share is 0.492 ps at tt, 0.500 ps at ss_hot and 0.433 ps at ss_cold, but 0.516 ps at ff_cold and 0.646 ps at ff_hot, over the 0.5 ps line (blocks bench, clean-clone CI run of d812f43). A lower share at the fast corners needs less standing current than the negative range at 125 °C allows, or a correction whose source and sink both follow vdrift so that little current flows at the zero point.
 - f_t runs from 2.14 to 4.76 kHz at the corners, and the seeds spread it to 1.67 to 6.31 kHz (table below), through the core current that every copy follows and through the copies' own offsets. Centring it better needs a gm1 whose current does not go as 1/R, because C_drift and R together spread it by 1.8.
-- The clamp bounds the net correction at +0.71 to +1.94 mA, not exactly at +1.3 mA, because the triode source depends on the process and the temperature. No bench checks the ring's frequency at the clamp against the divider's verified frequency.
+- The clamp bounds the net correction at +0.71 to +1.94 mA, not exactly at +1.3 mA, because the triode source depends on the process and the temperature. The review's scratch decks put the ring at the bound under the divider's verified frequency while vctrl stays in the window (7.25 against 8.51 GHz at ff_cold band 6, commit c148df0), but no bench checks it, and vtoi is not bounded above the window (TV3).
 - The correction adds to isum, so with the codes held the gain moves with the correction, as TR2 gives. The trim table targets a 3.7 MHz crossover (section Trim target with the tracker).
 - Not run: the tracking bench at ss_cold, the blocks bench at ss_cold, ff_cold and ff_hot, the loop bench at corners other than ff_hot, the tracker with doubled wire loads, the supply current with pll_en low, and the power-down with mismatch.
 
