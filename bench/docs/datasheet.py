@@ -419,9 +419,13 @@ class Datasheet:
                 "rising edge at which reg_re is high.", "", *table, "",
                 "### Starting the PLL", "",
                 "You release rst_n with the reference running, then write CTRL with start set and the n_sel of the "
-                "rate you want. The logic runs its calibration and asserts lock, which you can poll in STATUS bit 0. "
-                "If STATUS bit 3 (fail) is set, no band reaches the rate and the loop stays open until the next "
-                "start. A loss of lock sets loss_of_lock, and with auto_recal set it starts a new calibration.", "",
+                "rate you want. Write start at least 20 us after vdd has reached its operating range. vmid's filter "
+                "on the force string holds every force tap low for several microseconds after the supply rises, and "
+                "a calibration started earlier counts at low taps, picks a faster band and locks near the bottom of "
+                "the control window. The logic runs its calibration and asserts lock, which you can poll in STATUS "
+                "bit 0. If STATUS bit 3 (fail) is set, no band reaches the rate and the loop stays open until the "
+                "next start. A loss of lock sets loss_of_lock, and with auto_recal set it starts a new calibration.",
+                "",
                 "| n_sel | N | Output clock | Line rate |", "|---|---|---|---|"]
         for code, divide in enumerate(DIVIDES):
             output = divide * REFERENCE_HZ
@@ -430,8 +434,9 @@ class Datasheet:
         if corner is None:
             sentence = f"The lock time (lock_time) is {NOT_RECORDED}."
         else:
-            sentence = (f"Lock comes within {lock} of the reset release, calibration included (lock_time from the "
-                        f"model, the worst N and corner of the record, which is {corner}).")
+            sentence = (f"Lock comes within {lock} of the reset release, calibration included, for a start written "
+                        f"after that wait (lock_time from the model, the worst N and corner of the record, which is "
+                        f"{corner}).")
         text += ["", sentence + " The plot below shows a cold start at N = 16 in the model with the recorded "
                  "parameters at tt.", "",
                  f"![Cold start to lock at N = 16, tt]({PLOTS['lock']})"]
@@ -522,6 +527,10 @@ class Datasheet:
                          else ["", "", "", ""])
                 text.append("| " + " | ".join([*cells, corner, value, result, run]) + " |")
                 first = False
+        if any(row.name == "static_phase_error" for row in rows):
+            text += ["", "static_phase_error comes from the settling run, whose behavioural divider drives fb with a "
+                     "faster edge than prog_div. prog_div's slower edge delays the detector's DN, so on transistors fb "
+                     "settles earlier and the error is larger than this figure."]
         single = [row for row in rows if row.corners]
         if single:
             text += ["", "These rows are held at fewer corners:", ""]

@@ -87,6 +87,8 @@ Every figure below is from the clean-clone CI run of commit d812f43 (`.ci/run` w
 | static_phase_error (ps) | at most 40 | 11.04 | 6.31 | 14.35 | 9.72 | 12.71 | loop |
 | power_analog (mW) | at most 20 at tt | 8.139 | not run | not run | not run | not run | loop |
 
+static_phase_error comes from the settling run, whose behavioural divider drives fb with a faster edge than prog_div. prog_div's slower edge delays the detector's DN, so on transistors fb settles earlier and the error is larger than this figure.
+
 The in-lock run at tt draws 8.139 mW from the 0.7 V supply, split by block group as follows.
 
 | Group | Blocks | Power (mW) |
@@ -217,7 +219,7 @@ In the recorded run of d812f43 every row of the specification that is built met 
 
 `signoff/pending` lists what is not met or not built yet, and `make pending` prints it.
 
-Besides the fractional-N rows, whose mode is not built, it holds the drift tracker's open review findings (tracker-seed-spread, tracker-noise-share, tracker-power, vtoi-above-window, tracker-sink-stalls-ring), the jitter's stretch aim at ff_hot, the CI run's CPU time, checks not built yet (noise-budget, bias-gen-power-down-seeds, calibration-to-tracking-shift) and runs not repeated on the present design (wireload-rebuilt-chain, isf-check-fourfold-cell, oscillator-step-accuracy, logic-corner-cases, bias-chain-deck-failed-points, model-divider-first-edge, bias-chain-supply-share). The datasheet lists every item with its reason.
+Besides the fractional-N rows, whose mode is not built, it holds the drift tracker's open review findings (tracker-seed-spread, tracker-noise-share, tracker-power, vtoi-above-window, tracker-sink-stalls-ring), the jitter's stretch aim at ff_hot, the CI run's CPU time, checks not built yet (noise-budget, bias-gen-power-down-seeds, calibration-to-tracking-shift) and runs not repeated on the present design (wireload-rebuilt-chain, isf-check-fourfold-cell, oscillator-step-accuracy, logic-corner-cases, bias-chain-deck-failed-points, bias-chain-supply-share) and the model's first divider edge (model-divider-first-edge). The datasheet lists every item with its reason.
 
 ## Documents
 

@@ -103,7 +103,7 @@ The registers are read and written on the reference clock's register bus. A writ
 
 ### Starting the PLL
 
-You release rst_n with the reference running, then write CTRL with start set and the n_sel of the rate you want. The logic runs its calibration and asserts lock, which you can poll in STATUS bit 0. If STATUS bit 3 (fail) is set, no band reaches the rate and the loop stays open until the next start. A loss of lock sets loss_of_lock, and with auto_recal set it starts a new calibration.
+You release rst_n with the reference running, then write CTRL with start set and the n_sel of the rate you want. Write start at least 20 us after vdd has reached its operating range. vmid's filter on the force string holds every force tap low for several microseconds after the supply rises, and a calibration started earlier counts at low taps, picks a faster band and locks near the bottom of the control window. The logic runs its calibration and asserts lock, which you can poll in STATUS bit 0. If STATUS bit 3 (fail) is set, no band reaches the rate and the loop stays open until the next start. A loss of lock sets loss_of_lock, and with auto_recal set it starts a new calibration.
 
 | n_sel | N | Output clock | Line rate |
 |---|---|---|---|
@@ -112,7 +112,7 @@ You release rst_n with the reference running, then write CTRL with start set and
 | 2 | 16 | 4.0 GHz | 8 Gb/s |
 | 3 | 18 | 4.5 GHz | 9 Gb/s |
 
-Lock comes within 5.81 us of the reset release, calibration included (lock_time from the model, the worst N and corner of the record, which is ff_hot). The plot below shows a cold start at N = 16 in the model with the recorded parameters at tt.
+Lock comes within 5.81 us of the reset release, calibration included, for a start written after that wait (lock_time from the model, the worst N and corner of the record, which is ff_hot). The plot below shows a cold start at N = 16 in the model with the recorded parameters at tt.
 
 ![Cold start to lock at N = 16, tt](lock_transient_tt.png)
 
@@ -275,6 +275,8 @@ Every row of the specification is given below at each corner that it applies to,
 | logic_hold_slack | routed | at least 0 ns | passed | tt | 0.0051 ns | met | flow, tt, d812f43 |
 | logic_routing | routed | at most 0 violations | passed | tt | 0 violations | met | flow, tt, d812f43 |
 | power_logic | synthesis | at most 20 mW | passed | tt | 0.2113 mW | met | flow, tt, d812f43 |
+
+static_phase_error comes from the settling run, whose behavioural divider drives fb with a faster edge than prog_div. prog_div's slower edge delays the detector's DN, so on transistors fb settles earlier and the error is larger than this figure.
 
 These rows are held at fewer corners:
 
@@ -444,7 +446,7 @@ The pending list (`signoff/pending`) holds what is not met or not built yet:
 | `bias-chain-supply-share` | band_dac's static current moves +0.07 % (ss_cold, band 15) to +0.17 % (ss_hot) per 1 % of supply in scratch DC decks with isum held by the replica, against the plan's 0.05 %/% share for the bias chain; supply_pushing as a whole is met at every corner (at most 0.223 %/% at ss_cold, CI run of 33453d1) |
 | `oscillator-step-accuracy` | on the first delay cell the oscillator bench's points, at steps of at most 3.5 ps, read the ring 0.15 to 0.2 % slower than the ring noise part's runs at 200 steps a period at the same lock point, and the model's tuning table carries that error; not measured again on the fourfold cell |
 | `bias-chain-deck-failed-points` | bench/oscillator/bias_chain.sp, the hand-run characterisation deck of the bias chain, prints supply sensitivities computed from operating points that failed (-71 %/% at ff_cold on a widened first chain) instead of stopping; with the first drift tracker in it the deck found no operating point at reltol 1e-6 or 1e-5, and at 1e-4 three of its supply-stepped sweeps still failed; it was not run again on the rebuilt tracker |
-| `model-divider-first-edge` | the model's divider gives its first rising edge N ring cycles after div_rst falls, while prog_div retimes the release to the half clock, so on transistors the first edge comes 2 to 5 ring cycles plus the chain delay later than in the model; the model's lock time and first count windows do not carry that offset |
+| `model-divider-first-edge` | the model's divider gives its first rising edge N ring cycles after div_rst falls, while prog_div gives it a few ring cycles after the release at every N (the divider bench's first-edge count), so on transistors the first edge comes earlier than in the model; the model's lock time and first count windows do not carry that offset |
 | `logic-corner-cases` | the logic bench's corner sets for ss_hot, ss_cold, ff_cold and ff_hot (tests/cases/corners) are still the blocks runs of commit 94e778e on the first chain; on the trim table retargeted to a 3.7 MHz crossover they trim to codes 0 and 1 (ss_cold and ff_cold on the clamped code 0), though all 20 cases still lock; only tt is from the rebuilt chain (commit 8c427ec); model/make_cases.py --from-run on a five-corner model bench run replaces them, and until then tests/test_rtl_trim_table.py checks the trim table's reach only at tt |
 | `calibration-to-tracking-shift` | second review of the rebuilt chain, RD2: the static current moves -0.09 to +0.31 % when cal_en falls after the fix (scratch operating points at band 15 and the middle tap); no bench prints the shift, and window_margin_pct is taken at the tracking state's operating points only |
 | `vtoi-above-window` | design review of the rebuilt drift tracker, TV3: vtoi is not bounded above the control window; at ff_cold it gives 12.9 mA at vctrl = vdd and band 6 then runs at 15.7 GHz with the tracker at its zero point, against the 8.51 GHz to which the divider is verified (review's scratch decks at commit c148df0); the tracker's bound on its correction holds the ring under that frequency only while vctrl stays in the window, the pump's top reach on vctrl was not run, and no bench checks the case |

@@ -37,7 +37,7 @@ Other addresses read 0. A calibration result overwrites BAND and TRIM when it is
 
 ## Calibration
 
-After reset the logic is idle with the bias off, the divider and detector in reset and the force off. Nothing starts until you write CTRL with start set. The start takes n_sel from the same write, and a later write to n_sel takes effect only at the next start. The sequencer then steps through the phases below.
+After reset the logic is idle with the bias off, the divider and detector in reset and the force off. Nothing starts until you write CTRL with start set. Write start at least 20 us after vdd has reached its operating range. vmid's filter on the force string holds every force tap low for several microseconds after the supply rises, and a calibration started earlier counts at low taps, picks a faster band and locks near the bottom of the control window. The start takes n_sel from the same write, and a later write to n_sel takes effect only at the next start. The sequencer then steps through the phases below.
 
 | Phase | Length in reference cycles | Outputs |
 |---|---|---|
