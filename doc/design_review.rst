@@ -434,3 +434,33 @@ The review found TK2 closed while vctrl stays inside the window: the net correct
      - costs hold-range margin, drift_hold holds at the seeds run
      - Not built. About 10 % more I_sink at the ss corners, or a smaller need.
      - The tracking bench prints the worst of 20 seeds for the offset and the zero-point error. The range over seeds stands in ``signoff/pending`` (tracker-seed-spread).
+
+Review of the built design at commit af41087
+--------------------------------------------
+
+The design as built at commit af41087, with the drift tracker in the loop, was reviewed by one reviewer from the specification, the plan and the project, with short ngspice scratch decks at one corner each (merged cells, mismatch off) and small Icarus runs of the logic. The figures below are the review's; none was run again here. The review found that the divider did not lose count at any point it ran, up to 17.05 GHz of ring at ff_cold: the detector pumps down and the loop leaves the rail. A clean-clone CI run of the same commit, run beside the review's decks, stopped the blocks bench at ss_cold on signoff's 30-minute time-out. The plan therefore splits the benches so that none is long and every fault is short, and the locked limits now judge vctrl_leakage on the leakage bench, jitter on the noise bench, and the new rows on the ripple and start-up benches. None of these benches is built yet; their rows and the pump fault stand in ``signoff/pending``, and the CPU time stands there as ci-cpu-time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RV1
+     - A 10 mV sine on vdd with vctrl held. At tt band 6 (N = 16) the ring pushes 0.104 %/% at 31.25 MHz and 0.177 %/% at 250 MHz, against 0.064 %/% static at that band, and at ss_cold band 15 at the window's top 0.331 %/% at 250 MHz. vtail moves -0.027 mV in the 30 ns after a 1 % step, against -0.099 mV at DC, so the replica loop corrects too slowly. Through the loop at N = 16 that is 7.9 ps peak at tt and 12.7 ps at ss_cold for 10 mV at 31.25 MHz.
+     - breaks supply rejection at ripple frequencies, the design's point
+     - Not built. The supply reaches vtail with the sign and size of the DC correction, or the tails lose the Vds sensitivity that needs it, chosen by measurement.
+     - Not built. The ripple bench, rows ripple_pushing, ripple_pushing_stretch and ripple_jitter. The items stand in ``signoff/pending`` (txclk:spec:ripple_pushing, stretch-rows-not-built, ripple-rejection).
+   * - RV2
+     - ff_cold, N = 12, band 1, vctrl at vdd. The ring runs at 14.83 GHz and fb at 1.236 GHz, 1.6 times the 763 MHz at which the fb domain is timed, and the watchdog sets ref_lost 124 times in 2 us with the reference running.
+     - minor, false status and an untimed domain, no row
+     - Not built. vtoi's pass current bounded a little above the control window, which also closes vtoi-above-window.
+     - Not built. A bench point with vctrl at vdd at ff_cold N = 12 and 18, and a logic case of a fast fb with the reference running. The item stands in ``signoff/pending`` (fb-rate-at-vdd).
+   * - RV3
+     - tt band 8, pll_en low with cal_en low and drift_hold high, as the sequencer's idle state drives them. band_dac's filtered gate rises only from 0.275 to 0.547 V over 60 us, and vtoi has no enable, so the bias chain draws 0.97 mA at 10 us and 0.26 mA steady.
+     - minor, power-down current, no row
+     - Not built. band_dac's filtered gate pulled to vdd while disabled, or its bypass held on in idle, and an enable for vtoi.
+     - Not built. A disabled operating point of the bias chain at every corner, printing its supply current. The item stands in ``signoff/pending`` (bias-chain-idle-current).

@@ -14,7 +14,7 @@ def test_table_puts_each_value_under_its_corner():
     print("\n".join(lines))
     assert lines[2] == "| dead_zone | ps | 0.25 | 0.177 | not run | not run | not run | pump, schematic, trim 0 |"
     assert lines[3].startswith("| vctrl_leakage | nA | 0.708 | not run")
-    assert lines[3].endswith("| pump, schematic, detector and pump bench |")
+    assert lines[3].endswith("| leakage, schematic, leakage bench |")
 
 
 def test_model_rows_name_the_model_bench():
