@@ -65,7 +65,7 @@ You start a calibration by writing CTRL with start set and the n_sel you want. l
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit d812f43 (`.ci/run` with an empty HOME, which runs `make check`), the latest run recorded in `doc/results/`. Each table holds one source and names the bench that printed each row. Schematic figures are ngspice 45 on the schematic netlists with mismatch off, except where 20 mismatch seeds are named. Model figures come from the real-number model around the RTL, with parameters measured on the transistors in the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise through the linear loop. The corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 125 °C), ss_cold (0.665 V, -40 °C), ff_cold (0.735 V, -40 °C) and ff_hot (0.735 V, 125 °C), each with its own resistor and capacitor spread. How each figure is measured, and the jitter budget by source, are given in Testbenches.
+Every figure below is from the clean-clone CI run of commit 0b4c325 (`.ci/run` with an empty HOME, which runs `make check`), the latest run recorded in `doc/results/`. Apart from CPU times, every figure that the tables below take from the benches' logs equals that of the run of d812f43. The locked limits now judge vctrl_leakage on the leakage bench and jitter on the noise bench, and add the ripple and start-up rows. None of these benches is built, so the run's report holds no value for these rows, and they stand in the pending list. The vctrl_leakage and jitter figures below are those that the pump and blocks benches printed in the same run. Each table holds one source and names the bench that printed each row. Schematic figures are ngspice 45 on the schematic netlists with mismatch off, except where 20 mismatch seeds are named. Model figures come from the real-number model around the RTL, with parameters measured on the transistors in the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise through the linear loop. The corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 125 °C), ss_cold (0.665 V, -40 °C), ff_cold (0.735 V, -40 °C) and ff_hot (0.735 V, 125 °C), each with its own resistor and capacitor spread. How each figure is measured, and the jitter budget by source, are given in Testbenches.
 
 ### Schematic
 
@@ -143,23 +143,22 @@ The goal power_total_mw, power_analog plus power_logic, came out at 8.35 mW agai
 
 ### CPU time
 
-`make check` took 2500 s of wall time and 265.9 CPU-minutes in all (user 262m33.4s, system 3m19.7s, the `times` line of `.ci/run`) on eight cores, with one tracking bench run of the design work beside it for its first few minutes and nothing else after that, above the 180 CPU-minutes that land within 120 minutes on a 2-core machine. The table gives each bench's CPU seconds, the sums of the cpu_s that each bench's log prints (for the loop bench, its two runs, and for the logic bench its finished line). Tests, builds and signoff's own work make up the rest.
+`make check` took 1803 s of wall time and 180.0 CPU-minutes in all (user 178m15.9s, system 1m46.4s, the `times` line of `.ci/run`) on eight cores, with nothing else running beside it. That is 0.04 CPU-minutes above the 180 that land within 120 minutes on a 2-core machine, and the run was not repeated pinned to two cores (`taskset -c 0,1`), so the 100 minutes there are not measured. The table gives each bench's CPU seconds, the sums of the cpu_s that each bench's log prints (for the loop bench, its two runs, and for the logic bench its finished line). Tests, builds and signoff's own work make up the rest.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Sum |
 |---|---|---|---|---|---|---|
-| blocks | 1200 | 1122 | 1305 | 1169 | 1018 | 5814 |
-| tracking | 498 | 334 | 510 | 362 | 282 | 1985 |
-| loop | 389 | 386 | 399 | 354 | 390 | 1918 |
-| pump | 216 | 174 | 203 | 221 | 207 | 1021 |
-| model | 159 | 158 | 217 | 171 | 139 | 844 |
-| flow | 686 | | | | | 686 |
-| logic | 62 | | | | | 62 |
-| fault filter_resistor (model bench) | 180 | 155 | 178 | 152 | 132 | 798 |
-| fault pump_dummy_on_idle (pump bench) | 255 | 34 | 248 | 250 | 37 | 825 |
-| fault flow_hold_repair (flow bench) | 584 | | | | | 584 |
-| fault band_search_side (logic bench) | 71 | | | | | 71 |
+| blocks | 840 | 789 | 912 | 785 | 728 | 4055 |
+| tracking | 356 | 220 | 315 | 270 | 203 | 1364 |
+| loop | 251 | 247 | 258 | 240 | 249 | 1245 |
+| pump | 165 | 130 | 169 | 196 | 163 | 823 |
+| model | 123 | 97 | 142 | 113 | 98 | 573 |
+| flow | 573 | | | | | 573 |
+| logic | 46 | | | | | 46 |
+| fault filter_resistor (model bench) | 123 | 104 | 152 | 114 | 90 | 583 |
+| fault flow_hold_repair (flow bench) | 525 | | | | | 525 |
+| fault band_search_side (logic bench) | 58 | | | | | 58 |
 
-The run of 1f4237e, on an earlier machine of this kind, cost 209.1 CPU-minutes. The model bench, whose runs changed least since, took 844 CPU-seconds here against 613 there, and the pump bench 1021 against 734, which suggests that part of the difference lies in the machine. No bench was run on both machines at the same commit, so the share is not measured. The rebuilt drift tracker has 61 devices against 231, and the replica tail part no longer spends minutes on the pseudo-transient fallback of a missed operating point (145 CPU-seconds at ss_cold against 648 before, blocks bench runs at ss_cold on the same machine), but the start-up run of the blocks bench runs on until the tracker's zero point settles, 119 to 205 ns after pll_en. The CPU time stands in the pending list.
+The pump fault ran no bench, because its row vctrl_leakage now has the leakage bench, which is not built; in the run of d812f43 it cost 825 CPU-seconds on the pump bench. The code of the benches is the same as in the run of d812f43, which cost 265.9 CPU-minutes in 2500 s with a tracking bench run beside it for its first few minutes. Each bench took 0.65 to 0.90 times its CPU time there, so the load and the machine move these figures by up to a third. The CPU time stands in the pending list.
 
 ### What was not run
 
@@ -213,7 +212,7 @@ The configuration holds four faults. Each is a patch that signoff applies to a c
 
 The filter and pump faults replace the specification's detector and trim faults, for the reasons in Oscillator plan changes, sections Detector fault and Trim fault.
 
-In the recorded run of d812f43 every row of the specification that is built met its limit at every corner, and all four faults were caught. The band search fault gave 79 failed checks, the filter resistor fault took phase_margin to 34.9 to 45.3 degrees at every corner on the model bench, the pump dummy switch fault took vctrl_leakage to 260 to 971 nA, and the hold repair fault gave -0.0009 ns of hold slack. The run ended SIGNOFF OPEN, because the fractional-N rows, whose benches are not built, are on the pending list. The stretch aim of the jitter row was missed at ff_hot (3.070 ps against 3 ps).
+In the recorded run of 0b4c325 every row of the specification that is built met its limit at every corner, and three of the four faults were caught. The band search fault gave 79 failed checks, the filter resistor fault took phase_margin to 34.9 to 45.3 degrees at every corner on the model bench, and the hold repair fault gave -0.0009 ns of hold slack. The pump dummy switch fault could not fail vctrl_leakage, whose leakage bench is not built; in the run of d812f43, on the pump bench, it took vctrl_leakage to 260 to 971 nA. The run ended SIGNOFF OPEN, because the rows whose benches are not built (the fractional-N, ripple and start-up rows, vctrl_leakage and jitter) and the pump fault are on the pending list. The stretch aim of the jitter row was missed at ff_hot (3.070 ps against 3 ps).
 
 ### Pending list
 
@@ -231,7 +230,7 @@ Besides the fractional-N rows, whose mode is not built, it holds the rows that t
 | Bring-up code | `sw/README.md` |
 | Logic layout | `flow/README.md` |
 | Datasheet, generated by `make datasheet` from the recorded run | `doc/datasheet.md` |
-| Recorded run of d812f43, written by `make record` | `doc/results/` |
+| Recorded run of 0b4c325, written by `make record` | `doc/results/` |
 | Oscillator plan changes, the changed plan and its reasons | `doc/plan_changes.md` |
 | Design review, with the later reviews' cases and the drift tracker's two reviews | `doc/design_review.rst` |
 | Supply pushing and jitter attempts | `doc/attempts/` |
