@@ -162,7 +162,7 @@ The pump fault ran no bench, because its row vctrl_leakage now has the leakage b
 
 ### What was not run
 
-No analog block is laid out, so no figure comes from an extracted netlist and no DRC or LVS has been run on the analog blocks. The flow's own LVS step fails as installed and is not run. The jitter is estimated at N = 16 only. `make wireload` has not been run on the present bias chain or with the drift tracker, and `make isf-check` has not been run on the present delay cell. The fractional-N mode and its bench are not built.
+No analog block is laid out, so no figure comes from an extracted netlist and no DRC or LVS has been run on the analog blocks. The flow's own LVS step fails as installed and is not run. The jitter is estimated at N = 16 only. `make wireload` has not been run on the present bias chain or with the drift tracker, and `make isf-check` has not been run on the present delay cell. The fractional-N mode and its bench are not built, nor are the leakage, noise, ripple and start-up benches on which the locked limits now judge vctrl_leakage, jitter and the ripple and start-up rows.
 
 ## Commands
 
