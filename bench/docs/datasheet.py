@@ -36,6 +36,13 @@ ANALOG_PINS = {
     "vss": ("ground", "Analog ground"),
 }
 
+# What a row's recorded figure does not show, printed below the results table
+ROW_NOTES = {
+    "static_phase_error": "static_phase_error comes from the settling run, whose behavioural divider drives fb with a "
+                          "faster edge than prog_div. prog_div's slower edge delays the detector's DN, so on "
+                          "transistors fb settles earlier and the error is larger than this figure.",
+}
+
 # Control logic ports, with the analog pins they drive or come from
 LOGIC_PORTS = {
     "ref_clk": ("Reference clock, 250 MHz", "ref (the same clock)"),
@@ -527,10 +534,7 @@ class Datasheet:
                          else ["", "", "", ""])
                 text.append("| " + " | ".join([*cells, corner, value, result, run]) + " |")
                 first = False
-        if any(row.name == "static_phase_error" for row in rows):
-            text += ["", "static_phase_error comes from the settling run, whose behavioural divider drives fb with a "
-                     "faster edge than prog_div. prog_div's slower edge delays the detector's DN, so on transistors fb "
-                     "settles earlier and the error is larger than this figure."]
+        text += [line for row in rows if row.name in ROW_NOTES for line in ("", ROW_NOTES[row.name])]
         single = [row for row in rows if row.corners]
         if single:
             text += ["", "These rows are held at fewer corners:", ""]

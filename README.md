@@ -218,7 +218,7 @@ In the recorded run of 0b4c325 every row of the specification that is built met 
 
 `signoff/pending` lists what is not met or not built yet, and `make pending` prints it.
 
-Besides the fractional-N rows, whose mode is not built, it holds the rows that the locked limits now judge on benches not built yet (vctrl_leakage on the leakage bench, jitter on the noise bench, ripple_pushing on the ripple bench, startup_settle and startup_gain on the start-up bench, and the stretch rows of the noise and ripple benches as stretch-rows-not-built), the pump fault, which cannot fail vctrl_leakage until the leakage bench is built, the findings of the design review of the built design at af41087 (ripple-rejection, fb-rate-at-vdd, bias-chain-idle-current), the drift tracker's open review findings (tracker-seed-spread, tracker-noise-share, tracker-power, vtoi-above-window, tracker-sink-stalls-ring), the jitter's stretch aim at ff_hot, the CI run's CPU time, checks not built yet (noise-budget, bias-gen-power-down-seeds, calibration-to-tracking-shift) and runs not repeated on the present design (wireload-rebuilt-chain, isf-check-fourfold-cell, oscillator-step-accuracy, logic-corner-cases, bias-chain-deck-failed-points, bias-chain-supply-share) and the model's first divider edge (model-divider-first-edge). The datasheet lists every item with its reason.
+Besides the fractional-N rows, whose mode is not built, it holds the rows that the locked limits now judge on benches not built yet (vctrl_leakage on the leakage bench, jitter on the noise bench, ripple_pushing on the ripple bench, startup_settle and startup_gain on the start-up bench, and the stretch rows of the noise and ripple benches as stretch-rows-not-built), the pump fault, which cannot fail vctrl_leakage until the leakage bench is built, the findings of the design review of the built design at af41087 (ripple-rejection, fb-rate-at-vdd, bias-chain-idle-current), the drift tracker's open review findings (tracker-seed-spread, tracker-noise-share, tracker-power, vtoi-above-window, tracker-sink-stalls-ring), the jitter's stretch aim at ff_hot, the CI run's CPU time, the blocks bench's want of its own time-out (bench-minutes), checks not built yet (noise-budget, bias-gen-power-down-seeds, calibration-to-tracking-shift) and runs not repeated on the present design (wireload-rebuilt-chain, isf-check-fourfold-cell, oscillator-step-accuracy, logic-corner-cases, bias-chain-deck-failed-points, bias-chain-supply-share) and the model's first divider edge (model-divider-first-edge). The datasheet lists every item with its reason.
 
 ## Documents
 

@@ -473,3 +473,4 @@ The pending list (`signoff/pending`) holds what is not met or not built yet:
 | `wireload-rebuilt-chain` | make wireload was not run on the rebuilt chain nor with the drift tracker in the netlist; doc/wireload.md, the README's wire-load section and the datasheet's wire-load table are from make wireload at 6b156f5 on the first chain |
 | `isf-check-fourfold-cell` | make isf-check was not run again on the fourfold delay cell; doc/isf_check.md is from the first cell |
 | `ci-cpu-time` | the clean-clone CI run of 0b4c325 cost 180.0 CPU-minutes (user 178m15.9s, system 1m46.4s) in 1803 s of wall time on eight cores with nothing beside it, 0.04 above the 180 that land within 120 minutes on a 2-core machine, and the run pinned to two cores, which must end within 100 minutes, was not made; the same benches cost 265.9 CPU-minutes in the run of d812f43 with other work beside it, and the pump fault, which no longer runs a bench, 825 CPU-seconds there; the blocks bench takes 4055 CPU-seconds over the five corners and the tracking bench 1364 (README, section CPU time) |
+| `bench-minutes` | the blocks bench has no minutes of its own and runs under signoff's 30-minute default, because it takes 733 to 917 s a corner (clean-clone CI run of 0b4c325, one process each, so CPU and wall time agree), above the 10 CPU-minutes a bench may take a corner; the loop and flow benches carry minutes of 60 and 30 for runs of 379 to 433 s a corner and 573 CPU-seconds; model, tracking and pump carry 10; the split of the benches in the plan is later work |

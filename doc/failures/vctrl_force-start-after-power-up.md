@@ -11,4 +11,4 @@ No bench saw it. The blocks bench's start-up run drives vctrl from a source, so 
 The datasheet's Starting the PLL and Control logic, section Calibration, tell you to write start at least 20 us after vdd has reached its operating range, and the datasheet's lock time is given for a start after that wait. The circuit is unchanged.
 
 ## Runs
-Transient scratch decks from a 0 V start at tt and ss_hot, and the logic's RTL around a loop fitted at each corner, at N = 12 to 18. The decks are not in the repository, and they were not run again for this note.
+Transient scratch decks from a 0 V start at tt and ss_hot, and the logic's RTL around a loop fitted at each corner, at N = 12 to 18, filed with the report of this failure after commit af41087, whose circuits and logic are those of this commit. The decks are not in the repository, and they were not run again for this note.
